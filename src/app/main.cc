@@ -1,0 +1,36 @@
+// mural: one chain from a shifted fin to a failing STA path.
+//   mural device --run DIR                      Id-Vgs, Vth, the 50 mV proof, NBTI shifts per scenario
+//   mural kit    --run DIR                      ngspice-ready cell netlists into DIR/kit
+//   mural char   --run DIR --cell C --scenario S [--validate N]
+//   mural merge  --run DIR --scenario S         DIR/lib/mural_TT_S.lib from the per-cell files
+//   mural path   --run DIR                      pipeline path at transistor level against OpenSTA
+//   mural faults --run DIR                      planted faults, each caught on its arc
+//   mural verify --run DIR --unmet UNMET.md --report FILE
+#include <cstdio>
+#include <exception>
+#include <map>
+#include <string>
+
+#include "app/commands.hh"
+
+int main(int argc, char** argv) {
+  if (argc < 2) {
+    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|faults|verify --run DIR [options]\n");
+    return 2;
+  }
+  std::map<std::string, std::string> opt;
+  for (int i = 2; i < argc; ++i) {
+    std::string a = argv[i];
+    if (a.rfind("--", 0) != 0 || i + 1 >= argc) {
+      std::fprintf(stderr, "mural: bad argument %s\n", a.c_str());
+      return 2;
+    }
+    opt[a.substr(2)] = argv[++i];
+  }
+  try {
+    return mural::app::dispatch(argv[1], opt);
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "mural %s: error: %s\n", argv[1], e.what());
+    return 1;
+  }
+}

@@ -1,0 +1,62 @@
+// Timing arcs of a cell, measured by transient runs of its ngspice-ready netlist.
+#pragma once
+#include <array>
+#include <string>
+#include <vector>
+
+#include "kit/kit.hh"
+#include "measure/waveform.hh"
+#include "spice/cache.hh"
+
+namespace mural::cell {
+
+using measure::Edge;
+constexpr std::array<Edge, 2> kEdges{Edge::Rise, Edge::Fall};
+inline int idx(Edge e) { return e == Edge::Rise ? 0 : 1; }
+
+// Corner and measurement thresholds, read from the shipped Liberty header of the corner.
+struct Corner {
+  std::string name;               // "TT"
+  double vdd = 0, temp_c = 0;     // nom_voltage, nom_temperature
+  double in_th[2] = {0, 0};       // input_threshold_pct_{rise,fall} / 100
+  double out_th[2] = {0, 0};      // output_threshold_pct_{rise,fall} / 100
+  double slew_lo[2] = {0, 0};     // slew_lower_threshold_pct_{rise,fall} / 100
+  double slew_hi[2] = {0, 0};     // slew_upper_threshold_pct_{rise,fall} / 100
+  double derate = 1;              // slew_derate_from_library
+};
+
+enum class Kind { Combinational, RisingEdge };
+
+struct ArcSpec {
+  std::string cell, related, output, timing_sense, timing_type;
+  Kind kind = Kind::Combinational;
+  std::string data;  // for RisingEdge: the D pin
+  // Output edge produced by an input edge, for unate arcs.
+  Edge output_edge(Edge in) const;
+};
+
+struct Point {
+  double slew = 0;  // s, input (or clock) transition as Liberty defines it
+  double load = 0;  // F
+};
+
+// One transient at one point: delays and transitions per output edge, pin capacitances.
+struct Measured {
+  Point p;
+  double delay[2] = {0, 0};       // [rise, fall] of the output
+  double transition[2] = {0, 0};
+  double related_cap[2] = {0, 0}; // rise/fall capacitance of the related pin
+  double data_cap[2] = {0, 0};    // rise/fall capacitance of the data pin (RisingEdge only)
+};
+
+struct Context {
+  const kit::Kit& kit;
+  const spice::Cache& cache;
+  std::string fail_dir;
+  Corner corner;
+  std::string scenario;  // for error tags
+};
+
+Measured simulate(const Context& ctx, const ArcSpec& arc, const kit::CellNetlist& net, const Point& p);
+
+}  // namespace mural::cell

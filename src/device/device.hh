@@ -1,0 +1,40 @@
+// Device sweeps and threshold extraction on the kit's BSIM-CMG cards.
+//
+// Threshold rule (constant current): |Vth| is the |Vgs| at which |Id| reaches
+//   I_crit = 100 nA * W_eff / L,  W_eff = nfin * (2*hfin + tfin),
+// at |Vds| = 50 mV, with hfin, tfin and l read from the model card. Interpolated in log|Id|.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "kit/kit.hh"
+#include "spice/cache.hh"
+
+namespace mural::device {
+
+struct Sweep {
+  std::string model, corner;
+  int nfin = 1;
+  double vds = 0;      // volts, signed (negative for pMOS)
+  double temp_c = 25;  // SPICE .temp, Celsius
+  double vshift = 0;   // DC source in series with the gate
+  std::vector<double> vg, id;
+};
+
+struct Context {
+  const kit::Kit& kit;
+  const spice::Cache& cache;
+  std::string fail_dir;
+};
+
+bool is_pmos(const std::string& model);
+// Id-Vgs from 0 to +-vdd_max in 5 mV steps.
+Sweep idvg(const Context& ctx, const std::string& model, const std::string& corner, int nfin, double vds_abs,
+           double temp_c, double vshift, double vdd_max);
+double i_crit(const kit::Kit& kit, const std::string& corner, const std::string& model, int nfin);
+// |Vth| by the rule above.
+double vth(const Context& ctx, const Sweep& s);
+// Gate oxide capacitance per area (F/m^2) from the card: epsrox * eps0 / eot.
+double cox(const kit::Kit& kit, const std::string& corner, const std::string& model);
+
+}  // namespace mural::device

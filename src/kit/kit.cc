@@ -1,0 +1,212 @@
+#include "kit/kit.hh"
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+namespace fs = std::filesystem;
+
+namespace mural::kit {
+namespace {
+
+std::string slurp(const std::string& path) {
+  std::ifstream f(path);
+  if (!f) throw NoKit("nokit: cannot read " + path);
+  std::stringstream ss;
+  ss << f.rdbuf();
+  return ss.str();
+}
+
+std::vector<std::string> split_ws(const std::string& s) {
+  std::istringstream in(s);
+  std::vector<std::string> out;
+  for (std::string t; in >> t;) out.push_back(t);
+  return out;
+}
+
+std::string lower(std::string s) {
+  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
+}
+
+// Drops Calibre's "$X=..." style annotations, which ngspice would misread.
+std::string strip_dollar(const std::string& line) {
+  std::string out;
+  for (auto& tok : split_ws(line))
+    if (tok[0] != '$') out += (out.empty() ? "" : " ") + tok;
+  return out;
+}
+
+double param_value(const std::vector<std::string>& toks, const std::string& key) {
+  for (auto& t : toks) {
+    auto eq = t.find('=');
+    if (eq != std::string::npos && lower(t.substr(0, eq)) == key) return std::stod(t.substr(eq + 1));
+  }
+  return NAN;
+}
+
+}  // namespace
+
+std::string default_root() {
+  const char* p = std::getenv("PDK_ROOT");
+  if (!p || !*p) throw NoKit("nokit: PDK_ROOT is not set");
+  return std::string(p) + "/asap7";
+}
+
+Kit::Kit(std::string root, std::string flavour) : root_(std::move(root)), flavour_(std::move(flavour)) {
+  if (!fs::is_directory(root_)) throw NoKit("nokit: kit path " + root_ + " does not exist");
+  for (const std::string& need : {osdi(), netlist_path(), root_ + "/models/ngspice/7nm_TT.pm"})
+    if (!fs::is_regular_file(need)) throw NoKit("nokit: " + root_ + " holds no ASAP7 (missing " + need + ")");
+}
+
+std::string Kit::osdi() const { return root_ + "/models/osdi/bsimcmg.osdi"; }
+std::string Kit::netlist_path() const { return root_ + "/netlist/asap7sc7p5t_28_" + flavour_ + ".sp"; }
+
+const std::string& Kit::model_card(const std::string& corner) const {
+  auto it = cards_.find(corner);
+  if (it != cards_.end()) return it->second;
+  const std::string path = root_ + "/models/ngspice/7nm_" + corner + ".pm";
+  if (!fs::is_regular_file(path)) throw NoKit("nokit: no model card for corner " + corner + " at " + path);
+  return cards_[corner] = slurp(path);
+}
+
+double Kit::model_param(const std::string& corner, const std::string& model, const std::string& param) const {
+  std::istringstream in(model_card(corner));
+  bool inside = false;
+  for (std::string l; std::getline(in, l);) {
+    if (!l.empty() && l[0] == '+') l[0] = ' ';
+    for (auto& ch : l)
+      if (ch == '=') ch = ' ';
+    auto toks = split_ws(l);
+    if (toks.empty() || toks[0][0] == '*') continue;
+    if (lower(toks[0]) == ".model") {
+      inside = toks.size() > 1 && lower(toks[1]) == lower(model);
+      continue;
+    }
+    if (!inside) continue;
+    for (size_t i = 0; i + 1 < toks.size(); i += 2)
+      if (lower(toks[i]) == lower(param)) return std::stod(toks[i + 1]);
+  }
+  throw NoKit("nokit: parameter " + param + " of model " + model + " not in corner " + corner);
+}
+
+CellNetlist Kit::cell(const std::string& name) const {
+  if (joined_.empty()) {
+    std::istringstream in(slurp(netlist_path()));
+    for (std::string l; std::getline(in, l);) {
+      if (!l.empty() && l[0] == '+' && !joined_.empty())
+        joined_.back() += " " + l.substr(1);
+      else
+        joined_.push_back(l);
+    }
+  }
+  CellNetlist c;
+  c.name = name;
+  const std::string pm = "PM_" + name + "%";
+  bool keep = false, top = false;
+  for (auto& raw : joined_) {
+    auto toks = split_ws(raw);
+    if (toks.empty() || toks[0][0] == '*') continue;
+    if (lower(toks[0]) == ".subckt" && toks.size() > 1) {
+      keep = toks[1] == name || toks[1].rfind(pm, 0) == 0;
+      top = toks[1] == name;
+      if (top) c.ports.assign(toks.begin() + 2, toks.end());
+    }
+    if (!keep) continue;
+    std::string line = strip_dollar(raw);
+    if (top && (toks[0][0] == 'M' || toks[0][0] == 'm')) {
+      Device d;
+      d.name = toks[0];
+      d.drain = toks[1];
+      d.gate = toks[2];
+      d.source = toks[3];
+      d.bulk = toks[4];
+      d.model = toks[5];
+      d.l = param_value(toks, "l");
+      d.nfin = static_cast<int>(param_value(toks, "nfin"));
+      if (std::isnan(d.l) || d.nfin <= 0) throw NoKit("nokit: device " + d.name + " of " + name + " lacks L or nfin");
+      c.devices.push_back(d);
+      line.clear();  // written from the Device record by apply()
+    }
+    if (!line.empty()) c.lines.push_back(line);
+    if (lower(toks[0]) == ".ends") keep = top = false;
+  }
+  if (c.ports.empty()) throw NoKit("nokit: cell " + name + " not in " + netlist_path());
+  return apply(c, {});
+}
+
+double Kit::cell_area(const std::string& name) const {
+  const char* fh = std::getenv("FLOW_HOME");
+  if (!fh) return NAN;
+  const std::string lef = std::string(fh) + "/platforms/asap7/lef/asap7sc7p5t_28_" + flavour_ + "_1x_220121a.lef";
+  std::ifstream f(lef);
+  bool in = false;
+  for (std::string l; std::getline(f, l);) {
+    auto t = split_ws(l);
+    if (t.size() >= 2 && t[0] == "MACRO") in = t[1] == name;
+    if (in && t.size() >= 4 && t[0] == "SIZE") return std::stod(t[1]) * std::stod(t[3]);
+  }
+  return NAN;
+}
+
+std::string CellNetlist::text() const {
+  std::string s;
+  for (auto& l : lines) s += l + "\n";
+  return s;
+}
+
+CellNetlist apply(const CellNetlist& cell, const Edits& edits) {
+  auto check = [&](const std::string& dev) {
+    for (auto& d : cell.devices)
+      if (d.name == dev) return;
+    throw std::runtime_error("edit names device " + dev + " which " + cell.name + " lacks");
+  };
+  for (auto& e : edits.gate_shift) check(e.first);
+  for (auto& e : edits.l_scale) check(e.first);
+  CellNetlist out = cell;
+  out.lines.clear();
+  // Rebuild: everything up to the top subckt header, then devices, then the rest.
+  bool in_top = false;
+  for (auto& l : cell.lines) {
+    // skip previously generated device/shift lines
+    if (in_top && (l.rfind("N", 0) == 0 || l.rfind("VNBTI_", 0) == 0)) continue;
+    out.lines.push_back(l);
+    auto toks = split_ws(l);
+    if (toks.size() > 1 && lower(toks[0]) == ".subckt" && toks[1] == cell.name) {
+      in_top = true;
+      for (auto& d : cell.devices) {
+        std::string gate = d.gate;
+        auto gs = edits.gate_shift.find(d.name);
+        if (gs != edits.gate_shift.end() && gs->second != 0.0) {
+          gate = d.gate + "_nbti_" + d.name;
+          char v[64];
+          std::snprintf(v, sizeof v, "%.9g", gs->second);
+          // V(gate_int) - V(gate) = shift: a positive shift makes a pMOS harder to turn on.
+          out.lines.push_back("VNBTI_" + d.name + " " + gate + " " + d.gate + " DC " + v);
+        }
+        double l = d.l;
+        auto ls = edits.l_scale.find(d.name);
+        if (ls != edits.l_scale.end()) l *= ls->second;
+        char buf[256];
+        std::snprintf(buf, sizeof buf, "N%s %s %s %s %s %s l=%.9g nfin=%d", d.name.c_str(), d.drain.c_str(),
+                      gate.c_str(), d.source.c_str(), d.bulk.c_str(), d.model.c_str(), l, d.nfin);
+        out.lines.push_back(buf);
+      }
+    }
+    if (!toks.empty() && lower(toks[0]) == ".ends") in_top = false;
+  }
+  return out;
+}
+
+std::string write_ready(const CellNetlist& cell, const std::string& dir) {
+  fs::create_directories(dir);
+  const std::string path = dir + "/" + cell.name + ".sp";
+  std::ofstream(path) << "* " << cell.name << ": ngspice-ready form written by mural from the kit's extracted netlist\n"
+                      << cell.text();
+  return path;
+}
+
+}  // namespace mural::kit

@@ -1,0 +1,67 @@
+// ASAP7 kit adapter: finds the kit, reads model cards once per corner, and turns the
+// extracted .sp cell netlists into the form ngspice wants (N-prefixed OSDI instances,
+// nfin without W=, no Calibre $-annotations).
+#pragma once
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace mural::kit {
+
+// Raised for a kit path that does not exist or holds no ASAP7; what() starts with "nokit".
+class NoKit : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+struct Device {
+  std::string name;   // instance name as in the kit, e.g. "M23"
+  std::string drain, gate, source, bulk, model;
+  double l = 0;       // metres
+  int nfin = 0;
+};
+
+struct CellNetlist {
+  std::string name;
+  std::vector<std::string> ports;    // subckt port order
+  std::vector<Device> devices;       // transistors of the top subckt
+  std::vector<std::string> lines;    // ngspice-ready: parasitic subckts then the cell subckt
+  std::string text() const;
+};
+
+// Per-transistor edits for ageing and for planted faults.
+struct Edits {
+  std::map<std::string, double> gate_shift;  // device -> DC volts in series with its gate (+ = weaker pMOS)
+  std::map<std::string, double> l_scale;     // device -> factor on its length
+};
+
+class Kit {
+ public:
+  // root is $PDK_ROOT/asap7 (or any folder with the same layout). Throws NoKit.
+  explicit Kit(std::string root, std::string flavour = "R");
+  const std::string& root() const { return root_; }
+  const std::string& flavour() const { return flavour_; }
+  std::string osdi() const;
+  std::string netlist_path() const;  // extracted .sp of this flavour
+  // Model card text of a corner (TT, FF, SS), read from disk once per process.
+  const std::string& model_card(const std::string& corner) const;
+  // One model's parameter from a corner's card (e.g. "pmos_rvt", "eot").
+  double model_param(const std::string& corner, const std::string& model, const std::string& param) const;
+  CellNetlist cell(const std::string& name) const;
+  // Cell area (um^2) from the platform LEF SIZE, when $FLOW_HOME is set; NaN otherwise.
+  double cell_area(const std::string& name) const;
+
+ private:
+  std::string root_, flavour_;
+  mutable std::map<std::string, std::string> cards_;
+  mutable std::vector<std::string> joined_;  // netlist with continuations joined, read once
+};
+
+CellNetlist apply(const CellNetlist& cell, const Edits& edits);
+// Writes the ngspice-ready subckt into dir/<cell>.sp (run folder, outside the sources).
+std::string write_ready(const CellNetlist& cell, const std::string& dir);
+// Default kit root: $PDK_ROOT/asap7. Throws NoKit when PDK_ROOT is unset.
+std::string default_root();
+
+}  // namespace mural::kit

@@ -1,0 +1,204 @@
+# Mural: NBTI lifetime of tests/cases/pipeline.v from the per-scenario
+# Liberty libraries, with OpenSTA multi-corner analysis (one corner per age).
+#
+# Inputs, as Tcl globals set before this file is sourced, else environment:
+#   ::libdir         dir with mural_TT_<scenario>.lib     (env MURAL_LIBDIR)
+#   ::outdir         output dir, created if needed        (env MURAL_OUTDIR)
+#   ::clock_slew_ps  clock transition at clk, ps          (env MURAL_CLOCK_SLEW_PS, default 20)
+# Run:  tests/signoff/sta_lifetime.sh LIBDIR OUTDIR [CLOCK_SLEW_PS]
+#   or  MURAL_LIBDIR=... MURAL_OUTDIR=... sta -no_init -exit sta/lifetime.tcl
+#   or  a wrapper file:  set ::libdir ...; set ::outdir ...; source sta/lifetime.tcl
+#
+# Definitions (ideal clock, zero latency, launch edge at r_i/CLK at t = 0):
+#   A(c)   worst register-to-register data arrival at r_j/D in corner c
+#   S(c)   library setup time at that endpoint (0 if the Liberty has no setup_rising)
+#   D(c) = A(c) + S(c)  (the "path delay" the clock must cover; slack = period - D)
+#   period = 1.15 * D(fresh)                  (the 15 % guard band)
+#   lifetime: age t where D(t) = 1.15 * D(fresh), i.e. slack(t) = 0, interpolated
+#   linearly in t^(1/6) (NBTI dVth ~ t^(1/6)) between the available ages.
+#
+# Registers without a setup_rising arc: OpenSTA then has no timing check at D,
+# so r*/D are path ends but unconstrained ("No paths found"; all_registers
+# -data_pins is empty).  For that case the SDC adds
+#   set_max_delay <period> -from [all_registers -clock_pins] -to [all_registers]
+# which makes the reg-to-reg paths path-delay endpoints with required = period
+# (setup 0), i.e. the same check as the clock with zero setup.  -to uses the
+# register instances: -to r*/D pins works too but warns "is not a valid endpoint"
+# (1551) because the pins carry no check.  With setup arcs the clock alone
+# constrains D (required = period - setup) and no exception is written.
+# No input/output delays are set, so only reg-to-reg paths are constrained.
+
+set sta_dir [file dirname [file normalize [info script]]]
+set netlist [file join $sta_dir .. tests cases pipeline.v]
+set scenarios {fresh wc_1mo wc_1y wc_10y}
+array set age_s {fresh 0 wc_1mo 2629800 wc_1y 31557600 wc_10y 315576000}
+set guard 1.15
+
+proc die {msg} { puts "Error: lifetime.tcl: $msg"; exit 1 }
+proc ps {t} { format %.3f [expr {$t * 1e12}] }
+
+foreach {var envvar default} {libdir MURAL_LIBDIR {} outdir MURAL_OUTDIR {} \
+                                clock_slew_ps MURAL_CLOCK_SLEW_PS 20} {
+  if {![info exists ::$var]} {
+    if {[info exists ::env($envvar)]} { set ::$var $::env($envvar) } \
+    elseif {$default != {}} { set ::$var $default } \
+    else { die "set ::$var or env $envvar" }
+  }
+}
+file mkdir $::outdir
+
+# ---- libraries and design ----
+define_corners {*}$scenarios
+foreach c $scenarios {
+  set lib [file join $::libdir mural_TT_$c.lib]
+  if {![file readable $lib]} { die "missing Liberty $lib" }
+  set n [llength [get_libs -quiet *]]
+  read_liberty -corner $c $lib
+  if {[llength [get_libs -quiet *]] != $n + 1} { die "read_liberty $lib failed" }
+}
+if {![file readable $netlist]} { die "missing netlist $netlist" }
+read_verilog $netlist
+if {![link_design pipeline]} { die "link_design pipeline failed" }
+foreach inst [get_cells *] {
+  if {[get_property $inst liberty_cell] in {{} NULL}} {
+    die "[get_full_name $inst] ([get_property $inst ref_name]) has no Liberty cell"
+  }
+}
+set has_setup [expr {[llength [all_registers -data_pins]] > 0}]
+
+# ---- constraints ----
+proc write_sdc_file {file period} {
+  set f [open $file w]
+  puts $f "# Mural pipeline constraints (written by sta/lifetime.tcl), time unit ps"
+  puts $f "create_clock -name clk -period $period \[get_ports clk\]"
+  puts $f "set_clock_transition $::clock_slew_ps \[get_clocks clk\]"
+  puts $f "set_input_transition $::clock_slew_ps \[get_ports clk\]"
+  if {!$::has_setup} {
+    puts $f "# no setup_rising arcs in the library: constrain reg-to-reg by a path delay"
+    puts $f "set_max_delay $period -from \[all_registers -clock_pins\] -to \[all_registers\]"
+  }
+  close $f
+}
+
+# Worst (smallest slack) constrained max path end in a corner.
+proc worst_path {corner} {
+  set worst {}
+  foreach pe [find_timing_paths -path_delay max -corner $corner -group_path_count 1] {
+    if {[$pe is_unconstrained]} continue
+    if {$worst == {} || [$pe slack] < [$worst slack]} { set worst $pe }
+  }
+  if {$worst == {}} { die "no constrained reg-to-reg path in corner $corner" }
+  return $worst
+}
+
+# Pins of a report_checks -fields {slew input_pins} path: {pin arrival slew edge}...
+proc parse_report_pins {file} {
+  set pins {}
+  set f [open $file r]
+  while {[gets $f line] >= 0} {
+    if {[string match "*data arrival time*" $line]} break
+    if {[regexp {(-?[0-9.]+)\s+-?[0-9.]+\s+(-?[0-9.]+)\s+([v^])\s+(\S+)\s+\(} $line -> slew arr edge pin]} {
+      lappend pins [list $pin $arr $slew [expr {$edge == "^" ? "rise" : "fall"}]]
+    }
+  }
+  close $f
+  return $pins
+}
+
+# (a) provisional clock, far longer than any path
+set p0 10000.0
+write_sdc_file [file join $::outdir pipeline_provisional.sdc] $p0
+read_sdc [file join $::outdir pipeline_provisional.sdc]
+set pe [worst_path fresh]
+# arrival + margin (setup), not p0 - slack: OpenSTA times are floats
+set d_fresh [expr {[$pe data_arrival_time] + [$pe margin]}]
+
+# (b) the real clock
+set period [format %.3f [expr {$guard * $d_fresh * 1e12}]]
+set sdc [file join $::outdir pipeline.sdc]
+write_sdc_file $sdc $period
+read_sdc $sdc
+
+# (c) per-corner worst path
+foreach c $scenarios {
+  set rpt [file join $::outdir sta_$c.rpt]
+  report_checks -path_delay max -corner $c -digits 3 -fields {slew cap input_pins} > $rpt
+  set pe [worst_path $c]
+  set pins [parse_report_pins $rpt]
+  set start($c) [lindex $pins 0 0]
+  set end($c) [get_full_name [get_property $pe endpoint]]
+  set end_edge($c) [expr {[$pe end_transition] == "^" ? "rise" : "fall"}]
+  set arr($c) [$pe data_arrival_time]
+  set slack($c) [$pe slack]
+  set dly($c) [expr {$arr($c) + [$pe margin]}]
+}
+
+# Same path as the worst fresh one, pin by pin, in a corner.
+proc path_pins {corner} {
+  global start end end_edge
+  set rpt [file join $::outdir sta_${corner}_fresh_worst_path.rpt]
+  report_checks -path_delay max -corner $corner -from [get_pins $start(fresh)] \
+    -${end_edge(fresh)}_to [get_pins $end(fresh)] -digits 3 -fields {slew input_pins} > $rpt
+  return [parse_report_pins $rpt]
+}
+
+# (d) lifetime: D(t) crosses guard * D(fresh), linear in t^(1/6)
+set target [expr {$guard * $dly(fresh)}]
+set lifetime {}
+set prev fresh
+foreach c [lrange $scenarios 1 end] {
+  if {$dly($c) >= $target} {
+    set x0 [expr {pow($age_s($prev), 1.0/6)}]
+    set x1 [expr {pow($age_s($c), 1.0/6)}]
+    set x [expr {$x0 + ($target - $dly($prev)) / ($dly($c) - $dly($prev)) * ($x1 - $x0)}]
+    set lifetime [expr {pow($x, 6)}]
+    set cross [list $prev $c]
+    break
+  }
+  set prev $c
+}
+
+# (e) reports
+set f [open [file join $::outdir lifetime.txt] w]
+puts $f "Mural NBTI lifetime of pipeline (OpenSTA, ideal clock, clock slew $::clock_slew_ps ps)"
+puts $f "setup arcs in library: [expr {$has_setup ? {yes} : {no (reg-to-reg set_max_delay = period)}}]"
+puts $f "fresh worst path delay D = arrival + setup = [ps $d_fresh] ps"
+puts $f "clock period = $guard x D = $period ps"
+puts $f ""
+puts $f [format "%-8s %10s %11s %8s %9s %8s %9s  %s" \
+           corner age_s arrival_ps arr_+% D_ps D_+% slack_ps path]
+foreach c $scenarios {
+  puts $f [format "%-8s %10d %11s %8.2f %9s %8.2f %9s  %s -> %s" $c $age_s($c) \
+             [ps $arr($c)] [expr {100.0 * ($arr($c) / $arr(fresh) - 1)}] \
+             [ps $dly($c)] [expr {100.0 * ($dly($c) / $dly(fresh) - 1)}] \
+             [ps $slack($c)] $start($c) $end($c)]
+}
+puts $f ""
+if {$lifetime == {}} {
+  puts $f "lifetime: beyond 10 years (D stays below $guard x fresh up to [lindex $scenarios end])"
+} else {
+  puts $f [format "lifetime: %.4g s = %.3f years (D reaches %.2f x fresh between %s and %s, interpolated in t^(1/6))" \
+             $lifetime [expr {$lifetime / 31557600.0}] $guard {*}$cross]
+}
+close $f
+
+set f [open [file join $::outdir paths.txt] w]
+puts $f "# Mural pipeline STA paths, times in ps. corner lines: worst reg-to-reg path per corner;"
+puts $f "# pin lines: the worst fresh path, pin by pin, in corners fresh and wc_10y."
+foreach c $scenarios {
+  puts $f "corner=$c arrival_ps=[ps $arr($c)] startpoint=$start($c) endpoint=$end($c) slack_ps=[ps $slack($c)]"
+}
+foreach c {fresh wc_10y} {
+  foreach p [path_pins $c] {
+    lassign $p pin a s e
+    puts $f "corner=$c pin=$pin arrival_ps=$a slew_ps=$s edge=$e"
+  }
+}
+if {$lifetime == {}} {
+  puts $f "lifetime_s=beyond_10y period_ps=$period"
+} else {
+  puts $f "lifetime_s=[format %.6g $lifetime] period_ps=$period"
+}
+close $f
+
+puts "lifetime.tcl: period $period ps, lifetime [expr {$lifetime == {} ? {beyond 10 years} : [format {%.4g s} $lifetime]}], outputs in $::outdir"

@@ -1,0 +1,83 @@
+# Synthetic test input for the Mural STA scripts only: writes made-up
+# mural_TT_<scenario>.lib (INVx1 + DFFHQNx1, ASAP7 pin names, ps/fF) into $dir.
+# Every delay, slew and constraint is scaled by k = 1 + 0.0096 t^(1/6), so
+# the 10-year corner is about 25 % slower than fresh.  Not a real library.
+proc synth_table {name tmpl base a b} {
+  upvar k k
+  set idx1 {5 10 20 40 80 160 320}
+  set idx2 [expr {[string match constraint* $tmpl] ? $idx1 : {0.72 1.44 2.88 5.76 11.52 23.04 46.08}}]
+  set rows {}
+  foreach x $idx1 {
+    set row {}
+    foreach y $idx2 { lappend row [format %.4f [expr {$k * ($base + $a * $x + $b * $y)}]] }
+    lappend rows "\"[join $row {, }]\""
+  }
+  return "        $name ($tmpl) {\n          index_1 (\"[join $idx1 {, }]\");\n          index_2 (\"[join $idx2 {, }]\");\n          values ([join $rows {, }]);\n        }\n"
+}
+
+proc synth_libs {dir with_setup} {
+  file mkdir $dir
+  foreach {sc t} {fresh 0 wc_1mo 2629800 wc_1y 31557600 wc_10y 315576000} {
+    set k [expr {1 + 0.0096 * pow($t, 1.0/6)}]
+    set pg "    pg_pin (VDD) { pg_type : primary_power; voltage_name : \"VDD\"; }\n    pg_pin (VSS) { pg_type : primary_ground; voltage_name : \"VSS\"; }\n"
+    set tr [synth_table rise_transition delay_template_7x7 6 0.05 3.0]
+    append tr [synth_table fall_transition delay_template_7x7 6 0.05 3.0]
+    set f [open [file join $dir mural_TT_$sc.lib] w]
+    puts $f "/* synthetic test input for the Mural STA scripts only, made-up numbers */
+library (mural_TT_$sc) {
+  delay_model : table_lookup;
+  time_unit : \"1ps\";
+  voltage_unit : \"1V\";
+  current_unit : \"1mA\";
+  pulling_resistance_unit : \"1kohm\";
+  leakage_power_unit : \"1pW\";
+  capacitive_load_unit (1,ff);
+  voltage_map (VDD, 0.7);
+  voltage_map (VSS, 0);
+  input_threshold_pct_rise : 50; input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50; output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 10; slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_rise : 90; slew_upper_threshold_pct_fall : 90;
+  nom_process : 1; nom_temperature : 25; nom_voltage : 0.7;
+  lu_table_template (delay_template_7x7) {
+    variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
+    index_1 (\"5, 10, 20, 40, 80, 160, 320\"); index_2 (\"0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08\");
+  }
+  lu_table_template (constraint_template_7x7) {
+    variable_1 : constrained_pin_transition; variable_2 : related_pin_transition;
+    index_1 (\"5, 10, 20, 40, 80, 160, 320\"); index_2 (\"5, 10, 20, 40, 80, 160, 320\");
+  }
+  cell (INVx1_ASAP7_75t_R) {
+    area : 0.04374;
+$pg    pin (A) { direction : input; capacitance : 0.63; }
+    pin (Y) {
+      direction : output; function : \"!A\"; max_capacitance : 46.08;
+      timing () {
+        related_pin : \"A\"; timing_sense : negative_unate; timing_type : combinational;
+[synth_table cell_rise delay_template_7x7 9 0.12 2.1][synth_table cell_fall delay_template_7x7 7 0.12 2.1]$tr      }
+    }
+  }
+  cell (DFFHQNx1_ASAP7_75t_R) {
+    area : 0.2916;
+$pg    ff (IQN,IQNN) { clocked_on : \"CLK\"; next_state : \"!D\"; }
+    pin (CLK) { direction : input; clock : true; capacitance : 0.47; }
+    pin (QN) {
+      direction : output; function : \"IQN\"; max_capacitance : 46.08;
+      timing () {
+        related_pin : \"CLK\"; timing_sense : non_unate; timing_type : rising_edge;
+[synth_table cell_rise delay_template_7x7 45 0.12 2.1][synth_table cell_fall delay_template_7x7 40 0.12 2.1]$tr      }
+    }
+    pin (D) {
+      direction : input; capacitance : 0.56;"
+    if {$with_setup} {
+      foreach {type base a b} {setup_rising 12 0.1 -0.02 hold_rising -3 0.05 0.03} {
+        puts $f "      timing () {\n        related_pin : \"CLK\"; timing_type : $type;"
+        puts -nonewline $f [synth_table rise_constraint constraint_template_7x7 $base $a $b]
+        puts -nonewline $f [synth_table fall_constraint constraint_template_7x7 $base $a $b]
+        puts $f "      }"
+      }
+    }
+    puts $f "    }\n  }\n}"
+    close $f
+  }
+}

@@ -1,0 +1,4 @@
+library (broken) {
+  cell (X) {
+    area : 1 }
+}

@@ -1,0 +1,6 @@
+library (broken) {
+  cell (X) {
+    area : 1;
+    pin (A) {
+      direction : input;
+  }

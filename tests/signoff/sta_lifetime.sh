@@ -1,0 +1,47 @@
+#!/bin/sh
+# Usage: tests/signoff/sta_lifetime.sh LIBDIR OUTDIR [CLOCK_SLEW_PS]
+# Runs sta/lifetime.tcl on LIBDIR/mural_TT_{fresh,wc_1mo,wc_1y,wc_10y}.lib, writes
+# OUTDIR/{pipeline.sdc,sta_<corner>.rpt,lifetime.txt,paths.txt,sta_lifetime.log}
+# and fails if sta fails, its log has a Warning/Error line, or the outputs are malformed.
+set -u
+[ $# -ge 2 ] && [ $# -le 3 ] || { echo "usage: $0 LIBDIR OUTDIR [CLOCK_SLEW_PS]" >&2; exit 2; }
+root=$(cd "$(dirname "$0")/../.." && pwd)
+libdir=$1; out=$2; slew=${3:-20}
+mkdir -p "$out" || exit 1
+log=$out/sta_lifetime.log
+fail() { echo "FAIL: $*" >&2; exit 1; }
+
+cat > "$out/run_lifetime.tcl" <<TCL
+set ::libdir {$libdir}
+set ::outdir {$out}
+set ::clock_slew_ps $slew
+source {$root/sta/lifetime.tcl}
+TCL
+${STA:-sta} -no_init -no_splash -exit "$out/run_lifetime.tcl" > "$log" 2>&1
+rc=$?
+nwarn=$(grep -c '^Warning' "$log"); nerr=$(grep -c '^Error' "$log")
+echo "sta_lifetime: $nwarn warnings, $nerr errors, sta exit $rc (log $log)"
+if [ $rc -ne 0 ] || [ "$nwarn" -ne 0 ] || [ "$nerr" -ne 0 ]; then
+  grep '^Warning\|^Error' "$log" >&2; fail "sta/lifetime.tcl"
+fi
+
+for f in pipeline.sdc lifetime.txt paths.txt sta_fresh.rpt sta_wc_1mo.rpt sta_wc_1y.rpt sta_wc_10y.rpt; do
+  [ -s "$out/$f" ] || fail "$out/$f missing or empty"
+done
+grep -q '^lifetime: ' "$out/lifetime.txt" || fail "no lifetime line in lifetime.txt"
+
+num='-\{0,1\}[0-9][0-9]*\.[0-9][0-9]*'
+for c in fresh wc_1mo wc_1y wc_10y; do
+  n=$(grep -c "^corner=$c arrival_ps=$num startpoint=[^ ]*/[^ ]* endpoint=[^ ]*/[^ ]* slack_ps=$num\$" "$out/paths.txt")
+  [ "$n" -eq 1 ] || fail "paths.txt: expected 1 well-formed corner line for $c, found $n"
+done
+for c in fresh wc_10y; do
+  n=$(grep -c "^corner=$c pin=[^ ]* arrival_ps=$num slew_ps=$num edge=\(rise\|fall\)\$" "$out/paths.txt")
+  [ "$n" -ge 2 ] || fail "paths.txt: fewer than 2 well-formed pin lines for $c"
+  echo "ok: paths.txt $c: $n pin lines"
+done
+grep -q "^lifetime_s=\($num\|[0-9.e+]*\|beyond_10y\) period_ps=$num\$" "$out/paths.txt" || fail "paths.txt: bad lifetime_s line"
+bad=$(grep -v '^#' "$out/paths.txt" | grep -vc '^corner=\|^lifetime_s=')
+[ "$bad" -eq 0 ] || fail "paths.txt: $bad unexpected lines"
+sed -n '/^corner /,$p' "$out/lifetime.txt"
+echo "PASS: sta_lifetime"
