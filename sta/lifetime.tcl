@@ -5,6 +5,7 @@
 #   ::libdir         dir with mural_TT_<scenario>.lib     (env MURAL_LIBDIR)
 #   ::outdir         output dir, created if needed        (env MURAL_OUTDIR)
 #   ::clock_slew_ps  clock transition at clk, ps          (env MURAL_CLOCK_SLEW_PS, default 20)
+#   ::wire_ff        lumped wire load on each internal net, fF (env MURAL_WIRE_FF, default 1.0)
 # Run:  tests/signoff/sta_lifetime.sh LIBDIR OUTDIR [CLOCK_SLEW_PS]
 #   or  MURAL_LIBDIR=... MURAL_OUTDIR=... sta -no_init -exit sta/lifetime.tcl
 #   or  a wrapper file:  set ::libdir ...; set ::outdir ...; source sta/lifetime.tcl
@@ -38,7 +39,8 @@ proc die {msg} { puts "Error: lifetime.tcl: $msg"; exit 1 }
 proc ps {t} { format %.3f [expr {$t * 1e12}] }
 
 foreach {var envvar default} {libdir MURAL_LIBDIR {} outdir MURAL_OUTDIR {} \
-                                clock_slew_ps MURAL_CLOCK_SLEW_PS 20} {
+                                clock_slew_ps MURAL_CLOCK_SLEW_PS 20 \
+                                wire_ff MURAL_WIRE_FF 1.0} {
   if {![info exists ::$var]} {
     if {[info exists ::env($envvar)]} { set ::$var $::env($envvar) } \
     elseif {$default != {}} { set ::$var $default } \
@@ -73,6 +75,9 @@ proc write_sdc_file {file period} {
   puts $f "create_clock -name clk -period $period \[get_ports clk\]"
   puts $f "set_clock_transition $::clock_slew_ps \[get_clocks clk\]"
   puts $f "set_input_transition $::clock_slew_ps \[get_ports clk\]"
+  # A lumped wire on every internal net; decks/pipeline_path.sp puts the same capacitor on
+  # each net, so OpenSTA and the transistor-level run see the same loads.
+  puts $f "set_load $::wire_ff \[get_nets {n1_* n2_*}\]"
   if {!$::has_setup} {
     puts $f "# no setup_rising arcs in the library: constrain reg-to-reg by a path delay"
     puts $f "set_max_delay $period -from \[all_registers -clock_pins\] -to \[all_registers\]"

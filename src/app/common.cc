@@ -23,7 +23,7 @@ std::string get(const Options& o, const std::string& k, const std::string& dflt)
 }
 
 Env::Env(const Options& o)
-    : run(need(o, "run")), kit(get(o, "kit", kit::default_root())), cache(get(o, "cache", need(o, "run") + "/cache")) {}
+    : run(need(o, "run")), kit(o.count("kit") ? o.at("kit") : kit::default_root()), cache(get(o, "cache", need(o, "run") + "/cache")) {}
 void Env::start_spice() { spice::Session::instance().load_osdi(kit.osdi()); }
 
 void write_file(const std::string& path, const std::string& text) {

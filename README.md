@@ -1,0 +1,90 @@
+# Mural
+
+Mural characterises ASAP7 standard cells with ngspice and writes the timing models that
+OpenSTA and Yosys read. One chain a student can follow end to end:
+
+    a threshold shift in one fin  ->  a slower flip-flop  ->  a failing path in STA
+
+C++17 on Eigen, GoogleTest and libngspice through its shared API (output, status, exit,
+data and init-data callbacks; vectors stream into memory, no raw files). Job control is make.
+
+## Two commands
+
+On a fresh machine of the `chip` kind (kit in `$PDK_ROOT/asap7`, flow in `$FLOW_HOME`):
+
+    make          # set-up, build, and the main job on the default kit
+    make test     # the same, then every unit test and sign-off check (ctest)
+
+`make` installs what is missing from Debian (`scripts/setup.sh`), builds, and runs the chain
+into `run/`: device sweep and threshold, NBTI shifts, cell characterisation per scenario,
+one Liberty file per cell, corner and scenario, merged per scenario, OpenSTA lifetime
+report, transistor-level path check, planted faults, and `run/report.md` with every figure.
+`.ci/run` calls `make test` and prints `UNMET.md`. Variables: `RUN=`, `KIT=`, `JOBS=`,
+`VALIDATE=` (off-grid check points per arc and scenario, default 4).
+
+Packages: GoogleTest is Debian's `libgtest-dev` 1.16, Eigen is `libeigen3-dev` 3.4, and
+libngspice is the kit's ngspice-45 build in `/usr/local/lib` (Debian's `libngspice0-dev`
+44.2 is installed only where that is absent). zlib reads the shipped `.lib.gz` files.
+
+## The chain (issue 2)
+
+| step | where | what |
+|---|---|---|
+| session | `src/spice/` | one `Session` per process over libngspice; callbacks forward to `this`, C locale around calls, `OMP_NUM_THREADS=1`; loads `bsimcmg.osdi` once. Decks carry the model card and subcircuits inline, so results are cached under a hash of the whole rendered deck (`run/cache`). A failed run throws with cell, arc, corner, scenario and the deck id, and keeps the deck beside the error. |
+| kit adapter | `src/kit/` | reads the extracted `asap7sc7p5t_28_R.sp`, keeps the cell's parasitic subcircuits, writes instances as `N...` with `nfin` and without `W=`, drops Calibre `$` annotations, into `run/kit/`. A missing path or a folder without ASAP7 is `nokit`. Model cards are read once per corner. |
+| device | `src/device/`, `decks/idvg.sp` | Id-Vgs of `pmos_rvt`, 1 fin, TT at the shipped header's nominal temperature. **Threshold rule:** constant current, \|Vth\| = \|Vgs\| where \|Id\| = 100 nA x nfin (2 hfin + tfin) / L at \|Vds\| = 50 mV, with hfin, tfin and L read from the card (336 nA for one fin), interpolated in log\|Id\|. Proof: a DC source in series with the gate (Calimera's method) is recovered within 5 % (test `Device.GateSeriesShiftRecoveredWithinFivePercent`). |
+| ageing | `src/ageing/` | eq. (1) of Rossi et al.: dVth = K_lt sqrt(Cox (Vdd - Vth)) exp(-Ea/kT) alpha^(1/6) t^(1/6), in kelvin, seconds, volts, F/m^2. See *Constants* below. WC (100 C, alpha 0.75) at 1 month, 1 year and 10 years, as one DC source in series with the gate of every pMOS of the cell. |
+| cells | `src/cell/`, `decks/comb_arc.sp`, `decks/ff_arc.sp` | `INVx1_ASAP7_75t_R` A->Y (negative_unate) and `DFFHQNx1_ASAP7_75t_R` CLK->QN (rising_edge): cell_rise, cell_fall, rise_transition, fall_transition on a 3x3 grid; rise/fall pin capacitance from the charge drawn through the pin's source. Linear input ramps sized so their 10-90 % time is the index value. The flop's state is set by a first clock edge with D low (`uic`, no operating point to converge). |
+| Liberty | `src/liberty/` | reader (plain and gzip), header reader, OpenSTA-rule table lookup, writer with one function per group. Units, thresholds, slew derate, nominal PVT and operating conditions come from the shipped Liberty header of the same corner. One file per cell, corner and scenario in `run/char/`; `make` merges them into `run/lib/mural_TT_<scenario>.lib`. Area is from the platform LEF `SIZE`. |
+| STA | `sta/lifetime.tcl`, `tests/cases/pipeline.v` | three DFFHQNx1 with four-INVx1 chains between them, a 1 fF lumped wire on every internal net. OpenSTA multi-corner (one corner per age); clock period = 1.15 x the fresh worst reg-to-reg path; lifetime = age at which the path crosses that 15 % guard band (Calimera), interpolated linearly in t^(1/6). Without setup arcs the reg-to-reg paths are constrained with `set_max_delay` (see the script). |
+
+Grid: slews 10, 40, 160 ps (2nd, 4th, 6th points of the shipped index_1) and loads 0.72, 2.88,
+11.52 fF (1st, 3rd, 5th of index_2), read from the shipped table at run time, so the
+comparison with it needs no interpolation. Check points off the grid are drawn log-uniformly
+inside it with a fixed seed.
+
+### Constants of the ageing model
+
+| constant | value | source |
+|---|---|---|
+| K_lt | 2.7 V^1/2 F^-1/2 s^-1/6 | Rossi et al., text under eq. (1) |
+| exponent | 1/6 on alpha and t | eq. (1) |
+| k | 8.617333262e-5 eV/K | CODATA |
+| Cox | epsrox eps0 / eot = 0.0345 F/m^2 | `pmos_rvt` card of the kit |
+| Vth | \|Vth\| of `pmos_rvt` by the rule above (299 mV) | our own sweep |
+| Vdd | 0.7 V | shipped header, `nom_voltage` |
+| Ea | 0.129 eV, fitted | see below |
+
+The paper gives Ea ~ 0.8 eV, but with K_lt = 2.7 that makes exp(-Ea/kT) about 1e-11 and dVth
+about 1e-10 V: eq. (1) with those constants cannot produce the paper's own Table V. We keep
+K_lt and the 1/6 exponent, fit Ea to Table V's first row (47 mV after a 10 h burn-in at
+105 C, 1.3 V, alpha 1, Vth0 0.5808 V) with the kit's Cox, and recompute the second row as
+the pass mark: 69.0 mV against the printed 70 mV (-1.4 %). With the exponent typed as 1/4
+the same test gives 83.6 mV and fails (ctest `planted_nbti_exponent_quarter`).
+
+## Sign-off checks (ctest after the chain)
+
+| id | check | bound |
+|---|---|---|
+| a | OpenSTA reads every Liberty written (per cell and merged), no error, no warning | clean log |
+| b | Yosys maps `tests/cases/pipeline_rtl.v` with each merged library; only its cells remain | clean log |
+| c-arc | every arc, every scenario, against direct ngspice runs at off-grid points | worst error <= max(5 %, 2 ps) |
+| c-path | pipeline path r1/CLK -> r2/D at transistor level against OpenSTA, fresh and WC 10 y | 10 % |
+| d | fresh tables against the shipped NLDM tables at the grid points, per arc | median <= 10 % |
+| e | planted faults, each caught by a value outside its tolerance on its arc | all caught, control clean |
+
+Planted faults (e): rise and fall swapped on INVx1 A->Y; `time_unit` written as 1ns for
+1ps values on DFFHQNx1; timing_sense positive_unate on INVx1; the length of the flop's
+output pull-up (found from the QN parasitic network: M23) doubled in the netlist. Each is
+planted into a copy of what the chain wrote and judged against the same direct runs.
+
+Yosys note: ABC refuses a Liberty with fewer than three combinational cells, and ours has
+one inverter, so `yosys/map.tcl` maps inverters with `yosys/inv_map.v` and runs
+`abc -liberty` only when other gates remain (none do for this design).
+
+## Layout
+
+`src/` one stage per folder (`spice`, `deck`, `kit`, `device`, `ageing`, `measure`, `cell`,
+`liberty`, `app`); `decks/` SPICE templates; `sta/` OpenSTA Tcl and its golden self-tests;
+`yosys/` mapping scripts; `tests/unit` GoogleTest; `tests/signoff` sign-off wrappers;
+`tests/cases` inputs this project wrote; `reports/` short committed reports.
