@@ -4,7 +4,7 @@
 #
 # Inputs (Tcl globals, or environment if unset):
 #   ::libs     list of Liberty files          (env MURAL_LIBS, space separated)
-#   ::netlist  gate netlist to link           (default tests/cases/pipeline.v)
+#   ::netlist  gate netlist to link, or none  (env MURAL_NETLIST, default tests/cases/pipeline.v)
 # Run:  tests/signoff/sta_read.sh LIB...      (generates the wrapper that sets ::libs)
 
 set sta_dir [file dirname [file normalize [info script]]]
@@ -12,7 +12,10 @@ if {![info exists ::libs]} {
   if {![info exists ::env(MURAL_LIBS)]} { puts "Error: read_libs.tcl: no ::libs / MURAL_LIBS given"; exit 1 }
   set ::libs $::env(MURAL_LIBS)
 }
-if {![info exists ::netlist]} { set ::netlist [file join $sta_dir .. tests cases pipeline.v] }
+if {![info exists ::netlist]} {
+  if {[info exists ::env(MURAL_NETLIST)]} { set ::netlist $::env(MURAL_NETLIST) } \
+  else { set ::netlist [file join $sta_dir .. tests cases pipeline.v] }
+}
 
 set corners {}
 for {set i 0} {$i < [llength $::libs]} {incr i} { lappend corners "c$i" }
@@ -27,6 +30,8 @@ foreach corner $corners lib $::libs {
   puts "liberty $lib: library $name, corner $corner, [llength [get_lib_cells $name/*]] cells"
 }
 
+# A per-cell library cannot link the whole pipeline: "none" reads without linking.
+if {$::netlist eq "none"} { puts "no netlist linked"; return }
 if {![file readable $::netlist]} { puts "Error: read_libs.tcl: cannot read netlist '$::netlist'"; exit 1 }
 read_verilog $::netlist
 if {![link_design pipeline]} { puts "Error: read_libs.tcl: link_design pipeline failed"; exit 1 }
