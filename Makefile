@@ -17,7 +17,7 @@ VALIDATE ?= 4
 CLOCK_SLEW_PS ?= 20
 WIRE_FF ?= 1.0
 
-.PHONY: all setup build chain test unit signoff report clean
+.PHONY: all setup build chain test samples clean
 all: setup
 	$(MAKE) -j$(JOBS) chain
 
@@ -73,3 +73,9 @@ test: all
 
 clean:
 	rm -rf $(BUILD) $(RUN)
+
+# Refresh the committed samples: the merged libraries and the figures report (small text).
+samples: chain
+	mkdir -p reports/liberty
+	cp $(LIBS) reports/liberty/
+	cp $(RUN)/report.md reports/issue2-figures.md
