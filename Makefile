@@ -17,8 +17,17 @@ VALIDATE ?= 4
 CLOCK_SLEW_PS ?= 20
 WIRE_FF ?= 1.0
 
-.PHONY: all setup build chain test samples clean
-all: setup
+# Honest reruns: every result depends on the mural binary (cmake relinks it only when a
+# source changed), the deck templates and the kit's netlist, so a change to any of them
+# makes `make test` characterise afresh instead of judging old outputs.
+DECKS := $(wildcard $(CURDIR)/decks/*.sp $(CURDIR)/decks/*.ctl)
+KIT_NETLIST := $(KIT)/netlist/asap7sc7p5t_28_R.sp
+INPUTS := $(MURAL) $(DECKS) $(KIT_NETLIST)
+# make bench: points per arc (all = the shipped 7x7 index), the same for (a), (b) and (c).
+BENCH_POINTS ?= all
+
+.PHONY: all setup build chain test samples clean bench
+all: build
 	$(MAKE) -j$(JOBS) chain
 
 setup:
@@ -28,19 +37,21 @@ build: setup
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -DMURAL_RUN=$(RUN) >/dev/null
 	cmake --build $(BUILD) -j$(JOBS)
 
-$(MURAL): build
+# Built by `make build`; a chain target asked for alone builds it first.
+$(MURAL):
+	$(MAKE) build
 
 chain: $(RUN)/report.md
 
-$(RUN)/device/dvth.tsv: | build
+$(RUN)/device/dvth.tsv: $(INPUTS)
 	$(MURAL) device --run $(RUN) --kit $(KIT)
 
-$(RUN)/kit/.done: | build
+$(RUN)/kit/.done: $(INPUTS)
 	$(MURAL) kit --run $(RUN) --kit $(KIT) && touch $@
 
 # One Liberty file per cell, corner and scenario.
 define CHAR_RULE
-$(RUN)/char/$(1)_$(CORNER)_$(2).lib: $(RUN)/device/dvth.tsv $(RUN)/kit/.done
+$(RUN)/char/$(1)_$(CORNER)_$(2).lib: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(INPUTS)
 	$(MURAL) char --run $(RUN) --kit $(KIT) --cell $(1) --scenario $(2) --validate $(VALIDATE)
 endef
 $(foreach c,$(CELLS),$(foreach s,$(SCENARIOS),$(eval $(call CHAR_RULE,$(c),$(s)))))
@@ -57,10 +68,10 @@ LIBS := $(foreach s,$(SCENARIOS),$(RUN)/lib/mural_$(CORNER)_$(s).lib)
 $(RUN)/sta/paths.txt: $(LIBS)
 	MURAL_WIRE_FF=$(WIRE_FF) tests/signoff/sta_lifetime.sh $(RUN)/lib $(RUN)/sta $(CLOCK_SLEW_PS)
 
-$(RUN)/path/path.tsv: $(RUN)/sta/paths.txt
+$(RUN)/path/path.tsv: $(RUN)/sta/paths.txt $(INPUTS)
 	$(MURAL) path --run $(RUN) --kit $(KIT) --paths $< --wire-ff $(WIRE_FF)
 
-$(RUN)/faults/faults.tsv: $(foreach c,$(CELLS),$(RUN)/char/$(c)_$(CORNER)_fresh.lib)
+$(RUN)/faults/faults.tsv: $(foreach c,$(CELLS),$(RUN)/char/$(c)_$(CORNER)_fresh.lib) $(INPUTS)
 	$(MURAL) faults --run $(RUN) --kit $(KIT) --validate $(VALIDATE)
 
 $(RUN)/report.md: $(RUN)/path/path.tsv $(RUN)/faults/faults.tsv
@@ -70,6 +81,12 @@ $(RUN)/report.md: $(RUN)/path/path.tsv $(RUN)/faults/faults.tsv
 # Tests: unit tests and sign-off checks, all under ctest (figures judged by mural verify).
 test: all
 	cd $(BUILD) && ctest --output-on-failure -j$(JOBS)
+
+# Issue 5's benchmark: CPU-seconds per point three ways and the accuracy of the fast decks on
+# every point of the shipped index; writes reports/bench.md. Not a timed test: CI only runs
+# it on two points (ctest bench_runs_two_points).
+bench: build
+	scripts/bench.sh $(MURAL) $(RUN)/bench-report $(KIT) $(BENCH_POINTS) reports/bench.md $(CELLS)
 
 clean:
 	rm -rf $(BUILD) $(RUN)

@@ -1,16 +1,18 @@
-* {{cell}}: sequential arc {{related}} -> {{output}} ({{timing_type}}), corner {{corner}}
-* clock slew {{slew_ps}} ps ({{slew_lo}}-{{slew_hi}} of VDD), load {{load_ff}} fF
-* The state is set explicitly: a first clock edge with {{data}} low fixes the flop before
-* the measured edges (uic start, no operating point to converge).
+* {{cell}}: sequential arc {{related}} -> {{output}} ({{timing_type}}), corner {{corner}}, scenario {{scenario}}
+* State {{state}}: every node is held by .ic at its settled voltage from the set-up run
+* (decks/ff_init.sp) while the operating point is solved, so that solve has only the devices'
+* internal nodes left and no bistable latch to resolve; the transient starts from it.
+* Parsed once; each job (decks/edge.ctl, decks/ff_pins.ctl) sets the load and sources with `alter`.
 {{models}}
 {{subckt}}
 .temp {{temp_c}}
+.options {{options}}
 VDD VDD 0 DC {{vdd}}
 VSS VSS 0 DC 0
-V{{related}} {{related}} 0 PWL({{related_pwl}})
-V{{data}} {{data}} 0 PWL({{data_pwl}})
+V{{related}} {{related}} 0 PULSE(0 {{vdd}} 1e-11 1e-11 1e-11 1 2)
+V{{data}} {{data}} 0 PULSE({{d}} {{d}} 1e-11 1e-11 1e-11 1 2)
 XDUT {{ports}} {{cell}}
-CLOAD {{output}} 0 {{load}}
+CLOAD {{output}} 0 1e-15
+{{ic}}
 .save v({{related}}) v({{data}}) v({{output}}) i(V{{related}}) i(V{{data}})
-.tran {{tstep}} {{tstop}} uic
 .end

@@ -124,6 +124,8 @@ int dispatch(const std::string& cmd, const Options& opt) {
   if (cmd == "path") return cmd_path(opt);
   if (cmd == "faults") return cmd_faults(opt);
   if (cmd == "verify") return cmd_verify(opt);
+  if (cmd == "accuracy") return cmd_accuracy(opt);
+  if (cmd == "bench") return cmd_bench(opt);
   throw std::invalid_argument("unknown command " + cmd);
 }
 

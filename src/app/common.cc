@@ -1,7 +1,9 @@
 #include "app/common.hh"
 
 #include <filesystem>
+#include <algorithm>
 #include <fstream>
+#include <random>
 #include <ostream>
 
 #include "ageing/nbti.hh"
@@ -100,7 +102,7 @@ std::string ArcRun::timing_type() const {
 }
 
 ArcRun prepare(const std::string& cell_name) {
-  ArcRun a{cell::spec(cell_name), {}, {}, {}, {}};
+  ArcRun a{cell::spec(cell_name), {}, {}, {}, {}, {}};
   a.shipped_path = cell::shipped_liberty(a.spec.shipped_group, kCorner);
   a.shipped = liberty::parse_file(a.shipped_path);
   a.header = liberty::read_header(cell::shipped_liberty("SEQ", kCorner));
@@ -108,6 +110,7 @@ ArcRun prepare(const std::string& cell_name) {
                                             a.spec.arc.related, a.spec.arc.kind == cell::Kind::RisingEdge ? "rising_edge" : "",
                                             "cell_rise");
   a.grid = cell::choose_grid(t);
+  a.index = {t.index_1, t.index_2};
   return a;
 }
 
@@ -115,11 +118,20 @@ std::string lib_path(const std::string& run, const std::string& cell, const std:
   return run + "/char/" + cell + "_" + kCorner + "_" + scen + ".lib";
 }
 
+std::vector<cell::Point> index_points(const cell::Grid& index, int n, unsigned seed) {
+  std::vector<cell::Point> all;
+  for (double s : index.slews)
+    for (double l : index.loads) all.push_back({s, l});
+  if (n < 0 || n >= static_cast<int>(all.size())) return all;
+  std::mt19937 rng(seed);
+  std::shuffle(all.begin(), all.end(), rng);
+  all.resize(n);
+  return all;
+}
+
 std::vector<cell::Measured> direct_runs(const cell::Context& ctx, const cell::CellSpec& s, const kit::CellNetlist& net,
                                         const std::vector<cell::Point>& pts) {
-  std::vector<cell::Measured> out;
-  for (auto& p : pts) out.push_back(cell::simulate(ctx, s.arc, net, p));
-  return out;
+  return cell::simulate_all(ctx, s.arc, net, pts, false);
 }
 
 }  // namespace mural::app

@@ -45,10 +45,13 @@ struct ArcRun {
   liberty::Group shipped;
   liberty::Header header;
   std::string shipped_path;
+  cell::Grid index;  // the shipped table's whole index (7x7), as read from the shipped file
   std::string timing_type() const;  // "" for combinational, as read_timing_arc wants
 };
 ArcRun prepare(const std::string& cell_name);
 std::string lib_path(const std::string& run, const std::string& cell, const std::string& scen);
+// Points of the shipped index: all of them (n < 0) or a seeded sample of n, without repeats.
+std::vector<cell::Point> index_points(const cell::Grid& index, int n, unsigned seed);
 std::vector<cell::Measured> direct_runs(const cell::Context& ctx, const cell::CellSpec& s,
                                         const kit::CellNetlist& net, const std::vector<cell::Point>& pts);
 
@@ -56,5 +59,7 @@ std::string merge_libraries(const std::vector<std::string>& parts, const std::st
 int cmd_path(const Options& o);
 int cmd_faults(const Options& o);
 int cmd_verify(const Options& o);
+int cmd_accuracy(const Options& o);
+int cmd_bench(const Options& o);
 
 }  // namespace mural::app

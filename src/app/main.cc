@@ -6,6 +6,8 @@
 //   mural path   --run DIR                      pipeline path at transistor level against OpenSTA
 //   mural faults --run DIR                      planted faults, each caught on its arc
 //   mural verify --run DIR --unmet UNMET.md --report FILE
+//   mural accuracy --run DIR --cell C [--points N|all]   fast decks against reference numerics
+//   mural bench  --run DIR --cell C [--points N|all]     CPU-s per point, three ways (make bench)
 #include <cstdio>
 #include <exception>
 #include <map>
@@ -15,7 +17,7 @@
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|faults|verify --run DIR [options]\n");
+    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|faults|verify|accuracy|bench --run DIR [options]\n");
     return 2;
   }
   std::map<std::string, std::string> opt;

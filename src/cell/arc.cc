@@ -1,6 +1,8 @@
 #include "cell/arc.hh"
 
+#include <algorithm>
 #include <cmath>
+#include <map>
 #include <sstream>
 
 #include "deck/template.hh"
@@ -10,28 +12,55 @@ namespace {
 
 using deck::num;
 
+// Edge windows. An edge job ends when its output is within kSettle x VDD of its rail and the
+// input ramp and its charge window are over (ngspice `stop when`); one that has not settled
+// kWindow after its ramp fails. Nothing here sizes a window by a guess of the delay.
+constexpr double kSettle = 0.02;
+constexpr double kLead = 10e-12;          // before the input ramp starts
+constexpr double kChargeWindow = 20e-12;  // pin charge integrated over ramp + this
+constexpr double kWindow = 5e-9;          // limit of an edge's window after its ramp
+constexpr double kStepPerRamp = 0.1;      // tmax = min(tmax_cap, ramp x this)
+constexpr double kTstep = 0.1e-12;        // ngspice's print step: sets its first step only
+// Flop state set-up: clock pulse, data move, then 2 x kInitQuiet of nothing before the end.
+// Every node that ends at a rail (within kSettle x VDD: the storage nodes, the output, the
+// clock buffers) must have moved less than kInitDrift over the last kInitQuiet. A node that
+// ends between the rails is a stack node isolated by an off transistor, which leaks slowly
+// for nanoseconds whatever the window; its value is kept as it is.
+constexpr double kInitEdge = 10e-12, kInitQuiet = 100e-12, kInitDrift = 1e-3;
+
 // Linear ramp whose lo..hi crossing lasts `slew` (times derate): full swing takes slew/(hi-lo).
 double full_ramp(const Corner& c, Edge e, double slew) {
   return slew / c.derate / (c.slew_hi[idx(e)] - c.slew_lo[idx(e)]);
 }
 
-struct Pwl {
-  std::ostringstream s;
-  double level = 0;
-  void start(double v) { s << "0 " << num(v); level = v; }
-  // A ramp to v starting at t lasting len.
-  void ramp(double t, double len, double v) {
-    s << " " << num(t) << " " << num(level) << " " << num(t + len) << " " << num(v);
-    level = v;
-  }
-  std::string str() const { return s.str(); }
-};
+double tmax_for(const Context& ctx, double ramp) { return std::min(ctx.numerics.tmax_cap, ramp * kStepPerRamp); }
 
-std::string tag(const Context& ctx, const ArcSpec& a, const Point& p) {
-  std::ostringstream t;
-  t << "cell " << a.cell << " arc " << a.related << "->" << a.output << " corner " << ctx.corner.name
-    << " scenario " << ctx.scenario << " slew " << p.slew * 1e12 << "ps load " << p.load * 1e15 << "fF";
-  return t.str();
+// One PULSE source as `alter` sets it: v1 -> v2 at td over tr, back over tf after pw.
+struct Pulse {
+  std::string source;
+  double v1, v2, td, tr, tf, pw, per;
+  std::string alter() const {
+    return "alter @" + source + "[pulse] = [ " + num(v1) + " " + num(v2) + " " + num(td) + " " + num(tr) + " " +
+           num(tf) + " " + num(pw) + " " + num(per) + " ]";
+  }
+};
+Pulse level(const std::string& src, double v) { return {src, v, v, kLead, 1e-11, 1e-11, 1, 2}; }
+Pulse edge(const std::string& src, double from, double to, double td, double ramp) {
+  return {src, from, to, td, ramp, ramp, 1, 2};
+}
+
+std::vector<std::string> control_lines(const std::string& text) {
+  std::vector<std::string> out;
+  std::istringstream in(text);
+  for (std::string l; std::getline(in, l);)
+    if (!l.empty() && l[0] != '*') out.push_back(l);
+  return out;
+}
+
+std::string alters(const std::vector<Pulse>& ps) {
+  std::string s;
+  for (auto& p : ps) s += (s.empty() ? "" : "\n") + p.alter();
+  return s;
 }
 
 std::string join(const std::vector<std::string>& v) {
@@ -40,9 +69,239 @@ std::string join(const std::vector<std::string>& v) {
   return s;
 }
 
+std::string tag(const Context& ctx, const ArcSpec& a, const std::string& what) {
+  return "cell " + a.cell + " arc " + a.related + "->" + a.output + " corner " + ctx.corner.name + " scenario " +
+         ctx.scenario + " " + what;
+}
+std::string point_tag(const Point& p) {
+  std::ostringstream t;
+  t << "slew " << p.slew * 1e12 << "ps load " << p.load * 1e15 << "fF";
+  return t.str();
+}
+
+spice::Result run(const Context& ctx, const spice::Job& job, const std::string& t) {
+  if (ctx.record) ctx.record->push_back(job);
+  return spice::run_cached(job, t, ctx.cache, ctx.fail_dir);
+}
+
 // Charge drawn through a source over [t0, t1], as a capacitance against vdd.
 double pin_cap(const spice::Result& r, const std::string& src, double t0, double t1, double vdd) {
   return std::fabs(measure::integrate(r.at("time"), r.at("i(" + src + ")"), t0, t1)) / vdd;
+}
+
+deck::Vars circuit_vars(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net) {
+  const Corner& c = ctx.corner;
+  return {{"cell", a.cell},
+          {"related", a.related},
+          {"output", a.output},
+          {"corner", c.name},
+          {"scenario", ctx.scenario},
+          {"models", ctx.kit.model_card(c.name)},
+          {"subckt", net.text()},
+          {"temp_c", num(c.temp_c)},
+          {"options", ctx.numerics.options},
+          {"vdd", num(c.vdd)},
+          {"ports", join(net.ports)}};
+}
+
+// The job of one measured edge: input `in` ramps from `from` to `to`, the output moves
+// toward its rail `out`.
+struct EdgeJob {
+  spice::Job job;
+  double t0 = 0, ramp = 0;
+};
+EdgeJob edge_job(const Context& ctx, const ArcSpec& a, const std::string& circuit, const Point& p, Edge in, Edge out,
+                 std::vector<Pulse> others = {}) {
+  const double vdd = ctx.corner.vdd, ramp = full_ramp(ctx.corner, in, p.slew);
+  others.insert(others.begin(), in == Edge::Rise ? edge("v" + a.related, 0, vdd, kLead, ramp)
+                                                 : edge("v" + a.related, vdd, 0, kLead, ramp));
+  deck::Vars v{{"load", num(p.load)},
+               {"sources", alters(others)},
+               {"settle_pct", num(kSettle * 100)},
+               {"t_settle_from", num(kLead + ramp + kChargeWindow)},
+               {"output", a.output},
+               {"cmp", out == Edge::Rise ? ">" : "<"},
+               {"settle_level", num(out == Edge::Rise ? (1 - kSettle) * vdd : kSettle * vdd)},
+               {"tstep", num(kTstep)},
+               {"tstop", num(kLead + ramp + kWindow)},
+               {"tmax", num(tmax_for(ctx, ramp))}};
+  return {{circuit, control_lines(deck::render_file("edge.ctl", v))}, kLead, ramp};
+}
+
+// Delay and transition of one settled edge, from the run's own waveforms.
+void measure_edge(const Context& ctx, const ArcSpec& a, const spice::Result& r, const EdgeJob& j, Edge in, Edge out,
+                  const std::string& t, Measured& m) {
+  const Corner& c = ctx.corner;
+  const double vdd = c.vdd;
+  try {
+    if (!r.stopped)
+      throw measure::MeasureError("output did not settle within " + num(kSettle * 100) + " % of its rail " +
+                                  num(kWindow * 1e9) + " ns after the input ramp");
+    const auto& time = r.at("time");
+    const auto& vin = r.at("v(" + a.related + ")");
+    const auto& vout = r.at("v(" + a.output + ")");
+    const double start = measure::at(time, vout, j.t0);
+    if (std::fabs(start - (out == Edge::Rise ? 0 : vdd)) > kSettle * vdd)
+      throw measure::MeasureError("output was at " + num(start) + " V, not at its rail, when the input edge began");
+    const double tin = measure::cross(time, vin, c.in_th[idx(in)] * vdd, in, j.t0);
+    const double tout = measure::cross(time, vout, c.out_th[idx(out)] * vdd, out, j.t0);
+    m.delay[idx(out)] = tout - tin;
+    m.transition[idx(out)] =
+        measure::transition(time, vout, vdd, c.slew_lo[idx(out)], c.slew_hi[idx(out)], out, j.t0, c.derate);
+  } catch (const measure::MeasureError& e) {
+    throw spice::SimError(spice::keep_failed(
+        j.job, ctx.fail_dir,
+        t + ": input " + measure::name(in) + ", output " + measure::name(out) + ": " + e.what() + " [deck " +
+            spice::job_key(j.job, spice::Session::instance().identity()) + "]"));
+  }
+}
+
+std::vector<Measured> simulate_comb(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
+                                    const std::vector<Point>& pts) {
+  auto v = circuit_vars(ctx, a, net);
+  v["ties"] = "";
+  const std::string circuit = deck::render_file("comb_arc.sp", v);
+  std::vector<Measured> out(pts.size());
+  for (size_t i = 0; i < pts.size(); ++i) {
+    out[i].p = pts[i];
+    for (Edge in_e : kEdges) {
+      const Edge out_e = a.output_edge(in_e);
+      const std::string t = tag(ctx, a, point_tag(pts[i]) + " input " + measure::name(in_e));
+      const EdgeJob j = edge_job(ctx, a, circuit, pts[i], in_e, out_e);
+      const auto r = run(ctx, j.job, t);
+      measure_edge(ctx, a, r, j, in_e, out_e, t, out[i]);
+      out[i].related_cap[idx(in_e)] =
+          pin_cap(r, "v" + a.related, j.t0, j.t0 + j.ramp + kChargeWindow, ctx.corner.vdd);
+    }
+  }
+  return out;
+}
+
+// A flop state: data level d at the measured clock edge, the opposite value captured before.
+struct FfState {
+  double d = 0;
+  std::string circuit;
+  Edge out = Edge::Rise;  // the output edge the clock edge produces from this state
+};
+
+FfState ff_state(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, double d) {
+  const double vdd = ctx.corner.vdd, q = d > 0 ? 0 : vdd;
+  auto v = circuit_vars(ctx, a, net);
+  const double ck_r = 2 * kInitEdge, ck_f = ck_r + 10 * kInitEdge, d_at = ck_f + 10 * kInitEdge;
+  const double tstop = d_at + kInitEdge + 2 * kInitQuiet;
+  std::ostringstream ck, dp;
+  ck << "0 0 " << num(ck_r) << " 0 " << num(ck_r + kInitEdge) << " " << num(vdd) << " " << num(ck_f) << " "
+     << num(vdd) << " " << num(ck_f + kInitEdge) << " 0";
+  dp << "0 " << num(q) << " " << num(d_at) << " " << num(q) << " " << num(d_at + kInitEdge) << " " << num(d);
+  v["data"] = a.data;
+  v["q"] = num(q);
+  v["d"] = num(d);
+  v["related_pwl"] = ck.str();
+  v["data_pwl"] = dp.str();
+  v["tstep"] = num(kTstep);
+  v["tstop"] = num(tstop);
+  v["tmax"] = num(ctx.numerics.tmax_cap);
+  const spice::Job init{deck::render_file("ff_init.sp", v), {}};
+  const std::string t = tag(ctx, a, "state set-up " + a.data + "=" + num(d));
+  const auto r = run(ctx, init, t);
+  const auto& time = r.at("time");
+  // Every node voltage at the end, checked quiet over the last kInitQuiet.
+  std::string ic;
+  double worst = 0;
+  std::string worst_node;
+  for (auto& [name, vec] : r.vecs) {
+    if (name.rfind("v(", 0) != 0 || name.find('#') != std::string::npos) continue;  // currents, device-internal
+    const std::string node = name.substr(2, name.size() - 3);
+    const double end = vec.back(), before = measure::at(time, vec, tstop - kInitQuiet);
+    const bool at_rail = std::fabs(end) < kSettle * vdd || std::fabs(end - vdd) < kSettle * vdd;
+    if (at_rail && std::fabs(end - before) > worst) worst = std::fabs(end - before), worst_node = node;
+    if (node == "vdd" || node == "vss" || node == a.related || node == a.data) continue;  // driven by sources
+    ic += ".ic v(" + node + ")=" + num(end) + "\n";
+  }
+  const std::string id = " [deck " + spice::job_key(init, spice::Session::instance().identity()) + "]";
+  if (worst > kInitDrift)
+    throw spice::SimError(spice::keep_failed(init, ctx.fail_dir,
+                                             t + ": state not settled, node " + worst_node + " moved " +
+                                                 num(worst * 1e3) + " mV over the last " + num(kInitQuiet * 1e12) +
+                                                 " ps" + id));
+  const double qo = r.at("v(" + a.output + ")").back();
+  FfState s;
+  s.d = d;
+  if (qo < kSettle * vdd)
+    s.out = Edge::Rise;
+  else if (qo > (1 - kSettle) * vdd)
+    s.out = Edge::Fall;
+  else
+    throw spice::SimError(spice::keep_failed(init, ctx.fail_dir, t + ": output at " + num(qo) +
+                                                                      " V after set-up, not at a rail" + id));
+  v.erase("q");
+  v.erase("related_pwl");
+  v.erase("data_pwl");
+  v.erase("tstep");
+  v.erase("tstop");
+  v.erase("tmax");
+  v["timing_type"] = a.timing_type;
+  v["state"] = a.data + "=" + num(d) + ", output " + measure::name(s.out) + "s at the clock edge";
+  v["ic"] = ic;
+  s.circuit = deck::render_file("ff_arc.sp", v);
+  return s;
+}
+
+// Pin charge of a flop at one slew, on the state whose data is high: data falls and rises,
+// then the clock rises and falls; returns {clock rise, clock fall, data rise, data fall}.
+std::array<double, 4> ff_pins(const Context& ctx, const ArcSpec& a, const FfState& s, double slew) {
+  const Corner& c = ctx.corner;
+  const double vdd = c.vdd, w_gap = 2 * kChargeWindow;
+  const double rr = full_ramp(c, Edge::Rise, slew), rf = full_ramp(c, Edge::Fall, slew);
+  const double d_fall = kLead, d_rise = d_fall + rf + kChargeWindow + w_gap;
+  const double ck_rise = d_rise + rr + kChargeWindow + w_gap, ck_fall = ck_rise + rr + kChargeWindow + w_gap;
+  const double tstop = ck_fall + rf + kChargeWindow;
+  const std::vector<Pulse> src{{"v" + a.data, vdd, 0, d_fall, rf, rr, d_rise - d_fall - rf, 1},
+                               {"v" + a.related, 0, vdd, ck_rise, rr, rf, ck_fall - ck_rise - rr, 1}};
+  deck::Vars v{{"data", a.data},
+               {"related", a.related},
+               {"load", num(0.72e-15)},
+               {"sources", alters(src)},
+               {"tstep", num(kTstep)},
+               {"tstop", num(tstop)},
+               {"tmax", num(tmax_for(ctx, std::min(rr, rf)))}};
+  const spice::Job job{s.circuit, control_lines(deck::render_file("ff_pins.ctl", v))};
+  const std::string t = tag(ctx, a, "pin charge slew " + num(slew * 1e12) + "ps");
+  const auto r = run(ctx, job, t);
+  const std::string ck = "v" + a.related, dd = "v" + a.data;
+  return {pin_cap(r, ck, ck_rise, ck_rise + rr + kChargeWindow, vdd),
+          pin_cap(r, ck, ck_fall, ck_fall + rf + kChargeWindow, vdd),
+          pin_cap(r, dd, d_rise, d_rise + rr + kChargeWindow, vdd),
+          pin_cap(r, dd, d_fall, d_fall + rf + kChargeWindow, vdd)};
+}
+
+std::vector<Measured> simulate_ff(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
+                                  const std::vector<Point>& pts, bool pins) {
+  const double vdd = ctx.corner.vdd;
+  std::vector<Measured> out(pts.size());
+  for (size_t i = 0; i < pts.size(); ++i) out[i].p = pts[i];
+  std::vector<Edge> seen;
+  for (double d : {vdd, 0.0}) {  // one circuit per state, all its jobs together
+    const FfState s = ff_state(ctx, a, net, d);
+    seen.push_back(s.out);
+    for (size_t i = 0; i < pts.size(); ++i) {
+      const std::string t = tag(ctx, a, point_tag(pts[i]) + " " + a.data + "=" + num(d));
+      const EdgeJob j = edge_job(ctx, a, s.circuit, pts[i], Edge::Rise, s.out, {level("v" + a.data, d)});
+      measure_edge(ctx, a, run(ctx, j.job, t), j, Edge::Rise, s.out, t, out[i]);
+    }
+    if (!pins || d == 0) continue;
+    std::map<double, std::array<double, 4>> by_slew;
+    for (auto& p : pts)
+      if (!by_slew.count(p.slew)) by_slew[p.slew] = ff_pins(ctx, a, s, p.slew);
+    for (auto& m : out) {
+      const auto& c = by_slew.at(m.p.slew);
+      m.related_cap[0] = c[0], m.related_cap[1] = c[1], m.data_cap[0] = c[2], m.data_cap[1] = c[3];
+    }
+  }
+  if (seen[0] == seen[1])
+    throw spice::SimError(tag(ctx, a, "") + ": both data levels give a " + measure::name(seen[0]) +
+                          " output edge; the flop does not capture");
+  return out;
 }
 
 }  // namespace
@@ -53,114 +312,13 @@ Edge ArcSpec::output_edge(Edge in) const {
   throw std::logic_error("output_edge: arc " + related + "->" + output + " is " + timing_sense);
 }
 
+std::vector<Measured> simulate_all(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
+                                   const std::vector<Point>& pts, bool pins) {
+  return a.kind == Kind::Combinational ? simulate_comb(ctx, a, net, pts) : simulate_ff(ctx, a, net, pts, pins);
+}
+
 Measured simulate(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, const Point& p) {
-  const Corner& c = ctx.corner;
-  const double vdd = c.vdd;
-  Measured m;
-  m.p = p;
-  // Settling window after each edge: generous against the slowest output in range.
-  const double settle = 400e-12 + 20.0 * p.load / 1e-15 * 1e-12;
-  deck::Vars v{{"cell", a.cell},
-               {"related", a.related},
-               {"output", a.output},
-               {"corner", c.name},
-               {"slew_ps", num(p.slew * 1e12)},
-               {"slew_lo", num(c.slew_lo[0])},
-               {"slew_hi", num(c.slew_hi[0])},
-               {"load_ff", num(p.load * 1e15)},
-               {"models", ctx.kit.model_card(c.name)},
-               {"subckt", net.text()},
-               {"temp_c", num(c.temp_c)},
-               {"vdd", num(vdd)},
-               {"ports", join(net.ports)},
-               {"load", num(p.load)},
-               {"tstep", "1e-12"}};
-  const std::string t = tag(ctx, a, p);
-  const std::string src = "v" + a.related;
-
-  if (a.kind == Kind::Combinational) {
-    // Input rises at t_r, falls at t_f; one measured output edge each.
-    // uic start: let the output settle to its rest level before the first edge.
-    const double t_r = settle, r_len = full_ramp(c, Edge::Rise, p.slew);
-    const double t_f = t_r + r_len + settle, f_len = full_ramp(c, Edge::Fall, p.slew);
-    Pwl in;
-    in.start(0);
-    in.ramp(t_r, r_len, vdd);
-    in.ramp(t_f, f_len, 0);
-    v["related_pwl"] = in.str();
-    v["ties"] = "";
-    v["tstop"] = num(t_f + f_len + settle);
-    auto r = spice::run_cached(deck::render_file("comb_arc.sp", v), t, ctx.cache, ctx.fail_dir);
-    const auto& time = r.at("time");
-    const auto& vin = r.at("v(" + a.related + ")");
-    const auto& vout = r.at("v(" + a.output + ")");
-    const double starts[2] = {t_r, t_f}, lens[2] = {r_len, f_len};
-    for (Edge in_e : kEdges) {
-      const Edge out_e = a.output_edge(in_e);
-      const double t0 = starts[idx(in_e)];
-      try {
-        const double tin = measure::cross(time, vin, c.in_th[idx(in_e)] * vdd, in_e, t0);
-        const double tout = measure::cross(time, vout, c.out_th[idx(out_e)] * vdd, out_e, t0);
-        m.delay[idx(out_e)] = tout - tin;
-        m.transition[idx(out_e)] =
-            measure::transition(time, vout, vdd, c.slew_lo[idx(out_e)], c.slew_hi[idx(out_e)], out_e, t0, c.derate);
-      } catch (const measure::MeasureError& e) {
-        throw spice::SimError(t + ": output " + measure::name(out_e) + ": " + e.what());
-      }
-      m.related_cap[idx(in_e)] = pin_cap(r, src, t0, t0 + lens[idx(in_e)] + 20e-12, vdd);
-    }
-    return m;
-  }
-
-  // Rising-edge arc. Clock edges: warm-up (data low), then edge 1 with data high (output
-  // falls for a QN pin, rises for Q), then edge 2 with data low.
-  const double ck_r = full_ramp(c, Edge::Rise, p.slew), ck_f = full_ramp(c, Edge::Fall, p.slew);
-  const double half = std::max(ck_r, ck_f) + settle;
-  const double period = 2 * half;
-  const double d_len = full_ramp(c, Edge::Rise, 20e-12);  // data slew fixed at 20 ps
-  Pwl ck, d;
-  ck.start(0);
-  d.start(0);
-  double edges[3];
-  for (int k = 0; k < 3; ++k) {
-    edges[k] = 50e-12 + k * period;
-    ck.ramp(edges[k], ck_r, vdd);
-    ck.ramp(edges[k] + half, ck_f, 0);
-  }
-  // Data moves in the middle of the clock-low phase, half a phase before the next edge.
-  const double d_rise = edges[1] - 0.5 * half, d_fall = edges[2] - 0.5 * half;
-  d.ramp(d_rise, d_len, vdd);
-  d.ramp(d_fall, d_len, 0);
-  v["timing_type"] = a.timing_type;
-  v["data"] = a.data;
-  v["related_pwl"] = ck.str();
-  v["data_pwl"] = d.str();
-  v["tstop"] = num(edges[2] + period);
-  auto r = spice::run_cached(deck::render_file("ff_arc.sp", v), t, ctx.cache, ctx.fail_dir);
-  const auto& time = r.at("time");
-  const auto& vck = r.at("v(" + a.related + ")");
-  const auto& vout = r.at("v(" + a.output + ")");
-  // Output level after edge 1 tells the polarity (QN falls, Q rises); check it flips at edge 2.
-  const bool inverting = measure::at(time, vout, edges[1] + half - 1e-12) < 0.5 * vdd;
-  for (int k = 1; k <= 2; ++k) {
-    const Edge out_e = (k == 1) == inverting ? Edge::Fall : Edge::Rise;
-    try {
-      const double tin = measure::cross(time, vck, c.in_th[0] * vdd, Edge::Rise, edges[k]);
-      const double tout = measure::cross(time, vout, c.out_th[idx(out_e)] * vdd, out_e, edges[k]);
-      if (tout > edges[k] + half) throw measure::MeasureError("output did not switch within the clock-high phase");
-      m.delay[idx(out_e)] = tout - tin;
-      m.transition[idx(out_e)] = measure::transition(time, vout, vdd, c.slew_lo[idx(out_e)],
-                                                     c.slew_hi[idx(out_e)], out_e, edges[k], c.derate);
-    } catch (const measure::MeasureError& e) {
-      throw spice::SimError(t + ": clock edge " + std::to_string(k) + ", output " + measure::name(out_e) + ": " +
-                            e.what());
-    }
-  }
-  m.related_cap[0] = pin_cap(r, src, edges[1], edges[1] + ck_r + 20e-12, vdd);
-  m.related_cap[1] = pin_cap(r, src, edges[1] + half, edges[1] + half + ck_f + 20e-12, vdd);
-  m.data_cap[0] = pin_cap(r, "v" + a.data, d_rise, d_rise + d_len + 20e-12, vdd);
-  m.data_cap[1] = pin_cap(r, "v" + a.data, d_fall, d_fall + d_len + 20e-12, vdd);
-  return m;
+  return simulate_all(ctx, a, net, {p}, true).front();
 }
 
 }  // namespace mural::cell

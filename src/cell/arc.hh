@@ -49,14 +49,29 @@ struct Measured {
   double data_cap[2] = {0, 0};    // rise/fall capacitance of the data pin (RisingEdge only)
 };
 
+// Numerical settings of the transient: the .options line of every circuit and the cap on
+// the maximum step (tmax = min(cap, input ramp / 10); ngspice chooses the step below it).
+struct Numerics {
+  std::string options = "reltol=1e-3";  // ngspice's default, written out
+  double tmax_cap = 1e-12;
+  static Numerics reference() { return {"reltol=1e-4", 0.25e-12}; }
+};
+
 struct Context {
   const kit::Kit& kit;
   const spice::Cache& cache;
   std::string fail_dir;
   Corner corner;
   std::string scenario;  // for error tags
+  Numerics numerics = {};
+  std::vector<spice::Job>* record = nullptr;  // when set, every job is appended (benchmark)
 };
 
+// Every point of one arc. Jobs run grouped by circuit (one parse per cell, corner, scenario
+// and state): first the state set-up of a flop, then one job per point and edge, then, with
+// pins, one pin-charge job per distinct slew. Pin capacitances are filled only with pins.
+std::vector<Measured> simulate_all(const Context& ctx, const ArcSpec& arc, const kit::CellNetlist& net,
+                                   const std::vector<Point>& pts, bool pins);
 Measured simulate(const Context& ctx, const ArcSpec& arc, const kit::CellNetlist& net, const Point& p);
 
 }  // namespace mural::cell

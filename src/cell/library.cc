@@ -104,18 +104,21 @@ Characterised characterise(const Context& ctx, const CellSpec& s, const kit::Cel
       t.index_2 = g.loads;
       t.values = Eigen::MatrixXd::Zero(g.slews.size(), g.loads.size());
     }
-  int n = 0;
-  for (size_t i = 0; i < g.slews.size(); ++i)
-    for (size_t j = 0; j < g.loads.size(); ++j) {
-      const Measured m = simulate(ctx, s.arc, net, {g.slews[i], g.loads[j]});
-      for (Edge e : kEdges) {
-        out.arc.tables[table_name(true, e)].values(i, j) = m.delay[idx(e)];
-        out.arc.tables[table_name(false, e)].values(i, j) = m.transition[idx(e)];
-        out.related_cap[idx(e)] += m.related_cap[idx(e)];
-        out.data_cap[idx(e)] += m.data_cap[idx(e)];
-      }
-      ++n;
+  std::vector<Point> pts;
+  for (double sl : g.slews)
+    for (double ld : g.loads) pts.push_back({sl, ld});
+  const auto ms = simulate_all(ctx, s.arc, net, pts, true);
+  const int n = static_cast<int>(pts.size());
+  for (int k = 0; k < n; ++k) {
+    const size_t i = k / g.loads.size(), j = k % g.loads.size();
+    const Measured& m = ms[k];
+    for (Edge e : kEdges) {
+      out.arc.tables[table_name(true, e)].values(i, j) = m.delay[idx(e)];
+      out.arc.tables[table_name(false, e)].values(i, j) = m.transition[idx(e)];
+      out.related_cap[idx(e)] += m.related_cap[idx(e)];
+      out.data_cap[idx(e)] += m.data_cap[idx(e)];
     }
+  }
   for (Edge e : kEdges) {
     out.related_cap[idx(e)] /= n;
     out.data_cap[idx(e)] /= n;
@@ -153,6 +156,10 @@ liberty::Cell to_liberty(const CellSpec& s, const Characterised& c, double area,
 
 bool within_direct(const Check& c) {
   return std::fabs(c.abs_err()) <= std::max(0.05 * std::fabs(c.reference), 2e-12);
+}
+
+bool within_numerics(double reference, double value) {
+  return std::fabs(value - reference) <= std::max(kNumericsRel * std::fabs(reference), kNumericsAbs);
 }
 
 std::vector<Point> validation_points(const Grid& g, int n, unsigned seed) {

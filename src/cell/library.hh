@@ -54,6 +54,10 @@ struct Check {
 };
 // Bound for direct-run checks: 5% or 2 ps, whichever is larger.
 bool within_direct(const Check& c);
+// Bound of the fast decks against a reference run of the same point (reltol 1e-4, 0.25 ps
+// maximum step): max(0.1 ps, 0.2 % of the reference), issue 5.
+constexpr double kNumericsAbs = 0.1e-12, kNumericsRel = 0.002;
+bool within_numerics(double reference, double value);
 
 // Points off the grid, inside its range, drawn log-uniformly with a fixed seed.
 std::vector<Point> validation_points(const Grid& g, int n, unsigned seed);

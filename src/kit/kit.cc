@@ -95,12 +95,16 @@ double Kit::model_param(const std::string& corner, const std::string& model, con
 
 CellNetlist Kit::cell(const std::string& name) const {
   if (joined_.empty()) {
-    std::istringstream in(slurp(netlist_path()));
-    for (std::string l; std::getline(in, l);) {
-      if (!l.empty() && l[0] == '+' && !joined_.empty())
-        joined_.back() += " " + l.substr(1);
+    const std::string text = slurp(netlist_path());
+    joined_.reserve(text.size() / 32);
+    for (size_t pos = 0; pos < text.size();) {
+      size_t end = text.find('\n', pos);
+      if (end == std::string::npos) end = text.size();
+      if (text[pos] == '+' && !joined_.empty())
+        joined_.back().append(" ").append(text, pos + 1, end - pos - 1);
       else
-        joined_.push_back(l);
+        joined_.emplace_back(text, pos, end - pos);
+      pos = end + 1;
     }
   }
   CellNetlist c;
@@ -108,6 +112,12 @@ CellNetlist Kit::cell(const std::string& name) const {
   const std::string pm = "PM_" + name + "%";
   bool keep = false, top = false;
   for (auto& raw : joined_) {
+    // Only .subckt lines and the kept blocks are tokenised: the netlist has 60,000 lines
+    // and splitting all of them was most of a process's fixed cost.
+    if (!keep) {
+      const size_t b = raw.find_first_not_of(" \t");
+      if (b == std::string::npos || (raw.compare(b, 7, ".subckt") != 0 && raw.compare(b, 7, ".SUBCKT") != 0)) continue;
+    }
     auto toks = split_ws(raw);
     if (toks.empty() || toks[0][0] == '*') continue;
     if (lower(toks[0]) == ".subckt" && toks.size() > 1) {

@@ -1,13 +1,36 @@
 #include "spice/cache.hh"
 
 #include <cstdio>
+#include <cstring>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
+#include <sstream>
 #include <unistd.h>
 
 namespace fs = std::filesystem;
 
 namespace mural::spice {
+namespace {
+
+constexpr char kMagic[] = "MURALVEC3\n";
+constexpr size_t kMagicLen = sizeof kMagic - 1;
+
+template <class T>
+void put(std::string& s, const T& v) {
+  s.append(reinterpret_cast<const char*>(&v), sizeof v);
+}
+
+// Reads sizeof(T) bytes at pos; false past the end.
+template <class T>
+bool get(const std::string& s, size_t& pos, T& v) {
+  if (pos + sizeof v > s.size()) return false;
+  std::memcpy(&v, s.data() + pos, sizeof v);
+  pos += sizeof v;
+  return true;
+}
+
+}  // namespace
 
 uint64_t fnv1a64(const std::string& text) {
   uint64_t h = 1469598103934665603ull;
@@ -18,63 +41,103 @@ uint64_t fnv1a64(const std::string& text) {
   return h;
 }
 
-std::string deck_key(const std::string& deck) {
+std::string job_key(const Job& job, const std::string& identity) {
+  std::string all = "mural-vec-v3\n" + identity + "\n" + job.circuit + "\n.control\n";
+  for (auto& c : job.commands) all += c + "\n";
   char buf[17];
-  // The prefix versions the stored vector layout and naming.
-  std::snprintf(buf, sizeof buf, "%016llx", static_cast<unsigned long long>(fnv1a64("mural-vec-v2\n" + deck)));
+  std::snprintf(buf, sizeof buf, "%016llx", static_cast<unsigned long long>(fnv1a64(all)));
   return buf;
+}
+
+std::string deck_key(const std::string& deck) { return job_key(Job{deck, {}}, Session::instance().identity()); }
+
+// Payload: u8 stopped, u32 count, then per vector: u32 name length, name, u64 n, n doubles.
+std::string encode(const Result& r) {
+  std::string p;
+  put<uint8_t>(p, r.stopped ? 1 : 0);
+  put<uint32_t>(p, static_cast<uint32_t>(r.vecs.size()));
+  for (auto& [name, v] : r.vecs) {
+    put<uint32_t>(p, static_cast<uint32_t>(name.size()));
+    p += name;
+    put<uint64_t>(p, v.size());
+    p.append(reinterpret_cast<const char*>(v.data()), v.size() * sizeof(double));
+  }
+  std::string out(kMagic, kMagicLen);
+  out += p;
+  put<uint64_t>(out, fnv1a64(p));
+  return out;
+}
+
+bool decode(const std::string& bytes, Result& out) {
+  if (bytes.size() < kMagicLen + sizeof(uint64_t) || bytes.compare(0, kMagicLen, kMagic) != 0) return false;
+  const std::string payload = bytes.substr(kMagicLen, bytes.size() - kMagicLen - sizeof(uint64_t));
+  size_t tail = bytes.size() - sizeof(uint64_t);
+  uint64_t sum = 0;
+  if (!get(bytes, tail, sum) || sum != fnv1a64(payload)) return false;
+  size_t pos = 0;
+  uint8_t stopped = 0;
+  uint32_t count = 0;
+  if (!get(payload, pos, stopped) || !get(payload, pos, count)) return false;
+  Result r;
+  r.stopped = stopped != 0;
+  for (uint32_t i = 0; i < count; ++i) {
+    uint32_t len = 0;
+    uint64_t n = 0;
+    if (!get(payload, pos, len) || pos + len > payload.size()) return false;
+    std::string name = payload.substr(pos, len);
+    pos += len;
+    if (!get(payload, pos, n) || n > (payload.size() - pos) / sizeof(double)) return false;
+    std::vector<double> v(n);
+    std::memcpy(v.data(), payload.data() + pos, n * sizeof(double));
+    pos += n * sizeof(double);
+    r.vecs[name] = std::move(v);
+  }
+  if (pos != payload.size()) return false;
+  out = std::move(r);
+  return true;
 }
 
 Cache::Cache(std::string dir) : dir_(std::move(dir)) {
   if (!dir_.empty()) fs::create_directories(dir_);
 }
 
-// Layout: u32 count, then per vector: u32 name length, name, u64 n, n doubles.
 bool Cache::load(const std::string& key, Result& out) const {
   if (dir_.empty()) return false;
-  std::ifstream f(dir_ + "/" + key + ".vec", std::ios::binary);
+  std::ifstream f(path(key), std::ios::binary);
   if (!f) return false;
-  uint32_t count = 0;
-  if (!f.read(reinterpret_cast<char*>(&count), sizeof count)) return false;
-  Result r;
-  for (uint32_t i = 0; i < count; ++i) {
-    uint32_t len = 0;
-    uint64_t n = 0;
-    if (!f.read(reinterpret_cast<char*>(&len), sizeof len)) return false;
-    std::string name(len, '\0');
-    if (!f.read(name.data(), len)) return false;
-    if (!f.read(reinterpret_cast<char*>(&n), sizeof n)) return false;
-    std::vector<double> v(n);
-    if (!f.read(reinterpret_cast<char*>(v.data()), static_cast<std::streamsize>(n * sizeof(double))))
-      return false;
-    r.vecs[name] = std::move(v);
-  }
-  out = std::move(r);
-  return true;
+  std::stringstream ss;
+  ss << f.rdbuf();
+  if (decode(ss.str(), out)) return true;
+  std::cerr << "cache: " << path(key) << " is damaged (truncated or unreadable); rejected, the job reruns\n";
+  std::error_code ec;
+  fs::remove(path(key), ec);
+  return false;
 }
 
 void Cache::store(const std::string& key, const Result& r) const {
   if (dir_.empty()) return;
-  const std::string tmp = dir_ + "/" + key + ".vec.tmp" + std::to_string(::getpid());
+  const std::string tmp = path(key) + ".tmp" + std::to_string(::getpid());
   {
     std::ofstream f(tmp, std::ios::binary);
-    uint32_t count = static_cast<uint32_t>(r.vecs.size());
-    f.write(reinterpret_cast<const char*>(&count), sizeof count);
-    for (auto& [name, v] : r.vecs) {
-      uint32_t len = static_cast<uint32_t>(name.size());
-      uint64_t n = v.size();
-      f.write(reinterpret_cast<const char*>(&len), sizeof len);
-      f.write(name.data(), len);
-      f.write(reinterpret_cast<const char*>(&n), sizeof n);
-      f.write(reinterpret_cast<const char*>(v.data()), static_cast<std::streamsize>(n * sizeof(double)));
-    }
+    const std::string bytes = encode(r);
+    f.write(bytes.data(), static_cast<std::streamsize>(bytes.size()));
+    if (!f) throw std::runtime_error("cache: cannot write " + tmp);
   }
-  fs::rename(tmp, dir_ + "/" + key + ".vec");  // atomic: parallel workers never see half a file
+  fs::rename(tmp, path(key));  // atomic: parallel workers never see half a file
 }
 
-Result run_cached(const std::string& deck, const std::string& tag, const Cache& cache,
-                  const std::string& fail_dir, bool* hit) {
-  const std::string key = deck_key(deck);
+std::string keep_failed(const Job& job, const std::string& fail_dir, const std::string& message) {
+  if (fail_dir.empty()) return message;
+  const std::string key = job_key(job, Session::instance().identity());
+  fs::create_directories(fail_dir);
+  std::ofstream(fail_dir + "/" + key + ".sp") << job.deck();
+  std::ofstream(fail_dir + "/" + key + ".err") << message;
+  return message + "\nrendered deck kept at " + fail_dir + "/" + key + ".sp";
+}
+
+Result run_cached(const Job& job, const std::string& tag, const Cache& cache, const std::string& fail_dir, bool* hit) {
+  Session& s = Session::instance();
+  const std::string key = job_key(job, s.identity());
   Result r;
   if (cache.load(key, r)) {
     if (hit) *hit = true;
@@ -82,14 +145,9 @@ Result run_cached(const std::string& deck, const std::string& tag, const Cache& 
   }
   if (hit) *hit = false;
   try {
-    r = Session::instance().run(deck, tag + " [deck " + key + "]");
+    r = s.run(job, tag + " [deck " + key + "]");
   } catch (const SimError& e) {
-    if (!fail_dir.empty()) {
-      fs::create_directories(fail_dir);
-      std::ofstream(fail_dir + "/" + key + ".sp") << deck;
-      std::ofstream(fail_dir + "/" + key + ".err") << e.what();
-    }
-    throw SimError(std::string(e.what()) + "\nrendered deck kept at " + fail_dir + "/" + key + ".sp");
+    throw SimError(keep_failed(job, fail_dir, e.what()));
   }
   cache.store(key, r);
   return r;

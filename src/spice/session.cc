@@ -1,5 +1,7 @@
 #include "spice/session.hh"
 
+#include "spice/cache.hh"
+
 #include <ngspice/sharedspice.h>
 
 #include <algorithm>
@@ -7,6 +9,7 @@
 #include <clocale>
 #include <cstdlib>
 #include <cstring>
+#include <fstream>
 #include <sstream>
 
 namespace mural::spice {
@@ -47,6 +50,17 @@ const std::vector<double>& Result::at(const std::string& name) const {
   return it->second;
 }
 
+std::string Job::deck() const {
+  std::istringstream in(circuit);
+  std::string d;
+  for (std::string l; std::getline(in, l);)
+    if (lower(l) != ".end") d += l + "\n";
+  d += ".control\n";
+  if (commands.empty()) d += "run\n";
+  for (auto& c : commands) d += c + "\n";
+  return d + ".endc\n.end\n";
+}
+
 Session& Session::instance() {
   static Session s;
   return s;
@@ -59,6 +73,11 @@ Session::Session() {
   ngSpice_Init(&Session::on_char, &Session::on_stat, &Session::on_exit, &Session::on_data,
                &Session::on_init_data, &Session::on_bg, this);
   command("set num_threads=1");
+  log_.clear();
+  command("version -s");
+  const auto at = log_.find("ngspice-");
+  version_ = at == std::string::npos ? "ngspice-unknown" : log_.substr(at, log_.find_first_of(" \n", at) - at);
+  identity_ = version_;
 }
 
 void Session::command(const std::string& cmd) {
@@ -71,23 +90,31 @@ void Session::command(const std::string& cmd) {
 void Session::load_osdi(const std::string& path) {
   if (osdi_ == path) return;
   if (!osdi_.empty()) throw SimError("one OSDI library per session; have " + osdi_ + ", asked " + path);
+  std::ifstream f(path, std::ios::binary);
+  if (!f) throw SimError("cannot read OSDI " + path);
+  std::stringstream bytes;
+  bytes << f.rdbuf();
   log_.clear();
   error_seen_ = false;
   command("osdi " + path);
   if (error_seen_) throw SimError("cannot load OSDI " + path + ":\n" + tail(log_, 2000));
   osdi_ = path;
+  char digest[17];
+  std::snprintf(digest, sizeof digest, "%016llx", static_cast<unsigned long long>(fnv1a64(bytes.str())));
+  identity_ = version_ + " osdi " + digest;
 }
 
-Result Session::run(const std::string& deck, const std::string& tag) {
-  if (exited_) throw SimError(tag + ": ngspice session has exited");
-  if (osdi_.empty()) throw SimError(tag + ": OSDI not loaded before the deck");
-  log_.clear();
-  error_seen_ = false;
-  names_.clear();
-  columns_.clear();
+void Session::unload_circuit() {
+  if (loaded_.empty()) return;
+  command("remcirc");
+  loaded_.clear();
+}
 
+void Session::load_circuit(const std::string& circuit, const std::string& tag) {
+  if (circuit == loaded_) return;
+  unload_circuit();
   std::vector<std::string> lines;
-  std::istringstream in(deck);
+  std::istringstream in(circuit);
   for (std::string l; std::getline(in, l);) lines.push_back(l);
   if (lines.empty() || lower(lines.back()) != ".end") lines.push_back(".end");
   std::vector<char*> circ;
@@ -97,19 +124,38 @@ Result Session::run(const std::string& deck, const std::string& tag) {
     CLocale c;
     ngSpice_Circ(circ.data());
   }
-  bool parse_error = error_seen_;
-  if (!parse_error) command("run");
+  ++parses_;
+  if (error_seen_) {
+    command("remcirc");
+    throw SimError(tag + ": ngspice could not parse the circuit\n" + tail(log_, 3000));
+  }
+  loaded_ = circuit;
+}
+
+Result Session::run(const Job& job, const std::string& tag) {
+  if (exited_) throw SimError(tag + ": ngspice session has exited");
+  if (osdi_.empty()) throw SimError(tag + ": OSDI not loaded before the deck");
+  log_.clear();
+  error_seen_ = false;
+  names_.clear();
+  columns_.clear();
+  load_circuit(job.circuit, tag);
+  if (job.commands.empty()) command("run");
+  for (auto& c : job.commands)
+    if (!error_seen_ && !exited_) command(c);
   ++runs_;
   command("destroy all");
-  command("remcirc");
+  command("delete all");  // stop breakpoints of this job
 
   const bool aborted = log_.find("aborted") != std::string::npos ||
                        log_.find("Timestep too small") != std::string::npos ||
                        log_.find("simulation(s) aborted") != std::string::npos;
-  if (parse_error || error_seen_ || aborted || columns_.empty() || columns_[0].size() < 2)
+  if (error_seen_ || aborted || columns_.empty() || columns_[0].size() < 2) {
+    unload_circuit();  // parse the circuit afresh for the next job
     throw SimError(tag + ": ngspice run failed\n" + tail(log_, 3000));
-
+  }
   Result r;
+  r.stopped = log_.find("condition met: stop") != std::string::npos;
   for (size_t i = 0; i < names_.size(); ++i) r.vecs[names_[i]] = std::move(columns_[i]);
   return r;
 }

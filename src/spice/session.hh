@@ -1,5 +1,11 @@
-// One libngspice session per process. Decks are passed in memory (ngSpice_Circ);
+// One libngspice session per process. Circuits are passed in memory (ngSpice_Circ);
 // vectors stream into memory through the SendInitData/SendData callbacks.
+//
+// A Job is a circuit plus the interactive commands run on it (alter, stop, tran). The
+// session keeps the last circuit parsed, so a run of jobs on one circuit (one cell, corner
+// and scenario) parses the model card and the netlist once; each job changes the load and
+// the sources with `alter`. The same job renders as a standalone deck with a .control block
+// for `ngspice -b` (the benchmark, and the deck kept beside a failure).
 #pragma once
 #include <map>
 #include <stdexcept>
@@ -14,8 +20,16 @@ namespace mural::spice {
 // Vectors of one analysis, keyed by lower-case ngspice name ("time", "v(qn)", "i(vdd)").
 struct Result {
   std::map<std::string, std::vector<double>> vecs;
+  bool stopped = false;  // the analysis ended at its `stop when` breakpoint, not at tstop
   const std::vector<double>& at(const std::string& name) const;
   bool empty() const { return vecs.empty(); }
+};
+
+struct Job {
+  std::string circuit;                // netlist text with its .end, no .control block
+  std::vector<std::string> commands;  // run on the loaded circuit; none means `run`
+  // Standalone deck for `ngspice -b`: the circuit with the commands as a .control block.
+  std::string deck() const;
 };
 
 // A run that did not converge or did not parse. what() carries the tag given by the caller
@@ -33,11 +47,16 @@ class Session {
 
   // Loads the OSDI model library once; later calls with the same path do nothing.
   void load_osdi(const std::string& path);
-  // Runs one deck (full text, one analysis line, no .control block). Throws SimError.
-  Result run(const std::string& deck, const std::string& tag);
+  // Runs one job; parses its circuit only when it differs from the one loaded. Throws SimError.
+  Result run(const Job& job, const std::string& tag);
+  // A whole deck with its own analysis line (no .control block).
+  Result run(const std::string& deck, const std::string& tag) { return run(Job{deck, {}}, tag); }
+  // What a cached result depends on besides the job: ngspice's version and the OSDI bytes.
+  const std::string& identity() const { return identity_; }
   // Messages of the last run (stdout and stderr of ngspice), for error reports.
   const std::string& log() const { return log_; }
   int runs() const { return runs_; }
+  int parses() const { return parses_; }
 
  private:
   Session();
@@ -48,12 +67,15 @@ class Session {
   static int on_init_data(::vecinfoall* info, int id, void* self);
   static int on_bg(bool running, int id, void* self);
   void command(const std::string& cmd);
+  void load_circuit(const std::string& circuit, const std::string& tag);
+  void unload_circuit();
 
-  std::string osdi_;
+  std::string osdi_, version_, identity_;
+  std::string loaded_;  // text of the circuit ngspice holds, "" when none
   std::string log_;
   bool error_seen_ = false;
   bool exited_ = false;
-  int runs_ = 0;
+  int runs_ = 0, parses_ = 0;
   std::vector<std::string> names_;
   std::vector<std::vector<double>> columns_;
 };

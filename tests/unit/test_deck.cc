@@ -13,14 +13,20 @@ TEST(Deck, RendersAndRejectsMissingOrUnusedValues) {
 }
 
 TEST(Deck, ShippedTemplatesRender) {
-  // every placeholder of the arc deck has a value in this set, and no value is spare
-  deck::Vars v{{"cell", "C"},   {"related", "A"}, {"output", "Y"},  {"corner", "TT"}, {"slew_ps", "10"},
-               {"slew_lo", "0.1"}, {"slew_hi", "0.9"}, {"load_ff", "1"}, {"models", "*"}, {"subckt", "*"},
-               {"temp_c", "25"}, {"vdd", "0.7"},  {"related_pwl", "0 0"}, {"ties", ""}, {"ports", "VSS VDD A Y"},
-               {"load", "1e-15"}, {"tstep", "1e-12"}, {"tstop", "1e-9"}};
+  // every placeholder of the arc circuit and of the edge commands has a value here, none spare
+  deck::Vars v{{"cell", "C"},      {"related", "A"}, {"output", "Y"},      {"corner", "TT"},
+               {"scenario", "fresh"}, {"models", "*"}, {"subckt", "*"},     {"temp_c", "25"},
+               {"options", "reltol=1e-3"}, {"vdd", "0.7"}, {"ties", ""},    {"ports", "VSS VDD A Y"}};
   const std::string d = deck::render_file("comb_arc.sp", v);
   EXPECT_NE(d.find("XDUT VSS VDD A Y C"), std::string::npos);
-  EXPECT_NE(d.find(".tran 1e-12 1e-9 uic"), std::string::npos);
+  EXPECT_NE(d.find(".options reltol=1e-3"), std::string::npos);
+  EXPECT_EQ(d.find(".tran"), std::string::npos) << "the analysis belongs to the job's commands";
+  deck::Vars e{{"load", "1e-15"},   {"sources", "alter @va[pulse] = [ 0 0.7 1e-11 1e-11 1e-11 1 2 ]"},
+               {"settle_pct", "2"}, {"t_settle_from", "4e-11"}, {"output", "Y"}, {"cmp", "<"},
+               {"settle_level", "0.014"}, {"tstep", "1e-13"}, {"tstop", "5e-9"}, {"tmax", "1e-12"}};
+  const std::string c = deck::render_file("edge.ctl", e);
+  EXPECT_NE(c.find("stop when time > 4e-11 when v(Y) < 0.014"), std::string::npos) << c;
+  EXPECT_NE(c.find("tran 1e-13 5e-9 0 1e-12"), std::string::npos) << c;
 }
 
 TEST(Cache, KeyFollowsEveryCharacter) {

@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# make bench: CPU-seconds per characterisation point three ways, and the accuracy of the fast
+# decks against the reference numerics, for each cell; the figures go to a short markdown file.
+#   scripts/bench.sh MURAL RUN KIT POINTS OUT CELL...
+set -euo pipefail
+mural=$1 run=$2 kit=$3 points=$4 out=$5
+shift 5
+mkdir -p "$run"
+rows=$run/rows.md acc=$run/accuracy.txt
+: > "$rows"
+: > "$acc"
+for cell in "$@"; do
+  "$mural" bench --run "$run" --kit "$kit" --cell "$cell" --points "$points" --out "$rows"
+  "$mural" accuracy --run "$run" --kit "$kit" --cell "$cell" --points all | tee -a "$acc"
+done
+{
+  echo "# Benchmark: CPU-seconds per characterisation point (issue 5)"
+  echo
+  echo "Made by \`make bench\` (BENCH_POINTS=$points) on $(date -u +%Y-%m-%d), $(nproc) cores,"
+  echo "$(grep -m1 'model name' /proc/cpuinfo | cut -d: -f2 | sed 's/^ //'), $(ngspice --version 2>/dev/null | grep -m1 -o 'ngspice-[0-9]*')."
+  echo "Points: the shipped 7x7 index of each arc at TT (or a seeded sample of it), the same for all three."
+  echo "CPU is user + system of the child processes. (a) the spine's decks (decks/spine/), one"
+  echo "\`ngspice -b\` per point; (b) the new jobs as standalone decks, one \`ngspice -b\` per job; (c) one"
+  echo "\`mural\` process through its libngspice session, fixed start-up cost included."
+  echo
+  echo "| cell | points | (a) spine, ngspice -b, CPU-s/point | (b) new decks, ngspice -b, CPU-s/point | (c) mural session, CPU-s/point | (c) fixed cost per process, CPU-s | (a)/(c) | (b)/(c) |"
+  echo "|---|---|---|---|---|---|---|---|"
+  cat "$rows"
+  echo
+  echo "Accuracy of the fast decks against a reference run of the same point (reltol 1e-4, 0.25 ps"
+  echo "maximum step), every delay and transition, bound max(0.1 ps, 0.2 %):"
+  echo
+  grep '^accuracy' "$acc" | sed 's/^/- /'
+} > "$out"
+cat "$out"

@@ -1,0 +1,62 @@
+// Issue 5's accuracy gate: the fast decks (ngspice's own step under a cap, stop at settle)
+// against a reference run of the same point at reltol 1e-4 with a 0.25 ps maximum step,
+// on points of the shipped 7x7 index. Every delay and transition within max(0.1 ps, 0.2 %).
+//   mural accuracy --run DIR --cell C [--points N|all] [--seed S] [--fast-tmax-ps X]
+#include <cmath>
+#include <iostream>
+#include <sstream>
+
+#include "app/common.hh"
+
+namespace mural::app {
+
+int cmd_accuracy(const Options& o) {
+  Env env(o);
+  env.start_spice();
+  const std::string cell_name = need(o, "cell");
+  const std::string np = get(o, "points", "all");
+  const ArcRun a = prepare(cell_name);
+  const cell::Corner c = cell::corner_from(a.header, kCorner);
+  const auto pts = index_points(a.index, np == "all" ? -1 : std::stoi(np),
+                                static_cast<unsigned>(std::stoul(get(o, "seed", std::to_string(kSeed)))));
+  const auto net = env.kit.cell(cell_name);
+  const std::string work = env.run + "/accuracy/" + cell_name;
+  cell::Context fast{env.kit, env.cache, work + "/failed", c, "fresh"};
+  // --fast-tmax-ps: the fast decks' step cap (a plant for the test that this gate can fail).
+  if (o.count("fast-tmax-ps")) fast.numerics.tmax_cap = std::stod(o.at("fast-tmax-ps")) * 1e-12;
+  cell::Context ref = fast;
+  ref.numerics = cell::Numerics::reference();
+  const auto mf = cell::simulate_all(fast, a.spec.arc, net, pts, false);
+  const auto mr = cell::simulate_all(ref, a.spec.arc, net, pts, false);
+
+  std::ostringstream tsv;
+  tsv << "cell\ttable\tslew_ps\tload_ff\treference_ps\tfast_ps\terr_ps\terr_pct\tbound_ps\twithin\n";
+  int outside = 0, n = 0;
+  double worst = 0;  // worst |error| / bound
+  std::string worst_line;
+  for (size_t i = 0; i < pts.size(); ++i)
+    for (cell::Edge e : cell::kEdges)
+      for (bool delay : {true, false}) {
+        const double r = delay ? mr[i].delay[cell::idx(e)] : mr[i].transition[cell::idx(e)];
+        const double f = delay ? mf[i].delay[cell::idx(e)] : mf[i].transition[cell::idx(e)];
+        const double bound = std::max(cell::kNumericsRel * std::fabs(r), cell::kNumericsAbs);
+        const bool ok = cell::within_numerics(r, f);
+        const std::string table = std::string(delay ? "cell_" : "") + measure::name(e) + (delay ? "" : "_transition");
+        std::ostringstream line;
+        line << cell_name << '\t' << table << '\t' << pts[i].slew * 1e12 << '\t' << pts[i].load * 1e15 << '\t'
+             << r * 1e12 << '\t' << f * 1e12 << '\t' << (f - r) * 1e12 << '\t' << (f - r) / r * 100 << '\t'
+             << bound * 1e12 << '\t' << (ok ? "yes" : "NO") << '\n';
+        tsv << line.str();
+        ++n;
+        outside += !ok;
+        if (std::fabs(f - r) / bound > worst) worst = std::fabs(f - r) / bound, worst_line = line.str();
+      }
+  write_file(work + "/accuracy.tsv", tsv.str());
+  std::cout << "accuracy " << cell_name << ": " << pts.size() << " points of the shipped " << a.index.slews.size()
+            << "x" << a.index.loads.size() << " index, " << n << " values, " << outside
+            << " outside max(0.1 ps, 0.2 %); worst at " << worst * 100 << " % of its bound:\n  " << worst_line
+            << "table: " << work << "/accuracy.tsv\n";
+  return outside == 0 ? 0 : 1;
+}
+
+}  // namespace mural::app

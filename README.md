@@ -20,7 +20,8 @@ into `run/`: device sweep and threshold, NBTI shifts, cell characterisation per 
 one Liberty file per cell, corner and scenario, merged per scenario, OpenSTA lifetime
 report, transistor-level path check, planted faults, and `run/report.md` with every figure.
 `.ci/run` calls `make test` and prints `UNMET.md`. Variables: `RUN=`, `KIT=`, `JOBS=`,
-`VALIDATE=` (off-grid check points per arc and scenario, default 4).
+`VALIDATE=` (off-grid check points per arc and scenario, default 4). `make bench` runs the
+issue-5 benchmark and writes `reports/bench.md` (not part of `make test`).
 
 Packages: GoogleTest is Debian's `libgtest-dev` 1.16, Eigen is `libeigen3-dev` 3.4, and
 libngspice is the kit's ngspice-45 build in `/usr/local/lib` (Debian's `libngspice0-dev`
@@ -30,13 +31,59 @@ libngspice is the kit's ngspice-45 build in `/usr/local/lib` (Debian's `libngspi
 
 | step | where | what |
 |---|---|---|
-| session | `src/spice/` | one `Session` per process over libngspice; callbacks forward to `this`, C locale around calls, `OMP_NUM_THREADS=1`; loads `bsimcmg.osdi` once. Decks carry the model card and subcircuits inline, so results are cached under a hash of the whole rendered deck (`run/cache`). A failed run throws with cell, arc, corner, scenario and the deck id, and keeps the deck beside the error. |
+| session | `src/spice/` | one `Session` per process over libngspice; callbacks forward to `this`, C locale around calls, `set num_threads=1`; loads `bsimcmg.osdi` once. A *job* is a circuit plus the commands run on it (`alter`, `stop when`, `tran`); the session keeps the last circuit parsed, so a run of jobs on one circuit parses the model card and netlist once. Circuits carry the model card and subcircuits inline, so results are cached (`run/cache`) under a hash of circuit, commands, ngspice's version and the bytes of `bsimcmg.osdi`; cache files carry a checksum, and a truncated or damaged one is removed and the job rerun. A failed run throws with cell, arc, corner, scenario and the deck id, and keeps the job as a standalone deck (`.control` block) beside the error. |
 | kit adapter | `src/kit/` | reads the extracted `asap7sc7p5t_28_R.sp`, keeps the cell's parasitic subcircuits, writes instances as `N...` with `nfin` and without `W=`, drops Calibre `$` annotations, into `run/kit/`. A missing path or a folder without ASAP7 is `nokit`. Model cards are read once per corner. |
 | device | `src/device/`, `decks/idvg.sp` | Id-Vgs of `pmos_rvt`, 1 fin, TT at the shipped header's nominal temperature. **Threshold rule:** constant current, \|Vth\| = \|Vgs\| where \|Id\| = 100 nA x nfin (2 hfin + tfin) / L at \|Vds\| = 50 mV, with hfin, tfin and L read from the card (336 nA for one fin), interpolated in log\|Id\|. Proof: a DC source in series with the gate (Calimera's method) is recovered within 5 % (test `Device.GateSeriesShiftRecoveredWithinFivePercent`). |
 | ageing | `src/ageing/` | eq. (1) of Rossi et al.: dVth = K_lt sqrt(Cox (Vdd - Vth)) exp(-Ea/kT) alpha^(1/6) t^(1/6), in kelvin, seconds, volts, F/m^2. See *Constants* below. WC (100 C, alpha 0.75) at 1 month, 1 year and 10 years, as one DC source in series with the gate of every pMOS of the cell. |
-| cells | `src/cell/`, `decks/comb_arc.sp`, `decks/ff_arc.sp` | `INVx1_ASAP7_75t_R` A->Y (negative_unate) and `DFFHQNx1_ASAP7_75t_R` CLK->QN (rising_edge): cell_rise, cell_fall, rise_transition, fall_transition on a 3x3 grid; rise/fall pin capacitance from the charge drawn through the pin's source. Linear input ramps sized so their 10-90 % time is the index value. The flop's state is set by a first clock edge with D low (`uic`, no operating point to converge). |
+| cells | `src/cell/`, `decks/` | `INVx1_ASAP7_75t_R` A->Y (negative_unate) and `DFFHQNx1_ASAP7_75t_R` CLK->QN (rising_edge): cell_rise, cell_fall, rise_transition, fall_transition on a 3x3 grid; rise/fall pin capacitance from the charge drawn through the pin's source. Linear input ramps sized so their 10-90 % time is the index value. One job per measured edge, see *Fast decks* below. |
 | Liberty | `src/liberty/` | reader (plain and gzip), header reader, OpenSTA-rule table lookup, writer with one function per group. Units, thresholds, slew derate, nominal PVT and operating conditions come from the shipped Liberty header of the same corner. One file per cell, corner and scenario in `run/char/`; `make` merges them into `run/lib/mural_TT_<scenario>.lib`. Area is from the platform LEF `SIZE`. |
 | STA | `sta/lifetime.tcl`, `tests/cases/pipeline.v` | three DFFHQNx1 with four-INVx1 chains between them, a 1 fF lumped wire on every internal net. OpenSTA multi-corner (one corner per age); clock period = 1.15 x the fresh worst reg-to-reg path; lifetime = age at which the path crosses that 15 % guard band (Calimera), interpolated linearly in t^(1/6). Without setup arcs the reg-to-reg paths are constrained with `set_max_delay` (see the script). |
+
+### Fast decks (issue 5)
+
+Each measured edge is one job on a circuit parsed once per cell, corner, scenario (and flop
+state): `decks/comb_arc.sp` or `decks/ff_arc.sp` with the commands of `decks/edge.ctl`.
+
+- **Only what is measured.** `alter` sets the load and every source (PULSE), the input ramp
+  starts 10 ps in, and ngspice's own `stop when` ends the run once the output is within 2 %
+  of VDD of its rail *and* the ramp plus its 20 ps charge window are over. A run that reaches
+  tstop (5 ns after the ramp) has not settled and fails with cell, arc, corner, scenario and
+  deck id, the deck kept; so does an output that was not at its rail when the edge began.
+- **Flop state set explicitly.** A set-up run (`decks/ff_init.sp`, `uic` from 0 V: a short
+  clock pulse captures the opposite of D, then D moves) gives every node's settled voltage;
+  these become `.ic` lines on every node of the flop circuit. ngspice holds `.ic` nodes while
+  it solves the operating point, so that solve has only the devices' internal nodes left and
+  no latch to resolve, and the transient starts from it. Measured alternatives: `.ic` on the
+  storage node alone failed to converge (gmin and source stepping) at reltol 1e-4, and on
+  one state even at 1e-3; `.nodeset` on every node failed alike; `uic` with every node's
+  `.ic` cannot set the BSIM-CMG internal nodes, which start at 0 V and pulled QN 17 mV off
+  its rail in the first picosecond (caught by the check below on the doubled-length plant).
+  Checked, not assumed: every node that ends at a rail must move < 1 mV
+  over the last 100 ps of the set-up, and the output must sit at a rail. Nodes that end
+  between the rails are stack nodes isolated by an off transistor; they leak for
+  nanoseconds whatever the window, and keep their value.
+- **Step.** ngspice chooses the step (reltol 1e-3, its default, written out) under
+  tmax = min(1 ps, input ramp / 10); PULSE corners are its breakpoints. Tying tmax to the
+  input slew alone (ramp / 5, up to 10 ps) was measured to miss the accuracy bound by up to
+  4.5 ps on light loads, where the output edge is much faster than the input ramp, hence
+  the 1 ps cap.
+- **Pin charge** of the flop comes from one extra job per slew (`decks/ff_pins.ctl`: D falls
+  and rises, then CLK rises and falls), of the inverter from its edge jobs.
+- **Accuracy** (test `accuracy_fast_decks_*`, `mural accuracy`): every delay and transition
+  within max(0.1 ps, 0.2 %) of a reference run of the same point at reltol 1e-4 with a
+  0.25 ps maximum step, on 8 seeded points of the shipped 7x7 index per arc in CI and all 49
+  in `make bench`. Planted: a 20 ps step cap must fail it (`planted_coarse_step_fails_accuracy`).
+- **Honest reruns.** Every `run/` target depends on the `mural` binary, `decks/*` and the
+  kit netlist (Makefile `INPUTS`).
+
+`make bench` (`scripts/bench.sh`, `mural bench`) runs the same points three ways and writes
+`reports/bench.md`: (a) the spine's decks as main had them (kept in `decks/spine/`), one
+`ngspice -b` per point; (b) the new jobs as standalone decks, one `ngspice -b` per job;
+(c) one `mural` process through its session. CPU is user + system time of each child
+process. The fixed cost of a `mural` process was 0.14 CPU-s, 86 % of it tokenising all
+60,000 lines of the kit netlist to find one cell; only `.subckt` lines and the kept blocks
+are tokenised now, and what remains (about 0.05 s) is reading that netlist and parsing the
+shipped Liberty file. CI runs the benchmark on two points per arc (`bench_runs_two_points`).
 
 Grid: slews 10, 40, 160 ps (2nd, 4th, 6th points of the shipped index_1) and loads 0.72, 2.88,
 11.52 fF (1st, 3rd, 5th of index_2), read from the shipped table at run time, so the
