@@ -7,7 +7,7 @@ mural=$1 run=$2 kit=$3 points=$4 out=$5
 shift 5
 mkdir -p "$run"
 rows=$run/rows.md acc=$run/accuracy.txt
-: > "$rows"
+rm -f "$rows"
 : > "$acc"
 for cell in "$@"; do
   "$mural" bench --run "$run" --kit "$kit" --cell "$cell" --points "$points" --out "$rows"
@@ -21,10 +21,10 @@ done
   echo "Points: the shipped 7x7 index of each arc at TT (or a seeded sample of it), the same for all three."
   echo "CPU is user + system of the child processes. (a) the spine's decks (decks/spine/), one"
   echo "\`ngspice -b\` per point; (b) the new jobs as standalone decks, one \`ngspice -b\` per job; (c) one"
-  echo "\`mural\` process through its libngspice session, fixed start-up cost included."
+  echo "\`mural\` process through its libngspice session, fixed start-up cost included. The last three"
+  echo "columns are the session's own account: circuits it parsed against jobs it ran, the CPU of one"
+  echo "parse (ngSpice_Circ: model card and netlist), and what parsing every job afresh would add."
   echo
-  echo "| cell | points | (a) spine, ngspice -b, CPU-s/point | (b) new decks, ngspice -b, CPU-s/point | (c) mural session, CPU-s/point | (c) fixed cost per process, CPU-s | (a)/(c) | (b)/(c) |"
-  echo "|---|---|---|---|---|---|---|---|"
   cat "$rows"
   echo
   echo "Accuracy of the fast decks against a reference run of the same point (reltol 1e-4, 0.25 ps"

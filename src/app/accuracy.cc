@@ -32,8 +32,8 @@ int cmd_accuracy(const Options& o) {
   std::ostringstream tsv;
   tsv << "cell\ttable\tslew_ps\tload_ff\treference_ps\tfast_ps\terr_ps\terr_pct\tbound_ps\twithin\n";
   int outside = 0, n = 0;
-  double worst = 0;  // worst |error| / bound
-  std::string worst_line;
+  double worst = -1;  // worst |error| / bound
+  std::string worst_at;
   for (size_t i = 0; i < pts.size(); ++i)
     for (cell::Edge e : cell::kEdges)
       for (bool delay : {true, false}) {
@@ -42,20 +42,24 @@ int cmd_accuracy(const Options& o) {
         const double bound = std::max(cell::kNumericsRel * std::fabs(r), cell::kNumericsAbs);
         const bool ok = cell::within_numerics(r, f);
         const std::string table = std::string(delay ? "cell_" : "") + measure::name(e) + (delay ? "" : "_transition");
-        std::ostringstream line;
-        line << cell_name << '\t' << table << '\t' << pts[i].slew * 1e12 << '\t' << pts[i].load * 1e15 << '\t'
-             << r * 1e12 << '\t' << f * 1e12 << '\t' << (f - r) * 1e12 << '\t' << (f - r) / r * 100 << '\t'
-             << bound * 1e12 << '\t' << (ok ? "yes" : "NO") << '\n';
-        tsv << line.str();
+        tsv << cell_name << '\t' << table << '\t' << pts[i].slew * 1e12 << '\t' << pts[i].load * 1e15 << '\t'
+            << r * 1e12 << '\t' << f * 1e12 << '\t' << (f - r) * 1e12 << '\t' << (f - r) / r * 100 << '\t'
+            << bound * 1e12 << '\t' << (ok ? "yes" : "NO") << '\n';
         ++n;
         outside += !ok;
-        if (std::fabs(f - r) / bound > worst) worst = std::fabs(f - r) / bound, worst_line = line.str();
+        if (std::fabs(f - r) / bound > worst) {
+          worst = std::fabs(f - r) / bound;
+          std::ostringstream w;
+          w.precision(3);
+          w << table << " at " << pts[i].slew * 1e12 << " ps, " << pts[i].load * 1e15 << " fF: " << (f - r) * 1e12
+            << " ps on " << r * 1e12 << " ps (" << worst * 100 << " % of its bound)";
+          worst_at = w.str();
+        }
       }
   write_file(work + "/accuracy.tsv", tsv.str());
   std::cout << "accuracy " << cell_name << ": " << pts.size() << " points of the shipped " << a.index.slews.size()
             << "x" << a.index.loads.size() << " index, " << n << " values, " << outside
-            << " outside max(0.1 ps, 0.2 %); worst at " << worst * 100 << " % of its bound:\n  " << worst_line
-            << "table: " << work << "/accuracy.tsv\n";
+            << " outside max(0.1 ps, 0.2 %); worst " << worst_at << "\ntable: " << work << "/accuracy.tsv\n";
   return outside == 0 ? 0 : 1;
 }
 

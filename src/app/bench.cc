@@ -5,7 +5,7 @@
 //   (c) mural itself: one process, one libngspice session, circuits parsed once, `alter`.
 // CPU is user + system time of the child processes (wait4), so (a), (b) and (c) are
 // measured alike; (c) also reports the process's fixed cost (startup with no point).
-//   mural bench --run DIR --cell C [--points N|all] [--seed S] [--out FILE]
+//   mural bench --run DIR --cell C [--points N|all] [--seed S] [--repeat R] [--out FILE]
 #include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -154,8 +154,9 @@ int cmd_bench(const Options& o) {
     if (!pts.empty() && np != "0") cell::simulate_all(ctx, a.spec.arc, net, pts, false);
     rusage u{};
     getrusage(RUSAGE_SELF, &u);
-    std::cout << "session cpu_s " << cpu_of(u) << " jobs " << jobs.size() << " parses "
-              << spice::Session::instance().parses() << "\n";
+    const auto& ss = spice::Session::instance();
+    std::cout << "session cpu_s " << cpu_of(u) << " jobs " << jobs.size() << " parses " << ss.parses()
+              << " parse_cpu_s " << ss.parse_cpu_s() << " run_cpu_s " << ss.run_cpu_s() << "\n";
     if (o.count("record")) {  // the same jobs as standalone decks, for (b); after the CPU reading
       fs::create_directories(o.at("record"));
       for (size_t i = 0; i < jobs.size(); ++i)
@@ -186,26 +187,51 @@ int cmd_bench(const Options& o) {
     v.insert(v.end(), more.begin(), more.end());
     return v;
   };
-  const double cpu_fixed = run_child(with(child, {"--points", "0"}), dir + "/c", dir + "/c/fixed.out");
-  const double cpu_c = run_child(with(child, {"--points", np, "--record", dir + "/b"}), dir + "/c", dir + "/c/run.out");
+  // (b) and (c) differ by a few per cent, less than this machine's run-to-run noise in CPU
+  // time (1.7x between two runs of one job list, seen here): each is measured `repeat` times, interleaved,
+  // and the least is kept. (a) is 10x apart and costly, so it runs once.
+  const int repeat = std::stoi(get(o, "repeat", "3"));
+  double cpu_fixed = 1e30, cpu_c = 1e30, cpu_b = 1e30;
   std::vector<std::string> b_decks;
-  for (auto& e : fs::directory_iterator(dir + "/b"))
-    if (e.path().extension() == ".sp") b_decks.push_back(e.path().string());
-  const double cpu_b = run_decks(b_decks, dir + "/b", false);
+  for (int k = 0; k < repeat; ++k) {
+    cpu_fixed = std::min(cpu_fixed, run_child(with(child, {"--points", "0"}), dir + "/c", dir + "/c/fixed.out"));
+    fs::remove_all(dir + "/b/jobs");
+    cpu_c = std::min(cpu_c, run_child(with(child, {"--points", np, "--record", dir + "/b/jobs"}), dir + "/c",
+                                      dir + "/c/run.out"));
+    b_decks.clear();
+    for (auto& e : fs::directory_iterator(dir + "/b/jobs"))
+      if (e.path().extension() == ".sp") b_decks.push_back(e.path().string());
+    fs::copy_file(dir + "/b/.spiceinit", dir + "/b/jobs/.spiceinit");
+    cpu_b = std::min(cpu_b, run_decks(b_decks, dir + "/b/jobs", false));
+  }
 
+  // The session's own account: circuits parsed, CPU in parsing, jobs run.
+  std::ifstream rin(dir + "/c/run.out");
+  std::string word;
+  double parses = 0, parse_cpu = 0, jobs = 0;
+  while (rin >> word) {
+    if (word == "parses") rin >> parses;
+    if (word == "parse_cpu_s") rin >> parse_cpu;
+    if (word == "jobs") rin >> jobs;
+  }
   const double n = static_cast<double>(pts.size());
+  const double per_parse = parses > 0 ? parse_cpu / parses : 0;
   std::ostringstream t;
   t.precision(3);
-  t << "| " << cell_name << " | " << pts.size() << " | " << cpu_a / n << " (" << a_decks.size() << " decks) | "
+  t << "| " << cell_name << " | " << pts.size() << " | " << repeat << " | " << cpu_a / n << " (" << a_decks.size() << " decks) | "
     << cpu_b / n << " (" << b_decks.size() << " decks) | " << cpu_c / n << " | " << cpu_fixed << " | "
-    << cpu_a / cpu_c << " | " << cpu_b / cpu_c << " |\n";
-  std::cout << "| cell | points | (a) spine, ngspice -b, CPU-s/point | (b) new decks, ngspice -b, CPU-s/point | "
-               "(c) mural session, CPU-s/point | (c) fixed cost per process, CPU-s | (a)/(c) | (b)/(c) |\n"
-            << "|---|---|---|---|---|---|---|---|\n"
-            << t.str();
+    << cpu_a / cpu_c << " | " << cpu_b / cpu_c << " | " << parses << " / " << jobs << " | " << per_parse << " | "
+    << (jobs - parses) * per_parse / n << " |\n";
+  const std::string header =
+      "| cell | points | repeats of (b), (c) | (a) spine, ngspice -b, CPU-s/point | (b) new decks, ngspice -b, CPU-s/point | "
+      "(c) mural session, CPU-s/point | (c) fixed cost per process, CPU-s | (a)/(c) | (b)/(c) | "
+      "(c) circuits parsed / jobs | CPU-s per parse | parsing once saves, CPU-s/point |\n"
+      "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  std::cout << header << t.str();
   if (o.count("out")) {
+    const bool fresh = !fs::exists(o.at("out")) || fs::file_size(o.at("out")) == 0;
     std::ofstream f(o.at("out"), std::ios::app);
-    f << t.str();
+    f << (fresh ? header : "") << t.str();
   }
   return 0;
 }

@@ -132,7 +132,9 @@ std::string keep_failed(const Job& job, const std::string& fail_dir, const std::
   fs::create_directories(fail_dir);
   std::ofstream(fail_dir + "/" + key + ".sp") << job.deck();
   std::ofstream(fail_dir + "/" + key + ".err") << message;
-  return message + "\nrendered deck kept at " + fail_dir + "/" + key + ".sp";
+  // so that `cd fail_dir && ngspice -b <key>.sp` reruns it as the session ran it
+  std::ofstream(fail_dir + "/.spiceinit") << "set num_threads=1\nosdi " << Session::instance().osdi() << "\n";
+  return message + "\nrendered deck kept at " + fail_dir + "/" + key + ".sp (ngspice -b there reruns it)";
 }
 
 Result run_cached(const Job& job, const std::string& tag, const Cache& cache, const std::string& fail_dir, bool* hit) {

@@ -33,8 +33,8 @@ class Cache {
   std::string dir_;
 };
 
-// Keeps a job's standalone deck as <fail_dir>/<key>.sp and the message as <key>.err;
-// returns the message with the deck's path appended.
+// Keeps a job's standalone deck as <fail_dir>/<key>.sp and the message as <key>.err, with a
+// .spiceinit that loads the OSDI library; returns the message with the deck's path appended.
 std::string keep_failed(const Job& job, const std::string& fail_dir, const std::string& message);
 
 // Runs a job through the session, or returns the cached vectors of an identical job.

@@ -9,6 +9,7 @@
 #include <clocale>
 #include <cstdlib>
 #include <cstring>
+#include <ctime>
 #include <fstream>
 #include <sstream>
 
@@ -32,6 +33,12 @@ class CLocale {
 std::string lower(std::string s) {
   std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
   return s;
+}
+
+double cpu_now() {
+  timespec t{};
+  clock_gettime(CLOCK_PROCESS_CPUTIME_ID, &t);
+  return t.tv_sec + t.tv_nsec * 1e-9;
 }
 
 std::string tail(const std::string& log, size_t n) {
@@ -120,10 +127,12 @@ void Session::load_circuit(const std::string& circuit, const std::string& tag) {
   std::vector<char*> circ;
   for (auto& l : lines) circ.push_back(l.data());
   circ.push_back(nullptr);
+  const double t0 = cpu_now();
   {
     CLocale c;
     ngSpice_Circ(circ.data());
   }
+  parse_cpu_s_ += cpu_now() - t0;
   ++parses_;
   if (error_seen_) {
     command("remcirc");
@@ -140,9 +149,11 @@ Result Session::run(const Job& job, const std::string& tag) {
   names_.clear();
   columns_.clear();
   load_circuit(job.circuit, tag);
+  const double t0 = cpu_now();
   if (job.commands.empty()) command("run");
   for (auto& c : job.commands)
     if (!error_seen_ && !exited_) command(c);
+  run_cpu_s_ += cpu_now() - t0;
   ++runs_;
   command("destroy all");
   command("delete all");  // stop breakpoints of this job

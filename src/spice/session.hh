@@ -53,10 +53,14 @@ class Session {
   Result run(const std::string& deck, const std::string& tag) { return run(Job{deck, {}}, tag); }
   // What a cached result depends on besides the job: ngspice's version and the OSDI bytes.
   const std::string& identity() const { return identity_; }
+  const std::string& osdi() const { return osdi_; }
   // Messages of the last run (stdout and stderr of ngspice), for error reports.
   const std::string& log() const { return log_; }
   int runs() const { return runs_; }
   int parses() const { return parses_; }
+  // Process CPU-seconds spent parsing circuits and running jobs, for the benchmark.
+  double parse_cpu_s() const { return parse_cpu_s_; }
+  double run_cpu_s() const { return run_cpu_s_; }
 
  private:
   Session();
@@ -76,6 +80,7 @@ class Session {
   bool error_seen_ = false;
   bool exited_ = false;
   int runs_ = 0, parses_ = 0;
+  double parse_cpu_s_ = 0, run_cpu_s_ = 0;
   std::vector<std::string> names_;
   std::vector<std::vector<double>> columns_;
 };

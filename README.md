@@ -80,7 +80,9 @@ state): `decks/comb_arc.sp` or `decks/ff_arc.sp` with the commands of `decks/edg
 `reports/bench.md`: (a) the spine's decks as main had them (kept in `decks/spine/`), one
 `ngspice -b` per point; (b) the new jobs as standalone decks, one `ngspice -b` per job;
 (c) one `mural` process through its session. CPU is user + system time of each child
-process. The fixed cost of a `mural` process was 0.14 CPU-s, 86 % of it tokenising all
+process; (b) and (c) are each measured three times, interleaved, and the least kept, since
+CPU time of one job list varied 1.7x between runs here. The session also accounts for its
+own parsing (CPU in `ngSpice_Circ`), which gives the cost of re-parsing per job. The fixed cost of a `mural` process was 0.14 CPU-s, 86 % of it tokenising all
 60,000 lines of the kit netlist to find one cell; only `.subckt` lines and the kept blocks
 are tokenised now, and what remains (about 0.05 s) is reading that netlist and parsing the
 shipped Liberty file. CI runs the benchmark on two points per arc (`bench_runs_two_points`).
