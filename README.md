@@ -87,6 +87,14 @@ own parsing (CPU in `ngSpice_Circ`), which gives the cost of re-parsing per job.
 are tokenised now, and what remains (about 0.05 s) is reading that netlist and parsing the
 shipped Liberty file. CI runs the benchmark on two points per arc (`bench_runs_two_points`).
 
+Measured (`reports/bench.md`, all 49 points of the shipped index, 8-core Xeon, ngspice-45):
+DFFHQNx1 CLK->QN (a) 10.5, (b) 0.958, (c) 0.909 CPU-s per point, so (a)/(c) = 11.6 and
+(b)/(c) = 1.05; INVx1 A->Y (a) 0.114, (b) 0.051, (c) 0.039. One parse of a flop circuit
+(card and netlist) costs 0.010 CPU-s; parsing once per circuit instead of once per job saves
+0.020 CPU-s per DFF point (2 %): the transient is the cost, as measured before. Accuracy on
+all 49 points per arc: 0 of 196 values outside the bound, worst at 49 % (DFF) and 75 % (INV)
+of it.
+
 Grid: slews 10, 40, 160 ps (2nd, 4th, 6th points of the shipped index_1) and loads 0.72, 2.88,
 11.52 fF (1st, 3rd, 5th of index_2), read from the shipped table at run time, so the
 comparison with it needs no interpolation. Check points off the grid are drawn log-uniformly
