@@ -59,9 +59,9 @@ library (mural_TT_fresh) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.5767620703;
-      rise_capacitance : 0.5809584221;
-      fall_capacitance : 0.5725657185;
+      capacitance : 0.5768081509;
+      rise_capacitance : 0.5810004338;
+      fall_capacitance : 0.572615868;
     }
     pin (Y) {
       direction : output;
@@ -75,36 +75,36 @@ library (mural_TT_fresh) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "8.276504608, 17.2335133, 52.35715339", \
-            "15.65723825, 26.77916705, 62.02042213", \
-            "29.6388995, 53.42620764, 100.7815913" \
+            "8.276504608, 17.23351329, 52.35728316", \
+            "15.65723825, 26.77916705, 62.02042393", \
+            "29.63889951, 53.42620764, 100.7815913" \
           );
         }
         rise_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "9.365566308, 28.02436334, 104.6824148", \
-            "16.27953548, 31.79824008, 104.8445732", \
-            "35.27744179, 59.02818304, 122.196988" \
+            "9.365566303, 28.02471341, 104.6825453", \
+            "16.27953548, 31.79824008, 104.8445747", \
+            "35.27744179, 59.02818303, 122.1970273" \
           );
         }
         cell_fall (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "7.512683054, 15.04185698, 44.56010014", \
-            "14.08552144, 24.35714241, 54.01738805", \
-            "26.32101127, 47.87802138, 91.48480251" \
+            "7.512683054, 15.04185699, 44.56093413", \
+            "14.08552144, 24.35714243, 54.01789387", \
+            "26.32101131, 47.8780214, 91.4848026" \
           );
         }
         fall_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "7.461414644, 21.82625262, 81.4961752", \
-            "13.69208136, 25.95174358, 81.90611314", \
-            "30.6104649, 50.23667415, 100.5311586" \
+            "7.461414598, 21.82785839, 81.4969971", \
+            "13.69208143, 25.95174358, 81.90661674", \
+            "30.61046507, 50.23667413, 100.5312623" \
           );
         }
       }
@@ -127,15 +127,15 @@ library (mural_TT_fresh) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.4653235053;
-      rise_capacitance : 0.4666726764;
-      fall_capacitance : 0.4639743342;
+      capacitance : 0.4652417939;
+      rise_capacitance : 0.4666820425;
+      fall_capacitance : 0.4638015453;
     }
     pin (D) {
       direction : input;
-      capacitance : 0.5407950603;
-      rise_capacitance : 0.5410727773;
-      fall_capacitance : 0.5405173433;
+      capacitance : 0.5386523825;
+      rise_capacitance : 0.5380983788;
+      fall_capacitance : 0.5392063862;
     }
     pin (QN) {
       direction : output;
@@ -149,36 +149,36 @@ library (mural_TT_fresh) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "50.38222376, 63.67904763, 101.6193188", \
-            "59.02878457, 72.32734696, 110.2678488", \
-            "80.14267305, 93.45305009, 131.3914146" \
+            "50.38022602, 63.68028463, 101.6240558", \
+            "59.02937139, 72.33107167, 110.2737719", \
+            "80.14442633, 93.45825847, 131.3981285" \
           );
         }
         rise_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "18.47425763, 38.12902487, 110.9801685", \
-            "18.46819247, 38.13157474, 110.9836362", \
-            "18.49521491, 38.14592376, 110.9899155" \
+            "18.47382422, 38.13090579, 110.9825815", \
+            "18.46718217, 38.1332898, 110.9854118", \
+            "18.49552535, 38.14820704, 110.9904322" \
           );
         }
         cell_fall (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "49.67743879, 63.92174279, 98.48476669", \
-            "58.43128117, 72.67898228, 107.2506296", \
-            "80.10423064, 94.34008465, 128.9484468" \
+            "49.67316182, 63.9210695, 98.4914156", \
+            "58.43023526, 72.68101442, 107.2574895", \
+            "80.10405875, 94.34239717, 128.950311" \
           );
         }
         fall_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "19.67727046, 36.40851618, 92.32891013", \
-            "19.71259311, 36.43522222, 92.33806791", \
-            "19.7552146, 36.50833023, 92.37289755" \
+            "19.67757924, 36.40906267, 92.327409", \
+            "19.71397428, 36.43626072, 92.33616556", \
+            "19.75758119, 36.50972713, 92.37074512" \
           );
         }
       }

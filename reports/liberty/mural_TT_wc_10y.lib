@@ -59,9 +59,9 @@ library (mural_TT_wc_10y) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.5384558905;
-      rise_capacitance : 0.5549454586;
-      fall_capacitance : 0.5219663225;
+      capacitance : 0.5385027896;
+      rise_capacitance : 0.5549877987;
+      fall_capacitance : 0.5220177804;
     }
     pin (Y) {
       direction : output;
@@ -75,36 +75,36 @@ library (mural_TT_wc_10y) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "13.35443862, 29.83416785, 94.19692409", \
-            "26.04298084, 42.41844572, 107.0131298", \
-            "67.73304843, 93.7616473, 158.7463922" \
+            "13.35443861, 29.83412121, 94.19683785", \
+            "26.04298084, 42.41844572, 107.0131467", \
+            "67.73304842, 93.7616473, 158.7464161" \
           );
         }
         rise_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "14.81320129, 47.02327653, 175.9567855", \
-            "17.32488173, 47.24470402, 175.9567596", \
-            "39.11243172, 62.75328196, 178.3049442" \
+            "14.81320128, 47.02327794, 175.9566987", \
+            "17.32488173, 47.24469216, 175.9567764", \
+            "39.11243167, 62.75372898, 178.3049683" \
           );
         }
         cell_fall (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "7.602752848, 15.04015445, 44.50161309", \
-            "14.20071817, 24.43539082, 54.0070543", \
-            "23.98837416, 47.27361175, 91.4150808" \
+            "7.602752842, 15.04015446, 44.50281047", \
+            "14.20071816, 24.43539082, 54.00785952", \
+            "23.98837412, 47.27361174, 91.41523877" \
           );
         }
         fall_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "7.401024938, 21.82623668, 81.49686159", \
-            "13.46095123, 25.85477218, 81.90856076", \
-            "32.46510219, 50.94378029, 100.6267697" \
+            "7.401024916, 21.82784315, 81.49768453", \
+            "13.46095124, 25.85477219, 81.90899273", \
+            "32.4651023, 50.94378029, 100.6266242" \
           );
         }
       }
@@ -127,15 +127,15 @@ library (mural_TT_wc_10y) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.441534241;
-      rise_capacitance : 0.4506058434;
-      fall_capacitance : 0.4324626387;
+      capacitance : 0.4415450027;
+      rise_capacitance : 0.4503763102;
+      fall_capacitance : 0.4327136953;
     }
     pin (D) {
       direction : input;
-      capacitance : 0.4989432051;
-      rise_capacitance : 0.5046320959;
-      fall_capacitance : 0.4932543144;
+      capacitance : 0.4990488248;
+      rise_capacitance : 0.50149589;
+      fall_capacitance : 0.4966017596;
     }
     pin (QN) {
       direction : output;
@@ -149,36 +149,36 @@ library (mural_TT_wc_10y) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "75.21904982, 97.00463749, 163.8313372", \
-            "83.86313752, 105.6498484, 172.4747055", \
-            "104.54184, 126.327964, 193.1513502" \
+            "75.21749382, 97.00878685, 163.835059", \
+            "83.86277705, 105.6545991, 172.4803911", \
+            "104.5448334, 126.336312, 193.1613401" \
           );
         }
         rise_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "26.57661928, 59.65368692, 184.1983956", \
-            "26.574382, 59.65140704, 184.1984774", \
-            "26.56843645, 59.64475052, 184.2002066" \
+            "26.57871138, 59.65657905, 184.1956875", \
+            "26.57655689, 59.65429127, 184.1958677", \
+            "26.57055259, 59.64755336, 184.1978381" \
           );
         }
         cell_fall (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "71.6836293, 90.39941951, 128.2796716", \
-            "80.6481694, 99.36801137, 137.2541513", \
-            "102.2282058, 120.9799656, 158.8863721" \
+            "71.67661797, 90.39579529, 128.2804191", \
+            "80.64358724, 99.36684018, 137.2551188", \
+            "102.2272406, 120.9832744, 158.8883341" \
           );
         }
         fall_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "28.56091896, 46.52343332, 99.95248181", \
-            "28.6136148, 46.55558125, 99.95604148", \
-            "28.8062982, 46.68719232, 99.98595102" \
+            "28.56085932, 46.52484739, 99.9512475", \
+            "28.61364971, 46.55696983, 99.95466454", \
+            "28.80721701, 46.68911305, 99.98449655" \
           );
         }
       }

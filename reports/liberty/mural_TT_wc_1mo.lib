@@ -59,9 +59,9 @@ library (mural_TT_wc_1mo) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.5600802894;
-      rise_capacitance : 0.5689717747;
-      fall_capacitance : 0.551188804;
+      capacitance : 0.560126828;
+      rise_capacitance : 0.5690139116;
+      fall_capacitance : 0.5512397443;
     }
     pin (Y) {
       direction : output;
@@ -75,36 +75,36 @@ library (mural_TT_wc_1mo) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "9.982363945, 21.20317699, 65.08807818", \
-            "20.26249311, 32.26100469, 76.29665026", \
-            "45.84794558, 71.22538526, 121.3998348" \
+            "9.982363946, 21.20317699, 65.08810612", \
+            "20.26249311, 32.26100469, 76.29665675", \
+            "45.84794557, 71.22538526, 121.3997947" \
           );
         }
         rise_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "10.80099329, 33.82501997, 126.4290497", \
-            "16.13406852, 35.78055516, 126.4297012", \
-            "37.87396287, 60.32226901, 136.6871274" \
+            "10.8009933, 33.82497094, 126.4290767", \
+            "16.13406852, 35.78083078, 126.4297082", \
+            "37.87396287, 60.32226901, 136.6871452" \
           );
         }
         cell_fall (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "7.555711759, 15.04533001, 44.53499166", \
-            "14.07241591, 24.3829029, 54.0135677", \
-            "24.53224422, 47.3141524, 91.39387146" \
+            "7.555711769, 15.04533082, 44.53575939", \
+            "14.07241591, 24.38290319, 54.01408585", \
+            "24.53224426, 47.31415242, 91.39387582" \
           );
         }
         fall_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "7.425413312, 21.82624751, 81.49646238", \
-            "13.66926101, 25.91887515, 81.90699078", \
-            "31.85163593, 50.91784017, 100.6616127" \
+            "7.425413277, 21.82785192, 81.4972032", \
+            "13.66926107, 25.91887483, 81.90749164", \
+            "31.85163596, 50.91784012, 100.6617108" \
           );
         }
       }
@@ -127,15 +127,15 @@ library (mural_TT_wc_1mo) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.4553749346;
-      rise_capacitance : 0.458803782;
-      fall_capacitance : 0.4519460873;
+      capacitance : 0.4553313036;
+      rise_capacitance : 0.4586870349;
+      fall_capacitance : 0.4519755723;
     }
     pin (D) {
       direction : input;
-      capacitance : 0.5222320586;
-      rise_capacitance : 0.5241299585;
-      fall_capacitance : 0.5203341587;
+      capacitance : 0.5213877173;
+      rise_capacitance : 0.5214223376;
+      fall_capacitance : 0.521353097;
     }
     pin (QN) {
       direction : output;
@@ -149,36 +149,36 @@ library (mural_TT_wc_1mo) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "59.21877151, 75.16387419, 121.7872575", \
-            "67.86565294, 83.81145457, 130.4334304", \
-            "88.3824081, 104.3349116, 150.9520662" \
+            "59.21818477, 75.16688905, 121.7918565", \
+            "67.86576043, 83.81572853, 130.4395574", \
+            "88.38465383, 104.3413912, 150.9601558" \
           );
         }
         rise_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "20.95273802, 44.76232492, 133.3889331", \
-            "20.94772759, 44.76513224, 133.3893414", \
-            "20.96299286, 44.77036117, 133.3877021" \
+            "20.95293992, 44.76453804, 133.3898784", \
+            "20.94815459, 44.76735812, 133.3902614", \
+            "20.96355174, 44.77319092, 133.3887287" \
           );
         }
         cell_fall (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "56.75371619, 72.32604808, 107.9020518", \
-            "65.58404956, 81.1617202, 116.7447895", \
-            "86.80591703, 102.397682, 138.0144209" \
+            "56.74908494, 72.32437828, 107.9035603", \
+            "65.58203025, 81.16247736, 116.7475115", \
+            "86.80559821, 102.4001752, 138.0165333" \
           );
         }
         fall_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "22.24127125, 39.29949769, 94.56156446", \
-            "22.28736879, 39.33344751, 94.57092066", \
-            "22.39118059, 39.44779518, 94.61358793" \
+            "22.24166736, 39.3003181, 94.55968662", \
+            "22.28770667, 39.33425656, 94.56894011", \
+            "22.39284789, 39.44073731, 94.61147187" \
           );
         }
       }

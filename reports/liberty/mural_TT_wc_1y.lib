@@ -59,9 +59,9 @@ library (mural_TT_wc_1y) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.5512477633;
-      rise_capacitance : 0.562985246;
-      fall_capacitance : 0.5395102807;
+      capacitance : 0.5512943769;
+      rise_capacitance : 0.5630274567;
+      fall_capacitance : 0.5395612972;
     }
     pin (Y) {
       direction : output;
@@ -75,36 +75,36 @@ library (mural_TT_wc_1y) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "11.15628581, 24.11754354, 74.77499293", \
-            "22.68476193, 35.86311496, 86.69792598", \
-            "54.84133646, 80.63058792, 134.7354627" \
+            "11.15628581, 24.11754354, 74.7750786", \
+            "22.68476193, 35.86311497, 86.69793862", \
+            "54.84133648, 80.63058792, 134.7354754" \
           );
         }
         rise_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "12.06224293, 38.22633077, 142.9398325", \
-            "16.28675812, 39.33517644, 142.940684", \
-            "38.71265472, 60.56863735, 149.5668685" \
+            "12.06224291, 38.22630207, 142.9399186", \
+            "16.28675811, 39.33518041, 142.9406965", \
+            "38.71265472, 60.56863736, 149.5668807" \
           );
         }
         cell_fall (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "7.577171617, 15.04459799, 44.52138409", \
-            "14.11460693, 24.40499809, 54.01188959", \
-            "24.13887557, 47.24388374, 91.39506081" \
+            "7.577171616, 15.04459798, 44.52217228", \
+            "14.11460692, 24.40499809, 54.01242391", \
+            "24.13887561, 47.24388375, 91.39507276" \
           );
         }
         fall_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "7.409826482, 21.82624561, 81.49662853", \
-            "13.59689421, 25.89189256, 81.90739339", \
-            "32.29075212, 51.02237886, 100.658778" \
+            "7.409826459, 21.82785032, 81.49737022", \
+            "13.59689426, 25.89189258, 81.90789046", \
+            "32.29075205, 51.0223789, 100.6588641" \
           );
         }
       }
@@ -127,15 +127,15 @@ library (mural_TT_wc_1y) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.4497406461;
-      rise_capacitance : 0.4549429847;
-      fall_capacitance : 0.4445383076;
+      capacitance : 0.449944865;
+      rise_capacitance : 0.4551151845;
+      fall_capacitance : 0.4447745456;
     }
     pin (D) {
       direction : input;
-      capacitance : 0.5123243869;
-      rise_capacitance : 0.5155862104;
-      fall_capacitance : 0.5090625633;
+      capacitance : 0.5121762003;
+      rise_capacitance : 0.5130092992;
+      fall_capacitance : 0.5113431015;
     }
     pin (QN) {
       direction : output;
@@ -149,36 +149,36 @@ library (mural_TT_wc_1y) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "64.98772393, 82.90313996, 136.2106387", \
-            "73.64048565, 91.55670986, 144.8627364", \
-            "94.14752547, 112.0638493, 165.3671363" \
+            "64.98609936, 82.90584439, 136.2143862", \
+            "73.64024112, 91.56100174, 144.8685718", \
+            "94.15005971, 112.0710839, 165.3759818" \
           );
         }
         rise_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "22.83468987, 49.76840971, 150.3588507", \
-            "22.82539966, 49.76498182, 150.3590245", \
-            "22.8585338, 49.77464069, 150.3585786" \
+            "22.83543636, 49.77092031, 150.358656", \
+            "22.82643403, 49.76743482, 150.3587216", \
+            "22.85971854, 49.77724815, 150.3584125" \
           );
         }
         cell_fall (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "61.90481945, 78.48603573, 114.8186334", \
-            "70.79116021, 87.37804835, 123.7167808", \
-            "92.07982946, 108.6983113, 145.0636621" \
+            "61.89990099, 78.48426427, 114.8196629", \
+            "70.78822636, 87.37804104, 123.7182081", \
+            "92.07913997, 108.7006184, 145.0654193" \
           );
         }
         fall_transition (delay_template_3x3_1) {
           index_1 ("10, 40, 160");
           index_2 ("0.72, 2.88, 11.52");
           values ( \
-            "24.29772319, 41.60939449, 96.30554574", \
-            "24.34499912, 41.6478161, 96.31492123", \
-            "24.48882507, 41.77685042, 96.35582803" \
+            "24.29819229, 41.61069294, 96.30389193", \
+            "24.34518061, 41.64871779, 96.31310794", \
+            "24.49011935, 41.78148595, 96.35392669" \
           );
         }
       }
