@@ -317,8 +317,4 @@ std::vector<Measured> simulate_all(const Context& ctx, const ArcSpec& a, const k
   return a.kind == Kind::Combinational ? simulate_comb(ctx, a, net, pts) : simulate_ff(ctx, a, net, pts, pins);
 }
 
-Measured simulate(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, const Point& p) {
-  return simulate_all(ctx, a, net, {p}, true).front();
-}
-
 }  // namespace mural::cell

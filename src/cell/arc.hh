@@ -72,6 +72,5 @@ struct Context {
 // pins, one pin-charge job per distinct slew. Pin capacitances are filled only with pins.
 std::vector<Measured> simulate_all(const Context& ctx, const ArcSpec& arc, const kit::CellNetlist& net,
                                    const std::vector<Point>& pts, bool pins);
-Measured simulate(const Context& ctx, const ArcSpec& arc, const kit::CellNetlist& net, const Point& p);
 
 }  // namespace mural::cell

@@ -49,8 +49,6 @@ class Session {
   void load_osdi(const std::string& path);
   // Runs one job; parses its circuit only when it differs from the one loaded. Throws SimError.
   Result run(const Job& job, const std::string& tag);
-  // A whole deck with its own analysis line (no .control block).
-  Result run(const std::string& deck, const std::string& tag) { return run(Job{deck, {}}, tag); }
   // What a cached result depends on besides the job: ngspice's version and the OSDI bytes.
   const std::string& identity() const { return identity_; }
   const std::string& osdi() const { return osdi_; }
