@@ -6,12 +6,6 @@
 
 namespace mural::ageing {
 
-Kelvin::Kelvin(double k) : k_(k) {
-  if (!(k >= 150.0 && k <= 1000.0))
-    throw std::invalid_argument("temperature " + std::to_string(k) +
-                                " K is outside 150..1000 K: a Celsius value passed where kelvin is wanted?");
-}
-
 double delta_vth(const Model& m, double vdd, double vth, Kelvin temp, double alpha, double t_seconds) {
   if (m.cox <= 0) throw std::invalid_argument("NBTI model: Cox not set");
   if (alpha < 0 || alpha > 1) throw std::invalid_argument("NBTI model: alpha outside [0, 1]");
@@ -22,7 +16,7 @@ double delta_vth(const Model& m, double vdd, double vth, Kelvin temp, double alp
 }
 
 double calibrate_ea(const Model& m, const TableVRow& row) {
-  const Kelvin t = Kelvin::from_celsius(kTableVTempC);
+  const Kelvin t = kit::to_kelvin(kTableVTemp);
   Model unit = m;
   unit.ea_ev = 0.0;
   const double without_arrhenius = delta_vth(unit, kTableVVdd, kTableVVth, t, 1.0, row.hours * 3600.0);
@@ -30,14 +24,15 @@ double calibrate_ea(const Model& m, const TableVRow& row) {
   return kBoltzmannEv * t.value() * std::log(without_arrhenius / (row.dvth_mv * 1e-3));
 }
 
-double table_v_check(const Model& m) {
-  const double dv = delta_vth(m, kTableVVdd, kTableVVth, Kelvin::from_celsius(kTableVTempC), 1.0,
-                              kTableV100h.hours * 3600.0);
+double table_v_check(const Model& m) { return table_v_check(m, kit::to_kelvin(kTableVTemp)); }
+
+double table_v_check(const Model& m, Kelvin burn_in) {
+  const double dv = delta_vth(m, kTableVVdd, kTableVVth, burn_in, 1.0, kTableV100h.hours * 3600.0);
   return dv / (kTableV100h.dvth_mv * 1e-3) - 1.0;
 }
 
 const Condition& condition(const std::string& name) {
-  static const std::vector<Condition> all{{"WC", 100, 0.75}, {"Nom", 75, 0.5}, {"BC", 50, 0.25}};
+  static const std::vector<Condition> all{{"WC", Celsius(100), 0.75}, {"Nom", Celsius(75), 0.5}, {"BC", Celsius(50), 0.25}};
   for (auto& c : all)
     if (c.name == name) return c;
   throw std::invalid_argument("unknown ageing condition " + name);

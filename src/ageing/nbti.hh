@@ -17,19 +17,12 @@
 #include <stdexcept>
 #include <string>
 
+#include "kit/temperature.hh"
+
 namespace mural::ageing {
 
-// Temperature in kelvin. Constructing one from a value below 150 K throws: that is a
-// Celsius figure passed where kelvin is wanted.
-class Kelvin {
- public:
-  explicit Kelvin(double k);
-  static Kelvin from_celsius(double c) { return Kelvin(c + 273.15); }
-  double value() const { return k_; }
-
- private:
-  double k_;
-};
+using kit::Celsius;
+using kit::Kelvin;
 
 struct Model {
   double k_lt = 2.7;          // V^1/2 F^-1/2 s^-1/6
@@ -38,7 +31,7 @@ struct Model {
   double cox = 0.0;           // F/m^2
 };
 
-constexpr double kBoltzmannEv = 8.617333262e-5;  // eV/K
+using kit::kBoltzmannEv;
 
 // dVth in volts; vdd, vth in volts (|Vth| of the pMOS), t in seconds, alpha in [0, 1].
 double delta_vth(const Model& m, double vdd, double vth, Kelvin temp, double alpha, double t_seconds);
@@ -49,17 +42,20 @@ struct TableVRow {
 };
 constexpr TableVRow kTableV10h{10, 47};
 constexpr TableVRow kTableV100h{100, 70};
-constexpr double kTableVVdd = 1.3, kTableVVth = 0.5808, kTableVTempC = 105;
+constexpr double kTableVVdd = 1.3, kTableVVth = 0.5808;
+constexpr Celsius kTableVTemp{105};
 
 // Ea that makes eq. (1) give row.dvth_mv with model's K_lt, n and Cox.
 double calibrate_ea(const Model& m, const TableVRow& row = kTableV10h);
-// Relative error of eq. (1) against Table V's 100 h row (the pass mark).
+// Relative error of eq. (1) against Table V's 100 h row (the pass mark), at the burn-in
+// temperature (Table V's 105 C unless a test passes another).
 double table_v_check(const Model& m);
+double table_v_check(const Model& m, Kelvin burn_in);
 
 // The paper's three operating conditions (Section V).
 struct Condition {
   std::string name;
-  double temp_c;
+  Celsius temp;
   double alpha;
 };
 const Condition& condition(const std::string& name);  // "WC", "Nom", "BC"

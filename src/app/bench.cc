@@ -76,7 +76,7 @@ std::string spine_deck(const cell::Context& ctx, const cell::ArcSpec& a, const k
   deck::Vars v{{"cell", a.cell},          {"related", a.related},       {"output", a.output},
                {"corner", c.name},        {"slew_ps", num(p.slew * 1e12)}, {"slew_lo", num(c.slew_lo[0])},
                {"slew_hi", num(c.slew_hi[0])}, {"load_ff", num(p.load * 1e15)}, {"models", ctx.kit.model_card(c.name)},
-               {"subckt", net.text()},    {"temp_c", num(c.temp_c)},     {"vdd", num(vdd)},
+               {"subckt", net.text()},    {"temp_c", num(c.temp.value())},     {"vdd", num(vdd)},
                {"ports", ports},          {"load", num(p.load)},         {"tstep", "1e-12"}};
   if (a.kind == cell::Kind::Combinational) {
     const double t_r = settle, r_len = ramp(Edge::Rise, p.slew);

@@ -35,7 +35,7 @@ int cmd_device(const Options& o) {
     for (double age : {ageing::kMonth, ageing::kYear, 10 * ageing::kYear}) {
       const auto& cd = ageing::condition(cond);
       const double dv = dvth_for(f, c, {"", cond, age});
-      tsv << cond << '\t' << cd.temp_c << '\t' << cd.alpha << '\t' << age << '\t' << dv * 1e3 << '\n';
+      tsv << cond << '\t' << cd.temp.value() << '\t' << cd.alpha << '\t' << age << '\t' << dv * 1e3 << '\n';
     }
   rep << "dVth (mV) at Vdd = " << c.vdd << " V, |Vth| = " << f.vth * 1e3 << " mV:\n" << tsv.str();
   write_file(env.run + "/device/report.txt", rep.str());

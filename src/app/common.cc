@@ -60,7 +60,7 @@ const ageing::Scenario& scenario(const std::string& name) {
 
 DeviceFacts device_facts(Env& env, const cell::Corner& c, std::ostream* report) {
   device::Context dc{env.kit, env.cache, env.run + "/device/failed"};
-  const auto fresh = device::idvg(dc, kPmos, kCorner, 1, 0.05, c.temp_c, 0.0, c.vdd);
+  const auto fresh = device::idvg(dc, kPmos, kCorner, 1, 0.05, c.temp, 0.0, c.vdd);
   DeviceFacts f;
   f.vth = device::vth(dc, fresh);
   f.cox = device::cox(env.kit, kCorner, kPmos);
@@ -70,9 +70,9 @@ DeviceFacts device_facts(Env& env, const cell::Corner& c, std::ostream* report) 
   m.ea_ev = f.ea;
   f.table_v_err = ageing::table_v_check(m);
   if (report) {
-    const auto shifted = device::idvg(dc, kPmos, kCorner, 1, 0.05, c.temp_c, 0.05, c.vdd);
+    const auto shifted = device::idvg(dc, kPmos, kCorner, 1, 0.05, c.temp, 0.05, c.vdd);
     const double vth_s = device::vth(dc, shifted);
-    *report << "pmos_rvt, 1 fin, " << kCorner << " " << c.temp_c << " C, |Vds| = 50 mV\n"
+    *report << "pmos_rvt, 1 fin, " << kCorner << " " << c.temp.value() << " C, |Vds| = 50 mV\n"
             << "  threshold rule: |Vgs| at |Id| = 100 nA * nfin*(2*hfin+tfin)/L = "
             << device::i_crit(env.kit, kCorner, kPmos, 1) * 1e9 << " nA\n"
             << "  |Vth| fresh             = " << f.vth * 1e3 << " mV\n"
@@ -91,7 +91,7 @@ double dvth_for(const DeviceFacts& f, const cell::Corner& c, const ageing::Scena
   ageing::Model m;
   m.cox = f.cox;
   m.ea_ev = f.ea;
-  return ageing::delta_vth(m, c.vdd, f.vth, ageing::Kelvin::from_celsius(cond.temp_c), cond.alpha, s.age_s);
+  return ageing::delta_vth(m, c.vdd, f.vth, kit::to_kelvin(cond.temp), cond.alpha, s.age_s);
 }
 
 cell::Corner tt_corner() {

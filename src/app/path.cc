@@ -228,7 +228,7 @@ int cmd_path(const Options& o) {
          {"path", route + " (" + measure::name(sp.end_edge) + " at " + kEnd + ")"},
          {"scenario", scen.name}, {"corner", kCorner}, {"slew_ps", num(sp.clock_slew * 1e12)},
          {"wire_ff", num(wire_ff)}, {"models", env.kit.model_card(kCorner)}, {"subckts", subckts.str()},
-         {"temp_c", num(c.temp_c)}, {"vdd", num(c.vdd)}, {"clk", clk}, {"clk_pwl", ck.str()}, {"d", d},
+         {"temp_c", num(c.temp.value())}, {"vdd", num(c.vdd)}, {"clk", clk}, {"clk_pwl", ck.str()}, {"d", d},
          {"d_pwl", dp.str()}, {"side_inputs", side.str()}, {"instances", insts.str()}, {"wires", wires.str()},
          {"save", "v(" + clk + ") v(" + q_start + ") v(" + end_net + ")"}, {"tstop", num(edges[2] + period)}});
     const std::string work = env.run + "/path/" + scen.name;

@@ -118,7 +118,7 @@ deck::Vars circuit_vars(const Context& ctx, const ArcSpec& a, const kit::CellNet
           {"scenario", ctx.scenario},
           {"models", ctx.kit.model_card(c.name)},
           {"subckt", net.text()},
-          {"temp_c", num(c.temp_c)},
+          {"temp_c", num(c.temp.value())},
           {"options", ctx.numerics.options},
           {"vdd", num(c.vdd)},
           {"ports", join(net.ports)}};

@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "kit/kit.hh"
+#include "kit/temperature.hh"
 #include "measure/waveform.hh"
 #include "spice/cache.hh"
 
@@ -18,7 +19,8 @@ inline int idx(Edge e) { return e == Edge::Rise ? 0 : 1; }
 // Corner and measurement thresholds, read from the shipped Liberty header of the corner.
 struct Corner {
   std::string name;               // "TT"
-  double vdd = 0, temp_c = 0;     // nom_voltage, nom_temperature
+  double vdd = 0;                 // nom_voltage
+  kit::Celsius temp{0.0};         // nom_temperature
   double in_th[2] = {0, 0};       // input_threshold_pct_{rise,fall} / 100
   double out_th[2] = {0, 0};      // output_threshold_pct_{rise,fall} / 100
   double slew_lo[2] = {0, 0};     // slew_lower_threshold_pct_{rise,fall} / 100

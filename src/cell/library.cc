@@ -103,7 +103,7 @@ Corner corner_from(const liberty::Header& h, const std::string& corner) {
   Corner c;
   c.name = corner;
   c.vdd = h.nom_voltage;
-  c.temp_c = h.nom_temperature;
+  c.temp = kit::Celsius(h.nom_temperature);
   c.in_th[0] = h.input_threshold_pct_rise / 100;
   c.in_th[1] = h.input_threshold_pct_fall / 100;
   c.out_th[0] = h.output_threshold_pct_rise / 100;

@@ -247,7 +247,7 @@ deck::Vars common_vars(const Target& t, const cell::ArcSpec& arc, const cell::Po
           {"corner", t.corner},
           {"scenario", t.scenario},
           {"vdd", num(lv.vdd)},
-          {"temp_c", num(lv.temp_c)},
+          {"temp_c", num(lv.temp.value())},
           {"slew", num(p.slew)},
           {"load", num(p.load)},
           {"derate", num(lv.derate)},
@@ -293,7 +293,7 @@ Levels levels_from(const liberty::Header& h) {
   for (auto& [name, v] : all)
     if (!std::isfinite(v)) throw std::runtime_error("Liberty header " + h.library_name + " lacks " + name);
   l.vdd = h.nom_voltage;
-  l.temp_c = h.nom_temperature;
+  l.temp = kit::Celsius(h.nom_temperature);
   l.derate = h.slew_derate_from_library;
   l.in[0] = h.input_threshold_pct_rise / 100, l.in[1] = h.input_threshold_pct_fall / 100;
   l.out[0] = h.output_threshold_pct_rise / 100, l.out[1] = h.output_threshold_pct_fall / 100;

@@ -13,6 +13,8 @@
 #include <string>
 #include <vector>
 
+#include "kit/temperature.hh"
+
 #include "app/commands.hh"
 #include "cell/library.hh"
 #include "check/reference.hh"
@@ -25,7 +27,8 @@ namespace mural::check {
 // fractions of VDD ([0] rise, [1] fall) and slew_derate_from_library. Throws when the header
 // lacks any of them (nothing is assumed).
 struct Levels {
-  double vdd = 0, temp_c = 0, derate = 0;
+  double vdd = 0, derate = 0;
+  kit::Celsius temp{0.0};
   double in[2] = {0, 0}, out[2] = {0, 0}, lo[2] = {0, 0}, hi[2] = {0, 0};
 };
 Levels levels_from(const liberty::Header& h);

@@ -10,9 +10,9 @@ namespace mural::device {
 bool is_pmos(const std::string& model) { return model.rfind("pmos", 0) == 0; }
 
 Sweep idvg(const Context& ctx, const std::string& model, const std::string& corner, int nfin, double vds_abs,
-           double temp_c, double vshift, double vdd_max) {
+           kit::Celsius temp, double vshift, double vdd_max) {
   const double sign = is_pmos(model) ? -1.0 : 1.0;
-  Sweep s{model, corner, nfin, sign * vds_abs, temp_c, vshift, {}, {}};
+  Sweep s{model, corner, nfin, sign * vds_abs, temp, vshift, {}, {}};
   const double l = ctx.kit.model_param(corner, model, "l");
   using deck::num;
   const std::string deck = deck::render_file(
@@ -22,7 +22,7 @@ Sweep idvg(const Context& ctx, const std::string& model, const std::string& corn
                   {"vds_abs", num(vds_abs)},
                   {"vshift", num(vshift)},
                   {"models", ctx.kit.model_card(corner)},
-                  {"temp_c", num(temp_c)},
+                  {"temp_c", num(temp.value())},
                   {"vd", num(s.vds)},
                   {"l", num(l)},
                   {"vg_start", "0"},

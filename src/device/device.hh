@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "kit/kit.hh"
+#include "kit/temperature.hh"
 #include "spice/cache.hh"
 
 namespace mural::device {
@@ -16,7 +17,7 @@ struct Sweep {
   std::string model, corner;
   int nfin = 1;
   double vds = 0;      // volts, signed (negative for pMOS)
-  double temp_c = 25;  // SPICE .temp, Celsius
+  kit::Celsius temp{25.0};  // SPICE .temp
   double vshift = 0;   // DC source in series with the gate
   std::vector<double> vg, id;
 };
@@ -30,7 +31,7 @@ struct Context {
 bool is_pmos(const std::string& model);
 // Id-Vgs from 0 to +-vdd_max in 5 mV steps.
 Sweep idvg(const Context& ctx, const std::string& model, const std::string& corner, int nfin, double vds_abs,
-           double temp_c, double vshift, double vdd_max);
+           kit::Celsius temp, double vshift, double vdd_max);
 double i_crit(const kit::Kit& kit, const std::string& corner, const std::string& model, int nfin);
 // |Vth| by the rule above.
 double vth(const Context& ctx, const Sweep& s);

@@ -15,7 +15,7 @@ cell::Corner tt() {
   cell::Corner c;
   c.name = "TT";
   c.vdd = 0.7;
-  c.temp_c = 25;
+  c.temp = kit::Celsius(25);
   for (int e = 0; e < 2; ++e) c.in_th[e] = c.out_th[e] = 0.5, c.slew_lo[e] = 0.1, c.slew_hi[e] = 0.9;
   return c;
 }

@@ -67,7 +67,7 @@ TEST(Nbti, TimeExponentIsOneSixth) {
   Model m;
   m.cox = kCoxAsap7;
   m.ea_ev = calibrate_ea(m);
-  const Kelvin t = Kelvin::from_celsius(100);
+  const Kelvin t = mural::kit::to_kelvin(Celsius(100));
   const double r = delta_vth(m, 0.7, 0.3, t, 0.75, 10 * kYear) / delta_vth(m, 0.7, 0.3, t, 0.75, kYear);
   EXPECT_NEAR(r, std::pow(10.0, 1.0 / 6.0), 1e-9);
 }
@@ -89,15 +89,15 @@ TEST(Nbti, ConditionsOrderAndMagnitude) {
   double prev = 1e9;
   for (const std::string c : {"WC", "Nom", "BC"}) {
     const auto& cd = condition(c);
-    const double dv = delta_vth(m, 0.7, 0.3, Kelvin::from_celsius(cd.temp_c), cd.alpha, 10 * kYear);
+    const double dv = delta_vth(m, 0.7, 0.3, mural::kit::to_kelvin(cd.temp), cd.alpha, 10 * kYear);
     EXPECT_LT(dv, prev);
     prev = dv;
   }
   const auto& wc = condition("WC");
-  EXPECT_EQ(wc.temp_c, 100);
+  EXPECT_EQ(wc.temp.value(), 100);
   EXPECT_EQ(wc.alpha, 0.75);
-  const double dv10 = delta_vth(m, 0.7, 0.3, Kelvin::from_celsius(100), 0.75, 10 * kYear);
+  const double dv10 = delta_vth(m, 0.7, 0.3, mural::kit::to_kelvin(Celsius(100)), 0.75, 10 * kYear);
   EXPECT_GT(dv10, 0.05);
   EXPECT_LT(dv10, 0.3);
-  EXPECT_EQ(delta_vth(m, 0.7, 0.3, Kelvin::from_celsius(100), 0.0, kYear), 0.0);
+  EXPECT_EQ(delta_vth(m, 0.7, 0.3, mural::kit::to_kelvin(Celsius(100)), 0.0, kYear), 0.0);
 }

@@ -144,7 +144,7 @@ TEST_F(Spec, AgeingConditions) {
       ADD_FAILURE() << "brief: \"" << m[0] << "\": the code has no condition " << name << ": " << e.what();
       continue;
     }
-    EXPECT_DOUBLE_EQ(c->temp_c, num(m[2])) << "brief: \"" << m[0] << "\" (temperature, C)";
+    EXPECT_DOUBLE_EQ(c->temp.value(), num(m[2])) << "brief: \"" << m[0] << "\" (temperature, C)";
     EXPECT_DOUBLE_EQ(c->alpha, num(m[3])) << "brief: \"" << m[0] << "\" (stress probability alpha)";
   }
   EXPECT_EQ(seen, (std::set<std::string>{"WC", "Nom", "BC"}))
@@ -629,7 +629,7 @@ TEST(SpecKit, ShippedCornerHeadersAndCornerReading) {
     const cell::Corner c = cell::corner_from(h, corner);
     EXPECT_EQ(c.name, corner);
     EXPECT_EQ(c.vdd, h.nom_voltage) << path << ": corner_from vdd";
-    EXPECT_EQ(c.temp_c, h.nom_temperature) << path << ": corner_from temp_c";
+    EXPECT_EQ(c.temp.value(), h.nom_temperature) << path << ": corner_from temp";
     EXPECT_EQ(c.derate, h.slew_derate_from_library) << path;
     EXPECT_EQ(c.slew_lo[0], h.slew_lower_threshold_pct_rise / 100) << path;
     EXPECT_EQ(c.slew_hi[1], h.slew_upper_threshold_pct_fall / 100) << path;
@@ -660,7 +660,7 @@ TEST(SpecKit, ShippedCornerHeadersAndCornerReading) {
   // The corner the chain runs (app::tt_corner) is the TT file's.
   const cell::Corner tt = app::tt_corner();
   EXPECT_EQ(tt.vdd, hs["TT"].nom_voltage);
-  EXPECT_EQ(tt.temp_c, hs["TT"].nom_temperature);
+  EXPECT_EQ(tt.temp.value(), hs["TT"].nom_temperature);
   // Fast is the high-supply corner and slow the low-supply one.
   EXPECT_GT(hs["FF"].nom_voltage, hs["TT"].nom_voltage);
   EXPECT_LT(hs["SS"].nom_voltage, hs["TT"].nom_voltage);

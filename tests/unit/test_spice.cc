@@ -32,14 +32,14 @@ TEST(Device, GateSeriesShiftRecoveredWithinFivePercent) {
   auto& k = the_kit();
   spice::Cache cache("");  // no cache: these are real runs
   device::Context ctx{k, cache, ::testing::TempDir() + "/mural-dev-fail"};
-  const double v0 = device::vth(ctx, device::idvg(ctx, "pmos_rvt", "TT", 1, 0.05, 25, 0.0, 0.7));
-  const double v1 = device::vth(ctx, device::idvg(ctx, "pmos_rvt", "TT", 1, 0.05, 25, 0.05, 0.7));
+  const double v0 = device::vth(ctx, device::idvg(ctx, "pmos_rvt", "TT", 1, 0.05, kit::Celsius(25), 0.0, 0.7));
+  const double v1 = device::vth(ctx, device::idvg(ctx, "pmos_rvt", "TT", 1, 0.05, kit::Celsius(25), 0.05, 0.7));
   EXPECT_GT(v0, 0.15);
   EXPECT_LT(v0, 0.45);
   EXPECT_NEAR(v1 - v0, 0.05, 0.05 * 0.05);
   // and a shift of the other sign, on another fin count
-  const double w0 = device::vth(ctx, device::idvg(ctx, "pmos_rvt", "TT", 2, 0.05, 25, 0.0, 0.7));
-  const double w1 = device::vth(ctx, device::idvg(ctx, "pmos_rvt", "TT", 2, 0.05, 25, -0.03, 0.7));
+  const double w0 = device::vth(ctx, device::idvg(ctx, "pmos_rvt", "TT", 2, 0.05, kit::Celsius(25), 0.0, 0.7));
+  const double w1 = device::vth(ctx, device::idvg(ctx, "pmos_rvt", "TT", 2, 0.05, kit::Celsius(25), -0.03, 0.7));
   EXPECT_NEAR(w1 - w0, -0.03, 0.03 * 0.05);
 }
 
