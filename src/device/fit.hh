@@ -1,0 +1,74 @@
+// Extraction and fit of the compact model (device/model.hh) to BSIM-CMG sweeps.
+//
+// Extraction first, from the sweeps, by rules stated here:
+//   threshold  constant current: the |Vgs| at which |Id| = 100 nA * (2 Hfin + Tfin) / L (per fin),
+//              on Id-Vgs at |Vds| = 50 mV (vth_lin) and at |Vds| = Vdd (vth_sat). For a FinFET the
+//              width is quantised and wraps the fin, so the current is normalised by the fin's
+//              effective width 2 Hfin + Tfin; a constant current reads the same point of the curve
+//              however mobility and series resistance bend the strong-inversion part (which moves
+//              the max-gm extrapolation), and a rigid shift of the curve moves it by exactly the shift.
+//   SS         regression of |Vgs| on log10 |Id| over 1e-4..1e-1 of that current at 50 mV, mV/decade.
+//   DIBL       (vth_lin - vth_sat) / (Vdd - 50 mV), mV/V.
+// Then Eigen's Levenberg-Marquardt (unsupported/Eigen/NonLinearOptimization, MINPACK's lmder with
+// a forward-difference Jacobian, from Debian's libeigen3-dev) fits every parameter in stages
+// (subthreshold and leakage, saturation, linear region, output curves, then all at once) from
+// a few seeded starts, on ln(I_model / I_bsim), then on its L4, L6, L8 norms so that the worst
+// point, not the mean, is what the last stages push down.
+#pragma once
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "device/model.hh"
+
+namespace mural::device {
+
+enum class CurveKind { IdVgLin, IdVgSat, IdVd };
+const char* kind_name(CurveKind k);  // idvg_lin, idvg_sat, idvd
+CurveKind kind_from(const std::string& name);
+
+struct BiasPoint {
+  CurveKind kind;
+  double vgs, vds, id;  // magnitudes, A per fin
+};
+
+struct Extracted {
+  double vth_lin = 0, vth_sat = 0;  // V
+  double ss_mv_dec = 0;             // mV/decade at 50 mV
+  double dibl_mv_v = 0;
+  double ion = 0, ioff = 0;         // A per fin, from the sweeps (|Vgs| = Vdd and 0, |Vds| = Vdd)
+  double i_crit = 0;                // the threshold rule's current, A
+};
+
+// A fit that does not converge within its evaluation count, or extraction on a sweep that
+// lacks what a rule needs. what() carries the tag (device, flavour, corner, deck id).
+class FitError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+Extracted extract(const std::vector<BiasPoint>& sweep, double vdd, double i_crit, const std::string& tag);
+
+// The points a fit may use: |Vds| >= 10 mV, then a seeded half of every curve (the same seed
+// gives the same half). The other half goes to `unseen`.
+void split_half(const std::vector<BiasPoint>& sweep, unsigned seed, std::vector<BiasPoint>& train,
+                std::vector<BiasPoint>& unseen);
+
+struct FitOptions {
+  int max_evals = 20000;  // per stage; a stage that needs more has not converged
+};
+
+struct FitResult {
+  Params params;
+  double train_max_err = 0;  // worst |I_model / I_bsim - 1| over the training points
+  int evals = 0;             // model evaluations over all stages and starts
+  int starts = 0, converged_starts = 0;
+};
+
+FitResult fit(const std::vector<BiasPoint>& train, double vdd, double phit, const Extracted& ex, const std::string& tag,
+              const FitOptions& opt = {});
+
+// Relative error of the model at a point.
+inline double rel_err(const Params& p, const BiasPoint& b, double phit) { return current(p, b.vgs, b.vds, phit) / b.id - 1; }
+
+}  // namespace mural::device
