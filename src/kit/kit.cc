@@ -73,8 +73,8 @@ const std::string& Kit::model_card(const std::string& corner) const {
   return cards_[corner] = slurp(path);
 }
 
-double Kit::model_param(const std::string& corner, const std::string& model, const std::string& param) const {
-  std::istringstream in(model_card(corner));
+double card_param(const std::string& card, const std::string& model, const std::string& param, const std::string& where) {
+  std::istringstream in(card);
   bool inside = false;
   for (std::string l; std::getline(in, l);) {
     if (!l.empty() && l[0] == '+') l[0] = ' ';
@@ -90,7 +90,11 @@ double Kit::model_param(const std::string& corner, const std::string& model, con
     for (size_t i = 0; i + 1 < toks.size(); i += 2)
       if (lower(toks[i]) == lower(param)) return std::stod(toks[i + 1]);
   }
-  throw NoKit("nokit: parameter " + param + " of model " + model + " not in corner " + corner);
+  throw NoKit("nokit: parameter " + param + " of model " + model + " not in " + where);
+}
+
+double Kit::model_param(const std::string& corner, const std::string& model, const std::string& param) const {
+  return card_param(model_card(corner), model, param, "corner " + corner);
 }
 
 CellNetlist Kit::cell(const std::string& name) const {

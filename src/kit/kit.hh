@@ -58,6 +58,10 @@ class Kit {
   mutable std::vector<std::string> joined_;  // netlist with continuations joined, read once
 };
 
+// One model's parameter from a model card's text (a kit card or an edited copy of one); throws
+// NoKit naming `where` when the card lacks it.
+double card_param(const std::string& card, const std::string& model, const std::string& param, const std::string& where);
+
 CellNetlist apply(const CellNetlist& cell, const Edits& edits);
 // Writes the ngspice-ready subckt into dir/<cell>.sp (run folder, outside the sources).
 std::string write_ready(const CellNetlist& cell, const std::string& dir);

@@ -104,6 +104,7 @@ void Session::load_osdi(const std::string& path) {
   log_.clear();
   error_seen_ = false;
   command("osdi " + path);
+  ++osdi_loads_;
   if (error_seen_) throw SimError("cannot load OSDI " + path + ":\n" + tail(log_, 2000));
   osdi_ = path;
   char digest[17];

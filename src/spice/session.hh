@@ -56,6 +56,7 @@ class Session {
   const std::string& log() const { return log_; }
   int runs() const { return runs_; }
   int parses() const { return parses_; }
+  int osdi_loads() const { return osdi_loads_; }  // `osdi` commands sent: 0 or 1 per process
   // Process CPU-seconds spent parsing circuits and running jobs, for the benchmark.
   double parse_cpu_s() const { return parse_cpu_s_; }
   double run_cpu_s() const { return run_cpu_s_; }
@@ -77,7 +78,7 @@ class Session {
   std::string log_;
   bool error_seen_ = false;
   bool exited_ = false;
-  int runs_ = 0, parses_ = 0;
+  int runs_ = 0, parses_ = 0, osdi_loads_ = 0;
   double parse_cpu_s_ = 0, run_cpu_s_ = 0;
   std::vector<std::string> names_;
   std::vector<std::vector<double>> columns_;
