@@ -1,0 +1,172 @@
+#include "device/ionoff_op.hh"
+
+#include <fcntl.h>
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+#include "deck/template.hh"
+#include "spice/cache.hh"  // fnv1a64 only
+
+namespace fs = std::filesystem;
+
+namespace mural::device {
+namespace {
+
+using deck::num;
+
+constexpr long kCpuLimitS = 60;  // an .op of six single-fin devices takes well under a second
+
+std::string slurp(const std::string& path) {
+  std::ifstream f(path, std::ios::binary);
+  std::stringstream ss;
+  ss << f.rdbuf();
+  return ss.str();
+}
+
+void spit(const std::string& path, const std::string& text) {
+  std::ofstream f(path, std::ios::binary);
+  f << text;
+  if (!f) throw std::runtime_error("cannot write " + path);
+}
+
+// `ngspice -b deck.sp` in cwd, stdout and stderr to files there, stdin an empty pipe (nothing
+// depends on /dev/null); returns the wait status and the child's user + system CPU.
+int run_batch(const std::string& cwd, double& cpu_s) {
+  int in[2];
+  if (pipe(in) != 0) throw std::runtime_error(std::string("cannot start ngspice: ") + std::strerror(errno));
+  const std::string out = cwd + "/ngspice.out", err = cwd + "/ngspice.err";
+  const pid_t pid = fork();
+  if (pid < 0) {
+    close(in[0]), close(in[1]);
+    throw std::runtime_error(std::string("cannot start ngspice: ") + std::strerror(errno));
+  }
+  if (pid == 0) {
+    close(in[1]);
+    if (chdir(cwd.c_str()) != 0) _exit(126);
+    const int o = open(out.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    const int e = open(err.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    if (o < 0 || e < 0) _exit(126);
+    dup2(in[0], 0), dup2(o, 1), dup2(e, 2);
+    rlimit cpu{kCpuLimitS, kCpuLimitS + 5};
+    setrlimit(RLIMIT_CPU, &cpu);
+    char* argv[] = {const_cast<char*>("ngspice"), const_cast<char*>("-b"), const_cast<char*>("deck.sp"), nullptr};
+    execvp("ngspice", argv);
+    _exit(127);
+  }
+  close(in[0]), close(in[1]);
+  int status = 0;
+  rusage ru{};
+  while (wait4(pid, &status, 0, &ru) < 0)
+    if (errno != EINTR) throw std::runtime_error(std::string("waiting for ngspice: ") + std::strerror(errno));
+  cpu_s = ru.ru_utime.tv_sec + ru.ru_utime.tv_usec * 1e-6 + ru.ru_stime.tv_sec + ru.ru_stime.tv_usec * 1e-6;
+  return status;
+}
+
+std::string status_text(int status) {
+  if (WIFEXITED(status)) {
+    const int c = WEXITSTATUS(status);
+    return "exit status " + std::to_string(c) + (c == 127 ? " (ngspice not on PATH)" : c == 126 ? " (cannot enter its folder)" : "");
+  }
+  if (WIFSIGNALED(status)) return "killed by signal " + std::to_string(WTERMSIG(status));
+  return "status " + std::to_string(status);
+}
+
+std::string error_lines(const std::string& text) {
+  std::istringstream in(text);
+  std::string found;
+  for (std::string l; std::getline(in, l);)
+    if (l.find("Error") != std::string::npos || l.find("aborted") != std::string::npos ||
+        l.find("singular") != std::string::npos || l.find("Fatal") != std::string::npos ||
+        l.find("no convergence") != std::string::npos)
+      found += (found.empty() ? "" : " | ") + l;
+  return found;
+}
+
+}  // namespace
+
+std::map<std::string, double> parse_op_currents(const std::string& text) {
+  std::map<std::string, double> out;
+  std::istringstream in(text);
+  for (std::string l; std::getline(in, l);) {
+    std::istringstream ls(l);
+    std::string name, val;
+    if (!(ls >> name >> val)) continue;
+    const auto br = name.rfind("#branch");
+    if (br == std::string::npos || br + 7 != name.size()) continue;
+    char* end = nullptr;
+    const double v = std::strtod(val.c_str(), &end);
+    if (*end != '\0' || !std::isfinite(v)) continue;
+    std::string n = name.substr(0, br);
+    for (auto& ch : n) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+    out[n] = v;
+  }
+  return out;
+}
+
+OpCurrents op_currents(const kit::Kit& kit, const CornerSpec& c, const std::string& dir) {
+  static const char* const devices[] = {"nmos_rvt", "nmos_lvt", "nmos_slvt", "pmos_rvt", "pmos_lvt", "pmos_slvt"};
+  const std::string spiceinit = "* written by mural ionoff\nset num_threads=1\nosdi " + kit.osdi() + "\n";
+  OpCurrents res;
+  for (const bool on : {true, false}) {
+    const std::string state = on ? "on" : "off";
+    deck::Vars v{{"corner", c.name},         {"state", state},       {"vdd", num(c.vdd)},
+                 {"temp_c", num(c.temp.value())}, {"on", on ? "1" : "0"}, {"models", c.card}};
+    for (const char* d : devices) v[std::string("l_") + d] = num(kit::card_param(c.card, d, "l", "the card of corner " + c.name));
+    const std::string deck = deck::render_file("ionoff_op.sp", v);
+    char key[17];
+    std::snprintf(key, sizeof key, "%016llx",
+                  static_cast<unsigned long long>(spice::fnv1a64("mural-ionoff-op-v1\n" + spiceinit + deck)));
+    const std::string work = dir + "/work/" + key + "." + std::to_string(getpid());
+    fs::remove_all(work);
+    fs::create_directories(work);
+    spit(work + "/deck.sp", deck);
+    spit(work + "/.spiceinit", spiceinit);
+    double cpu = 0;
+    const int status = run_batch(work, cpu);
+    res.cpu_s += cpu;
+    ++res.runs;
+    const std::string out = slurp(work + "/ngspice.out"), err = slurp(work + "/ngspice.err");
+    const auto cur = parse_op_currents(out);
+    std::string why, who = "devices nmos/pmos rvt/lvt/slvt (flavours R, L, SL)";
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) why = "ngspice " + status_text(status);
+    const std::string errs = error_lines(out + "\n" + err);
+    if (why.empty() && !errs.empty()) why = "ngspice reported: " + errs;
+    for (const char* d : devices) {
+      if (!why.empty()) break;
+      auto it = cur.find(std::string("vdrain_") + d);
+      if (it == cur.end()) {
+        who = std::string("device ") + d + " flavour " + flavour_of(d);
+        why = "no drain current in the .op printout";
+      } else {
+        (on ? res.on : res.off)[d] = std::fabs(it->second);
+      }
+    }
+    if (!why.empty()) {
+      const std::string kept = dir + "/failed/" + key;
+      fs::remove_all(kept);
+      fs::create_directories(dir + "/failed");
+      fs::rename(work, kept);
+      const std::string msg = "ionoff .op check, " + who + ", corner " + c.name + ", state " + state + " [deck " + key +
+                              "]: " + why + "; deck kept at " + kept + "/deck.sp (cd there; ngspice -b deck.sp)";
+      spit(kept + "/error.txt", msg + "\n");
+      throw std::runtime_error(msg);
+    }
+    fs::remove_all(work);
+  }
+  std::error_code ec;
+  fs::remove(dir + "/work", ec);  // only when empty
+  fs::remove(dir, ec);
+  return res;
+}
+
+}  // namespace mural::device
