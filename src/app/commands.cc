@@ -136,6 +136,8 @@ int dispatch(const std::string& cmd, const Options& opt) {
   if (cmd == "accuracy") return cmd_accuracy(opt);
   if (cmd == "bench") return cmd_bench(opt);
   if (cmd == "check") return cmd_check(opt);
+  if (cmd == "sweep") return cmd_sweep(opt);
+  if (cmd == "ionoff") return cmd_ionoff(opt);
   throw std::invalid_argument("unknown command " + cmd);
 }
 

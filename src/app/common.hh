@@ -80,5 +80,7 @@ int cmd_faults(const Options& o);
 int cmd_verify(const Options& o);
 int cmd_accuracy(const Options& o);
 int cmd_bench(const Options& o);
+int cmd_sweep(const Options& o);   // src/app/sweep.cc
+int cmd_ionoff(const Options& o);
 
 }  // namespace mural::app

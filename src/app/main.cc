@@ -14,6 +14,9 @@
 //   mural bench  --run DIR --cell C [--points N|all]     CPU-s per point, three ways (make bench)
 //   mural check  --run DIR --cell C --scenario S --points N [--seed X]
 //                                               independent reference: DIR/check/<cell>_TT_<S>.tsv
+//   mural sweep  --run DIR --corner TT|FF|SS [--devices nmos_rvt,...]   Id-Vgs/Id-Vds of the six
+//                                               devices at one corner: DIR/device/sweep_<C>.tsv
+//   mural ionoff --run DIR                      Ion/Ioff/SwE from the sweeps, .op check, orderings
 #include <cstdio>
 #include <exception>
 #include <map>
@@ -23,7 +26,7 @@
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|faults|verify|accuracy|bench|check --run DIR [options]\n");
+    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|faults|verify|accuracy|bench|check|sweep|ionoff --run DIR [options]\n");
     return 2;
   }
   std::map<std::string, std::string> opt;

@@ -1,0 +1,140 @@
+// mural sweep  --run DIR [--kit K] --corner C [--devices LIST]   one worker per corner
+// mural ionoff --run DIR [--kit K]                               Ion/Ioff/SwE and their checks
+#include <sys/resource.h>
+
+#include <chrono>
+#include <filesystem>
+#include <iostream>
+#include <sstream>
+
+#include "app/common.hh"
+#include "device/ionoff.hh"
+#include "device/ionoff_op.hh"
+#include "device/sweep.hh"
+
+namespace fs = std::filesystem;
+
+namespace mural::app {
+namespace {
+
+double process_cpu_s() {
+  rusage ru{};
+  getrusage(RUSAGE_SELF, &ru);
+  return ru.ru_utime.tv_sec + ru.ru_utime.tv_usec * 1e-6 + ru.ru_stime.tv_sec + ru.ru_stime.tv_usec * 1e-6;
+}
+
+std::string sweep_path(const std::string& run, const std::string& corner) {
+  return run + "/device/sweep_" + corner + ".tsv";
+}
+
+}  // namespace
+
+// One worker: the corner's circuit parsed once, every curve of the devices asked for as a job
+// on it, results through the cache; the TSV and a small report of what it cost.
+int cmd_sweep(const Options& o) {
+  const auto wall0 = std::chrono::steady_clock::now();
+  const double cpu0 = process_cpu_s();
+  Env env(o);
+  env.start_spice();
+  const std::string corner = need(o, "corner");
+  const auto devices = device::parse_devices(get(o, "devices", "all"));
+  const device::CornerSpec c = device::corner_spec(env.kit, corner);
+  device::Context ctx{env.kit, env.cache, env.run + "/device/failed"};
+  device::SweepStats st;
+  const auto all = device::sweep_corner(ctx, c, devices, {}, &st);
+  const std::string tsv = sweep_path(env.run, corner);
+  write_file(tsv, device::format_sweeps(all));
+  size_t rows = 0;
+  for (auto& d : all)
+    for (auto& cv : d.curves) rows += cv.vgs.size();
+
+  const auto& s = spice::Session::instance();
+  const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
+  std::ostringstream rep;
+  std::string list;
+  for (auto& d : devices) list += (list.empty() ? "" : ",") + d;
+  rep << "mural sweep, corner " << corner << ": Vdd " << c.vdd << " V, " << c.temp.value()
+      << " C (nom_voltage, nom_temperature of " << cell::shipped_liberty("SEQ", corner) << ")\n"
+      << "devices          " << list << " (nfin " << device::kNfin << ", step " << c.vdd / device::sweep_steps(c.vdd) * 1e3
+      << " mV, " << device::sweep_steps(c.vdd) + 1 << " points per curve)\n"
+      << "jobs             " << st.jobs << " (" << devices.size() << " devices x (2 Id-Vgs + " << device::kVgsSteps + 1
+      << " Id-Vds))\n"
+      << "cache hits       " << st.hits << "\n"
+      << "cache misses     " << st.misses << "\n"
+      << "ngspice parses   " << s.parses() << "\n"
+      << "ngspice runs     " << s.runs() << "\n"
+      << "OSDI loads       " << s.osdi_loads() << "\n"
+      << "CPU s (process)  " << process_cpu_s() - cpu0 << " (parsing " << s.parse_cpu_s() << ", jobs " << s.run_cpu_s()
+      << ")\n"
+      << "wall s           " << wall << "\n"
+      << "rows             " << rows << " in " << tsv << "\n";
+  write_file(env.run + "/device/sweep_" + corner + ".txt", rep.str());
+  std::cout << rep.str();
+  return 0;
+}
+
+// Reads the sweep TSVs present, extracts Ion/Ioff/SwE, runs the independent .op decks of
+// each corner present, and judges the 1 % gate and the orderings. Exit status 1 when a value
+// is outside the gate, an ordering fails, or a device or corner is missing from the sweeps.
+int cmd_ionoff(const Options& o) {
+  Env env(o);
+  std::vector<device::IonIoff> rows;
+  std::vector<std::string> absent_files;
+  double op_cpu = 0;
+  int op_runs = 0;
+  for (const char* corner : device::kCorners) {
+    const std::string path = sweep_path(env.run, corner);
+    if (!fs::exists(path)) {
+      absent_files.push_back(path);
+      continue;
+    }
+    const auto sweeps = device::read_sweeps(path);
+    if (sweeps.empty()) continue;
+    const device::CornerSpec c = device::corner_spec(env.kit, corner);
+    for (auto& ds : sweeps) {
+      if (ds.corner != corner)
+        throw std::runtime_error(path + " holds corner " + ds.corner + " (device " + ds.device + "), not " + corner);
+      if (std::fabs(ds.vdd - c.vdd) > 1e-9 || std::fabs(ds.temp.value() - c.temp.value()) > 1e-9)
+        throw std::runtime_error(path + ": " + ds.device + " was swept at " + std::to_string(ds.vdd) + " V, " +
+                                 std::to_string(ds.temp.value()) + " C; the shipped header of " + corner + " says " +
+                                 std::to_string(c.vdd) + " V, " + std::to_string(c.temp.value()) + " C (stale TSV?)");
+    }
+    const auto op = device::op_currents(env.kit, c, env.run + "/device/ionoff_op");
+    op_cpu += op.cpu_s;
+    op_runs += op.runs;
+    for (auto& ds : sweeps) {
+      auto r = device::ion_ioff(ds);
+      r.ion_op = op.on.at(ds.device);
+      r.ioff_op = op.off.at(ds.device);
+      rows.push_back(r);
+    }
+  }
+  const auto orders = device::check_orderings(rows);
+  const auto miss = device::missing(rows);
+  write_file(env.run + "/device/ionoff.tsv", device::format_ionoff_tsv(rows));
+  std::string md = device::format_ionoff_md(rows, orders, miss);
+  for (auto& f : absent_files) md += "- (no file " + f + ")\n";
+  write_file(env.run + "/device/ionoff.md", md);
+  std::cout << md;
+
+  int gate_fail = 0, order_fail = 0, order_missing = 0;
+  double worst = 0;
+  for (auto& r : rows) {
+    for (auto [s, op] : {std::pair{r.ion, r.ion_op}, std::pair{r.ioff, r.ioff_op}}) {
+      if (!device::within_gate(s, op)) ++gate_fail;
+      worst = std::max(worst, device::rel_err(s, op));
+    }
+  }
+  for (auto& ord : orders) {
+    order_fail += ord.verdict == device::Verdict::Fail;
+    order_missing += ord.verdict == device::Verdict::Missing;
+  }
+  std::cout << "\n.op check: " << op_runs << " ngspice -b runs, " << op_cpu << " CPU-s; worst |sweep/op - 1| = "
+            << worst * 100 << " %, " << gate_fail << " of " << 2 * rows.size() << " values outside "
+            << device::kOpTol * 100 << " %\norderings: " << orders.size() - order_fail - order_missing << " pass, "
+            << order_fail << " fail, " << order_missing << " missing; " << miss.size()
+            << " device/corner pairs missing from the sweeps\nwrote " << env.run << "/device/ionoff.tsv and ionoff.md\n";
+  return gate_fail || order_fail || order_missing || !miss.empty() ? 1 : 0;
+}
+
+}  // namespace mural::app
