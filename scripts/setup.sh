@@ -5,6 +5,8 @@ need=()
 dpkg -s libgtest-dev >/dev/null 2>&1 || need+=(libgtest-dev)
 dpkg -s libeigen3-dev >/dev/null 2>&1 || need+=(libeigen3-dev)
 dpkg -s zlib1g-dev >/dev/null 2>&1 || need+=(zlib1g-dev)
+# matplotlib for scripts/figures.py, run by /usr/bin/python3 (Debian's, not a pyenv one).
+dpkg -s python3-matplotlib >/dev/null 2>&1 || need+=(python3-matplotlib)
 command -v cmake >/dev/null || need+=(cmake)
 command -v g++ >/dev/null || need+=(g++)
 # libngspice: the kit's build in /usr/local when present, else Debian's.
