@@ -18,6 +18,14 @@ CHECK_POINTS ?= $(if $(CI),8,20)
 # Faults the chain itself characterises (plant:cell, scenario from the plant table of
 # src/app/common.cc); the Liberty plants are made by mural faults from what char wrote.
 CHAR_PLANTS := l2-output:DFFHQNx1_ASAP7_75t_R ramp-0-100:INVx1_ASAP7_75t_R transition-x1.12:INVx1_ASAP7_75t_R
+# Milestone 1: sweeps of all six devices at the three corners (cheap) in make and CI; the fit
+# and its playback on every device and corner in make, on a fixed sample under CI (n and p,
+# two flavours, two corners). M1_POINTS unseen bias points per device in the playback.
+comma := ,
+M1_CORNERS := TT FF SS
+M1_FIT_CORNERS ?= $(if $(CI),TT SS,TT FF SS)
+M1_FIT_DEVICES ?= $(if $(CI),nmos_rvt$(comma)nmos_slvt$(comma)pmos_rvt$(comma)pmos_slvt,all)
+M1_POINTS ?= 200
 # OpenSTA clock transition and lumped wire load per internal net (same values in the path deck).
 CLOCK_SLEW_PS ?= 20
 WIRE_FF ?= 1.0
@@ -31,7 +39,7 @@ INPUTS := $(MURAL) $(DECKS) $(KIT_NETLIST)
 # make bench: points per arc (all = the shipped 7x7 index), the same for (a), (b) and (c).
 BENCH_POINTS ?= all
 
-.PHONY: all setup build chain test samples clean bench
+.PHONY: all setup build chain test samples clean bench m1 figures
 all: build
 	$(MAKE) -j$(JOBS) chain
 
@@ -39,7 +47,8 @@ setup:
 	@scripts/setup.sh
 
 build: setup
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -DMURAL_RUN=$(RUN) -DMURAL_CHECK_POINTS=$(CHECK_POINTS) >/dev/null
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -DMURAL_RUN=$(RUN) -DMURAL_CHECK_POINTS=$(CHECK_POINTS) \
+	  -DMURAL_M1_DEVICES=$(M1_FIT_DEVICES) -DMURAL_M1_CORNERS="$(subst $() ,$(comma),$(M1_FIT_CORNERS))" -DMURAL_M1_POINTS=$(M1_POINTS) >/dev/null
 	cmake --build $(BUILD) -j$(JOBS)
 
 # Built by `make build`; a chain target asked for alone builds it first.
@@ -47,6 +56,36 @@ $(MURAL):
 	$(MAKE) build
 
 chain: $(RUN)/report.md
+
+# ---- Milestone 1: sweeps, extraction and fit, playback, Ion/Ioff, shift, figures ----
+# One worker per corner: it loads the OSDI once and parses the corner's card once.
+$(RUN)/device/sweep_%.tsv: $(INPUTS)
+	$(MURAL) sweep --run $(RUN) --kit $(KIT) --corner $*
+M1_SWEEPS := $(foreach c,$(M1_CORNERS),$(RUN)/device/sweep_$(c).tsv)
+$(RUN)/device/ionoff.tsv: $(M1_SWEEPS) $(INPUTS)
+	$(MURAL) ionoff --run $(RUN) --kit $(KIT)
+# The fit depends on its sample, so a run asked for another sample is not judged on the old one.
+M1_SAMPLE := $(RUN)/device/.sample-$(subst $(comma),-,$(M1_FIT_DEVICES))
+$(M1_SAMPLE):
+	mkdir -p $(@D) && rm -f $(@D)/.sample-* && touch $@
+$(RUN)/device/fit_%.tsv: $(RUN)/device/sweep_%.tsv $(M1_SAMPLE) $(INPUTS)
+	$(MURAL) fit --run $(RUN) --kit $(KIT) --corner $* --devices $(M1_FIT_DEVICES)
+$(RUN)/device/playback_%.tsv: $(RUN)/device/fit_%.tsv $(INPUTS)
+	$(MURAL) playback --run $(RUN) --kit $(KIT) --corner $* --points $(M1_POINTS)
+# Planted fault: the corner's Celsius figure passed where the model wants kelvin.
+$(RUN)/device/playback_TT_celsius-for-kelvin.tsv: $(RUN)/device/fit_TT.tsv $(INPUTS)
+	$(MURAL) playback --run $(RUN) --kit $(KIT) --corner TT --points $(M1_POINTS) --plant celsius-for-kelvin
+$(RUN)/device/shift_TT.tsv: $(RUN)/device/fit_TT.tsv $(INPUTS)
+	$(MURAL) shift --run $(RUN) --kit $(KIT) --corner TT --devices pmos_rvt --shift-mv 37
+M1_PLAYBACKS := $(foreach c,$(M1_FIT_CORNERS),$(RUN)/device/playback_$(c).tsv)
+.PRECIOUS: $(RUN)/device/%.tsv
+M1 := $(RUN)/device/ionoff.tsv $(M1_PLAYBACKS) $(RUN)/device/playback_TT_celsius-for-kelvin.tsv $(RUN)/device/shift_TT.tsv
+m1: $(M1)
+
+# make figures: matplotlib draws the run's own results into run/figures.
+figures: $(RUN)/figures/playback_hist.png
+$(RUN)/figures/playback_hist.png: $(M1_PLAYBACKS) scripts/figures.py
+	/usr/bin/python3 scripts/figures.py $(RUN) $(RUN)/figures
 
 $(RUN)/device/dvth.tsv: $(INPUTS)
 	$(MURAL) device --run $(RUN) --kit $(KIT)
@@ -98,8 +137,9 @@ $(RUN)/path/path.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
 $(RUN)/faults/faults.tsv: $(LIBS) $(CHECKS) $(PLANT_LIBS) $(INPUTS)
 	$(MURAL) faults --run $(RUN)
 
-$(RUN)/report.md: $(RUN)/path/path.tsv $(RUN)/faults/faults.tsv $(CHECKS)
-	$(MURAL) verify --run $(RUN) --unmet UNMET.md --points $(CHECK_POINTS) --report $@ || true
+$(RUN)/report.md: $(RUN)/path/path.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(M1) $(RUN)/figures/playback_hist.png
+	$(MURAL) verify --run $(RUN) --unmet UNMET.md --points $(CHECK_POINTS) --report $@ \
+	  --m1-devices $(M1_FIT_DEVICES) --m1-corners $(subst $() ,$(comma),$(M1_FIT_CORNERS)) --m1-points $(M1_POINTS) || true
 	@echo "report: $@"
 
 # Tests: unit tests and sign-off checks, all under ctest (figures judged by mural verify).

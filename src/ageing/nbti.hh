@@ -44,6 +44,8 @@ constexpr TableVRow kTableV10h{10, 47};
 constexpr TableVRow kTableV100h{100, 70};
 constexpr double kTableVVdd = 1.3, kTableVVth = 0.5808;
 constexpr Celsius kTableVTemp{105};
+// Pass mark: Table V's 100 h row recomputed within 3 %.
+constexpr double kTableVTol = 0.03;
 
 // Ea that makes eq. (1) give row.dvth_mv with model's K_lt, n and Cox.
 double calibrate_ea(const Model& m, const TableVRow& row = kTableV10h);

@@ -40,6 +40,20 @@ int cmd_device(const Options& o) {
   rep << "dVth (mV) at Vdd = " << c.vdd << " V, |Vth| = " << f.vth * 1e3 << " mV:\n" << tsv.str();
   write_file(env.run + "/device/report.txt", rep.str());
   write_file(env.run + "/device/dvth.tsv", tsv.str());
+  // Planted fault: Table V's burn-in temperature (105 C) passed as kelvin. The range check of
+  // kit::Kelvin would throw; unchecked() goes past it, and the value must be caught too.
+  ageing::Model m;
+  m.cox = f.cox;
+  m.ea_ev = f.ea;
+  const double good = ageing::table_v_check(m);
+  const double bad = ageing::table_v_check(m, kit::Kelvin::unchecked(ageing::kTableVTemp.value()));
+  std::ostringstream pl;
+  pl << "plant\twhat\tvalue\ttolerance\tverdict\n"
+     << "control\tTable V 100 h recomputed at 105 C as kelvin (378.15 K), relative error\t" << good << '\t'
+     << ageing::kTableVTol << '\t' << (std::fabs(good) <= ageing::kTableVTol ? "clean" : "FAILS") << '\n'
+     << "celsius-for-kelvin\tTable V 100 h recomputed with 105 passed as kelvin, relative error\t" << bad << '\t'
+     << ageing::kTableVTol << '\t' << (std::fabs(bad) > ageing::kTableVTol ? "caught" : "MISSED") << '\n';
+  write_file(env.run + "/device/plants.tsv", pl.str());
   std::cout << rep.str();
   return 0;
 }
@@ -136,6 +150,9 @@ int dispatch(const std::string& cmd, const Options& opt) {
   if (cmd == "accuracy") return cmd_accuracy(opt);
   if (cmd == "bench") return cmd_bench(opt);
   if (cmd == "check") return cmd_check(opt);
+  if (cmd == "fit") return cmd_fit(opt);
+  if (cmd == "playback") return cmd_playback(opt);
+  if (cmd == "shift") return cmd_shift(opt);
   if (cmd == "sweep") return cmd_sweep(opt);
   if (cmd == "ionoff") return cmd_ionoff(opt);
   throw std::invalid_argument("unknown command " + cmd);

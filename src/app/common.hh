@@ -1,6 +1,7 @@
 // Shared pieces of the mural commands: options, the run environment, the device facts
 // the ageing model needs, and the per-arc set-up read from the shipped Liberty.
 #pragma once
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -80,6 +81,16 @@ int cmd_faults(const Options& o);
 int cmd_verify(const Options& o);
 int cmd_accuracy(const Options& o);
 int cmd_bench(const Options& o);
+int cmd_fit(const Options& o);
+// Milestone 1 figures of mural verify: what the run must hold, and how a figure is judged.
+struct M1Expect {
+  std::vector<std::string> devices, corners;  // the fit and playback sample
+  int points = 0;                             // unseen playback points per device
+};
+using JudgeFn = std::function<void(const std::string& id, bool ok, const std::string& line)>;
+void verify_m1(const std::string& run, const M1Expect& ex, const JudgeFn& judge);
+int cmd_playback(const Options& o);
+int cmd_shift(const Options& o);
 int cmd_sweep(const Options& o);   // src/app/sweep.cc
 int cmd_ionoff(const Options& o);
 

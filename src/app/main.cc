@@ -17,6 +17,9 @@
 //   mural sweep  --run DIR --corner TT|FF|SS [--devices nmos_rvt,...]   Id-Vgs/Id-Vds of the six
 //                                               devices at one corner: DIR/device/sweep_<C>.tsv
 //   mural ionoff --run DIR                      Ion/Ioff/SwE from the sweeps, .op check, orderings
+//   mural fit    --run DIR --corner C [--devices L]   extraction and compact-model fit: DIR/device/fit_<C>.tsv
+//   mural playback --run DIR --corner C [--points N] [--plant celsius-for-kelvin]   the fit as a B source vs BSIM-CMG
+//   mural shift  --run DIR --corner C [--devices L] [--shift-mv 37]   gate-series shift (a) and card change (b)
 #include <cstdio>
 #include <exception>
 #include <map>
@@ -26,7 +29,7 @@
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|faults|verify|accuracy|bench|check|sweep|ionoff --run DIR [options]\n");
+    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|faults|verify|accuracy|bench|check|sweep|ionoff|fit|playback|shift --run DIR [options]\n");
     return 2;
   }
   std::map<std::string, std::string> opt;

@@ -20,6 +20,7 @@
 
 #include "app/common.hh"
 #include "check/reference.hh"
+#include "device/sweep.hh"
 #include "verify/gates.hh"
 #include "verify/judge.hh"
 
@@ -229,6 +230,17 @@ int cmd_verify(const Options& o) {
     if (it == fault_rows.end()) judge("e", false, "control " + name + ": no result");
     else judge("e", it->second.at(8) == "clean", fault_line(it->second));
   }
+
+  // Milestone 1: sweeps, fit, playback, Ion/Ioff, shift, the Celsius plant.
+  M1Expect m1;
+  m1.devices = device::parse_devices(get(o, "m1-devices", "all"));
+  for (std::istringstream in(get(o, "m1-corners", "TT,FF,SS")); ;) {
+    std::string c;
+    if (!std::getline(in, c, ',')) break;
+    m1.corners.push_back(c);
+  }
+  m1.points = std::stoi(get(o, "m1-points", "200"));
+  verify_m1(run, m1, judge);
 
   // Histogram of c-arc errors in units of their bound, every table and scenario.
   std::map<int, int> hist;

@@ -12,7 +12,7 @@
 
 namespace mural::device {
 
-const char* kind_name(CurveKind k) {
+const char* curve_kind_name(CurveKind k) {
   switch (k) {
     case CurveKind::IdVgLin: return "idvg_lin";
     case CurveKind::IdVgSat: return "idvg_sat";
@@ -21,7 +21,7 @@ const char* kind_name(CurveKind k) {
   return "?";
 }
 
-CurveKind kind_from(const std::string& n) {
+CurveKind curve_kind_from(const std::string& n) {
   if (n == "idvg_lin") return CurveKind::IdVgLin;
   if (n == "idvg_sat") return CurveKind::IdVgSat;
   if (n == "idvd") return CurveKind::IdVd;

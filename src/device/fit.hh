@@ -24,8 +24,8 @@
 namespace mural::device {
 
 enum class CurveKind { IdVgLin, IdVgSat, IdVd };
-const char* kind_name(CurveKind k);  // idvg_lin, idvg_sat, idvd
-CurveKind kind_from(const std::string& name);
+const char* curve_kind_name(CurveKind k);  // idvg_lin, idvg_sat, idvd
+CurveKind curve_kind_from(const std::string& name);
 
 struct BiasPoint {
   CurveKind kind;

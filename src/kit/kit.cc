@@ -93,6 +93,27 @@ double card_param(const std::string& card, const std::string& model, const std::
   throw NoKit("nokit: parameter " + param + " of model " + model + " not in " + where);
 }
 
+std::string with_card_param(const std::string& card, const std::string& model, const std::string& param, double value) {
+  std::istringstream in(card);
+  std::ostringstream out;
+  bool inside = false, done = false;
+  const std::regex re("(^|[\\s+])(" + param + ")(\\s*=\\s*)([-+0-9.eE]+)", std::regex::icase);
+  for (std::string l; std::getline(in, l);) {
+    auto toks = split_ws(l);
+    if (!toks.empty() && lower(toks[0]) == ".model") inside = toks.size() > 1 && lower(toks[1]) == lower(model);
+    std::smatch m;
+    if (inside && !done && !toks.empty() && toks[0][0] != '*' && std::regex_search(l, m, re)) {
+      char buf[64];
+      std::snprintf(buf, sizeof buf, "%.10g", value);
+      l = m.prefix().str() + m[1].str() + m[2].str() + m[3].str() + buf + m.suffix().str();
+      done = true;
+    }
+    out << l << '\n';
+  }
+  if (!done) throw NoKit("nokit: parameter " + param + " of model " + model + " not in the card to edit");
+  return out.str();
+}
+
 double Kit::model_param(const std::string& corner, const std::string& model, const std::string& param) const {
   return card_param(model_card(corner), model, param, "corner " + corner);
 }

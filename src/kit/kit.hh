@@ -61,6 +61,9 @@ class Kit {
 // One model's parameter from a model card's text (a kit card or an edited copy of one); throws
 // NoKit naming `where` when the card lacks it.
 double card_param(const std::string& card, const std::string& model, const std::string& param, const std::string& where);
+// A copy of the card with one parameter of one model set to value (a real change of the device,
+// e.g. its gate work function phig). Throws NoKit when the model or parameter is absent.
+std::string with_card_param(const std::string& card, const std::string& model, const std::string& param, double value);
 
 CellNetlist apply(const CellNetlist& cell, const Edits& edits);
 // Writes the ngspice-ready subckt into dir/<cell>.sp (run folder, outside the sources).

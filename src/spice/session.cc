@@ -162,7 +162,9 @@ Result Session::run(const Job& job, const std::string& tag) {
   const bool aborted = log_.find("aborted") != std::string::npos ||
                        log_.find("Timestep too small") != std::string::npos ||
                        log_.find("simulation(s) aborted") != std::string::npos;
-  if (error_seen_ || aborted || columns_.empty() || columns_[0].size() < 2) {
+  // An operating point (`op` alone) gives one row; every other analysis at least two.
+  const bool op = job.commands.size() == 1 && job.commands[0] == "op";
+  if (error_seen_ || aborted || columns_.empty() || columns_[0].size() < (op ? 1u : 2u)) {
     unload_circuit();  // parse the circuit afresh for the next job
     throw SimError(tag + ": ngspice run failed\n" + tail(log_, 3000));
   }

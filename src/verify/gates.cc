@@ -31,4 +31,8 @@ bool shipped_median_ok(const std::vector<double>& rel_errors, bool extracted) {
 bool fault_caught(int values_outside) { return values_outside > 0; }
 bool control_clean(int values_outside) { return values_outside == 0; }
 
+bool within_playback(double err) { return std::fabs(err) <= kPlaybackRel; }
+bool within_op(double err) { return std::fabs(err) <= kOpRel; }
+bool shift_recovered(double err) { return std::fabs(err) <= kShiftRel; }
+
 }  // namespace mural::verify

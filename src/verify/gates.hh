@@ -19,6 +19,16 @@ inline constexpr double kShippedMedianExtracted = 0.10;
 inline constexpr double kShippedMedianPlain = 0.25;
 // Pin capacitance against the independent reference (issue 6, item 9): 5 %.
 inline constexpr double kPinCapRel = 0.05;
+// Milestone 1. Playback of the fitted model against BSIM-CMG at unseen bias points: every
+// point within 5 %. Ion and Ioff of the sweeps against a separate .op deck: 1 %. A known
+// gate-series shift recovered by the extractor and by the fitted model's threshold, and
+// the gate source against a real card change over strong inversion: 5 %.
+inline constexpr double kPlaybackRel = 0.05;
+inline constexpr double kOpRel = 0.01;
+inline constexpr double kShiftRel = 0.05;
+bool within_playback(double err);      // err = I_model / I_bsim - 1
+bool within_op(double err);            // err = I_sweep / I_op - 1
+bool shift_recovered(double err);      // err = recovered / applied - 1, or the card-vs-gate current error
 // Lifetime guard band of the Calimera paper: the path may slow by 15 %.
 inline constexpr double kGuardBand = 0.15;
 

@@ -1,11 +1,12 @@
 #!/bin/sh
-# Usage: tests/signoff/verify_incomplete.sh MURAL RUN POINTS UNMET
+# Usage: tests/signoff/verify_incomplete.sh MURAL RUN POINTS UNMET [VERIFY OPTIONS (the M1 sample)]
 # mural verify refuses incomplete data: on a copy of what the chain wrote (never the run
 # itself), each case below removes or shortens one thing and verify must exit 1 naming it;
 # the untouched copy must pass, so each miss is the case's doing.
 set -u
-[ $# -eq 4 ] || { echo "usage: $0 MURAL RUN POINTS UNMET" >&2; exit 2; }
-mural=$1; run=$2; points=$3; unmet=$4
+[ $# -ge 4 ] || { echo "usage: $0 MURAL RUN POINTS UNMET [VERIFY OPTIONS]" >&2; exit 2; }
+mural=$1; run=$2; points=$3; unmet=$4; shift 4
+extra="$*"
 tmp=$(mktemp -d "${TMPDIR:-/tmp}/verify_incomplete.XXXXXX") || exit 1
 fail() { echo "FAIL: $*" >&2; exit 1; }
 copy() {
@@ -15,7 +16,7 @@ copy() {
 }
 # expect CASE PATTERN: verify on the copy exits 1 and its output has a MISS line matching PATTERN
 expect() {
-  out=$("$mural" verify --run "$tmp/run" --unmet "$unmet" --points "$points" --report "$tmp/report.md" 2>&1); rc=$?
+  out=$("$mural" verify --run "$tmp/run" --unmet "$unmet" --points "$points" $extra --report "$tmp/report.md" 2>&1); rc=$?
   if [ $rc -ne 1 ] || ! echo "$out" | grep "MISS" | grep -q -- "$2"; then
     echo "$out" | grep "MISS\|error" | head -5 >&2
     fail "$1: verify exit $rc, no MISS line matching '$2'"
@@ -24,7 +25,7 @@ expect() {
 }
 
 copy
-out=$("$mural" verify --run "$tmp/run" --unmet "$unmet" --points "$points" --report "$tmp/report.md" 2>&1) \
+out=$("$mural" verify --run "$tmp/run" --unmet "$unmet" --points "$points" $extra --report "$tmp/report.md" 2>&1) \
   || { echo "$out" | grep "MISS\|error" | head -5 >&2; fail "the untouched copy does not pass"; }
 echo "ok: the untouched copy passes"
 
@@ -41,5 +42,13 @@ copy; f="$tmp/run/faults/faults.tsv"; grep -v "^time-unit-1ns	" "$f" > "$f.new" 
 expect "missing fault" "plant time-unit-1ns: no result"
 copy; rm "$tmp/run/path/path.tsv"
 expect "missing path check" "no path comparison for fresh"
+# Milestone 1: a missing fit, a playback short of its points, a device missing from a sweep.
+copy; rm "$tmp/run/device/fit_TT.tsv"
+expect "missing fit" "pmos_rvt TT: no fitted parameters"
+copy; f="$tmp/run/device/playback_TT.tsv"
+awk -F'\t' '$1!="pmos_rvt" || ++n > 1' "$f" > "$f.new" && mv "$f.new" "$f"
+expect "short playback" "pmos_rvt TT: [0-9]* unseen points"
+copy; f="$tmp/run/device/sweep_SS.tsv"; grep -v "^nmos_lvt	" "$f" > "$f.new" && mv "$f.new" "$f"
+expect "device missing from a sweep" "SS nmos_lvt: 0 of 7 curves"
 rm -rf "$tmp"
 echo "PASS: verify_incomplete"

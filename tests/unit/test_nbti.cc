@@ -34,7 +34,7 @@ Model model() {
 // wrong exponent.
 TEST(Nbti, TableVPassMark) {
   const Model m = model();
-  EXPECT_LT(std::fabs(table_v_check(m)), 0.03) << "n = " << m.n << ": Table V 100 h recomputed "
+  EXPECT_LT(std::fabs(table_v_check(m)), kTableVTol) << "n = " << m.n << ": Table V 100 h recomputed "
                                                << 70 * (1 + table_v_check(m)) << " mV against 70 mV";
 }
 

@@ -1,0 +1,258 @@
+// Milestone 1 after the sweeps:
+// mural fit      --run DIR [--kit K] --corner C [--devices LIST]   extraction and fit per device
+// mural playback --run DIR [--kit K] --corner C [--points N] [--plant celsius-for-kelvin]
+// mural shift    --run DIR [--kit K] --corner C [--devices LIST] [--shift-mv 37]
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <map>
+#include <sstream>
+
+#include "app/common.hh"
+#include "deck/template.hh"
+#include "device/fitfile.hh"
+#include "device/playback.hh"
+#include "device/sweep.hh"
+#include "measure/waveform.hh"
+#include "spice/cache.hh"
+
+namespace mural::app {
+namespace {
+
+std::string dev_path(const std::string& run, const std::string& what, const std::string& corner,
+                     const std::string& ext = "tsv") {
+  return run + "/device/" + what + "_" + corner + "." + ext;
+}
+
+std::vector<device::BiasPoint> to_points(const device::DeviceSweeps& ds) {
+  std::vector<device::BiasPoint> out;
+  for (auto& c : ds.curves) {
+    const auto k = c.kind == device::Kind::IdvgLin   ? device::CurveKind::IdVgLin
+                   : c.kind == device::Kind::IdvgSat ? device::CurveKind::IdVgSat
+                                                     : device::CurveKind::IdVd;
+    for (size_t i = 0; i < c.vgs.size(); ++i) out.push_back({k, c.vgs[i], c.vds[i], c.id[i]});
+  }
+  return out;
+}
+
+const device::DeviceSweeps& find_sweep(const std::vector<device::DeviceSweeps>& all, const std::string& dev,
+                                       const std::string& path) {
+  for (auto& d : all)
+    if (d.device == dev) return d;
+  throw std::runtime_error(path + " holds no sweeps of " + dev + " (run mural sweep first)");
+}
+
+std::string short_id(const std::string& text) {
+  char b[17];
+  std::snprintf(b, sizeof b, "%08llx", static_cast<unsigned long long>(spice::fnv1a64(text) & 0xffffffffULL));
+  return b;
+}
+
+std::string fit_tag(const std::string& dev, const device::CornerSpec& c) {
+  return "fit " + dev + " (flavour " + device::flavour_of(dev) + ", corner " + c.name + ", sweep deck " +
+         short_id(device::corner_circuit(c)) + ")";
+}
+
+double model_phit(const device::CornerSpec& c) { return kit::thermal_voltage(kit::to_kelvin(c.temp)); }
+
+// Extraction and fit of one device from its sweeps.
+device::DeviceFit fit_one(const Env& env, const device::CornerSpec& c, const device::DeviceSweeps& ds,
+                          std::vector<device::BiasPoint>* train_out = nullptr) {
+  const auto pts = to_points(ds);
+  const std::string tag = fit_tag(ds.device, c);
+  device::DeviceFit f;
+  f.device = ds.device, f.flavour = device::flavour_of(ds.device), f.type = device::type_of(ds.device);
+  f.corner = c.name, f.vdd = c.vdd, f.temp_c = c.temp.value();
+  f.ex = device::extract(pts, c.vdd, device::i_crit(env.kit, c.name, ds.device, 1), tag);
+  std::vector<device::BiasPoint> train, unseen;
+  device::split_half(pts, kSeed, train, unseen);
+  f.fit = device::fit(train, c.vdd, model_phit(c), f.ex, tag);
+  f.train_points = static_cast<int>(train.size());
+  if (train_out) *train_out = train;
+  return f;
+}
+
+}  // namespace
+
+int cmd_fit(const Options& o) {
+  Env env(o);
+  const std::string corner = need(o, "corner");
+  const auto devices = device::parse_devices(get(o, "devices", "all"));
+  const auto c = device::corner_spec(env.kit, corner);
+  const std::string sp = dev_path(env.run, "sweep", corner);
+  const auto sweeps = device::read_sweeps(sp);
+  const double phit = model_phit(c);
+  std::vector<device::DeviceFit> fits;
+  std::vector<std::string> failed;
+  std::ostringstream curve, rep;
+  curve << "device\tflavour\ttype\tcorner\tkind\tvgs\tvds\tid_bsim\tid_model\tin_fit\n";
+  rep << "mural fit, corner " << corner << " (" << c.vdd << " V, " << c.temp.value() << " C, phi_t "
+      << phit * 1e3 << " mV)\n";
+  for (auto& dev : devices) {
+    const auto& ds = find_sweep(sweeps, dev, sp);
+    std::vector<device::BiasPoint> train;
+    try {
+      fits.push_back(fit_one(env, c, ds, &train));
+    } catch (const device::FitError& e) {
+      failed.push_back(e.what());
+      std::cerr << "FIT FAILED: " << e.what() << "\n";
+      continue;
+    }
+    const auto& f = fits.back();
+    auto used = [&](const device::BiasPoint& b) {
+      for (auto& t : train)
+        if (t.kind == b.kind && t.vgs == b.vgs && t.vds == b.vds) return true;
+      return false;
+    };
+    using deck::num;
+    for (auto& b : to_points(ds))
+      curve << dev << '\t' << f.flavour << '\t' << f.type << '\t' << corner << '\t' << device::curve_kind_name(b.kind) << '\t'
+            << num(b.vgs) << '\t' << num(b.vds) << '\t' << num(b.id) << '\t'
+            << num(device::current(f.fit.params, b.vgs, b.vds, phit)) << '\t' << (used(b) ? 1 : 0) << '\n';
+    const auto& p = f.fit.params;
+    rep << dev << ": vth_lin " << f.ex.vth_lin * 1e3 << " mV, vth_sat " << f.ex.vth_sat * 1e3 << " mV, SS "
+        << f.ex.ss_mv_dec << " mV/dec, DIBL " << f.ex.dibl_mv_v << " mV/V | model Vth " << p[device::Params::Vth] * 1e3
+        << " mV, SS " << p[device::Params::SS] * 1e3 << " mV/dec, K " << std::exp(p[device::Params::LnK])
+        << " A/V^alpha, alpha " << p[device::Params::Alpha] << ", Kv " << std::exp(p[device::Params::LnKv])
+        << ", beta " << p[device::Params::Beta] << ", GIDL " << (p.gidl ? "yes" : "no") << " | " << f.train_points
+        << " training points, worst " << f.fit.train_max_err * 100 << " %, " << f.fit.converged_starts << "/"
+        << f.fit.starts << " starts converged, " << f.fit.evals << " evaluations\n";
+  }
+  write_file(dev_path(env.run, "fit", corner), device::format_fits(fits));
+  write_file(dev_path(env.run, "fitcurve", corner), curve.str());
+  write_file(dev_path(env.run, "fit", corner, "txt"), rep.str());
+  std::cout << rep.str();
+  if (!failed.empty()) {
+    std::string all;
+    for (auto& f : failed) all += "\n  " + f;
+    throw std::runtime_error("fit failed for " + std::to_string(failed.size()) + " device(s); no parameters written for them:" + all);
+  }
+  return 0;
+}
+
+int cmd_playback(const Options& o) {
+  Env env(o);
+  env.start_spice();
+  const std::string corner = need(o, "corner");
+  const int n = std::stoi(get(o, "points", "200"));
+  const std::string plant = get(o, "plant", "");
+  const auto c = device::corner_spec(env.kit, corner);
+  const auto fits = device::read_fits(dev_path(env.run, "fit", corner));
+  if (fits.empty()) throw std::runtime_error(dev_path(env.run, "fit", corner) + " holds no fitted device");
+  // The model's thermal voltage wants kelvin. The planted fault passes the corner's Celsius
+  // figure as if it were kelvin (past the range check, which would throw) and must be caught
+  // by the playback's values.
+  double phit = model_phit(c);
+  std::string out = dev_path(env.run, "playback", corner);
+  if (plant == "celsius-for-kelvin") {
+    phit = kit::thermal_voltage(kit::Kelvin::unchecked(c.temp.value()));
+    out = dev_path(env.run, "playback", corner + "_" + plant);
+  } else if (!plant.empty()) {
+    throw std::invalid_argument("unknown playback plant " + plant);
+  }
+  std::vector<device::PlayPoint> pts;
+  for (auto& f : fits) {
+    auto p = device::playback_points(f.device, c.vdd, n, kSeed ^ static_cast<unsigned>(spice::fnv1a64(f.device + corner)));
+    for (auto& q : p) q.region = device::region_of(q.vgs, f.ex.vth_lin);
+    pts.insert(pts.end(), p.begin(), p.end());
+  }
+  device::Context ctx{env.kit, env.cache, env.run + "/device/failed"};
+  device::run_playback(ctx, c, fits, pts, phit,
+                       "playback corner " + corner + (plant.empty() ? "" : " plant " + plant) + " (" +
+                           std::to_string(fits.size()) + " devices)");
+  write_file(out, device::format_playback(pts, corner));
+  // Summary: worst and median |error| per device and region.
+  std::ostringstream rep;
+  rep << "playback, corner " << corner << (plant.empty() ? "" : ", PLANTED FAULT " + plant) << ", " << n
+      << " unseen points per device, phi_t written " << phit * 1e3 << " mV\n";
+  for (auto& f : fits) {
+    rep << f.device;
+    for (const char* reg : {"sub", "near", "strong", ""}) {
+      std::vector<double> e;
+      for (auto& p : pts)
+        if (p.device == f.device && (!*reg || p.region == reg)) e.push_back(std::fabs(p.err()));
+      std::sort(e.begin(), e.end());
+      if (e.empty()) {
+        rep << "  " << (*reg ? reg : "all") << " -";
+        continue;
+      }
+      char b[96];
+      std::snprintf(b, sizeof b, "  %s n=%zu worst %.2f%% median %.2f%%", *reg ? reg : "all", e.size(), 100 * e.back(),
+                    100 * e[e.size() / 2]);
+      rep << b;
+    }
+    rep << "\n";
+  }
+  write_file(out.substr(0, out.size() - 3) + "txt", rep.str());
+  std::cout << rep.str();
+  return 0;
+}
+
+int cmd_shift(const Options& o) {
+  Env env(o);
+  env.start_spice();
+  const std::string corner = need(o, "corner");
+  const double shift = std::stod(get(o, "shift-mv", "37")) * 1e-3;
+  const auto devices = device::parse_devices(get(o, "devices", "pmos_rvt"));
+  const auto c = device::corner_spec(env.kit, corner);
+  device::Context ctx{env.kit, env.cache, env.run + "/device/failed"};
+  const auto fresh_fits = device::read_fits(dev_path(env.run, "fit", corner));
+  std::ostringstream tsv, rep;
+  using deck::num;
+  tsv << "corner\tdevice\tshift_mv\tvth0_mv\tvth_shift_mv\tdv_extractor_mv\terr_extractor\tvth_fit0_mv\tvth_fit_shift_mv"
+         "\tdv_fit_mv\terr_fit\tcard_param\tcard_from\tcard_to\tdv_card_mv\tstrong_points\tstrong_max_err\n";
+  for (auto& dev : devices) {
+    if (device::type_of(dev) != "p") throw std::invalid_argument("shift: " + dev + " is not a pMOS (Calimera shifts the pMOS gate)");
+    const device::DeviceFit* f0 = nullptr;
+    for (auto& f : fresh_fits)
+      if (f.device == dev) f0 = &f;
+    if (!f0) throw std::runtime_error("shift: no fit of " + dev + " at " + corner + " (run mural fit first)");
+    // (a) a gate-series shift that is not a multiple of the 5 mV step
+    const auto shifted = device::sweep_corner(ctx, c, {dev}, {{dev, shift}}).at(0);
+    const auto fs = fit_one(env, c, shifted);
+    const double dv_ext = fs.ex.vth_lin - f0->ex.vth_lin;
+    const double dv_fit = fs.fit.params[device::Params::Vth] - f0->fit.params[device::Params::Vth];
+    // (b) a real change of the device in a copy of the card: its gate work function
+    const double phig = kit::card_param(c.card, dev, "phig", "corner " + corner);
+    const double phig2 = phig - shift;  // lower phig: a larger |Vth| for the pMOS
+    device::CornerSpec c2 = c;
+    c2.card = kit::with_card_param(c.card, dev, "phig", phig2);
+    const double icrit = device::i_crit(env.kit, corner, dev, 1);
+    auto vth_of = [&](const device::Curve& cv) { return measure::vth_constant_current(cv.vgs, cv.id, icrit); };
+    const auto card_lin = device::idvg(ctx, c2, dev, device::kVdsLin);
+    const auto card_sat = device::idvg(ctx, c2, dev, c.vdd);
+    const double dv_card = vth_of(card_lin) - f0->ex.vth_lin;  // measured, independently of the edit
+    const auto gate_lin = device::idvg(ctx, c, dev, device::kVdsLin, dv_card);
+    const auto gate_sat = device::idvg(ctx, c, dev, c.vdd, dv_card);
+    int npts = 0;
+    double worst = 0;
+    const double vth_card = vth_of(card_lin);
+    for (auto [a, b] : {std::pair{&card_lin, &gate_lin}, std::pair{&card_sat, &gate_sat}})
+      for (size_t i = 0; i < a->vgs.size(); ++i)
+        if (a->vgs[i] > vth_card + device::kRegionHalfWidth) {
+          ++npts;
+          worst = std::max(worst, std::fabs(b->id[i] / a->id[i] - 1));
+        }
+    tsv << corner << '\t' << dev << '\t' << num(shift * 1e3) << '\t' << num(f0->ex.vth_lin * 1e3) << '\t'
+        << num(fs.ex.vth_lin * 1e3) << '\t' << num(dv_ext * 1e3) << '\t' << num(dv_ext / shift - 1) << '\t'
+        << num(f0->fit.params[device::Params::Vth] * 1e3) << '\t' << num(fs.fit.params[device::Params::Vth] * 1e3)
+        << '\t' << num(dv_fit * 1e3) << '\t' << num(dv_fit / shift - 1) << "\tphig\t" << num(phig) << '\t' << num(phig2)
+        << '\t' << num(dv_card * 1e3) << '\t' << npts << '\t' << num(worst) << '\n';
+    char b[512];
+    std::snprintf(b, sizeof b,
+                  "%s %s: (a) %.1f mV in series with the gate: extractor %.2f mV (%+.2f %%), fitted model's Vth "
+                  "%.2f mV (%+.2f %%)\n    (b) phig %.4f -> %.4f in a copy of the card moves vth_lin by %.2f mV; the "
+                  "same shift as a gate source gives Id-Vgs within %.3f %% of the card's over strong inversion (%d "
+                  "points, |Vgs| > vth + 50 mV, both |Vds|)\n",
+                  corner.c_str(), dev.c_str(), shift * 1e3, dv_ext * 1e3, 100 * (dv_ext / shift - 1), dv_fit * 1e3,
+                  100 * (dv_fit / shift - 1), phig, phig2, dv_card * 1e3, 100 * worst, npts);
+    rep << b;
+  }
+  write_file(dev_path(env.run, "shift", corner), tsv.str());
+  write_file(dev_path(env.run, "shift", corner, "txt"), rep.str());
+  std::cout << rep.str();
+  return 0;
+}
+
+}  // namespace mural::app
