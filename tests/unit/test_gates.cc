@@ -186,3 +186,33 @@ TEST(Gates, FaultAndControl) {
   EXPECT_FALSE(control_clean(1));
   EXPECT_FALSE(control_clean(49));
 }
+
+// ---------------------------------------------------------------- Milestone 1
+
+// Playback: every unseen point within 5 % of BSIM-CMG, above and below.
+TEST(Gates, PlaybackFivePercent) {
+  EXPECT_TRUE(within_playback(0.0499));
+  EXPECT_TRUE(within_playback(-0.0499));
+  EXPECT_FALSE(within_playback(0.0501));
+  EXPECT_FALSE(within_playback(-0.0501));
+  EXPECT_FALSE(within_playback(NAN));
+}
+
+// Ion/Ioff of the sweeps against the .op deck: 1 %.
+TEST(Gates, OpOnePercent) {
+  EXPECT_TRUE(within_op(0.00999));
+  EXPECT_TRUE(within_op(-0.00999));
+  EXPECT_FALSE(within_op(0.01001));
+  EXPECT_FALSE(within_op(-0.01001));
+  EXPECT_FALSE(within_op(NAN));
+}
+
+// A 37 mV shift recovered within 5 %: 35.15..38.85 mV.
+TEST(Gates, ShiftRecoveredFivePercent) {
+  const double applied = 37e-3;
+  EXPECT_TRUE(shift_recovered(38.84e-3 / applied - 1));
+  EXPECT_TRUE(shift_recovered(35.16e-3 / applied - 1));
+  EXPECT_FALSE(shift_recovered(38.86e-3 / applied - 1));
+  EXPECT_FALSE(shift_recovered(35.14e-3 / applied - 1));
+  EXPECT_FALSE(shift_recovered(NAN));
+}

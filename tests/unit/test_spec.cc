@@ -225,6 +225,19 @@ TEST_F(Spec, PathBound) {
   }
 }
 
+// Milestone 1: "stays within 5% of BSIM-CMG current on bias points the fit never saw";
+// "is recovered by the extractor within 5%".
+TEST_F(Spec, Milestone1Bounds) {
+  std::smatch m;
+  if (find(R"(within )" + kNum + R"(% of BSIM-CMG current on bias points the fit never saw)", m,
+           "within 5% of BSIM-CMG current on bias points the fit never saw")) {
+    EXPECT_DOUBLE_EQ(verify::kPlaybackRel, num(m[1]) / 100) << "brief: \"" << m[0] << "\"";
+  }
+  if (find(R"(recovered by the extractor within )" + kNum + R"(%)", m, "recovered by the extractor within 5%")) {
+    EXPECT_DOUBLE_EQ(verify::kShiftRel, num(m[1]) / 100) << "brief: \"" << m[0] << "\"";
+  }
+}
+
 // "its fitted K_lt of about 2.7 V^1/2 F^-1/2 s^-1/6"; "time exponent typed as 1/4 instead of 1/6"
 TEST_F(Spec, NbtiConstants) {
   std::smatch m;
