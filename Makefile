@@ -59,8 +59,10 @@ chain: $(RUN)/report.md
 
 # ---- Milestone 1: sweeps, extraction and fit, playback, Ion/Ioff, shift, figures ----
 # One worker per corner: it loads the OSDI once and parses the corner's card once.
+# The sweep is run a second time to measure the cache (hits, misses, parses of a rerun).
 $(RUN)/device/sweep_%.tsv: $(INPUTS)
 	$(MURAL) sweep --run $(RUN) --kit $(KIT) --corner $*
+	$(MURAL) sweep --run $(RUN) --kit $(KIT) --corner $* --rerun 1 >/dev/null
 M1_SWEEPS := $(foreach c,$(M1_CORNERS),$(RUN)/device/sweep_$(c).tsv)
 $(RUN)/device/ionoff.tsv: $(M1_SWEEPS) $(INPUTS)
 	$(MURAL) ionoff --run $(RUN) --kit $(KIT)

@@ -43,7 +43,13 @@ int cmd_sweep(const Options& o) {
   device::SweepStats st;
   const auto all = device::sweep_corner(ctx, c, devices, {}, &st);
   const std::string tsv = sweep_path(env.run, corner);
-  write_file(tsv, device::format_sweeps(all));
+  // --rerun: the same sweeps again, to measure the cache; the TSV is compared, not rewritten.
+  const bool rerun = get(o, "rerun", "") == "1";
+  std::string same;
+  if (rerun)
+    same = read_file(tsv) == device::format_sweeps(all) ? "yes" : "NO";
+  else
+    write_file(tsv, device::format_sweeps(all));
   size_t rows = 0;
   for (auto& d : all)
     for (auto& cv : d.curves) rows += cv.vgs.size();
@@ -68,7 +74,8 @@ int cmd_sweep(const Options& o) {
       << ")\n"
       << "wall s           " << wall << "\n"
       << "rows             " << rows << " in " << tsv << "\n";
-  write_file(env.run + "/device/sweep_" + corner + ".txt", rep.str());
+  if (rerun) rep << "rerun            identical to the first run: " << same << "\n";
+  write_file(env.run + "/device/sweep_" + corner + (rerun ? ".rerun.txt" : ".txt"), rep.str());
   std::cout << rep.str();
   return 0;
 }

@@ -92,6 +92,18 @@ void verify_m1(const std::string& run, const M1Expect& ex, const JudgeFn& judge)
       judge("m1-sweep", (parses == "1" || (parses == "0" && miss == "0")) && osdi == "1",
             c + ": one worker parsed the corner's circuit (and card) " + parses + " time(s), loaded the OSDI " + osdi +
                 " time(s); cache " + hits + " hits, " + miss + " misses");
+      const std::string rr = run + "/device/sweep_" + c + ".rerun.txt";
+      const std::string jobs = report_value(rr, "jobs"), rh = report_value(rr, "cache hits"),
+                        rm = report_value(rr, "cache misses"), rp2 = report_value(rr, "ngspice parses");
+      std::string same;
+      {
+        std::ifstream f(rr);
+        for (std::string l; std::getline(f, l);)
+          if (l.find("identical to the first run:") != std::string::npos) same = l.substr(l.rfind(' ') + 1);
+      }
+      judge("m1-sweep", !jobs.empty() && rh == jobs && rm == "0" && rp2 == "0" && same == "yes",
+            c + " rerun: cache " + rh + " hits, " + rm + " misses of " + jobs + " jobs, " + rp2 +
+                " parses, results identical: " + same);
     } catch (const std::exception& e) {
       judge("m1-sweep", false, c + ": " + e.what());
     }
