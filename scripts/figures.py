@@ -12,7 +12,6 @@ BSIM-CMG points are markers (filled: used by the fit, hollow: unseen), the fitte
 lines. A missing input stops the script (exit 1) before anything is drawn.
 """
 import csv
-import glob
 import math
 import os
 import sys
@@ -25,7 +24,8 @@ from matplotlib.lines import Line2D  # noqa: E402
 from matplotlib.ticker import MaxNLocator  # noqa: E402
 
 FLAVOURS = ["R", "L", "SL"]
-COLOUR = {"nmos": "tab:blue", "pmos": "tab:red"}
+COLOUR = {"n": "tab:blue", "p": "tab:red"}  # the type column: n or p
+EVERY = 3  # markers: every third BSIM-CMG point of a curve (the figure stays small and readable)
 REGIONS = [("sub", "subthreshold", "tab:green"), ("near", "near threshold", "tab:orange"),
            ("strong", "strong inversion", "tab:purple")]
 BOUND = 5.0  # the playback bound, %
@@ -70,9 +70,10 @@ def save(fig, out_dir, name):
 def curve(ax, rows, x, colour, style, label, scale=1.0):
     """One curve: BSIM-CMG points as markers (filled: in the fit, hollow: unseen), the fitted
     model as a line (skipped where it was not fitted). A log axis leaves out zero currents."""
+    shown = sorted(rows, key=lambda r: r[x])[::EVERY]
     for fit in (True, False):
-        pts = [r for r in rows if (r["in_fit"] == 1) == fit and math.isfinite(r["id_bsim"])]
-        ax.scatter([r[x] for r in pts], [r["id_bsim"] * scale for r in pts], s=14, linewidths=0.8,
+        pts = [r for r in shown if (r["in_fit"] == 1) == fit and math.isfinite(r["id_bsim"])]
+        ax.scatter([r[x] for r in pts], [r["id_bsim"] * scale for r in pts], s=10, linewidths=0.7,
                    edgecolors=colour, facecolors=colour if fit else "none", zorder=3)
     pts = sorted((r for r in rows if math.isfinite(r["id_model"])), key=lambda r: r[x])
     ax.plot([r[x] for r in pts], [r["id_model"] * scale for r in pts],
@@ -128,11 +129,11 @@ def playback_hist(rows, corners, out_dir):
     finite = [r for r in rows if math.isfinite(r["err"])]
     lost = len(rows) - len(finite)
     err = [100 * r["err"] for r in finite]
-    lim = min(50.0, max(2 * BOUND, max(abs(e) for e in err)))  # beyond +-50 %: in the end bins
+    lim = min(50.0, max(1.6 * BOUND, max(abs(e) for e in err)))  # beyond +-50 %: in the end bins
     data = [[max(-lim, min(lim, 100 * r["err"])) for r in finite if r["region"] == key]
             for key, _, _ in REGIONS]
     fig, ax = plt.subplots(figsize=(6, 4))
-    ax.hist(data, bins=40, range=(-lim, lim), stacked=True, color=[c for _, _, c in REGIONS],
+    ax.hist(data, bins=2 * int(math.ceil(lim / 0.5)), range=(-lim, lim), stacked=True, color=[c for _, _, c in REGIONS],
             label=[f"{name} ({len(d)})" for (_, name, _), d in zip(REGIONS, data)])
     for x in (-BOUND, BOUND):
         ax.axvline(x, color="black", linestyle="--", linewidth=1)
@@ -152,7 +153,9 @@ def main():
         sys.exit("usage: scripts/figures.py RUN_DIR OUT_DIR")
     run_dir, out_dir = sys.argv[1:]
     fit_path = os.path.join(run_dir, "device", "fitcurve_TT.tsv")
-    play_paths = sorted(glob.glob(os.path.join(run_dir, "device", "playback_*.tsv")))
+    # The corners' playback files only: playback_TT_<plant>.tsv holds a planted fault.
+    play_paths = [p for c in ("TT", "FF", "SS")
+                  for p in [os.path.join(run_dir, "device", f"playback_{c}.tsv")] if os.path.isfile(p)]
     if not os.path.isfile(fit_path):
         fail(f"missing {fit_path}")
     if not play_paths:

@@ -10,6 +10,7 @@
 //   m1-shift-b   the gate source against a real phig change: Id-Vgs within 5 % over strong inversion
 //   m1-celsius   Celsius passed where kelvin is wanted, caught by values: the playback and Table V
 #include <algorithm>
+#include <cstdio>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -26,6 +27,12 @@ namespace fs = std::filesystem;
 
 namespace mural::app {
 namespace {
+
+std::string sci(double v) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.4g", v);
+  return b;
+}
 
 std::string pct(double v) {
   std::ostringstream o;
@@ -123,8 +130,8 @@ void verify_m1(const std::string& run, const M1Expect& ex, const JudgeFn& judge)
     for (auto& d : device::all_devices()) {
       const double ei = val(d, c, "ion_err"), eo = val(d, c, "ioff_err");
       judge("m1-ionoff", verify::within_op(ei) && verify::within_op(eo),
-            d + " " + c + ": Ion " + std::to_string(val(d, c, "ion_a") * 1e6) + " uA, Ioff " +
-                std::to_string(val(d, c, "ioff_a") * 1e9) + " nA, SwE " + std::to_string(val(d, c, "swe")) +
+            d + " " + c + ": Ion " + sci(val(d, c, "ion_a") * 1e6) + " uA, Ioff " + sci(val(d, c, "ioff_a") * 1e9) +
+                " nA, SwE " + sci(val(d, c, "swe")) +
                 "; against the .op deck " + pct(ei) + ", " + pct(eo));
     }
   for (const std::string t : {"nmos", "pmos"}) {
@@ -132,14 +139,13 @@ void verify_m1(const std::string& run, const M1Expect& ex, const JudgeFn& judge)
       for (const std::string k : {"ion_a", "ioff_a"}) {
         const double r = val(t + "_rvt", c, k), l = val(t + "_lvt", c, k), s = val(t + "_slvt", c, k);
         judge("m1-order", s > l && l > r,
-              t + " " + c + " " + k + ": SLVT " + std::to_string(s) + " > LVT " + std::to_string(l) + " > R " +
-                  std::to_string(r));
+              t + " " + c + " " + k + ": SLVT " + sci(s) + " > LVT " + sci(l) + " > R " + sci(r) + " A");
       }
     for (const std::string f : {"rvt", "lvt", "slvt"}) {
       const double ff = val(t + "_" + f, "FF", "ion_a"), tt = val(t + "_" + f, "TT", "ion_a"),
                    ss = val(t + "_" + f, "SS", "ion_a");
       judge("m1-order", ff > tt && tt > ss,
-            t + "_" + f + " Ion: FF " + std::to_string(ff) + " > TT " + std::to_string(tt) + " > SS " + std::to_string(ss));
+            t + "_" + f + " Ion: FF " + sci(ff) + " > TT " + sci(tt) + " > SS " + sci(ss) + " A");
     }
   }
   // m1-fit and m1-playback, on the sample
