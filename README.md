@@ -16,7 +16,7 @@ On a fresh machine of the `chip` kind (kit in `$PDK_ROOT/asap7`, flow in `$FLOW_
     make test     # the same, then every unit test and sign-off check (ctest)
 
 `make` installs what is missing from Debian (`scripts/setup.sh`), builds, and runs the chain
-into `run/`: device sweep and threshold, NBTI shifts, cell characterisation per scenario,
+into `run/`: Milestone 1 (device sweeps, fit, playback, Ion/Ioff, figures; below), device threshold, NBTI shifts, cell characterisation per scenario,
 one Liberty file per cell, corner and scenario, merged per scenario, the independent
 reference of every cell and scenario, OpenSTA lifetime report, transistor-level path check,
 planted faults, and `run/report.md` with every figure. `.ci/run` calls `make test` and prints
@@ -27,6 +27,35 @@ per arc, each giving every table of the arc one value: 20 in `make`, 8 when `CI`
 Packages: GoogleTest is Debian's `libgtest-dev` 1.16, Eigen is `libeigen3-dev` 3.4, and
 libngspice is the kit's ngspice-45 build in `/usr/local/lib` (Debian's `libngspice0-dev`
 44.2 is installed only where that is absent). zlib reads the shipped `.lib.gz` files.
+matplotlib is Debian's `python3-matplotlib` (3.10) for `/usr/bin/python3`; the pyenv
+`python3` first on PATH does not have it, so the figures script names `/usr/bin/python3`.
+
+## Milestone 1: sweeps, extraction, a fitted model (issue 7)
+
+What a fin does before any cell is built. From a fresh machine, after `make` (or only this
+part: `make m1 figures`, about N_M1_WALL on 8 cores):
+
+    make m1        # sweeps, Ion/Ioff/SwE and their .op check, fit, playback, shift, Celsius plant
+    make figures   # matplotlib: run/figures/idvg_<R|L|SL>.png, idvd_<R|L|SL>.png, playback_hist.png
+
+`make figures` runs `/usr/bin/python3 scripts/figures.py run run/figures` (Debian's
+`python3-matplotlib`, installed by `scripts/setup.sh`); a student regenerates the figures
+from the run's own files with that one line. `make test` judges every figure below
+(`mural verify`, ids `m1-*`). Under `CI` the fit and playback run on a fixed sample: nmos
+and pmos, rvt and slvt, TT and SS (`M1_FIT_DEVICES`, `M1_FIT_CORNERS`); the sweeps and
+Ion/Ioff always cover all 36 sweep sets.
+
+| step | command, files | what |
+|---|---|---|
+| sweeps | `mural sweep --corner C`, `decks/device_corner.sp`, `decks/device_sweep.ctl` -> `run/device/sweep_<C>.tsv` | nmos and pmos, rvt/lvt/slvt (the kit's R, L and SL cards), one fin, at TT 0.7 V 25 C, FF 0.77 V 0 C and SS 0.63 V 100 C read from the shipped SEQ headers: Id-Vgs at \|Vds\| = 50 mV and = Vdd, Id-Vds at \|Vgs\| = 0, Vdd/4, Vdd/2, 3Vdd/4, Vdd, 5 mV steps ending at Vdd: 6 devices x 3 corners x 2 kinds = 36 sweep sets. One circuit per corner holds all six devices; one worker (one `mural sweep`) loads `bsimcmg.osdi` once and parses that circuit, so the corner's card, once: every curve is a job on the loaded circuit that sets the sources with `alter` and runs one `dc`. Vectors stream into memory through the data callbacks; each job is cached under the hash of its circuit and commands. |
+| extraction | `src/device/fit.hh` | **Threshold:** constant current, \|Vgs\| at \|Id\| = 100 nA x (2 Hfin + Tfin) / L per fin (336 nA), on Id-Vgs at 50 mV (vth_lin) and at Vdd (vth_sat). Why, for a FinFET: the width is quantised and wraps the fin, so the current is normalised by the fin's effective width; a constant current reads the same point of the curve however mobility degradation and series resistance bend its strong-inversion part (which moves a max-gm extrapolation), and a rigid shift of the curve moves it by exactly the shift, which is what the ageing needs. **SS:** regression of \|Vgs\| on log10 \|Id\| over 1e-4..1e-1 of that current at 50 mV. **DIBL:** (vth_lin - vth_sat) / (Vdd - 50 mV). |
+| fit | `mural fit --corner C` -> `run/device/fit_<C>.tsv`, `fitcurve_<C>.tsv`, `src/device/model.hh` | MODEL_SUMMARY Eigen's Levenberg-Marquardt (`unsupported/Eigen/NonLinearOptimization`, MINPACK's lmder with a forward-difference Jacobian; Debian's `libeigen3-dev` provides it) on ln(I_model / I_bsim), on a fixed seeded half of every curve's points with \|Vds\| >= 10 mV (seed 20261216), in stages from several starts, then on L4, L6, L8 norms so the worst point is what the last stages push down. A stage that needs more than its evaluation count has not converged; a device none of whose starts converges fails with device, flavour, corner and the sweep deck's id, and no parameters are written for it. |
+| playback | `mural playback --corner C --points N`, `decks/playback.sp` -> `run/device/playback_<C>.tsv` | the sign-off of a model that neither OpenSTA nor Yosys reads: the fitted model written as an ngspice `.func` and a behavioural current source (B) beside the BSIM-CMG device, at N seeded bias points per device over 0..Vdd on \|Vgs\| and 10 mV..Vdd on \|Vds\| (none a sweep point), all solved in one `op`; ngspice evaluates both. Regions around vth_lin: subthreshold below vth - 50 mV, near threshold within +-50 mV, strong inversion above. |
+| Ion/Ioff/SwE | `mural ionoff` -> `run/device/ionoff.tsv`, `ionoff.md`, `decks/ionoff_op.sp` | Ion (\|Vgs\| = \|Vds\| = Vdd) and Ioff (Vgs = 0, \|Vds\| = Vdd) per fin from the sweeps; each checked against a separate netlist with a `.op` per state run by `ngspice -b` (not the sweep template, not the sweep code) within 1 %; orderings SLVT > LVT > R (Ion and Ioff), FF > TT > SS (Ion). |
+| shift | `mural shift --corner TT` -> `run/device/shift_TT.tsv` | (a) 37 mV (not a multiple of the 5 mV step) in series with the pMOS gate, recovered by the extractor and by the refitted model's Vth; (b) the Calimera method against a real change of the device: `phig` (gate work function) of `pmos_rvt` lowered by 37 mV in a copy of the card (`kit::with_card_param`), the shift it causes measured by the extractor, then that shift as a gate source: Id-Vgs at both \|Vds\| compared over strong inversion. |
+| Celsius plant | `mural playback --plant celsius-for-kelvin`, `run/device/plants.tsv` | temperatures carry their unit in their type (`kit::Celsius`, `kit::Kelvin`, `src/kit/temperature.hh`); the model's phi_t = kT/q wants kelvin. The plant passes the corner's Celsius figure as kelvin past the range check (`Kelvin::unchecked`): the playback at TT is then far outside 5 %, and Table V of Rossi et al. recomputed with 105 passed as kelvin is off by -100 % against its 3 % pass mark; both caught by values. |
+
+M1_RESULTS
 
 ## The chain (issues 2 and 6)
 
