@@ -80,8 +80,9 @@ $(RUN)/device/playback_TT_celsius-for-kelvin.tsv: $(RUN)/device/fit_TT.tsv $(INP
 $(RUN)/device/shift_TT.tsv: $(RUN)/device/fit_TT.tsv $(INPUTS)
 	$(MURAL) shift --run $(RUN) --kit $(KIT) --corner TT --devices pmos_rvt --shift-mv 37
 M1_PLAYBACKS := $(foreach c,$(M1_FIT_CORNERS),$(RUN)/device/playback_$(c).tsv)
-.PRECIOUS: $(RUN)/device/%.tsv
-M1 := $(RUN)/device/ionoff.tsv $(M1_PLAYBACKS) $(RUN)/device/playback_TT_celsius-for-kelvin.tsv $(RUN)/device/shift_TT.tsv
+# Named here, the fits and sweeps are targets in their own right, not intermediate files make deletes.
+M1_FITS := $(foreach c,$(M1_FIT_CORNERS),$(RUN)/device/fit_$(c).tsv)
+M1 := $(M1_SWEEPS) $(M1_FITS) $(RUN)/device/ionoff.tsv $(M1_PLAYBACKS) $(RUN)/device/playback_TT_celsius-for-kelvin.tsv $(RUN)/device/shift_TT.tsv
 m1: $(M1)
 
 # make figures: matplotlib draws the run's own results into run/figures.
