@@ -7,6 +7,8 @@
 #include <cmath>
 #include <cstdint>
 #include <random>
+#include <cstdio>
+#include <cstdlib>
 
 #include "measure/waveform.hh"
 
@@ -121,8 +123,15 @@ struct Problem {
   double sc = 0.02;
   mutable int* evals = nullptr;
 
+  // Priors: residual eps * (value - prior) / sigma for every masked parameter that has one
+  // (sigma > 0), so that a stage whose points do not determine a parameter leaves it near where
+  // it was put; eps = 0 turns them off.
+  const Params* prior = nullptr;
+  const std::array<double, Params::Count>* sigma = nullptr;
+  double eps = 0;
+
   int inputs() const { return static_cast<int>(mask.size()); }
-  int values() const { return static_cast<int>(pts->size()); }
+  int values() const { return static_cast<int>(pts->size() + (eps > 0 ? mask.size() : 0)); }
   Params at(const VectorXd& x) const {
     Params p = base;
     for (size_t k = 0; k < mask.size(); ++k) p[mask[k]] = x[k];
@@ -138,6 +147,12 @@ struct Problem {
       if (power > 2) r *= std::pow(std::fabs(r / sc), (power - 2) / 2.0);
       f[i] = r;
     }
+    if (eps > 0)
+      for (size_t k = 0; k < mask.size(); ++k) {
+        const int j = mask[k];
+        const double sg = (*sigma)[j];
+        f[pts->size() + k] = sg > 0 ? eps * (p.value(j) - prior->value(j)) / sg : 0.0;
+      }
     return 0;
   }
 };
@@ -146,6 +161,9 @@ struct Stage {
   std::vector<BiasPoint> pts;
   std::vector<int> mask;
   int power = 2;
+  const Params* prior = nullptr;
+  const std::array<double, Params::Count>* sigma = nullptr;
+  double eps = 0;
 };
 
 // One LM run; returns false when it did not converge within the evaluation count.
@@ -158,11 +176,16 @@ bool run_stage(Params& p, const Stage& st, double phit, int max_evals, int& eval
   prob.phit = phit;
   prob.power = st.power;
   prob.evals = &evals;
+  prob.prior = st.prior;
+  prob.sigma = st.sigma;
+  prob.eps = st.prior ? st.eps : 0;
   Eigen::NumericalDiff<Problem> nd(prob);
   Eigen::LevenbergMarquardt<Eigen::NumericalDiff<Problem>> lm(nd);
   lm.parameters.maxfev = max_evals;
-  lm.parameters.xtol = 1e-8;
-  lm.parameters.ftol = 1e-8;
+  lm.parameters.xtol = 1e-5;
+  lm.parameters.ftol = 1e-7;
+  if (std::getenv("LMFACTOR")) lm.parameters.factor = std::atof(std::getenv("LMFACTOR"));
+  if (std::getenv("LMXTOL")) lm.parameters.xtol = std::atof(std::getenv("LMXTOL"));
   VectorXd x(st.mask.size());
   for (size_t k = 0; k < st.mask.size(); ++k) x[k] = p[st.mask[k]];
   const auto status = lm.minimize(x);
@@ -192,68 +215,102 @@ std::vector<BiasPoint> pick(const std::vector<BiasPoint>& pts, F f) {
   return out;
 }
 
-// One start: the staged fit from an initial alpha, Vdsat-law corner Vc and exponent beta.
+// One start: the staged fit from an initial alpha, Vdsat-law slope Kv and knee exponent m.
 bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double phit, const Extracted& ex, double a0,
-             double vc0, double b0, const FitOptions& opt, int& evals) {
+             double kv0, double m0, const FitOptions& opt, int& evals) {
   using P = Params;
   p = Params{};
-  p[P::Vth] = ex.vth_lin;
-  p[P::SS] = ex.ss_mv_dec * 1e-3;
-  p[P::Alpha] = a0;
-  p[P::Eta] = ex.dibl_mv_v * 1e-3;
-  p[P::LnKv] = std::log(0.5);
-  p[P::Beta] = b0;
-  p[P::LnQ1] = 0;
-  p[P::Qe] = 1;
-  p[P::Lambda] = 0.05;
-  p[P::LnA] = -60;
-  p[P::LnB] = std::log(1.5);
-  p[P::Vc] = std::log((vc0 - kVcMin) / (kVcMin + kVcSpan - vc0));  // logistic inverse
-  p[P::V0] = 0;  // onset at 75 mV
+  p.set(P::Vth, ex.vth_lin);
+  p.set(P::SS, ex.ss_mv_dec * 1e-3);
+  p.set(P::Sd, 0);
+  p.set(P::Sg, 0);
+  p.set(P::Eta, std::max(0.0, ex.dibl_mv_v * 1e-3));
+  p.set(P::V0, 0.1);  // the onset of BSIM-CMG's vdsx
+  p.set(P::Alpha, a0);
+  p.set(P::Th1, 0);
+  p.set(P::Th2, 0);
+  p.set(P::Kappa, 3);
+  p.set(P::Kv, kv0);
+  p.set(P::Ec, 0.5);
+  p.set(P::Mexp, m0);
+  p.set(P::Kd, 1);
+  p.set(P::El, 0.5);
+  p.set(P::Pd, 0.02);
+  p.set(P::Pc, 0.1);
+  p.set(P::Ecl, 0.3);
+  p.set(P::A, 1e-30);
+  p.set(P::B, 0.03);
+  p.set(P::EGidl, 0.05);
+  p.set(P::C, 0.5);
   p.gidl = false;
-  p[P::LnK] = 0;
-  p[P::LnK] = std::log(ex.ion / current(p, vdd, vdd, phit));
+  p.set(P::LnK, 0);
+  p.set(P::LnK, std::log(ex.ion / current(p, vdd, vdd, phit)));
+  // Priors of the early stages: the start, with these widths (physical units).
+  const Params start = p;
+  std::array<double, P::Count> sigma{};
+  sigma[P::Sd] = 0.05, sigma[P::Sg] = 0.2, sigma[P::Eta] = 0.03, sigma[P::V0] = 0.05;
+  sigma[P::Alpha] = 0.3, sigma[P::Th1] = 1, sigma[P::Th2] = 2;
+  sigma[P::Kappa] = 1, sigma[P::Kv] = 0.3, sigma[P::Ec] = 0.5, sigma[P::Mexp] = 2;
+  sigma[P::Kd] = 0.05, sigma[P::El] = 0.5;
+  sigma[P::Pd] = 0.03, sigma[P::Pc] = 0.1, sigma[P::Ecl] = 0.3;
+  sigma[P::B] = 0.1, sigma[P::EGidl] = 0.2, sigma[P::C] = 0.5;
   bool ok = true;
-  auto stage = [&](std::vector<int> mask, const std::vector<BiasPoint>& pts, int power = 2) {
-    ok = run_stage(p, {pts, mask, power}, phit, opt.max_evals, evals) && ok;
-  };
-  // Subthreshold: points below a third of the threshold rule's current, without the GIDL corner.
-  const double i_th = ex.i_crit;
-  auto is_sat = [&](const BiasPoint& b) { return b.kind == CurveKind::IdVgSat; };
-  auto deep = pick(train, [&](auto& b) { return b.id < i_th / 3; });
-  stage({P::Vth, P::SS, P::Eta, P::V0, P::LnKappa}, pick(deep, [&](auto& b) { return !(is_sat(b) && b.vgs <= 0.05); }));
-  // GIDL: used when the off-state current at high |Vds| exceeds the channel's by more than 2 %.
-  std::vector<double> rest, scale;
-  for (auto& b : train)
-    if (b.kind == CurveKind::IdVd && b.vgs < 1e-9 && b.vds > 0.7 * vdd) {
-      const double shape = b.vds * std::exp(-1.5 / b.vds);
-      rest.push_back((b.id - current(p, b.vgs, b.vds, phit)) / shape);
-      scale.push_back(b.id / shape);
+  auto stage = [&](std::vector<int> mask, const std::vector<BiasPoint>& pts, int power = 2, double eps = 0.01) {
+    const int e0 = evals;
+    ok = run_stage(p, {pts, mask, power, &start, &sigma, eps}, phit, opt.max_evals, evals) && ok;
+    if (std::getenv("FITDEBUG")) std::fprintf(stderr, "evals %d ", evals - e0);
+    if (std::getenv("FITDEBUG")) {
+      std::fprintf(stderr, "stage n=%zu pw=%d ok=%d err=%.2f%% |", pts.size(), power, ok, 100 * max_err(p, pts, phit));
+      for (int i = 0; i < P::Count; ++i) std::fprintf(stderr, " %s=%.4g", P::name(i), p.value(i));
+      std::fprintf(stderr, "\n");
     }
-  auto median = [](std::vector<double> v) {
-    if (v.empty()) return 0.0;
-    std::nth_element(v.begin(), v.begin() + v.size() / 2, v.end());
-    return v[v.size() / 2];
   };
-  std::vector<int> G;
-  if (!rest.empty() && median(rest) > 0.02 * median(scale)) {
-    p.gidl = true;
-    p[P::LnA] = std::log(median(rest));
-    p[P::LnGamma] = 0;
-    G = {P::LnA, P::LnB, P::LnGamma};
+  auto is_sat = [&](const BiasPoint& b) { return b.kind == CurveKind::IdVgSat; };
+  // GIDL: the off-state current at |Vds| = Vdd against the channel's exponential, extrapolated
+  // from |Vgs| = 60..140 mV of the same sweep down to |Vgs| <= 30 mV: more than 3 % above it is GIDL.
+  double sx = 0, sy = 0, sxx = 0, sxy = 0;
+  int n = 0;
+  for (auto& b : train)
+    if (is_sat(b) && b.vgs >= 0.06 && b.vgs <= 0.14) {
+      const double y = std::log(b.id);
+      sx += b.vgs, sy += y, sxx += b.vgs * b.vgs, sxy += b.vgs * y, ++n;
+    }
+  double excess = 0;
+  int m = 0;
+  if (n >= 3) {
+    const double slope = (n * sxy - sx * sy) / (n * sxx - sx * sx), icpt = (sy - slope * sx) / n;
+    for (auto& b : train)
+      if (is_sat(b) && b.vgs <= 0.03) excess += b.id / std::exp(icpt + slope * b.vgs) - 1, ++m;
   }
-  std::vector<int> m1{P::Vth, P::SS, P::Eta, P::V0, P::LnKappa};
-  m1.insert(m1.end(), G.begin(), G.end());
+  if (m > 0) excess /= m;
+  const bool gidl = excess > 0.03;
+  // Subthreshold: points below a third of the threshold rule's current; first without the corner
+  // where GIDL can live (|Vgs| < 120 mV, |Vds| > 200 mV).
+  const double i_th = ex.i_crit;
+  (void)i_th;
+  auto deep = pick(train, [&](auto& b) { return b.vgs < ex.vth_sat - 0.08; });
+  auto corner = [](const BiasPoint& b) { return b.vgs < 0.12 && b.vds > 0.2; };
+  const std::vector<int> sub{P::Vth, P::SS, P::Sd, P::Sg, P::Eta, P::V0, P::Kappa, P::Mexp, P::Kd, P::Pd, P::Pc, P::Ecl};
+  stage(sub, pick(deep, [&](auto& b) { return !(gidl && corner(b)); }));
+  std::vector<int> m1 = sub;
+  if (gidl) {
+    p.gidl = true;
+    // A from the excess at |Vgs| = 0, |Vds| = Vdd over the shape at the starting B, E and C.
+    const double vd3 = vdd * vdd * vdd, u = vdd - p.value(P::EGidl);
+    const double shape = u * std::exp(-p.value(P::B) / u) * vd3 / (p.value(P::C) + vd3);
+    p.set(P::A, excess * current(p, 0, vdd, phit) / shape);
+    m1.insert(m1.end(), {P::A, P::B, P::EGidl, P::C});
+  }
   stage(m1, deep);
-  auto strong = pick(train, [&](auto& b) { return b.vgs > p[P::Vth] + 0.1; });
-  stage({P::LnK, P::Alpha, P::Th1, P::Th2, P::Lambda}, pick(strong, is_sat));
-  stage({P::LnKv, P::Beta, P::Vc}, pick(train, [](auto& b) { return b.kind == CurveKind::IdVgLin; }));
-  stage({P::LnK, P::Alpha, P::Th1, P::Th2, P::LnKv, P::Beta, P::LnQ1, P::Qe, P::Lambda}, strong);
+  auto strong = pick(train, [&](auto& b) { return b.vgs > p.value(P::Vth) + 0.1; });
+  stage({P::LnK, P::Alpha, P::Th1, P::Th2}, pick(strong, is_sat));
+  // Then every parameter on every point, the priors fading out: each parameter moves away from
+  // its start only as far as the points ask for.
   std::vector<int> all;
   for (int i = 0; i < P::Count; ++i)
-    if (p.gidl || (i != P::LnA && i != P::LnB && i != P::LnGamma)) all.push_back(i);
-  stage(all, train);
-  for (int pw : {4, 6, 8}) stage(all, train, pw);
+    if (p.gidl || (i != P::A && i != P::B && i != P::EGidl && i != P::C)) all.push_back(i);
+  for (double eps : {0.1, 0.03, 0.01, 0.003}) stage(all, train, 2, eps);
+  for (int pw : {4, 6, 8}) stage(all, train, pw, 0.003);
   return ok;
 }
 
@@ -265,13 +322,13 @@ FitResult fit(const std::vector<BiasPoint>& train, double vdd, double phit, cons
   double best_err = INFINITY;
   FitResult r;
   for (double a0 : {1.3, 1.8})
-    for (double vc0 : {0.02, 0.2})
-      for (double b0 : {0.6, 1.0}) {
+    for (double kv0 : {0.3, 0.8})
+      for (double m0 : {2.5, 4.0}) {
         Params p;
         ++r.starts;
         bool ok = false;
         try {
-          ok = attempt(p, train, vdd, phit, ex, a0, vc0, b0, opt, r.evals);
+          ok = attempt(p, train, vdd, phit, ex, a0, kv0, m0, opt, r.evals);
         } catch (const FitError& e) {
           throw FitError(tag + ": " + e.what());
         }

@@ -1,73 +1,133 @@
 #include "device/model.hh"
 
+#include <algorithm>
 #include <cmath>
-#include <sstream>
+#include <string>
 
 #include "deck/template.hh"
 
 namespace mural::device {
 namespace {
 
+// The model is written once, as a template over its number type: double for current(), Ex (the
+// text of an ngspice expression) for bsource_expr(). Both are the same formula by construction;
+// only the guards that keep double arithmetic exact at the ends of its range (log1p, expm1)
+// differ, and they compute the same function.
+struct Ex {
+  std::string s;
+  Ex(double v) : s(v < 0 ? "(" + deck::num(v) + ")" : deck::num(v)) {}
+  explicit Ex(std::string t) : s(std::move(t)) {}
+};
+Ex operator+(const Ex& a, const Ex& b) { return Ex("(" + a.s + "+" + b.s + ")"); }
+Ex operator-(const Ex& a, const Ex& b) { return Ex("(" + a.s + "-" + b.s + ")"); }
+Ex operator*(const Ex& a, const Ex& b) { return Ex("(" + a.s + "*" + b.s + ")"); }
+Ex operator/(const Ex& a, const Ex& b) { return Ex("(" + a.s + "/" + b.s + ")"); }
+Ex operator-(const Ex& a) { return Ex("(-" + a.s + ")"); }
+Ex exp(const Ex& a) { return Ex("exp(" + a.s + ")"); }
+Ex log(const Ex& a) { return Ex("ln(" + a.s + ")"); }
+Ex sqrt(const Ex& a) { return Ex("sqrt(" + a.s + ")"); }
+Ex pow(const Ex& a, const Ex& b) { return Ex("pow(" + a.s + "," + b.s + ")"); }
+// ln(1 + e^x); |x| stays below ~60 over 0..1 V, where the plain form is exact enough in ngspice.
+Ex softplus(const Ex& x) { return Ex("ln(1+exp(" + x.s + "))"); }
+// ln(1 + x)
+Ex log1p(const Ex& x) { return log(Ex(1.0) + x); }
+
 double softplus(double x) { return x > 30 ? x + std::log1p(std::exp(-x)) : std::log1p(std::exp(x)); }
+using std::exp, std::log, std::log1p, std::pow, std::sqrt;
 
-}  // namespace
+double logistic(double x) { return 1 / (1 + std::exp(-x)); }
 
-const char* Params::name(int i) {
-  static const char* names[Count] = {"vth",  "ss",     "ln_k", "alpha", "eta", "th1",      "th2",       "ln_kv", "beta",
-                                     "ln_q1", "qe",    "lambda", "ln_a", "ln_b", "v0", "ln_kappa", "ln_gamma", "vc"};
-  return names[i];
-}
+enum class Kind { Free, Log, Range };
+struct Bound {
+  const char* name;
+  Kind kind;
+  double lo, hi;
+};
+// Ranges: physical, and wide: a fitted value at a bound is a sign that something else is wrong.
+constexpr Bound kBounds[Params::Count] = {
+    {"vth", Kind::Free, 0, 0},       {"ss", Kind::Free, 0, 0},         {"sd", Kind::Range, -0.3, 0.6},
+    {"sg", Kind::Range, -1, 1},      {"eta", Kind::Range, -0.05, 0.3}, {"v0", Kind::Range, 0.02, 0.32},
+    {"ln_k", Kind::Free, 0, 0},      {"alpha", Kind::Range, 0.8, 2.6}, {"th1", Kind::Free, 0, 0},
+    {"th2", Kind::Free, 0, 0},       {"kappa", Kind::Range, 1, 10},    {"kv", Kind::Range, 0.02, 3},
+    {"ec", Kind::Range, 0.02, 5},    {"mexp", Kind::Range, 1.5, 12},   {"kd", Kind::Range, 0.95, 1.05},
+    {"el", Kind::Range, 0.02, 5},    {"pd", Kind::Range, 0, 0.3},      {"pc", Kind::Range, 0.005, 1},
+    {"ecl", Kind::Range, 0.02, 3},   {"a", Kind::Log, 0, 0},           {"b", Kind::Range, 0.001, 1},
+    {"e_gidl", Kind::Range, -0.5, 0.5}, {"c", Kind::Range, 0.01, 5}};
 
-double dibl_onset(const Params& P) { return kDiblOnsetMax / (1 + std::exp(-P[Params::V0])); }
-double vdsat_corner(const Params& P) { return kVcMin + kVcSpan / (1 + std::exp(-P[Params::Vc])); }
-
-double current(const Params& P, double vg, double vd, double phit) {
-  const double s = P[Params::SS] / std::log(10.0);
-  const double alpha = P[Params::Alpha];
-  const double w = alpha * s;
-  const double d = kDiblSmooth, v0 = dibl_onset(P);
-  const double vdx = d * (softplus((vd - v0) / d) - softplus(-v0 / d));
-  const double vov = vg - P[Params::Vth] + P[Params::Eta] * vdx;
-  const double veff = w * softplus(vov / w);
-  const double isat = std::exp(P[Params::LnK]) * std::pow(veff, alpha) /
-                      (1 + P[Params::Th1] * veff + P[Params::Th2] * veff * veff);
-  const double kp = std::exp(P[Params::LnKappa]) * phit;
-  const double z = std::exp(P[Params::LnKv]) * veff * std::pow(veff + vdsat_corner(P), P[Params::Beta] - 1) / kp;
-  const double vdsat = z < 1e-8 ? kp * (1 + z / 2) : kp * z / (-std::expm1(-z));
-  const double q = 1 + std::exp(P[Params::LnQ1]) * std::pow(veff, P[Params::Qe]);
-  const double x = vd / vdsat;
-  const double fd = x <= 0 ? 0.0 : std::pow(-std::expm1(-std::pow(x, q)), 1 / q);
-  double i = isat * fd * (1 + P[Params::Lambda] * vd);
-  if (P.gidl && vd > 1e-3)
-    i += std::exp(P[Params::LnA]) * vd * std::exp(-std::exp(P[Params::LnB]) / vd - std::exp(P[Params::LnGamma]) * vg);
+template <class V>
+V model(const Params& P, const V& vg, const V& vd, double phit) {
+  using I = Params;
+  auto c = [&](int i) { return V(P.value(i)); };
+  const V one(1.0);
+  // barrier
+  const V v0 = c(I::V0);
+  const V vdx = sqrt(vd * vd + v0 * v0) - v0;
+  const V vov = vg - c(I::Vth) + c(I::Eta) * vdx;
+  const V s = V(P.value(I::SS) / std::log(10.0)) * (one + c(I::Sd) * vdx + c(I::Sg) * vov);
+  // alpha-power drive
+  const V alpha = c(I::Alpha);
+  const V w = alpha * s;
+  const V veff = w * softplus(vov / w);
+  const V isat = V(std::exp(P.value(I::LnK))) * pow(veff, alpha) / (one + c(I::Th1) * veff + c(I::Th2) * veff * veff);
+  // Vdsat law and the effective drain voltage
+  const V t = c(I::Kv) * veff;
+  const V vdsat = V(P.value(I::Kappa) * phit) + t / (one + t / c(I::Ec));
+  const V m = c(I::Mexp);
+  const V vde = vd / pow(one + pow(vd / vdsat, m), one / m);
+  // charge-based linear region, normalised to 1 at vde = Vdsat
+  const V kd = c(I::Kd), el = c(I::El);
+  const V qs = s * softplus(vov / s);
+  auto g = [&](const V& v) {
+    const V dq = qs - s * softplus((vov - kd * v) / s);
+    return dq * (qs + qs - dq + V(2.0) * s) / (one + dq / el);
+  };
+  const V fd = g(vde) / g(vdsat);
+  // beyond saturation
+  const V v2 = qs + V(2 * phit);
+  const V moc = one + c(I::Pd) * (vd - vde) * (vdsat + v2) / (v2 * v2);
+  const V pc = c(I::Pc);
+  const V mclm = one + pc * log1p((vd - vde) / (pc * (vdsat + c(I::Ecl))));
+  V i = isat * fd * moc * mclm;
+  if (P.gidl) {
+    const V gs(kGidlSmooth);
+    const V u = gs * softplus((vd - vg - c(I::EGidl)) / gs) + V(kGidlFloor);
+    const V vd3 = vd * vd * vd;
+    i = i + c(I::A) * u * exp(-c(I::B) / u) * vd3 / (c(I::C) + vd3);
+  }
   return i;
 }
 
+}  // namespace
+
+const char* Params::name(int i) { return kBounds[i].name; }
+
+double Params::value(int i) const {
+  const Bound& b = kBounds[i];
+  switch (b.kind) {
+    case Kind::Free: return p[i];
+    case Kind::Log: return std::exp(p[i]);
+    case Kind::Range: return b.lo + (b.hi - b.lo) * logistic(p[i]);
+  }
+  return p[i];
+}
+
+void Params::set(int i, double v) {
+  const Bound& b = kBounds[i];
+  switch (b.kind) {
+    case Kind::Free: p[i] = v; break;
+    case Kind::Log: p[i] = std::log(v); break;
+    case Kind::Range: {
+      const double f = std::clamp((v - b.lo) / (b.hi - b.lo), 1e-9, 1 - 1e-9);
+      p[i] = std::log(f / (1 - f));
+      break;
+    }
+  }
+}
+
+double current(const Params& P, double vg, double vd, double phit) { return model<double>(P, vg, vd, phit); }
+
 std::string bsource_expr(const Params& P, const std::string& vg, const std::string& vd, double phit) {
-  using deck::num;
-  auto n = [&](int i) { return num(P[i]); };
-  // ln(1+exp(x)) is safe here: |x| stays below ~60 over 0..1 V.
-  auto sp = [](const std::string& x) { return "ln(1+exp(" + x + "))"; };
-  const std::string s = "(" + n(Params::SS) + "/ln(10))";
-  const std::string w = "(" + n(Params::Alpha) + "*" + s + ")";
-  const std::string d = num(kDiblSmooth), v0 = num(dibl_onset(P));
-  const std::string vdx = "(" + d + "*(" + sp("(" + vd + "-(" + v0 + "))/" + d) + "-" + sp("-(" + v0 + ")/" + d) + "))";
-  const std::string vov = "(" + vg + "-(" + n(Params::Vth) + ")+(" + n(Params::Eta) + ")*" + vdx + ")";
-  const std::string veff = "(" + w + "*" + sp(vov + "/" + w) + ")";
-  const std::string isat = "(exp(" + n(Params::LnK) + ")*pow(" + veff + "," + n(Params::Alpha) + ")/(1+(" + n(Params::Th1) +
-                           ")*" + veff + "+(" + n(Params::Th2) + ")*" + veff + "*" + veff + "))";
-  const std::string kp = "(exp(" + n(Params::LnKappa) + ")*" + num(phit) + ")";
-  const std::string z = "(exp(" + n(Params::LnKv) + ")*" + veff + "*pow(" + veff + "+" + num(vdsat_corner(P)) + "," +
-                        n(Params::Beta) + "-1)/" + kp + ")";
-  const std::string vdsat = "(" + kp + "*" + z + "/(1-exp(-" + z + ")))";
-  const std::string q = "(1+exp(" + n(Params::LnQ1) + ")*pow(" + veff + "," + n(Params::Qe) + "))";
-  const std::string x = "(" + vd + "/" + vdsat + ")";
-  const std::string fd = "pow(1-exp(-pow(" + x + "," + q + ")),1/" + q + ")";
-  std::string e = isat + "*" + fd + "*(1+(" + n(Params::Lambda) + ")*" + vd + ")";
-  if (P.gidl)
-    e += "+exp(" + n(Params::LnA) + ")*" + vd + "*exp(-exp(" + n(Params::LnB) + ")/" + vd + "-exp(" + n(Params::LnGamma) +
-         ")*" + vg + ")";
-  return e;
+  return model<Ex>(P, Ex("(" + vg + ")"), Ex("(" + vd + ")"), phit).s;
 }
 
 }  // namespace mural::device

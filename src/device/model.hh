@@ -25,17 +25,28 @@
 
 namespace mural::device {
 
-// Fitted parameters. Positive quantities are stored as logarithms so that an unconstrained
-// Levenberg-Marquardt step keeps them positive.
+// Fitted parameters. Each is stored as an unconstrained number x that an LM step may move
+// anywhere: Free ones are their value, Log ones are e^x (positive), and Range ones are
+// lo + (hi - lo) / (1 + e^-x), bounded to a physical range so that no step can drive them where
+// the model stops depending on them or where one term starts doing another's job (a drain-
+// modulation term bending the low-Vds law, say). value()/set() convert.
 struct Params {
   enum Index {
-    Vth, SS, LnK, Alpha, Eta, Th1, Th2, LnKv, Beta, LnQ1, Qe, Lambda, LnA, LnB, V0, LnKappa, LnGamma, Vc, Count
+    Vth, SS, Sd, Sg, Eta, V0,  // barrier: threshold, slope, drain and gate on the slope, DIBL and its onset
+    LnK, Alpha, Th1, Th2,      // drive: alpha-power, mobility
+    Kappa, Kv, Ec, Mexp,       // Vdsat law and the sharpness of the saturation knee
+    Kd, El,                    // linear region: diffusion-law factor, velocity saturation
+    Pd, Pc, Ecl,               // beyond saturation: DIBL output resistance, CLM
+    A, B, EGidl, C,            // GIDL
+    Count
   };
   std::array<double, Count> p{};
   double& operator[](int i) { return p[i]; }
   double operator[](int i) const { return p[i]; }
-  bool gidl = false;  // the GIDL term is used (A, B, gamma fitted) or absent (A = 0)
+  bool gidl = false;  // the GIDL term is used (A, B, E, C fitted) or absent
   static const char* name(int i);
+  double value(int i) const;        // the physical value
+  void set(int i, double v);        // store the physical value v (clamped into its range)
 };
 
 // Thermal voltage of the model: wants kelvin.
@@ -44,13 +55,8 @@ struct ModelTemp {
   double phit() const { return kit::thermal_voltage(t); }
 };
 
-constexpr double kDiblSmooth = 0.02;  // d, volts
-// Bounded parameters (a logistic of the stored value), so that no LM step can drive them where
-// the model stops depending on them: the DIBL onset v0 in 0..0.15 V, the Vdsat-law corner Vc
-// in 2..502 mV.
-constexpr double kDiblOnsetMax = 0.15, kVcMin = 0.002, kVcSpan = 0.5;
-double dibl_onset(const Params& p);
-double vdsat_corner(const Params& p);
+// GIDL: the smoothing of its threshold and a floor that keeps B/u finite, volts.
+constexpr double kGidlSmooth = 0.01, kGidlFloor = 1e-6;
 
 // |Id| (A per fin) at |Vgs| = vg, |Vds| = vd.
 double current(const Params& p, double vg, double vd, double phit);
