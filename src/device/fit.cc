@@ -215,9 +215,9 @@ std::vector<BiasPoint> pick(const std::vector<BiasPoint>& pts, F f) {
   return out;
 }
 
-// One start: the staged fit from an initial alpha, Vdsat-law slope Kv and knee exponent m.
+// One start: the staged fit from an initial alpha, Vdsat-law slope Kv and knee sharpness qm.
 bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double phit, const Extracted& ex, double a0,
-             double kv0, double m0, const FitOptions& opt, int& evals) {
+             double kv0, double qm0, const FitOptions& opt, int& evals) {
   using P = Params;
   p = Params{};
   p.set(P::Vth, ex.vth_lin);
@@ -226,18 +226,19 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   p.set(P::Sg, 0);
   p.set(P::Eta, std::max(0.0, ex.dibl_mv_v * 1e-3));
   p.set(P::V0, 0.1);  // the onset of BSIM-CMG's vdsx
+  p.set(P::Kappa, std::clamp(ex.ss_mv_dec * 1e-3 / std::log(10.0) / phit, 0.9, 1.2));
   p.set(P::Alpha, a0);
   p.set(P::Th1, 0);
   p.set(P::Th2, 0);
-  p.set(P::Kappa, 3);
   p.set(P::Kv, kv0);
-  p.set(P::Ec, 0.5);
-  p.set(P::Mexp, m0);
-  p.set(P::Kd, 1);
-  p.set(P::El, 0.5);
-  p.set(P::Pd, 0.02);
+  p.set(P::Ec, 0.3);
+  p.set(P::Qm, qm0);
+  p.set(P::Vq, 0.05);
+  p.set(P::Pd, 0.01);
   p.set(P::Pc, 0.1);
   p.set(P::Ecl, 0.3);
+  p.set(P::Vk, 0.05);
+  p.set(P::Mx, 4);
   p.set(P::A, 1e-30);
   p.set(P::B, 0.03);
   p.set(P::EGidl, 0.05);
@@ -248,11 +249,10 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   // Priors of the early stages: the start, with these widths (physical units).
   const Params start = p;
   std::array<double, P::Count> sigma{};
-  sigma[P::Sd] = 0.05, sigma[P::Sg] = 0.2, sigma[P::Eta] = 0.03, sigma[P::V0] = 0.05;
+  sigma[P::Sd] = 0.05, sigma[P::Sg] = 0.2, sigma[P::Eta] = 0.03, sigma[P::V0] = 0.05, sigma[P::Kappa] = 0.05;
   sigma[P::Alpha] = 0.3, sigma[P::Th1] = 1, sigma[P::Th2] = 2;
-  sigma[P::Kappa] = 1, sigma[P::Kv] = 0.3, sigma[P::Ec] = 0.5, sigma[P::Mexp] = 2;
-  sigma[P::Kd] = 0.05, sigma[P::El] = 0.5;
-  sigma[P::Pd] = 0.03, sigma[P::Pc] = 0.1, sigma[P::Ecl] = 0.3;
+  sigma[P::Kv] = 0.3, sigma[P::Ec] = 0.5, sigma[P::Qm] = 0.5, sigma[P::Vq] = 0.05;
+  sigma[P::Pd] = 0.02, sigma[P::Pc] = 0.1, sigma[P::Ecl] = 0.3, sigma[P::Vk] = 0.03, sigma[P::Mx] = 2;
   sigma[P::B] = 0.1, sigma[P::EGidl] = 0.2, sigma[P::C] = 0.5;
   bool ok = true;
   auto stage = [&](std::vector<int> mask, const std::vector<BiasPoint>& pts, int power = 2, double eps = 0.01) {
@@ -290,7 +290,7 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   (void)i_th;
   auto deep = pick(train, [&](auto& b) { return b.vgs < ex.vth_sat - 0.08; });
   auto corner = [](const BiasPoint& b) { return b.vgs < 0.12 && b.vds > 0.2; };
-  const std::vector<int> sub{P::Vth, P::SS, P::Sd, P::Sg, P::Eta, P::V0, P::Kappa, P::Mexp, P::Kd, P::Pd, P::Pc, P::Ecl};
+  const std::vector<int> sub{P::Vth, P::SS, P::Sd, P::Sg, P::Eta, P::V0, P::Kappa, P::Pd, P::Pc, P::Ecl, P::Vk, P::Mx};
   stage(sub, pick(deep, [&](auto& b) { return !(gidl && corner(b)); }));
   std::vector<int> m1 = sub;
   if (gidl) {
@@ -323,12 +323,12 @@ FitResult fit(const std::vector<BiasPoint>& train, double vdd, double phit, cons
   FitResult r;
   for (double a0 : {1.3, 1.8})
     for (double kv0 : {0.3, 0.8})
-      for (double m0 : {2.5, 4.0}) {
+      for (double qm0 : {0.3, 1.0}) {
         Params p;
         ++r.starts;
         bool ok = false;
         try {
-          ok = attempt(p, train, vdd, phit, ex, a0, kv0, m0, opt, r.evals);
+          ok = attempt(p, train, vdd, phit, ex, a0, kv0, qm0, opt, r.evals);
         } catch (const FitError& e) {
           throw FitError(tag + ": " + e.what());
         }

@@ -29,10 +29,13 @@ Ex sqrt(const Ex& a) { return Ex("sqrt(" + a.s + ")"); }
 Ex pow(const Ex& a, const Ex& b) { return Ex("pow(" + a.s + "," + b.s + ")"); }
 // ln(1 + e^x); |x| stays below ~60 over 0..1 V, where the plain form is exact enough in ngspice.
 Ex softplus(const Ex& x) { return Ex("ln(1+exp(" + x.s + "))"); }
+// (1 - e^(-x^q))^(1/q)
+Ex knee(const Ex& x, const Ex& q) { return pow(Ex(1.0) - exp(-pow(x, q)), Ex(1.0) / q); }
 // ln(1 + x)
 Ex log1p(const Ex& x) { return log(Ex(1.0) + x); }
 
 double softplus(double x) { return x > 30 ? x + std::log1p(std::exp(-x)) : std::log1p(std::exp(x)); }
+double knee(double x, double q) { return x <= 0 ? 0.0 : std::pow(-std::expm1(-std::pow(x, q)), 1 / q); }
 using std::exp, std::log, std::log1p, std::pow, std::sqrt;
 
 double logistic(double x) { return 1 / (1 + std::exp(-x)); }
@@ -47,43 +50,34 @@ struct Bound {
 constexpr Bound kBounds[Params::Count] = {
     {"vth", Kind::Free, 0, 0},       {"ss", Kind::Free, 0, 0},         {"sd", Kind::Range, -0.3, 0.6},
     {"sg", Kind::Range, -1, 1},      {"eta", Kind::Range, -0.05, 0.3}, {"v0", Kind::Range, 0.02, 0.32},
-    {"ln_k", Kind::Free, 0, 0},      {"alpha", Kind::Range, 0.8, 2.6}, {"th1", Kind::Free, 0, 0},
-    {"th2", Kind::Free, 0, 0},       {"kappa", Kind::Range, 1, 10},    {"kv", Kind::Range, 0.02, 3},
-    {"ec", Kind::Range, 0.02, 5},    {"mexp", Kind::Range, 1.5, 12},   {"kd", Kind::Range, 0.95, 1.05},
-    {"el", Kind::Range, 0.02, 5},    {"pd", Kind::Range, 0, 0.3},      {"pc", Kind::Range, 0.005, 1},
-    {"ecl", Kind::Range, 0.02, 3},   {"a", Kind::Log, 0, 0},           {"b", Kind::Range, 0.001, 1},
-    {"e_gidl", Kind::Range, -0.5, 0.5}, {"c", Kind::Range, 0.01, 5}};
+    {"kappa", Kind::Range, 0.8, 1.3}, {"ln_k", Kind::Free, 0, 0},      {"alpha", Kind::Range, 0.8, 2.6},
+    {"th1", Kind::Free, 0, 0},       {"th2", Kind::Free, 0, 0},        {"kv", Kind::Range, 0.02, 3},
+    {"ec", Kind::Range, 0.02, 5},    {"qm", Kind::Range, 0, 3},        {"vq", Kind::Range, 0.003, 0.5},
+    {"pd", Kind::Range, 0, 0.3},     {"pc", Kind::Range, 0.005, 1},    {"ecl", Kind::Range, 0.02, 3},
+    {"vk", Kind::Range, 0, 0.3},     {"mx", Kind::Range, 1.5, 12},     {"a", Kind::Log, 0, 0},
+    {"b", Kind::Range, 0.001, 1},    {"e_gidl", Kind::Range, -0.5, 0.5}, {"c", Kind::Range, 0.01, 5}};
 
 template <class V>
 V model(const Params& P, const V& vg, const V& vd, double phit) {
   using I = Params;
   auto c = [&](int i) { return V(P.value(i)); };
   const V one(1.0);
-  // barrier
   const V v0 = c(I::V0);
   const V vdx = sqrt(vd * vd + v0 * v0) - v0;
   const V vov = vg - c(I::Vth) + c(I::Eta) * vdx;
   const V s = V(P.value(I::SS) / std::log(10.0)) * (one + c(I::Sd) * vdx + c(I::Sg) * vov);
-  // alpha-power drive
   const V alpha = c(I::Alpha);
   const V w = alpha * s;
   const V veff = w * softplus(vov / w);
   const V isat = V(std::exp(P.value(I::LnK))) * pow(veff, alpha) / (one + c(I::Th1) * veff + c(I::Th2) * veff * veff);
-  // Vdsat law and the effective drain voltage
+  const V kp(P.value(I::Kappa) * phit);
   const V t = c(I::Kv) * veff;
-  const V vdsat = V(P.value(I::Kappa) * phit) + t / (one + t / c(I::Ec));
-  const V m = c(I::Mexp);
-  const V vde = vd / pow(one + pow(vd / vdsat, m), one / m);
-  // charge-based linear region, normalised to 1 at vde = Vdsat
-  const V kd = c(I::Kd), el = c(I::El);
-  const V qs = s * softplus(vov / s);
-  auto g = [&](const V& v) {
-    const V dq = qs - s * softplus((vov - kd * v) / s);
-    return dq * (qs + qs - dq + V(2.0) * s) / (one + dq / el);
-  };
-  const V fd = g(vde) / g(vdsat);
-  // beyond saturation
-  const V v2 = qs + V(2 * phit);
+  const V vdsat = kp + t / (one + t / c(I::Ec));
+  const V q = one + c(I::Qm) * veff / (veff + c(I::Vq));
+  const V fd = knee(vd / vdsat, q);
+  const V mx = c(I::Mx);
+  const V vde = vd / pow(one + pow(vd / (vdsat + c(I::Vk)), mx), one / mx);
+  const V v2 = veff + V(2 * phit);
   const V moc = one + c(I::Pd) * (vd - vde) * (vdsat + v2) / (v2 * v2);
   const V pc = c(I::Pc);
   const V mclm = one + pc * log1p((vd - vde) / (pc * (vdsat + c(I::Ecl))));

@@ -32,12 +32,11 @@ namespace mural::device {
 // modulation term bending the low-Vds law, say). value()/set() convert.
 struct Params {
   enum Index {
-    Vth, SS, Sd, Sg, Eta, V0,  // barrier: threshold, slope, drain and gate on the slope, DIBL and its onset
-    LnK, Alpha, Th1, Th2,      // drive: alpha-power, mobility
-    Kappa, Kv, Ec, Mexp,       // Vdsat law and the sharpness of the saturation knee
-    Kd, El,                    // linear region: diffusion-law factor, velocity saturation
-    Pd, Pc, Ecl,               // beyond saturation: DIBL output resistance, CLM
-    A, B, EGidl, C,            // GIDL
+    Vth, SS, Sd, Sg, Eta, V0, Kappa,  // barrier: threshold, slope, drain and gate on the slope, DIBL, diffusion law
+    LnK, Alpha, Th1, Th2,             // drive: alpha-power, mobility
+    Kv, Ec, Qm, Vq,                   // Vdsat law and knee sharpness
+    Pd, Pc, Ecl, Vk, Mx,              // beyond saturation: DIBL output resistance, CLM, their onset
+    A, B, EGidl, C,                   // GIDL
     Count
   };
   std::array<double, Count> p{};
