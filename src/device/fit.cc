@@ -236,6 +236,8 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   p.set(P::Vq, 0.05);
   p.set(P::Pd, 0.01);
   p.set(P::Pc, 0.1);
+  p.set(P::Pvag, 1);
+  p.set(P::Pcg, 0.1);
   p.set(P::Ecl, 0.3);
   p.set(P::Vk, 0.05);
   p.set(P::Mx, 4);
@@ -252,7 +254,7 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   sigma[P::Sd] = 0.05, sigma[P::Sg] = 0.2, sigma[P::Eta] = 0.03, sigma[P::V0] = 0.05, sigma[P::Kappa] = 0.05;
   sigma[P::Alpha] = 0.3, sigma[P::Th1] = 1, sigma[P::Th2] = 2;
   sigma[P::Kv] = 0.3, sigma[P::Ec] = 0.5, sigma[P::Qm] = 0.5, sigma[P::Vq] = 0.05;
-  sigma[P::Pd] = 0.02, sigma[P::Pc] = 0.1, sigma[P::Ecl] = 0.3, sigma[P::Vk] = 0.03, sigma[P::Mx] = 2;
+  sigma[P::Pd] = 0.02, sigma[P::Pc] = 0.1, sigma[P::Pcg] = 0.5, sigma[P::Ecl] = 0.3, sigma[P::Vk] = 0.03, sigma[P::Mx] = 2;
   sigma[P::B] = 0.1, sigma[P::EGidl] = 0.2, sigma[P::C] = 0.5;
   bool ok = true;
   auto stage = [&](std::vector<int> mask, const std::vector<BiasPoint>& pts, int power = 2, double eps = 0.01) {
@@ -308,7 +310,7 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   // its start only as far as the points ask for.
   std::vector<int> all;
   for (int i = 0; i < P::Count; ++i)
-    if (p.gidl || (i != P::A && i != P::B && i != P::EGidl && i != P::C)) all.push_back(i);
+    if ((p.gidl || (i != P::A && i != P::B && i != P::EGidl && i != P::C)) && !(std::getenv("FREEZEK") && i == P::Kappa)) all.push_back(i);
   for (double eps : {0.1, 0.03, 0.01, 0.003}) stage(all, train, 2, eps);
   for (int pw : {4, 6, 8}) stage(all, train, pw, 0.003);
   return ok;

@@ -53,7 +53,8 @@ constexpr Bound kBounds[Params::Count] = {
     {"kappa", Kind::Range, 0.8, 1.3}, {"ln_k", Kind::Free, 0, 0},      {"alpha", Kind::Range, 0.8, 2.6},
     {"th1", Kind::Free, 0, 0},       {"th2", Kind::Free, 0, 0},        {"kv", Kind::Range, 0.02, 3},
     {"ec", Kind::Range, 0.02, 5},    {"qm", Kind::Range, 0, 3},        {"vq", Kind::Range, 0.003, 0.5},
-    {"pd", Kind::Range, 0, 0.3},     {"pc", Kind::Range, 0.005, 1},    {"ecl", Kind::Range, 0.02, 3},
+    {"pd", Kind::Range, 0, 0.3},     {"pvag", Kind::Log, 0, 0},        {"pc", Kind::Range, 0.005, 1},
+    {"pcg", Kind::Range, 0, 3},      {"ecl", Kind::Range, 0.02, 3},
     {"vk", Kind::Range, 0, 0.3},     {"mx", Kind::Range, 1.5, 12},     {"a", Kind::Log, 0, 0},
     {"b", Kind::Range, 0.001, 1},    {"e_gidl", Kind::Range, -0.5, 0.5}, {"c", Kind::Range, 0.01, 5}};
 
@@ -78,8 +79,8 @@ V model(const Params& P, const V& vg, const V& vd, double phit) {
   const V mx = c(I::Mx);
   const V vde = vd / pow(one + pow(vd / (vdsat + c(I::Vk)), mx), one / mx);
   const V v2 = veff + V(2 * phit);
-  const V moc = one + c(I::Pd) * (vd - vde) * (vdsat + v2) / (v2 * v2);
-  const V pc = c(I::Pc);
+  const V moc = one + c(I::Pd) * (vd - vde) * (vdsat + v2) / (v2 * v2 * (one + c(I::Pvag) * veff));
+  const V pc = c(I::Pc) + c(I::Pcg) * veff;
   const V mclm = one + pc * log1p((vd - vde) / (pc * (vdsat + c(I::Ecl))));
   V i = isat * fd * moc * mclm;
   if (P.gidl) {

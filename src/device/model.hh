@@ -35,7 +35,7 @@ struct Params {
     Vth, SS, Sd, Sg, Eta, V0, Kappa,  // barrier: threshold, slope, drain and gate on the slope, DIBL, diffusion law
     LnK, Alpha, Th1, Th2,             // drive: alpha-power, mobility
     Kv, Ec, Qm, Vq,                   // Vdsat law and knee sharpness
-    Pd, Pc, Ecl, Vk, Mx,              // beyond saturation: DIBL output resistance, CLM, their onset
+    Pd, Pvag, Pc, Pcg, Ecl, Vk, Mx,   // beyond saturation: DIBL output resistance, CLM, their onset
     A, B, EGidl, C,                   // GIDL
     Count
   };
