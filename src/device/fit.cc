@@ -307,10 +307,12 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   auto strong = pick(train, [&](auto& b) { return b.vgs > p.value(P::Vth) + 0.1; });
   stage({P::LnK, P::Alpha, P::Th1, P::Th2}, pick(strong, is_sat));
   // Then every parameter on every point, the priors fading out: each parameter moves away from
-  // its start only as far as the points ask for.
+  // its start only as far as the points ask for. Except kappa: the diffusion law is a
+  // subthreshold quantity, set above from the points where it alone shapes the low-|Vds| current;
+  // freed here it would patch moderate inversion, which it does not govern.
   std::vector<int> all;
   for (int i = 0; i < P::Count; ++i)
-    if ((p.gidl || (i != P::A && i != P::B && i != P::EGidl && i != P::C)) && !(std::getenv("FREEZEK") && i == P::Kappa)) all.push_back(i);
+    if ((p.gidl || (i != P::A && i != P::B && i != P::EGidl && i != P::C)) && i != P::Kappa) all.push_back(i);
   for (double eps : {0.1, 0.03, 0.01, 0.003}) stage(all, train, 2, eps);
   for (int pw : {4, 6, 8}) stage(all, train, pw, 0.003);
   return ok;
