@@ -226,6 +226,7 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   p.set(P::Sg, 0);
   p.set(P::Eta, std::max(0.0, ex.dibl_mv_v * 1e-3));
   p.set(P::V0, 0.1);  // the onset of BSIM-CMG's vdsx
+  p.set(P::Pv, 2);
   p.set(P::Kappa, std::clamp(ex.ss_mv_dec * 1e-3 / std::log(10.0) / phit, 0.9, 1.2));
   p.set(P::Alpha, a0);
   p.set(P::Th1, 0);
@@ -251,13 +252,28 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   // Priors of the early stages: the start, with these widths (physical units).
   const Params start = p;
   std::array<double, P::Count> sigma{};
-  sigma[P::Sd] = 0.05, sigma[P::Sg] = 0.2, sigma[P::Eta] = 0.03, sigma[P::V0] = 0.05, sigma[P::Kappa] = 0.05;
+  sigma[P::Sd] = 0.05, sigma[P::Sg] = 0.2, sigma[P::Eta] = 0.03, sigma[P::V0] = 0.05, sigma[P::Pv] = 2, sigma[P::Kappa] = 0.05;
   sigma[P::Alpha] = 0.3, sigma[P::Th1] = 1, sigma[P::Th2] = 2;
   sigma[P::Kv] = 0.3, sigma[P::Ec] = 0.5, sigma[P::Qm] = 0.5, sigma[P::Vq] = 0.05;
-  sigma[P::Pd] = 0.02, sigma[P::Pc] = 0.1, sigma[P::Pcg] = 0.5, sigma[P::Ecl] = 0.3, sigma[P::Vk] = 0.03, sigma[P::Mx] = 2;
+  sigma[P::Pd] = 0.02, sigma[P::Pvag] = 10, sigma[P::Pc] = 0.1, sigma[P::Pcg] = 0.5, sigma[P::Ecl] = 0.3, sigma[P::Vk] = 0.03, sigma[P::Mx] = 2;
   sigma[P::B] = 0.1, sigma[P::EGidl] = 0.2, sigma[P::C] = 0.5;
   bool ok = true;
+  std::vector<int> fixed;
+  if (const char* f = std::getenv("FIX")) {
+    std::string spec = f;
+    size_t pos = 0;
+    while (pos < spec.size()) {
+      size_t comma = spec.find(',', pos);
+      std::string kv = spec.substr(pos, comma == std::string::npos ? std::string::npos : comma - pos);
+      size_t eq = kv.find('=');
+      for (int i = 0; i < P::Count; ++i)
+        if (kv.substr(0, eq) == P::name(i)) { p.set(i, std::atof(kv.c_str() + eq + 1)); fixed.push_back(i); }
+      if (comma == std::string::npos) break;
+      pos = comma + 1;
+    }
+  }
   auto stage = [&](std::vector<int> mask, const std::vector<BiasPoint>& pts, int power = 2, double eps = 0.01) {
+    mask.erase(std::remove_if(mask.begin(), mask.end(), [&](int i) { return std::find(fixed.begin(), fixed.end(), i) != fixed.end(); }), mask.end());
     const int e0 = evals;
     ok = run_stage(p, {pts, mask, power, &start, &sigma, eps}, phit, opt.max_evals, evals) && ok;
     if (std::getenv("FITDEBUG")) std::fprintf(stderr, "evals %d ", evals - e0);
@@ -292,7 +308,7 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   (void)i_th;
   auto deep = pick(train, [&](auto& b) { return b.vgs < ex.vth_sat - 0.08; });
   auto corner = [](const BiasPoint& b) { return b.vgs < 0.12 && b.vds > 0.2; };
-  const std::vector<int> sub{P::Vth, P::SS, P::Sd, P::Sg, P::Eta, P::V0, P::Kappa, P::Pd, P::Pc, P::Ecl, P::Vk, P::Mx};
+  const std::vector<int> sub{P::Vth, P::SS, P::Sd, P::Sg, P::Eta, P::V0, P::Pv, P::Kappa, P::Pd, P::Pc, P::Ecl, P::Vk, P::Mx};
   stage(sub, pick(deep, [&](auto& b) { return !(gidl && corner(b)); }));
   std::vector<int> m1 = sub;
   if (gidl) {
@@ -314,7 +330,8 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   for (int i = 0; i < P::Count; ++i)
     if ((p.gidl || (i != P::A && i != P::B && i != P::EGidl && i != P::C)) && i != P::Kappa) all.push_back(i);
   for (double eps : {0.1, 0.03, 0.01, 0.003}) stage(all, train, 2, eps);
-  for (int pw : {4, 6, 8}) stage(all, train, pw, 0.003);
+  const int pmax = std::getenv("PMAX") ? std::atoi(std::getenv("PMAX")) : 8;
+  for (int pw : {4, 6, 8}) if (pw <= pmax) stage(all, train, pw, 0.003);
   return ok;
 }
 

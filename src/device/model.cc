@@ -50,10 +50,11 @@ struct Bound {
 constexpr Bound kBounds[Params::Count] = {
     {"vth", Kind::Free, 0, 0},       {"ss", Kind::Free, 0, 0},         {"sd", Kind::Range, -0.3, 0.6},
     {"sg", Kind::Range, -1, 1},      {"eta", Kind::Range, -0.05, 0.3}, {"v0", Kind::Range, 0.02, 0.32},
+    {"pv", Kind::Range, 1.5, 10},
     {"kappa", Kind::Range, 0.8, 1.3}, {"ln_k", Kind::Free, 0, 0},      {"alpha", Kind::Range, 0.8, 2.6},
     {"th1", Kind::Free, 0, 0},       {"th2", Kind::Free, 0, 0},        {"kv", Kind::Range, 0.02, 3},
     {"ec", Kind::Range, 0.02, 5},    {"qm", Kind::Range, 0, 3},        {"vq", Kind::Range, 0.003, 0.5},
-    {"pd", Kind::Range, 0, 0.3},     {"pvag", Kind::Log, 0, 0},        {"pc", Kind::Range, 0.005, 1},
+    {"pd", Kind::Range, 0, 0.3},     {"pvag", Kind::Range, 0, 50},        {"pc", Kind::Range, 0.005, 1},
     {"pcg", Kind::Range, 0, 3},      {"ecl", Kind::Range, 0.02, 3},
     {"vk", Kind::Range, 0, 0.3},     {"mx", Kind::Range, 1.5, 12},     {"a", Kind::Log, 0, 0},
     {"b", Kind::Range, 0.001, 1},    {"e_gidl", Kind::Range, -0.5, 0.5}, {"c", Kind::Range, 0.01, 5}};
@@ -64,7 +65,8 @@ V model(const Params& P, const V& vg, const V& vd, double phit) {
   auto c = [&](int i) { return V(P.value(i)); };
   const V one(1.0);
   const V v0 = c(I::V0);
-  const V vdx = sqrt(vd * vd + v0 * v0) - v0;
+  const V pv = c(I::Pv);
+  const V vdx = pow(pow(vd, pv) + pow(v0, pv), one / pv) - v0;
   const V vov = vg - c(I::Vth) + c(I::Eta) * vdx;
   const V s = V(P.value(I::SS) / std::log(10.0)) * (one + c(I::Sd) * vdx + c(I::Sg) * vov);
   const V alpha = c(I::Alpha);

@@ -32,7 +32,7 @@ namespace mural::device {
 // modulation term bending the low-Vds law, say). value()/set() convert.
 struct Params {
   enum Index {
-    Vth, SS, Sd, Sg, Eta, V0, Kappa,  // barrier: threshold, slope, drain and gate on the slope, DIBL, diffusion law
+    Vth, SS, Sd, Sg, Eta, V0, Pv, Kappa,  // barrier: threshold, slope, drain and gate on the slope, DIBL, diffusion law
     LnK, Alpha, Th1, Th2,             // drive: alpha-power, mobility
     Kv, Ec, Qm, Vq,                   // Vdsat law and knee sharpness
     Pd, Pvag, Pc, Pcg, Ecl, Vk, Mx,   // beyond saturation: DIBL output resistance, CLM, their onset
