@@ -25,7 +25,7 @@ comma := ,
 M1_CORNERS := TT FF SS
 M1_FIT_CORNERS ?= $(if $(CI),TT SS,TT FF SS)
 M1_FIT_DEVICES ?= $(if $(CI),nmos_rvt$(comma)nmos_slvt$(comma)pmos_rvt$(comma)pmos_slvt,all)
-M1_POINTS ?= 200
+M1_POINTS ?= 1000
 # OpenSTA clock transition and lumped wire load per internal net (same values in the path deck).
 CLOCK_SLEW_PS ?= 20
 WIRE_FF ?= 1.0

@@ -112,10 +112,10 @@ int cmd_fit(const Options& o) {
             << num(device::current(f.fit.params, b.vgs, b.vds, phit)) << '\t' << (used(b) ? 1 : 0) << '\n';
     const auto& p = f.fit.params;
     rep << dev << ": vth_lin " << f.ex.vth_lin * 1e3 << " mV, vth_sat " << f.ex.vth_sat * 1e3 << " mV, SS "
-        << f.ex.ss_mv_dec << " mV/dec, DIBL " << f.ex.dibl_mv_v << " mV/V | model Vth " << p[device::Params::Vth] * 1e3
-        << " mV, SS " << p[device::Params::SS] * 1e3 << " mV/dec, K " << std::exp(p[device::Params::LnK])
-        << " A/V^alpha, alpha " << p[device::Params::Alpha] << ", Kv " << std::exp(p[device::Params::LnKv])
-        << ", beta " << p[device::Params::Beta] << ", GIDL " << (p.gidl ? "yes" : "no") << " | " << f.train_points
+        << f.ex.ss_mv_dec << " mV/dec, DIBL " << f.ex.dibl_mv_v << " mV/V | model Vth "
+        << p.value(device::Params::Vth) * 1e3 << " mV, SS " << p.value(device::Params::SS) * 1e3 << " mV/dec, K "
+        << std::exp(p.value(device::Params::LnK)) << " A/V^alpha, alpha " << p.value(device::Params::Alpha) << ", Kv "
+        << p.value(device::Params::Kv) << ", GIDL " << (p.gidl ? "yes" : "no") << " | " << f.train_points
         << " training points, worst " << f.fit.train_max_err * 100 << " %, " << f.fit.converged_starts << "/"
         << f.fit.starts << " starts converged, " << f.fit.evals << " evaluations\n";
   }
@@ -135,7 +135,7 @@ int cmd_playback(const Options& o) {
   Env env(o);
   env.start_spice();
   const std::string corner = need(o, "corner");
-  const int n = std::stoi(get(o, "points", "200"));
+  const int n = std::stoi(get(o, "points", "1000"));
   const std::string plant = get(o, "plant", "");
   const auto c = device::corner_spec(env.kit, corner);
   const auto fits = device::read_fits(dev_path(env.run, "fit", corner));
@@ -212,7 +212,7 @@ int cmd_shift(const Options& o) {
     const auto shifted = device::sweep_corner(ctx, c, {dev}, {{dev, shift}}).at(0);
     const auto fs = fit_one(env, c, shifted);
     const double dv_ext = fs.ex.vth_lin - f0->ex.vth_lin;
-    const double dv_fit = fs.fit.params[device::Params::Vth] - f0->fit.params[device::Params::Vth];
+    const double dv_fit = fs.fit.params.value(device::Params::Vth) - f0->fit.params.value(device::Params::Vth);
     // (b) a real change of the device in a copy of the card: its gate work function
     const double phig = kit::card_param(c.card, dev, "phig", "corner " + corner);
     const double phig2 = phig - shift;  // lower phig: a larger |Vth| for the pMOS
@@ -236,7 +236,7 @@ int cmd_shift(const Options& o) {
         }
     tsv << corner << '\t' << dev << '\t' << num(shift * 1e3) << '\t' << num(f0->ex.vth_lin * 1e3) << '\t'
         << num(fs.ex.vth_lin * 1e3) << '\t' << num(dv_ext * 1e3) << '\t' << num(dv_ext / shift - 1) << '\t'
-        << num(f0->fit.params[device::Params::Vth] * 1e3) << '\t' << num(fs.fit.params[device::Params::Vth] * 1e3)
+        << num(f0->fit.params.value(device::Params::Vth) * 1e3) << '\t' << num(fs.fit.params.value(device::Params::Vth) * 1e3)
         << '\t' << num(dv_fit * 1e3) << '\t' << num(dv_fit / shift - 1) << "\tphig\t" << num(phig) << '\t' << num(phig2)
         << '\t' << num(dv_card * 1e3) << '\t' << npts << '\t' << num(worst) << '\n';
     char b[512];

@@ -239,7 +239,7 @@ int cmd_verify(const Options& o) {
     if (!std::getline(in, c, ',')) break;
     m1.corners.push_back(c);
   }
-  m1.points = std::stoi(get(o, "m1-points", "200"));
+  m1.points = std::stoi(get(o, "m1-points", "1000"));
   verify_m1(run, m1, judge);
 
   // Histogram of c-arc errors in units of their bound, every table and scenario.

@@ -172,9 +172,9 @@ void verify_m1(const std::string& run, const M1Expect& ex, const JudgeFn& judge)
         std::ostringstream line;
         line.precision(4);
         line << d << " " << c << ": vth_lin " << f.ex.vth_lin * 1e3 << " mV, SS " << f.ex.ss_mv_dec << " mV/dec, DIBL "
-             << f.ex.dibl_mv_v << " mV/V; model Vth " << p[device::Params::Vth] * 1e3 << " mV, SS "
-             << p[device::Params::SS] * 1e3 << " mV/dec, alpha " << p[device::Params::Alpha] << ", K "
-             << std::exp(p[device::Params::LnK]) << "; " << f.train_points << " training points, worst "
+             << f.ex.dibl_mv_v << " mV/V; model Vth " << p.value(device::Params::Vth) * 1e3 << " mV, SS "
+             << p.value(device::Params::SS) * 1e3 << " mV/dec, alpha " << p.value(device::Params::Alpha) << ", K "
+             << std::exp(p.value(device::Params::LnK)) << "; " << f.train_points << " training points, worst "
              << f.fit.train_max_err * 100 << " %";
         judge("m1-fit", f.train_points > 100, line.str());
       }

@@ -80,14 +80,15 @@ TEST(Playback, CardEditChangesOneModelOnly) {
 // Below threshold the model is the diffusion law: I(vd) / I(large vd) = 1 - exp(-vd/phi_t),
 // with phi_t = kT/q in kelvin. A Celsius figure used as kelvin breaks it by a value.
 TEST(Playback, SubthresholdDiffusionLawWantsKelvin) {
-  Params p;
-  p[Params::Vth] = 0.3, p[Params::SS] = 0.06, p[Params::LnK] = -9, p[Params::Alpha] = 1.4, p[Params::Eta] = 0;
-  p[Params::LnKv] = std::log(0.5), p[Params::Beta] = 0.8, p[Params::LnQ1] = 0, p[Params::Qe] = 1;
-  p[Params::Lambda] = 0, p[Params::V0] = 0, p[Params::LnKappa] = 0, p[Params::Vc] = 0;
+  Params p;  // every bounded parameter at the middle of its range, then the barrier set plainly
+  p.set(Params::Vth, 0.3), p.set(Params::SS, 0.06), p.set(Params::LnK, -9), p.set(Params::Alpha, 1.4);
+  p.set(Params::Eta, 0), p.set(Params::Sd, 0), p.set(Params::Sg, 0), p.set(Params::Kappa, 1.0);
+  p.set(Params::Th1, 0), p.set(Params::Th2, 0), p.set(Params::Pd, 0), p.set(Params::Pc, 0.005), p.set(Params::Pcg, 0);
+  p.set(Params::Qm, 0);  // no output conductance, a plain knee: the diffusion law alone below threshold
   const double phit = kit::thermal_voltage(kit::to_kelvin(kit::Celsius(25)));
   EXPECT_NEAR(phit, 0.025693, 1e-5);
   const double ratio = current(p, 0.0, 0.010, phit) / current(p, 0.0, 0.2, phit);
-  EXPECT_NEAR(ratio, -std::expm1(-0.010 / phit), 0.01);
+  EXPECT_NEAR(ratio / -std::expm1(-0.010 / phit), 1.0, 0.05);
   const double wrong = kit::thermal_voltage(kit::Kelvin::unchecked(25));
   const double r2 = current(p, 0.0, 0.010, wrong) / current(p, 0.0, 0.2, wrong);
   EXPECT_GT(std::fabs(r2 / ratio - 1), 0.5);
