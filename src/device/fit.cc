@@ -235,6 +235,9 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   p.set(P::Ec, 0.3);
   p.set(P::Qm, qm0);
   p.set(P::Vq, 0.05);
+  p.set(P::Dq, 0);
+  p.set(P::Ki, std::getenv("KI0") ? std::atof(std::getenv("KI0")) : 2);
+  if (std::getenv("UNIV")) p.set(P::Kv, 0.45), p.set(P::Qm, 0.33), p.set(P::Vq, 0.023), p.set(P::Ki, 0.63);
   p.set(P::Pd, 0.01);
   p.set(P::Pc, 0.1);
   p.set(P::Pvag, 1);
@@ -254,7 +257,8 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   std::array<double, P::Count> sigma{};
   sigma[P::Sd] = 0.05, sigma[P::Sg] = 0.2, sigma[P::Eta] = 0.03, sigma[P::V0] = 0.05, sigma[P::Pv] = 2, sigma[P::Kappa] = 0.05;
   sigma[P::Alpha] = 0.3, sigma[P::Th1] = 1, sigma[P::Th2] = 2;
-  sigma[P::Kv] = 0.3, sigma[P::Ec] = 0.5, sigma[P::Qm] = 0.5, sigma[P::Vq] = 0.05;
+  sigma[P::Kv] = 0.3, sigma[P::Ec] = 0.5, sigma[P::Qm] = 0.5, sigma[P::Vq] = 0.05, sigma[P::Ki] = 0.5, sigma[P::Dq] = 0.3;
+  if (std::getenv("TIGHT")) sigma[P::Kv] = 0.05, sigma[P::Qm] = 0.05, sigma[P::Vq] = 0.005, sigma[P::Ki] = 0.05;
   sigma[P::Pd] = 0.02, sigma[P::Pvag] = 10, sigma[P::Pc] = 0.1, sigma[P::Pcg] = 0.5, sigma[P::Ecl] = 0.3, sigma[P::Vk] = 0.03, sigma[P::Mx] = 2;
   sigma[P::B] = 0.1, sigma[P::EGidl] = 0.2, sigma[P::C] = 0.5;
   bool ok = true;
@@ -328,7 +332,7 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   // freed here it would patch moderate inversion, which it does not govern.
   std::vector<int> all;
   for (int i = 0; i < P::Count; ++i)
-    if ((p.gidl || (i != P::A && i != P::B && i != P::EGidl && i != P::C)) && i != P::Kappa) all.push_back(i);
+    if ((p.gidl || (i != P::A && i != P::B && i != P::EGidl && i != P::C)) && (std::getenv("FREEK") || i != P::Kappa)) all.push_back(i);
   for (double eps : {0.1, 0.03, 0.01, 0.003}) stage(all, train, 2, eps);
   const int pmax = std::getenv("PMAX") ? std::atoi(std::getenv("PMAX")) : 8;
   for (int pw : {4, 6, 8}) if (pw <= pmax) stage(all, train, pw, 0.003);

@@ -53,7 +53,8 @@ constexpr Bound kBounds[Params::Count] = {
     {"pv", Kind::Range, 1.5, 10},
     {"kappa", Kind::Range, 0.8, 1.3}, {"ln_k", Kind::Free, 0, 0},      {"alpha", Kind::Range, 0.8, 2.6},
     {"th1", Kind::Free, 0, 0},       {"th2", Kind::Free, 0, 0},        {"kv", Kind::Range, 0.02, 3},
-    {"ec", Kind::Range, 0.02, 5},    {"qm", Kind::Range, 0, 3},        {"vq", Kind::Range, 0.003, 0.5},
+    {"ec", Kind::Range, 0.02, 5},    {"qm", Kind::Range, 0, 3},        {"vq", Kind::Range, 0.005, 0.5},
+    {"ki", Kind::Range, 0.4, 4},      {"dq", Kind::Range, -0.5, 3},
     {"pd", Kind::Range, 0, 0.3},     {"pvag", Kind::Range, 0, 50},        {"pc", Kind::Range, 0.005, 1},
     {"pcg", Kind::Range, 0, 3},      {"ecl", Kind::Range, 0.02, 3},
     {"vk", Kind::Range, 0, 0.3},     {"mx", Kind::Range, 1.5, 12},     {"a", Kind::Log, 0, 0},
@@ -74,15 +75,19 @@ V model(const Params& P, const V& vg, const V& vd, double phit) {
   const V veff = w * softplus(vov / w);
   const V isat = V(std::exp(P.value(I::LnK))) * pow(veff, alpha) / (one + c(I::Th1) * veff + c(I::Th2) * veff * veff);
   const V kp(P.value(I::Kappa) * phit);
-  const V t = c(I::Kv) * veff;
+  const V wi = c(I::Ki) * s;
+  const V vi = wi * softplus(vov / wi);
+  const V t = c(I::Kv) * vi;
   const V vdsat = kp + t / (one + t / c(I::Ec));
-  const V q = one + c(I::Qm) * veff / (veff + c(I::Vq));
-  const V fd = knee(vd / vdsat, q);
+  const V x = vd / vdsat;
+  const V fi = vi / (vi + c(I::Vq));
+  const V q = one + (c(I::Qm) + c(I::Dq) * x * x / (one + x * x)) * fi;
+  const V fd = knee(x, q);
   const V mx = c(I::Mx);
   const V vde = vd / pow(one + pow(vd / (vdsat + c(I::Vk)), mx), one / mx);
-  const V v2 = veff + V(2 * phit);
-  const V moc = one + c(I::Pd) * (vd - vde) * (vdsat + v2) / (v2 * v2 * (one + c(I::Pvag) * veff));
-  const V pc = c(I::Pc) + c(I::Pcg) * veff;
+  const V v2 = vi + V(2 * phit);
+  const V moc = one + c(I::Pd) * (vd - vde) * (vdsat + v2) / (v2 * v2 * (one + c(I::Pvag) * vi));
+  const V pc = c(I::Pc) + c(I::Pcg) * vi;
   const V mclm = one + pc * log1p((vd - vde) / (pc * (vdsat + c(I::Ecl))));
   V i = isat * fd * moc * mclm;
   if (P.gidl) {

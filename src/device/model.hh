@@ -34,7 +34,7 @@ struct Params {
   enum Index {
     Vth, SS, Sd, Sg, Eta, V0, Pv, Kappa,  // barrier: threshold, slope, drain and gate on the slope, DIBL, diffusion law
     LnK, Alpha, Th1, Th2,             // drive: alpha-power, mobility
-    Kv, Ec, Qm, Vq,                   // Vdsat law and knee sharpness
+    Kv, Ec, Qm, Vq, Ki, Dq,           // Vdsat law, knee sharpness (low |Vds| and at the knee), width of their threshold
     Pd, Pvag, Pc, Pcg, Ecl, Vk, Mx,   // beyond saturation: DIBL output resistance, CLM, their onset
     A, B, EGidl, C,                   // GIDL
     Count
