@@ -210,7 +210,13 @@ int cmd_shift(const Options& o) {
     if (!f0) throw std::runtime_error("shift: no fit of " + dev + " at " + corner + " (run mural fit first)");
     // (a) a gate-series shift that is not a multiple of the 5 mV step
     const auto shifted = device::sweep_corner(ctx, c, {dev}, {{dev, shift}}).at(0);
-    const auto fs = fit_one(env, c, shifted);
+    const auto spts = to_points(shifted);
+    device::DeviceFit fs;
+    fs.ex = device::extract(spts, c.vdd, device::i_crit(env.kit, c.name, dev, 1), fit_tag(dev, c) + " shifted");
+    std::vector<device::BiasPoint> strain, sunseen;
+    device::split_half(spts, kSeed, strain, sunseen);
+    // The fitted model reads the shift as its threshold: the fresh fit's parameters, Vth refitted.
+    fs.fit.params = device::fit_threshold(f0->fit.params, strain, model_phit(c), fit_tag(dev, c) + " shifted");
     const double dv_ext = fs.ex.vth_lin - f0->ex.vth_lin;
     const double dv_fit = fs.fit.params.value(device::Params::Vth) - f0->fit.params.value(device::Params::Vth);
     // (b) a real change of the device in a copy of the card: its gate work function

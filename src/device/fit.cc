@@ -373,3 +373,18 @@ FitResult fit(const std::vector<BiasPoint>& train, double vdd, double phit, cons
 }
 
 }  // namespace mural::device
+
+namespace mural::device {
+
+Params fit_threshold(const Params& base, const std::vector<BiasPoint>& train, double phit, const std::string& tag,
+                     const FitOptions& opt) {
+  Params p = base;
+  int evals = 0;
+  bool ok = run_stage(p, {train, {Params::Vth}, 2}, phit, opt.max_evals, evals);
+  for (int pw : {4, 6, 8}) ok = run_stage(p, {train, {Params::Vth}, pw}, phit, opt.max_evals, evals) && ok;
+  if (!ok) throw FitError(tag + ": the threshold-only fit did not converge within " + std::to_string(opt.max_evals) +
+                          " evaluations per stage");
+  return p;
+}
+
+}  // namespace mural::device

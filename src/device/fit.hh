@@ -68,6 +68,12 @@ struct FitResult {
 FitResult fit(const std::vector<BiasPoint>& train, double vdd, double phit, const Extracted& ex, const std::string& tag,
               const FitOptions& opt = {});
 
+// The fitted model's threshold on other sweeps of the same device: every parameter of `base`
+// kept, Vth alone fitted (L2, then L4..L8 like the last stages of fit()). A shift that is a pure
+// threshold shift moves Vth alone; this is how the fitted model reads it.
+Params fit_threshold(const Params& base, const std::vector<BiasPoint>& train, double phit, const std::string& tag,
+                     const FitOptions& opt = {});
+
 // Relative error of the model at a point.
 inline double rel_err(const Params& p, const BiasPoint& b, double phit) { return current(p, b.vgs, b.vds, phit) / b.id - 1; }
 

@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <fstream>
+#include <map>
 #include <random>
 #include <sstream>
 
@@ -36,32 +37,33 @@ std::vector<PlayPoint> playback_points(const std::string& device, double vdd, in
   return out;
 }
 
-namespace {
-
-std::string point_id(const PlayPoint& p, size_t k) { return p.device + "_" + std::to_string(k); }
-
-}  // namespace
-
 std::string playback_circuit(const CornerSpec& c, const std::vector<DeviceFit>& fits,
                              const std::vector<PlayPoint>& points, double phit) {
   using deck::num;
   std::ostringstream funcs, inst;
-  for (auto& f : fits)
+  for (auto& f : fits) {
     funcs << ".func f_" << f.device << "(xg,xd) {" << bsource_expr(f.fit.params, "xg", "xd", phit) << "}\n";
-  for (size_t k = 0; k < points.size(); ++k) {
-    const auto& p = points[k];
-    const bool pmos = type_of(p.device) == "p";
+    const bool pmos = type_of(f.device) == "p";
     const double s = pmos ? -1 : 1;
-    const std::string id = point_id(p, k);
-    const std::string g = "g_" + id, db = "db_" + id, dm = "dm_" + id;
-    const double l = kit::card_param(c.card, p.device, "l", "playback card");
-    inst << "VG_" << id << " " << g << " 0 DC " << num(s * p.vgs) << "\n"
-         << "VDB_" << id << " " << db << " 0 DC " << num(s * p.vds) << "\n"
-         << "NB_" << id << " " << db << " " << g << " 0 0 " << p.device << " l=" << num(l) << " nfin=1\n"
-         << "VDM_" << id << " " << dm << " 0 DC " << num(s * p.vds) << "\n"
-         << "BM_" << id << " " << (pmos ? "0 " + dm : dm + " 0") << " I=f_" << p.device << "("
-         << (pmos ? "-v(" + g + "),-v(" + dm + ")" : "v(" + g + "),v(" + dm + ")") << ")\n"
-         << ".save i(VDB_" << id << ") i(VDM_" << id << ")\n";
+    std::ostringstream tg, td;
+    int k = 0;
+    for (auto& p : points)
+      if (p.device == f.device) {
+        tg << "," << k << "," << num(s * p.vgs);
+        td << "," << k << "," << num(s * p.vds);
+        ++k;
+      }
+    if (k < 2) throw std::invalid_argument("playback: fewer than 2 points for " + f.device);
+    const std::string X = f.device;
+    const double l = kit::card_param(c.card, X, "l", "playback card");
+    inst << "BG_" << X << " g_" << X << " 0 V=pwl(v(idx)" << tg.str() << ")\n"
+         << "BD_" << X << " dd_" << X << " 0 V=pwl(v(idx)" << td.str() << ")\n"
+         << "VDB_" << X << " dd_" << X << " db_" << X << " DC 0\n"
+         << "NB_" << X << " db_" << X << " g_" << X << " 0 0 " << X << " l=" << num(l) << " nfin=1\n"
+         << "VDM_" << X << " dd_" << X << " dm_" << X << " DC 0\n"
+         << "BM_" << X << " " << (pmos ? "0 dm_" + X : "dm_" + X + " 0") << " I=f_" << X << "("
+         << (pmos ? "-v(g_" + X + "),-v(dm_" + X + ")" : "v(g_" + X + "),v(dm_" + X + ")") << ")\n"
+         << ".save i(VDB_" << X << ") i(VDM_" << X << ")\n";
   }
   return deck::render_file("playback.sp", {{"corner", c.name},
                                            {"points", std::to_string(points.size() / std::max<size_t>(1, fits.size()))},
@@ -73,16 +75,29 @@ std::string playback_circuit(const CornerSpec& c, const std::vector<DeviceFit>& 
 
 void run_playback(const Context& ctx, const CornerSpec& c, const std::vector<DeviceFit>& fits,
                   std::vector<PlayPoint>& points, double phit, const std::string& tag) {
-  const spice::Job job{playback_circuit(c, fits, points, phit), {"op"}};
+  // Points of one device must be contiguous in `points` only by device name; index them.
+  std::map<std::string, int> n;
+  for (auto& p : points) ++n[p.device];
+  int most = 0;
+  for (auto& [d, k] : n) most = std::max(most, k);
+  for (auto& [d, k] : n)
+    if (k != most) throw std::invalid_argument("playback: every device needs the same number of points");
+  const spice::Job job{playback_circuit(c, fits, points, phit), {"dc vidx 0 " + std::to_string(most - 1) + " 1"}};
   const auto r = spice::run_cached(job, tag, ctx.cache, ctx.fail_dir);
-  for (size_t k = 0; k < points.size(); ++k) {
-    const std::string id = point_id(points[k], k);
-    auto lower = [](std::string s) {
-      for (auto& ch : s) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
-      return s;
-    };
-    points[k].id_bsim = std::fabs(r.at(lower("i(VDB_" + id + ")")).at(0));
-    points[k].id_model = std::fabs(r.at(lower("i(VDM_" + id + ")")).at(0));
+  std::map<std::string, int> k;
+  auto lower = [](std::string s) {
+    for (auto& ch : s) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+    return s;
+  };
+  for (auto& p : points) {
+    const int i = k[p.device]++;
+    const auto& b = r.at(lower("i(VDB_" + p.device + ")"));
+    const auto& m = r.at(lower("i(VDM_" + p.device + ")"));
+    if (static_cast<int>(b.size()) != most || static_cast<int>(m.size()) != most)
+      throw spice::SimError(tag + ": the DC sweep returned " + std::to_string(b.size()) + " of " +
+                            std::to_string(most) + " points");
+    p.id_bsim = std::fabs(b.at(i));
+    p.id_model = std::fabs(m.at(i));
   }
 }
 
