@@ -253,7 +253,7 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   p.set(P::LnK, 0);
   p.set(P::LnK, std::log(ex.ion / current(p, vdd, vdd, phit)));
   // Priors of the early stages: the start, with these widths (physical units).
-  const Params start = p;
+  Params start = p;
   std::array<double, P::Count> sigma{};
   sigma[P::Sd] = 0.05, sigma[P::Sg] = 0.2, sigma[P::Eta] = 0.03, sigma[P::V0] = 0.05, sigma[P::Pv] = 2, sigma[P::Kappa] = 0.05;
   sigma[P::Alpha] = 0.3, sigma[P::Th1] = 1, sigma[P::Th2] = 2;
@@ -324,6 +324,11 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
     m1.insert(m1.end(), {P::A, P::B, P::EGidl, P::C});
   }
   stage(m1, deep);
+  // kappa: from here on anchored to the subthreshold stage's value (it may move a little, to
+  // share a kink of the reference's low-|Vds| law between its two sides, not to patch moderate
+  // inversion, which it does not govern).
+  start.set(P::Kappa, p.value(P::Kappa));
+  sigma[P::Kappa] = std::getenv("KSIG") ? std::atof(std::getenv("KSIG")) : 0.02;
   auto strong = pick(train, [&](auto& b) { return b.vgs > p.value(P::Vth) + 0.1; });
   stage({P::LnK, P::Alpha, P::Th1, P::Th2}, pick(strong, is_sat));
   // Then every parameter on every point, the priors fading out: each parameter moves away from
@@ -332,10 +337,11 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   // freed here it would patch moderate inversion, which it does not govern.
   std::vector<int> all;
   for (int i = 0; i < P::Count; ++i)
-    if ((p.gidl || (i != P::A && i != P::B && i != P::EGidl && i != P::C)) && (std::getenv("FREEK") || i != P::Kappa)) all.push_back(i);
-  for (double eps : {0.1, 0.03, 0.01, 0.003}) stage(all, train, 2, eps);
+    if ((p.gidl || (i != P::A && i != P::B && i != P::EGidl && i != P::C)) && true) all.push_back(i);
+  const double efin = std::getenv("EFIN") ? std::atof(std::getenv("EFIN")) : 0.003;
+  for (double eps : {0.1, 0.03, 0.01, efin}) stage(all, train, 2, eps);
   const int pmax = std::getenv("PMAX") ? std::atoi(std::getenv("PMAX")) : 8;
-  for (int pw : {4, 6, 8}) if (pw <= pmax) stage(all, train, pw, 0.003);
+  for (int pw : {4, 6, 8}) if (pw <= pmax) stage(all, train, pw, efin);
   return ok;
 }
 
@@ -351,6 +357,7 @@ FitResult fit(const std::vector<BiasPoint>& train, double vdd, double phit, cons
       for (double qm0 : {0.3, 1.0}) {
         Params p;
         ++r.starts;
+        if (std::getenv("START") && std::atoi(std::getenv("START")) != r.starts) continue;
         bool ok = false;
         try {
           ok = attempt(p, train, vdd, phit, ex, a0, kv0, qm0, opt, r.evals);
