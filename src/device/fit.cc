@@ -234,7 +234,7 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   p.set(P::Kv, kv0);
   p.set(P::Ec, 0.3);
   p.set(P::Qm, qm0);
-  p.set(P::Vq, 0.05);
+  p.set(P::Vq, 0.07);
   p.set(P::Dq, 0);
   p.set(P::Ki, std::getenv("KI0") ? std::atof(std::getenv("KI0")) : 2);
   if (std::getenv("UNIV")) p.set(P::Kv, 0.45), p.set(P::Qm, 0.33), p.set(P::Vq, 0.023), p.set(P::Ki, 0.63);
@@ -255,7 +255,7 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   // Priors of the early stages: the start, with these widths (physical units).
   Params start = p;
   std::array<double, P::Count> sigma{};
-  sigma[P::Sd] = 0.05, sigma[P::Sg] = 0.2, sigma[P::Eta] = 0.03, sigma[P::V0] = 0.05, sigma[P::Pv] = 2, sigma[P::Kappa] = 0.05;
+  sigma[P::Sd] = 0.05, sigma[P::Sg] = 0.2, sigma[P::Eta] = 0.03, sigma[P::V0] = 0.05, sigma[P::Pv] = 2, sigma[P::Kappa] = std::getenv("KSUB") ? std::atof(std::getenv("KSUB")) : 0.05;
   sigma[P::Alpha] = 0.3, sigma[P::Th1] = 1, sigma[P::Th2] = 2;
   sigma[P::Kv] = 0.3, sigma[P::Ec] = 0.5, sigma[P::Qm] = 0.5, sigma[P::Vq] = 0.05, sigma[P::Ki] = 0.5, sigma[P::Dq] = 0.3;
   if (std::getenv("TIGHT")) sigma[P::Kv] = 0.05, sigma[P::Qm] = 0.05, sigma[P::Vq] = 0.005, sigma[P::Ki] = 0.05;
