@@ -7,8 +7,6 @@
 #include <cmath>
 #include <cstdint>
 #include <random>
-#include <cstdio>
-#include <cstdlib>
 
 #include "measure/waveform.hh"
 
@@ -184,8 +182,6 @@ bool run_stage(Params& p, const Stage& st, double phit, int max_evals, int& eval
   lm.parameters.maxfev = max_evals;
   lm.parameters.xtol = 1e-5;
   lm.parameters.ftol = 1e-7;
-  if (std::getenv("LMFACTOR")) lm.parameters.factor = std::atof(std::getenv("LMFACTOR"));
-  if (std::getenv("LMXTOL")) lm.parameters.xtol = std::atof(std::getenv("LMXTOL"));
   VectorXd x(st.mask.size());
   for (size_t k = 0; k < st.mask.size(); ++k) x[k] = p[st.mask[k]];
   const auto status = lm.minimize(x);
@@ -215,19 +211,21 @@ std::vector<BiasPoint> pick(const std::vector<BiasPoint>& pts, F f) {
   return out;
 }
 
-// One start: the staged fit from an initial alpha, Vdsat-law slope Kv and knee sharpness qm.
+// One start: the staged fit from an initial alpha, Vdsat-law slope Kv and knee sharpness Qm.
 bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double phit, const Extracted& ex, double a0,
              double kv0, double qm0, const FitOptions& opt, int& evals) {
   using P = Params;
+  // The start: extraction where a parameter has an extracted counterpart, BSIM-CMG's value where
+  // it has one (the DIBL onset), a plain physical guess elsewhere.
   p = Params{};
   p.set(P::Vth, ex.vth_lin);
   p.set(P::SS, ex.ss_mv_dec * 1e-3);
   p.set(P::Sd, 0);
   p.set(P::Sg, 0);
   p.set(P::Eta, std::max(0.0, ex.dibl_mv_v * 1e-3));
-  p.set(P::V0, 0.1);  // the onset of BSIM-CMG's vdsx
+  p.set(P::V0, 0.1);  // BSIM-CMG's vdsx = sqrt(vds^2 + 0.01) - 0.1
   p.set(P::Pv, 2);
-  p.set(P::Kappa, std::clamp(ex.ss_mv_dec * 1e-3 / std::log(10.0) / phit, 0.9, 1.2));
+  p.set(P::Kappa, std::clamp(ex.ss_mv_dec * 1e-3 / std::log(10.0) / phit, 0.9, 1.2));  // n, as BSIM-CMG's nVtm
   p.set(P::Alpha, a0);
   p.set(P::Th1, 0);
   p.set(P::Th2, 0);
@@ -235,12 +233,11 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   p.set(P::Ec, 0.3);
   p.set(P::Qm, qm0);
   p.set(P::Vq, 0.07);
+  p.set(P::Ki, 2);
   p.set(P::Dq, 0);
-  p.set(P::Ki, std::getenv("KI0") ? std::atof(std::getenv("KI0")) : 2);
-  if (std::getenv("UNIV")) p.set(P::Kv, 0.45), p.set(P::Qm, 0.33), p.set(P::Vq, 0.023), p.set(P::Ki, 0.63);
   p.set(P::Pd, 0.01);
-  p.set(P::Pc, 0.1);
   p.set(P::Pvag, 1);
+  p.set(P::Pc, 0.1);
   p.set(P::Pcg, 0.1);
   p.set(P::Ecl, 0.3);
   p.set(P::Vk, 0.05);
@@ -252,44 +249,25 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   p.gidl = false;
   p.set(P::LnK, 0);
   p.set(P::LnK, std::log(ex.ion / current(p, vdd, vdd, phit)));
-  // Priors of the early stages: the start, with these widths (physical units).
-  Params start = p;
+  // Priors: the start, with these widths (physical units); none on Vth, SS, K (the points always
+  // determine them) nor on A (its scale is the data's).
+  Params prior = p;
   std::array<double, P::Count> sigma{};
-  sigma[P::Sd] = 0.05, sigma[P::Sg] = 0.2, sigma[P::Eta] = 0.03, sigma[P::V0] = 0.05, sigma[P::Pv] = 2, sigma[P::Kappa] = std::getenv("KSUB") ? std::atof(std::getenv("KSUB")) : 0.05;
+  sigma[P::Sd] = 0.05, sigma[P::Sg] = 0.2, sigma[P::Eta] = 0.03, sigma[P::V0] = 0.05, sigma[P::Pv] = 2;
+  sigma[P::Kappa] = 0.05;
   sigma[P::Alpha] = 0.3, sigma[P::Th1] = 1, sigma[P::Th2] = 2;
   sigma[P::Kv] = 0.3, sigma[P::Ec] = 0.5, sigma[P::Qm] = 0.5, sigma[P::Vq] = 0.05, sigma[P::Ki] = 0.5, sigma[P::Dq] = 0.3;
-  if (std::getenv("TIGHT")) sigma[P::Kv] = 0.05, sigma[P::Qm] = 0.05, sigma[P::Vq] = 0.005, sigma[P::Ki] = 0.05;
-  sigma[P::Pd] = 0.02, sigma[P::Pvag] = 10, sigma[P::Pc] = 0.1, sigma[P::Pcg] = 0.5, sigma[P::Ecl] = 0.3, sigma[P::Vk] = 0.03, sigma[P::Mx] = 2;
+  sigma[P::Pd] = 0.02, sigma[P::Pvag] = 10, sigma[P::Pc] = 0.1, sigma[P::Pcg] = 0.5, sigma[P::Ecl] = 0.3;
+  sigma[P::Vk] = 0.03, sigma[P::Mx] = 2;
   sigma[P::B] = 0.1, sigma[P::EGidl] = 0.2, sigma[P::C] = 0.5;
   bool ok = true;
-  std::vector<int> fixed;
-  if (const char* f = std::getenv("FIX")) {
-    std::string spec = f;
-    size_t pos = 0;
-    while (pos < spec.size()) {
-      size_t comma = spec.find(',', pos);
-      std::string kv = spec.substr(pos, comma == std::string::npos ? std::string::npos : comma - pos);
-      size_t eq = kv.find('=');
-      for (int i = 0; i < P::Count; ++i)
-        if (kv.substr(0, eq) == P::name(i)) { p.set(i, std::atof(kv.c_str() + eq + 1)); fixed.push_back(i); }
-      if (comma == std::string::npos) break;
-      pos = comma + 1;
-    }
-  }
-  auto stage = [&](std::vector<int> mask, const std::vector<BiasPoint>& pts, int power = 2, double eps = 0.01) {
-    mask.erase(std::remove_if(mask.begin(), mask.end(), [&](int i) { return std::find(fixed.begin(), fixed.end(), i) != fixed.end(); }), mask.end());
-    const int e0 = evals;
-    ok = run_stage(p, {pts, mask, power, &start, &sigma, eps}, phit, opt.max_evals, evals) && ok;
-    if (std::getenv("FITDEBUG")) std::fprintf(stderr, "evals %d ", evals - e0);
-    if (std::getenv("FITDEBUG")) {
-      std::fprintf(stderr, "stage n=%zu pw=%d ok=%d err=%.2f%% |", pts.size(), power, ok, 100 * max_err(p, pts, phit));
-      for (int i = 0; i < P::Count; ++i) std::fprintf(stderr, " %s=%.4g", P::name(i), p.value(i));
-      std::fprintf(stderr, "\n");
-    }
+  auto stage = [&](const std::vector<int>& mask, const std::vector<BiasPoint>& pts, int power, double eps) {
+    ok = run_stage(p, {pts, mask, power, &prior, &sigma, eps}, phit, opt.max_evals, evals) && ok;
   };
   auto is_sat = [&](const BiasPoint& b) { return b.kind == CurveKind::IdVgSat; };
   // GIDL: the off-state current at |Vds| = Vdd against the channel's exponential, extrapolated
-  // from |Vgs| = 60..140 mV of the same sweep down to |Vgs| <= 30 mV: more than 3 % above it is GIDL.
+  // from |Vgs| = 60..140 mV of the same sweep down to |Vgs| <= 30 mV: more than 3 % above it is
+  // GIDL (the nMOS of the kit; its pMOS have none below 1.1 V).
   double sx = 0, sy = 0, sxx = 0, sxy = 0;
   int n = 0;
   for (auto& b : train)
@@ -306,42 +284,39 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   }
   if (m > 0) excess /= m;
   const bool gidl = excess > 0.03;
-  // Subthreshold: points below a third of the threshold rule's current; first without the corner
-  // where GIDL can live (|Vgs| < 120 mV, |Vds| > 200 mV).
-  const double i_th = ex.i_crit;
-  (void)i_th;
+  // 1. Barrier, on the points whose gate is below threshold at every drain bias (|Vgs| at least
+  //    80 mV below the threshold at Vdd): slope, DIBL, diffusion law and the drain terms that act
+  //    there; first without the corner where GIDL can live (|Vgs| < 120 mV, |Vds| > 200 mV), then
+  //    with it and GIDL.
   auto deep = pick(train, [&](auto& b) { return b.vgs < ex.vth_sat - 0.08; });
   auto corner = [](const BiasPoint& b) { return b.vgs < 0.12 && b.vds > 0.2; };
-  const std::vector<int> sub{P::Vth, P::SS, P::Sd, P::Sg, P::Eta, P::V0, P::Pv, P::Kappa, P::Pd, P::Pc, P::Ecl, P::Vk, P::Mx};
-  stage(sub, pick(deep, [&](auto& b) { return !(gidl && corner(b)); }));
-  std::vector<int> m1 = sub;
+  std::vector<int> sub{P::Vth, P::SS, P::Sd, P::Sg, P::Eta, P::V0, P::Pv, P::Kappa, P::Pd, P::Pc, P::Ecl, P::Vk, P::Mx};
+  stage(sub, pick(deep, [&](auto& b) { return !(gidl && corner(b)); }), 2, 0.01);
   if (gidl) {
     p.gidl = true;
     // A from the excess at |Vgs| = 0, |Vds| = Vdd over the shape at the starting B, E and C.
     const double vd3 = vdd * vdd * vdd, u = vdd - p.value(P::EGidl);
     const double shape = u * std::exp(-p.value(P::B) / u) * vd3 / (p.value(P::C) + vd3);
     p.set(P::A, excess * current(p, 0, vdd, phit) / shape);
-    m1.insert(m1.end(), {P::A, P::B, P::EGidl, P::C});
+    sub.insert(sub.end(), {P::A, P::B, P::EGidl, P::C});
   }
-  stage(m1, deep);
-  // kappa: from here on anchored to the subthreshold stage's value (it may move a little, to
-  // share a kink of the reference's low-|Vds| law between its two sides, not to patch moderate
-  // inversion, which it does not govern).
-  start.set(P::Kappa, p.value(P::Kappa));
-  sigma[P::Kappa] = std::getenv("KSIG") ? std::atof(std::getenv("KSIG")) : 0.02;
+  stage(sub, deep, 2, 0.01);
+  // kappa is a subthreshold quantity: from here on it is held near the value the barrier stage
+  // gave it (it may move a little, to share a kink of the reference's low-|Vds| law between its
+  // two sides, but not to patch moderate inversion, which it does not govern).
+  prior.set(P::Kappa, p.value(P::Kappa));
+  sigma[P::Kappa] = 0.02;
+  // 2. Drive, on the Id-Vgs sweep at Vdd above threshold.
   auto strong = pick(train, [&](auto& b) { return b.vgs > p.value(P::Vth) + 0.1; });
-  stage({P::LnK, P::Alpha, P::Th1, P::Th2}, pick(strong, is_sat));
-  // Then every parameter on every point, the priors fading out: each parameter moves away from
-  // its start only as far as the points ask for. Except kappa: the diffusion law is a
-  // subthreshold quantity, set above from the points where it alone shapes the low-|Vds| current;
-  // freed here it would patch moderate inversion, which it does not govern.
+  stage({P::LnK, P::Alpha, P::Th1, P::Th2}, pick(strong, is_sat), 2, 0.01);
+  // 3. Every parameter on every point, the priors fading out, so that each parameter moves away
+  //    from its start only as far as the points ask; then the L4, L6 and L8 norms of the log
+  //    error, so that the worst point, not the mean, is what the last stages push down.
   std::vector<int> all;
   for (int i = 0; i < P::Count; ++i)
-    if ((p.gidl || (i != P::A && i != P::B && i != P::EGidl && i != P::C)) && true) all.push_back(i);
-  const double efin = std::getenv("EFIN") ? std::atof(std::getenv("EFIN")) : 0.003;
-  for (double eps : {0.1, 0.03, 0.01, efin}) stage(all, train, 2, eps);
-  const int pmax = std::getenv("PMAX") ? std::atoi(std::getenv("PMAX")) : 8;
-  for (int pw : {4, 6, 8}) if (pw <= pmax) stage(all, train, pw, efin);
+    if (p.gidl || (i != P::A && i != P::B && i != P::EGidl && i != P::C)) all.push_back(i);
+  for (double eps : {0.1, 0.03, 0.01, 0.003}) stage(all, train, 2, eps);
+  for (int pw : {4, 6, 8}) stage(all, train, pw, 0.003);
   return ok;
 }
 
@@ -357,7 +332,6 @@ FitResult fit(const std::vector<BiasPoint>& train, double vdd, double phit, cons
       for (double qm0 : {0.3, 1.0}) {
         Params p;
         ++r.starts;
-        if (std::getenv("START") && std::atoi(std::getenv("START")) != r.starts) continue;
         bool ok = false;
         try {
           ok = attempt(p, train, vdd, phit, ex, a0, kv0, qm0, opt, r.evals);
