@@ -25,7 +25,6 @@ Ex operator/(const Ex& a, const Ex& b) { return Ex("(" + a.s + "/" + b.s + ")");
 Ex operator-(const Ex& a) { return Ex("(-" + a.s + ")"); }
 Ex exp(const Ex& a) { return Ex("exp(" + a.s + ")"); }
 Ex log(const Ex& a) { return Ex("ln(" + a.s + ")"); }
-Ex sqrt(const Ex& a) { return Ex("sqrt(" + a.s + ")"); }
 Ex pow(const Ex& a, const Ex& b) { return Ex("pow(" + a.s + "," + b.s + ")"); }
 // ln(1 + e^x); |x| stays below ~60 over 0..1 V, where the plain form is exact enough in ngspice.
 Ex softplus(const Ex& x) { return Ex("ln(1+exp(" + x.s + "))"); }

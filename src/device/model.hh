@@ -1,21 +1,38 @@
 // The compact model Milestone 1 fits to the kit's BSIM-CMG devices: alpha-power drive
-// (Sakurai-Newton: K, alpha and a Vdsat law) made smooth from subthreshold to saturation.
-// Magnitudes throughout: vg = |Vgs|, vd = |Vds| (source at 0), current |Id| in A per fin.
+// (Sakurai-Newton: K, alpha and a Vdsat law) made smooth from subthreshold to saturation, with
+// the DIBL, mobility, output-resistance and leakage terms the 5 % playback bound needed, each
+// named after the BSIM-CMG effect it stands for. Magnitudes throughout: vg = |Vgs|,
+// vd = |Vds| (source at 0), current |Id| in A per fin. sp(x) = ln(1 + e^x).
 //
-//   s     = SS / ln 10                       subthreshold slope, V per e-fold
-//   w     = alpha * s                        width of the smooth threshold
-//   vdx   = d*(sp((vd-v0)/d) - sp(-v0/d))    drain bias the barrier sees (DIBL sets in at v0, d = 20 mV)
-//   vov   = vg - Vth + eta*vdx               DIBL
-//   Veff  = w * sp(vov / w)                  sp(x) = ln(1 + e^x): e^(vov/w) below Vth, vov above
-//   Isat  = K Veff^alpha / (1 + th1 Veff + th2 Veff^2)      alpha-power, mobility terms (BSIM's UA/UB form)
-//   Vv    = Kv Veff (Veff + Vc)^(beta - 1)   Vdsat law: ~Veff near threshold, ~Veff^beta above
-//   Vdsat = kp * z / (1 - e^-z), z = Vv/kp, kp = kappa*phi_t   -> kappa*phi_t below threshold
-//   q     = 1 + q1 Veff^qe
-//   Fd    = (1 - exp(-(vd/Vdsat)^q))^(1/q)   -> 1 - e^(-vd/phi_t) below threshold, sharp knee above
-//   I     = Isat Fd (1 + lambda vd) + A vd exp(-B/vd - gamma vg)      (the last term: GIDL, drain to bulk)
+// Barrier (subthreshold and threshold):
+//   vdx   = (vd^pv + v0^pv)^(1/pv) - v0       drain bias the barrier sees: quiet below ~v0, then ~vd
+//                                            (BSIM-CMG's DIBL is negligible under ~70 mV; measured)
+//   vov   = vg - Vth + eta vdx               DIBL
+//   s     = SS/ln 10 (1 + sd vdx + sg vov)   subthreshold slope, V per e-fold, degraded by the drain
+//                                            (BSIM's CDSCD) and the gate
+//   Veff  = w sp(vov / w), w = alpha s       e^(vov/w) below Vth, vov above
+// Drive:
+//   Isat  = K Veff^alpha / (1 + th1 Veff + th2 Veff^2)    alpha-power; mobility degradation (BSIM's UA/UB)
+// Vdsat law and the drain:
+//   vi    = wi sp(vov / wi), wi = ki s       inversion measure the drain laws use
+//   Vdsat = kappa phi_t + Kv vi / (1 + Kv vi / Ec)          Vdsat law: kappa phi_t below threshold,
+//                                            ~Kv vi above, bent over by velocity saturation (Ec)
+//   x     = vd / Vdsat,  q = 1 + (qm + dq x^2/(1+x^2)) vi/(vi + vq)
+//   Fd    = (1 - exp(-x^q))^(1/q)            below threshold 1 - e^(-vd/(kappa phi_t)): the diffusion
+//                                            law; a knee that sharpens with inversion above
+// Beyond saturation:
+//   vde   = vd / (1 + (vd/(Vdsat + vk))^mx)^(1/mx)          the part of vd the channel holds
+//   Mdibl = 1 + pd (vd - vde)(Vdsat + v2) / (v2^2 (1 + pvag vi)), v2 = vi + 2 phi_t
+//                                            output resistance from DIBL (BSIM's PDIBL, PVAG)
+//   Mclm  = 1 + pc' ln(1 + (vd - vde)/(pc' (Vdsat + ecl))), pc' = pc + pcg vi
+//                                            channel-length modulation (BSIM's PCLM, PCLMG)
+// Leakage (nMOS; fitted only where the off-state current shows it):
+//   Igidl = A u e^(-B/u) vd^3/(C + vd^3), u = smooth max(vd - vg - E, 0)   GIDL, drain to bulk
 //
-// Below threshold I = K w^alpha e^(vov/s) (1 - e^(-vd/phi_t)): the slope is SS whatever alpha is, and
-// the drain factor is the diffusion law, so phi_t = kT/q with T in kelvin is part of the model.
+//   I = Isat Fd Mdibl Mclm + Igidl
+//
+// phi_t = kT/q with T in kelvin is part of the model (the diffusion law and the Vdsat floor):
+// the thermal voltage is computed from a kit::Kelvin, never from a bare number.
 #pragma once
 #include <array>
 #include <string>
