@@ -246,6 +246,107 @@
 | e | control NAND2xp33_ASAP7_75t_R on NAND2xp33_ASAP7_75t_R fresh (values+sense): 0 of 320 values outside, worst -2.65276 % / -0.892786 ps | met |
 | e | control NOR2xp33_ASAP7_75t_R on NOR2xp33_ASAP7_75t_R fresh (values+sense): 0 of 320 values outside, worst -2.97124 % / -2.39961 ps | met |
 | e | control DFFHQNx1_ASAP7_75t_R on DFFHQNx1_ASAP7_75t_R fresh (values+sense): 0 of 200 values outside, worst 1.22431 % / 0.00669198 ps | met |
+| m1-sweep | TT nmos_rvt: 7 of 7 curves with 141 points each (0..0.700000 V) | met |
+| m1-sweep | TT nmos_lvt: 7 of 7 curves with 141 points each (0..0.700000 V) | met |
+| m1-sweep | TT nmos_slvt: 7 of 7 curves with 141 points each (0..0.700000 V) | met |
+| m1-sweep | TT pmos_rvt: 7 of 7 curves with 141 points each (0..0.700000 V) | met |
+| m1-sweep | TT pmos_lvt: 7 of 7 curves with 141 points each (0..0.700000 V) | met |
+| m1-sweep | TT pmos_slvt: 7 of 7 curves with 141 points each (0..0.700000 V) | met |
+| m1-sweep | TT: one worker parsed the corner's circuit (and card) 1 time(s), loaded the OSDI 1 time(s); cache 0 hits, 42 misses | met |
+| m1-sweep | TT rerun: cache 42 hits, 0 misses of 42 jobs, 0 parses, results identical: yes | met |
+| m1-sweep | FF nmos_rvt: 7 of 7 curves with 155 points each (0..0.770000 V) | met |
+| m1-sweep | FF nmos_lvt: 7 of 7 curves with 155 points each (0..0.770000 V) | met |
+| m1-sweep | FF nmos_slvt: 7 of 7 curves with 155 points each (0..0.770000 V) | met |
+| m1-sweep | FF pmos_rvt: 7 of 7 curves with 155 points each (0..0.770000 V) | met |
+| m1-sweep | FF pmos_lvt: 7 of 7 curves with 155 points each (0..0.770000 V) | met |
+| m1-sweep | FF pmos_slvt: 7 of 7 curves with 155 points each (0..0.770000 V) | met |
+| m1-sweep | FF: one worker parsed the corner's circuit (and card) 1 time(s), loaded the OSDI 1 time(s); cache 0 hits, 42 misses | met |
+| m1-sweep | FF rerun: cache 42 hits, 0 misses of 42 jobs, 0 parses, results identical: yes | met |
+| m1-sweep | SS nmos_rvt: 7 of 7 curves with 127 points each (0..0.630000 V) | met |
+| m1-sweep | SS nmos_lvt: 7 of 7 curves with 127 points each (0..0.630000 V) | met |
+| m1-sweep | SS nmos_slvt: 7 of 7 curves with 127 points each (0..0.630000 V) | met |
+| m1-sweep | SS pmos_rvt: 7 of 7 curves with 127 points each (0..0.630000 V) | met |
+| m1-sweep | SS pmos_lvt: 7 of 7 curves with 127 points each (0..0.630000 V) | met |
+| m1-sweep | SS pmos_slvt: 7 of 7 curves with 127 points each (0..0.630000 V) | met |
+| m1-sweep | SS: one worker parsed the corner's circuit (and card) 1 time(s), loaded the OSDI 1 time(s); cache 0 hits, 42 misses | met |
+| m1-sweep | SS rerun: cache 42 hits, 0 misses of 42 jobs, 0 parses, results identical: yes | met |
+| m1-ionoff | nmos_rvt TT: Ion 35.39 uA, Ioff 0.01546 nA, SwE 2.289e+06; against the .op deck 0.00441 %, 6.42e-05 % | met |
+| m1-ionoff | nmos_lvt TT: Ion 42.84 uA, Ioff 0.1236 nA, SwE 3.466e+05; against the .op deck 0.00504 %, 0.00033 % | met |
+| m1-ionoff | nmos_slvt TT: Ion 48.58 uA, Ioff 1.232 nA, SwE 3.943e+04; against the .op deck 0.00517 %, 0.000346 % | met |
+| m1-ionoff | pmos_rvt TT: Ion 31.06 uA, Ioff 0.01626 nA, SwE 1.91e+06; against the .op deck 0.00544 %, 1.36e-05 % | met |
+| m1-ionoff | pmos_lvt TT: Ion 38.05 uA, Ioff 0.1634 nA, SwE 2.329e+05; against the .op deck 0.00658 %, 8.69e-06 % | met |
+| m1-ionoff | pmos_slvt TT: Ion 43.82 uA, Ioff 1.719 nA, SwE 2.549e+04; against the .op deck 0.00638 %, 0.00663 % | met |
+| m1-ionoff | nmos_rvt FF: Ion 56.15 uA, Ioff 0.01523 nA, SwE 3.686e+06; against the .op deck 0.00584 %, 0.000238 % | met |
+| m1-ionoff | nmos_lvt FF: Ion 64.77 uA, Ioff 0.0714 nA, SwE 9.072e+05; against the .op deck 0.00582 %, 4.77e-05 % | met |
+| m1-ionoff | nmos_slvt FF: Ion 71.06 uA, Ioff 0.7868 nA, SwE 9.031e+04; against the .op deck 0.00555 %, 5.04e-05 % | met |
+| m1-ionoff | pmos_rvt FF: Ion 52.73 uA, Ioff 0.004889 nA, SwE 1.079e+07; against the .op deck 0.00694 %, 4.51e-07 % | met |
+| m1-ionoff | pmos_lvt FF: Ion 61.43 uA, Ioff 0.06105 nA, SwE 1.006e+06; against the .op deck 0.00673 %, 3.04e-06 % | met |
+| m1-ionoff | pmos_slvt FF: Ion 68.22 uA, Ioff 0.7982 nA, SwE 8.546e+04; against the .op deck 0.00594 %, 1.55e-06 % | met |
+| m1-ionoff | nmos_rvt SS: Ion 20.61 uA, Ioff 0.1282 nA, SwE 1.607e+05; against the .op deck 0.000537 %, 0.000193 % | met |
+| m1-ionoff | nmos_lvt SS: Ion 26.56 uA, Ioff 1.001 nA, SwE 2.654e+04; against the .op deck 0.00276 %, 0.000214 % | met |
+| m1-ionoff | nmos_slvt SS: Ion 31.43 uA, Ioff 6.591 nA, SwE 4769; against the .op deck 0.00363 %, 4.49e-05 % | met |
+| m1-ionoff | pmos_rvt SS: Ion 16.85 uA, Ioff 0.3927 nA, SwE 4.292e+04; against the .op deck 0.000826 %, 9.55e-06 % | met |
+| m1-ionoff | pmos_lvt SS: Ion 21.71 uA, Ioff 2.524 nA, SwE 8603; against the .op deck 0.00376 %, 4.38e-06 % | met |
+| m1-ionoff | pmos_slvt SS: Ion 26.06 uA, Ioff 16.03 nA, SwE 1626; against the .op deck 0.00474 %, 1.21e-05 % | met |
+| m1-order | nmos TT ion_a: SLVT 4.858e-05 > LVT 4.284e-05 > R 3.539e-05 A | met |
+| m1-order | nmos TT ioff_a: SLVT 1.232e-09 > LVT 1.236e-10 > R 1.546e-11 A | met |
+| m1-order | nmos FF ion_a: SLVT 7.106e-05 > LVT 6.477e-05 > R 5.615e-05 A | met |
+| m1-order | nmos FF ioff_a: SLVT 7.868e-10 > LVT 7.14e-11 > R 1.523e-11 A | met |
+| m1-order | nmos SS ion_a: SLVT 3.143e-05 > LVT 2.656e-05 > R 2.061e-05 A | met |
+| m1-order | nmos SS ioff_a: SLVT 6.591e-09 > LVT 1.001e-09 > R 1.282e-10 A | met |
+| m1-order | nmos_rvt Ion: FF 5.615e-05 > TT 3.539e-05 > SS 2.061e-05 A | met |
+| m1-order | nmos_lvt Ion: FF 6.477e-05 > TT 4.284e-05 > SS 2.656e-05 A | met |
+| m1-order | nmos_slvt Ion: FF 7.106e-05 > TT 4.858e-05 > SS 3.143e-05 A | met |
+| m1-order | pmos TT ion_a: SLVT 4.382e-05 > LVT 3.805e-05 > R 3.106e-05 A | met |
+| m1-order | pmos TT ioff_a: SLVT 1.719e-09 > LVT 1.634e-10 > R 1.626e-11 A | met |
+| m1-order | pmos FF ion_a: SLVT 6.822e-05 > LVT 6.143e-05 > R 5.273e-05 A | met |
+| m1-order | pmos FF ioff_a: SLVT 7.982e-10 > LVT 6.105e-11 > R 4.889e-12 A | met |
+| m1-order | pmos SS ion_a: SLVT 2.606e-05 > LVT 2.171e-05 > R 1.685e-05 A | met |
+| m1-order | pmos SS ioff_a: SLVT 1.603e-08 > LVT 2.524e-09 > R 3.927e-10 A | met |
+| m1-order | pmos_rvt Ion: FF 5.273e-05 > TT 3.106e-05 > SS 1.685e-05 A | met |
+| m1-order | pmos_lvt Ion: FF 6.143e-05 > TT 3.805e-05 > SS 2.171e-05 A | met |
+| m1-order | pmos_slvt Ion: FF 6.822e-05 > TT 4.382e-05 > SS 2.606e-05 A | met |
+| m1-fit | nmos_rvt TT: vth_lin 301.4 mV, SS 60.42 mV/dec, DIBL 26.48 mV/V; model Vth 318.7 mV, SS 59.04 mV/dec, alpha 1.383, K 0.0001063; 485 training points, worst 1.35 % | met |
+| m1-playback | nmos_rvt TT: 1000 unseen points (1000 required), worst 1.88 %; sub 348 pts worst 1.88 % median 0.47 %; near 142 pts worst 1.37 % median 0.726 %; strong 510 pts worst 1.09 % median 0.35 % | met |
+| m1-fit | nmos_lvt TT: vth_lin 233.2 mV, SS 60.57 mV/dec, DIBL 26.73 mV/V; model Vth 248.9 mV, SS 57.71 mV/dec, alpha 1.346, K 9.98e-05; 485 training points, worst 0.8367 % | met |
+| m1-playback | nmos_lvt TT: 1000 unseen points (1000 required), worst 4.15 %; sub 266 pts worst 1.81 % median 0.397 %; near 112 pts worst 4.15 % median 0.304 %; strong 622 pts worst 1.5 % median 0.308 % | met |
+| m1-fit | nmos_slvt TT: vth_lin 170.9 mV, SS 60.73 mV/dec, DIBL 26.8 mV/V; model Vth 187.2 mV, SS 56.71 mV/dec, alpha 1.437, K 0.0001323; 485 training points, worst 0.6275 % | met |
+| m1-playback | nmos_slvt TT: 1000 unseen points (1000 required), worst 1.27 %; sub 178 pts worst 0.932 % median 0.292 %; near 154 pts worst 0.948 % median 0.223 %; strong 668 pts worst 1.27 % median 0.27 % | met |
+| m1-fit | pmos_rvt TT: vth_lin 299.2 mV, SS 60.45 mV/dec, DIBL 40.02 mV/V; model Vth 284.8 mV, SS 58.89 mV/dec, alpha 1.496, K 5.688e-05; 485 training points, worst 1.35 % | met |
+| m1-playback | pmos_rvt TT: 1000 unseen points (1000 required), worst 2.24 %; sub 334 pts worst 2.24 % median 0.593 %; near 160 pts worst 2.15 % median 0.612 %; strong 506 pts worst 1.58 % median 0.555 % | met |
+| m1-fit | pmos_lvt TT: vth_lin 238.7 mV, SS 60.68 mV/dec, DIBL 40.12 mV/V; model Vth 228.4 mV, SS 60.47 mV/dec, alpha 1.407, K 4.899e-05; 485 training points, worst 1.178 % | met |
+| m1-playback | pmos_lvt TT: 1000 unseen points (1000 required), worst 1.44 %; sub 280 pts worst 1.32 % median 0.511 %; near 140 pts worst 1.44 % median 0.578 %; strong 580 pts worst 1.3 % median 0.577 % | met |
+| m1-fit | pmos_slvt TT: vth_lin 177.2 mV, SS 61.39 mV/dec, DIBL 40.18 mV/V; model Vth 176.8 mV, SS 62.67 mV/dec, alpha 1.344, K 5.153e-05; 485 training points, worst 1.169 % | met |
+| m1-playback | pmos_slvt TT: 1000 unseen points (1000 required), worst 2.96 %; sub 173 pts worst 1.27 % median 0.632 %; near 145 pts worst 1.94 % median 0.443 %; strong 682 pts worst 2.96 % median 0.598 % | met |
+| m1-fit | nmos_rvt FF: vth_lin 300.1 mV, SS 55.33 mV/dec, DIBL 23.37 mV/V; model Vth 318 mV, SS 54.66 mV/dec, alpha 1.324, K 0.0001087; 534 training points, worst 2.374 % | met |
+| m1-playback | nmos_rvt FF: 1000 unseen points (1000 required), worst 1.95 %; sub 348 pts worst 1.95 % median 0.532 %; near 134 pts worst 1.77 % median 0.571 %; strong 518 pts worst 1.64 % median 0.455 % | met |
+| m1-fit | nmos_lvt FF: vth_lin 232.5 mV, SS 55.38 mV/dec, DIBL 23.89 mV/V; model Vth 252.8 mV, SS 53.85 mV/dec, alpha 1.371, K 0.0001431; 534 training points, worst 1.332 % | met |
+| m1-playback | nmos_lvt FF: 1000 unseen points (1000 required), worst 2.51 %; sub 226 pts worst 2.16 % median 0.454 %; near 117 pts worst 2.51 % median 0.32 %; strong 657 pts worst 1.65 % median 0.399 % | met |
+| m1-fit | nmos_slvt FF: vth_lin 170.5 mV, SS 55.57 mV/dec, DIBL 24.05 mV/V; model Vth 192.5 mV, SS 52.97 mV/dec, alpha 1.399, K 0.0001665; 534 training points, worst 1.331 % | met |
+| m1-playback | nmos_slvt FF: 1000 unseen points (1000 required), worst 2.24 %; sub 160 pts worst 1.34 % median 0.399 %; near 119 pts worst 1.16 % median 0.195 %; strong 721 pts worst 2.24 % median 0.329 % | met |
+| m1-fit | pmos_rvt FF: vth_lin 307.1 mV, SS 55.3 mV/dec, DIBL 38.51 mV/V; model Vth 297.2 mV, SS 54.12 mV/dec, alpha 1.41, K 5.33e-05; 534 training points, worst 5.152 % | met |
+| m1-playback | pmos_rvt FF: 1000 unseen points (1000 required), worst 3.92 %; sub 344 pts worst 3.92 % median 0.598 %; near 119 pts worst 1.53 % median 0.451 %; strong 537 pts worst 1.51 % median 0.589 % | met |
+| m1-fit | pmos_lvt FF: vth_lin 247.2 mV, SS 55.35 mV/dec, DIBL 39 mV/V; model Vth 241.5 mV, SS 54.18 mV/dec, alpha 1.447, K 6.889e-05; 534 training points, worst 1.434 % | met |
+| m1-playback | pmos_lvt FF: 1000 unseen points (1000 required), worst 2.47 %; sub 277 pts worst 2.45 % median 0.489 %; near 118 pts worst 2.15 % median 0.715 %; strong 605 pts worst 2.47 % median 0.674 % | met |
+| m1-fit | pmos_slvt FF: vth_lin 185.9 mV, SS 55.84 mV/dec, DIBL 39.17 mV/V; model Vth 190.3 mV, SS 56.34 mV/dec, alpha 1.403, K 8.475e-05; 534 training points, worst 1.42 % | met |
+| m1-playback | pmos_slvt FF: 1000 unseen points (1000 required), worst 4.89 %; sub 180 pts worst 1.3 % median 0.74 %; near 128 pts worst 3.94 % median 0.635 %; strong 692 pts worst 4.89 % median 0.816 % | met |
+| m1-fit | nmos_rvt SS: vth_lin 286.9 mV, SS 75.72 mV/dec, DIBL 37.5 mV/V; model Vth 303.9 mV, SS 73.01 mV/dec, alpha 1.308, K 6.056e-05; 436 training points, worst 0.9582 % | met |
+| m1-playback | nmos_rvt SS: 1000 unseen points (1000 required), worst 2.62 %; sub 356 pts worst 2.62 % median 0.253 %; near 174 pts worst 0.817 % median 0.256 %; strong 470 pts worst 1.01 % median 0.191 % | met |
+| m1-fit | nmos_lvt SS: vth_lin 217.5 mV, SS 75.95 mV/dec, DIBL 37.29 mV/V; model Vth 237.4 mV, SS 72.82 mV/dec, alpha 1.33, K 6.945e-05; 436 training points, worst 0.7128 % | met |
+| m1-playback | nmos_lvt SS: 1000 unseen points (1000 required), worst 2.19 %; sub 262 pts worst 0.922 % median 0.145 %; near 162 pts worst 2.19 % median 0.424 %; strong 576 pts worst 0.977 % median 0.126 % | met |
+| m1-fit | nmos_slvt SS: vth_lin 154.6 mV, SS 76.36 mV/dec, DIBL 37.14 mV/V; model Vth 173.5 mV, SS 70.38 mV/dec, alpha 1.397, K 8.934e-05; 436 training points, worst 0.4053 % | met |
+| m1-playback | nmos_slvt SS: 1000 unseen points (1000 required), worst 0.652 %; sub 179 pts worst 0.391 % median 0.116 %; near 164 pts worst 0.449 % median 0.0859 %; strong 657 pts worst 0.652 % median 0.0874 % | met |
+| m1-fit | pmos_rvt SS: vth_lin 266.5 mV, SS 76.46 mV/dec, DIBL 54.13 mV/V; model Vth 246.3 mV, SS 75.84 mV/dec, alpha 1.424, K 3.567e-05; 436 training points, worst 0.75 % | met |
+| m1-playback | pmos_rvt SS: 1000 unseen points (1000 required), worst 2.24 %; sub 370 pts worst 2.06 % median 0.369 %; near 137 pts worst 2.24 % median 0.668 %; strong 493 pts worst 0.842 % median 0.236 % | met |
+| m1-fit | pmos_lvt SS: vth_lin 204.5 mV, SS 77.41 mV/dec, DIBL 53.27 mV/V; model Vth 182.3 mV, SS 75.99 mV/dec, alpha 1.371, K 2.81e-05; 436 training points, worst 0.851 % | met |
+| m1-playback | pmos_lvt SS: 1000 unseen points (1000 required), worst 1.22 %; sub 232 pts worst 1.22 % median 0.337 %; near 167 pts worst 0.938 % median 0.295 %; strong 601 pts worst 1.07 % median 0.342 % | met |
+| m1-fit | pmos_slvt SS: vth_lin 142.2 mV, SS 79.18 mV/dec, DIBL 52.95 mV/V; model Vth 142.6 mV, SS 85.54 mV/dec, alpha 1.242, K 2.767e-05; 436 training points, worst 0.8608 % | met |
+| m1-playback | pmos_slvt SS: 1000 unseen points (1000 required), worst 1.9 %; sub 141 pts worst 1.33 % median 0.672 %; near 160 pts worst 1.9 % median 0.286 %; strong 699 pts worst 1.44 % median 0.381 % | met |
+| m1-shift-a | TT pmos_rvt, 37 mV in series with the gate: extractor 37.0062765 mV (0.017 %), fitted model's Vth 37.4961891 mV (1.34 %) | met |
+| m1-shift-b | TT pmos_rvt, phig 4.8108 -> 4.7738 moves vth_lin 37.0062774 mV; that gate source against the card: worst 0.0109 % over 126 strong-inversion points | met |
+| m1-celsius | playback TT with the Celsius figure passed as kelvin: 2480 of 6000 points outside 5 %, worst 461 % (caught) | met |
+| m1-celsius | control: Table V 100 h recomputed at 105 C as kelvin (378.15 K), relative error -0.0144776 against tolerance 0.03 (clean) | met |
+| m1-celsius | celsius-for-kelvin: Table V 100 h recomputed with 105 passed as kelvin, relative error -0.999966 against tolerance 0.03 (caught) | met |
 
 c-arc error histogram: |error| / max(5 %, 2 ps), 2240 values:
 
