@@ -57,13 +57,7 @@ Pulse edge(const std::string& src, double from, double to, double td, double ram
   return {src, from, to, td, ramp, ramp, 1, 2};
 }
 
-std::vector<std::string> control_lines(const std::string& text) {
-  std::vector<std::string> out;
-  std::istringstream in(text);
-  for (std::string l; std::getline(in, l);)
-    if (!l.empty() && l[0] != '*') out.push_back(l);
-  return out;
-}
+using deck::control_lines;
 
 std::string alters(const std::vector<Pulse>& ps) {
   std::string s;

@@ -21,6 +21,7 @@
 
 #include "app/common.hh"
 #include "deck/template.hh"
+#include "spice/batch.hh"
 #include "spice/cache.hh"  // fnv1a64 only
 
 namespace fs = std::filesystem;
@@ -40,64 +41,6 @@ std::string hex(uint64_t h) {
   return b;
 }
 
-// Result of one ngspice process.
-struct Proc {
-  int status = 0;
-  double cpu_s = 0;
-};
-
-// Runs `ngspice <args>` in cwd with stdout and stderr to files there, one process, waited for.
-Proc spawn_ngspice(const std::string& cwd, const std::vector<std::string>& args, const std::string& out,
-                   const std::string& err) {
-  std::vector<std::string> all{"ngspice"};
-  all.insert(all.end(), args.begin(), args.end());
-  std::vector<char*> argv;
-  for (auto& a : all) argv.push_back(const_cast<char*>(a.c_str()));
-  argv.push_back(nullptr);
-  const std::string out_path = cwd + "/" + out, err_path = cwd + "/" + err;
-  // Standard input: an empty pipe (EOF at once), so nothing depends on /dev/null.
-  int in[2];
-  if (pipe(in) != 0) throw std::runtime_error(std::string("cannot start ngspice: ") + std::strerror(errno));
-  const pid_t pid = fork();
-  if (pid < 0) {
-    close(in[0]), close(in[1]);
-    throw std::runtime_error(std::string("cannot start ngspice: ") + std::strerror(errno));
-  }
-  if (pid == 0) {
-    // Child: only async-signal-safe calls until exec.
-    close(in[1]);
-    if (chdir(cwd.c_str()) != 0) _exit(126);
-    const int o = open(out_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    const int e = open(err_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    if (o < 0 || e < 0) _exit(126);
-    dup2(in[0], 0);
-    dup2(o, 1);
-    dup2(e, 2);
-    rlimit cpu{kCpuLimitS, kCpuLimitS + 5};
-    setrlimit(RLIMIT_CPU, &cpu);
-    execvp("ngspice", argv.data());
-    _exit(127);
-  }
-  close(in[0]), close(in[1]);
-  Proc p;
-  rusage ru{};
-  while (wait4(pid, &p.status, 0, &ru) < 0)
-    if (errno != EINTR) throw std::runtime_error(std::string("waiting for ngspice: ") + std::strerror(errno));
-  p.cpu_s = ru.ru_utime.tv_sec + ru.ru_utime.tv_usec * 1e-6 + ru.ru_stime.tv_sec + ru.ru_stime.tv_usec * 1e-6;
-  return p;
-}
-
-std::string status_text(int status) {
-  if (WIFEXITED(status) && WEXITSTATUS(status) == 126) return "exit status 126 (could not enter its folder or open its output files)";
-  if (WIFEXITED(status) && WEXITSTATUS(status) == 127) return "exit status 127 (ngspice not found on PATH)";
-  if (WIFEXITED(status)) return "exit status " + std::to_string(WEXITSTATUS(status));
-  if (WIFSIGNALED(status)) {
-    const int s = WTERMSIG(status);
-    return "killed by signal " + std::to_string(s) +
-           (s == SIGXCPU ? " (over its CPU limit of " + std::to_string(kCpuLimitS) + " s)" : "");
-  }
-  return "status " + std::to_string(status);
-}
 
 // Lines of ngspice's output that say the run went wrong. A failed .meas is not one of them:
 // which ones may fail is for the caller to judge.
@@ -383,12 +326,12 @@ Runner::Runner(const kit::Kit& kit, std::string dir) : dir_(std::move(dir)) {
   fs::create_directories(dir_ + "/work");
   const std::string probe = dir_ + "/work/version." + std::to_string(getpid());
   fs::create_directories(probe);
-  const Proc p = spawn_ngspice(probe, {"-v"}, "out", "err");
+  const auto p = spice::run_ngspice(probe, {"-v"}, "out", "err", kCpuLimitS);
   const std::string text = app::read_file(probe + "/out");
   fs::remove_all(probe);
   const size_t v = text.find("ngspice-");
   if (!WIFEXITED(p.status) || WEXITSTATUS(p.status) != 0 || v == std::string::npos)
-    throw std::runtime_error("ngspice -v: " + status_text(p.status) + ", no version printed (is ngspice on PATH?)");
+    throw std::runtime_error("ngspice -v: " + spice::batch_status_text(p.status, kCpuLimitS) + ", no version printed (is ngspice on PATH?)");
   version_ = text.substr(v, text.find_first_of(" \t\n", v) - v);
 }
 
@@ -430,13 +373,13 @@ Runner::Out Runner::run(const std::string& deck, const std::string& tag) {
   fs::create_directories(work);
   app::write_file(work + "/deck.sp", deck);
   app::write_file(work + "/.spiceinit", spiceinit_);
-  const Proc p = spawn_ngspice(work, {"-b", "deck.sp"}, "ngspice.out", "ngspice.err");
+  const auto p = spice::run_ngspice(work, {"-b", "deck.sp"}, "ngspice.out", "ngspice.err", kCpuLimitS);
   ++runs;
   cpu.push_back(p.cpu_s);
   o.cpu_s = p.cpu_s;
   const std::string out = app::read_file(work + "/ngspice.out"), err = app::read_file(work + "/ngspice.err");
   std::string why;
-  if (!WIFEXITED(p.status) || WEXITSTATUS(p.status) != 0) why = "ngspice " + status_text(p.status) + last_lines(err, 3);
+  if (!WIFEXITED(p.status) || WEXITSTATUS(p.status) != 0) why = "ngspice " + spice::batch_status_text(p.status, kCpuLimitS) + last_lines(err, 3);
   const std::string errs = error_lines(err + "\n" + out);
   if (why.empty() && !errs.empty()) why = "ngspice reported: " + errs;
   if (why.empty() && out.find("Measurements for Transient Analysis") == std::string::npos)

@@ -51,4 +51,12 @@ std::string num(double v) {
   return buf;
 }
 
+std::vector<std::string> control_lines(const std::string& text) {
+  std::vector<std::string> out;
+  std::istringstream in(text);
+  for (std::string l; std::getline(in, l);)
+    if (!l.empty() && l[0] != '*') out.push_back(l);
+  return out;
+}
+
 }  // namespace mural::deck

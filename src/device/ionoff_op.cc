@@ -15,6 +15,7 @@
 #include <stdexcept>
 
 #include "deck/template.hh"
+#include "spice/batch.hh"
 #include "spice/cache.hh"  // fnv1a64 only
 
 namespace fs = std::filesystem;
@@ -37,48 +38,6 @@ void spit(const std::string& path, const std::string& text) {
   std::ofstream f(path, std::ios::binary);
   f << text;
   if (!f) throw std::runtime_error("cannot write " + path);
-}
-
-// `ngspice -b deck.sp` in cwd, stdout and stderr to files there, stdin an empty pipe (nothing
-// depends on /dev/null); returns the wait status and the child's user + system CPU.
-int run_batch(const std::string& cwd, double& cpu_s) {
-  int in[2];
-  if (pipe(in) != 0) throw std::runtime_error(std::string("cannot start ngspice: ") + std::strerror(errno));
-  const std::string out = cwd + "/ngspice.out", err = cwd + "/ngspice.err";
-  const pid_t pid = fork();
-  if (pid < 0) {
-    close(in[0]), close(in[1]);
-    throw std::runtime_error(std::string("cannot start ngspice: ") + std::strerror(errno));
-  }
-  if (pid == 0) {
-    close(in[1]);
-    if (chdir(cwd.c_str()) != 0) _exit(126);
-    const int o = open(out.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    const int e = open(err.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    if (o < 0 || e < 0) _exit(126);
-    dup2(in[0], 0), dup2(o, 1), dup2(e, 2);
-    rlimit cpu{kCpuLimitS, kCpuLimitS + 5};
-    setrlimit(RLIMIT_CPU, &cpu);
-    char* argv[] = {const_cast<char*>("ngspice"), const_cast<char*>("-b"), const_cast<char*>("deck.sp"), nullptr};
-    execvp("ngspice", argv);
-    _exit(127);
-  }
-  close(in[0]), close(in[1]);
-  int status = 0;
-  rusage ru{};
-  while (wait4(pid, &status, 0, &ru) < 0)
-    if (errno != EINTR) throw std::runtime_error(std::string("waiting for ngspice: ") + std::strerror(errno));
-  cpu_s = ru.ru_utime.tv_sec + ru.ru_utime.tv_usec * 1e-6 + ru.ru_stime.tv_sec + ru.ru_stime.tv_usec * 1e-6;
-  return status;
-}
-
-std::string status_text(int status) {
-  if (WIFEXITED(status)) {
-    const int c = WEXITSTATUS(status);
-    return "exit status " + std::to_string(c) + (c == 127 ? " (ngspice not on PATH)" : c == 126 ? " (cannot enter its folder)" : "");
-  }
-  if (WIFSIGNALED(status)) return "killed by signal " + std::to_string(WTERMSIG(status));
-  return "status " + std::to_string(status);
 }
 
 std::string error_lines(const std::string& text) {
@@ -132,13 +91,15 @@ OpCurrents op_currents(const kit::Kit& kit, const CornerSpec& c, const std::stri
     spit(work + "/deck.sp", deck);
     spit(work + "/.spiceinit", spiceinit);
     double cpu = 0;
-    const int status = run_batch(work, cpu);
+    const auto run = spice::run_ngspice(work, {"-b", "deck.sp"}, "ngspice.out", "ngspice.err", kCpuLimitS);
+    const int status = run.status;
+    cpu = run.cpu_s;
     res.cpu_s += cpu;
     ++res.runs;
     const std::string out = slurp(work + "/ngspice.out"), err = slurp(work + "/ngspice.err");
     const auto cur = parse_op_currents(out);
     std::string why, who = "devices nmos/pmos rvt/lvt/slvt (flavours R, L, SL)";
-    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) why = "ngspice " + status_text(status);
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) why = "ngspice " + spice::batch_status_text(status, kCpuLimitS);
     const std::string errs = error_lines(out + "\n" + err);
     if (why.empty() && !errs.empty()) why = "ngspice reported: " + errs;
     for (const char* d : devices) {

@@ -18,13 +18,7 @@ using deck::num;
 
 constexpr double kVoltTol = 1e-6;  // volts: a solved source voltage against the one asked for
 
-std::vector<std::string> control_lines(const std::string& text) {
-  std::vector<std::string> out;
-  std::istringstream in(text);
-  for (std::string l; std::getline(in, l);)
-    if (!l.empty() && l[0] != '*') out.push_back(l);
-  return out;
-}
+using deck::control_lines;
 
 std::string fmt(double v, int digits) {
   char b[40];
