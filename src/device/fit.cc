@@ -21,7 +21,7 @@ const char* kind_name(CurveKind k) {
   return "?";
 }
 
-CurveKind kind_from(const std::string& n) {
+CurveKind curve_kind_from(const std::string& n) {
   if (n == "idvg_lin") return CurveKind::IdVgLin;
   if (n == "idvg_sat") return CurveKind::IdVgSat;
   if (n == "idvd") return CurveKind::IdVd;

@@ -10,10 +10,21 @@
 //   SS         regression of |Vgs| on log10 |Id| over 1e-4..1e-1 of that current at 50 mV, mV/decade.
 //   DIBL       (vth_lin - vth_sat) / (Vdd - 50 mV), mV/V.
 // Then Eigen's Levenberg-Marquardt (unsupported/Eigen/NonLinearOptimization, MINPACK's lmder with
-// a forward-difference Jacobian, from Debian's libeigen3-dev) fits every parameter in stages
-// (subthreshold and leakage, saturation, linear region, output curves, then all at once) from
-// a few seeded starts, on ln(I_model / I_bsim), then on its L4, L6, L8 norms so that the worst
-// point, not the mean, is what the last stages push down.
+// a forward-difference Jacobian, from Debian's libeigen3-dev) fits ln(I_model / I_bsim) in stages,
+// each parameter first on the points it governs:
+//   1. barrier: the points whose gate is below threshold at every drain bias (|Vgs| at least
+//      80 mV under the threshold at Vdd): SS and its drain and gate terms, Vth, DIBL and its
+//      onset, the diffusion law (kappa) and the drain terms that act there; then GIDL, when the
+//      off-state current at Vdd stands more than 3 % above the channel's exponential;
+//   2. drive: K, alpha and the mobility terms on the Id-Vgs sweep at Vdd above threshold;
+//   3. everything on every training point, with priors (each parameter held to its start with a
+//      stated width, by a residual eps (value - start) / width) whose weight eps fades from 0.1
+//      to 0.003, so that a parameter moves only as far as the points ask; kappa is held near its
+//      stage-1 value;
+//   4. the L4, L6 and L8 norms of the log error, so that the worst point, not the mean, is what
+//      the last stages push down.
+// Eight starts (alpha, the Vdsat-law slope and the knee sharpness); the one with the smallest
+// worst training error is kept. Bounded parameters (model.hh) keep every step physical.
 #pragma once
 #include <stdexcept>
 #include <string>
@@ -25,7 +36,7 @@ namespace mural::device {
 
 enum class CurveKind { IdVgLin, IdVgSat, IdVd };
 const char* kind_name(CurveKind k);  // idvg_lin, idvg_sat, idvd
-CurveKind kind_from(const std::string& name);
+CurveKind curve_kind_from(const std::string& name);  // (sweep.hh has kind_from for its own Kind)
 
 struct BiasPoint {
   CurveKind kind;

@@ -25,7 +25,6 @@ Ex operator/(const Ex& a, const Ex& b) { return Ex("(" + a.s + "/" + b.s + ")");
 Ex operator-(const Ex& a) { return Ex("(-" + a.s + ")"); }
 Ex exp(const Ex& a) { return Ex("exp(" + a.s + ")"); }
 Ex log(const Ex& a) { return Ex("ln(" + a.s + ")"); }
-Ex sqrt(const Ex& a) { return Ex("sqrt(" + a.s + ")"); }
 Ex pow(const Ex& a, const Ex& b) { return Ex("pow(" + a.s + "," + b.s + ")"); }
 // ln(1 + e^x); |x| stays below ~60 over 0..1 V, where the plain form is exact enough in ngspice.
 Ex softplus(const Ex& x) { return Ex("ln(1+exp(" + x.s + "))"); }
@@ -36,7 +35,7 @@ Ex log1p(const Ex& x) { return log(Ex(1.0) + x); }
 
 double softplus(double x) { return x > 30 ? x + std::log1p(std::exp(-x)) : std::log1p(std::exp(x)); }
 double knee(double x, double q) { return x <= 0 ? 0.0 : std::pow(-std::expm1(-std::pow(x, q)), 1 / q); }
-using std::exp, std::log, std::log1p, std::pow, std::sqrt;
+using std::exp, std::log, std::log1p, std::pow;
 
 double logistic(double x) { return 1 / (1 + std::exp(-x)); }
 
@@ -79,7 +78,7 @@ V model(const Params& P, const V& vg, const V& vd, double phit) {
   const V vi = wi * softplus(vov / wi);
   const V t = c(I::Kv) * vi;
   const V vdsat = kp + t / (one + t / c(I::Ec));
-  const V x = vd / vdsat;
+  const V x = vd / vdsat + V(kKneeFloor);
   const V fi = vi / (vi + c(I::Vq));
   const V q = one + (c(I::Qm) + c(I::Dq) * x * x / (one + x * x)) * fi;
   const V fd = knee(x, q);
