@@ -35,7 +35,7 @@ Ex log1p(const Ex& x) { return log(Ex(1.0) + x); }
 
 double softplus(double x) { return x > 30 ? x + std::log1p(std::exp(-x)) : std::log1p(std::exp(x)); }
 double knee(double x, double q) { return x <= 0 ? 0.0 : std::pow(-std::expm1(-std::pow(x, q)), 1 / q); }
-using std::exp, std::log, std::log1p, std::pow, std::sqrt;
+using std::exp, std::log, std::log1p, std::pow;
 
 double logistic(double x) { return 1 / (1 + std::exp(-x)); }
 
@@ -53,7 +53,7 @@ constexpr Bound kBounds[Params::Count] = {
     {"kappa", Kind::Range, 0.8, 1.3}, {"ln_k", Kind::Free, 0, 0},      {"alpha", Kind::Range, 0.8, 2.6},
     {"th1", Kind::Free, 0, 0},       {"th2", Kind::Free, 0, 0},        {"kv", Kind::Range, 0.02, 3},
     {"ec", Kind::Range, 0.02, 5},    {"qm", Kind::Range, 0, 3},        {"vq", Kind::Range, 0.04, 0.5},
-    {"ki", Kind::Range, 0.6, 4},      {"dq", Kind::Range, -0.5, 3},
+    {"ki", Kind::Range, 1.0, 4},      {"dq", Kind::Range, -0.5, 3},
     {"pd", Kind::Range, 0, 0.3},     {"pvag", Kind::Range, 0, 50},        {"pc", Kind::Range, 0.005, 1},
     {"pcg", Kind::Range, 0, 3},      {"ecl", Kind::Range, 0.02, 3},
     {"vk", Kind::Range, 0, 0.3},     {"mx", Kind::Range, 1.5, 12},     {"a", Kind::Log, 0, 0},
@@ -78,7 +78,7 @@ V model(const Params& P, const V& vg, const V& vd, double phit) {
   const V vi = wi * softplus(vov / wi);
   const V t = c(I::Kv) * vi;
   const V vdsat = kp + t / (one + t / c(I::Ec));
-  const V x = vd / vdsat;
+  const V x = vd / vdsat + V(kKneeFloor);
   const V fi = vi / (vi + c(I::Vq));
   const V q = one + (c(I::Qm) + c(I::Dq) * x * x / (one + x * x)) * fi;
   const V fd = knee(x, q);
