@@ -53,7 +53,7 @@ constexpr Bound kBounds[Params::Count] = {
     {"kappa", Kind::Range, 0.8, 1.3}, {"ln_k", Kind::Free, 0, 0},      {"alpha", Kind::Range, 0.8, 2.6},
     {"th1", Kind::Free, 0, 0},       {"th2", Kind::Free, 0, 0},        {"kv", Kind::Range, 0.02, 3},
     {"ec", Kind::Range, 0.02, 5},    {"qm", Kind::Range, 0, 3},        {"vq", Kind::Range, 0.04, 0.5},
-    {"ki", Kind::Range, 1.0, 4},      {"dq", Kind::Range, -0.5, 3},
+    {"ki", Kind::Range, 0.6, 4},      {"dq", Kind::Range, -0.5, 3},
     {"pd", Kind::Range, 0, 0.3},     {"pvag", Kind::Range, 0, 50},        {"pc", Kind::Range, 0.005, 1},
     {"pcg", Kind::Range, 0, 3},      {"ecl", Kind::Range, 0.02, 3},
     {"vk", Kind::Range, 0, 0.3},     {"mx", Kind::Range, 1.5, 12},     {"a", Kind::Log, 0, 0},
