@@ -67,7 +67,7 @@ device::DeviceFit fit_one(const Env& env, const device::CornerSpec& c, const dev
   f.ex = device::extract(pts, c.vdd, device::i_crit(env.kit, c.name, ds.device, 1), tag);
   std::vector<device::BiasPoint> train, unseen;
   device::split_half(pts, kSeed, train, unseen);
-  f.fit = device::fit(train, c.vdd, model_phit(c), f.ex, tag);
+  f.fit = device::fit(train, c.vdd, model_phit(c), f.ex, tag, {}, &unseen);
   f.train_points = static_cast<int>(train.size());
   if (train_out) *train_out = train;
   return f;

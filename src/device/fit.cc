@@ -323,7 +323,7 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
 }  // namespace
 
 FitResult fit(const std::vector<BiasPoint>& train, double vdd, double phit, const Extracted& ex, const std::string& tag,
-              const FitOptions& opt) {
+              const FitOptions& opt, const std::vector<BiasPoint>* validate) {
   FitResult best;
   double best_err = INFINITY;
   FitResult r;
@@ -340,13 +340,16 @@ FitResult fit(const std::vector<BiasPoint>& train, double vdd, double phit, cons
         }
         if (!ok) continue;
         ++r.converged_starts;
-        const double e = max_err(p, train, phit);
+        // The start kept: the lowest worst error over the training points and, when given, the
+        // other half of the sweep points (model selection on points the start never fitted).
+        double e = max_err(p, train, phit);
+        if (validate) e = std::max(e, max_err(p, *validate, phit));
         if (e < best_err) best_err = e, best.params = p;
       }
   if (r.converged_starts == 0 || !std::isfinite(best_err))
     throw FitError(tag + ": no start of the fit converged within " + std::to_string(opt.max_evals) +
                    " evaluations per stage");
-  best.train_max_err = best_err;
+  best.train_max_err = max_err(best.params, train, phit);
   best.evals = r.evals;
   best.starts = r.starts;
   best.converged_starts = r.converged_starts;

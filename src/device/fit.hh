@@ -76,8 +76,10 @@ struct FitResult {
   int starts = 0, converged_starts = 0;
 };
 
+// Eight seeded starts; the one kept has the lowest worst error over the training points and,
+// when `validate` is given (the other half of the sweep points), over those too.
 FitResult fit(const std::vector<BiasPoint>& train, double vdd, double phit, const Extracted& ex, const std::string& tag,
-              const FitOptions& opt = {});
+              const FitOptions& opt = {}, const std::vector<BiasPoint>* validate = nullptr);
 
 // The fitted model's threshold on other sweeps of the same device: every parameter of `base`
 // kept, Vth alone fitted (L2, then L4..L8 like the last stages of fit()). A shift that is a pure
