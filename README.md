@@ -33,7 +33,7 @@ matplotlib is Debian's `python3-matplotlib` (3.10) for `/usr/bin/python3`; the p
 ## Milestone 1: sweeps, extraction, a fitted model (issue 7)
 
 What a fin does before any cell is built. From a fresh machine, after `make` (or only this
-part: `make m1 figures`, the whole `make` took 2 min 38 s on 6 cores, `make test` under `CI` on 2 cores DURATION_CI):
+part: `make m1 figures`, the whole `make` took 5 min on 5 cores, `.ci/run` on 2 cores under 6 min):
 
     make m1        # sweeps, Ion/Ioff/SwE and their .op check, fit, playback, shift, Celsius plant
     make figures   # matplotlib: run/figures/idvg_<R|L|SL>.png, idvd_<R|L|SL>.png, playback_hist.png
@@ -49,39 +49,39 @@ Ion/Ioff always cover all 36 sweep sets.
 |---|---|---|
 | sweeps | `mural sweep --corner C`, `decks/device_corner.sp`, `decks/device_sweep.ctl` -> `run/device/sweep_<C>.tsv` | nmos and pmos, rvt/lvt/slvt (the kit's R, L and SL cards), one fin, at TT 0.7 V 25 C, FF 0.77 V 0 C and SS 0.63 V 100 C read from the shipped SEQ headers: Id-Vgs at \|Vds\| = 50 mV and = Vdd, Id-Vds at \|Vgs\| = 0, Vdd/4, Vdd/2, 3Vdd/4, Vdd, 5 mV steps ending at Vdd: 6 devices x 3 corners x 2 kinds = 36 sweep sets. One circuit per corner holds all six devices; one worker (one `mural sweep`) loads `bsimcmg.osdi` once and parses that circuit, so the corner's card, once: every curve is a job on the loaded circuit that sets the sources with `alter` and runs one `dc`. Vectors stream into memory through the data callbacks; each job is cached under the hash of its circuit and commands. |
 | extraction | `src/device/fit.hh` | **Threshold:** constant current, \|Vgs\| at \|Id\| = 100 nA x (2 Hfin + Tfin) / L per fin (336 nA), on Id-Vgs at 50 mV (vth_lin) and at Vdd (vth_sat). Why, for a FinFET: the width is quantised and wraps the fin, so the current is normalised by the fin's effective width; a constant current reads the same point of the curve however mobility degradation and series resistance bend its strong-inversion part (which moves a max-gm extrapolation), and a rigid shift of the curve moves it by exactly the shift, which is what the ageing needs. **SS:** regression of \|Vgs\| on log10 \|Id\| over 1e-4..1e-1 of that current at 50 mV. **DIBL:** (vth_lin - vth_sat) / (Vdd - 50 mV). |
-| fit | `mural fit --corner C` -> `run/device/fit_<C>.tsv`, `fitcurve_<C>.tsv`, `src/device/model.hh` | The model: alpha-power drive (K, alpha; Isat = K Veff^alpha over a mobility term) with a Vdsat law (kappa phi_t below threshold, Kv Veff above, bent by velocity saturation), one smooth expression from subthreshold to saturation. Added because the 5 % bound needed them, each named after the BSIM-CMG effect it stands for: DIBL with its onset (BSIM-CMG's DIBL is negligible below ~70 mV), the drain's and gate's effect on SS (CDSCD), mobility degradation (UA/UB form), a knee that sharpens with inversion, output resistance from DIBL (PDIBL/PVAG) and channel-length modulation (PCLM/PCLMG), and GIDL (drain to bulk) on the nMOS whose off-state current shows it; every term is written out in `src/device/model.hh`, and the model is one template evaluated as a double for the fit and written as the ngspice expression for the playback (the two agree to 3e-8). Bounded parameters (a logistic of the stored value) keep each term in its physical range. Eigen's Levenberg-Marquardt (`unsupported/Eigen/NonLinearOptimization`, MINPACK's lmder with a forward-difference Jacobian; Debian's `libeigen3-dev` provides it) on ln(I_model / I_bsim), on a fixed seeded half of every curve's points with \|Vds\| >= 10 mV (seed 20261216), in stages from several starts, then on L4, L6, L8 norms so the worst point is what the last stages push down. A stage that needs more than its evaluation count has not converged; a device none of whose starts converges fails with device, flavour, corner and the sweep deck's id, and no parameters are written for it. |
+| fit | `mural fit --corner C` -> `run/device/fit_<C>.tsv`, `fitcurve_<C>.tsv`, `src/device/model.hh` | The model: alpha-power drive (K, alpha; Isat = K Veff^alpha over a mobility term) with a Vdsat law (kappa phi_t below threshold, Kv Veff above, bent by velocity saturation), one smooth expression from subthreshold to saturation. Added because the 5 % bound needed them, each named after the BSIM-CMG effect it stands for: DIBL with its onset (BSIM-CMG's DIBL is negligible below ~70 mV), the drain's and gate's effect on SS (CDSCD), mobility degradation (UA/UB form), a knee that sharpens with inversion, output resistance from DIBL (PDIBL/PVAG) and channel-length modulation (PCLM/PCLMG), and GIDL (drain to bulk) on the nMOS whose off-state current shows it; every term is written out in `src/device/model.hh`, and the model is one template evaluated as a double for the fit and written as the ngspice expression for the playback (the two agree to 3e-8). Bounded parameters (a logistic of the stored value) keep each term in its physical range. Eigen's Levenberg-Marquardt (`unsupported/Eigen/NonLinearOptimization`, MINPACK's lmder with a forward-difference Jacobian; Debian's `libeigen3-dev` provides it) on ln(I_model / I_bsim), on a fixed seeded half of every curve's points with \|Vds\| >= 10 mV (seed 20261216), in stages from eight seeded starts, then on L4, L6, L8 norms so the worst point is what the last stages push down; the start kept has the lowest worst error over the training half and the other half of the sweep points (model selection on points it never fitted; the playback points stay unseen). A stage that needs more than its evaluation count has not converged; a device none of whose starts converges fails with device, flavour, corner and the sweep deck's id, and no parameters are written for it. |
 | playback | `mural playback --corner C --points N`, `decks/playback.sp` -> `run/device/playback_<C>.tsv` | the sign-off of a model that neither OpenSTA nor Yosys reads: the fitted model written as an ngspice `.func` and a behavioural current source (B) beside the BSIM-CMG device, at N seeded bias points per device over 0..Vdd on \|Vgs\| and 10 mV..Vdd on \|Vds\| (none a sweep point), all solved in one `op`; ngspice evaluates both. Regions around vth_lin: subthreshold below vth - 50 mV, near threshold within +-50 mV, strong inversion above. |
 | Ion/Ioff/SwE | `mural ionoff` -> `run/device/ionoff.tsv`, `ionoff.md`, `decks/ionoff_op.sp` | Ion (\|Vgs\| = \|Vds\| = Vdd) and Ioff (Vgs = 0, \|Vds\| = Vdd) per fin from the sweeps; each checked against a separate netlist with a `.op` per state run by `ngspice -b` (not the sweep template, not the sweep code) within 1 %; orderings SLVT > LVT > R (Ion and Ioff), FF > TT > SS (Ion). |
 | shift | `mural shift --corner TT` -> `run/device/shift_TT.tsv` | (a) 37 mV (not a multiple of the 5 mV step) in series with the pMOS gate, recovered by the extractor and by the refitted model's Vth; (b) the Calimera method against a real change of the device: `phig` (gate work function) of `pmos_rvt` lowered by 37 mV in a copy of the card (`kit::with_card_param`), the shift it causes measured by the extractor, then that shift as a gate source: Id-Vgs at both \|Vds\| compared over strong inversion. |
 | Celsius plant | `mural playback --plant celsius-for-kelvin`, `run/device/plants.tsv` | temperatures carry their unit in their type (`kit::Celsius`, `kit::Kelvin`, `src/kit/temperature.hh`); the model's phi_t = kT/q wants kelvin. The plant passes the corner's Celsius figure as kelvin past the range check (`Kelvin::unchecked`): the playback at TT is then far outside 5 %, and Table V of Rossi et al. recomputed with 105 passed as kelvin is off by -100 % against its 3 % pass mark; both caught by values. |
 
 **Measured** (`make`, this run; `reports/figures.md` has the whole report). Sweeps: one
-worker per corner parsed its circuit once and loaded the OSDI once (42 jobs, 0.40 CPU-s at TT);
-the rerun hit the cache 42 of 42 times with 0 parses and identical results (0.08 CPU-s).
+worker per corner parsed its circuit once and loaded the OSDI once (42 jobs, 0.43 CPU-s at TT);
+the rerun hit the cache 42 of 42 times with 0 parses and identical results (0.05 CPU-s).
 
 Fit parameters per device and corner (extraction from the sweeps; the model's own Vth, SS,
 alpha, K and Kv; the worst training point):
 
 | device | corner | vth_lin (mV) | vth_sat (mV) | SS (mV/dec) | DIBL (mV/V) | model Vth (mV) | model SS (mV/dec) | alpha | K (A/V^alpha) | Kv | train worst |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| nmos_rvt | TT | 301.4 | 284.2 | 60.4 | 26.5 | 318.7 | 59.0 | 1.383 | 0.000106 | 0.449 | 1.35 % |
-| nmos_lvt | TT | 233.2 | 215.8 | 60.6 | 26.7 | 248.9 | 57.7 | 1.346 | 9.98e-05 | 0.433 | 0.84 % |
-| nmos_slvt | TT | 170.9 | 153.4 | 60.7 | 26.8 | 187.2 | 56.7 | 1.437 | 0.000132 | 0.416 | 0.63 % |
-| pmos_rvt | TT | 299.2 | 273.2 | 60.4 | 40.0 | 284.8 | 58.9 | 1.496 | 5.69e-05 | 0.425 | 1.35 % |
-| pmos_lvt | TT | 238.7 | 212.6 | 60.7 | 40.1 | 228.4 | 60.5 | 1.407 | 4.9e-05 | 0.373 | 1.18 % |
-| pmos_slvt | TT | 177.2 | 151.1 | 61.4 | 40.2 | 176.8 | 62.7 | 1.344 | 5.15e-05 | 0.438 | 1.17 % |
-| nmos_rvt | FF | 300.1 | 283.3 | 55.3 | 23.4 | 318.0 | 54.7 | 1.324 | 0.000109 | 0.418 | 2.37 % |
-| nmos_lvt | FF | 232.5 | 215.2 | 55.4 | 23.9 | 252.8 | 53.8 | 1.371 | 0.000143 | 0.45 | 1.33 % |
+| nmos_rvt | TT | 301.4 | 284.2 | 60.4 | 26.5 | 319.7 | 58.7 | 1.423 | 0.000124 | 0.454 | 1.88 % |
+| nmos_lvt | TT | 233.2 | 215.8 | 60.6 | 26.7 | 248.1 | 57.4 | 1.361 | 0.000101 | 0.429 | 1.01 % |
+| nmos_slvt | TT | 170.9 | 153.4 | 60.7 | 26.8 | 188.3 | 56.9 | 1.413 | 0.00013 | 0.436 | 0.66 % |
+| pmos_rvt | TT | 299.2 | 273.2 | 60.4 | 40.0 | 284.6 | 58.6 | 1.554 | 6.72e-05 | 0.426 | 1.37 % |
+| pmos_lvt | TT | 238.7 | 212.6 | 60.7 | 40.1 | 229.4 | 60.3 | 1.363 | 4.2e-05 | 0.391 | 2.02 % |
+| pmos_slvt | TT | 177.2 | 151.1 | 61.4 | 40.2 | 172.6 | 60.8 | 1.423 | 5.61e-05 | 0.437 | 2.51 % |
+| nmos_rvt | FF | 300.1 | 283.3 | 55.3 | 23.4 | 318.0 | 54.7 | 1.322 | 0.000108 | 0.419 | 2.37 % |
+| nmos_lvt | FF | 232.5 | 215.2 | 55.4 | 23.9 | 252.9 | 53.9 | 1.370 | 0.000143 | 0.45 | 1.33 % |
 | nmos_slvt | FF | 170.5 | 153.2 | 55.6 | 24.0 | 192.5 | 53.0 | 1.399 | 0.000167 | 0.464 | 1.33 % |
-| pmos_rvt | FF | 307.1 | 279.3 | 55.3 | 38.5 | 297.2 | 54.1 | 1.410 | 5.33e-05 | 0.325 | 5.15 % |
-| pmos_lvt | FF | 247.2 | 219.1 | 55.3 | 39.0 | 241.5 | 54.2 | 1.447 | 6.89e-05 | 0.353 | 1.43 % |
-| pmos_slvt | FF | 185.9 | 157.7 | 55.8 | 39.2 | 190.3 | 56.3 | 1.403 | 8.47e-05 | 0.44 | 1.42 % |
-| nmos_rvt | SS | 286.9 | 265.1 | 75.7 | 37.5 | 303.9 | 73.0 | 1.308 | 6.06e-05 | 0.423 | 0.96 % |
-| nmos_lvt | SS | 217.5 | 195.9 | 75.9 | 37.3 | 237.4 | 72.8 | 1.330 | 6.95e-05 | 0.407 | 0.71 % |
-| nmos_slvt | SS | 154.6 | 133.0 | 76.4 | 37.1 | 173.5 | 70.4 | 1.397 | 8.93e-05 | 0.409 | 0.41 % |
-| pmos_rvt | SS | 266.5 | 235.1 | 76.5 | 54.1 | 246.3 | 75.8 | 1.424 | 3.57e-05 | 0.47 | 0.75 % |
-| pmos_lvt | SS | 204.5 | 173.6 | 77.4 | 53.3 | 182.3 | 76.0 | 1.371 | 2.81e-05 | 0.375 | 0.85 % |
-| pmos_slvt | SS | 142.2 | 111.5 | 79.2 | 52.9 | 142.6 | 85.5 | 1.242 | 2.77e-05 | 0.449 | 0.86 % |
+| pmos_rvt | FF | 307.1 | 279.3 | 55.3 | 38.5 | 296.8 | 53.9 | 1.442 | 5.85e-05 | 0.324 | 5.15 % |
+| pmos_lvt | FF | 247.2 | 219.1 | 55.3 | 39.0 | 241.7 | 54.2 | 1.435 | 6.65e-05 | 0.354 | 1.71 % |
+| pmos_slvt | FF | 185.9 | 157.7 | 55.8 | 39.2 | 190.3 | 56.3 | 1.403 | 8.48e-05 | 0.441 | 1.42 % |
+| nmos_rvt | SS | 286.9 | 265.1 | 75.7 | 37.5 | 303.3 | 73.1 | 1.310 | 6.1e-05 | 0.418 | 1.01 % |
+| nmos_lvt | SS | 217.5 | 195.9 | 75.9 | 37.3 | 236.3 | 72.0 | 1.353 | 7.62e-05 | 0.417 | 0.41 % |
+| nmos_slvt | SS | 154.6 | 133.0 | 76.4 | 37.1 | 173.4 | 70.3 | 1.401 | 8.99e-05 | 0.409 | 0.41 % |
+| pmos_rvt | SS | 266.5 | 235.1 | 76.5 | 54.1 | 237.3 | 73.4 | 1.540 | 3.92e-05 | 0.371 | 0.79 % |
+| pmos_lvt | SS | 204.5 | 173.6 | 77.4 | 53.3 | 181.8 | 77.1 | 1.287 | 2.14e-05 | 0.346 | 1.15 % |
+| pmos_slvt | SS | 142.2 | 111.5 | 79.2 | 52.9 | 134.1 | 80.9 | 1.351 | 3.38e-05 | 0.436 | 0.96 % |
 
 Playback against BSIM-CMG at 1000 unseen points per device and corner (|error| worst /
 median per region; every one of the 18 within 5 %, the worst FF pmos_slvt at 4.89 % in strong
@@ -89,24 +89,24 @@ inversion):
 
 | device | corner | points | subthreshold worst / median | near threshold worst / median | strong inversion worst / median | all worst |
 |---|---|---|---|---|---|---|
-| nmos_rvt | TT | 1000 | 1.88 / 0.47 % | 1.37 / 0.73 % | 1.09 / 0.35 % | 1.88 % |
-| nmos_lvt | TT | 1000 | 1.81 / 0.40 % | 4.15 / 0.30 % | 1.50 / 0.31 % | 4.15 % |
-| nmos_slvt | TT | 1000 | 0.93 / 0.29 % | 0.95 / 0.22 % | 1.27 / 0.27 % | 1.27 % |
-| pmos_rvt | TT | 1000 | 2.24 / 0.59 % | 2.15 / 0.61 % | 1.58 / 0.56 % | 2.24 % |
-| pmos_lvt | TT | 1000 | 1.32 / 0.51 % | 1.44 / 0.58 % | 1.30 / 0.58 % | 1.44 % |
-| pmos_slvt | TT | 1000 | 1.27 / 0.63 % | 1.94 / 0.44 % | 2.96 / 0.60 % | 2.96 % |
-| nmos_rvt | FF | 1000 | 1.95 / 0.53 % | 1.77 / 0.57 % | 1.64 / 0.45 % | 1.95 % |
-| nmos_lvt | FF | 1000 | 2.16 / 0.45 % | 2.51 / 0.32 % | 1.65 / 0.40 % | 2.51 % |
+| nmos_rvt | TT | 1000 | 1.74 / 0.57 % | 1.59 / 0.97 % | 1.59 / 0.30 % | 1.74 % |
+| nmos_lvt | TT | 1000 | 1.99 / 0.43 % | 3.40 / 0.28 % | 1.14 / 0.30 % | 3.40 % |
+| nmos_slvt | TT | 1000 | 0.70 / 0.29 % | 0.77 / 0.19 % | 1.25 / 0.24 % | 1.25 % |
+| pmos_rvt | TT | 1000 | 2.48 / 0.62 % | 2.78 / 1.01 % | 1.35 / 0.45 % | 2.78 % |
+| pmos_lvt | TT | 1000 | 0.87 / 0.31 % | 1.17 / 0.61 % | 1.53 / 0.53 % | 1.53 % |
+| pmos_slvt | TT | 1000 | 1.47 / 0.81 % | 1.40 / 0.29 % | 2.45 / 0.54 % | 2.45 % |
+| nmos_rvt | FF | 1000 | 1.95 / 0.52 % | 1.78 / 0.57 % | 1.75 / 0.45 % | 1.95 % |
+| nmos_lvt | FF | 1000 | 2.16 / 0.45 % | 2.50 / 0.32 % | 1.65 / 0.40 % | 2.50 % |
 | nmos_slvt | FF | 1000 | 1.34 / 0.40 % | 1.16 / 0.20 % | 2.24 / 0.33 % | 2.24 % |
-| pmos_rvt | FF | 1000 | 3.92 / 0.60 % | 1.53 / 0.45 % | 1.51 / 0.59 % | 3.92 % |
-| pmos_lvt | FF | 1000 | 2.45 / 0.49 % | 2.15 / 0.71 % | 2.47 / 0.67 % | 2.47 % |
-| pmos_slvt | FF | 1000 | 1.30 / 0.74 % | 3.94 / 0.64 % | 4.89 / 0.82 % | 4.89 % |
-| nmos_rvt | SS | 1000 | 2.62 / 0.25 % | 0.82 / 0.26 % | 1.01 / 0.19 % | 2.62 % |
-| nmos_lvt | SS | 1000 | 0.92 / 0.14 % | 2.19 / 0.42 % | 0.98 / 0.13 % | 2.19 % |
-| nmos_slvt | SS | 1000 | 0.39 / 0.12 % | 0.45 / 0.09 % | 0.65 / 0.09 % | 0.65 % |
-| pmos_rvt | SS | 1000 | 2.06 / 0.37 % | 2.24 / 0.67 % | 0.84 / 0.24 % | 2.24 % |
-| pmos_lvt | SS | 1000 | 1.22 / 0.34 % | 0.94 / 0.30 % | 1.07 / 0.34 % | 1.22 % |
-| pmos_slvt | SS | 1000 | 1.33 / 0.67 % | 1.90 / 0.29 % | 1.44 / 0.38 % | 1.90 % |
+| pmos_rvt | FF | 1000 | 3.95 / 0.64 % | 3.06 / 0.45 % | 1.83 / 0.78 % | 3.95 % |
+| pmos_lvt | FF | 1000 | 2.40 / 0.42 % | 2.11 / 0.72 % | 2.67 / 0.64 % | 2.67 % |
+| pmos_slvt | FF | 1000 | 1.30 / 0.75 % | 3.94 / 0.63 % | 4.89 / 0.82 % | 4.89 % |
+| nmos_rvt | SS | 1000 | 1.96 / 0.28 % | 0.78 / 0.22 % | 0.94 / 0.19 % | 1.96 % |
+| nmos_lvt | SS | 1000 | 0.70 / 0.23 % | 0.52 / 0.29 % | 0.38 / 0.11 % | 0.70 % |
+| nmos_slvt | SS | 1000 | 0.40 / 0.12 % | 0.45 / 0.09 % | 0.64 / 0.09 % | 0.64 % |
+| pmos_rvt | SS | 1000 | 1.75 / 0.29 % | 1.89 / 0.82 % | 0.94 / 0.30 % | 1.89 % |
+| pmos_lvt | SS | 1000 | 0.85 / 0.33 % | 1.00 / 0.26 % | 1.32 / 0.37 % | 1.32 % |
+| pmos_slvt | SS | 1000 | 1.26 / 0.34 % | 1.17 / 0.47 % | 1.39 / 0.39 % | 1.39 % |
 
 ![playback error histogram](reports/figures/playback_hist.png)
 
@@ -135,13 +135,13 @@ holds (SLVT > LVT > R for Ion and Ioff at each corner and type, FF > TT > SS for
 | pmos_slvt | SL | p | SS | 0.63 | 100 | 26.06 | 16.03 | 1626 | 0.00474 % | 1.22e-05 % |
 
 Shift recovery (TT, pmos_rvt): (a) 37 mV in series with the gate is recovered as 37.006 mV by
-the extractor (+0.02 %) and as 37.50 mV by the fitted model's Vth (+1.34 %; the fresh fit's
+the extractor (+0.02 %) and as 37.50 mV by the fitted model's Vth (+1.36 %; the fresh fit's
 other parameters kept, Vth refitted on the shifted sweeps); (b) phig 4.8108 -> 4.7738 (the gate work function) in a
 copy of the card moves vth_lin by 37.006 mV, and that shift as a gate source gives the same
 Id-Vgs as the card change within 0.011 % at all 126 strong-inversion points of both |Vds|:
 the Calimera gate-source method is a real threshold shift of the device. Celsius plant: with
-25 passed as kelvin (phi_t 2.15 mV instead of 25.7 mV) the TT playback has 2480 of 6000
-points outside 5 % (worst 461 %); Table V recomputed with 105 as kelvin is off by -99.997 %.
+25 passed as kelvin (phi_t 2.15 mV instead of 25.7 mV) the TT playback has 2731 of 6000
+points outside 5 % (worst 475 %); Table V recomputed with 105 as kelvin is off by -99.997 %.
 
 Figures a student regenerates with `make figures` (committed copies in `reports/figures/`):
 

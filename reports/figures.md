@@ -306,45 +306,45 @@
 | m1-order | pmos_rvt Ion: FF 5.273e-05 > TT 3.106e-05 > SS 1.685e-05 A | met |
 | m1-order | pmos_lvt Ion: FF 6.143e-05 > TT 3.805e-05 > SS 2.171e-05 A | met |
 | m1-order | pmos_slvt Ion: FF 6.822e-05 > TT 4.382e-05 > SS 2.606e-05 A | met |
-| m1-fit | nmos_rvt TT: vth_lin 301.4 mV, SS 60.42 mV/dec, DIBL 26.48 mV/V; model Vth 318.7 mV, SS 59.04 mV/dec, alpha 1.383, K 0.0001063; 485 training points, worst 1.35 % | met |
-| m1-playback | nmos_rvt TT: 1000 unseen points (1000 required), worst 1.88 %; sub 348 pts worst 1.88 % median 0.47 %; near 142 pts worst 1.37 % median 0.726 %; strong 510 pts worst 1.09 % median 0.35 % | met |
-| m1-fit | nmos_lvt TT: vth_lin 233.2 mV, SS 60.57 mV/dec, DIBL 26.73 mV/V; model Vth 248.9 mV, SS 57.71 mV/dec, alpha 1.346, K 9.98e-05; 485 training points, worst 0.8367 % | met |
-| m1-playback | nmos_lvt TT: 1000 unseen points (1000 required), worst 4.15 %; sub 266 pts worst 1.81 % median 0.397 %; near 112 pts worst 4.15 % median 0.304 %; strong 622 pts worst 1.5 % median 0.308 % | met |
-| m1-fit | nmos_slvt TT: vth_lin 170.9 mV, SS 60.73 mV/dec, DIBL 26.8 mV/V; model Vth 187.2 mV, SS 56.71 mV/dec, alpha 1.437, K 0.0001323; 485 training points, worst 0.6275 % | met |
-| m1-playback | nmos_slvt TT: 1000 unseen points (1000 required), worst 1.27 %; sub 178 pts worst 0.932 % median 0.292 %; near 154 pts worst 0.948 % median 0.223 %; strong 668 pts worst 1.27 % median 0.27 % | met |
-| m1-fit | pmos_rvt TT: vth_lin 299.2 mV, SS 60.45 mV/dec, DIBL 40.02 mV/V; model Vth 284.8 mV, SS 58.89 mV/dec, alpha 1.496, K 5.688e-05; 485 training points, worst 1.35 % | met |
-| m1-playback | pmos_rvt TT: 1000 unseen points (1000 required), worst 2.24 %; sub 334 pts worst 2.24 % median 0.593 %; near 160 pts worst 2.15 % median 0.612 %; strong 506 pts worst 1.58 % median 0.555 % | met |
-| m1-fit | pmos_lvt TT: vth_lin 238.7 mV, SS 60.68 mV/dec, DIBL 40.12 mV/V; model Vth 228.4 mV, SS 60.47 mV/dec, alpha 1.407, K 4.899e-05; 485 training points, worst 1.178 % | met |
-| m1-playback | pmos_lvt TT: 1000 unseen points (1000 required), worst 1.44 %; sub 280 pts worst 1.32 % median 0.511 %; near 140 pts worst 1.44 % median 0.578 %; strong 580 pts worst 1.3 % median 0.577 % | met |
-| m1-fit | pmos_slvt TT: vth_lin 177.2 mV, SS 61.39 mV/dec, DIBL 40.18 mV/V; model Vth 176.8 mV, SS 62.67 mV/dec, alpha 1.344, K 5.153e-05; 485 training points, worst 1.169 % | met |
-| m1-playback | pmos_slvt TT: 1000 unseen points (1000 required), worst 2.96 %; sub 173 pts worst 1.27 % median 0.632 %; near 145 pts worst 1.94 % median 0.443 %; strong 682 pts worst 2.96 % median 0.598 % | met |
-| m1-fit | nmos_rvt FF: vth_lin 300.1 mV, SS 55.33 mV/dec, DIBL 23.37 mV/V; model Vth 318 mV, SS 54.66 mV/dec, alpha 1.324, K 0.0001087; 534 training points, worst 2.374 % | met |
-| m1-playback | nmos_rvt FF: 1000 unseen points (1000 required), worst 1.95 %; sub 348 pts worst 1.95 % median 0.532 %; near 134 pts worst 1.77 % median 0.571 %; strong 518 pts worst 1.64 % median 0.455 % | met |
-| m1-fit | nmos_lvt FF: vth_lin 232.5 mV, SS 55.38 mV/dec, DIBL 23.89 mV/V; model Vth 252.8 mV, SS 53.85 mV/dec, alpha 1.371, K 0.0001431; 534 training points, worst 1.332 % | met |
-| m1-playback | nmos_lvt FF: 1000 unseen points (1000 required), worst 2.51 %; sub 226 pts worst 2.16 % median 0.454 %; near 117 pts worst 2.51 % median 0.32 %; strong 657 pts worst 1.65 % median 0.399 % | met |
+| m1-fit | nmos_rvt TT: vth_lin 301.4 mV, SS 60.42 mV/dec, DIBL 26.48 mV/V; model Vth 319.7 mV, SS 58.72 mV/dec, alpha 1.423, K 0.0001243; 485 training points, worst 1.875 % | met |
+| m1-playback | nmos_rvt TT: 1000 unseen points (1000 required), worst 1.74 %; sub 348 pts worst 1.74 % median 0.567 %; near 142 pts worst 1.59 % median 0.966 %; strong 510 pts worst 1.59 % median 0.304 % | met |
+| m1-fit | nmos_lvt TT: vth_lin 233.2 mV, SS 60.57 mV/dec, DIBL 26.73 mV/V; model Vth 248.1 mV, SS 57.44 mV/dec, alpha 1.361, K 0.0001006; 485 training points, worst 1.005 % | met |
+| m1-playback | nmos_lvt TT: 1000 unseen points (1000 required), worst 3.4 %; sub 266 pts worst 1.99 % median 0.433 %; near 112 pts worst 3.4 % median 0.281 %; strong 622 pts worst 1.14 % median 0.3 % | met |
+| m1-fit | nmos_slvt TT: vth_lin 170.9 mV, SS 60.73 mV/dec, DIBL 26.8 mV/V; model Vth 188.3 mV, SS 56.91 mV/dec, alpha 1.413, K 0.0001299; 485 training points, worst 0.6629 % | met |
+| m1-playback | nmos_slvt TT: 1000 unseen points (1000 required), worst 1.25 %; sub 178 pts worst 0.702 % median 0.288 %; near 154 pts worst 0.772 % median 0.194 %; strong 668 pts worst 1.25 % median 0.243 % | met |
+| m1-fit | pmos_rvt TT: vth_lin 299.2 mV, SS 60.45 mV/dec, DIBL 40.02 mV/V; model Vth 284.6 mV, SS 58.62 mV/dec, alpha 1.554, K 6.72e-05; 485 training points, worst 1.366 % | met |
+| m1-playback | pmos_rvt TT: 1000 unseen points (1000 required), worst 2.78 %; sub 334 pts worst 2.48 % median 0.625 %; near 160 pts worst 2.78 % median 1.01 %; strong 506 pts worst 1.35 % median 0.446 % | met |
+| m1-fit | pmos_lvt TT: vth_lin 238.7 mV, SS 60.68 mV/dec, DIBL 40.12 mV/V; model Vth 229.4 mV, SS 60.27 mV/dec, alpha 1.363, K 4.201e-05; 485 training points, worst 2.016 % | met |
+| m1-playback | pmos_lvt TT: 1000 unseen points (1000 required), worst 1.53 %; sub 280 pts worst 0.867 % median 0.307 %; near 140 pts worst 1.17 % median 0.609 %; strong 580 pts worst 1.53 % median 0.528 % | met |
+| m1-fit | pmos_slvt TT: vth_lin 177.2 mV, SS 61.39 mV/dec, DIBL 40.18 mV/V; model Vth 172.6 mV, SS 60.83 mV/dec, alpha 1.423, K 5.611e-05; 485 training points, worst 2.509 % | met |
+| m1-playback | pmos_slvt TT: 1000 unseen points (1000 required), worst 2.45 %; sub 173 pts worst 1.47 % median 0.809 %; near 145 pts worst 1.4 % median 0.287 %; strong 682 pts worst 2.45 % median 0.536 % | met |
+| m1-fit | nmos_rvt FF: vth_lin 300.1 mV, SS 55.33 mV/dec, DIBL 23.37 mV/V; model Vth 318 mV, SS 54.68 mV/dec, alpha 1.322, K 0.000108; 534 training points, worst 2.373 % | met |
+| m1-playback | nmos_rvt FF: 1000 unseen points (1000 required), worst 1.95 %; sub 348 pts worst 1.95 % median 0.515 %; near 134 pts worst 1.78 % median 0.57 %; strong 518 pts worst 1.75 % median 0.454 % | met |
+| m1-fit | nmos_lvt FF: vth_lin 232.5 mV, SS 55.38 mV/dec, DIBL 23.89 mV/V; model Vth 252.9 mV, SS 53.85 mV/dec, alpha 1.37, K 0.000143; 534 training points, worst 1.331 % | met |
+| m1-playback | nmos_lvt FF: 1000 unseen points (1000 required), worst 2.5 %; sub 226 pts worst 2.16 % median 0.454 %; near 117 pts worst 2.5 % median 0.323 %; strong 657 pts worst 1.65 % median 0.399 % | met |
 | m1-fit | nmos_slvt FF: vth_lin 170.5 mV, SS 55.57 mV/dec, DIBL 24.05 mV/V; model Vth 192.5 mV, SS 52.97 mV/dec, alpha 1.399, K 0.0001665; 534 training points, worst 1.331 % | met |
 | m1-playback | nmos_slvt FF: 1000 unseen points (1000 required), worst 2.24 %; sub 160 pts worst 1.34 % median 0.399 %; near 119 pts worst 1.16 % median 0.195 %; strong 721 pts worst 2.24 % median 0.329 % | met |
-| m1-fit | pmos_rvt FF: vth_lin 307.1 mV, SS 55.3 mV/dec, DIBL 38.51 mV/V; model Vth 297.2 mV, SS 54.12 mV/dec, alpha 1.41, K 5.33e-05; 534 training points, worst 5.152 % | met |
-| m1-playback | pmos_rvt FF: 1000 unseen points (1000 required), worst 3.92 %; sub 344 pts worst 3.92 % median 0.598 %; near 119 pts worst 1.53 % median 0.451 %; strong 537 pts worst 1.51 % median 0.589 % | met |
-| m1-fit | pmos_lvt FF: vth_lin 247.2 mV, SS 55.35 mV/dec, DIBL 39 mV/V; model Vth 241.5 mV, SS 54.18 mV/dec, alpha 1.447, K 6.889e-05; 534 training points, worst 1.434 % | met |
-| m1-playback | pmos_lvt FF: 1000 unseen points (1000 required), worst 2.47 %; sub 277 pts worst 2.45 % median 0.489 %; near 118 pts worst 2.15 % median 0.715 %; strong 605 pts worst 2.47 % median 0.674 % | met |
-| m1-fit | pmos_slvt FF: vth_lin 185.9 mV, SS 55.84 mV/dec, DIBL 39.17 mV/V; model Vth 190.3 mV, SS 56.34 mV/dec, alpha 1.403, K 8.475e-05; 534 training points, worst 1.42 % | met |
-| m1-playback | pmos_slvt FF: 1000 unseen points (1000 required), worst 4.89 %; sub 180 pts worst 1.3 % median 0.74 %; near 128 pts worst 3.94 % median 0.635 %; strong 692 pts worst 4.89 % median 0.816 % | met |
-| m1-fit | nmos_rvt SS: vth_lin 286.9 mV, SS 75.72 mV/dec, DIBL 37.5 mV/V; model Vth 303.9 mV, SS 73.01 mV/dec, alpha 1.308, K 6.056e-05; 436 training points, worst 0.9582 % | met |
-| m1-playback | nmos_rvt SS: 1000 unseen points (1000 required), worst 2.62 %; sub 356 pts worst 2.62 % median 0.253 %; near 174 pts worst 0.817 % median 0.256 %; strong 470 pts worst 1.01 % median 0.191 % | met |
-| m1-fit | nmos_lvt SS: vth_lin 217.5 mV, SS 75.95 mV/dec, DIBL 37.29 mV/V; model Vth 237.4 mV, SS 72.82 mV/dec, alpha 1.33, K 6.945e-05; 436 training points, worst 0.7128 % | met |
-| m1-playback | nmos_lvt SS: 1000 unseen points (1000 required), worst 2.19 %; sub 262 pts worst 0.922 % median 0.145 %; near 162 pts worst 2.19 % median 0.424 %; strong 576 pts worst 0.977 % median 0.126 % | met |
-| m1-fit | nmos_slvt SS: vth_lin 154.6 mV, SS 76.36 mV/dec, DIBL 37.14 mV/V; model Vth 173.5 mV, SS 70.38 mV/dec, alpha 1.397, K 8.934e-05; 436 training points, worst 0.4053 % | met |
-| m1-playback | nmos_slvt SS: 1000 unseen points (1000 required), worst 0.652 %; sub 179 pts worst 0.391 % median 0.116 %; near 164 pts worst 0.449 % median 0.0859 %; strong 657 pts worst 0.652 % median 0.0874 % | met |
-| m1-fit | pmos_rvt SS: vth_lin 266.5 mV, SS 76.46 mV/dec, DIBL 54.13 mV/V; model Vth 246.3 mV, SS 75.84 mV/dec, alpha 1.424, K 3.567e-05; 436 training points, worst 0.75 % | met |
-| m1-playback | pmos_rvt SS: 1000 unseen points (1000 required), worst 2.24 %; sub 370 pts worst 2.06 % median 0.369 %; near 137 pts worst 2.24 % median 0.668 %; strong 493 pts worst 0.842 % median 0.236 % | met |
-| m1-fit | pmos_lvt SS: vth_lin 204.5 mV, SS 77.41 mV/dec, DIBL 53.27 mV/V; model Vth 182.3 mV, SS 75.99 mV/dec, alpha 1.371, K 2.81e-05; 436 training points, worst 0.851 % | met |
-| m1-playback | pmos_lvt SS: 1000 unseen points (1000 required), worst 1.22 %; sub 232 pts worst 1.22 % median 0.337 %; near 167 pts worst 0.938 % median 0.295 %; strong 601 pts worst 1.07 % median 0.342 % | met |
-| m1-fit | pmos_slvt SS: vth_lin 142.2 mV, SS 79.18 mV/dec, DIBL 52.95 mV/V; model Vth 142.6 mV, SS 85.54 mV/dec, alpha 1.242, K 2.767e-05; 436 training points, worst 0.8608 % | met |
-| m1-playback | pmos_slvt SS: 1000 unseen points (1000 required), worst 1.9 %; sub 141 pts worst 1.33 % median 0.672 %; near 160 pts worst 1.9 % median 0.286 %; strong 699 pts worst 1.44 % median 0.381 % | met |
-| m1-shift-a | TT pmos_rvt, 37 mV in series with the gate: extractor 37.0062765 mV (0.017 %), fitted model's Vth 37.4961891 mV (1.34 %) | met |
+| m1-fit | pmos_rvt FF: vth_lin 307.1 mV, SS 55.3 mV/dec, DIBL 38.51 mV/V; model Vth 296.8 mV, SS 53.88 mV/dec, alpha 1.442, K 5.853e-05; 534 training points, worst 5.151 % | met |
+| m1-playback | pmos_rvt FF: 1000 unseen points (1000 required), worst 3.95 %; sub 344 pts worst 3.95 % median 0.642 %; near 119 pts worst 3.06 % median 0.446 %; strong 537 pts worst 1.83 % median 0.785 % | met |
+| m1-fit | pmos_lvt FF: vth_lin 247.2 mV, SS 55.35 mV/dec, DIBL 39 mV/V; model Vth 241.7 mV, SS 54.24 mV/dec, alpha 1.435, K 6.655e-05; 534 training points, worst 1.713 % | met |
+| m1-playback | pmos_lvt FF: 1000 unseen points (1000 required), worst 2.67 %; sub 277 pts worst 2.4 % median 0.424 %; near 118 pts worst 2.11 % median 0.722 %; strong 605 pts worst 2.67 % median 0.636 % | met |
+| m1-fit | pmos_slvt FF: vth_lin 185.9 mV, SS 55.84 mV/dec, DIBL 39.17 mV/V; model Vth 190.3 mV, SS 56.34 mV/dec, alpha 1.403, K 8.485e-05; 534 training points, worst 1.421 % | met |
+| m1-playback | pmos_slvt FF: 1000 unseen points (1000 required), worst 4.89 %; sub 180 pts worst 1.3 % median 0.747 %; near 128 pts worst 3.94 % median 0.63 %; strong 692 pts worst 4.89 % median 0.822 % | met |
+| m1-fit | nmos_rvt SS: vth_lin 286.9 mV, SS 75.72 mV/dec, DIBL 37.5 mV/V; model Vth 303.3 mV, SS 73.06 mV/dec, alpha 1.31, K 6.104e-05; 436 training points, worst 1.011 % | met |
+| m1-playback | nmos_rvt SS: 1000 unseen points (1000 required), worst 1.96 %; sub 356 pts worst 1.96 % median 0.278 %; near 174 pts worst 0.776 % median 0.221 %; strong 470 pts worst 0.941 % median 0.194 % | met |
+| m1-fit | nmos_lvt SS: vth_lin 217.5 mV, SS 75.95 mV/dec, DIBL 37.29 mV/V; model Vth 236.3 mV, SS 72 mV/dec, alpha 1.353, K 7.624e-05; 436 training points, worst 0.4125 % | met |
+| m1-playback | nmos_lvt SS: 1000 unseen points (1000 required), worst 0.696 %; sub 262 pts worst 0.696 % median 0.227 %; near 162 pts worst 0.525 % median 0.293 %; strong 576 pts worst 0.382 % median 0.105 % | met |
+| m1-fit | nmos_slvt SS: vth_lin 154.6 mV, SS 76.36 mV/dec, DIBL 37.14 mV/V; model Vth 173.4 mV, SS 70.27 mV/dec, alpha 1.401, K 8.993e-05; 436 training points, worst 0.4114 % | met |
+| m1-playback | nmos_slvt SS: 1000 unseen points (1000 required), worst 0.64 %; sub 179 pts worst 0.402 % median 0.117 %; near 164 pts worst 0.45 % median 0.0872 %; strong 657 pts worst 0.64 % median 0.0855 % | met |
+| m1-fit | pmos_rvt SS: vth_lin 266.5 mV, SS 76.46 mV/dec, DIBL 54.13 mV/V; model Vth 237.3 mV, SS 73.37 mV/dec, alpha 1.54, K 3.919e-05; 436 training points, worst 0.7862 % | met |
+| m1-playback | pmos_rvt SS: 1000 unseen points (1000 required), worst 1.89 %; sub 370 pts worst 1.75 % median 0.288 %; near 137 pts worst 1.89 % median 0.819 %; strong 493 pts worst 0.935 % median 0.304 % | met |
+| m1-fit | pmos_lvt SS: vth_lin 204.5 mV, SS 77.41 mV/dec, DIBL 53.27 mV/V; model Vth 181.8 mV, SS 77.06 mV/dec, alpha 1.287, K 2.136e-05; 436 training points, worst 1.145 % | met |
+| m1-playback | pmos_lvt SS: 1000 unseen points (1000 required), worst 1.32 %; sub 232 pts worst 0.848 % median 0.335 %; near 167 pts worst 0.998 % median 0.261 %; strong 601 pts worst 1.32 % median 0.373 % | met |
+| m1-fit | pmos_slvt SS: vth_lin 142.2 mV, SS 79.18 mV/dec, DIBL 52.95 mV/V; model Vth 134.1 mV, SS 80.95 mV/dec, alpha 1.351, K 3.375e-05; 436 training points, worst 0.9648 % | met |
+| m1-playback | pmos_slvt SS: 1000 unseen points (1000 required), worst 1.39 %; sub 141 pts worst 1.26 % median 0.342 %; near 160 pts worst 1.17 % median 0.474 %; strong 699 pts worst 1.39 % median 0.39 % | met |
+| m1-shift-a | TT pmos_rvt, 37 mV in series with the gate: extractor 37.0062765 mV (0.017 %), fitted model's Vth 37.5042516 mV (1.36 %) | met |
 | m1-shift-b | TT pmos_rvt, phig 4.8108 -> 4.7738 moves vth_lin 37.0062774 mV; that gate source against the card: worst 0.0109 % over 126 strong-inversion points | met |
-| m1-celsius | playback TT with the Celsius figure passed as kelvin: 2480 of 6000 points outside 5 %, worst 461 % (caught) | met |
+| m1-celsius | playback TT with the Celsius figure passed as kelvin: 2731 of 6000 points outside 5 %, worst 475 % (caught) | met |
 | m1-celsius | control: Table V 100 h recomputed at 105 C as kelvin (378.15 K), relative error -0.0144776 against tolerance 0.03 (clean) | met |
 | m1-celsius | celsius-for-kelvin: Table V 100 h recomputed with 105 passed as kelvin, relative error -0.999966 against tolerance 0.03 (caught) | met |
 
