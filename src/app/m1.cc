@@ -13,6 +13,7 @@
 #include "deck/template.hh"
 #include "device/fitfile.hh"
 #include "device/playback.hh"
+#include "device/shift.hh"
 #include "device/sweep.hh"
 #include "measure/waveform.hh"
 #include "spice/cache.hh"
@@ -221,25 +222,10 @@ int cmd_shift(const Options& o) {
     const double dv_fit = fs.fit.params.value(device::Params::Vth) - f0->fit.params.value(device::Params::Vth);
     // (b) a real change of the device in a copy of the card: its gate work function
     const double phig = kit::card_param(c.card, dev, "phig", "corner " + corner);
-    const double phig2 = phig - shift;  // lower phig: a larger |Vth| for the pMOS
-    device::CornerSpec c2 = c;
-    c2.card = kit::with_card_param(c.card, dev, "phig", phig2);
-    const double icrit = device::i_crit(env.kit, corner, dev, 1);
-    auto vth_of = [&](const device::Curve& cv) { return measure::vth_constant_current(cv.vgs, cv.id, icrit); };
-    const auto card_lin = device::idvg(ctx, c2, dev, device::kVdsLin);
-    const auto card_sat = device::idvg(ctx, c2, dev, c.vdd);
-    const double dv_card = vth_of(card_lin) - f0->ex.vth_lin;  // measured, independently of the edit
-    const auto gate_lin = device::idvg(ctx, c, dev, device::kVdsLin, dv_card);
-    const auto gate_sat = device::idvg(ctx, c, dev, c.vdd, dv_card);
-    int npts = 0;
-    double worst = 0;
-    const double vth_card = vth_of(card_lin);
-    for (auto [a, b] : {std::pair{&card_lin, &gate_lin}, std::pair{&card_sat, &gate_sat}})
-      for (size_t i = 0; i < a->vgs.size(); ++i)
-        if (a->vgs[i] > vth_card + device::kRegionHalfWidth) {
-          ++npts;
-          worst = std::max(worst, std::fabs(b->id[i] / a->id[i] - 1));
-        }
+    const auto cg = device::card_vs_gate(ctx, c, dev, "phig", phig - shift,  // lower phig: a larger |Vth|
+                                         device::i_crit(env.kit, corner, dev, 1));
+    const double phig2 = cg.to, dv_card = cg.dv_card, worst = cg.worst;
+    const int npts = cg.points;
     tsv << corner << '\t' << dev << '\t' << num(shift * 1e3) << '\t' << num(f0->ex.vth_lin * 1e3) << '\t'
         << num(fs.ex.vth_lin * 1e3) << '\t' << num(dv_ext * 1e3) << '\t' << num(dv_ext / shift - 1) << '\t'
         << num(f0->fit.params.value(device::Params::Vth) * 1e3) << '\t' << num(fs.fit.params.value(device::Params::Vth) * 1e3)

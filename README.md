@@ -139,7 +139,9 @@ the extractor (+0.02 %) and as 37.50 mV by the fitted model's Vth (+1.36 %; the 
 other parameters kept, Vth refitted on the shifted sweeps); (b) phig 4.8108 -> 4.7738 (the gate work function) in a
 copy of the card moves vth_lin by 37.006 mV, and that shift as a gate source gives the same
 Id-Vgs as the card change within 0.011 % at all 126 strong-inversion points of both |Vds|:
-the Calimera gate-source method is a real threshold shift of the device. Celsius plant: with
+the Calimera gate-source method is a real threshold shift of the device. The check can fail:
+u0 x 0.75 in the card moves vth_lin by 11.1 mV, and that shift as a gate source misses the
+card's Id-Vgs by 16.4 % in strong inversion (`Shift.CardVsGateTellsAThresholdShiftFromAMobilityChange`). Celsius plant: with
 25 passed as kelvin (phi_t 2.15 mV instead of 25.7 mV) the TT playback has 2731 of 6000
 points outside 5 % (worst 475 %); Table V recomputed with 105 as kelvin is off by -99.997 %.
 
