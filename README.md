@@ -33,7 +33,7 @@ matplotlib is Debian's `python3-matplotlib` (3.10) for `/usr/bin/python3`; the p
 ## Milestone 1: sweeps, extraction, a fitted model (issue 7)
 
 What a fin does before any cell is built. From a fresh machine, after `make` (or only this
-part: `make m1 figures`, the whole `make` took 5 min on 5 cores, `.ci/run` on 2 cores under 6 min):
+part: `make m1 figures`, the whole `make` took 5 min on 5 cores, `.ci/run` on 2 cores 412 s):
 
     make m1        # sweeps, Ion/Ioff/SwE and their .op check, fit, playback, shift, Celsius plant
     make figures   # matplotlib: run/figures/idvg_<R|L|SL>.png, idvd_<R|L|SL>.png, playback_hist.png
