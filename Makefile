@@ -55,7 +55,7 @@ build: setup
 $(MURAL):
 	$(MAKE) build
 
-chain: $(RUN)/report.md
+chain: $(RUN)/report.md $(RUN)/sta/pipeline.spef
 
 # ---- Milestone 1: sweeps, extraction and fit, playback, Ion/Ioff, shift, figures ----
 # One worker per corner: it loads the OSDI once and parses the corner's card once.
@@ -133,6 +133,11 @@ LIBS := $(foreach s,$(SCENARIOS),$(RUN)/lib/mural_$(CORNER)_$(s).lib)
 
 $(RUN)/sta/paths.txt: $(LIBS) tests/cases/pipeline.v sta/lifetime.tcl
 	MURAL_WIRE_FF=$(WIRE_FF) tests/signoff/sta_lifetime.sh $(RUN)/lib $(RUN)/sta $(CLOCK_SLEW_PS)
+
+# The lumped wires as SPEF (the same nets and value as the SDC's set_load), read back by
+# tests/signoff/sdf_spef.sh against set_load; OpenSTA writes the SDF there.
+$(RUN)/sta/pipeline.spef: tests/cases/pipeline.v $(MURAL)
+	$(MURAL) spef --netlist tests/cases/pipeline.v --wire-ff $(WIRE_FF) --out $@
 
 $(RUN)/path/path.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
 	$(MURAL) path --run $(RUN) --kit $(KIT) --paths $< --wire-ff $(WIRE_FF)

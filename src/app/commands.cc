@@ -145,6 +145,7 @@ int dispatch(const std::string& cmd, const Options& opt) {
   if (cmd == "char") return cmd_char(opt);
   if (cmd == "merge") return cmd_merge(opt);
   if (cmd == "path") return cmd_path(opt);
+  if (cmd == "spef") return cmd_spef(opt);
   if (cmd == "faults") return cmd_faults(opt);
   if (cmd == "verify") return cmd_verify(opt);
   if (cmd == "accuracy") return cmd_accuracy(opt);

@@ -8,6 +8,8 @@
 //                                               transistor level against OpenSTA; the deck is
 //                                               built from V (tests/cases/pipeline.v) and the
 //                                               set_load nets of S (pipeline.sdc beside --paths)
+//   mural spef   --wire-ff F --out FILE [--netlist V] [--nets 'n1_* n2_*']
+//                                               SPEF of the lumped wires on the set_load nets
 //   mural faults --run DIR                      planted faults, each caught on its arc
 //   mural verify --run DIR --unmet UNMET.md --report FILE
 //   mural accuracy --run DIR --cell C [--points N|all]   fast decks against reference numerics
@@ -29,7 +31,7 @@
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|faults|verify|accuracy|bench|check|sweep|ionoff|fit|playback|shift --run DIR [options]\n");
+    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|spef|faults|verify|accuracy|bench|check|sweep|ionoff|fit|playback|shift --run DIR [options]\n");
     return 2;
   }
   std::map<std::string, std::string> opt;
