@@ -297,6 +297,7 @@ reference must carry the same dVth, or they are not from one run. A miss passes 
 |---|---|---|
 | a | OpenSTA reads every Liberty written (per cell and merged), no error, no warning | clean log |
 | b | Yosys maps `tests/cases/pipeline_rtl.v` with each merged library (`abc -liberty`, no hand techmap); only its cells remain; proved equivalent to `pipeline.v` without `-ignore_miss_func` | clean log |
+| sdf-spef | `mural spef` writes the pipeline's lumped wires (the nets and the value the SDC loads, the path deck's capacitors; 0-ohm resistors to the loads so OpenSTA annotates their pins); `sta/sdf_spef.tcl` reads it instead of `set_load`, writes SDF with `write_sdf`, and a fresh `sta` reads the SDF back: no warning, no unannotated arc, and the r1/CLK -> r2/D and worst reg-to-reg arrivals equal with SPEF, with `set_load` and through the SDF (fresh 161.517 and 164.833 ps). Planted SPEFs (2 fF on n1_2, n2_2 missing, an unknown net) must fail (`signoff_sdf_spef_planted`) | 0.01 ps |
 | c-arc | every (cell, arc, table, scenario) against the independent reference at `CHECK_POINTS` seeded off-grid points (20 in make, 8 in CI), judged per table, never pooled | worst error <= max(5 %, 2 ps) |
 | sense | every (cell, arc, scenario): the output edge the file claims (timing_sense; for rising_edge, that the clock's rising edge moves the output) against the edge the reference run produced | none against |
 | pin | rise/fall capacitance of every input pin, every scenario, against the reference's pin charge; ratio to the shipped value reported | 5 % |
