@@ -1,0 +1,67 @@
+// Search of a setup or hold constraint: the smallest offset at which a flop still passes the
+// pushout criterion. Pure: the simulation is a callback, so the search is unit-tested on
+// analytic pass/fail functions without ngspice.
+//
+// Criterion (the "delay pushout" criterion of commercial characterisers, e.g. Cadence
+// Liberate's and Synopsys SiliconSmart's default for setup/hold: the constraint is the
+// offset at which the clock-to-output delay has grown by a given fraction, 10 % here, over
+// its value at a relaxed offset). Why pushout and not "last offset that captures": near
+// the capture boundary the flop goes metastable and its clock-to-output delay diverges; a
+// constraint at the bare capture boundary would promise a clock-to-output delay that the
+// delay tables (measured with relaxed data) do not cover. 10 % bounds that error.
+//
+// Offset x: setup, the clock's 50 % point minus the data's 50 % point (data first);
+// hold, the data's 50 % point minus the clock's (data moves after the clock). A probe at x
+// passes when the flop captured (its output reached the new rail and settled) with a delay
+// <= (1 + pushout) x the delay at the relaxed offset. Passing is taken to be monotone in x:
+// every x above the constraint passes, every x below fails.
+#pragma once
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace mural::measure {
+
+struct Probe {
+  bool captured = false;  // output reached and settled at its new rail within the window
+  double delay = 0;       // clock 50 % to output 50 %, when captured
+};
+
+struct SearchSpec {
+  double relaxed = 0;      // offset far from the boundary; must capture; its delay is the reference
+  double pushout = 0.10;   // pass: delay <= (1 + pushout) x relaxed delay
+  double start = 0;        // first offset probed after the relaxed one
+  double step = 0;         // first bracketing step (doubles at every further step)
+  double lowest = 0;       // no fail at or above this: the bracket cannot be found
+  double tol = 0;          // the constraint is known to within tol (final bracket width)
+  int max_bracket = 0;     // simulations allowed to bracket (the relaxed one included)
+  int max_refine = 0;      // simulations allowed after bracketing
+};
+
+struct SearchResult {
+  double value = 0;        // smallest passing offset found (the pass end of the final bracket)
+  double fail = 0;         // largest failing offset found; value - fail <= tol
+  double relaxed_delay = 0, target = 0;
+  int bracket_sims = 0, refine_sims = 0;
+  int sims() const { return bracket_sims + refine_sims; }
+  std::vector<double> probed;  // every offset simulated, in order (relaxed first)
+};
+
+// Thrown when the relaxed offset fails, no failing offset is found down to `lowest`
+// within max_bracket simulations, or the bracket is not narrowed to tol within max_refine.
+// The caller adds cell, arc, corner and the deck of the last probe.
+class SearchError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+// Brackets the constraint by stepping from `start` (down while it passes, up while it fails,
+// steps doubling), then narrows the bracket: on g(x) = delay - target (+inf when the flop
+// did not capture), regula falsi (Illinois) when both ends carry a delay, the secant through
+// the two passing probes nearest the boundary when the failing end has none, bisection when
+// neither applies or the bracket did not halve over the last two probes. Every probe keeps
+// tol/2 from the bracket ends, so a good estimate ends the search in one or two probes.
+SearchResult search_constraint(const SearchSpec& spec, const std::function<Probe(double)>& probe);
+
+}  // namespace mural::measure
