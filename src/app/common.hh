@@ -94,5 +94,6 @@ int cmd_playback(const Options& o);
 int cmd_shift(const Options& o);
 int cmd_sweep(const Options& o);   // src/app/sweep.cc
 int cmd_ionoff(const Options& o);
+int cmd_constraint(const Options& o);  // src/app/constraint.cc
 
 }  // namespace mural::app

@@ -21,6 +21,9 @@
 //   mural ionoff --run DIR                      Ion/Ioff/SwE from the sweeps, .op check, orderings
 //   mural fit    --run DIR --corner C [--devices L]   extraction and compact-model fit: DIR/device/fit_<C>.tsv
 //   mural playback --run DIR --corner C [--points N] [--plant celsius-for-kelvin]   the fit as a B source vs BSIM-CMG
+//   mural constraint --run DIR --scenario S --points N|all   setup_rising/hold_rising of the flop,
+//                                               rise and fall, at N points of the shipped constraint
+//                                               index: DIR/constraint/<cell>_TT_<S>.tsv and .report.txt
 //   mural shift  --run DIR --corner C [--devices L] [--shift-mv 37]   gate-series shift (a) and card change (b)
 #include <cstdio>
 #include <exception>
@@ -31,7 +34,7 @@
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|spef|faults|verify|accuracy|bench|check|sweep|ionoff|fit|playback|shift --run DIR [options]\n");
+    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|spef|faults|verify|accuracy|bench|check|sweep|ionoff|fit|playback|shift|constraint --run DIR [options]\n");
     return 2;
   }
   std::map<std::string, std::string> opt;

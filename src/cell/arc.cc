@@ -251,8 +251,11 @@ struct FfState {
   Edge out = Edge::Rise;  // the output edge the clock edge produces from this state
 };
 
-FfState ff_state(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, double d) {
-  const double vdd = ctx.corner.vdd, q = d > 0 ? 0 : vdd;
+// The state: `q` captured by a clock pulse, then data moved to `d` while the clock is low.
+// `purpose`, when not empty, names the state in the deck's comment and the error tags.
+FfState ff_state(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, double q, double d,
+                 const std::string& purpose) {
+  const double vdd = ctx.corner.vdd;
   auto v = circuit_vars(ctx, a, net);
   const double ck_r = 2 * kInitEdge, ck_f = ck_r + 10 * kInitEdge, d_at = ck_f + 10 * kInitEdge;
   const double tstop = d_at + kInitEdge + 2 * kInitQuiet;
@@ -269,7 +272,8 @@ FfState ff_state(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& n
   v["tstop"] = num(tstop);
   v["tmax"] = num(ctx.numerics.tmax_cap);
   const spice::Job init{deck::render_file("ff_init.sp", v), {}};
-  const std::string t = tag(ctx, a, "state set-up " + a.data + "=" + num(d));
+  const std::string t =
+      tag(ctx, a, "state set-up " + a.data + "=" + num(d) + (purpose.empty() ? "" : " stored " + num(q) + " for " + purpose));
   const auto r = run(ctx, init, t);
   const auto& time = r.at("time");
   // Every node voltage at the end, checked quiet over the last kInitQuiet.
@@ -308,7 +312,9 @@ FfState ff_state(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& n
   v.erase("tstop");
   v.erase("tmax");
   v["timing_type"] = a.timing_type;
-  v["state"] = a.data + "=" + num(d) + ", output " + measure::name(s.out) + "s at the clock edge";
+  v["state"] = purpose.empty() ? a.data + "=" + num(d) + ", output " + measure::name(s.out) + "s at the clock edge"
+                               : a.data + "=" + num(d) + ", stored " + num(q) + ", output " + measure::name(s.out) +
+                                     "s when the new value is captured, for " + purpose;
   v["ic"] = ic;
   s.circuit = deck::render_file("ff_arc.sp", v);
   return s;
@@ -351,7 +357,7 @@ std::vector<Measured> simulate_ff(const Context& ctx, const ArcSpec& a, const ki
   for (size_t i = 0; i < pts.size(); ++i) out[i].p = pts[i];
   std::vector<Edge> seen;
   for (double d : {vdd, 0.0}) {  // one circuit per state, all its jobs together
-    const FfState s = ff_state(ctx, a, net, d);
+    const FfState s = ff_state(ctx, a, net, d > 0 ? 0 : vdd, d, "");
     seen.push_back(s.out);
     for (size_t i = 0; i < pts.size(); ++i) {
       const std::string t = tag(ctx, a, point_tag(pts[i]) + " " + a.data + "=" + num(d));
@@ -369,6 +375,19 @@ std::vector<Measured> simulate_ff(const Context& ctx, const ArcSpec& a, const ki
 }
 
 }  // namespace
+
+double input_ramp(const Context& ctx, Edge e, double slew) { return ramp_of(ctx, e, slew); }
+double step_cap(const Context& ctx, double ramp) { return tmax_for(ctx, ramp); }
+
+FfCircuit ff_circuit(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, double q, double d,
+                     const std::string& purpose) {
+  const FfState s = ff_state(ctx, a, net, q, d, purpose);
+  return {q, d, s.circuit, s.out};
+}
+
+std::string pulse_alter(const std::string& source, double v1, double v2, double td, double ramp) {
+  return edge(source, v1, v2, td, ramp).alter();
+}
 
 Edge ArcSpec::output_edge(Edge in) const {
   if (timing_sense == "positive_unate") return in;

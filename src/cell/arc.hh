@@ -95,4 +95,22 @@ struct Context {
 std::vector<Measured> simulate_all(const Context& ctx, const ArcSpec& arc, const kit::CellNetlist& net,
                                    const std::vector<Point>& pts, bool pins);
 
+// Pieces of the flop decks that the constraint search (cell/constraint.hh) shares.
+// Full-swing length of a linear input ramp whose slew thresholds are `slew` apart (derated).
+double input_ramp(const Context& ctx, Edge e, double slew);
+// Maximum time step of a transient whose fastest ramp is `ramp`.
+double step_cap(const Context& ctx, double ramp);
+// A flop circuit (decks/ff_arc.sp) held by .ic in the state that decks/ff_init.sp settles:
+// `q` captured by a clock pulse, then data moved to `d` with the clock low. `out` is the
+// edge of the output when the opposite of q is captured. `purpose` names it in comments.
+struct FfCircuit {
+  double q = 0, d = 0;
+  std::string circuit;
+  Edge out = Edge::Rise;
+};
+FfCircuit ff_circuit(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, double q, double d,
+                     const std::string& purpose);
+// `alter` line of a PULSE source making one edge v1 -> v2 at td over ramp.
+std::string pulse_alter(const std::string& source, double v1, double v2, double td, double ramp);
+
 }  // namespace mural::cell

@@ -1,0 +1,156 @@
+#include "cell/constraint.hh"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+#include "deck/template.hh"
+
+namespace mural::cell {
+namespace {
+
+using deck::num;
+
+// As the edge jobs of cell/arc.cc: settle band, lead before the first ramp, charge window
+// after the last, print step, window of a probe with no target yet.
+constexpr double kSettle = 0.02, kLead = 10e-12, kChargeWindow = 20e-12, kTstep = 0.1e-12, kWindow = 5e-9;
+// Search: first probe at offset 0, first step 16 ps (the kit's constraints are within
+// +-50 ps), down to -relaxed at most; 0.1 ps; at most 8 simulations to bracket (relaxed one
+// included) and 16 after.
+constexpr double kStart = 0, kStep = 16e-12, kTol = 0.1e-12;
+constexpr int kMaxBracket = 8, kMaxRefine = 16;
+
+// Fraction of a linear ramp elapsed at the input threshold of its edge.
+double th_frac(const Corner& c, Edge e) { return e == Edge::Rise ? c.in_th[0] : 1 - c.in_th[1]; }
+
+struct Timing {
+  double t_d0 = 0, t_c0 = 0, t_c50 = 0, rd = 0, rc = 0;
+};
+
+// Ramp starts of data and clock for an offset; the first ramp starts at kLead.
+Timing timing(const Context& ctx, ConstraintKind k, Edge data, const ConstraintPoint& p, double offset) {
+  const Corner& c = ctx.corner;
+  Timing t;
+  t.rd = input_ramp(ctx, data, p.constrained);
+  t.rc = input_ramp(ctx, Edge::Rise, p.related);
+  const double c50 = 0, d50 = k == ConstraintKind::Setup ? c50 - offset : c50 + offset;
+  double c0 = c50 - t.rc * th_frac(c, Edge::Rise), d0 = d50 - t.rd * th_frac(c, data);
+  const double shift = kLead - std::min(c0, d0);
+  t.t_c0 = c0 + shift;
+  t.t_d0 = d0 + shift;
+  t.t_c50 = c50 + shift;
+  return t;
+}
+
+std::string point_tag(ConstraintKind k, Edge data, const ConstraintPoint& p) {
+  std::ostringstream o;
+  o << name(k) << " data " << measure::name(data) << " data slew " << p.constrained * 1e12 << "ps clock slew "
+    << p.related * 1e12 << "ps";
+  return o.str();
+}
+
+}  // namespace
+
+measure::SearchSpec constraint_spec(const Context& ctx, ConstraintKind kind, Edge data, const ConstraintPoint& p) {
+  const Corner& c = ctx.corner;
+  const double rd = input_ramp(ctx, data, p.constrained), rc = input_ramp(ctx, Edge::Rise, p.related);
+  measure::SearchSpec s;
+  // Setup: data's ramp ends kRelaxedGap before the clock's starts; hold: starts after it ends.
+  s.relaxed = kind == ConstraintKind::Setup
+                  ? rd * (1 - th_frac(c, data)) + kRelaxedGap + rc * th_frac(c, Edge::Rise)
+                  : rc * (1 - th_frac(c, Edge::Rise)) + kRelaxedGap + rd * th_frac(c, data);
+  s.pushout = 0.10;
+  s.start = kStart;
+  s.step = kStep;
+  s.lowest = -s.relaxed;
+  s.tol = kTol;
+  s.max_bracket = kMaxBracket;
+  s.max_refine = kMaxRefine;
+  return s;
+}
+
+std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
+                                                 ConstraintKind kind, Edge data,
+                                                 const std::vector<ConstraintPoint>& pts, double load) {
+  const Corner& c = ctx.corner;
+  const double vdd = c.vdd;
+  const double d0 = data == Edge::Rise ? 0 : vdd, d1 = vdd - d0;
+  // Setup: stored = D's first level, D moves, the clock captures the new level.
+  // Hold: stored = the level D moves to; the clock captures D's first level, then D moves.
+  const double q = kind == ConstraintKind::Setup ? d0 : d1;
+  const std::string purpose = std::string(name(kind)) + " " + measure::name(data) + "_constraint";
+  const FfCircuit ff = ff_circuit(ctx, a, net, q, d0, purpose);
+  const Edge out = ff.out;
+  const std::string base = "cell " + a.cell + " arc " + a.data + " vs " + a.related + " (" + name(kind) +
+                           "_rising) corner " + c.name + " scenario " + ctx.scenario + " ";
+
+  std::vector<ConstraintValue> res;
+  for (auto& p : pts) {
+    const std::string t = base + point_tag(kind, data, p);
+    spice::Job last;
+    double window = kWindow;  // until the relaxed probe gives the target
+    auto probe = [&](double offset) {
+      const Timing tm = timing(ctx, kind, data, p, offset);
+      const double t_from = std::max(tm.t_c0 + tm.rc, tm.t_d0 + tm.rd) + kChargeWindow;
+      const double tstop = std::max(t_from + kChargeWindow, tm.t_c50 + window);
+      deck::Vars v{{"load", num(load)},
+                   {"sources", pulse_alter("v" + a.data, d0, d1, tm.t_d0, tm.rd) + "\n" +
+                                   pulse_alter("v" + a.related, 0, vdd, tm.t_c0, tm.rc)},
+                   {"settle_pct", num(kSettle * 100)},
+                   {"t_settle_from", num(t_from)},
+                   {"output", a.output},
+                   {"cmp", out == Edge::Rise ? ">" : "<"},
+                   {"settle_level", num(out == Edge::Rise ? (1 - kSettle) * vdd : kSettle * vdd)},
+                   {"tstep", num(kTstep)},
+                   {"tstop", num(tstop)},
+                   {"tmax", num(step_cap(ctx, std::min(tm.rd, tm.rc)))}};
+      last = spice::Job{ff.circuit, deck::control_lines(deck::render_file("constraint.ctl", v))};
+      const std::string pt = t + " offset " + num(offset * 1e12) + "ps";
+      if (ctx.record) ctx.record->push_back(last);
+      const auto r = spice::run_cached(last, pt, ctx.cache, ctx.fail_dir);
+      measure::Probe pr;
+      try {
+        const auto& time = r.at("time");
+        const auto& vck = r.at("v(" + a.related + ")");
+        const auto& vo = r.at("v(" + a.output + ")");
+        const double first = std::min(tm.t_c0, tm.t_d0);
+        const double start = measure::at(time, vo, first);
+        if (std::fabs(start - (out == Edge::Rise ? 0 : vdd)) > kSettle * vdd)
+          throw measure::MeasureError("output was at " + num(start) + " V, not at its rail, before the edges");
+        // The output may not move before the clock's ramp begins (nothing is captured then).
+        const double at_clock = measure::at(time, vo, tm.t_c0);
+        if (std::fabs(at_clock - start) > kSettle * vdd)
+          throw measure::MeasureError("output moved to " + num(at_clock) + " V before the clock edge");
+        if (r.stopped) {
+          const double tin = measure::cross(time, vck, c.in_th[0] * vdd, Edge::Rise, tm.t_c0);
+          const double tout = measure::cross(time, vo, c.out_th[idx(out)] * vdd, out, tm.t_c0);
+          pr.captured = true;
+          pr.delay = tout - tin;
+        }
+      } catch (const measure::MeasureError& e) {
+        throw spice::SimError(spice::keep_failed(
+            last, ctx.fail_dir,
+            pt + ": " + e.what() + " [deck " + spice::job_key(last, spice::Session::instance().identity()) + "]"));
+      }
+      return pr;
+    };
+    ConstraintValue cv{p, kind, data, {}};
+    try {
+      const auto spec = constraint_spec(ctx, kind, data, p);
+      // After the relaxed probe, a probe's window is kFailWindow x the target.
+      cv.search = measure::search_constraint(spec, [&](double x) {
+        const auto pr = probe(x);
+        if (window == kWindow && x == spec.relaxed && pr.captured) window = kFailWindow * (1 + spec.pushout) * pr.delay;
+        return pr;
+      });
+    } catch (const measure::SearchError& e) {
+      throw spice::SimError(spice::keep_failed(
+          last, ctx.fail_dir,
+          t + ": " + e.what() + " [deck " + spice::job_key(last, spice::Session::instance().identity()) + "]"));
+    }
+    res.push_back(cv);
+  }
+  return res;
+}
+
+}  // namespace mural::cell

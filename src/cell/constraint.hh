@@ -1,0 +1,55 @@
+// Setup and hold constraints of a rising-edge flop, by the pushout criterion of
+// measure/constraint_search.hh (10 % CLK->output pushout over a relaxed offset).
+//
+//  setup, data rising (rise_constraint): D=0 stored 0; D rises, CLK rises `offset` later
+//    (50 % to 50 %); the flop must capture 1 (QN falls) with delay <= 1.1 x relaxed.
+//  setup, data falling (fall_constraint): D=1 stored 1; D falls, then CLK; QN must rise.
+//  hold, data rising (rise_constraint): D=0 stored 1; CLK rises, D rises `offset` after
+//    it; the flop must keep the 0 it captured at the clock (QN rises, settles, in time).
+//  hold, data falling (fall_constraint): D=1 stored 0; CLK rises, D falls after it; QN falls.
+//
+// Relaxed offset: the data ramp ends kRelaxedGap (300 ps) before the clock ramp starts
+// (setup), or starts kRelaxedGap after the clock ramp ends (hold); its CLK->output delay is
+// the reference. Every probe is one transient on a circuit parsed once per (cell, scenario,
+// kind, data edge): ff_init.sp settles the state, ff_arc.sp holds it by .ic, and
+// decks/constraint.ctl alters the load and both sources per probe.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "cell/arc.hh"
+#include "measure/constraint_search.hh"
+
+namespace mural::cell {
+
+enum class ConstraintKind { Setup, Hold };
+inline const char* name(ConstraintKind k) { return k == ConstraintKind::Setup ? "setup" : "hold"; }
+
+constexpr double kRelaxedGap = 300e-12;
+// A probe that has not captured and settled kFailWindow x target after the clock's 50 %
+// point fails (target = 1.1 x relaxed delay); the relaxed probe itself gets the edge jobs'
+// 5 ns window.
+constexpr double kFailWindow = 2.0;
+
+struct ConstraintPoint {
+  double constrained = 0;  // s, data (D) transition: index_1 of the shipped constraint table
+  double related = 0;      // s, clock transition: index_2
+};
+
+struct ConstraintValue {
+  ConstraintPoint p;
+  ConstraintKind kind = ConstraintKind::Setup;
+  Edge data = Edge::Rise;
+  measure::SearchResult search;  // value, fail, relaxed delay, simulations
+};
+
+// The search's settings for one point (shared with the tests).
+measure::SearchSpec constraint_spec(const Context& ctx, ConstraintKind kind, Edge data, const ConstraintPoint& p);
+
+// Every point of one kind and data edge, on one circuit; `load` on the output. Throws
+// spice::SimError naming cell, arc, corner, scenario, point and the deck of the last probe.
+std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
+                                                 ConstraintKind kind, Edge data,
+                                                 const std::vector<ConstraintPoint>& pts, double load);
+
+}  // namespace mural::cell
