@@ -60,7 +60,7 @@ int cmd_constraint(const Options& o) {
   const std::clock_t clk0 = std::clock();
   std::ostringstream tsv;
   tsv << "point\tconstrained_slew_ps\trelated_slew_ps\tkind\tedge\tvalue_ps\tsimulations\tbracket_sims\trefine_sims"
-         "\tfail_ps\trelaxed_offset_ps\trelaxed_delay_ps\tshipped_ps\n";
+         "\tfail_ps\trelaxed_offset_ps\trelaxed_delay_ps\tshipped_ps\tprobed_ps\n";
   int sims = 0, refine = 0, searches = 0;
   for (auto k : kinds)
     for (auto e : cell::kEdges) {
@@ -72,7 +72,9 @@ int cmd_constraint(const Options& o) {
             << measure::name(e) << '\t' << v.search.value * 1e12 << '\t' << v.search.sims() << '\t'
             << v.search.bracket_sims << '\t' << v.search.refine_sims << '\t' << v.search.fail * 1e12 << '\t'
             << v.search.probed.front() * 1e12 << '\t' << v.search.relaxed_delay * 1e12 << '\t'
-            << st.lookup(v.p.constrained, v.p.related) * 1e12 << '\n';
+            << st.lookup(v.p.constrained, v.p.related) * 1e12 << '\t';
+        for (size_t j = 0; j < v.search.probed.size(); ++j) tsv << (j ? "," : "") << v.search.probed[j] * 1e12;
+        tsv << '\n';
         sims += v.search.sims();
         refine += v.search.refine_sims;
         ++searches;

@@ -9,6 +9,7 @@ namespace mural::measure {
 namespace {
 
 constexpr double kInf = std::numeric_limits<double>::infinity();
+constexpr double kMargin = 0.95;
 
 struct Sample {
   double x = 0, g = 0;  // g = delay - target, +inf when the flop did not capture
@@ -106,8 +107,14 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
         if (slope < 0) x = std::max(a.x - a.g / slope, 0.5 * (lo.x + hi.x));
       }
     }
-    if (!std::isfinite(x)) x = 0.5 * (lo.x + hi.x);
-    x = std::clamp(x, lo.x + 0.5 * sp.tol, hi.x - 0.5 * sp.tol);
+    // Keep kMargin x tol from both ends: an estimate next to an end then either closes the
+    // bracket (the probe lands on the end's other side) or moves that end by almost tol,
+    // instead of creeping toward the root from one side.
+    const double m = kMargin * sp.tol;
+    if (!std::isfinite(x) || hi.x - lo.x < 2 * m)
+      x = 0.5 * (lo.x + hi.x);
+    else
+      x = std::clamp(x, lo.x + m, hi.x - m);
     const double g = sim(x, false);
     if (g <= 0) {
       hi = {x, g};

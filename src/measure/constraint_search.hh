@@ -61,7 +61,8 @@ class SearchError : public std::runtime_error {
 // did not capture), regula falsi (Illinois) when both ends carry a delay, the secant through
 // the two passing probes nearest the boundary when the failing end has none, bisection when
 // neither applies or the bracket did not halve over the last two probes. Every probe keeps
-// tol/2 from the bracket ends, so a good estimate ends the search in one or two probes.
+// 0.95 tol from the bracket ends (the middle when the bracket is narrower than 1.9 tol), so
+// a good estimate ends the search in one or two probes.
 SearchResult search_constraint(const SearchSpec& spec, const std::function<Probe(double)>& probe);
 
 }  // namespace mural::measure
