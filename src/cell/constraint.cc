@@ -69,84 +69,97 @@ measure::SearchSpec constraint_spec(const Context& ctx, ConstraintKind kind, Edg
   return s;
 }
 
-std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
-                                                 ConstraintKind kind, Edge data,
-                                                 const std::vector<ConstraintPoint>& pts, double load) {
-  const Corner& c = ctx.corner;
-  const double vdd = c.vdd;
+FfCircuit constraint_circuit(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, ConstraintKind kind,
+                             Edge data) {
+  const double vdd = ctx.corner.vdd;
   const double d0 = data == Edge::Rise ? 0 : vdd, d1 = vdd - d0;
   // Setup: stored = D's first level, D moves, the clock captures the new level.
   // Hold: stored = the level D moves to; the clock captures D's first level, then D moves.
   const double q = kind == ConstraintKind::Setup ? d0 : d1;
   const std::string purpose = std::string(name(kind)) + " " + measure::name(data) + "_constraint";
-  const FfCircuit ff = ff_circuit(ctx, a, net, q, d0, purpose);
-  const Edge out = ff.out;
-  const std::string base = "cell " + a.cell + " arc " + a.data + " vs " + a.related + " (" + name(kind) +
-                           "_rising) corner " + c.name + " scenario " + ctx.scenario + " ";
+  return ff_circuit(ctx, a, net, q, d0, purpose);
+}
 
+std::string constraint_tag(const Context& ctx, const ArcSpec& a, ConstraintKind kind, Edge data,
+                           const ConstraintPoint& p) {
+  return "cell " + a.cell + " arc " + a.data + " vs " + a.related + " (" + name(kind) + "_rising) corner " +
+         ctx.corner.name + " scenario " + ctx.scenario + " " + point_tag(kind, data, p);
+}
+
+measure::Probe probe_constraint(const Context& ctx, const ArcSpec& a, const FfCircuit& ff, ConstraintKind kind,
+                                Edge data, const ConstraintPoint& p, double load, double offset, double window,
+                                spice::Job* last) {
+  const Corner& c = ctx.corner;
+  const double vdd = c.vdd;
+  const double d0 = ff.d, d1 = vdd - d0;
+  const Edge out = ff.out;
+  const Timing tm = timing(ctx, kind, data, p, offset);
+  const double t_from = std::max(tm.t_c0 + tm.rc, tm.t_d0 + tm.rd) + kChargeWindow;
+  const double tstop = std::max(t_from + kChargeWindow, tm.t_c50 + window);
+  deck::Vars v{{"load", num(load)},
+               {"sources", pulse_alter("v" + a.data, d0, d1, tm.t_d0, tm.rd) + "\n" +
+                               pulse_alter("v" + a.related, 0, vdd, tm.t_c0, tm.rc)},
+               {"settle_pct", num(kSettle * 100)},
+               {"t_settle_from", num(t_from)},
+               {"output", a.output},
+               {"cmp", out == Edge::Rise ? ">" : "<"},
+               {"settle_level", num(out == Edge::Rise ? (1 - kSettle) * vdd : kSettle * vdd)},
+               {"tstep", num(kTstep)},
+               {"tstop", num(tstop)},
+               {"tmax", num(step_cap(ctx, std::min(tm.rd, tm.rc)))}};
+  const spice::Job job{ff.circuit, deck::control_lines(deck::render_file("constraint.ctl", v))};
+  if (last) *last = job;
+  const std::string pt = constraint_tag(ctx, a, kind, data, p) + " offset " + num(offset * 1e12) + "ps";
+  if (ctx.record) ctx.record->push_back(job);
+  const auto r = spice::run_cached(job, pt, ctx.cache, ctx.fail_dir);
+  measure::Probe pr;
+  try {
+    const auto& time = r.at("time");
+    const auto& vck = r.at("v(" + a.related + ")");
+    const auto& vo = r.at("v(" + a.output + ")");
+    const double first = std::min(tm.t_c0, tm.t_d0);
+    const double start = measure::at(time, vo, first);
+    if (std::fabs(start - (out == Edge::Rise ? 0 : vdd)) > kSettle * vdd)
+      throw measure::MeasureError("output was at " + num(start) + " V, not at its rail, before the edges");
+    // The output may not move before the clock's ramp begins (nothing is captured then).
+    const double at_clock = measure::at(time, vo, tm.t_c0);
+    if (std::fabs(at_clock - start) > kSettle * vdd)
+      throw measure::MeasureError("output moved to " + num(at_clock) + " V before the clock edge");
+    if (r.stopped) {
+      const double tin = measure::cross(time, vck, c.in_th[0] * vdd, Edge::Rise, tm.t_c0);
+      const double tout = measure::cross(time, vo, c.out_th[idx(out)] * vdd, out, tm.t_c0);
+      pr.captured = true;
+      pr.delay = tout - tin;
+    }
+  } catch (const measure::MeasureError& e) {
+    throw spice::SimError(spice::keep_failed(
+        job, ctx.fail_dir,
+        pt + ": " + e.what() + " [deck " + spice::job_key(job, spice::Session::instance().identity()) + "]"));
+  }
+  return pr;
+}
+
+std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
+                                                 ConstraintKind kind, Edge data,
+                                                 const std::vector<ConstraintPoint>& pts, double load) {
+  const FfCircuit ff = constraint_circuit(ctx, a, net, kind, data);
   std::vector<ConstraintValue> res;
   for (auto& p : pts) {
-    const std::string t = base + point_tag(kind, data, p);
     spice::Job last;
     double window = kWindow;  // until the relaxed probe gives the target
-    auto probe = [&](double offset) {
-      const Timing tm = timing(ctx, kind, data, p, offset);
-      const double t_from = std::max(tm.t_c0 + tm.rc, tm.t_d0 + tm.rd) + kChargeWindow;
-      const double tstop = std::max(t_from + kChargeWindow, tm.t_c50 + window);
-      deck::Vars v{{"load", num(load)},
-                   {"sources", pulse_alter("v" + a.data, d0, d1, tm.t_d0, tm.rd) + "\n" +
-                                   pulse_alter("v" + a.related, 0, vdd, tm.t_c0, tm.rc)},
-                   {"settle_pct", num(kSettle * 100)},
-                   {"t_settle_from", num(t_from)},
-                   {"output", a.output},
-                   {"cmp", out == Edge::Rise ? ">" : "<"},
-                   {"settle_level", num(out == Edge::Rise ? (1 - kSettle) * vdd : kSettle * vdd)},
-                   {"tstep", num(kTstep)},
-                   {"tstop", num(tstop)},
-                   {"tmax", num(step_cap(ctx, std::min(tm.rd, tm.rc)))}};
-      last = spice::Job{ff.circuit, deck::control_lines(deck::render_file("constraint.ctl", v))};
-      const std::string pt = t + " offset " + num(offset * 1e12) + "ps";
-      if (ctx.record) ctx.record->push_back(last);
-      const auto r = spice::run_cached(last, pt, ctx.cache, ctx.fail_dir);
-      measure::Probe pr;
-      try {
-        const auto& time = r.at("time");
-        const auto& vck = r.at("v(" + a.related + ")");
-        const auto& vo = r.at("v(" + a.output + ")");
-        const double first = std::min(tm.t_c0, tm.t_d0);
-        const double start = measure::at(time, vo, first);
-        if (std::fabs(start - (out == Edge::Rise ? 0 : vdd)) > kSettle * vdd)
-          throw measure::MeasureError("output was at " + num(start) + " V, not at its rail, before the edges");
-        // The output may not move before the clock's ramp begins (nothing is captured then).
-        const double at_clock = measure::at(time, vo, tm.t_c0);
-        if (std::fabs(at_clock - start) > kSettle * vdd)
-          throw measure::MeasureError("output moved to " + num(at_clock) + " V before the clock edge");
-        if (r.stopped) {
-          const double tin = measure::cross(time, vck, c.in_th[0] * vdd, Edge::Rise, tm.t_c0);
-          const double tout = measure::cross(time, vo, c.out_th[idx(out)] * vdd, out, tm.t_c0);
-          pr.captured = true;
-          pr.delay = tout - tin;
-        }
-      } catch (const measure::MeasureError& e) {
-        throw spice::SimError(spice::keep_failed(
-            last, ctx.fail_dir,
-            pt + ": " + e.what() + " [deck " + spice::job_key(last, spice::Session::instance().identity()) + "]"));
-      }
-      return pr;
-    };
     ConstraintValue cv{p, kind, data, {}};
     try {
       const auto spec = constraint_spec(ctx, kind, data, p);
       // After the relaxed probe, a probe's window is kFailWindow x the target.
       cv.search = measure::search_constraint(spec, [&](double x) {
-        const auto pr = probe(x);
+        const auto pr = probe_constraint(ctx, a, ff, kind, data, p, load, x, window, &last);
         if (window == kWindow && x == spec.relaxed && pr.captured) window = kFailWindow * (1 + spec.pushout) * pr.delay;
         return pr;
       });
     } catch (const measure::SearchError& e) {
-      throw spice::SimError(spice::keep_failed(
-          last, ctx.fail_dir,
-          t + ": " + e.what() + " [deck " + spice::job_key(last, spice::Session::instance().identity()) + "]"));
+      throw spice::SimError(spice::keep_failed(last, ctx.fail_dir,
+                                               constraint_tag(ctx, a, kind, data, p) + ": " + e.what() + " [deck " +
+                                                   spice::job_key(last, spice::Session::instance().identity()) + "]"));
     }
     res.push_back(cv);
   }

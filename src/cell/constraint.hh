@@ -46,6 +46,17 @@ struct ConstraintValue {
 // The search's settings for one point (shared with the tests).
 measure::SearchSpec constraint_spec(const Context& ctx, ConstraintKind kind, Edge data, const ConstraintPoint& p);
 
+// The circuit of one kind and data edge (state set by decks/ff_init.sp, held by .ic).
+FfCircuit constraint_circuit(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, ConstraintKind kind,
+                             Edge data);
+// "cell C arc D vs CLK (setup_rising) corner TT scenario S setup data rise data slew ..."
+std::string constraint_tag(const Context& ctx, const ArcSpec& a, ConstraintKind kind, Edge data,
+                           const ConstraintPoint& p);
+// One probe (one transient) at `offset`: captured and settled before tstop = clock 50 % +
+// `window`, and the CLK->output delay. `last`, when given, receives the job run.
+measure::Probe probe_constraint(const Context& ctx, const ArcSpec& a, const FfCircuit& ff, ConstraintKind kind,
+                                Edge data, const ConstraintPoint& p, double load, double offset, double window,
+                                spice::Job* last = nullptr);
 // Every point of one kind and data edge, on one circuit; `load` on the output. Throws
 // spice::SimError naming cell, arc, corner, scenario, point and the deck of the last probe.
 std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
