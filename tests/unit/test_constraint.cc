@@ -65,4 +65,16 @@ TEST(Constraint, SetupRiseAtOnePointConvergesWithinTheCaps) {
   EXPECT_LT(s.value, 60e-12);
   EXPECT_GT(s.relaxed_delay, 10e-12);
   EXPECT_LT(s.relaxed_delay, 100e-12);
+  // The bracket re-probed, and 5 ps beyond each end: passes above, fails below.
+  const auto circ = cell::constraint_circuit(ctx, ff.arcs.at(0), k.cell(ff.name), cell::ConstraintKind::Setup,
+                                             cell::Edge::Rise);
+  auto pass = [&](double x) {
+    const auto pr = cell::probe_constraint(ctx, ff.arcs.at(0), circ, cell::ConstraintKind::Setup, cell::Edge::Rise,
+                                           {20e-12, 20e-12}, 0.72e-15, x, 2 * s.target);
+    return pr.captured && pr.delay <= s.target;
+  };
+  EXPECT_TRUE(pass(s.value));
+  EXPECT_TRUE(pass(s.value + 5e-12));
+  EXPECT_FALSE(pass(s.fail));
+  EXPECT_FALSE(pass(s.fail - 5e-12));
 }
