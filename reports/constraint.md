@@ -57,5 +57,30 @@ Monotonicity spot check (throwaway driver, not in the tree): at 4 points (80/20,
 320/160, 5/320 ps) x 4 tables, probes at value -5, -2, -1, -0.3, -0.1, 0, +0.1 ... +100 ps all
 fail below and pass at and above the value (0 violations).
 
+## Same 4 points on wc_10y (measured only; no shipped aged table to compare with)
+
+| D slew | CLK slew | kind | edge | fresh ps | wc_10y ps | sims |
+|---:|---:|---|---|---:|---:|---:|
+| 80 | 160 | setup | rise | 4.10 | 7.83 | 7 |
+| 160 | 5 | setup | rise | 31.00 | 34.27 | 10 |
+| 80 | 20 | setup | rise | 18.43 | 23.10 | 9 |
+| 320 | 160 | setup | rise | 18.26 | 15.90 | 8 |
+| 80 | 160 | setup | fall | -17.38 | 2.85 | 10 |
+| 160 | 5 | setup | fall | 27.72 | 61.57 | 14 |
+| 80 | 20 | setup | fall | 12.42 | 28.51 | 11 |
+| 320 | 160 | setup | fall | 6.42 | 76.72 | 14 |
+| 80 | 160 | hold | rise | -0.19 | -1.70 | 10 |
+| 160 | 5 | hold | rise | -20.26 | -18.89 | 12 |
+| 80 | 20 | hold | rise | -11.20 | -11.32 | 10 |
+| 320 | 160 | hold | rise | -11.65 | -6.00 | 8 |
+| 80 | 160 | hold | fall | 33.36 | 13.72 | 11 |
+| 160 | 5 | hold | fall | -2.03 | -38.60 | 11 |
+| 80 | 20 | hold | fall | 6.77 | -12.38 | 8 |
+| 320 | 160 | hold | fall | 25.63 | -49.84 | 10 |
+
+163 simulations, 10.19 per point (6.50 after bracketing), 0.192 CPU-s per run. The
+falling-data window moves late by 35-70 ps (setup up, hold down by about as much; setup +
+hold stays within a few ps of fresh); not investigated further here.
+
 Not done: writing the tables into the Liberty of `mural char`, the aged scenarios,
 min_pulse_width, other corners.
