@@ -79,8 +79,9 @@ fail below and pass at and above the value (0 violations).
 | 320 | 160 | hold | fall | 25.63 | -49.84 | 10 |
 
 163 simulations, 10.19 per point (6.50 after bracketing), 0.192 CPU-s per run. The
-falling-data window moves late by 35-70 ps (setup up, hold down by about as much; setup +
-hold stays within a few ps of fresh); not investigated further here.
+falling-data constraints move: setup grows by 16-70 ps and hold shrinks by 19-75 ps, while
+setup + hold stays within 0.6-5 ps of fresh (the window shifts, it does not widen); not
+investigated further here.
 
-Not done: writing the tables into the Liberty of `mural char`, the aged scenarios,
-min_pulse_width, other corners.
+Not done: writing the tables into the Liberty of `mural char`, the aged scenarios beyond
+these 4 points, min_pulse_width, other corners.
