@@ -199,6 +199,23 @@ catalogue, and nothing else of it.
   naming cell, arc, corner, scenario, point and deck key; results are cached by deck hash in
   `run/check/cache`. About 0.05 CPU-s per inverter edge and 1.6 CPU-s per flop run.
 
+### Setup and hold by search (issue 8, in progress)
+
+`mural constraint --run DIR --kit K --scenario S --points N|all` finds setup_rising and
+hold_rising of DFFHQNx1 (data rising and falling) on the shipped constraint index, read from
+the shipped `setup_rising` table at run time (`src/measure/constraint_search.hh`,
+`src/cell/constraint.cc`, `decks/constraint.ctl`). **Criterion:** 10 % CLK->QN push-out over
+the delay at a relaxed offset (the D ramp ends 300 ps before the CLK ramp starts, or starts
+300 ps after it ends), offsets between the header's 50 % points, QN settled at its new rail;
+a probe not settled 2.2 x the relaxed delay after the clock fails. **Search:** bracket (the
+relaxed offset, 0 ps, then doubling 16 ps steps; at most 8 simulations), then regula falsi /
+capped secant / bisection to 0.1 ps (at most 16); a point without a bracket fails naming cell,
+arc, corner, scenario and deck. Measured on the whole fresh 7x7: 196 searches, 9.99 simulations
+per point (6.62 after bracketing, at most 9), 0.145 CPU-s per run; mean |difference| to the
+shipped tables 2.0..2.9 ps per table, largest 9.9 ps (`reports/constraint.md`). Not yet: the
+tables in the written Liberty, min_pulse_width, the independent check at +-1 ps, STA with
+setup arcs, the failing-period search and the sensitivities.
+
 ### Fast decks (issue 5)
 
 Each measured edge is one job on a circuit parsed once per cell, corner, scenario (and flop
