@@ -29,10 +29,7 @@ std::string dev_path(const std::string& run, const std::string& what, const std:
 std::vector<device::BiasPoint> to_points(const device::DeviceSweeps& ds) {
   std::vector<device::BiasPoint> out;
   for (auto& c : ds.curves) {
-    const auto k = c.kind == device::Kind::IdvgLin   ? device::CurveKind::IdVgLin
-                   : c.kind == device::Kind::IdvgSat ? device::CurveKind::IdVgSat
-                                                     : device::CurveKind::IdVd;
-    for (size_t i = 0; i < c.vgs.size(); ++i) out.push_back({k, c.vgs[i], c.vds[i], c.id[i]});
+    for (size_t i = 0; i < c.vgs.size(); ++i) out.push_back({c.kind, c.vgs[i], c.vds[i], c.id[i]});
   }
   return out;
 }
@@ -108,7 +105,7 @@ int cmd_fit(const Options& o) {
     };
     using deck::num;
     for (auto& b : to_points(ds))
-      curve << dev << '\t' << f.flavour << '\t' << f.type << '\t' << corner << '\t' << device::curve_kind_name(b.kind) << '\t'
+      curve << dev << '\t' << f.flavour << '\t' << f.type << '\t' << corner << '\t' << device::kind_name(b.kind) << '\t'
             << num(b.vgs) << '\t' << num(b.vds) << '\t' << num(b.id) << '\t'
             << num(device::current(f.fit.params, b.vgs, b.vds, phit)) << '\t' << (used(b) ? 1 : 0) << '\n';
     const auto& p = f.fit.params;

@@ -12,25 +12,9 @@
 
 namespace mural::device {
 
-const char* curve_kind_name(CurveKind k) {
-  switch (k) {
-    case CurveKind::IdVgLin: return "idvg_lin";
-    case CurveKind::IdVgSat: return "idvg_sat";
-    case CurveKind::IdVd: return "idvd";
-  }
-  return "?";
-}
-
-CurveKind curve_kind_from(const std::string& n) {
-  if (n == "idvg_lin") return CurveKind::IdVgLin;
-  if (n == "idvg_sat") return CurveKind::IdVgSat;
-  if (n == "idvd") return CurveKind::IdVd;
-  throw std::invalid_argument("unknown sweep kind " + n);
-}
-
 namespace {
 
-std::vector<BiasPoint> curve(const std::vector<BiasPoint>& s, CurveKind k) {
+std::vector<BiasPoint> curve(const std::vector<BiasPoint>& s, Kind k) {
   std::vector<BiasPoint> out;
   for (auto& b : s)
     if (b.kind == k) out.push_back(b);
@@ -43,7 +27,7 @@ std::vector<BiasPoint> curve(const std::vector<BiasPoint>& s, CurveKind k) {
 Extracted extract(const std::vector<BiasPoint>& sweep, double vdd, double i_crit, const std::string& tag) {
   Extracted e;
   e.i_crit = i_crit;
-  const auto lin = curve(sweep, CurveKind::IdVgLin), sat = curve(sweep, CurveKind::IdVgSat);
+  const auto lin = curve(sweep, Kind::IdvgLin), sat = curve(sweep, Kind::IdvgSat);
   if (lin.size() < 10 || sat.size() < 10) throw FitError(tag + ": extraction needs both Id-Vgs sweeps");
   auto vth = [&](const std::vector<BiasPoint>& c) {
     std::vector<double> vg, id;
@@ -82,7 +66,7 @@ void split_half(const std::vector<BiasPoint>& sweep, unsigned seed, std::vector<
   std::vector<std::vector<BiasPoint>> curves;
   auto same = [](const BiasPoint& a, const BiasPoint& b) {
     if (a.kind != b.kind) return false;
-    if (a.kind == CurveKind::IdVd) return std::fabs(a.vgs - b.vgs) < 1e-9;
+    if (a.kind == Kind::Idvd) return std::fabs(a.vgs - b.vgs) < 1e-9;
     return true;
   };
   for (auto& b : sweep) {
@@ -264,7 +248,7 @@ bool attempt(Params& p, const std::vector<BiasPoint>& train, double vdd, double 
   auto stage = [&](const std::vector<int>& mask, const std::vector<BiasPoint>& pts, int power, double eps) {
     ok = run_stage(p, {pts, mask, power, &prior, &sigma, eps}, phit, opt.max_evals, evals) && ok;
   };
-  auto is_sat = [&](const BiasPoint& b) { return b.kind == CurveKind::IdVgSat; };
+  auto is_sat = [&](const BiasPoint& b) { return b.kind == Kind::IdvgSat; };
   // GIDL: the off-state current at |Vds| = Vdd against the channel's exponential, extrapolated
   // from |Vgs| = 60..140 mV of the same sweep down to |Vgs| <= 30 mV: more than 3 % above it is
   // GIDL (the nMOS of the kit; its pMOS have none below 1.1 V).

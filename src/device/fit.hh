@@ -30,16 +30,14 @@
 #include <string>
 #include <vector>
 
+#include "device/kind.hh"
 #include "device/model.hh"
 
 namespace mural::device {
 
-enum class CurveKind { IdVgLin, IdVgSat, IdVd };
-const char* curve_kind_name(CurveKind k);  // idvg_lin, idvg_sat, idvd
-CurveKind curve_kind_from(const std::string& name);  // (sweep.hh has kind_from for its own Kind)
 
 struct BiasPoint {
-  CurveKind kind;
+  Kind kind;
   double vgs, vds, id;  // magnitudes, A per fin
 };
 

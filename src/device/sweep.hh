@@ -15,6 +15,7 @@
 #include <vector>
 
 #include "device/device.hh"
+#include "device/kind.hh"
 #include "kit/kit.hh"
 #include "kit/temperature.hh"
 
@@ -40,9 +41,6 @@ std::string type_of(const std::string& device);
 // Comma list of device names ("all" or "" = all six), each checked against all_devices().
 std::vector<std::string> parse_devices(const std::string& list);
 
-enum class Kind { IdvgLin, IdvgSat, Idvd };
-const char* kind_name(Kind k);  // idvg_lin, idvg_sat, idvd
-Kind kind_from(const std::string& name);
 
 // One curve: Id-Vgs at a fixed |Vds| (idvg_lin: 50 mV, idvg_sat: Vdd) or Id-Vds at a fixed
 // |Vgs| (idvd). vgs, vds, id point by point as ngspice solved them.

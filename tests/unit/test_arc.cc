@@ -6,20 +6,11 @@
 
 #include "cell/library.hh"
 #include "kit/kit.hh"
+#include "tt_corner.hh"
 #include "liberty/liberty.hh"
 
 using namespace mural;
 
-namespace {
-cell::Corner tt() {
-  cell::Corner c;
-  c.name = "TT";
-  c.vdd = 0.7;
-  c.temp = kit::Celsius(25);
-  for (int e = 0; e < 2; ++e) c.in_th[e] = c.out_th[e] = 0.5, c.slew_lo[e] = 0.1, c.slew_hi[e] = 0.9;
-  return c;
-}
-}  // namespace
 
 TEST(Arc, UnsettledEdgeFailsWithCellArcCornerAndDeck) {
   kit::Kit k(kit::default_root());

@@ -13,7 +13,7 @@
 
 using namespace mural;
 using device::BiasPoint;
-using device::CurveKind;
+using device::Kind;
 using device::Params;
 
 namespace {
@@ -116,11 +116,11 @@ TEST(Model, SplitHalfIsDeterministicAndDisjoint) {
   std::vector<BiasPoint> sweep;
   const double vdd = 0.7;
   for (int i = 0; i <= 140; ++i) {
-    sweep.push_back({CurveKind::IdVgLin, i * 0.005, 0.05, 1e-9 * (i + 1)});
-    sweep.push_back({CurveKind::IdVgSat, i * 0.005, vdd, 2e-9 * (i + 1)});
+    sweep.push_back({Kind::IdvgLin, i * 0.005, 0.05, 1e-9 * (i + 1)});
+    sweep.push_back({Kind::IdvgSat, i * 0.005, vdd, 2e-9 * (i + 1)});
   }
   for (int k = 0; k <= 4; ++k)
-    for (int j = 1; j <= 140; ++j) sweep.push_back({CurveKind::IdVd, k * vdd / 4, j * 0.005, 1e-8 * (k + 1) * j});
+    for (int j = 1; j <= 140; ++j) sweep.push_back({Kind::Idvd, k * vdd / 4, j * 0.005, 1e-8 * (k + 1) * j});
   auto key = [](const BiasPoint& b) { return std::make_tuple(static_cast<int>(b.kind), b.vgs, b.vds); };
   std::vector<BiasPoint> tr1, un1, tr2, un2, tr3, un3;
   device::split_half(sweep, 20261216, tr1, un1);
