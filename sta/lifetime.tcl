@@ -30,6 +30,12 @@
 # No input/output delays are set, so only reg-to-reg paths are constrained (d, en and clr
 # start unconstrained paths only).
 #
+# Hold (libraries with hold_rising arcs): at every age the worst min-delay reg-to-reg path
+# (find_timing_paths -path_delay min): its arrival Amin, the library hold time H at its
+# endpoint (OpenSTA's margin; the clock edge is the launch edge, ideal clock) and its slack
+# Amin - H, reported met (slack >= 0) or VIOLATED. Hold does not enter the lifetime: it does
+# not depend on the period, only on the two delays.
+#
 # Two different paths are reported:
 #   - the lifetime uses the worst reg-to-reg path of the whole design, whichever it is
 #     (lifetime.txt and the corner= lines of paths.txt name its start and end);
@@ -120,6 +126,26 @@ proc parse_report_pins {file} {
   return $pins
 }
 
+# Worst (smallest slack) constrained min path end in a corner: {arrival hold slack start end
+# edge}, or {} when no min path is constrained (no hold_rising arcs). The start is the
+# launching register's clock pin (the path's pins run backwards to the clock port).
+proc worst_hold {corner} {
+  set worst {}
+  foreach pe [find_timing_paths -path_delay min -corner $corner -group_path_count 1] {
+    if {[$pe is_unconstrained] || ![$pe is_check]} continue
+    if {$worst == {} || [$pe slack] < [lindex $worst 2]} {
+      set start {}
+      foreach p [[$pe path] pins] {
+        set n [get_full_name $p]
+        if {[string first / $n] >= 0} { set start $n }
+      }
+      set worst [list [$pe data_arrival_time] [$pe margin] [$pe slack] $start \
+                   [get_full_name [$pe pin]] [expr {[$pe end_transition] == "^" ? "rise" : "fall"}]]
+    }
+  }
+  return $worst
+}
+
 # (a) provisional clock, far longer than any path
 set p0 10000.0
 write_sdc_file [file join $::outdir pipeline_provisional.sdc] $p0
@@ -146,7 +172,18 @@ foreach c $scenarios {
   set end_edge($c) [expr {[$pe end_transition] == "^" ? "rise" : "fall"}]
   set arr($c) [$pe data_arrival_time]
   set slack($c) [$pe slack]
-  set dly($c) [expr {$arr($c) + [$pe margin]}]
+  set setup($c) [$pe margin]
+  set dly($c) [expr {$arr($c) + $setup($c)}]
+  set hold($c) [worst_hold $c]
+}
+# Hold arcs come with the setup arcs (mural char writes both); one without the other is a
+# library the lifetime cannot be judged on.
+set has_hold [expr {[llength $hold(fresh)] > 0}]
+foreach c $scenarios {
+  if {[llength $hold($c)] > 0 != $has_hold} { die "hold checked in some corners only (none in $c)" }
+}
+if {$has_hold != $has_setup} {
+  die "library has [expr {$has_setup ? {setup} : {no setup}}] but [expr {$has_hold ? {hold} : {no hold}}] arcs on the registers"
 }
 
 # The worst constrained max path ending at pin $pin in a corner, pin by pin. The report is
@@ -169,8 +206,28 @@ proc path_pins_to {corner pin} {
   return $pins
 }
 
-# Stage 1, the path mural path simulates: worst path to $check_end, fresh and wc_10y.
-foreach c {fresh wc_10y} { set check_pins($c) [path_pins_to $c $check_end] }
+# The worst constrained max path to pin $pin ending with data edge $edge (rise, fall) in a
+# corner: {arrival setup slack}, setup = the library setup time OpenSTA applied (margin).
+proc setup_at {corner pin edge} {
+  set pe [lindex [find_timing_paths -path_delay max -corner $corner -${edge}_to [get_pins $pin] -group_path_count 1] 0]
+  if {$pe == {} || [$pe is_unconstrained]} { die "no constrained $edge path to $pin in corner $corner" }
+  return [list [$pe data_arrival_time] [$pe margin] [$pe slack]]
+}
+
+# Stage 1, the path mural path simulates: worst path to $check_end, fresh and wc_10y, and
+# at that pin, per data edge, the arrival and the setup time (what the transistor-level
+# failing period is compared with: arrival + setup).
+foreach c {fresh wc_10y} {
+  set check_pins($c) [path_pins_to $c $check_end]
+  foreach e {rise fall} { set check_setup($c,$e) [setup_at $c $check_end $e] }
+  # The pin lines' end edge is the edge with the smaller slack, at the same arrival.
+  lassign [lindex $check_pins($c) end] p a s e
+  set other [expr {$e eq "rise" ? "fall" : "rise"}]
+  if {abs([lindex $check_setup($c,$e) 0] * 1e12 - $a) > 0.001 ||
+      [lindex $check_setup($c,$e) 2] > [lindex $check_setup($c,$other) 2]} {
+    die "$c: worst path to $check_end ends $e at $a ps, but per edge: $e {$check_setup($c,$e)}, $other {$check_setup($c,$other)}"
+  }
+}
 
 # (d) lifetime: D(t) crosses guard * D(fresh), linear in t^(1/6)
 set target [expr {$guard * $dly(fresh)}]
@@ -195,19 +252,37 @@ puts $f "setup arcs in library: [expr {$has_setup ? {yes} : {no (reg-to-reg set_
 puts $f "fresh worst path delay D = arrival + setup = [ps $d_fresh] ps"
 puts $f "clock period = $guard x D = $period ps"
 puts $f ""
-puts $f [format "%-8s %10s %11s %8s %9s %8s %9s  %s" \
-           corner age_s arrival_ps arr_+% D_ps D_+% slack_ps path]
+puts $f "setup (worst max-delay reg-to-reg path; setup = library setup time at its endpoint, slack = period - D):"
+puts $f [format "%-8s %10s %11s %8s %9s %9s %8s %9s  %s" \
+           corner age_s arrival_ps arr_+% setup_ps D_ps D_+% slack_ps path]
 foreach c $scenarios {
-  puts $f [format "%-8s %10d %11s %8.2f %9s %8.2f %9s  %s -> %s" $c $age_s($c) \
-             [ps $arr($c)] [expr {100.0 * ($arr($c) / $arr(fresh) - 1)}] \
+  puts $f [format "%-8s %10d %11s %8.2f %9s %9s %8.2f %9s  %s -> %s" $c $age_s($c) \
+             [ps $arr($c)] [expr {100.0 * ($arr($c) / $arr(fresh) - 1)}] [ps $setup($c)] \
              [ps $dly($c)] [expr {100.0 * ($dly($c) / $dly(fresh) - 1)}] \
              [ps $slack($c)] $start($c) $end($c)]
+}
+puts $f ""
+if {$has_hold} {
+  puts $f "hold (worst min-delay reg-to-reg path at every age; hold = library hold time at its endpoint, slack = arrival - hold):"
+  puts $f [format "%-8s %10s %11s %9s %9s  %-8s  %s" corner age_s arrival_ps hold_ps slack_ps status path]
+  foreach c $scenarios {
+    lassign $hold($c) ha hm hs hst hen he
+    puts $f [format "%-8s %10d %11s %9s %9s  %-8s  %s -> %s (%s)" $c $age_s($c) [ps $ha] [ps $hm] [ps $hs] \
+               [expr {$hs >= 0 ? "met" : "VIOLATED"}] $hst $hen $he]
+  }
+} else {
+  puts $f "hold: not checked (no hold_rising arcs in the library)"
 }
 puts $f ""
 puts $f "worst path (fresh): $route(fresh)"
 foreach c {fresh wc_10y} {
   lassign [lindex $check_pins($c) end] p a s e
   puts $f "transistor-level check path ($c): [lindex $check_pins($c) 0 0] -> $p, arrival $a ps ($e)"
+  foreach e2 {rise fall} {
+    lassign $check_setup($c,$e2) ca cs cl
+    puts $f [format "  at %s, data %s: arrival %s ps + setup %s ps = %s ps (slack %s ps)" $check_end $e2 \
+               [ps $ca] [ps $cs] [ps [expr {$ca + $cs}]] [ps $cl]]
+  }
 }
 puts $f ""
 if {$lifetime == {}} {
@@ -221,14 +296,30 @@ close $f
 set f [open [file join $::outdir paths.txt] w]
 puts $f "# Mural pipeline STA paths, times in ps. corner lines: worst reg-to-reg path per corner;"
 puts $f "# pin lines: the worst path ending at $check_end (stage 1, timed by mural path), pin by pin,"
-puts $f "# in corners fresh and wc_10y."
+puts $f "# in corners fresh and wc_10y; check_end lines: at $check_end per data edge, arrival, setup"
+puts $f "# (library setup time, OpenSTA's margin) and path_ps = arrival + setup; sta_worst=yes on the edge"
+puts $f "# of the pin lines. hold lines: the worst min-delay reg-to-reg path per corner (hold=unchecked"
+puts $f "# when the library has no hold arcs)."
 foreach c $scenarios {
-  puts $f "corner=$c arrival_ps=[ps $arr($c)] startpoint=$start($c) endpoint=$end($c) slack_ps=[ps $slack($c)]"
+  puts $f "corner=$c arrival_ps=[ps $arr($c)] startpoint=$start($c) endpoint=$end($c) slack_ps=[ps $slack($c)] setup_ps=[ps $setup($c)] path_ps=[ps $dly($c)]"
+}
+foreach c $scenarios {
+  if {$has_hold} {
+    lassign $hold($c) ha hm hs hst hen he
+    puts $f "corner=$c hold=[expr {$hs >= 0 ? "met" : "violated"}] hold_arrival_ps=[ps $ha] hold_ps=[ps $hm] hold_slack_ps=[ps $hs] startpoint=$hst endpoint=$hen edge=$he"
+  } else {
+    puts $f "corner=$c hold=unchecked"
+  }
 }
 foreach c {fresh wc_10y} {
   foreach p $check_pins($c) {
     lassign $p pin a s e
     puts $f "corner=$c pin=$pin arrival_ps=$a slew_ps=$s edge=$e"
+  }
+  set worst_edge [lindex $check_pins($c) end 3]
+  foreach e {rise fall} {
+    lassign $check_setup($c,$e) ca cs cl
+    puts $f "corner=$c check_end=$check_end edge=$e arrival_ps=[ps $ca] setup_ps=[ps $cs] path_ps=[ps [expr {$ca + $cs}]] slack_ps=[ps $cl] sta_worst=[expr {$e eq $worst_edge ? "yes" : "no"}]"
   }
 }
 if {$lifetime == {}} {

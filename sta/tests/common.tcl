@@ -3,9 +3,9 @@
 set test_dir [file dirname [file normalize [info script]]]
 source [file join $test_dir synth_libs.tcl]
 
-proc run_lifetime {with_setup} {
+proc run_lifetime {with_setup args} {
   set tmp [file join $::env(MURAL_TEST_TMP) [file rootname [file tail [info script]]]]
-  synth_libs [file join $tmp libs] $with_setup
+  synth_libs [file join $tmp libs] $with_setup {*}$args
   set ::libdir [file join $tmp libs]
   set ::outdir [file join $tmp out]
   set ::clock_slew_ps 20

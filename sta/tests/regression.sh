@@ -4,6 +4,9 @@
 # The synthetic libraries (synth_libs.tcl) make stage 2 (r1 -> x2_* -> r3/D) the worst
 # path and stage 1 (r1 -> u1_* -> r2/D) the transistor-level check path, so the goldens
 # show both: the lifetime from the worst path, the pin lines from the path to r2/D.
+# lifetime_setup: setup and hold arcs, hold met at every age; lifetime_hold_violation: a hold
+# requirement that outgrows the short path (violated from wc_1mo on); lifetime_nosetup: no
+# constraint arcs (set_max_delay, hold unchecked).
 # A test fails on any difference, and also when sta exits non-zero (a crash leaves a
 # truncated log that -update must not take as the new golden).
 set -u
@@ -11,13 +14,15 @@ here=$(cd "$(dirname "$0")" && pwd)
 tmp=$(mktemp -d "${TMPDIR:-/tmp}/mural_sta_tests.XXXXXX") || exit 1
 export MURAL_TEST_TMP=$tmp
 fails=0
-for t in lifetime_setup lifetime_nosetup; do
+for t in lifetime_setup lifetime_nosetup lifetime_hold_violation; do
   ${STA:-sta} -no_init -no_splash -exit "$here/$t.tcl" > "$tmp/$t.raw" 2>&1
   rc=$?
   # drop the line naming the temp output dir
   grep -v '^lifetime.tcl: period' "$tmp/$t.raw" > "$tmp/$t.log"
   if [ $rc -ne 0 ]; then
     tail -5 "$tmp/$t.raw"; echo "FAIL $t (sta exit $rc)"; fails=$((fails + 1))
+  elif grep -q '^Warning\|^Error' "$tmp/$t.raw"; then
+    grep '^Warning\|^Error' "$tmp/$t.raw"; echo "FAIL $t (warning or error in the sta log)"; fails=$((fails + 1))
   elif [ "${1:-}" = "-update" ]; then cp "$tmp/$t.log" "$here/$t.ok"; echo "updated $t.ok"
   elif diff -u "$here/$t.ok" "$tmp/$t.log"; then echo "pass $t"
   else echo "FAIL $t"; fails=$((fails + 1)); fi

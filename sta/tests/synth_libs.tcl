@@ -2,18 +2,27 @@
 # mural_TT_<scenario>.lib (INVx1, NAND2xp33, NOR2xp33, DFFHQNx1, ASAP7 pin names, ps/fF)
 # into $dir.
 # Every delay, slew and constraint is scaled by k = 1 + 0.0096 t^(1/6), so
-# the 10-year corner is about 25 % slower than fresh.  Not a real library.
-proc synth_table {name tmpl base a b} {
+# the 10-year corner is about 25 % slower than fresh; a hold table by k^hold_power (so a
+# hold that grows faster than the short path can turn violated with age).  Not a real library.
+proc synth_table {name tmpl base a b {power 1}} {
   upvar k k
   set idx1 {5 10 20 40 80 160 320}
   set idx2 [expr {[string match constraint* $tmpl] ? $idx1 : {0.72 1.44 2.88 5.76 11.52 23.04 46.08}}]
   set rows {}
   foreach x $idx1 {
     set row {}
-    foreach y $idx2 { lappend row [format %.4f [expr {$k * ($base + $a * $x + $b * $y)}]] }
+    foreach y $idx2 { lappend row [format %.4f [expr {pow($k, $power) * ($base + $a * $x + $b * $y)}]] }
     lappend rows "\"[join $row {, }]\""
   }
   return "        $name ($tmpl) {\n          index_1 (\"[join $idx1 {, }]\");\n          index_2 (\"[join $idx2 {, }]\");\n          values ([join $rows {, }]);\n        }\n"
+}
+
+# A 1-D min_pulse_width table on the mpw template (index = CLK transition).
+proc synth_mpw {name base a} {
+  upvar k k
+  set idx {5 10 20 40 80 160 320}
+  set v [lmap x $idx {format %.4f [expr {$k * ($base + $a * $x)}]}]
+  return "        $name (mpw_constraint_template_7x7) {\n          index_1 (\"[join $idx {, }]\");\n          values (\"[join $v {, }]\");\n        }\n"
 }
 
 # A 2-input gate: per input pin {pin rise_base fall_base} for its arc to Y.
@@ -30,7 +39,10 @@ proc synth_gate2 {name function area arcs} {
   return "$t    }\n  }\n"
 }
 
-proc synth_libs {dir with_setup} {
+# with_setup: setup_rising and hold_rising on D (rise_constraint and fall_constraint differ)
+# and min_pulse_width on CLK, as mural char writes them. hold_base and hold_power set the
+# hold table: base + 0.05 D slew + 0.03 CLK slew (ps), times k^hold_power.
+proc synth_libs {dir with_setup {hold_base -3} {hold_power 1}} {
   file mkdir $dir
   foreach {sc t} {fresh 0 wc_1mo 2629800 wc_1y 31557600 wc_10y 315576000} {
     set k [expr {1 + 0.0096 * pow($t, 1.0/6)}]
@@ -62,6 +74,10 @@ library (mural_TT_$sc) {
     variable_1 : constrained_pin_transition; variable_2 : related_pin_transition;
     index_1 (\"5, 10, 20, 40, 80, 160, 320\"); index_2 (\"5, 10, 20, 40, 80, 160, 320\");
   }
+  lu_table_template (mpw_constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    index_1 (\"5, 10, 20, 40, 80, 160, 320\");
+  }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
 $pg    pin (A) { direction : input; capacitance : 0.63; }
@@ -75,7 +91,14 @@ $pg    pin (A) { direction : input; capacitance : 0.63; }
 [synth_gate2 NAND2xp33_ASAP7_75t_R {!(A * B)} 0.05832 {A 18 14 B 19 15}][synth_gate2 NOR2xp33_ASAP7_75t_R {!(A + B)} 0.05832 {A 13 7 B 14 8}]  cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
 $pg    ff (IQN,IQNN) { clocked_on : \"CLK\"; next_state : \"!D\"; }
-    pin (CLK) { direction : input; clock : true; capacitance : 0.47; }
+    pin (CLK) {
+      direction : input; clock : true; capacitance : 0.47;"
+    if {$with_setup} {
+      puts $f "      timing () {\n        related_pin : \"CLK\"; timing_type : min_pulse_width;"
+      puts -nonewline $f [synth_mpw rise_constraint 30 1.0][synth_mpw fall_constraint 25 1.0]
+      puts $f "      }"
+    }
+    puts $f "    }
     pin (QN) {
       direction : output; function : \"IQN\"; max_capacitance : 46.08;
       timing () {
@@ -85,10 +108,12 @@ $pg    ff (IQN,IQNN) { clocked_on : \"CLK\"; next_state : \"!D\"; }
     pin (D) {
       direction : input; capacitance : 0.56;"
     if {$with_setup} {
-      foreach {type base a b} {setup_rising 12 0.1 -0.02 hold_rising -3 0.05 0.03} {
+      # {type rise_base fall_base a b power}
+      foreach {type rb fb a b pw} [list setup_rising 12 9 0.1 -0.02 1 \
+                                     hold_rising $hold_base [expr {$hold_base - 1}] 0.05 0.03 $hold_power] {
         puts $f "      timing () {\n        related_pin : \"CLK\"; timing_type : $type;"
-        puts -nonewline $f [synth_table rise_constraint constraint_template_7x7 $base $a $b]
-        puts -nonewline $f [synth_table fall_constraint constraint_template_7x7 $base $a $b]
+        puts -nonewline $f [synth_table rise_constraint constraint_template_7x7 $rb $a $b $pw]
+        puts -nonewline $f [synth_table fall_constraint constraint_template_7x7 $fb $a $b $pw]
         puts $f "      }"
       }
     }
