@@ -142,10 +142,14 @@ $(RUN)/sta/pipeline.spef: tests/cases/pipeline.v $(MURAL)
 $(RUN)/path/path.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
 	$(MURAL) path --run $(RUN) --kit $(KIT) --paths $< --wire-ff $(WIRE_FF)
 
+# The failing clock period of stage 1 by search at transistor level (src/app/period.cc).
+$(RUN)/path/period.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
+	$(MURAL) period --run $(RUN) --kit $(KIT) --paths $< --wire-ff $(WIRE_FF)
+
 $(RUN)/faults/faults.tsv: $(LIBS) $(CHECKS) $(PLANT_LIBS) $(INPUTS)
 	$(MURAL) faults --run $(RUN)
 
-$(RUN)/report.md: $(RUN)/path/path.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(M1) $(RUN)/figures/playback_hist.png
+$(RUN)/report.md: $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(M1) $(RUN)/figures/playback_hist.png
 	$(MURAL) verify --run $(RUN) --unmet UNMET.md --points $(CHECK_POINTS) --report $@ \
 	  --m1-devices $(M1_FIT_DEVICES) --m1-corners $(subst $() ,$(comma),$(M1_FIT_CORNERS)) --m1-points $(M1_POINTS) || true
 	@echo "report: $@"

@@ -11,6 +11,7 @@
 #include "ageing/nbti.hh"
 #include "ageing/scenario.hh"
 #include "app/common.hh"
+#include "app/path.hh"
 #include "cell/library.hh"
 #include "check/check.hh"
 #include "device/device.hh"
@@ -145,6 +146,7 @@ int dispatch(const std::string& cmd, const Options& opt) {
   if (cmd == "char") return cmd_char(opt);
   if (cmd == "merge") return cmd_merge(opt);
   if (cmd == "path") return cmd_path(opt);
+  if (cmd == "period") return cmd_period(opt);  // src/app/period.cc
   if (cmd == "spef") return cmd_spef(opt);
   if (cmd == "faults") return cmd_faults(opt);
   if (cmd == "verify") return cmd_verify(opt);

@@ -8,6 +8,10 @@
 //                                               transistor level against OpenSTA; the deck is
 //                                               built from V (tests/cases/pipeline.v) and the
 //                                               set_load nets of S (pipeline.sdc beside --paths)
+//   mural period --run DIR --paths RUN/sta/paths.txt --wire-ff F [--netlist V] [--sdc S]
+//                                               the failing clock period of stage 1 by search at
+//                                               transistor level, both data edges, fresh and
+//                                               wc_10y, against OpenSTA's arrival + setup at r2/D
 //   mural spef   --wire-ff F --out FILE [--netlist V] [--nets 'n1_* n2_*']
 //                                               SPEF of the lumped wires on the set_load nets
 //   mural faults --run DIR                      planted faults, each caught on its arc
@@ -34,7 +38,7 @@
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|spef|faults|verify|accuracy|bench|check|sweep|ionoff|fit|playback|shift|constraint --run DIR [options]\n");
+    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|period|spef|faults|verify|accuracy|bench|check|sweep|ionoff|fit|playback|shift|constraint --run DIR [options]\n");
     return 2;
   }
   std::map<std::string, std::string> opt;

@@ -5,6 +5,8 @@
 //   pin    every (cell, pin, edge, scenario): rise/fall capacitance within 5 % of the reference
 //   d      every (cell, arc, table), fresh: median |error| against the shipped table <= 10 %
 //   c-path pipeline path, fresh and WC 10 y: OpenSTA against transistor level within 10 %
+//   c-period failing period of stage 1 (transistor-level search) against OpenSTA's arrival +
+//          setup at r2/D, fresh and WC 10 y, within 10 % (src/app/period.cc)
 //   e      every planted fault of the plant table caught, the controls clean
 // The expected set comes from the catalogue, the scenarios and the plant table, never from
 // what happens to lie in the run folder: a missing file, entry or a short point count is a
@@ -19,6 +21,7 @@
 #include <sstream>
 
 #include "app/common.hh"
+#include "app/path.hh"
 #include "check/reference.hh"
 #include "device/sweep.hh"
 #include "verify/gates.hh"
@@ -211,6 +214,7 @@ int cmd_verify(const Options& o) {
   }
   for (const std::string s : {"fresh", "wc_10y"})
     if (!seen_path.count(s)) judge("c-path", false, "no path comparison for " + s + " in " + run + "/path/path.tsv");
+  verify_period(run, judge);  // c-period
 
   // e: every plant of the table, and a control per cell.
   std::map<std::string, std::vector<std::string>> fault_rows;

@@ -553,8 +553,8 @@ TEST_F(SpecRun, LifetimeAgesAreTheScenarios) {
   }
 }
 
-// The transistor-level path decks `mural path` renders, fresh and WC 10 years, against the
-// SDC OpenSTA timed with and the shipped TT header.
+// The transistor-level path decks `mural path` and `mural period` render, fresh and WC 10
+// years, against the SDC OpenSTA timed with and the shipped TT header.
 TEST_F(SpecRun, PathDecksMatchSdcAndShippedHeader) {
   lib::Header tt, fresh_lib;
   std::string tt_path;
@@ -566,11 +566,14 @@ TEST_F(SpecRun, PathDecksMatchSdcAndShippedHeader) {
   if (HasFailure()) return;
   Sdc s;
   ASSERT_NO_THROW(s = parse_sdc(sdc_text, sdc_file));
-  for (const std::string scen : {"fresh", "wc_10y"}) {
-    const std::string rel = "path/" + scen + "/pipeline_path.sp";
+  // The arrival deck of mural path, and the decks of mural period at the failing period
+  // (one per data edge at r2/D).
+  for (const std::string scen : {"fresh", "wc_10y"})
+  for (const std::string deck : {"pipeline_path.sp", "period_rise.sp", "period_fall.sp"}) {
+    const std::string rel = "path/" + scen + "/" + deck;
     std::string text;
     if (!slurp(run_ + "/" + rel, text)) {
-      ADD_FAILURE() << run_ << "/" << rel << " is missing: `mural path` must write the deck it simulates there";
+      ADD_FAILURE() << run_ << "/" << rel << " is missing: `mural path` and `mural period` must write the decks they simulate there";
       continue;
     }
     Deck d;
