@@ -203,7 +203,7 @@ struct PeriodResult {
   double cpu_s = 0, cpu_one = 0;  // the search's CPU, and that of its relaxed transient
 };
 
-PeriodResult search_period(Env& env, const PipelineCircuit& pc, Edge d_edge, const std::string& work) {
+PeriodResult search_period(Env& env, const PipelineCircuit& pc, Edge d_edge, const std::string& work, int max_bracket) {
   Searcher s{env, pc, d_edge, work, {}, 0, 0, 0};
   // The relaxed run: the reference delay, the data edge at r2/D and the arrival there.
   const Run rel = s.run(kRelaxedPeriod, 0);
@@ -225,7 +225,7 @@ PeriodResult search_period(Env& env, const PipelineCircuit& pc, Edge d_edge, con
   spec.step = kStep;
   spec.lowest = std::max(0.5 * rel.arrival, 2 * (pc.rise_ramp + pc.fall_ramp));
   spec.tol = kTol;
-  spec.max_bracket = kMaxBracket;
+  spec.max_bracket = max_bracket;
   spec.max_refine = kMaxRefine;
   if (!(rel.probe.delay > 0)) s.fail("no positive CLK->Q delay of r2 at the relaxed period");
   const double target = (1 + kPushout) * rel.probe.delay;  // a probe's window follows it
@@ -239,7 +239,7 @@ PeriodResult search_period(Env& env, const PipelineCircuit& pc, Edge d_edge, con
       return r.probe;
     });
   } catch (const measure::SearchError& e) {
-    s.fail(e.what());
+    s.fail(std::string("search over the period P (offsets below are P in s): ") + e.what());
   }
   pr.d0 = pr.search.relaxed_delay;
   pr.period = pr.search.value;
@@ -276,6 +276,8 @@ int cmd_period(const Options& o) {
   const PipelineInputs in = pipeline_inputs(o);
   const cell::Corner c = tt_corner();
   const DeviceFacts f = device_facts(env, c, nullptr);
+  // --max-bracket: the bracketing budget (8); smaller only to plant a search without a bracket.
+  const int max_bracket = std::stoi(get(o, "max-bracket", std::to_string(kMaxBracket)));
   std::ostringstream tsv;
   tsv << "scenario\td_edge\tedge\tsta_worst\tsta_arrival_ps\tsta_setup_ps\tsta_ps\tspice_arrival_ps\td0_ps\tperiod_ps"
          "\tfail_ps\terr_pct\tsims\tbracket_sims\trefine_sims\truns\tcpu_s\tcpu_one_s\n";
@@ -286,7 +288,7 @@ int cmd_period(const Options& o) {
     const std::string work = env.run + "/path/" + pc.scenario;
     std::map<Edge, PeriodResult> by_edge;
     for (Edge d_edge : {Edge::Rise, Edge::Fall}) {
-      PeriodResult r = search_period(env, pc, d_edge, work);
+      PeriodResult r = search_period(env, pc, d_edge, work, max_bracket);
       if (by_edge.count(r.data_edge))
         throw std::runtime_error("period " + pc.scenario + ": d rising and d falling both give a " +
                                  measure::name(r.data_edge) + " edge at " + kPathEnd + "; decks in " + work);
