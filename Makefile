@@ -145,7 +145,16 @@ $(RUN)/path/path.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
 $(RUN)/faults/faults.tsv: $(LIBS) $(CHECKS) $(PLANT_LIBS) $(INPUTS)
 	$(MURAL) faults --run $(RUN)
 
-$(RUN)/report.md: $(RUN)/path/path.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(M1) $(RUN)/figures/playback_hist.png
+# Issue 8, item 8: the flop's aged CK->Q, setup and hold predicted from sensitivities at small
+# shifts, against direct runs at the unseen ageing points (Nom 1 y, BC 10 y), CHECK_POINTS
+# points per table. After the fresh characterisation, whose cached runs it reuses.
+SENS := $(RUN)/sens/DFFHQNx1_ASAP7_75t_R_$(CORNER).tsv
+$(SENS): $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(RUN)/check/.points-$(CHECK_POINTS) $(RUN)/char/DFFHQNx1_ASAP7_75t_R_$(CORNER)_fresh.lib $(INPUTS)
+	$(MURAL) sens --run $(RUN) --kit $(KIT) --cell DFFHQNx1_ASAP7_75t_R --points $(CHECK_POINTS)
+$(RUN)/figures/sens_hist.png: $(SENS) scripts/figures.py
+	/usr/bin/python3 scripts/figures.py --sens $(RUN) $(RUN)/figures
+
+$(RUN)/report.md: $(RUN)/path/path.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
 	$(MURAL) verify --run $(RUN) --unmet UNMET.md --points $(CHECK_POINTS) --report $@ \
 	  --m1-devices $(M1_FIT_DEVICES) --m1-corners $(subst $() ,$(comma),$(M1_FIT_CORNERS)) --m1-points $(M1_POINTS) || true
 	@echo "report: $@"

@@ -2,6 +2,7 @@
 """Draws a run's device figures from its own result files.
 
 Usage: scripts/figures.py RUN_DIR OUT_DIR      (OUT_DIR normally RUN_DIR/figures)
+       scripts/figures.py --sens RUN_DIR OUT_DIR
 
 Reads RUN_DIR/device/fitcurve_TT.tsv and every RUN_DIR/device/playback_<corner>.tsv, writes
   idvg_<flavour>.png  Id-Vgs, log y, |Vds| = 50 mV and Vdd, nMOS and pMOS of the flavour at TT
@@ -10,6 +11,11 @@ Reads RUN_DIR/device/fitcurve_TT.tsv and every RUN_DIR/device/playback_<corner>.
                       unseen points, all devices and corners pooled, one colour per region
 BSIM-CMG points are markers (filled: used by the fit, hollow: unseen), the fitted model is
 lines. A missing input stops the script (exit 1) before anything is drawn.
+
+With --sens it reads every RUN_DIR/sens/<cell>_TT.tsv (mural sens) and writes
+  sens_hist.png       per table, the error of the aged value predicted from sensitivities
+                      against the direct run at the unseen ageing points, in units of the
+                      bound max(5 %, 2 ps) (signed; |x| <= 1 passes), one colour per scenario
 """
 import csv
 import math
@@ -148,9 +154,59 @@ def playback_hist(rows, corners, out_dir):
     save(fig, out_dir, "playback_hist.png")
 
 
+SENS_COLUMNS = ["cell", "scenario", "table", "direct_ps", "predicted_ps", "allowance_ps"]
+
+
+def sens_hist(run_dir, out_dir):
+    """sens_hist.png: one panel per table, signed error / allowance, stacked per scenario."""
+    sens_dir = os.path.join(run_dir, "sens")
+    paths = sorted(os.path.join(sens_dir, f) for f in (os.listdir(sens_dir) if os.path.isdir(sens_dir) else [])
+                   if f.endswith("_TT.tsv"))
+    if not paths:
+        fail(f"missing {os.path.join(sens_dir, '<cell>_TT.tsv')} (no mural sens result)")
+    rows = []
+    for p in paths:
+        with open(p, newline="") as f:
+            got = list(csv.DictReader(f, delimiter="\t"))
+        missing = [c for c in SENS_COLUMNS if not got or c not in got[0]]
+        if not got or missing:
+            fail(f"{p}: no rows" if not got else f"{p}: no column {', '.join(missing)}")
+        rows += got
+    os.makedirs(out_dir, exist_ok=True)
+    tables = list(dict.fromkeys(r["table"] for r in rows))
+    scenarios = list(dict.fromkeys(r["scenario"] for r in rows))
+    cells = sorted({r["cell"] for r in rows})
+    colours = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
+    cols = 4
+    fig, axes = plt.subplots((len(tables) + cols - 1) // cols, cols, figsize=(12, 5.5), sharex=True, squeeze=False)
+    lim = 1.5
+    for ax, t in zip(axes.flat, tables):
+        data = [[max(-lim, min(lim, (float(r["predicted_ps"]) - float(r["direct_ps"])) / float(r["allowance_ps"])))
+                 for r in rows if r["table"] == t and r["scenario"] == s] for s in scenarios]
+        ax.hist(data, bins=30, range=(-lim, lim), stacked=True, color=colours[:len(scenarios)],
+                label=[f"{s} ({len(d)})" for s, d in zip(scenarios, data)])
+        for x in (-1, 1):
+            ax.axvline(x, color="black", linestyle="--", linewidth=1)
+        worst = max(abs(v) for d in data for v in d)
+        ax.set_title(f"{t}\nworst {worst:.2f} of the bound", fontsize=8)
+        ax.yaxis.set_major_locator(MaxNLocator(integer=True))
+        ax.tick_params(labelsize=7)
+    for ax in axes.flat[len(tables):]:
+        ax.axis("off")
+    for ax in axes[-1]:
+        ax.set_xlabel("(predicted - direct) / max(5 %, 2 ps)", fontsize=7)
+    axes.flat[0].legend(fontsize=7)
+    fig.suptitle(f"Aged values from sensitivities vs direct runs, {', '.join(cells)}, TT", fontsize=10)
+    fig.tight_layout()
+    save(fig, out_dir, "sens_hist.png")
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "--sens":
+        sens_hist(sys.argv[2], sys.argv[3])
+        return
     if len(sys.argv) != 3:
-        sys.exit("usage: scripts/figures.py RUN_DIR OUT_DIR")
+        sys.exit("usage: scripts/figures.py [--sens] RUN_DIR OUT_DIR")
     run_dir, out_dir = sys.argv[1:]
     fit_path = os.path.join(run_dir, "device", "fitcurve_TT.tsv")
     # The corners' playback files only: playback_TT_<plant>.tsv holds a planted fault.

@@ -1,4 +1,6 @@
-// Ageing scenarios of the chain: fresh and the WC condition at three ages.
+// Ageing scenarios of the chain: fresh and the WC condition at three ages; and the ageing
+// points the sensitivity check (mural sens) predicts and simulates directly, never
+// characterised into Liberty.
 #pragma once
 #include <string>
 #include <vector>
@@ -18,6 +20,16 @@ inline const std::vector<Scenario>& scenarios() {
                                          {"wc_1mo", "WC", kMonth},
                                          {"wc_1y", "WC", kYear},
                                          {"wc_10y", "WC", 10 * kYear}};
+  return all;
+}
+
+// Ageing points the sensitivity prediction never saw (issue 8, item 8): mural sens predicts
+// each value from fresh and a small shift, and compares with a direct run at these. A list of
+// their own, not a role in scenarios(): every loop over scenarios() (Liberty, merge, STA,
+// c-arc, Makefile, CMake) stays as it is, and nothing here can slip into the Liberty set.
+// dVth from eq. (1) (app::dvth_for): Nom 1 y 68.8 mV, BC 10 y 64.5 mV at TT.
+inline const std::vector<Scenario>& unseen_scenarios() {
+  static const std::vector<Scenario> all{{"nom_1y", "Nom", kYear}, {"bc_10y", "BC", 10 * kYear}};
   return all;
 }
 

@@ -157,6 +157,7 @@ int dispatch(const std::string& cmd, const Options& opt) {
   if (cmd == "sweep") return cmd_sweep(opt);
   if (cmd == "ionoff") return cmd_ionoff(opt);
   if (cmd == "constraint") return cmd_constraint(opt);
+  if (cmd == "sens") return cmd_sens(opt);
   throw std::invalid_argument("unknown command " + cmd);
 }
 

@@ -50,8 +50,9 @@ std::string read_file(const std::string& path) {
 }
 
 const ageing::Scenario& scenario(const std::string& name) {
-  for (auto& s : ageing::scenarios())
-    if (s.name == name) return s;
+  for (auto* list : {&ageing::scenarios(), &ageing::unseen_scenarios()})
+    for (auto& s : *list)
+      if (s.name == name) return s;
   throw std::invalid_argument("unknown scenario " + name);
 }
 

@@ -95,5 +95,11 @@ int cmd_shift(const Options& o);
 int cmd_sweep(const Options& o);   // src/app/sweep.cc
 int cmd_ionoff(const Options& o);
 int cmd_constraint(const Options& o);  // src/app/constraint.cc
+// src/app/sens.cc: aged values predicted from sensitivities against direct runs at the unseen
+// ageing points; verify_sens judges DIR/sens/<flop>_TT.tsv (figure sens) and returns the
+// report's histogram text.
+int cmd_sens(const Options& o);
+std::string sens_path(const std::string& run, const std::string& cell);
+std::string verify_sens(const std::string& run, int required, const JudgeFn& judge);
 
 }  // namespace mural::app

@@ -6,6 +6,8 @@
 //   d      every (cell, arc, table), fresh: median |error| against the shipped table <= 10 %
 //   c-path pipeline path, fresh and WC 10 y: OpenSTA against transistor level within 10 %
 //   e      every planted fault of the plant table caught, the controls clean
+//   sens   every (flop, table, unseen scenario): aged value predicted from sensitivities
+//          within max(5 %, 2 ps) of the direct run, >= --points points (src/app/sens.cc)
 // The expected set comes from the catalogue, the scenarios and the plant table, never from
 // what happens to lie in the run folder: a missing file, entry or a short point count is a
 // miss. A miss passes only when UNMET.md lists its figure id.
@@ -242,6 +244,9 @@ int cmd_verify(const Options& o) {
   m1.points = std::stoi(get(o, "m1-points", "1000"));
   verify_m1(run, m1, judge);
 
+  // sens: aged CK->Q, setup and hold predicted from sensitivities, against direct runs.
+  const std::string sens_text = verify_sens(run, required, judge);
+
   // Histogram of c-arc errors in units of their bound, every table and scenario.
   std::map<int, int> hist;
   for (auto& v : all_values) hist[std::min(10, static_cast<int>(v.score * 10))]++;
@@ -249,7 +254,7 @@ int cmd_verify(const Options& o) {
   for (auto& [bin, n] : hist)
     rep << (bin == 10 ? ">=1.0  " : fmt(bin / 10.0, 2) + "-" + fmt((bin + 1) / 10.0, 2)) << "\t"
         << std::string(std::min(n, 100), '#') << " " << n << "\n";
-  rep << "```\n" << pin_ratio.str();
+  rep << "```\n" << sens_text << pin_ratio.str();
   for (auto [file, title] : {std::pair{"/sta/lifetime.txt", "OpenSTA lifetime report"},
                              std::pair{"/device/report.txt", "Device and ageing"}})
     if (fs::exists(run + file)) {

@@ -141,7 +141,7 @@ measure::Probe probe_constraint(const Context& ctx, const ArcSpec& a, const FfCi
 
 std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
                                                  ConstraintKind kind, Edge data,
-                                                 const std::vector<ConstraintPoint>& pts, double load) {
+                                                 const std::vector<ConstraintPoint>& pts, double load, double tol) {
   const FfCircuit ff = constraint_circuit(ctx, a, net, kind, data);
   std::vector<ConstraintValue> res;
   for (auto& p : pts) {
@@ -149,7 +149,8 @@ std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSp
     double window = kWindow;  // until the relaxed probe gives the target
     ConstraintValue cv{p, kind, data, {}};
     try {
-      const auto spec = constraint_spec(ctx, kind, data, p);
+      auto spec = constraint_spec(ctx, kind, data, p);
+      if (tol > 0) spec.tol = tol;
       // After the relaxed probe, a probe's window is kFailWindow x the target.
       cv.search = measure::search_constraint(spec, [&](double x) {
         const auto pr = probe_constraint(ctx, a, ff, kind, data, p, load, x, window, &last);

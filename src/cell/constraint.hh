@@ -59,8 +59,10 @@ measure::Probe probe_constraint(const Context& ctx, const ArcSpec& a, const FfCi
                                 spice::Job* last = nullptr);
 // Every point of one kind and data edge, on one circuit; `load` on the output. Throws
 // spice::SimError naming cell, arc, corner, scenario, point and the deck of the last probe.
+// `tol` > 0 replaces the search's tolerance (0.1 ps): mural sens extracts its sensitivities
+// from values searched to 0.01 ps (a 0.1 ps quantum, divided by a 10 mV shift, is noise).
 std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
                                                  ConstraintKind kind, Edge data,
-                                                 const std::vector<ConstraintPoint>& pts, double load);
+                                                 const std::vector<ConstraintPoint>& pts, double load, double tol = 0);
 
 }  // namespace mural::cell

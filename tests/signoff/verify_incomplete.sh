@@ -11,8 +11,8 @@ tmp=$(mktemp -d "${TMPDIR:-/tmp}/verify_incomplete.XXXXXX") || exit 1
 fail() { echo "FAIL: $*" >&2; exit 1; }
 copy() {
   rm -rf "$tmp/run" && mkdir -p "$tmp/run" || exit 1
-  for d in char check path faults sta device; do [ -d "$run/$d" ] && cp -r "$run/$d" "$tmp/run/"; done
-  rm -rf "$tmp/run/check/cache" "$tmp/run/char"/*/ 2>/dev/null
+  for d in char check path faults sta device sens; do [ -d "$run/$d" ] && cp -r "$run/$d" "$tmp/run/"; done
+  rm -rf "$tmp/run/check/cache" "$tmp/run/char"/*/ "$tmp/run/sens"/work 2>/dev/null
 }
 # expect CASE PATTERN: verify on the copy exits 1 and its output has a MISS line matching PATTERN
 expect() {
@@ -50,5 +50,10 @@ awk -F'\t' '$1!="pmos_rvt" || ++n > 1' "$f" > "$f.new" && mv "$f.new" "$f"
 expect "short playback" "pmos_rvt TT: [0-9]* unseen points"
 copy; f="$tmp/run/device/sweep_SS.tsv"; grep -v "^nmos_lvt	" "$f" > "$f.new" && mv "$f.new" "$f"
 expect "device missing from a sweep" "SS nmos_lvt: 0 of 7 curves"
+# sens: a missing prediction file, and one unseen scenario gone from it.
+copy; rm "$tmp/run/sens/${cell}_TT.tsv"
+expect "missing sens" "sens.*${cell}: cannot read"
+copy; f="$tmp/run/sens/${cell}_TT.tsv"; awk -F'\t' '$2 != "bc_10y"' "$f" > "$f.new" && mv "$f.new" "$f"
+expect "missing unseen scenario" "${cell} setup_rising fall_constraint bc_10y: no prediction"
 rm -rf "$tmp"
 echo "PASS: verify_incomplete"
