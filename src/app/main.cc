@@ -25,6 +25,9 @@
 //                                               rise and fall, at N points of the shipped constraint
 //                                               index: DIR/constraint/<cell>_TT_<S>.tsv and .report.txt
 //   mural shift  --run DIR --corner C [--devices L] [--shift-mv 37]   gate-series shift (a) and card change (b)
+//   mural sens   --run DIR --cell C --points N  aged CK->Q, setup, hold predicted from sensitivities at
+//                                               10/20 mV against direct runs at the unseen ageing points:
+//                                               DIR/sens/<cell>_TT.tsv and .report.md
 #include <cstdio>
 #include <exception>
 #include <map>
@@ -34,7 +37,7 @@
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|spef|faults|verify|accuracy|bench|check|sweep|ionoff|fit|playback|shift|constraint --run DIR [options]\n");
+    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|spef|faults|verify|accuracy|bench|check|sweep|ionoff|fit|playback|shift|constraint|sens --run DIR [options]\n");
     return 2;
   }
   std::map<std::string, std::string> opt;

@@ -60,7 +60,9 @@ std::vector<SensRow> read_sens(const std::string& path) {
     r.cell = v[col["cell"]];
     r.scenario = v[col["scenario"]];
     r.table = v[col["table"]];
-    r.at = v[col["index_1"]] + " / " + v[col["index_2"]];
+    r.at = r.table.find("constraint") != std::string::npos
+               ? "D " + v[col["index_1"]] + " ps / CLK " + v[col["index_2"]] + " ps"
+               : v[col["index_1"]] + " ps / " + v[col["index_2"]] + " fF";
     r.dv = num("dvth_mv") * 1e-3;
     r.h = num("h_mv") * 1e-3;
     r.runs = {num("fresh_ps") * 1e-12, num("at_h_ps") * 1e-12, num("at_2h_ps") * 1e-12};
