@@ -6,6 +6,8 @@
 
 #include <cmath>
 
+#include "ageing/nbti.hh"
+#include "ageing/scenario.hh"
 #include "verify/gates.hh"
 #include "verify/sens.hh"
 
@@ -15,6 +17,23 @@ namespace {
 constexpr double ps = 1e-12, mV = 1e-3;
 const std::string kCase = std::string(MURAL_SOURCE_DIR) + "/tests/cases/sens/DFFHQNx1_ASAP7_75t_R_TT.tsv";
 }  // namespace
+
+// The unseen ageing points are none of the Liberty scenarios (by name, nor by condition and
+// age), each on a condition of the paper, and Nom 1 y and BC 10 y among them.
+TEST(Sens, UnseenPointsAreNotLibertyScenarios) {
+  using namespace mural::ageing;
+  bool nom_1y = false, bc_10y = false;
+  for (auto& u : unseen_scenarios()) {
+    EXPECT_NO_THROW(condition(u.condition)) << u.name;
+    for (auto& s : scenarios()) {
+      EXPECT_NE(u.name, s.name);
+      EXPECT_FALSE(u.condition == s.condition && u.age_s == s.age_s) << u.name << " is " << s.name;
+    }
+    nom_1y |= u.condition == "Nom" && u.age_s == kYear;
+    bc_10y |= u.condition == "BC" && u.age_s == 10 * kYear;
+  }
+  EXPECT_TRUE(nom_1y && bc_10y);
+}
 
 // Linear is exact on a line, the quadratic on a parabola; at dV = h and 2h both return the runs.
 TEST(Sens, PredictionsAreExactOnTheirOwnForms) {
