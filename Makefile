@@ -114,6 +114,16 @@ endef
 $(foreach c,$(CELLS),$(foreach s,$(SCENARIOS),$(eval $(call CHECK_RULE,$(c),$(s)))))
 CHECKS := $(foreach c,$(CELLS),$(foreach s,$(SCENARIOS),$(RUN)/check/$(c)_$(CORNER)_$(s).tsv))
 
+# Issue 8: the independent check of the flop's setup, hold and min_pulse_width values in the
+# Liberty char wrote, at V +- 1 ps (decks/check_constraint*.sp, decks/check_mpw*.sp).
+FLOP := DFFHQNx1_ASAP7_75t_R
+define CCHECK_RULE
+$(RUN)/check/$(FLOP)_$(CORNER)_$(1).constraint.tsv: $(RUN)/char/$(FLOP)_$(CORNER)_$(1).lib $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
+	$(MURAL) check-constraint --run $(RUN) --kit $(KIT) --cell $(FLOP) --scenario $(1) --points $(CHECK_POINTS)
+endef
+$(foreach s,$(SCENARIOS),$(eval $(call CCHECK_RULE,$(s))))
+CCHECKS := $(foreach s,$(SCENARIOS),$(RUN)/check/$(FLOP)_$(CORNER)_$(s).constraint.tsv)
+
 # Planted faults characterised by the chain, one Liberty file each.
 define PLANT_RULE
 $(RUN)/faults/$(1)/$(2)_$(CORNER)_fresh.lib: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(INPUTS)
@@ -145,7 +155,7 @@ $(RUN)/path/path.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
 $(RUN)/faults/faults.tsv: $(LIBS) $(CHECKS) $(PLANT_LIBS) $(INPUTS)
 	$(MURAL) faults --run $(RUN)
 
-$(RUN)/report.md: $(RUN)/path/path.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(M1) $(RUN)/figures/playback_hist.png
+$(RUN)/report.md: $(RUN)/path/path.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png
 	$(MURAL) verify --run $(RUN) --unmet UNMET.md --points $(CHECK_POINTS) --report $@ \
 	  --m1-devices $(M1_FIT_DEVICES) --m1-corners $(subst $() ,$(comma),$(M1_FIT_CORNERS)) --m1-points $(M1_POINTS) || true
 	@echo "report: $@"

@@ -13,6 +13,7 @@
 #include "app/common.hh"
 #include "cell/library.hh"
 #include "check/check.hh"
+#include "check/constraint_check.hh"
 #include "device/device.hh"
 #include "kit/kit.hh"
 #include "liberty/liberty.hh"
@@ -151,6 +152,7 @@ int dispatch(const std::string& cmd, const Options& opt) {
   if (cmd == "accuracy") return cmd_accuracy(opt);
   if (cmd == "bench") return cmd_bench(opt);
   if (cmd == "check") return cmd_check(opt);
+  if (cmd == "check-constraint") return cmd_check_constraint(opt);
   if (cmd == "fit") return cmd_fit(opt);
   if (cmd == "playback") return cmd_playback(opt);
   if (cmd == "shift") return cmd_shift(opt);

@@ -5,6 +5,8 @@
 //   pin    every (cell, pin, edge, scenario): rise/fall capacitance within 5 % of the reference
 //   d      every (cell, arc, table), fresh: median |error| against the shipped table <= 10 %
 //   c-path pipeline path, fresh and WC 10 y: OpenSTA against transistor level within 10 %
+//   c-constraint  every (cell, pin, timing_type, table, scenario) of the flop's constraints: the
+//          independent check at V +- 1 ps (src/check/constraint_check.cc) at >= --points points
 //   e      every planted fault of the plant table caught, the controls clean
 // The expected set comes from the catalogue, the scenarios and the plant table, never from
 // what happens to lie in the run folder: a missing file, entry or a short point count is a
@@ -19,6 +21,7 @@
 #include <sstream>
 
 #include "app/common.hh"
+#include "check/constraint_check.hh"
 #include "check/reference.hh"
 #include "device/sweep.hh"
 #include "verify/gates.hh"
@@ -162,6 +165,9 @@ int cmd_verify(const Options& o) {
         }
     }
   }
+
+  // c-constraint: setup, hold and min_pulse_width values against the independent check.
+  verify_constraint(run, required, judge);
 
   // d: fresh tables against the shipped ones, per table; pin capacitance ratio reported.
   std::ostringstream pin_ratio;

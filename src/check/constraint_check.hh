@@ -1,0 +1,129 @@
+// `mural check-constraint`: the independent check of every setup, hold and minimum pulse
+// width value a written Liberty claims (issue 8, item 4).
+//
+// For a seeded sample of index points per table, the value V is read from the Liberty file
+// and one deck per point (and data level) runs three captures in one clocked sequence
+// (decks/check_constraint.sp or decks/check_mpw.sp, each with its episode template): the
+// relaxed reference, V + 1 ps and V - 1 ps. The criterion is the one the characterisation
+// implements (setup/hold: 10 % CLK->QN pushout over the relaxed offset, QN settled at its new
+// rail; min_pulse_width: the same on the pulse, and the pulse must reach the far slew
+// threshold), written here again from its statement: at V + 1 ps the flop must pass, at
+// V - 1 ps it must fail. Every number is measured by ngspice's own `.meas`; this file renders
+// the decks, runs them through check::Runner and judges the measures. Nothing here calls the
+// characterisation's stimulus or measurement code (src/cell, src/measure, decks/ff_*.sp,
+// *.ctl).
+#pragma once
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "check/check.hh"
+#include "liberty/liberty.hh"
+
+namespace mural::check {
+
+// The criterion: a capture passes when the output reached its new rail, settled there
+// (within kRail x VDD at the window's end) and its delay is <= (1 + kPushout) x the relaxed
+// one; a pulse must also reach the far slew threshold. The check probes V +- kSide.
+constexpr double kPushout = 0.10;
+constexpr double kSide = 1e-12;
+// Relaxed offset (data ramp ends 300 ps before the clock ramp starts, or starts 300 ps after
+// it ends) and relaxed pulse (300 ps flat top or bottom).
+constexpr double kRelaxedGap = 300e-12;
+// The decks must produce the offset or width asked for, and the point's slews.
+constexpr double kOffsetTol = 0.01e-12;
+
+// A constraint table of the flop as the Liberty format names it.
+struct ConstraintTable {
+  std::string pin, related, timing_type, table;
+  bool mpw() const { return timing_type == "min_pulse_width"; }
+  bool setup() const { return timing_type == "setup_rising"; }
+  bool data_rise() const { return table == "rise_constraint"; }  // setup/hold: the data edge
+  bool high() const { return table == "rise_constraint"; }       // mpw: high pulse
+  std::string name() const { return pin + " " + timing_type + " " + table; }
+};
+// setup_rising and hold_rising (rise/fall_constraint) on the data pin, min_pulse_width
+// (rise = high pulse, fall = low pulse) on the clock, of a rising-edge flop spec.
+std::vector<ConstraintTable> constraint_tables(const cell::ArcSpec& clk_arc);
+
+// A point of a table: its index position (j = -1 on a 1-D table) and slews.
+struct ConstraintPoint {
+  int i = 0, j = -1;
+  double constrained = 0, related = 0;  // s (a 1-D mpw point: related = constrained, the clock slew)
+};
+// n points of the table's index, drawn without repeats by a std::mt19937 seeded from seed
+// mixed with fnv1a64(key); all of them when n >= the index's size.
+std::vector<ConstraintPoint> constraint_points(const liberty::Table& t, int n, unsigned seed, const std::string& key);
+
+// One capture of a deck as its .meas lines give it.
+struct Capture {
+  double asked = 0;        // s, offset or width the deck was asked for
+  double measured = 0;     // s, as measured between the 50 % points
+  double delay = 0;        // s, clock 50 % -> the output's last crossing of its threshold (NaN: none)
+  double o_end = 0;        // V, the output at the window's end
+  double peak = 0;         // mpw: fraction of VDD the pulse reached from its base (1 for setup/hold)
+  bool crossed = false;    // the output crossed its threshold in the window
+  bool settled = false;    // ... and ended within kRail x VDD of its new rail
+  bool reached = true;     // mpw: the pulse reached the far slew threshold
+  int crossings = 0;       // 1: a clean edge; 2 or more: the output came back (first != last)
+};
+// Pass or fail of a capture against the relaxed delay d0, and why it failed ("" on a pass).
+std::string fails_because(const Capture& c, double d0);
+bool passes(const Capture& c, double d0);
+
+// One deck of a setup/hold point: the relaxed capture first, then one per offset.
+// Throws (the deck kept) when the deck does not do what it was asked: wrong slews or offsets,
+// no settled state before a capture, a relaxed capture that does not pass its own settling.
+std::vector<Capture> run_constraint(Runner& r, const Target& t, const cell::ArcSpec& arc, const ConstraintTable& tb,
+                                    const ConstraintPoint& p, double load, const std::vector<double>& offsets);
+// One deck of an mpw point at one data level (the level the pulse must store).
+std::vector<Capture> run_mpw(Runner& r, const Target& t, const cell::ArcSpec& arc, const ConstraintTable& tb,
+                             double slew, double load, bool d_high, const std::vector<double>& widths);
+std::string constraint_deck(const Target& t, const cell::ArcSpec& arc, const ConstraintTable& tb,
+                            const ConstraintPoint& p, double load, const std::vector<double>& offsets);
+std::string mpw_deck(const Target& t, const cell::ArcSpec& arc, const ConstraintTable& tb, double slew, double load,
+                     bool d_high, const std::vector<double>& widths);
+// Width of the triangular pulse whose peak is exactly the far slew threshold (the narrowest
+// pulse with the transition the index names): slew x derate for 50/10/90 % thresholds.
+double mpw_clamp(const Levels& lv, double slew, bool high);
+// Width of the relaxed pulse (300 ps flat top or bottom) between its 50 % points.
+double relaxed_width(const Levels& lv, double slew, bool high);
+// Relaxed offset of a setup or hold point between the 50 % points.
+double relaxed_offset(const Levels& lv, const ConstraintTable& tb, const ConstraintPoint& p);
+
+// ---------------------------------------------------------------- the result file
+// <run>/check/<cell>_<corner>_<scenario>.constraint.tsv: a '#' header line of key=value fields
+// (cell, corner, scenario, dvth_mv, points, seed, ...), a column line, then one row per point,
+// side and data level (d = "-" on setup/hold, 0 or 1 on mpw).
+struct ConstraintRow {
+  std::string pin, timing_type, table;
+  double constrained = 0, related = 0;  // s
+  std::string d = "-";
+  int side = 0;                          // +1 or -1
+  double value = 0, asked = 0, measured = 0, delay = 0, d0 = 0;  // s (delay NaN: no crossing)
+  bool crossed = false, settled = false, reached = true, pass = false;
+  std::string why;                       // why the capture failed, "-" when it passed
+  double ratio() const { return delay / d0; }
+  std::string table_key() const { return pin + " " + timing_type + " " + table; }
+};
+struct ConstraintResult {
+  std::map<std::string, std::string> header;
+  std::vector<ConstraintRow> rows;
+};
+std::string constraint_path(const std::string& run, const std::string& cell, const std::string& corner,
+                            const std::string& scenario);
+std::string to_text(const ConstraintResult& r);
+// Throws std::runtime_error naming the file and line for anything malformed.
+ConstraintResult read_constraint(const std::string& path);
+
+}  // namespace mural::check
+
+namespace mural::app {
+// mural check-constraint --run DIR [--kit K] --cell C --scenario S --points N [--seed X]
+//   [--lib FILE] [--timing-types setup_rising,hold_rising,min_pulse_width] [--out FILE]
+int cmd_check_constraint(const Options& o);
+// Figure c-constraint of mural verify: every (cell, pin, timing_type, table, scenario).
+void verify_constraint(const std::string& run, int required,
+                       const std::function<void(const std::string&, bool, const std::string&)>& judge);
+}  // namespace mural::app

@@ -1,0 +1,267 @@
+// The independent constraint check (issue 8, item 4): its criterion, the c-constraint gate at
+// its edges, its result file, and real runs of its own decks (decks/check_constraint.sp,
+// decks/check_mpw.sp) telling a passing capture from a failing one.
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+
+#include "app/common.hh"
+#include "check/constraint_check.hh"
+#include "verify/constraint_gate.hh"
+
+using namespace mural;
+namespace fs = std::filesystem;
+
+namespace {
+
+check::ConstraintRow row(const std::string& table, double d_slew, double c_slew, const std::string& d, int side, bool pass) {
+  check::ConstraintRow r;
+  r.pin = "D", r.timing_type = "setup_rising", r.table = table;
+  if (d != "-") r.pin = "CLK", r.timing_type = "min_pulse_width";
+  r.constrained = d_slew, r.related = c_slew, r.d = d, r.side = side;
+  r.value = 10e-12, r.asked = 10e-12 + side * 1e-12, r.measured = r.asked, r.d0 = 50e-12;
+  r.delay = pass ? 54e-12 : 56e-12;
+  r.crossed = r.settled = true;
+  r.pass = pass;
+  r.why = pass ? "" : "delay 1.12 x d0";
+  return r;
+}
+
+// n setup points, each with a passing +1 and a failing -1 row.
+std::vector<check::ConstraintRow> good_setup(int n) {
+  std::vector<check::ConstraintRow> v;
+  for (int i = 0; i < n; ++i) {
+    v.push_back(row("rise_constraint", (5 + i) * 1e-12, 20e-12, "-", +1, true));
+    v.push_back(row("rise_constraint", (5 + i) * 1e-12, 20e-12, "-", -1, false));
+  }
+  return v;
+}
+
+std::vector<check::ConstraintRow> good_mpw(int n) {
+  std::vector<check::ConstraintRow> v;
+  for (int i = 0; i < n; ++i)
+    for (const std::string d : {"0", "1"}) {
+      v.push_back(row("rise_constraint", (5 + i) * 1e-12, (5 + i) * 1e-12, d, +1, true));
+      v.push_back(row("rise_constraint", (5 + i) * 1e-12, (5 + i) * 1e-12, d, -1, d == "1"));  // one level fails
+    }
+  return v;
+}
+
+check::Levels shipped_levels() { return check::levels_from(app::prepare("DFFHQNx1_ASAP7_75t_R").header); }
+
+check::Target target(const kit::Kit& k) {
+  return {k, k.cell("DFFHQNx1_ASAP7_75t_R"), shipped_levels(), "TT", "fresh"};
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------- criterion
+
+TEST(CheckConstraintCriterion, PushoutJustInsideAndJustPast) {
+  check::Capture c;
+  c.crossed = c.settled = true;
+  const double d0 = 50e-12;
+  c.delay = 1.1 * d0 * (1 - 1e-9);
+  EXPECT_TRUE(check::passes(c, d0));
+  c.delay = 1.1 * d0 * (1 + 1e-9);
+  EXPECT_FALSE(check::passes(c, d0));
+  EXPECT_NE(check::fails_because(c, d0).find("x d0"), std::string::npos);
+}
+
+TEST(CheckConstraintCriterion, NoCaptureNotSettledOrShortPulseFail) {
+  const double d0 = 50e-12;
+  check::Capture c;
+  c.crossed = c.settled = true;
+  c.delay = 40e-12;
+  ASSERT_TRUE(check::passes(c, d0));
+  auto not_settled = c;
+  not_settled.settled = false;
+  EXPECT_NE(check::fails_because(not_settled, d0).find("not settled"), std::string::npos);
+  auto none = c;
+  none.crossed = none.settled = false;
+  EXPECT_EQ(check::fails_because(none, d0), "no capture");
+  auto low = c;
+  low.reached = false;
+  low.peak = 0.899;
+  EXPECT_NE(check::fails_because(low, d0).find("far slew threshold"), std::string::npos);
+}
+
+TEST(CheckConstraintCriterion, ClampIsTheSlewAndRelaxedTimesFollowTheHeader) {
+  const auto lv = shipped_levels();  // 50 % delay, 10/90 % slew thresholds, derate 1 in the kit
+  for (double s : {5e-12, 80e-12, 320e-12})
+    for (bool high : {true, false}) {
+      EXPECT_NEAR(check::mpw_clamp(lv, s, high), s * lv.derate, 1e-18);
+      // 300 ps flat top plus half of each full ramp (slew / 0.8)
+      EXPECT_NEAR(check::relaxed_width(lv, s, high), 300e-12 + s / 0.8, 1e-18);
+    }
+  const check::ConstraintTable setup{"D", "CLK", "setup_rising", "rise_constraint"};
+  const check::ConstraintTable hold{"D", "CLK", "hold_rising", "fall_constraint"};
+  const check::ConstraintPoint p{0, 0, 80e-12, 160e-12};
+  // setup: half the data ramp + 300 ps + half the clock ramp (COMMON.md: 450 ps at 80/160 ps)
+  EXPECT_NEAR(check::relaxed_offset(lv, setup, p), 450e-12, 1e-18);
+  EXPECT_NEAR(check::relaxed_offset(lv, hold, p), 450e-12, 1e-18);
+}
+
+TEST(CheckConstraintPoints, SeededWithoutRepeatsAndAllOfASmallIndex) {
+  liberty::Table t;
+  t.index_1 = t.index_2 = {5e-12, 10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12};
+  const auto a = check::constraint_points(t, 8, 7, "k"), b = check::constraint_points(t, 8, 7, "k");
+  ASSERT_EQ(a.size(), 8u);
+  std::set<std::pair<int, int>> seen;
+  for (size_t i = 0; i < a.size(); ++i) {
+    EXPECT_EQ(a[i].i, b[i].i);
+    EXPECT_EQ(a[i].j, b[i].j);
+    EXPECT_EQ(a[i].constrained, t.index_1[a[i].i]);
+    EXPECT_EQ(a[i].related, t.index_2[a[i].j]);
+    seen.insert({a[i].i, a[i].j});
+  }
+  EXPECT_EQ(seen.size(), 8u);
+  const auto other = check::constraint_points(t, 8, 7, "another table");
+  bool differs = false;
+  for (size_t i = 0; i < a.size(); ++i) differs = differs || a[i].i != other[i].i || a[i].j != other[i].j;
+  EXPECT_TRUE(differs);
+  liberty::Table mpw;
+  mpw.index_1 = t.index_1;
+  EXPECT_EQ(check::constraint_points(mpw, 8, 7, "mpw").size(), 7u);  // all 7 of a 1-D index
+  EXPECT_EQ(check::constraint_points(mpw, 20, 7, "mpw").back().j, -1);
+}
+
+// ---------------------------------------------------------------- gate
+
+TEST(CheckConstraintGate, RequiredPointsJustInsideAndOneShort) {
+  const auto s = verify::summarise_constraint(good_setup(8), false);
+  EXPECT_EQ(s.points, 8);
+  EXPECT_TRUE(verify::constraint_met(s, 8));
+  EXPECT_FALSE(verify::constraint_met(s, 9));
+  const auto short_one = verify::summarise_constraint(good_setup(7), false);
+  EXPECT_FALSE(verify::constraint_met(short_one, 8));
+}
+
+TEST(CheckConstraintGate, APlusSideThatFailsOrAMinusSideThatPassesIsNotMet) {
+  auto plus_fails = good_setup(8);
+  plus_fails[4].pass = false;  // point 2, +1 ps
+  plus_fails[4].why = "no capture";
+  const auto a = verify::summarise_constraint(plus_fails, false);
+  EXPECT_EQ(a.plus_ok, 7);
+  EXPECT_EQ(a.minus_ok, 8);
+  EXPECT_FALSE(verify::constraint_met(a, 8));
+  EXPECT_NE(a.first_bad.find("+1 ps fails (no capture)"), std::string::npos);
+  auto minus_passes = good_setup(8);
+  minus_passes[5].pass = true;  // point 2, -1 ps
+  minus_passes[5].why = "";
+  const auto b = verify::summarise_constraint(minus_passes, false);
+  EXPECT_EQ(b.plus_ok, 8);
+  EXPECT_EQ(b.minus_ok, 7);
+  EXPECT_FALSE(verify::constraint_met(b, 8));
+}
+
+TEST(CheckConstraintGate, AMissingSideIsIncomplete) {
+  auto v = good_setup(8);
+  v.pop_back();  // the last point's -1 ps row
+  const auto s = verify::summarise_constraint(v, false);
+  EXPECT_EQ(s.points, 7);
+  EXPECT_EQ(s.incomplete, 1);
+  EXPECT_FALSE(verify::constraint_met(s, 7));
+}
+
+TEST(CheckConstraintGate, PulseWidthIsTheWorstOverBothDataLevels) {
+  // Just inside: +1 ps passes at both levels, -1 ps fails at one of them.
+  const auto ok = verify::summarise_constraint(good_mpw(7), true);
+  EXPECT_TRUE(verify::constraint_met(ok, 7));
+  // Just past on the +1 side: one level fails there.
+  auto plus = good_mpw(7);
+  plus[0].pass = false, plus[0].why = "not settled";
+  EXPECT_FALSE(verify::constraint_met(verify::summarise_constraint(plus, true), 7));
+  // Just past on the -1 side: neither level fails there.
+  auto minus = good_mpw(7);
+  for (auto& r : minus)
+    if (r.side < 0 && r.constrained == 5e-12) r.pass = true, r.why = "";
+  const auto m = verify::summarise_constraint(minus, true);
+  EXPECT_EQ(m.minus_ok, 6);
+  EXPECT_FALSE(verify::constraint_met(m, 7));
+  // One data level missing on a point: incomplete.
+  auto missing = good_mpw(7);
+  missing.erase(missing.begin(), missing.begin() + 2);  // point 0, d = 0, both sides
+  EXPECT_FALSE(verify::constraint_met(verify::summarise_constraint(missing, true), 6));
+}
+
+// ---------------------------------------------------------------- file
+
+TEST(CheckConstraintFile, RoundTripsAndRefusesMalformedRows) {
+  check::ConstraintResult r;
+  r.header = {{"cell", "DFFHQNx1_ASAP7_75t_R"}, {"corner", "TT"}, {"scenario", "wc_1y"},
+              {"dvth_mv", "98.12"},                {"points", "8"},   {"seed", "1"}};
+  r.rows = good_mpw(2);
+  r.rows.push_back(row("fall_constraint", 20e-12, 5e-12, "-", -1, false));
+  r.rows.back().delay = NAN, r.rows.back().crossed = r.rows.back().settled = false, r.rows.back().why = "no capture";
+  const std::string p = ::testing::TempDir() + "/constraint-roundtrip.tsv";
+  std::ofstream(p) << check::to_text(r);
+  const auto back = check::read_constraint(p);
+  EXPECT_EQ(back.header, r.header);
+  EXPECT_EQ(check::to_text(back), check::to_text(r));
+  EXPECT_TRUE(std::isnan(back.rows.back().delay));
+  std::string text = check::to_text(r);
+  text.replace(text.rfind("no capture"), 10, "-");  // a failed row without its reason
+  std::ofstream(p) << text;
+  EXPECT_THROW(check::read_constraint(p), std::runtime_error);
+  EXPECT_EQ(check::constraint_path("/r", "C", "TT", "fresh"), "/r/check/C_TT_fresh.constraint.tsv");
+}
+
+// ---------------------------------------------------------------- real runs of the decks
+
+// Pulse width: the deck tells an obviously passing pulse (300 ps) from an obviously failing
+// one (5 ps at 5 ps slew), and refuses a pulse below the clamp (its peak short of the far
+// slew threshold), on both pulse kinds and both data levels.
+TEST(CheckConstraintRun, PulseWidthDeckTellsPassFromFail) {
+  kit::Kit k(kit::default_root());
+  const std::string dir = ::testing::TempDir() + "/mural-check-mpw";
+  fs::remove_all(dir);
+  check::Runner r(k, dir);
+  const auto t = target(k);
+  const auto& arc = cell::spec("DFFHQNx1_ASAP7_75t_R").arcs.at(0);
+  const auto tables = check::constraint_tables(arc);
+  for (const auto& tb : tables) {
+    if (!tb.mpw()) continue;
+    for (bool d_high : {true, false}) {
+      const auto c = check::run_mpw(r, t, arc, tb, 5e-12, 0.72e-15, d_high, {300e-12, 5e-12});
+      ASSERT_EQ(c.size(), 3u);
+      const double d0 = c[0].delay;
+      EXPECT_GT(d0, 10e-12);
+      EXPECT_LT(d0, 100e-12);
+      EXPECT_TRUE(check::passes(c[1], d0)) << tb.name() << " d=" << d_high << ": " << check::fails_because(c[1], d0);
+      EXPECT_FALSE(check::passes(c[2], d0)) << tb.name() << " d=" << d_high;
+      EXPECT_NEAR(c[1].measured, 300e-12, check::kOffsetTol);
+      EXPECT_NEAR(c[2].measured, 5e-12, check::kOffsetTol);
+    }
+    // Below the clamp at 160 ps: a triangle peaking under the far threshold fails for that
+    // reason; 2 ps above it the pulse has its transition.
+    const double clamp = check::mpw_clamp(t.lv, 160e-12, tb.high());
+    const auto c = check::run_mpw(r, t, arc, tb, 160e-12, 0.72e-15, true, {clamp - 2e-12, clamp + 2e-12});
+    EXPECT_FALSE(c[1].reached);
+    EXPECT_LT(c[1].peak, tb.high() ? t.lv.hi[0] : 1 - t.lv.lo[1]);
+    EXPECT_FALSE(check::passes(c[1], c[0].delay));
+    EXPECT_TRUE(c[2].reached);
+  }
+}
+
+// Setup: at one point of the characterisation's 7x7 (reports/constraint, 80 ps data, 20 ps
+// clock, setup data rising 18.4322 ps) the deck passes V + 1 ps and fails V - 1 ps.
+TEST(CheckConstraintRun, SetupDeckPassesAboveAndFailsBelowAFoundValue) {
+  kit::Kit k(kit::default_root());
+  const std::string dir = ::testing::TempDir() + "/mural-check-setup";
+  fs::remove_all(dir);
+  check::Runner r(k, dir);
+  const auto t = target(k);
+  const auto& arc = cell::spec("DFFHQNx1_ASAP7_75t_R").arcs.at(0);
+  const check::ConstraintTable tb{"D", "CLK", "setup_rising", "rise_constraint"};
+  const check::ConstraintPoint p{4, 2, 80e-12, 20e-12};
+  const double v = 18.4322e-12;
+  const auto c = check::run_constraint(r, t, arc, tb, p, 0.72e-15, {v + 1e-12, v - 1e-12, v - 30e-12});
+  ASSERT_EQ(c.size(), 4u);
+  EXPECT_NEAR(c[0].asked, check::relaxed_offset(t.lv, tb, p), 1e-18);
+  EXPECT_TRUE(check::passes(c[1], c[0].delay)) << check::fails_because(c[1], c[0].delay);
+  EXPECT_FALSE(check::passes(c[2], c[0].delay));
+  EXPECT_FALSE(c[3].crossed);  // 30 ps short: the flop does not capture at all
+}
