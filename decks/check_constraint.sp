@@ -24,7 +24,8 @@
 * and what is judged is a delay ratio. Measured on setup data rising at 5/5 ps (the shortest
 * ramps, 6.25 ps), relaxed, V + 1 and V - 1 ps, against a 0.1 ps step: delays -0.022, -0.029,
 * -0.037 ps (ramp / 20 = 0.31 ps: -0.002 ps), the ratio to the relaxed delay -1e-4, i.e. the
-* pass/fail boundary moved by < 0.01 ps; 1.2 CPU-s instead of 4.5.
+* pass/fail boundary moved by < 0.01 ps; 1.2 CPU-s instead of 4.5. The step is not a round
+* fraction of the deck's intervals (src/check/constraint_check.cc, kStep, says why).
 .param vdd={{vdd}} slew_d={{slew_d}} slew_c={{slew_c}} load={{load}} derate={{derate}}
 .param in_rise={{in_rise}} in_fall={{in_fall}} out_rise={{out_rise}} out_fall={{out_fall}}
 .param lo_rise={{lo_rise}} hi_rise={{hi_rise}} lo_fall={{lo_fall}} hi_fall={{hi_fall}}

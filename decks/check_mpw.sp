@@ -18,13 +18,14 @@
 * A pulse must reach the far slew threshold (high pulse hi_rise, low pulse lo_fall): c_max,
 * c_min. Full ramp = slew x derate / (hi - lo) per edge, from the header; both edges' own
 * slews and the width are measured. The sources of the episodes are in series (each a PWL that
-* starts and ends at 0 V).
+* starts and ends at 0 V; the clock of a pulse is two, see the episode).
 * Numerics: reltol=1e-4, abstol=1e-11 (as decks/check_ff.sp, which says why) and a maximum
 * step of {{step_cap}} s over the whole run, not tied to the ramps: the PWL corners are breakpoints,
 * and what is judged is a delay ratio. Measured on setup data rising at 5/5 ps (the shortest
 * ramps, 6.25 ps), relaxed, V + 1 and V - 1 ps, against a 0.1 ps step: delays -0.022, -0.029,
 * -0.037 ps (ramp / 20 = 0.31 ps: -0.002 ps), the ratio to the relaxed delay -1e-4, i.e. the
-* pass/fail boundary moved by < 0.01 ps; 1.2 CPU-s instead of 4.5.
+* pass/fail boundary moved by < 0.01 ps; 1.2 CPU-s instead of 4.5. The step is not a round
+* fraction of the deck's intervals (src/check/constraint_check.cc, kStep, says why).
 .param vdd={{vdd}} slew={{slew}} load={{load}} derate={{derate}}
 .param in_rise={{in_rise}} in_fall={{in_fall}} out_rise={{out_rise}} out_fall={{out_fall}}
 .param lo_rise={{lo_rise}} hi_rise={{hi_rise}} lo_fall={{lo_fall}} hi_fall={{hi_fall}}

@@ -9,9 +9,13 @@
 .param e{{k}}_tq={e{{k}}_tp+e{{k}}_p*ramp1+e{{k}}_top+e{{k}}_p*ramp2}
 .param e{{k}}_tw={e{{k}}_tq+t_settle}
 .param e{{k}}_end={e{{k}}_tw+2*t_edge+2*t_quiet}
-V{{related}}{{k}} {{ck_to}} {{ck_from}} PWL(0 0 {e{{k}}_t0} 0 {e{{k}}_t0+t_edge} {vdd} {e{{k}}_t0+t_edge+t_high} {vdd}
+* the clock as two sources in series: (a) the restore, the pulse's first edge and the end of the
+* episode, (b) the pulse's second edge, so that a triangle (no flat top) has no repeated PWL time
+.param e{{k}}_tf={e{{k}}_tp+e{{k}}_p*ramp1+e{{k}}_top}
+V{{related}}{{k}}a {{ck_mid}} {{ck_from}} PWL(0 0 {e{{k}}_t0} 0 {e{{k}}_t0+t_edge} {vdd} {e{{k}}_t0+t_edge+t_high} {vdd}
 + {e{{k}}_t0+2*t_edge+t_high} {base} {e{{k}}_tp} {base} {e{{k}}_tp+e{{k}}_p*ramp1} {base+pol*e{{k}}_p*vdd}
-+ {e{{k}}_tp+e{{k}}_p*ramp1+e{{k}}_top} {base+pol*e{{k}}_p*vdd} {e{{k}}_tq} {base} {e{{k}}_tw} {base} {e{{k}}_tw+t_edge} 0)
++ {e{{k}}_tw} {base+pol*e{{k}}_p*vdd} {e{{k}}_tw+t_edge} {pol*e{{k}}_p*vdd})
+V{{related}}{{k}}b {{ck_to}} {{ck_mid}} PWL(0 0 {e{{k}}_tf} 0 {e{{k}}_tf+e{{k}}_p*ramp2} {-pol*e{{k}}_p*vdd})
 V{{data}}{{k}} {{d_to}} {{d_from}} PWL(0 0 {e{{k}}_tm} 0 {e{{k}}_tm+t_edge} {d_new-d_old}
 + {e{{k}}_tw+t_edge+t_quiet} {d_new-d_old} {e{{k}}_tw+2*t_edge+t_quiet} 0)
 * the state the restore left: the output at its old rail until the pulse begins

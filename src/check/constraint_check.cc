@@ -47,6 +47,12 @@ std::string ps(double v) { return num(v * 1e12) + " ps"; }
 
 // Slews measured by the deck against the point's: 6 digits printed.
 constexpr double kSlewTol = 1e-3;
+// Maximum step of the constraint decks: about kStepCap, but not a round fraction of the decks'
+// round intervals (20, 50, 150 ps, ramps of slew / 0.8): with exactly 1 ps, the steps of a
+// quiet stretch summed to within 1e-23 s short of a PWL corner (an mpw deck at 320 ps, at
+// 3.293 ns, fresh and wc_10y alike), ngspice stepped to it with a 1e-23 s step and stopped
+// with "Timestep too small"; 0.95, 0.9871, 0.99 and 0.999 ps ran the same deck through.
+constexpr double kStep = 0.9871e-12;
 // A level as a fraction of VDD, printed by ngspice to 7 digits.
 constexpr double kPeakDigits = 1e-6;
 
@@ -76,7 +82,7 @@ deck::Vars common_vars(const Target& t, const cell::ArcSpec& arc, double load, i
           {"lo_fall", num(lv.lo[1])},
           {"hi_fall", num(lv.hi[1])},
           {"settle", num(w.base + w.per_farad * load)},
-          {"step_cap", num(kStepCap)},
+          {"step_cap", num(kStep)},
           {"episodes", std::to_string(episodes)},
           {"models", t.kit.model_card(t.corner)},
           {"subckt", t.net.text()},
@@ -85,9 +91,10 @@ deck::Vars common_vars(const Target& t, const cell::ArcSpec& arc, double load, i
 
 // The episodes of a deck, each rendered from its template; the sources of episode k sit in
 // series between nodes <pin>_k and <pin>_(k+1), the last one ending on the pin itself.
-// `value` is the episode's offset or width as a .param expression.
+// `value` is the episode's offset or width as a .param expression. clock_in_two: the clock of an
+// episode is two sources in series, through node <clock>_k m.
 std::string episodes(const std::string& tmpl, const cell::ArcSpec& arc, const std::vector<std::string>& what,
-                     const std::vector<std::string>& value, const std::string& value_name) {
+                     const std::vector<std::string>& value, const std::string& value_name, bool clock_in_two) {
   std::string out;
   const int n = static_cast<int>(value.size());
   for (int k = 0; k < n; ++k) {
@@ -104,6 +111,7 @@ std::string episodes(const std::string& tmpl, const cell::ArcSpec& arc, const st
                  {"ck_to", last ? arc.related : "ck_" + std::to_string(k + 1)},
                  {"d_from", "d_" + kk},
                  {"d_to", last ? arc.data : "d_" + std::to_string(k + 1)}};
+    if (clock_in_two) v["ck_mid"] = "ck_" + kk + "m";
     out += deck::render_file(tmpl, v);
   }
   return out + ".param t_stop={e" + std::to_string(n - 1) + "_end}\n";
@@ -238,7 +246,7 @@ std::string constraint_deck(const Target& t, const cell::ArcSpec& arc, const Con
   v["slew_c"] = num(p.related);
   v["setup"] = tb.setup() ? "1" : "0";
   v["d_rise"] = tb.data_rise() ? "1" : "0";
-  v["episode_lines"] = episodes("check_constraint_episode.sp", arc, what, values, "offset");
+  v["episode_lines"] = episodes("check_constraint_episode.sp", arc, what, values, "offset", false);
   return deck::render_file("check_constraint.sp", v);
 }
 
@@ -253,7 +261,7 @@ std::string mpw_deck(const Target& t, const cell::ArcSpec& arc, const Constraint
   v["high"] = tb.high() ? "1" : "0";
   v["slew"] = num(slew);
   v["d_new"] = num(d_high ? t.lv.vdd : 0.0);
-  v["episode_lines"] = episodes("check_mpw_episode.sp", arc, what, values, "width");
+  v["episode_lines"] = episodes("check_mpw_episode.sp", arc, what, values, "width", true);
   return deck::render_file("check_mpw.sp", v);
 }
 
@@ -499,12 +507,20 @@ int cmd_check_constraint(const Options& o) {
                 {"load_ff", deck::num(load * 1e15)},
                 {"netlist", env.kit.netlist_path()},
                 {"ngspice", runner.version()},
-                {"numerics", "reltol=1e-4,abstol=1e-11"},
+                {"numerics", "reltol=1e-4,abstol=1e-11,max_step=" + deck::num(check::kStep)},
                 {"decks", "check_constraint.sp,check_mpw.sp"}};
   int pass_plus = 0, pass_minus = 0, n_points = 0;
   for (const auto& tb : check::constraint_tables(arc)) {
     if (!types.count(tb.timing_type)) continue;
-    const auto table = liberty::read_timing_table(lib, lh, cell_name, tb.pin, tb.related, tb.timing_type, tb.table);
+    liberty::Table table;
+    try {
+      table = liberty::read_timing_table(lib, lh, cell_name, tb.pin, tb.related, tb.timing_type, tb.table);
+    } catch (const liberty::Error& e) {
+      // Not a run that failed: nothing to check. mural verify reports the table as a miss.
+      std::cout << "c-constraint " << cell_name << " " << tb.name() << " " << scen.name << ": no table to check (" << e.what()
+                << ")\n";
+      continue;
+    }
     const auto pts = check::constraint_points(table, points, seed, cell_name + " " + tb.name());
     for (const auto& p : pts) {
       const double v = p.j < 0 ? table.values(p.i, 0) : table.values(p.i, p.j);

@@ -3,6 +3,7 @@
 independent constraint check (mural check-constraint) before `mural char` writes them.
 
     make_fixture.py <7x7 tsv> <shipped SEQ Liberty> <out.lib> [--plant setup-rise-fall-swapped]
+                    [--mpw <tsv of table, clock slew ps, value ps>]
 
 The values are the project's own: the 196 fresh values of `mural constraint --points all`
 (reports/constraint/DFFHQNx1_ASAP7_75t_R_TT_fresh_7x7.tsv). The library header (units,
@@ -11,6 +12,9 @@ and nothing else of it is used. The layout is the one COMMON.md fixes: pin (D), 
 (setup_rising, hold_rising) related to CLK, each with rise_constraint (data rising) and
 fall_constraint (data falling), index_1 = D slew, index_2 = CLK slew. The plant swaps
 setup_rising's rise_constraint and fall_constraint (the fault the check must catch by values).
+--mpw adds pin (CLK)'s min_pulse_width group (rise_constraint = high pulse, fall_constraint = low
+pulse, 1-D on the clock slew) from a file of values, for trying the whole check before `mural
+char` writes them.
 """
 import sys
 
@@ -20,6 +24,9 @@ def main():
     plant = sys.argv[sys.argv.index("--plant") + 1] if "--plant" in sys.argv else None
     if plant:
         args.remove(plant)
+    mpw = sys.argv[sys.argv.index("--mpw") + 1] if "--mpw" in sys.argv else None
+    if mpw:
+        args.remove(mpw)
     if len(args) != 3 or plant not in (None, "setup-rise-fall-swapped"):
         sys.exit(__doc__)
     tsv, shipped, out = args
@@ -63,7 +70,19 @@ def main():
             o.append("          values ( \\\n" + ", \\\n".join(f'            "{r}"' for r in rows) + " \\\n          );\n")
             o.append("        }\n")
         o.append("      }\n")
-    o.append("    }\n    pin (CLK) {\n      direction : input;\n      clock : true;\n    }\n  }\n}\n")
+    o.append("    }\n    pin (CLK) {\n      direction : input;\n      clock : true;\n")
+    if mpw:
+        m = {}
+        for line in open(mpw):
+            t, slew, v = line.split()
+            m.setdefault(t, []).append((float(slew), v))
+        o.append('      timing () {\n        related_pin : "CLK";\n        timing_type : min_pulse_width;\n')
+        for t in ("rise_constraint", "fall_constraint"):
+            pts = sorted(m[t])
+            o.append(f"        {t} (mpw_constraint_template_7x7) {{\n          index_1 (\"{fmt([p for p, _ in pts])}\");\n")
+            o.append(f'          values ("{", ".join(v for _, v in pts)}");\n        }}\n')
+        o.append("      }\n")
+    o.append("    }\n  }\n}\n")
     with open(out, "w") as f:
         f.write("".join(o))
 
