@@ -123,6 +123,11 @@ $(RUN)/check/$(FLOP)_$(CORNER)_$(1).constraint.tsv: $(RUN)/char/$(FLOP)_$(CORNER
 endef
 $(foreach s,$(SCENARIOS),$(eval $(call CCHECK_RULE,$(s))))
 CCHECKS := $(foreach s,$(SCENARIOS),$(RUN)/check/$(FLOP)_$(CORNER)_$(s).constraint.tsv)
+# Its planted fault (plant table of src/app/common.cc): setup_rising rise/fall swapped.
+PLANT_CCHECK := $(RUN)/faults/setup-rise-fall-swapped/$(FLOP)_$(CORNER)_fresh.constraint.tsv
+$(PLANT_CCHECK): $(RUN)/char/$(FLOP)_$(CORNER)_fresh.lib $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
+	$(MURAL) check-constraint --run $(RUN) --kit $(KIT) --cell $(FLOP) --scenario fresh --points $(CHECK_POINTS) \
+	  --timing-types setup_rising --plant setup-rise-fall-swapped
 
 # Planted faults characterised by the chain, one Liberty file each.
 define PLANT_RULE
@@ -152,7 +157,7 @@ $(RUN)/sta/pipeline.spef: tests/cases/pipeline.v $(MURAL)
 $(RUN)/path/path.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
 	$(MURAL) path --run $(RUN) --kit $(KIT) --paths $< --wire-ff $(WIRE_FF)
 
-$(RUN)/faults/faults.tsv: $(LIBS) $(CHECKS) $(PLANT_LIBS) $(INPUTS)
+$(RUN)/faults/faults.tsv: $(LIBS) $(CHECKS) $(PLANT_LIBS) $(PLANT_CCHECK) $(INPUTS)
 	$(MURAL) faults --run $(RUN)
 
 $(RUN)/report.md: $(RUN)/path/path.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png

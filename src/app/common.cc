@@ -178,7 +178,10 @@ const std::vector<Plant>& plants() {
        "timing_sense positive_unate on the inverter"},
       {"time-unit-1ns", "DFFHQNx1_ASAP7_75t_R", "fresh", Plant::Liberty, "time_unit \"1ns\" for values in ps"},
       {"cap-unit-1pf", "NAND2xp33_ASAP7_75t_R", "fresh", Plant::Liberty,
-       "capacitive_load_unit (1,pf) for values in fF"}};
+       "capacitive_load_unit (1,pf) for values in fF"},
+      // judged by the constraint check (src/check/constraint_check.cc), not the issue-6 reference
+      {"setup-rise-fall-swapped", "DFFHQNx1_ASAP7_75t_R", "fresh", Plant::Liberty,
+       "setup_rising rise_constraint and fall_constraint swapped"}};
   return all;
 }
 

@@ -5,14 +5,19 @@
 // judged by its own mechanism, with its own numbers:
 //   values  the table values (or pin capacitances) against the reference: c-arc's gate
 //   sense   the output edge the file claims against the edge the reference run produced
+//   constraint values  a setup/hold plant: the independent constraint check at V +- 1 ps of the
+//           planted Liberty (mural check-constraint --plant, src/check/constraint_check)
 // The unplanted library of every cell is the control: clean on both mechanisms.
 #include <cmath>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <sstream>
 
 #include "app/common.hh"
+#include "check/constraint_check.hh"
 #include "check/reference.hh"
+#include "verify/constraint_gate.hh"
 #include "verify/gates.hh"
 #include "verify/judge.hh"
 
@@ -79,6 +84,26 @@ std::vector<verify::Value> values_and_pins(const verify::CellJudgement& j) {
   return v;
 }
 
+// A constraint plant (issue 8): the constraint check of the planted Liberty (mural
+// check-constraint --plant, run by make), each point met on both sides or not; caught when
+// one is not. No result, or one of another plant, is not caught.
+Outcome constraint_outcome(const std::string& run, const Plant& p) {
+  Outcome o{p.name, p.cell, p.scenario, "constraint values"};
+  const std::string f = check::plant_constraint_path(run, p.name, p.cell, kCorner, p.scenario);
+  if (!std::ifstream(f)) return o;
+  const auto r = check::read_constraint(f);
+  if (r.header.count("plant") == 0 || r.header.at("plant") != p.name) return o;
+  std::map<std::string, std::vector<check::ConstraintRow>> by_table;
+  for (auto& x : r.rows) by_table[x.table_key()].push_back(x);
+  for (auto& [key, rows] : by_table) {
+    const auto s = verify::summarise_constraint(rows, rows.front().timing_type == "min_pulse_width");
+    o.points += s.points;
+    o.outside += s.points - s.met;
+  }
+  o.worst_pct = o.points ? 100.0 * o.outside / o.points : 0;  // share of points not met
+  return o;
+}
+
 }  // namespace
 
 int cmd_faults(const Options& o) {
@@ -101,6 +126,11 @@ int cmd_faults(const Options& o) {
     rows.push_back({both, verify::control_clean(both.outside) ? "clean" : "CONTROL FAILS"});
   }
   for (const auto& p : plants()) {
+    if (check::is_constraint_plant(p.name)) {
+      const Outcome c = constraint_outcome(run, p);
+      rows.push_back({c, verify::fault_caught(c.outside) ? "caught" : "NOT CAUGHT"});
+      continue;
+    }
     const std::string src = p.where == Plant::Liberty ? lib_path(run, p.cell, p.scenario) : plant_lib_path(run, p);
     std::string text = read_file(src);
     if (p.where == Plant::Liberty) text = plant_text(p, text, src);

@@ -1,6 +1,7 @@
 #include "check/constraint_check.hh"
 
 #include <algorithm>
+#include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -342,6 +343,52 @@ std::vector<Capture> run_mpw(Runner& r, const Target& t, const cell::ArcSpec& ar
   return caps;
 }
 
+// ---------------------------------------------------------------- the planted fault
+
+std::string swap_constraint_tables(const std::string& text, const std::string& timing_type, const std::string& where) {
+  const std::string key = "timing_type : " + timing_type + ";";
+  const size_t at = text.find(key);
+  if (at == std::string::npos || text.find(key, at + 1) != std::string::npos)
+    throw std::runtime_error("plant: " + where + " has " + (at == std::string::npos ? "no" : "more than one") +
+                             " timing group of " + timing_type);
+  // The enclosing group: the '{' before the attribute that no '}' closes, to its matching '}'.
+  size_t open = at;
+  for (int depth = 0; open-- > 0;) {
+    if (text[open] == '}') ++depth;
+    if (text[open] == '{' && depth-- == 0) break;
+  }
+  size_t end = open;
+  for (int depth = 0; open != std::string::npos && end < text.size(); ++end) {
+    if (text[end] == '{') ++depth;
+    if (text[end] == '}' && --depth == 0) break;
+  }
+  // ... and that group must be a timing group: "timing ()" since the previous statement.
+  std::string head;
+  if (open != std::string::npos) {
+    const size_t from = text.find_last_of(";{}", open - 1);
+    for (size_t i = from == std::string::npos ? 0 : from + 1; i < open; ++i)
+      if (!std::isspace(static_cast<unsigned char>(text[i]))) head += text[i];
+  }
+  if (open == std::string::npos || end >= text.size() || head != "timing()")
+    throw std::runtime_error("plant: cannot delimit the timing group of " + timing_type + " in " + where);
+  std::string g = text.substr(open, end - open);
+  const std::string a = "rise_constraint", b = "fall_constraint", tmp = "@@swap@@";
+  if (g.find(a) == std::string::npos || g.find(b) == std::string::npos)
+    throw std::runtime_error("plant: the " + timing_type + " group of " + where + " lacks " + a + " or " + b);
+  auto all = [&g](const std::string& x, const std::string& y) {
+    for (size_t p = g.find(x); p != std::string::npos; p = g.find(x, p + y.size())) g.replace(p, x.size(), y);
+  };
+  all(a, tmp), all(b, a), all(tmp, b);
+  return text.substr(0, open) + g + text.substr(end);
+}
+
+bool is_constraint_plant(const std::string& plant) { return plant == "setup-rise-fall-swapped"; }
+
+std::string plant_constraint_path(const std::string& run, const std::string& plant, const std::string& cell,
+                                  const std::string& corner, const std::string& scenario) {
+  return run + "/faults/" + plant + "/" + cell + "_" + corner + "_" + scenario + ".constraint.tsv";
+}
+
 // ---------------------------------------------------------------- the result file
 
 namespace {
@@ -491,7 +538,23 @@ int cmd_check_constraint(const Options& o) {
   check::Runner runner(env.kit, env.run + "/check");
 
   const std::string lp = get(o, "lib", lib_path(env.run, cell_name, scen.name));
-  const auto lib = liberty::parse_file(lp);
+  const std::string plant_name = get(o, "plant", "");
+  if (!plant_name.empty()) {
+    const Plant& pl = plant(plant_name);
+    if (!check::is_constraint_plant(pl.name) || pl.cell != cell_name || pl.scenario != scen.name)
+      throw std::invalid_argument("plant " + plant_name + " is not a constraint plant of " + cell_name + " " + scen.name);
+  }
+  // The planted text is made here, in memory, from what char wrote (as mural faults does). A
+  // Liberty without the group to plant gives a result without rows: mural faults then finds
+  // the plant not caught.
+  std::string text = read_file(lp);
+  if (!plant_name.empty()) try {
+      text = check::swap_constraint_tables(text, "setup_rising", lp);
+    } catch (const std::runtime_error& e) {
+      std::cout << "c-constraint " << cell_name << " " << scen.name << ": " << e.what() << "\n";
+      types.clear();
+    }
+  const auto lib = liberty::parse_text(text, lp + (plant_name.empty() ? "" : " (" + plant_name + ")"));
   const auto lh = liberty::read_header(lib);
 
   check::ConstraintResult res;
@@ -504,12 +567,14 @@ int cmd_check_constraint(const Options& o) {
                 {"points", std::to_string(points)},
                 {"seed", std::to_string(seed)},
                 {"liberty", lp},
+                {"plant", plant_name.empty() ? "none" : plant_name},
                 {"load_ff", deck::num(load * 1e15)},
                 {"netlist", env.kit.netlist_path()},
                 {"ngspice", runner.version()},
                 {"numerics", "reltol=1e-4,abstol=1e-11,max_step=" + deck::num(check::kStep)},
                 {"decks", "check_constraint.sp,check_mpw.sp"}};
   int pass_plus = 0, pass_minus = 0, n_points = 0;
+  std::map<std::string, int> checked;  // table -> points drawn
   for (const auto& tb : check::constraint_tables(arc)) {
     if (!types.count(tb.timing_type)) continue;
     liberty::Table table;
@@ -522,6 +587,7 @@ int cmd_check_constraint(const Options& o) {
       continue;
     }
     const auto pts = check::constraint_points(table, points, seed, cell_name + " " + tb.name());
+    checked[tb.name()] = static_cast<int>(pts.size());
     for (const auto& p : pts) {
       const double v = p.j < 0 ? table.values(p.i, 0) : table.values(p.i, p.j);
       const std::vector<double> xs{v + check::kSide, v - check::kSide};
@@ -553,19 +619,21 @@ int cmd_check_constraint(const Options& o) {
       pass_minus += minus_failed;
     }
   }
-  const std::string out = get(o, "out", check::constraint_path(env.run, cell_name, kCorner, scen.name));
+  const std::string out =
+      get(o, "out", plant_name.empty() ? check::constraint_path(env.run, cell_name, kCorner, scen.name)
+                                       : check::plant_constraint_path(env.run, plant_name, cell_name, kCorner, scen.name));
   write_file(out, check::to_text(res));
   const auto back = check::read_constraint(out);  // what is judged later is the file: it must read back
   // Each table as mural verify's c-constraint judges it (shown here; verify decides).
   for (const auto& tb : check::constraint_tables(arc)) {
-    if (!types.count(tb.timing_type)) continue;
+    if (!checked.count(tb.name())) continue;
     std::vector<check::ConstraintRow> rows;
     for (auto& r : back.rows)
       if (r.table_key() == tb.name()) rows.push_back(r);
     const auto s = verify::summarise_constraint(rows, tb.mpw());
     std::cout << "c-constraint " << cell_name << " " << tb.name() << " " << scen.name << ": " << s.points
               << " points, +1 ps passes at " << s.plus_ok << ", -1 ps fails at " << s.minus_ok << ": "
-              << (verify::constraint_met(s, s.points) ? "met" : "NOT MET") << (s.first_bad.empty() ? "" : " (" + s.first_bad + ")")
+              << (verify::constraint_met(s, checked.at(tb.name())) ? "met" : "NOT MET") << (s.first_bad.empty() ? "" : " (" + s.first_bad + ")")
               << "\n";
   }
   double sum = 0, worst = 0;

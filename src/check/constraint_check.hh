@@ -92,6 +92,17 @@ double relaxed_width(const Levels& lv, double slew, bool high);
 // Relaxed offset of a setup or hold point between the 50 % points.
 double relaxed_offset(const Levels& lv, const ConstraintTable& tb, const ConstraintPoint& p);
 
+// The planted fault of issue 8 (app::plants(): "setup-rise-fall-swapped"): the Liberty text
+// with rise_constraint and fall_constraint swapped inside the one timing group of
+// `timing_type`. Throws naming `where` when the text has no such group, or more than one.
+std::string swap_constraint_tables(const std::string& liberty_text, const std::string& timing_type,
+                                   const std::string& where);
+// Plants judged by this check (by values), not by the issue-6 reference.
+bool is_constraint_plant(const std::string& plant);
+// <run>/faults/<plant>/<cell>_<corner>_<scenario>.constraint.tsv
+std::string plant_constraint_path(const std::string& run, const std::string& plant, const std::string& cell,
+                                  const std::string& corner, const std::string& scenario);
+
 // ---------------------------------------------------------------- the result file
 // <run>/check/<cell>_<corner>_<scenario>.constraint.tsv: a '#' header line of key=value fields
 // (cell, corner, scenario, dvth_mv, points, seed, ...), a column line, then one row per point,
@@ -122,6 +133,7 @@ ConstraintResult read_constraint(const std::string& path);
 namespace mural::app {
 // mural check-constraint --run DIR [--kit K] --cell C --scenario S --points N [--seed X]
 //   [--lib FILE] [--timing-types setup_rising,hold_rising,min_pulse_width] [--out FILE]
+//   [--plant NAME]: the Liberty with that plant's edit, written under <run>/faults/<plant>/
 int cmd_check_constraint(const Options& o);
 // Figure c-constraint of mural verify: every (cell, pin, timing_type, table, scenario).
 void verify_constraint(const std::string& run, int required,

@@ -32,6 +32,7 @@ ConstraintSummary summarise_constraint(const std::vector<check::ConstraintRow>& 
     const bool plus = sides[0].all_pass, minus = sides[1].any_fail;
     sum.plus_ok += plus;
     sum.minus_ok += minus;
+    sum.met += plus && minus;
     if ((!plus || !minus) && sum.first_bad.empty()) {
       char b[160];
       std::snprintf(b, sizeof b, "%.4g/%.4g ps: ", p.first * 1e12, p.second * 1e12);
@@ -42,7 +43,7 @@ ConstraintSummary summarise_constraint(const std::vector<check::ConstraintRow>& 
 }
 
 bool constraint_met(const ConstraintSummary& s, int required) {
-  return s.points >= required && s.incomplete == 0 && s.plus_ok == s.points && s.minus_ok == s.points;
+  return s.points >= required && s.incomplete == 0 && s.met == s.points;
 }
 
 }  // namespace mural::verify

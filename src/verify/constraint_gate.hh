@@ -18,6 +18,7 @@ struct ConstraintSummary {
   int points = 0;    // complete points
   int plus_ok = 0;   // points whose V + 1 ps side passes
   int minus_ok = 0;  // points whose V - 1 ps side fails, as it must
+  int met = 0;       // points met on both sides
   int incomplete = 0;  // points missing a side or a data level
   std::string first_bad;  // the first point not met, for the report
 };

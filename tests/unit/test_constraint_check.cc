@@ -146,6 +146,7 @@ TEST(CheckConstraintGate, APlusSideThatFailsOrAMinusSideThatPassesIsNotMet) {
   const auto a = verify::summarise_constraint(plus_fails, false);
   EXPECT_EQ(a.plus_ok, 7);
   EXPECT_EQ(a.minus_ok, 8);
+  EXPECT_EQ(a.met, 7);
   EXPECT_FALSE(verify::constraint_met(a, 8));
   EXPECT_NE(a.first_bad.find("+1 ps fails (no capture)"), std::string::npos);
   auto minus_passes = good_setup(8);
@@ -207,6 +208,32 @@ TEST(CheckConstraintFile, RoundTripsAndRefusesMalformedRows) {
   std::ofstream(p) << text;
   EXPECT_THROW(check::read_constraint(p), std::runtime_error);
   EXPECT_EQ(check::constraint_path("/r", "C", "TT", "fresh"), "/r/check/C_TT_fresh.constraint.tsv");
+}
+
+// ---------------------------------------------------------------- the planted fault
+
+TEST(CheckConstraintPlant, SwapsRiseAndFallInsideTheSetupGroupOnly) {
+  const std::string lib =
+      "library (x) {\n  cell (c) {\n    pin (D) {\n"
+      "      timing () {\n        related_pin : \"CLK\";\n        timing_type : setup_rising;\n"
+      "        rise_constraint (t) { values (\"1\"); }\n        fall_constraint (t) { values (\"2\"); }\n      }\n"
+      "      timing () {\n        related_pin : \"CLK\";\n        timing_type : hold_rising;\n"
+      "        rise_constraint (t) { values (\"3\"); }\n        fall_constraint (t) { values (\"4\"); }\n      }\n"
+      "    }\n  }\n}\n";
+  const std::string out = check::swap_constraint_tables(lib, "setup_rising", "test");
+  const auto setup = out.find("setup_rising"), hold = out.find("hold_rising");
+  EXPECT_LT(out.find("fall_constraint (t) { values (\"1\")", setup), hold);
+  EXPECT_LT(out.find("rise_constraint (t) { values (\"2\")", setup), hold);
+  EXPECT_GT(out.find("rise_constraint (t) { values (\"3\")"), hold);  // hold untouched
+  EXPECT_GT(out.find("fall_constraint (t) { values (\"4\")"), hold);
+  EXPECT_EQ(out.size(), lib.size());
+  EXPECT_EQ(check::swap_constraint_tables(out, "setup_rising", "test"), lib);
+  EXPECT_THROW(check::swap_constraint_tables(lib, "min_pulse_width", "test"), std::runtime_error);
+  std::string twice = lib;
+  twice.replace(twice.find("hold_rising"), 11, "setup_rising");
+  EXPECT_THROW(check::swap_constraint_tables(twice, "setup_rising", "test"), std::runtime_error);
+  EXPECT_TRUE(check::is_constraint_plant("setup-rise-fall-swapped"));
+  EXPECT_NO_THROW(app::plant("setup-rise-fall-swapped"));
 }
 
 // ---------------------------------------------------------------- real runs of the decks
