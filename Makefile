@@ -114,6 +114,21 @@ endef
 $(foreach c,$(CELLS),$(foreach s,$(SCENARIOS),$(eval $(call CHECK_RULE,$(c),$(s)))))
 CHECKS := $(foreach c,$(CELLS),$(foreach s,$(SCENARIOS),$(RUN)/check/$(c)_$(CORNER)_$(s).tsv))
 
+# Issue 8: the independent check of the flop's setup, hold and min_pulse_width values in the
+# Liberty char wrote, at V +- 1 ps (decks/check_constraint*.sp, decks/check_mpw*.sp).
+FLOP := DFFHQNx1_ASAP7_75t_R
+define CCHECK_RULE
+$(RUN)/check/$(FLOP)_$(CORNER)_$(1).constraint.tsv: $(RUN)/char/$(FLOP)_$(CORNER)_$(1).lib $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
+	$(MURAL) check-constraint --run $(RUN) --kit $(KIT) --cell $(FLOP) --scenario $(1) --points $(CHECK_POINTS)
+endef
+$(foreach s,$(SCENARIOS),$(eval $(call CCHECK_RULE,$(s))))
+CCHECKS := $(foreach s,$(SCENARIOS),$(RUN)/check/$(FLOP)_$(CORNER)_$(s).constraint.tsv)
+# Its planted fault (plant table of src/app/common.cc): setup_rising rise/fall swapped.
+PLANT_CCHECK := $(RUN)/faults/setup-rise-fall-swapped/$(FLOP)_$(CORNER)_fresh.constraint.tsv
+$(PLANT_CCHECK): $(RUN)/char/$(FLOP)_$(CORNER)_fresh.lib $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
+	$(MURAL) check-constraint --run $(RUN) --kit $(KIT) --cell $(FLOP) --scenario fresh --points $(CHECK_POINTS) \
+	  --timing-types setup_rising --plant setup-rise-fall-swapped
+
 # Planted faults characterised by the chain, one Liberty file each.
 define PLANT_RULE
 $(RUN)/faults/$(1)/$(2)_$(CORNER)_fresh.lib: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(INPUTS)
@@ -146,7 +161,7 @@ $(RUN)/path/path.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
 $(RUN)/path/period.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
 	$(MURAL) period --run $(RUN) --kit $(KIT) --paths $< --wire-ff $(WIRE_FF)
 
-$(RUN)/faults/faults.tsv: $(LIBS) $(CHECKS) $(PLANT_LIBS) $(INPUTS)
+$(RUN)/faults/faults.tsv: $(LIBS) $(CHECKS) $(PLANT_LIBS) $(PLANT_CCHECK) $(INPUTS)
 	$(MURAL) faults --run $(RUN)
 
 # Issue 8, item 8: the flop's aged CK->Q, setup and hold predicted from sensitivities at small
@@ -158,7 +173,7 @@ $(SENS): $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(RUN)/check/.points-$(CHECK_PO
 $(RUN)/figures/sens_hist.png: $(SENS) scripts/figures.py
 	/usr/bin/python3 scripts/figures.py --sens $(RUN) $(RUN)/figures
 
-$(RUN)/report.md: $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
+$(RUN)/report.md: $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
 	$(MURAL) verify --run $(RUN) --unmet UNMET.md --points $(CHECK_POINTS) --report $@ \
 	  --m1-devices $(M1_FIT_DEVICES) --m1-corners $(subst $() ,$(comma),$(M1_FIT_CORNERS)) --m1-points $(M1_POINTS) || true
 	@echo "report: $@"

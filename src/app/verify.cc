@@ -7,6 +7,8 @@
 //   c-path pipeline path, fresh and WC 10 y: OpenSTA against transistor level within 10 %
 //   c-period failing period of stage 1 (transistor-level search) against OpenSTA's arrival +
 //          setup at r2/D, fresh and WC 10 y, within 10 % (src/app/period.cc)
+//   c-constraint  every (cell, pin, timing_type, table, scenario) of the flop's constraints: the
+//          independent check at V +- 1 ps (src/check/constraint_check.cc) at >= --points points
 //   e      every planted fault of the plant table caught, the controls clean
 //   sens   every (flop, table, unseen scenario): aged value predicted from sensitivities
 //          within max(5 %, 2 ps) of the direct run, >= --points points (src/app/sens.cc)
@@ -24,6 +26,7 @@
 
 #include "app/common.hh"
 #include "app/path.hh"
+#include "check/constraint_check.hh"
 #include "check/reference.hh"
 #include "device/sweep.hh"
 #include "verify/gates.hh"
@@ -167,6 +170,9 @@ int cmd_verify(const Options& o) {
         }
     }
   }
+
+  // c-constraint: setup, hold and min_pulse_width values against the independent check.
+  verify_constraint(run, required, judge);
 
   // d: fresh tables against the shipped ones, per table; pin capacitance ratio reported.
   std::ostringstream pin_ratio;
