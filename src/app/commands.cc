@@ -107,7 +107,9 @@ int cmd_char(const Options& o) {
   }
   kit::write_ready(net, work);
 
-  const auto ch = cell::characterise(ctx, a.spec, net, a.grids);
+  auto ch = cell::characterise(ctx, a.spec, net, a.grids);
+  // Setup, hold and minimum pulse width of a flop; not for a planted fault (judged on its delay arcs).
+  if (!pl) char_constraints(a, ctx, net, out.substr(0, out.size() - 4) + ".constraint.tsv", ch);
   liberty::Library lib;
   lib.name = "mural_" + cell_name + "_" + kCorner + "_" + scen.name;
   lib.header = a.header;
@@ -121,6 +123,14 @@ int cmd_char(const Options& o) {
   const auto back = liberty::parse_file(out);
   for (auto& arc : a.spec.arcs)
     liberty::read_timing_arc(back, liberty::read_header(back), cell_name, arc.output, arc.related, timing_type_arg(arc));
+  for (auto& [pin, groups] : ch.pin_timing)
+    for (auto& g : groups)
+      for (auto& [table, t] : g.tables) {
+        const auto r = liberty::read_timing_table(back, liberty::read_header(back), cell_name, pin, g.related_pin,
+                                                  g.timing_type, table);
+        if (r.index_1.size() != t.index_1.size() || r.index_2.size() != t.index_2.size())
+          throw std::runtime_error(out + ": " + pin + " " + g.timing_type + " " + table + " read back with another shape");
+      }
   std::cout << "wrote " << out << " (dVth " << dv * 1e3 << " mV), " << a.spec.arcs.size() << " arc(s), "
             << spice::Session::instance().runs() << " ngspice runs\n";
   return 0;

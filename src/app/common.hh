@@ -7,6 +7,7 @@
 
 #include "ageing/scenario.hh"
 #include "app/commands.hh"
+#include "cell/constraint_tables.hh"
 #include "cell/library.hh"
 #include "kit/kit.hh"
 #include "liberty/liberty.hh"
@@ -95,5 +96,11 @@ int cmd_shift(const Options& o);
 int cmd_sweep(const Options& o);   // src/app/sweep.cc
 int cmd_ionoff(const Options& o);
 int cmd_constraint(const Options& o);  // src/app/constraint.cc
+// mural char's constraint tables (src/app/char_constraints.cc): setup_rising, hold_rising and
+// min_pulse_width of every rising-edge arc of the cell into ch.pin_timing, on the shipped
+// indices; one row per search in tsv_path (not written for a cell without such an arc).
+cell::ConstraintIndex shipped_constraint_index(const ArcRun& a, const cell::ArcSpec& arc);
+void char_constraints(const ArcRun& a, const cell::Context& ctx, const kit::CellNetlist& net,
+                      const std::string& tsv_path, cell::Characterised& ch);
 
 }  // namespace mural::app

@@ -94,13 +94,18 @@ measure::Probe probe_constraint(const Context& ctx, const ArcSpec& a, const FfCi
   const double d0 = ff.d, d1 = vdd - d0;
   const Edge out = ff.out;
   const Timing tm = timing(ctx, kind, data, p, offset);
+  // The stop may fire only before `until`, the end of the judged window; the run goes on
+  // kChargeWindow past it. A stop on a transient's very last point leaves ngspice's analysis
+  // paused, and the next job's `tran` then fails ("breakpoint in the past"; met by the
+  // minimum pulse width search, cell/mpw.cc).
   const double t_from = std::max(tm.t_c0 + tm.rc, tm.t_d0 + tm.rd) + kChargeWindow;
-  const double tstop = std::max(t_from + kChargeWindow, tm.t_c50 + window);
+  const double until = std::max(t_from + kChargeWindow, tm.t_c50 + window), tstop = until + kChargeWindow;
   deck::Vars v{{"load", num(load)},
                {"sources", pulse_alter("v" + a.data, d0, d1, tm.t_d0, tm.rd) + "\n" +
                                pulse_alter("v" + a.related, 0, vdd, tm.t_c0, tm.rc)},
                {"settle_pct", num(kSettle * 100)},
                {"t_settle_from", num(t_from)},
+               {"t_settle_until", num(until)},
                {"output", a.output},
                {"cmp", out == Edge::Rise ? ">" : "<"},
                {"settle_level", num(out == Edge::Rise ? (1 - kSettle) * vdd : kSettle * vdd)},

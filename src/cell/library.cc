@@ -183,6 +183,8 @@ liberty::Cell to_liberty(const CellSpec& s, const Characterised& c, double area,
         p.timing.push_back(c.arcs[a]);
       }
     }
+    if (const auto t = c.pin_timing.find(ps.name); t != c.pin_timing.end())
+      p.timing.insert(p.timing.end(), t->second.begin(), t->second.end());
     if (ps.direction == "input") {
       const auto it = c.pin_cap.find(ps.name);
       if (it == c.pin_cap.end())

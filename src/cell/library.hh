@@ -50,6 +50,9 @@ const std::array<std::string, 4>& delay_tables();
 struct Characterised {
   std::vector<liberty::TimingArc> arcs;                   // in the order of CellSpec::arcs
   std::map<std::string, std::array<double, 2>> pin_cap;   // input pin -> {rise, fall}, F
+  // Further timing groups by pin (constraints: cell/constraint_tables.hh), written after
+  // the pin's own arcs.
+  std::map<std::string, std::vector<liberty::TimingArc>> pin_timing;
 };
 Characterised characterise(const Context& ctx, const CellSpec& s, const kit::CellNetlist& net,
                            const std::vector<Grid>& grids);

@@ -104,6 +104,7 @@ struct TimingArc {
   // keys: cell_rise, cell_fall, rise_transition, fall_transition,
   //       rise_constraint, fall_constraint
   std::map<std::string, Table> tables;
+  std::string when;  // condition (the kit's min_pulse_width groups are per D level); empty: none
 };
 
 // The timing group of cell/pin whose related_pin contains `related_pin` and,
@@ -111,6 +112,11 @@ struct TimingArc {
 TimingArc read_timing_arc(const Group& lib, const Header& h, const std::string& cell,
                           const std::string& pin, const std::string& related_pin,
                           const std::string& timing_type_or_empty);
+// Every timing group that matches (e.g. the kit's when-conditioned min_pulse_width groups);
+// throws when there is none.
+std::vector<TimingArc> read_timing_arcs(const Group& lib, const Header& h, const std::string& cell,
+                                        const std::string& pin, const std::string& related_pin,
+                                        const std::string& timing_type);
 Table read_timing_table(const Group& lib, const Header& h, const std::string& cell,
                         const std::string& pin, const std::string& related_pin,
                         const std::string& timing_type_or_empty,

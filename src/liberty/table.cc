@@ -189,33 +189,53 @@ std::string attr_value(const Group& g, const char* name) {
 
 }  // namespace
 
-TimingArc read_timing_arc(const Group& lib, const Header& h, const std::string& cell,
-                          const std::string& pin, const std::string& related_pin,
-                          const std::string& timing_type) {
+namespace {
+
+// Every timing group of cell/pin matching related_pin and timing_type, read; throws when none.
+std::vector<TimingArc> matching_arcs(const Group& lib, const Header& h, const std::string& cell,
+                                     const std::string& pin, const std::string& related_pin,
+                                     const std::string& timing_type, bool unique) {
   std::string ctx = "cell " + cell + " pin " + pin + " related_pin " + related_pin +
                     (timing_type.empty() ? "" : " timing_type " + timing_type);
   const Group& p = lib.child("cell", cell, lib.file).child("pin", pin, lib.file);
   ArcReader reader(lib, h, ctx);
-  const Group* found = nullptr;
-  int count = 0;
+  std::vector<const Group*> found;
   for (const Group* t : p.find_all("timing")) {
     if (!lists_pin(attr_value(*t, "related_pin"), related_pin)) continue;
     std::string type = attr_value(*t, "timing_type");
     if (type.empty()) type = "combinational";  // Liberty default
     if (!timing_type.empty() && type != timing_type) continue;
-    if (!found) found = t;
-    ++count;
+    found.push_back(t);
   }
-  if (!found) reader.fail(p.line, "no matching timing group");
-  if (count > 1)
-    reader.fail(found->line, std::to_string(count) + " timing groups match; ambiguous");
-  TimingArc arc;
-  arc.related_pin = related_pin;
-  arc.timing_sense = attr_value(*found, "timing_sense");
-  arc.timing_type = attr_value(*found, "timing_type");
-  for (const char* name : kTableNames)
-    if (const Group* g = found->find(name)) arc.tables[name] = reader.table(*g);
-  return arc;
+  if (found.empty()) reader.fail(p.line, "no matching timing group");
+  if (unique && found.size() > 1)
+    reader.fail(found[0]->line, std::to_string(found.size()) + " timing groups match; ambiguous");
+  std::vector<TimingArc> arcs;
+  for (const Group* f : found) {
+    TimingArc arc;
+    arc.related_pin = related_pin;
+    arc.timing_sense = attr_value(*f, "timing_sense");
+    arc.timing_type = attr_value(*f, "timing_type");
+    arc.when = attr_value(*f, "when");
+    for (const char* name : kTableNames)
+      if (const Group* g = f->find(name)) arc.tables[name] = reader.table(*g);
+    arcs.push_back(arc);
+  }
+  return arcs;
+}
+
+}  // namespace
+
+TimingArc read_timing_arc(const Group& lib, const Header& h, const std::string& cell,
+                          const std::string& pin, const std::string& related_pin,
+                          const std::string& timing_type) {
+  return matching_arcs(lib, h, cell, pin, related_pin, timing_type, true).at(0);
+}
+
+std::vector<TimingArc> read_timing_arcs(const Group& lib, const Header& h, const std::string& cell,
+                                        const std::string& pin, const std::string& related_pin,
+                                        const std::string& timing_type) {
+  return matching_arcs(lib, h, cell, pin, related_pin, timing_type, false);
 }
 
 Table read_timing_table(const Group& lib, const Header& h, const std::string& cell,

@@ -159,6 +159,7 @@ private:
     attr("related_pin", quote(arc.related_pin));
     if (!arc.timing_sense.empty()) attr("timing_sense", arc.timing_sense);
     if (!arc.timing_type.empty()) attr("timing_type", arc.timing_type);
+    if (!arc.when.empty()) attr("when", quote(arc.when));
     for (const char* name : kTables) {
       auto it = arc.tables.find(name);
       if (it != arc.tables.end()) write_table(name, it->second);

@@ -25,8 +25,10 @@ std::string str(double v) {
 }  // namespace
 
 SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(double)>& probe) {
-  if (!(sp.tol > 0) || !(sp.step > 0) || !(sp.lowest <= sp.start) || !(sp.start < sp.relaxed) ||
-      sp.max_bracket < 2 || sp.max_refine < 1 || !(sp.pushout > 0))
+  const bool floored = !std::isnan(sp.floor);
+  const double start = floored ? sp.floor : sp.start, lowest = floored ? sp.floor : sp.lowest;
+  if (!(sp.tol > 0) || !(sp.step > 0) || !(lowest <= start) || !(start < sp.relaxed) || sp.max_bracket < 2 ||
+      sp.max_refine < 1 || !(sp.pushout > 0))
     throw std::invalid_argument("search_constraint: inconsistent search spec");
   SearchResult r;
   auto sim = [&](double x, bool bracket) {
@@ -55,15 +57,21 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
   Sample hi{sp.relaxed, p0.delay - r.target}, lo;
   std::vector<Sample> pass{hi};  // passing probes, all with a delay
   double s = sp.step;
-  const double g0 = sim(sp.start, true);
+  const double g0 = sim(start, true);
+  if (g0 <= 0 && floored) {  // nothing below the floor to find
+    r.value = start;
+    r.fail = NAN;
+    r.clamped = true;
+    return r;
+  }
   if (g0 <= 0) {
-    hi = {sp.start, g0};
+    hi = {start, g0};
     pass.push_back(hi);
     for (;;) {  // step down until it fails
       const double x = hi.x - s;
       s *= 2;
-      if (x < sp.lowest)
-        throw SearchError("no failing offset down to " + str(sp.lowest) + " (lowest passing " + str(hi.x) + ")");
+      if (x < lowest)
+        throw SearchError("no failing offset down to " + str(lowest) + " (lowest passing " + str(hi.x) + ")");
       const double g = sim(x, true);
       if (g > 0) {
         lo = {x, g};
@@ -73,7 +81,7 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
       pass.push_back(hi);
     }
   } else {
-    lo = {sp.start, g0};
+    lo = {start, g0};
     for (;;) {  // step up until it passes; the relaxed offset closes the bracket at worst
       const double x = lo.x + s;
       s *= 2;

@@ -17,6 +17,7 @@
 // every x above the constraint passes, every x below fails.
 #pragma once
 #include <functional>
+#include <limits>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -37,6 +38,11 @@ struct SearchSpec {
   double tol = 0;          // the constraint is known to within tol (final bracket width)
   int max_bracket = 0;     // simulations allowed to bracket (the relaxed one included)
   int max_refine = 0;      // simulations allowed after bracketing
+  // Optional floor (NaN: none): the smallest value the constraint may take (a minimum pulse
+  // width cannot be narrower than the pulse that still has its transition). With a floor,
+  // the first probe after the relaxed one is at the floor (start and lowest are ignored);
+  // when it passes, the value is the floor and the result is marked clamped.
+  double floor = std::numeric_limits<double>::quiet_NaN();
 };
 
 struct SearchResult {
@@ -44,6 +50,7 @@ struct SearchResult {
   double fail = 0;         // largest failing offset found; value - fail <= tol
   double relaxed_delay = 0, target = 0;
   int bracket_sims = 0, refine_sims = 0;
+  bool clamped = false;    // the probe at the floor passed: value = floor, fail undefined (NaN)
   int sims() const { return bracket_sims + refine_sims; }
   std::vector<double> probed;  // every offset simulated, in order (relaxed first)
 };
@@ -56,7 +63,7 @@ class SearchError : public std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
-// Brackets the constraint by stepping from `start` (down while it passes, up while it fails,
+// Brackets the constraint by stepping from `start` (or the floor) (down while it passes, up while it fails,
 // steps doubling), then narrows the bracket: on g(x) = delay - target (+inf when the flop
 // did not capture), regula falsi (Illinois) when both ends carry a delay, the secant through
 // the two passing probes nearest the boundary when the failing end has none, bisection when

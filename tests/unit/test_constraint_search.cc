@@ -117,3 +117,55 @@ TEST(ConstraintSearch, ThrowsWhenNoBracket) {
     EXPECT_EQ(f.calls, 3);
   }
 }
+
+// With a floor (a minimum pulse width cannot be narrower than the pulse that still has its
+// transition): the first probe after the relaxed one is at the floor; a pass there is the
+// value, marked clamped, after two simulations; a fail there brackets upward as usual.
+TEST(ConstraintSearch, FloorPassingGivesTheFloorClamped) {
+  SearchSpec s = spec();
+  s.floor = 40 * ps;
+  // Just inside: the step is at the floor itself (the floor passes).
+  Step at{40 * ps};
+  const auto r = search_constraint(s, std::ref(at));
+  EXPECT_TRUE(r.clamped);
+  EXPECT_DOUBLE_EQ(r.value, 40 * ps);
+  EXPECT_TRUE(std::isnan(r.fail));
+  EXPECT_EQ(r.sims(), 2);
+  EXPECT_EQ(at.calls, 2);
+  ASSERT_EQ(r.probed.size(), 2u);
+  EXPECT_DOUBLE_EQ(r.probed[1], 40 * ps);
+  // A step well below the floor: still the floor, never a probe below it.
+  Step below{-20 * ps};
+  const auto b = search_constraint(s, std::ref(below));
+  EXPECT_TRUE(b.clamped);
+  EXPECT_DOUBLE_EQ(b.value, 40 * ps);
+  for (double x : b.probed) EXPECT_GE(x, 40 * ps);
+}
+
+TEST(ConstraintSearch, FloorFailingSearchesAboveIt) {
+  SearchSpec s = spec();
+  s.floor = 40 * ps;
+  // Just past: the step 0.05 ps above the floor (the floor fails): searched, not clamped.
+  for (double edge : {40.05 * ps, 47.3 * ps, 120.2 * ps}) {
+    Step f{edge};
+    const auto r = search_constraint(s, std::ref(f));
+    EXPECT_FALSE(r.clamped) << edge;
+    EXPECT_GE(r.value, edge) << edge;
+    EXPECT_LE(r.value - edge, 0.1 * ps) << edge;
+    EXPECT_LT(r.fail, edge) << edge;
+    EXPECT_GE(r.fail, 40 * ps) << edge;
+    for (double x : r.probed) EXPECT_GE(x, 40 * ps) << edge;
+  }
+  // A metastable flop whose pushout root lies above the floor.
+  Meta m;
+  m.xm = 45 * ps;
+  const auto r = search_constraint(s, std::ref(m));
+  const double root = m.root(s.relaxed, s.pushout);
+  EXPECT_FALSE(r.clamped);
+  EXPECT_GE(r.value, root - 1e-18);
+  EXPECT_LE(r.value - root, 0.1 * ps);
+  // A floor at or above the relaxed width is an inconsistent spec.
+  s.floor = s.relaxed;
+  Step f{0};
+  EXPECT_THROW(search_constraint(s, std::ref(f)), std::invalid_argument);
+}

@@ -55,7 +55,7 @@ lib::Library make_library() {
   y.direction = "output";
   y.function = "!A";
   y.max_capacitance = 46.08e-15;
-  lib::TimingArc ay{"A", "negative_unate", "combinational", {}};
+  lib::TimingArc ay{"A", "negative_unate", "combinational", {}, ""};
   ay.tables["cell_rise"] = table(kSlew, kLoad, 11.1e-12);
   ay.tables["cell_fall"] = table(kSlew, kLoad, 9.87e-12);
   ay.tables["rise_transition"] = table(kSlew, kLoad, 7.3e-12);
@@ -77,18 +77,26 @@ lib::Library make_library() {
   d.name = "D";
   d.direction = "input";
   d.capacitance = 0.55e-15;
-  lib::TimingArc setup{"CLK", "", "setup_rising", {}};
+  lib::TimingArc setup{"CLK", "", "setup_rising", {}, ""};
   setup.tables["rise_constraint"] = table(kSlew, kSlew, 13.3e-12);
   setup.tables["fall_constraint"] = table(kSlew, kSlew, 17.7e-12);
-  lib::TimingArc hold{"CLK", "", "hold_rising", {}};
+  lib::TimingArc hold{"CLK", "", "hold_rising", {}, ""};
   hold.tables["rise_constraint"] = table(kSlew, kSlew, -3.3e-12);
   hold.tables["fall_constraint"] = table(kSlew, kSlew, -4.4e-12);
   d.timing = {setup, hold};
+  // min_pulse_width on the clock: 1-D tables on the clock transition, unconditional.
+  lib::TimingArc mpw{"CLK", "", "min_pulse_width", {}, ""};
+  for (auto [name, base] : {std::pair{"rise_constraint", 30.3e-12}, std::pair{"fall_constraint", 25.7e-12}}) {
+    lib::Table& t = mpw.tables[name];
+    t.index_1 = kSlew;  // index_2 empty: values one column
+    t.values = table(kSlew, {kLoad[0]}, base).values;
+  }
+  clk.timing = {mpw};
   lib::Pin qn;
   qn.name = "QN";
   qn.direction = "output";
   qn.function = "IQN";
-  lib::TimingArc cq{"CLK", "non_unate", "rising_edge", {}};
+  lib::TimingArc cq{"CLK", "non_unate", "rising_edge", {}, ""};
   cq.tables["cell_rise"] = table(kSlew, kLoad, 25.4e-12);
   cq.tables["cell_fall"] = table(kSlew, kLoad, 23.2e-12);
   cq.tables["rise_transition"] = table(kSlew, kLoad, 8.8e-12);
@@ -139,7 +147,17 @@ TEST(LibertyWriter, RoundTrip) {
   }
   EXPECT_EQ(delay, 1);
   EXPECT_EQ(constraint, 1);
-  EXPECT_EQ(g.find_all("lu_table_template").size(), 2u);
+  // ... and the 1-D min_pulse_width template: variable_1 constrained_pin_transition only.
+  int mpw_templates = 0;
+  for (const auto* t : g.find_all("lu_table_template"))
+    if (t->args.at(0).rfind("constraint_template_3_", 0) == 0) {
+      ++mpw_templates;
+      EXPECT_EQ(t->attr("variable_1")->value, "constrained_pin_transition");
+      EXPECT_EQ(t->attr("variable_2"), nullptr);
+    }
+  EXPECT_EQ(mpw_templates, 1);
+  EXPECT_EQ(g.find_all("lu_table_template").size(), 3u);
+  EXPECT_EQ(lib::read_timing_arcs(g, h, "DFFHQNx1_TEST", "CLK", "CLK", "min_pulse_width").size(), 1u);
 
   for (const lib::Cell& c : l.cells)
     for (const lib::Pin& p : c.pins)

@@ -1,0 +1,237 @@
+#include "cell/mpw.hh"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+#include <stdexcept>
+
+#include "cell/constraint.hh"
+#include "deck/template.hh"
+
+namespace mural::cell {
+namespace {
+
+using deck::num;
+
+// As the constraint probes (cell/constraint.cc): settle band, lead before the first ramp,
+// charge window after the last, print step, window of a probe with no target yet.
+constexpr double kSettle = 0.02, kLead = 10e-12, kChargeWindow = 20e-12, kTstep = 0.1e-12, kWindow = 5e-9;
+// Search: from the floor up, first step 16 ps (the kit's widths are within 40 ps of their
+// floor), 0.1 ps; at most 8 simulations to bracket (relaxed and floor included), 16 after.
+constexpr double kStep = 16e-12, kTol = 0.1e-12;
+constexpr int kMaxBracket = 8, kMaxRefine = 16;
+
+// Times of one probe: the clock's PWL corners, the data ramp, and the measured edge.
+struct Timing {
+  std::vector<std::pair<double, double>> clock;  // (t, V)
+  double d0 = 0, d_ramp = 0;                     // data ramp start and length (low pulse)
+  double t_edge = 0;      // start of the measured clock edge (rise of a high pulse, second rise of a low one)
+  double t_edge50 = 0;    // its 50 % crossing
+  double t_last = 0;      // end of the last ramp
+  double min_ramp = 0;    // shortest ramp drawn
+};
+
+Timing timing(const Context& ctx, PulseKind k, double slew, double w, Edge data) {
+  const Corner& c = ctx.corner;
+  const double vdd = c.vdd;
+  const double rr = input_ramp(ctx, Edge::Rise, slew), rf = input_ramp(ctx, Edge::Fall, slew);
+  const PulseGeometry g = pulse_geometry(c, k, rr, rf);
+  const PulseShape s = g.shape(w);
+  Timing t;
+  t.clock = {{0, 0}};
+  double t0 = kLead;  // start of the pulse's leading edge
+  double base = 0, peak = s.depth * vdd;
+  if (k == PulseKind::Low) {
+    // First rise (full), then D moves in the middle of the high phase, then the low pulse.
+    t.clock.push_back({kLead, 0});
+    t.clock.push_back({kLead + rr, vdd});
+    t.d_ramp = input_ramp(ctx, data, slew);
+    t.d0 = kLead + rr + kRelaxedGap;
+    t0 = t.d0 + t.d_ramp + kRelaxedGap;
+    base = vdd;
+    peak = (1 - s.depth) * vdd;
+  }
+  t.clock.push_back({t0, base});
+  t.clock.push_back({t0 + s.lead, peak});
+  if (s.flat > 0) t.clock.push_back({t0 + s.lead + s.flat, peak});
+  t.t_last = t0 + s.lead + s.flat + s.trail;
+  t.clock.push_back({t.t_last, base});
+  t.min_ramp = std::min(s.lead, s.trail);
+  if (k == PulseKind::High) {
+    t.t_edge = t0;
+    t.t_edge50 = t0 + g.lead_th * g.lead_full;
+  } else {
+    t.t_edge = t0 + s.lead + s.flat;
+    t.t_edge50 = t.t_edge + (s.depth - g.trail_th) * g.trail_full;
+    t.min_ramp = std::min({t.min_ramp, rr, t.d_ramp});
+  }
+  return t;
+}
+
+std::string pwl_alter(const std::string& source, const std::vector<std::pair<double, double>>& pts) {
+  std::string s = "alter @" + source + "[pwl] = [";
+  for (auto& [t, v] : pts) s += " " + num(t) + " " + num(v);
+  return s + " ]";
+}
+
+}  // namespace
+
+double PulseGeometry::w_clamp() const { return (far - lead_th) * lead_full + (far - trail_th) * trail_full; }
+double PulseGeometry::w_full() const { return (1 - lead_th) * lead_full + (1 - trail_th) * trail_full; }
+
+PulseShape PulseGeometry::shape(double w) const {
+  // Depth p (lead_full + trail_full) = w + lead_th lead_full + trail_th trail_full while the
+  // pulse is triangular; full swing and a flat part beyond w_full.
+  if (!(w >= w_clamp() * (1 - 1e-12)))
+    throw std::invalid_argument("pulse width " + num(w * 1e12) + " ps is below its floor " + num(w_clamp() * 1e12) +
+                                " ps");
+  PulseShape s;
+  if (w >= w_full()) {
+    s.depth = 1;
+    s.flat = w - w_full();
+  } else {
+    s.depth = (w + lead_th * lead_full + trail_th * trail_full) / (lead_full + trail_full);
+    s.flat = 0;
+  }
+  s.lead = s.depth * lead_full;
+  s.trail = s.depth * trail_full;
+  return s;
+}
+
+PulseGeometry pulse_geometry(const Corner& c, PulseKind k, double ramp_rise, double ramp_fall) {
+  PulseGeometry g;
+  if (k == PulseKind::High) {  // rises from 0, falls back: thresholds measured from 0
+    g.lead_full = ramp_rise;
+    g.trail_full = ramp_fall;
+    g.lead_th = c.in_th[idx(Edge::Rise)];
+    g.trail_th = c.in_th[idx(Edge::Fall)];
+    g.far = std::max(c.slew_hi[0], c.slew_hi[1]);
+  } else {  // falls from VDD, rises back: thresholds measured down from VDD
+    g.lead_full = ramp_fall;
+    g.trail_full = ramp_rise;
+    g.lead_th = 1 - c.in_th[idx(Edge::Fall)];
+    g.trail_th = 1 - c.in_th[idx(Edge::Rise)];
+    g.far = std::max(1 - c.slew_lo[0], 1 - c.slew_lo[1]);
+  }
+  return g;
+}
+
+measure::SearchSpec mpw_spec(const Context& ctx, PulseKind k, double slew) {
+  const PulseGeometry g =
+      pulse_geometry(ctx.corner, k, input_ramp(ctx, Edge::Rise, slew), input_ramp(ctx, Edge::Fall, slew));
+  measure::SearchSpec s;
+  s.relaxed = g.w_full() + kMpwRelaxedFlat;
+  s.pushout = 0.10;
+  s.floor = g.w_clamp();
+  s.start = s.floor;
+  s.lowest = s.floor;
+  s.step = kStep;
+  s.tol = kTol;
+  s.max_bracket = kMaxBracket;
+  s.max_refine = kMaxRefine;
+  return s;
+}
+
+FfCircuit mpw_circuit(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, PulseKind k,
+                      double new_level) {
+  const double old = ctx.corner.vdd - new_level;
+  const std::string purpose = std::string("min_pulse_width ") + name(k) + " pulse, new " + num(new_level);
+  return ff_circuit(ctx, a, net, old, k == PulseKind::High ? new_level : old, purpose);
+}
+
+std::string mpw_tag(const Context& ctx, const ArcSpec& a, PulseKind k, double new_level, double slew) {
+  std::ostringstream o;
+  o << "cell " << a.cell << " arc " << a.related << " (min_pulse_width) corner " << ctx.corner.name << " scenario "
+    << ctx.scenario << " " << name(k) << " pulse " << a.data << " new " << new_level << " V clock slew "
+    << slew * 1e12 << "ps";
+  return o.str();
+}
+
+measure::Probe probe_mpw(const Context& ctx, const ArcSpec& a, const FfCircuit& ff, PulseKind k, double slew,
+                         double load, double w, double window, spice::Job* last) {
+  const Corner& c = ctx.corner;
+  const double vdd = c.vdd;
+  const double old = ff.q, nw = vdd - old;  // stored level, level to capture
+  const Edge out = ff.out;
+  const Timing tm = timing(ctx, k, slew, w, nw > old ? Edge::Rise : Edge::Fall);
+  const std::string data = k == PulseKind::High
+                               ? pulse_alter("v" + a.data, nw, nw, kLead, kLead)
+                               : pulse_alter("v" + a.data, old, nw, tm.d0, tm.d_ramp);
+  // The stop may fire only before `until`, the end of the judged window; the run goes on
+  // kChargeWindow past it. A stop on a transient's very last point leaves ngspice's analysis
+  // paused, and the next job's `tran` then fails ("breakpoint in the past").
+  const double t_from = tm.t_last + kChargeWindow;
+  const double until = std::max(t_from + kChargeWindow, tm.t_edge50 + window), tstop = until + kChargeWindow;
+  deck::Vars v{{"load", num(load)},
+               {"sources", pwl_alter("v" + a.related, tm.clock) + "\n" + data},
+               {"settle_pct", num(kSettle * 100)},
+               {"t_settle_from", num(t_from)},
+               {"t_settle_until", num(until)},
+               {"output", a.output},
+               {"cmp", out == Edge::Rise ? ">" : "<"},
+               {"settle_level", num(out == Edge::Rise ? (1 - kSettle) * vdd : kSettle * vdd)},
+               {"tstep", num(kTstep)},
+               {"tstop", num(tstop)},
+               {"tmax", num(step_cap(ctx, tm.min_ramp))}};
+  const spice::Job job{ff.circuit, deck::control_lines(deck::render_file("mpw.ctl", v))};
+  if (last) *last = job;
+  const std::string pt = mpw_tag(ctx, a, k, nw, slew) + " width " + num(w * 1e12) + "ps";
+  if (ctx.record) ctx.record->push_back(job);
+  const auto r = spice::run_cached(job, pt, ctx.cache, ctx.fail_dir);
+  measure::Probe pr;
+  try {
+    const auto& time = r.at("time");
+    const auto& vck = r.at("v(" + a.related + ")");
+    const auto& vo = r.at("v(" + a.output + ")");
+    const double start = measure::at(time, vo, kLead);
+    if (std::fabs(start - (out == Edge::Rise ? 0 : vdd)) > kSettle * vdd)
+      throw measure::MeasureError("output was at " + num(start) + " V, not at its rail, before the edges");
+    // Nothing is captured before the measured clock edge begins (a low pulse's first rise
+    // re-captures the stored level).
+    const double at_edge = measure::at(time, vo, tm.t_edge);
+    if (std::fabs(at_edge - start) > kSettle * vdd)
+      throw measure::MeasureError("output moved to " + num(at_edge) + " V before the measured clock edge");
+    if (r.stopped) {
+      const double tin = measure::cross(time, vck, c.in_th[0] * vdd, Edge::Rise, tm.t_edge);
+      const double tout = measure::cross(time, vo, c.out_th[idx(out)] * vdd, out, tm.t_edge);
+      pr.captured = true;
+      pr.delay = tout - tin;
+    }
+  } catch (const measure::MeasureError& e) {
+    throw spice::SimError(spice::keep_failed(
+        job, ctx.fail_dir,
+        pt + ": " + e.what() + " [deck " + spice::job_key(job, spice::Session::instance().identity()) + "]"));
+  }
+  return pr;
+}
+
+std::vector<MpwValue> simulate_mpw(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, PulseKind k,
+                                   double new_level, const std::vector<double>& slews, double load) {
+  const FfCircuit ff = mpw_circuit(ctx, a, net, k, new_level);
+  std::vector<MpwValue> res;
+  for (double sl : slews) {
+    spice::Job last;
+    double window = kWindow;  // until the relaxed probe gives the target
+    MpwValue mv;
+    mv.slew = sl;
+    mv.kind = k;
+    mv.new_level = new_level;
+    try {
+      const auto spec = mpw_spec(ctx, k, sl);
+      mv.w_clamp = spec.floor;
+      mv.search = measure::search_constraint(spec, [&](double w) {
+        const auto pr = probe_mpw(ctx, a, ff, k, sl, load, w, window, &last);
+        if (window == kWindow && w == spec.relaxed && pr.captured) window = kFailWindow * (1 + spec.pushout) * pr.delay;
+        return pr;
+      });
+    } catch (const measure::SearchError& e) {
+      throw spice::SimError(spice::keep_failed(last, ctx.fail_dir,
+                                               mpw_tag(ctx, a, k, new_level, sl) + ": " + e.what() + " [deck " +
+                                                   spice::job_key(last, spice::Session::instance().identity()) + "]"));
+    }
+    res.push_back(mv);
+  }
+  return res;
+}
+
+}  // namespace mural::cell
