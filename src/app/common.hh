@@ -91,6 +91,8 @@ struct M1Expect {
 };
 using JudgeFn = std::function<void(const std::string& id, bool ok, const std::string& line)>;
 void verify_m1(const std::string& run, const M1Expect& ex, const JudgeFn& judge);
+// Constraint tables of mural verify (src/app/verify_constraint.cc): ids "tables" and "d".
+void verify_constraints(const std::string& run, const JudgeFn& judge);
 int cmd_playback(const Options& o);
 int cmd_shift(const Options& o);
 int cmd_sweep(const Options& o);   // src/app/sweep.cc

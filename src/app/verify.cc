@@ -4,6 +4,8 @@
 //   sense  every (cell, arc, scenario): the output edge the file claims is the one produced
 //   pin    every (cell, pin, edge, scenario): rise/fall capacitance within 5 % of the reference
 //   d      every (cell, arc, table), fresh: median |error| against the shipped table <= 10 %
+//          (constraint tables: |error| / shipped CLK->Q, src/app/verify_constraint.cc)
+//   tables every constraint table the spec expects, in every scenario's Liberty
 //   c-path pipeline path, fresh and WC 10 y: OpenSTA against transistor level within 10 %
 //   e      every planted fault of the plant table caught, the controls clean
 // The expected set comes from the catalogue, the scenarios and the plant table, never from
@@ -197,6 +199,9 @@ int cmd_verify(const Options& o) {
       judge("d", false, name + ": " + e.what());
     }
   }
+
+  // tables, d: the constraint tables of every scenario, and fresh against the shipped ones.
+  verify_constraints(run, judge);
 
   // c-path
   std::set<std::string> seen_path;

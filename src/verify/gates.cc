@@ -28,6 +28,14 @@ bool shipped_median_ok(const std::vector<double>& rel_errors, bool extracted) {
   return median_abs(rel_errors) <= (extracted ? kShippedMedianExtracted : kShippedMedianPlain);
 }
 
+double constraint_error(double shipped, double ours, double ckq) {
+  if (!(ckq > 0)) throw std::invalid_argument("constraint_error: the CLK->Q delay must be positive");
+  return std::fabs(ours - shipped) / ckq;
+}
+bool constraint_median_ok(const std::vector<double>& normalised_errors) {
+  return median_abs(normalised_errors) <= kConstraintMedian;
+}
+
 bool fault_caught(int values_outside) { return values_outside > 0; }
 bool control_clean(int values_outside) { return values_outside == 0; }
 

@@ -17,6 +17,13 @@ inline constexpr double kPathRel = 0.10;
 // extracted netlists (.sp, with parasitics), 25 % for plain ones (.cdl).
 inline constexpr double kShippedMedianExtracted = 0.10;
 inline constexpr double kShippedMedianPlain = 0.25;
+// d, constraint tables (setup, hold, minimum pulse width): a constraint crosses zero, so a
+// relative error is undefined there. Its error is normalised by the shipped CLK->Q delay of
+// the same cell at the same clock slew and the smallest load of its index (the mean of
+// cell_rise and cell_fall): |ours - shipped| / that delay, median per table <= 10 % (the
+// brief's figure for extracted netlists, not widened). Measured on main's fresh 7x7 setup and
+// hold: medians 1.5..4.1 %.
+inline constexpr double kConstraintMedian = 0.10;
 // Pin capacitance against the independent reference (issue 6, item 9): 5 %.
 inline constexpr double kPinCapRel = 0.05;
 // Milestone 1. Playback of the fitted model against BSIM-CMG at unseen bias points: every
@@ -42,6 +49,10 @@ bool within_pin_cap(double reference, double model);
 // Median of |relative errors| (the values given are relative errors, any sign).
 double median_abs(std::vector<double> rel_errors);
 bool shipped_median_ok(const std::vector<double>& rel_errors, bool extracted);
+// One constraint value against the shipped one, normalised by the shipped CLK->Q delay
+// `ckq` (> 0, else std::invalid_argument): |ours - shipped| / ckq.
+double constraint_error(double shipped, double ours, double ckq);
+bool constraint_median_ok(const std::vector<double>& normalised_errors);
 // A planted fault is caught when at least one value on its arc is outside its tolerance;
 // the unplanted control passes when none is.
 bool fault_caught(int values_outside);

@@ -216,3 +216,32 @@ TEST(Gates, ShiftRecoveredFivePercent) {
   EXPECT_FALSE(shift_recovered(35.14e-3 / applied - 1));
   EXPECT_FALSE(shift_recovered(NAN));
 }
+
+// ---------------------------------------------------------------- d, constraint tables
+
+// |ours - shipped| / CLK->Q, either side of the shipped value, and across zero (where a
+// relative error would be undefined): 50 ps CLK->Q, so 10 % = 5 ps.
+TEST(Gates, ConstraintErrorNormalisedByClockToQ) {
+  const double ckq = 50 * ps;
+  EXPECT_NEAR(constraint_error(10 * ps, 14.99 * ps, ckq), 0.0998, 1e-12);
+  EXPECT_NEAR(constraint_error(10 * ps, 5.01 * ps, ckq), 0.0998, 1e-12);
+  EXPECT_NEAR(constraint_error(0.0, -5.01 * ps, ckq), 0.1002, 1e-12);  // shipped 0: still defined
+  EXPECT_NEAR(constraint_error(-2 * ps, 2 * ps, ckq), 0.08, 1e-12);    // across zero
+  EXPECT_THROW(constraint_error(1 * ps, 1 * ps, 0.0), std::invalid_argument);
+  EXPECT_THROW(constraint_error(1 * ps, 1 * ps, -ckq), std::invalid_argument);
+}
+
+TEST(Gates, ConstraintMedianTenPercent) {
+  const double ckq = 50 * ps;
+  // Median of 5 values, one outlier far past: the median decides, per table.
+  auto table = [&](double mid_diff) {
+    std::vector<double> v;
+    for (double d : {0.1 * ps, 1 * ps, mid_diff, 6 * ps, 40 * ps}) v.push_back(constraint_error(0, d, ckq));
+    return v;
+  };
+  EXPECT_TRUE(constraint_median_ok(table(4.995 * ps)));   // 9.99 %: just inside
+  EXPECT_TRUE(constraint_median_ok(table(-4.995 * ps)));  // below the shipped value
+  EXPECT_FALSE(constraint_median_ok(table(5.005 * ps)));  // 10.01 %: just past
+  EXPECT_FALSE(constraint_median_ok(table(-5.005 * ps)));
+  EXPECT_THROW(constraint_median_ok({}), std::invalid_argument);
+}
