@@ -114,3 +114,28 @@ TEST(Mpw, HighAndLowPulseAtOnePointOnTheRealFlop) {
     }
   }
 }
+
+// A point without a bracket fails loudly, naming cell, arc, corner, scenario and point, and
+// keeps the deck of its last probe.
+TEST(Mpw, UnbracketablePointThrowsWithCellArcCornerScenarioPointAndDeck) {
+  kit::Kit k(kit::default_root());
+  spice::Session::instance().load_osdi(k.osdi());
+  const std::string fail = ::testing::TempDir() + "/mural-mpw-fail";
+  std::filesystem::remove_all(fail);
+  spice::Cache cache("");
+  cell::Context ctx{k, cache, fail, tt(), "fresh"};
+  const auto& ff = cell::spec("DFFHQNx1_ASAP7_75t_R");
+  // 100 pF on QN: even the relaxed pulse cannot settle the output in its 5 ns window.
+  try {
+    cell::simulate_mpw(ctx, ff.arcs.at(0), k.cell(ff.name), PulseKind::Low, 0.0, {20 * ps}, 100e-12);
+    FAIL() << "a point without a bracket gave a value";
+  } catch (const spice::SimError& e) {
+    const std::string m = e.what();
+    for (const char* want : {"cell DFFHQNx1_ASAP7_75t_R", "arc CLK (min_pulse_width)", "corner TT", "scenario fresh",
+                             "low pulse", "clock slew 20ps", "does not capture", "[deck ", "rendered deck kept at"})
+      EXPECT_NE(m.find(want), std::string::npos) << want << " missing from: " << m;
+  }
+  int kept = 0;
+  for (auto& f : std::filesystem::directory_iterator(fail)) kept += f.path().extension() == ".sp";
+  EXPECT_EQ(kept, 1);
+}
