@@ -128,8 +128,10 @@ int cmd_char(const Options& o) {
       for (auto& [table, t] : g.tables) {
         const auto r = liberty::read_timing_table(back, liberty::read_header(back), cell_name, pin, g.related_pin,
                                                   g.timing_type, table);
-        if (r.index_1.size() != t.index_1.size() || r.index_2.size() != t.index_2.size())
-          throw std::runtime_error(out + ": " + pin + " " + g.timing_type + " " + table + " read back with another shape");
+        bool same = r.values.rows() == t.values.rows() && r.values.cols() == t.values.cols();
+        for (long i = 0; same && i < t.values.size(); ++i)  // written with 10 digits
+          same = std::fabs(r.values.data()[i] - t.values.data()[i]) <= 1e-9 * std::fabs(t.values.data()[i]) + 1e-18;
+        if (!same) throw std::runtime_error(out + ": " + pin + " " + g.timing_type + " " + table + " reads back otherwise");
       }
   std::cout << "wrote " << out << " (dVth " << dv * 1e3 << " mV), " << a.spec.arcs.size() << " arc(s), "
             << spice::Session::instance().runs() << " ngspice runs\n";
