@@ -7,6 +7,7 @@
 
 #include "ageing/scenario.hh"
 #include "app/commands.hh"
+#include "cell/constraint_tables.hh"
 #include "cell/library.hh"
 #include "kit/kit.hh"
 #include "liberty/liberty.hh"
@@ -90,6 +91,8 @@ struct M1Expect {
 };
 using JudgeFn = std::function<void(const std::string& id, bool ok, const std::string& line)>;
 void verify_m1(const std::string& run, const M1Expect& ex, const JudgeFn& judge);
+// Constraint tables of mural verify (src/app/verify_constraint.cc): ids "tables" and "d".
+void verify_constraints(const std::string& run, const JudgeFn& judge);
 int cmd_playback(const Options& o);
 int cmd_shift(const Options& o);
 int cmd_sweep(const Options& o);   // src/app/sweep.cc
@@ -101,5 +104,11 @@ int cmd_constraint(const Options& o);  // src/app/constraint.cc
 int cmd_sens(const Options& o);
 std::string sens_path(const std::string& run, const std::string& cell);
 std::string verify_sens(const std::string& run, int required, const JudgeFn& judge);
+// mural char's constraint tables (src/app/char_constraints.cc): setup_rising, hold_rising and
+// min_pulse_width of every rising-edge arc of the cell into ch.pin_timing, on the shipped
+// indices; one row per search in tsv_path (not written for a cell without such an arc).
+cell::ConstraintIndex shipped_constraint_index(const ArcRun& a, const cell::ArcSpec& arc);
+void char_constraints(const ArcRun& a, const cell::Context& ctx, const kit::CellNetlist& net,
+                      const std::string& tsv_path, cell::Characterised& ch);
 
 }  // namespace mural::app

@@ -44,6 +44,10 @@ expect "missing constraint check" "${cell} D setup_rising rise_constraint wc_1y:
 copy; f="$tmp/run/check/${cell}_TT_fresh.constraint.tsv"
 awk -F'\t' '!($2 == "setup_rising" && $3 == "rise_constraint") || ++n > 2' "$f" > "$f.new" && mv "$f.new" "$f"
 expect "short constraint point count" "${cell} D setup_rising rise_constraint fresh: $((points - 1)) points ($points required)"
+# A constraint table missing from one aged Liberty: its min_pulse_width group becomes another kind.
+copy; f="$tmp/run/char/${cell}_TT_wc_1y.lib"
+sed 's/timing_type : min_pulse_width;/timing_type : minimum_period;/' "$f" > "$f.new" && mv "$f.new" "$f"
+expect "missing constraint table" "${cell} CLK min_pulse_width rise_constraint wc_1y"
 copy; f="$tmp/run/faults/faults.tsv"; grep -v "^time-unit-1ns	" "$f" > "$f.new" && mv "$f.new" "$f"
 expect "missing fault" "plant time-unit-1ns: no result"
 copy; rm "$tmp/run/path/path.tsv"
