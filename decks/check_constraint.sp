@@ -12,6 +12,8 @@
 *             after the restore (and the d0 move) ended
 *   window    the output must be at its new rail, within 2 % of VDD, t_settle after the later
 *             of the two ramps ended (o_end); then the clock falls and {{data}} returns to r
+*             and have entered that band for the last time (o_band0/1) no later than 2 x 1.1 x d0
+*             after the clock's 50 % point (judged by mural check-constraint)
 * Episode 0 is the relaxed offset (the data ramp ends 300 ps before the clock ramp starts, or
 * starts 300 ps after it ends): its CLK 50 % -> {{output}} 50 % delay is the reference d0 of
 * the others. The sources of the episodes are in series (each a PWL that starts and ends at
@@ -29,6 +31,7 @@
 .param vdd={{vdd}} slew_d={{slew_d}} slew_c={{slew_c}} load={{load}} derate={{derate}}
 .param in_rise={{in_rise}} in_fall={{in_fall}} out_rise={{out_rise}} out_fall={{out_fall}}
 .param lo_rise={{lo_rise}} hi_rise={{hi_rise}} lo_fall={{lo_fall}} hi_fall={{hi_fall}}
+.param rail_band={{rail_band}}
 .param setup={{setup}} d_rise={{d_rise}} x_sign={setup ? 1 : -1}
 .param d0={d_rise ? 0 : vdd} d1={vdd-d0} r={setup ? d0 : d1}
 * the output after a capture: QN = not the captured level (setup captures d1, hold keeps d0)

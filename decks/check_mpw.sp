@@ -13,6 +13,8 @@
 *   window    the output must be at its new rail, within 2 % of VDD, t_settle after the pulse
 *             ended (o_end); its delay is from the 50 % point of the pulse's rising edge (high
 *             pulse: the first, low pulse: the second) to its own threshold crossing
+*             and it must have entered the new rail's band for the last time (o_band0/1) no
+*             later than 2 x 1.1 x d0 after that 50 % point (judged by mural check-constraint)
 * The clock falls (low pulse) and {{data}} returns to the old level before the next episode.
 * Episode 0 is the relaxed pulse (a 300 ps flat top, or bottom): its delay is the reference.
 * A pulse must reach the far slew threshold (high pulse hi_rise, low pulse lo_fall): c_max,
@@ -29,6 +31,7 @@
 .param vdd={{vdd}} slew={{slew}} load={{load}} derate={{derate}}
 .param in_rise={{in_rise}} in_fall={{in_fall}} out_rise={{out_rise}} out_fall={{out_fall}}
 .param lo_rise={{lo_rise}} hi_rise={{hi_rise}} lo_fall={{lo_fall}} hi_fall={{hi_fall}}
+.param rail_band={{rail_band}}
 .param high={{high}} pol={high ? 1 : -1} base={high ? 0 : vdd}
 .param d_new={{d_new}} d_old={vdd-d_new}
 * the output after the pulse: QN = not the new level

@@ -40,4 +40,7 @@ V{{data}}{{k}} {{d_to}} {{d_from}} PWL(0 0 {e{{k}}_tm} 0 {e{{k}}_tm+t_edge} {d_n
 .meas tran e{{k}}_o_first WHEN v({{output}})={o_th*vdd} CROSS=1 FROM={e{{k}}_tp} TO={e{{k}}_tw}
 .meas tran e{{k}}_o_last WHEN v({{output}})={o_th*vdd} CROSS=LAST FROM={e{{k}}_tp} TO={e{{k}}_tw}
 .meas tran e{{k}}_delay PARAM='e{{k}}_o_last-(high ? e{{k}}_c_a : e{{k}}_c_b)'
+* the output's last entry into each rail's band (the new rail's: when it settled)
+.meas tran e{{k}}_o_band0 WHEN v({{output}})={rail_band*vdd} CROSS=LAST FROM={e{{k}}_tp} TO={e{{k}}_tw}
+.meas tran e{{k}}_o_band1 WHEN v({{output}})={(1-rail_band)*vdd} CROSS=LAST FROM={e{{k}}_tp} TO={e{{k}}_tw}
 .meas tran e{{k}}_delay_first PARAM='e{{k}}_o_first-(high ? e{{k}}_c_a : e{{k}}_c_b)'

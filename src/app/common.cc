@@ -26,8 +26,19 @@ std::string get(const Options& o, const std::string& k, const std::string& dflt)
   return it == o.end() ? dflt : it->second;
 }
 
+namespace {
+std::string absolute_dir(const std::string& d) {
+  std::string a = fs::absolute(d).lexically_normal().string();
+  while (a.size() > 1 && a.back() == '/') a.pop_back();
+  return a;
+}
+}  // namespace
+
 Env::Env(const Options& o)
-    : run(need(o, "run")), kit(o.count("kit") ? o.at("kit") : kit::default_root()), cache(get(o, "cache", need(o, "run") + "/cache")) {}
+    // Absolute: ngspice batch runs work in folders of their own (check::Runner).
+    : run(absolute_dir(need(o, "run"))),
+      kit(o.count("kit") ? o.at("kit") : kit::default_root()),
+      cache(get(o, "cache", run + "/cache")) {}
 void Env::start_spice() { spice::Session::instance().load_osdi(kit.osdi()); }
 
 void write_file(const std::string& path, const std::string& text) {

@@ -83,6 +83,7 @@ deck::Vars common_vars(const Target& t, const cell::ArcSpec& arc, double load, i
           {"lo_fall", num(lv.lo[1])},
           {"hi_fall", num(lv.hi[1])},
           {"settle", num(w.base + w.per_farad * load)},
+          {"rail_band", num(kRail)},
           {"step_cap", num(kStep)},
           {"episodes", std::to_string(episodes)},
           {"models", t.kit.model_card(t.corner)},
@@ -150,6 +151,9 @@ Capture judge_output(const Meas& m, const std::string& e, double vdd, int old, i
   c.delay = c.crossed ? need(m, e + "_delay") : NAN;
   c.crossings = c.crossed ? (need(m, e + "_o_first") == need(m, e + "_o_last") ? 1 : 2) : 0;
   c.settled = c.crossed && rail(c.o_end, vdd) == neu;
+  // When it settled: its last entry into the new rail's band, from the clock's 50 % point.
+  const std::string band = e + (neu ? "_o_band1" : "_o_band0");
+  if (c.settled && has(m, band)) c.settle = c.delay + need(m, band) - need(m, e + "_o_last");
   return c;
 }
 
@@ -199,6 +203,8 @@ std::string fails_because(const Capture& c, double d0) {
   if (!c.crossed) return "no capture";
   if (!c.settled) return "not settled (output " + mv(c.o_end) + " at the window's end)";
   if (!(c.delay <= (1 + kPushout) * d0)) return "delay " + num(c.delay / d0) + " x d0";
+  if (!(c.settle <= kSettleDeadline * (1 + kPushout) * d0))
+    return "settled " + num(c.settle / d0) + " x d0 after the clock, past " + num(kSettleDeadline * (1 + kPushout)) + " x d0";
   return "";
 }
 bool passes(const Capture& c, double d0) { return fails_because(c, d0).empty(); }
@@ -395,7 +401,7 @@ namespace {
 
 const char* const kRequired[] = {"cell", "corner", "scenario", "dvth_mv", "points", "seed"};
 const char* const kColumns =
-    "pin\ttiming_type\ttable\tconstrained_ps\trelated_ps\td\tside\tvalue_ps\tasked_ps\tmeasured_ps\tdelay_ps\td0_ps\t"
+    "pin\ttiming_type\ttable\tconstrained_ps\trelated_ps\td\tside\tvalue_ps\tasked_ps\tmeasured_ps\tdelay_ps\td0_ps\tsettle_ps\t"
     "ratio\tcrossed\tsettled\treached\tpass\twhy";
 
 std::string fnum(double v) {
@@ -423,7 +429,7 @@ std::string to_text(const ConstraintResult& r) {
     o << x.pin << '\t' << x.timing_type << '\t' << x.table << '\t' << fnum(x.constrained * 1e12) << '\t'
       << fnum(x.related * 1e12) << '\t' << x.d << '\t' << (x.side > 0 ? "+1" : "-1") << '\t' << fnum(x.value * 1e12) << '\t'
       << fnum(x.asked * 1e12) << '\t' << fnum(x.measured * 1e12) << '\t' << fnum(x.delay * 1e12) << '\t'
-      << fnum(x.d0 * 1e12) << '\t' << fnum(x.ratio()) << '\t' << x.crossed << '\t' << x.settled << '\t' << x.reached
+      << fnum(x.d0 * 1e12) << '\t' << fnum(x.settle * 1e12) << '\t' << fnum(x.ratio()) << '\t' << x.crossed << '\t' << x.settled << '\t' << x.reached
       << '\t' << x.pass << '\t' << (x.why.empty() ? "-" : x.why) << '\n';
   return o.str();
 }
@@ -468,7 +474,7 @@ ConstraintResult read_constraint(const std::string& path) {
     std::vector<std::string> c;
     std::istringstream in(l);
     for (std::string x; std::getline(in, x, '\t');) c.push_back(x);
-    if (c.size() != 18) fail(n, std::to_string(c.size()) + " fields, expected 18");
+    if (c.size() != 19) fail(n, std::to_string(c.size()) + " fields, expected 19");
     ConstraintRow x;
     x.pin = c[0], x.timing_type = c[1], x.table = c[2];
     x.constrained = number(c[3], "constrained_ps", false) * 1e-12;
@@ -482,12 +488,13 @@ ConstraintResult read_constraint(const std::string& path) {
     x.measured = number(c[9], "measured_ps", false) * 1e-12;
     x.delay = number(c[10], "delay_ps", true) * 1e-12;
     x.d0 = number(c[11], "d0_ps", false) * 1e-12;
-    number(c[12], "ratio", true);
-    x.crossed = flag(c[13], "crossed");
-    x.settled = flag(c[14], "settled");
-    x.reached = flag(c[15], "reached");
-    x.pass = flag(c[16], "pass");
-    x.why = c[17] == "-" ? "" : c[17];
+    x.settle = number(c[12], "settle_ps", true) * 1e-12;
+    number(c[13], "ratio", true);
+    x.crossed = flag(c[14], "crossed");
+    x.settled = flag(c[15], "settled");
+    x.reached = flag(c[16], "reached");
+    x.pass = flag(c[17], "pass");
+    x.why = c[18] == "-" ? "" : c[18];
     if (x.pass != x.why.empty()) fail(n, "pass and why disagree");
     r.rows.push_back(x);
   }
@@ -606,6 +613,7 @@ int cmd_check_constraint(const Options& o) {
           row.pin = tb.pin, row.timing_type = tb.timing_type, row.table = tb.table;
           row.constrained = p.constrained, row.related = p.related, row.d = d, row.side = s == 0 ? 1 : -1;
           row.value = v, row.asked = cp.asked, row.measured = cp.measured, row.delay = cp.delay, row.d0 = caps[0].delay;
+          row.settle = cp.settle;
           row.crossed = cp.crossed, row.settled = cp.settled, row.reached = cp.reached;
           row.why = check::fails_because(cp, caps[0].delay);
           row.pass = row.why.empty();

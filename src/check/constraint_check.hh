@@ -13,6 +13,7 @@
 // characterisation's stimulus or measurement code (src/cell, src/measure, decks/ff_*.sp,
 // *.ctl).
 #pragma once
+#include <cmath>
 #include <functional>
 #include <map>
 #include <string>
@@ -24,9 +25,15 @@
 namespace mural::check {
 
 // The criterion: a capture passes when the output reached its new rail, settled there
-// (within kRail x VDD at the window's end) and its delay is <= (1 + kPushout) x the relaxed
-// one; a pulse must also reach the far slew threshold. The check probes V +- kSide.
+// (within kRail x VDD at the window's end, and entered that band for the last time no later
+// than kSettleDeadline x the target after the clock's 50 % point, as the README's criterion
+// says) and its delay is <= (1 + kPushout) x the relaxed one (the target); a pulse must also
+// reach the far slew threshold. The check probes V +- kSide. Why the deadline: a narrow clock
+// pulse can leave an output that crosses its threshold in time but then crawls to its rail
+// (measured: DFFHQNx1 wc_10y, 54.4 ps high pulse at 5 ps, QN at 50 % 69 ps after the clock,
+// not within 2 % of VDD 154 ps after it); that output is not a clean capture.
 constexpr double kPushout = 0.10;
+constexpr double kSettleDeadline = 2.0;
 constexpr double kSide = 1e-12;
 // Relaxed offset (data ramp ends 300 ps before the clock ramp starts, or starts 300 ps after
 // it ends) and relaxed pulse (300 ps flat top or bottom).
@@ -62,6 +69,7 @@ struct Capture {
   double measured = 0;     // s, as measured between the 50 % points
   double delay = 0;        // s, clock 50 % -> the output's last crossing of its threshold (NaN: none)
   double o_end = 0;        // V, the output at the window's end
+  double settle = NAN;     // s, clock 50 % -> the output's last entry into its new rail's band (NaN: none)
   double peak = 0;         // mpw: fraction of VDD the pulse reached from its base (1 for setup/hold)
   bool crossed = false;    // the output crossed its threshold in the window
   bool settled = false;    // ... and ended within kRail x VDD of its new rail
@@ -113,6 +121,7 @@ struct ConstraintRow {
   std::string d = "-";
   int side = 0;                          // +1 or -1
   double value = 0, asked = 0, measured = 0, delay = 0, d0 = 0;  // s (delay NaN: no crossing)
+  double settle = NAN;  // s, clock 50 % -> the output's last entry into its new rail's band (NaN: none)
   bool crossed = false, settled = false, reached = true, pass = false;
   std::string why;                       // why the capture failed, "-" when it passed
   double ratio() const { return delay / d0; }

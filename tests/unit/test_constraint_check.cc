@@ -63,6 +63,7 @@ TEST(CheckConstraintCriterion, PushoutJustInsideAndJustPast) {
   check::Capture c;
   c.crossed = c.settled = true;
   const double d0 = 50e-12;
+  c.settle = 60e-12;
   c.delay = 1.1 * d0 * (1 - 1e-9);
   EXPECT_TRUE(check::passes(c, d0));
   c.delay = 1.1 * d0 * (1 + 1e-9);
@@ -70,11 +71,28 @@ TEST(CheckConstraintCriterion, PushoutJustInsideAndJustPast) {
   EXPECT_NE(check::fails_because(c, d0).find("x d0"), std::string::npos);
 }
 
+// The output must also have entered its new rail's band no later than 2 x 1.1 x d0 after the
+// clock (the characterisation's window): just inside passes, just past fails, none fails.
+TEST(CheckConstraintCriterion, SettleDeadlineJustInsideAndJustPast) {
+  check::Capture c;
+  c.crossed = c.settled = true;
+  const double d0 = 50e-12;
+  c.delay = d0;
+  c.settle = check::kSettleDeadline * 1.1 * d0 * (1 - 1e-9);
+  EXPECT_TRUE(check::passes(c, d0));
+  c.settle = check::kSettleDeadline * 1.1 * d0 * (1 + 1e-9);
+  EXPECT_FALSE(check::passes(c, d0));
+  EXPECT_NE(check::fails_because(c, d0).find("settled"), std::string::npos);
+  c.settle = NAN;
+  EXPECT_FALSE(check::passes(c, d0));
+}
+
 TEST(CheckConstraintCriterion, NoCaptureNotSettledOrShortPulseFail) {
   const double d0 = 50e-12;
   check::Capture c;
   c.crossed = c.settled = true;
   c.delay = 40e-12;
+  c.settle = 60e-12;
   ASSERT_TRUE(check::passes(c, d0));
   auto not_settled = c;
   not_settled.settled = false;
