@@ -26,6 +26,15 @@ std::string get(const Options& o, const std::string& k, const std::string& dflt)
   return it == o.end() ? dflt : it->second;
 }
 
+unsigned long whole_number(const std::string& key, const std::string& s, unsigned long lo, unsigned long hi) {
+  const bool digits = !s.empty() && s.size() <= 10 && s.find_first_not_of("0123456789") == std::string::npos;
+  const unsigned long v = digits ? std::stoul(s) : 0;
+  if (!digits || v < lo || v > hi)
+    throw std::invalid_argument("--" + key + " must be a whole number from " + std::to_string(lo) + " to " +
+                                std::to_string(hi) + ", not '" + s + "'");
+  return v;
+}
+
 Env::Env(const Options& o)
     : run(need(o, "run")), kit(o.count("kit") ? o.at("kit") : kit::default_root()), cache(get(o, "cache", need(o, "run") + "/cache")) {}
 void Env::start_spice() { spice::Session::instance().load_osdi(kit.osdi()); }
@@ -47,6 +56,21 @@ std::string read_file(const std::string& path) {
   std::stringstream ss;
   ss << f.rdbuf();
   return ss.str();
+}
+
+std::vector<std::vector<std::string>> read_tsv(const std::string& path) {
+  std::ifstream f(path);
+  if (!f) throw std::runtime_error("cannot read " + path);
+  std::vector<std::vector<std::string>> rows;
+  std::string l;
+  std::getline(f, l);
+  while (std::getline(f, l)) {
+    std::vector<std::string> r;
+    std::istringstream in(l);
+    for (std::string c; std::getline(in, c, '\t');) r.push_back(c);
+    if (!r.empty()) rows.push_back(r);
+  }
+  return rows;
 }
 
 const ageing::Scenario& scenario(const std::string& name) {

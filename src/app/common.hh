@@ -21,6 +21,8 @@ inline constexpr unsigned kSeed = 20261216;
 
 std::string need(const Options& o, const std::string& k);
 std::string get(const Options& o, const std::string& k, const std::string& dflt);
+// --key as a whole decimal number in [lo, hi]: "8", not "8x", "-1" or "0x10"; throws naming the option.
+unsigned long whole_number(const std::string& key, const std::string& s, unsigned long lo, unsigned long hi);
 
 struct Env {
   std::string run;
@@ -32,6 +34,8 @@ struct Env {
 
 void write_file(const std::string& path, const std::string& text);  // atomic: temp file, then rename
 std::string read_file(const std::string& path);                        // whole file; throws naming it
+// Rows of a tab-separated file after its header line (empty lines skipped); throws naming it.
+std::vector<std::vector<std::string>> read_tsv(const std::string& path);
 const ageing::Scenario& scenario(const std::string& name);
 
 struct DeviceFacts {

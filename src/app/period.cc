@@ -253,21 +253,6 @@ PeriodResult search_period(Env& env, const PipelineCircuit& pc, Edge d_edge, con
   return pr;
 }
 
-std::vector<std::vector<std::string>> read_rows(const std::string& path) {
-  std::ifstream f(path);
-  if (!f) throw std::runtime_error("cannot read " + path);
-  std::vector<std::vector<std::string>> rows;
-  std::string l;
-  std::getline(f, l);
-  while (std::getline(f, l)) {
-    std::vector<std::string> r;
-    std::istringstream in(l);
-    for (std::string c; std::getline(in, c, '\t');) r.push_back(c);
-    if (!r.empty()) rows.push_back(r);
-  }
-  return rows;
-}
-
 }  // namespace
 
 int cmd_period(const Options& o) {
@@ -319,7 +304,7 @@ void verify_period(const std::string& run, const JudgeFn& judge) {
   const std::string file = run + "/path/period.tsv";
   std::map<std::string, std::vector<std::vector<std::string>>> rows;
   if (fs::exists(file))
-    for (auto& r : read_rows(file)) rows[r.at(0)].push_back(r);
+    for (auto& r : read_tsv(file)) rows[r.at(0)].push_back(r);
   for (const std::string s : {"fresh", "wc_10y"}) {
     const auto& rs = rows[s];
     const std::vector<std::string>* sta_row = nullptr;

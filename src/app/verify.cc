@@ -53,21 +53,6 @@ std::set<std::string> unmet_ids(const std::string& path) {
   return ids;
 }
 
-std::vector<std::vector<std::string>> read_tsv(const std::string& path) {
-  std::ifstream f(path);
-  if (!f) throw std::runtime_error("cannot read " + path);
-  std::vector<std::vector<std::string>> rows;
-  std::string l;
-  std::getline(f, l);
-  while (std::getline(f, l)) {
-    std::vector<std::string> r;
-    std::istringstream in(l);
-    for (std::string c; std::getline(in, c, '\t');) r.push_back(c);
-    if (!r.empty()) rows.push_back(r);
-  }
-  return rows;
-}
-
 std::string fmt(double v, int prec = 3) {
   std::ostringstream o;
   o.precision(prec);

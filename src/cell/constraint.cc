@@ -86,23 +86,19 @@ std::string constraint_tag(const Context& ctx, const ArcSpec& a, ConstraintKind 
          ctx.corner.name + " scenario " + ctx.scenario + " " + point_tag(kind, data, p);
 }
 
-measure::Probe probe_constraint(const Context& ctx, const ArcSpec& a, const FfCircuit& ff, ConstraintKind kind,
-                                Edge data, const ConstraintPoint& p, double load, double offset, double window,
-                                spice::Job* last) {
+measure::Probe run_capture(const Context& ctx, const ArcSpec& a, const FfCircuit& ff, const Capture& cap, double load,
+                           double window, const std::string& tag, spice::Job* last) {
   const Corner& c = ctx.corner;
   const double vdd = c.vdd;
-  const double d0 = ff.d, d1 = vdd - d0;
   const Edge out = ff.out;
-  const Timing tm = timing(ctx, kind, data, p, offset);
   // The stop may fire only before `until`, the end of the judged window; the run goes on
   // kChargeWindow past it. A stop on a transient's very last point leaves ngspice's analysis
   // paused, and the next job's `tran` then fails ("breakpoint in the past"; met by the
   // minimum pulse width search, cell/mpw.cc).
-  const double t_from = std::max(tm.t_c0 + tm.rc, tm.t_d0 + tm.rd) + kChargeWindow;
-  const double until = std::max(t_from + kChargeWindow, tm.t_c50 + window), tstop = until + kChargeWindow;
+  const double t_from = cap.t_last + kChargeWindow;
+  const double until = std::max(t_from + kChargeWindow, cap.t_edge50 + window), tstop = until + kChargeWindow;
   deck::Vars v{{"load", num(load)},
-               {"sources", pulse_alter("v" + a.data, d0, d1, tm.t_d0, tm.rd) + "\n" +
-                               pulse_alter("v" + a.related, 0, vdd, tm.t_c0, tm.rc)},
+               {"sources", cap.sources},
                {"settle_pct", num(kSettle * 100)},
                {"t_settle_from", num(t_from)},
                {"t_settle_until", num(until)},
@@ -111,37 +107,69 @@ measure::Probe probe_constraint(const Context& ctx, const ArcSpec& a, const FfCi
                {"settle_level", num(out == Edge::Rise ? (1 - kSettle) * vdd : kSettle * vdd)},
                {"tstep", num(kTstep)},
                {"tstop", num(tstop)},
-               {"tmax", num(step_cap(ctx, std::min(tm.rd, tm.rc)))}};
-  const spice::Job job{ff.circuit, deck::control_lines(deck::render_file("constraint.ctl", v))};
+               {"tmax", num(step_cap(ctx, cap.min_ramp))}};
+  const spice::Job job{ff.circuit, deck::control_lines(deck::render_file("capture.ctl", v))};
   if (last) *last = job;
-  const std::string pt = constraint_tag(ctx, a, kind, data, p) + " offset " + num(offset * 1e12) + "ps";
   if (ctx.record) ctx.record->push_back(job);
-  const auto r = spice::run_cached(job, pt, ctx.cache, ctx.fail_dir);
+  const auto r = spice::run_cached(job, tag, ctx.cache, ctx.fail_dir);
   measure::Probe pr;
   try {
     const auto& time = r.at("time");
     const auto& vck = r.at("v(" + a.related + ")");
     const auto& vo = r.at("v(" + a.output + ")");
-    const double first = std::min(tm.t_c0, tm.t_d0);
-    const double start = measure::at(time, vo, first);
+    const double start = measure::at(time, vo, cap.t_first);
     if (std::fabs(start - (out == Edge::Rise ? 0 : vdd)) > kSettle * vdd)
       throw measure::MeasureError("output was at " + num(start) + " V, not at its rail, before the edges");
-    // The output may not move before the clock's ramp begins (nothing is captured then).
-    const double at_clock = measure::at(time, vo, tm.t_c0);
-    if (std::fabs(at_clock - start) > kSettle * vdd)
-      throw measure::MeasureError("output moved to " + num(at_clock) + " V before the clock edge");
+    // Nothing is captured before the measured clock edge begins (a low pulse's first rise
+    // re-captures the stored level).
+    const double at_edge = measure::at(time, vo, cap.t_edge);
+    if (std::fabs(at_edge - start) > kSettle * vdd)
+      throw measure::MeasureError("output moved to " + num(at_edge) + " V before the measured clock edge");
     if (r.stopped) {
-      const double tin = measure::cross(time, vck, c.in_th[0] * vdd, Edge::Rise, tm.t_c0);
-      const double tout = measure::cross(time, vo, c.out_th[idx(out)] * vdd, out, tm.t_c0);
+      const double tin = measure::cross(time, vck, c.in_th[0] * vdd, Edge::Rise, cap.t_edge);
+      const double tout = measure::cross(time, vo, c.out_th[idx(out)] * vdd, out, cap.t_edge);
       pr.captured = true;
       pr.delay = tout - tin;
     }
   } catch (const measure::MeasureError& e) {
     throw spice::SimError(spice::keep_failed(
         job, ctx.fail_dir,
-        pt + ": " + e.what() + " [deck " + spice::job_key(job, spice::Session::instance().identity()) + "]"));
+        tag + ": " + e.what() + " [deck " + spice::job_key(job, spice::Session::instance().identity()) + "]"));
   }
   return pr;
+}
+
+measure::SearchResult search_capture(const Context& ctx, const measure::SearchSpec& spec, const std::string& tag,
+                                     const std::function<measure::Probe(double, double, spice::Job*)>& probe) {
+  spice::Job last;
+  double window = kWindow;  // until the relaxed probe gives the target
+  try {
+    return measure::search_constraint(spec, [&](double x) {
+      const auto pr = probe(x, window, &last);
+      if (window == kWindow && x == spec.relaxed && pr.captured) window = kFailWindow * (1 + spec.pushout) * pr.delay;
+      return pr;
+    });
+  } catch (const measure::SearchError& e) {
+    throw spice::SimError(spice::keep_failed(
+        last, ctx.fail_dir, tag + ": " + e.what() + " [deck " + spice::job_key(last, spice::Session::instance().identity()) + "]"));
+  }
+}
+
+measure::Probe probe_constraint(const Context& ctx, const ArcSpec& a, const FfCircuit& ff, ConstraintKind kind,
+                                Edge data, const ConstraintPoint& p, double load, double offset, double window,
+                                spice::Job* last) {
+  const double vdd = ctx.corner.vdd;
+  const double d0 = ff.d, d1 = vdd - d0;
+  const Timing tm = timing(ctx, kind, data, p, offset);
+  Capture cap;
+  cap.sources = pulse_alter("v" + a.data, d0, d1, tm.t_d0, tm.rd) + "\n" + pulse_alter("v" + a.related, 0, vdd, tm.t_c0, tm.rc);
+  cap.t_first = std::min(tm.t_c0, tm.t_d0);
+  cap.t_edge = tm.t_c0;
+  cap.t_edge50 = tm.t_c50;
+  cap.t_last = std::max(tm.t_c0 + tm.rc, tm.t_d0 + tm.rd);
+  cap.min_ramp = std::min(tm.rd, tm.rc);
+  return run_capture(ctx, a, ff, cap, load, window,
+                     constraint_tag(ctx, a, kind, data, p) + " offset " + num(offset * 1e12) + "ps", last);
 }
 
 std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
@@ -150,23 +178,12 @@ std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSp
   const FfCircuit ff = constraint_circuit(ctx, a, net, kind, data);
   std::vector<ConstraintValue> res;
   for (auto& p : pts) {
-    spice::Job last;
-    double window = kWindow;  // until the relaxed probe gives the target
     ConstraintValue cv{p, kind, data, {}};
-    try {
-      auto spec = constraint_spec(ctx, kind, data, p);
-      if (tol > 0) spec.tol = tol;
-      // After the relaxed probe, a probe's window is kFailWindow x the target.
-      cv.search = measure::search_constraint(spec, [&](double x) {
-        const auto pr = probe_constraint(ctx, a, ff, kind, data, p, load, x, window, &last);
-        if (window == kWindow && x == spec.relaxed && pr.captured) window = kFailWindow * (1 + spec.pushout) * pr.delay;
-        return pr;
-      });
-    } catch (const measure::SearchError& e) {
-      throw spice::SimError(spice::keep_failed(last, ctx.fail_dir,
-                                               constraint_tag(ctx, a, kind, data, p) + ": " + e.what() + " [deck " +
-                                                   spice::job_key(last, spice::Session::instance().identity()) + "]"));
-    }
+    auto spec = constraint_spec(ctx, kind, data, p);
+    if (tol > 0) spec.tol = tol;
+    cv.search = search_capture(ctx, spec, constraint_tag(ctx, a, kind, data, p), [&](double x, double window, spice::Job* last) {
+      return probe_constraint(ctx, a, ff, kind, data, p, load, x, window, last);
+    });
     res.push_back(cv);
   }
   return res;

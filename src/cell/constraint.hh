@@ -12,8 +12,10 @@
 // (setup), or starts kRelaxedGap after the clock ramp ends (hold); its CLK->output delay is
 // the reference. Every probe is one transient on a circuit parsed once per (cell, scenario,
 // kind, data edge): ff_init.sp settles the state, ff_arc.sp holds it by .ic, and
-// decks/constraint.ctl alters the load and both sources per probe.
+// decks/capture.ctl alters the load and both sources per probe (run_capture below, shared with
+// the minimum pulse width of cell/mpw.hh).
 #pragma once
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -57,6 +59,30 @@ std::string constraint_tag(const Context& ctx, const ArcSpec& a, ConstraintKind 
 measure::Probe probe_constraint(const Context& ctx, const ArcSpec& a, const FfCircuit& ff, ConstraintKind kind,
                                 Edge data, const ConstraintPoint& p, double load, double offset, double window,
                                 spice::Job* last = nullptr);
+// One capture probe on a flop circuit held in its state (decks/capture.ctl), shared by the
+// setup/hold and the pulse-width probes: `sources` are the alter lines of the data and clock
+// sources. The run stops once the output is within 2 % of VDD of its new rail after t_last +
+// the charge window and before until = max(that + the charge window, t_edge50 + window) (the
+// run goes on a little past `until`, so no stop falls on its last point). Judged: the output
+// at its old rail at t_first and still there at t_edge, when the measured clock edge begins;
+// captured = the stop fired; delay = the clock's rising input threshold after t_edge to the
+// output's threshold. A run that breaks these throws spice::SimError naming `tag` and the deck.
+struct Capture {
+  std::string sources;
+  double t_first = 0;   // the first ramp begins
+  double t_edge = 0;    // the measured clock edge begins
+  double t_edge50 = 0;  // its input-threshold crossing
+  double t_last = 0;    // the last ramp ends
+  double min_ramp = 0;  // the shortest ramp (the step cap)
+};
+measure::Probe run_capture(const Context& ctx, const ArcSpec& a, const FfCircuit& ff, const Capture& cap, double load,
+                           double window, const std::string& tag, spice::Job* last);
+// One point's search: `probe(x, window, last)` runs the probe at x; the relaxed probe gets the
+// edge jobs' 5 ns window, every later one kFailWindow x the target. A search error becomes a
+// spice::SimError naming `tag` and keeping the last probe's deck.
+measure::SearchResult search_capture(const Context& ctx, const measure::SearchSpec& spec, const std::string& tag,
+                                     const std::function<measure::Probe(double, double, spice::Job*)>& probe);
+
 // Every point of one kind and data edge, on one circuit; `load` on the output. Throws
 // spice::SimError naming cell, arc, corner, scenario, point and the deck of the last probe.
 // `tol` > 0 replaces the search's tolerance (0.1 ps): mural sens extracts its sensitivities

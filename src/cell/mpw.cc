@@ -13,9 +13,8 @@ namespace {
 
 using deck::num;
 
-// As the constraint probes (cell/constraint.cc): settle band, lead before the first ramp,
-// charge window after the last, print step, window of a probe with no target yet.
-constexpr double kSettle = 0.02, kLead = 10e-12, kChargeWindow = 20e-12, kTstep = 0.1e-12, kWindow = 5e-9;
+// As the constraint probes (cell/constraint.cc): lead before the first ramp.
+constexpr double kLead = 10e-12;
 // Search: from the floor up, first step 16 ps (the kit's widths are within 40 ps of their
 // floor), 0.1 ps; at most 8 simulations to bracket (relaxed and floor included), 16 after.
 constexpr double kStep = 16e-12, kTol = 0.1e-12;
@@ -149,60 +148,19 @@ std::string mpw_tag(const Context& ctx, const ArcSpec& a, PulseKind k, double ne
 
 measure::Probe probe_mpw(const Context& ctx, const ArcSpec& a, const FfCircuit& ff, PulseKind k, double slew,
                          double load, double w, double window, spice::Job* last) {
-  const Corner& c = ctx.corner;
-  const double vdd = c.vdd;
+  const double vdd = ctx.corner.vdd;
   const double old = ff.q, nw = vdd - old;  // stored level, level to capture
-  const Edge out = ff.out;
   const Timing tm = timing(ctx, k, slew, w, nw > old ? Edge::Rise : Edge::Fall);
-  const std::string data = k == PulseKind::High
-                               ? pulse_alter("v" + a.data, nw, nw, kLead, kLead)
-                               : pulse_alter("v" + a.data, old, nw, tm.d0, tm.d_ramp);
-  // The stop may fire only before `until`, the end of the judged window; the run goes on
-  // kChargeWindow past it. A stop on a transient's very last point leaves ngspice's analysis
-  // paused, and the next job's `tran` then fails ("breakpoint in the past").
-  const double t_from = tm.t_last + kChargeWindow;
-  const double until = std::max(t_from + kChargeWindow, tm.t_edge50 + window), tstop = until + kChargeWindow;
-  deck::Vars v{{"load", num(load)},
-               {"sources", pwl_alter("v" + a.related, tm.clock) + "\n" + data},
-               {"settle_pct", num(kSettle * 100)},
-               {"t_settle_from", num(t_from)},
-               {"t_settle_until", num(until)},
-               {"output", a.output},
-               {"cmp", out == Edge::Rise ? ">" : "<"},
-               {"settle_level", num(out == Edge::Rise ? (1 - kSettle) * vdd : kSettle * vdd)},
-               {"tstep", num(kTstep)},
-               {"tstop", num(tstop)},
-               {"tmax", num(step_cap(ctx, tm.min_ramp))}};
-  const spice::Job job{ff.circuit, deck::control_lines(deck::render_file("mpw.ctl", v))};
-  if (last) *last = job;
-  const std::string pt = mpw_tag(ctx, a, k, nw, slew) + " width " + num(w * 1e12) + "ps";
-  if (ctx.record) ctx.record->push_back(job);
-  const auto r = spice::run_cached(job, pt, ctx.cache, ctx.fail_dir);
-  measure::Probe pr;
-  try {
-    const auto& time = r.at("time");
-    const auto& vck = r.at("v(" + a.related + ")");
-    const auto& vo = r.at("v(" + a.output + ")");
-    const double start = measure::at(time, vo, kLead);
-    if (std::fabs(start - (out == Edge::Rise ? 0 : vdd)) > kSettle * vdd)
-      throw measure::MeasureError("output was at " + num(start) + " V, not at its rail, before the edges");
-    // Nothing is captured before the measured clock edge begins (a low pulse's first rise
-    // re-captures the stored level).
-    const double at_edge = measure::at(time, vo, tm.t_edge);
-    if (std::fabs(at_edge - start) > kSettle * vdd)
-      throw measure::MeasureError("output moved to " + num(at_edge) + " V before the measured clock edge");
-    if (r.stopped) {
-      const double tin = measure::cross(time, vck, c.in_th[0] * vdd, Edge::Rise, tm.t_edge);
-      const double tout = measure::cross(time, vo, c.out_th[idx(out)] * vdd, out, tm.t_edge);
-      pr.captured = true;
-      pr.delay = tout - tin;
-    }
-  } catch (const measure::MeasureError& e) {
-    throw spice::SimError(spice::keep_failed(
-        job, ctx.fail_dir,
-        pt + ": " + e.what() + " [deck " + spice::job_key(job, spice::Session::instance().identity()) + "]"));
-  }
-  return pr;
+  Capture cap;
+  cap.sources = pwl_alter("v" + a.related, tm.clock) + "\n" +
+                (k == PulseKind::High ? pulse_alter("v" + a.data, nw, nw, kLead, kLead)
+                                      : pulse_alter("v" + a.data, old, nw, tm.d0, tm.d_ramp));
+  cap.t_first = kLead;
+  cap.t_edge = tm.t_edge;
+  cap.t_edge50 = tm.t_edge50;
+  cap.t_last = tm.t_last;
+  cap.min_ramp = tm.min_ramp;
+  return run_capture(ctx, a, ff, cap, load, window, mpw_tag(ctx, a, k, nw, slew) + " width " + num(w * 1e12) + "ps", last);
 }
 
 std::vector<MpwValue> simulate_mpw(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, PulseKind k,
@@ -210,25 +168,15 @@ std::vector<MpwValue> simulate_mpw(const Context& ctx, const ArcSpec& a, const k
   const FfCircuit ff = mpw_circuit(ctx, a, net, k, new_level);
   std::vector<MpwValue> res;
   for (double sl : slews) {
-    spice::Job last;
-    double window = kWindow;  // until the relaxed probe gives the target
     MpwValue mv;
     mv.slew = sl;
     mv.kind = k;
     mv.new_level = new_level;
-    try {
-      const auto spec = mpw_spec(ctx, k, sl);
-      mv.w_clamp = spec.floor;
-      mv.search = measure::search_constraint(spec, [&](double w) {
-        const auto pr = probe_mpw(ctx, a, ff, k, sl, load, w, window, &last);
-        if (window == kWindow && w == spec.relaxed && pr.captured) window = kFailWindow * (1 + spec.pushout) * pr.delay;
-        return pr;
-      });
-    } catch (const measure::SearchError& e) {
-      throw spice::SimError(spice::keep_failed(last, ctx.fail_dir,
-                                               mpw_tag(ctx, a, k, new_level, sl) + ": " + e.what() + " [deck " +
-                                                   spice::job_key(last, spice::Session::instance().identity()) + "]"));
-    }
+    const auto spec = mpw_spec(ctx, k, sl);
+    mv.w_clamp = spec.floor;
+    mv.search = search_capture(ctx, spec, mpw_tag(ctx, a, k, new_level, sl), [&](double w, double window, spice::Job* last) {
+      return probe_mpw(ctx, a, ff, k, sl, load, w, window, last);
+    });
     res.push_back(mv);
   }
   return res;

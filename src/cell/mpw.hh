@@ -20,7 +20,7 @@
 //    rise <= 1.1 x the delay with a relaxed low pulse (300 ps flat bottom).
 // MPW = max(w_clamp, smallest passing w), to 0.1 ps, worst over new = 1 and new = 0.
 // Every probe is one transient on a circuit parsed once per (cell, scenario, kind, new level):
-// decks/ff_init.sp settles the state, decks/ff_arc.sp holds it by .ic, decks/mpw.ctl sets the
+// decks/ff_init.sp settles the state, decks/ff_arc.sp holds it by .ic, decks/capture.ctl sets the
 // load, the clock (PWL) and the data source per probe.
 #pragma once
 #include <string>

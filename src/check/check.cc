@@ -502,17 +502,8 @@ int cmd_check(const Options& o) {
   Env env(o);
   const std::string cell_name = need(o, "cell");
   const auto& scen = scenario(need(o, "scenario"));
-  // Whole decimal numbers only: "8", not "8x", "-1" or "0x10".
-  auto whole = [](const std::string& key, const std::string& s, unsigned long lo, unsigned long hi) {
-    const bool digits = !s.empty() && s.size() <= 10 && s.find_first_not_of("0123456789") == std::string::npos;
-    const unsigned long v = digits ? std::stoul(s) : 0;
-    if (!digits || v < lo || v > hi)
-      throw std::invalid_argument("--" + key + " must be a whole number from " + std::to_string(lo) + " to " +
-                                  std::to_string(hi) + ", not '" + s + "'");
-    return v;
-  };
-  const int points = static_cast<int>(whole("points", need(o, "points"), 1, 100000));
-  const unsigned seed = o.count("seed") ? static_cast<unsigned>(whole("seed", o.at("seed"), 0, 0xffffffffUL)) : kSeed;
+  const int points = static_cast<int>(whole_number("points", need(o, "points"), 1, 100000));
+  const unsigned seed = o.count("seed") ? static_cast<unsigned>(whole_number("seed", o.at("seed"), 0, 0xffffffffUL)) : kSeed;
   ArcRun a = prepare(cell_name);
   const check::Levels lv = check::levels_from(a.header);
   const cell::Corner c = cell::corner_from(a.header, kCorner);

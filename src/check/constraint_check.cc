@@ -504,16 +504,8 @@ int cmd_check_constraint(const Options& o) {
   Env env(o);
   const std::string cell_name = need(o, "cell");
   const auto& scen = scenario(need(o, "scenario"));
-  auto whole = [](const std::string& key, const std::string& s, unsigned long lo, unsigned long hi) {
-    const bool digits = !s.empty() && s.size() <= 10 && s.find_first_not_of("0123456789") == std::string::npos;
-    const unsigned long v = digits ? std::stoul(s) : 0;
-    if (!digits || v < lo || v > hi)
-      throw std::invalid_argument("--" + key + " must be a whole number from " + std::to_string(lo) + " to " +
-                                  std::to_string(hi) + ", not '" + s + "'");
-    return v;
-  };
-  const int points = static_cast<int>(whole("points", need(o, "points"), 1, 100000));
-  const unsigned seed = o.count("seed") ? static_cast<unsigned>(whole("seed", o.at("seed"), 0, 0xffffffffUL)) : kSeed;
+  const int points = static_cast<int>(whole_number("points", need(o, "points"), 1, 100000));
+  const unsigned seed = o.count("seed") ? static_cast<unsigned>(whole_number("seed", o.at("seed"), 0, 0xffffffffUL)) : kSeed;
   std::set<std::string> types;
   for (std::istringstream in(get(o, "timing-types", "setup_rising,hold_rising,min_pulse_width"));;) {
     std::string s;
