@@ -162,7 +162,7 @@ Figures a student regenerates with `make figures` (committed copies in `reports/
 | pin capacitance | `src/cell/arc.cc`, `decks/pins.ctl` | rise/fall capacitance of every input pin: the charge drawn through the pin's source over its whole transition **until the pin current settles**, over VDD, per edge. Pin jobs apart from the edge jobs: the pin rises and falls (the flop: D falls and rises with CLK low, then CLK rises, capturing, and falls), each edge followed by 1 ns. Measured reason: on NAND2xp33 (5 ps, 0.36 fF) the pin current keeps a tail of about 15 nA decaying with tau ~ 250 ps after the output has settled, 2 % of the charge; stopping with the output (2 % of its rail) left 2 % of the peak current flowing. Settled is checked: the current left at the window's end, flowing on for 250 ps, must add less than 0.5 % to the charge, else the run fails with cell, arc and deck. A settled charge is the difference of two DC states, so it hardly depends on the slew: pin jobs run at the first, middle and last slew of the index and the Liberty value is their mean; `capacitance` is the larger of rise and fall, as the kit writes it. |
 | Liberty | `src/liberty/` | reader (plain and gzip), header reader, OpenSTA-rule table lookup, writer with one function per group. Units, thresholds, slew derate, nominal PVT and operating conditions come from the shipped Liberty header of the same corner; the header reader refuses `nom_temperature` outside -55..150 C and `nom_voltage` outside 0.3..1.5 V (kelvin or millivolts by mistake) with file and line. One file per cell, corner and scenario in `run/char/`, its `comment` naming cell, scenario and dVth; `make` merges them into `run/lib/mural_TT_<scenario>.lib`. Table templates are named by a digest of their axes, so files written apart merge. Area is from the platform LEF `SIZE`. |
 | independent reference | `src/check/`, `decks/check_*.sp` | see *The independent reference* below: what every table is judged against. |
-| STA | `sta/lifetime.tcl`, `tests/cases/pipeline.v` | three DFFHQNx1 with logic between them (inputs clk, d, en, clr): stage 1, r1 -> INVx1 -> NAND2xp33 (en) -> NOR2xp33 (clr) -> INVx1 -> r2, is the path the transistor-level check times; stage 2, r3.D = r2.QN XOR r1.QN from four NAND2xp33. `pipeline_rtl.v` says the same in RTL (s1 <= ~d; s2 <= ~s1 & en & ~clr; s3 <= ~(s2 ^ s1)). A 1 fF lumped wire on every net `n1_*`, `n2_*`. OpenSTA multi-corner (one corner per age); clock period = 1.15 x the fresh worst reg-to-reg path of the whole design (stage 2 today); lifetime = age at which that path crosses the 15 % guard band (Calimera), interpolated linearly in t^(1/6). `paths.txt` also gives each corner's worst path ending at r2/D for the path check. Without setup arcs the reg-to-reg paths are constrained with `set_max_delay` (see the script). |
+| STA | `sta/lifetime.tcl`, `tests/cases/pipeline.v` | three DFFHQNx1 with logic between them (inputs clk, d, en, clr): stage 1, r1 -> INVx1 -> NAND2xp33 (en) -> NOR2xp33 (clr) -> INVx1 -> r2, is the path the transistor-level check times; stage 2, r3.D = r2.QN XOR r1.QN from four NAND2xp33. `pipeline_rtl.v` says the same in RTL (s1 <= ~d; s2 <= ~s1 & en & ~clr; s3 <= ~(s2 ^ s1)). A 1 fF lumped wire on every net `n1_*`, `n2_*`. OpenSTA multi-corner (one corner per age); clock period = 1.15 x the fresh worst setup-checked reg-to-reg path (arrival + library setup) of the whole design; lifetime = age at which that path crosses the 15 % guard band (Calimera), interpolated linearly in t^(1/6); setup and hold slack at every age (see issue 8 below). `paths.txt` also gives each corner's worst path ending at r2/D for the path checks. A library without setup arcs (the self-tests' synthetic one) gets `set_max_delay` instead (see the script). |
 | path check | `src/app/path.cc`, `src/deck/netlist.cc`, `decks/pipeline_path.sp` | the transistor-level deck is generated from `pipeline.v`: one X line per instance in the kit subckt's port order, each cell's (aged) subckt once, a wire capacitor on every net the SDC loads (checked against the SDC), en = 1 and clr = 0 (non-controlling, from the catalogue's ties), the OpenSTA clock slew as a ramp (slew x derate / (hi - lo)). The whole pipeline is simulated, so every net has its real load; the arrival at r2/D after the clock edge that gives OpenSTA's end edge is compared with OpenSTA's. The deck is kept as `run/path/<scenario>/pipeline_path.sp`. `abstol=1e-11` there too (fresh: 12 s instead of 163 s, same arrivals to 0.001 ps). |
 
 ### The independent reference (issue 6)
@@ -199,22 +199,26 @@ catalogue, and nothing else of it.
   naming cell, arc, corner, scenario, point and deck key; results are cached by deck hash in
   `run/check/cache`. About 0.05 CPU-s per inverter edge and 1.6 CPU-s per flop run.
 
-### Setup and hold by search (issue 8, in progress)
+### Setup, hold and minimum pulse width; STA that checks them (issue 8)
 
-`mural constraint --run DIR --kit K --scenario S --points N|all` finds setup_rising and
-hold_rising of DFFHQNx1 (data rising and falling) on the shipped constraint index, read from
-the shipped `setup_rising` table at run time (`src/measure/constraint_search.hh`,
-`src/cell/constraint.cc`, `decks/constraint.ctl`). **Criterion:** 10 % CLK->QN push-out over
-the delay at a relaxed offset (the D ramp ends 300 ps before the CLK ramp starts, or starts
-300 ps after it ends), offsets between the header's 50 % points, QN settled at its new rail;
-a probe not settled 2.2 x the relaxed delay after the clock fails. **Search:** bracket (the
-relaxed offset, 0 ps, then doubling 16 ps steps; at most 8 simulations), then regula falsi /
-capped secant / bisection to 0.1 ps (at most 16); a point without a bracket fails naming cell,
-arc, corner, scenario and deck. Measured on the whole fresh 7x7: 196 searches, 9.99 simulations
-per point (6.62 after bracketing, at most 9), 0.145 CPU-s per run; mean |difference| to the
-shipped tables 2.0..2.9 ps per table, largest 9.9 ps (`reports/constraint.md`). Not yet: the
-tables in the written Liberty, min_pulse_width, the independent check at +-1 ps, STA with
-setup arcs, the failing-period search and the sensitivities.
+The flop's library now carries the tables a timing engineer reads first: `setup_rising` and
+`hold_rising` on D, `min_pulse_width` on CLK. `mural char` writes them for every rising-edge
+arc of the catalogue (DFFHQNx1 today), in every scenario; OpenSTA uses them for the lab
+pipeline's setup and hold checks, and the lifetime comes from the setup-checked path.
+
+| step | where | what |
+|---|---|---|
+| criterion | `src/measure/constraint_search.hh`, `src/cell/constraint.hh` | **Setup (hold)** is the data-to-clock (clock-to-data) offset, between the header's 50 % points, at which CLK->QN pushes out by **10 %** over its value at a relaxed offset (D ramp ends 300 ps before the CLK ramp starts, or starts 300 ps after it ends). This is the delay-pushout criterion of commercial characterisers (Liberate's and SiliconSmart's default), not lctime's absolute pushout, libretto's minimum D->Q or CharLib's 1.2x: near the capture boundary the flop goes metastable and CLK->QN diverges, so a constraint at the bare boundary would promise a CLK->QN that the delay tables (measured with relaxed data) do not cover; 10 % bounds that error, and 10 % is the brief's own figure for a path. A probe passes when QN reaches its new rail and settles (2 % of VDD) with delay <= 1.1 x relaxed; data rising (rise_constraint) and falling (fall_constraint) apart. Output load: the smallest load of the shipped CLK->QN index (0.72 fF). |
+| search | `search_constraint`, `cell::search_capture` | bracket (the relaxed offset, then 0 ps, then doubling 16 ps steps; at most 8 simulations), then regula falsi (Illinois) / capped secant / bisection to **0.1 ps** (at most 16 after bracketing); every probe is one transient on a circuit held in its state by `.ic` (`decks/ff_init.sp`, `ff_arc.sp`, `capture.ctl`, `cell::run_capture`, shared by setup/hold and pulse width). A point without a bracket throws naming cell, arc, corner, scenario and point, the last deck kept. Limits by count, never by seconds. |
+| minimum pulse width | `src/cell/mpw.{hh,cc}` | width between the pulse's two 50 % crossings, linear ramps of the point's slew. **High pulse** (rise_constraint): D = new with CLK low; CLK rises, falls after w; QN must reach and settle at the new value with CLK->QN <= 1.1 x that of a relaxed (300 ps flat) pulse. **Low pulse** (fall_constraint): CLK rises (nothing changes), D moves while CLK is high, CLK falls for w and rises; QN must switch on that rise within 1.1 x relaxed. **Floor:** a pulse must reach the far slew threshold (90 % high, 10 % low); narrower, triangular pulses have no transition of the slew the index names. The kit's tables show the same floor (slew + < 1 % at 40..320 ps). MPW = max(floor, smallest passing width), worst over both data levels, to 0.1 ps. |
+| tables | `src/cell/constraint_tables.cc`, `src/app/char_constraints.cc` | `setup_rising` and `hold_rising` timing groups on D (7x7: constrained_pin_transition = D slew x related_pin_transition = CLK slew, the **shipped constraint index** read from the shipped `setup_rising` table) and one unconditional `min_pulse_width` group on CLK (1-D, the shipped mpw index); templates named by a digest of their axes so per-cell files merge. One row per search in `run/char/<cell>_TT_<scenario>.constraint.tsv`; `mural char` reads every value back from the written file. |
+| independent check | `src/check/constraint_check.cc`, `decks/check_constraint*.sp`, `decks/check_mpw*.sp` | every value V the written Liberty claims, at `CHECK_POINTS` seeded index points per table (20 in make, 8 in CI; all 7 of a pulse-width table), with its own decks and ngspice's own `meas`: one deck per point, three captures from `uic` (each after its own restore pulse): the relaxed offset (delay d0), **V + 1 ps** (must capture, settle and stay within 1.1 d0) and **V - 1 ps** (must not: no capture, not settled, pushed out, or a pulse that misses the far slew threshold). Pulse width: both data levels pass at V + 1 ps, one fails at V - 1 ps. The decks measure their own slews (0.1 %), offsets and widths (0.01 ps). Figure `c-constraint`. |
+| shipped comparison | `src/app/verify_constraint.cc` | figure `d` for constraint tables. A constraint crosses zero (-48..+56 ps here), so a relative error is undefined: the class's error is \|ours - shipped\| / the shipped CLK->QN delay at the same CLK slew and the smallest load (mean of cell_rise and cell_fall, 46..88 ps): a constraint is a window the clock-to-output path competes with, so its error counts in proportion to that delay. Bound: the brief's 10 % on the median per table, not widened. Median and max \|difference\| in ps are reported beside it. |
+| STA | `sta/lifetime.tcl` | with setup and hold arcs no `set_max_delay` is written: the clock alone constrains r*/D. Per scenario: the worst setup path's arrival, library setup time (OpenSTA's margin), arrival + setup and slack; the worst min-delay reg-to-reg path's arrival, hold requirement and slack, met or VIOLATED, at every age; at r2/D per data edge arrival + setup. Clock period 1.15 x the fresh worst arrival + setup; lifetime = age at which that setup-checked path reaches 1.15 x fresh (the Calimera guard band), linear in t^(1/6). |
+| failing period | `src/app/period.cc` (`mural period`), `decks/pipeline_path.sp` | the whole pipeline at transistor level under a clock whose last cycle has period P: r1 launches, r2 must capture with the library's criterion (QN settles at the new rail, CLK->QN <= 1.1 x its value at a relaxed 800 ps period), so OpenSTA's arrival + setup and the period measure the same thing. The smallest passing P is searched like a setup (bracket from the measured arrival, then to 0.1 ps), for both data edges at r2/D. Figure `c-period`: OpenSTA's arrival + setup at r2/D against it, fresh and WC 10 years, the edge OpenSTA ends with and the worst of both, 10 %. |
+| sensitivities | `src/app/sens.cc`, `src/verify/sens.{hh,cc}`, `mural sens` | every aged CK->Q delay and transition, setup and hold predicted from three runs at small gate-source shifts on every pMOS: fresh, h = 10 mV and 2h = 20 mV, v(dV) = v0 + S dV + S2 dV^2 / 2 (the parabola through them), against a direct run at two ageing points the extraction never saw and that are never characterised into Liberty (`ageing::unseen_scenarios()`: Nom 1 year, 68.8 mV; BC 10 years, 64.5 mV), at `CHECK_POINTS` seeded points of each shipped 7x7 index; figure `sens`, bound max(5 %, 2 ps), worst per table; histogram `make figures` -> `run/figures/sens_hist.png`. Why the second-order term: first order alone misses (setup_rising rise_constraint, 1.25 x the bound). Why 10 mV: the parabola through 0/10/20 mV reproduces a 5 mV run within 0.025 ps, while a 5 mV step lets that noise through (2.06 x the bound). Setup and hold of the three extraction runs are searched to 0.01 ps, since the parabola taken out to 6.9 h weighs their errors by up to 34. |
+
+ISSUE8_MEASURED
 
 ### Fast decks (issue 5)
 
@@ -318,8 +322,12 @@ reference must carry the same dVth, or they are not from one run. A miss passes 
 | c-arc | every (cell, arc, table, scenario) against the independent reference at `CHECK_POINTS` seeded off-grid points (20 in make, 8 in CI), judged per table, never pooled | worst error <= max(5 %, 2 ps) |
 | sense | every (cell, arc, scenario): the output edge the file claims (timing_sense; for rising_edge, that the clock's rising edge moves the output) against the edge the reference run produced | none against |
 | pin | rise/fall capacitance of every input pin, every scenario, against the reference's pin charge; ratio to the shipped value reported | 5 % |
-| c-path | pipeline path r1/CLK -> r2/D at transistor level against OpenSTA, fresh and WC 10 y | 10 % |
-| d | fresh tables against the shipped NLDM tables at the shipped index points, median per (cell, arc, table) | median <= 10 % (extracted netlists) |
+| c-path | pipeline path r1/CLK -> r2/D at transistor level against OpenSTA's arrival, fresh and WC 10 y | 10 % |
+| c-period | the failing period of stage 1 found by search at transistor level (`mural period`) against OpenSTA's arrival + setup at r2/D, fresh and WC 10 y, OpenSTA's end edge and the worst of both data edges | 10 % |
+| tables | every constraint table of every scenario's Liberty (setup_rising, hold_rising x rise/fall on D, min_pulse_width x rise/fall on CLK), on the shipped index, finite | present |
+| c-constraint | every constraint table and scenario at `CHECK_POINTS` seeded index points (all 7 of a pulse-width table), independent decks: V + 1 ps captures within 1.1 x the relaxed CLK->QN and settles, V - 1 ps does not | every point, both sides |
+| sens | every (flop, CK->Q and constraint table, unseen ageing point): the value predicted from the sensitivities at 10 and 20 mV against a direct run, `CHECK_POINTS` points per table | worst <= max(5 %, 2 ps) |
+| d | fresh tables against the shipped NLDM tables at the shipped index points, median per (cell, arc, table); constraint tables: \|ours - shipped\| / shipped CLK->QN at the same clock slew (smallest load) | median <= 10 % (extracted netlists) |
 | e | planted faults, each caught by values outside tolerance on its arc by its own mechanism; every cell's unplanted library is a clean control | all caught, controls clean |
 
 Planted faults (e), a table in `src/app/common.cc` (`plants()`); those on the product side
@@ -335,6 +343,7 @@ independent reference:
 | timing-sense-positive | INVx1 fresh | Liberty: positive_unate | sense (values shown beside it, clean) |
 | time-unit-1ns | DFFHQNx1 fresh | Liberty: `time_unit "1ns"` for ps values | values |
 | cap-unit-1pf | NAND2xp33 fresh | Liberty: `capacitive_load_unit (1,pf)` for fF values | values and pins |
+| setup-rise-fall-swapped | DFFHQNx1 fresh | Liberty: setup_rising rise_constraint and fall_constraint swapped | constraint values (`mural check-constraint --plant`: points failing V +- 1 ps) |
 
 Measured (`make`, 20 points per arc; `reports/figures.md`): c-arc 112 of 112 entries met, the
 worst at 64.7 % of its bound (NAND2xp33 B->Y cell_fall wc_10y, -3.24 %, -1.49 ps), the
