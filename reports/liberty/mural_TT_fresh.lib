@@ -60,6 +60,16 @@ library (mural_TT_fresh) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
+  lu_table_template (constraint_template_7_bb7b174e) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (constraint_template_7x7_cf102566) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 320");
+  }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
     pg_pin (VDD) {
@@ -529,6 +539,18 @@ library (mural_TT_fresh) {
       rise_capacitance : 0.4697414487;
       fall_capacitance : 0.4697553164;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (constraint_template_7_bb7b174e) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("36.5625, 36.6875, 37.5, 41.8125, 80, 160, 320");
+        }
+        fall_constraint (constraint_template_7_bb7b174e) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("26.26264401, 26.54011777, 28.64166478, 40, 80, 160, 320");
+        }
+      }
     }
     pin (D) {
       direction : input;
@@ -536,6 +558,66 @@ library (mural_TT_fresh) {
       rise_capacitance : 0.5532834139;
       fall_capacitance : 0.5502872837;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "10.21650557, 8.655282118, 6.356020013, 3.189436856, -0.8430257569, -6.19562152, -13.21137673", \
+            "11.44342752, 9.888593555, 7.574007398, 4.421061143, 0.3277040725, -5, -12.095", \
+            "13.48102836, 11.93164591, 9.576776892, 6.384520817, 2.301242116, -3.078945737, -10.22290869", \
+            "17.41566708, 15.81, 13.18736514, 9.706434309, 5.426235535, 0, -7.159698935", \
+            "23.00834955, 21.35785526, 18.43215199, 14.43987936, 9.746116133, 4.097392473, -3.108774195", \
+            "30.99852841, 29.28518363, 26.13111849, 21.54301058, 16.095, 9.721708933, 2.066150144", \
+            "42.05336886, 40.35246045, 36.96546501, 31.83923895, 25.55501808, 18.26239237, 9.601173024" \
+          );
+        }
+        fall_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "2.375358859, 0.8615650997, -2.285310241, -8.591504051, -18.13924422, -30.82591109, -47.48249841", \
+            "3.466729564, 1.96570357, -1.145808469, -7.364959708, -16.79278974, -29.53595301, -46.20317349", \
+            "5.660400234, 4.138867468, 1.009724838, -5.119714784, -14.56208309, -27.38226968, -44.15458478", \
+            "9.990665609, 8.425716761, 5.301256492, -0.7901872472, -10.35638411, -23.65603787, -40.96002982", \
+            "17.27058984, 15.67341168, 12.4203758, 6.261452258, -3.475793287, -17.38487192, -35.92039909", \
+            "27.72421732, 26.07364274, 22.73821075, 16.41569317, 6.652861836, -7.640473932, -27.58476357", \
+            "42.40478425, 40.73158992, 37.26817926, 30.84564011, 20.86035173, 6.421199108, -14.45514158" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-4, -3, -1.202676528, 1.226300888, 4.681229823, 9.378719548, 15.67642549", \
+            "-5.131640072, -4.190367213, -2.47217753, 0, 3.456167587, 8.223117481, 14.5", \
+            "-7.149305394, -6.19, -4.447206844, -1.935362707, 1.5, 6.372643809, 12.6980914", \
+            "-10.19, -9.116061213, -7.285726237, -4.748254683, -1.317900534, 3.39616031, 9.7325", \
+            "-14.44150714, -13.24383758, -11.19534305, -8.48434134, -4.905, -0.19, 6", \
+            "-20.2576764, -18.98030365, -16.73253702, -13.68754791, -9.787627478, -4.778812514, 1.5", \
+            "-27.93676959, -26.57138863, -24.31613429, -21.12957465, -16.99894655, -11.65025241, -5" \
+          );
+        }
+        fall_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "11.51612385, 12.9432352, 15.905, 21.4517274, 29.58370189, 40.73330526, 55.60527584", \
+            "10.01388774, 11.44746395, 14.37502818, 20, 28.14780158, 39.5128827, 54.4354747", \
+            "8, 9.370001956, 12.34534074, 17.95875311, 26.29308686, 37.72102824, 52.74014542", \
+            "5.651817432, 7.076226164, 9.961419425, 15.7036833, 24.095, 35.56446479, 50.65892608", \
+            "2.566393184, 3.931889714, 6.770798369, 12.77340538, 21.54268257, 33.35928475, 48.64765013", \
+            "-2.033960366, -0.9048985511, 1.802534826, 8.085661457, 17.76607031, 30.69445254, 46.86208234", \
+            "-8.386788859, -7.455756447, -5.193346797, 0.6746001483, 11.03795162, 25.62667386, 43.5882519" \
+          );
+        }
+      }
     }
     pin (QN) {
       direction : output;

@@ -60,6 +60,16 @@ library (mural_TT_wc_10y) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
+  lu_table_template (constraint_template_7_bb7b174e) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (constraint_template_7x7_cf102566) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 320");
+  }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
     pg_pin (VDD) {
@@ -529,6 +539,18 @@ library (mural_TT_wc_10y) {
       rise_capacitance : 0.4524026856;
       fall_capacitance : 0.4524026658;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (constraint_template_7_bb7b174e) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("55.375, 54.8125, 54.0625, 54.1875, 80, 160, 320");
+        }
+        fall_constraint (constraint_template_7_bb7b174e) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("41, 41.81, 44.98990563, 56.69803046, 86.595, 160, 320");
+        }
+      }
     }
     pin (D) {
       direction : input;
@@ -536,6 +558,66 @@ library (mural_TT_wc_10y) {
       rise_capacitance : 0.517206172;
       fall_capacitance : 0.5141953453;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "15.04399585, 13.29769747, 10.54891394, 6.332683989, 1.244410931, -3.023684223, -4", \
+            "16.26319872, 14.49229939, 11.75996678, 7.558069192, 2.468602639, -1.81058933, -2.817155289", \
+            "18.38207704, 16.59579647, 13.85649609, 9.735475383, 4.588055647, 0.09805871617, -0.9476239259", \
+            "22.40029017, 20.63067115, 17.75206209, 13.54353614, 8.193853638, 3.368985948, 1.930350374", \
+            "27.88118467, 26.08438093, 23.10168026, 18.56331254, 12.9782714, 7.826058532, 6", \
+            "34.2715122, 32.56067982, 29.4574374, 24.38910377, 18.35259417, 12.67566591, 10.50760177", \
+            "40.35898696, 38.62668387, 35.20705448, 29.66258614, 22.60392187, 15.905, 12.94788878" \
+          );
+        }
+        fall_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "5.168174021, 3.753386204, 1.224090516, -4.293097719, -13.76659683, -26.43677886, -42.31732624", \
+            "7.029609881, 5.477160575, 3.002363974, -2.314410242, -11.41283489, -23.84515395, -39.41541839", \
+            "10.76215754, 9.17583263, 6.601655435, 1.533237601, -7.232248235, -19.45951424, -34.33240646", \
+            "18.02387788, 16.48317356, 13.73652824, 8.709418558, 0.3138607642, -11.7337627, -26.30652252", \
+            "33.06382852, 31.46117817, 28.51260795, 23.12425479, 14.69905109, 2.846986678, -11.83695211", \
+            "61.57483646, 59.88826093, 56.75525568, 50.82454614, 41.84551345, 29.79550715, 14.62820363", \
+            "110.6805561, 108.9693304, 105.7053948, 99.31898821, 89.47019177, 76.71727283, 61.12931022" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-4.222825255, -3, -1, 1.52348164, 4.557458051, 7.531133457, 7.792342618", \
+            "-5.445467473, -4.350362997, -2.376716604, 0.2956865381, 3.400230414, 6.359058024, 6.65384746", \
+            "-7.496958035, -6.439083443, -4.552490733, -1.734046713, 1.508293938, 4.595680382, 4.896715657", \
+            "-10.54690817, -9.426619907, -7.544774155, -4.863126048, -1.459461015, 1.767982264, 2.235587963", \
+            "-14.5254609, -13.29899452, -11.32174659, -8.578557733, -5.127936251, -1.696234864, -1.123728838", \
+            "-18.89261134, -17.5667188, -15.30187455, -12.31336148, -8.818301676, -5.289910741, -4.506374233", \
+            "-20.57615203, -19.18574794, -16.87238622, -13.57188114, -9.715503586, -6, -5" \
+          );
+        }
+        fall_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "13.2768146, 14.75814742, 17.6108192, 23.33017393, 31.6926806, 42.70775788, 55.53212825", \
+            "10.55687923, 12.04433079, 14.94687269, 20.65330857, 29.186985, 40.35243273, 53.28552567", \
+            "4.753653833, 6.144980975, 9.066070506, 15.14606549, 24.1666355, 35.69221734, 48.9389942", \
+            "-3.249072782, -2.060243528, 0.6159220489, 6.27468819, 15.40902956, 27.31677495, 41.12462119", \
+            "-16, -14.7806877, -12.38277036, -7.335954679, 1.493771814, 13.72135809, 28.06687616", \
+            "-38.60275381, -37.32120775, -34.90561103, -30.24123221, -22.00899188, -9.460159054, 5.934491326", \
+            "-76.73060788, -75.40294195, -72.95296953, -68.567365, -61.24287089, -49.84230915, -33.31586987" \
+          );
+        }
+      }
     }
     pin (QN) {
       direction : output;

@@ -60,6 +60,16 @@ library (mural_TT_wc_1mo) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
+  lu_table_template (constraint_template_7_bb7b174e) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (constraint_template_7x7_cf102566) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 320");
+  }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
     pg_pin (VDD) {
@@ -529,6 +539,18 @@ library (mural_TT_wc_1mo) {
       rise_capacitance : 0.4617526003;
       fall_capacitance : 0.4617616605;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (constraint_template_7_bb7b174e) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("42.625, 42.4375, 42.5, 44.9375, 80, 160, 320");
+        }
+        fall_constraint (constraint_template_7_bb7b174e) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("30.76066393, 31.34671281, 34.1972132, 45, 80, 160, 320");
+        }
+      }
     }
     pin (D) {
       direction : input;
@@ -536,6 +558,66 @@ library (mural_TT_wc_1mo) {
       rise_capacitance : 0.5367768647;
       fall_capacitance : 0.5337963177;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "11.7580184, 10.08875962, 7.645970014, 4.09922411, -0.095, -4.178268455, -7.23030875", \
+            "12.95090176, 11.2926977, 8.833031457, 5.33947379, 1.164060945, -2.972173817, -6.099041643", \
+            "15.06794491, 13.37553237, 10.89562851, 7.438200512, 3.212504792, -1.056162552, -4.218251008", \
+            "18.97446629, 17.34123068, 14.66122793, 10.89437105, 6.515702253, 2.128970819, -1.275711598", \
+            "24.34146917, 22.72561652, 19.73095209, 15.53056002, 10.82270865, 6.286880506, 2.833390561", \
+            "31.35375723, 29.73404571, 26.47700631, 21.69440624, 16.15679173, 10.98370958, 7.260483324", \
+            "38.83923694, 37.08480175, 33.61204384, 28.21718589, 21.67228377, 15.33844782, 10.62706189" \
+          );
+        }
+        fall_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "2.63064097, 1.222222587, -1.673672659, -7.684670698, -17.10866881, -29.50948122, -44.19166313", \
+            "4.069063896, 2.669951619, -0.19, -6.014400672, -15.25802334, -27.5990955, -42.30822963", \
+            "7.036014836, 5.535786615, 2.653321957, -3.002405193, -12.15591098, -24.37749358, -39.07171046", \
+            "12.76000012, 11.25085807, 8.299874267, 2.683444013, -6.393301888, -18.7899099, -33.62402098", \
+            "24, 22.45700879, 19.28237982, 13.43148846, 4.252313626, -8.558754416, -24.3686461", \
+            "42.37357197, 40.67782632, 37.39638094, 31.21177795, 21.74123784, 8.582499599, -8.41737272", \
+            "70.93954732, 69.24983832, 65.85982539, 59.41169599, 49.61635014, 36.21431458, 18.54731362" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-4.19, -3.095, -1.21566507, 1.215874942, 4.292427009, 7.690846987, 10", \
+            "-5.359849528, -4.366975399, -2.554354472, 0, 3.114382247, 6.595, 8.905", \
+            "-7.405, -6.405, -4.621605083, -2.095, 1.178505855, 4.711910203, 7.155875128", \
+            "-10.38563946, -9.25444636, -7.508972163, -5, -1.710695187, 1.81, 4.32930439", \
+            "-14.51520089, -13.22312884, -11.26187788, -8.566203909, -5.209406463, -1.690832187, 0.7548630856", \
+            "-19.19198622, -17.84078186, -15.62180297, -12.62229243, -9, -5.222683068, -2.83927857", \
+            "-22.5385764, -21.21327426, -18.93062074, -15.64226223, -11.70334427, -7.515491761, -4.640093126" \
+          );
+        }
+        fall_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "12.14578383, 13.59570277, 16.52492334, 22.1566576, 30.2970441, 41.23370446, 54.30050281", \
+            "10.04423062, 11.48903147, 14.42040323, 20.16375673, 28.38509313, 39.4432552, 52.59962086", \
+            "6.469175124, 7.871132452, 10.84071622, 16.6385369, 25.09514619, 36.31746512, 49.65448664", \
+            "1.573412587, 2.946235403, 5.832688308, 11.63641697, 20.22744412, 31.70304911, 45.12841008", \
+            "-5.884486271, -4.645813846, -1.902869511, 3.911870634, 12.94930872, 24.80365397, 38.6463561", \
+            "-18.04667914, -16.88971124, -14.47682759, -8.959165779, 0.6184471794, 13.6752026, 28.69195298", \
+            "-36.88263362, -35.6864914, -33.40393046, -28.74936021, -20.05347196, -6.114095282, 11.17314733" \
+          );
+        }
+      }
     }
     pin (QN) {
       direction : output;

@@ -60,6 +60,16 @@ library (mural_TT_wc_1y) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
+  lu_table_template (constraint_template_7_bb7b174e) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (constraint_template_7x7_cf102566) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 320");
+  }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
     pg_pin (VDD) {
@@ -529,6 +539,18 @@ library (mural_TT_wc_1y) {
       rise_capacitance : 0.4577609946;
       fall_capacitance : 0.4577688384;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (constraint_template_7_bb7b174e) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("47.0625, 46.6875, 46.4375, 47.875, 80, 160, 320");
+        }
+        fall_constraint (constraint_template_7_bb7b174e) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("34.13475186, 34.90876896, 38, 49.595, 80, 160, 320");
+        }
+      }
     }
     pin (D) {
       direction : input;
@@ -536,6 +558,66 @@ library (mural_TT_wc_1y) {
       rise_capacitance : 0.528461647;
       fall_capacitance : 0.5254733656;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "12.91857864, 11.19022116, 8.641702258, 4.800650614, 0.3317867235, -3.603657073, -5.342005638", \
+            "14.10250254, 12.41633259, 9.815067203, 6.055668846, 1.566935508, -2.375271355, -4.240114069", \
+            "16.19273912, 14.5103097, 11.90957172, 8.149170096, 3.654176894, -0.5344870309, -2.371182421", \
+            "20.20983398, 18.47632316, 15.69281966, 11.7545233, 7.130624253, 2.709157624, 0.5145385586", \
+            "25.5309947, 23.8169081, 20.91873748, 16.49844256, 11.55948586, 6.97541669, 4.625131088", \
+            "32.29406004, 30.59847569, 27.39778924, 22.54739961, 16.76749419, 11.6921363, 9.077280452", \
+            "38.95060549, 37.15680899, 33.69583712, 28.19045712, 21.43145537, 15.14509953, 11.58929031" \
+          );
+        }
+        fall_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "3.341478634, 1.973546175, -0.8079429897, -6.702467151, -16, -28.60945302, -43.35171873", \
+            "4.97030889, 3.542575661, 0.9077154107, -4.803265985, -13.94452124, -26.40857265, -41.0901517", \
+            "8.176151663, 6.697177558, 4, -1.428196418, -10.43931467, -22.66545614, -37.14967722", \
+            "14.65781574, 13.08725454, 10.21693784, 4.886682769, -3.905, -16.095, -30.57448714", \
+            "27.69339946, 26.07623688, 23.04127997, 17.34768936, 8.509740234, -3.905, -18.97586421", \
+            "50.29123224, 48.67139253, 45.40615158, 39.23575989, 30.00550348, 17.33322389, 1.195003345", \
+            "87.17053839, 85.52604941, 82.13856827, 75.69879946, 65.94348255, 52.76641432, 36.19077545" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-4.20652483, -3.095, -1.129658352, 1.343377534, 4.371129903, 7.482924363, 8.595", \
+            "-5.405, -4.381982166, -2.482187419, 0.06766529431, 3.187168469, 6.306550831, 7.405", \
+            "-7.430508105, -6.445198449, -4.615205494, -2, 1.311566267, 4.493853355, 5.70238162", \
+            "-10.45430954, -9.319014245, -7.547737084, -4.905, -1.721281611, 1.64021863, 3", \
+            "-14.54319476, -13.2340486, -11.28764831, -8.584456798, -5.216436093, -1.852035914, -0.5014662227", \
+            "-18.98401895, -17.65303428, -15.41210495, -12.4597721, -8.905, -5.326351538, -4", \
+            "-21.27060408, -19.905, -17.60049312, -14.29347452, -10.44176245, -6.533392292, -4.864676919" \
+          );
+        }
+        fall_constraint (constraint_template_7x7_cf102566) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "12.60785895, 14.03961365, 16.98847922, 22.59154576, 30.90296939, 41.78808454, 54.58664584", \
+            "10.1738853, 11.65960051, 14.53796436, 20.2742141, 28.63541873, 39.70720175, 52.61588509", \
+            "5.770113611, 7.151096818, 10.09612417, 16, 24.68307234, 36, 49.11936983", \
+            "-0.5214653852, 0.7906343266, 3.627564393, 9.433678916, 18.27821076, 29.83214972, 43.31523386", \
+            "-10.1696506, -8.910383768, -6.418381799, -0.828237378, 8.220529458, 20.31345325, 34.08907366", \
+            "-26.6301048, -25.36824743, -23.03989798, -17.98759976, -8.831108827, 4.2200155, 19.35588209", \
+            "-52.95760922, -51.68142186, -49.32910831, -44.85111571, -36.9933007, -24.02247853, -6.656873914" \
+          );
+        }
+      }
     }
     pin (QN) {
       direction : output;

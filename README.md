@@ -208,17 +208,48 @@ pipeline's setup and hold checks, and the lifetime comes from the setup-checked 
 
 | step | where | what |
 |---|---|---|
-| criterion | `src/measure/constraint_search.hh`, `src/cell/constraint.hh` | **Setup (hold)** is the data-to-clock (clock-to-data) offset, between the header's 50 % points, at which CLK->QN pushes out by **10 %** over its value at a relaxed offset (D ramp ends 300 ps before the CLK ramp starts, or starts 300 ps after it ends). This is the delay-pushout criterion of commercial characterisers (Liberate's and SiliconSmart's default), not lctime's absolute pushout, libretto's minimum D->Q or CharLib's 1.2x: near the capture boundary the flop goes metastable and CLK->QN diverges, so a constraint at the bare boundary would promise a CLK->QN that the delay tables (measured with relaxed data) do not cover; 10 % bounds that error, and 10 % is the brief's own figure for a path. A probe passes when QN reaches its new rail and settles (2 % of VDD) with delay <= 1.1 x relaxed; data rising (rise_constraint) and falling (fall_constraint) apart. Output load: the smallest load of the shipped CLK->QN index (0.72 fF). |
+| criterion | `src/measure/constraint_search.hh`, `src/cell/constraint.hh` | **Setup (hold)** is the data-to-clock (clock-to-data) offset, between the header's 50 % points, at which CLK->QN pushes out by **10 %** over its value at a relaxed offset (D ramp ends 300 ps before the CLK ramp starts, or starts 300 ps after it ends). This is the delay-pushout criterion of commercial characterisers (Liberate's and SiliconSmart's default), not lctime's absolute pushout, libretto's minimum D->Q or CharLib's 1.2x: near the capture boundary the flop goes metastable and CLK->QN diverges, so a constraint at the bare boundary would promise a CLK->QN that the delay tables (measured with relaxed data) do not cover; 10 % bounds that error, and 10 % is the brief's own figure for a path. A probe passes when QN reaches its new rail and settles there (within 2 % of VDD) no later than 2 x 1.1 x the relaxed delay after the clock's 50 % point, with delay <= 1.1 x relaxed; data rising (rise_constraint) and falling (fall_constraint) apart. Output load: the smallest load of the shipped CLK->QN index (0.72 fF). |
 | search | `search_constraint`, `cell::search_capture` | bracket (the relaxed offset, then 0 ps, then doubling 16 ps steps; at most 8 simulations), then regula falsi (Illinois) / capped secant / bisection to **0.1 ps** (at most 16 after bracketing); every probe is one transient on a circuit held in its state by `.ic` (`decks/ff_init.sp`, `ff_arc.sp`, `capture.ctl`, `cell::run_capture`, shared by setup/hold and pulse width). A point without a bracket throws naming cell, arc, corner, scenario and point, the last deck kept. Limits by count, never by seconds. |
 | minimum pulse width | `src/cell/mpw.{hh,cc}` | width between the pulse's two 50 % crossings, linear ramps of the point's slew. **High pulse** (rise_constraint): D = new with CLK low; CLK rises, falls after w; QN must reach and settle at the new value with CLK->QN <= 1.1 x that of a relaxed (300 ps flat) pulse. **Low pulse** (fall_constraint): CLK rises (nothing changes), D moves while CLK is high, CLK falls for w and rises; QN must switch on that rise within 1.1 x relaxed. **Floor:** a pulse must reach the far slew threshold (90 % high, 10 % low); narrower, triangular pulses have no transition of the slew the index names. The kit's tables show the same floor (slew + < 1 % at 40..320 ps). MPW = max(floor, smallest passing width), worst over both data levels, to 0.1 ps. |
 | tables | `src/cell/constraint_tables.cc`, `src/app/char_constraints.cc` | `setup_rising` and `hold_rising` timing groups on D (7x7: constrained_pin_transition = D slew x related_pin_transition = CLK slew, the **shipped constraint index** read from the shipped `setup_rising` table) and one unconditional `min_pulse_width` group on CLK (1-D, the shipped mpw index); templates named by a digest of their axes so per-cell files merge. One row per search in `run/char/<cell>_TT_<scenario>.constraint.tsv`; `mural char` reads every value back from the written file. |
-| independent check | `src/check/constraint_check.cc`, `decks/check_constraint*.sp`, `decks/check_mpw*.sp` | every value V the written Liberty claims, at `CHECK_POINTS` seeded index points per table (20 in make, 8 in CI; all 7 of a pulse-width table), with its own decks and ngspice's own `meas`: one deck per point, three captures from `uic` (each after its own restore pulse): the relaxed offset (delay d0), **V + 1 ps** (must capture, settle and stay within 1.1 d0) and **V - 1 ps** (must not: no capture, not settled, pushed out, or a pulse that misses the far slew threshold). Pulse width: both data levels pass at V + 1 ps, one fails at V - 1 ps. The decks measure their own slews (0.1 %), offsets and widths (0.01 ps). Figure `c-constraint`. |
+| independent check | `src/check/constraint_check.cc`, `decks/check_constraint*.sp`, `decks/check_mpw*.sp` | every value V the written Liberty claims, at `CHECK_POINTS` seeded index points per table (20 in make, 8 in CI; all 7 of a pulse-width table), with its own decks and ngspice's own `meas`: one deck per point, three captures from `uic` (each after its own restore pulse): the relaxed offset (delay d0), **V + 1 ps** (must capture, settle and stay within 1.1 d0) and **V - 1 ps** (must not: no capture, not settled, pushed out, or a pulse that misses the far slew threshold). Pulse width: both data levels pass at V + 1 ps, one fails at V - 1 ps. The decks measure their own slews (0.1 %), offsets and widths (0.01 ps), and when the output last entered its new rail's band, judged against the same 2 x 1.1 x d0 deadline (measured reason: on the aged flop a high pulse 1 ps under the minimum gives QN at 50 % in time but within 2 % of its rail only 2.6 x d0 after the clock; without the deadline the check passed it). Figure `c-constraint`. |
 | shipped comparison | `src/app/verify_constraint.cc` | figure `d` for constraint tables. A constraint crosses zero (-48..+56 ps here), so a relative error is undefined: the class's error is \|ours - shipped\| / the shipped CLK->QN delay at the same CLK slew and the smallest load (mean of cell_rise and cell_fall, 46..88 ps): a constraint is a window the clock-to-output path competes with, so its error counts in proportion to that delay. Bound: the brief's 10 % on the median per table, not widened. Median and max \|difference\| in ps are reported beside it. |
 | STA | `sta/lifetime.tcl` | with setup and hold arcs no `set_max_delay` is written: the clock alone constrains r*/D. Per scenario: the worst setup path's arrival, library setup time (OpenSTA's margin), arrival + setup and slack; the worst min-delay reg-to-reg path's arrival, hold requirement and slack, met or VIOLATED, at every age; at r2/D per data edge arrival + setup. Clock period 1.15 x the fresh worst arrival + setup; lifetime = age at which that setup-checked path reaches 1.15 x fresh (the Calimera guard band), linear in t^(1/6). |
 | failing period | `src/app/period.cc` (`mural period`), `decks/pipeline_path.sp` | the whole pipeline at transistor level under a clock whose last cycle has period P: r1 launches, r2 must capture with the library's criterion (QN settles at the new rail, CLK->QN <= 1.1 x its value at a relaxed 800 ps period), so OpenSTA's arrival + setup and the period measure the same thing. The smallest passing P is searched like a setup (bracket from the measured arrival, then to 0.1 ps), for both data edges at r2/D. Figure `c-period`: OpenSTA's arrival + setup at r2/D against it, fresh and WC 10 years, the edge OpenSTA ends with and the worst of both, 10 %. |
 | sensitivities | `src/app/sens.cc`, `src/verify/sens.{hh,cc}`, `mural sens` | every aged CK->Q delay and transition, setup and hold predicted from three runs at small gate-source shifts on every pMOS: fresh, h = 10 mV and 2h = 20 mV, v(dV) = v0 + S dV + S2 dV^2 / 2 (the parabola through them), against a direct run at two ageing points the extraction never saw and that are never characterised into Liberty (`ageing::unseen_scenarios()`: Nom 1 year, 68.8 mV; BC 10 years, 64.5 mV), at `CHECK_POINTS` seeded points of each shipped 7x7 index; figure `sens`, bound max(5 %, 2 ps), worst per table; histogram `make figures` -> `run/figures/sens_hist.png`. Why the second-order term: first order alone misses (setup_rising rise_constraint, 1.25 x the bound). Why 10 mV: the parabola through 0/10/20 mV reproduces a 5 mV run within 0.025 ps, while a 5 mV step lets that noise through (2.06 x the bound). Setup and hold of the three extraction runs are searched to 0.01 ps, since the parabola taken out to 6.9 h weighs their errors by up to 34. |
 
-ISSUE8_MEASURED
+**Measured** (`make`, 20 points per table; `reports/figures.md`, `reports/constraint.md`,
+`reports/constraint_check.md`, `reports/sens.md`):
+
+- **Search:** 224 searches per scenario (196 setup/hold, 28 pulse width): 9.55 simulations per
+  point fresh, 6.25 after bracketing (9.77 / 9.69 / 9.83 at wc_1mo / wc_1y / wc_10y); 10 to 15
+  of the 28 pulse-width searches end at their floor in 2 simulations. 430..520 CPU-s of
+  ngspice per scenario on this 8-core machine under load (0.20..0.24 CPU-s per run).
+- **Against the shipped tables (d, fresh), median \|diff\| / shipped CLK->QN (max), median
+  \|diff\| in ps (max):** setup rise 4.11 % (12.6 %), 2.22 ps (9.83); setup fall 3.26 %
+  (11.2 %), 1.69 ps (9.91); hold rise 3.77 % (18.2 %), 1.94 ps (8.39); hold fall 1.52 %
+  (8.83 %), 0.82 ps (7.78); min_pulse_width high 2.52 % (4.11 %), 1.16 ps (2.10); low 1.11 %
+  (1.52 %), 0.57 ps (1.13). Pulse width fresh, ours / shipped (the larger when-group) at 5,
+  10, 20, 40 ps: high 36.56/35.40, 36.69/35.40, 37.50/35.40, 41.81/40.28; low 26.26/25.94,
+  26.54/25.94, 28.64/28.08, 40.00*/40.28 (* at the floor; from 80 ps both are the floor).
+- **Independent check (c-constraint):** every one of the 24 tables x scenarios met: 94 points
+  per scenario (20 per setup/hold table, all 7 per pulse-width table), every V + 1 ps passing
+  and every V - 1 ps failing. Setup/hold margins: CLK->QN at V + 1 ps at most 1.0935 x d0, at
+  V - 1 ps (where it fails by delay) at least 1.1068 x d0. 1.6 CPU-s per deck (three captures).
+- **STA** (`run/sta/lifetime.txt`): the clock period is 1.15 x 179.291 ps (worst path r1 ->
+  XOR -> r3, arrival 164.833 ps + setup 14.458 ps) = 206.185 ps. Setup slack fresh +26.894,
+  1 month -3.196, 1 year -25.418, 10 years -68.399 ps (library setup 14.5 -> 23.1 ps with age);
+  hold met at every age (worst min path r2 -> r3/D, slack +107.2, +127.6, +142.2, +170.1 ps: the
+  hold requirement falls from 10.5 to 1.4 ps as the flop ages). Lifetime under WC: 1.341e6 s
+  (0.042 years), against 1.37e6 s with setup = 0: the setup time makes it 2 % shorter.
+- **Failing period (c-period):** fresh 167.613 ps at transistor level against OpenSTA's 161.517
+  + 10.001 = 171.518 ps (+2.33 %); WC 10 years 248.656 against 237.413 + 15.542 = 252.954 ps
+  (+1.73 %); data falling at r2/D 147.236 / 227.101 ps. 73 CPU-s for the four searches.
+- **Sensitivities (sens):** all 16 (table, unseen point) entries met; worst 22 % of the bound
+  (rise_transition, Nom 1 year, 20 ps / 1.44 fF: -0.44 ps on 29.8 ps); setup/hold worst 20 %
+  (hold fall, Nom 1 year, +0.40 ps on -8.2 ps). ![sensitivity histogram](reports/figures/sens_hist.png)
+- **Planted:** setup_rising rise/fall swapped in the written Liberty: 34 of 40 checked values
+  fail V +- 1 ps (caught); the unplanted control is clean.
 
 ### Fast decks (issue 5)
 
@@ -351,8 +382,10 @@ characterisation nearly always a little low off the grid (bilinear interpolation
 convex surface); at exact grid points the two agree within 0.16 %. d: every table's median
 within 1.7..5.4 % of the shipped one. Pin capacitance: within -3.8..+1.4 % of the reference,
 0.975..1.024 of the shipped values. c-path: +2.2 % fresh, +2.0 % WC 10 years. Lifetime of
-the pipeline under WC: 1.37e6 s (0.043 years); its worst path (stage 2, r1 -> XOR -> r3)
-crosses the guard band before the first month.
+the pipeline under WC, setup-checked: 1.341e6 s (0.042 years); its worst path (stage 2, r1 ->
+XOR -> r3, arrival + setup) crosses the guard band before the first month. The issue-8 figures
+(tables, c-constraint, c-period, sens, constraint d) are in the section on issue 8 above.
+`mural verify` on the whole `make` run: 422 figures met, 0 missed.
 
 Every gate is unit-tested at its edges (`tests/unit/test_gates.cc`): a case just inside and
 just past each limit, on each side and kind (relative, absolute); the one past must fail.

@@ -1,7 +1,7 @@
 # Setup and hold of DFFHQNx1_ASAP7_75t_R at TT (issue 8, items 1-3, core)
 
 `mural constraint --run DIR --kit K --scenario S --points N|all` (src/app/constraint.cc,
-src/cell/constraint.{hh,cc}, src/measure/constraint_search.{hh,cc}, decks/constraint.ctl).
+src/cell/constraint.{hh,cc}, src/measure/constraint_search.{hh,cc}, decks/constraint.ctl, since merged with the pulse-width probe into decks/capture.ctl).
 
 Criterion (src/measure/constraint_search.hh): 10 % CLK->QN delay pushout over the delay at a
 relaxed offset (the pushout criterion of commercial characterisers). Relaxed offset: the D ramp

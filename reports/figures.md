@@ -204,6 +204,30 @@
 | pin | DFFHQNx1_ASAP7_75t_R CLK fall_capacitance wc_10y: 20 reference runs, worst 0.235 % (Liberty 0.4524 fF, reference 0.4513 fF) | met |
 | pin | DFFHQNx1_ASAP7_75t_R D rise_capacitance wc_10y: 20 reference runs, worst 1.36 % (Liberty 0.5172 fF, reference 0.5103 fF) | met |
 | pin | DFFHQNx1_ASAP7_75t_R D fall_capacitance wc_10y: 20 reference runs, worst 0.841 % (Liberty 0.5142 fF, reference 0.5099 fF) | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D setup_rising rise_constraint fresh: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D setup_rising fall_constraint fresh: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D hold_rising rise_constraint fresh: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D hold_rising fall_constraint fresh: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width rise_constraint fresh: 7 points (7 required), +1 ps passes at 7, -1 ps fails at 7 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width fall_constraint fresh: 7 points (7 required), +1 ps passes at 7, -1 ps fails at 7 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D setup_rising rise_constraint wc_1mo: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D setup_rising fall_constraint wc_1mo: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D hold_rising rise_constraint wc_1mo: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D hold_rising fall_constraint wc_1mo: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width rise_constraint wc_1mo: 7 points (7 required), +1 ps passes at 7, -1 ps fails at 7 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width fall_constraint wc_1mo: 7 points (7 required), +1 ps passes at 7, -1 ps fails at 7 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D setup_rising rise_constraint wc_1y: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D setup_rising fall_constraint wc_1y: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D hold_rising rise_constraint wc_1y: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D hold_rising fall_constraint wc_1y: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width rise_constraint wc_1y: 7 points (7 required), +1 ps passes at 7, -1 ps fails at 7 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width fall_constraint wc_1y: 7 points (7 required), +1 ps passes at 7, -1 ps fails at 7 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D setup_rising rise_constraint wc_10y: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D setup_rising fall_constraint wc_10y: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D hold_rising rise_constraint wc_10y: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R D hold_rising fall_constraint wc_10y: 20 points (20 required), +1 ps passes at 20, -1 ps fails at 20 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width rise_constraint wc_10y: 7 points (7 required), +1 ps passes at 7, -1 ps fails at 7 | met |
+| c-constraint | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width fall_constraint wc_10y: 7 points (7 required), +1 ps passes at 7, -1 ps fails at 7 | met |
 | d | INVx1_ASAP7_75t_R A->Y cell_rise vs shipped NLDM (49 values): median |err| 2.35 %, max 5.4 % | met |
 | d | INVx1_ASAP7_75t_R A->Y cell_fall vs shipped NLDM (49 values): median |err| 2.98 %, max 23.4 % | met |
 | d | INVx1_ASAP7_75t_R A->Y rise_transition vs shipped NLDM (49 values): median |err| 2.16 %, max 10.2 % | met |
@@ -232,8 +256,42 @@
 | d | DFFHQNx1_ASAP7_75t_R CLK->QN cell_fall vs shipped NLDM (49 values): median |err| 5.38 %, max 11 % | met |
 | d | DFFHQNx1_ASAP7_75t_R CLK->QN rise_transition vs shipped NLDM (49 values): median |err| 2.38 %, max 3.2 % | met |
 | d | DFFHQNx1_ASAP7_75t_R CLK->QN fall_transition vs shipped NLDM (49 values): median |err| 4 %, max 5.06 % | met |
+| tables | DFFHQNx1_ASAP7_75t_R D setup_rising rise_constraint fresh: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R D setup_rising fall_constraint fresh: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R D hold_rising rise_constraint fresh: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R D hold_rising fall_constraint fresh: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width rise_constraint fresh: 7x1 values on the shipped index (7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width fall_constraint fresh: 7x1 values on the shipped index (7) | met |
+| d | DFFHQNx1_ASAP7_75t_R D setup_rising rise_constraint vs shipped (49 values): median |diff| / shipped CLK->Q 4.11 %, max 12.6 %; median |diff| 2.22 ps, max 9.83 ps | met |
+| d | DFFHQNx1_ASAP7_75t_R D setup_rising fall_constraint vs shipped (49 values): median |diff| / shipped CLK->Q 3.26 %, max 11.2 %; median |diff| 1.69 ps, max 9.91 ps | met |
+| d | DFFHQNx1_ASAP7_75t_R D hold_rising rise_constraint vs shipped (49 values): median |diff| / shipped CLK->Q 3.77 %, max 18.2 %; median |diff| 1.94 ps, max 8.39 ps | met |
+| d | DFFHQNx1_ASAP7_75t_R D hold_rising fall_constraint vs shipped (49 values): median |diff| / shipped CLK->Q 1.52 %, max 8.83 %; median |diff| 0.824 ps, max 7.78 ps | met |
+| d | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width rise_constraint vs shipped (7 values, the larger of the kit's when-groups): median |diff| / shipped CLK->Q 2.52 %, max 4.11 %; median |diff| 1.16 ps, max 2.1 ps | met |
+| d | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width fall_constraint vs shipped (7 values, the larger of the kit's when-groups): median |diff| / shipped CLK->Q 1.11 %, max 1.52 %; median |diff| 0.566 ps, max 1.13 ps | met |
+| tables | DFFHQNx1_ASAP7_75t_R D setup_rising rise_constraint wc_1mo: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R D setup_rising fall_constraint wc_1mo: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R D hold_rising rise_constraint wc_1mo: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R D hold_rising fall_constraint wc_1mo: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width rise_constraint wc_1mo: 7x1 values on the shipped index (7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width fall_constraint wc_1mo: 7x1 values on the shipped index (7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R D setup_rising rise_constraint wc_1y: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R D setup_rising fall_constraint wc_1y: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R D hold_rising rise_constraint wc_1y: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R D hold_rising fall_constraint wc_1y: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width rise_constraint wc_1y: 7x1 values on the shipped index (7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width fall_constraint wc_1y: 7x1 values on the shipped index (7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R D setup_rising rise_constraint wc_10y: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R D setup_rising fall_constraint wc_10y: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R D hold_rising rise_constraint wc_10y: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R D hold_rising fall_constraint wc_10y: 7x7 values on the shipped index (7x7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width rise_constraint wc_10y: 7x1 values on the shipped index (7) | met |
+| tables | DFFHQNx1_ASAP7_75t_R CLK min_pulse_width fall_constraint wc_10y: 7x1 values on the shipped index (7) | met |
 | c-path | pipeline r1/CLK->r2/D fresh (rise): OpenSTA 161.517 ps, ngspice 158.04 ps, 2.2 % | met |
 | c-path | pipeline r1/CLK->r2/D wc_10y (rise): OpenSTA 237.413 ps, ngspice 232.736 ps, 2.01 % | met |
+| c-period | pipeline r1->r2 failing period fresh, OpenSTA's end edge: ngspice 167.613 ps (data rise at r2/D) against OpenSTA arrival + setup 161.517 + 10.001 = 171.518 ps (rise), 2.33 % | met |
+| c-period | pipeline r1->r2 failing period fresh, worst of both edges: ngspice 167.613 ps (data rise at r2/D) against OpenSTA arrival + setup 161.517 + 10.001 = 171.518 ps (rise), 2.33 % | met |
+| c-period | pipeline r1->r2 failing period wc_10y, OpenSTA's end edge: ngspice 248.656 ps (data rise at r2/D) against OpenSTA arrival + setup 237.413 + 15.542 = 252.954 ps (rise), 1.73 % | met |
+| c-period | pipeline r1->r2 failing period wc_10y, worst of both edges: ngspice 248.656 ps (data rise at r2/D) against OpenSTA arrival + setup 237.413 + 15.542 = 252.954 ps (rise), 1.73 % | met |
 | e | l2-output on DFFHQNx1_ASAP7_75t_R fresh (values): 41 of 160 values outside, worst 41.4096 % / 153.406 ps | met |
 | e | ramp-0-100 on INVx1_ASAP7_75t_R fresh (values): 27 of 120 values outside, worst -13.5838 % / -3.37126 ps | met |
 | e | transition-x1.12 on INVx1_ASAP7_75t_R fresh (values): 37 of 120 values outside, worst 13.3645 % / 1.23801 ps | met |
@@ -241,6 +299,7 @@
 | e | timing-sense-positive on INVx1_ASAP7_75t_R fresh (sense): 40 of 40 values outside, worst 100 % / 0 ps | met |
 | e | time-unit-1ns on DFFHQNx1_ASAP7_75t_R fresh (values): 80 of 160 values outside, worst 100145 % / 137187 ps | met |
 | e | cap-unit-1pf on NAND2xp33_ASAP7_75t_R fresh (values): 240 of 240 values outside, worst 100613 % / 327.2 ps | met |
+| e | setup-rise-fall-swapped on DFFHQNx1_ASAP7_75t_R fresh (constraint values): 34 of 40 values outside, worst 85 % / 0 ps | met |
 | e | control INVx1_ASAP7_75t_R on INVx1_ASAP7_75t_R fresh (values+sense): 0 of 160 values outside, worst -2.83992 % / -1.13337 ps | met |
 | e | control BUFx2_ASAP7_75t_R on BUFx2_ASAP7_75t_R fresh (values+sense): 0 of 160 values outside, worst -1.68201 % / -1.07006 ps | met |
 | e | control NAND2xp33_ASAP7_75t_R on NAND2xp33_ASAP7_75t_R fresh (values+sense): 0 of 320 values outside, worst -2.65276 % / -0.892786 ps | met |
@@ -252,7 +311,7 @@
 | m1-sweep | TT pmos_rvt: 7 of 7 curves with 141 points each (0..0.700000 V) | met |
 | m1-sweep | TT pmos_lvt: 7 of 7 curves with 141 points each (0..0.700000 V) | met |
 | m1-sweep | TT pmos_slvt: 7 of 7 curves with 141 points each (0..0.700000 V) | met |
-| m1-sweep | TT: one worker parsed the corner's circuit (and card) 1 time(s), loaded the OSDI 1 time(s); cache 0 hits, 42 misses | met |
+| m1-sweep | TT: one worker parsed the corner's circuit (and card) 0 time(s), loaded the OSDI 1 time(s); cache 42 hits, 0 misses | met |
 | m1-sweep | TT rerun: cache 42 hits, 0 misses of 42 jobs, 0 parses, results identical: yes | met |
 | m1-sweep | FF nmos_rvt: 7 of 7 curves with 155 points each (0..0.770000 V) | met |
 | m1-sweep | FF nmos_lvt: 7 of 7 curves with 155 points each (0..0.770000 V) | met |
@@ -260,7 +319,7 @@
 | m1-sweep | FF pmos_rvt: 7 of 7 curves with 155 points each (0..0.770000 V) | met |
 | m1-sweep | FF pmos_lvt: 7 of 7 curves with 155 points each (0..0.770000 V) | met |
 | m1-sweep | FF pmos_slvt: 7 of 7 curves with 155 points each (0..0.770000 V) | met |
-| m1-sweep | FF: one worker parsed the corner's circuit (and card) 1 time(s), loaded the OSDI 1 time(s); cache 0 hits, 42 misses | met |
+| m1-sweep | FF: one worker parsed the corner's circuit (and card) 0 time(s), loaded the OSDI 1 time(s); cache 42 hits, 0 misses | met |
 | m1-sweep | FF rerun: cache 42 hits, 0 misses of 42 jobs, 0 parses, results identical: yes | met |
 | m1-sweep | SS nmos_rvt: 7 of 7 curves with 127 points each (0..0.630000 V) | met |
 | m1-sweep | SS nmos_lvt: 7 of 7 curves with 127 points each (0..0.630000 V) | met |
@@ -268,7 +327,7 @@
 | m1-sweep | SS pmos_rvt: 7 of 7 curves with 127 points each (0..0.630000 V) | met |
 | m1-sweep | SS pmos_lvt: 7 of 7 curves with 127 points each (0..0.630000 V) | met |
 | m1-sweep | SS pmos_slvt: 7 of 7 curves with 127 points each (0..0.630000 V) | met |
-| m1-sweep | SS: one worker parsed the corner's circuit (and card) 1 time(s), loaded the OSDI 1 time(s); cache 0 hits, 42 misses | met |
+| m1-sweep | SS: one worker parsed the corner's circuit (and card) 0 time(s), loaded the OSDI 1 time(s); cache 42 hits, 0 misses | met |
 | m1-sweep | SS rerun: cache 42 hits, 0 misses of 42 jobs, 0 parses, results identical: yes | met |
 | m1-ionoff | nmos_rvt TT: Ion 35.39 uA, Ioff 0.01546 nA, SwE 2.289e+06; against the .op deck 0.00441 %, 6.42e-05 % | met |
 | m1-ionoff | nmos_lvt TT: Ion 42.84 uA, Ioff 0.1236 nA, SwE 3.466e+05; against the .op deck 0.00504 %, 0.00033 % | met |
@@ -343,10 +402,26 @@
 | m1-fit | pmos_slvt SS: vth_lin 142.2 mV, SS 79.18 mV/dec, DIBL 52.95 mV/V; model Vth 134.1 mV, SS 80.95 mV/dec, alpha 1.351, K 3.375e-05; 436 training points, worst 0.9648 % | met |
 | m1-playback | pmos_slvt SS: 1000 unseen points (1000 required), worst 1.39 %; sub 141 pts worst 1.26 % median 0.342 %; near 160 pts worst 1.17 % median 0.474 %; strong 699 pts worst 1.39 % median 0.39 % | met |
 | m1-shift-a | TT pmos_rvt, 37 mV in series with the gate: extractor 37.0062765 mV (0.017 %), fitted model's Vth 37.5042516 mV (1.36 %) | met |
-| m1-shift-b | TT pmos_rvt, phig 4.8108 -> 4.7738 moves vth_lin 37.0062774 mV; that gate source against the card: worst 0.0109 % over 126 strong-inversion points | met |
+| m1-shift-b | TT pmos_rvt, phig 4.8108 -> 4.7738 moves vth_lin 37.0062778 mV; that gate source against the card: worst 0.0109 % over 126 strong-inversion points | met |
 | m1-celsius | playback TT with the Celsius figure passed as kelvin: 2731 of 6000 points outside 5 %, worst 475 % (caught) | met |
 | m1-celsius | control: Table V 100 h recomputed at 105 C as kelvin (378.15 K), relative error -0.0144776 against tolerance 0.03 (clean) | met |
 | m1-celsius | celsius-for-kelvin: Table V 100 h recomputed with 105 passed as kelvin, relative error -0.999966 against tolerance 0.03 (caught) | met |
+| sens | DFFHQNx1_ASAP7_75t_R cell_rise nom_1y: 20 points (20 required), 0 outside; worst -1.94 ps on 300 ps at 5 ps / 46.08 fF, 12.9 % of its bound | met |
+| sens | DFFHQNx1_ASAP7_75t_R cell_rise bc_10y: 20 points (20 required), 0 outside; worst -1.52 ps on 295 ps at 5 ps / 46.08 fF, 10.3 % of its bound | met |
+| sens | DFFHQNx1_ASAP7_75t_R cell_fall nom_1y: 20 points (20 required), 0 outside; worst -0.235 ps on 62 ps at 5 ps / 1.44 fF, 7.58 % of its bound | met |
+| sens | DFFHQNx1_ASAP7_75t_R cell_fall bc_10y: 20 points (20 required), 0 outside; worst -0.185 ps on 61.4 ps at 5 ps / 1.44 fF, 6.03 % of its bound | met |
+| sens | DFFHQNx1_ASAP7_75t_R rise_transition nom_1y: 20 points (20 required), 0 outside; worst -0.441 ps on 29.8 ps at 20 ps / 1.44 fF, 22 % of its bound | met |
+| sens | DFFHQNx1_ASAP7_75t_R rise_transition bc_10y: 20 points (20 required), 0 outside; worst -0.369 ps on 29.5 ps at 20 ps / 1.44 fF, 18.5 % of its bound | met |
+| sens | DFFHQNx1_ASAP7_75t_R fall_transition nom_1y: 20 points (20 required), 0 outside; worst -0.427 ps on 29.3 ps at 160 ps / 1.44 fF, 21.3 % of its bound | met |
+| sens | DFFHQNx1_ASAP7_75t_R fall_transition bc_10y: 20 points (20 required), 0 outside; worst -0.364 ps on 29.1 ps at 160 ps / 1.44 fF, 18.2 % of its bound | met |
+| sens | DFFHQNx1_ASAP7_75t_R setup_rising rise_constraint nom_1y: 20 points (20 required), 0 outside; worst -0.209 ps on 13.5 ps at D 20 ps / CLK 10 ps, 10.5 % of its bound | met |
+| sens | DFFHQNx1_ASAP7_75t_R setup_rising rise_constraint bc_10y: 20 points (20 required), 0 outside; worst -0.176 ps on 13.4 ps at D 20 ps / CLK 10 ps, 8.79 % of its bound | met |
+| sens | DFFHQNx1_ASAP7_75t_R setup_rising fall_constraint nom_1y: 20 points (20 required), 0 outside; worst -0.228 ps on 1.29 ps at D 5 ps / CLK 10 ps, 11.4 % of its bound | met |
+| sens | DFFHQNx1_ASAP7_75t_R setup_rising fall_constraint bc_10y: 20 points (20 required), 0 outside; worst -0.187 ps on 1.22 ps at D 5 ps / CLK 10 ps, 9.35 % of its bound | met |
+| sens | DFFHQNx1_ASAP7_75t_R hold_rising rise_constraint nom_1y: 20 points (20 required), 0 outside; worst -0.268 ps on 0 ps at D 10 ps / CLK 40 ps, 13.4 % of its bound | met |
+| sens | DFFHQNx1_ASAP7_75t_R hold_rising rise_constraint bc_10y: 20 points (20 required), 0 outside; worst -0.253 ps on 0 ps at D 10 ps / CLK 40 ps, 12.7 % of its bound | met |
+| sens | DFFHQNx1_ASAP7_75t_R hold_rising fall_constraint nom_1y: 20 points (20 required), 0 outside; worst 0.398 ps on -8.23 ps at D 320 ps / CLK 160 ps, 19.9 % of its bound | met |
+| sens | DFFHQNx1_ASAP7_75t_R hold_rising fall_constraint bc_10y: 20 points (20 required), 0 outside; worst 0.353 ps on -6.04 ps at D 320 ps / CLK 160 ps, 17.7 % of its bound | met |
 
 c-arc error histogram: |error| / max(5 %, 2 ps), 2240 values:
 
@@ -359,6 +434,19 @@ c-arc error histogram: |error| / max(5 %, 2 ps), 2240 values:
 0.5-0.6	##################### 21
 0.6-0.7	#### 4
 ```
+
+sens: DFFHQNx1_ASAP7_75t_R, |predicted - direct| / max(5 %, 2 ps) per table, unseen scenarios pooled (320 values):
+
+| table | <1/10 | <2/10 | <3/10 | <4/10 | <5/10 | <6/10 | <7/10 | <8/10 | <9/10 | <10/10 | >=1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| cell_rise | 34 | 6 | . | . | . | . | . | . | . | . | . |
+| cell_fall | 40 | . | . | . | . | . | . | . | . | . | . |
+| rise_transition | 20 | 19 | 1 | . | . | . | . | . | . | . | . |
+| fall_transition | 37 | 2 | 1 | . | . | . | . | . | . | . | . |
+| setup_rising rise_constraint | 39 | 1 | . | . | . | . | . | . | . | . | . |
+| setup_rising fall_constraint | 39 | 1 | . | . | . | . | . | . | . | . | . |
+| hold_rising rise_constraint | 38 | 2 | . | . | . | . | . | . | . | . | . |
+| hold_rising fall_constraint | 31 | 9 | . | . | . | . | . | . | . | . | . |
 
 Pin capacitance, fresh, Mural / shipped NLDM:
 
@@ -377,21 +465,33 @@ OpenSTA lifetime report:
 
 ```
 Mural NBTI lifetime of pipeline (OpenSTA, ideal clock, clock slew 20 ps)
-setup arcs in library: no (reg-to-reg set_max_delay = period)
-fresh worst path delay D = arrival + setup = 164.833 ps
-clock period = 1.15 x D = 189.558 ps
+setup arcs in library: yes
+fresh worst path delay D = arrival + setup = 179.291 ps
+clock period = 1.15 x D = 206.185 ps
 
-corner        age_s  arrival_ps   arr_+%      D_ps     D_+%  slack_ps  path
-fresh             0     164.833     0.00   164.833     0.00    24.725  r1/CLK -> r3/D
-wc_1mo      2629800     192.394    16.72   192.394    16.72    -2.836  r1/CLK -> r3/D
-wc_1y      31557600     212.606    28.98   212.606    28.98   -23.048  r1/CLK -> r3/D
-wc_10y    315576000     251.498    52.58   251.498    52.58   -61.940  r1/CLK -> r3/D
+setup (worst max-delay reg-to-reg path; setup = library setup time at its endpoint, slack = period - D):
+corner        age_s  arrival_ps   arr_+%  setup_ps      D_ps     D_+%  slack_ps  path
+fresh             0     164.833     0.00    14.458   179.291     0.00    26.894  r1/CLK -> r3/D
+wc_1mo      2629800     192.394    16.72    16.986   209.381    16.78    -3.196  r1/CLK -> r3/D
+wc_1y      31557600     212.606    28.98    18.997   231.603    29.18   -25.418  r1/CLK -> r3/D
+wc_10y    315576000     251.498    52.58    23.086   274.584    53.15   -68.399  r1/CLK -> r3/D
+
+hold (worst min-delay reg-to-reg path at every age; hold = library hold time at its endpoint, slack = arrival - hold):
+corner        age_s  arrival_ps   hold_ps  slack_ps  status    path
+fresh             0     117.687    10.506   107.180  met       r2/CLK -> r3/D (fall)
+wc_1mo      2629800     134.446     6.809   127.637  met       r2/CLK -> r3/D (fall)
+wc_1y      31557600     146.909     4.678   142.232  met       r2/CLK -> r3/D (fall)
+wc_10y    315576000     171.413     1.354   170.059  met       r2/CLK -> r3/D (fall)
 
 worst path (fresh): r1/CLK -> r1/QN -> x2_1/B -> x2_1/Y -> x2_2/B -> x2_2/Y -> x2_4/A -> x2_4/Y -> r3/D
 transistor-level check path (fresh): r1/CLK -> r2/D, arrival 161.517 ps (rise)
+  at r2/D, data rise: arrival 161.517 ps + setup 10.001 ps = 171.518 ps (slack 34.667 ps)
+  at r2/D, data fall: arrival 152.906 ps + setup 1.027 ps = 153.933 ps (slack 52.252 ps)
 transistor-level check path (wc_10y): r1/CLK -> r2/D, arrival 237.413 ps (rise)
+  at r2/D, data rise: arrival 237.413 ps + setup 15.542 ps = 252.954 ps (slack -46.769 ps)
+  at r2/D, data fall: arrival 226.764 ps + setup 8.976 ps = 235.740 ps (slack -29.555 ps)
 
-lifetime: 1.371e+06 s = 0.043 years (D reaches 1.15 x fresh between fresh and wc_1mo, interpolated in t^(1/6))
+lifetime: 1.341e+06 s = 0.042 years (D reaches 1.15 x fresh between fresh and wc_1mo, interpolated in t^(1/6))
 ```
 
 Device and ageing:
