@@ -546,10 +546,19 @@ TEST_F(SpecRun, LifetimeAgesAreTheScenarios) {
   const std::string lt = read("sta/lifetime.txt");
   if (HasFailure()) return;
   const auto ls = lines_of(lt);
+  // One row per scenario in the setup table, and one in the hold table when the library
+  // has hold arcs: every such row carries the scenario's age.
   for (const auto& sc : ageing::scenarios()) {
-    std::smatch m;
-    ASSERT_NO_THROW(m = one_line(ls, sc.name + R"(\s+(\d+)\s+.*)", file, sc.name + " <age_s> ..."));
-    EXPECT_NEAR(std::stod(m[1]), sc.age_s, 0.5) << file << ": age of " << sc.name << " (printed in whole seconds)";
+    const std::regex re(sc.name + R"(\s+(\d+)\s+.*)");
+    int rows = 0;
+    for (const auto& l : ls) {
+      std::smatch m;
+      if (!std::regex_match(l, m, re)) continue;
+      ++rows;
+      EXPECT_NEAR(std::stod(m[1]), sc.age_s, 0.5) << file << ": age of " << sc.name << " (printed in whole seconds): " << l;
+    }
+    EXPECT_GE(rows, 1) << file << ": no line of the form '" << sc.name << " <age_s> ...'";
+    EXPECT_LE(rows, 2) << file << ": more than a setup and a hold row for " << sc.name;
   }
 }
 
