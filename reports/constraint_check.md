@@ -18,7 +18,7 @@ slew (0.1 %), each offset or width (0.01 ps) and the state before every capture.
 ## Fresh setup/hold, all 196 values of the characterisation (development fixture)
 
 The 196 values of `mural constraint --points all` (reports/constraint, fresh 7x7) in a Liberty
-fixture (`tests/cases/constraint/make_fixture.py`). Rows: `constraint/DFFHQNx1_ASAP7_75t_R_TT_fresh_7x7.check.tsv`.
+fixture (`tests/cases/constraint/make_fixture.py`). The 392 rows are bulk results, not committed: `mural check-constraint --lib <fixture> --points 49` writes them again.
 
 | table | points | +1 ps passes | -1 ps fails | ratio at +1 ps (max) | ratio at -1 ps (min) | how -1 ps fails |
 |---|---:|---:|---:|---:|---:|---|
@@ -96,3 +96,13 @@ of 8 points per setup/hold table and 7 per mpw table):
 (The fresh mpw values there are the check decks' own search, so these rows only show that aged
 values differ from fresh ones by more than 1 ps; setup falling grows and hold falling shrinks
 with age, as reports/constraint.md measured.)
+
+## On the chain's own libraries (`make`, 20 points per table, after the settle deadline)
+
+The check now also requires the output to enter its new rail's 2 % band no later than 2 x 1.1 x d0
+after the clock's 50 % point, as the characterisation's criterion does. Without it, the aged
+flop's high-pulse minimum (wc_1y, wc_10y, 5..40 ps) failed the check at V - 1 ps: QN crossed 50 %
+in time (69.2 ps against d0 = 70.1 ps at wc_10y, 5 ps) but reached its rail only 181 ps after the
+clock (2.58 x d0), against 139 ps (1.98 x d0) at V + 1 ps. With it: all 24 (table, scenario)
+entries met, 94 points per scenario, every V + 1 ps passing and every V - 1 ps failing; CLK->QN
+at V + 1 ps at most 1.0935 x d0, at V - 1 ps (failing by delay) at least 1.1068 x d0.
