@@ -18,8 +18,13 @@ On a fresh machine of the `chip` kind (kit in `$PDK_ROOT/asap7`, flow in `$FLOW_
 `make` installs what is missing from Debian (`scripts/setup.sh`), builds, and runs the chain
 into `run/`: Milestone 1 (device sweeps, fit, playback, Ion/Ioff, figures; below), device threshold, NBTI shifts, cell characterisation per scenario,
 one Liberty file per cell, corner and scenario, merged per scenario, the independent
-reference of every cell and scenario, OpenSTA lifetime report, transistor-level path check,
-planted faults, and `run/report.md` with every figure. `.ci/run` calls `make test` and prints
+reference of every cell and scenario, the flop's setup, hold and minimum pulse width and
+their independent check, OpenSTA setup/hold and lifetime report, transistor-level path and
+failing-period checks, the sensitivity predictions, planted faults, and `run/report.md` with
+every figure. Measured: the whole `make` from an empty `run/` 17 min 46 s on 6 cores (under
+load from other jobs); `.ci/run` on a fresh clone with an empty HOME on 2 cores (taskset)
+1956 s, 186 of 186 tests, 402 figures met (the 60-minute budget); the flop's constraint
+tables are most of it (about 450 CPU-s per scenario). `.ci/run` calls `make test` and prints
 `UNMET.md`. Variables: `RUN=`, `KIT=`, `JOBS=`, `CHECK_POINTS=` (off-grid reference points
 per arc, each giving every table of the arc one value: 20 in `make`, 8 when `CI` is set).
 `make bench` runs the issue-5 benchmark and writes `reports/bench.md` (not part of `make test`).
@@ -33,7 +38,7 @@ matplotlib is Debian's `python3-matplotlib` (3.10) for `/usr/bin/python3`; the p
 ## Milestone 1: sweeps, extraction, a fitted model (issue 7)
 
 What a fin does before any cell is built. From a fresh machine, after `make` (or only this
-part: `make m1 figures`, the whole `make` took 5 min on 5 cores, `.ci/run` on 2 cores 412 s):
+part: `make m1 figures`; Milestone 1 alone took 5 min of the whole `make` on 5 cores):
 
     make m1        # sweeps, Ion/Ioff/SwE and their .op check, fit, playback, shift, Celsius plant
     make figures   # matplotlib: run/figures/idvg_<R|L|SL>.png, idvd_<R|L|SL>.png, playback_hist.png
