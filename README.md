@@ -155,6 +155,17 @@ Figures a student regenerates with `make figures` (committed copies in `reports/
 ![Id-Vgs, R flavour, TT](reports/figures/idvg_R.png) ![Id-Vds, R flavour, TT](reports/figures/idvd_R.png)
 
 
+## The brief's eight sequential cells in the kit
+
+Names confirmed in `asap7sc7p5t_28_R.sp` (`.subckt` lines, ports in the kit's order):
+DFFHQNx1 (CLK D QN), DFFHQNx3 (CLK D QN), DFFLQNx2 (CLK D QN), DHLx1 (CLK D Q), DLLx1
+(CLK D Q), SDFHx2 (CLK SE D SI QN), ICGx2 (ENA SE CLK GCLK), each `_ASAP7_75t_R`. The brief's
+**ASYNC_DFFHx1 is not a kit name**: the kit has no such subcircuit, and
+**DFFASRHQNx1_ASAP7_75t_R** (CLK D RESETN SETN QN) is its only flop with asynchronous set and
+reset, so it stands for ASYNC_DFFHx1. Its pins are SETN/RESETN in the `.sp` and the shipped
+Liberty and SETn/RESETn in the `.cdl`; with both low, QN = 0. Today DFFHQNx1 is characterised;
+the other seven are rows of `UNMET.md` (issues 13, 15, 16).
+
 ## The chain (issues 2 and 6)
 
 | step | where | what |
