@@ -498,22 +498,32 @@ FfPoint measure_ff(Runner& r, const Target& t, const cell::ArcSpec& arc, const c
 
 namespace mural::app {
 
+PointsSeed points_and_seed(const Options& o) {
+  PointsSeed p;
+  p.points = static_cast<int>(whole_number("points", need(o, "points"), 1, 100000));
+  p.seed = o.count("seed") ? static_cast<unsigned>(whole_number("seed", o.at("seed"), 0, 0xffffffffUL)) : kSeed;
+  return p;
+}
+
+check::Target reference_target(Env& env, const ArcRun& a, const ageing::Scenario& s, double& dv) {
+  const cell::Corner c = cell::corner_from(a.header, kCorner);
+  dv = 0;
+  if (!s.condition.empty()) {  // fresh has no shift; an aged scenario takes the characterisation's
+    env.start_spice();
+    dv = dvth_for(device_facts(env, c, nullptr), c, s);
+  }
+  const kit::CellNetlist fresh = env.kit.cell(a.spec.name);
+  return {env.kit, kit::apply(fresh, ageing_edits(fresh, dv)), check::levels_from(a.header), kCorner, s.name};
+}
+
 int cmd_check(const Options& o) {
   Env env(o);
   const std::string cell_name = need(o, "cell");
   const auto& scen = scenario(need(o, "scenario"));
-  const int points = static_cast<int>(whole_number("points", need(o, "points"), 1, 100000));
-  const unsigned seed = o.count("seed") ? static_cast<unsigned>(whole_number("seed", o.at("seed"), 0, 0xffffffffUL)) : kSeed;
+  const auto [points, seed] = points_and_seed(o);
   ArcRun a = prepare(cell_name);
-  const check::Levels lv = check::levels_from(a.header);
-  const cell::Corner c = cell::corner_from(a.header, kCorner);
   double dv = 0;
-  if (!scen.condition.empty()) {  // fresh has no shift; an aged scenario takes the characterisation's
-    env.start_spice();
-    dv = dvth_for(device_facts(env, c, nullptr), c, scen);
-  }
-  const kit::CellNetlist fresh = env.kit.cell(cell_name);
-  check::Target t{env.kit, kit::apply(fresh, ageing_edits(fresh, dv)), lv, kCorner, scen.name};
+  const check::Target t = reference_target(env, a, scen, dv);
   check::Runner runner(env.kit, env.run + "/check");
 
   check::Reference ref;

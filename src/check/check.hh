@@ -119,7 +119,23 @@ std::string ff_deck(const Target& t, const cell::ArcSpec& arc, const cell::Point
 
 }  // namespace mural::check
 
+namespace mural::ageing {
+struct Scenario;
+}
 namespace mural::app {
+struct Env;
+struct ArcRun;
 // mural check --run DIR [--kit K] --cell C --scenario S --points N [--seed X]
 int cmd_check(const Options& o);
+// The reference commands' common options: --points (1..100000) and --seed (the project's seed
+// when absent), whole decimal numbers.
+struct PointsSeed {
+  int points = 0;
+  unsigned seed = 0;
+};
+PointsSeed points_and_seed(const Options& o);
+// The cell as the reference runs it in a scenario: the levels of the shipped header and the
+// kit netlist with the scenario's NBTI shift on every pMOS gate (the characterisation's dVth,
+// none when fresh); `dv` receives that shift.
+check::Target reference_target(Env& env, const ArcRun& a, const ageing::Scenario& s, double& dv);
 }  // namespace mural::app

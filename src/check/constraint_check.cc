@@ -511,8 +511,7 @@ int cmd_check_constraint(const Options& o) {
   Env env(o);
   const std::string cell_name = need(o, "cell");
   const auto& scen = scenario(need(o, "scenario"));
-  const int points = static_cast<int>(whole_number("points", need(o, "points"), 1, 100000));
-  const unsigned seed = o.count("seed") ? static_cast<unsigned>(whole_number("seed", o.at("seed"), 0, 0xffffffffUL)) : kSeed;
+  const auto [points, seed] = points_and_seed(o);
   std::set<std::string> types;
   for (std::istringstream in(get(o, "timing-types", "setup_rising,hold_rising,min_pulse_width"));;) {
     std::string s;
@@ -525,15 +524,8 @@ int cmd_check_constraint(const Options& o) {
   if (!a.spec.ff) throw std::invalid_argument(cell_name + " is not a flop: it has no constraint tables");
   const cell::ArcSpec& arc = a.spec.arcs.at(0);
   const double load = a.grids.at(0).loads.front();  // the smallest load of the shipped CLK->QN index
-  const check::Levels lv = check::levels_from(a.header);
-  const cell::Corner c = cell::corner_from(a.header, kCorner);
   double dv = 0;
-  if (!scen.condition.empty()) {  // fresh has no shift; an aged scenario takes the characterisation's
-    env.start_spice();
-    dv = dvth_for(device_facts(env, c, nullptr), c, scen);
-  }
-  const kit::CellNetlist fresh = env.kit.cell(cell_name);
-  check::Target t{env.kit, kit::apply(fresh, ageing_edits(fresh, dv)), lv, kCorner, scen.name};
+  const check::Target t = reference_target(env, a, scen, dv);
   check::Runner runner(env.kit, env.run + "/check");
 
   const std::string lp = get(o, "lib", lib_path(env.run, cell_name, scen.name));
