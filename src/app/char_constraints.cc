@@ -50,7 +50,7 @@ void char_constraints(const ArcRun& a, const cell::Context& ctx, const kit::Cell
   int searches = 0, sims = 0, refine = 0;
   for (size_t k = 0; k < a.spec.arcs.size(); ++k) {
     const cell::ArcSpec& arc = a.spec.arcs[k];
-    if (arc.kind != cell::Kind::RisingEdge) continue;
+    if (arc.kind != cell::Kind::ClockEdge) continue;
     const int runs0 = ses.runs();
     const double cpu0 = ses.run_cpu_s() + ses.parse_cpu_s();
     const std::clock_t clk0 = std::clock();

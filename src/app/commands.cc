@@ -154,6 +154,7 @@ int cmd_merge(const Options& o) {
 }  // namespace
 
 int dispatch(const std::string& cmd, const Options& opt) {
+  if (cmd == "list") return cmd_list(opt);  // src/app/list.cc
   if (cmd == "device") return cmd_device(opt);
   if (cmd == "kit") return cmd_kit(opt);
   if (cmd == "char") return cmd_char(opt);

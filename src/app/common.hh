@@ -81,6 +81,7 @@ const Plant& plant(const std::string& name);
 std::string plant_lib_path(const std::string& run, const Plant& p);
 
 std::string merge_libraries(const std::vector<std::string>& parts, const std::string& name);
+int cmd_list(const Options& o);
 int cmd_path(const Options& o);
 int cmd_spef(const Options& o);
 int cmd_faults(const Options& o);

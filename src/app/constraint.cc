@@ -28,7 +28,7 @@ int cmd_constraint(const Options& o) {
   const double dv = dvth_for(f, c, scen);
   const auto net = kit::apply(env.kit.cell(cell_name), ageing_edits(env.kit.cell(cell_name), dv));
   const cell::ArcSpec& arc = a.spec.arcs.at(0);
-  if (arc.kind != cell::Kind::RisingEdge) throw std::logic_error(cell_name + " has no rising-edge arc");
+  if (arc.kind != cell::Kind::ClockEdge) throw std::logic_error(cell_name + " has no rising-edge arc");
   const std::string work = env.run + "/constraint/" + cell_name + "_" + scen.name;
   kit::write_ready(net, work);
   cell::Context ctx{env.kit, env.cache, work + "/failed", c, scen.name};

@@ -173,7 +173,7 @@ PipelineCircuit pipeline_circuit(Env& env, const PipelineInputs& in, const cell:
   const auto [start_inst, clk_pin] = split_pin(kStart);
   const deck::Instance& r_start = m.instance(start_inst);
   const cell::ArcSpec& launch = cell::spec(r_start.cell).arc(clk_pin);
-  if (launch.kind != cell::Kind::RisingEdge) throw std::runtime_error(std::string(kStart) + " is not a register clock pin");
+  if (launch.kind != cell::Kind::ClockEdge) throw std::runtime_error(std::string(kStart) + " is not a register clock pin");
   pc.clk = r_start.net(clk_pin);
   pc.d = r_start.net(launch.data);
   pc.q_start = r_start.net(launch.output);
@@ -182,7 +182,7 @@ PipelineCircuit pipeline_circuit(Env& env, const PipelineInputs& in, const cell:
   pc.end_net = r_end.net(end_pin);
   const cell::CellSpec& end_spec = cell::spec(r_end.cell);
   for (auto& a : end_spec.arcs)
-    if (a.kind == cell::Kind::RisingEdge && a.data == end_pin) pc.end_q = r_end.net(a.output);
+    if (a.kind == cell::Kind::ClockEdge && a.data == end_pin) pc.end_q = r_end.net(a.output);
   if (pc.end_q.empty()) throw std::runtime_error(std::string(kEnd) + " is not the data pin of a rising-edge register");
   if (r_end.net(launch.related) != pc.clk)
     throw std::runtime_error(in.netlist_file + ": " + kEnd + "'s register is not clocked by " + pc.clk);

@@ -63,7 +63,7 @@ void verify_constraints(const std::string& run, const JudgeFn& judge) {
   for (const auto& name : cell::cell_names()) {
     const auto& spec = cell::spec(name);
     for (const auto& arc : spec.arcs) {
-      if (arc.kind != cell::Kind::RisingEdge) continue;
+      if (arc.kind != cell::Kind::ClockEdge) continue;
       const auto expected = expected_tables(arc);
       ArcRun a;
       cell::ConstraintIndex ix;

@@ -28,15 +28,26 @@ struct Corner {
   double derate = 1;              // slew_derate_from_library
 };
 
-enum class Kind { Combinational, RisingEdge };
+// Arc kinds, derived from the catalogue's pin roles and logic (cell/library.cc):
+//   Combinational  input -> output of a cell without state
+//   ClockEdge      clock -> output of a flop (rising_edge / falling_edge by `active`)
+//   SetupHold      a data-like pin (data, scan_in, scan_enable) against the active clock edge
+//   MinPulseWidth  the clock's high and low pulses
+// Room for latch D->Q, clear/preset and recovery/removal (later issues).
+enum class Kind { Combinational, ClockEdge, SetupHold, MinPulseWidth };
+const char* kind_name(Kind k);
 
 struct ArcSpec {
   std::string cell, related, output, timing_sense, timing_type;
   Kind kind = Kind::Combinational;
-  std::string data;  // for RisingEdge: the D pin
-  // Other inputs of a combinational arc, held at a logic level (0 or 1) that lets the
-  // related pin control the output (non-controlling: 1 on a NAND, 0 on a NOR).
+  // ClockEdge, MinPulseWidth: the data pin whose level sets the captured value;
+  // SetupHold: the constrained pin.
+  std::string data;
+  // Every other input, held at a logic level (0 or 1) that sensitises the arc, found from the
+  // catalogue's logic (non-controlling: 1 on a NAND, 0 on a NOR; a flop's scan enable at
+  // functional mode). No pin is left floating.
   std::map<std::string, int> ties;
+  Edge active = Edge::Rise;  // the clock's active edge (ClockEdge, SetupHold, MinPulseWidth)
   // Output edge produced by an input edge, for unate arcs.
   Edge output_edge(Edge in) const;
   std::string name() const { return related + "->" + output; }
@@ -53,7 +64,7 @@ struct Measured {
   double delay[2] = {0, 0};       // [rise, fall] of the output
   double transition[2] = {0, 0};
   double related_cap[2] = {0, 0}; // rise/fall capacitance of the related pin
-  double data_cap[2] = {0, 0};    // rise/fall capacitance of the data pin (RisingEdge only)
+  double data_cap[2] = {0, 0};    // rise/fall capacitance of the data pin (ClockEdge only)
 };
 
 // Numerical settings of the transient: the .options line of every circuit and the cap on

@@ -10,7 +10,7 @@ namespace mural::cell {
 
 ConstraintTables characterise_constraints(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
                                           const ConstraintIndex& ix, double load) {
-  if (a.kind != Kind::RisingEdge || a.data.empty())
+  if (a.kind != Kind::ClockEdge || a.data.empty())
     throw std::logic_error("constraints of " + a.cell + " " + a.name() + ": not a rising-edge arc with a data pin");
   if (ix.constrained.empty() || ix.related.empty() || ix.mpw.empty())
     throw std::invalid_argument("constraints of " + a.cell + ": empty table index");

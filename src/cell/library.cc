@@ -11,40 +11,156 @@
 namespace mural::cell {
 namespace {
 
-CellSpec comb(const std::string& name, const std::vector<std::string>& ins, const std::string& function,
-              int non_controlling, const std::string& family, const std::string& sense = "negative_unate") {
-  CellSpec c;
-  c.name = name;
-  for (auto& i : ins) c.pins.push_back({i, "input", "", false});
-  c.pins.push_back({"Y", "output", function, false});
-  for (auto& rel : ins) {
-    ArcSpec a{name, rel, "Y", sense, "combinational", Kind::Combinational, "", {}};
-    for (auto& other : ins)
-      if (other != rel) a.ties[other] = non_controlling;
-    c.arcs.push_back(a);
+using catalogue::CatalogueError;
+using catalogue::Expr;
+
+std::string row_tag(const catalogue::Cell& c) {
+  return "catalogue " + catalogue::get().path + " line " + std::to_string(c.line) + ", cell " + c.name;
+}
+
+// All assignments of `pins`, in binary order (the first pin the lowest bit).
+std::vector<std::map<std::string, bool>> assignments(const std::vector<std::string>& pins) {
+  std::vector<std::map<std::string, bool>> all;
+  for (unsigned long m = 0; m < (1ul << pins.size()); ++m) {
+    std::map<std::string, bool> v;
+    for (size_t i = 0; i < pins.size(); ++i) v[pins[i]] = (m >> i) & 1;
+    all.push_back(v);
   }
-  c.shipped_group = family;
+  return all;
+}
+
+std::map<std::string, int> as_ties(const std::map<std::string, bool>& v) {
+  std::map<std::string, int> t;
+  for (auto& [k, b] : v) t[k] = b ? 1 : 0;
+  return t;
+}
+
+// Combinational cell: every input to every output whose function it sensitises; the other
+// inputs tied at the first assignment (binary order) under which the output follows the input.
+void derive_comb(const catalogue::Cell& row, CellSpec& c) {
+  for (auto& out : row.outputs()) {
+    const Expr f(row.pin(out).function);
+    for (auto& in : row.inputs()) {
+      std::vector<std::string> others;
+      for (auto& o : row.inputs())
+        if (o != in) others.push_back(o);
+      const std::string sense = catalogue::unateness(f, in, others);
+      if (sense.empty())
+        throw CatalogueError(row_tag(row) + ": no input vector sensitises " + in + " -> " + out + " (function \"" +
+                             f.text() + "\")");
+      ArcSpec a{row.name, in, out, sense, "combinational", Kind::Combinational, "", {}};
+      for (auto& v : assignments(others)) {
+        auto w = v;
+        w[in] = false;
+        const bool f0 = f.eval(w);
+        w[in] = true;
+        if (f.eval(w) != f0) {
+          a.ties = as_ties(v);
+          break;
+        }
+      }
+      c.arcs.push_back(a);
+    }
+  }
+}
+
+// Flop (ff group): the clock edge to every output, setup/hold of every data-like pin, the
+// clock's pulse widths. Other inputs tied where next_state follows the constrained pin and
+// clear/preset are inactive.
+void derive_ff(const catalogue::Cell& row, CellSpec& c) {
+  const auto& st = *row.state;
+  std::string clock, data;
+  for (auto& p : row.pins) {
+    if (p.clock) {
+      if (!clock.empty()) throw CatalogueError(row_tag(row) + ": two clock pins");
+      clock = p.name;
+    }
+    if (p.nextstate_type == "data") data = p.name;
+  }
+  if (clock.empty() || data.empty()) throw CatalogueError(row_tag(row) + ": a flop needs a clock pin and a data pin");
+  const Expr on(st.clocked_on), next(st.next_state);
+  if (on.variables() != std::vector<std::string>{clock})
+    throw CatalogueError(row_tag(row) + ": clocked_on \"" + st.clocked_on + "\" is not the clock pin " + clock + " or its inverse");
+  const Edge active = on.eval({{clock, true}}) ? Edge::Rise : Edge::Fall;
+  const std::string edge = active == Edge::Rise ? "rising" : "falling";
+  const std::string iq_out = [&] {
+    for (auto& o : row.outputs()) {
+      const Expr fo(row.pin(o).function);
+      const auto& vars = fo.variables();
+      if (vars.size() == 1 && (vars[0] == st.iq || vars[0] == st.iqn)) return o;
+    }
+    throw CatalogueError(row_tag(row) + ": no output is " + st.iq + " or " + st.iqn);
+  }();
+  // Levels of the inputs other than the clock and `pin` under which next_state follows `pin`
+  // and no asynchronous control is active.
+  auto sensitise = [&](const std::string& pin, const std::string& what) {
+    std::vector<std::string> others;
+    for (auto& i : row.inputs())
+      if (i != clock && i != pin) others.push_back(i);
+    for (auto& v : assignments(others)) {
+      auto w = v;
+      w[clock] = false;
+      bool quiet = true;
+      for (auto* e : {&st.clear, &st.preset})
+        if (!e->empty()) {
+          for (bool b : {false, true}) {
+            w[pin] = b;
+            quiet = quiet && !Expr(*e).eval(w);
+          }
+        }
+      if (!quiet) continue;
+      w[st.iq] = false, w[st.iqn] = true;
+      w[pin] = false;
+      const bool n0 = next.eval(w);
+      w[pin] = true;
+      if (next.eval(w) != n0) return as_ties(v);
+    }
+    throw CatalogueError(row_tag(row) + ": no input vector sensitises " + what + " (next_state \"" + st.next_state + "\")");
+  };
+  const auto ties = sensitise(data, clock + " -> " + iq_out);
+  for (auto& o : row.outputs())
+    c.arcs.push_back({row.name, clock, o, "non_unate", edge + "_edge", Kind::ClockEdge, data, ties, active});
+  for (auto& p : row.pins)
+    if (p.nextstate_type == "data" || p.nextstate_type == "scan_in" || p.nextstate_type == "scan_enable")
+      c.constraints.push_back({row.name, clock, iq_out, "", "setup_" + edge, Kind::SetupHold, p.name,
+                               sensitise(p.name, p.name + " vs " + clock), active});
+  c.constraints.push_back({row.name, clock, iq_out, "", "min_pulse_width", Kind::MinPulseWidth, data, ties, active});
+  c.ff = liberty::Ff{st.iq, st.iqn, st.clocked_on, st.next_state};
+}
+
+}  // namespace
+
+CellSpec derive(const catalogue::Cell& row) {
+  CellSpec c;
+  c.name = row.name;
+  c.shipped_group = row.family;
+  for (auto& p : row.pins) c.pins.push_back({p.name, p.direction, p.function, p.clock});
+  if (!row.state) {
+    derive_comb(row, c);
+  } else if (row.state->group == "ff") {
+    if (!row.state->clear.empty() || !row.state->preset.empty())
+      throw CatalogueError(row_tag(row) + ": clear and preset arcs are not built yet (issue 16)");
+    derive_ff(row, c);
+  } else {
+    throw CatalogueError(row_tag(row) + ": latch arcs are not built yet (issue 15)");
+  }
   return c;
 }
 
+const char* kind_name(Kind k) {
+  switch (k) {
+    case Kind::Combinational: return "combinational";
+    case Kind::ClockEdge: return "clock edge";
+    case Kind::SetupHold: return "setup/hold";
+    default: return "min_pulse_width";
+  }
+}
+
+namespace {
 const std::vector<CellSpec>& catalogue() {
   static const std::vector<CellSpec> all = [] {
     std::vector<CellSpec> v;
-    v.push_back(comb("INVx1_ASAP7_75t_R", {"A"}, "!A", 0, "INVBUF"));
-    // A buffer: ABC's mappers want one (its genlib reader warns without it, and &nf, the
-    // last step of Yosys's default abc -liberty script, cannot run), so Yosys maps with
-    // its default script and a clean log.
-    v.push_back(comb("BUFx2_ASAP7_75t_R", {"A"}, "A", 0, "INVBUF", "positive_unate"));
-    // Every input pin's arc, the other input at its non-controlling level (issue 6, item 8).
-    v.push_back(comb("NAND2xp33_ASAP7_75t_R", {"A", "B"}, "!(A * B)", 1, "SIMPLE"));
-    v.push_back(comb("NOR2xp33_ASAP7_75t_R", {"A", "B"}, "!(A + B)", 0, "SIMPLE"));
-    CellSpec dff;
-    dff.name = "DFFHQNx1_ASAP7_75t_R";
-    dff.pins = {{"CLK", "input", "", true}, {"D", "input", "", false}, {"QN", "output", "IQN", false}};
-    dff.arcs = {{dff.name, "CLK", "QN", "non_unate", "rising_edge", Kind::RisingEdge, "D", {}}};
-    dff.ff = liberty::Ff{"IQN", "IQNN", "CLK", "!D"};
-    dff.shipped_group = "SEQ";
-    v.push_back(dff);
+    for (auto& row : catalogue::get().cells) v.push_back(derive(row));
     return v;
   }();
   return all;

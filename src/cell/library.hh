@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "catalogue/catalogue.hh"
 #include "cell/arc.hh"
 #include "liberty/liberty.hh"
 
@@ -18,17 +19,23 @@ struct PinSpec {
   bool clock = false;
 };
 
+// A cell as the chain characterises it, derived from its catalogue row (catalogue/catalogue.hh):
+// the arcs follow from the pins' roles and the cell's logic, never from a list.
 struct CellSpec {
   std::string name;
   std::vector<PinSpec> pins;
-  std::vector<ArcSpec> arcs;       // every characterised arc, one per related pin
+  std::vector<ArcSpec> arcs;         // delay arcs (Combinational, ClockEdge), one per related pin and output
+  std::vector<ArcSpec> constraints;  // SetupHold (one per data-like pin), MinPulseWidth (the clock)
   std::optional<liberty::Ff> ff;
   std::string shipped_group;       // shipped Liberty family holding the cell: "SEQ", "INVBUF", "SIMPLE"
   const ArcSpec& arc(const std::string& related) const;
   std::vector<std::string> inputs() const;
 };
 
+// The spec of a catalogue cell (throws naming the row when its roles or logic give no arc, or
+// an arc that no input vector sensitises).
 const CellSpec& spec(const std::string& cell);
+CellSpec derive(const catalogue::Cell& row);
 std::vector<std::string> cell_names();
 // Shipped NLDM file of a family and corner under $FLOW_HOME (throws NoKit when absent).
 std::string shipped_liberty(const std::string& family, const std::string& corner);

@@ -415,7 +415,7 @@ std::string comb_deck(const Target& t, const cell::ArcSpec& arc, const cell::Poi
 }
 
 std::string ff_deck(const Target& t, const cell::ArcSpec& arc, const cell::Point& p, bool d_high) {
-  if (arc.kind != cell::Kind::RisingEdge || arc.data.empty())
+  if (arc.kind != cell::Kind::ClockEdge || arc.data.empty())
     throw std::logic_error("ff_deck: " + arc.name() + " is not a rising_edge arc with a data pin");
   auto v = common_vars(t, arc, p);
   v["data"] = arc.data;

@@ -167,7 +167,7 @@ std::string tag_of(const Target& t, const cell::ArcSpec& arc, const ConstraintTa
 // ---------------------------------------------------------------- tables, points, criterion
 
 std::vector<ConstraintTable> constraint_tables(const cell::ArcSpec& a) {
-  if (a.kind != cell::Kind::RisingEdge || a.data.empty())
+  if (a.kind != cell::Kind::ClockEdge || a.data.empty())
     throw std::invalid_argument("constraint tables: " + a.name() + " is not a rising_edge arc with a data pin");
   std::vector<ConstraintTable> t;
   for (const std::string type : {"setup_rising", "hold_rising"})

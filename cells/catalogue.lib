@@ -1,0 +1,93 @@
+/* Mural's catalogue: the rows the chain is built from.
+ *
+ * Liberty syntax, read by Mural's own Liberty parser (src/liberty/parser.cc) and checked by
+ * src/catalogue/catalogue.cc. Why Liberty and not a plain table: a cell's logic is written in
+ * Liberty's own words (function, ff, latch, statetable), which a table would have to quote
+ * anyway, and the pin roles are Liberty's own attributes:
+ *   clock : true                       the clock pin
+ *   nextstate_type : data              the data pin (also scan_in, scan_enable, preset, clear)
+ *   clock_gate_enable_pin : true       a clock gate's enable; clock_gate_test_pin : true, its test
+ * An asynchronous control's polarity is its ff/latch's clear or preset expression ("!RESETN").
+ * The arcs to characterise are derived from the roles and the logic (src/catalogue/arcs.cc):
+ * nothing below lists an arc. Only mural_* attributes are Mural's own.
+ *
+ * Rows:
+ *   mural_corner (NAME)    a process corner: the kit's model card and the token of the shipped
+ *                          NLDM files of that corner; VDD, temperature and thresholds are read
+ *                          from the shipped SEQ header of that corner, never typed here.
+ *                          mural_scenarios: the ageing scenarios characterised at that corner.
+ *   mural_scenario (NAME)  an ageing scenario: condition (WC, Nom, BC of Rossi et al.; none for
+ *                          fresh) and age. mural_use : unseen marks the ageing points that the
+ *                          sensitivity prediction never saw (never written into Liberty).
+ *   cell (NAME)            a kit cell: mural_family (the shipped NLDM family holding it),
+ *                          mural_corners (where it is characterised), pins and logic.
+ * Adding a cell that the kit and its shipped library hold is one cell group here; see README.
+ */
+library (mural_catalogue) {
+  define (mural_family, cell, string);
+  define (mural_corners, cell, string);
+
+  mural_corner (TT) { model_card : "7nm_TT.pm"; nldm : "TT"; mural_scenarios : "fresh wc_1mo wc_1y wc_10y"; }
+  mural_corner (FF) { model_card : "7nm_FF.pm"; nldm : "FF"; mural_scenarios : "fresh"; }
+  mural_corner (SS) { model_card : "7nm_SS.pm"; nldm : "SS"; mural_scenarios : "fresh"; }
+
+  mural_scenario (fresh)  { condition : none; age : "0"; }
+  mural_scenario (wc_1mo) { condition : WC; age : "1 month"; }
+  mural_scenario (wc_1y)  { condition : WC; age : "1 year"; }
+  mural_scenario (wc_10y) { condition : WC; age : "10 years"; }
+  mural_scenario (nom_1y) { condition : Nom; age : "1 year"; mural_use : unseen; }
+  mural_scenario (bc_10y) { condition : BC; age : "10 years"; mural_use : unseen; }
+
+  cell (INVx1_ASAP7_75t_R) {
+    mural_family : INVBUF;
+    mural_corners : "TT FF SS";
+    pin (A) { direction : input; }
+    pin (Y) { direction : output; function : "!A"; }
+  }
+  /* A buffer: ABC's mappers want one (its genlib reader warns without it, and &nf, the last
+     step of Yosys's default abc -liberty script, cannot run). */
+  cell (BUFx2_ASAP7_75t_R) {
+    mural_family : INVBUF;
+    mural_corners : "TT";
+    pin (A) { direction : input; }
+    pin (Y) { direction : output; function : "A"; }
+  }
+  cell (NAND2xp33_ASAP7_75t_R) {
+    mural_family : SIMPLE;
+    mural_corners : "TT FF SS";
+    pin (A) { direction : input; }
+    pin (B) { direction : input; }
+    pin (Y) { direction : output; function : "!(A * B)"; }
+  }
+  cell (NOR2xp33_ASAP7_75t_R) {
+    mural_family : SIMPLE;
+    mural_corners : "TT";
+    pin (A) { direction : input; }
+    pin (B) { direction : input; }
+    pin (Y) { direction : output; function : "!(A + B)"; }
+  }
+  cell (DFFHQNx1_ASAP7_75t_R) {
+    mural_family : SEQ;
+    mural_corners : "TT FF SS";
+    ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (D) { direction : input; nextstate_type : data; }
+    pin (QN) { direction : output; function : "IQN"; }
+  }
+  cell (DFFHQNx3_ASAP7_75t_R) {
+    mural_family : SEQ;
+    mural_corners : "TT FF SS";
+    ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (D) { direction : input; nextstate_type : data; }
+    pin (QN) { direction : output; function : "IQN"; }
+  }
+  cell (DFFLQNx2_ASAP7_75t_R) {
+    mural_family : SEQ;
+    mural_corners : "TT FF SS";
+    ff (IQN, IQNN) { clocked_on : "!CLK"; next_state : "!D"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (D) { direction : input; nextstate_type : data; }
+    pin (QN) { direction : output; function : "IQN"; }
+  }
+}

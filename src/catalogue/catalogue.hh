@@ -1,0 +1,89 @@
+// The catalogue: cells, corners and ageing scenarios as rows of one data file in the
+// repository (cells/catalogue.lib, Liberty syntax; the file says why). Everything that loops
+// over cells, corners or scenarios reads them here: the Makefile through `mural list`, the
+// characterisation, the reference and verify. Nothing here knows a cell, corner or scenario
+// by name.
+#pragma once
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "catalogue/logic.hh"
+
+namespace mural::catalogue {
+
+// Every catalogue failure names the file, the row and the line.
+struct CatalogueError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// A pin and its role, in Liberty's own attributes.
+struct Pin {
+  std::string name, direction;   // input, output
+  std::string function;          // output: Liberty function ("IQN", "!(A * B)")
+  std::string nextstate_type;    // input: data, scan_in, scan_enable, preset, clear ("" none)
+  bool clock = false;            // clock : true
+  bool gate_enable = false;      // clock_gate_enable_pin : true
+  bool gate_test = false;        // clock_gate_test_pin : true
+};
+
+// The state of a sequential cell: Liberty's ff or latch group, as written.
+struct State {
+  std::string group;       // "ff" or "latch"
+  std::string iq, iqn;
+  std::string clocked_on;  // ff: clocked_on; latch: enable
+  std::string next_state;  // ff: next_state; latch: data_in
+  std::string clear, preset, clear_preset_var1, clear_preset_var2;
+};
+
+struct Cell {
+  std::string name, family;          // family: the shipped NLDM family ("SEQ", "INVBUF", "SIMPLE")
+  std::vector<std::string> corners;  // where it is characterised
+  std::vector<Pin> pins;
+  std::optional<State> state;
+  int line = 0;
+  const Pin& pin(const std::string& name) const;  // throws CatalogueError
+  std::vector<std::string> inputs() const;
+  std::vector<std::string> outputs() const;
+};
+
+struct Corner {
+  std::string name, model_card, nldm;  // nldm: the token of the shipped NLDM file names ("TT")
+  std::vector<std::string> scenarios;  // characterised at this corner
+};
+
+struct Scenario {
+  std::string name, condition;  // condition: "WC", "Nom", "BC", "" when fresh
+  double age_s = 0;
+  bool unseen = false;          // a prediction point only: never a Liberty file
+};
+
+// One (cell, corner, scenario) the chain builds: one Liberty file.
+struct Build {
+  std::string cell, corner, scenario;
+};
+
+struct Catalogue {
+  std::string path;
+  std::vector<Cell> cells;
+  std::vector<Corner> corners;
+  std::vector<Scenario> scenarios;  // in file order, unseen ones too
+  const Cell& cell(const std::string& name) const;          // throws CatalogueError
+  const Corner& corner(const std::string& name) const;      // throws CatalogueError
+  const Scenario& scenario(const std::string& name) const;  // throws CatalogueError
+  std::vector<std::string> cell_names() const;
+  std::vector<std::string> corner_names() const;
+  // Every (cell, corner, scenario): each cell at each of its corners, each corner's scenarios.
+  std::vector<Build> builds() const;
+};
+
+// Reads and checks a catalogue: every row complete, every name once, every expression
+// parsed, every corner and scenario a row names defined; throws CatalogueError naming the row.
+Catalogue read(const std::string& path);
+// The catalogue of this process: $MURAL_CATALOGUE when set, else cells/catalogue.lib of the
+// source tree. Read once.
+const Catalogue& get();
+std::string default_path();
+
+}  // namespace mural::catalogue
