@@ -147,11 +147,13 @@ std::string timing_type_arg(const cell::ArcSpec& a) {
   return a.timing_type == "combinational" ? "" : a.timing_type;
 }
 
-ArcRun prepare(const std::string& cell_name) {
+ArcRun prepare(const std::string& cell_name) { return prepare(cell_name, kCorner); }
+
+ArcRun prepare(const std::string& cell_name, const std::string& corner) {
   ArcRun a{cell::spec(cell_name), {}, {}, {}, {}, {}};
-  a.shipped_path = cell::shipped_liberty(a.spec.shipped_group, kCorner);
+  a.shipped_path = cell::shipped_liberty(a.spec.shipped_group, corner);
   a.shipped = liberty::parse_file(a.shipped_path);
-  a.header = liberty::read_header(cell::shipped_liberty("SEQ", kCorner));
+  a.header = liberty::read_header(cell::shipped_liberty("SEQ", corner));
   const auto sh = liberty::read_header(a.shipped);
   for (auto& arc : a.spec.arcs) {
     // The index of the shipped table of the same cell, arc and corner, never typed.

@@ -56,7 +56,8 @@ struct ArcRun {
   std::vector<cell::Grid> grids;  // per arc of spec: the shipped table's whole index (7x7)
   cell::Grid index;               // grids[0]
 };
-ArcRun prepare(const std::string& cell_name);
+ArcRun prepare(const std::string& cell_name, const std::string& corner);
+ArcRun prepare(const std::string& cell_name);  // at kCorner (being retired)
 // timing_type as liberty::read_timing_arc wants it: "" for a combinational arc.
 std::string timing_type_arg(const cell::ArcSpec& a);
 std::string lib_path(const std::string& run, const std::string& cell, const std::string& scen);

@@ -206,13 +206,17 @@ std::string shipped_liberty(const std::string& family, const std::string& corner
   const char* fh = std::getenv("FLOW_HOME");
   if (!fh) throw kit::NoKit("nokit: FLOW_HOME is not set, no shipped Liberty to read");
   const std::string dir = std::string(fh) + "/platforms/asap7/lib/NLDM";
-  const std::string prefix = "asap7sc7p5t_" + family + "_RVT_" + corner + "_nldm_";
+  const std::string prefix = "asap7sc7p5t_" + family + "_RVT_" + catalogue::get().corner(corner).nldm + "_nldm_";
   if (std::filesystem::is_directory(dir))
     for (auto& e : std::filesystem::directory_iterator(dir)) {
       const std::string f = e.path().filename().string();
       if (f.rfind(prefix, 0) == 0) return e.path().string();
     }
   throw kit::NoKit("nokit: no shipped Liberty " + prefix + "* in " + dir);
+}
+
+Corner corner(const std::string& name) {
+  return corner_from(liberty::read_header(shipped_liberty("SEQ", name)), name);
 }
 
 Corner corner_from(const liberty::Header& h, const std::string& corner) {

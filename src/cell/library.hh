@@ -37,10 +37,14 @@ struct CellSpec {
 const CellSpec& spec(const std::string& cell);
 CellSpec derive(const catalogue::Cell& row);
 std::vector<std::string> cell_names();
-// Shipped NLDM file of a family and corner under $FLOW_HOME (throws NoKit when absent).
+// Shipped NLDM file of a family and corner (a corner row of the catalogue; its nldm token
+// names the files) under $FLOW_HOME (throws NoKit when absent).
 std::string shipped_liberty(const std::string& family, const std::string& corner);
 // Header values of the corner as the characterisation uses them.
 Corner corner_from(const liberty::Header& h, const std::string& corner);
+// A corner row of the catalogue with its VDD, temperature and thresholds read from the
+// shipped SEQ header of that corner (throws naming the row when the kit lacks it).
+Corner corner(const std::string& name);
 
 // Table index of one arc: input transitions (index_1) and output loads (index_2), SI.
 struct Grid {
