@@ -9,9 +9,26 @@ KIT ?= $(PDK_ROOT)/asap7
 JOBS ?= $(shell nproc)
 BUILD ?= $(CURDIR)/build
 MURAL := $(BUILD)/mural
-CORNER := TT
-CELLS := INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R NOR2xp33_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R
-SCENARIOS := fresh wc_1mo wc_1y wc_10y
+# Cells, corners and scenarios are rows of cells/catalogue.lib; `mural list --what make` turns
+# them into make variables (MURAL_BUILDS: cell:corner:scenario, one Liberty file each;
+# MURAL_LIBSETS: corner:scenario, one merged library each; MURAL_HOME: the home corner, where
+# the ageing scenarios, STA, path, period, sensitivities and plants run). Under CI, the
+# catalogue's CI sample (each cell's mural_ci). Nothing here names a cell, corner or scenario.
+SAMPLE ?= $(if $(CI),ci,all)
+ROWS := $(BUILD)/rows-$(SAMPLE).mk
+CATALOGUE := $(CURDIR)/cells/catalogue.lib
+ifeq ($(filter setup build clean,$(MAKECMDGOALS)),)
+include $(ROWS)
+endif
+$(ROWS): $(CATALOGUE) $(MURAL)
+	$(MURAL) list --what make --sample $(SAMPLE) > $@.tmp && mv $@.tmp $@
+CORNER := $(MURAL_HOME)
+SCENARIOS := $(MURAL_HOME_SCENARIOS)
+CELLS := $(MURAL_CELLS)
+# One build word cell:corner:scenario -> its parts.
+b_cell = $(word 1,$(subst :, ,$(1)))
+b_corner = $(word 2,$(subst :, ,$(1)))
+b_scen = $(word 3,$(subst :, ,$(1)))
 # Off-grid points per arc of the independent reference (each gives every table one value):
 # 20 in make, 8 under CI (the brief's fixed sample). mural verify requires this many.
 CHECK_POINTS ?= $(if $(CI),8,20)
@@ -35,7 +52,7 @@ WIRE_FF ?= 1.0
 # makes `make test` characterise afresh instead of judging old outputs.
 DECKS := $(wildcard $(CURDIR)/decks/*.sp $(CURDIR)/decks/*.ctl)
 KIT_NETLIST := $(KIT)/netlist/asap7sc7p5t_28_R.sp
-INPUTS := $(MURAL) $(DECKS) $(KIT_NETLIST)
+INPUTS := $(MURAL) $(DECKS) $(KIT_NETLIST) $(CATALOGUE)
 # make bench: points per arc (all = the shipped 7x7 index), the same for (a), (b) and (c).
 BENCH_POINTS ?= all
 
@@ -47,7 +64,7 @@ setup:
 	@scripts/setup.sh
 
 build: setup
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -DMURAL_RUN=$(RUN) -DMURAL_CHECK_POINTS=$(CHECK_POINTS) \
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -DMURAL_RUN=$(RUN) -DMURAL_CHECK_POINTS=$(CHECK_POINTS) -DMURAL_SAMPLE=$(SAMPLE) \
 	  -DMURAL_M1_DEVICES=$(M1_FIT_DEVICES) -DMURAL_M1_CORNERS="$(subst $() ,$(comma),$(M1_FIT_CORNERS))" -DMURAL_M1_POINTS=$(M1_POINTS) >/dev/null
 	cmake --build $(BUILD) -j$(JOBS)
 
@@ -96,37 +113,37 @@ $(RUN)/device/dvth.tsv: $(INPUTS)
 $(RUN)/kit/.done: $(INPUTS)
 	$(MURAL) kit --run $(RUN) --kit $(KIT) && touch $@
 
-# One Liberty file per cell, corner and scenario.
+# One Liberty file per cell, corner and scenario (each build row).
 define CHAR_RULE
-$(RUN)/char/$(1)_$(CORNER)_$(2).lib: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(INPUTS)
-	$(MURAL) char --run $(RUN) --kit $(KIT) --cell $(1) --scenario $(2)
+$(RUN)/char/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).lib: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(INPUTS)
+	$(MURAL) char --run $(RUN) --kit $(KIT) --cell $(call b_cell,$(1)) --corner $(call b_corner,$(1)) --scenario $(call b_scen,$(1))
 endef
-$(foreach c,$(CELLS),$(foreach s,$(SCENARIOS),$(eval $(call CHAR_RULE,$(c),$(s)))))
+$(foreach b,$(MURAL_BUILDS),$(eval $(call CHAR_RULE,$(b))))
 
-# The independent reference of each cell and scenario (decks/check_*.sp, ngspice's meas).
+# The independent reference of each build (decks/check_*.sp, ngspice's meas).
 # It depends on the point count, so a run asked for more points is not judged on fewer.
 $(RUN)/check/.points-$(CHECK_POINTS):
 	mkdir -p $(@D) && rm -f $(@D)/.points-* && touch $@
 define CHECK_RULE
-$(RUN)/check/$(1)_$(CORNER)_$(2).tsv: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
-	$(MURAL) check --run $(RUN) --kit $(KIT) --cell $(1) --scenario $(2) --points $(CHECK_POINTS)
+$(RUN)/check/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).tsv: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
+	$(MURAL) check --run $(RUN) --kit $(KIT) --cell $(call b_cell,$(1)) --corner $(call b_corner,$(1)) --scenario $(call b_scen,$(1)) --points $(CHECK_POINTS)
 endef
-$(foreach c,$(CELLS),$(foreach s,$(SCENARIOS),$(eval $(call CHECK_RULE,$(c),$(s)))))
-CHECKS := $(foreach c,$(CELLS),$(foreach s,$(SCENARIOS),$(RUN)/check/$(c)_$(CORNER)_$(s).tsv))
+$(foreach b,$(MURAL_BUILDS),$(eval $(call CHECK_RULE,$(b))))
+CHECKS := $(foreach b,$(MURAL_BUILDS),$(RUN)/check/$(call b_cell,$(b))_$(call b_corner,$(b))_$(call b_scen,$(b)).tsv)
 
-# Issue 8: the independent check of the flop's setup, hold and min_pulse_width values in the
-# Liberty char wrote, at V +- 1 ps (decks/check_constraint*.sp, decks/check_mpw*.sp).
+# The independent check of every flop's setup, hold and min_pulse_width values in the Liberty
+# char wrote, at V +- 1 ps (decks/check_constraint*.sp, decks/check_mpw*.sp).
 FLOP := DFFHQNx1_ASAP7_75t_R
 define CCHECK_RULE
-$(RUN)/check/$(FLOP)_$(CORNER)_$(1).constraint.tsv: $(RUN)/char/$(FLOP)_$(CORNER)_$(1).lib $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
-	$(MURAL) check-constraint --run $(RUN) --kit $(KIT) --cell $(FLOP) --scenario $(1) --points $(CHECK_POINTS)
+$(RUN)/check/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).constraint.tsv: $(RUN)/char/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).lib $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
+	$(MURAL) check-constraint --run $(RUN) --kit $(KIT) --cell $(call b_cell,$(1)) --corner $(call b_corner,$(1)) --scenario $(call b_scen,$(1)) --points $(CHECK_POINTS)
 endef
-$(foreach s,$(SCENARIOS),$(eval $(call CCHECK_RULE,$(s))))
-CCHECKS := $(foreach s,$(SCENARIOS),$(RUN)/check/$(FLOP)_$(CORNER)_$(s).constraint.tsv)
+$(foreach b,$(MURAL_FLOP_BUILDS),$(eval $(call CCHECK_RULE,$(b))))
+CCHECKS := $(foreach b,$(MURAL_FLOP_BUILDS),$(RUN)/check/$(call b_cell,$(b))_$(call b_corner,$(b))_$(call b_scen,$(b)).constraint.tsv)
 # Its planted fault (plant table of src/app/common.cc): setup_rising rise/fall swapped.
 PLANT_CCHECK := $(RUN)/faults/setup-rise-fall-swapped/$(FLOP)_$(CORNER)_fresh.constraint.tsv
 $(PLANT_CCHECK): $(RUN)/char/$(FLOP)_$(CORNER)_fresh.lib $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
-	$(MURAL) check-constraint --run $(RUN) --kit $(KIT) --cell $(FLOP) --scenario fresh --points $(CHECK_POINTS) \
+	$(MURAL) check-constraint --run $(RUN) --kit $(KIT) --cell $(FLOP) --corner $(CORNER) --scenario fresh --points $(CHECK_POINTS) \
 	  --timing-types setup_rising --plant setup-rise-fall-swapped
 
 # Planted faults characterised by the chain, one Liberty file each.
@@ -137,14 +154,14 @@ endef
 $(foreach p,$(CHAR_PLANTS),$(eval $(call PLANT_RULE,$(word 1,$(subst :, ,$(p))),$(word 2,$(subst :, ,$(p))))))
 PLANT_LIBS := $(foreach p,$(CHAR_PLANTS),$(RUN)/faults/$(word 1,$(subst :, ,$(p)))/$(word 2,$(subst :, ,$(p)))_$(CORNER)_fresh.lib)
 
-# make merges them into one library per scenario.
+# make merges them into one library per corner and scenario (each of MURAL_LIBSETS).
 define MERGE_RULE
-$(RUN)/lib/mural_$(CORNER)_$(1).lib: $(foreach c,$(CELLS),$(RUN)/char/$(c)_$(CORNER)_$(1).lib)
-	$(MURAL) merge --run $(RUN) --scenario $(1)
+$(RUN)/lib/mural_$(subst :,_,$(1)).lib: $(foreach c,$(MURAL_LIBCELLS_$(subst :,_,$(1))),$(RUN)/char/$(c)_$(subst :,_,$(1)).lib)
+	$(MURAL) merge --run $(RUN) --corner $(word 1,$(subst :, ,$(1))) --scenario $(word 2,$(subst :, ,$(1)))
 endef
-$(foreach s,$(SCENARIOS),$(eval $(call MERGE_RULE,$(s))))
+$(foreach s,$(MURAL_LIBSETS),$(eval $(call MERGE_RULE,$(s))))
 
-LIBS := $(foreach s,$(SCENARIOS),$(RUN)/lib/mural_$(CORNER)_$(s).lib)
+LIBS := $(foreach s,$(MURAL_LIBSETS),$(RUN)/lib/mural_$(subst :,_,$(s)).lib)
 
 $(RUN)/sta/paths.txt: $(LIBS) tests/cases/pipeline.v sta/lifetime.tcl
 	MURAL_WIRE_FF=$(WIRE_FF) tests/signoff/sta_lifetime.sh $(RUN)/lib $(RUN)/sta $(CLOCK_SLEW_PS)
@@ -174,7 +191,7 @@ $(RUN)/figures/sens_hist.png: $(SENS) scripts/figures.py
 	/usr/bin/python3 scripts/figures.py --sens $(RUN) $(RUN)/figures
 
 $(RUN)/report.md: $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
-	$(MURAL) verify --run $(RUN) --unmet UNMET.md --points $(CHECK_POINTS) --report $@ \
+	$(MURAL) verify --run $(RUN) --unmet UNMET.md --points $(CHECK_POINTS) --sample $(SAMPLE) --report $@ \
 	  --m1-devices $(M1_FIT_DEVICES) --m1-corners $(subst $() ,$(comma),$(M1_FIT_CORNERS)) --m1-points $(M1_POINTS) || true
 	@echo "report: $@"
 

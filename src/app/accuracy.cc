@@ -16,7 +16,7 @@ int cmd_accuracy(const Options& o) {
   const std::string cell_name = need(o, "cell");
   const std::string np = get(o, "points", "all");
   const ArcRun a = prepare(cell_name);
-  const cell::Corner c = cell::corner_from(a.header, kCorner);
+  const cell::Corner c = cell::corner_from(a.header, a.corner);
   const auto pts = index_points(a.index, np == "all" ? -1 : std::stoi(np),
                                 static_cast<unsigned>(std::stoul(get(o, "seed", std::to_string(kSeed)))));
   const auto net = env.kit.cell(cell_name);

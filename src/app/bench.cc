@@ -141,7 +141,7 @@ int cmd_bench(const Options& o) {
   const std::string np = get(o, "points", "12");
   const std::string seed = get(o, "seed", std::to_string(kSeed));
   const ArcRun a = prepare(cell_name);
-  const cell::Corner c = cell::corner_from(a.header, kCorner);
+  const cell::Corner c = cell::corner_from(a.header, a.corner);
   const auto pts = index_points(a.index, np == "all" ? -1 : std::stoi(np), static_cast<unsigned>(std::stoul(seed)));
   const auto net = env.kit.cell(cell_name);
   const std::string dir = fs::absolute(env.run + "/bench/" + cell_name).string();

@@ -12,6 +12,7 @@
 #include "ageing/scenario.hh"
 #include "app/common.hh"
 #include "app/path.hh"
+#include "catalogue/catalogue.hh"
 #include "cell/library.hh"
 #include "check/check.hh"
 #include "check/constraint_check.hh"
@@ -85,13 +86,15 @@ int cmd_char(const Options& o) {
   if (pl && (pl->where == Plant::Liberty || pl->cell != cell_name))
     throw std::invalid_argument("plant " + plant_name + " is not characterised on " + cell_name);
   const auto& scen = scenario(pl ? pl->scenario : need(o, "scenario"));
-  ArcRun a = prepare(cell_name);
-  const cell::Corner c = cell::corner_from(a.header, kCorner);
+  const std::string corner = pl ? home_corner() : need(o, "corner");
+  ArcRun a = prepare(cell_name, corner);
+  const cell::Corner c = cell::corner_from(a.header, corner);
   const DeviceFacts f = device_facts(env, c, nullptr);
   const double dv = dvth_for(f, c, scen);
   auto net = kit::apply(env.kit.cell(cell_name), ageing_edits(env.kit.cell(cell_name), dv));
-  const std::string out = pl ? plant_lib_path(env.run, *pl) : lib_path(env.run, cell_name, scen.name);
-  const std::string work = pl ? env.run + "/faults/" + pl->name + "/work" : env.run + "/char/" + cell_name + "_" + scen.name;
+  const std::string out = pl ? plant_lib_path(env.run, *pl) : lib_path(env.run, cell_name, corner, scen.name);
+  const std::string work =
+      pl ? env.run + "/faults/" + pl->name + "/work" : env.run + "/char/" + cell_name + "_" + corner + "_" + scen.name;
   cell::Context ctx{env.kit, env.cache, work + "/failed", c, scen.name};
   if (pl) {
     ctx.scenario += " plant " + pl->name;
@@ -113,10 +116,10 @@ int cmd_char(const Options& o) {
   // Setup, hold and minimum pulse width of a flop; not for a planted fault (judged on its delay arcs).
   if (!pl) char_constraints(a, ctx, net, out.substr(0, out.size() - 4) + ".constraint.tsv", ch);
   liberty::Library lib;
-  lib.name = "mural_" + cell_name + "_" + kCorner + "_" + scen.name;
+  lib.name = "mural_" + cell_name + "_" + corner + "_" + scen.name;
   lib.header = a.header;
-  lib.comment = lib_comment(cell_name, scen.name, dv, plant_name);
-  lib.comments = {"Written by mural from its own ngspice runs: " + env.kit.netlist_path() + ", corner " + kCorner +
+  lib.comment = lib_comment(cell_name, corner, scen.name, dv, plant_name);
+  lib.comments = {"Written by mural from its own ngspice runs: " + env.kit.netlist_path() + ", corner " + corner +
                       ", scenario " + scen.name + (pl ? ", PLANTED FAULT: " + pl->what : ""),
                   "NBTI dVth on every pMOS gate: " + std::to_string(dv * 1e3) + " mV"};
   lib.cells.push_back(cell::to_liberty(a.spec, ch, env.kit.cell_area(cell_name), a.grids));
@@ -142,11 +145,13 @@ int cmd_char(const Options& o) {
 
 int cmd_merge(const Options& o) {
   const std::string run = need(o, "run");
-  const std::string scen = need(o, "scenario");
+  const std::string corner = need(o, "corner"), scen = need(o, "scenario");
   std::vector<std::string> parts;
-  for (auto& c : cell::cell_names()) parts.push_back(lib_path(run, c, scen));
-  const std::string out = run + "/lib/mural_" + kCorner + "_" + scen + ".lib";
-  write_file(out, merge_libraries(parts, "mural_" + std::string(kCorner) + "_" + scen));
+  for (auto& b : catalogue::get().builds())
+    if (b.corner == corner && b.scenario == scen) parts.push_back(lib_path(run, b.cell, corner, scen));
+  if (parts.empty()) throw std::invalid_argument("no cell of the catalogue is built at " + corner + " " + scen);
+  const std::string out = run + "/lib/mural_" + corner + "_" + scen + ".lib";
+  write_file(out, merge_libraries(parts, "mural_" + corner + "_" + scen));
   std::cout << "wrote " << out << "\n";
   return 0;
 }

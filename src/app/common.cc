@@ -9,6 +9,7 @@
 #include <sstream>
 
 #include "ageing/nbti.hh"
+#include "catalogue/catalogue.hh"
 #include "device/device.hh"
 
 namespace fs = std::filesystem;
@@ -96,21 +97,21 @@ const ageing::Scenario& scenario(const std::string& name) {
 
 DeviceFacts device_facts(Env& env, const cell::Corner& c, std::ostream* report) {
   device::Context dc{env.kit, env.cache, env.run + "/device/failed"};
-  const auto fresh = device::idvg(dc, kPmos, kCorner, 1, 0.05, c.temp, 0.0, c.vdd);
+  const auto fresh = device::idvg(dc, kPmos, c.name, 1, 0.05, c.temp, 0.0, c.vdd);
   DeviceFacts f;
   f.vth = device::vth(dc, fresh);
-  f.cox = device::cox(env.kit, kCorner, kPmos);
+  f.cox = device::cox(env.kit, c.name, kPmos);
   ageing::Model m;
   m.cox = f.cox;
   f.ea = ageing::calibrate_ea(m);
   m.ea_ev = f.ea;
   f.table_v_err = ageing::table_v_check(m);
   if (report) {
-    const auto shifted = device::idvg(dc, kPmos, kCorner, 1, 0.05, c.temp, 0.05, c.vdd);
+    const auto shifted = device::idvg(dc, kPmos, c.name, 1, 0.05, c.temp, 0.05, c.vdd);
     const double vth_s = device::vth(dc, shifted);
-    *report << "pmos_rvt, 1 fin, " << kCorner << " " << c.temp.value() << " C, |Vds| = 50 mV\n"
+    *report << "pmos_rvt, 1 fin, " << c.name << " " << c.temp.value() << " C, |Vds| = 50 mV\n"
             << "  threshold rule: |Vgs| at |Id| = 100 nA * nfin*(2*hfin+tfin)/L = "
-            << device::i_crit(env.kit, kCorner, kPmos, 1) * 1e9 << " nA\n"
+            << device::i_crit(env.kit, c.name, kPmos, 1) * 1e9 << " nA\n"
             << "  |Vth| fresh             = " << f.vth * 1e3 << " mV\n"
             << "  |Vth| with +50 mV gate source = " << vth_s * 1e3 << " mV, recovered shift "
             << (vth_s - f.vth) * 1e3 << " mV (error " << ((vth_s - f.vth) / 0.05 - 1) * 100 << " %)\n"
@@ -130,10 +131,9 @@ double dvth_for(const DeviceFacts& f, const cell::Corner& c, const ageing::Scena
   return ageing::delta_vth(m, c.vdd, f.vth, kit::to_kelvin(cond.temp), cond.alpha, s.age_s);
 }
 
-cell::Corner tt_corner() {
-  const auto h = liberty::read_header(cell::shipped_liberty("SEQ", kCorner));
-  return cell::corner_from(h, kCorner);
-}
+std::string home_corner() { return catalogue::get().corners.at(0).name; }
+
+cell::Corner tt_corner() { return cell::corner(home_corner()); }
 
 kit::Edits ageing_edits(const kit::CellNetlist& net, double dvth) {
   kit::Edits e;
@@ -147,10 +147,10 @@ std::string timing_type_arg(const cell::ArcSpec& a) {
   return a.timing_type == "combinational" ? "" : a.timing_type;
 }
 
-ArcRun prepare(const std::string& cell_name) { return prepare(cell_name, kCorner); }
+ArcRun prepare(const std::string& cell_name) { return prepare(cell_name, home_corner()); }
 
 ArcRun prepare(const std::string& cell_name, const std::string& corner) {
-  ArcRun a{cell::spec(cell_name), {}, {}, {}, {}, {}};
+  ArcRun a{corner, cell::spec(cell_name), {}, {}, {}, {}, {}};
   a.shipped_path = cell::shipped_liberty(a.spec.shipped_group, corner);
   a.shipped = liberty::parse_file(a.shipped_path);
   a.header = liberty::read_header(cell::shipped_liberty("SEQ", corner));
@@ -166,7 +166,11 @@ ArcRun prepare(const std::string& cell_name, const std::string& corner) {
 }
 
 std::string lib_path(const std::string& run, const std::string& cell, const std::string& scen) {
-  return run + "/char/" + cell + "_" + kCorner + "_" + scen + ".lib";
+  return lib_path(run, cell, home_corner(), scen);
+}
+
+std::string lib_path(const std::string& run, const std::string& cell, const std::string& corner, const std::string& scen) {
+  return run + "/char/" + cell + "_" + corner + "_" + scen + ".lib";
 }
 
 std::vector<cell::Point> index_points(const cell::Grid& index, int n, unsigned seed) {
@@ -195,10 +199,11 @@ std::string output_pullup(const kit::CellNetlist& net, const std::string& pin) {
   throw std::runtime_error("no pMOS drain on the " + pin + " network of " + net.name);
 }
 
-std::string lib_comment(const std::string& cell, const std::string& scenario, double dvth, const std::string& plant) {
+std::string lib_comment(const std::string& cell, const std::string& corner, const std::string& scenario, double dvth,
+                        const std::string& plant) {
   std::ostringstream o;
   o.precision(9);
-  o << "mural: cell=" << cell << " corner=" << kCorner << " scenario=" << scenario << " dvth_mv=" << dvth * 1e3
+  o << "mural: cell=" << cell << " corner=" << corner << " scenario=" << scenario << " dvth_mv=" << dvth * 1e3
     << " plant=" << (plant.empty() ? "none" : plant);
   return o.str();
 }
@@ -230,7 +235,7 @@ const Plant& plant(const std::string& name) {
 }
 
 std::string plant_lib_path(const std::string& run, const Plant& p) {
-  return run + "/faults/" + p.name + "/" + p.cell + "_" + kCorner + "_" + p.scenario + ".lib";
+  return run + "/faults/" + p.name + "/" + p.cell + "_" + home_corner() + "_" + p.scenario + ".lib";
 }
 
 }  // namespace mural::app

@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "ageing/scenario.hh"
+#include "catalogue/catalogue.hh"
 #include "app/commands.hh"
 #include "cell/constraint_tables.hh"
 #include "cell/library.hh"
@@ -15,7 +16,6 @@
 
 namespace mural::app {
 
-inline constexpr const char* kCorner = "TT";
 inline constexpr const char* kPmos = "pmos_rvt";
 inline constexpr unsigned kSeed = 20261216;
 
@@ -43,12 +43,16 @@ struct DeviceFacts {
 };
 DeviceFacts device_facts(Env& env, const cell::Corner& c, std::ostream* report);
 double dvth_for(const DeviceFacts& f, const cell::Corner& c, const ageing::Scenario& s);
-cell::Corner tt_corner();
+// The home corner: the catalogue's first corner row, where the ageing scenarios, the pipeline
+// STA, the path and period searches, the sensitivities and the planted faults run.
+std::string home_corner();
+cell::Corner tt_corner();  // cell::corner(home_corner())
 kit::Edits ageing_edits(const kit::CellNetlist& net, double dvth);
 
 // One cell as the chain characterises it: its spec, the shipped library of its family (for
 // each arc's table index and the comparison d), and the header the written files carry.
 struct ArcRun {
+  std::string corner;  // a corner row of the catalogue
   cell::CellSpec spec;
   liberty::Group shipped;
   liberty::Header header;
@@ -57,16 +61,18 @@ struct ArcRun {
   cell::Grid index;               // grids[0]
 };
 ArcRun prepare(const std::string& cell_name, const std::string& corner);
-ArcRun prepare(const std::string& cell_name);  // at kCorner (being retired)
+ArcRun prepare(const std::string& cell_name);  // at the home corner
 // timing_type as liberty::read_timing_arc wants it: "" for a combinational arc.
 std::string timing_type_arg(const cell::ArcSpec& a);
-std::string lib_path(const std::string& run, const std::string& cell, const std::string& scen);
+std::string lib_path(const std::string& run, const std::string& cell, const std::string& corner, const std::string& scen);
+std::string lib_path(const std::string& run, const std::string& cell, const std::string& scen);  // home corner
 // Points of the shipped index: all of them (n < 0) or a seeded sample of n, without repeats.
 std::vector<cell::Point> index_points(const cell::Grid& index, int n, unsigned seed);
 // The pMOS whose drain the output pin's parasitic network joins: the output pull-up.
 std::string output_pullup(const kit::CellNetlist& net, const std::string& pin);
 // dVth of a scenario and the `comment` a Liberty file of it carries ("... dvth_mv=<x> ...").
-std::string lib_comment(const std::string& cell, const std::string& scenario, double dvth, const std::string& plant);
+std::string lib_comment(const std::string& cell, const std::string& corner, const std::string& scenario, double dvth,
+                        const std::string& plant);
 
 // Faults planted into what the chain produces (issue 6, item 4), as a table. A netlist or
 // measurement plant is characterised by `mural char --plant NAME` like any cell; a Liberty
@@ -98,7 +104,7 @@ struct M1Expect {
 using JudgeFn = std::function<void(const std::string& id, bool ok, const std::string& line)>;
 void verify_m1(const std::string& run, const M1Expect& ex, const JudgeFn& judge);
 // Constraint tables of mural verify (src/app/verify_constraint.cc): ids "tables" and "d".
-void verify_constraints(const std::string& run, const JudgeFn& judge);
+void verify_constraints(const std::string& run, const std::vector<catalogue::Build>& builds, const JudgeFn& judge);
 int cmd_playback(const Options& o);
 int cmd_shift(const Options& o);
 int cmd_sweep(const Options& o);   // src/app/sweep.cc

@@ -23,7 +23,7 @@ int cmd_constraint(const Options& o) {
   cell_name = get(o, "cell", cell_name);
 
   ArcRun a = prepare(cell_name);
-  const cell::Corner c = cell::corner_from(a.header, kCorner);
+  const cell::Corner c = cell::corner_from(a.header, a.corner);
   const DeviceFacts f = device_facts(env, c, nullptr);
   const double dv = dvth_for(f, c, scen);
   const auto net = kit::apply(env.kit.cell(cell_name), ageing_edits(env.kit.cell(cell_name), dv));
@@ -83,10 +83,10 @@ int cmd_constraint(const Options& o) {
   const int runs = ses.runs() - runs0;
   const double cpu = ses.run_cpu_s() + ses.parse_cpu_s() - cpu0;
   const double proc_cpu = double(std::clock() - clk0) / CLOCKS_PER_SEC;
-  const std::string base = env.run + "/constraint/" + cell_name + "_" + kCorner + "_" + scen.name;
+  const std::string base = env.run + "/constraint/" + cell_name + "_" + home_corner() + "_" + scen.name;
   write_file(base + ".tsv", tsv.str());
   std::ostringstream rep;
-  rep << cell_name << " " << kCorner << " " << scen.name << " (dVth " << dv * 1e3 << " mV): setup_rising and "
+  rep << cell_name << " " << home_corner() << " " << scen.name << " (dVth " << dv * 1e3 << " mV): setup_rising and "
       << "hold_rising, rise and fall, at " << pts.size() << " point(s) of the shipped constraint index\n"
       << "criterion: 10 % CLK->" << arc.output << " pushout over the relaxed offset (data ramp "
       << cell::kRelaxedGap * 1e12 << " ps clear of the clock ramp); output load " << load * 1e15

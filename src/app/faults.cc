@@ -89,7 +89,7 @@ std::vector<verify::Value> values_and_pins(const verify::CellJudgement& j) {
 // one is not. No result, or one of another plant, is not caught.
 Outcome constraint_outcome(const std::string& run, const Plant& p) {
   Outcome o{p.name, p.cell, p.scenario, "constraint values"};
-  const std::string f = check::plant_constraint_path(run, p.name, p.cell, kCorner, p.scenario);
+  const std::string f = check::plant_constraint_path(run, p.name, p.cell, home_corner(), p.scenario);
   if (!std::ifstream(f)) return o;
   const auto r = check::read_constraint(f);
   if (r.header.count("plant") == 0 || r.header.at("plant") != p.name) return o;
@@ -112,7 +112,7 @@ int cmd_faults(const Options& o) {
   auto judge_text = [&](const std::string& text, const std::string& name, const std::string& cell,
                         const std::string& scen) {
     const auto lib = liberty::parse_text(text, name);
-    const auto ref = check::read_reference(check::reference_path(run, cell, kCorner, scen));
+    const auto ref = check::read_reference(check::reference_path(run, cell, home_corner(), scen));
     return verify::judge_cell(lib, cell::spec(cell), ref, scen);
   };
   for (const auto& cell : cell::cell_names()) {

@@ -1,10 +1,11 @@
 // mural list: the catalogue's rows for make and the tests, so that no cell, corner or
 // scenario list is ever copied.
-//   mural list cells | corners | scenarios [--corner C] | builds [--corner C] | arcs --cell C | make
+//   mural list --what cells|corners|scenarios|builds|libsets|arcs|make [--corner C] [--sample all|ci] [--cell C]
 // `make` prints Makefile variables: MURAL_CELLS, MURAL_CORNERS, MURAL_SCENARIOS_<corner>,
 // MURAL_CELLS_<corner>, MURAL_FLOPS and MURAL_BUILDS (cell:corner:scenario words).
 #include <algorithm>
 #include <iostream>
+#include <map>
 
 #include "app/common.hh"
 #include "catalogue/catalogue.hh"
@@ -24,6 +25,9 @@ int cmd_list(const Options& o) {
   const auto& cat = catalogue::get();
   const std::string what = need(o, "what");
   const std::string corner = get(o, "corner", "");
+  const std::string sample = get(o, "sample", "all");
+  if (sample != "all" && sample != "ci") throw std::invalid_argument("--sample is all or ci, not " + sample);
+  const bool ci = sample == "ci";
   if (!corner.empty()) cat.corner(corner);  // throws naming the catalogue
   std::vector<std::string> out;
   if (what == "cells") {
@@ -38,8 +42,13 @@ int cmd_list(const Options& o) {
         for (auto& s : k.scenarios)
           if (std::find(out.begin(), out.end(), s) == out.end()) out.push_back(s);
   } else if (what == "builds") {
-    for (auto& b : cat.builds())
+    for (auto& b : cat.builds(ci))
       if (corner.empty() || b.corner == corner) out.push_back(b.cell + ":" + b.corner + ":" + b.scenario);
+  } else if (what == "libsets") {  // corner:scenario of every merged library
+    for (auto& b : cat.builds(ci)) {
+      const std::string w = b.corner + ":" + b.scenario;
+      if ((corner.empty() || b.corner == corner) && std::find(out.begin(), out.end(), w) == out.end()) out.push_back(w);
+    }
   } else if (what == "arcs") {
     const auto& s = cell::spec(need(o, "cell"));
     for (auto* list : {&s.arcs, &s.constraints})
@@ -51,23 +60,29 @@ int cmd_list(const Options& o) {
       }
     return 0;
   } else if (what == "make") {
-    std::cout << "# written by mural list --what make from " << cat.path << "\n";
-    std::cout << "MURAL_CELLS := " << words(cat.cell_names()) << "\n";
-    std::cout << "MURAL_CORNERS := " << words(cat.corner_names()) << "\n";
-    std::vector<std::string> flops;
-    for (auto& c : cat.cells)
-      if (c.state) flops.push_back(c.name);
-    std::cout << "MURAL_FLOPS := " << words(flops) << "\n";
-    for (auto& k : cat.corners) {
-      std::vector<std::string> cells;
-      for (auto& c : cat.cells)
-        if (std::find(c.corners.begin(), c.corners.end(), k.name) != c.corners.end()) cells.push_back(c.name);
-      std::cout << "MURAL_SCENARIOS_" << k.name << " := " << words(k.scenarios) << "\n";
-      std::cout << "MURAL_CELLS_" << k.name << " := " << words(cells) << "\n";
+    std::cout << "# written by mural list --what make --sample " << sample << " from " << cat.path << "\n";
+    std::vector<std::string> cells, builds, flop_builds, sets;
+    std::map<std::string, std::vector<std::string>> set_cells;
+    for (auto& x : cat.builds(ci)) {
+      const std::string w = x.cell + ":" + x.corner + ":" + x.scenario, set = x.corner + ":" + x.scenario;
+      builds.push_back(w);
+      if (cat.cell(x.cell).state) flop_builds.push_back(w);
+      if (std::find(cells.begin(), cells.end(), x.cell) == cells.end()) cells.push_back(x.cell);
+      if (!set_cells.count(set)) sets.push_back(set);
+      set_cells[set].push_back(x.cell);
     }
-    std::vector<std::string> b;
-    for (auto& x : cat.builds()) b.push_back(x.cell + ":" + x.corner + ":" + x.scenario);
-    std::cout << "MURAL_BUILDS := " << words(b) << "\n";
+    std::cout << "MURAL_CELLS := " << words(cells) << "\n"
+              << "MURAL_CORNERS := " << words(cat.corner_names()) << "\n"
+              << "MURAL_HOME := " << cat.corners.at(0).name << "\n"
+              << "MURAL_HOME_SCENARIOS := " << words(cat.corners.at(0).scenarios) << "\n"
+              << "MURAL_BUILDS := " << words(builds) << "\n"
+              << "MURAL_FLOP_BUILDS := " << words(flop_builds) << "\n"
+              << "MURAL_LIBSETS := " << words(sets) << "\n";
+    for (auto& set : sets) {
+      std::string v = set;
+      v[v.find(':')] = '_';
+      std::cout << "MURAL_LIBCELLS_" << v << " := " << words(set_cells[set]) << "\n";
+    }
     return 0;
   } else {
     throw std::invalid_argument("mural list --what " + what + ": cells, corners, scenarios, builds, arcs or make");

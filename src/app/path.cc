@@ -237,8 +237,8 @@ PipelineCircuit pipeline_circuit(Env& env, const PipelineInputs& in, const cell:
   for (auto& p : sp.pins) pc.route += (pc.route.empty() ? "" : " -> ") + p;
   using deck::num;
   pc.vars = {{"module", m.name}, {"netlist", fs::path(in.netlist_file).filename().string()},
-             {"scenario", scen.name}, {"corner", kCorner}, {"slew_ps", num(sp.clock_slew * 1e12)},
-             {"wire_ff", num(in.wire_ff)}, {"models", env.kit.model_card(kCorner)}, {"subckts", subckts.str()},
+             {"scenario", scen.name}, {"corner", home_corner()}, {"slew_ps", num(sp.clock_slew * 1e12)},
+             {"wire_ff", num(in.wire_ff)}, {"models", env.kit.model_card(home_corner())}, {"subckts", subckts.str()},
              {"temp_c", num(c.temp.value())}, {"vdd", num(c.vdd)}, {"clk", pc.clk}, {"d", pc.d},
              {"side_inputs", side.str()}, {"instances", insts.str()}, {"wires", wires.str()}};
   return pc;

@@ -133,7 +133,7 @@ std::string fmt(double v, int prec = 3) {
 }  // namespace
 
 std::string sens_path(const std::string& run, const std::string& cell) {
-  return run + "/sens/" + cell + "_" + kCorner + ".tsv";
+  return run + "/sens/" + cell + "_" + home_corner() + ".tsv";
 }
 
 int cmd_sens(const Options& o) {
@@ -145,7 +145,7 @@ int cmd_sens(const Options& o) {
   s.cell_name = need(o, "cell");
   s.a = prepare(s.cell_name);
   if (!s.a.spec.ff) throw std::invalid_argument(s.cell_name + " is not a flop: mural sens predicts CK->Q, setup and hold");
-  s.c = cell::corner_from(s.a.header, kCorner);
+  s.c = cell::corner_from(s.a.header, s.a.corner);
   s.arc = s.a.spec.arcs.at(0);
   const DeviceFacts f = device_facts(env, s.c, nullptr);
   // CK->Q on the shipped delay index; setup/hold on the shipped constraint index (one index
@@ -198,7 +198,7 @@ int cmd_sens(const Options& o) {
           st << dv * 1e3 << '\t' << t.name << '\t' << i << '\t' << x.first << '\t' << x.second << '\t'
              << vals.at(t.name)[i] * 1e12 << '\n';
         }
-    write_file(env.run + "/sens/" + s.cell_name + "_" + kCorner + "_study.tsv", st.str());
+    write_file(env.run + "/sens/" + s.cell_name + "_" + home_corner() + "_study.tsv", st.str());
   }
   const double proc_cpu = double(std::clock() - clk0) / CLOCKS_PER_SEC;
 
@@ -228,7 +228,7 @@ int cmd_sens(const Options& o) {
   const auto quad = verify::summarise_sens(rows);
   const auto lin = verify::summarise_sens(rows, [](const verify::SensRow& r) { return verify::predict_linear(r.runs, r.h, r.dv); });
   std::ostringstream rep;
-  rep << "# Sensitivity prediction of aged values: " << s.cell_name << " " << kCorner << "\n\n"
+  rep << "# Sensitivity prediction of aged values: " << s.cell_name << " " << home_corner() << "\n\n"
       << "Extraction at dVth = 0, h = " << h * 1e3 << " mV and 2h (quadratic through the three runs); "
       << "unseen points:";
   for (auto& u : unseen) rep << " " << u.scen->name << " (" << u.scen->condition << ", dVth " << fmt(u.dv * 1e3, 4) << " mV)";
@@ -251,7 +251,7 @@ int cmd_sens(const Options& o) {
     total += c.cpu;
   }
   rep << "| all | | " << fmt(total) << " (process " << fmt(proc_cpu) << ") |\n";
-  write_file(env.run + "/sens/" + s.cell_name + "_" + kCorner + ".report.md", rep.str());
+  write_file(env.run + "/sens/" + s.cell_name + "_" + home_corner() + ".report.md", rep.str());
   std::cout << rep.str() << "wrote " << sens_path(env.run, s.cell_name) << "\n";
   return 0;
 }

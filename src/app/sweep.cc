@@ -89,7 +89,7 @@ int cmd_ionoff(const Options& o) {
   std::vector<std::string> absent_files;
   double op_cpu = 0;
   int op_runs = 0;
-  for (const char* corner : device::kCorners) {
+  for (const std::string& corner : device::corners()) {
     const std::string path = sweep_path(env.run, corner);
     if (!fs::exists(path)) {
       absent_files.push_back(path);

@@ -14,6 +14,7 @@
 #include <sstream>
 
 #include "app/common.hh"
+#include "catalogue/catalogue.hh"
 #include "verify/gates.hh"
 
 namespace fs = std::filesystem;
@@ -22,14 +23,24 @@ namespace mural::app {
 namespace {
 
 struct Expected {
-  std::string pin, timing_type, table;
+  std::string pin, timing_type, table, related;
 };
 
-std::vector<Expected> expected_tables(const cell::ArcSpec& arc) {
+// Every constraint table the spec's constraint arcs give: setup_<edge> and hold_<edge> of each
+// constrained pin, min_pulse_width of the clock; rise_constraint and fall_constraint each.
+std::vector<Expected> expected_tables(const cell::CellSpec& spec) {
   std::vector<Expected> e;
-  for (const std::string type : {"setup_rising", "hold_rising"})
-    for (const std::string t : {"rise_constraint", "fall_constraint"}) e.push_back({arc.data, type, t});
-  for (const std::string t : {"rise_constraint", "fall_constraint"}) e.push_back({arc.related, "min_pulse_width", t});
+  for (const auto& arc : spec.constraints) {
+    std::vector<std::pair<std::string, std::string>> groups;  // pin, timing_type
+    if (arc.kind == cell::Kind::SetupHold) {
+      const std::string edge = arc.timing_type.substr(arc.timing_type.find('_') + 1);  // rising, falling
+      groups = {{arc.data, "setup_" + edge}, {arc.data, "hold_" + edge}};
+    } else {
+      groups = {{arc.related, "min_pulse_width"}};
+    }
+    for (auto& [pin, type] : groups)
+      for (const std::string t : {"rise_constraint", "fall_constraint"}) e.push_back({pin, type, t, arc.related});
+  }
   return e;
 }
 
@@ -41,8 +52,8 @@ std::string f3(double v) {
 }
 
 // The shipped table (min_pulse_width: the larger value of the kit's groups at every point).
-liberty::Table shipped_table(const ArcRun& a, const liberty::Header& sh, const cell::ArcSpec& arc, const Expected& x) {
-  const auto groups = liberty::read_timing_arcs(a.shipped, sh, a.spec.name, x.pin, arc.related, x.timing_type);
+liberty::Table shipped_table(const ArcRun& a, const liberty::Header& sh, const Expected& x) {
+  const auto groups = liberty::read_timing_arcs(a.shipped, sh, a.spec.name, x.pin, x.related, x.timing_type);
   liberty::Table out;
   for (const auto& g : groups) {
     const auto it = g.tables.find(x.table);
@@ -57,103 +68,98 @@ liberty::Table shipped_table(const ArcRun& a, const liberty::Header& sh, const c
   return out;
 }
 
-}  // namespace
-
-void verify_constraints(const std::string& run, const JudgeFn& judge) {
-  for (const auto& name : cell::cell_names()) {
-    const auto& spec = cell::spec(name);
-    for (const auto& arc : spec.arcs) {
-      if (arc.kind != cell::Kind::ClockEdge) continue;
-      const auto expected = expected_tables(arc);
-      ArcRun a;
-      cell::ConstraintIndex ix;
-      try {
-        a = prepare(name);
-        ix = shipped_constraint_index(a, arc);
-      } catch (const std::exception& e) {
-        judge("tables", false, name + ": no shipped constraint index: " + e.what());
-        continue;
-      }
-      const auto sh = liberty::read_header(a.shipped);
-      for (const auto& scen : ageing::scenarios()) {
-        const std::string lp = lib_path(run, name, scen.name);
-        liberty::Group lib;
-        try {
-          if (!fs::exists(lp)) throw std::runtime_error("no Liberty " + lp);
-          lib = liberty::parse_file(lp);
-        } catch (const std::exception& e) {
-          for (auto& x : expected)
-            judge("tables", false, name + " " + x.pin + " " + x.timing_type + " " + x.table + " " + scen.name + ": " + e.what());
-          continue;
-        }
-        const auto h = liberty::read_header(lib);
-        for (auto& x : expected) {
-          const std::string key = name + " " + x.pin + " " + x.timing_type + " " + x.table + " " + scen.name;
-          try {
-            const auto t = liberty::read_timing_table(lib, h, name, x.pin, arc.related, x.timing_type, x.table);
-            const bool mpw = x.timing_type == "min_pulse_width";
-            const auto& want1 = mpw ? ix.mpw : ix.constrained;
-            const std::vector<double> want2 = mpw ? std::vector<double>{} : ix.related;
-            auto same = [](const std::vector<double>& u, const std::vector<double>& v) {
-              if (u.size() != v.size()) return false;
-              for (size_t i = 0; i < u.size(); ++i)
-                if (std::fabs(u[i] - v[i]) > 1e-6 * std::fabs(v[i])) return false;
-              return true;
-            };
-            bool finite = true;
-            for (long i = 0; i < t.values.size(); ++i) finite = finite && std::isfinite(t.values.data()[i]);
-            judge("tables", same(t.index_1, want1) && same(t.index_2, want2) && finite,
-                  key + ": " + std::to_string(t.values.rows()) + "x" + std::to_string(t.values.cols()) +
-                      " values on the shipped index (" + std::to_string(want1.size()) +
-                      (want2.empty() ? "" : "x" + std::to_string(want2.size())) + ")" + (finite ? "" : ", NOT FINITE"));
-          } catch (const std::exception& e) {
-            judge("tables", false, key + ": " + e.what());
-          }
-        }
-        if (scen.name != "fresh") continue;
-        // d: against the shipped tables, normalised by the shipped CLK->Q delay.
-        try {
-          const auto ckq = liberty::read_timing_arc(a.shipped, sh, name, arc.output, arc.related, timing_type_arg(arc));
-          const auto& cr = ckq.tables.at("cell_rise");
-          const auto& cf = ckq.tables.at("cell_fall");
-          const double load = cr.index_2.front();
-          auto clk_to_q = [&](double clock_slew) {
-            return 0.5 * (cr.lookup(clock_slew, load) + cf.lookup(clock_slew, load));
-          };
-          for (auto& x : expected) {
-            const std::string key = name + " " + x.pin + " " + x.timing_type + " " + x.table;
-            try {
-              const auto ours = liberty::read_timing_table(lib, h, name, x.pin, arc.related, x.timing_type, x.table);
-              const auto ship = shipped_table(a, sh, arc, x);
-              const bool mpw = x.timing_type == "min_pulse_width";
-              std::vector<double> norm, diff;
-              for (size_t i = 0; i < ship.index_1.size(); ++i)
-                for (size_t j = 0; j < std::max<size_t>(1, ship.index_2.size()); ++j) {
-                  const double s1 = ship.index_1[i], s2 = mpw ? 0 : ship.index_2[j];
-                  const double o = ours.lookup(s1, s2), s = ship.values(i, j);
-                  norm.push_back(verify::constraint_error(s, o, clk_to_q(mpw ? s1 : s2)));
-                  diff.push_back(o - s);
-                }
-              const size_t need = ship.index_1.size() * std::max<size_t>(1, ship.index_2.size());
-              double mx = 0, mxd = 0;
-              for (double v : norm) mx = std::max(mx, v);
-              for (double v : diff) mxd = std::max(mxd, std::fabs(v));
-              judge("d", norm.size() >= need && verify::constraint_median_ok(norm),
-                    key + " vs shipped (" + std::to_string(norm.size()) + " values" +
-                        (mpw ? ", the larger of the kit's when-groups" : "") +
-                        "): median |diff| / shipped CLK->Q " + f3(verify::median_abs(norm) * 100) + " %, max " +
-                        f3(mx * 100) + " %; median |diff| " + f3(verify::median_abs(diff) * 1e12) + " ps, max " +
-                        f3(mxd * 1e12) + " ps");
-            } catch (const std::exception& e) {
-              judge("d", false, key + ": no comparison with the shipped table: " + e.what());
-            }
-          }
-        } catch (const std::exception& e) {
-          judge("d", false, name + " constraint tables: " + e.what());
-        }
-      }
+// One flop build: every expected table present on the shipped index; fresh: d against shipped.
+void verify_build_constraints(const std::string& run, const catalogue::Build& b, const JudgeFn& judge) {
+  const auto& spec = cell::spec(b.cell);
+  const auto expected = expected_tables(spec);
+  const std::string where = b.cell + " " + b.corner;
+  ArcRun a;
+  try {
+    a = prepare(b.cell, b.corner);
+  } catch (const std::exception& e) {
+    judge("tables", false, where + ": no shipped library: " + e.what());
+    return;
+  }
+  const auto sh = liberty::read_header(a.shipped);
+  const std::string lp = lib_path(run, b.cell, b.corner, b.scenario);
+  liberty::Group lib;
+  try {
+    if (!fs::exists(lp)) throw std::runtime_error("no Liberty " + lp);
+    lib = liberty::parse_file(lp);
+  } catch (const std::exception& e) {
+    for (auto& x : expected)
+      judge("tables", false, where + " " + x.pin + " " + x.timing_type + " " + x.table + " " + b.scenario + ": " + e.what());
+    return;
+  }
+  const auto h = liberty::read_header(lib);
+  for (auto& x : expected) {
+    const std::string key = where + " " + x.pin + " " + x.timing_type + " " + x.table + " " + b.scenario;
+    try {
+      const auto t = liberty::read_timing_table(lib, h, b.cell, x.pin, x.related, x.timing_type, x.table);
+      const auto ship = shipped_table(a, sh, x);
+      auto same = [](const std::vector<double>& u, const std::vector<double>& v) {
+        if (u.size() != v.size()) return false;
+        for (size_t i = 0; i < u.size(); ++i)
+          if (std::fabs(u[i] - v[i]) > 1e-6 * std::fabs(v[i])) return false;
+        return true;
+      };
+      bool finite = true;
+      for (long i = 0; i < t.values.size(); ++i) finite = finite && std::isfinite(t.values.data()[i]);
+      judge("tables", same(t.index_1, ship.index_1) && same(t.index_2, ship.index_2) && finite,
+            key + ": " + std::to_string(t.values.rows()) + "x" + std::to_string(t.values.cols()) +
+                " values on the shipped index (" + std::to_string(ship.index_1.size()) +
+                (ship.index_2.empty() ? "" : "x" + std::to_string(ship.index_2.size())) + ")" +
+                (finite ? "" : ", NOT FINITE"));
+    } catch (const std::exception& e) {
+      judge("tables", false, key + ": " + e.what());
     }
   }
+  if (b.scenario != "fresh") return;
+  // d: against the shipped tables, normalised by the shipped CLK->Q delay.
+  try {
+    const auto& edge = spec.arcs.at(0);
+    const auto ckq = liberty::read_timing_arc(a.shipped, sh, b.cell, edge.output, edge.related, timing_type_arg(edge));
+    const auto& cr = ckq.tables.at("cell_rise");
+    const auto& cf = ckq.tables.at("cell_fall");
+    const double load = cr.index_2.front();
+    auto clk_to_q = [&](double clock_slew) { return 0.5 * (cr.lookup(clock_slew, load) + cf.lookup(clock_slew, load)); };
+    for (auto& x : expected) {
+      const std::string key = where + " " + x.pin + " " + x.timing_type + " " + x.table;
+      try {
+        const auto ours = liberty::read_timing_table(lib, h, b.cell, x.pin, x.related, x.timing_type, x.table);
+        const auto ship = shipped_table(a, sh, x);
+        const bool mpw = x.timing_type == "min_pulse_width";
+        std::vector<double> norm, diff;
+        for (size_t i = 0; i < ship.index_1.size(); ++i)
+          for (size_t j = 0; j < std::max<size_t>(1, ship.index_2.size()); ++j) {
+            const double s1 = ship.index_1[i], s2 = mpw ? 0 : ship.index_2[j];
+            const double o = ours.lookup(s1, s2), s = ship.values(i, j);
+            norm.push_back(verify::constraint_error(s, o, clk_to_q(mpw ? s1 : s2)));
+            diff.push_back(o - s);
+          }
+        const size_t need = ship.index_1.size() * std::max<size_t>(1, ship.index_2.size());
+        double mx = 0, mxd = 0;
+        for (double v : norm) mx = std::max(mx, v);
+        for (double v : diff) mxd = std::max(mxd, std::fabs(v));
+        judge("d", norm.size() >= need && verify::constraint_median_ok(norm),
+              key + " vs shipped (" + std::to_string(norm.size()) + " values" +
+                  (mpw ? ", the larger of the kit's when-groups" : "") + "): median |diff| / shipped CLK->Q " +
+                  f3(verify::median_abs(norm) * 100) + " %, max " + f3(mx * 100) + " %; median |diff| " +
+                  f3(verify::median_abs(diff) * 1e12) + " ps, max " + f3(mxd * 1e12) + " ps");
+      } catch (const std::exception& e) {
+        judge("d", false, key + ": no comparison with the shipped table: " + e.what());
+      }
+    }
+  } catch (const std::exception& e) {
+    judge("d", false, where + " constraint tables: " + e.what());
+  }
+}
+
+}  // namespace
+
+void verify_constraints(const std::string& run, const std::vector<catalogue::Build>& builds, const JudgeFn& judge) {
+  for (const auto& b : builds)
+    if (!cell::spec(b.cell).constraints.empty()) verify_build_constraints(run, b, judge);
 }
 
 }  // namespace mural::app

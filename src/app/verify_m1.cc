@@ -18,6 +18,7 @@
 #include <sstream>
 
 #include "app/common.hh"
+#include "device/ionoff.hh"
 #include "device/fitfile.hh"
 #include "device/playback.hh"
 #include "device/sweep.hh"
@@ -77,7 +78,7 @@ std::string report_value(const std::string& path, const std::string& key) {
 }  // namespace
 
 void verify_m1(const std::string& run, const M1Expect& ex, const JudgeFn& judge) {
-  const std::vector<std::string> corners{"TT", "FF", "SS"};
+  const std::vector<std::string> corners = device::corners();  // the catalogue's corner rows
   // m1-sweep
   for (auto& c : corners) {
     const std::string p = run + "/device/sweep_" + c + ".tsv";
@@ -142,10 +143,17 @@ void verify_m1(const std::string& run, const M1Expect& ex, const JudgeFn& judge)
               t + " " + c + " " + k + ": SLVT " + sci(s) + " > LVT " + sci(l) + " > R " + sci(r) + " A");
       }
     for (const std::string f : {"rvt", "lvt", "slvt"}) {
-      const double ff = val(t + "_" + f, "FF", "ion_a"), tt = val(t + "_" + f, "TT", "ion_a"),
-                   ss = val(t + "_" + f, "SS", "ion_a");
-      judge("m1-order", ff > tt && tt > ss,
-            t + "_" + f + " Ion: FF " + sci(ff) + " > TT " + sci(tt) + " > SS " + sci(ss) + " A");
+      // Ion falls from the highest-supply corner to the lowest (FF > TT > SS).
+      bool ordered = true;
+      std::string line = t + "_" + f + " Ion:";
+      double before = 0;
+      for (const std::string& c : device::corners_fast_to_slow()) {
+        const double v = val(t + "_" + f, c, "ion_a");
+        if (line.back() != ':') ordered = ordered && before > v, line += " >";
+        line += " " + c + " " + sci(v);
+        before = v;
+      }
+      judge("m1-order", ordered, line + " A");
     }
   }
   // m1-fit and m1-playback, on the sample

@@ -1,5 +1,6 @@
 #include "catalogue/catalogue.hh"
 
+#include <algorithm>
 #include <cstdlib>
 #include <set>
 #include <sstream>
@@ -71,6 +72,9 @@ Cell read_cell(const liberty::Group& g, const std::string& path) {
   c.family = value(g, "mural_family", path, true);
   c.corners = words(value(g, "mural_corners", path, true));
   if (c.corners.empty()) throw CatalogueError(at + ": mural_corners names no corner");
+  c.ci = words(value(g, "mural_ci", path, false));
+  for (auto& w : c.ci)
+    if (w.find(':') == std::string::npos) throw CatalogueError(at + ": mural_ci word '" + w + "' is not corner:scenario");
   std::set<std::string> seen;
   for (const liberty::Group* p : g.find_all("pin")) {
     Pin pin;
@@ -179,11 +183,15 @@ std::vector<std::string> Catalogue::corner_names() const {
   for (auto& c : corners) v.push_back(c.name);
   return v;
 }
-std::vector<Build> Catalogue::builds() const {
+std::vector<Build> Catalogue::builds(bool ci) const {
   std::vector<Build> b;
   for (auto& c : cells)
     for (auto& k : c.corners)
-      for (auto& s : corner(k).scenarios) b.push_back({c.name, k, s});
+      for (auto& s : corner(k).scenarios) {
+        bool in = !ci || c.ci.empty();
+        for (auto& w : c.ci) in = in || w == k + ":" + s || w == k + ":*";
+        if (in) b.push_back({c.name, k, s});
+      }
   return b;
 }
 
@@ -236,6 +244,15 @@ Catalogue read(const std::string& path) {
       } catch (const CatalogueError& e) {
         throw CatalogueError(where(path, *g) + ": " + e.what());
       }
+    }
+    for (auto& w : c.ci) {
+      const std::string k = w.substr(0, w.find(':')), s = w.substr(w.find(':') + 1);
+      bool ok = std::find(c.corners.begin(), c.corners.end(), k) != c.corners.end();
+      if (ok && s != "*") {
+        const auto& sc = cat.corner(k).scenarios;
+        ok = std::find(sc.begin(), sc.end(), s) != sc.end();
+      }
+      if (!ok) throw CatalogueError(where(path, *g) + ": mural_ci names " + w + ", not a build of the cell");
     }
     cat.cells.push_back(c);
   }

@@ -40,6 +40,9 @@ struct State {
 struct Cell {
   std::string name, family;          // family: the shipped NLDM family ("SEQ", "INVBUF", "SIMPLE")
   std::vector<std::string> corners;  // where it is characterised
+  // The CI sample (mural_ci): "corner:scenario" words, "corner:*" for all of a corner's
+  // scenarios; empty: every build of the cell is in the sample.
+  std::vector<std::string> ci;
   std::vector<Pin> pins;
   std::optional<State> state;
   int line = 0;
@@ -74,8 +77,9 @@ struct Catalogue {
   const Scenario& scenario(const std::string& name) const;  // throws CatalogueError
   std::vector<std::string> cell_names() const;
   std::vector<std::string> corner_names() const;
-  // Every (cell, corner, scenario): each cell at each of its corners, each corner's scenarios.
-  std::vector<Build> builds() const;
+  // Every (cell, corner, scenario): each cell at each of its corners, each corner's scenarios;
+  // with ci, only the CI sample's (each cell's mural_ci).
+  std::vector<Build> builds(bool ci = false) const;
 };
 
 // Reads and checks a catalogue: every row complete, every name once, every expression

@@ -506,14 +506,14 @@ PointsSeed points_and_seed(const Options& o) {
 }
 
 check::Target reference_target(Env& env, const ArcRun& a, const ageing::Scenario& s, double& dv) {
-  const cell::Corner c = cell::corner_from(a.header, kCorner);
+  const cell::Corner c = cell::corner_from(a.header, a.corner);
   dv = 0;
   if (!s.condition.empty()) {  // fresh has no shift; an aged scenario takes the characterisation's
     env.start_spice();
     dv = dvth_for(device_facts(env, c, nullptr), c, s);
   }
   const kit::CellNetlist fresh = env.kit.cell(a.spec.name);
-  return {env.kit, kit::apply(fresh, ageing_edits(fresh, dv)), check::levels_from(a.header), kCorner, s.name};
+  return {env.kit, kit::apply(fresh, ageing_edits(fresh, dv)), check::levels_from(a.header), a.corner, s.name};
 }
 
 int cmd_check(const Options& o) {
@@ -530,7 +530,7 @@ int cmd_check(const Options& o) {
   char dvs[32];
   std::snprintf(dvs, sizeof dvs, "%.9g", dv * 1e3);
   ref.header = {{"cell", cell_name},
-                {"corner", kCorner},
+                {"corner", a.corner},
                 {"scenario", scen.name},
                 {"dvth_mv", dvs},
                 {"points", std::to_string(points)},
@@ -557,7 +557,7 @@ int cmd_check(const Options& o) {
       }
     }
   }
-  const std::string out = check::reference_path(env.run, cell_name, kCorner, scen.name);
+  const std::string out = check::reference_path(env.run, cell_name, a.corner, scen.name);
   write_file(out, check::to_text(ref));
   check::read_reference(out);  // what is judged later is the file: it must read back
   double sum = 0, worst = 0;

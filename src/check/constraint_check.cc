@@ -552,7 +552,7 @@ int cmd_check_constraint(const Options& o) {
   char dvs[32];
   std::snprintf(dvs, sizeof dvs, "%.9g", dv * 1e3);
   res.header = {{"cell", cell_name},
-                {"corner", kCorner},
+                {"corner", a.corner},
                 {"scenario", scen.name},
                 {"dvth_mv", dvs},
                 {"points", std::to_string(points)},
@@ -612,8 +612,8 @@ int cmd_check_constraint(const Options& o) {
     }
   }
   const std::string out =
-      get(o, "out", plant_name.empty() ? check::constraint_path(env.run, cell_name, kCorner, scen.name)
-                                       : check::plant_constraint_path(env.run, plant_name, cell_name, kCorner, scen.name));
+      get(o, "out", plant_name.empty() ? check::constraint_path(env.run, cell_name, a.corner, scen.name)
+                                       : check::plant_constraint_path(env.run, plant_name, cell_name, a.corner, scen.name));
   write_file(out, check::to_text(res));
   const auto back = check::read_constraint(out);  // what is judged later is the file: it must read back
   // Each table as mural verify's c-constraint judges it (shown here; verify decides).
@@ -694,14 +694,14 @@ void verify_constraint(const std::string& run, int required,
       continue;
     }
     for (const auto& scen : ageing::scenarios()) {
-      const std::string cp = check::constraint_path(run, name, kCorner, scen.name);
+      const std::string cp = check::constraint_path(run, name, home_corner(), scen.name);
       const std::string lp = lib_path(run, name, scen.name);
       check::ConstraintResult res;
       std::map<std::string, liberty::Table> lib_tables;
       try {
         if (!std::filesystem::exists(cp)) throw std::runtime_error("no constraint check " + cp);
         res = check::read_constraint(cp);
-        if (res.header.at("cell") != name || res.header.at("scenario") != scen.name || res.header.at("corner") != kCorner)
+        if (res.header.at("cell") != name || res.header.at("scenario") != scen.name || res.header.at("corner") != home_corner())
           throw std::runtime_error(cp + " is not the constraint check of " + name + " " + scen.name);
         if (!std::filesystem::exists(lp)) throw std::runtime_error("no Liberty " + lp);
         const auto lib = liberty::parse_file(lp);

@@ -1,10 +1,27 @@
 #include "device/ionoff.hh"
 
+#include <algorithm>
+
+#include "catalogue/catalogue.hh"
+#include "cell/library.hh"
+
 #include <cstdio>
 #include <sstream>
 #include <stdexcept>
 
 namespace mural::device {
+
+std::vector<std::string> corners() { return catalogue::get().corner_names(); }
+
+std::vector<std::string> corners_fast_to_slow() {
+  auto c = corners();
+  std::vector<std::pair<double, std::string>> by;
+  for (auto& n : c) by.push_back({-cell::corner(n).vdd, n});
+  std::sort(by.begin(), by.end());
+  c.clear();
+  for (auto& [v, n] : by) c.push_back(n);
+  return c;
+}
 namespace {
 
 constexpr double kVoltTol = 1e-6;
@@ -87,7 +104,7 @@ std::vector<Ordering> check_orderings(const std::vector<IonIoff>& all) {
   };
   std::vector<Ordering> out;
   for (const std::string type : {"n", "p"})
-    for (const char* corner : kCorners)
+    for (const std::string& corner : corners())
       for (bool on : {true, false}) {
         std::vector<std::pair<std::string, double>> chain;
         for (const std::string fl : {"SL", "L", "R"}) chain.push_back({fl, val(flavour_device(type, fl), corner, on)});
@@ -96,7 +113,7 @@ std::vector<Ordering> check_orderings(const std::vector<IonIoff>& all) {
   for (const std::string type : {"n", "p"})
     for (const std::string fl : {"R", "L", "SL"}) {
       std::vector<std::pair<std::string, double>> chain;
-      for (const char* corner : {"FF", "TT", "SS"}) chain.push_back({corner, val(flavour_device(type, fl), corner, true)});
+      for (const std::string& corner : corners_fast_to_slow()) chain.push_back({corner, val(flavour_device(type, fl), corner, true)});
       out.push_back(make("Ion " + type + " " + fl + ": FF > TT > SS", chain));
     }
   return out;
@@ -104,7 +121,7 @@ std::vector<Ordering> check_orderings(const std::vector<IonIoff>& all) {
 
 std::vector<std::string> missing(const std::vector<IonIoff>& all) {
   std::vector<std::string> out;
-  for (const char* corner : kCorners)
+  for (const std::string& corner : corners())
     for (auto& d : all_devices())
       if (!find(all, d, corner)) out.push_back(d + " " + corner);
   return out;

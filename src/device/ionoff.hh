@@ -45,7 +45,11 @@ Verdict strictly_decreasing(const std::vector<std::pair<std::string, double>>& c
 // ordering is returned, Missing when a device or corner it needs is not in `all`.
 std::vector<Ordering> check_orderings(const std::vector<IonIoff>& all);
 
-constexpr const char* kCorners[] = {"TT", "FF", "SS"};
+// The corner rows of the catalogue (cells/catalogue.lib), in file order, and ordered from the
+// highest nominal supply to the lowest (read from each corner's shipped header): the order
+// Ion must follow (FF > TT > SS).
+std::vector<std::string> corners();
+std::vector<std::string> corners_fast_to_slow();
 // "device corner" of every one of the six devices at TT, FF and SS that `all` lacks.
 std::vector<std::string> missing(const std::vector<IonIoff>& all);
 

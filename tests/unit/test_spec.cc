@@ -465,7 +465,7 @@ std::string join(const std::vector<std::string>& v) {
 // The shipped TT header the chain reads (FLOW_HOME); fails the test as nokit when absent.
 bool shipped_tt(lib::Header& h, std::string& path) {
   try {
-    path = cell::shipped_liberty("SEQ", app::kCorner);
+    path = cell::shipped_liberty("SEQ", app::home_corner());
     h = lib::read_header(path);
     return true;
   } catch (const std::exception& e) {
