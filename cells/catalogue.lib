@@ -20,12 +20,19 @@
  *                          fresh) and age. mural_use : unseen marks the ageing points that the
  *                          sensitivity prediction never saw (never written into Liberty).
  *   cell (NAME)            a kit cell: mural_family (the shipped NLDM family holding it),
- *                          mural_corners (where it is characterised), pins and logic.
+ *                          mural_corners (where it is characterised), pins and logic;
+ *                          mural_ci, the CI sample of its builds ("corner:scenario" words,
+ *                          "corner:*" for all of a corner's scenarios; absent: all of them).
+ *                          CI runs on 2 cores within 60 minutes, so it characterises a fixed
+ *                          sample: every home-corner build of the cells the pipeline and its
+ *                          STA lifetime use, the new flops fresh, and the FF/SS corners on the
+ *                          combinational cells; `make` builds every row.
  * Adding a cell that the kit and its shipped library hold is one cell group here; see README.
  */
 library (mural_catalogue) {
   define (mural_family, cell, string);
   define (mural_corners, cell, string);
+  define (mural_ci, cell, string);
 
   mural_corner (TT) { model_card : "7nm_TT.pm"; nldm : "TT"; mural_scenarios : "fresh wc_1mo wc_1y wc_10y"; }
   mural_corner (FF) { model_card : "7nm_FF.pm"; nldm : "FF"; mural_scenarios : "fresh"; }
@@ -69,6 +76,7 @@ library (mural_catalogue) {
   cell (DFFHQNx1_ASAP7_75t_R) {
     mural_family : SEQ;
     mural_corners : "TT FF SS";
+    mural_ci : "TT:*";
     ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }
     pin (CLK) { direction : input; clock : true; }
     pin (D) { direction : input; nextstate_type : data; }
@@ -77,6 +85,7 @@ library (mural_catalogue) {
   cell (DFFHQNx3_ASAP7_75t_R) {
     mural_family : SEQ;
     mural_corners : "TT FF SS";
+    mural_ci : "TT:fresh";
     ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }
     pin (CLK) { direction : input; clock : true; }
     pin (D) { direction : input; nextstate_type : data; }
@@ -85,6 +94,7 @@ library (mural_catalogue) {
   cell (DFFLQNx2_ASAP7_75t_R) {
     mural_family : SEQ;
     mural_corners : "TT FF SS";
+    mural_ci : "TT:fresh";
     ff (IQN, IQNN) { clocked_on : "!CLK"; next_state : "!D"; }
     pin (CLK) { direction : input; clock : true; }
     pin (D) { direction : input; nextstate_type : data; }

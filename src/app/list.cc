@@ -21,73 +21,73 @@ std::string words(const std::vector<std::string>& v) {
 }
 }  // namespace
 
+namespace {
+
+// Every row word of one kind, in catalogue order, without repeats.
+std::vector<std::string> rows(const catalogue::Catalogue& cat, const std::string& what, const std::string& corner, bool ci) {
+  std::vector<std::string> out;
+  auto add = [&](const std::string& w) {
+    if (std::find(out.begin(), out.end(), w) == out.end()) out.push_back(w);
+  };
+  if (what == "corners") return cat.corner_names();
+  if (what != "cells" && what != "scenarios" && what != "builds" && what != "libsets")
+    throw std::invalid_argument("mural list --what " + what + ": cells, corners, scenarios, builds, libsets, arcs or make");
+  for (auto& b : cat.builds(ci)) {
+    if (!corner.empty() && b.corner != corner) continue;
+    if (what == "cells") add(b.cell);
+    if (what == "scenarios") add(b.scenario);
+    if (what == "builds") add(b.cell + ":" + b.corner + ":" + b.scenario);
+    if (what == "libsets") add(b.corner + ":" + b.scenario);
+  }
+  return out;
+}
+
+void print_arcs(const cell::CellSpec& s) {
+  for (auto* list : {&s.arcs, &s.constraints})
+    for (auto& a : *list) {
+      std::string ties;
+      for (auto& [p, l] : a.ties) ties += " " + p + "=" + std::to_string(l);
+      std::cout << cell::kind_name(a.kind) << "\t" << a.related << "\t"
+                << (a.kind == cell::Kind::SetupHold ? a.data : a.output) << "\t" << a.timing_type << "\t"
+                << a.timing_sense << "\tties:" << (ties.empty() ? " none" : ties) << "\n";
+    }
+}
+
+// Makefile variables: MURAL_CELLS, MURAL_CORNERS, MURAL_HOME, MURAL_HOME_SCENARIOS, MURAL_BUILDS
+// (cell:corner:scenario), MURAL_FLOP_BUILDS, MURAL_LIBSETS (corner:scenario) and the cells of
+// each merged library (MURAL_LIBCELLS_<corner>_<scenario>).
+void print_make(const catalogue::Catalogue& cat, const std::string& sample, bool ci) {
+  std::vector<std::string> flop_builds;
+  for (auto& x : cat.builds(ci))
+    if (cat.cell(x.cell).state) flop_builds.push_back(x.cell + ":" + x.corner + ":" + x.scenario);
+  std::cout << "# written by mural list --what make --sample " << sample << " from " << cat.path << "\n"
+            << "MURAL_CELLS := " << words(rows(cat, "cells", "", ci)) << "\n"
+            << "MURAL_CORNERS := " << words(cat.corner_names()) << "\n"
+            << "MURAL_HOME := " << cat.corners.at(0).name << "\n"
+            << "MURAL_HOME_SCENARIOS := " << words(cat.corners.at(0).scenarios) << "\n"
+            << "MURAL_BUILDS := " << words(rows(cat, "builds", "", ci)) << "\n"
+            << "MURAL_FLOP_BUILDS := " << words(flop_builds) << "\n"
+            << "MURAL_LIBSETS := " << words(rows(cat, "libsets", "", ci)) << "\n";
+  for (auto& set : rows(cat, "libsets", "", ci)) {
+    const std::string k = set.substr(0, set.find(':')), s = set.substr(set.find(':') + 1);
+    std::vector<std::string> cells;
+    for (auto& b : cat.builds(ci))
+      if (b.corner == k && b.scenario == s) cells.push_back(b.cell);
+    std::cout << "MURAL_LIBCELLS_" << k << "_" << s << " := " << words(cells) << "\n";
+  }
+}
+
+}  // namespace
+
 int cmd_list(const Options& o) {
   const auto& cat = catalogue::get();
-  const std::string what = need(o, "what");
-  const std::string corner = get(o, "corner", "");
-  const std::string sample = get(o, "sample", "all");
+  const std::string what = need(o, "what"), corner = get(o, "corner", ""), sample = get(o, "sample", "all");
   if (sample != "all" && sample != "ci") throw std::invalid_argument("--sample is all or ci, not " + sample);
-  const bool ci = sample == "ci";
   if (!corner.empty()) cat.corner(corner);  // throws naming the catalogue
-  std::vector<std::string> out;
-  if (what == "cells") {
-    for (auto& c : cat.cells)
-      for (auto& k : c.corners)
-        if (corner.empty() ? k == c.corners.front() : k == corner) out.push_back(c.name);
-  } else if (what == "corners") {
-    out = cat.corner_names();
-  } else if (what == "scenarios") {
-    for (auto& k : cat.corners)
-      if (corner.empty() || k.name == corner)
-        for (auto& s : k.scenarios)
-          if (std::find(out.begin(), out.end(), s) == out.end()) out.push_back(s);
-  } else if (what == "builds") {
-    for (auto& b : cat.builds(ci))
-      if (corner.empty() || b.corner == corner) out.push_back(b.cell + ":" + b.corner + ":" + b.scenario);
-  } else if (what == "libsets") {  // corner:scenario of every merged library
-    for (auto& b : cat.builds(ci)) {
-      const std::string w = b.corner + ":" + b.scenario;
-      if ((corner.empty() || b.corner == corner) && std::find(out.begin(), out.end(), w) == out.end()) out.push_back(w);
-    }
-  } else if (what == "arcs") {
-    const auto& s = cell::spec(need(o, "cell"));
-    for (auto* list : {&s.arcs, &s.constraints})
-      for (auto& a : *list) {
-        std::string ties;
-        for (auto& [p, l] : a.ties) ties += " " + p + "=" + std::to_string(l);
-        std::cout << cell::kind_name(a.kind) << "\t" << a.related << "\t" << (a.kind == cell::Kind::SetupHold ? a.data : a.output)
-                  << "\t" << a.timing_type << "\t" << a.timing_sense << "\tties:" << (ties.empty() ? " none" : ties) << "\n";
-      }
-    return 0;
-  } else if (what == "make") {
-    std::cout << "# written by mural list --what make --sample " << sample << " from " << cat.path << "\n";
-    std::vector<std::string> cells, builds, flop_builds, sets;
-    std::map<std::string, std::vector<std::string>> set_cells;
-    for (auto& x : cat.builds(ci)) {
-      const std::string w = x.cell + ":" + x.corner + ":" + x.scenario, set = x.corner + ":" + x.scenario;
-      builds.push_back(w);
-      if (cat.cell(x.cell).state) flop_builds.push_back(w);
-      if (std::find(cells.begin(), cells.end(), x.cell) == cells.end()) cells.push_back(x.cell);
-      if (!set_cells.count(set)) sets.push_back(set);
-      set_cells[set].push_back(x.cell);
-    }
-    std::cout << "MURAL_CELLS := " << words(cells) << "\n"
-              << "MURAL_CORNERS := " << words(cat.corner_names()) << "\n"
-              << "MURAL_HOME := " << cat.corners.at(0).name << "\n"
-              << "MURAL_HOME_SCENARIOS := " << words(cat.corners.at(0).scenarios) << "\n"
-              << "MURAL_BUILDS := " << words(builds) << "\n"
-              << "MURAL_FLOP_BUILDS := " << words(flop_builds) << "\n"
-              << "MURAL_LIBSETS := " << words(sets) << "\n";
-    for (auto& set : sets) {
-      std::string v = set;
-      v[v.find(':')] = '_';
-      std::cout << "MURAL_LIBCELLS_" << v << " := " << words(set_cells[set]) << "\n";
-    }
-    return 0;
-  } else {
-    throw std::invalid_argument("mural list --what " + what + ": cells, corners, scenarios, builds, arcs or make");
-  }
-  for (auto& x : out) std::cout << x << "\n";
+  if (what == "arcs") print_arcs(cell::spec(need(o, "cell")));
+  else if (what == "make") print_make(cat, sample, sample == "ci");
+  else
+    for (auto& x : rows(cat, what, corner, sample == "ci")) std::cout << x << "\n";
   return 0;
 }
 

@@ -29,6 +29,7 @@
 #include "ageing/nbti.hh"
 #include "ageing/scenario.hh"
 #include "app/common.hh"
+#include "catalogue/catalogue.hh"
 #include "cell/library.hh"
 #include "liberty/liberty.hh"
 #include "verify/gates.hh"
@@ -599,14 +600,30 @@ TEST_F(SpecRun, PathDecksMatchSdcAndShippedHeader) {
   }
 }
 
-// The written Liberty headers (every scenario) equal the shipped TT header: nominal PVT,
-// thresholds, derate and units.
-TEST_F(SpecRun, WrittenLibertyHeadersMatchShippedTT) {
+// The written Liberty headers equal the shipped header of their own corner: every merged
+// library (corner, scenario) and every per-cell file of the run's builds (nominal PVT,
+// thresholds, derate and units). The corners are the catalogue's rows.
+TEST_F(SpecRun, WrittenLibertyHeadersMatchShippedCorner) {
+  std::map<std::string, std::vector<std::string>> files;  // corner -> written files
+  std::set<std::string> sets;
+  for (const auto& b : catalogue::get().builds(std::string(MURAL_SAMPLE_NAME) == "ci")) {
+    files[b.corner].push_back(run_ + "/char/" + b.cell + "_" + b.corner + "_" + b.scenario + ".lib");
+    if (sets.insert(b.corner + "_" + b.scenario).second)
+      files[b.corner].push_back(run_ + "/lib/mural_" + b.corner + "_" + b.scenario + ".lib");
+  }
+  EXPECT_GE(files.size(), 3u) << "the brief's three corners TT, FF, SS";
+  for (const auto& [corner, list] : files) {
   lib::Header tt;
   std::string tt_path;
-  if (!shipped_tt(tt, tt_path)) return;
-  for (const auto& sc : ageing::scenarios()) {
-    const std::string file = run_ + "/lib/mural_TT_" + sc.name + ".lib";
+  try {
+    tt_path = cell::shipped_liberty("SEQ", corner);
+    tt = lib::read_header(tt_path);
+  } catch (const std::exception& e) {
+    ADD_FAILURE() << "nokit: " << e.what();
+    continue;
+  }
+  for (const auto& file : list) {
+
     lib::Header w;
     try {
       w = lib::read_header(file);
@@ -633,6 +650,7 @@ TEST_F(SpecRun, WrittenLibertyHeadersMatchShippedTT) {
     EXPECT_EQ(w.current_unit, tt.current_unit) << vs << "current_unit";
     EXPECT_EQ(w.leakage_power_unit, tt.leakage_power_unit) << vs << "leakage_power_unit";
     EXPECT_EQ(w.pulling_resistance_unit, tt.pulling_resistance_unit) << vs << "pulling_resistance_unit";
+  }
   }
 }
 
