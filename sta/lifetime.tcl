@@ -2,7 +2,9 @@
 # Liberty libraries, with OpenSTA multi-corner analysis (one corner per age).
 #
 # Inputs, as Tcl globals set before this file is sourced, else environment:
-#   ::libdir         dir with mural_TT_<scenario>.lib     (env MURAL_LIBDIR)
+#   ::libdir         dir with mural_<corner>_<scenario>.lib (env MURAL_LIBDIR)
+#   ::corner, ::scenarios, ::age_s   the home corner, its scenarios and their ages in s: rows of
+#                    cells/catalogue.lib, written by `mural list --what sta` (the wrappers source it)
 #   ::outdir         output dir, created if needed        (env MURAL_OUTDIR)
 #   ::clock_slew_ps  clock transition at clk, ps          (env MURAL_CLOCK_SLEW_PS, default 20)
 #   ::wire_ff        lumped wire load on each internal net, fF (env MURAL_WIRE_FF, default 1.0)
@@ -41,12 +43,15 @@
 #     (lifetime.txt and the corner= lines of paths.txt name its start and end);
 #   - the transistor-level check (mural path, decks/pipeline_path.sp) times stage 1, so the
 #     pin= lines of paths.txt are the worst path ENDING AT r2/D ($::check_end), in corners
-#     fresh and wc_10y, each corner's own worst to that pin.
+#     the first (fresh) and the last (oldest) scenario, each corner's own worst to that pin.
 
 set sta_dir [file dirname [file normalize [info script]]]
 set netlist [file join $sta_dir .. tests cases pipeline.v]
-set scenarios {fresh wc_1mo wc_1y wc_10y}
-array set age_s {fresh 0 wc_1mo 2629800 wc_1y 31557600 wc_10y 315576000}
+foreach var {corner scenarios age_s} {
+  if {![info exists ::$var]} { puts "Error: lifetime.tcl: set ::$var (mural list --what sta)"; exit 1 }
+}
+set scenarios $::scenarios
+array set age_s [array get ::age_s]
 set guard 1.15
 # The endpoint of the path mural path simulates (stage 1, r1 -> r2).
 set check_end r2/D
@@ -68,7 +73,7 @@ file mkdir $::outdir
 # ---- libraries and design ----
 define_corners {*}$scenarios
 foreach c $scenarios {
-  set lib [file join $::libdir mural_TT_$c.lib]
+  set lib [file join $::libdir mural_${::corner}_$c.lib]
   if {![file readable $lib]} { die "missing Liberty $lib" }
   set n [llength [get_libs -quiet *]]
   read_liberty -corner $c $lib
@@ -214,10 +219,10 @@ proc setup_at {corner pin edge} {
   return [list [$pe data_arrival_time] [$pe margin] [$pe slack]]
 }
 
-# Stage 1, the path mural path simulates: worst path to $check_end, fresh and wc_10y, and
+# Stage 1, the path mural path simulates: worst path to $check_end, fresh and the oldest scenario, and
 # at that pin, per data edge, the arrival and the setup time (what the transistor-level
 # failing period is compared with: arrival + setup).
-foreach c {fresh wc_10y} {
+foreach c [list [lindex $scenarios 0] [lindex $scenarios end]] {
   set check_pins($c) [path_pins_to $c $check_end]
   foreach e {rise fall} { set check_setup($c,$e) [setup_at $c $check_end $e] }
   # The pin lines' end edge is the edge with the smaller slack, at the same arrival.
@@ -275,7 +280,7 @@ if {$has_hold} {
 }
 puts $f ""
 puts $f "worst path (fresh): $route(fresh)"
-foreach c {fresh wc_10y} {
+foreach c [list [lindex $scenarios 0] [lindex $scenarios end]] {
   lassign [lindex $check_pins($c) end] p a s e
   puts $f "transistor-level check path ($c): [lindex $check_pins($c) 0 0] -> $p, arrival $a ps ($e)"
   foreach e2 {rise fall} {

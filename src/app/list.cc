@@ -1,9 +1,10 @@
 // mural list: the catalogue's rows for make and the tests, so that no cell, corner or
 // scenario list is ever copied.
-//   mural list --what cells|corners|scenarios|builds|libsets|arcs|make [--corner C] [--sample all|ci] [--cell C]
+//   mural list --what cells|corners|scenarios|builds|libsets|arcs|make|sta [--corner C] [--sample all|ci] [--cell C]
 // `make` prints Makefile variables: MURAL_CELLS, MURAL_CORNERS, MURAL_SCENARIOS_<corner>,
 // MURAL_CELLS_<corner>, MURAL_FLOPS and MURAL_BUILDS (cell:corner:scenario words).
 #include <algorithm>
+#include <cmath>
 #include <iostream>
 #include <map>
 
@@ -77,6 +78,14 @@ void print_make(const catalogue::Catalogue& cat, const std::string& sample, bool
   }
 }
 
+// Tcl for sta/lifetime.tcl: the home corner, its scenarios and their ages in seconds.
+void print_sta(const catalogue::Catalogue& cat) {
+  const auto& home = cat.corners.at(0);
+  std::cout << "set ::corner " << home.name << "\nset ::scenarios {" << words(home.scenarios) << "}\narray set ::age_s {";
+  for (auto& s : home.scenarios) std::cout << (s == home.scenarios.front() ? "" : " ") << s << " " << std::llround(cat.scenario(s).age_s);
+  std::cout << "}\n";
+}
+
 }  // namespace
 
 int cmd_list(const Options& o) {
@@ -85,6 +94,7 @@ int cmd_list(const Options& o) {
   if (sample != "all" && sample != "ci") throw std::invalid_argument("--sample is all or ci, not " + sample);
   if (!corner.empty()) cat.corner(corner);  // throws naming the catalogue
   if (what == "arcs") print_arcs(cell::spec(need(o, "cell")));
+  else if (what == "sta") print_sta(cat);
   else if (what == "make") print_make(cat, sample, sample == "ci");
   else
     for (auto& x : rows(cat, what, corner, sample == "ci")) std::cout << x << "\n";

@@ -1,6 +1,6 @@
 #!/bin/sh
 # Usage: tests/signoff/sdf_spef.sh LIBDIR OUTDIR SPEF [SDC]
-# Issue 8, item 7: for each scenario library LIBDIR/mural_TT_<s>.lib, sta/sdf_spef.tcl
+# Issue 8, item 7: for each scenario library LIBDIR/mural_<home corner>_<s>.lib, sta/sdf_spef.tcl
 #   measure   reads the library and tests/cases/pipeline.v, the SDC (default
 #             LIBDIR/../sta/pipeline.sdc, as sta_lifetime.sh wrote it) without its set_load, the
 #             project's SPEF (mural spef), and reports the worst r1/CLK -> r2/D arrival and the
@@ -26,12 +26,17 @@ fail() { echo "FAIL: $*" >&2; fails=$((fails + 1)); }
 [ -s "$spef" ] || { echo "FAIL: SPEF $spef missing or empty" >&2; exit 1; }
 [ -s "$sdc" ] || { echo "FAIL: SDC $sdc missing or empty" >&2; exit 1; }
 
+# The home corner and its scenarios: rows of the catalogue (MURAL defaults to build/mural).
+mural=${MURAL:-$root/build/mural}
+corner=$("$mural" list --what corners | head -1) && scenarios=$("$mural" list --what scenarios --corner "$corner") ||
+  { echo "FAIL: mural list" >&2; exit 1; }
+
 # run_sta MODE SCENARIO: runs sta/sdf_spef.tcl, log in OUTDIR/sdf_spef_<mode>_<s>.log
 run_sta() {
   tcl=$out/run_$1_$2.tcl; log=$out/sdf_spef_$1_$2.log
   cat > "$tcl" <<TCL
 set ::mode $1
-set ::lib {$libdir/mural_TT_$2.lib}
+set ::lib {$libdir/mural_${corner}_$2.lib}
 set ::scenario $2
 set ::outdir {$out}
 set ::sdc {$sdc}
@@ -53,7 +58,7 @@ field() { echo "$2" | tr ' ' '\n' | sed -n "s/^$1=//p"; }
 near() { awk -v a="$1" -v b="$2" -v t=$TOL_PS 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(a != "" && b != "" && d <= t) }'; }
 
 printf '%-8s %12s %12s %12s   %12s %12s %12s  %s\n' scenario r2_load_ps r2_spef_ps r2_sdf_ps worst_load_ps worst_spef_ps worst_sdf_ps end
-for s in fresh wc_1mo wc_1y wc_10y; do
+for s in $scenarios; do
   run_sta measure $s || continue
   log=$out/sdf_spef_measure_$s.log
   grep -q '^spef_check ok' "$log" || fail "$s: $(grep '^spef_check' "$log" || echo 'no spef_check line')"

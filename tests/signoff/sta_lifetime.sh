@@ -1,6 +1,7 @@
 #!/bin/sh
 # Usage: tests/signoff/sta_lifetime.sh LIBDIR OUTDIR [CLOCK_SLEW_PS]
-# Runs sta/lifetime.tcl on LIBDIR/mural_TT_{fresh,wc_1mo,wc_1y,wc_10y}.lib, writes
+# Runs sta/lifetime.tcl on LIBDIR/mural_<home corner>_<scenario>.lib (rows of the catalogue, from
+# `$MURAL list --what sta`; MURAL defaults to build/mural), writes
 # OUTDIR/{pipeline.sdc,sta_<corner>.rpt,lifetime.txt,paths.txt,sta_lifetime.log}
 # and fails if sta fails, its log has a Warning/Error line, or the outputs are malformed
 # (corner, hold, pin and check_end lines of paths.txt, see sta/lifetime.tcl).
@@ -12,7 +13,13 @@ mkdir -p "$out" || exit 1
 log=$out/sta_lifetime.log
 fail() { echo "FAIL: $*" >&2; exit 1; }
 
+mural=${MURAL:-$root/build/mural}
+"$mural" list --what sta > "$out/rows.tcl" || fail "mural list --what sta"
+scenarios=$(sed -n 's/^set ::scenarios {\(.*\)}$/\1/p' "$out/rows.tcl")
+[ -n "$scenarios" ] || fail "no scenarios in $out/rows.tcl"
+last=$(echo $scenarios | awk '{print $NF}')
 cat > "$out/run_lifetime.tcl" <<TCL
+source {$out/rows.tcl}
 set ::libdir {$libdir}
 set ::outdir {$out}
 set ::clock_slew_ps $slew
@@ -26,7 +33,7 @@ if [ $rc -ne 0 ] || [ "$nwarn" -ne 0 ] || [ "$nerr" -ne 0 ]; then
   grep '^Warning\|^Error' "$log" >&2; fail "sta/lifetime.tcl"
 fi
 
-for f in pipeline.sdc lifetime.txt paths.txt sta_fresh.rpt sta_wc_1mo.rpt sta_wc_1y.rpt sta_wc_10y.rpt; do
+for f in pipeline.sdc lifetime.txt paths.txt $(for c in $scenarios; do echo sta_$c.rpt; done); do
   [ -s "$out/$f" ] || fail "$out/$f missing or empty"
 done
 grep -q '^lifetime: ' "$out/lifetime.txt" || fail "no lifetime line in lifetime.txt"
@@ -36,7 +43,7 @@ num='-\{0,1\}[0-9][0-9]*\.[0-9][0-9]*'
 # hold lines: checked (met or violated, slack = arrival - hold, its sign the status) exactly
 # when the library has setup (and hold) arcs, else hold=unchecked.
 if grep -q '^setup arcs in library: yes' "$out/lifetime.txt"; then arcs=yes; else arcs=no; fi
-for c in fresh wc_1mo wc_1y wc_10y; do
+for c in $scenarios; do
   n=$(grep -c "^corner=$c arrival_ps=$num startpoint=[^ ]*/[^ ]* endpoint=[^ ]*/[^ ]* slack_ps=$num setup_ps=$num path_ps=$num\$" "$out/paths.txt")
   [ "$n" -eq 1 ] || fail "paths.txt: expected 1 well-formed corner line for $c, found $n"
   grep "^corner=$c arrival_ps=" "$out/paths.txt" | sed 's/.* arrival_ps=\([^ ]*\) .* setup_ps=\([^ ]*\) path_ps=\([^ ]*\)$/\1 \2 \3/' |
@@ -56,7 +63,7 @@ for c in fresh wc_1mo wc_1y wc_10y; do
 done
 # pin lines: the worst path ending at r2/D (what mural path simulates), r1/CLK first,
 # r2/D last, arrivals never decreasing, every pin line of the corner well-formed.
-for c in fresh wc_10y; do
+for c in fresh $last; do
   n=$(grep -c "^corner=$c pin=[^ ]* arrival_ps=$num slew_ps=$num edge=\(rise\|fall\)\$" "$out/paths.txt")
   all=$(grep -c "^corner=$c pin=" "$out/paths.txt")
   [ "$n" -ge 2 ] || fail "paths.txt: fewer than 2 well-formed pin lines for $c"
