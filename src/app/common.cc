@@ -135,6 +135,11 @@ std::string home_corner() { return catalogue::get().corners.at(0).name; }
 
 cell::Corner tt_corner() { return cell::corner(home_corner()); }
 
+std::vector<std::string> path_scenarios() {
+  const auto& s = catalogue::get().corners.at(0).scenarios;
+  return {s.front(), s.back()};
+}
+
 kit::Edits ageing_edits(const kit::CellNetlist& net, double dvth) {
   kit::Edits e;
   // Issue 2: one shift for every pMOS (per-transistor stress probability comes later).

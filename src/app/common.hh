@@ -47,6 +47,9 @@ double dvth_for(const DeviceFacts& f, const cell::Corner& c, const ageing::Scena
 // STA, the path and period searches, the sensitivities and the planted faults run.
 std::string home_corner();
 cell::Corner tt_corner();  // cell::corner(home_corner())
+// The scenarios the pipeline path and period are simulated at: the home corner's first (fresh)
+// and last (the oldest) scenario rows.
+std::vector<std::string> path_scenarios();
 kit::Edits ageing_edits(const kit::CellNetlist& net, double dvth);
 
 // One cell as the chain characterises it: its spec, the shipped library of its family (for

@@ -277,7 +277,7 @@ int cmd_path(const Options& o) {
   const DeviceFacts f = device_facts(env, c, nullptr);
   std::ostringstream tsv;
   tsv << "scenario\tedge\tsta_ps\tspice_ps\terr_pct\n";
-  for (const std::string scen_name : {"fresh", "wc_10y"}) {
+  for (const std::string& scen_name : path_scenarios()) {
     const PipelineCircuit pc = pipeline_circuit(env, in, c, f, scen_name);
     const StaPath& sp = pc.sp;
 

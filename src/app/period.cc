@@ -267,7 +267,7 @@ int cmd_period(const Options& o) {
   tsv << "scenario\td_edge\tedge\tsta_worst\tsta_arrival_ps\tsta_setup_ps\tsta_ps\tspice_arrival_ps\td0_ps\tperiod_ps"
          "\tfail_ps\terr_pct\tsims\tbracket_sims\trefine_sims\truns\tcpu_s\tcpu_one_s\n";
   std::ostringstream say;
-  for (const std::string scen_name : {"fresh", "wc_10y"}) {
+  for (const std::string& scen_name : path_scenarios()) {
     const PipelineCircuit pc = pipeline_circuit(env, in, c, f, scen_name);
     const auto sta = read_sta_checks(in.paths, pc.scenario);
     const std::string work = env.run + "/path/" + pc.scenario;
@@ -305,7 +305,7 @@ void verify_period(const std::string& run, const JudgeFn& judge) {
   std::map<std::string, std::vector<std::vector<std::string>>> rows;
   if (fs::exists(file))
     for (auto& r : read_tsv(file)) rows[r.at(0)].push_back(r);
-  for (const std::string s : {"fresh", "wc_10y"}) {
+  for (const std::string& s : path_scenarios()) {
     const auto& rs = rows[s];
     const std::vector<std::string>* sta_row = nullptr;
     const std::vector<std::string>* worst = nullptr;

@@ -188,7 +188,7 @@ void verify_paths(const std::string& run, const JudgeFn& judge) {
             "pipeline r1/CLK->r2/D " + r[0] + " (" + r[1] + "): OpenSTA " + r[2] + " ps, ngspice " + r[3] + " ps, " +
                 fmt((sta - spice) / spice * 100) + " %");
     }
-  for (const std::string s : {"fresh", "wc_10y"})
+  for (const std::string& s : path_scenarios())
     if (!seen.count(s)) judge("c-path", false, "no path comparison for " + s + " in " + run + "/path/path.tsv");
 }
 
