@@ -175,6 +175,7 @@ int dispatch(const std::string& cmd, const Options& opt) {
   if (cmd == "ionoff") return cmd_ionoff(opt);
   if (cmd == "constraint") return cmd_constraint(opt);
   if (cmd == "sens") return cmd_sens(opt);
+  if (cmd == "logic") return cmd_logic(opt);  // src/app/logic.cc
   throw std::invalid_argument("unknown command " + cmd);
 }
 

@@ -108,6 +108,8 @@ int cmd_constraint(const Options& o);  // src/app/constraint.cc
 // ageing points; verify_sens judges DIR/sens/<flop>_TT.tsv (figure sens) and returns the
 // report's histogram text.
 int cmd_sens(const Options& o);
+// src/app/logic.cc: the cell's logic from its netlist by simulation, DIR/logic/<cell>_<corner>.{tsv,md,sp}.
+int cmd_logic(const Options& o);
 std::string sens_path(const std::string& run, const std::string& cell);
 std::string verify_sens(const std::string& run, int required, const JudgeFn& judge);
 // mural char's constraint tables (src/app/char_constraints.cc): setup_rising, hold_rising and
