@@ -113,9 +113,18 @@ $(RUN)/device/dvth.tsv: $(INPUTS)
 $(RUN)/kit/.done: $(INPUTS)
 	$(MURAL) kit --run $(RUN) --kit $(KIT) && touch $@
 
+# Each cell's logic from its transistor netlist by simulation, at each corner it is built at
+# (mural logic, src/logic): against the catalogue's function / ff, and the shipped library's.
+define LOGIC_RULE
+$(RUN)/logic/$(subst :,_,$(1)).tsv: $(INPUTS)
+	$(MURAL) logic --run $(RUN) --kit $(KIT) --cell $(word 1,$(subst :, ,$(1))) --corner $(word 2,$(subst :, ,$(1)))
+endef
+$(foreach p,$(MURAL_CELLCORNERS),$(eval $(call LOGIC_RULE,$(p))))
+LOGIC := $(foreach p,$(MURAL_CELLCORNERS),$(RUN)/logic/$(subst :,_,$(p)).tsv)
+
 # One Liberty file per cell, corner and scenario (each build row).
 define CHAR_RULE
-$(RUN)/char/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).lib: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(INPUTS)
+$(RUN)/char/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).lib: $(RUN)/logic/$(call b_cell,$(1))_$(call b_corner,$(1)).tsv $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(INPUTS)
 	$(MURAL) char --run $(RUN) --kit $(KIT) --cell $(call b_cell,$(1)) --corner $(call b_corner,$(1)) --scenario $(call b_scen,$(1))
 endef
 $(foreach b,$(MURAL_BUILDS),$(eval $(call CHAR_RULE,$(b))))
@@ -190,7 +199,7 @@ $(SENS): $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(RUN)/check/.points-$(CHECK_PO
 $(RUN)/figures/sens_hist.png: $(SENS) scripts/figures.py
 	/usr/bin/python3 scripts/figures.py --sens $(RUN) $(RUN)/figures
 
-$(RUN)/report.md: $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
+$(RUN)/report.md: $(LOGIC) $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
 	$(MURAL) verify --run $(RUN) --unmet UNMET.md --points $(CHECK_POINTS) --sample $(SAMPLE) --report $@ \
 	  --m1-devices $(M1_FIT_DEVICES) --m1-corners $(subst $() ,$(comma),$(M1_FIT_CORNERS)) --m1-points $(M1_POINTS) || true
 	@echo "report: $@"

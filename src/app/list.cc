@@ -1,6 +1,6 @@
 // mural list: the catalogue's rows for make and the tests, so that no cell, corner or
 // scenario list is ever copied.
-//   mural list --what cells|corners|scenarios|builds|libsets|arcs|make|sta [--corner C] [--sample all|ci] [--cell C]
+//   mural list --what cells|corners|scenarios|builds|libsets|cellcorners|arcs|make|sta [--corner C] [--sample all|ci] [--cell C]
 // `make` prints Makefile variables: MURAL_CELLS, MURAL_CORNERS, MURAL_SCENARIOS_<corner>,
 // MURAL_CELLS_<corner>, MURAL_FLOPS and MURAL_BUILDS (cell:corner:scenario words).
 #include <algorithm>
@@ -31,14 +31,16 @@ std::vector<std::string> rows(const catalogue::Catalogue& cat, const std::string
     if (std::find(out.begin(), out.end(), w) == out.end()) out.push_back(w);
   };
   if (what == "corners") return cat.corner_names();
-  if (what != "cells" && what != "scenarios" && what != "builds" && what != "libsets")
-    throw std::invalid_argument("mural list --what " + what + ": cells, corners, scenarios, builds, libsets, arcs or make");
+  if (what != "cells" && what != "scenarios" && what != "builds" && what != "libsets" && what != "cellcorners")
+    throw std::invalid_argument("mural list --what " + what +
+                                ": cells, corners, scenarios, builds, libsets, cellcorners, arcs, make or sta");
   for (auto& b : cat.builds(ci)) {
     if (!corner.empty() && b.corner != corner) continue;
     if (what == "cells") add(b.cell);
     if (what == "scenarios") add(b.scenario);
     if (what == "builds") add(b.cell + ":" + b.corner + ":" + b.scenario);
     if (what == "libsets") add(b.corner + ":" + b.scenario);
+    if (what == "cellcorners") add(b.cell + ":" + b.corner);
   }
   return out;
 }
@@ -68,7 +70,8 @@ void print_make(const catalogue::Catalogue& cat, const std::string& sample, bool
             << "MURAL_HOME_SCENARIOS := " << words(cat.corners.at(0).scenarios) << "\n"
             << "MURAL_BUILDS := " << words(rows(cat, "builds", "", ci)) << "\n"
             << "MURAL_FLOP_BUILDS := " << words(flop_builds) << "\n"
-            << "MURAL_LIBSETS := " << words(rows(cat, "libsets", "", ci)) << "\n";
+            << "MURAL_LIBSETS := " << words(rows(cat, "libsets", "", ci)) << "\n"
+            << "MURAL_CELLCORNERS := " << words(rows(cat, "cellcorners", "", ci)) << "\n";
   for (auto& set : rows(cat, "libsets", "", ci)) {
     const std::string k = set.substr(0, set.find(':')), s = set.substr(set.find(':') + 1);
     std::vector<std::string> cells;

@@ -213,6 +213,28 @@ void verify_faults(const std::string& run, const std::vector<std::string>& cells
   }
 }
 
+// logic: each (cell, corner) of the builds confirmed by simulation (mural logic): every judged
+// window agrees with the catalogue, and the catalogue's logic equals the shipped library's.
+void verify_logic(const std::string& run, const std::vector<catalogue::Build>& builds, const JudgeFn& judge) {
+  std::set<std::string> seen;
+  for (const auto& b : builds) {
+    if (!seen.insert(b.cell + "_" + b.corner).second) continue;
+    const std::string base = run + "/logic/" + b.cell + "_" + b.corner, where = b.cell + " " + b.corner;
+    try {
+      int rows = 0, bad = 0;
+      for (auto& r : read_tsv(base + ".tsv")) ++rows, bad += r.back() != "ok";
+      const std::string md = read_file(base + ".md");
+      const bool shipped = md.find("## Against the shipped library") != std::string::npos &&
+                           md.find("| DIFFER:") == std::string::npos;
+      judge("logic", rows > 0 && bad == 0 && shipped,
+            where + ": " + std::to_string(rows - bad) + " of " + std::to_string(rows) +
+                " simulated windows agree with the catalogue; shipped logic " + (shipped ? "equal" : "NOT equal"));
+    } catch (const std::exception& e) {
+      judge("logic", false, where + ": " + e.what());
+    }
+  }
+}
+
 M1Expect m1_expect(const Options& o) {
   M1Expect m1;
   m1.devices = device::parse_devices(get(o, "m1-devices", "all"));
@@ -264,6 +286,7 @@ int cmd_verify(const Options& o) {
   const JudgeFn judge = book.fn();
   book.rep << "| figure | what | status |\n|---|---|---|\n";
   std::vector<verify::Value> all_values;
+  verify_logic(run, builds, judge);                                                // logic
   for (const auto& b : builds) verify_build(run, b, required, judge, all_values);  // c-arc, sense, pin
   verify_constraint(run, required, judge);                                         // c-constraint
   std::ostringstream pin_ratio;
