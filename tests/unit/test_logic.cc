@@ -1,7 +1,7 @@
 // mural logic (src/logic/logic_sim.hh) without ngspice: the stimulus plan, the judging of
 // waveforms (ideal ones built from the plan, and planted wrong ones), the pin check against a
 // netlist, and the Boolean comparison with a shipped library. The simulations themselves run
-// in the ctest entries logic_catalogue_TT and logic_planted_catalogue (CMakeLists.txt).
+// in the ctest entries logic_catalogue_every_corner and logic_planted_catalogue (CMakeLists.txt).
 #include <gtest/gtest.h>
 
 #include <algorithm>
