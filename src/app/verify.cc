@@ -276,6 +276,31 @@ struct Book {
 
 }  // namespace
 
+// mural verify-build --run DIR --cell C --corner K --scenario S --points N: the figures of one
+// build alone (logic, c-arc, sense, pin; fresh: d; a flop: tables and c-constraint), for a cell
+// a user adds to a copy of the catalogue (README: adding a cell); exit 1 on any miss.
+int cmd_verify_build(const Options& o) {
+  const catalogue::Build b{need(o, "cell"), need(o, "corner"), need(o, "scenario")};
+  const auto& cat = catalogue::get();
+  bool row = false;
+  for (auto& x : cat.builds()) row = row || (x.cell == b.cell && x.corner == b.corner && x.scenario == b.scenario);
+  if (!row) throw std::invalid_argument(b.cell + " " + b.corner + " " + b.scenario + " is not a build of " + cat.path);
+  const std::string run = need(o, "run");
+  const int required = static_cast<int>(whole_number("points", need(o, "points"), 1, 100000));
+  Book book{{}, {}};
+  const JudgeFn judge = book.fn();
+  std::vector<verify::Value> values;
+  std::ostringstream pins;
+  verify_logic(run, {b}, judge);
+  verify_build(run, b, required, judge, values);
+  if (b.scenario == "fresh") verify_shipped(run, b, judge, pins);
+  verify_constraints(run, {b}, judge);
+  verify_constraint_builds(run, required, {b}, judge);
+  std::cout << book.rep.str() << histogram(values) << pins.str() << "verify-build: " << book.met << " met, "
+            << book.misses << " miss(es)\n";
+  return book.misses || !book.met ? 1 : 0;
+}
+
 int cmd_verify(const Options& o) {
   const std::string run = need(o, "run");
   const int required = std::stoi(need(o, "points"));
@@ -288,7 +313,7 @@ int cmd_verify(const Options& o) {
   std::vector<verify::Value> all_values;
   verify_logic(run, builds, judge);                                                // logic
   for (const auto& b : builds) verify_build(run, b, required, judge, all_values);  // c-arc, sense, pin
-  verify_constraint(run, required, judge);                                         // c-constraint
+  verify_constraint_builds(run, required, builds, judge);                          // c-constraint
   std::ostringstream pin_ratio;
   pin_ratio << "\nPin capacitance, fresh, Mural / shipped NLDM:\n\n| cell corner | pin | rise | fall |\n|---|---|---|---|\n";
   for (const auto& b : builds)

@@ -680,28 +680,30 @@ std::string comment_dvth(const liberty::Group& lib) {
 
 }  // namespace
 
-void verify_constraint(const std::string& run, int required,
-                       const std::function<void(const std::string&, bool, const std::string&)>& judge) {
-  for (const auto& name : cell::cell_names()) {
+void verify_constraint_builds(const std::string& run, int required, const std::vector<catalogue::Build>& builds,
+                              const std::function<void(const std::string&, bool, const std::string&)>& judge) {
+  for (const auto& b : builds) {
+    const std::string& name = b.cell;
     const auto& spec = cell::spec(name);
     if (!spec.ff) continue;
     const auto tables = check::constraint_tables(spec.arcs.at(0));
     int mpw_points = 0;
     try {
-      mpw_points = shipped_mpw_points(prepare(name), spec.arcs.at(0).related);
+      mpw_points = shipped_mpw_points(prepare(name, b.corner), spec.arcs.at(0).related);
     } catch (const std::exception& e) {
-      for (auto& tb : tables) judge("c-constraint", false, name + " " + tb.name() + ": " + e.what());
+      for (auto& tb : tables) judge("c-constraint", false, name + " " + b.corner + " " + tb.name() + ": " + e.what());
       continue;
     }
-    for (const auto& scen : ageing::scenarios()) {
-      const std::string cp = check::constraint_path(run, name, home_corner(), scen.name);
-      const std::string lp = lib_path(run, name, scen.name);
+    {
+      const ageing::Scenario scen{b.scenario, "", 0};
+      const std::string cp = check::constraint_path(run, name, b.corner, scen.name);
+      const std::string lp = lib_path(run, name, b.corner, scen.name);
       check::ConstraintResult res;
       std::map<std::string, liberty::Table> lib_tables;
       try {
         if (!std::filesystem::exists(cp)) throw std::runtime_error("no constraint check " + cp);
         res = check::read_constraint(cp);
-        if (res.header.at("cell") != name || res.header.at("scenario") != scen.name || res.header.at("corner") != home_corner())
+        if (res.header.at("cell") != name || res.header.at("scenario") != scen.name || res.header.at("corner") != b.corner)
           throw std::runtime_error(cp + " is not the constraint check of " + name + " " + scen.name);
         if (!std::filesystem::exists(lp)) throw std::runtime_error("no Liberty " + lp);
         const auto lib = liberty::parse_file(lp);
@@ -716,11 +718,11 @@ void verify_constraint(const std::string& run, int required,
             // a table the Liberty lacks is a miss of that table below
           }
       } catch (const std::exception& e) {
-        for (auto& tb : tables) judge("c-constraint", false, name + " " + tb.name() + " " + scen.name + ": " + e.what());
+        for (auto& tb : tables) judge("c-constraint", false, name + " " + b.corner + " " + tb.name() + " " + scen.name + ": " + e.what());
         continue;
       }
       for (auto& tb : tables) {
-        const std::string key = name + " " + tb.name() + " " + scen.name;
+        const std::string key = name + " " + b.corner + " " + tb.name() + " " + scen.name;
         const auto lt = lib_tables.find(tb.name());
         if (lt == lib_tables.end()) {
           judge("c-constraint", false, key + ": no such table in " + lp);

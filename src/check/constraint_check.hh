@@ -13,6 +13,7 @@
 // characterisation's stimulus or measurement code (src/cell, src/measure, decks/ff_*.sp,
 // *.ctl).
 #pragma once
+#include "catalogue/catalogue.hh"
 #include <cmath>
 #include <functional>
 #include <map>
@@ -145,6 +146,7 @@ namespace mural::app {
 //   [--plant NAME]: the Liberty with that plant's edit, written under <run>/faults/<plant>/
 int cmd_check_constraint(const Options& o);
 // Figure c-constraint of mural verify: every (cell, pin, timing_type, table, scenario).
-void verify_constraint(const std::string& run, int required,
-                       const std::function<void(const std::string&, bool, const std::string&)>& judge);
+// for the flop builds among `builds` (every corner and scenario).
+void verify_constraint_builds(const std::string& run, int required, const std::vector<catalogue::Build>& builds,
+                              const std::function<void(const std::string&, bool, const std::string&)>& judge);
 }  // namespace mural::app

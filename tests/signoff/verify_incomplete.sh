@@ -45,10 +45,10 @@ awk -F'\t' '$1!="arc" {print; next} {k=$3" "$5; if (++n[k] > 1) print}' "$f" > "
 expect "short point count" "INVx1_ASAP7_75t_R TT wc_1mo A->Y cell_rise: $((points - 1)) points ($points required)"
 # The constraint check (c-constraint): a missing scenario, and one point short on one table.
 copy; rm "$tmp/run/check/${cell}_TT_wc_1y.constraint.tsv"
-expect "missing constraint check" "${cell} D setup_rising rise_constraint wc_1y: no constraint check"
+expect "missing constraint check" "${cell} TT D setup_rising rise_constraint wc_1y: no constraint check"
 copy; f="$tmp/run/check/${cell}_TT_fresh.constraint.tsv"
 awk -F'\t' '!($2 == "setup_rising" && $3 == "rise_constraint") || ++n > 2' "$f" > "$f.new" && mv "$f.new" "$f"
-expect "short constraint point count" "${cell} D setup_rising rise_constraint fresh: $((points - 1)) points ($points required)"
+expect "short constraint point count" "${cell} TT D setup_rising rise_constraint fresh: $((points - 1)) points ($points required)"
 # A constraint table missing from one aged Liberty: its min_pulse_width group becomes another kind.
 copy; f="$tmp/run/char/${cell}_TT_wc_1y.lib"
 sed 's/timing_type : min_pulse_width;/timing_type : minimum_period;/' "$f" > "$f.new" && mv "$f.new" "$f"

@@ -15,16 +15,16 @@ does not produce yet, so the list shows what remains. These ids are not figure i
 
 | part | brief | built today | planned in |
 |---|---|---|---|
-| brief-cell DFFHQNx3_ASAP7_75t_R | Milestone 2: eight sequential cells | not characterised | issue 13 |
-| brief-cell DFFLQNx2_ASAP7_75t_R | Milestone 2 (falling-edge flop) | not characterised | issue 13 |
-| brief-cell DHLx1_ASAP7_75t_R | Milestone 2 (latch; Liberty `latch` group) | not characterised, no latch group written | issue 15 |
-| brief-cell DLLx1_ASAP7_75t_R | Milestone 2 (latch) | not characterised | issue 15 |
-| brief-cell SDFHx2_ASAP7_75t_R | Milestone 2 (scan flop) | not characterised | issue 15 |
-| brief-cell ICGx2_ASAP7_75t_R | Milestone 2, 3 (`clock_gating_integrated_cell`) | not characterised, no clock-gating group written | issue 16 |
-| brief-cell DFFASRHQNx1_ASAP7_75t_R | Milestone 2 ("ASYNC_DFFHx1", not a kit name) | not characterised, no clear/preset, recovery/removal | issue 16 |
+| brief-cell DHLx1_ASAP7_75t_R | Milestone 2 (latch; Liberty `latch` group) | not in the catalogue: latch arcs (D->Q while transparent) not built | issue 15 |
+| brief-cell DLLx1_ASAP7_75t_R | Milestone 2 (latch) | not in the catalogue | issue 15 |
+| brief-cell SDFHx2_ASAP7_75t_R | Milestone 2 (scan flop) | not in the catalogue (the arc derivation already sensitises SE/SI from the logic; not run) | issue 15 |
+| brief-cell ICGx2_ASAP7_75t_R | Milestone 2, 3 (`clock_gating_integrated_cell`) | not in the catalogue; the catalogue reader refuses a statetable | issue 16 |
+| brief-cell DFFASRHQNx1_ASAP7_75t_R | Milestone 2 ("ASYNC_DFFHx1", not a kit name) | not in the catalogue; arc derivation refuses clear/preset | issue 16 |
+| brief-arc latch, clear/preset, recovery/removal, clock gating | Milestone 2: every arc the eight cells carry | arc kinds not registered (combinational, clock edge, setup/hold and min_pulse_width are) | issues 15, 16 |
 | brief-stress per-pMOS | Milestone 2: each pMOS shifted by its own stress probability | one dVth on every pMOS gate of a cell | issue 14 |
-| brief-scenario Nom, BC | Milestone 2: Nom (75 C, 0.5) and BC (50 C, 0.25) at 1 month, 1 year, 10 years | WC only in the Liberty set; Nom 1 y and BC 10 y as unseen prediction points | issue 14 |
-| brief-corner FF, SS | Milestone 3: NLDM at three corners | TT only for cells (Milestone 1 devices at all three) | issue 13 |
+| brief-scenario Nom, BC | Milestone 2: Nom (75 C, 0.5) and BC (50 C, 0.25) at 1 month, 1 year, 10 years | WC rows only in the Liberty set; Nom 1 y and BC 10 y as unseen prediction rows | issue 14 |
+| brief-corner FF, SS aged | Milestone 3: aged NLDM at three corners, lifetime from OpenSTA | FF and SS rows hold the fresh scenario only; STA lifetime at the home corner (TT) only | issue 14 |
+| brief-corner FF, SS cells | Milestone 3: every cell at three corners | FF/SS built for INVx1, NAND2xp33, DFFHQNx1, DFFHQNx3, DFFLQNx2 (make); not for BUFx2, NOR2xp33; CI's sample runs FF/SS on INVx1 and NAND2xp33 only | issue 14 |
 | brief-device L=20nm | Milestone 1 device = the cells' L (20 nm) | sweeps and the threshold for eq. (1) at the cards' default 21 nm | issue 14 |
 | brief-next sleep-switch | Next term: header sleep switch, static power, SwE, virtual-rail charge delay | not started | not filed |
 | brief-next PBTI | Next term: PBTI on nMOS | not started | not filed |
