@@ -32,6 +32,8 @@ b_scen = $(word 3,$(subst :, ,$(1)))
 # Off-grid points per arc of the independent reference (each gives every table one value):
 # 20 in make, 8 under CI (the brief's fixed sample). mural verify requires this many.
 CHECK_POINTS ?= $(if $(CI),8,20)
+# The hold-out cell added by a row of a throwaway catalogue (ctest holdout_cell_added_by_its_row).
+HOLDOUT ?= $(if $(CI),AND2x2_ASAP7_75t_R,DFFHQNx2_ASAP7_75t_R)
 # Faults the chain itself characterises (plant:cell, scenario from the plant table of
 # src/app/common.cc); the Liberty plants are made by mural faults from what char wrote.
 CHAR_PLANTS := l2-output:DFFHQNx1_ASAP7_75t_R ramp-0-100:INVx1_ASAP7_75t_R transition-x1.12:INVx1_ASAP7_75t_R
@@ -64,7 +66,7 @@ setup:
 	@scripts/setup.sh
 
 build: setup
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -DMURAL_RUN=$(RUN) -DMURAL_CHECK_POINTS=$(CHECK_POINTS) -DMURAL_SAMPLE=$(SAMPLE) \
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -DMURAL_RUN=$(RUN) -DMURAL_CHECK_POINTS=$(CHECK_POINTS) -DMURAL_SAMPLE=$(SAMPLE) -DMURAL_HOLDOUT=$(HOLDOUT) \
 	  -DMURAL_M1_DEVICES=$(M1_FIT_DEVICES) -DMURAL_M1_CORNERS="$(subst $() ,$(comma),$(M1_FIT_CORNERS))" -DMURAL_M1_POINTS=$(M1_POINTS) >/dev/null
 	cmake --build $(BUILD) -j$(JOBS)
 
