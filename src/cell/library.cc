@@ -212,7 +212,8 @@ std::string shipped_liberty(const std::string& family, const std::string& corner
       const std::string f = e.path().filename().string();
       if (f.rfind(prefix, 0) == 0) return e.path().string();
     }
-  throw kit::NoKit("nokit: no shipped Liberty " + prefix + "* in " + dir);
+  throw kit::NoKit("nokit: no shipped Liberty " + prefix + "* in " + dir + " for corner " + corner + " (row of " +
+                    catalogue::get().path + ")");
 }
 
 Corner corner(const std::string& name) {
