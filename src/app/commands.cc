@@ -170,6 +170,7 @@ int dispatch(const std::string& cmd, const Options& opt) {
   if (cmd == "faults") return cmd_faults(opt);
   if (cmd == "verify") return cmd_verify(opt);
   if (cmd == "verify-build") return cmd_verify_build(opt);
+  if (cmd == "regress") return cmd_regress(opt);
   if (cmd == "accuracy") return cmd_accuracy(opt);
   if (cmd == "bench") return cmd_bench(opt);
   if (cmd == "check") return cmd_check(opt);

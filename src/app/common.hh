@@ -97,6 +97,7 @@ int cmd_spef(const Options& o);
 int cmd_faults(const Options& o);
 int cmd_verify(const Options& o);
 int cmd_verify_build(const Options& o);  // src/app/verify.cc
+int cmd_regress(const Options& o);       // src/app/regress.cc
 int cmd_accuracy(const Options& o);
 int cmd_bench(const Options& o);
 int cmd_fit(const Options& o);
