@@ -163,8 +163,80 @@ DFFHQNx1 (CLK D QN), DFFHQNx3 (CLK D QN), DFFLQNx2 (CLK D QN), DHLx1 (CLK D Q), 
 **ASYNC_DFFHx1 is not a kit name**: the kit has no such subcircuit, and
 **DFFASRHQNx1_ASAP7_75t_R** (CLK D RESETN SETN QN) is its only flop with asynchronous set and
 reset, so it stands for ASYNC_DFFHx1. Its pins are SETN/RESETN in the `.sp` and the shipped
-Liberty and SETn/RESETn in the `.cdl`; with both low, QN = 0. Today DFFHQNx1 is characterised;
-the other seven are rows of `UNMET.md` (issues 13, 15, 16).
+Liberty and SETn/RESETn in the `.cdl`; with both low, QN = 0. Today DFFHQNx1, DFFHQNx3 and
+DFFLQNx2 are characterised (rows of `cells/catalogue.lib`); the other five are rows of
+`UNMET.md` (issues 15, 16).
+
+## Cells, corners and scenarios as rows (issue 13)
+
+**The catalogue is data**: `cells/catalogue.lib`, in Liberty syntax and read by Mural's own
+Liberty parser. A cell's logic is written in Liberty's own words (`function`, `ff`; `latch` and
+`statetable` come with issues 15 and 16), which a plain table would have to quote anyway, and
+its pin roles are Liberty's own attributes: `clock : true`, `nextstate_type : data | scan_in |
+scan_enable | preset | clear`, `clock_gate_enable_pin`, `clock_gate_test_pin`. Only
+`mural_*` attributes are Mural's own: `mural_family` (the shipped NLDM family holding the
+cell), `mural_corners` (where it is built), `mural_ci` (its CI sample). The same file holds
+the **corner rows** (`mural_corner`: the kit's model card and the token of the shipped NLDM
+file names; VDD, temperature and thresholds are read from that corner's shipped header, never
+typed) and the **scenario rows** (`mural_scenario`: condition and age; `mural_use : unseen`
+for the prediction points of `mural sens`). The first corner row is the home corner (TT):
+ageing scenarios, pipeline STA, path and period checks, sensitivities and plants run there.
+
+**Arcs are derived, not listed** (`src/cell/library.cc`, `mural list --what arcs --cell C`):
+a combinational cell gets an arc from every input to every output its function depends on,
+its timing_sense from the function's unateness, and every other input tied at the first
+level (in binary order) under which the output follows the input (1 on a NAND, 0 on a NOR).
+A flop (`ff`) gets the clock edge to its output (`rising_edge` when `clocked_on` is the clock,
+`falling_edge` when it is its inverse), one setup/hold arc per data-like pin (`data`,
+`scan_in`, `scan_enable`) with the others tied where `next_state` follows that pin and no
+clear/preset is active, and the clock's `min_pulse_width`. An arc that no input vector
+sensitises is an error naming the catalogue row.
+
+**Everything loops over the rows**: `mural list --what make` writes the make variables
+(`build/rows-<sample>.mk`: one Liberty file per build `cell:corner:scenario`, one merged library
+per `corner:scenario`), the ctest sign-offs call `mural list`, OpenSTA's lifetime script gets
+the home corner, its scenarios and ages from `mural list --what sta`, and `mural verify`
+expects exactly the builds of the rows. No cell, corner or scenario is named in the Makefile,
+CMake or `src/` outside the catalogue (tests name the brief's values to check them).
+
+**Each cell's logic is confirmed from its netlist** before it is characterised
+(`mural logic`, `src/logic`, own decks `decks/logic_*.sp`): every input vector of a
+combinational cell as a staircase in one transient; a flop's clocked sequence captures every
+data vector from both stored states and checks the output holds on the inactive edge and
+while data moves. A mismatch is an error naming cell, corner and input vector; the report
+(`run/logic/<cell>_<corner>.md`) also compares the catalogue's logic with the shipped
+library's function strings as Boolean functions (read for comparison only). Figure `logic`.
+
+### Adding a cell
+
+A kit cell the catalogue does not hold is one `cell` group, no code change. For DFFHQNx2:
+
+    cell (DFFHQNx2_ASAP7_75t_R) {
+      mural_family : SEQ;
+      mural_corners : "TT";
+      ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }
+      pin (CLK) { direction : input; clock : true; }
+      pin (D) { direction : input; nextstate_type : data; }
+      pin (QN) { direction : output; function : "IQN"; }
+    }
+
+Add it to `cells/catalogue.lib` (or to a copy named by `MURAL_CATALOGUE`), then `make` builds
+it like the others; or by hand: `mural logic`, `mural char`, `mural check`,
+`mural check-constraint` and `mural verify-build --cell C --corner TT --scenario fresh
+--points N`, which judges that build's figures alone. The ctest
+`holdout_cell_added_by_its_row` (`tests/signoff/holdout_cell.sh`) does exactly this on a
+throwaway copy with `tests/cases/holdout/<cell>.lib`: DFFHQNx2 in `make`, AND2x2 under CI
+(seconds instead of minutes). A row naming a pin the netlist lacks, a function the simulation
+contradicts, a corner whose shipped library the kit lacks, or an arc no vector sensitises is
+an error naming the row; nothing already written is touched.
+
+### The CI sample
+
+CI runs on 2 cores within 60 minutes, so it characterises a fixed sample, rows of the
+catalogue (`mural_ci`): every home-corner build of the five cells the pipeline and its STA
+lifetime use, DFFHQNx3 and DFFLQNx2 fresh at TT, and the FF and SS corners on INVx1 and
+NAND2xp33. `make` builds every row (FF and SS also for the three flops). `make` passes
+`SAMPLE=ci` under `CI`; `mural verify --sample` expects exactly that sample.
 
 ## The chain (issues 2 and 6)
 
