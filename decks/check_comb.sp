@@ -19,6 +19,8 @@
 * within 0.01 % on delay and transition and 0.06 % on pin charge (flop, 5 ps slew).
 * Window: [ramp start, ramp start + ramp + t_settle]. Whether the output and the pin current have
 * settled by its end is measured (e_o_end, e_i_end, e_i_max, e_i_min) and judged by mural check.
+* t_settle is the arc's measured window (src/check/check.hh, measure_windows): a probe is this
+* deck with a long window and the probe's .meas lines below the others.
 .param vdd={{vdd}} slew={{slew}} load={{load}} derate={{derate}} rising={{rising}}
 .param in_rise={{in_rise}} in_fall={{in_fall}} out_rise={{out_rise}} out_fall={{out_fall}}
 .param lo_rise={{lo_rise}} hi_rise={{hi_rise}} lo_fall={{lo_fall}} hi_fall={{hi_fall}}
@@ -63,4 +65,5 @@ CLOAD {{output}} 0 {load}
 .meas tran e_i_end FIND i(VIN) AT={t_end}
 .meas tran e_i_max MAX i(VIN) FROM={t_0} TO={t_end}
 .meas tran e_i_min MIN i(VIN) FROM={t_0} TO={t_end}
+{{probe}}
 .end

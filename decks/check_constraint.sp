@@ -1,12 +1,16 @@
 * check_constraint: independent check of {{cell}} {{timing_type}} {{table}} ({{data}} against {{related}} -> {{output}}), corner {{corner}}, scenario {{scenario}}
 * One point (data slew {{slew_d}} s, clock slew {{slew_c}} s, load {{load}} F) and {{episodes}} captures
 * ("episodes"), one clocked sequence from t=0 with every node at 0 V (.tran ... uic; no .ic, no
-* .nodeset, no operating point). VDD ramps up over t_pwr with {{related}} low and {{data}} at r,
-* the level to be stored; then each episode (decks/check_constraint_episode.sp) in turn:
-*   restore   a set-up clock pulse (t_edge ramps, t_high wide) stores r: setup stores the data's
-*             first level d0, hold its last level d1 (so the measured clock must keep d0)
-*   d0        hold only: {{data}} moves r -> d0 with the clock low (t_edge ramp)
-*   measured  {{data}} d0 -> d1 and the {{related}} rising edge over the point's ramps, the
+* .nodeset, no operating point). The clock's active edge is {{active}} (act={{act}}): it idles
+* at ck_idle (0 V for a rising-edge flop, VDD for a falling-edge one) and goes by cpk to the
+* other rail on its active edge. VDD ramps up over t_pwr with {{related}} ramping to ck_idle,
+* {{data}} at r, the level to be stored, and every tied input at its level; then each episode
+* (decks/check_constraint_episode.sp) in turn:
+*   restore   a set-up clock pulse (active edge first; t_edge ramps, t_high wide) stores r:
+*             setup stores the data's first level d0, hold its last level d1 (so the measured
+*             clock must keep d0)
+*   d0        hold only: {{data}} moves r -> d0 with the clock idle (t_edge ramp)
+*   measured  {{data}} d0 -> d1 and the active {{related}} edge over the point's ramps, the
 *             offset between their 50 % points the episode's own: setup = clock 50 % minus
 *             data 50 %, hold = data 50 % minus clock 50 %; the earlier ramp starts t_settle
 *             after the restore (and the d0 move) ended
@@ -36,10 +40,13 @@
 .param d0={d_rise ? 0 : vdd} d1={vdd-d0} r={setup ? d0 : d1}
 * the output after a capture: QN = not the captured level (setup captures d1, hold keeps d0)
 .param q_new={setup ? vdd-d1 : vdd-d0} q_old={vdd-q_new} o_th={q_new > 0 ? out_rise : out_fall}
-.param ramp_c={slew_c*derate/(hi_rise-lo_rise)}
+.param act={{act}} ck_idle={act ? 0 : vdd} cpk={act ? vdd : -vdd}
+* the active clock edge: its ramp and thresholds
+.param in_a={act ? in_rise : in_fall} lo_a={act ? lo_rise : lo_fall} hi_a={act ? hi_rise : hi_fall}
+.param ramp_c={slew_c*derate/(hi_a-lo_a)}
 .param ramp_d={d_rise ? slew_d*derate/(hi_rise-lo_rise) : slew_d*derate/(hi_fall-lo_fall)}
 * fraction of each ramp elapsed at its 50 % point, the data's thresholds
-.param th_c={in_rise} th_d={d_rise ? in_rise : 1-in_fall}
+.param th_c={act ? in_rise : 1-in_fall} th_d={d_rise ? in_rise : 1-in_fall}
 .param d_lo={d_rise ? lo_rise : hi_fall} d_hi={d_rise ? hi_rise : lo_fall}
 .param gap=300p
 .param x_relaxed={setup ? ramp_d*(1-th_d)+gap+ramp_c*th_c : ramp_c*(1-th_c)+gap+ramp_d*th_d}
@@ -51,8 +58,9 @@
 .options reltol=1e-4 abstol=1e-11
 VDD VDD 0 PWL(0 0 {t_pwr} {vdd})
 VSS VSS 0 DC 0
-VCKB ck_0 0 DC 0
+VCKB ck_0 0 PWL(0 0 {t_pwr} {ck_idle})
 VDB d_0 0 DC {r}
+{{ties}}
 {{episode_lines}}
 XDUT {{ports}} {{cell}}
 CLOAD {{output}} 0 {load}

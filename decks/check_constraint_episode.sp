@@ -7,18 +7,19 @@
 .param e{{k}}_tc={e{{k}}_c50-ramp_c*th_c} e{{k}}_td={e{{k}}_c50-x_sign*e{{k}}_x-ramp_d*th_d}
 .param e{{k}}_tw={max(e{{k}}_tc+ramp_c, e{{k}}_td+ramp_d)+t_settle}
 .param e{{k}}_end={e{{k}}_tw+2*t_edge+2*t_quiet}
-V{{related}}{{k}} {{ck_to}} {{ck_from}} PWL(0 0 {e{{k}}_t0} 0 {e{{k}}_t0+t_edge} {vdd} {e{{k}}_t0+t_edge+t_high} {vdd}
-+ {e{{k}}_t0+2*t_edge+t_high} 0 {e{{k}}_tc} 0 {e{{k}}_tc+ramp_c} {vdd} {e{{k}}_tw} {vdd} {e{{k}}_tw+t_edge} 0)
+* the clock as a change from ck_idle (cpk: the active edge's way)
+V{{related}}{{k}} {{ck_to}} {{ck_from}} PWL(0 0 {e{{k}}_t0} 0 {e{{k}}_t0+t_edge} {cpk} {e{{k}}_t0+t_edge+t_high} {cpk}
++ {e{{k}}_t0+2*t_edge+t_high} 0 {e{{k}}_tc} 0 {e{{k}}_tc+ramp_c} {cpk} {e{{k}}_tw} {cpk} {e{{k}}_tw+t_edge} 0)
 V{{data}}{{k}} {{d_to}} {{d_from}} PWL(0 0 {e{{k}}_tm} 0 {e{{k}}_tm+t_edge} {d0-r} {e{{k}}_td} {d0-r} {e{{k}}_td+ramp_d} {d1-r}
 + {e{{k}}_tw+t_edge+t_quiet} {d1-r} {e{{k}}_tw+2*t_edge+t_quiet} 0)
 * the state the restore left: the output at its old rail until the measured pair begins
 .meas tran e{{k}}_s_min MIN v({{output}}) FROM={e{{k}}_tm} TO={e{{k}}_ready}
 .meas tran e{{k}}_s_max MAX v({{output}}) FROM={e{{k}}_tm} TO={e{{k}}_ready}
 * the measured pair: 50 % points, offset, each ramp's own slew
-.meas tran e{{k}}_c50 WHEN v({{related}})={in_rise*vdd} RISE=1 FROM={e{{k}}_ready} TO={e{{k}}_tw}
-.meas tran e{{k}}_c_lo WHEN v({{related}})={lo_rise*vdd} RISE=1 FROM={e{{k}}_ready} TO={e{{k}}_tw}
-.meas tran e{{k}}_c_hi WHEN v({{related}})={hi_rise*vdd} RISE=1 FROM={e{{k}}_ready} TO={e{{k}}_tw}
-.meas tran e{{k}}_c_slew PARAM='(e{{k}}_c_hi-e{{k}}_c_lo)/derate'
+.meas tran e{{k}}_c50 WHEN v({{related}})={in_a*vdd} CROSS=1 FROM={e{{k}}_ready} TO={e{{k}}_tw}
+.meas tran e{{k}}_c_lo WHEN v({{related}})={lo_a*vdd} CROSS=1 FROM={e{{k}}_ready} TO={e{{k}}_tw}
+.meas tran e{{k}}_c_hi WHEN v({{related}})={hi_a*vdd} CROSS=1 FROM={e{{k}}_ready} TO={e{{k}}_tw}
+.meas tran e{{k}}_c_slew PARAM='abs(e{{k}}_c_hi-e{{k}}_c_lo)/derate'
 .meas tran e{{k}}_d50 WHEN v({{data}})={(d_rise ? in_rise : in_fall)*vdd} CROSS=1 FROM={e{{k}}_ready} TO={e{{k}}_tw}
 .meas tran e{{k}}_d_lo WHEN v({{data}})={d_lo*vdd} CROSS=1 FROM={e{{k}}_ready} TO={e{{k}}_tw}
 .meas tran e{{k}}_d_hi WHEN v({{data}})={d_hi*vdd} CROSS=1 FROM={e{{k}}_ready} TO={e{{k}}_tw}

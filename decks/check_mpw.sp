@@ -1,21 +1,26 @@
 * check_mpw: independent check of {{cell}} min_pulse_width {{table}} on {{related}} ({{pulse}} pulse, {{data}} = {{d_new}} V), corner {{corner}}, scenario {{scenario}}
 * One point (clock slew {{slew}} s, load {{load}} F, the output {{output}}) and {{episodes}} pulses
 * ("episodes"), one clocked sequence from t=0 with every node at 0 V (.tran ... uic; no .ic, no
-* .nodeset, no operating point). VDD ramps up over t_pwr with {{related}} low and {{data}} at
-* the old level; then each episode (decks/check_mpw_episode.sp) in turn:
-*   restore   {{related}} rises (t_edge ramp) and stores the old level; a high-pulse episode
-*             brings it down again after t_high, a low-pulse episode keeps it high
-*   new       {{data}} moves to the new level (t_edge ramp): high pulse with the clock low (the
-*             master takes it), low pulse with the clock high (the master holds the old level)
+* .nodeset, no operating point). The clock's active edge is {{active}} (act={{act}}): a0 is the
+* clock level before an active edge (0 V rising, VDD falling), a1 the level after it. A pulse
+* whose first edge is the active one (af: a high pulse of a rising-edge flop, a low pulse of a
+* falling-edge one) starts from a0; the other kind starts from a1 and captures on its second
+* edge. VDD ramps up over t_pwr with {{related}} ramping to a0, {{data}} at the old level and
+* every tied input at its level; then each episode (decks/check_mpw_episode.sp) in turn:
+*   restore   {{related}} makes its active edge a0 -> a1 (t_edge ramp) and stores the old level;
+*             an af episode brings it back to a0 after t_high, the other kind keeps it at a1
+*   new       {{data}} moves to the new level (t_edge ramp): af with the clock at a0 (the master
+*             takes it), the other kind with the clock at a1 (the master holds the old level)
 *   pulse     the measured pulse, t_settle later: linear ramps of the point's slew, width w
 *             between its two 50 % crossings; a pulse narrower than its ramps is a triangle
 *             whose peak p x VDD keeps the slope VDD / full ramp (p from w below)
 *   window    the output must be at its new rail, within 2 % of VDD, t_settle after the pulse
-*             ended (o_end); its delay is from the 50 % point of the pulse's rising edge (high
-*             pulse: the first, low pulse: the second) to its own threshold crossing
+*             ended (o_end); its delay is from the 50 % point of the pulse's active edge (af:
+*             the first, otherwise the second) to its own threshold crossing
 *             and it must have entered the new rail's band for the last time (o_band0/1) no
 *             later than 2 x 1.1 x d0 after that 50 % point (judged by mural check-constraint)
-* The clock falls (low pulse) and {{data}} returns to the old level before the next episode.
+* The clock returns to a0 (from a1: an inactive edge) and {{data}} to the old level before the
+* next episode.
 * Episode 0 is the relaxed pulse (a 300 ps flat top, or bottom): its delay is the reference.
 * A pulse must reach the far slew threshold (high pulse hi_rise, low pulse lo_fall): c_max,
 * c_min. Full ramp = slew x derate / (hi - lo) per edge, from the header; both edges' own
@@ -33,6 +38,7 @@
 .param lo_rise={{lo_rise}} hi_rise={{hi_rise}} lo_fall={{lo_fall}} hi_fall={{hi_fall}}
 .param rail_band={{rail_band}}
 .param high={{high}} pol={high ? 1 : -1} base={high ? 0 : vdd}
+.param act={{act}} a0={act ? 0 : vdd} a1={vdd-a0} af={high ? act : 1-act}
 .param d_new={{d_new}} d_old={vdd-d_new}
 * the output after the pulse: QN = not the new level
 .param q_new={vdd-d_new} o_th={q_new > 0 ? out_rise : out_fall}
@@ -52,8 +58,9 @@
 .options reltol=1e-4 abstol=1e-11
 VDD VDD 0 PWL(0 0 {t_pwr} {vdd})
 VSS VSS 0 DC 0
-VCKB ck_0 0 DC 0
+VCKB ck_0 0 PWL(0 0 {t_pwr} {a0})
 VDB d_0 0 DC {d_old}
+{{ties}}
 {{episode_lines}}
 XDUT {{ports}} {{cell}}
 CLOAD {{output}} 0 {load}

@@ -12,6 +12,7 @@
 #include "kit/kit.hh"
 #include "liberty/liberty.hh"
 #include "spice/cache.hh"
+#include "util/files.hh"
 
 namespace mural::app {
 
@@ -32,10 +33,10 @@ struct Env {
   void start_spice();
 };
 
-void write_file(const std::string& path, const std::string& text);  // atomic: temp file, then rename
-std::string read_file(const std::string& path);                        // whole file; throws naming it
-// Rows of a tab-separated file after its header line (empty lines skipped); throws naming it.
-std::vector<std::vector<std::string>> read_tsv(const std::string& path);
+// Whole files (src/util/files.hh, the layer below app and check).
+using util::read_file;
+using util::read_tsv;
+using util::write_file;
 const ageing::Scenario& scenario(const std::string& name);
 
 struct DeviceFacts {

@@ -28,6 +28,7 @@
 
 #include "app/common.hh"
 #include "app/path.hh"
+#include "app/reference.hh"
 #include "check/constraint_check.hh"
 #include "check/reference.hh"
 #include "device/sweep.hh"

@@ -14,15 +14,16 @@
 #include <cstring>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <iostream>
 #include <random>
 #include <sstream>
 #include <stdexcept>
 
-#include "app/common.hh"
 #include "deck/template.hh"
 #include "spice/batch.hh"
 #include "spice/cache.hh"  // fnv1a64 only
+#include "util/files.hh"
 
 namespace fs = std::filesystem;
 
@@ -181,9 +182,10 @@ std::string join(const std::vector<std::string>& v) {
   return s;
 }
 
-deck::Vars common_vars(const Target& t, const cell::ArcSpec& arc, const cell::Point& p) {
+deck::Vars common_vars(const Target& t, const cell::ArcSpec& arc, const cell::Point& p, const Span& span,
+                       const std::string& probe) {
   const Levels& lv = t.lv;
-  const Windows& w = windows(arc.cell);
+  if (!(span.settle > 0) || !(span.pin > 0)) throw std::logic_error(arc_tag(t, arc) + ": deck windows not positive");
   return {{"cell", arc.cell},
           {"related", arc.related},
           {"output", arc.output},
@@ -202,8 +204,9 @@ deck::Vars common_vars(const Target& t, const cell::ArcSpec& arc, const cell::Po
           {"hi_rise", num(lv.hi[0])},
           {"lo_fall", num(lv.lo[1])},
           {"hi_fall", num(lv.hi[1])},
-          {"settle", num(w.base + w.per_farad * p.load)},
+          {"settle", num(span.settle)},
           {"step_cap", num(kStepCap)},
+          {"probe", probe},
           {"models", t.kit.model_card(t.corner)},
           {"subckt", t.net.text()},
           {"ports", join(t.net.ports)}};
@@ -211,10 +214,11 @@ deck::Vars common_vars(const Target& t, const cell::ArcSpec& arc, const cell::Po
 
 std::string point_tag(const Target& t, const cell::ArcSpec& arc, const cell::Point& p) {
   std::ostringstream o;
-  o << "cell " << arc.cell << " arc " << arc.name() << " corner " << t.corner << " scenario " << t.scenario << " slew "
-    << p.slew * 1e12 << "ps load " << p.load * 1e15 << "fF";
+  o << arc_tag(t, arc) << " slew " << p.slew * 1e12 << "ps load " << p.load * 1e15 << "fF";
   return o.str();
 }
+
+bool active_rise(const cell::ArcSpec& arc) { return arc.active == cell::Edge::Rise; }
 
 }  // namespace
 
@@ -276,24 +280,6 @@ std::vector<cell::Point> sample_points(const cell::Grid& g, int n, unsigned seed
   return pts;
 }
 
-const Windows& windows(const std::string& cell) {
-  // Measured on the kit at wc_10y, slew 320 ps and the largest load of the index: the output
-  // within 1 % of its rail after (past the ramp) INVx1 1.18 ns at 46 fF, NAND2xp33 and
-  // NOR2xp33 1.7 ns at 23 fF, DFFHQNx1 0.92 ns at 46 fF (QN rising); the windows below leave
-  // a margin on top, and every run is judged settled or fails. BUFx2_ASAP7_75t_R (its index
-  // goes to 92.16 fF): fresh, 0.615 ns rising and 0.452 ns falling at 92.16 fF; 150 ps +
-  // 15 ps/fF gives 1.53 ns there, room for the aged pull-up.
-  static const std::map<std::string, Windows> all{
-      {"INVx1_ASAP7_75t_R", {150e-12, 30e-12 / 1e-15, 150e-12}},
-      {"BUFx2_ASAP7_75t_R", {150e-12, 15e-12 / 1e-15, 150e-12}},
-      {"NAND2xp33_ASAP7_75t_R", {150e-12, 80e-12 / 1e-15, 150e-12}},
-      {"NOR2xp33_ASAP7_75t_R", {150e-12, 80e-12 / 1e-15, 150e-12}},
-      {"DFFHQNx1_ASAP7_75t_R", {150e-12, 25e-12 / 1e-15, 150e-12}}};
-  auto it = all.find(cell);
-  if (it == all.end()) throw std::invalid_argument("no settle windows measured for cell " + cell);
-  return it->second;
-}
-
 // ---------------------------------------------------------------- runner
 
 std::map<std::string, double> parse_measures(const std::string& text) {
@@ -322,12 +308,12 @@ std::map<std::string, double> parse_measures(const std::string& text) {
 Runner::Runner(const kit::Kit& kit, std::string dir) : dir_(std::move(dir)) {
   // One thread per ngspice run, the OSDI library loaded before the deck is parsed.
   spiceinit_ = "* written by mural check\nset num_threads=1\nosdi " + kit.osdi() + "\n";
-  osdi_digest_ = hex(spice::fnv1a64(app::read_file(kit.osdi())));
+  osdi_digest_ = hex(spice::fnv1a64(util::read_file(kit.osdi())));
   fs::create_directories(dir_ + "/work");
   const std::string probe = dir_ + "/work/version." + std::to_string(getpid());
   fs::create_directories(probe);
   const auto p = spice::run_ngspice(probe, {"-v"}, "out", "err", kCpuLimitS);
-  const std::string text = app::read_file(probe + "/out");
+  const std::string text = util::read_file(probe + "/out");
   fs::remove_all(probe);
   const size_t v = text.find("ngspice-");
   if (!WIFEXITED(p.status) || WEXITSTATUS(p.status) != 0 || v == std::string::npos)
@@ -347,10 +333,10 @@ std::string Runner::key(const std::string& deck) const {
 std::string Runner::keep_failed(const std::string& deck, const std::string& key, const std::string& message) const {
   const std::string d = dir_ + "/failed/" + key;
   fs::create_directories(d);
-  app::write_file(d + "/deck.sp", deck);
-  app::write_file(d + "/.spiceinit", spiceinit_);
+  util::write_file(d + "/deck.sp", deck);
+  util::write_file(d + "/.spiceinit", spiceinit_);
   const std::string msg = message + " [deck " + key + "]; deck kept at " + d + "/deck.sp (cd there; ngspice -b deck.sp)";
-  app::write_file(d + "/error.txt", msg + "\n");
+  util::write_file(d + "/error.txt", msg + "\n");
   return msg;
 }
 
@@ -359,7 +345,7 @@ Runner::Out Runner::run(const std::string& deck, const std::string& tag) {
   o.key = key(deck);
   const std::string cache_path = dir_ + "/cache/" + o.key + ".out";
   if (fs::exists(cache_path)) {
-    if (decode(app::read_file(cache_path), o)) {
+    if (decode(util::read_file(cache_path), o)) {
       o.cached = true;
       ++hits;
       return o;
@@ -371,13 +357,13 @@ Runner::Out Runner::run(const std::string& deck, const std::string& tag) {
   const std::string work = dir_ + "/work/" + o.key + "." + std::to_string(getpid());
   fs::remove_all(work);
   fs::create_directories(work);
-  app::write_file(work + "/deck.sp", deck);
-  app::write_file(work + "/.spiceinit", spiceinit_);
+  util::write_file(work + "/deck.sp", deck);
+  util::write_file(work + "/.spiceinit", spiceinit_);
   const auto p = spice::run_ngspice(work, {"-b", "deck.sp"}, "ngspice.out", "ngspice.err", kCpuLimitS);
   ++runs;
   cpu.push_back(p.cpu_s);
   o.cpu_s = p.cpu_s;
-  const std::string out = app::read_file(work + "/ngspice.out"), err = app::read_file(work + "/ngspice.err");
+  const std::string out = util::read_file(work + "/ngspice.out"), err = util::read_file(work + "/ngspice.err");
   std::string why;
   if (!WIFEXITED(p.status) || WEXITSTATUS(p.status) != 0) why = "ngspice " + spice::batch_status_text(p.status, kCpuLimitS) + last_lines(err, 3);
   const std::string errs = error_lines(err + "\n" + out);
@@ -394,43 +380,198 @@ Runner::Out Runner::run(const std::string& deck, const std::string& tag) {
   o.meas = parse_measures(out);
   fs::remove_all(work);
   fs::create_directories(dir_ + "/cache");
-  app::write_file(cache_path, encode(o));  // whole file or nothing (temp file, then rename)
+  util::write_file(cache_path, encode(o));  // whole file or nothing (temp file, then rename)
   return o;
 }
 
 // ---------------------------------------------------------------- decks and points
 
-std::string comb_deck(const Target& t, const cell::ArcSpec& arc, const cell::Point& p, bool rising) {
-  if (arc.kind != cell::Kind::Combinational) throw std::logic_error("comb_deck: " + arc.name() + " is not combinational");
-  auto v = common_vars(t, arc, p);
+std::string arc_tag(const Target& t, const cell::ArcSpec& arc) {
+  return "cell " + arc.cell + " arc " + arc.name() + " corner " + t.corner + " scenario " + t.scenario;
+}
+
+std::string tie_lines(const cell::ArcSpec& arc, double vdd) {
   std::string ties;
   for (auto& [pin, level] : arc.ties) {
-    if (level != 0 && level != 1) throw std::logic_error("tie level of " + pin + " is not 0 or 1");
-    ties += "V" + pin + " " + pin + " 0 DC " + num(level ? t.lv.vdd : 0.0) + "\n";
+    if (level != 0 && level != 1)
+      throw std::logic_error("cell " + arc.cell + " arc " + arc.name() + ": tie level of " + pin + " is not 0 or 1");
+    ties += "V" + pin + " " + pin + " 0 DC " + num(level ? vdd : 0.0) + "\n";
   }
-  v["ties"] = ties;
+  return ties;
+}
+
+std::string comb_deck(const Target& t, const cell::ArcSpec& arc, const cell::Point& p, bool rising, const Span& span,
+                      const std::string& probe) {
+  if (arc.kind != cell::Kind::Combinational) throw std::logic_error("comb_deck: " + arc.name() + " is not combinational");
+  auto v = common_vars(t, arc, p, span, probe);
+  v["ties"] = tie_lines(arc, t.lv.vdd);
   v["rising"] = rising ? "1" : "0";
   v["in_edge"] = rising ? "rise" : "fall";
   return deck::render_file("check_comb.sp", v);
 }
 
-std::string ff_deck(const Target& t, const cell::ArcSpec& arc, const cell::Point& p, bool d_high) {
+std::string ff_deck(const Target& t, const cell::ArcSpec& arc, const cell::Point& p, bool d_high, const Span& span,
+                    const std::string& probe) {
   if (arc.kind != cell::Kind::ClockEdge || arc.data.empty())
-    throw std::logic_error("ff_deck: " + arc.name() + " is not a rising_edge arc with a data pin");
-  auto v = common_vars(t, arc, p);
+    throw std::logic_error("ff_deck: " + arc.name() + " is not a clock-edge arc with a data pin");
+  auto v = common_vars(t, arc, p, span, probe);
   v["data"] = arc.data;
   v["timing_type"] = arc.timing_type;
+  v["active"] = active_rise(arc) ? "rising" : "falling";
+  v["act"] = active_rise(arc) ? "1" : "0";
   v["d_level"] = num(d_high ? t.lv.vdd : 0.0);
   v["d_prev"] = num(d_high ? 0.0 : t.lv.vdd);
-  v["pin_settle"] = num(windows(arc.cell).pin);
+  v["pin_settle"] = num(span.pin);
+  v["ties"] = tie_lines(arc, t.lv.vdd);
   return deck::render_file("check_ff.sp", v);
 }
 
-CombPoint measure_comb(Runner& r, const Target& t, const cell::ArcSpec& arc, const cell::Point& p) {
+// ---------------------------------------------------------------- settle windows
+
+double Windows::settle(double load) const {
+  const double s = load_hi > load_lo ? s_lo + (s_hi - s_lo) * (load - load_lo) / (load_hi - load_lo) : std::max(s_lo, s_hi);
+  return kSettleMargin * std::max(s, 0.0) + kSettleFloor;
+}
+
+double Windows::pin() const { return kSettleMargin * p + kSettleFloor; }
+
+Windows windows_from(const std::vector<Probe>& probes) {
+  if (probes.empty()) throw std::invalid_argument("settle windows: no probes");
+  Windows w;
+  w.load_lo = w.load_hi = probes[0].load;
+  for (auto& q : probes) w.load_lo = std::min(w.load_lo, q.load), w.load_hi = std::max(w.load_hi, q.load);
+  bool lo = false, hi = false;
+  for (auto& q : probes) {
+    if (!(q.settle >= 0) || !std::isfinite(q.settle)) throw std::invalid_argument("settle windows: probe " + q.what + " has no settle time");
+    if (!q.switching) {
+      w.p = std::max(w.p, q.settle);
+      continue;
+    }
+    if (q.load == w.load_lo) w.s_lo = std::max(w.s_lo, q.settle), lo = true;
+    if (q.load == w.load_hi) w.s_hi = std::max(w.s_hi, q.settle), hi = true;
+  }
+  if (!lo || !hi) throw std::invalid_argument("settle windows: no switching probe at the smallest or the largest load");
+  return w;
+}
+
+namespace {
+
+// One window of a probe deck: its prefix in the deck's .meas names, the source of the pin it
+// measures (none: the output only), its span and the end of its ramp as deck expressions.
+struct ProbeWindow {
+  std::string p, src, from, to, ramp_end;
+  bool switching;
+  std::string what;
+};
+
+// The probe's .meas lines of one window: the output's last entry into each rail's kRail band,
+// its level at the window's end; with th > 0, the last crossings of +-th by the pin current.
+std::string probe_lines(const ProbeWindow& w, const std::string& out, double vdd, double th) {
+  const std::string span = " FROM={" + w.from + "} TO={" + w.to + "}";
+  std::string s = "* probe window " + w.p + " (" + w.what + ")\n";
+  s += ".meas tran " + w.p + "_p_end PARAM='" + w.ramp_end + "'\n";
+  s += ".meas tran " + w.p + "_p_oend FIND v(" + out + ") AT={" + w.to + "}\n";
+  s += ".meas tran " + w.p + "_p_band0 WHEN v(" + out + ")=" + num(kRail * vdd) + " CROSS=LAST" + span + "\n";
+  s += ".meas tran " + w.p + "_p_band1 WHEN v(" + out + ")=" + num((1 - kRail) * vdd) + " CROSS=LAST" + span + "\n";
+  if (!w.src.empty() && th > 0) {
+    s += ".meas tran " + w.p + "_p_ihi WHEN i(" + w.src + ")=" + num(th) + " CROSS=LAST" + span + "\n";
+    s += ".meas tran " + w.p + "_p_ilo WHEN i(" + w.src + ")=" + num(-th) + " CROSS=LAST" + span + "\n";
+    s += ".meas tran " + w.p + "_p_iend FIND i(" + w.src + ") AT={" + w.to + "}\n";
+  }
+  return s;
+}
+
+// Probes of one deck at one point: a first run for the pin currents' peaks, a second (the same
+// transient, more .meas lines) for the crossings. Appends one Probe per window.
+void probe_deck(Runner& r, const Target& t, const cell::ArcSpec& arc, const cell::Point& pt,
+                const std::function<std::string(const std::string&)>& render, const std::vector<ProbeWindow>& wins,
+                const std::string& what, std::vector<Probe>& probes) {
+  const double vdd = t.lv.vdd;
+  const std::string tag = point_tag(t, arc, pt) + " settle probe " + what;
+  const std::string first = render("");
+  const auto o1 = r.run(first, tag + " (peaks)");
+  std::string lines;
+  std::map<std::string, double> th;
+  try {
+    for (auto& w : wins) {
+      if (!w.src.empty())
+        th[w.p] = kCurrentSettled * std::max(std::fabs(need(o1.meas, w.p + "_i_max")), std::fabs(need(o1.meas, w.p + "_i_min")));
+      lines += probe_lines(w, arc.output, vdd, w.src.empty() ? 0.0 : th[w.p]);
+    }
+  } catch (const Bad& b) {
+    throw std::runtime_error(r.keep_failed(first, o1.key, tag + ": " + b.what()));
+  }
+  const std::string deck = render(lines);
+  const auto o2 = r.run(deck, tag);
+  const auto& m = o2.meas;
+  try {
+    for (auto& w : wins) {
+      const double end = need(m, w.p + "_p_end"), v_end = need(m, w.p + "_p_oend");
+      const int rail = rail_of(v_end, vdd);
+      if (rail < 0)
+        throw Bad("window " + w.p + " (" + w.what + "): output at " + mv(v_end) + " " + num(kProbeWindow * 1e12) +
+                  " ps after the ramp, not within " + num(kRail * 100) + " % of a rail: never settles");
+      double last = end;  // settled at the ramp's end unless a crossing says later
+      const std::string band = w.p + (rail ? "_p_band1" : "_p_band0");
+      if (m.count(band)) last = std::max(last, m.at(band));
+      if (!w.src.empty()) {
+        const double i_end = need(m, w.p + "_p_iend");
+        if (!(std::fabs(i_end) < th.at(w.p)))
+          throw Bad("window " + w.p + " (" + w.what + "): pin current " + num(std::fabs(i_end)) + " A at the window's end, over " +
+                    num(kCurrentSettled * 100) + " % of its peak: never settles");
+        for (const char* k : {"_p_ihi", "_p_ilo"})
+          if (m.count(w.p + k)) last = std::max(last, m.at(w.p + k));
+      }
+      probes.push_back({pt.slew, pt.load, w.switching, last - end, what + " " + w.what});
+    }
+  } catch (const Bad& b) {
+    throw std::runtime_error(r.keep_failed(deck, o2.key, tag + ": " + b.what()));
+  }
+}
+
+}  // namespace
+
+Windows measure_windows(Runner& r, const Target& t, const cell::ArcSpec& arc, const cell::Grid& index,
+                        std::vector<Probe>* out) {
+  if (index.slews.empty() || index.loads.empty()) throw std::invalid_argument(arc_tag(t, arc) + ": empty index");
+  const Span span{kProbeWindow, kProbeWindow};
+  std::vector<Probe> probes;
+  for (double slew : {index.slews.front(), index.slews.back()})
+    for (double load : {index.loads.front(), index.loads.back()}) {
+      const cell::Point p{slew, load};
+      if (arc.kind == cell::Kind::Combinational) {
+        for (bool rising : {true, false})
+          probe_deck(r, t, arc, p, [&](const std::string& pr) { return comb_deck(t, arc, p, rising, span, pr); },
+                     {{"e", "VIN", "t_0", "t_end", "t_0+ramp", true, "input edge"}},
+                     std::string("input ") + (rising ? "rise" : "fall"), probes);
+      } else if (arc.kind == cell::Kind::ClockEdge) {
+        for (bool d_high : {true, false})
+          probe_deck(r, t, arc, p, [&](const std::string& pr) { return ff_deck(t, arc, p, d_high, span, pr); },
+                     {{"s", "", "t_c0", "t_d0", "t_c1", true, "set-up pulse"},
+                      {"d", "VD", "t_d0", "t_ck", "t_d0+ramp_d", false, "data edge"},
+                      {"r", "VCK", "t_ck", "t_cf", "t_ck+ramp_a", true, "active clock edge"},
+                      {"f", "VCK", "t_cf", "t_end", "t_cf+ramp_b", false, "inactive clock edge"}},
+                     arc.data + "=" + (d_high ? "1" : "0"), probes);
+      } else {
+        throw std::logic_error(arc_tag(t, arc) + ": settle windows are measured on delay arcs");
+      }
+    }
+  if (out) out->insert(out->end(), probes.begin(), probes.end());
+  try {
+    return windows_from(probes);
+  } catch (const std::invalid_argument& e) {
+    throw std::runtime_error(arc_tag(t, arc) + ": " + e.what());
+  }
+}
+
+// ---------------------------------------------------------------- points
+
+CombPoint measure_comb(Runner& r, const Target& t, const cell::ArcSpec& arc, const Windows& w, const cell::Point& p) {
   CombPoint cp;
   const char* edges[2] = {"rise", "fall"};
+  const Span span{w.settle(p.load), w.pin()};
   for (int e = 0; e < 2; ++e) {
-    const std::string deck = comb_deck(t, arc, p, e == 0);
+    const std::string deck = comb_deck(t, arc, p, e == 0, span);
     const std::string tag = point_tag(t, arc, p) + " input " + edges[e];
     const auto out = r.run(deck, tag);
     try {
@@ -448,12 +589,15 @@ CombPoint measure_comb(Runner& r, const Target& t, const cell::ArcSpec& arc, con
   return cp;
 }
 
-FfPoint measure_ff(Runner& r, const Target& t, const cell::ArcSpec& arc, const cell::Point& p, bool d_high) {
-  const std::string deck = ff_deck(t, arc, p, d_high);
+FfPoint measure_ff(Runner& r, const Target& t, const cell::ArcSpec& arc, const Windows& w, const cell::Point& p,
+                   bool d_high) {
+  const std::string deck = ff_deck(t, arc, p, d_high, {w.settle(p.load), w.pin()});
   const std::string tag = point_tag(t, arc, p) + " " + arc.data + "=" + num(d_high ? t.lv.vdd : 0.0) + "V";
   const auto out = r.run(deck, tag);
   const auto& m = out.meas;
   const double vdd = t.lv.vdd;
+  const bool act = active_rise(arc);
+  const std::string a_edge = act ? "rise" : "fall", b_edge = act ? "fall" : "rise";
   FfPoint fp;
   std::string stage = "state";
   try {
@@ -464,24 +608,24 @@ FfPoint measure_ff(Runner& r, const Target& t, const cell::ArcSpec& arc, const c
     stage = "data edge";
     judge_input(m, "d", p.slew);
     const double d_cap = judge_pin(m, "d", vdd, d_high);
-    stage = "clock rise";
+    stage = "clock " + a_edge + " (active)";
     ArcRow& a = fp.edge;
-    a.cell = arc.cell, a.related = arc.related, a.output = arc.output, a.in_edge = "rise";
+    a.cell = arc.cell, a.related = arc.related, a.output = arc.output, a.in_edge = a_edge;
     a.slew = p.slew, a.load = p.load;
     need(m, "r_tin");
     judge_input(m, "r", p.slew);
     judge_output(m, "r", vdd, a);
-    const double ck_rise = judge_pin(m, "r", vdd, true);
-    stage = "clock fall";
+    const double ck_a = judge_pin(m, "r", vdd, act);
+    stage = "clock " + b_edge + " (inactive)";
     judge_input(m, "f", p.slew);
     const double f_lo = need(m, "f_o_min"), f_hi = need(m, "f_o_max"), f_end = need(m, "f_o_end");
     const int held = rail_of(need(m, "r_o_end"), vdd);
     if (rail_of(f_lo, vdd) != held || rail_of(f_hi, vdd) != held || rail_of(f_end, vdd) != held)
-      throw Bad("output left its rail (between " + mv(f_lo) + " and " + mv(f_hi) + ") on the falling clock edge");
-    const double ck_fall = judge_pin(m, "f", vdd, false);
+      throw Bad("output left its rail (between " + mv(f_lo) + " and " + mv(f_hi) + ") on the inactive clock edge");
+    const double ck_b = judge_pin(m, "f", vdd, !act);
     if (d_high) {
-      fp.pins.push_back({arc.cell, arc.related, "rise", p.slew, p.load, ck_rise});
-      fp.pins.push_back({arc.cell, arc.related, "fall", p.slew, p.load, ck_fall});
+      fp.pins.push_back({arc.cell, arc.related, "rise", p.slew, p.load, act ? ck_a : ck_b});
+      fp.pins.push_back({arc.cell, arc.related, "fall", p.slew, p.load, act ? ck_b : ck_a});
       fp.pins.push_back({arc.cell, arc.data, "rise", p.slew, p.load, d_cap});
     } else {
       fp.pins.push_back({arc.cell, arc.data, "fall", p.slew, p.load, d_cap});
@@ -493,81 +637,3 @@ FfPoint measure_ff(Runner& r, const Target& t, const cell::ArcSpec& arc, const c
 }
 
 }  // namespace mural::check
-
-// ---------------------------------------------------------------- command
-
-namespace mural::app {
-
-PointsSeed points_and_seed(const Options& o) {
-  PointsSeed p;
-  p.points = static_cast<int>(whole_number("points", need(o, "points"), 1, 100000));
-  p.seed = o.count("seed") ? static_cast<unsigned>(whole_number("seed", o.at("seed"), 0, 0xffffffffUL)) : kSeed;
-  return p;
-}
-
-check::Target reference_target(Env& env, const ArcRun& a, const ageing::Scenario& s, double& dv) {
-  const cell::Corner c = cell::corner_from(a.header, kCorner);
-  dv = 0;
-  if (!s.condition.empty()) {  // fresh has no shift; an aged scenario takes the characterisation's
-    env.start_spice();
-    dv = dvth_for(device_facts(env, c, nullptr), c, s);
-  }
-  const kit::CellNetlist fresh = env.kit.cell(a.spec.name);
-  return {env.kit, kit::apply(fresh, ageing_edits(fresh, dv)), check::levels_from(a.header), kCorner, s.name};
-}
-
-int cmd_check(const Options& o) {
-  Env env(o);
-  const std::string cell_name = need(o, "cell");
-  const auto& scen = scenario(need(o, "scenario"));
-  const auto [points, seed] = points_and_seed(o);
-  ArcRun a = prepare(cell_name);
-  double dv = 0;
-  const check::Target t = reference_target(env, a, scen, dv);
-  check::Runner runner(env.kit, env.run + "/check");
-
-  check::Reference ref;
-  char dvs[32];
-  std::snprintf(dvs, sizeof dvs, "%.9g", dv * 1e3);
-  ref.header = {{"cell", cell_name},
-                {"corner", kCorner},
-                {"scenario", scen.name},
-                {"dvth_mv", dvs},
-                {"points", std::to_string(points)},
-                {"seed", std::to_string(seed)},
-                {"netlist", env.kit.netlist_path()},
-                {"osdi", env.kit.osdi()},
-                {"ngspice", runner.version()},
-                {"numerics", "reltol=1e-4,abstol=1e-11"},
-                {"max_step", "min(1ps,ramp/20)"},
-                {"decks", a.spec.ff ? "check_ff.sp" : "check_comb.sp"}};
-  for (size_t i = 0; i < a.spec.arcs.size(); ++i) {
-    const auto& arc = a.spec.arcs[i];
-    const auto pts = check::sample_points(a.grids.at(i), points, seed, cell_name + " " + arc.name());
-    for (auto& p : pts) {
-      if (arc.kind == cell::Kind::Combinational) {
-        const auto cp = check::measure_comb(runner, t, arc, p);
-        for (int e = 0; e < 2; ++e) ref.arcs.push_back(cp.edge[e]), ref.pins.push_back(cp.pin[e]);
-      } else {
-        for (bool d_high : {true, false}) {
-          const auto fp = check::measure_ff(runner, t, arc, p, d_high);
-          ref.arcs.push_back(fp.edge);
-          ref.pins.insert(ref.pins.end(), fp.pins.begin(), fp.pins.end());
-        }
-      }
-    }
-  }
-  const std::string out = check::reference_path(env.run, cell_name, kCorner, scen.name);
-  write_file(out, check::to_text(ref));
-  check::read_reference(out);  // what is judged later is the file: it must read back
-  double sum = 0, worst = 0;
-  for (double x : runner.cpu) sum += x, worst = std::max(worst, x);
-  std::cout << "wrote " << out << " (dVth " << dv * 1e3 << " mV): " << ref.arcs.size() << " arc rows, " << ref.pins.size()
-            << " pin rows; " << runner.runs + runner.hits << " ngspice decks, " << runner.hits << " from cache";
-  if (runner.runs)
-    std::cout << "; CPU-s per run " << sum / runner.runs << " (max " << worst << ", total " << sum << ")";
-  std::cout << "\n";
-  return 0;
-}
-
-}  // namespace mural::app

@@ -7,7 +7,8 @@
 // decks, runs ngspice, reads the `.meas` lines of its stdout and judges whether the run
 // settled. Nothing here calls the characterisation's stimulus or measurement code (src/cell
 // arc.cc, decks/comb_arc.sp, ff_*.sp, edge.ctl, ff_pins.ctl, src/measure) or its libngspice
-// session (src/spice/session).
+// session (src/spice/session). Nothing here includes src/app: the commands that drive the
+// reference (mural check, mural check-constraint) live in src/app/reference.cc.
 #pragma once
 #include <map>
 #include <string>
@@ -15,7 +16,6 @@
 
 #include "kit/temperature.hh"
 
-#include "app/commands.hh"
 #include "cell/library.hh"
 #include "check/reference.hh"
 #include "kit/kit.hh"
@@ -40,14 +40,49 @@ constexpr double kOffIndex = 0.05;
 std::vector<cell::Point> sample_points(const cell::Grid& index, int n, unsigned seed, const std::string& key);
 bool off_index(double x, const std::vector<double>& index);
 
-// Settle windows of a cell, measured on the kit (wc_10y, slew 320 ps, the largest load): an
-// edge that switches the output is given base + per_farad x load after its ramp; an edge
-// that does not (flop: data edge, falling clock) pin after its ramp. Throws for a cell
-// without measured windows.
-struct Windows {
-  double base, per_farad, pin;
+// Settle windows, measured by the run (measure_windows below), never typed per cell.
+//
+// A window is the time an edge owns after its input ramp ends: an edge that switches the
+// output (a combinational input edge, a flop's active clock edge, the flop deck's set-up pulse)
+// owns `settle`, one that does not (a flop's data edge, its inactive clock edge) owns `pin`.
+//
+// The rule. Per (cell, arc, corner, scenario) the reference runs its own decks as probes at
+// the four corners of the arc's index (smallest and largest slew x smallest and largest load;
+// the largest slew is the slowest input, the smallest the one that leaves the whole output
+// swing after the ramp), every edge and data level, with every window kProbeWindow long. In
+// each window ngspice's .meas gives the last time the output entered the 2 % band of the rail
+// it ends at (CROSS=LAST on kRail x VDD from that rail) and the last time the pin current was
+// at kCurrentSettled of its peak (CROSS=LAST on +-kCurrentSettled x peak, the peak measured
+// by a first probe run of the same deck); the later of the two, after the ramp ended, is the
+// probe's settle time. A probe window that ends unsettled fails (no default). Then
+//   settle(load) = kSettleMargin x S(load) + kSettleFloor,  S linear in load through
+//                  S(l_min) and S(l_max), each the largest switching-edge settle time over the
+//                  probes at that load (both slews, both edges or data levels);
+//   pin          = kSettleMargin x P + kSettleFloor,  P the largest non-switching settle time.
+// Every point measured later is still judged settled by its own measures, or fails.
+constexpr double kProbeWindow = 6e-9;
+constexpr double kSettleMargin = 1.5, kSettleFloor = 50e-12;
+
+// One probe window's settle time after its ramp ended (0 when it was settled then).
+struct Probe {
+  double slew = 0, load = 0;
+  bool switching = true;  // the edge switched (or may switch) the output
+  double settle = 0;      // s
+  std::string what;       // "input rise", "D=0.7V clock fall", ...: for the report
 };
-const Windows& windows(const std::string& cell);
+struct Windows {
+  double load_lo = 0, load_hi = 0;  // F, the probed loads
+  double s_lo = 0, s_hi = 0;        // s, S at load_lo and load_hi
+  double p = 0;                     // s, P
+  double settle(double load) const;  // s, the rule above
+  double pin() const;                // s
+};
+// The rule applied to a set of probes (pure; throws when the probes lack either load).
+Windows windows_from(const std::vector<Probe>& probes);
+// The deck windows the probes themselves run with.
+struct Span {
+  double settle = 0, pin = 0;
+};
 // Judging a window: the output is within kRail x VDD of a rail, the pin current within
 // kCurrentSettled of its peak in the window.
 constexpr double kRail = 0.02, kCurrentSettled = 0.02;
@@ -89,7 +124,8 @@ class Runner {
 // "Measurements for Transient Analysis"; "failed" results are left out.
 std::map<std::string, double> parse_measures(const std::string& stdout_text);
 
-// A cell as the reference runs it: its netlist with the ageing shift already applied.
+// A cell as the reference runs it: its netlist with the ageing shift already applied, the
+// levels of its corner, and the corner's model card (kit.model_card(corner)).
 struct Target {
   const kit::Kit& kit;
   kit::CellNetlist net;
@@ -97,45 +133,41 @@ struct Target {
   std::string corner, scenario;
 };
 
+// "cell C arc A->Y corner K scenario S": the start of every error of the reference.
+std::string arc_tag(const Target& t, const cell::ArcSpec& arc);
+
+// The settle windows of one delay arc (combinational or clock edge) at the target's corner and
+// scenario, by the probes of the rule above, at the corners of `index`. Throws (the deck kept)
+// naming cell, arc, corner and scenario when a probe fails or never settles. `probes`, when
+// given, receives every probe window (for the report).
+Windows measure_windows(Runner& r, const Target& t, const cell::ArcSpec& arc, const cell::Grid& index,
+                        std::vector<Probe>* probes = nullptr);
+
 // One combinational point: both input edges of the arc's related pin (one deck each, each
 // from the operating point with the input at its starting level).
 struct CombPoint {
   ArcRow edge[2];  // [input rise, input fall]
   PinRow pin[2];
 };
-CombPoint measure_comb(Runner& r, const Target& t, const cell::ArcSpec& arc, const cell::Point& p);
+CombPoint measure_comb(Runner& r, const Target& t, const cell::ArcSpec& arc, const Windows& w, const cell::Point& p);
 
-// One flop point at one data level: the measured clock edge, and the pin rows of the run
-// (d_high: clock rise, clock fall, data rise; d low: data fall).
+// One flop point at one data level: the measured (active) clock edge, and the pin rows of the
+// run (d_high: both clock edges and the data rise; d low: the data fall).
 struct FfPoint {
   ArcRow edge;
   std::vector<PinRow> pins;
 };
-FfPoint measure_ff(Runner& r, const Target& t, const cell::ArcSpec& arc, const cell::Point& p, bool d_high);
+FfPoint measure_ff(Runner& r, const Target& t, const cell::ArcSpec& arc, const Windows& w, const cell::Point& p,
+                   bool d_high);
 
-// The rendered decks (exposed for the tests).
-std::string comb_deck(const Target& t, const cell::ArcSpec& arc, const cell::Point& p, bool rising);
-std::string ff_deck(const Target& t, const cell::ArcSpec& arc, const cell::Point& p, bool d_high);
+// The rendered decks (exposed for the tests), with the windows of a point (w.settle(load),
+// w.pin()) or any others (the probes). `probe`: extra .meas lines, appended to the deck.
+std::string comb_deck(const Target& t, const cell::ArcSpec& arc, const cell::Point& p, bool rising, const Span& span,
+                      const std::string& probe = "");
+std::string ff_deck(const Target& t, const cell::ArcSpec& arc, const cell::Point& p, bool d_high, const Span& span,
+                    const std::string& probe = "");
+// DC sources holding every input the arc does not toggle at its tie level (ArcSpec::ties):
+// "V<pin> <pin> 0 DC <level>" lines. Throws for a level other than 0 or 1.
+std::string tie_lines(const cell::ArcSpec& arc, double vdd);
 
 }  // namespace mural::check
-
-namespace mural::ageing {
-struct Scenario;
-}
-namespace mural::app {
-struct Env;
-struct ArcRun;
-// mural check --run DIR [--kit K] --cell C --scenario S --points N [--seed X]
-int cmd_check(const Options& o);
-// The reference commands' common options: --points (1..100000) and --seed (the project's seed
-// when absent), whole decimal numbers.
-struct PointsSeed {
-  int points = 0;
-  unsigned seed = 0;
-};
-PointsSeed points_and_seed(const Options& o);
-// The cell as the reference runs it in a scenario: the levels of the shipped header and the
-// kit netlist with the scenario's NBTI shift on every pMOS gate (the characterisation's dVth,
-// none when fresh); `dv` receives that shift.
-check::Target reference_target(Env& env, const ArcRun& a, const ageing::Scenario& s, double& dv);
-}  // namespace mural::app

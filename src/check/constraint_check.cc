@@ -14,10 +14,8 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "app/common.hh"
 #include "deck/template.hh"
 #include "spice/cache.hh"  // fnv1a64 only
-#include "verify/constraint_gate.hh"
 
 namespace mural::check {
 namespace {
@@ -48,20 +46,21 @@ std::string ps(double v) { return num(v * 1e12) + " ps"; }
 
 // Slews measured by the deck against the point's: 6 digits printed.
 constexpr double kSlewTol = 1e-3;
-// Maximum step of the constraint decks: about kStepCap, but not a round fraction of the decks'
-// round intervals (20, 50, 150 ps, ramps of slew / 0.8): with exactly 1 ps, the steps of a
-// quiet stretch summed to within 1e-23 s short of a PWL corner (an mpw deck at 320 ps, at
-// 3.293 ns, fresh and wc_10y alike), ngspice stepped to it with a 1e-23 s step and stopped
-// with "Timestep too small"; 0.95, 0.9871, 0.99 and 0.999 ps ran the same deck through.
-constexpr double kStep = 0.9871e-12;
 // A level as a fraction of VDD, printed by ngspice to 7 digits.
 constexpr double kPeakDigits = 1e-6;
 
 double full_ramp(const Levels& lv, double slew, int edge) { return slew * lv.derate / (lv.hi[edge] - lv.lo[edge]); }
 
-deck::Vars common_vars(const Target& t, const cell::ArcSpec& arc, double load, int episodes) {
+bool active_rise(const cell::ArcSpec& arc) { return arc.active == cell::Edge::Rise; }
+
+// Full ramp and 50 % point (fraction of the ramp elapsed there) of the arc's active clock edge.
+double clock_ramp(const Levels& lv, const cell::ArcSpec& arc, double slew) {
+  return full_ramp(lv, slew, active_rise(arc) ? 0 : 1);
+}
+double clock_th(const Levels& lv, const cell::ArcSpec& arc) { return active_rise(arc) ? lv.in[0] : 1 - lv.in[1]; }
+
+deck::Vars common_vars(const Target& t, const Windows& w, const cell::ArcSpec& arc, double load, int episodes) {
   const Levels& lv = t.lv;
-  const Windows& w = windows(arc.cell);
   std::string ports;
   for (auto& p : t.net.ports) ports += (ports.empty() ? "" : " ") + p;
   return {{"cell", arc.cell},
@@ -82,7 +81,10 @@ deck::Vars common_vars(const Target& t, const cell::ArcSpec& arc, double load, i
           {"hi_rise", num(lv.hi[0])},
           {"lo_fall", num(lv.lo[1])},
           {"hi_fall", num(lv.hi[1])},
-          {"settle", num(w.base + w.per_farad * load)},
+          {"settle", num(w.settle(load))},
+          {"act", active_rise(arc) ? "1" : "0"},
+          {"active", active_rise(arc) ? "rising" : "falling"},
+          {"ties", tie_lines(arc, lv.vdd)},
           {"rail_band", num(kRail)},
           {"step_cap", num(kStep)},
           {"episodes", std::to_string(episodes)},
@@ -166,14 +168,22 @@ std::string tag_of(const Target& t, const cell::ArcSpec& arc, const ConstraintTa
 
 // ---------------------------------------------------------------- tables, points, criterion
 
-std::vector<ConstraintTable> constraint_tables(const cell::ArcSpec& a) {
-  if (a.kind != cell::Kind::ClockEdge || a.data.empty())
-    throw std::invalid_argument("constraint tables: " + a.name() + " is not a rising_edge arc with a data pin");
+std::vector<ConstraintTable> constraint_tables(const cell::CellSpec& spec) {
   std::vector<ConstraintTable> t;
-  for (const std::string type : {"setup_rising", "hold_rising"})
-    for (const std::string tab : {"rise_constraint", "fall_constraint"}) t.push_back({a.data, a.related, type, tab});
-  for (const std::string tab : {"rise_constraint", "fall_constraint"})
-    t.push_back({a.related, a.related, "min_pulse_width", tab});
+  for (const auto& a : spec.constraints) {
+    if (a.kind == cell::Kind::SetupHold) {
+      const std::string setup = a.timing_type;  // setup_rising or setup_falling
+      if (setup.rfind("setup_", 0) != 0)
+        throw std::invalid_argument("constraint tables: " + spec.name + " " + a.data + " has timing_type " + setup);
+      const std::string hold = "hold_" + setup.substr(6);
+      for (const std::string& type : {setup, hold})
+        for (const std::string tab : {"rise_constraint", "fall_constraint"}) t.push_back({a.data, a.related, type, tab, a});
+    } else if (a.kind == cell::Kind::MinPulseWidth) {
+      for (const std::string tab : {"rise_constraint", "fall_constraint"})
+        t.push_back({a.related, a.related, "min_pulse_width", tab, a});
+    }
+  }
+  if (t.empty()) throw std::invalid_argument("constraint tables: " + spec.name + " has no constraint arcs");
   return t;
 }
 
@@ -234,19 +244,21 @@ double mpw_clamp(const Levels& lv, double slew, bool high) {
 
 double relaxed_offset(const Levels& lv, const ConstraintTable& tb, const ConstraintPoint& p) {
   const int de = tb.data_rise() ? 0 : 1;
-  const double rc = full_ramp(lv, p.related, 0), rd = full_ramp(lv, p.constrained, de);
-  const double thc = lv.in[0], thd = tb.data_rise() ? lv.in[0] : 1 - lv.in[1];
+  const double rc = clock_ramp(lv, tb.arc, p.related), rd = full_ramp(lv, p.constrained, de);
+  const double thc = clock_th(lv, tb.arc), thd = tb.data_rise() ? lv.in[0] : 1 - lv.in[1];
   return tb.setup() ? rd * (1 - thd) + kRelaxedGap + rc * thc : rc * (1 - thc) + kRelaxedGap + rd * thd;
 }
 
 // ---------------------------------------------------------------- decks
 
-std::string constraint_deck(const Target& t, const cell::ArcSpec& arc, const ConstraintTable& tb,
-                            const ConstraintPoint& p, double load, const std::vector<double>& offsets) {
-  if (tb.mpw()) throw std::logic_error("constraint_deck: " + tb.name() + " is a pulse width");
+std::string constraint_deck(const Target& t, const Windows& w, const ConstraintTable& tb, const ConstraintPoint& p,
+                            double load, const std::vector<double>& offsets) {
+  if (tb.mpw() || tb.arc.kind != cell::Kind::SetupHold)
+    throw std::logic_error("constraint_deck: " + tb.name() + " is not a setup or hold table");
+  const cell::ArcSpec& arc = tb.arc;
   std::vector<std::string> what;
   const auto values = episode_values("x_relaxed", offsets, what);
-  auto v = common_vars(t, arc, load, static_cast<int>(values.size()));
+  auto v = common_vars(t, w, arc, load, static_cast<int>(values.size()));
   v["timing_type"] = tb.timing_type;
   v["table"] = tb.table;
   v["slew_d"] = num(p.constrained);
@@ -257,12 +269,14 @@ std::string constraint_deck(const Target& t, const cell::ArcSpec& arc, const Con
   return deck::render_file("check_constraint.sp", v);
 }
 
-std::string mpw_deck(const Target& t, const cell::ArcSpec& arc, const ConstraintTable& tb, double slew, double load,
+std::string mpw_deck(const Target& t, const Windows& w, const ConstraintTable& tb, double slew, double load,
                      bool d_high, const std::vector<double>& widths) {
-  if (!tb.mpw()) throw std::logic_error("mpw_deck: " + tb.name() + " is not a pulse width");
+  if (!tb.mpw() || tb.arc.kind != cell::Kind::MinPulseWidth)
+    throw std::logic_error("mpw_deck: " + tb.name() + " is not a pulse width");
+  const cell::ArcSpec& arc = tb.arc;
   std::vector<std::string> what;
   const auto values = episode_values("w_relaxed", widths, what);
-  auto v = common_vars(t, arc, load, static_cast<int>(values.size()));
+  auto v = common_vars(t, w, arc, load, static_cast<int>(values.size()));
   v["table"] = tb.table;
   v["pulse"] = tb.high() ? "high" : "low";
   v["high"] = tb.high() ? "1" : "0";
@@ -272,9 +286,10 @@ std::string mpw_deck(const Target& t, const cell::ArcSpec& arc, const Constraint
   return deck::render_file("check_mpw.sp", v);
 }
 
-std::vector<Capture> run_constraint(Runner& r, const Target& t, const cell::ArcSpec& arc, const ConstraintTable& tb,
+std::vector<Capture> run_constraint(Runner& r, const Target& t, const Windows& w, const ConstraintTable& tb,
                                     const ConstraintPoint& p, double load, const std::vector<double>& offsets) {
-  const std::string deck = constraint_deck(t, arc, tb, p, load, offsets);
+  const cell::ArcSpec& arc = tb.arc;
+  const std::string deck = constraint_deck(t, w, tb, p, load, offsets);
   const std::string tag =
       tag_of(t, arc, tb, "data slew " + ps(p.constrained) + " clock slew " + ps(p.related) + " load " + num(load * 1e15) + " fF");
   const auto out = r.run(deck, tag);
@@ -306,9 +321,10 @@ std::vector<Capture> run_constraint(Runner& r, const Target& t, const cell::ArcS
   return caps;
 }
 
-std::vector<Capture> run_mpw(Runner& r, const Target& t, const cell::ArcSpec& arc, const ConstraintTable& tb,
-                             double slew, double load, bool d_high, const std::vector<double>& widths) {
-  const std::string deck = mpw_deck(t, arc, tb, slew, load, d_high, widths);
+std::vector<Capture> run_mpw(Runner& r, const Target& t, const Windows& w, const ConstraintTable& tb, double slew,
+                             double load, bool d_high, const std::vector<double>& widths) {
+  const cell::ArcSpec& arc = tb.arc;
+  const std::string deck = mpw_deck(t, w, tb, slew, load, d_high, widths);
   const std::string tag = tag_of(t, arc, tb, "clock slew " + ps(slew) + " load " + num(load * 1e15) + " fF " + arc.data + "=" +
                                                  (d_high ? "1" : "0"));
   const auto out = r.run(deck, tag);
@@ -502,259 +518,3 @@ ConstraintResult read_constraint(const std::string& path) {
 }
 
 }  // namespace mural::check
-
-// ---------------------------------------------------------------- command
-
-namespace mural::app {
-
-int cmd_check_constraint(const Options& o) {
-  Env env(o);
-  const std::string cell_name = need(o, "cell");
-  const auto& scen = scenario(need(o, "scenario"));
-  const auto [points, seed] = points_and_seed(o);
-  std::set<std::string> types;
-  for (std::istringstream in(get(o, "timing-types", "setup_rising,hold_rising,min_pulse_width"));;) {
-    std::string s;
-    if (!std::getline(in, s, ',')) break;
-    if (s != "setup_rising" && s != "hold_rising" && s != "min_pulse_width")
-      throw std::invalid_argument("--timing-types: unknown timing type '" + s + "'");
-    types.insert(s);
-  }
-  ArcRun a = prepare(cell_name);
-  if (!a.spec.ff) throw std::invalid_argument(cell_name + " is not a flop: it has no constraint tables");
-  const cell::ArcSpec& arc = a.spec.arcs.at(0);
-  const double load = a.grids.at(0).loads.front();  // the smallest load of the shipped CLK->QN index
-  double dv = 0;
-  const check::Target t = reference_target(env, a, scen, dv);
-  check::Runner runner(env.kit, env.run + "/check");
-
-  const std::string lp = get(o, "lib", lib_path(env.run, cell_name, scen.name));
-  const std::string plant_name = get(o, "plant", "");
-  if (!plant_name.empty()) {
-    const Plant& pl = plant(plant_name);
-    if (!check::is_constraint_plant(pl.name) || pl.cell != cell_name || pl.scenario != scen.name)
-      throw std::invalid_argument("plant " + plant_name + " is not a constraint plant of " + cell_name + " " + scen.name);
-  }
-  // The planted text is made here, in memory, from what char wrote (as mural faults does). A
-  // Liberty without the group to plant gives a result without rows: mural faults then finds
-  // the plant not caught.
-  std::string text = read_file(lp);
-  if (!plant_name.empty()) try {
-      text = check::swap_constraint_tables(text, "setup_rising", lp);
-    } catch (const std::runtime_error& e) {
-      std::cout << "c-constraint " << cell_name << " " << scen.name << ": " << e.what() << "\n";
-      types.clear();
-    }
-  const auto lib = liberty::parse_text(text, lp + (plant_name.empty() ? "" : " (" + plant_name + ")"));
-  const auto lh = liberty::read_header(lib);
-
-  check::ConstraintResult res;
-  char dvs[32];
-  std::snprintf(dvs, sizeof dvs, "%.9g", dv * 1e3);
-  res.header = {{"cell", cell_name},
-                {"corner", kCorner},
-                {"scenario", scen.name},
-                {"dvth_mv", dvs},
-                {"points", std::to_string(points)},
-                {"seed", std::to_string(seed)},
-                {"liberty", lp},
-                {"plant", plant_name.empty() ? "none" : plant_name},
-                {"load_ff", deck::num(load * 1e15)},
-                {"netlist", env.kit.netlist_path()},
-                {"ngspice", runner.version()},
-                {"numerics", "reltol=1e-4,abstol=1e-11,max_step=" + deck::num(check::kStep)},
-                {"decks", "check_constraint.sp,check_mpw.sp"}};
-  int pass_plus = 0, pass_minus = 0, n_points = 0;
-  std::map<std::string, int> checked;  // table -> points drawn
-  for (const auto& tb : check::constraint_tables(arc)) {
-    if (!types.count(tb.timing_type)) continue;
-    liberty::Table table;
-    try {
-      table = liberty::read_timing_table(lib, lh, cell_name, tb.pin, tb.related, tb.timing_type, tb.table);
-    } catch (const liberty::Error& e) {
-      // Not a run that failed: nothing to check. mural verify reports the table as a miss.
-      std::cout << "c-constraint " << cell_name << " " << tb.name() << " " << scen.name << ": no table to check (" << e.what()
-                << ")\n";
-      continue;
-    }
-    const auto pts = check::constraint_points(table, points, seed, cell_name + " " + tb.name());
-    checked[tb.name()] = static_cast<int>(pts.size());
-    for (const auto& p : pts) {
-      const double v = p.j < 0 ? table.values(p.i, 0) : table.values(p.i, p.j);
-      const std::vector<double> xs{v + check::kSide, v - check::kSide};
-      // One deck per point (and data level): [0] relaxed, [1] V + 1 ps, [2] V - 1 ps.
-      std::vector<std::pair<std::string, std::vector<check::Capture>>> runs;
-      if (tb.mpw())
-        for (bool d_high : {true, false})
-          runs.push_back({d_high ? "1" : "0", check::run_mpw(runner, t, arc, tb, p.constrained, load, d_high, xs)});
-      else
-        runs.push_back({"-", check::run_constraint(runner, t, arc, tb, p, load, xs)});
-      bool plus_ok = true, minus_failed = false;
-      for (auto& [d, caps] : runs) {
-        for (int s = 0; s < 2; ++s) {
-          const auto& cp = caps[1 + s];
-          check::ConstraintRow row;
-          row.pin = tb.pin, row.timing_type = tb.timing_type, row.table = tb.table;
-          row.constrained = p.constrained, row.related = p.related, row.d = d, row.side = s == 0 ? 1 : -1;
-          row.value = v, row.asked = cp.asked, row.measured = cp.measured, row.delay = cp.delay, row.d0 = caps[0].delay;
-          row.settle = cp.settle;
-          row.crossed = cp.crossed, row.settled = cp.settled, row.reached = cp.reached;
-          row.why = check::fails_because(cp, caps[0].delay);
-          row.pass = row.why.empty();
-          if (s == 0) plus_ok = plus_ok && row.pass;
-          else minus_failed = minus_failed || !row.pass;
-          res.rows.push_back(row);
-        }
-      }
-      ++n_points;
-      pass_plus += plus_ok;
-      pass_minus += minus_failed;
-    }
-  }
-  const std::string out =
-      get(o, "out", plant_name.empty() ? check::constraint_path(env.run, cell_name, kCorner, scen.name)
-                                       : check::plant_constraint_path(env.run, plant_name, cell_name, kCorner, scen.name));
-  write_file(out, check::to_text(res));
-  const auto back = check::read_constraint(out);  // what is judged later is the file: it must read back
-  // Each table as mural verify's c-constraint judges it (shown here; verify decides).
-  for (const auto& tb : check::constraint_tables(arc)) {
-    if (!checked.count(tb.name())) continue;
-    std::vector<check::ConstraintRow> rows;
-    for (auto& r : back.rows)
-      if (r.table_key() == tb.name()) rows.push_back(r);
-    const auto s = verify::summarise_constraint(rows, tb.mpw());
-    std::cout << "c-constraint " << cell_name << " " << tb.name() << " " << scen.name << ": " << s.points
-              << " points, +1 ps passes at " << s.plus_ok << ", -1 ps fails at " << s.minus_ok << ": "
-              << (verify::constraint_met(s, checked.at(tb.name())) ? "met" : "NOT MET") << (s.first_bad.empty() ? "" : " (" + s.first_bad + ")")
-              << "\n";
-  }
-  double sum = 0, worst = 0;
-  for (double x : runner.cpu) sum += x, worst = std::max(worst, x);
-  std::cout << "wrote " << out << " (dVth " << dv * 1e3 << " mV): " << n_points << " points, +1 ps passes at " << pass_plus
-            << ", -1 ps fails at " << pass_minus << "; " << runner.runs + runner.hits << " ngspice decks, " << runner.hits
-            << " from cache";
-  if (runner.runs) std::cout << "; CPU-s per deck " << sum / runner.runs << " (max " << worst << ", total " << sum << ")";
-  std::cout << "\n";
-  return 0;
-}
-
-}  // namespace mural::app
-
-// ---------------------------------------------------------------- figure c-constraint
-
-
-namespace mural::app {
-namespace {
-
-// Points of the shipped min_pulse_width index of a cell's clock pin (the written table must
-// be checked at all of them when the sample asks for that many): the expected count comes
-// from the kit, never from the file under test.
-int shipped_mpw_points(const ArcRun& a, const std::string& clock_pin) {
-  const liberty::Group& pin = a.shipped.child("cell", a.spec.name, a.shipped_path).child("pin", clock_pin, a.shipped_path);
-  for (const liberty::Group* t : pin.find_all("timing")) {
-    const liberty::Attr* type = t->attr("timing_type");
-    if (!type || type->value != "min_pulse_width") continue;
-    const liberty::Group* g = t->find("rise_constraint");
-    const liberty::Attr* idx = g ? g->attr("index_1") : nullptr;
-    if (!idx) break;
-    int n = 0;
-    for (auto& s : idx->values)
-      for (std::istringstream in(s); ;) {
-        std::string x;
-        if (!std::getline(in, x, ',')) break;
-        if (x.find_first_not_of(" \t") != std::string::npos) ++n;
-      }
-    return n;
-  }
-  throw std::runtime_error(a.shipped_path + ": " + a.spec.name + " pin " + clock_pin + " has no min_pulse_width index");
-}
-
-std::string comment_dvth(const liberty::Group& lib) {
-  const liberty::Attr* a = lib.attr("comment");
-  if (!a) return "";
-  std::istringstream in(a->value);
-  for (std::string kv; in >> kv;)
-    if (kv.rfind("dvth_mv=", 0) == 0) return kv.substr(8);
-  return "";
-}
-
-}  // namespace
-
-void verify_constraint(const std::string& run, int required,
-                       const std::function<void(const std::string&, bool, const std::string&)>& judge) {
-  for (const auto& name : cell::cell_names()) {
-    const auto& spec = cell::spec(name);
-    if (!spec.ff) continue;
-    const auto tables = check::constraint_tables(spec.arcs.at(0));
-    int mpw_points = 0;
-    try {
-      mpw_points = shipped_mpw_points(prepare(name), spec.arcs.at(0).related);
-    } catch (const std::exception& e) {
-      for (auto& tb : tables) judge("c-constraint", false, name + " " + tb.name() + ": " + e.what());
-      continue;
-    }
-    for (const auto& scen : ageing::scenarios()) {
-      const std::string cp = check::constraint_path(run, name, kCorner, scen.name);
-      const std::string lp = lib_path(run, name, scen.name);
-      check::ConstraintResult res;
-      std::map<std::string, liberty::Table> lib_tables;
-      try {
-        if (!std::filesystem::exists(cp)) throw std::runtime_error("no constraint check " + cp);
-        res = check::read_constraint(cp);
-        if (res.header.at("cell") != name || res.header.at("scenario") != scen.name || res.header.at("corner") != kCorner)
-          throw std::runtime_error(cp + " is not the constraint check of " + name + " " + scen.name);
-        if (!std::filesystem::exists(lp)) throw std::runtime_error("no Liberty " + lp);
-        const auto lib = liberty::parse_file(lp);
-        const std::string dv = comment_dvth(lib), dc = res.header.at("dvth_mv");
-        if (dv.empty() || std::fabs(std::stod(dv) - std::stod(dc)) > 1e-6 * std::max(1.0, std::fabs(std::stod(dv))))
-          throw std::runtime_error("dVth of " + lp + " (" + dv + " mV) and of " + cp + " (" + dc + " mV) differ: not from the same run");
-        const auto h = liberty::read_header(lib);
-        for (auto& tb : tables)
-          try {
-            lib_tables[tb.name()] = liberty::read_timing_table(lib, h, name, tb.pin, tb.related, tb.timing_type, tb.table);
-          } catch (const std::exception&) {
-            // a table the Liberty lacks is a miss of that table below
-          }
-      } catch (const std::exception& e) {
-        for (auto& tb : tables) judge("c-constraint", false, name + " " + tb.name() + " " + scen.name + ": " + e.what());
-        continue;
-      }
-      for (auto& tb : tables) {
-        const std::string key = name + " " + tb.name() + " " + scen.name;
-        const auto lt = lib_tables.find(tb.name());
-        if (lt == lib_tables.end()) {
-          judge("c-constraint", false, key + ": no such table in " + lp);
-          continue;
-        }
-        std::vector<check::ConstraintRow> rows;
-        std::string stale;
-        for (auto& r : res.rows) {
-          if (r.table_key() != tb.name()) continue;
-          rows.push_back(r);
-          // The value checked must be the file's value at that index point.
-          const auto& t = lt->second;
-          double v = NAN;
-          for (size_t i = 0; i < t.index_1.size(); ++i)
-            for (size_t j = 0; j < std::max<size_t>(1, t.index_2.size()); ++j)
-              if (std::fabs(t.index_1[i] - r.constrained) <= 1e-6 * t.index_1[i] &&
-                  (t.index_2.empty() || std::fabs(t.index_2[j] - r.related) <= 1e-6 * t.index_2[j]))
-                v = t.values(i, t.index_2.empty() ? 0 : j);
-          if (!(std::fabs(v - r.value) <= 1e-16) && stale.empty())
-            stale = "checked " + deck::num(r.value * 1e12) + " ps at " + deck::num(r.constrained * 1e12) + "/" +
-                    deck::num(r.related * 1e12) + " ps, the Liberty holds " + deck::num(v * 1e12) + " ps there";
-        }
-        const int req = tb.mpw() ? std::min(required, mpw_points) : required;
-        const auto s = verify::summarise_constraint(rows, tb.mpw());
-        std::ostringstream line;
-        line << key << ": " << s.points << " points (" << req << " required), +1 ps passes at " << s.plus_ok << ", -1 ps fails at "
-             << s.minus_ok;
-        if (s.incomplete) line << ", " << s.incomplete << " incomplete";
-        if (!s.first_bad.empty()) line << "; first not met " << s.first_bad;
-        if (!stale.empty()) line << "; not the check of this Liberty: " << stale;
-        judge("c-constraint", stale.empty() && verify::constraint_met(s, req), line.str());
-      }
-    }
-  }
-}
-
-}  // namespace mural::app

@@ -14,7 +14,6 @@
 // *.ctl).
 #pragma once
 #include <cmath>
-#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -38,22 +37,31 @@ constexpr double kSide = 1e-12;
 // Relaxed offset (data ramp ends 300 ps before the clock ramp starts, or starts 300 ps after
 // it ends) and relaxed pulse (300 ps flat top or bottom).
 constexpr double kRelaxedGap = 300e-12;
+// Maximum step of the constraint decks: about kStepCap, but not a round fraction of the decks'
+// round intervals (20, 50, 150 ps, ramps of slew / 0.8): with exactly 1 ps, the steps of a
+// quiet stretch summed to within 1e-23 s short of a PWL corner (an mpw deck at 320 ps, at
+// 3.293 ns, fresh and wc_10y alike), ngspice stepped to it with a 1e-23 s step and stopped
+// with "Timestep too small"; 0.95, 0.9871, 0.99 and 0.999 ps ran the same deck through.
+constexpr double kStep = 0.9871e-12;
 // The decks must produce the offset or width asked for, and the point's slews.
 constexpr double kOffsetTol = 0.01e-12;
 
-// A constraint table of the flop as the Liberty format names it.
+// A constraint table of the flop as the Liberty format names it, with the constraint arc it
+// belongs to (cell::CellSpec::constraints: SetupHold of one data-like pin, or MinPulseWidth of
+// the clock; its active edge, data pin, output and ties drive the decks).
 struct ConstraintTable {
   std::string pin, related, timing_type, table;
+  cell::ArcSpec arc;
   bool mpw() const { return timing_type == "min_pulse_width"; }
-  bool setup() const { return timing_type == "setup_rising"; }
+  bool setup() const { return timing_type.rfind("setup_", 0) == 0; }
   bool data_rise() const { return table == "rise_constraint"; }  // setup/hold: the data edge
   bool high() const { return table == "rise_constraint"; }       // mpw: high pulse
   std::string name() const { return pin + " " + timing_type + " " + table; }
 };
-// setup_rising and hold_rising (rise/fall_constraint) on the data pin, min_pulse_width
-// (rise = high pulse, fall = low pulse) on the clock, of a rising-edge flop spec.
-std::vector<ConstraintTable> constraint_tables(const cell::ArcSpec& clk_arc);
-
+// Every constraint table of a flop, from its constraint arcs: setup_<edge> and hold_<edge>
+// (rise/fall_constraint: the data edge) on each SetupHold pin, min_pulse_width (rise = high
+// pulse, fall = low pulse) on the clock. Throws for a cell without constraint arcs.
+std::vector<ConstraintTable> constraint_tables(const cell::CellSpec& spec);
 // A point of a table: its index position (j = -1 on a 1-D table) and slews.
 struct ConstraintPoint {
   int i = 0, j = -1;
@@ -83,21 +91,23 @@ bool passes(const Capture& c, double d0);
 // One deck of a setup/hold point: the relaxed capture first, then one per offset.
 // Throws (the deck kept) when the deck does not do what it was asked: wrong slews or offsets,
 // no settled state before a capture, a relaxed capture that does not pass its own settling.
-std::vector<Capture> run_constraint(Runner& r, const Target& t, const cell::ArcSpec& arc, const ConstraintTable& tb,
+// `w`: the settle windows of the flop's clock-edge arc (check::measure_windows), at `load`.
+std::vector<Capture> run_constraint(Runner& r, const Target& t, const Windows& w, const ConstraintTable& tb,
                                     const ConstraintPoint& p, double load, const std::vector<double>& offsets);
 // One deck of an mpw point at one data level (the level the pulse must store).
-std::vector<Capture> run_mpw(Runner& r, const Target& t, const cell::ArcSpec& arc, const ConstraintTable& tb,
-                             double slew, double load, bool d_high, const std::vector<double>& widths);
-std::string constraint_deck(const Target& t, const cell::ArcSpec& arc, const ConstraintTable& tb,
-                            const ConstraintPoint& p, double load, const std::vector<double>& offsets);
-std::string mpw_deck(const Target& t, const cell::ArcSpec& arc, const ConstraintTable& tb, double slew, double load,
+std::vector<Capture> run_mpw(Runner& r, const Target& t, const Windows& w, const ConstraintTable& tb, double slew,
+                             double load, bool d_high, const std::vector<double>& widths);
+std::string constraint_deck(const Target& t, const Windows& w, const ConstraintTable& tb, const ConstraintPoint& p,
+                            double load, const std::vector<double>& offsets);
+std::string mpw_deck(const Target& t, const Windows& w, const ConstraintTable& tb, double slew, double load,
                      bool d_high, const std::vector<double>& widths);
 // Width of the triangular pulse whose peak is exactly the far slew threshold (the narrowest
 // pulse with the transition the index names): slew x derate for 50/10/90 % thresholds.
 double mpw_clamp(const Levels& lv, double slew, bool high);
 // Width of the relaxed pulse (300 ps flat top or bottom) between its 50 % points.
 double relaxed_width(const Levels& lv, double slew, bool high);
-// Relaxed offset of a setup or hold point between the 50 % points.
+// The relaxed offset of a setup or hold point between the 50 % points (the clock's edge is
+// the table arc's active edge).
 double relaxed_offset(const Levels& lv, const ConstraintTable& tb, const ConstraintPoint& p);
 
 // The planted fault of issue 8 (app::plants(): "setup-rise-fall-swapped"): the Liberty text
@@ -138,13 +148,3 @@ std::string to_text(const ConstraintResult& r);
 ConstraintResult read_constraint(const std::string& path);
 
 }  // namespace mural::check
-
-namespace mural::app {
-// mural check-constraint --run DIR [--kit K] --cell C --scenario S --points N [--seed X]
-//   [--lib FILE] [--timing-types setup_rising,hold_rising,min_pulse_width] [--out FILE]
-//   [--plant NAME]: the Liberty with that plant's edit, written under <run>/faults/<plant>/
-int cmd_check_constraint(const Options& o);
-// Figure c-constraint of mural verify: every (cell, pin, timing_type, table, scenario).
-void verify_constraint(const std::string& run, int required,
-                       const std::function<void(const std::string&, bool, const std::string&)>& judge);
-}  // namespace mural::app

@@ -10,6 +10,7 @@
 #include "app/common.hh"
 #include "check/check.hh"
 #include "check/reference.hh"
+#include "deck/template.hh"
 #include "kit/kit.hh"
 
 using namespace mural;
@@ -39,8 +40,18 @@ std::string write_temp(const std::string& name, const std::string& text) {
 bool near(double a, double b) { return std::fabs(a - b) <= 1e-8 * std::fabs(b); }
 
 check::Target target(const kit::Kit& k, const std::string& cell) {
-  const auto a = app::prepare(cell);
+  const auto a = app::prepare(cell, "TT");
   return {k, k.cell(cell), check::levels_from(a.header), "TT", "fresh"};
+}
+
+// Windows of a test that runs single points (the commands measure them: measure_windows):
+// S 300 ps at 0.72 fF, 800 ps at 46.08 fF, P 150 ps (above what the probes measure on the
+// kit's INVx1, NAND2xp33 and DFFHQNx1 at TT fresh, see the notes).
+check::Windows fixed_windows() {
+  std::vector<check::Probe> p{{320e-12, 0.72e-15, true, 300e-12, "lo"},
+                              {320e-12, 46.08e-15, true, 800e-12, "hi"},
+                              {320e-12, 0.72e-15, false, 150e-12, "pin"}};
+  return check::windows_from(p);
 }
 
 }  // namespace
@@ -187,7 +198,7 @@ TEST(CheckRun, InverterAtOnePoint) {
   const auto t = target(k, "INVx1_ASAP7_75t_R");
   const auto& arc = cell::spec("INVx1_ASAP7_75t_R").arcs.at(0);
   const cell::Point p{14e-12, 3.3e-15};
-  const auto cp = check::measure_comb(r, t, arc, p);
+  const auto cp = check::measure_comb(r, t, arc, fixed_windows(), p);
   EXPECT_EQ(cp.edge[0].in_edge, "rise");
   EXPECT_EQ(cp.edge[0].out_edge, "fall");
   EXPECT_EQ(cp.edge[1].in_edge, "fall");
@@ -204,7 +215,7 @@ TEST(CheckRun, InverterAtOnePoint) {
   }
   EXPECT_EQ(r.runs, 2);  // one deck per input edge
   // The same decks again come from the cache, with the same numbers.
-  const auto again = check::measure_comb(r, t, arc, p);
+  const auto again = check::measure_comb(r, t, arc, fixed_windows(), p);
   EXPECT_EQ(r.runs, 2);
   EXPECT_EQ(r.hits, 2);
   EXPECT_EQ(again.edge[0].delay, cp.edge[0].delay);
@@ -219,8 +230,8 @@ TEST(CheckRun, FlopBothDataLevelsGiveOppositeEdges) {
   const auto t = target(k, "DFFHQNx1_ASAP7_75t_R");
   const auto& arc = cell::spec("DFFHQNx1_ASAP7_75t_R").arcs.at(0);
   const cell::Point p{30e-12, 2.5e-15};
-  const auto hi = check::measure_ff(r, t, arc, p, true);
-  const auto lo = check::measure_ff(r, t, arc, p, false);
+  const auto hi = check::measure_ff(r, t, arc, fixed_windows(), p, true);
+  const auto lo = check::measure_ff(r, t, arc, fixed_windows(), p, false);
   // QN = !D after the rising clock edge; the stored value was the opposite before it.
   EXPECT_EQ(hi.edge.out_edge, "fall");
   EXPECT_EQ(lo.edge.out_edge, "rise");
@@ -246,7 +257,7 @@ TEST(CheckRun, DecksShareNoCharacterisationTemplate) {
   kit::Kit k(kit::default_root());
   const auto t = target(k, "NAND2xp33_ASAP7_75t_R");
   const auto& arc = cell::spec("NAND2xp33_ASAP7_75t_R").arcs.at(1);  // B->Y, A tied high
-  const std::string d = check::comb_deck(t, arc, {20e-12, 2e-15}, false);
+  const std::string d = check::comb_deck(t, arc, {20e-12, 2e-15}, false, {200e-12, 100e-12});
   // Stimulus computed in the deck from .param values; measured by .meas; side input a DC source.
   EXPECT_NE(d.find("slew*derate/(hi_fall-lo_fall)"), std::string::npos);
   EXPECT_NE(d.find("rising=0"), std::string::npos);
@@ -269,10 +280,10 @@ TEST(CheckRun, ThresholdsAndDerateFromTheHeader) {
   const auto& arc = cell::spec("INVx1_ASAP7_75t_R").arcs.at(0);
   const cell::Point p{40e-12, 5e-15};
   auto t = target(k, "INVx1_ASAP7_75t_R");
-  const auto base = check::measure_comb(r, t, arc, p);
+  const auto base = check::measure_comb(r, t, arc, fixed_windows(), p);
   for (int e = 0; e < 2; ++e) t.lv.lo[e] = 0.2, t.lv.hi[e] = 0.8;
   t.lv.derate = 0.6;
-  const auto other = check::measure_comb(r, t, arc, p);
+  const auto other = check::measure_comb(r, t, arc, fixed_windows(), p);
   for (int e = 0; e < 2; ++e) {
     // The full ramp is slew x derate / (hi - lo): 40 ps here against 50 ps, so a little less
     // delay; a transition is now the 20-80 % time over 0.6, between 1.0 (exponential edge) and
@@ -300,7 +311,7 @@ TEST(CheckRun, UnsettledRunFailsNamingCellArcCornerScenarioAndDeck) {
     }
   const auto& arc = cell::spec("INVx1_ASAP7_75t_R").arcs.at(0);
   try {
-    check::measure_comb(r, t, arc, {20e-12, 2e-15});
+    check::measure_comb(r, t, arc, fixed_windows(), {20e-12, 2e-15});
     FAIL() << "an output that cannot settle was measured";
   } catch (const std::runtime_error& e) {
     const std::string m = e.what();
@@ -324,7 +335,7 @@ TEST(CheckRun, AnOutputThatDoesNotMoveIsReportedAsNone) {
   auto arc = cell::spec("INVx1_ASAP7_75t_R").arcs.at(0);
   arc.output = "VDD";
   try {
-    const auto cp = check::measure_comb(r, t, arc, {20e-12, 2e-15});
+    const auto cp = check::measure_comb(r, t, arc, fixed_windows(), {20e-12, 2e-15});
     for (int e = 0; e < 2; ++e) {
       EXPECT_EQ(cp.edge[e].out_edge, "none");
       EXPECT_TRUE(std::isnan(cp.edge[e].delay));
@@ -332,4 +343,137 @@ TEST(CheckRun, AnOutputThatDoesNotMoveIsReportedAsNone) {
   } catch (const std::exception& e) {
     FAIL() << e.what();
   }
+}
+
+// ---------------------------------------------------------------- settle windows, edges, ties
+
+TEST(CheckWindows, TheRuleIsLinearInLoadWithItsMarginAndFloor) {
+  // S from the switching probes, the largest at each probed load over slews and edges; P the
+  // largest non-switching one; settle = 1.5 x S(load) + 50 ps, pin = 1.5 x P + 50 ps.
+  const std::vector<check::Probe> probes{{5e-12, 1e-15, true, 20e-12, "a"},   {320e-12, 1e-15, true, 10e-12, "b"},
+                                         {5e-12, 41e-15, true, 400e-12, "c"}, {320e-12, 41e-15, true, 500e-12, "d"},
+                                         {5e-12, 41e-15, false, 90e-12, "e"}, {320e-12, 1e-15, false, 60e-12, "f"}};
+  const auto w = check::windows_from(probes);
+  EXPECT_DOUBLE_EQ(w.load_lo, 1e-15);
+  EXPECT_DOUBLE_EQ(w.load_hi, 41e-15);
+  EXPECT_DOUBLE_EQ(w.s_lo, 20e-12);
+  EXPECT_DOUBLE_EQ(w.s_hi, 500e-12);
+  EXPECT_DOUBLE_EQ(w.p, 90e-12);
+  EXPECT_NEAR(w.settle(1e-15), 1.5 * 20e-12 + 50e-12, 1e-18);
+  EXPECT_NEAR(w.settle(41e-15), 1.5 * 500e-12 + 50e-12, 1e-18);
+  EXPECT_NEAR(w.settle(21e-15), 1.5 * 260e-12 + 50e-12, 1e-18);  // halfway: linear
+  EXPECT_NEAR(w.pin(), 1.5 * 90e-12 + 50e-12, 1e-18);
+  // Every window is longer than what its probes measured.
+  for (auto& p : probes) EXPECT_GT(p.switching ? w.settle(p.load) : w.pin(), p.settle) << p.what;
+  // A load without a switching probe, a probe without a settle time: no windows.
+  EXPECT_THROW(check::windows_from({{5e-12, 1e-15, true, 20e-12, "a"}, {5e-12, 41e-15, false, 1e-12, "b"}}),
+               std::invalid_argument);
+  EXPECT_THROW(check::windows_from({{5e-12, 1e-15, true, NAN, "a"}}), std::invalid_argument);
+  EXPECT_THROW(check::windows_from({}), std::invalid_argument);
+}
+
+TEST(CheckWindows, ACombinationalArcGetsMeasuredWindows) {
+  // NOR2xp33 (B->Y, A tied low): the probes run at the four corners of the index, both edges.
+  kit::Kit k(kit::default_root());
+  const std::string dir = ::testing::TempDir() + "/mural-check-win-comb";
+  fs::remove_all(dir);
+  check::Runner r(k, dir);
+  const auto t = target(k, "NOR2xp33_ASAP7_75t_R");
+  const auto& arc = cell::spec("NOR2xp33_ASAP7_75t_R").arcs.at(1);
+  const cell::Grid g{{5e-12, 320e-12}, {0.72e-15, 23.04e-15}};
+  std::vector<check::Probe> probes;
+  const auto w = check::measure_windows(r, t, arc, g, &probes);
+  EXPECT_EQ(probes.size(), 8u);  // 2 slews x 2 loads x 2 edges
+  EXPECT_EQ(r.runs, 16);         // each probe deck twice: the current peaks, then the crossings
+  // A small load settles in tens of ps, the largest in hundreds (an xp33 gate on 23 fF).
+  EXPECT_GT(w.s_lo, 1e-12);
+  EXPECT_LT(w.s_lo, 100e-12);
+  EXPECT_GT(w.s_hi, 100e-12);
+  EXPECT_LT(w.s_hi, 3e-9);
+  EXPECT_GT(w.s_hi, w.s_lo);
+  // ... and a point in between is measured within its window.
+  const auto cp = check::measure_comb(r, t, arc, w, {40e-12, 11e-15});
+  EXPECT_EQ(cp.edge[0].out_edge, "fall");
+  EXPECT_EQ(cp.edge[1].out_edge, "rise");
+}
+
+TEST(CheckWindows, AProbeThatNeverSettlesFailsNamingCellArcCornerAndDeck) {
+  // 2 pF inside the inverter on Y: not settled within the probe window.
+  kit::Kit k(kit::default_root());
+  const std::string dir = ::testing::TempDir() + "/mural-check-win-never";
+  fs::remove_all(dir);
+  check::Runner r(k, dir);
+  auto t = target(k, "INVx1_ASAP7_75t_R");
+  for (size_t i = 0; i < t.net.lines.size(); ++i)
+    if (t.net.lines[i].rfind(".subckt INVx1_ASAP7_75t_R ", 0) == 0) {
+      t.net.lines.insert(t.net.lines.begin() + i + 1, "CBIG Y VSS 2e-12");
+      break;
+    }
+  const auto& arc = cell::spec("INVx1_ASAP7_75t_R").arcs.at(0);
+  try {
+    check::measure_windows(r, t, arc, {{5e-12, 320e-12}, {0.72e-15, 46.08e-15}});
+    FAIL() << "a probe that cannot settle gave windows";
+  } catch (const std::runtime_error& e) {
+    const std::string m = e.what();
+    for (const char* want : {"cell INVx1_ASAP7_75t_R", "arc A->Y", "corner TT", "scenario fresh", "settle probe",
+                             "never settles", "[deck ", "deck kept at"})
+      EXPECT_NE(m.find(want), std::string::npos) << want << " missing from: " << m;
+  }
+}
+
+TEST(CheckFlop, FallingEdgeDeckIdlesTheClockHighAndMeasuresItsFall) {
+  kit::Kit k(kit::default_root());
+  const auto t = target(k, "DFFLQNx2_ASAP7_75t_R");
+  const auto& arc = cell::spec("DFFLQNx2_ASAP7_75t_R").arcs.at(0);
+  ASSERT_EQ(arc.active, cell::Edge::Fall);
+  const std::string d = check::ff_deck(t, arc, {20e-12, 2e-15}, true, {200e-12, 100e-12});
+  // The clock idles at VDD (ramping up with it) and its active edge goes to 0 V.
+  EXPECT_NE(d.find(".param act=0 ck_idle={act ? 0 : vdd} ck_act={vdd-ck_idle}"), std::string::npos);
+  EXPECT_NE(d.find("VCK CLK 0 PWL(0 0 {t_pwr} {ck_idle} {t_c0} {ck_idle}"), std::string::npos);
+  EXPECT_NE(d.find("falling_edge"), std::string::npos);
+  const std::string r = check::ff_deck(t, cell::spec("DFFHQNx1_ASAP7_75t_R").arcs.at(0), {20e-12, 2e-15}, true,
+                                       {200e-12, 100e-12});
+  EXPECT_NE(r.find(".param act=1 "), std::string::npos);
+
+  // Run: windows measured on a small index, then both data levels at one point.
+  const std::string dir = ::testing::TempDir() + "/mural-check-ffl";
+  fs::remove_all(dir);
+  check::Runner run(k, dir);
+  std::vector<check::Probe> probes;
+  const auto w = check::measure_windows(run, t, arc, {{20e-12, 40e-12}, {0.72e-15, 5.76e-15}}, &probes);
+  EXPECT_EQ(probes.size(), 32u);  // 4 points x 2 data levels x 4 windows
+  EXPECT_GT(w.s_hi, 1e-12);
+  EXPECT_LT(w.s_hi, 1e-9);
+  EXPECT_LT(w.p, 1e-9);
+  const cell::Point p{30e-12, 2.5e-15};
+  const auto hi = check::measure_ff(run, t, arc, w, p, true);
+  const auto lo = check::measure_ff(run, t, arc, w, p, false);
+  EXPECT_EQ(hi.edge.in_edge, "fall");  // the measured edge is the clock's fall
+  EXPECT_EQ(hi.edge.out_edge, "fall");  // QN = !D
+  EXPECT_EQ(lo.edge.out_edge, "rise");
+  for (auto* f : {&hi, &lo}) {
+    EXPECT_GT(f->edge.delay, 10e-12);
+    EXPECT_LT(f->edge.delay, 200e-12);
+    for (auto& pin : f->pins) {
+      EXPECT_GT(pin.cap, 0.2e-15) << pin.pin << " " << pin.edge;
+      EXPECT_LT(pin.cap, 3e-15) << pin.pin << " " << pin.edge;
+    }
+  }
+  ASSERT_EQ(hi.pins.size(), 3u);
+  EXPECT_EQ(hi.pins[0].pin + hi.pins[0].edge, "CLKrise");
+  EXPECT_EQ(hi.pins[1].pin + hi.pins[1].edge, "CLKfall");
+}
+
+TEST(CheckFlop, TiedInputsAreDrivenInTheFlopDeck) {
+  // A flop arc with inputs it does not toggle (a scan flop's SE low, a set input high): each
+  // one a DC source at its level, none left floating; a level other than 0 or 1 is refused.
+  kit::Kit k(kit::default_root());
+  const auto t = target(k, "DFFHQNx1_ASAP7_75t_R");
+  auto arc = cell::spec("DFFHQNx1_ASAP7_75t_R").arcs.at(0);
+  arc.ties = {{"SE", 0}, {"SETN", 1}};
+  const std::string d = check::ff_deck(t, arc, {20e-12, 2e-15}, false, {200e-12, 100e-12});
+  EXPECT_NE(d.find("\nVSE SE 0 DC 0\n"), std::string::npos);
+  EXPECT_NE(d.find("\nVSETN SETN 0 DC " + deck::num(t.lv.vdd) + "\n"), std::string::npos);
+  arc.ties["X"] = 2;
+  EXPECT_THROW(check::ff_deck(t, arc, {20e-12, 2e-15}, false, {200e-12, 100e-12}), std::logic_error);
 }

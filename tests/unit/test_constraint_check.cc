@@ -49,10 +49,24 @@ std::vector<check::ConstraintRow> good_mpw(int n) {
   return v;
 }
 
-check::Levels shipped_levels() { return check::levels_from(app::prepare("DFFHQNx1_ASAP7_75t_R").header); }
+check::Levels shipped_levels() { return check::levels_from(app::prepare("DFFHQNx1_ASAP7_75t_R", "TT").header); }
 
-check::Target target(const kit::Kit& k) {
-  return {k, k.cell("DFFHQNx1_ASAP7_75t_R"), shipped_levels(), "TT", "fresh"};
+check::Target target(const kit::Kit& k, const std::string& cell = "DFFHQNx1_ASAP7_75t_R") {
+  return {k, k.cell(cell), shipped_levels(), "TT", "fresh"};
+}
+
+// Windows of these single-point runs (mural check-constraint measures them: measure_windows on
+// the clock-edge arc): settle 200 ps at the 0.72 fF the decks run at, above what the probes
+// measure for the flops at TT fresh (see the notes).
+check::Windows fixed_windows() {
+  return check::windows_from({{20e-12, 0.72e-15, true, 100e-12, "lo"}, {20e-12, 46.08e-15, true, 800e-12, "hi"},
+                              {20e-12, 0.72e-15, false, 100e-12, "pin"}});
+}
+
+check::ConstraintTable table_of(const std::string& cell, const std::string& name) {
+  for (auto& tb : check::constraint_tables(cell::spec(cell)))
+    if (tb.name() == name) return tb;
+  throw std::runtime_error(cell + " has no table " + name);
 }
 
 }  // namespace
@@ -114,8 +128,12 @@ TEST(CheckConstraintCriterion, ClampIsTheSlewAndRelaxedTimesFollowTheHeader) {
       // 300 ps flat top plus half of each full ramp (slew / 0.8)
       EXPECT_NEAR(check::relaxed_width(lv, s, high), 300e-12 + s / 0.8, 1e-18);
     }
-  const check::ConstraintTable setup{"D", "CLK", "setup_rising", "rise_constraint"};
-  const check::ConstraintTable hold{"D", "CLK", "hold_rising", "fall_constraint"};
+  const auto setup = table_of("DFFHQNx1_ASAP7_75t_R", "D setup_rising rise_constraint");
+  const auto hold = table_of("DFFHQNx1_ASAP7_75t_R", "D hold_rising fall_constraint");
+  // The falling-edge flop: its clock's ramp is the falling one, the same length in the kit.
+  EXPECT_NEAR(check::relaxed_offset(lv, table_of("DFFLQNx2_ASAP7_75t_R", "D setup_falling rise_constraint"),
+                                    {0, 0, 80e-12, 160e-12}),
+              450e-12, 1e-18);
   const check::ConstraintPoint p{0, 0, 80e-12, 160e-12};
   // setup: half the data ramp + 300 ps + half the clock ramp (COMMON.md: 450 ps at 80/160 ps)
   EXPECT_NEAR(check::relaxed_offset(lv, setup, p), 450e-12, 1e-18);
@@ -265,12 +283,11 @@ TEST(CheckConstraintRun, PulseWidthDeckTellsPassFromFail) {
   fs::remove_all(dir);
   check::Runner r(k, dir);
   const auto t = target(k);
-  const auto& arc = cell::spec("DFFHQNx1_ASAP7_75t_R").arcs.at(0);
-  const auto tables = check::constraint_tables(arc);
+  const auto tables = check::constraint_tables(cell::spec("DFFHQNx1_ASAP7_75t_R"));
   for (const auto& tb : tables) {
     if (!tb.mpw()) continue;
     for (bool d_high : {true, false}) {
-      const auto c = check::run_mpw(r, t, arc, tb, 5e-12, 0.72e-15, d_high, {300e-12, 5e-12});
+      const auto c = check::run_mpw(r, t, fixed_windows(), tb, 5e-12, 0.72e-15, d_high, {300e-12, 5e-12});
       ASSERT_EQ(c.size(), 3u);
       const double d0 = c[0].delay;
       EXPECT_GT(d0, 10e-12);
@@ -283,7 +300,7 @@ TEST(CheckConstraintRun, PulseWidthDeckTellsPassFromFail) {
     // Below the clamp at 160 ps: a triangle peaking under the far threshold fails for that
     // reason; 2 ps above it the pulse has its transition.
     const double clamp = check::mpw_clamp(t.lv, 160e-12, tb.high());
-    const auto c = check::run_mpw(r, t, arc, tb, 160e-12, 0.72e-15, true, {clamp - 2e-12, clamp + 2e-12});
+    const auto c = check::run_mpw(r, t, fixed_windows(), tb, 160e-12, 0.72e-15, true, {clamp - 2e-12, clamp + 2e-12});
     EXPECT_FALSE(c[1].reached);
     EXPECT_LT(c[1].peak, tb.high() ? t.lv.hi[0] : 1 - t.lv.lo[1]);
     EXPECT_FALSE(check::passes(c[1], c[0].delay));
@@ -299,14 +316,73 @@ TEST(CheckConstraintRun, SetupDeckPassesAboveAndFailsBelowAFoundValue) {
   fs::remove_all(dir);
   check::Runner r(k, dir);
   const auto t = target(k);
-  const auto& arc = cell::spec("DFFHQNx1_ASAP7_75t_R").arcs.at(0);
-  const check::ConstraintTable tb{"D", "CLK", "setup_rising", "rise_constraint"};
+  const auto tb = table_of("DFFHQNx1_ASAP7_75t_R", "D setup_rising rise_constraint");
   const check::ConstraintPoint p{4, 2, 80e-12, 20e-12};
   const double v = 18.4322e-12;
-  const auto c = check::run_constraint(r, t, arc, tb, p, 0.72e-15, {v + 1e-12, v - 1e-12, v - 30e-12});
+  const auto c = check::run_constraint(r, t, fixed_windows(), tb, p, 0.72e-15, {v + 1e-12, v - 1e-12, v - 30e-12});
   ASSERT_EQ(c.size(), 4u);
   EXPECT_NEAR(c[0].asked, check::relaxed_offset(t.lv, tb, p), 1e-18);
   EXPECT_TRUE(check::passes(c[1], c[0].delay)) << check::fails_because(c[1], c[0].delay);
   EXPECT_FALSE(check::passes(c[2], c[0].delay));
   EXPECT_FALSE(c[3].crossed);  // 30 ps short: the flop does not capture at all
+}
+
+// ---------------------------------------------------------------- the falling-edge flop
+
+// The tables come from the cell's constraint arcs: DFFLQNx2 (clocked_on "!CLK") has
+// setup_falling and hold_falling on D and min_pulse_width on CLK, each with its arc's falling
+// active edge; its decks idle the clock high, drive every tied input, and tell an obvious pass
+// from an obvious failure on every table.
+TEST(CheckConstraintRun, FallingEdgeFlopTablesAndDecks) {
+  const auto tables = check::constraint_tables(cell::spec("DFFLQNx2_ASAP7_75t_R"));
+  std::vector<std::string> names;
+  for (auto& tb : tables) {
+    names.push_back(tb.name());
+    EXPECT_EQ(tb.arc.active, cell::Edge::Fall) << tb.name();
+  }
+  EXPECT_EQ(names, (std::vector<std::string>{"D setup_falling rise_constraint", "D setup_falling fall_constraint",
+                                             "D hold_falling rise_constraint", "D hold_falling fall_constraint",
+                                             "CLK min_pulse_width rise_constraint", "CLK min_pulse_width fall_constraint"}));
+  EXPECT_THROW(check::constraint_tables(cell::spec("INVx1_ASAP7_75t_R")), std::invalid_argument);
+
+  kit::Kit k(kit::default_root());
+  const auto t = target(k, "DFFLQNx2_ASAP7_75t_R");
+  // Rendered: the clock's base source ramps to VDD with VDD; tied inputs are DC sources.
+  auto tb = tables[0];
+  tb.arc.ties = {{"SE", 0}};
+  const std::string d = check::constraint_deck(t, fixed_windows(), tb, {0, 0, 20e-12, 20e-12}, 0.72e-15, {50e-12});
+  EXPECT_NE(d.find(".param act=0 ck_idle={act ? 0 : vdd} cpk={act ? vdd : -vdd}"), std::string::npos);
+  EXPECT_NE(d.find("VCKB ck_0 0 PWL(0 0 {t_pwr} {ck_idle})"), std::string::npos);
+  EXPECT_NE(d.find("\nVSE SE 0 DC 0\n"), std::string::npos);
+  auto mt = tables[4];
+  mt.arc.ties = {{"SE", 0}};
+  const std::string m = check::mpw_deck(t, fixed_windows(), mt, 20e-12, 0.72e-15, true, {50e-12});
+  EXPECT_NE(m.find(".param act=0 a0={act ? 0 : vdd}"), std::string::npos);
+  EXPECT_NE(m.find("VCKB ck_0 0 PWL(0 0 {t_pwr} {a0})"), std::string::npos);
+  EXPECT_NE(m.find("\nVSE SE 0 DC 0\n"), std::string::npos);
+
+  // Run: setup and hold 100 ps on the safe side pass, 100 ps on the other side fail; a 300 ps
+  // pulse passes and a 5 ps one fails, on both pulse kinds and data levels.
+  const std::string dir = ::testing::TempDir() + "/mural-check-ffl-constraint";
+  fs::remove_all(dir);
+  check::Runner r(k, dir);
+  for (const auto& x : tables) {
+    if (x.mpw()) {
+      for (bool d_high : {true, false}) {
+        const auto c = check::run_mpw(r, t, fixed_windows(), x, 10e-12, 0.72e-15, d_high, {300e-12, 5e-12});
+        ASSERT_EQ(c.size(), 3u);
+        EXPECT_GT(c[0].delay, 10e-12) << x.name();
+        EXPECT_LT(c[0].delay, 100e-12) << x.name();
+        EXPECT_TRUE(check::passes(c[1], c[0].delay)) << x.name() << " d=" << d_high << ": " << check::fails_because(c[1], c[0].delay);
+        EXPECT_FALSE(check::passes(c[2], c[0].delay)) << x.name() << " d=" << d_high;
+      }
+    } else {
+      const auto c = check::run_constraint(r, t, fixed_windows(), x, {0, 0, 10e-12, 10e-12}, 0.72e-15, {100e-12, -100e-12});
+      ASSERT_EQ(c.size(), 3u);
+      EXPECT_GT(c[0].delay, 10e-12) << x.name();
+      EXPECT_LT(c[0].delay, 100e-12) << x.name();
+      EXPECT_TRUE(check::passes(c[1], c[0].delay)) << x.name() << ": " << check::fails_because(c[1], c[0].delay);
+      EXPECT_FALSE(check::passes(c[2], c[0].delay)) << x.name();
+    }
+  }
 }

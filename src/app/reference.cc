@@ -1,0 +1,420 @@
+// The commands of the independent reference (app/reference.hh): options, the cell at its
+// corner and scenario, the loops over arcs, tables and points, the result files and what they
+// print. Every deck, run, measurement and judgement is src/check's.
+#include "app/reference.hh"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "app/common.hh"
+#include "catalogue/catalogue.hh"
+#include "check/constraint_check.hh"
+#include "check/reference.hh"
+#include "deck/template.hh"
+#include "verify/constraint_gate.hh"
+
+namespace mural::app {
+
+PointsSeed points_and_seed(const Options& o) {
+  PointsSeed p;
+  p.points = static_cast<int>(whole_number("points", need(o, "points"), 1, 100000));
+  p.seed = o.count("seed") ? static_cast<unsigned>(whole_number("seed", o.at("seed"), 0, 0xffffffffUL)) : kSeed;
+  return p;
+}
+
+std::string reference_corner(const Options& o, const std::string& cell) {
+  const std::string corner = need(o, "corner");
+  const auto& cat = catalogue::get();
+  cat.corner(corner);  // a corner row, or it throws naming it
+  const auto& cs = cat.cell(cell).corners;
+  if (std::find(cs.begin(), cs.end(), corner) == cs.end())
+    throw std::invalid_argument("cell " + cell + " is not characterised at corner " + corner + " (its catalogue row, " +
+                                cat.path + ", lists mural_corners without it)");
+  return corner;
+}
+
+check::Target reference_target(Env& env, const ArcRun& a, const std::string& corner, const ageing::Scenario& s,
+                               double& dv) {
+  const cell::Corner c = cell::corner_from(a.header, corner);
+  dv = 0;
+  if (!s.condition.empty()) {  // fresh has no shift; an aged scenario takes the characterisation's
+    env.start_spice();
+    dv = dvth_for(device_facts(env, c, nullptr), c, s);
+  }
+  const kit::CellNetlist fresh = env.kit.cell(a.spec.name);
+  return {env.kit, kit::apply(fresh, ageing_edits(fresh, dv)), check::levels_from(a.header), corner, s.name};
+}
+
+namespace {
+
+std::string ps(double s) { return deck::num(s * 1e12); }
+
+// The measured windows of an arc as a header field and as report lines.
+std::string windows_field(const check::Windows& w) {
+  std::ostringstream o;
+  o << "S:" << ps(w.s_lo) << "ps@" << deck::num(w.load_lo * 1e15) << "fF," << ps(w.s_hi) << "ps@"
+    << deck::num(w.load_hi * 1e15) << "fF;P:" << ps(w.p) << "ps";
+  return o.str();
+}
+
+void report_windows(const check::Target& t, const cell::ArcSpec& arc, const check::Windows& w,
+                    const std::vector<check::Probe>& probes) {
+  std::cout << "settle windows " << check::arc_tag(t, arc) << " (probes " << ps(check::kProbeWindow) << " ps long):\n";
+  for (auto& p : probes)
+    std::cout << "  probe slew " << ps(p.slew) << " ps load " << deck::num(p.load * 1e15) << " fF " << p.what << ": "
+              << (p.switching ? "switching" : "pin") << " settle " << ps(p.settle) << " ps\n";
+  std::cout << "  S " << ps(w.s_lo) << " ps at " << deck::num(w.load_lo * 1e15) << " fF, " << ps(w.s_hi) << " ps at "
+            << deck::num(w.load_hi * 1e15) << " fF, P " << ps(w.p) << " ps -> settle " << ps(w.settle(w.load_lo)) << " .. "
+            << ps(w.settle(w.load_hi)) << " ps, pin " << ps(w.pin()) << " ps\n";
+}
+
+}  // namespace
+
+int cmd_check(const Options& o) {
+  Env env(o);
+  const std::string cell_name = need(o, "cell");
+  const std::string corner = reference_corner(o, cell_name);
+  const auto& scen = scenario(need(o, "scenario"));
+  const auto [points, seed] = points_and_seed(o);
+  ArcRun a = prepare(cell_name, corner);
+  double dv = 0;
+  const check::Target t = reference_target(env, a, corner, scen, dv);
+  check::Runner runner(env.kit, env.run + "/check");
+
+  check::Reference ref;
+  char dvs[32];
+  std::snprintf(dvs, sizeof dvs, "%.9g", dv * 1e3);
+  ref.header = {{"cell", cell_name},
+                {"corner", corner},
+                {"scenario", scen.name},
+                {"dvth_mv", dvs},
+                {"points", std::to_string(points)},
+                {"seed", std::to_string(seed)},
+                {"netlist", env.kit.netlist_path()},
+                {"osdi", env.kit.osdi()},
+                {"ngspice", runner.version()},
+                {"numerics", "reltol=1e-4,abstol=1e-11"},
+                {"max_step", "min(1ps,ramp/20)"},
+                {"settle_rule", deck::num(check::kSettleMargin) + "xS(load)+" + ps(check::kSettleFloor) + "ps,pin:" +
+                                    deck::num(check::kSettleMargin) + "xP+" + ps(check::kSettleFloor) + "ps"},
+                {"decks", a.spec.ff ? "check_ff.sp" : "check_comb.sp"}};
+  for (size_t i = 0; i < a.spec.arcs.size(); ++i) {
+    const auto& arc = a.spec.arcs[i];
+    std::vector<check::Probe> probes;
+    const check::Windows w = check::measure_windows(runner, t, arc, a.grids.at(i), &probes);
+    report_windows(t, arc, w, probes);
+    ref.header["window." + arc.related + "." + arc.output] = windows_field(w);
+    const auto pts = check::sample_points(a.grids.at(i), points, seed, cell_name + " " + arc.name());
+    for (auto& p : pts) {
+      if (arc.kind == cell::Kind::Combinational) {
+        const auto cp = check::measure_comb(runner, t, arc, w, p);
+        for (int e = 0; e < 2; ++e) ref.arcs.push_back(cp.edge[e]), ref.pins.push_back(cp.pin[e]);
+      } else {
+        for (bool d_high : {true, false}) {
+          const auto fp = check::measure_ff(runner, t, arc, w, p, d_high);
+          ref.arcs.push_back(fp.edge);
+          ref.pins.insert(ref.pins.end(), fp.pins.begin(), fp.pins.end());
+        }
+      }
+    }
+  }
+  const std::string out = check::reference_path(env.run, cell_name, corner, scen.name);
+  write_file(out, check::to_text(ref));
+  check::read_reference(out);  // what is judged later is the file: it must read back
+  double sum = 0, worst = 0;
+  for (double x : runner.cpu) sum += x, worst = std::max(worst, x);
+  std::cout << "wrote " << out << " (dVth " << dv * 1e3 << " mV): " << ref.arcs.size() << " arc rows, " << ref.pins.size()
+            << " pin rows; " << runner.runs + runner.hits << " ngspice decks, " << runner.hits << " from cache";
+  if (runner.runs)
+    std::cout << "; CPU-s per run " << sum / runner.runs << " (max " << worst << ", total " << sum << ")";
+  std::cout << "\n";
+  return 0;
+}
+
+int cmd_check_constraint(const Options& o) {
+  Env env(o);
+  const std::string cell_name = need(o, "cell");
+  const std::string corner = reference_corner(o, cell_name);
+  const auto& scen = scenario(need(o, "scenario"));
+  const auto [points, seed] = points_and_seed(o);
+  ArcRun a = prepare(cell_name, corner);
+  if (a.spec.constraints.empty()) throw std::invalid_argument(cell_name + " has no constraint arcs: it has no constraint tables");
+  const auto tables = check::constraint_tables(a.spec);
+  std::set<std::string> all_types, types;
+  for (auto& tb : tables) all_types.insert(tb.timing_type);
+  if (o.count("timing-types")) {
+    for (std::istringstream in(o.at("timing-types"));;) {
+      std::string s;
+      if (!std::getline(in, s, ',')) break;
+      if (!all_types.count(s)) {
+        std::string have;
+        for (auto& x : all_types) have += (have.empty() ? "" : ",") + x;
+        throw std::invalid_argument("--timing-types: " + cell_name + " has no " + s + " tables (it has " + have + ")");
+      }
+      types.insert(s);
+    }
+  } else {
+    types = all_types;
+  }
+  // The clock-edge arc of the flop: its load index and its settle windows (the probes of
+  // mural check at this corner and scenario; from the run's cache when mural check ran).
+  size_t ck = a.spec.arcs.size();
+  for (size_t i = 0; i < a.spec.arcs.size(); ++i)
+    if (a.spec.arcs[i].kind == cell::Kind::ClockEdge) ck = i;
+  if (ck == a.spec.arcs.size()) throw std::invalid_argument(cell_name + " has no clock-edge arc");
+  const cell::ArcSpec& ck_arc = a.spec.arcs[ck];
+  const double load = a.grids.at(ck).loads.front();  // the smallest load of the shipped clock -> output index
+  double dv = 0;
+  const check::Target t = reference_target(env, a, corner, scen, dv);
+  check::Runner runner(env.kit, env.run + "/check");
+  std::vector<check::Probe> probes;
+  const check::Windows w = check::measure_windows(runner, t, ck_arc, a.grids.at(ck), &probes);
+  report_windows(t, ck_arc, w, probes);
+
+  // The Liberty mural char wrote for this cell, corner and scenario (lib_path's rule at the
+  // corner of --corner).
+  const std::string lp = get(o, "lib", env.run + "/char/" + cell_name + "_" + corner + "_" + scen.name + ".lib");
+  const std::string plant_name = get(o, "plant", "");
+  if (!plant_name.empty()) {
+    const Plant& pl = plant(plant_name);
+    if (!check::is_constraint_plant(pl.name) || pl.cell != cell_name || pl.scenario != scen.name)
+      throw std::invalid_argument("plant " + plant_name + " is not a constraint plant of " + cell_name + " " + scen.name);
+  }
+  // The planted text is made here, in memory, from what char wrote (as mural faults does). A
+  // Liberty without the group to plant gives a result without rows: mural faults then finds
+  // the plant not caught.
+  std::string text = read_file(lp);
+  if (!plant_name.empty()) try {
+      std::string setup;
+      for (auto& tb : tables)
+        if (tb.setup() && setup.empty()) setup = tb.timing_type;
+      text = check::swap_constraint_tables(text, setup, lp);
+    } catch (const std::runtime_error& e) {
+      std::cout << "c-constraint " << cell_name << " " << scen.name << ": " << e.what() << "\n";
+      types.clear();
+    }
+  const auto lib = liberty::parse_text(text, lp + (plant_name.empty() ? "" : " (" + plant_name + ")"));
+  const auto lh = liberty::read_header(lib);
+
+  check::ConstraintResult res;
+  char dvs[32];
+  std::snprintf(dvs, sizeof dvs, "%.9g", dv * 1e3);
+  res.header = {{"cell", cell_name},
+                {"corner", corner},
+                {"scenario", scen.name},
+                {"dvth_mv", dvs},
+                {"points", std::to_string(points)},
+                {"seed", std::to_string(seed)},
+                {"liberty", lp},
+                {"plant", plant_name.empty() ? "none" : plant_name},
+                {"load_ff", deck::num(load * 1e15)},
+                {"netlist", env.kit.netlist_path()},
+                {"ngspice", runner.version()},
+                {"numerics", "reltol=1e-4,abstol=1e-11,max_step=" + deck::num(check::kStep)},
+                {"window", windows_field(w)},
+                {"decks", "check_constraint.sp,check_mpw.sp"}};
+  int pass_plus = 0, pass_minus = 0, n_points = 0;
+  std::map<std::string, int> checked;  // table -> points drawn
+  for (const auto& tb : tables) {
+    if (!types.count(tb.timing_type)) continue;
+    liberty::Table table;
+    try {
+      table = liberty::read_timing_table(lib, lh, cell_name, tb.pin, tb.related, tb.timing_type, tb.table);
+    } catch (const liberty::Error& e) {
+      // Not a run that failed: nothing to check. mural verify reports the table as a miss.
+      std::cout << "c-constraint " << cell_name << " " << tb.name() << " " << scen.name << ": no table to check (" << e.what()
+                << ")\n";
+      continue;
+    }
+    const auto pts = check::constraint_points(table, points, seed, cell_name + " " + tb.name());
+    checked[tb.name()] = static_cast<int>(pts.size());
+    for (const auto& p : pts) {
+      const double v = p.j < 0 ? table.values(p.i, 0) : table.values(p.i, p.j);
+      const std::vector<double> xs{v + check::kSide, v - check::kSide};
+      // One deck per point (and data level): [0] relaxed, [1] V + 1 ps, [2] V - 1 ps.
+      std::vector<std::pair<std::string, std::vector<check::Capture>>> runs;
+      if (tb.mpw())
+        for (bool d_high : {true, false})
+          runs.push_back({d_high ? "1" : "0", check::run_mpw(runner, t, w, tb, p.constrained, load, d_high, xs)});
+      else
+        runs.push_back({"-", check::run_constraint(runner, t, w, tb, p, load, xs)});
+      bool plus_ok = true, minus_failed = false;
+      for (auto& [d, caps] : runs) {
+        for (int s = 0; s < 2; ++s) {
+          const auto& cp = caps[1 + s];
+          check::ConstraintRow row;
+          row.pin = tb.pin, row.timing_type = tb.timing_type, row.table = tb.table;
+          row.constrained = p.constrained, row.related = p.related, row.d = d, row.side = s == 0 ? 1 : -1;
+          row.value = v, row.asked = cp.asked, row.measured = cp.measured, row.delay = cp.delay, row.d0 = caps[0].delay;
+          row.settle = cp.settle;
+          row.crossed = cp.crossed, row.settled = cp.settled, row.reached = cp.reached;
+          row.why = check::fails_because(cp, caps[0].delay);
+          row.pass = row.why.empty();
+          if (s == 0) plus_ok = plus_ok && row.pass;
+          else minus_failed = minus_failed || !row.pass;
+          res.rows.push_back(row);
+        }
+      }
+      ++n_points;
+      pass_plus += plus_ok;
+      pass_minus += minus_failed;
+    }
+  }
+  const std::string out =
+      get(o, "out", plant_name.empty() ? check::constraint_path(env.run, cell_name, corner, scen.name)
+                                       : check::plant_constraint_path(env.run, plant_name, cell_name, corner, scen.name));
+  write_file(out, check::to_text(res));
+  const auto back = check::read_constraint(out);  // what is judged later is the file: it must read back
+  // Each table as mural verify's c-constraint judges it (shown here; verify decides).
+  for (const auto& tb : tables) {
+    if (!checked.count(tb.name())) continue;
+    std::vector<check::ConstraintRow> rows;
+    for (auto& r : back.rows)
+      if (r.table_key() == tb.name()) rows.push_back(r);
+    const auto s = verify::summarise_constraint(rows, tb.mpw());
+    std::cout << "c-constraint " << cell_name << " " << tb.name() << " " << corner << " " << scen.name << ": " << s.points
+              << " points, +1 ps passes at " << s.plus_ok << ", -1 ps fails at " << s.minus_ok << ": "
+              << (verify::constraint_met(s, checked.at(tb.name())) ? "met" : "NOT MET")
+              << (s.first_bad.empty() ? "" : " (" + s.first_bad + ")") << "\n";
+  }
+  double sum = 0, worst = 0;
+  for (double x : runner.cpu) sum += x, worst = std::max(worst, x);
+  std::cout << "wrote " << out << " (dVth " << dv * 1e3 << " mV): " << n_points << " points, +1 ps passes at " << pass_plus
+            << ", -1 ps fails at " << pass_minus << "; " << runner.runs + runner.hits << " ngspice decks, " << runner.hits
+            << " from cache";
+  if (runner.runs) std::cout << "; CPU-s per deck " << sum / runner.runs << " (max " << worst << ", total " << sum << ")";
+  std::cout << "\n";
+  return 0;
+}
+
+}  // namespace mural::app
+
+// ---------------------------------------------------------------- figure c-constraint
+
+
+namespace mural::app {
+namespace {
+
+// Points of the shipped min_pulse_width index of a cell's clock pin (the written table must
+// be checked at all of them when the sample asks for that many): the expected count comes
+// from the kit, never from the file under test.
+int shipped_mpw_points(const ArcRun& a, const std::string& clock_pin) {
+  const liberty::Group& pin = a.shipped.child("cell", a.spec.name, a.shipped_path).child("pin", clock_pin, a.shipped_path);
+  for (const liberty::Group* t : pin.find_all("timing")) {
+    const liberty::Attr* type = t->attr("timing_type");
+    if (!type || type->value != "min_pulse_width") continue;
+    const liberty::Group* g = t->find("rise_constraint");
+    const liberty::Attr* idx = g ? g->attr("index_1") : nullptr;
+    if (!idx) break;
+    int n = 0;
+    for (auto& s : idx->values)
+      for (std::istringstream in(s); ;) {
+        std::string x;
+        if (!std::getline(in, x, ',')) break;
+        if (x.find_first_not_of(" \t") != std::string::npos) ++n;
+      }
+    return n;
+  }
+  throw std::runtime_error(a.shipped_path + ": " + a.spec.name + " pin " + clock_pin + " has no min_pulse_width index");
+}
+
+std::string comment_dvth(const liberty::Group& lib) {
+  const liberty::Attr* a = lib.attr("comment");
+  if (!a) return "";
+  std::istringstream in(a->value);
+  for (std::string kv; in >> kv;)
+    if (kv.rfind("dvth_mv=", 0) == 0) return kv.substr(8);
+  return "";
+}
+
+}  // namespace
+
+void verify_constraint(const std::string& run, int required,
+                       const std::function<void(const std::string&, bool, const std::string&)>& judge) {
+  for (const auto& name : cell::cell_names()) {
+    const auto& spec = cell::spec(name);
+    if (spec.constraints.empty()) continue;
+    const auto tables = check::constraint_tables(spec);
+    int mpw_points = 0;
+    try {
+      std::string clock;
+      for (auto& c : spec.constraints)
+        if (c.kind == cell::Kind::MinPulseWidth) clock = c.related;
+      if (clock.empty()) throw std::runtime_error(name + " has no min_pulse_width arc");
+      mpw_points = shipped_mpw_points(prepare(name), clock);
+    } catch (const std::exception& e) {
+      for (auto& tb : tables) judge("c-constraint", false, name + " " + tb.name() + ": " + e.what());
+      continue;
+    }
+    for (const auto& scen : ageing::scenarios()) {
+      const std::string cp = check::constraint_path(run, name, kCorner, scen.name);
+      const std::string lp = lib_path(run, name, scen.name);
+      check::ConstraintResult res;
+      std::map<std::string, liberty::Table> lib_tables;
+      try {
+        if (!std::filesystem::exists(cp)) throw std::runtime_error("no constraint check " + cp);
+        res = check::read_constraint(cp);
+        if (res.header.at("cell") != name || res.header.at("scenario") != scen.name || res.header.at("corner") != kCorner)
+          throw std::runtime_error(cp + " is not the constraint check of " + name + " " + scen.name);
+        if (!std::filesystem::exists(lp)) throw std::runtime_error("no Liberty " + lp);
+        const auto lib = liberty::parse_file(lp);
+        const std::string dv = comment_dvth(lib), dc = res.header.at("dvth_mv");
+        if (dv.empty() || std::fabs(std::stod(dv) - std::stod(dc)) > 1e-6 * std::max(1.0, std::fabs(std::stod(dv))))
+          throw std::runtime_error("dVth of " + lp + " (" + dv + " mV) and of " + cp + " (" + dc + " mV) differ: not from the same run");
+        const auto h = liberty::read_header(lib);
+        for (auto& tb : tables)
+          try {
+            lib_tables[tb.name()] = liberty::read_timing_table(lib, h, name, tb.pin, tb.related, tb.timing_type, tb.table);
+          } catch (const std::exception&) {
+            // a table the Liberty lacks is a miss of that table below
+          }
+      } catch (const std::exception& e) {
+        for (auto& tb : tables) judge("c-constraint", false, name + " " + tb.name() + " " + scen.name + ": " + e.what());
+        continue;
+      }
+      for (auto& tb : tables) {
+        const std::string key = name + " " + tb.name() + " " + scen.name;
+        const auto lt = lib_tables.find(tb.name());
+        if (lt == lib_tables.end()) {
+          judge("c-constraint", false, key + ": no such table in " + lp);
+          continue;
+        }
+        std::vector<check::ConstraintRow> rows;
+        std::string stale;
+        for (auto& r : res.rows) {
+          if (r.table_key() != tb.name()) continue;
+          rows.push_back(r);
+          // The value checked must be the file's value at that index point.
+          const auto& t = lt->second;
+          double v = NAN;
+          for (size_t i = 0; i < t.index_1.size(); ++i)
+            for (size_t j = 0; j < std::max<size_t>(1, t.index_2.size()); ++j)
+              if (std::fabs(t.index_1[i] - r.constrained) <= 1e-6 * t.index_1[i] &&
+                  (t.index_2.empty() || std::fabs(t.index_2[j] - r.related) <= 1e-6 * t.index_2[j]))
+                v = t.values(i, t.index_2.empty() ? 0 : j);
+          if (!(std::fabs(v - r.value) <= 1e-16) && stale.empty())
+            stale = "checked " + deck::num(r.value * 1e12) + " ps at " + deck::num(r.constrained * 1e12) + "/" +
+                    deck::num(r.related * 1e12) + " ps, the Liberty holds " + deck::num(v * 1e12) + " ps there";
+        }
+        const int req = tb.mpw() ? std::min(required, mpw_points) : required;
+        const auto s = verify::summarise_constraint(rows, tb.mpw());
+        std::ostringstream line;
+        line << key << ": " << s.points << " points (" << req << " required), +1 ps passes at " << s.plus_ok << ", -1 ps fails at "
+             << s.minus_ok;
+        if (s.incomplete) line << ", " << s.incomplete << " incomplete";
+        if (!s.first_bad.empty()) line << "; first not met " << s.first_bad;
+        if (!stale.empty()) line << "; not the check of this Liberty: " << stale;
+        judge("c-constraint", stale.empty() && verify::constraint_met(s, req), line.str());
+      }
+    }
+  }
+}
+
+}  // namespace mural::app
