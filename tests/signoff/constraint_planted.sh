@@ -17,7 +17,7 @@ for case in control planted; do
   plant=""
   [ $case = planted ] && plant="--plant setup-rise-fall-swapped"
   /usr/bin/python3 "$src/tests/cases/constraint/make_fixture.py" "$tsv" "$shipped" "$dir/$case.lib" $plant || exit 1
-  out=$("$mural" check-constraint --run "$dir" --cell DFFHQNx1_ASAP7_75t_R --scenario fresh --points "$points" \
+  out=$("$mural" check-constraint --run "$dir" --cell DFFHQNx1_ASAP7_75t_R --corner TT --scenario fresh --points "$points" \
         --timing-types setup_rising --lib "$dir/$case.lib" --out "$dir/$case.constraint.tsv" 2>&1)
   rc=$?
   echo "== $case (exit $rc)"; echo "$out"

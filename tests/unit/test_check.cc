@@ -373,7 +373,8 @@ TEST(CheckWindows, TheRuleIsLinearInLoadWithItsMarginAndFloor) {
 }
 
 TEST(CheckWindows, ACombinationalArcGetsMeasuredWindows) {
-  // NOR2xp33 (B->Y, A tied low): the probes run at the four corners of the index, both edges.
+  // NOR2xp33 (B->Y, A tied low): the probes run at the largest slew and the smallest and
+  // largest loads of the index, both edges.
   kit::Kit k(kit::default_root());
   const std::string dir = ::testing::TempDir() + "/mural-check-win-comb";
   fs::remove_all(dir);
@@ -383,11 +384,13 @@ TEST(CheckWindows, ACombinationalArcGetsMeasuredWindows) {
   const cell::Grid g{{5e-12, 320e-12}, {0.72e-15, 23.04e-15}};
   std::vector<check::Probe> probes;
   const auto w = check::measure_windows(r, t, arc, g, &probes);
-  EXPECT_EQ(probes.size(), 8u);  // 2 slews x 2 loads x 2 edges
-  EXPECT_EQ(r.runs, 16);         // each probe deck twice: the current peaks, then the crossings
-  // A small load settles in tens of ps, the largest in hundreds (an xp33 gate on 23 fF).
-  EXPECT_GT(w.s_lo, 1e-12);
-  EXPECT_LT(w.s_lo, 100e-12);
+  EXPECT_EQ(probes.size(), 4u);  // 2 loads x 2 edges
+  EXPECT_EQ(r.runs, 8);          // each probe deck twice: the current peaks, then the crossings
+  for (auto& p : probes) EXPECT_EQ(p.slew, 320e-12);
+  // Counted from the input's 50 % point: at the smallest load a little more than the half
+  // ramp (200 ps at 320 ps), the largest load hundreds of ps more (an xp33 gate on 23 fF).
+  EXPECT_GT(w.s_lo, 200e-12);
+  EXPECT_LT(w.s_lo, 400e-12);
   EXPECT_GT(w.s_hi, 100e-12);
   EXPECT_LT(w.s_hi, 3e-9);
   EXPECT_GT(w.s_hi, w.s_lo);
