@@ -457,9 +457,10 @@ Windows windows_from(const std::vector<Probe>& probes) {
 namespace {
 
 // One window of a probe deck: its prefix in the deck's .meas names, the source of the pin it
-// measures (none: the output only), its span and the end of its ramp as deck expressions.
+// measures (none: the output only), its span and the time settling is counted from (the 50 %
+// point of its input ramp; the set-up pulse: its end) as deck expressions.
 struct ProbeWindow {
-  std::string p, src, from, to, ramp_end;
+  std::string p, src, from, to, ref;
   bool switching;
   std::string what;
 };
@@ -469,7 +470,7 @@ struct ProbeWindow {
 std::string probe_lines(const ProbeWindow& w, const std::string& out, double vdd, double th) {
   const std::string span = " FROM={" + w.from + "} TO={" + w.to + "}";
   std::string s = "* probe window " + w.p + " (" + w.what + ")\n";
-  s += ".meas tran " + w.p + "_p_end PARAM='" + w.ramp_end + "'\n";
+  s += ".meas tran " + w.p + "_p_ref PARAM='" + w.ref + "'\n";
   s += ".meas tran " + w.p + "_p_oend FIND v(" + out + ") AT={" + w.to + "}\n";
   s += ".meas tran " + w.p + "_p_band0 WHEN v(" + out + ")=" + num(kRail * vdd) + " CROSS=LAST" + span + "\n";
   s += ".meas tran " + w.p + "_p_band1 WHEN v(" + out + ")=" + num((1 - kRail) * vdd) + " CROSS=LAST" + span + "\n";
@@ -506,12 +507,12 @@ void probe_deck(Runner& r, const Target& t, const cell::ArcSpec& arc, const cell
   const auto& m = o2.meas;
   try {
     for (auto& w : wins) {
-      const double end = need(m, w.p + "_p_end"), v_end = need(m, w.p + "_p_oend");
+      const double end = need(m, w.p + "_p_ref"), v_end = need(m, w.p + "_p_oend");
       const int rail = rail_of(v_end, vdd);
       if (rail < 0)
         throw Bad("window " + w.p + " (" + w.what + "): output at " + mv(v_end) + " " + num(kProbeWindow * 1e12) +
-                  " ps after the ramp, not within " + num(kRail * 100) + " % of a rail: never settles");
-      double last = end;  // settled at the ramp's end unless a crossing says later
+                  " ps after its ramp, not within " + num(kRail * 100) + " % of a rail: never settles");
+      double last = end;  // settled at the reference time unless a crossing says later
       const std::string band = w.p + (rail ? "_p_band1" : "_p_band0");
       if (m.count(band)) last = std::max(last, m.at(band));
       if (!w.src.empty()) {
@@ -536,26 +537,26 @@ Windows measure_windows(Runner& r, const Target& t, const cell::ArcSpec& arc, co
   if (index.slews.empty() || index.loads.empty()) throw std::invalid_argument(arc_tag(t, arc) + ": empty index");
   const Span span{kProbeWindow, kProbeWindow};
   std::vector<Probe> probes;
-  for (double slew : {index.slews.front(), index.slews.back()})
-    for (double load : {index.loads.front(), index.loads.back()}) {
-      const cell::Point p{slew, load};
-      if (arc.kind == cell::Kind::Combinational) {
-        for (bool rising : {true, false})
-          probe_deck(r, t, arc, p, [&](const std::string& pr) { return comb_deck(t, arc, p, rising, span, pr); },
-                     {{"e", "VIN", "t_0", "t_end", "t_0+ramp", true, "input edge"}},
-                     std::string("input ") + (rising ? "rise" : "fall"), probes);
-      } else if (arc.kind == cell::Kind::ClockEdge) {
-        for (bool d_high : {true, false})
-          probe_deck(r, t, arc, p, [&](const std::string& pr) { return ff_deck(t, arc, p, d_high, span, pr); },
-                     {{"s", "", "t_c0", "t_d0", "t_c1", true, "set-up pulse"},
-                      {"d", "VD", "t_d0", "t_ck", "t_d0+ramp_d", false, "data edge"},
-                      {"r", "VCK", "t_ck", "t_cf", "t_ck+ramp_a", true, "active clock edge"},
-                      {"f", "VCK", "t_cf", "t_end", "t_cf+ramp_b", false, "inactive clock edge"}},
-                     arc.data + "=" + (d_high ? "1" : "0"), probes);
-      } else {
-        throw std::logic_error(arc_tag(t, arc) + ": settle windows are measured on delay arcs");
-      }
+  const double slew = index.slews.back();
+  for (double load : {index.loads.front(), index.loads.back()}) {
+    const cell::Point p{slew, load};
+    if (arc.kind == cell::Kind::Combinational) {
+      for (bool rising : {true, false})
+        probe_deck(r, t, arc, p, [&](const std::string& pr) { return comb_deck(t, arc, p, rising, span, pr); },
+                   {{"e", "VIN", "t_0", "t_end", "t_0+ramp*(rising ? in_rise : 1-in_fall)", true, "input edge"}},
+                   std::string("input ") + (rising ? "rise" : "fall"), probes);
+    } else if (arc.kind == cell::Kind::ClockEdge) {
+      for (bool d_high : {true, false})
+        probe_deck(r, t, arc, p, [&](const std::string& pr) { return ff_deck(t, arc, p, d_high, span, pr); },
+                   {{"s", "", "t_c0", "t_d0", "t_c1", true, "set-up pulse"},
+                    {"d", "VD", "t_d0", "t_ck", "t_d0+ramp_d*(d_level > d_prev ? in_rise : 1-in_fall)", false, "data edge"},
+                    {"r", "VCK", "t_ck", "t_cf", "t_ck+ramp_a*(act ? in_rise : 1-in_fall)", true, "active clock edge"},
+                    {"f", "VCK", "t_cf", "t_end", "t_cf+ramp_b*(act ? 1-in_fall : in_rise)", false, "inactive clock edge"}},
+                   arc.data + "=" + (d_high ? "1" : "0"), probes);
+    } else {
+      throw std::logic_error(arc_tag(t, arc) + ": settle windows are measured on delay arcs");
     }
+  }
   if (out) out->insert(out->end(), probes.begin(), probes.end());
   try {
     return windows_from(probes);

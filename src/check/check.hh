@@ -47,23 +47,26 @@ bool off_index(double x, const std::vector<double>& index);
 // owns `settle`, one that does not (a flop's data edge, its inactive clock edge) owns `pin`.
 //
 // The rule. Per (cell, arc, corner, scenario) the reference runs its own decks as probes at
-// the four corners of the arc's index (smallest and largest slew x smallest and largest load;
-// the largest slew is the slowest input, the smallest the one that leaves the whole output
-// swing after the ramp), every edge and data level, with every window kProbeWindow long. In
-// each window ngspice's .meas gives the last time the output entered the 2 % band of the rail
-// it ends at (CROSS=LAST on kRail x VDD from that rail) and the last time the pin current was
-// at kCurrentSettled of its peak (CROSS=LAST on +-kCurrentSettled x peak, the peak measured
-// by a first probe run of the same deck); the later of the two, after the ramp ended, is the
-// probe's settle time. A probe window that ends unsettled fails (no default). Then
+// the slowest points of the arc's index: the largest slew at the smallest and the largest
+// load, every edge and data level, with every window kProbeWindow long. In each window
+// ngspice's .meas gives the last time the output entered the 2 % band of the rail it ends at
+// (CROSS=LAST on kRail x VDD from that rail) and the last time the pin current was at
+// kCurrentSettled of its peak (CROSS=LAST on +-kCurrentSettled x peak, the peak measured by a
+// first probe run of the same deck); the later of the two, counted from the 50 % point of the
+// window's input ramp (the set-up pulse's: from its end), is the probe's settle time. A probe
+// window that ends unsettled fails (no default). Then, counted from the END of the ramp,
 //   settle(load) = kSettleMargin x S(load) + kSettleFloor,  S linear in load through
 //                  S(l_min) and S(l_max), each the largest switching-edge settle time over the
-//                  probes at that load (both slews, both edges or data levels);
+//                  probes at that load (both edges or data levels);
 //   pin          = kSettleMargin x P + kSettleFloor,  P the largest non-switching settle time.
+// Why the largest slew covers the others: the ramp ends after its 50 % point, and the time
+// from that point to a settled output (delay plus tail) grows with the slew. Measured on
+// INVx1 TT fresh, 46.08 fF, input fall: 657 ps from the 50 % point at 5 ps, 771 ps at 320 ps.
 // Every point measured later is still judged settled by its own measures, or fails.
-constexpr double kProbeWindow = 6e-9;
+constexpr double kProbeWindow = 4e-9;
 constexpr double kSettleMargin = 1.5, kSettleFloor = 50e-12;
 
-// One probe window's settle time after its ramp ended (0 when it was settled then).
+// One probe window's settle time from its reference point (0 when it was settled then).
 struct Probe {
   double slew = 0, load = 0;
   bool switching = true;  // the edge switched (or may switch) the output
