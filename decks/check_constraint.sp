@@ -40,7 +40,7 @@
 .param d0={d_rise ? 0 : vdd} d1={vdd-d0} r={setup ? d0 : d1}
 * the output after a capture: QN = not the captured level (setup captures d1, hold keeps d0)
 .param q_new={setup ? vdd-d1 : vdd-d0} q_old={vdd-q_new} o_th={q_new > 0 ? out_rise : out_fall}
-.param act={{act}} ck_idle={act ? 0 : vdd} cpk={act ? vdd : -vdd}
+.param act={{act}} ck_idle={act ? 0 : vdd} cpk={act ? vdd : 0-vdd}
 * the active clock edge: its ramp and thresholds
 .param in_a={act ? in_rise : in_fall} lo_a={act ? lo_rise : lo_fall} hi_a={act ? hi_rise : hi_fall}
 .param ramp_c={slew_c*derate/(hi_a-lo_a)}

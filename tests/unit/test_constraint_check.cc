@@ -351,7 +351,7 @@ TEST(CheckConstraintRun, FallingEdgeFlopTablesAndDecks) {
   auto tb = tables[0];
   tb.arc.ties = {{"SE", 0}};
   const std::string d = check::constraint_deck(t, fixed_windows(), tb, {0, 0, 20e-12, 20e-12}, 0.72e-15, {50e-12});
-  EXPECT_NE(d.find(".param act=0 ck_idle={act ? 0 : vdd} cpk={act ? vdd : -vdd}"), std::string::npos);
+  EXPECT_NE(d.find(".param act=0 ck_idle={act ? 0 : vdd} cpk={act ? vdd : 0-vdd}"), std::string::npos);
   EXPECT_NE(d.find("VCKB ck_0 0 PWL(0 0 {t_pwr} {ck_idle})"), std::string::npos);
   EXPECT_NE(d.find("\nVSE SE 0 DC 0\n"), std::string::npos);
   auto mt = tables[4];
