@@ -444,7 +444,7 @@ TEST(CheckFlop, FallingEdgeDeckIdlesTheClockHighAndMeasuresItsFall) {
   check::Runner run(k, dir);
   std::vector<check::Probe> probes;
   const auto w = check::measure_windows(run, t, arc, {{20e-12, 40e-12}, {0.72e-15, 5.76e-15}}, &probes);
-  EXPECT_EQ(probes.size(), 32u);  // 4 points x 2 data levels x 4 windows
+  EXPECT_EQ(probes.size(), 16u);  // 2 loads x 2 data levels x 4 windows
   EXPECT_GT(w.s_hi, 1e-12);
   EXPECT_LT(w.s_hi, 1e-9);
   EXPECT_LT(w.p, 1e-9);
