@@ -465,46 +465,57 @@ struct ProbeWindow {
   std::string what;
 };
 
+// Pin-current levels whose last crossings a probe measures, in one run with the peak: a ladder
+// from kLadderLow up in steps of 10^(1/kLadderPerDecade). The level used is the highest rung
+// at or below kCurrentSettled x the peak, so its last crossing comes no earlier than that of the
+// exact level: the window can only come out longer (by at most one rung's decay), never short.
+constexpr double kLadderLow = 1e-10, kLadderHigh = 1e-2;
+constexpr int kLadderPerDecade = 8;
+std::vector<double> ladder() {
+  std::vector<double> v;
+  for (int k = 0;; ++k) {
+    const double x = kLadderLow * std::pow(10.0, double(k) / kLadderPerDecade);
+    if (x > kLadderHigh) return v;
+    v.push_back(x);
+  }
+}
+
 // The probe's .meas lines of one window: the output's last entry into each rail's kRail band,
-// its level at the window's end; with th > 0, the last crossings of +-th by the pin current.
-std::string probe_lines(const ProbeWindow& w, const std::string& out, double vdd, double th) {
+// its level at the window's end; with a pin source, the last crossings of +-each rung of the
+// ladder by its current and the current at the window's end (the peak: the deck's own
+// *_i_max, *_i_min of the same window).
+std::string probe_lines(const ProbeWindow& w, const std::string& out, double vdd) {
   const std::string span = " FROM={" + w.from + "} TO={" + w.to + "}";
   std::string s = "* probe window " + w.p + " (" + w.what + ")\n";
   s += ".meas tran " + w.p + "_p_ref PARAM='" + w.ref + "'\n";
   s += ".meas tran " + w.p + "_p_oend FIND v(" + out + ") AT={" + w.to + "}\n";
   s += ".meas tran " + w.p + "_p_band0 WHEN v(" + out + ")=" + num(kRail * vdd) + " CROSS=LAST" + span + "\n";
   s += ".meas tran " + w.p + "_p_band1 WHEN v(" + out + ")=" + num((1 - kRail) * vdd) + " CROSS=LAST" + span + "\n";
-  if (!w.src.empty() && th > 0) {
-    s += ".meas tran " + w.p + "_p_ihi WHEN i(" + w.src + ")=" + num(th) + " CROSS=LAST" + span + "\n";
-    s += ".meas tran " + w.p + "_p_ilo WHEN i(" + w.src + ")=" + num(-th) + " CROSS=LAST" + span + "\n";
+  if (!w.src.empty()) {
+    const auto rungs = ladder();
+    for (size_t k = 0; k < rungs.size(); ++k) {
+      s += ".meas tran " + w.p + "_p_ihi" + std::to_string(k) + " WHEN i(" + w.src + ")=" + num(rungs[k]) + " CROSS=LAST" + span + "\n";
+      s += ".meas tran " + w.p + "_p_ilo" + std::to_string(k) + " WHEN i(" + w.src + ")=" + num(-rungs[k]) + " CROSS=LAST" + span + "\n";
+    }
     s += ".meas tran " + w.p + "_p_iend FIND i(" + w.src + ") AT={" + w.to + "}\n";
   }
   return s;
 }
 
-// Probes of one deck at one point: a first run for the pin currents' peaks, a second (the same
-// transient, more .meas lines) for the crossings. Appends one Probe per window.
+// Probes of one deck at one point, one run: every window's settle time (the output's band, and
+// the pin current's last crossing of the ladder rung at or below kCurrentSettled x its peak).
+// Appends one Probe per window.
 void probe_deck(Runner& r, const Target& t, const cell::ArcSpec& arc, const cell::Point& pt,
                 const std::function<std::string(const std::string&)>& render, const std::vector<ProbeWindow>& wins,
                 const std::string& what, std::vector<Probe>& probes) {
   const double vdd = t.lv.vdd;
   const std::string tag = point_tag(t, arc, pt) + " settle probe " + what;
-  const std::string first = render("");
-  const auto o1 = r.run(first, tag + " (peaks)");
   std::string lines;
-  std::map<std::string, double> th;
-  try {
-    for (auto& w : wins) {
-      if (!w.src.empty())
-        th[w.p] = kCurrentSettled * std::max(std::fabs(need(o1.meas, w.p + "_i_max")), std::fabs(need(o1.meas, w.p + "_i_min")));
-      lines += probe_lines(w, arc.output, vdd, w.src.empty() ? 0.0 : th[w.p]);
-    }
-  } catch (const Bad& b) {
-    throw std::runtime_error(r.keep_failed(first, o1.key, tag + ": " + b.what()));
-  }
+  for (auto& w : wins) lines += probe_lines(w, arc.output, vdd);
   const std::string deck = render(lines);
-  const auto o2 = r.run(deck, tag);
-  const auto& m = o2.meas;
+  const auto o = r.run(deck, tag);
+  const auto& m = o.meas;
+  const auto rungs = ladder();
   try {
     for (auto& w : wins) {
       const double end = need(m, w.p + "_p_ref"), v_end = need(m, w.p + "_p_oend");
@@ -516,17 +527,22 @@ void probe_deck(Runner& r, const Target& t, const cell::ArcSpec& arc, const cell
       const std::string band = w.p + (rail ? "_p_band1" : "_p_band0");
       if (m.count(band)) last = std::max(last, m.at(band));
       if (!w.src.empty()) {
+        const double th = kCurrentSettled * std::max(std::fabs(need(m, w.p + "_i_max")), std::fabs(need(m, w.p + "_i_min")));
+        int k = -1;
+        for (size_t j = 0; j < rungs.size(); ++j)
+          if (rungs[j] <= th) k = static_cast<int>(j);
+        if (k < 0) throw Bad("window " + w.p + " (" + w.what + "): pin current peak below the ladder's lowest rung");
         const double i_end = need(m, w.p + "_p_iend");
-        if (!(std::fabs(i_end) < th.at(w.p)))
+        if (!(std::fabs(i_end) < rungs[k]))
           throw Bad("window " + w.p + " (" + w.what + "): pin current " + num(std::fabs(i_end)) + " A at the window's end, over " +
-                    num(kCurrentSettled * 100) + " % of its peak: never settles");
-        for (const char* k : {"_p_ihi", "_p_ilo"})
-          if (m.count(w.p + k)) last = std::max(last, m.at(w.p + k));
+                    num(rungs[k]) + " A (at most " + num(kCurrentSettled * 100) + " % of its peak): never settles");
+        for (const char* x : {"_p_ihi", "_p_ilo"})
+          if (m.count(w.p + x + std::to_string(k))) last = std::max(last, m.at(w.p + x + std::to_string(k)));
       }
       probes.push_back({pt.slew, pt.load, w.switching, last - end, what + " " + w.what});
     }
   } catch (const Bad& b) {
-    throw std::runtime_error(r.keep_failed(deck, o2.key, tag + ": " + b.what()));
+    throw std::runtime_error(r.keep_failed(deck, o.key, tag + ": " + b.what()));
   }
 }
 

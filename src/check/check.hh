@@ -51,8 +51,9 @@ bool off_index(double x, const std::vector<double>& index);
 // load, every edge and data level, with every window kProbeWindow long. In each window
 // ngspice's .meas gives the last time the output entered the 2 % band of the rail it ends at
 // (CROSS=LAST on kRail x VDD from that rail) and the last time the pin current was at
-// kCurrentSettled of its peak (CROSS=LAST on +-kCurrentSettled x peak, the peak measured by a
-// first probe run of the same deck); the later of the two, counted from the 50 % point of the
+// kCurrentSettled of its peak (CROSS=LAST on +-the highest rung of a ladder of levels at or
+// below kCurrentSettled x the peak, all measured in the same run, so the time is never early);
+// the later of the two, counted from the 50 % point of the
 // window's input ramp (the set-up pulse's: from its end), is the probe's settle time. A probe
 // window that ends unsettled fails (no default). Then, counted from the END of the ramp,
 //   settle(load) = kSettleMargin x S(load) + kSettleFloor,  S linear in load through
@@ -63,7 +64,9 @@ bool off_index(double x, const std::vector<double>& index);
 // from that point to a settled output (delay plus tail) grows with the slew. Measured on
 // INVx1 TT fresh, 46.08 fF, input fall: 657 ps from the 50 % point at 5 ps, 771 ps at 320 ps.
 // Every point measured later is still judged settled by its own measures, or fails.
-constexpr double kProbeWindow = 4e-9;
+// 2.5 ns: the slowest settle measured, from the ramp's 50 % point, is 0.8 ns (DFFLQNx2 TT
+// fresh, 320 ps, 92 fF); an unsettled probe fails rather than being cut short.
+constexpr double kProbeWindow = 2.5e-9;
 constexpr double kSettleMargin = 1.5, kSettleFloor = 50e-12;
 
 // One probe window's settle time from its reference point (0 when it was settled then).
