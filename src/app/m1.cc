@@ -71,6 +71,133 @@ device::DeviceFit fit_one(const Env& env, const device::CornerSpec& c, const dev
   return f;
 }
 
+// The fit's rows of <fitcurve>: every swept point, BSIM-CMG against the fitted model, and
+// whether the point was one of the training half.
+std::string fit_curve_rows(const device::DeviceFit& f, const device::DeviceSweeps& ds,
+                           const std::vector<device::BiasPoint>& train, const std::string& corner, double phit) {
+  auto used = [&](const device::BiasPoint& b) {
+    for (auto& t : train)
+      if (t.kind == b.kind && t.vgs == b.vgs && t.vds == b.vds) return true;
+    return false;
+  };
+  using deck::num;
+  std::ostringstream curve;
+  for (auto& b : to_points(ds))
+    curve << ds.device << '\t' << f.flavour << '\t' << f.type << '\t' << corner << '\t' << device::kind_name(b.kind) << '\t'
+          << num(b.vgs) << '\t' << num(b.vds) << '\t' << num(b.id) << '\t'
+          << num(device::current(f.fit.params, b.vgs, b.vds, phit)) << '\t' << (used(b) ? 1 : 0) << '\n';
+  return curve.str();
+}
+
+// One device's line of the fit report: the extracted figures, the model's and the fit's cost.
+std::string fit_report_line(const device::DeviceFit& f) {
+  std::ostringstream rep;
+  const auto& p = f.fit.params;
+  rep << f.device << ": vth_lin " << f.ex.vth_lin * 1e3 << " mV, vth_sat " << f.ex.vth_sat * 1e3 << " mV, SS "
+      << f.ex.ss_mv_dec << " mV/dec, DIBL " << f.ex.dibl_mv_v << " mV/V | model Vth "
+      << p.value(device::Params::Vth) * 1e3 << " mV, SS " << p.value(device::Params::SS) * 1e3 << " mV/dec, K "
+      << std::exp(p.value(device::Params::LnK)) << " A/V^alpha, alpha " << p.value(device::Params::Alpha) << ", Kv "
+      << p.value(device::Params::Kv) << ", GIDL " << (p.gidl ? "yes" : "no") << " | " << f.train_points
+      << " training points, worst " << f.fit.train_max_err * 100 << " %, " << f.fit.converged_starts << "/"
+      << f.fit.starts << " starts converged, " << f.fit.evals << " evaluations\n";
+  return rep.str();
+}
+
+// Playback points of every fitted device: n seeded points each, with the region of each.
+std::vector<device::PlayPoint> playback_sample(const std::vector<device::DeviceFit>& fits, const device::CornerSpec& c,
+                                               const std::string& corner, int n) {
+  std::vector<device::PlayPoint> pts;
+  for (auto& f : fits) {
+    auto p = device::playback_points(f.device, c.vdd, n, kSeed ^ static_cast<unsigned>(spice::fnv1a64(f.device + corner)));
+    for (auto& q : p) q.region = device::region_of(q.vgs, f.ex.vth_lin);
+    pts.insert(pts.end(), p.begin(), p.end());
+  }
+  return pts;
+}
+
+// Worst and median |error| per device and region, one line per device.
+std::string playback_summary(const std::vector<device::DeviceFit>& fits, const std::vector<device::PlayPoint>& pts) {
+  std::ostringstream rep;
+  for (auto& f : fits) {
+    rep << f.device;
+    for (const char* reg : {"sub", "near", "strong", ""}) {
+      std::vector<double> e;
+      for (auto& p : pts)
+        if (p.device == f.device && (!*reg || p.region == reg)) e.push_back(std::fabs(p.err()));
+      std::sort(e.begin(), e.end());
+      if (e.empty()) {
+        rep << "  " << (*reg ? reg : "all") << " -";
+        continue;
+      }
+      char b[96];
+      std::snprintf(b, sizeof b, "  %s n=%zu worst %.2f%% median %.2f%%", *reg ? reg : "all", e.size(), 100 * e.back(),
+                    100 * e[e.size() / 2]);
+      rep << b;
+    }
+    rep << "\n";
+  }
+  return rep.str();
+}
+
+// One pMOS shifted two ways: (a) a gate-series source, read back by the extractor and by the
+// fitted model's threshold; (b) the card's gate work function, against the same gate shift.
+struct ShiftResult {
+  const device::DeviceFit* f0 = nullptr;  // the fresh fit
+  device::DeviceFit fs;                   // extraction and Vth refit of the shifted sweeps
+  double dv_ext = 0, dv_fit = 0;          // V
+  double phig = 0;                        // the card's phig before the change
+  device::CardVsGate cg;
+};
+
+ShiftResult shift_device(const Env& env, device::Context& ctx, const device::CornerSpec& c, const std::string& corner,
+                         const std::string& dev, double shift, const std::vector<device::DeviceFit>& fresh_fits) {
+  if (device::type_of(dev) != "p") throw std::invalid_argument("shift: " + dev + " is not a pMOS (Calimera shifts the pMOS gate)");
+  ShiftResult r;
+  for (auto& f : fresh_fits)
+    if (f.device == dev) r.f0 = &f;
+  if (!r.f0) throw std::runtime_error("shift: no fit of " + dev + " at " + corner + " (run mural fit first)");
+  const device::DeviceFit& f0 = *r.f0;
+  // (a) a gate-series shift that is not a multiple of the 5 mV step
+  const auto shifted = device::sweep_corner(ctx, c, {dev}, {{dev, shift}}).at(0);
+  const auto spts = to_points(shifted);
+  r.fs.ex = device::extract(spts, c.vdd, device::i_crit(env.kit, c.name, dev, 1), fit_tag(dev, c) + " shifted");
+  std::vector<device::BiasPoint> strain, sunseen;
+  device::split_half(spts, kSeed, strain, sunseen);
+  // The fitted model reads the shift as its threshold: the fresh fit's parameters, Vth refitted.
+  r.fs.fit.params = device::fit_threshold(f0.fit.params, strain, model_phit(c), fit_tag(dev, c) + " shifted");
+  r.dv_ext = r.fs.ex.vth_lin - f0.ex.vth_lin;
+  r.dv_fit = r.fs.fit.params.value(device::Params::Vth) - f0.fit.params.value(device::Params::Vth);
+  // (b) a real change of the device in a copy of the card: its gate work function
+  r.phig = kit::card_param(c.card, dev, "phig", "corner " + corner);
+  r.cg = device::card_vs_gate(ctx, c, dev, "phig", r.phig - shift,  // lower phig: a larger |Vth|
+                              device::i_crit(env.kit, corner, dev, 1));
+  return r;
+}
+
+// One device's row of shift_<corner>.tsv and its lines of the report.
+void print_shift(const ShiftResult& r, const std::string& corner, const std::string& dev, double shift,
+                 std::ostream& tsv, std::ostream& rep) {
+  using deck::num;
+  const device::DeviceFit& f0 = *r.f0;
+  const double dv_ext = r.dv_ext, dv_fit = r.dv_fit, phig = r.phig;
+  const double phig2 = r.cg.to, dv_card = r.cg.dv_card, worst = r.cg.worst;
+  const int npts = r.cg.points;
+  tsv << corner << '\t' << dev << '\t' << num(shift * 1e3) << '\t' << num(f0.ex.vth_lin * 1e3) << '\t'
+      << num(r.fs.ex.vth_lin * 1e3) << '\t' << num(dv_ext * 1e3) << '\t' << num(dv_ext / shift - 1) << '\t'
+      << num(f0.fit.params.value(device::Params::Vth) * 1e3) << '\t' << num(r.fs.fit.params.value(device::Params::Vth) * 1e3)
+      << '\t' << num(dv_fit * 1e3) << '\t' << num(dv_fit / shift - 1) << "\tphig\t" << num(phig) << '\t' << num(phig2)
+      << '\t' << num(dv_card * 1e3) << '\t' << npts << '\t' << num(worst) << '\n';
+  char b[512];
+  std::snprintf(b, sizeof b,
+                "%s %s: (a) %.1f mV in series with the gate: extractor %.2f mV (%+.2f %%), fitted model's Vth "
+                "%.2f mV (%+.2f %%)\n    (b) phig %.4f -> %.4f in a copy of the card moves vth_lin by %.2f mV; the "
+                "same shift as a gate source gives Id-Vgs within %.3f %% of the card's over strong inversion (%d "
+                "points, |Vgs| > vth + 50 mV, both |Vds|)\n",
+                corner.c_str(), dev.c_str(), shift * 1e3, dv_ext * 1e3, 100 * (dv_ext / shift - 1), dv_fit * 1e3,
+                100 * (dv_fit / shift - 1), phig, phig2, dv_card * 1e3, 100 * worst, npts);
+  rep << b;
+}
+
 }  // namespace
 
 int cmd_fit(const Options& o) {
@@ -97,25 +224,8 @@ int cmd_fit(const Options& o) {
       std::cerr << "FIT FAILED: " << e.what() << "\n";
       continue;
     }
-    const auto& f = fits.back();
-    auto used = [&](const device::BiasPoint& b) {
-      for (auto& t : train)
-        if (t.kind == b.kind && t.vgs == b.vgs && t.vds == b.vds) return true;
-      return false;
-    };
-    using deck::num;
-    for (auto& b : to_points(ds))
-      curve << dev << '\t' << f.flavour << '\t' << f.type << '\t' << corner << '\t' << device::kind_name(b.kind) << '\t'
-            << num(b.vgs) << '\t' << num(b.vds) << '\t' << num(b.id) << '\t'
-            << num(device::current(f.fit.params, b.vgs, b.vds, phit)) << '\t' << (used(b) ? 1 : 0) << '\n';
-    const auto& p = f.fit.params;
-    rep << dev << ": vth_lin " << f.ex.vth_lin * 1e3 << " mV, vth_sat " << f.ex.vth_sat * 1e3 << " mV, SS "
-        << f.ex.ss_mv_dec << " mV/dec, DIBL " << f.ex.dibl_mv_v << " mV/V | model Vth "
-        << p.value(device::Params::Vth) * 1e3 << " mV, SS " << p.value(device::Params::SS) * 1e3 << " mV/dec, K "
-        << std::exp(p.value(device::Params::LnK)) << " A/V^alpha, alpha " << p.value(device::Params::Alpha) << ", Kv "
-        << p.value(device::Params::Kv) << ", GIDL " << (p.gidl ? "yes" : "no") << " | " << f.train_points
-        << " training points, worst " << f.fit.train_max_err * 100 << " %, " << f.fit.converged_starts << "/"
-        << f.fit.starts << " starts converged, " << f.fit.evals << " evaluations\n";
+    curve << fit_curve_rows(fits.back(), ds, train, corner, phit);
+    rep << fit_report_line(fits.back());
   }
   write_file(dev_path(env.run, "fit", corner), device::format_fits(fits));
   write_file(dev_path(env.run, "fitcurve", corner), curve.str());
@@ -149,39 +259,16 @@ int cmd_playback(const Options& o) {
   } else if (!plant.empty()) {
     throw std::invalid_argument("unknown playback plant " + plant);
   }
-  std::vector<device::PlayPoint> pts;
-  for (auto& f : fits) {
-    auto p = device::playback_points(f.device, c.vdd, n, kSeed ^ static_cast<unsigned>(spice::fnv1a64(f.device + corner)));
-    for (auto& q : p) q.region = device::region_of(q.vgs, f.ex.vth_lin);
-    pts.insert(pts.end(), p.begin(), p.end());
-  }
+  auto pts = playback_sample(fits, c, corner, n);
   device::Context ctx{env.kit, env.cache, env.run + "/device/failed"};
   device::run_playback(ctx, c, fits, pts, phit,
                        "playback corner " + corner + (plant.empty() ? "" : " plant " + plant) + " (" +
                            std::to_string(fits.size()) + " devices)");
   write_file(out, device::format_playback(pts, corner));
-  // Summary: worst and median |error| per device and region.
   std::ostringstream rep;
   rep << "playback, corner " << corner << (plant.empty() ? "" : ", PLANTED FAULT " + plant) << ", " << n
-      << " unseen points per device, phi_t written " << phit * 1e3 << " mV\n";
-  for (auto& f : fits) {
-    rep << f.device;
-    for (const char* reg : {"sub", "near", "strong", ""}) {
-      std::vector<double> e;
-      for (auto& p : pts)
-        if (p.device == f.device && (!*reg || p.region == reg)) e.push_back(std::fabs(p.err()));
-      std::sort(e.begin(), e.end());
-      if (e.empty()) {
-        rep << "  " << (*reg ? reg : "all") << " -";
-        continue;
-      }
-      char b[96];
-      std::snprintf(b, sizeof b, "  %s n=%zu worst %.2f%% median %.2f%%", *reg ? reg : "all", e.size(), 100 * e.back(),
-                    100 * e[e.size() / 2]);
-      rep << b;
-    }
-    rep << "\n";
-  }
+      << " unseen points per device, phi_t written " << phit * 1e3 << " mV\n"
+      << playback_summary(fits, pts);
   write_file(out.substr(0, out.size() - 3) + "txt", rep.str());
   std::cout << rep.str();
   return 0;
@@ -197,47 +284,10 @@ int cmd_shift(const Options& o) {
   device::Context ctx{env.kit, env.cache, env.run + "/device/failed"};
   const auto fresh_fits = device::read_fits(dev_path(env.run, "fit", corner));
   std::ostringstream tsv, rep;
-  using deck::num;
   tsv << "corner\tdevice\tshift_mv\tvth0_mv\tvth_shift_mv\tdv_extractor_mv\terr_extractor\tvth_fit0_mv\tvth_fit_shift_mv"
          "\tdv_fit_mv\terr_fit\tcard_param\tcard_from\tcard_to\tdv_card_mv\tstrong_points\tstrong_max_err\n";
-  for (auto& dev : devices) {
-    if (device::type_of(dev) != "p") throw std::invalid_argument("shift: " + dev + " is not a pMOS (Calimera shifts the pMOS gate)");
-    const device::DeviceFit* f0 = nullptr;
-    for (auto& f : fresh_fits)
-      if (f.device == dev) f0 = &f;
-    if (!f0) throw std::runtime_error("shift: no fit of " + dev + " at " + corner + " (run mural fit first)");
-    // (a) a gate-series shift that is not a multiple of the 5 mV step
-    const auto shifted = device::sweep_corner(ctx, c, {dev}, {{dev, shift}}).at(0);
-    const auto spts = to_points(shifted);
-    device::DeviceFit fs;
-    fs.ex = device::extract(spts, c.vdd, device::i_crit(env.kit, c.name, dev, 1), fit_tag(dev, c) + " shifted");
-    std::vector<device::BiasPoint> strain, sunseen;
-    device::split_half(spts, kSeed, strain, sunseen);
-    // The fitted model reads the shift as its threshold: the fresh fit's parameters, Vth refitted.
-    fs.fit.params = device::fit_threshold(f0->fit.params, strain, model_phit(c), fit_tag(dev, c) + " shifted");
-    const double dv_ext = fs.ex.vth_lin - f0->ex.vth_lin;
-    const double dv_fit = fs.fit.params.value(device::Params::Vth) - f0->fit.params.value(device::Params::Vth);
-    // (b) a real change of the device in a copy of the card: its gate work function
-    const double phig = kit::card_param(c.card, dev, "phig", "corner " + corner);
-    const auto cg = device::card_vs_gate(ctx, c, dev, "phig", phig - shift,  // lower phig: a larger |Vth|
-                                         device::i_crit(env.kit, corner, dev, 1));
-    const double phig2 = cg.to, dv_card = cg.dv_card, worst = cg.worst;
-    const int npts = cg.points;
-    tsv << corner << '\t' << dev << '\t' << num(shift * 1e3) << '\t' << num(f0->ex.vth_lin * 1e3) << '\t'
-        << num(fs.ex.vth_lin * 1e3) << '\t' << num(dv_ext * 1e3) << '\t' << num(dv_ext / shift - 1) << '\t'
-        << num(f0->fit.params.value(device::Params::Vth) * 1e3) << '\t' << num(fs.fit.params.value(device::Params::Vth) * 1e3)
-        << '\t' << num(dv_fit * 1e3) << '\t' << num(dv_fit / shift - 1) << "\tphig\t" << num(phig) << '\t' << num(phig2)
-        << '\t' << num(dv_card * 1e3) << '\t' << npts << '\t' << num(worst) << '\n';
-    char b[512];
-    std::snprintf(b, sizeof b,
-                  "%s %s: (a) %.1f mV in series with the gate: extractor %.2f mV (%+.2f %%), fitted model's Vth "
-                  "%.2f mV (%+.2f %%)\n    (b) phig %.4f -> %.4f in a copy of the card moves vth_lin by %.2f mV; the "
-                  "same shift as a gate source gives Id-Vgs within %.3f %% of the card's over strong inversion (%d "
-                  "points, |Vgs| > vth + 50 mV, both |Vds|)\n",
-                  corner.c_str(), dev.c_str(), shift * 1e3, dv_ext * 1e3, 100 * (dv_ext / shift - 1), dv_fit * 1e3,
-                  100 * (dv_fit / shift - 1), phig, phig2, dv_card * 1e3, 100 * worst, npts);
-    rep << b;
-  }
+  for (auto& dev : devices)
+    print_shift(shift_device(env, ctx, c, corner, dev, shift, fresh_fits), corner, dev, shift, tsv, rep);
   write_file(dev_path(env.run, "shift", corner), tsv.str());
   write_file(dev_path(env.run, "shift", corner, "txt"), rep.str());
   std::cout << rep.str();
