@@ -80,68 +80,101 @@ int cmd_sweep(const Options& o) {
   return 0;
 }
 
-// Reads the sweep TSVs present, extracts Ion/Ioff/SwE, runs the independent .op decks of
-// each corner present, and judges the 1 % gate and the orderings. Exit status 1 when a value
-// is outside the gate, an ordering fails, or a device or corner is missing from the sweeps.
-int cmd_ionoff(const Options& o) {
-  Env env(o);
+namespace {
+
+// Throws when a sweep of `path` is of another corner or was swept at other conditions than
+// the corner's shipped header (a stale TSV).
+void check_sweeps(const std::string& path, const std::string& corner, const device::CornerSpec& c,
+                  const std::vector<device::DeviceSweeps>& sweeps) {
+  for (auto& ds : sweeps) {
+    if (ds.corner != corner)
+      throw std::runtime_error(path + " holds corner " + ds.corner + " (device " + ds.device + "), not " + corner);
+    if (std::fabs(ds.vdd - c.vdd) > 1e-9 || std::fabs(ds.temp.value() - c.temp.value()) > 1e-9)
+      throw std::runtime_error(path + ": " + ds.device + " was swept at " + std::to_string(ds.vdd) + " V, " +
+                               std::to_string(ds.temp.value()) + " C; the shipped header of " + corner + " says " +
+                               std::to_string(c.vdd) + " V, " + std::to_string(c.temp.value()) + " C (stale TSV?)");
+  }
+}
+
+// Ion/Ioff/SwE of every device of every corner whose sweeps are present, with the .op decks'
+// currents beside them; the sweep files that are absent; what the .op decks cost.
+struct IonoffRows {
   std::vector<device::IonIoff> rows;
   std::vector<std::string> absent_files;
   double op_cpu = 0;
   int op_runs = 0;
+};
+
+IonoffRows ionoff_rows(const Env& env) {
+  IonoffRows out;
   for (const std::string& corner : device::corners()) {
     const std::string path = sweep_path(env.run, corner);
     if (!fs::exists(path)) {
-      absent_files.push_back(path);
+      out.absent_files.push_back(path);
       continue;
     }
     const auto sweeps = device::read_sweeps(path);
     if (sweeps.empty()) continue;
     const device::CornerSpec c = device::corner_spec(env.kit, corner);
-    for (auto& ds : sweeps) {
-      if (ds.corner != corner)
-        throw std::runtime_error(path + " holds corner " + ds.corner + " (device " + ds.device + "), not " + corner);
-      if (std::fabs(ds.vdd - c.vdd) > 1e-9 || std::fabs(ds.temp.value() - c.temp.value()) > 1e-9)
-        throw std::runtime_error(path + ": " + ds.device + " was swept at " + std::to_string(ds.vdd) + " V, " +
-                                 std::to_string(ds.temp.value()) + " C; the shipped header of " + corner + " says " +
-                                 std::to_string(c.vdd) + " V, " + std::to_string(c.temp.value()) + " C (stale TSV?)");
-    }
+    check_sweeps(path, corner, c, sweeps);
     const auto op = device::op_currents(env.kit, c, env.run + "/device/ionoff_op");
-    op_cpu += op.cpu_s;
-    op_runs += op.runs;
+    out.op_cpu += op.cpu_s;
+    out.op_runs += op.runs;
     for (auto& ds : sweeps) {
       auto r = device::ion_ioff(ds);
       r.ion_op = op.on.at(ds.device);
       r.ioff_op = op.off.at(ds.device);
-      rows.push_back(r);
+      out.rows.push_back(r);
     }
   }
+  return out;
+}
+
+// The 1 % gate of sweep against .op over every Ion and Ioff, and the orderings' verdicts.
+struct IonoffTally {
+  int gate_fail = 0, order_fail = 0, order_missing = 0;
+  double worst = 0;  // worst |sweep/op - 1|
+};
+
+IonoffTally tally_ionoff(const std::vector<device::IonIoff>& rows, const std::vector<device::Ordering>& orders) {
+  IonoffTally t;
+  for (auto& r : rows) {
+    for (auto [s, op] : {std::pair{r.ion, r.ion_op}, std::pair{r.ioff, r.ioff_op}}) {
+      if (!device::within_gate(s, op)) ++t.gate_fail;
+      t.worst = std::max(t.worst, device::rel_err(s, op));
+    }
+  }
+  for (auto& ord : orders) {
+    t.order_fail += ord.verdict == device::Verdict::Fail;
+    t.order_missing += ord.verdict == device::Verdict::Missing;
+  }
+  return t;
+}
+
+}  // namespace
+
+// Reads the sweep TSVs present, extracts Ion/Ioff/SwE, runs the independent .op decks of
+// each corner present, and judges the 1 % gate and the orderings. Exit status 1 when a value
+// is outside the gate, an ordering fails, or a device or corner is missing from the sweeps.
+int cmd_ionoff(const Options& o) {
+  Env env(o);
+  const IonoffRows in = ionoff_rows(env);
+  const auto& rows = in.rows;
   const auto orders = device::check_orderings(rows);
   const auto miss = device::missing(rows);
   write_file(env.run + "/device/ionoff.tsv", device::format_ionoff_tsv(rows));
   std::string md = device::format_ionoff_md(rows, orders, miss);
-  for (auto& f : absent_files) md += "- (no file " + f + ")\n";
+  for (auto& f : in.absent_files) md += "- (no file " + f + ")\n";
   write_file(env.run + "/device/ionoff.md", md);
   std::cout << md;
 
-  int gate_fail = 0, order_fail = 0, order_missing = 0;
-  double worst = 0;
-  for (auto& r : rows) {
-    for (auto [s, op] : {std::pair{r.ion, r.ion_op}, std::pair{r.ioff, r.ioff_op}}) {
-      if (!device::within_gate(s, op)) ++gate_fail;
-      worst = std::max(worst, device::rel_err(s, op));
-    }
-  }
-  for (auto& ord : orders) {
-    order_fail += ord.verdict == device::Verdict::Fail;
-    order_missing += ord.verdict == device::Verdict::Missing;
-  }
-  std::cout << "\n.op check: " << op_runs << " ngspice -b runs, " << op_cpu << " CPU-s; worst |sweep/op - 1| = "
-            << worst * 100 << " %, " << gate_fail << " of " << 2 * rows.size() << " values outside "
-            << device::kOpTol * 100 << " %\norderings: " << orders.size() - order_fail - order_missing << " pass, "
-            << order_fail << " fail, " << order_missing << " missing; " << miss.size()
+  const IonoffTally t = tally_ionoff(rows, orders);
+  std::cout << "\n.op check: " << in.op_runs << " ngspice -b runs, " << in.op_cpu << " CPU-s; worst |sweep/op - 1| = "
+            << t.worst * 100 << " %, " << t.gate_fail << " of " << 2 * rows.size() << " values outside "
+            << device::kOpTol * 100 << " %\norderings: " << orders.size() - t.order_fail - t.order_missing << " pass, "
+            << t.order_fail << " fail, " << t.order_missing << " missing; " << miss.size()
             << " device/corner pairs missing from the sweeps\nwrote " << env.run << "/device/ionoff.tsv and ionoff.md\n";
-  return gate_fail || order_fail || order_missing || !miss.empty() ? 1 : 0;
+  return t.gate_fail || t.order_fail || t.order_missing || !miss.empty() ? 1 : 0;
 }
 
 }  // namespace mural::app
