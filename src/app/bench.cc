@@ -133,6 +133,116 @@ void write(const std::string& path, const std::string& text) {
   f << text;
 }
 
+// (c) in a child process of its own: the points through one session; prints the session's
+// CPU and counts, then (--record) writes the jobs as standalone decks for (b).
+int bench_session(Env& env, const Options& o, const ArcRun& a, const cell::Corner& c, const kit::CellNetlist& net,
+                  const std::vector<cell::Point>& pts, const std::string& np, const std::string& dir) {
+  const spice::Cache no_cache("");  // every run is a real run
+  env.start_spice();
+  std::vector<spice::Job> jobs;
+  cell::Context ctx{env.kit, no_cache, dir + "/failed", c, "fresh", {}, &jobs};
+  if (!pts.empty() && np != "0") cell::simulate_all(ctx, a.spec.arcs.at(0), net, pts, false);
+  rusage u{};
+  getrusage(RUSAGE_SELF, &u);
+  const auto& ss = spice::Session::instance();
+  std::cout << "session cpu_s " << cpu_of(u) << " jobs " << jobs.size() << " parses " << ss.parses()
+            << " parse_cpu_s " << ss.parse_cpu_s() << " run_cpu_s " << ss.run_cpu_s() << "\n";
+  if (o.count("record")) {  // the same jobs as standalone decks, for (b); after the CPU reading
+    fs::create_directories(o.at("record"));
+    for (size_t i = 0; i < jobs.size(); ++i)
+      write(o.at("record") + "/job" + std::to_string(i) + ".sp", jobs[i].deck());
+  }
+  return 0;
+}
+
+// (a): the spine's deck of every point, written under dir/a; returns their paths.
+std::vector<std::string> write_spine_decks(const Env& env, const ArcRun& a, const cell::Corner& c,
+                                           const kit::CellNetlist& net, const std::vector<cell::Point>& pts,
+                                           const std::string& dir) {
+  const spice::Cache no_cache("");
+  cell::Context ctx{env.kit, no_cache, dir + "/failed", c, "fresh"};
+  std::vector<std::string> a_decks;
+  for (size_t i = 0; i < pts.size(); ++i) {
+    a_decks.push_back(dir + "/a/point" + std::to_string(i) + ".sp");
+    write(a_decks.back(), spine_deck(ctx, a.spec.arcs.at(0), net, pts[i]));
+  }
+  return a_decks;
+}
+
+std::string self_exe() {
+  char self[4096];
+  const ssize_t len = readlink("/proc/self/exe", self, sizeof self - 1);
+  if (len <= 0) throw std::runtime_error("bench: cannot find the mural binary");
+  self[len] = '\0';
+  return self;
+}
+
+// (b) and (c), each the least of `repeat` interleaved measurements; (c)'s fixed cost too.
+struct BenchBC {
+  double cpu_fixed = 1e30, cpu_c = 1e30, cpu_b = 1e30;
+  size_t b_decks = 0;
+};
+
+// (b) and (c) differ by a few per cent, less than this machine's run-to-run noise in CPU
+// time (1.7x between two runs of one job list, seen here): each is measured `repeat` times, interleaved,
+// and the least is kept. (a) is 10x apart and costly, so it runs once.
+BenchBC measure_bc(const std::vector<std::string>& child, const std::string& np, const std::string& dir, int repeat) {
+  auto with = [&](std::vector<std::string> v, std::vector<std::string> more) {
+    v.insert(v.end(), more.begin(), more.end());
+    return v;
+  };
+  BenchBC r;
+  std::vector<std::string> b_decks;
+  for (int k = 0; k < repeat; ++k) {
+    r.cpu_fixed = std::min(r.cpu_fixed, run_child(with(child, {"--points", "0"}), dir + "/c", dir + "/c/fixed.out"));
+    fs::remove_all(dir + "/b/jobs");
+    r.cpu_c = std::min(r.cpu_c, run_child(with(child, {"--points", np, "--record", dir + "/b/jobs"}), dir + "/c",
+                                          dir + "/c/run.out"));
+    b_decks.clear();
+    for (auto& e : fs::directory_iterator(dir + "/b/jobs"))
+      if (e.path().extension() == ".sp") b_decks.push_back(e.path().string());
+    fs::copy_file(dir + "/b/.spiceinit", dir + "/b/jobs/.spiceinit");
+    r.cpu_b = std::min(r.cpu_b, run_decks(b_decks, dir + "/b/jobs", false));
+  }
+  r.b_decks = b_decks.size();
+  return r;
+}
+
+// The session's own account (its printed line): circuits parsed, CPU in parsing, jobs run.
+struct SessionAccount {
+  double parses = 0, parse_cpu = 0, jobs = 0;
+};
+SessionAccount read_session_account(const std::string& file) {
+  std::ifstream rin(file);
+  std::string word;
+  SessionAccount s;
+  while (rin >> word) {
+    if (word == "parses") rin >> s.parses;
+    if (word == "parse_cpu_s") rin >> s.parse_cpu;
+    if (word == "jobs") rin >> s.jobs;
+  }
+  return s;
+}
+
+const char* const kBenchHeader =
+    "| cell | points | repeats of (b), (c) | (a) spine, ngspice -b, CPU-s/point | (b) new decks, ngspice -b, CPU-s/point | "
+    "(c) mural session, CPU-s/point | (c) fixed cost per process, CPU-s | (a)/(c) | (b)/(c) | "
+    "(c) circuits parsed / jobs | CPU-s per parse | parsing once saves, CPU-s/point |\n"
+    "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+
+std::string bench_row(const std::string& cell_name, size_t points, int repeat, double cpu_a, size_t a_decks,
+                      const BenchBC& bc, const SessionAccount& s) {
+  const double n = static_cast<double>(points);
+  const double per_parse = s.parses > 0 ? s.parse_cpu / s.parses : 0;
+  std::ostringstream t;
+  t.precision(3);
+  t << "| " << cell_name << " | " << points << " | " << repeat << " | " << cpu_a / n << " (" << a_decks << " decks) | "
+    << bc.cpu_b / n << " (" << bc.b_decks << " decks) | " << bc.cpu_c / n << " | " << bc.cpu_fixed << " | "
+    << cpu_a / bc.cpu_c << " | " << bc.cpu_b / bc.cpu_c << " | " << s.parses << " / " << s.jobs << " | " << per_parse
+    << " | " << (s.jobs - s.parses) * per_parse / n << " |\n";
+  return t.str();
+}
+
 }  // namespace
 
 int cmd_bench(const Options& o) {
@@ -145,93 +255,26 @@ int cmd_bench(const Options& o) {
   const auto pts = index_points(a.index, np == "all" ? -1 : std::stoi(np), static_cast<unsigned>(std::stoul(seed)));
   const auto net = env.kit.cell(cell_name);
   const std::string dir = fs::absolute(env.run + "/bench/" + cell_name).string();
-  const spice::Cache no_cache("");  // every run is a real run
-
-  if (mode == "session") {  // (c), in a child process of its own
-    env.start_spice();
-    std::vector<spice::Job> jobs;
-    cell::Context ctx{env.kit, no_cache, dir + "/failed", c, "fresh", {}, &jobs};
-    if (!pts.empty() && np != "0") cell::simulate_all(ctx, a.spec.arcs.at(0), net, pts, false);
-    rusage u{};
-    getrusage(RUSAGE_SELF, &u);
-    const auto& ss = spice::Session::instance();
-    std::cout << "session cpu_s " << cpu_of(u) << " jobs " << jobs.size() << " parses " << ss.parses()
-              << " parse_cpu_s " << ss.parse_cpu_s() << " run_cpu_s " << ss.run_cpu_s() << "\n";
-    if (o.count("record")) {  // the same jobs as standalone decks, for (b); after the CPU reading
-      fs::create_directories(o.at("record"));
-      for (size_t i = 0; i < jobs.size(); ++i)
-        write(o.at("record") + "/job" + std::to_string(i) + ".sp", jobs[i].deck());
-    }
-    return 0;
-  }
+  if (mode == "session") return bench_session(env, o, a, c, net, pts, np, dir);
 
   fs::remove_all(dir);
   for (auto sub : {"a", "b", "c"}) fs::create_directories(dir + "/" + sub);
   for (auto sub : {"a", "b"})
     write(dir + "/" + sub + "/.spiceinit", "set num_threads=1\nosdi " + env.kit.osdi() + "\n");
-  cell::Context ctx{env.kit, no_cache, dir + "/failed", c, "fresh"};
-  std::vector<std::string> a_decks;
-  for (size_t i = 0; i < pts.size(); ++i) {
-    a_decks.push_back(dir + "/a/point" + std::to_string(i) + ".sp");
-    write(a_decks.back(), spine_deck(ctx, a.spec.arcs.at(0), net, pts[i]));
-  }
+  const std::vector<std::string> a_decks = write_spine_decks(env, a, c, net, pts, dir);
   const double cpu_a = run_decks(a_decks, dir + "/a", true);
 
-  char self[4096];
-  const ssize_t len = readlink("/proc/self/exe", self, sizeof self - 1);
-  if (len <= 0) throw std::runtime_error("bench: cannot find the mural binary");
-  self[len] = '\0';
-  const std::vector<std::string> child{self,    "bench",  "--mode",   "session", "--run", env.run, "--kit",
+  const std::vector<std::string> child{self_exe(), "bench",  "--mode",   "session", "--run", env.run, "--kit",
                                        env.kit.root(), "--cell", cell_name, "--seed", seed};
-  auto with = [&](std::vector<std::string> v, std::vector<std::string> more) {
-    v.insert(v.end(), more.begin(), more.end());
-    return v;
-  };
-  // (b) and (c) differ by a few per cent, less than this machine's run-to-run noise in CPU
-  // time (1.7x between two runs of one job list, seen here): each is measured `repeat` times, interleaved,
-  // and the least is kept. (a) is 10x apart and costly, so it runs once.
   const int repeat = std::stoi(get(o, "repeat", "3"));
-  double cpu_fixed = 1e30, cpu_c = 1e30, cpu_b = 1e30;
-  std::vector<std::string> b_decks;
-  for (int k = 0; k < repeat; ++k) {
-    cpu_fixed = std::min(cpu_fixed, run_child(with(child, {"--points", "0"}), dir + "/c", dir + "/c/fixed.out"));
-    fs::remove_all(dir + "/b/jobs");
-    cpu_c = std::min(cpu_c, run_child(with(child, {"--points", np, "--record", dir + "/b/jobs"}), dir + "/c",
-                                      dir + "/c/run.out"));
-    b_decks.clear();
-    for (auto& e : fs::directory_iterator(dir + "/b/jobs"))
-      if (e.path().extension() == ".sp") b_decks.push_back(e.path().string());
-    fs::copy_file(dir + "/b/.spiceinit", dir + "/b/jobs/.spiceinit");
-    cpu_b = std::min(cpu_b, run_decks(b_decks, dir + "/b/jobs", false));
-  }
-
-  // The session's own account: circuits parsed, CPU in parsing, jobs run.
-  std::ifstream rin(dir + "/c/run.out");
-  std::string word;
-  double parses = 0, parse_cpu = 0, jobs = 0;
-  while (rin >> word) {
-    if (word == "parses") rin >> parses;
-    if (word == "parse_cpu_s") rin >> parse_cpu;
-    if (word == "jobs") rin >> jobs;
-  }
-  const double n = static_cast<double>(pts.size());
-  const double per_parse = parses > 0 ? parse_cpu / parses : 0;
-  std::ostringstream t;
-  t.precision(3);
-  t << "| " << cell_name << " | " << pts.size() << " | " << repeat << " | " << cpu_a / n << " (" << a_decks.size() << " decks) | "
-    << cpu_b / n << " (" << b_decks.size() << " decks) | " << cpu_c / n << " | " << cpu_fixed << " | "
-    << cpu_a / cpu_c << " | " << cpu_b / cpu_c << " | " << parses << " / " << jobs << " | " << per_parse << " | "
-    << (jobs - parses) * per_parse / n << " |\n";
-  const std::string header =
-      "| cell | points | repeats of (b), (c) | (a) spine, ngspice -b, CPU-s/point | (b) new decks, ngspice -b, CPU-s/point | "
-      "(c) mural session, CPU-s/point | (c) fixed cost per process, CPU-s | (a)/(c) | (b)/(c) | "
-      "(c) circuits parsed / jobs | CPU-s per parse | parsing once saves, CPU-s/point |\n"
-      "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
-  std::cout << header << t.str();
+  const BenchBC bc = measure_bc(child, np, dir, repeat);
+  const std::string row =
+      bench_row(cell_name, pts.size(), repeat, cpu_a, a_decks.size(), bc, read_session_account(dir + "/c/run.out"));
+  std::cout << kBenchHeader << row;
   if (o.count("out")) {
     const bool fresh = !fs::exists(o.at("out")) || fs::file_size(o.at("out")) == 0;
     std::ofstream f(o.at("out"), std::ios::app);
-    f << (fresh ? header : "") << t.str();
+    f << (fresh ? kBenchHeader : "") << row;
   }
   return 0;
 }
