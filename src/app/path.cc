@@ -269,6 +269,75 @@ std::string clock_pwl(const std::vector<double>& rise, const std::vector<double>
   return ck.str();
 }
 
+namespace {
+
+// The arrival run's stimulus and deck. Clock: rising edges at 200 ps + k period. d: low for
+// the warm-up edge 0, high for edge 1, low for edge 2; the endpoint makes both edges, after
+// edge 1 and after edge 2, in an order the chain decides.
+struct PathRun {
+  std::vector<double> edges;  // s, the clock's rising ramps start
+  double period = 0;          // s
+  std::string deck;
+};
+
+PathRun path_run(const PipelineCircuit& pc, const cell::Corner& c) {
+  const StaPath& sp = pc.sp;
+  PathRun run;
+  const double half = 600e-12, period = 2 * half;
+  run.period = period;
+  std::vector<double>& edges = run.edges;
+  std::vector<double> highs;
+  for (int k = 0; k < 3; ++k) {
+    edges.push_back(200e-12 + k * period);
+    highs.push_back(half);
+  }
+  std::ostringstream dp;
+  const double dr = edges[1] - 0.5 * half, df = edges[2] - 0.5 * half;
+  dp << "0 0 " << dr << " 0 " << dr + 25e-12 << ' ' << c.vdd << ' ' << df << ' ' << c.vdd << ' ' << df + 25e-12
+     << " 0";
+  run.deck = pc.render(clock_pwl(edges, highs, pc.rise_ramp, pc.fall_ramp, c.vdd), dp.str(), edges[2] + period,
+                       pc.route + " (" + measure::name(sp.end_edge) + " at " + kEnd + ")", {pc.clk, pc.q_start, pc.end_net});
+  return run;
+}
+
+// The endpoint's arrival (s) after the clock edge (1 or 2, `edge_k`) after which it makes
+// OpenSTA's end edge, before the next one; throws naming the deck when neither edge gives it.
+struct PathArrival {
+  double arrival = 0;
+  int edge_k = -1;
+};
+
+PathArrival path_arrival(const spice::Result& r, const PipelineCircuit& pc, const cell::Corner& c, const PathRun& run,
+                         const std::string& work) {
+  const StaPath& sp = pc.sp;
+  const auto& t = r.at("time");
+  auto vec = [&](const std::string& net) {
+    std::string key = "v(" + net + ")";
+    for (char& ch : key) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+    return r.at(key);
+  };
+  const auto vclk = vec(pc.clk), vend = vec(pc.end_net);
+  const double end_level = c.out_th[sp.end_edge == Edge::Rise ? 0 : 1] * c.vdd;
+  double tck = 0, tend = 0;
+  int edge_k = -1;
+  for (int k = 1; k < 3 && edge_k < 0; ++k) {
+    tck = measure::cross(t, vclk, c.in_th[0] * c.vdd, Edge::Rise, run.edges[k]);
+    try {
+      tend = measure::cross(t, vend, end_level, sp.end_edge, tck);
+    } catch (const measure::MeasureError&) {
+      continue;
+    }
+    if (tend < run.edges[k] + run.period) edge_k = k;
+  }
+  if (edge_k < 0)
+    throw std::runtime_error("path " + pc.scenario + ": " + kEnd + " (net " + pc.end_net + ") makes no " +
+                             measure::name(sp.end_edge) + " edge after clock edge 1 or 2; deck " + work +
+                             "/pipeline_path.sp");
+  return {tend - tck, edge_k};
+}
+
+}  // namespace
+
 int cmd_path(const Options& o) {
   Env env(o);
   env.start_spice();
@@ -280,55 +349,16 @@ int cmd_path(const Options& o) {
   for (const std::string& scen_name : path_scenarios()) {
     const PipelineCircuit pc = pipeline_circuit(env, in, c, f, scen_name);
     const StaPath& sp = pc.sp;
-
-    // Clock: rising edges at 200 ps + k period. d: low for the warm-up edge 0, high for edge
-    // 1, low for edge 2; the endpoint makes both edges, after edge 1 and after edge 2, in an
-    // order the chain decides.
-    const double half = 600e-12, period = 2 * half;
-    std::vector<double> edges, highs;
-    for (int k = 0; k < 3; ++k) {
-      edges.push_back(200e-12 + k * period);
-      highs.push_back(half);
-    }
-    std::ostringstream dp;
-    const double dr = edges[1] - 0.5 * half, df = edges[2] - 0.5 * half;
-    dp << "0 0 " << dr << " 0 " << dr + 25e-12 << ' ' << c.vdd << ' ' << df << ' ' << c.vdd << ' ' << df + 25e-12
-       << " 0";
-    const std::string deck =
-        pc.render(clock_pwl(edges, highs, pc.rise_ramp, pc.fall_ramp, c.vdd), dp.str(), edges[2] + period,
-                  pc.route + " (" + measure::name(sp.end_edge) + " at " + kEnd + ")", {pc.clk, pc.q_start, pc.end_net});
+    const PathRun run = path_run(pc, c);
     const std::string work = env.run + "/path/" + pc.scenario;
-    write_file(work + "/pipeline_path.sp", deck);
-    auto r = spice::run_cached(deck, std::string("path ") + kStart + "->" + kEnd + " corner TT scenario " + pc.scenario,
+    write_file(work + "/pipeline_path.sp", run.deck);
+    auto r = spice::run_cached(run.deck, std::string("path ") + kStart + "->" + kEnd + " corner TT scenario " + pc.scenario,
                                env.cache, work + "/failed");
-    const auto& t = r.at("time");
-    auto vec = [&](const std::string& net) {
-      std::string key = "v(" + net + ")";
-      for (char& ch : key) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
-      return r.at(key);
-    };
-    const auto vclk = vec(pc.clk), vend = vec(pc.end_net);
-    // The clock edge after which the endpoint makes OpenSTA's end edge, before the next one.
-    const double end_level = c.out_th[sp.end_edge == Edge::Rise ? 0 : 1] * c.vdd;
-    double tck = 0, tend = 0;
-    int edge_k = -1;
-    for (int k = 1; k < 3 && edge_k < 0; ++k) {
-      tck = measure::cross(t, vclk, c.in_th[0] * c.vdd, Edge::Rise, edges[k]);
-      try {
-        tend = measure::cross(t, vend, end_level, sp.end_edge, tck);
-      } catch (const measure::MeasureError&) {
-        continue;
-      }
-      if (tend < edges[k] + period) edge_k = k;
-    }
-    if (edge_k < 0)
-      throw std::runtime_error("path " + pc.scenario + ": " + kEnd + " (net " + pc.end_net + ") makes no " +
-                               measure::name(sp.end_edge) + " edge after clock edge 1 or 2; deck " + work +
-                               "/pipeline_path.sp");
-    const double spice_arr = tend - tck;
+    const PathArrival m = path_arrival(r, pc, c, run, work);
+    const double spice_arr = m.arrival;
     const double err = (sp.arrival - spice_arr) / spice_arr;
     std::cerr << "path " << pc.scenario << ": " << kEnd << ' ' << measure::name(sp.end_edge) << " after clock edge "
-              << edge_k << ", deck " << work << "/pipeline_path.sp\n";
+              << m.edge_k << ", deck " << work << "/pipeline_path.sp\n";
     tsv << pc.scenario << '\t' << measure::name(sp.end_edge) << '\t' << sp.arrival * 1e12 << '\t' << spice_arr * 1e12
         << '\t' << err * 100 << '\n';
   }
