@@ -104,47 +104,59 @@ Outcome constraint_outcome(const std::string& run, const Plant& p) {
   return o;
 }
 
+// A Liberty text of `cell` judged against the reference of `scen` (check::reference_path).
+verify::CellJudgement judge_text(const std::string& run, const std::string& text, const std::string& name,
+                                 const std::string& cell, const std::string& scen) {
+  const auto lib = liberty::parse_text(text, name);
+  const auto ref = check::read_reference(check::reference_path(run, cell, home_corner(), scen));
+  return verify::judge_cell(lib, cell::spec(cell), ref, scen);
+}
+
+using Row = std::pair<Outcome, std::string>;  // outcome, verdict
+
+// The unplanted library of a cell: values and sense together, clean or CONTROL FAILS.
+Row control_row(const std::string& run, const std::string& cell) {
+  const auto j = judge_text(run, read_file(lib_path(run, cell, "fresh")), lib_path(run, cell, "fresh"), cell, "fresh");
+  const Outcome v = tally("control " + cell, cell, "fresh", "values", values_and_pins(j));
+  const Outcome s = tally_sense("control " + cell, cell, "fresh", j.senses);
+  Outcome both = v;
+  both.mechanism = "values+sense";
+  both.points += s.points;
+  both.outside += s.outside;
+  return {both, verify::control_clean(both.outside) ? "clean" : "CONTROL FAILS"};
+}
+
+// A plant's rows: the mechanism that must catch it (caught or NOT CAUGHT), and for a netlist,
+// measurement or Liberty plant the other mechanism beside it (shown).
+std::vector<Row> plant_rows(const std::string& run, const Plant& p) {
+  if (check::is_constraint_plant(p.name)) {
+    const Outcome c = constraint_outcome(run, p);
+    return {{c, verify::fault_caught(c.outside) ? "caught" : "NOT CAUGHT"}};
+  }
+  const std::string src = p.where == Plant::Liberty ? lib_path(run, p.cell, p.scenario) : plant_lib_path(run, p);
+  std::string text = read_file(src);
+  if (p.where == Plant::Liberty) text = plant_text(p, text, src);
+  const auto j = judge_text(run, text, src + " (" + p.name + ")", p.cell, p.scenario);
+  // Each plant is judged by the mechanism that must catch it; the other is shown beside it.
+  const Outcome values = tally(p.name, p.cell, p.scenario, "values", values_and_pins(j));
+  const Outcome sense = tally_sense(p.name, p.cell, p.scenario, j.senses);
+  const bool by_sense = p.name == "timing-sense-positive";
+  const Outcome& main = by_sense ? sense : values;
+  std::vector<Row> rows{{main, verify::fault_caught(main.outside) ? "caught" : "NOT CAUGHT"}};
+  Outcome other = by_sense ? values : sense;
+  other.fault = p.name + " (" + other.mechanism + ", shown)";
+  rows.push_back({other, "shown"});
+  return rows;
+}
+
 }  // namespace
 
 int cmd_faults(const Options& o) {
   const std::string run = need(o, "run");
-  std::vector<std::pair<Outcome, std::string>> rows;  // outcome, verdict
-  auto judge_text = [&](const std::string& text, const std::string& name, const std::string& cell,
-                        const std::string& scen) {
-    const auto lib = liberty::parse_text(text, name);
-    const auto ref = check::read_reference(check::reference_path(run, cell, home_corner(), scen));
-    return verify::judge_cell(lib, cell::spec(cell), ref, scen);
-  };
-  for (const auto& cell : cell::cell_names()) {
-    const auto j = judge_text(read_file(lib_path(run, cell, "fresh")), lib_path(run, cell, "fresh"), cell, "fresh");
-    const Outcome v = tally("control " + cell, cell, "fresh", "values", values_and_pins(j));
-    const Outcome s = tally_sense("control " + cell, cell, "fresh", j.senses);
-    Outcome both = v;
-    both.mechanism = "values+sense";
-    both.points += s.points;
-    both.outside += s.outside;
-    rows.push_back({both, verify::control_clean(both.outside) ? "clean" : "CONTROL FAILS"});
-  }
-  for (const auto& p : plants()) {
-    if (check::is_constraint_plant(p.name)) {
-      const Outcome c = constraint_outcome(run, p);
-      rows.push_back({c, verify::fault_caught(c.outside) ? "caught" : "NOT CAUGHT"});
-      continue;
-    }
-    const std::string src = p.where == Plant::Liberty ? lib_path(run, p.cell, p.scenario) : plant_lib_path(run, p);
-    std::string text = read_file(src);
-    if (p.where == Plant::Liberty) text = plant_text(p, text, src);
-    const auto j = judge_text(text, src + " (" + p.name + ")", p.cell, p.scenario);
-    // Each plant is judged by the mechanism that must catch it; the other is shown beside it.
-    const Outcome values = tally(p.name, p.cell, p.scenario, "values", values_and_pins(j));
-    const Outcome sense = tally_sense(p.name, p.cell, p.scenario, j.senses);
-    const bool by_sense = p.name == "timing-sense-positive";
-    const Outcome& main = by_sense ? sense : values;
-    rows.push_back({main, verify::fault_caught(main.outside) ? "caught" : "NOT CAUGHT"});
-    Outcome other = by_sense ? values : sense;
-    other.fault = p.name + " (" + other.mechanism + ", shown)";
-    rows.push_back({other, "shown"});
-  }
+  std::vector<Row> rows;
+  for (const auto& cell : cell::cell_names()) rows.push_back(control_row(run, cell));
+  for (const auto& p : plants())
+    for (auto& r : plant_rows(run, p)) rows.push_back(r);
   std::ostringstream tsv;
   tsv << "fault\tcell\tscenario\tmechanism\tpoints\toutside\tworst_err_pct\tworst_err_ps_or_ff\tverdict\n";
   int bad = 0;
