@@ -18,6 +18,7 @@
 #include <sstream>
 
 #include "app/common.hh"
+#include "app/shipped_constraints.hh"
 #include "cell/constraint.hh"
 #include "verify/gates.hh"
 #include "verify/sens.hh"
@@ -130,108 +131,115 @@ std::string fmt(double v, int prec = 3) {
   return o.str();
 }
 
-}  // namespace
-
-std::string sens_path(const std::string& run, const std::string& cell) {
-  return run + "/sens/" + cell + "_" + home_corner() + ".tsv";
-}
-
-int cmd_sens(const Options& o) {
-  Env env(o);
-  env.start_spice();
-  const int n = std::stoi(need(o, "points"));
-  if (n <= 0) throw std::invalid_argument("--points must be a positive count");
+// The flop of mural sens: its arc run, corner and CK->Q arc; throws when the cell is no flop.
+SensSetup sens_flop(const std::string& cell_name) {
   SensSetup s;
-  s.cell_name = need(o, "cell");
+  s.cell_name = cell_name;
   s.a = prepare(s.cell_name);
   if (!s.a.spec.ff) throw std::invalid_argument(s.cell_name + " is not a flop: mural sens predicts CK->Q, setup and hold");
   s.c = cell::corner_from(s.a.header, s.a.corner);
   s.arc = s.a.spec.arcs.at(0);
-  const DeviceFacts f = device_facts(env, s.c, nullptr);
-  // CK->Q on the shipped delay index; setup/hold on the shipped constraint index (one index
-  // for the four constraint tables, as mural constraint reads it).
-  s.dpts = index_points(s.a.grids.at(0), n, kSeed);
-  const auto sh = liberty::read_header(s.a.shipped);
-  cell::Grid cidx;
-  for (auto& t : sens_tables()) {
-    if (!t.constraint) continue;
-    const auto tab = liberty::read_timing_table(s.a.shipped, sh, s.cell_name, s.arc.data, s.arc.related,
-                                                std::string(cell::name(t.kind)) + "_rising",
-                                                t.edge == cell::Edge::Rise ? "rise_constraint" : "fall_constraint");
-    if (cidx.slews.empty()) cidx = {tab.index_1, tab.index_2};
-    if (tab.index_1 != cidx.slews || tab.index_2 != cidx.loads)
-      throw std::runtime_error("shipped setup/hold tables of " + s.cell_name + " do not share one index");
-  }
-  for (auto& p : index_points(cidx, n, kSeed)) s.cpts.push_back({p.slew, p.load});
-  s.load = s.a.grids.at(0).loads.front();  // smallest load of the shipped CLK->QN index
+  return s;
+}
 
-  const double h = o.count("h-mv") ? std::stod(o.at("h-mv")) * 1e-3 : kShift;
-  auto shift_name = [](double dv) { return "shift_" + fmt(dv * 1e3, 4) + "mV"; };
-  std::map<std::string, Cost> cost;
-  const std::clock_t clk0 = std::clock();
-  const double tol = o.count("extract-tol-ps") ? std::stod(o.at("extract-tol-ps")) * 1e-12 : kExtractTol;
-  const Values v0 = measure_at(env, s, 0.0, "fresh", tol, cost["fresh"]);
-  const Values vh = measure_at(env, s, h, shift_name(h), tol, cost[shift_name(h)]);
-  const Values v2h = measure_at(env, s, 2 * h, shift_name(2 * h), tol, cost[shift_name(2 * h)]);
-  struct Unseen {
-    const ageing::Scenario* scen;
-    double dv;
-    Values v;
-  };
+// The sampled points: CK->Q on the shipped delay index; setup/hold on the shipped constraint
+// index (one index for the four constraint tables, as mural constraint reads it); the
+// constraints' output load.
+void sample_points(SensSetup& s, int n) {
+  s.dpts = index_points(s.a.grids.at(0), n, kSeed);
+  const ShippedConstraints shipped = read_shipped_constraints(s.a, s.cell_name, s.arc);
+  for (auto& p : index_points(shipped.index, n, kSeed)) s.cpts.push_back({p.slew, p.load});
+  s.load = s.a.grids.at(0).loads.front();  // smallest load of the shipped CLK->QN index
+}
+
+std::string shift_name(double dv) { return "shift_" + fmt(dv * 1e3, 4) + "mV"; }
+
+// An unseen scenario: its dVth and every table's values run directly at it.
+struct Unseen {
+  const ageing::Scenario* scen;
+  double dv;
+  Values v;
+};
+
+// The extraction runs (dVth 0, h, 2h) and the direct runs at every unseen scenario, with what
+// each cost (by the name it ran under).
+struct SensRuns {
+  double h = 0;
+  Values v0, vh, v2h;
   std::vector<Unseen> unseen;
+  std::map<std::string, Cost> cost;
+};
+
+SensRuns sens_runs(Env& env, const SensSetup& s, const DeviceFacts& f, double h, double tol) {
+  SensRuns r;
+  r.h = h;
+  r.v0 = measure_at(env, s, 0.0, "fresh", tol, r.cost["fresh"]);
+  r.vh = measure_at(env, s, h, shift_name(h), tol, r.cost[shift_name(h)]);
+  r.v2h = measure_at(env, s, 2 * h, shift_name(2 * h), tol, r.cost[shift_name(2 * h)]);
   for (auto& sc : ageing::unseen_scenarios()) {
     const double dv = dvth_for(f, s.c, sc);
-    unseen.push_back({&sc, dv, measure_at(env, s, dv, sc.name, 0, cost[sc.name])});
+    r.unseen.push_back({&sc, dv, measure_at(env, s, dv, sc.name, 0, r.cost[sc.name])});
   }
-  // The study: raw values at further shifts, for the choice of h (never used to predict).
-  const auto study = parse_mv_list(get(o, "study-mv", ""));
-  if (!study.empty()) {
-    std::ostringstream st;
-    st << "dvth_mv\ttable\tpoint\tindex_1\tindex_2\tvalue_ps\n";
-    std::vector<std::pair<double, Values>> all{{0.0, v0}, {h, vh}, {2 * h, v2h}};
-    for (auto& u : unseen) all.push_back({u.dv, u.v});
-    for (double dv : study) all.push_back({dv, measure_at(env, s, dv, shift_name(dv), tol, cost["study"])});
-    for (auto& [dv, vals] : all)
-      for (auto& t : sens_tables())
-        for (size_t i = 0; i < vals.at(t.name).size(); ++i) {
-          const auto x = coords(s, t, i);
-          st << dv * 1e3 << '\t' << t.name << '\t' << i << '\t' << x.first << '\t' << x.second << '\t'
-             << vals.at(t.name)[i] * 1e12 << '\n';
-        }
-    write_file(env.run + "/sens/" + s.cell_name + "_" + home_corner() + "_study.tsv", st.str());
-  }
-  const double proc_cpu = double(std::clock() - clk0) / CLOCKS_PER_SEC;
+  return r;
+}
 
+// The study: raw values at further shifts, for the choice of h (never used to predict), with
+// the runs already made, to <cell>_<corner>_study.tsv. Nothing when `study` is empty.
+void write_study(Env& env, const SensSetup& s, SensRuns& r, const std::vector<double>& study, double tol) {
+  if (study.empty()) return;
+  std::ostringstream st;
+  st << "dvth_mv\ttable\tpoint\tindex_1\tindex_2\tvalue_ps\n";
+  std::vector<std::pair<double, Values>> all{{0.0, r.v0}, {r.h, r.vh}, {2 * r.h, r.v2h}};
+  for (auto& u : r.unseen) all.push_back({u.dv, u.v});
+  for (double dv : study) all.push_back({dv, measure_at(env, s, dv, shift_name(dv), tol, r.cost["study"])});
+  for (auto& [dv, vals] : all)
+    for (auto& t : sens_tables())
+      for (size_t i = 0; i < vals.at(t.name).size(); ++i) {
+        const auto x = coords(s, t, i);
+        st << dv * 1e3 << '\t' << t.name << '\t' << i << '\t' << x.first << '\t' << x.second << '\t'
+           << vals.at(t.name)[i] * 1e12 << '\n';
+      }
+  write_file(env.run + "/sens/" + s.cell_name + "_" + home_corner() + "_study.tsv", st.str());
+}
+
+// Every table, point and unseen scenario: the prediction against the direct run, as TSV text;
+// `rows` gets the rows judged.
+std::string sens_tsv(const SensSetup& s, const SensRuns& r, std::vector<verify::SensRow>& rows) {
+  const double h = r.h;
   std::ostringstream tsv;
   tsv.precision(8);
   tsv << "cell\tscenario\tdvth_mv\th_mv\ttable\tpoint\tindex_1\tindex_2\tfresh_ps\tat_h_ps\tat_2h_ps"
          "\ts_ps_per_mv\ts2_ps_per_mv2\tpredicted_ps\tlinear_ps\tdirect_ps\terror_ps\tallowance_ps\tscore\n";
-  std::vector<verify::SensRow> rows;
-  for (auto& u : unseen)
+  for (auto& u : r.unseen)
     for (auto& t : sens_tables())
-      for (size_t i = 0; i < v0.at(t.name).size(); ++i) {
+      for (size_t i = 0; i < r.v0.at(t.name).size(); ++i) {
         const auto x = coords(s, t, i);
-        verify::SensRow r{s.cell_name, u.scen->name, t.name, at_text(t, x), u.dv, h,
-                          {v0.at(t.name)[i], vh.at(t.name)[i], v2h.at(t.name)[i]}, u.v.at(t.name)[i]};
-        const double p = verify::predict(r);
+        verify::SensRow row{s.cell_name, u.scen->name, t.name, at_text(t, x), u.dv, h,
+                            {r.v0.at(t.name)[i], r.vh.at(t.name)[i], r.v2h.at(t.name)[i]}, u.v.at(t.name)[i]};
+        const double p = verify::predict(row);
         tsv << s.cell_name << '\t' << u.scen->name << '\t' << u.dv * 1e3 << '\t' << h * 1e3 << '\t' << t.name << '\t'
-            << i << '\t' << x.first << '\t' << x.second << '\t' << r.runs.fresh * 1e12 << '\t' << r.runs.at_h * 1e12
-            << '\t' << r.runs.at_2h * 1e12 << '\t' << verify::sens_slope(r.runs, h) * 1e12 * 1e-3 << '\t'
-            << verify::sens_curvature(r.runs, h) * 1e12 * 1e-6 << '\t' << p * 1e12 << '\t'
-            << verify::predict_linear(r.runs, h, u.dv) * 1e12 << '\t' << r.direct * 1e12 << '\t'
-            << (p - r.direct) * 1e12 << '\t' << verify::arc_allowance(r.direct) * 1e12 << '\t'
-            << verify::arc_score(r.direct, p) << '\n';
-        rows.push_back(r);
+            << i << '\t' << x.first << '\t' << x.second << '\t' << row.runs.fresh * 1e12 << '\t' << row.runs.at_h * 1e12
+            << '\t' << row.runs.at_2h * 1e12 << '\t' << verify::sens_slope(row.runs, h) * 1e12 * 1e-3 << '\t'
+            << verify::sens_curvature(row.runs, h) * 1e12 * 1e-6 << '\t' << p * 1e12 << '\t'
+            << verify::predict_linear(row.runs, h, u.dv) * 1e12 << '\t' << row.direct * 1e12 << '\t'
+            << (p - row.direct) * 1e12 << '\t' << verify::arc_allowance(row.direct) * 1e12 << '\t'
+            << verify::arc_score(row.direct, p) << '\n';
+        rows.push_back(row);
       }
-  write_file(sens_path(env.run, s.cell_name), tsv.str());
+  return tsv.str();
+}
 
+// <cell>_<corner>.report.md: quadratic and linear worst per table and scenario, the score
+// histogram, and the runs and CPU each extraction and direct run cost.
+std::string sens_report(const SensSetup& s, const SensRuns& r, const std::vector<verify::SensRow>& rows,
+                        double proc_cpu) {
   const auto quad = verify::summarise_sens(rows);
-  const auto lin = verify::summarise_sens(rows, [](const verify::SensRow& r) { return verify::predict_linear(r.runs, r.h, r.dv); });
+  const auto lin = verify::summarise_sens(rows, [](const verify::SensRow& x) { return verify::predict_linear(x.runs, x.h, x.dv); });
   std::ostringstream rep;
   rep << "# Sensitivity prediction of aged values: " << s.cell_name << " " << home_corner() << "\n\n"
-      << "Extraction at dVth = 0, h = " << h * 1e3 << " mV and 2h (quadratic through the three runs); "
+      << "Extraction at dVth = 0, h = " << r.h * 1e3 << " mV and 2h (quadratic through the three runs); "
       << "unseen points:";
-  for (auto& u : unseen) rep << " " << u.scen->name << " (" << u.scen->condition << ", dVth " << fmt(u.dv * 1e3, 4) << " mV)";
+  for (auto& u : r.unseen) rep << " " << u.scen->name << " (" << u.scen->condition << ", dVth " << fmt(u.dv * 1e3, 4) << " mV)";
   rep << ". " << s.dpts.size() << " points per CK->Q table (7x7 delay index), " << s.cpts.size()
       << " per constraint table (7x7 constraint index, output load " << s.load * 1e15 << " fF). Bound max(5 %, 2 ps).\n\n"
       << "| table | scenario | points | quadratic worst (of bound) | at | error ps | linear worst (of bound) |\n"
@@ -246,13 +254,41 @@ int cmd_sens(const Options& o) {
       << rows.size() << " values):\n\n" << verify::score_histogram(rows) << "\nngspice runs and CPU-s (parse + run; cache hits cost none):\n\n"
       << "| runs at | ngspice runs | CPU-s |\n|---|---|---|\n";
   double total = 0;
-  for (auto& [k, c] : cost) {
+  for (auto& [k, c] : r.cost) {
     rep << "| " << k << " | " << c.runs << " | " << fmt(c.cpu) << " |\n";
     total += c.cpu;
   }
   rep << "| all | | " << fmt(total) << " (process " << fmt(proc_cpu) << ") |\n";
-  write_file(env.run + "/sens/" + s.cell_name + "_" + home_corner() + ".report.md", rep.str());
-  std::cout << rep.str() << "wrote " << sens_path(env.run, s.cell_name) << "\n";
+  return rep.str();
+}
+
+}  // namespace
+
+std::string sens_path(const std::string& run, const std::string& cell) {
+  return run + "/sens/" + cell + "_" + home_corner() + ".tsv";
+}
+
+int cmd_sens(const Options& o) {
+  Env env(o);
+  env.start_spice();
+  const int n = std::stoi(need(o, "points"));
+  if (n <= 0) throw std::invalid_argument("--points must be a positive count");
+  SensSetup s = sens_flop(need(o, "cell"));
+  const DeviceFacts f = device_facts(env, s.c, nullptr);
+  sample_points(s, n);
+
+  const double h = o.count("h-mv") ? std::stod(o.at("h-mv")) * 1e-3 : kShift;
+  const std::clock_t clk0 = std::clock();
+  const double tol = o.count("extract-tol-ps") ? std::stod(o.at("extract-tol-ps")) * 1e-12 : kExtractTol;
+  SensRuns r = sens_runs(env, s, f, h, tol);
+  write_study(env, s, r, parse_mv_list(get(o, "study-mv", "")), tol);
+  const double proc_cpu = double(std::clock() - clk0) / CLOCKS_PER_SEC;
+
+  std::vector<verify::SensRow> rows;
+  write_file(sens_path(env.run, s.cell_name), sens_tsv(s, r, rows));
+  const std::string rep = sens_report(s, r, rows, proc_cpu);
+  write_file(env.run + "/sens/" + s.cell_name + "_" + home_corner() + ".report.md", rep);
+  std::cout << rep << "wrote " << sens_path(env.run, s.cell_name) << "\n";
   return 0;
 }
 
