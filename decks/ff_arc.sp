@@ -9,9 +9,9 @@
 .options {{options}}
 VDD VDD 0 DC {{vdd}}
 VSS VSS 0 DC 0
-V{{related}} {{related}} 0 PULSE(0 {{vdd}} 1e-11 1e-11 1e-11 1 2)
+V{{related}} {{related}} 0 PULSE({{clock_idle}} {{clock_active}} 1e-11 1e-11 1e-11 1 2)
 V{{data}} {{data}} 0 PULSE({{d}} {{d}} 1e-11 1e-11 1e-11 1 2)
-XDUT {{ports}} {{cell}}
+{{ties}}XDUT {{ports}} {{cell}}
 CLOAD {{output}} 0 1e-15
 {{ic}}
 .save v({{related}}) v({{data}}) v({{output}}) i(V{{related}}) i(V{{data}})

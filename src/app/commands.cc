@@ -109,9 +109,13 @@ int cmd_char(const Options& o) {
   }
   kit::write_ready(net, work);
 
-  auto ch = cell::characterise(ctx, a.spec, net, a.grids);
-  // Setup, hold and minimum pulse width of a flop; not for a planted fault (judged on its delay arcs).
-  if (!pl) char_constraints(a, ctx, net, out.substr(0, out.size() - 4) + ".constraint.tsv", ch);
+  // Every arc and constraint through its kind (cell/kinds/), each on the shipped index of this
+  // cell and corner; the constraints (setup, hold, minimum pulse width of a flop) not for a
+  // planted fault (judged on its delay arcs).
+  const auto shipped_header = liberty::read_header(a.shipped);
+  const cell::Shipped shipped{a.shipped, shipped_header, a.shipped_path, c.name};
+  const auto ch = cell::characterise(ctx, a.spec, net, shipped, pl ? cell::Scope::DelayArcs : cell::Scope::All);
+  char_constraints(cell_name, ch, out.substr(0, out.size() - 4) + ".constraint.tsv");
   liberty::Library lib;
   lib.name = "mural_" + cell_name + "_" + kCorner + "_" + scen.name;
   lib.header = a.header;
@@ -119,22 +123,19 @@ int cmd_char(const Options& o) {
   lib.comments = {"Written by mural from its own ngspice runs: " + env.kit.netlist_path() + ", corner " + kCorner +
                       ", scenario " + scen.name + (pl ? ", PLANTED FAULT: " + pl->what : ""),
                   "NBTI dVth on every pMOS gate: " + std::to_string(dv * 1e3) + " mV"};
-  lib.cells.push_back(cell::to_liberty(a.spec, ch, env.kit.cell_area(cell_name), a.grids));
+  lib.cells.push_back(cell::to_liberty(a.spec, ch, env.kit.cell_area(cell_name)));
   write_file(out, liberty::write_library(lib));
   // Read the written file back: what is judged later is the file, so it must parse.
   const auto back = liberty::parse_file(out);
-  for (auto& arc : a.spec.arcs)
-    liberty::read_timing_arc(back, liberty::read_header(back), cell_name, arc.output, arc.related, timing_type_arg(arc));
-  for (auto& [pin, groups] : ch.pin_timing)
-    for (auto& g : groups)
-      for (auto& [table, t] : g.tables) {
-        const auto r = liberty::read_timing_table(back, liberty::read_header(back), cell_name, pin, g.related_pin,
-                                                  g.timing_type, table);
-        bool same = r.values.rows() == t.values.rows() && r.values.cols() == t.values.cols();
-        for (long i = 0; same && i < t.values.size(); ++i)  // written with 10 digits
-          same = std::fabs(r.values.data()[i] - t.values.data()[i]) <= 1e-9 * std::fabs(t.values.data()[i]) + 1e-18;
-        if (!same) throw std::runtime_error(out + ": " + pin + " " + g.timing_type + " " + table + " reads back otherwise");
-      }
+  for (auto& [pin, g] : ch.groups)
+    for (auto& [table, t] : g.tables) {
+      const auto r = liberty::read_timing_table(back, liberty::read_header(back), cell_name, pin, g.related_pin,
+                                                g.timing_type, table);
+      bool same = r.values.rows() == t.values.rows() && r.values.cols() == t.values.cols();
+      for (long i = 0; same && i < t.values.size(); ++i)  // written with 10 digits
+        same = std::fabs(r.values.data()[i] - t.values.data()[i]) <= 1e-9 * std::fabs(t.values.data()[i]) + 1e-18;
+      if (!same) throw std::runtime_error(out + ": " + pin + " " + g.timing_type + " " + table + " reads back otherwise");
+    }
   std::cout << "wrote " << out << " (dVth " << dv * 1e3 << " mV), " << a.spec.arcs.size() << " arc(s), "
             << spice::Session::instance().runs() << " ngspice runs\n";
   return 0;

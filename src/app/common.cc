@@ -155,12 +155,9 @@ ArcRun prepare(const std::string& cell_name, const std::string& corner) {
   a.shipped = liberty::parse_file(a.shipped_path);
   a.header = liberty::read_header(cell::shipped_liberty("SEQ", corner));
   const auto sh = liberty::read_header(a.shipped);
-  for (auto& arc : a.spec.arcs) {
-    // The index of the shipped table of the same cell, arc and corner, never typed.
-    const auto t = liberty::read_timing_table(a.shipped, sh, a.spec.name, arc.output, arc.related,
-                                              timing_type_arg(arc), "cell_rise");
-    a.grids.push_back(cell::index_of(t));
-  }
+  // Each arc's index, read by its kind (cell/kinds/) from the shipped table, never typed.
+  const cell::Shipped shipped{a.shipped, sh, a.shipped_path, corner};
+  for (auto& arc : a.spec.arcs) a.grids.push_back(cell::delay_grid(shipped, arc));
   a.index = a.grids.at(0);
   return a;
 }

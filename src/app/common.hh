@@ -110,11 +110,11 @@ int cmd_constraint(const Options& o);  // src/app/constraint.cc
 int cmd_sens(const Options& o);
 std::string sens_path(const std::string& run, const std::string& cell);
 std::string verify_sens(const std::string& run, int required, const JudgeFn& judge);
-// mural char's constraint tables (src/app/char_constraints.cc): setup_rising, hold_rising and
-// min_pulse_width of every rising-edge arc of the cell into ch.pin_timing, on the shipped
-// indices; one row per search in tsv_path (not written for a cell without such an arc).
+// mural char's constraint report (src/app/char_constraints.cc): the per-arc log of
+// cell::characterise, and one row per search of the constraint kinds in tsv_path (not written
+// for a cell without constraints). shipped_constraint_index: the setup/hold and
+// min_pulse_width indices of a clock edge arc, read by the SetupHold and MinPulseWidth kinds.
 cell::ConstraintIndex shipped_constraint_index(const ArcRun& a, const cell::ArcSpec& arc);
-void char_constraints(const ArcRun& a, const cell::Context& ctx, const kit::CellNetlist& net,
-                      const std::string& tsv_path, cell::Characterised& ch);
+void char_constraints(const std::string& cell_name, const cell::Characterised& ch, const std::string& tsv_path);
 
 }  // namespace mural::app

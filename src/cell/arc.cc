@@ -222,9 +222,7 @@ std::array<double, N> mean_over(const std::vector<double>& slews, F measure) {
 std::vector<Measured> simulate_comb(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
                                     const std::vector<Point>& pts, bool pins) {
   auto v = circuit_vars(ctx, a, net);
-  std::string ties;
-  for (auto& [pin, level] : a.ties) ties += "V" + pin + " " + pin + " 0 DC " + num(level ? ctx.corner.vdd : 0.0) + "\n";
-  v["ties"] = ties;
+  v["ties"] = tie_sources(ctx, a);
   const std::string circuit = deck::render_file("comb_arc.sp", v);
   std::vector<Measured> out(pts.size());
   for (size_t i = 0; i < pts.size(); ++i) {
@@ -251,19 +249,23 @@ struct FfState {
   Edge out = Edge::Rise;  // the output edge the clock edge produces from this state
 };
 
-// The state: `q` captured by a clock pulse, then data moved to `d` while the clock is low.
-// `purpose`, when not empty, names the state in the deck's comment and the error tags.
+// The state: `q` captured by a clock pulse (the active edge at ck_a, back at ck_b), then data
+// moved to `d` while the clock is idle. `purpose`, when not empty, names the state in the
+// deck's comment and the error tags.
 FfState ff_state(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, double q, double d,
                  const std::string& purpose) {
   const double vdd = ctx.corner.vdd;
+  const double idle = clock_idle(ctx.corner, a.active), act = clock_active(ctx.corner, a.active);
   auto v = circuit_vars(ctx, a, net);
-  const double ck_r = 2 * kInitEdge, ck_f = ck_r + 10 * kInitEdge, d_at = ck_f + 10 * kInitEdge;
+  const double ck_a = 2 * kInitEdge, ck_b = ck_a + 10 * kInitEdge, d_at = ck_b + 10 * kInitEdge;
   const double tstop = d_at + kInitEdge + 2 * kInitQuiet;
   std::ostringstream ck, dp;
-  ck << "0 0 " << num(ck_r) << " 0 " << num(ck_r + kInitEdge) << " " << num(vdd) << " " << num(ck_f) << " "
-     << num(vdd) << " " << num(ck_f + kInitEdge) << " 0";
+  ck << "0 " << num(idle) << " " << num(ck_a) << " " << num(idle) << " " << num(ck_a + kInitEdge) << " " << num(act)
+     << " " << num(ck_b) << " " << num(act) << " " << num(ck_b + kInitEdge) << " " << num(idle);
   dp << "0 " << num(q) << " " << num(d_at) << " " << num(q) << " " << num(d_at + kInitEdge) << " " << num(d);
   v["data"] = a.data;
+  v["idle"] = a.active == Edge::Rise ? "low" : "high";
+  v["ties"] = tie_sources(ctx, a);
   v["q"] = num(q);
   v["d"] = num(d);
   v["related_pwl"] = ck.str();
@@ -286,7 +288,8 @@ FfState ff_state(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& n
     const double end = vec.back(), before = measure::at(time, vec, tstop - kInitQuiet);
     const bool at_rail = std::fabs(end) < kSettle * vdd || std::fabs(end - vdd) < kSettle * vdd;
     if (at_rail && std::fabs(end - before) > worst) worst = std::fabs(end - before), worst_node = node;
-    if (node == "vdd" || node == "vss" || node == a.related || node == a.data) continue;  // driven by sources
+    if (node == "vdd" || node == "vss" || node == a.related || node == a.data || a.ties.count(node))
+      continue;  // driven by sources
     ic += ".ic v(" + node + ")=" + num(end) + "\n";
   }
   const std::string id = " [deck " + spice::job_key(init, spice::Session::instance().identity()) + "]";
@@ -311,7 +314,11 @@ FfState ff_state(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& n
   v.erase("tstep");
   v.erase("tstop");
   v.erase("tmax");
-  v["timing_type"] = a.timing_type;
+  v.erase("idle");
+  // The circuit is the flop's clock-to-output circuit whichever kind uses it.
+  v["timing_type"] = std::string(edge_word(a.active)) + "_edge";
+  v["clock_idle"] = num(idle);
+  v["clock_active"] = num(act);
   v["state"] = purpose.empty() ? a.data + "=" + num(d) + ", output " + measure::name(s.out) + "s at the clock edge"
                                : a.data + "=" + num(d) + ", stored " + num(q) + ", output " + measure::name(s.out) +
                                      "s when the new value is captured, for " + purpose;
@@ -321,18 +328,23 @@ FfState ff_state(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& n
 }
 
 // Pin charge of a flop at one slew, on the state whose data is high: data falls and rises,
-// then the clock rises and falls; returns {clock rise, clock fall, data rise, data fall}.
+// then the clock makes its active edge and goes back; returns {clock rise, clock fall, data
+// rise, data fall}.
 std::array<double, 4> ff_pins(const Context& ctx, const ArcSpec& a, const FfState& s, double slew) {
   const Corner& c = ctx.corner;
   const double vdd = c.vdd;
   const double rr = ramp_of(ctx, Edge::Rise, slew), rf = ramp_of(ctx, Edge::Fall, slew);
+  const Edge ck1 = a.active, ck2 = measure::opposite(a.active);
+  const double r1 = ramp_of(ctx, ck1, slew), r2 = ramp_of(ctx, ck2, slew);
   // Each edge starts when the previous one's window is over: its ramp plus kPinWindow.
   const double d_fall = kLead, d_rise = d_fall + rf + kPinWindow;
-  const double ck_rise = d_rise + rr + kPinWindow, ck_fall = ck_rise + rr + kPinWindow;
-  const double tstop = ck_fall + rf + kPinWindow;
-  const std::vector<Pulse> src{{"v" + a.data, vdd, 0, d_fall, rf, rr, d_rise - d_fall - rf, 1},
-                               {"v" + a.related, 0, vdd, ck_rise, rr, rf, ck_fall - ck_rise - rr, 1}};
-  deck::Vars v{{"edges", a.data + " falls and rises, then " + a.related + " rises and falls"},
+  const double t_ck1 = d_rise + rr + kPinWindow, t_ck2 = t_ck1 + r1 + kPinWindow;
+  const double tstop = t_ck2 + r2 + kPinWindow;
+  const std::vector<Pulse> src{
+      {"v" + a.data, vdd, 0, d_fall, rf, rr, d_rise - d_fall - rf, 1},
+      {"v" + a.related, clock_idle(c, a.active), clock_active(c, a.active), t_ck1, r1, r2, t_ck2 - t_ck1 - r1, 1}};
+  const std::string ck_edges = a.active == Edge::Rise ? " rises and falls" : " falls and rises";
+  deck::Vars v{{"edges", a.data + " falls and rises, then " + a.related + ck_edges},
                {"load", num(0.72e-15)},
                {"sources", alters(src)},
                {"tstep", num(kTstep)},
@@ -343,8 +355,12 @@ std::array<double, 4> ff_pins(const Context& ctx, const ArcSpec& a, const FfStat
   const auto r = run(ctx, job, t);
   const std::string ck = "v" + a.related, dd = "v" + a.data;
   try {
-    return {pin_cap(r, ck, ck_rise, ck_rise + rr + kPinWindow, vdd), pin_cap(r, ck, ck_fall, ck_fall + rf + kPinWindow, vdd),
-            pin_cap(r, dd, d_rise, d_rise + rr + kPinWindow, vdd), pin_cap(r, dd, d_fall, d_fall + rf + kPinWindow, vdd)};
+    std::array<double, 4> cap{};
+    cap[idx(ck1)] = pin_cap(r, ck, t_ck1, t_ck1 + r1 + kPinWindow, vdd);
+    cap[idx(ck2)] = pin_cap(r, ck, t_ck2, t_ck2 + r2 + kPinWindow, vdd);
+    cap[2] = pin_cap(r, dd, d_rise, d_rise + rr + kPinWindow, vdd);
+    cap[3] = pin_cap(r, dd, d_fall, d_fall + rf + kPinWindow, vdd);
+    return cap;
   } catch (const measure::MeasureError& e) {
     throw spice::SimError(spice::keep_failed(job, ctx.fail_dir, t + ": " + e.what()));
   }
@@ -361,8 +377,8 @@ std::vector<Measured> simulate_ff(const Context& ctx, const ArcSpec& a, const ki
     seen.push_back(s.out);
     for (size_t i = 0; i < pts.size(); ++i) {
       const std::string t = tag(ctx, a, point_tag(pts[i]) + " " + a.data + "=" + num(d));
-      const EdgeJob j = edge_job(ctx, a, s.circuit, pts[i], Edge::Rise, s.out, {level("v" + a.data, d)});
-      measure_edge(ctx, a, run(ctx, j.job, t), j, Edge::Rise, s.out, t, out[i]);
+      const EdgeJob j = edge_job(ctx, a, s.circuit, pts[i], a.active, s.out, {level("v" + a.data, d)});
+      measure_edge(ctx, a, run(ctx, j.job, t), j, a.active, s.out, t, out[i]);
     }
     if (!pins || d == 0) continue;
     const auto c = mean_over<4>(pin_slews(pts), [&](double sl) { return ff_pins(ctx, a, s, sl); });
@@ -389,6 +405,23 @@ std::string pulse_alter(const std::string& source, double v1, double v2, double 
   return edge(source, v1, v2, td, ramp).alter();
 }
 
+double clock_idle(const Corner& c, Edge active) { return active == Edge::Rise ? 0.0 : c.vdd; }
+double clock_active(const Corner& c, Edge active) { return active == Edge::Rise ? c.vdd : 0.0; }
+
+std::string tie_sources(const Context& ctx, const ArcSpec& a) {
+  std::string ties;
+  for (auto& [pin, level] : a.ties) {
+    if (level != 0 && level != 1)
+      throw std::logic_error("cell " + a.cell + " arc " + a.name() + " corner " + ctx.corner.name + ": tie " + pin +
+                             " at level " + std::to_string(level) + ", not 0 or 1");
+    if (pin == a.related || pin == a.data || pin == a.output)
+      throw std::logic_error("cell " + a.cell + " arc " + a.name() + " corner " + ctx.corner.name + ": pin " + pin +
+                             " is both tied and toggled");
+    ties += "V" + pin + " " + pin + " 0 DC " + num(level ? ctx.corner.vdd : 0.0) + "\n";
+  }
+  return ties;
+}
+
 Edge ArcSpec::output_edge(Edge in) const {
   if (timing_sense == "positive_unate") return in;
   if (timing_sense == "negative_unate") return measure::opposite(in);
@@ -397,7 +430,10 @@ Edge ArcSpec::output_edge(Edge in) const {
 
 std::vector<Measured> simulate_all(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
                                    const std::vector<Point>& pts, bool pins) {
-  return a.kind == Kind::Combinational ? simulate_comb(ctx, a, net, pts, pins) : simulate_ff(ctx, a, net, pts, pins);
+  if (a.kind == Kind::Combinational) return simulate_comb(ctx, a, net, pts, pins);
+  if (a.kind == Kind::ClockEdge) return simulate_ff(ctx, a, net, pts, pins);
+  throw std::logic_error("cell " + a.cell + " arc " + a.name() + " corner " + ctx.corner.name + ": " + kind_name(a.kind) +
+                         " is not a delay arc");
 }
 
 }  // namespace mural::cell

@@ -35,7 +35,12 @@ struct Corner {
 //   MinPulseWidth  the clock's high and low pulses
 // Room for latch D->Q, clear/preset and recovery/removal (later issues).
 enum class Kind { Combinational, ClockEdge, SetupHold, MinPulseWidth };
+// Every kind, for the registry (cell/kinds/kind.hh) and its tests.
+constexpr std::array<Kind, 4> kKinds{Kind::Combinational, Kind::ClockEdge, Kind::SetupHold, Kind::MinPulseWidth};
 const char* kind_name(Kind k);
+// "rising" or "falling": the word of an active clock edge in Liberty's timing types
+// (rising_edge, setup_rising, hold_falling, ...).
+inline const char* edge_word(Edge active) { return active == Edge::Rise ? "rising" : "falling"; }
 
 struct ArcSpec {
   std::string cell, related, output, timing_sense, timing_type;
@@ -112,8 +117,10 @@ double input_ramp(const Context& ctx, Edge e, double slew);
 // Maximum time step of a transient whose fastest ramp is `ramp`.
 double step_cap(const Context& ctx, double ramp);
 // A flop circuit (decks/ff_arc.sp) held by .ic in the state that decks/ff_init.sp settles:
-// `q` captured by a clock pulse, then data moved to `d` with the clock low. `out` is the
-// edge of the output when the opposite of q is captured. `purpose` names it in comments.
+// `q` captured by a clock pulse (the arc's active edge, then back), then data moved to `d`
+// with the clock at its idle level (low for a rising-edge flop, high for a falling-edge one).
+// Every pin in a.ties is driven at its level. `out` is the edge of the output when the
+// opposite of q is captured. `purpose` names it in comments.
 struct FfCircuit {
   double q = 0, d = 0;
   std::string circuit;
@@ -123,5 +130,10 @@ FfCircuit ff_circuit(const Context& ctx, const ArcSpec& a, const kit::CellNetlis
                      const std::string& purpose);
 // `alter` line of a PULSE source making one edge v1 -> v2 at td over ramp.
 std::string pulse_alter(const std::string& source, double v1, double v2, double td, double ramp);
+// Clock levels of a flop whose active edge is `active`: idle before it, and after it.
+double clock_idle(const Corner& c, Edge active);
+double clock_active(const Corner& c, Edge active);
+// The DC sources holding every pin of a.ties at its level, one deck line each ("" when none).
+std::string tie_sources(const Context& ctx, const ArcSpec& a);
 
 }  // namespace mural::cell

@@ -27,14 +27,14 @@ struct Timing {
   double t_d0 = 0, t_c0 = 0, t_c50 = 0, rd = 0, rc = 0;
 };
 
-// Ramp starts of data and clock for an offset; the first ramp starts at kLead.
-Timing timing(const Context& ctx, ConstraintKind k, Edge data, const ConstraintPoint& p, double offset) {
+// Ramp starts of data and the clock's active edge for an offset; the first ramp starts at kLead.
+Timing timing(const Context& ctx, Edge active, ConstraintKind k, Edge data, const ConstraintPoint& p, double offset) {
   const Corner& c = ctx.corner;
   Timing t;
   t.rd = input_ramp(ctx, data, p.constrained);
-  t.rc = input_ramp(ctx, Edge::Rise, p.related);
+  t.rc = input_ramp(ctx, active, p.related);
   const double c50 = 0, d50 = k == ConstraintKind::Setup ? c50 - offset : c50 + offset;
-  double c0 = c50 - t.rc * th_frac(c, Edge::Rise), d0 = d50 - t.rd * th_frac(c, data);
+  double c0 = c50 - t.rc * th_frac(c, active), d0 = d50 - t.rd * th_frac(c, data);
   const double shift = kLead - std::min(c0, d0);
   t.t_c0 = c0 + shift;
   t.t_d0 = d0 + shift;
@@ -51,14 +51,15 @@ std::string point_tag(ConstraintKind k, Edge data, const ConstraintPoint& p) {
 
 }  // namespace
 
-measure::SearchSpec constraint_spec(const Context& ctx, ConstraintKind kind, Edge data, const ConstraintPoint& p) {
+measure::SearchSpec constraint_spec(const Context& ctx, Edge active, ConstraintKind kind, Edge data,
+                                    const ConstraintPoint& p) {
   const Corner& c = ctx.corner;
-  const double rd = input_ramp(ctx, data, p.constrained), rc = input_ramp(ctx, Edge::Rise, p.related);
+  const double rd = input_ramp(ctx, data, p.constrained), rc = input_ramp(ctx, active, p.related);
   measure::SearchSpec s;
   // Setup: data's ramp ends kRelaxedGap before the clock's starts; hold: starts after it ends.
   s.relaxed = kind == ConstraintKind::Setup
-                  ? rd * (1 - th_frac(c, data)) + kRelaxedGap + rc * th_frac(c, Edge::Rise)
-                  : rc * (1 - th_frac(c, Edge::Rise)) + kRelaxedGap + rd * th_frac(c, data);
+                  ? rd * (1 - th_frac(c, data)) + kRelaxedGap + rc * th_frac(c, active)
+                  : rc * (1 - th_frac(c, active)) + kRelaxedGap + rd * th_frac(c, data);
   s.pushout = 0.10;
   s.start = kStart;
   s.step = kStep;
@@ -82,7 +83,8 @@ FfCircuit constraint_circuit(const Context& ctx, const ArcSpec& a, const kit::Ce
 
 std::string constraint_tag(const Context& ctx, const ArcSpec& a, ConstraintKind kind, Edge data,
                            const ConstraintPoint& p) {
-  return "cell " + a.cell + " arc " + a.data + " vs " + a.related + " (" + name(kind) + "_rising) corner " +
+  return "cell " + a.cell + " arc " + a.data + " vs " + a.related + " (" + name(kind) + "_" + edge_word(a.active) +
+         ") corner " +
          ctx.corner.name + " scenario " + ctx.scenario + " " + point_tag(kind, data, p);
 }
 
@@ -126,7 +128,7 @@ measure::Probe run_capture(const Context& ctx, const ArcSpec& a, const FfCircuit
     if (std::fabs(at_edge - start) > kSettle * vdd)
       throw measure::MeasureError("output moved to " + num(at_edge) + " V before the measured clock edge");
     if (r.stopped) {
-      const double tin = measure::cross(time, vck, c.in_th[0] * vdd, Edge::Rise, cap.t_edge);
+      const double tin = measure::cross(time, vck, c.in_th[idx(a.active)] * vdd, a.active, cap.t_edge);
       const double tout = measure::cross(time, vo, c.out_th[idx(out)] * vdd, out, cap.t_edge);
       pr.captured = true;
       pr.delay = tout - tin;
@@ -160,9 +162,11 @@ measure::Probe probe_constraint(const Context& ctx, const ArcSpec& a, const FfCi
                                 spice::Job* last) {
   const double vdd = ctx.corner.vdd;
   const double d0 = ff.d, d1 = vdd - d0;
-  const Timing tm = timing(ctx, kind, data, p, offset);
+  const Timing tm = timing(ctx, a.active, kind, data, p, offset);
   Capture cap;
-  cap.sources = pulse_alter("v" + a.data, d0, d1, tm.t_d0, tm.rd) + "\n" + pulse_alter("v" + a.related, 0, vdd, tm.t_c0, tm.rc);
+  cap.sources = pulse_alter("v" + a.data, d0, d1, tm.t_d0, tm.rd) + "\n" +
+                pulse_alter("v" + a.related, clock_idle(ctx.corner, a.active), clock_active(ctx.corner, a.active),
+                            tm.t_c0, tm.rc);
   cap.t_first = std::min(tm.t_c0, tm.t_d0);
   cap.t_edge = tm.t_c0;
   cap.t_edge50 = tm.t_c50;
@@ -179,7 +183,7 @@ std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSp
   std::vector<ConstraintValue> res;
   for (auto& p : pts) {
     ConstraintValue cv{p, kind, data, {}};
-    auto spec = constraint_spec(ctx, kind, data, p);
+    auto spec = constraint_spec(ctx, a.active, kind, data, p);
     if (tol > 0) spec.tol = tol;
     cv.search = search_capture(ctx, spec, constraint_tag(ctx, a, kind, data, p), [&](double x, double window, spice::Job* last) {
       return probe_constraint(ctx, a, ff, kind, data, p, load, x, window, last);

@@ -1,5 +1,8 @@
-// Setup and hold constraints of a rising-edge flop, by the pushout criterion of
-// measure/constraint_search.hh (10 % CLK->output pushout over a relaxed offset).
+// Setup and hold constraints of a flop, by the pushout criterion of
+// measure/constraint_search.hh (10 % CLK->output pushout over a relaxed offset). Written
+// for a rising-edge flop below; a falling-edge flop (ArcSpec::active = Fall) is the same with
+// "CLK rises" read as "CLK makes its active edge" (falls), every offset measured from that
+// edge's input threshold, and the clock idle high.
 //
 //  setup, data rising (rise_constraint): D=0 stored 0; D rises, CLK rises `offset` later
 //    (50 % to 50 %); the flop must capture 1 (QN falls) with delay <= 1.1 x relaxed.
@@ -46,12 +49,14 @@ struct ConstraintValue {
 };
 
 // The search's settings for one point (shared with the tests).
-measure::SearchSpec constraint_spec(const Context& ctx, ConstraintKind kind, Edge data, const ConstraintPoint& p);
+measure::SearchSpec constraint_spec(const Context& ctx, Edge active, ConstraintKind kind, Edge data,
+                                    const ConstraintPoint& p);
 
 // The circuit of one kind and data edge (state set by decks/ff_init.sp, held by .ic).
 FfCircuit constraint_circuit(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, ConstraintKind kind,
                              Edge data);
 // "cell C arc D vs CLK (setup_rising) corner TT scenario S setup data rise data slew ..."
+// (setup_falling, hold_falling for a falling-edge flop)
 std::string constraint_tag(const Context& ctx, const ArcSpec& a, ConstraintKind kind, Edge data,
                            const ConstraintPoint& p);
 // One probe (one transient) at `offset`: captured and settled before tstop = clock 50 % +
@@ -65,8 +70,8 @@ measure::Probe probe_constraint(const Context& ctx, const ArcSpec& a, const FfCi
 // the charge window and before until = max(that + the charge window, t_edge50 + window) (the
 // run goes on a little past `until`, so no stop falls on its last point). Judged: the output
 // at its old rail at t_first and still there at t_edge, when the measured clock edge begins;
-// captured = the stop fired; delay = the clock's rising input threshold after t_edge to the
-// output's threshold. A run that breaks these throws spice::SimError naming `tag` and the deck.
+// captured = the stop fired; delay = the clock's input threshold of its active edge (a.active)
+// after t_edge to the output's threshold. A run that breaks these throws spice::SimError naming `tag` and the deck.
 struct Capture {
   std::string sources;
   double t_first = 0;   // the first ramp begins

@@ -1,28 +1,18 @@
-// The constraint tables of a rising-edge arc, as Liberty timing groups (issue 8, item 3):
-// setup_rising and hold_rising on the data pin (rise_constraint: data rising, fall_constraint:
-// data falling; index_1 the data transition, index_2 the clock transition), and
-// min_pulse_width on the clock pin (rise_constraint: high pulse, fall_constraint: low pulse;
-// index_1 the clock transition), each value the worst over both data levels, unconditional.
-// Searches by cell/constraint.hh and cell/mpw.hh; one row per search for the report.
+// The constraint kinds' report (cell/kinds/setup_hold.cc, cell/kinds/min_pulse_width.cc): one
+// row per search, written by mural char to <run>/char/<cell>_<corner>_<scenario>.constraint.tsv;
+// and the shipped constraint index of a flop's clock edge in one struct (mural verify).
 #pragma once
 #include <string>
 #include <vector>
 
-#include "cell/arc.hh"
-#include "liberty/liberty.hh"
 #include "measure/constraint_search.hh"
 
 namespace mural::cell {
 
-// Indices of the tables (SI), read from the shipped library by the caller.
-struct ConstraintIndex {
-  std::vector<double> constrained, related;  // setup/hold: D transition (index_1), CLK transition (index_2)
-  std::vector<double> mpw;                   // min_pulse_width: CLK transition (index_1)
-};
-
 // One search: which table and point, the data level it captured (min_pulse_width), and
 // whether its value is the table's (the larger of the two data levels for min_pulse_width).
 struct ConstraintRow {
+  std::string arc;  // "D vs CLK": the constrained (or data) pin against the clock
   std::string timing_type, table;
   double constrained = 0, related = 0;  // s; min_pulse_width: constrained = the clock slew, related = 0
   double new_level = -1;                // V, min_pulse_width only
@@ -31,14 +21,14 @@ struct ConstraintRow {
   measure::SearchResult search;
 };
 
-struct ConstraintTables {
-  std::vector<liberty::TimingArc> data_pin;  // setup_rising, hold_rising (related pin: the clock)
-  liberty::TimingArc clock_pin;              // min_pulse_width (related pin: the clock itself)
-  std::vector<ConstraintRow> rows;
-};
+// The report: a header line, then one line per row (columns as mural verify and the tests read them).
+std::string constraint_report(const std::string& cell, const std::vector<ConstraintRow>& rows);
 
-// `load` on the output (the smallest load of the shipped clock-to-output index).
-ConstraintTables characterise_constraints(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
-                                          const ConstraintIndex& index, double load);
+// Indices of the constraint tables of one clock edge (SI), as the SetupHold and MinPulseWidth
+// kinds read them from the shipped library.
+struct ConstraintIndex {
+  std::vector<double> constrained, related;  // setup/hold: D transition (index_1), CLK transition (index_2)
+  std::vector<double> mpw;                   // min_pulse_width: CLK transition (index_1)
+};
 
 }  // namespace mural::cell

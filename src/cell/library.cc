@@ -242,69 +242,78 @@ Grid index_of(const liberty::Table& shipped) {
   return {shipped.index_1, shipped.index_2};
 }
 
-Characterised characterise(const Context& ctx, const CellSpec& s, const kit::CellNetlist& net,
-                           const std::vector<Grid>& grids) {
-  if (grids.size() != s.arcs.size()) throw std::logic_error("characterise: one grid per arc of " + s.name);
+Grid delay_grid(const Shipped& sh, const ArcSpec& a) {
+  if (a.kind != Kind::Combinational && a.kind != Kind::ClockEdge)
+    throw std::logic_error(kind_tag(a, sh.corner) + ": not a delay arc, no delay grid");
+  const KindIndex ix = builder(a.kind).index(sh, a);
+  return {ix.index_1, ix.index_2};
+}
+
+Characterised characterise(const Context& ctx, const CellSpec& s, const kit::CellNetlist& net, const Shipped& sh,
+                           Scope scope) {
+  if (sh.corner != ctx.corner.name)
+    throw std::logic_error("cell " + s.name + ": shipped Liberty " + sh.path + " is of corner " + sh.corner +
+                           ", the characterisation of corner " + ctx.corner.name);
   Characterised out;
   std::map<std::string, std::array<double, 2>> sum;
   std::map<std::string, int> count;
-  for (size_t a = 0; a < s.arcs.size(); ++a) {
-    const ArcSpec& arc = s.arcs[a];
-    const Grid& g = grids[a];
-    liberty::TimingArc ta;
-    ta.related_pin = arc.related;
-    ta.timing_sense = arc.timing_sense;
-    ta.timing_type = arc.timing_type;
-    for (auto& name : delay_tables()) {
-      auto& t = ta.tables[name];
-      t.index_1 = g.slews;
-      t.index_2 = g.loads;
-      t.values = Eigen::MatrixXd::Zero(g.slews.size(), g.loads.size());
-    }
-    std::vector<Point> pts;
-    for (double sl : g.slews)
-      for (double ld : g.loads) pts.push_back({sl, ld});
-    const auto ms = simulate_all(ctx, arc, net, pts, true);
-    for (size_t k = 0; k < pts.size(); ++k) {
-      const size_t i = k / g.loads.size(), j = k % g.loads.size();
-      const Measured& m = ms[k];
-      for (Edge e : kEdges) {
-        ta.tables[table_name(true, e)].values(i, j) = m.delay[idx(e)];
-        ta.tables[table_name(false, e)].values(i, j) = m.transition[idx(e)];
-        sum[arc.related][idx(e)] += m.related_cap[idx(e)];
-        if (!arc.data.empty()) sum[arc.data][idx(e)] += m.data_cap[idx(e)];
-      }
-      count[arc.related]++;
-      if (!arc.data.empty()) count[arc.data]++;
-    }
-    out.arcs.push_back(ta);
+  std::vector<const ArcSpec*> all;
+  for (auto& a : s.arcs) all.push_back(&a);
+  if (scope == Scope::All)
+    for (auto& a : s.constraints) all.push_back(&a);
+  auto& ses = spice::Session::instance();
+  for (const ArcSpec* a : all) {
+    if (a->cell != s.name) throw std::logic_error(kind_tag(*a, ctx.corner.name) + ": not an arc of " + s.name);
+    const KindBuilder& b = builder(a->kind);
+    const int runs0 = ses.runs();
+    const double cpu0 = ses.run_cpu_s() + ses.parse_cpu_s();
+    const KindIndex ix = b.index(sh, *a);
+    KindOutput o = b.measure(ctx, *a, net, ix);
+    for (auto& g : o.groups) out.groups.push_back(std::move(g));
+    for (auto& [pin, v] : o.cap_sum)
+      for (int e = 0; e < 2; ++e) sum[pin][e] += v[e];
+    for (auto& [pin, n] : o.cap_count) count[pin] += n;
+    for (auto& [pin, v] : o.max_transition) out.max_transition[pin] = v;
+    for (auto& [pin, v] : o.max_capacitance) out.max_capacitance[pin] = v;
+    int sims = 0;
+    for (auto& r : o.rows) sims += r.search.sims();
+    std::ostringstream line;
+    line << kind_tag(*a, ctx.corner.name) << " scenario " << ctx.scenario << ": " << kind_name(a->kind) << ", "
+         << o.groups.size() << " group(s) on " << b.pin(*a) << ", " << ix.index_1.size()
+         << (ix.index_2.empty() ? "" : "x" + std::to_string(ix.index_2.size())) << " points per table";
+    if (!o.rows.empty()) line << ", " << o.rows.size() << " searches, " << sims << " probes";
+    line << "; " << ses.runs() - runs0 << " ngspice runs, " << ses.run_cpu_s() + ses.parse_cpu_s() - cpu0
+         << " CPU-s in ngspice";
+    out.log.push_back(line.str());
+    out.rows.insert(out.rows.end(), o.rows.begin(), o.rows.end());
   }
   for (auto& [pin, v] : sum) out.pin_cap[pin] = {v[0] / count[pin], v[1] / count[pin]};
   return out;
 }
 
-liberty::Cell to_liberty(const CellSpec& s, const Characterised& c, double area, const std::vector<Grid>& grids) {
+liberty::Cell to_liberty(const CellSpec& s, const Characterised& c, double area) {
   liberty::Cell cell;
   cell.name = s.name;
   cell.area = area;
   cell.pg_pins = {{"VDD", "primary_power", "VDD"}, {"VSS", "primary_ground", "VSS"}};
   cell.ff = s.ff;
+  for (auto& g : c.groups) {
+    bool known = false;
+    for (auto& ps : s.pins) known = known || ps.name == g.pin;
+    if (!known)
+      throw std::logic_error("cell " + s.name + ": a " + g.group.timing_type + " group related to " +
+                             g.group.related_pin + " belongs on pin " + g.pin + ", which the cell lacks");
+  }
   for (auto& ps : s.pins) {
     liberty::Pin p;
     p.name = ps.name;
     p.direction = ps.direction;
     p.function = ps.function;
     p.clock = ps.clock;
-    for (size_t a = 0; a < s.arcs.size(); ++a) {
-      const ArcSpec& arc = s.arcs[a];
-      if (ps.name == arc.related || ps.name == arc.data) p.max_transition = grids[a].slews.back();
-      if (ps.name == arc.output) {
-        p.max_capacitance = grids[a].loads.back();
-        p.timing.push_back(c.arcs[a]);
-      }
-    }
-    if (const auto t = c.pin_timing.find(ps.name); t != c.pin_timing.end())
-      p.timing.insert(p.timing.end(), t->second.begin(), t->second.end());
+    if (const auto t = c.max_transition.find(ps.name); t != c.max_transition.end()) p.max_transition = t->second;
+    if (const auto m = c.max_capacitance.find(ps.name); m != c.max_capacitance.end()) p.max_capacitance = m->second;
+    for (auto& g : c.groups)
+      if (g.pin == ps.name) p.timing.push_back(g.group);
     if (ps.direction == "input") {
       const auto it = c.pin_cap.find(ps.name);
       if (it == c.pin_cap.end())

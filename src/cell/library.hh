@@ -10,6 +10,7 @@
 
 #include "catalogue/catalogue.hh"
 #include "cell/arc.hh"
+#include "cell/kinds/kind.hh"
 #include "liberty/liberty.hh"
 
 namespace mural::cell {
@@ -52,24 +53,34 @@ struct Grid {
 };
 // The whole index of the shipped table (7x7 in the kit); throws when it is not a 2-D table.
 Grid index_of(const liberty::Table& shipped);
+// The index of a delay arc (Combinational, ClockEdge) read by its kind from the shipped Liberty.
+Grid delay_grid(const Shipped& sh, const ArcSpec& a);
 
 const char* table_name(bool delay, Edge output_edge);
 // The four delay tables of an arc, in a fixed order.
 const std::array<std::string, 4>& delay_tables();
 
-// Measured tables of every arc of a cell and the pin capacitances of its inputs.
+// Measured tables of every arc and constraint of a cell and the pin capacitances of its inputs.
 struct Characterised {
-  std::vector<liberty::TimingArc> arcs;                   // in the order of CellSpec::arcs
-  std::map<std::string, std::array<double, 2>> pin_cap;   // input pin -> {rise, fall}, F
-  // Further timing groups by pin (constraints: cell/constraint_tables.hh), written after
-  // the pin's own arcs.
-  std::map<std::string, std::vector<liberty::TimingArc>> pin_timing;
+  // Every timing group with its pin, in the order of CellSpec::arcs, then CellSpec::constraints.
+  std::vector<PinGroup> groups;
+  std::map<std::string, std::array<double, 2>> pin_cap;  // input pin -> {rise, fall}, F
+  std::map<std::string, double> max_transition;          // input pin -> end of its delay index
+  std::map<std::string, double> max_capacitance;         // output pin -> end of its load index
+  std::vector<ConstraintRow> rows;                       // constraint kinds: one per search
+  // One line per arc and constraint: kind, tables, ngspice runs and CPU-s.
+  std::vector<std::string> log;
 };
-Characterised characterise(const Context& ctx, const CellSpec& s, const kit::CellNetlist& net,
-                           const std::vector<Grid>& grids);
-// max_capacitance on the outputs and max_transition on the inputs are the index ends, as
-// the kit's library writes them.
-liberty::Cell to_liberty(const CellSpec& s, const Characterised& c, double area, const std::vector<Grid>& grids);
+// What characterise() measures: the delay arcs only (a planted fault is judged on them), or
+// every arc and constraint.
+enum class Scope { DelayArcs, All };
+// Every arc (and, with Scope::All, every constraint) of s through its kind's builder
+// (cell/kinds/kind.hh): index from the shipped Liberty `sh`, stimulus, measurement.
+Characterised characterise(const Context& ctx, const CellSpec& s, const kit::CellNetlist& net, const Shipped& sh,
+                           Scope scope);
+// Each group on its pin (the builder's pin()); max_capacitance on the outputs and
+// max_transition on the inputs are the delay index ends, as the kit's library writes them.
+liberty::Cell to_liberty(const CellSpec& s, const Characterised& c, double area);
 
 // Bound of the fast decks against a reference run of the same point (reltol 1e-4, 0.25 ps
 // maximum step): max(0.1 ps, 0.2 % of the reference), issue 5.

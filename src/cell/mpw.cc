@@ -30,25 +30,31 @@ struct Timing {
   double min_ramp = 0;    // shortest ramp drawn
 };
 
-Timing timing(const Context& ctx, PulseKind k, double slew, double w, Edge data) {
+// The pulse starts from the level `base` (0 for a high pulse, VDD for a low one). A capture
+// pulse (capture_pulse()) starts from the clock's idle level with the active edge; the other
+// one needs the clock at its far level first: one full active edge (it re-captures the stored
+// level, nothing changes), D moves in the middle of that phase, then the pulse.
+Timing timing(const Context& ctx, Edge active, PulseKind k, double slew, double w, Edge data) {
   const Corner& c = ctx.corner;
   const double vdd = c.vdd;
   const double rr = input_ramp(ctx, Edge::Rise, slew), rf = input_ramp(ctx, Edge::Fall, slew);
   const PulseGeometry g = pulse_geometry(c, k, rr, rf);
   const PulseShape s = g.shape(w);
+  const bool capture = capture_pulse(k, active);
+  const double idle = clock_idle(c, active);
+  const double base = k == PulseKind::High ? 0 : vdd, peak = k == PulseKind::High ? s.depth * vdd : (1 - s.depth) * vdd;
+  if (capture != (base == idle)) throw std::logic_error("mpw timing: a capture pulse starts from the idle level");
   Timing t;
-  t.clock = {{0, 0}};
+  t.clock = {{0, idle}};
   double t0 = kLead;  // start of the pulse's leading edge
-  double base = 0, peak = s.depth * vdd;
-  if (k == PulseKind::Low) {
-    // First rise (full), then D moves in the middle of the high phase, then the low pulse.
-    t.clock.push_back({kLead, 0});
-    t.clock.push_back({kLead + rr, vdd});
+  double r_first = 0;
+  if (!capture) {
+    r_first = input_ramp(ctx, active, slew);
+    t.clock.push_back({kLead, idle});
+    t.clock.push_back({kLead + r_first, base});
     t.d_ramp = input_ramp(ctx, data, slew);
-    t.d0 = kLead + rr + kRelaxedGap;
+    t.d0 = kLead + r_first + kRelaxedGap;
     t0 = t.d0 + t.d_ramp + kRelaxedGap;
-    base = vdd;
-    peak = (1 - s.depth) * vdd;
   }
   t.clock.push_back({t0, base});
   t.clock.push_back({t0 + s.lead, peak});
@@ -56,13 +62,13 @@ Timing timing(const Context& ctx, PulseKind k, double slew, double w, Edge data)
   t.t_last = t0 + s.lead + s.flat + s.trail;
   t.clock.push_back({t.t_last, base});
   t.min_ramp = std::min(s.lead, s.trail);
-  if (k == PulseKind::High) {
+  if (capture) {  // the measured edge leads the pulse
     t.t_edge = t0;
     t.t_edge50 = t0 + g.lead_th * g.lead_full;
-  } else {
+  } else {  // it ends the pulse
     t.t_edge = t0 + s.lead + s.flat;
     t.t_edge50 = t.t_edge + (s.depth - g.trail_th) * g.trail_full;
-    t.min_ramp = std::min({t.min_ramp, rr, t.d_ramp});
+    t.min_ramp = std::min({t.min_ramp, r_first, t.d_ramp});
   }
   return t;
 }
@@ -135,7 +141,7 @@ FfCircuit mpw_circuit(const Context& ctx, const ArcSpec& a, const kit::CellNetli
                       double new_level) {
   const double old = ctx.corner.vdd - new_level;
   const std::string purpose = std::string("min_pulse_width ") + name(k) + " pulse, new " + num(new_level);
-  return ff_circuit(ctx, a, net, old, k == PulseKind::High ? new_level : old, purpose);
+  return ff_circuit(ctx, a, net, old, capture_pulse(k, a.active) ? new_level : old, purpose);
 }
 
 std::string mpw_tag(const Context& ctx, const ArcSpec& a, PulseKind k, double new_level, double slew) {
@@ -150,11 +156,11 @@ measure::Probe probe_mpw(const Context& ctx, const ArcSpec& a, const FfCircuit& 
                          double load, double w, double window, spice::Job* last) {
   const double vdd = ctx.corner.vdd;
   const double old = ff.q, nw = vdd - old;  // stored level, level to capture
-  const Timing tm = timing(ctx, k, slew, w, nw > old ? Edge::Rise : Edge::Fall);
+  const Timing tm = timing(ctx, a.active, k, slew, w, nw > old ? Edge::Rise : Edge::Fall);
   Capture cap;
   cap.sources = pwl_alter("v" + a.related, tm.clock) + "\n" +
-                (k == PulseKind::High ? pulse_alter("v" + a.data, nw, nw, kLead, kLead)
-                                      : pulse_alter("v" + a.data, old, nw, tm.d0, tm.d_ramp));
+                (capture_pulse(k, a.active) ? pulse_alter("v" + a.data, nw, nw, kLead, kLead)
+                                            : pulse_alter("v" + a.data, old, nw, tm.d0, tm.d_ramp));
   cap.t_first = kLead;
   cap.t_edge = tm.t_edge;
   cap.t_edge50 = tm.t_edge50;

@@ -1,5 +1,9 @@
-// Minimum pulse width of a rising-edge flop's clock, by the pushout search of
-// measure/constraint_search.hh with a floor.
+// Minimum pulse width of a flop's clock, by the pushout search of
+// measure/constraint_search.hh with a floor. Written below for a rising-edge flop; for a
+// falling-edge one (ArcSpec::active = Fall) the clock idles high and the roles of the two
+// pulses swap: the low pulse (fall_constraint) starts with the active edge and captures on it,
+// the high pulse (rise_constraint) ends with it. The tables stay as the kit names them:
+// rise_constraint = high pulse, fall_constraint = low pulse.
 //
 // Width w: time between the pulse's two 50 % crossings (the header's input thresholds).
 // Both edges are linear ramps of the point's slew (full swing = slew x derate / (hi - lo)).
@@ -36,6 +40,9 @@ inline const char* name(PulseKind k) { return k == PulseKind::High ? "high" : "l
 // The Liberty table of a kind: rise_constraint = high pulse, fall_constraint = low pulse.
 inline const char* table_of(PulseKind k) { return k == PulseKind::High ? "rise_constraint" : "fall_constraint"; }
 constexpr PulseKind kPulseKinds[] = {PulseKind::High, PulseKind::Low};
+// The pulse whose leading edge is the active edge (it captures on that edge): the high pulse of
+// a rising-edge flop, the low pulse of a falling-edge one. The other pulse ends with it.
+inline bool capture_pulse(PulseKind k, Edge active) { return (k == PulseKind::High) == (active == Edge::Rise); }
 
 // One pulse as drawn: depth reached (fraction of VDD away from the base level), the leading
 // and trailing ramps (scaled with the depth) and the flat part at the depth.
@@ -68,8 +75,8 @@ struct MpwValue {
 constexpr double kMpwRelaxedFlat = 300e-12;  // flat top (bottom) of the relaxed pulse
 
 measure::SearchSpec mpw_spec(const Context& ctx, PulseKind k, double slew);
-// The circuit of one kind and new level: stored = the opposite of new; D = new (high pulse)
-// or the stored level (low pulse) with the clock low.
+// The circuit of one kind and new level: stored = the opposite of new; D = new (capture
+// pulse) or the stored level (the other) with the clock idle.
 FfCircuit mpw_circuit(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, PulseKind k,
                       double new_level);
 // "cell C arc CLK (min_pulse_width) corner TT scenario S high pulse new 1 clock slew 20ps"

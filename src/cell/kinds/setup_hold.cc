@@ -1,0 +1,87 @@
+// Kind::SetupHold: a data-like pin (ArcSpec::data) against the flop's active clock edge,
+// setup_<edge> and hold_<edge> (rising or falling by ArcSpec::active), each with
+// rise_constraint (data rising) and fall_constraint (data falling); index_1 the data
+// transition, index_2 the clock transition, as the shipped tables of the pin have them.
+// Stimulus and measurement: the pushout search of cell/constraint.hh (decks/ff_init.sp,
+// ff_arc.sp, capture.ctl), every probe on the smallest load of the shipped clock-to-output
+// index. Groups on the constrained pin.
+#include <stdexcept>
+
+#include "cell/constraint.hh"
+#include "cell/kinds/kind.hh"
+
+namespace mural::cell {
+namespace {
+
+constexpr ConstraintKind kConstraintKinds[] = {ConstraintKind::Setup, ConstraintKind::Hold};
+
+std::string type_of(ConstraintKind k, const ArcSpec& a) { return std::string(name(k)) + "_" + edge_word(a.active); }
+const char* table_of(Edge data) { return data == Edge::Rise ? "rise_constraint" : "fall_constraint"; }
+
+class SetupHold : public KindBuilder {
+ public:
+  Kind kind() const override { return Kind::SetupHold; }
+  std::string pin(const ArcSpec& a) const override { return a.data; }
+
+  KindIndex index(const Shipped& sh, const ArcSpec& a) const override {
+    if (a.timing_type != type_of(ConstraintKind::Setup, a))
+      throw std::logic_error(kind_tag(a, sh.corner) + ": timing_type is not " + type_of(ConstraintKind::Setup, a));
+    KindIndex ix;
+    // One index for the four tables (as the kit's constraint_template_7x7).
+    for (ConstraintKind k : kConstraintKinds)
+      for (Edge e : kEdges) {
+        liberty::Table t;
+        try {
+          t = liberty::read_timing_table(sh.lib, sh.header, a.cell, a.data, a.related, type_of(k, a), table_of(e));
+        } catch (const std::exception& ex) {
+          throw std::runtime_error(kind_tag(a, sh.corner) + ": no shipped " + type_of(k, a) + " " + table_of(e) +
+                                   " in " + sh.path + ": " + ex.what());
+        }
+        if (ix.index_1.empty()) ix.index_1 = t.index_1, ix.index_2 = t.index_2;
+        if (t.index_1 != ix.index_1 || t.index_2 != ix.index_2)
+          throw std::runtime_error(kind_tag(a, sh.corner) + ": " + sh.path + ": " + type_of(k, a) + " " + table_of(e) +
+                                   " is not on the index of " + type_of(ConstraintKind::Setup, a) + " rise_constraint");
+      }
+    if (ix.index_1.size() < 2 || ix.index_2.size() < 2)
+      throw std::runtime_error(kind_tag(a, sh.corner) + ": " + sh.path +
+                               ": constraint index too short to characterise on");
+    ix.load = shipped_clock_to_output(sh, a).index_2.front();
+    return ix;
+  }
+
+  KindOutput measure(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
+                     const KindIndex& ix) const override {
+    if (a.data.empty() || ix.index_1.empty() || ix.index_2.empty() || !(ix.load > 0))
+      throw std::invalid_argument(kind_tag(a, ctx.corner.name) + ": no constrained pin, index or load");
+    KindOutput out;
+    const size_t n2 = ix.index_2.size();
+    std::vector<ConstraintPoint> pts;
+    for (double c : ix.index_1)
+      for (double r : ix.index_2) pts.push_back({c, r});
+    for (ConstraintKind k : kConstraintKinds) {
+      liberty::TimingArc ta;
+      ta.related_pin = a.related;
+      ta.timing_type = type_of(k, a);
+      for (Edge e : kEdges) {
+        liberty::Table& t = ta.tables[table_of(e)];
+        t.index_1 = ix.index_1;
+        t.index_2 = ix.index_2;
+        t.values = Eigen::MatrixXd::Zero(ix.index_1.size(), n2);
+        const auto vals = simulate_constraint(ctx, a, net, k, e, pts, ix.load);
+        for (size_t p = 0; p < vals.size(); ++p) {
+          t.values(p / n2, p % n2) = vals[p].search.value;
+          out.rows.push_back({a.data + " vs " + a.related, ta.timing_type, table_of(e), vals[p].p.constrained,
+                              vals[p].p.related, -1, -1, true, vals[p].search});
+        }
+      }
+      out.groups.push_back({pin(a), ta});
+    }
+    return out;
+  }
+};
+
+}  // namespace
+
+std::unique_ptr<KindBuilder> make_setup_hold() { return std::make_unique<SetupHold>(); }
+
+}  // namespace mural::cell
