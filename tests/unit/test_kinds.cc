@@ -186,6 +186,8 @@ TEST(Kinds, FallingEdgeFlopCapturesOnTheFallingEdge) {
   const auto ff = cell::ff_circuit(ctx, tied, net, 0, ctx.corner.vdd, "test");
   EXPECT_EQ(ff.out, Edge::Fall);
   EXPECT_NE(ff.circuit.find("VCLK CLK 0 PULSE(0.7 0 "), std::string::npos) << ff.circuit;  // idles high
+  // The set-up run ended with the clock high: its settled voltage is the held state's.
+  EXPECT_NE(ff.circuit.find(".ic v(clk)=0.7\n"), std::string::npos);
   EXPECT_NE(ff.circuit.find("VSE SE 0 DC 0\nXDUT"), std::string::npos);
   EXPECT_NE(ff.circuit.find("(falling_edge)"), std::string::npos);
   const auto m = cell::simulate_all(ctx, arc, net, {{20 * ps, 1.44 * fF}}, false);
