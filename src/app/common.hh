@@ -126,9 +126,7 @@ std::string sens_path(const std::string& run, const std::string& cell);
 std::string verify_sens(const std::string& run, int required, const JudgeFn& judge);
 // mural char's constraint report (src/app/char_constraints.cc): the per-arc log of
 // cell::characterise, and one row per search of the constraint kinds in tsv_path (not written
-// for a cell without constraints). shipped_constraint_index: the setup/hold and
-// min_pulse_width indices of a clock edge arc, read by the SetupHold and MinPulseWidth kinds.
-cell::ConstraintIndex shipped_constraint_index(const ArcRun& a, const cell::ArcSpec& arc);
+// for a cell without constraints).
 void char_constraints(const std::string& cell_name, const cell::Characterised& ch, const std::string& tsv_path);
 
 }  // namespace mural::app

@@ -11,14 +11,6 @@
 namespace mural::app {
 namespace {
 
-// The catalogue's last flop: the cell mural constraint runs without --cell.
-std::string last_flop() {
-  std::string cell_name;
-  for (auto& c : cell::cell_names())
-    if (cell::spec(c).ff) cell_name = c;
-  if (cell_name.empty()) throw std::logic_error("no flop in the catalogue");
-  return cell_name;
-}
 
 // Every search of the four tables at every point: the TSV's rows (with the shipped value
 // beside each), the search counts and what ngspice and the process spent on them.
@@ -90,7 +82,7 @@ int cmd_constraint(const Options& o) {
   const std::string np = need(o, "points");
   const int n = np == "all" ? -1 : std::stoi(np);
   if (n == 0 || n < -1) throw std::invalid_argument("--points must be a positive count or all");
-  const std::string cell_name = get(o, "cell", last_flop());
+  const std::string cell_name = need(o, "cell");
 
   ArcRun a = prepare(cell_name);
   const cell::Corner c = cell::corner_from(a.header, a.corner);
@@ -98,7 +90,9 @@ int cmd_constraint(const Options& o) {
   const double dv = dvth_for(f, c, scen);
   const auto net = kit::apply(env.kit.cell(cell_name), ageing_edits(env.kit.cell(cell_name), dv));
   const cell::ArcSpec& arc = a.spec.arcs.at(0);
-  if (arc.kind != cell::Kind::ClockEdge) throw std::logic_error(cell_name + " has no rising-edge arc");
+  if (arc.kind != cell::Kind::ClockEdge || arc.active != cell::Edge::Rise)
+    throw std::invalid_argument("mural constraint studies a rising-edge flop; " + cell_name +
+                                " is not one (mural char characterises every flop's constraints)");
   const std::string work = env.run + "/constraint/" + cell_name + "_" + scen.name;
   kit::write_ready(net, work);
   cell::Context ctx{env.kit, env.cache, work + "/failed", c, scen.name};
