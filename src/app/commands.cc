@@ -73,61 +73,40 @@ int cmd_kit(const Options& o) {
 
 // ---------------------------------------------------------------- char
 
-// One Liberty file per cell, corner and scenario: every arc of the cell on the shipped
-// index of that arc, pin capacitances, and the header of the shipped library. With --plant,
-// the same characterisation of a planted fault, written under <run>/faults/<plant>/.
-int cmd_char(const Options& o) {
-  Env env(o);
-  env.start_spice();
-  const std::string cell_name = need(o, "cell");
-  const std::string plant_name = get(o, "plant", "");
-  const Plant* pl = plant_name.empty() ? nullptr : &plant(plant_name);
-  if (pl && (pl->where == Plant::Liberty || pl->cell != cell_name))
-    throw std::invalid_argument("plant " + plant_name + " is not characterised on " + cell_name);
-  const auto& scen = scenario(pl ? pl->scenario : need(o, "scenario"));
-  const std::string corner = pl ? home_corner() : need(o, "corner");
-  ArcRun a = prepare(cell_name, corner);
-  const cell::Corner c = cell::corner_from(a.header, corner);
-  const DeviceFacts f = device_facts(env, c, nullptr);
-  const double dv = dvth_for(f, c, scen);
-  auto net = kit::apply(env.kit.cell(cell_name), ageing_edits(env.kit.cell(cell_name), dv));
-  const std::string out = pl ? plant_lib_path(env.run, *pl) : lib_path(env.run, cell_name, corner, scen.name);
-  const std::string work =
-      pl ? env.run + "/faults/" + pl->name + "/work" : env.run + "/char/" + cell_name + "_" + corner + "_" + scen.name;
-  cell::Context ctx{env.kit, env.cache, work + "/failed", c, scen.name};
-  if (pl) {
-    ctx.scenario += " plant " + pl->name;
-    if (pl->name == "l2-output") {
-      kit::Edits e;
-      e.l_scale[output_pullup(net, a.spec.arcs.at(0).output)] = 2.0;
-      net = kit::apply(net, e);
-    } else if (pl->name == "ramp-0-100") {
-      ctx.plant.ramp = c.slew_hi[0] - c.slew_lo[0];
-    } else if (pl->name == "transition-x1.12") {
-      ctx.plant.transition = 1.12;
-    } else {
-      throw std::logic_error("plant " + pl->name + " has no characterisation hook");
-    }
+// A planted fault's hook into the characterisation: the netlist edit or the measurement error.
+void apply_plant(const Plant& pl, const ArcRun& a, const cell::Corner& c, kit::CellNetlist& net, cell::Context& ctx) {
+  ctx.scenario += " plant " + pl.name;
+  if (pl.name == "l2-output") {
+    kit::Edits e;
+    e.l_scale[output_pullup(net, a.spec.arcs.at(0).output)] = 2.0;
+    net = kit::apply(net, e);
+  } else if (pl.name == "ramp-0-100") {
+    ctx.plant.ramp = c.slew_hi[0] - c.slew_lo[0];
+  } else if (pl.name == "transition-x1.12") {
+    ctx.plant.transition = 1.12;
+  } else {
+    throw std::logic_error("plant " + pl.name + " has no characterisation hook");
   }
-  kit::write_ready(net, work);
+}
 
-  // Every arc and constraint through its kind (cell/kinds/), each on the shipped index of this
-  // cell and corner; the constraints (setup, hold, minimum pulse width of a flop) not for a
-  // planted fault (judged on its delay arcs).
-  const auto shipped_header = liberty::read_header(a.shipped);
-  const cell::Shipped shipped{a.shipped, shipped_header, a.shipped_path, c.name};
-  const auto ch = cell::characterise(ctx, a.spec, net, shipped, pl ? cell::Scope::DelayArcs : cell::Scope::All);
-  char_constraints(cell_name, ch, out.substr(0, out.size() - 4) + ".constraint.tsv");
+// The Liberty library of one characterised cell: the corner's shipped header, the comment
+// naming cell, corner, scenario, dVth and plant.
+liberty::Library char_library(const Env& env, const ArcRun& a, const std::string& scen, double dv, const Plant* pl,
+                              const cell::Characterised& ch) {
+  const std::string& name = a.spec.name;
   liberty::Library lib;
-  lib.name = "mural_" + cell_name + "_" + corner + "_" + scen.name;
+  lib.name = "mural_" + name + "_" + a.corner + "_" + scen;
   lib.header = a.header;
-  lib.comment = lib_comment(cell_name, corner, scen.name, dv, plant_name);
-  lib.comments = {"Written by mural from its own ngspice runs: " + env.kit.netlist_path() + ", corner " + corner +
-                      ", scenario " + scen.name + (pl ? ", PLANTED FAULT: " + pl->what : ""),
+  lib.comment = lib_comment(name, a.corner, scen, dv, pl ? pl->name : "");
+  lib.comments = {"Written by mural from its own ngspice runs: " + env.kit.netlist_path() + ", corner " + a.corner +
+                      ", scenario " + scen + (pl ? ", PLANTED FAULT: " + pl->what : ""),
                   "NBTI dVth on every pMOS gate: " + std::to_string(dv * 1e3) + " mV"};
-  lib.cells.push_back(cell::to_liberty(a.spec, ch, env.kit.cell_area(cell_name)));
-  write_file(out, liberty::write_library(lib));
-  // Read the written file back: what is judged later is the file, so it must parse.
+  lib.cells.push_back(cell::to_liberty(a.spec, ch, env.kit.cell_area(name)));
+  return lib;
+}
+
+// What is judged later is the file: it must parse, and every table must read back as written.
+void check_read_back(const std::string& out, const std::string& cell_name, const cell::Characterised& ch) {
   const auto back = liberty::parse_file(out);
   for (auto& [pin, g] : ch.groups)
     for (auto& [table, t] : g.tables) {
@@ -138,6 +117,36 @@ int cmd_char(const Options& o) {
         same = std::fabs(r.values.data()[i] - t.values.data()[i]) <= 1e-9 * std::fabs(t.values.data()[i]) + 1e-18;
       if (!same) throw std::runtime_error(out + ": " + pin + " " + g.timing_type + " " + table + " reads back otherwise");
     }
+}
+
+// One Liberty file per cell, corner and scenario: every arc and constraint through its kind
+// (cell/kinds/), each on the shipped index of this cell and corner, pin capacitances, and the
+// header of the corner's shipped library. With --plant, the same characterisation of a planted
+// fault (its delay arcs only), written under <run>/faults/<plant>/.
+int cmd_char(const Options& o) {
+  Env env(o);
+  env.start_spice();
+  const std::string cell_name = need(o, "cell"), plant_name = get(o, "plant", "");
+  const Plant* pl = plant_name.empty() ? nullptr : &plant(plant_name);
+  if (pl && (pl->where == Plant::Liberty || pl->cell != cell_name))
+    throw std::invalid_argument("plant " + plant_name + " is not characterised on " + cell_name);
+  const auto& scen = scenario(pl ? pl->scenario : need(o, "scenario"));
+  const ArcRun a = prepare(cell_name, pl ? home_corner() : need(o, "corner"));
+  const cell::Corner c = cell::corner_from(a.header, a.corner);
+  const double dv = dvth_for(device_facts(env, c, nullptr), c, scen);
+  auto net = kit::apply(env.kit.cell(cell_name), ageing_edits(env.kit.cell(cell_name), dv));
+  const std::string out = pl ? plant_lib_path(env.run, *pl) : lib_path(env.run, cell_name, a.corner, scen.name);
+  const std::string work =
+      pl ? env.run + "/faults/" + pl->name + "/work" : env.run + "/char/" + cell_name + "_" + a.corner + "_" + scen.name;
+  cell::Context ctx{env.kit, env.cache, work + "/failed", c, scen.name};
+  if (pl) apply_plant(*pl, a, c, net, ctx);
+  kit::write_ready(net, work);
+  const auto shipped_header = liberty::read_header(a.shipped);
+  const cell::Shipped shipped{a.shipped, shipped_header, a.shipped_path, c.name};
+  const auto ch = cell::characterise(ctx, a.spec, net, shipped, pl ? cell::Scope::DelayArcs : cell::Scope::All);
+  char_constraints(cell_name, ch, out.substr(0, out.size() - 4) + ".constraint.tsv");
+  write_file(out, liberty::write_library(char_library(env, a, scen.name, dv, pl, ch)));
+  check_read_back(out, cell_name, ch);
   std::cout << "wrote " << out << " (dVth " << dv * 1e3 << " mV), " << a.spec.arcs.size() << " arc(s), "
             << spice::Session::instance().runs() << " ngspice runs\n";
   return 0;
