@@ -385,7 +385,7 @@ TEST(CheckWindows, ACombinationalArcGetsMeasuredWindows) {
   std::vector<check::Probe> probes;
   const auto w = check::measure_windows(r, t, arc, g, &probes);
   EXPECT_EQ(probes.size(), 4u);  // 2 loads x 2 edges
-  EXPECT_EQ(r.runs, 8);          // each probe deck twice: the current peaks, then the crossings
+  EXPECT_EQ(r.runs, 4);          // each probe deck once: the peaks and the ladder crossings together
   for (auto& p : probes) EXPECT_EQ(p.slew, 320e-12);
   // Counted from the input's 50 % point: at the smallest load a little more than the half
   // ramp (200 ps at 320 ps), the largest load hundreds of ps more (an xp33 gate on 23 fF).
