@@ -22,7 +22,8 @@
  *   cell (NAME)            a kit cell: mural_family (the shipped NLDM family holding it),
  *                          mural_corners (where it is characterised), pins and logic;
  *                          mural_ci, the CI sample of its builds ("corner:scenario" words,
- *                          "corner:*" for all of a corner's scenarios; absent: all of them).
+ *                          "corner:*" for all of a corner's scenarios; absent: all of them);
+ *                          mural_bench : true puts it in `make bench`'s sample.
  *                          CI runs on 2 cores within 60 minutes, so it characterises a fixed
  *                          sample: every home-corner build of the cells the pipeline and its
  *                          STA lifetime use, the new flops fresh, and the FF/SS corners on the
@@ -33,6 +34,7 @@ library (mural_catalogue) {
   define (mural_family, cell, string);
   define (mural_corners, cell, string);
   define (mural_ci, cell, string);
+  define (mural_bench, cell, boolean);
 
   mural_corner (TT) { model_card : "7nm_TT.pm"; nldm : "TT"; mural_scenarios : "fresh wc_1mo wc_1y wc_10y"; }
   mural_corner (FF) { model_card : "7nm_FF.pm"; nldm : "FF"; mural_scenarios : "fresh"; }
@@ -47,6 +49,7 @@ library (mural_catalogue) {
 
   cell (INVx1_ASAP7_75t_R) {
     mural_family : INVBUF;
+    mural_bench : true;
     mural_corners : "TT FF SS";
     pin (A) { direction : input; }
     pin (Y) { direction : output; function : "!A"; }
@@ -75,6 +78,7 @@ library (mural_catalogue) {
   }
   cell (DFFHQNx1_ASAP7_75t_R) {
     mural_family : SEQ;
+    mural_bench : true;
     mural_corners : "TT FF SS";
     mural_ci : "TT:*";
     ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }

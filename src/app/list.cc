@@ -72,6 +72,10 @@ void print_make(const catalogue::Catalogue& cat, const std::string& sample, bool
             << "MURAL_FLOP_BUILDS := " << words(flop_builds) << "\n"
             << "MURAL_LIBSETS := " << words(rows(cat, "libsets", "", ci)) << "\n"
             << "MURAL_CELLCORNERS := " << words(rows(cat, "cellcorners", "", ci)) << "\n";
+  std::vector<std::string> bench;
+  for (auto& c : cat.cells)
+    if (c.bench) bench.push_back(c.name);
+  std::cout << "MURAL_BENCH_CELLS := " << words(bench) << "\n";
   for (auto& set : rows(cat, "libsets", "", ci)) {
     const std::string k = set.substr(0, set.find(':')), s = set.substr(set.find(':') + 1);
     std::vector<std::string> cells;

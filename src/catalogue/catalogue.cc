@@ -73,6 +73,7 @@ Cell read_cell(const liberty::Group& g, const std::string& path) {
   c.corners = words(value(g, "mural_corners", path, true));
   if (c.corners.empty()) throw CatalogueError(at + ": mural_corners names no corner");
   c.ci = words(value(g, "mural_ci", path, false));
+  c.bench = flag(g, "mural_bench", path);
   for (auto& w : c.ci)
     if (w.find(':') == std::string::npos) throw CatalogueError(at + ": mural_ci word '" + w + "' is not corner:scenario");
   std::set<std::string> seen;

@@ -43,6 +43,7 @@ struct Cell {
   // The CI sample (mural_ci): "corner:scenario" words, "corner:*" for all of a corner's
   // scenarios; empty: every build of the cell is in the sample.
   std::vector<std::string> ci;
+  bool bench = false;  // mural_bench : true: in make bench's sample (one cell per arc kind)
   std::vector<Pin> pins;
   std::optional<State> state;
   int line = 0;
