@@ -1,6 +1,6 @@
 // mural list: the catalogue's rows for make and the tests, so that no cell, corner or
 // scenario list is ever copied.
-//   mural list --what cells|corners|scenarios|builds|libsets|cellcorners|arcs|make|sta [--corner C] [--sample all|ci] [--cell C]
+//   mural list --what cells|corners|scenarios|builds|libsets|cellcorners|arcs|make|sta|bench [--corner C] [--sample all|ci] [--cell C]
 // `make` prints Makefile variables: MURAL_CELLS, MURAL_CORNERS, MURAL_SCENARIOS_<corner>,
 // MURAL_CELLS_<corner>, MURAL_FLOPS and MURAL_BUILDS (cell:corner:scenario words).
 #include <algorithm>
@@ -102,6 +102,10 @@ int cmd_list(const Options& o) {
   if (!corner.empty()) cat.corner(corner);  // throws naming the catalogue
   if (what == "arcs") print_arcs(cell::spec(need(o, "cell")));
   else if (what == "sta") print_sta(cat);
+  else if (what == "bench")
+    for (auto& c : cat.cells) {
+      if (c.bench) std::cout << c.name << "\n";
+    }
   else if (what == "make") print_make(cat, sample, sample == "ci");
   else
     for (auto& x : rows(cat, what, corner, sample == "ci")) std::cout << x << "\n";
