@@ -278,8 +278,21 @@ catalogue, and nothing else of it.
   thresholds divided by the derate, which output edge happened (both crossings measured:
   rise, fall or none, for the sense check), and pin charge `INTEG i(V)` over VDD. A run
   passes only with the output within 2 % of a rail at its window's end and the pin current
-  below 2 % of its peak; windows are 150 ps + k x load with k measured per cell at wc_10y,
-  320 ps and the largest load.
+  below 2 % of its peak. **Windows are measured by the run** (issue 13; no hand table): per
+  (cell, arc, corner, scenario) the reference's own probe decks run at the largest slew and
+  the smallest and largest load with 2.5 ns windows; `.meas` gives the last time the output
+  entered its 2 % band and the last time the pin current crossed the highest rung of a ladder
+  of levels (10^(1/8) apart) at or below 2 % of its peak, both from the same run, so a window
+  can come out longer, never short. From the input's 50 % point: settle(load) = 1.5 x S(load)
+  + 50 ps after the ramp ends, S linear in load through the two probes; edges that do not
+  switch the output get 1.5 x P + 50 ps. Measured at TT fresh, 320 ps: DFFHQNx1 S 205 ps at
+  0.72 fF and 754 ps at 46 fF, P 225 ps; DFFLQNx2 S 205 / 793 ps (92 fF), DFFHQNx3 203 / 576 ps.
+  A probe that never settles fails with the deck kept. About 45 CPU-s per flop build.
+- **Layering:** `src/check` includes nothing of `src/app` (its commands are
+  `src/app/reference.cc`, file helpers `src/util`) and shares no stimulus or measurement code
+  with `src/cell`; it reads plain data (the catalogue's arcs and ties, the shipped header).
+  Every input an arc does not toggle is driven at its tie level in every deck, flops too, and
+  a falling-edge flop (DFFLQNx2) is the same deck text with the clock idling high.
 - **Numerics:** reltol 1e-4, abstol 1e-11, max step min(1 ps, ramp / 20), finer than the
   characterisation (against reltol 1e-5 and 0.1 ps: -0.003 % on delay, +0.009 % on
   transition, -0.06 % on pin charge).
