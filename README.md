@@ -199,6 +199,17 @@ the home corner, its scenarios and ages from `mural list --what sta`, and `mural
 expects exactly the builds of the rows. No cell, corner or scenario is named in the Makefile,
 CMake or `src/` outside the catalogue (tests name the brief's values to check them).
 
+**Arc kinds are a registry** (`src/cell/kinds/`): one builder per `cell::Kind`
+(combinational, clock edge, setup/hold, min_pulse_width), each in a file of its own and
+registered in `kinds/registry.cc`. A builder reads its table index from the shipped Liberty
+of the cell and corner, builds its stimulus, measures its tables and returns the Liberty
+groups with the pin each belongs on (delay arcs on the output, setup/hold on the constrained
+pin, min_pulse_width on the clock); `cell::characterise` loops over the spec's arcs and
+constraints through the registry and `cell::to_liberty` places the groups. A new kind (latch
+D->Q, clear/preset, recovery/removal) is its enumerator, one file and one registry line, plus
+its reference deck in `src/check`. Every input an arc does not toggle is driven at its tie
+level (flops too); a falling-edge flop follows `ArcSpec::active` through the same code.
+
 **Each cell's logic is confirmed from its netlist** before it is characterised
 (`mural logic`, `src/logic`, own decks `decks/logic_*.sp`): every input vector of a
 combinational cell as a staircase in one transient; a flop's clocked sequence captures every
