@@ -36,12 +36,14 @@ CellJudgement judge_cell(const liberty::Group& lib, const cell::CellSpec& spec, 
     const auto ta = liberty::read_timing_arc(lib, h, spec.name, arc.output, arc.related, tt_arg(arc));
     for (const auto& r : ref.arcs) {
       if (r.cell != spec.name || r.related != arc.related || r.output != arc.output) continue;
-      // The sense the file claims. A unate arc: from its timing_sense. A rising_edge arc: the
-      // clock's rising edge must move the output (either way, by the data), so only "none" fails.
+      // The sense the file claims. A unate arc: from its timing_sense. A rising_edge (falling_edge)
+      // arc: the clock's rising (falling) edge must move the output (either way, by the data), so
+      // only "none" fails; the other clock edge is not this arc's.
       std::string claimed;
       if (ta.timing_sense == "positive_unate") claimed = r.in_edge;
       else if (ta.timing_sense == "negative_unate") claimed = flip(r.in_edge);
-      else if (ta.timing_type == "rising_edge" && r.in_edge == "rise") claimed = r.out_edge == "none" ? "rise|fall" : r.out_edge;
+      else if ((ta.timing_type == "rising_edge" && r.in_edge == "rise") || (ta.timing_type == "falling_edge" && r.in_edge == "fall"))
+        claimed = r.out_edge == "none" ? "rise|fall" : r.out_edge;
       else claimed = "?" + ta.timing_sense;
       j.senses.push_back({spec.name, arc.name(), scenario, r.in_edge, claimed, r.out_edge, r.slew, r.load,
                           claimed == r.out_edge});
