@@ -25,12 +25,16 @@ constexpr double kPinWindow = 1e-9;
 constexpr double kWindow = 5e-9;          // limit of an edge's window after its ramp
 constexpr double kStepPerRamp = 0.1;      // tmax = min(tmax_cap, ramp x this)
 constexpr double kTstep = 0.1e-12;        // ngspice's print step: sets its first step only
-// Flop state set-up: clock pulse, data move, then 2 x kInitQuiet of nothing before the end.
+// Flop state set-up: clock pulse, data move, then kInitQuietRuns x kInitQuiet of nothing before
+// the end (4 x 100 ps: measured on DFFHQNx3 wc_1mo, D=0, the output stage's gate node n_m13_g
+// still moved 1.008 mV over the last 100 ps of 200 ps of quiet, and 0.125 mV over the 200 ps
+// after: it settles, it needed the time; the criterion below is unchanged).
 // Every node that ends at a rail (within kSettle x VDD: the storage nodes, the output, the
 // clock buffers) must have moved less than kInitDrift over the last kInitQuiet. A node that
 // ends between the rails is a stack node isolated by an off transistor, which leaks slowly
 // for nanoseconds whatever the window; its value is kept as it is.
 constexpr double kInitEdge = 10e-12, kInitQuiet = 100e-12, kInitDrift = 1e-3;
+constexpr int kInitQuietRuns = 4;
 
 // Linear ramp whose lo..hi crossing lasts slew x derate (Liberty: a library transition times
 // slew_derate_from_library is the time between the slew thresholds): full swing takes
@@ -258,7 +262,7 @@ FfState ff_state(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& n
   const double idle = clock_idle(ctx.corner, a.active), act = clock_active(ctx.corner, a.active);
   auto v = circuit_vars(ctx, a, net);
   const double ck_a = 2 * kInitEdge, ck_b = ck_a + 10 * kInitEdge, d_at = ck_b + 10 * kInitEdge;
-  const double tstop = d_at + kInitEdge + 2 * kInitQuiet;
+  const double tstop = d_at + kInitEdge + kInitQuietRuns * kInitQuiet;
   std::ostringstream ck, dp;
   ck << "0 " << num(idle) << " " << num(ck_a) << " " << num(idle) << " " << num(ck_a + kInitEdge) << " " << num(act)
      << " " << num(ck_b) << " " << num(act) << " " << num(ck_b + kInitEdge) << " " << num(idle);
