@@ -29,6 +29,47 @@ std::string sweep_path(const std::string& run, const std::string& corner) {
 
 }  // namespace
 
+namespace {
+
+// Id-Vgs/Id-Vds points over every curve of every device.
+size_t sweep_rows(const std::vector<device::DeviceSweeps>& all) {
+  size_t rows = 0;
+  for (auto& d : all)
+    for (auto& cv : d.curves) rows += cv.vgs.size();
+  return rows;
+}
+
+// What one sweep worker did and cost: the corner, the devices and their jobs, the cache and
+// the ngspice session's counts, CPU (of the process since cpu0) and wall time, the TSV's rows
+// and, after --rerun, whether the sweeps came out identical (`same`).
+std::string sweep_report(const std::string& corner, const device::CornerSpec& c, const std::vector<std::string>& devices,
+                         const device::SweepStats& st, size_t rows, const std::string& tsv, double cpu0, double wall,
+                         bool rerun, const std::string& same) {
+  const auto& s = spice::Session::instance();
+  std::ostringstream rep;
+  std::string list;
+  for (auto& d : devices) list += (list.empty() ? "" : ",") + d;
+  rep << "mural sweep, corner " << corner << ": Vdd " << c.vdd << " V, " << c.temp.value()
+      << " C (nom_voltage, nom_temperature of " << cell::shipped_liberty("SEQ", corner) << ")\n"
+      << "devices          " << list << " (nfin " << device::kNfin << ", step " << c.vdd / device::sweep_steps(c.vdd) * 1e3
+      << " mV, " << device::sweep_steps(c.vdd) + 1 << " points per curve)\n"
+      << "jobs             " << st.jobs << " (" << devices.size() << " devices x (2 Id-Vgs + " << device::kVgsSteps + 1
+      << " Id-Vds))\n"
+      << "cache hits       " << st.hits << "\n"
+      << "cache misses     " << st.misses << "\n"
+      << "ngspice parses   " << s.parses() << "\n"
+      << "ngspice runs     " << s.runs() << "\n"
+      << "OSDI loads       " << s.osdi_loads() << "\n"
+      << "CPU s (process)  " << process_cpu_s() - cpu0 << " (parsing " << s.parse_cpu_s() << ", jobs " << s.run_cpu_s()
+      << ")\n"
+      << "wall s           " << wall << "\n"
+      << "rows             " << rows << " in " << tsv << "\n";
+  if (rerun) rep << "rerun            identical to the first run: " << same << "\n";
+  return rep.str();
+}
+
+}  // namespace
+
 // One worker: the corner's circuit parsed once, every curve of the devices asked for as a job
 // on it, results through the cache; the TSV and a small report of what it cost.
 int cmd_sweep(const Options& o) {
@@ -50,33 +91,11 @@ int cmd_sweep(const Options& o) {
     same = read_file(tsv) == device::format_sweeps(all) ? "yes" : "NO";
   else
     write_file(tsv, device::format_sweeps(all));
-  size_t rows = 0;
-  for (auto& d : all)
-    for (auto& cv : d.curves) rows += cv.vgs.size();
-
-  const auto& s = spice::Session::instance();
+  const size_t rows = sweep_rows(all);
   const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
-  std::ostringstream rep;
-  std::string list;
-  for (auto& d : devices) list += (list.empty() ? "" : ",") + d;
-  rep << "mural sweep, corner " << corner << ": Vdd " << c.vdd << " V, " << c.temp.value()
-      << " C (nom_voltage, nom_temperature of " << cell::shipped_liberty("SEQ", corner) << ")\n"
-      << "devices          " << list << " (nfin " << device::kNfin << ", step " << c.vdd / device::sweep_steps(c.vdd) * 1e3
-      << " mV, " << device::sweep_steps(c.vdd) + 1 << " points per curve)\n"
-      << "jobs             " << st.jobs << " (" << devices.size() << " devices x (2 Id-Vgs + " << device::kVgsSteps + 1
-      << " Id-Vds))\n"
-      << "cache hits       " << st.hits << "\n"
-      << "cache misses     " << st.misses << "\n"
-      << "ngspice parses   " << s.parses() << "\n"
-      << "ngspice runs     " << s.runs() << "\n"
-      << "OSDI loads       " << s.osdi_loads() << "\n"
-      << "CPU s (process)  " << process_cpu_s() - cpu0 << " (parsing " << s.parse_cpu_s() << ", jobs " << s.run_cpu_s()
-      << ")\n"
-      << "wall s           " << wall << "\n"
-      << "rows             " << rows << " in " << tsv << "\n";
-  if (rerun) rep << "rerun            identical to the first run: " << same << "\n";
-  write_file(env.run + "/device/sweep_" + corner + (rerun ? ".rerun.txt" : ".txt"), rep.str());
-  std::cout << rep.str();
+  const std::string rep = sweep_report(corner, c, devices, st, rows, tsv, cpu0, wall, rerun, same);
+  write_file(env.run + "/device/sweep_" + corner + (rerun ? ".rerun.txt" : ".txt"), rep);
+  std::cout << rep;
   return 0;
 }
 
