@@ -18,31 +18,30 @@
 #include "logic/logic_sim.hh"
 
 namespace mural::app {
+namespace {
 
-int cmd_logic(const Options& o) {
-  Env env(o);
-  const std::string cell_name = need(o, "cell"), corner_name = need(o, "corner");
-  const auto& cat = catalogue::get();
-  const auto& row = cat.cell(cell_name);  // throws naming the catalogue
-  cat.corner(corner_name);
-  const cell::Corner corner = cell::corner(corner_name);
-  env.start_spice();
-  const std::string base = env.run + "/logic/" + cell_name + "_" + corner_name;
-  const auto wall0 = std::chrono::steady_clock::now();
-  const auto out = logic::simulate(row, cat.path, env.kit, corner, env.cache, env.run + "/logic/failed");
-  const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
-  write_file(base + ".sp", out.job.deck());
-  const auto fails = logic::failures(row, corner_name, out);
+// The cell, corner and file stem one mural logic run is about.
+struct LogicCase {
+  const catalogue::Catalogue& cat;
+  const catalogue::Cell& row;
+  std::string cell_name, corner_name;
+  cell::Corner corner;
+  std::string base;  // DIR/logic/<cell>_<corner>
+};
 
-  // The shipped library's logic of the same cell, family and corner: comparison only.
-  const std::string shipped_path = cell::shipped_liberty(row.family, corner_name);
-  const auto cmp = logic::compare_shipped(row, liberty::parse_file(shipped_path));
+// Where the shipped library's logic differs from the catalogue's, one message per difference.
+std::vector<std::string> shipped_differences(const std::string& cell_name, const std::string& shipped_path,
+                                             const std::vector<logic::Comparison>& cmp) {
   std::vector<std::string> differ;
   for (auto& k : cmp)
     if (!k.equal)
       differ.push_back("cell " + cell_name + ": catalogue and shipped " + shipped_path + " differ on " + k.what +
                        " (catalogue \"" + k.catalogue + "\", shipped \"" + k.shipped + "\"): " + k.detail);
+  return differ;
+}
 
+// DIR/logic/<cell>_<corner>.tsv: one row per judged window and output.
+std::string logic_tsv(const logic::Outcome& out) {
   const auto& p = out.plan;
   std::ostringstream tsv;
   tsv.precision(4);
@@ -57,23 +56,33 @@ int cmd_logic(const Options& o) {
         << '\t' << r.pin << '\t' << r.check.expected.at(r.pin) << '\t' << r.v_min << '\t' << r.v_max << '\t'
         << lv(r.observed) << '\t' << r.verdict() << '\n';
   }
-  write_file(base + ".tsv", tsv.str());
+  return tsv.str();
+}
 
-  std::ostringstream md;
-  md.precision(4);
-  md << "# Logic of " << cell_name << " at " << corner_name << " from its transistor netlist\n\n"
-     << "Catalogue: `" << cat.path << "` (line " << row.line << ").  Netlist: `" << env.kit.netlist_path()
-     << "`.  Corner " << corner_name << ": VDD " << corner.vdd << " V, " << corner.temp.value() << " C, model card "
-     << cat.corner(corner_name).model_card << " of the kit.  Deck: `" << base << ".sp`.\n\n";
+// Judged windows that agree with the catalogue.
+size_t agreeing(const logic::Outcome& out) {
+  size_t ok = 0;
+  for (auto& r : out.rows) ok += r.ok();
+  return ok;
+}
+
+// The summary's first part: the cell, corner and deck, the logic simulated, the verdict of
+// the simulation with its failures and, for a flop, the capture coverage.
+void md_simulation(std::ostream& md, const LogicCase& lc, const std::string& netlist, const logic::Outcome& out,
+                   const std::vector<std::string>& fails) {
+  const auto& p = out.plan;
+  const auto& row = lc.row;
+  md << "# Logic of " << lc.cell_name << " at " << lc.corner_name << " from its transistor netlist\n\n"
+     << "Catalogue: `" << lc.cat.path << "` (line " << row.line << ").  Netlist: `" << netlist << "`.  Corner "
+     << lc.corner_name << ": VDD " << lc.corner.vdd << " V, " << lc.corner.temp.value() << " C, model card "
+     << lc.cat.corner(lc.corner_name).model_card << " of the kit.  Deck: `" << lc.base << ".sp`.\n\n";
   if (p.sequential) {
     md << "ff (" << row.state->iq << ", " << row.state->iqn << "): clocked_on \"" << row.state->clocked_on
        << "\" (" << p.clock << (p.active_rise ? " rising" : " falling") << " edge captures), next_state \""
        << row.state->next_state << "\".\n\n";
   }
   for (auto& op : p.outputs) md << "Output " << op << ": function \"" << row.pin(op).function << "\".\n";
-  size_t ok = 0;
-  for (auto& r : out.rows) ok += r.ok();
-  md << "\n**Simulation: " << ok << " of " << out.rows.size() << " judged windows agree with the catalogue"
+  md << "\n**Simulation: " << agreeing(out) << " of " << out.rows.size() << " judged windows agree with the catalogue"
      << (fails.empty() ? "." : "; " + std::to_string(fails.size()) + " do not.") << "** A logic level is within "
      << logic::kRail * 100 << " % of VDD of a rail over the whole window (holds: the whole phase; captures and "
      << "combinational vectors: the last " << logic::Timing{}.check * 1e12 << " ps of a "
@@ -85,6 +94,17 @@ int cmd_logic(const Options& o) {
     for (auto& [k, n] : p.coverage)
       md << "| " << (k.first < 0 ? "?" : std::to_string(k.first)) << " | " << k.second << " | " << n << " |\n";
   }
+}
+
+// DIR/logic/<cell>_<corner>.md: the simulation, the comparison with the shipped library's
+// logic and the cost.
+std::string logic_md(const LogicCase& lc, const std::string& netlist, const logic::Outcome& out,
+                     const std::vector<std::string>& fails, const std::string& shipped_path,
+                     const std::vector<logic::Comparison>& cmp, double wall) {
+  const auto& p = out.plan;
+  std::ostringstream md;
+  md.precision(4);
+  md_simulation(md, lc, netlist, out, fails);
   md << "\n## Against the shipped library\n\n`" << shipped_path
      << "`, read for this comparison only. Functions are compared as Boolean functions over every "
         "assignment of their variables (the shipped ff's state variables renamed onto the catalogue's by "
@@ -95,20 +115,52 @@ int cmd_logic(const Options& o) {
   md << "\n## Cost\n\n" << out.runs << " ngspice run(s) (" << (out.cache_hit ? "cache hit" : "simulated")
      << "), " << out.cpu_s << " CPU-s in ngspice, " << wall << " s wall; " << p.checks.size()
      << " windows over " << p.tstop * 1e9 << " ns of transient.\n";
-  write_file(base + ".md", md.str());
+  return md.str();
+}
 
-  std::cout << "logic " << cell_name << " " << corner_name << ": " << ok << "/" << out.rows.size()
+// The error of a run whose simulation contradicts the catalogue or whose shipped logic
+// differs ("" when neither).
+std::string logic_failure(const LogicCase& lc, const std::vector<std::string>& fails,
+                          const std::vector<std::string>& differ) {
+  if (fails.empty() && differ.empty()) return "";
+  std::string msg;
+  if (!fails.empty())
+    msg += "the simulation contradicts the catalogue " + lc.cat.path + " in " + std::to_string(fails.size()) +
+           " window(s); first: " + fails.front();
+  for (auto& d : differ) msg += (msg.empty() ? "" : "; ") + d;
+  return msg + " (rows in " + lc.base + ".tsv, deck " + lc.base + ".sp)";
+}
+
+}  // namespace
+
+int cmd_logic(const Options& o) {
+  Env env(o);
+  const std::string cell_name = need(o, "cell"), corner_name = need(o, "corner");
+  const auto& cat = catalogue::get();
+  const auto& row = cat.cell(cell_name);  // throws naming the catalogue
+  cat.corner(corner_name);
+  const LogicCase lc{cat, row, cell_name, corner_name, cell::corner(corner_name),
+                     env.run + "/logic/" + cell_name + "_" + corner_name};
+  env.start_spice();
+  const auto wall0 = std::chrono::steady_clock::now();
+  const auto out = logic::simulate(row, cat.path, env.kit, lc.corner, env.cache, env.run + "/logic/failed");
+  const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
+  write_file(lc.base + ".sp", out.job.deck());
+  const auto fails = logic::failures(row, corner_name, out);
+
+  // The shipped library's logic of the same cell, family and corner: comparison only.
+  const std::string shipped_path = cell::shipped_liberty(row.family, corner_name);
+  const auto cmp = logic::compare_shipped(row, liberty::parse_file(shipped_path));
+  const auto differ = shipped_differences(cell_name, shipped_path, cmp);
+  write_file(lc.base + ".tsv", logic_tsv(out));
+  write_file(lc.base + ".md", logic_md(lc, env.kit.netlist_path(), out, fails, shipped_path, cmp, wall));
+
+  std::cout << "logic " << cell_name << " " << corner_name << ": " << agreeing(out) << "/" << out.rows.size()
             << " windows agree, shipped logic " << (differ.empty() ? "equal" : "DIFFERS") << "; " << out.runs
             << " ngspice run(s)" << (out.cache_hit ? " (cache hit)" : "") << ", " << out.cpu_s << " CPU-s; wrote "
-            << base << ".tsv, .md, .sp\n";
-  if (!fails.empty() || !differ.empty()) {
-    std::string msg;
-    if (!fails.empty())
-      msg += "the simulation contradicts the catalogue " + cat.path + " in " + std::to_string(fails.size()) +
-             " window(s); first: " + fails.front();
-    for (auto& d : differ) msg += (msg.empty() ? "" : "; ") + d;
-    throw std::runtime_error(msg + " (rows in " + base + ".tsv, deck " + base + ".sp)");
-  }
+            << lc.base << ".tsv, .md, .sp\n";
+  const std::string failure = logic_failure(lc, fails, differ);
+  if (!failure.empty()) throw std::runtime_error(failure);
   return 0;
 }
 
