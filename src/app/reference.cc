@@ -75,66 +75,90 @@ void report_windows(const check::Target& t, const cell::ArcSpec& arc, const chec
             << ps(w.settle(w.load_hi)) << " ps, pin " << ps(w.pin()) << " ps\n";
 }
 
+// What a reference run is of: the cell at its corner and scenario, that scenario's dVth (V) and
+// the sample of points.
+struct RefCase {
+  std::string cell, corner, scenario;
+  double dv = 0;
+  PointsSeed sample;
+};
+
+// The header fields both reference files carry: the case, the kit and the ngspice of the run.
+std::map<std::string, std::string> case_header(const RefCase& c, const kit::Kit& kit, const check::Runner& runner) {
+  char dvs[32];
+  std::snprintf(dvs, sizeof dvs, "%.9g", c.dv * 1e3);
+  return {{"cell", c.cell},
+          {"corner", c.corner},
+          {"scenario", c.scenario},
+          {"dvth_mv", dvs},
+          {"points", std::to_string(c.sample.points)},
+          {"seed", std::to_string(c.sample.seed)},
+          {"netlist", kit.netlist_path()},
+          {"ngspice", runner.version()}};
+}
+
+// "<n> ngspice decks, <h> from cache" and, when decks ran, their CPU-s per `unit` (mean, max
+// and total).
+std::string runner_cost(const check::Runner& runner, const char* unit) {
+  double sum = 0, worst = 0;
+  for (double x : runner.cpu) sum += x, worst = std::max(worst, x);
+  std::ostringstream o;
+  o << runner.runs + runner.hits << " ngspice decks, " << runner.hits << " from cache";
+  if (runner.runs) o << "; CPU-s per " << unit << " " << sum / runner.runs << " (max " << worst << ", total " << sum << ")";
+  return o.str();
+}
+
+// One delay arc of mural check: its settle windows (reported, and a header field of `ref`),
+// then the arc and pin rows of its sampled points, both edges (a flop: both data levels).
+void check_arc(check::Runner& runner, const check::Target& t, const RefCase& c, const cell::ArcSpec& arc,
+               const cell::Grid& grid, check::Reference& ref) {
+  std::vector<check::Probe> probes;
+  const check::Windows w = check::measure_windows(runner, t, arc, grid, &probes);
+  report_windows(t, arc, w, probes);
+  ref.header["window." + arc.related + "." + arc.output] = windows_field(w);
+  const auto pts = check::sample_points(grid, c.sample.points, c.sample.seed, c.cell + " " + arc.name());
+  for (auto& p : pts) {
+    if (arc.kind == cell::Kind::Combinational) {
+      const auto cp = check::measure_comb(runner, t, arc, w, p);
+      for (int e = 0; e < 2; ++e) ref.arcs.push_back(cp.edge[e]), ref.pins.push_back(cp.pin[e]);
+    } else {
+      for (bool d_high : {true, false}) {
+        const auto fp = check::measure_ff(runner, t, arc, w, p, d_high);
+        ref.arcs.push_back(fp.edge);
+        ref.pins.insert(ref.pins.end(), fp.pins.begin(), fp.pins.end());
+      }
+    }
+  }
+}
+
 }  // namespace
 
 int cmd_check(const Options& o) {
   Env env(o);
-  const std::string cell_name = need(o, "cell");
-  const std::string corner = reference_corner(o, cell_name);
+  RefCase c;
+  c.cell = need(o, "cell");
+  c.corner = reference_corner(o, c.cell);
   const auto& scen = scenario(need(o, "scenario"));
-  const auto [points, seed] = points_and_seed(o);
-  ArcRun a = prepare(cell_name, corner);
-  double dv = 0;
-  const check::Target t = reference_target(env, a, corner, scen, dv);
+  c.scenario = scen.name;
+  c.sample = points_and_seed(o);
+  ArcRun a = prepare(c.cell, c.corner);
+  const check::Target t = reference_target(env, a, c.corner, scen, c.dv);
   check::Runner runner(env.kit, env.run + "/check");
 
   check::Reference ref;
-  char dvs[32];
-  std::snprintf(dvs, sizeof dvs, "%.9g", dv * 1e3);
-  ref.header = {{"cell", cell_name},
-                {"corner", corner},
-                {"scenario", scen.name},
-                {"dvth_mv", dvs},
-                {"points", std::to_string(points)},
-                {"seed", std::to_string(seed)},
-                {"netlist", env.kit.netlist_path()},
-                {"osdi", env.kit.osdi()},
-                {"ngspice", runner.version()},
-                {"numerics", "reltol=1e-4,abstol=1e-11"},
-                {"max_step", "min(1ps,ramp/20)"},
-                {"settle_rule", deck::num(check::kSettleMargin) + "xS(load)+" + ps(check::kSettleFloor) + "ps,pin:" +
-                                    deck::num(check::kSettleMargin) + "xP+" + ps(check::kSettleFloor) + "ps"},
-                {"decks", a.spec.ff ? "check_ff.sp" : "check_comb.sp"}};
-  for (size_t i = 0; i < a.spec.arcs.size(); ++i) {
-    const auto& arc = a.spec.arcs[i];
-    std::vector<check::Probe> probes;
-    const check::Windows w = check::measure_windows(runner, t, arc, a.grids.at(i), &probes);
-    report_windows(t, arc, w, probes);
-    ref.header["window." + arc.related + "." + arc.output] = windows_field(w);
-    const auto pts = check::sample_points(a.grids.at(i), points, seed, cell_name + " " + arc.name());
-    for (auto& p : pts) {
-      if (arc.kind == cell::Kind::Combinational) {
-        const auto cp = check::measure_comb(runner, t, arc, w, p);
-        for (int e = 0; e < 2; ++e) ref.arcs.push_back(cp.edge[e]), ref.pins.push_back(cp.pin[e]);
-      } else {
-        for (bool d_high : {true, false}) {
-          const auto fp = check::measure_ff(runner, t, arc, w, p, d_high);
-          ref.arcs.push_back(fp.edge);
-          ref.pins.insert(ref.pins.end(), fp.pins.begin(), fp.pins.end());
-        }
-      }
-    }
-  }
-  const std::string out = check::reference_path(env.run, cell_name, corner, scen.name);
+  ref.header = case_header(c, env.kit, runner);
+  ref.header["osdi"] = env.kit.osdi();
+  ref.header["numerics"] = "reltol=1e-4,abstol=1e-11";
+  ref.header["max_step"] = "min(1ps,ramp/20)";
+  ref.header["settle_rule"] = deck::num(check::kSettleMargin) + "xS(load)+" + ps(check::kSettleFloor) + "ps,pin:" +
+                              deck::num(check::kSettleMargin) + "xP+" + ps(check::kSettleFloor) + "ps";
+  ref.header["decks"] = a.spec.ff ? "check_ff.sp" : "check_comb.sp";
+  for (size_t i = 0; i < a.spec.arcs.size(); ++i) check_arc(runner, t, c, a.spec.arcs[i], a.grids.at(i), ref);
+  const std::string out = check::reference_path(env.run, c.cell, c.corner, c.scenario);
   write_file(out, check::to_text(ref));
   check::read_reference(out);  // what is judged later is the file: it must read back
-  double sum = 0, worst = 0;
-  for (double x : runner.cpu) sum += x, worst = std::max(worst, x);
-  std::cout << "wrote " << out << " (dVth " << dv * 1e3 << " mV): " << ref.arcs.size() << " arc rows, " << ref.pins.size()
-            << " pin rows; " << runner.runs + runner.hits << " ngspice decks, " << runner.hits << " from cache";
-  if (runner.runs)
-    std::cout << "; CPU-s per run " << sum / runner.runs << " (max " << worst << ", total " << sum << ")";
-  std::cout << "\n";
+  std::cout << "wrote " << out << " (dVth " << c.dv * 1e3 << " mV): " << ref.arcs.size() << " arc rows, "
+            << ref.pins.size() << " pin rows; " << runner_cost(runner, "run") << "\n";
   return 0;
 }
 
