@@ -162,57 +162,51 @@ int cmd_check(const Options& o) {
   return 0;
 }
 
-int cmd_check_constraint(const Options& o) {
-  Env env(o);
-  const std::string cell_name = need(o, "cell");
-  const std::string corner = reference_corner(o, cell_name);
-  const auto& scen = scenario(need(o, "scenario"));
-  const auto [points, seed] = points_and_seed(o);
-  ArcRun a = prepare(cell_name, corner);
-  if (a.spec.constraints.empty()) throw std::invalid_argument(cell_name + " has no constraint arcs: it has no constraint tables");
-  const auto tables = check::constraint_tables(a.spec);
+namespace {
+
+// The timing types --timing-types asks for (each one of the cell's tables), or every one.
+std::set<std::string> chosen_types(const Options& o, const std::string& cell_name,
+                                   const std::vector<check::ConstraintTable>& tables) {
   std::set<std::string> all_types, types;
   for (auto& tb : tables) all_types.insert(tb.timing_type);
-  if (o.count("timing-types")) {
-    for (std::istringstream in(o.at("timing-types"));;) {
-      std::string s;
-      if (!std::getline(in, s, ',')) break;
-      if (!all_types.count(s)) {
-        std::string have;
-        for (auto& x : all_types) have += (have.empty() ? "" : ",") + x;
-        throw std::invalid_argument("--timing-types: " + cell_name + " has no " + s + " tables (it has " + have + ")");
-      }
-      types.insert(s);
+  if (!o.count("timing-types")) return all_types;
+  for (std::istringstream in(o.at("timing-types"));;) {
+    std::string s;
+    if (!std::getline(in, s, ',')) break;
+    if (!all_types.count(s)) {
+      std::string have;
+      for (auto& x : all_types) have += (have.empty() ? "" : ",") + x;
+      throw std::invalid_argument("--timing-types: " + cell_name + " has no " + s + " tables (it has " + have + ")");
     }
-  } else {
-    types = all_types;
+    types.insert(s);
   }
-  // The clock-edge arc of the flop: its load index and its settle windows (the probes of
-  // mural check at this corner and scenario; from the run's cache when mural check ran).
+  return types;
+}
+
+// The flop's clock-edge arc: its position in spec.arcs (the last one when there are several).
+size_t clock_edge_arc(const ArcRun& a, const std::string& cell_name) {
   size_t ck = a.spec.arcs.size();
   for (size_t i = 0; i < a.spec.arcs.size(); ++i)
     if (a.spec.arcs[i].kind == cell::Kind::ClockEdge) ck = i;
   if (ck == a.spec.arcs.size()) throw std::invalid_argument(cell_name + " has no clock-edge arc");
-  const cell::ArcSpec& ck_arc = a.spec.arcs[ck];
-  const double load = a.grids.at(ck).loads.front();  // the smallest load of the shipped clock -> output index
-  double dv = 0;
-  const check::Target t = reference_target(env, a, corner, scen, dv);
-  check::Runner runner(env.kit, env.run + "/check");
-  std::vector<check::Probe> probes;
-  const check::Windows w = check::measure_windows(runner, t, ck_arc, a.grids.at(ck), &probes);
-  report_windows(t, ck_arc, w, probes);
+  return ck;
+}
 
-  // The Liberty mural char wrote for this cell, corner and scenario.
-  const std::string lp = get(o, "lib", lib_path(env.run, cell_name, corner, scen.name));
-  const std::string plant_name = get(o, "plant", "");
-  if (!plant_name.empty()) {
-    const Plant& pl = plant(plant_name);
-    if (!check::is_constraint_plant(pl.name) || pl.cell != cell_name || pl.scenario != scen.name)
-      throw std::invalid_argument("plant " + plant_name + " is not a constraint plant of " + cell_name + " " + scen.name);
-  }
-  // The planted text is made here, in memory, from what char wrote (as mural faults does). A
-  // Liberty without the group to plant gives a result without rows: mural faults then finds
-  // the plant not caught.
+// --plant, when given, must name a constraint plant of this cell and scenario.
+void check_constraint_plant(const std::string& plant_name, const RefCase& c) {
+  if (plant_name.empty()) return;
+  const Plant& pl = plant(plant_name);
+  if (!check::is_constraint_plant(pl.name) || pl.cell != c.cell || pl.scenario != c.scenario)
+    throw std::invalid_argument("plant " + plant_name + " is not a constraint plant of " + c.cell + " " + c.scenario);
+}
+
+// The Liberty text to check: the file at `lp`; with --plant, the plant's edit made here, in
+// memory, from what char wrote (as mural faults does). A Liberty without the group to plant
+// gives a result without rows (`types` cleared, said on stdout): mural faults then finds the
+// plant not caught.
+std::string liberty_to_check(const std::string& lp, const std::string& plant_name,
+                             const std::vector<check::ConstraintTable>& tables, const RefCase& c,
+                             std::set<std::string>& types) {
   std::string text = read_file(lp);
   if (!plant_name.empty()) try {
       std::string setup;
@@ -220,100 +214,160 @@ int cmd_check_constraint(const Options& o) {
         if (tb.setup() && setup.empty()) setup = tb.timing_type;
       text = check::swap_constraint_tables(text, setup, lp);
     } catch (const std::runtime_error& e) {
-      std::cout << "c-constraint " << cell_name << " " << scen.name << ": " << e.what() << "\n";
+      std::cout << "c-constraint " << c.cell << " " << c.scenario << ": " << e.what() << "\n";
       types.clear();
     }
-  const auto lib = liberty::parse_text(text, lp + (plant_name.empty() ? "" : " (" + plant_name + ")"));
-  const auto lh = liberty::read_header(lib);
+  return text;
+}
 
-  check::ConstraintResult res;
-  char dvs[32];
-  std::snprintf(dvs, sizeof dvs, "%.9g", dv * 1e3);
-  res.header = {{"cell", cell_name},
-                {"corner", corner},
-                {"scenario", scen.name},
-                {"dvth_mv", dvs},
-                {"points", std::to_string(points)},
-                {"seed", std::to_string(seed)},
-                {"liberty", lp},
-                {"plant", plant_name.empty() ? "none" : plant_name},
-                {"load_ff", deck::num(load * 1e15)},
-                {"netlist", env.kit.netlist_path()},
-                {"ngspice", runner.version()},
-                {"numerics", "reltol=1e-4,abstol=1e-11,max_step=" + deck::num(check::kStep)},
-                {"window", windows_field(w)},
-                {"decks", "check_constraint.sp,check_mpw.sp"}};
+// The header of the constraint file: the case, the Liberty checked (and the plant), the load,
+// the numerics and windows of the decks.
+std::map<std::string, std::string> constraint_header(const RefCase& c, const kit::Kit& kit, const check::Runner& runner,
+                                                     const std::string& lp, const std::string& plant_name, double load,
+                                                     const check::Windows& w) {
+  auto h = case_header(c, kit, runner);
+  h["liberty"] = lp;
+  h["plant"] = plant_name.empty() ? "none" : plant_name;
+  h["load_ff"] = deck::num(load * 1e15);
+  h["numerics"] = "reltol=1e-4,abstol=1e-11,max_step=" + deck::num(check::kStep);
+  h["window"] = windows_field(w);
+  h["decks"] = "check_constraint.sp,check_mpw.sp";
+  return h;
+}
+
+// What the constraint decks run against: the cell as the reference runs it, the clock-edge
+// arc's settle windows and the load of every deck.
+struct ConstraintBench {
+  check::Runner& runner;
+  const check::Target& t;
+  const check::Windows& w;
+  double load;
+};
+
+// Points checked (each table's points drawn, and over all tables: points, those whose +1 ps
+// captures all passed, those where a -1 ps capture failed).
+struct ConstraintCounts {
   int pass_plus = 0, pass_minus = 0, n_points = 0;
   std::map<std::string, int> checked;  // table -> points drawn
+};
+
+// One point of a table at its Liberty value v: one deck per data level (mpw: both, else "-"),
+// each [0] relaxed, [1] v + 1 ps, [2] v - 1 ps; a row per deck and side appended to `rows`.
+// Counts the point in `n`.
+void check_point(const ConstraintBench& b, const check::ConstraintTable& tb, const check::ConstraintPoint& p, double v,
+                 std::vector<check::ConstraintRow>& rows, ConstraintCounts& n) {
+  const std::vector<double> xs{v + check::kSide, v - check::kSide};
+  std::vector<std::pair<std::string, std::vector<check::Capture>>> runs;
+  if (tb.mpw())
+    for (bool d_high : {true, false})
+      runs.push_back({d_high ? "1" : "0", check::run_mpw(b.runner, b.t, b.w, tb, p.constrained, b.load, d_high, xs)});
+  else
+    runs.push_back({"-", check::run_constraint(b.runner, b.t, b.w, tb, p, b.load, xs)});
+  bool plus_ok = true, minus_failed = false;
+  for (auto& [d, caps] : runs) {
+    for (int s = 0; s < 2; ++s) {
+      const auto& cp = caps[1 + s];
+      check::ConstraintRow row;
+      row.pin = tb.pin, row.timing_type = tb.timing_type, row.table = tb.table;
+      row.constrained = p.constrained, row.related = p.related, row.d = d, row.side = s == 0 ? 1 : -1;
+      row.value = v, row.asked = cp.asked, row.measured = cp.measured, row.delay = cp.delay, row.d0 = caps[0].delay;
+      row.settle = cp.settle;
+      row.crossed = cp.crossed, row.settled = cp.settled, row.reached = cp.reached;
+      row.why = check::fails_because(cp, caps[0].delay);
+      row.pass = row.why.empty();
+      if (s == 0) plus_ok = plus_ok && row.pass;
+      else minus_failed = minus_failed || !row.pass;
+      rows.push_back(row);
+    }
+  }
+  ++n.n_points;
+  n.pass_plus += plus_ok;
+  n.pass_minus += minus_failed;
+}
+
+// Every table of `types` that the Liberty holds, at its sampled points; a table it lacks is
+// said on stdout and skipped (not a run that failed: nothing to check; mural verify reports
+// the table as a miss).
+ConstraintCounts check_tables(const ConstraintBench& b, const liberty::Group& lib, const RefCase& c,
+                              const std::vector<check::ConstraintTable>& tables, const std::set<std::string>& types,
+                              std::vector<check::ConstraintRow>& rows) {
+  const auto lh = liberty::read_header(lib);
+  ConstraintCounts n;
   for (const auto& tb : tables) {
     if (!types.count(tb.timing_type)) continue;
     liberty::Table table;
     try {
-      table = liberty::read_timing_table(lib, lh, cell_name, tb.pin, tb.related, tb.timing_type, tb.table);
+      table = liberty::read_timing_table(lib, lh, c.cell, tb.pin, tb.related, tb.timing_type, tb.table);
     } catch (const liberty::Error& e) {
-      // Not a run that failed: nothing to check. mural verify reports the table as a miss.
-      std::cout << "c-constraint " << cell_name << " " << tb.name() << " " << scen.name << ": no table to check (" << e.what()
-                << ")\n";
+      std::cout << "c-constraint " << c.cell << " " << tb.name() << " " << c.scenario << ": no table to check ("
+                << e.what() << ")\n";
       continue;
     }
-    const auto pts = check::constraint_points(table, points, seed, cell_name + " " + tb.name());
-    checked[tb.name()] = static_cast<int>(pts.size());
-    for (const auto& p : pts) {
-      const double v = p.j < 0 ? table.values(p.i, 0) : table.values(p.i, p.j);
-      const std::vector<double> xs{v + check::kSide, v - check::kSide};
-      // One deck per point (and data level): [0] relaxed, [1] V + 1 ps, [2] V - 1 ps.
-      std::vector<std::pair<std::string, std::vector<check::Capture>>> runs;
-      if (tb.mpw())
-        for (bool d_high : {true, false})
-          runs.push_back({d_high ? "1" : "0", check::run_mpw(runner, t, w, tb, p.constrained, load, d_high, xs)});
-      else
-        runs.push_back({"-", check::run_constraint(runner, t, w, tb, p, load, xs)});
-      bool plus_ok = true, minus_failed = false;
-      for (auto& [d, caps] : runs) {
-        for (int s = 0; s < 2; ++s) {
-          const auto& cp = caps[1 + s];
-          check::ConstraintRow row;
-          row.pin = tb.pin, row.timing_type = tb.timing_type, row.table = tb.table;
-          row.constrained = p.constrained, row.related = p.related, row.d = d, row.side = s == 0 ? 1 : -1;
-          row.value = v, row.asked = cp.asked, row.measured = cp.measured, row.delay = cp.delay, row.d0 = caps[0].delay;
-          row.settle = cp.settle;
-          row.crossed = cp.crossed, row.settled = cp.settled, row.reached = cp.reached;
-          row.why = check::fails_because(cp, caps[0].delay);
-          row.pass = row.why.empty();
-          if (s == 0) plus_ok = plus_ok && row.pass;
-          else minus_failed = minus_failed || !row.pass;
-          res.rows.push_back(row);
-        }
-      }
-      ++n_points;
-      pass_plus += plus_ok;
-      pass_minus += minus_failed;
-    }
+    const auto pts = check::constraint_points(table, c.sample.points, c.sample.seed, c.cell + " " + tb.name());
+    n.checked[tb.name()] = static_cast<int>(pts.size());
+    for (const auto& p : pts) check_point(b, tb, p, p.j < 0 ? table.values(p.i, 0) : table.values(p.i, p.j), rows, n);
   }
-  const std::string out =
-      get(o, "out", plant_name.empty() ? check::constraint_path(env.run, cell_name, corner, scen.name)
-                                       : check::plant_constraint_path(env.run, plant_name, cell_name, corner, scen.name));
-  write_file(out, check::to_text(res));
-  const auto back = check::read_constraint(out);  // what is judged later is the file: it must read back
-  // Each table as mural verify's c-constraint judges it (shown here; verify decides).
+  return n;
+}
+
+// Each table checked as mural verify's c-constraint judges it, from the file written (shown
+// here; verify decides).
+void print_table_verdicts(const RefCase& c, const std::vector<check::ConstraintTable>& tables,
+                          const std::map<std::string, int>& checked, const check::ConstraintResult& back) {
   for (const auto& tb : tables) {
     if (!checked.count(tb.name())) continue;
     std::vector<check::ConstraintRow> rows;
     for (auto& r : back.rows)
       if (r.table_key() == tb.name()) rows.push_back(r);
     const auto s = verify::summarise_constraint(rows, tb.mpw());
-    std::cout << "c-constraint " << cell_name << " " << tb.name() << " " << corner << " " << scen.name << ": " << s.points
-              << " points, +1 ps passes at " << s.plus_ok << ", -1 ps fails at " << s.minus_ok << ": "
+    std::cout << "c-constraint " << c.cell << " " << tb.name() << " " << c.corner << " " << c.scenario << ": "
+              << s.points << " points, +1 ps passes at " << s.plus_ok << ", -1 ps fails at " << s.minus_ok << ": "
               << (verify::constraint_met(s, checked.at(tb.name())) ? "met" : "NOT MET")
               << (s.first_bad.empty() ? "" : " (" + s.first_bad + ")") << "\n";
   }
-  double sum = 0, worst = 0;
-  for (double x : runner.cpu) sum += x, worst = std::max(worst, x);
-  std::cout << "wrote " << out << " (dVth " << dv * 1e3 << " mV): " << n_points << " points, +1 ps passes at " << pass_plus
-            << ", -1 ps fails at " << pass_minus << "; " << runner.runs + runner.hits << " ngspice decks, " << runner.hits
-            << " from cache";
-  if (runner.runs) std::cout << "; CPU-s per deck " << sum / runner.runs << " (max " << worst << ", total " << sum << ")";
-  std::cout << "\n";
+}
+
+}  // namespace
+
+int cmd_check_constraint(const Options& o) {
+  Env env(o);
+  RefCase c;
+  c.cell = need(o, "cell");
+  c.corner = reference_corner(o, c.cell);
+  const auto& scen = scenario(need(o, "scenario"));
+  c.scenario = scen.name;
+  c.sample = points_and_seed(o);
+  ArcRun a = prepare(c.cell, c.corner);
+  if (a.spec.constraints.empty()) throw std::invalid_argument(c.cell + " has no constraint arcs: it has no constraint tables");
+  const auto tables = check::constraint_tables(a.spec);
+  std::set<std::string> types = chosen_types(o, c.cell, tables);
+  // The clock-edge arc of the flop: its load index and its settle windows (the probes of
+  // mural check at this corner and scenario; from the run's cache when mural check ran).
+  const size_t ck = clock_edge_arc(a, c.cell);
+  const double load = a.grids.at(ck).loads.front();  // the smallest load of the shipped clock -> output index
+  const check::Target t = reference_target(env, a, c.corner, scen, c.dv);
+  check::Runner runner(env.kit, env.run + "/check");
+  std::vector<check::Probe> probes;
+  const check::Windows w = check::measure_windows(runner, t, a.spec.arcs[ck], a.grids.at(ck), &probes);
+  report_windows(t, a.spec.arcs[ck], w, probes);
+
+  // The Liberty mural char wrote for this cell, corner and scenario (with --plant, planted).
+  const std::string lp = get(o, "lib", lib_path(env.run, c.cell, c.corner, c.scenario));
+  const std::string plant_name = get(o, "plant", "");
+  check_constraint_plant(plant_name, c);
+  const std::string text = liberty_to_check(lp, plant_name, tables, c, types);
+  const auto lib = liberty::parse_text(text, lp + (plant_name.empty() ? "" : " (" + plant_name + ")"));
+
+  check::ConstraintResult res;
+  res.header = constraint_header(c, env.kit, runner, lp, plant_name, load, w);
+  const ConstraintCounts n = check_tables({runner, t, w, load}, lib, c, tables, types, res.rows);
+  const std::string out =
+      get(o, "out", plant_name.empty() ? check::constraint_path(env.run, c.cell, c.corner, c.scenario)
+                                       : check::plant_constraint_path(env.run, plant_name, c.cell, c.corner, c.scenario));
+  write_file(out, check::to_text(res));
+  print_table_verdicts(c, tables, n.checked, check::read_constraint(out));  // the file must read back
+  std::cout << "wrote " << out << " (dVth " << c.dv * 1e3 << " mV): " << n.n_points << " points, +1 ps passes at "
+            << n.pass_plus << ", -1 ps fails at " << n.pass_minus << "; " << runner_cost(runner, "deck") << "\n";
   return 0;
 }
 
