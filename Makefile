@@ -190,14 +190,18 @@ $(RUN)/path/period.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
 	$(MURAL) period --run $(RUN) --kit $(KIT) --paths $< --wire-ff $(WIRE_FF)
 
 $(RUN)/faults/faults.tsv: $(LIBS) $(CHECKS) $(PLANT_LIBS) $(PLANT_CCHECK) $(INPUTS)
-	$(MURAL) faults --run $(RUN)
+	$(MURAL) faults --run $(RUN) --sample $(SAMPLE)
 
 # Issue 8, item 8: the flop's aged CK->Q, setup and hold predicted from sensitivities at small
 # shifts, against direct runs at the unseen ageing points (Nom 1 y, BC 10 y), CHECK_POINTS
 # points per table. After the fresh characterisation, whose cached runs it reuses.
-SENS := $(RUN)/sens/DFFHQNx1_ASAP7_75t_R_$(CORNER).tsv
-$(SENS): $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(RUN)/check/.points-$(CHECK_POINTS) $(RUN)/char/DFFHQNx1_ASAP7_75t_R_$(CORNER)_fresh.lib $(INPUTS)
-	$(MURAL) sens --run $(RUN) --kit $(KIT) --cell DFFHQNx1_ASAP7_75t_R --points $(CHECK_POINTS)
+# The cells are the catalogue's mural_sens rows.
+define SENS_RULE
+$(RUN)/sens/$(1)_$(CORNER).tsv: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(RUN)/check/.points-$(CHECK_POINTS) $(RUN)/char/$(1)_$(CORNER)_fresh.lib $(INPUTS)
+	$(MURAL) sens --run $(RUN) --kit $(KIT) --cell $(1) --points $(CHECK_POINTS)
+endef
+$(foreach c,$(MURAL_SENS_CELLS),$(eval $(call SENS_RULE,$(c))))
+SENS := $(foreach c,$(MURAL_SENS_CELLS),$(RUN)/sens/$(c)_$(CORNER).tsv)
 $(RUN)/figures/sens_hist.png: $(SENS) scripts/figures.py
 	/usr/bin/python3 scripts/figures.py --sens $(RUN) $(RUN)/figures
 

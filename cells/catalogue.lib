@@ -22,12 +22,13 @@
  *   cell (NAME)            a kit cell: mural_family (the shipped NLDM family holding it),
  *                          mural_corners (where it is characterised), pins and logic;
  *                          mural_ci, the CI sample of its builds ("corner:scenario" words,
- *                          "corner:*" for all of a corner's scenarios; absent: all of them);
- *                          mural_bench : true puts it in `make bench`'s sample.
+ *                          "corner:*" for all of a corner's scenarios, "none"; absent: all);
+ *                          mural_bench : true puts it in `make bench`'s sample; mural_sens :
+ *                          true has its aged values predicted from sensitivities (mural sens).
  *                          CI runs on 2 cores within 60 minutes, so it characterises a fixed
  *                          sample: every home-corner build of the cells the pipeline and its
- *                          STA lifetime use, the new flops fresh, and the FF/SS corners on the
- *                          combinational cells; `make` builds every row.
+ *                          STA lifetime use, the falling-edge flop fresh, and the FF/SS corners
+ *                          on the combinational cells; `make` builds every row.
  * Adding a cell that the kit and its shipped library hold is one cell group here; see README.
  */
 library (mural_catalogue) {
@@ -35,6 +36,7 @@ library (mural_catalogue) {
   define (mural_corners, cell, string);
   define (mural_ci, cell, string);
   define (mural_bench, cell, boolean);
+  define (mural_sens, cell, boolean);
 
   mural_corner (TT) { model_card : "7nm_TT.pm"; nldm : "TT"; mural_scenarios : "fresh wc_1mo wc_1y wc_10y"; }
   mural_corner (FF) { model_card : "7nm_FF.pm"; nldm : "FF"; mural_scenarios : "fresh"; }
@@ -79,6 +81,7 @@ library (mural_catalogue) {
   cell (DFFHQNx1_ASAP7_75t_R) {
     mural_family : SEQ;
     mural_bench : true;
+    mural_sens : true;
     mural_corners : "TT FF SS";
     mural_ci : "TT:*";
     ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }
@@ -89,7 +92,7 @@ library (mural_catalogue) {
   cell (DFFHQNx3_ASAP7_75t_R) {
     mural_family : SEQ;
     mural_corners : "TT FF SS";
-    mural_ci : "TT:fresh";
+    mural_ci : "none";
     ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }
     pin (CLK) { direction : input; clock : true; }
     pin (D) { direction : input; nextstate_type : data; }

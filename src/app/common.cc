@@ -101,6 +101,13 @@ std::string home_corner() { return catalogue::get().corners.at(0).name; }
 
 cell::Corner tt_corner() { return cell::corner(home_corner()); }
 
+std::vector<std::string> control_cells(bool ci) {
+  std::vector<std::string> v;
+  for (auto& b : catalogue::get().builds(ci))
+    if (b.corner == home_corner() && b.scenario == "fresh") v.push_back(b.cell);
+  return v;
+}
+
 std::vector<std::string> path_scenarios() {
   const auto& s = catalogue::get().corners.at(0).scenarios;
   return {s.front(), s.back()};

@@ -51,6 +51,9 @@ cell::Corner tt_corner();  // cell::corner(home_corner())
 // The scenarios the pipeline path and period are simulated at: the home corner's first (fresh)
 // and last (the oldest) scenario rows.
 std::vector<std::string> path_scenarios();
+// The cells whose unplanted home-corner fresh library is a control of mural faults: every cell
+// with that build in the sample (ci: the catalogue's CI sample).
+std::vector<std::string> control_cells(bool ci);
 kit::Edits ageing_edits(const kit::CellNetlist& net, double dvth);
 
 // One cell as the chain characterises it: its spec, the shipped library of its family (for

@@ -152,9 +152,10 @@ std::vector<Row> plant_rows(const std::string& run, const Plant& p) {
 }  // namespace
 
 int cmd_faults(const Options& o) {
-  const std::string run = need(o, "run");
+  const std::string run = need(o, "run"), sample = get(o, "sample", "all");
+  if (sample != "all" && sample != "ci") throw std::invalid_argument("--sample is all or ci, not " + sample);
   std::vector<Row> rows;
-  for (const auto& cell : cell::cell_names()) rows.push_back(control_row(run, cell));
+  for (const auto& cell : control_cells(sample == "ci")) rows.push_back(control_row(run, cell));
   for (const auto& p : plants())
     for (auto& r : plant_rows(run, p)) rows.push_back(r);
   std::ostringstream tsv;

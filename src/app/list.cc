@@ -76,6 +76,10 @@ void print_make(const catalogue::Catalogue& cat, const std::string& sample, bool
   for (auto& c : cat.cells)
     if (c.bench) bench.push_back(c.name);
   std::cout << "MURAL_BENCH_CELLS := " << words(bench) << "\n";
+  std::vector<std::string> sens;
+  for (auto& c : cat.cells)
+    if (c.sens) sens.push_back(c.name);
+  std::cout << "MURAL_SENS_CELLS := " << words(sens) << "\n";
   for (auto& set : rows(cat, "libsets", "", ci)) {
     const std::string k = set.substr(0, set.find(':')), s = set.substr(set.find(':') + 1);
     std::vector<std::string> cells;

@@ -18,6 +18,7 @@
 #include <sstream>
 
 #include "app/common.hh"
+#include "catalogue/catalogue.hh"
 #include "app/shipped_constraints.hh"
 #include "cell/constraint.hh"
 #include "verify/gates.hh"
@@ -305,8 +306,9 @@ std::string verify_sens(const std::string& run, int required, const JudgeFn& jud
         if (sc.condition == cond && std::fabs(std::stod(age) - sc.age_s) <= 1e-5 * sc.age_s) dvth_mv[sc.name] = std::stod(dv);
   } catch (const std::exception&) {
   }
-  for (auto& name : cell::cell_names()) {
-    if (!cell::spec(name).ff) continue;
+  for (auto& c : catalogue::get().cells) {
+    if (!c.sens) continue;
+    const std::string& name = c.name;
     std::vector<verify::SensRow> rows;
     try {
       rows = verify::read_sens(sens_path(run, name));

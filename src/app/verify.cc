@@ -322,7 +322,7 @@ int cmd_verify(const Options& o) {
   verify_constraints(run, builds, judge);                                 // tables, d of constraints
   verify_paths(run, judge);                                               // c-path
   verify_period(run, judge);                                              // c-period
-  verify_faults(run, catalogue::get().cell_names(), judge);               // e
+  verify_faults(run, control_cells(sample == "ci"), judge);               // e
   verify_m1(run, m1_expect(o), judge);                                    // Milestone 1
   const std::string sens_text = verify_sens(run, required, judge);        // sens
   book.rep << histogram(all_values) << sens_text << pin_ratio.str();

@@ -74,8 +74,10 @@ Cell read_cell(const liberty::Group& g, const std::string& path) {
   if (c.corners.empty()) throw CatalogueError(at + ": mural_corners names no corner");
   c.ci = words(value(g, "mural_ci", path, false));
   c.bench = flag(g, "mural_bench", path);
+  c.sens = flag(g, "mural_sens", path);
   for (auto& w : c.ci)
-    if (w.find(':') == std::string::npos) throw CatalogueError(at + ": mural_ci word '" + w + "' is not corner:scenario");
+    if (w.find(':') == std::string::npos && !(w == "none" && c.ci.size() == 1))
+      throw CatalogueError(at + ": mural_ci word '" + w + "' is not corner:scenario (or none alone)");
   std::set<std::string> seen;
   for (const liberty::Group* p : g.find_all("pin")) {
     Pin pin;
@@ -189,7 +191,7 @@ std::vector<Build> Catalogue::builds(bool ci) const {
   for (auto& c : cells)
     for (auto& k : c.corners)
       for (auto& s : corner(k).scenarios) {
-        bool in = !ci || c.ci.empty();
+        bool in = !ci || c.ci.empty();  // "none": no build of the cell in the sample
         for (auto& w : c.ci) in = in || w == k + ":" + s || w == k + ":*";
         if (in) b.push_back({c.name, k, s});
       }
@@ -247,6 +249,7 @@ Catalogue read(const std::string& path) {
       }
     }
     for (auto& w : c.ci) {
+      if (w == "none" && c.ci.size() == 1) continue;
       const std::string k = w.substr(0, w.find(':')), s = w.substr(w.find(':') + 1);
       bool ok = std::find(c.corners.begin(), c.corners.end(), k) != c.corners.end();
       if (ok && s != "*") {

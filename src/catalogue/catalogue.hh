@@ -41,9 +41,10 @@ struct Cell {
   std::string name, family;          // family: the shipped NLDM family ("SEQ", "INVBUF", "SIMPLE")
   std::vector<std::string> corners;  // where it is characterised
   // The CI sample (mural_ci): "corner:scenario" words, "corner:*" for all of a corner's
-  // scenarios; empty: every build of the cell is in the sample.
+  // scenarios, or "none"; empty: every build of the cell is in the sample.
   std::vector<std::string> ci;
   bool bench = false;  // mural_bench : true: in make bench's sample (one cell per arc kind)
+  bool sens = false;   // mural_sens : true: its aged values predicted from sensitivities (mural sens)
   std::vector<Pin> pins;
   std::optional<State> state;
   int line = 0;
