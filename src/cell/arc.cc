@@ -25,16 +25,18 @@ constexpr double kPinWindow = 1e-9;
 constexpr double kWindow = 5e-9;          // limit of an edge's window after its ramp
 constexpr double kStepPerRamp = 0.1;      // tmax = min(tmax_cap, ramp x this)
 constexpr double kTstep = 0.1e-12;        // ngspice's print step: sets its first step only
-// Flop state set-up: clock pulse, data move, then kInitQuietRuns x kInitQuiet of nothing before
-// the end (4 x 100 ps: measured on DFFHQNx3 wc_1mo, D=0, the output stage's gate node n_m13_g
-// still moved 1.008 mV over the last 100 ps of 200 ps of quiet, and 0.125 mV over the 200 ps
-// after: it settles, it needed the time; the criterion below is unchanged).
+// Flop state set-up: clock pulse, data move, then a quiet stretch of n x kInitQuiet before the
+// end, n from 2 up to kInitQuietMax: the set-up runs until its nodes are quiet (the criterion
+// below, checked over the last kInitQuiet), as an edge job runs until its output has settled;
+// the first n that meets it is used, and none fails loudly. Measured: every state of DFFHQNx1
+// is quiet at n = 2; DFFHQNx3 wc_1mo, D=0, the output stage's gate node n_m13_g still moved
+// 1.008 mV over the last 100 ps at n = 2, and 0.125 mV over the 200 ps after it.
 // Every node that ends at a rail (within kSettle x VDD: the storage nodes, the output, the
 // clock buffers) must have moved less than kInitDrift over the last kInitQuiet. A node that
 // ends between the rails is a stack node isolated by an off transistor, which leaks slowly
 // for nanoseconds whatever the window; its value is kept as it is.
 constexpr double kInitEdge = 10e-12, kInitQuiet = 100e-12, kInitDrift = 1e-3;
-constexpr int kInitQuietRuns = 4;
+constexpr int kInitQuietMin = 2, kInitQuietMax = 8;
 
 // Linear ramp whose lo..hi crossing lasts slew x derate (Liberty: a library transition times
 // slew_derate_from_library is the time between the slew thresholds): full swing takes
@@ -262,7 +264,6 @@ FfState ff_state(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& n
   const double idle = clock_idle(ctx.corner, a.active), act = clock_active(ctx.corner, a.active);
   auto v = circuit_vars(ctx, a, net);
   const double ck_a = 2 * kInitEdge, ck_b = ck_a + 10 * kInitEdge, d_at = ck_b + 10 * kInitEdge;
-  const double tstop = d_at + kInitEdge + kInitQuietRuns * kInitQuiet;
   std::ostringstream ck, dp;
   ck << "0 " << num(idle) << " " << num(ck_a) << " " << num(idle) << " " << num(ck_a + kInitEdge) << " " << num(act)
      << " " << num(ck_b) << " " << num(act) << " " << num(ck_b + kInitEdge) << " " << num(idle);
@@ -275,33 +276,40 @@ FfState ff_state(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& n
   v["related_pwl"] = ck.str();
   v["data_pwl"] = dp.str();
   v["tstep"] = num(kTstep);
-  v["tstop"] = num(tstop);
   v["tmax"] = num(ctx.numerics.tmax_cap);
-  const spice::Job init{deck::render_file("ff_init.sp", v), {}};
   const std::string t =
       tag(ctx, a, "state set-up " + a.data + "=" + num(d) + (purpose.empty() ? "" : " stored " + num(q) + " for " + purpose));
-  const auto r = run(ctx, init, t);
-  const auto& time = r.at("time");
-  // Every node voltage at the end, checked quiet over the last kInitQuiet.
-  std::string ic;
-  double worst = 0;
-  std::string worst_node;
-  for (auto& [name, vec] : r.vecs) {
-    if (name.rfind("v(", 0) != 0 || name.find('#') != std::string::npos) continue;  // currents, device-internal
-    const std::string node = name.substr(2, name.size() - 3);
-    const double end = vec.back(), before = measure::at(time, vec, tstop - kInitQuiet);
-    const bool at_rail = std::fabs(end) < kSettle * vdd || std::fabs(end - vdd) < kSettle * vdd;
-    if (at_rail && std::fabs(end - before) > worst) worst = std::fabs(end - before), worst_node = node;
-    if (node == "vdd" || node == "vss" || node == a.related || node == a.data || a.ties.count(node))
-      continue;  // driven by sources
-    ic += ".ic v(" + node + ")=" + num(end) + "\n";
+  std::string ic, id;
+  spice::Result r;
+  spice::Job init;
+  for (int n = kInitQuietMin;; ++n) {
+    const double tstop = d_at + kInitEdge + n * kInitQuiet;
+    v["tstop"] = num(tstop);
+    init = {deck::render_file("ff_init.sp", v), {}};
+    r = run(ctx, init, t);
+    const auto& time = r.at("time");
+    // Every node voltage at the end, checked quiet over the last kInitQuiet.
+    ic.clear();
+    double worst = 0;
+    std::string worst_node;
+    for (auto& [name, vec] : r.vecs) {
+      if (name.rfind("v(", 0) != 0 || name.find('#') != std::string::npos) continue;  // currents, device-internal
+      const std::string node = name.substr(2, name.size() - 3);
+      const double end = vec.back(), before = measure::at(time, vec, tstop - kInitQuiet);
+      const bool at_rail = std::fabs(end) < kSettle * vdd || std::fabs(end - vdd) < kSettle * vdd;
+      if (at_rail && std::fabs(end - before) > worst) worst = std::fabs(end - before), worst_node = node;
+      if (node == "vdd" || node == "vss" || node == a.related || node == a.data || a.ties.count(node))
+        continue;  // driven by sources
+      ic += ".ic v(" + node + ")=" + num(end) + "\n";
+    }
+    id = " [deck " + spice::job_key(init, spice::Session::instance().identity()) + "]";
+    if (worst <= kInitDrift) break;
+    if (n == kInitQuietMax)
+      throw spice::SimError(spice::keep_failed(init, ctx.fail_dir,
+                                               t + ": state not settled after " + num(n * kInitQuiet * 1e12) +
+                                                   " ps of quiet, node " + worst_node + " moved " + num(worst * 1e3) +
+                                                   " mV over the last " + num(kInitQuiet * 1e12) + " ps" + id));
   }
-  const std::string id = " [deck " + spice::job_key(init, spice::Session::instance().identity()) + "]";
-  if (worst > kInitDrift)
-    throw spice::SimError(spice::keep_failed(init, ctx.fail_dir,
-                                             t + ": state not settled, node " + worst_node + " moved " +
-                                                 num(worst * 1e3) + " mV over the last " + num(kInitQuiet * 1e12) +
-                                                 " ps" + id));
   const double qo = r.at("v(" + a.output + ")").back();
   FfState s;
   s.d = d;
