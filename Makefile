@@ -20,7 +20,10 @@ CATALOGUE := $(CURDIR)/cells/catalogue.lib
 ifeq ($(filter setup build clean,$(MAKECMDGOALS)),)
 include $(ROWS)
 endif
+# Built first, so the rows are read by the binary of these sources (after a pull, the old
+# binary may not read a newer catalogue).
 $(ROWS): $(CATALOGUE) $(MURAL)
+	$(MAKE) build
 	$(MURAL) list --what make --sample $(SAMPLE) > $@.tmp && mv $@.tmp $@
 CORNER := $(MURAL_HOME)
 SCENARIOS := $(MURAL_HOME_SCENARIOS)
