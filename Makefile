@@ -178,7 +178,7 @@ $(foreach s,$(MURAL_LIBSETS),$(eval $(call MERGE_RULE,$(s))))
 LIBS := $(foreach s,$(MURAL_LIBSETS),$(RUN)/lib/mural_$(subst :,_,$(s)).lib)
 
 $(RUN)/sta/paths.txt: $(LIBS) tests/cases/pipeline.v sta/lifetime.tcl
-	MURAL=$(MURAL) MURAL_WIRE_FF=$(WIRE_FF) tests/signoff/sta_lifetime.sh $(RUN)/lib $(RUN)/sta $(CLOCK_SLEW_PS)
+	MURAL=$(MURAL) MURAL_SAMPLE=$(SAMPLE) MURAL_WIRE_FF=$(WIRE_FF) tests/signoff/sta_lifetime.sh $(RUN)/lib $(RUN)/sta $(CLOCK_SLEW_PS)
 
 # The lumped wires as SPEF (the same nets and value as the SDC's set_load), read back by
 # tests/signoff/sdf_spef.sh against set_load; OpenSTA writes the SDF there.

@@ -26,9 +26,9 @@
  *                          mural_bench : true puts it in `make bench`'s sample; mural_sens :
  *                          true has its aged values predicted from sensitivities (mural sens).
  *                          CI runs on 2 cores within 60 minutes, so it characterises a fixed
- *                          sample: every home-corner build of the cells the pipeline and its
- *                          STA lifetime use, the falling-edge flop fresh, and the FF/SS corners
- *                          on the combinational cells; `make` builds every row.
+ *                          sample: the pipeline's five cells fresh and at the oldest WC age
+ *                          (the STA lifetime then interpolates between those two), and the
+ *                          FF/SS corners on INVx1 and NAND2xp33; `make` builds every row.
  * Adding a cell that the kit and its shipped library hold is one cell group here; see README.
  */
 library (mural_catalogue) {
@@ -53,6 +53,7 @@ library (mural_catalogue) {
     mural_family : INVBUF;
     mural_bench : true;
     mural_corners : "TT FF SS";
+    mural_ci : "TT:fresh TT:wc_10y FF:fresh SS:fresh";
     pin (A) { direction : input; }
     pin (Y) { direction : output; function : "!A"; }
   }
@@ -61,12 +62,14 @@ library (mural_catalogue) {
   cell (BUFx2_ASAP7_75t_R) {
     mural_family : INVBUF;
     mural_corners : "TT";
+    mural_ci : "TT:fresh TT:wc_10y";
     pin (A) { direction : input; }
     pin (Y) { direction : output; function : "A"; }
   }
   cell (NAND2xp33_ASAP7_75t_R) {
     mural_family : SIMPLE;
     mural_corners : "TT FF SS";
+    mural_ci : "TT:fresh TT:wc_10y FF:fresh SS:fresh";
     pin (A) { direction : input; }
     pin (B) { direction : input; }
     pin (Y) { direction : output; function : "!(A * B)"; }
@@ -74,6 +77,7 @@ library (mural_catalogue) {
   cell (NOR2xp33_ASAP7_75t_R) {
     mural_family : SIMPLE;
     mural_corners : "TT";
+    mural_ci : "TT:fresh TT:wc_10y";
     pin (A) { direction : input; }
     pin (B) { direction : input; }
     pin (Y) { direction : output; function : "!(A + B)"; }
@@ -83,7 +87,7 @@ library (mural_catalogue) {
     mural_bench : true;
     mural_sens : true;
     mural_corners : "TT FF SS";
-    mural_ci : "TT:*";
+    mural_ci : "TT:fresh TT:wc_10y";
     ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }
     pin (CLK) { direction : input; clock : true; }
     pin (D) { direction : input; nextstate_type : data; }
@@ -101,7 +105,7 @@ library (mural_catalogue) {
   cell (DFFLQNx2_ASAP7_75t_R) {
     mural_family : SEQ;
     mural_corners : "TT FF SS";
-    mural_ci : "TT:fresh";
+    mural_ci : "none";
     ff (IQN, IQNN) { clocked_on : "!CLK"; next_state : "!D"; }
     pin (CLK) { direction : input; clock : true; }
     pin (D) { direction : input; nextstate_type : data; }

@@ -67,7 +67,7 @@ void print_make(const catalogue::Catalogue& cat, const std::string& sample, bool
             << "MURAL_CELLS := " << words(rows(cat, "cells", "", ci)) << "\n"
             << "MURAL_CORNERS := " << words(cat.corner_names()) << "\n"
             << "MURAL_HOME := " << cat.corners.at(0).name << "\n"
-            << "MURAL_HOME_SCENARIOS := " << words(cat.corners.at(0).scenarios) << "\n"
+            << "MURAL_HOME_SCENARIOS := " << words(rows(cat, "scenarios", cat.corners.at(0).name, ci)) << "\n"
             << "MURAL_BUILDS := " << words(rows(cat, "builds", "", ci)) << "\n"
             << "MURAL_FLOP_BUILDS := " << words(flop_builds) << "\n"
             << "MURAL_LIBSETS := " << words(rows(cat, "libsets", "", ci)) << "\n"
@@ -89,11 +89,12 @@ void print_make(const catalogue::Catalogue& cat, const std::string& sample, bool
   }
 }
 
-// Tcl for sta/lifetime.tcl: the home corner, its scenarios and their ages in seconds.
-void print_sta(const catalogue::Catalogue& cat) {
+// Tcl for sta/lifetime.tcl: the home corner, its scenarios in the sample and their ages in s.
+void print_sta(const catalogue::Catalogue& cat, bool ci) {
   const auto& home = cat.corners.at(0);
-  std::cout << "set ::corner " << home.name << "\nset ::scenarios {" << words(home.scenarios) << "}\narray set ::age_s {";
-  for (auto& s : home.scenarios) std::cout << (s == home.scenarios.front() ? "" : " ") << s << " " << std::llround(cat.scenario(s).age_s);
+  const auto scen = rows(cat, "scenarios", home.name, ci);
+  std::cout << "set ::corner " << home.name << "\nset ::scenarios {" << words(scen) << "}\narray set ::age_s {";
+  for (auto& s : scen) std::cout << (s == scen.front() ? "" : " ") << s << " " << std::llround(cat.scenario(s).age_s);
   std::cout << "}\n";
 }
 
@@ -105,7 +106,7 @@ int cmd_list(const Options& o) {
   if (sample != "all" && sample != "ci") throw std::invalid_argument("--sample is all or ci, not " + sample);
   if (!corner.empty()) cat.corner(corner);  // throws naming the catalogue
   if (what == "arcs") print_arcs(cell::spec(need(o, "cell")));
-  else if (what == "sta") print_sta(cat);
+  else if (what == "sta") print_sta(cat, sample == "ci");
   else if (what == "bench")
     for (auto& c : cat.cells) {
       if (c.bench) std::cout << c.name << "\n";

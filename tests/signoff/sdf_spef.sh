@@ -28,7 +28,7 @@ fail() { echo "FAIL: $*" >&2; fails=$((fails + 1)); }
 
 # The home corner and its scenarios: rows of the catalogue (MURAL defaults to build/mural).
 mural=${MURAL:-$root/build/mural}
-corner=$("$mural" list --what corners | head -1) && scenarios=$("$mural" list --what scenarios --corner "$corner") ||
+corner=$("$mural" list --what corners | head -1) && scenarios=$("$mural" list --what scenarios --corner "$corner" --sample "${MURAL_SAMPLE:-all}") ||
   { echo "FAIL: mural list" >&2; exit 1; }
 
 # run_sta MODE SCENARIO: runs sta/sdf_spef.tcl, log in OUTDIR/sdf_spef_<mode>_<s>.log

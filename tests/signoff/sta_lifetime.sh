@@ -14,7 +14,7 @@ log=$out/sta_lifetime.log
 fail() { echo "FAIL: $*" >&2; exit 1; }
 
 mural=${MURAL:-$root/build/mural}
-"$mural" list --what sta > "$out/rows.tcl" || fail "mural list --what sta"
+"$mural" list --what sta --sample "${MURAL_SAMPLE:-all}" > "$out/rows.tcl" || fail "mural list --what sta"
 scenarios=$(sed -n 's/^set ::scenarios {\(.*\)}$/\1/p' "$out/rows.tcl")
 [ -n "$scenarios" ] || fail "no scenarios in $out/rows.tcl"
 last=$(echo $scenarios | awk '{print $NF}')

@@ -30,8 +30,8 @@ out=$("$mural" verify --run "$tmp/run" --unmet "$unmet" --points "$points" $extr
 echo "ok: the untouched copy passes"
 
 cell=DFFHQNx1_ASAP7_75t_R
-copy; rm "$tmp/run/check/${cell}_TT_wc_1y.tsv"
-expect "missing reference" "no independent reference .*${cell}_TT_wc_1y"
+copy; rm "$tmp/run/check/${cell}_TT_wc_10y.tsv"
+expect "missing reference" "no independent reference .*${cell}_TT_wc_10y"
 copy; rm "$tmp/run/char/NOR2xp33_ASAP7_75t_R_TT_fresh.lib"
 expect "missing cell Liberty" "no Liberty .*NOR2xp33_ASAP7_75t_R_TT_fresh"
 # Another corner's build (a row of the catalogue at FF), and a cell's logic check.
@@ -40,19 +40,19 @@ expect "missing corner build" "no Liberty .*INVx1_ASAP7_75t_R_FF_fresh"
 copy; rm "$tmp/run/logic/NAND2xp33_ASAP7_75t_R_SS.tsv"
 expect "missing logic check" "NAND2xp33_ASAP7_75t_R SS: cannot read"
 # A reference with one point fewer than required on every table of the cell.
-copy; f="$tmp/run/check/INVx1_ASAP7_75t_R_TT_wc_1mo.tsv"
+copy; f="$tmp/run/check/INVx1_ASAP7_75t_R_TT_wc_10y.tsv"
 awk -F'\t' '$1!="arc" {print; next} {k=$3" "$5; if (++n[k] > 1) print}' "$f" > "$f.new" && mv "$f.new" "$f"
-expect "short point count" "INVx1_ASAP7_75t_R TT wc_1mo A->Y cell_rise: $((points - 1)) points ($points required)"
+expect "short point count" "INVx1_ASAP7_75t_R TT wc_10y A->Y cell_rise: $((points - 1)) points ($points required)"
 # The constraint check (c-constraint): a missing scenario, and one point short on one table.
-copy; rm "$tmp/run/check/${cell}_TT_wc_1y.constraint.tsv"
-expect "missing constraint check" "${cell} TT D setup_rising rise_constraint wc_1y: no constraint check"
+copy; rm "$tmp/run/check/${cell}_TT_wc_10y.constraint.tsv"
+expect "missing constraint check" "${cell} TT D setup_rising rise_constraint wc_10y: no constraint check"
 copy; f="$tmp/run/check/${cell}_TT_fresh.constraint.tsv"
 awk -F'\t' '!($2 == "setup_rising" && $3 == "rise_constraint") || ++n > 2' "$f" > "$f.new" && mv "$f.new" "$f"
 expect "short constraint point count" "${cell} TT D setup_rising rise_constraint fresh: $((points - 1)) points ($points required)"
 # A constraint table missing from one aged Liberty: its min_pulse_width group becomes another kind.
-copy; f="$tmp/run/char/${cell}_TT_wc_1y.lib"
+copy; f="$tmp/run/char/${cell}_TT_wc_10y.lib"
 sed 's/timing_type : min_pulse_width;/timing_type : minimum_period;/' "$f" > "$f.new" && mv "$f.new" "$f"
-expect "missing constraint table" "${cell} TT CLK min_pulse_width rise_constraint wc_1y"
+expect "missing constraint table" "${cell} TT CLK min_pulse_width rise_constraint wc_10y"
 copy; f="$tmp/run/faults/faults.tsv"; grep -v "^time-unit-1ns	" "$f" > "$f.new" && mv "$f.new" "$f"
 expect "missing fault" "plant time-unit-1ns: no result"
 copy; rm "$tmp/run/path/path.tsv"

@@ -549,7 +549,15 @@ TEST_F(SpecRun, LifetimeAgesAreTheScenarios) {
   const auto ls = lines_of(lt);
   // One row per scenario in the setup table, and one in the hold table when the library
   // has hold arcs: every such row carries the scenario's age.
-  for (const auto& sc : ageing::scenarios()) {
+  std::vector<ageing::Scenario> home;  // the home corner's scenarios in the run's sample
+  for (const auto& b : catalogue::get().builds(std::string(MURAL_SAMPLE_NAME) == "ci"))
+    if (b.corner == catalogue::get().corners.at(0).name) {
+      bool seen = false;
+      for (auto& h : home) seen = seen || h.name == b.scenario;
+      if (!seen) home.push_back({b.scenario, "", catalogue::get().scenario(b.scenario).age_s});
+    }
+  ASSERT_GE(home.size(), 2u);
+  for (const auto& sc : home) {
     const std::regex re(sc.name + R"(\s+(\d+)\s+.*)");
     int rows = 0;
     for (const auto& l : ls) {

@@ -244,10 +244,13 @@ an error naming the row; nothing already written is touched.
 ### The CI sample
 
 CI runs on 2 cores within 60 minutes, so it characterises a fixed sample, rows of the
-catalogue (`mural_ci`): every home-corner build of the five cells the pipeline and its STA
-lifetime use, DFFHQNx3 and DFFLQNx2 fresh at TT, and the FF and SS corners on INVx1 and
-NAND2xp33. `make` builds every row (FF and SS also for the three flops). `make` passes
-`SAMPLE=ci` under `CI`; `mural verify --sample` expects exactly that sample.
+catalogue (`mural_ci`): the pipeline's five cells fresh and at the oldest WC age (TT), and the
+FF and SS corners on INVx1 and NAND2xp33; the STA lifetime then interpolates between fresh
+and 10 years. Measured on this machine (2.0 GHz, other jobs running): one DFFHQNx1
+characterisation with its 224 constraint searches takes 15 minutes of one core, DFFLQNx2's
+19, so the aged 1-month and 1-year scenarios and the new flops are left to `make`, which
+builds every row (`make` passes `SAMPLE=ci` under `CI`; `mural verify --sample` expects
+exactly that sample, and `mural list --sample ci` prints it).
 
 ## The chain (issues 2 and 6)
 
