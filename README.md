@@ -16,18 +16,17 @@ On a fresh machine of the `chip` kind (kit in `$PDK_ROOT/asap7`, flow in `$FLOW_
     make test     # the same, then every unit test and sign-off check (ctest)
 
 `make` installs what is missing from Debian (`scripts/setup.sh`), builds, and runs the chain
-into `run/`: Milestone 1 (device sweeps, fit, playback, Ion/Ioff, figures; below), device threshold, NBTI shifts, cell characterisation per scenario,
-one Liberty file per cell, corner and scenario, merged per scenario, the independent
-reference of every cell and scenario, the flop's setup, hold and minimum pulse width and
-their independent check, OpenSTA setup/hold and lifetime report, transistor-level path and
-failing-period checks, the sensitivity predictions, planted faults, and `run/report.md` with
-every figure. Measured: the whole `make` from an empty `run/` 17 min 46 s on 6 cores (under
-load from other jobs); `.ci/run` on a fresh clone with an empty HOME on 2 cores (taskset)
-1956 s, 186 of 186 tests, 402 figures met (the 60-minute budget); the flop's constraint
-tables are most of it (about 450 CPU-s per scenario). `.ci/run` calls `make test` and prints
-`UNMET.md`. Variables: `RUN=`, `KIT=`, `JOBS=`, `CHECK_POINTS=` (off-grid reference points
-per arc, each giving every table of the arc one value: 20 in `make`, 8 when `CI` is set).
-`make bench` runs the issue-5 benchmark and writes `reports/bench.md` (not part of `make test`).
+into `run/` for every row of `cells/catalogue.lib` (below): Milestone 1 (device sweeps, fit,
+playback, Ion/Ioff, figures), device threshold, NBTI shifts, each cell's logic confirmed by
+simulation, one Liberty file per cell, corner and scenario, merged per corner and scenario,
+the independent reference of every build, every flop's setup, hold and minimum pulse width
+and their independent check, OpenSTA setup/hold and lifetime report, transistor-level path
+and failing-period checks, the sensitivity predictions, planted faults, and `run/report.md`
+with every figure. `.ci/run` calls `make test` under `CI`, which builds the catalogue's CI
+sample (see *The CI sample*), and prints `UNMET.md`. Variables: `RUN=`, `KIT=`, `JOBS=`,
+`CHECK_POINTS=` (off-grid reference points per arc: 20 in `make`, 8 under `CI`), `SAMPLE=`
+(all or ci), `HOLDOUT=`. `make bench` runs the issue-5 benchmark and writes `reports/bench.md`
+(not part of `make test`). Times: see the closing section *Measured* of issue 13 below.
 
 Packages: GoogleTest is Debian's `libgtest-dev` 1.16, Eigen is `libeigen3-dev` 3.4, and
 libngspice is the kit's ngspice-45 build in `/usr/local/lib` (Debian's `libngspice0-dev`
