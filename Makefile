@@ -171,7 +171,7 @@ PLANT_LIBS := $(foreach p,$(CHAR_PLANTS),$(RUN)/faults/$(word 1,$(subst :, ,$(p)
 # make merges them into one library per corner and scenario (each of MURAL_LIBSETS).
 define MERGE_RULE
 $(RUN)/lib/mural_$(subst :,_,$(1)).lib: $(foreach c,$(MURAL_LIBCELLS_$(subst :,_,$(1))),$(RUN)/char/$(c)_$(subst :,_,$(1)).lib)
-	$(MURAL) merge --run $(RUN) --corner $(word 1,$(subst :, ,$(1))) --scenario $(word 2,$(subst :, ,$(1)))
+	$(MURAL) merge --run $(RUN) --corner $(word 1,$(subst :, ,$(1))) --scenario $(word 2,$(subst :, ,$(1))) --sample $(SAMPLE)
 endef
 $(foreach s,$(MURAL_LIBSETS),$(eval $(call MERGE_RULE,$(s))))
 

@@ -154,9 +154,10 @@ int cmd_char(const Options& o) {
 
 int cmd_merge(const Options& o) {
   const std::string run = need(o, "run");
-  const std::string corner = need(o, "corner"), scen = need(o, "scenario");
+  const std::string corner = need(o, "corner"), scen = need(o, "scenario"), sample = get(o, "sample", "all");
+  if (sample != "all" && sample != "ci") throw std::invalid_argument("--sample is all or ci, not " + sample);
   std::vector<std::string> parts;
-  for (auto& b : catalogue::get().builds())
+  for (auto& b : catalogue::get().builds(sample == "ci"))
     if (b.corner == corner && b.scenario == scen) parts.push_back(lib_path(run, b.cell, corner, scen));
   if (parts.empty()) throw std::invalid_argument("no cell of the catalogue is built at " + corner + " " + scen);
   const std::string out = run + "/lib/mural_" + corner + "_" + scen + ".lib";
