@@ -11,7 +11,7 @@ tmp=$(mktemp -d "${TMPDIR:-/tmp}/verify_incomplete.XXXXXX") || exit 1
 fail() { echo "FAIL: $*" >&2; exit 1; }
 copy() {
   rm -rf "$tmp/run" && mkdir -p "$tmp/run" || exit 1
-  for d in char check path faults sta device sens; do [ -d "$run/$d" ] && cp -r "$run/$d" "$tmp/run/"; done
+  for d in char check path faults sta device sens logic; do [ -d "$run/$d" ] && cp -r "$run/$d" "$tmp/run/"; done
   rm -rf "$tmp/run/check/cache" "$tmp/run/char"/*/ "$tmp/run/sens"/work 2>/dev/null
 }
 # expect CASE PATTERN: verify on the copy exits 1 and its output has a MISS line matching PATTERN
