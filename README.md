@@ -251,6 +251,22 @@ characterisation with its 224 constraint searches takes 15 minutes of one core, 
 builds every row (`make` passes `SAMPLE=ci` under `CI`; `mural verify --sample` expects
 exactly that sample, and `mural list --sample ci` prints it).
 
+### Measured (issue 13)
+
+- **New cells, TT fresh** (20 off-grid points per table, `make`): DFFLQNx2 (falling_edge)
+  c-arc worst 22.5 % of the bound (cell_fall, -1.13 %), d medians 2.3-4.5 % (delay and
+  transition) and 0.7-2.9 % (setup_falling, hold_falling, min_pulse_width, normalised as in
+  issue 8); DFFHQNx3 (its own load index 1.44..92.16 fF) c-arc worst 15.2 %, d medians
+  2.8-6.0 % and 1.2-3.0 %. Every constraint point passes at V + 1 ps and fails at V - 1 ps
+  (20 of 20 per table, 7 of 7 for min_pulse_width).
+- **FF and SS, fresh**, against the shipped FF and SS tables: c-arc worst 15.8-21.4 % of the
+  bound on the flops and 39-61 % on INVx1 and NAND2xp33; d medians at most 7.7 % (DFFHQNx1
+  SS cell_fall) for delay tables and 5.8 % for constraint tables; every constraint check met.
+- **No regression**: the 20 Liberty files of the five earlier cells (TT, fresh and WC ages)
+  are identical to before the redesign, 6392 values (`reports/regression.md`, `mural regress`).
+- **Commands**: the longest was `cmd_verify`, 194 lines (then `cmd_check_constraint` 130,
+  `cmd_sens` 119, `cmd_bench` 100); now the longest is `cmd_period`, 44.
+
 ## The chain (issues 2 and 6)
 
 | step | where | what |
