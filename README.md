@@ -259,9 +259,11 @@ exactly that sample, and `mural list --sample ci` prints it).
   issue 8); DFFHQNx3 (its own load index 1.44..92.16 fF) c-arc worst 15.2 %, d medians
   2.8-6.0 % and 1.2-3.0 %. Every constraint point passes at V + 1 ps and fails at V - 1 ps
   (20 of 20 per table, 7 of 7 for min_pulse_width).
-- **FF and SS, fresh**, against the shipped FF and SS tables: c-arc worst 15.8-21.4 % of the
-  bound on the flops and 39-61 % on INVx1 and NAND2xp33; d medians at most 7.7 % (DFFHQNx1
-  SS cell_fall) for delay tables and 5.8 % for constraint tables; every constraint check met.
+- **FF and SS, fresh** (INVx1, NAND2xp33, DFFHQNx1, DFFHQNx3, DFFLQNx2; 10 builds, every
+  figure of `mural verify-build` met): c-arc worst 14-23 % of the bound on the flops and
+  39-61 % on INVx1 and NAND2xp33; d medians against the shipped FF and SS tables at most
+  7.9 % for delay tables (DFFHQNx3 SS) and 8.1 % for constraint tables (DFFHQNx3 SS); every
+  constraint point passes at V + 1 ps and fails at V - 1 ps.
 - **No regression**: the 20 Liberty files of the five earlier cells (TT, fresh and WC ages)
   are identical to before the redesign, 6392 values (`reports/regression.md`, `mural regress`).
 - **Commands**: the longest was `cmd_verify`, 194 lines (then `cmd_check_constraint` 130,
