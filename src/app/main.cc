@@ -1,8 +1,13 @@
 // mural: one chain from a shifted fin to a failing STA path.
+//   mural list   --what cells|corners|scenarios|builds|libsets|cellcorners|arcs|make|sta|bench
+//                [--corner C] [--sample all|ci] [--cell C]   the catalogue's rows (cells/catalogue.lib)
+//   mural logic  --run DIR --cell C --corner K  the cell's logic from its netlist by simulation
+//   mural verify-build --run DIR --cell C --corner K --scenario S --points N   one build's figures
+//   mural regress --before RUN --after RUN     every Liberty value of two runs, max(0.1 ps, 0.2 %)
 //   mural device --run DIR                      Id-Vgs, Vth, the 50 mV proof, NBTI shifts per scenario
 //   mural kit    --run DIR                      ngspice-ready cell netlists into DIR/kit
-//   mural char   --run DIR --cell C --scenario S [--validate N]
-//   mural merge  --run DIR --scenario S         DIR/lib/mural_TT_S.lib from the per-cell files
+//   mural char   --run DIR --cell C --corner K --scenario S [--plant P]
+//   mural merge  --run DIR --corner K --scenario S [--sample all|ci]   DIR/lib/mural_K_S.lib
 //   mural path   --run DIR --paths RUN/sta/paths.txt --wire-ff F [--netlist V] [--sdc S]
 //                                               stage 1 of the pipeline (r1/CLK -> r2/D) at
 //                                               transistor level against OpenSTA; the deck is
@@ -18,8 +23,8 @@
 //   mural verify --run DIR --unmet UNMET.md --report FILE
 //   mural accuracy --run DIR --cell C [--points N|all]   fast decks against reference numerics
 //   mural bench  --run DIR --cell C [--points N|all]     CPU-s per point, three ways (make bench)
-//   mural check  --run DIR --cell C --scenario S --points N [--seed X]
-//                                               independent reference: DIR/check/<cell>_TT_<S>.tsv
+//   mural check  --run DIR --cell C --corner K --scenario S --points N [--seed X]
+//                                               independent reference: DIR/check/<cell>_<K>_<S>.tsv
 //   mural sweep  --run DIR --corner TT|FF|SS [--devices nmos_rvt,...]   Id-Vgs/Id-Vds of the six
 //                                               devices at one corner: DIR/device/sweep_<C>.tsv
 //   mural ionoff --run DIR                      Ion/Ioff/SwE from the sweeps, .op check, orderings
@@ -41,7 +46,7 @@
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: mural device|kit|char|merge|path|period|spef|faults|verify|accuracy|bench|check|sweep|ionoff|fit|playback|shift|constraint|sens --run DIR [options]\n");
+    std::fprintf(stderr, "usage: mural list|logic|verify-build|regress|device|kit|char|merge|path|period|spef|faults|verify|accuracy|bench|check|sweep|ionoff|fit|playback|shift|constraint|sens --run DIR [options]\n");
     return 2;
   }
   std::map<std::string, std::string> opt;
