@@ -46,7 +46,7 @@
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: mural list|logic|verify-build|regress|device|kit|char|merge|path|period|spef|faults|verify|accuracy|bench|check|sweep|ionoff|fit|playback|shift|constraint|sens --run DIR [options]\n");
+    std::fprintf(stderr, "usage: mural list|logic|verify-build|regress|device|kit|char|merge|path|period|spef|faults|verify|accuracy|bench|check|check-constraint|sweep|ionoff|fit|playback|shift|constraint|sens --run DIR [options]\n");
     return 2;
   }
   std::map<std::string, std::string> opt;
