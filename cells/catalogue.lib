@@ -38,16 +38,26 @@ library (mural_catalogue) {
   define (mural_bench, cell, boolean);
   define (mural_sens, cell, boolean);
 
-  mural_corner (TT) { model_card : "7nm_TT.pm"; nldm : "TT"; mural_scenarios : "fresh wc_1mo wc_1y wc_10y"; }
+  mural_corner (TT) { model_card : "7nm_TT.pm"; nldm : "TT"; mural_scenarios : "fresh wc_1mo wc_1y wc_10y nom_1mo nom_1y nom_10y bc_1mo bc_1y bc_10y"; }
   mural_corner (FF) { model_card : "7nm_FF.pm"; nldm : "FF"; mural_scenarios : "fresh"; }
   mural_corner (SS) { model_card : "7nm_SS.pm"; nldm : "SS"; mural_scenarios : "fresh"; }
 
-  mural_scenario (fresh)  { condition : none; age : "0"; }
-  mural_scenario (wc_1mo) { condition : WC; age : "1 month"; }
-  mural_scenario (wc_1y)  { condition : WC; age : "1 year"; }
-  mural_scenario (wc_10y) { condition : WC; age : "10 years"; }
-  mural_scenario (nom_1y) { condition : Nom; age : "1 year"; mural_use : unseen; }
-  mural_scenario (bc_10y) { condition : BC; age : "10 years"; mural_use : unseen; }
+  /* Rossi et al.'s three conditions (WC 100 C alpha 0.75, Nom 75 C 0.5, BC 50 C 0.25) at the
+   * brief's three ages; each pMOS shifted by its own stress ratio (mural stress). */
+  mural_scenario (fresh)   { condition : none; age : "0"; }
+  mural_scenario (wc_1mo)  { condition : WC; age : "1 month"; }
+  mural_scenario (wc_1y)   { condition : WC; age : "1 year"; }
+  mural_scenario (wc_10y)  { condition : WC; age : "10 years"; }
+  mural_scenario (nom_1mo) { condition : Nom; age : "1 month"; }
+  mural_scenario (nom_1y)  { condition : Nom; age : "1 year"; }
+  mural_scenario (nom_10y) { condition : Nom; age : "10 years"; }
+  mural_scenario (bc_1mo)  { condition : BC; age : "1 month"; }
+  mural_scenario (bc_1y)   { condition : BC; age : "1 year"; }
+  mural_scenario (bc_10y)  { condition : BC; age : "10 years"; }
+  /* Ageing points the sensitivity prediction never saw (never a Liberty file). */
+  mural_scenario (wc_2y)   { condition : WC; age : "2 years"; mural_use : unseen; }
+  mural_scenario (nom_3y)  { condition : Nom; age : "3 years"; mural_use : unseen; }
+  mural_scenario (bc_5y)   { condition : BC; age : "5 years"; mural_use : unseen; }
 
   cell (INVx1_ASAP7_75t_R) {
     mural_family : INVBUF;

@@ -2,6 +2,7 @@
 // inside and just past max(5 %, 2 ps) on both sides and in both regimes, the point count, and
 // on real numbers (tests/cases/sens, written by `mural sens --points 8`): the prediction in
 // use meets the gate, and a prediction that ignores ageing (S = 0: the fresh value) fails it.
+#include <set>
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -19,20 +20,20 @@ const std::string kCase = std::string(MURAL_SOURCE_DIR) + "/tests/cases/sens/DFF
 }  // namespace
 
 // The unseen ageing points are none of the Liberty scenarios (by name, nor by condition and
-// age), each on a condition of the paper, and Nom 1 y and BC 10 y among them.
+// age), each on a condition of the paper, at least three, one per condition (issue 14, item 5).
 TEST(Sens, UnseenPointsAreNotLibertyScenarios) {
   using namespace mural::ageing;
-  bool nom_1y = false, bc_10y = false;
+  std::set<std::string> conds;
+  EXPECT_GE(unseen_scenarios().size(), 3u);
   for (auto& u : unseen_scenarios()) {
     EXPECT_NO_THROW(condition(u.condition)) << u.name;
     for (auto& s : scenarios()) {
       EXPECT_NE(u.name, s.name);
       EXPECT_FALSE(u.condition == s.condition && u.age_s == s.age_s) << u.name << " is " << s.name;
     }
-    nom_1y |= u.condition == "Nom" && u.age_s == kYear;
-    bc_10y |= u.condition == "BC" && u.age_s == 10 * kYear;
+    conds.insert(u.condition);
   }
-  EXPECT_TRUE(nom_1y && bc_10y);
+  EXPECT_EQ(conds, (std::set<std::string>{"WC", "Nom", "BC"}));
 }
 
 // Linear is exact on a line, the quadratic on a parabola; at dV = h and 2h both return the runs.
