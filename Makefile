@@ -37,9 +37,10 @@ b_scen = $(word 3,$(subst :, ,$(1)))
 CHECK_POINTS ?= $(if $(CI),8,20)
 # The hold-out cell added by a row of a throwaway catalogue (ctest holdout_cell_added_by_its_row).
 HOLDOUT ?= $(if $(CI),AND2x2_ASAP7_75t_R,DFFHQNx2_ASAP7_75t_R)
-# Faults the chain itself characterises (plant:cell, scenario from the plant table of
-# src/app/common.cc); the Liberty plants are made by mural faults from what char wrote.
-CHAR_PLANTS := l2-output:DFFHQNx1_ASAP7_75t_R ramp-0-100:INVx1_ASAP7_75t_R transition-x1.12:INVx1_ASAP7_75t_R
+# Faults the chain itself characterises (plant:cell:scenario, as the plant table of
+# src/app/common.cc has them); the Liberty plants are made by mural faults from what char wrote.
+CHAR_PLANTS := l2-output:DFFHQNx1_ASAP7_75t_R:fresh ramp-0-100:INVx1_ASAP7_75t_R:fresh transition-x1.12:INVx1_ASAP7_75t_R:fresh \
+  uniform-alpha:DFFHQNx1_ASAP7_75t_R:wc_10y
 # Milestone 1: sweeps of all six devices at the three corners (cheap) in make and CI; the fit
 # and its playback on every device and corner in make, on a fixed sample under CI (n and p,
 # two flavours, two corners). M1_POINTS unseen bias points per device in the playback.
@@ -108,7 +109,7 @@ M1 := $(M1_SWEEPS) $(M1_FITS) $(RUN)/device/ionoff.tsv $(M1_PLAYBACKS) $(RUN)/de
 m1: $(M1)
 
 # make figures: matplotlib draws the run's own results into run/figures.
-figures: $(RUN)/figures/playback_hist.png
+figures: $(RUN)/figures/playback_hist.png $(RUN)/figures/sens_hist.png
 $(RUN)/figures/playback_hist.png: $(M1_PLAYBACKS) scripts/figures.py
 	/usr/bin/python3 scripts/figures.py $(RUN) $(RUN)/figures
 
@@ -127,9 +128,11 @@ endef
 $(foreach p,$(MURAL_CELLCORNERS),$(eval $(call LOGIC_RULE,$(p))))
 LOGIC := $(foreach p,$(MURAL_CELLCORNERS),$(RUN)/logic/$(subst :,_,$(p)).tsv)
 
+# An aged build shifts each pMOS by its own stress: the cell's stress report at that corner.
+b_stress = $(if $(filter fresh,$(call b_scen,$(1))),,$(RUN)/stress/$(call b_cell,$(1))_$(call b_corner,$(1)).tsv)
 # One Liberty file per cell, corner and scenario (each build row).
 define CHAR_RULE
-$(RUN)/char/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).lib: $(RUN)/logic/$(call b_cell,$(1))_$(call b_corner,$(1)).tsv $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(INPUTS)
+$(RUN)/char/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).lib: $(RUN)/logic/$(call b_cell,$(1))_$(call b_corner,$(1)).tsv $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(call b_stress,$(1)) $(INPUTS)
 	$(MURAL) char --run $(RUN) --kit $(KIT) --cell $(call b_cell,$(1)) --corner $(call b_corner,$(1)) --scenario $(call b_scen,$(1))
 endef
 $(foreach b,$(MURAL_BUILDS),$(eval $(call CHAR_RULE,$(b))))
@@ -139,7 +142,7 @@ $(foreach b,$(MURAL_BUILDS),$(eval $(call CHAR_RULE,$(b))))
 $(RUN)/check/.points-$(CHECK_POINTS):
 	mkdir -p $(@D) && rm -f $(@D)/.points-* && touch $@
 define CHECK_RULE
-$(RUN)/check/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).tsv: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
+$(RUN)/check/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).tsv: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(RUN)/check/.points-$(CHECK_POINTS) $(call b_stress,$(1)) $(INPUTS)
 	$(MURAL) check --run $(RUN) --kit $(KIT) --cell $(call b_cell,$(1)) --corner $(call b_corner,$(1)) --scenario $(call b_scen,$(1)) --points $(CHECK_POINTS)
 endef
 $(foreach b,$(MURAL_BUILDS),$(eval $(call CHECK_RULE,$(b))))
@@ -162,11 +165,12 @@ $(PLANT_CCHECK): $(RUN)/char/$(FLOP)_$(CORNER)_fresh.lib $(RUN)/check/.points-$(
 
 # Planted faults characterised by the chain, one Liberty file each.
 define PLANT_RULE
-$(RUN)/faults/$(1)/$(2)_$(CORNER)_fresh.lib: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(INPUTS)
+$(RUN)/faults/$(1)/$(2)_$(CORNER)_$(3).lib: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(if $(filter fresh,$(3)),,$(RUN)/stress/$(2)_$(CORNER).tsv) $(INPUTS)
 	$(MURAL) char --run $(RUN) --kit $(KIT) --cell $(2) --plant $(1)
 endef
-$(foreach p,$(CHAR_PLANTS),$(eval $(call PLANT_RULE,$(word 1,$(subst :, ,$(p))),$(word 2,$(subst :, ,$(p))))))
-PLANT_LIBS := $(foreach p,$(CHAR_PLANTS),$(RUN)/faults/$(word 1,$(subst :, ,$(p)))/$(word 2,$(subst :, ,$(p)))_$(CORNER)_fresh.lib)
+plant_word = $(word $(2),$(subst :, ,$(1)))
+$(foreach p,$(CHAR_PLANTS),$(eval $(call PLANT_RULE,$(call plant_word,$(p),1),$(call plant_word,$(p),2),$(call plant_word,$(p),3))))
+PLANT_LIBS := $(foreach p,$(CHAR_PLANTS),$(RUN)/faults/$(call plant_word,$(p),1)/$(call plant_word,$(p),2)_$(CORNER)_$(call plant_word,$(p),3).lib)
 
 # make merges them into one library per corner and scenario (each of MURAL_LIBSETS).
 define MERGE_RULE
@@ -200,15 +204,20 @@ $(RUN)/faults/faults.tsv: $(LIBS) $(CHECKS) $(PLANT_LIBS) $(PLANT_CCHECK) $(INPU
 # points per table. After the fresh characterisation, whose cached runs it reuses.
 # The cells are the catalogue's mural_sens rows.
 define SENS_RULE
-$(RUN)/sens/$(1)_$(CORNER).tsv: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(RUN)/check/.points-$(CHECK_POINTS) $(RUN)/char/$(1)_$(CORNER)_fresh.lib $(INPUTS)
-	$(MURAL) sens --run $(RUN) --kit $(KIT) --cell $(1) --points $(CHECK_POINTS)
+$(RUN)/sens/$(1)_$(CORNER).tsv: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(RUN)/check/.points-$(CHECK_POINTS) $(RUN)/char/$(1)_$(CORNER)_fresh.lib $(RUN)/stress/$(1)_$(CORNER).tsv $(INPUTS)
+	$(MURAL) sens --run $(RUN) --kit $(KIT) --cell $(1) --points $(CHECK_POINTS) --sample $(SAMPLE)
 endef
 $(foreach c,$(MURAL_SENS_CELLS),$(eval $(call SENS_RULE,$(c))))
 SENS := $(foreach c,$(MURAL_SENS_CELLS),$(RUN)/sens/$(c)_$(CORNER).tsv)
 $(RUN)/figures/sens_hist.png: $(SENS) scripts/figures.py
 	/usr/bin/python3 scripts/figures.py --sens $(RUN) $(RUN)/figures
 
-$(RUN)/report.md: $(LOGIC) $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
+# Issue 14, item 6: per cell and condition, the delay increase against fresh, the shifts per
+# pMOS class and the pipeline's lifetime per condition.
+$(RUN)/ageing/report.md: $(LIBS) $(RUN)/sta/paths.txt $(RUN)/device/dvth.tsv $(INPUTS)
+	$(MURAL) ageing --run $(RUN) --sample $(SAMPLE)
+
+$(RUN)/report.md: $(RUN)/ageing/report.md $(LOGIC) $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
 	$(MURAL) verify --run $(RUN) --unmet UNMET.md --points $(CHECK_POINTS) --sample $(SAMPLE) --report $@ \
 	  --m1-devices $(M1_FIT_DEVICES) --m1-corners $(subst $() ,$(comma),$(M1_FIT_CORNERS)) --m1-points $(M1_POINTS) || true
 	@echo "report: $@"

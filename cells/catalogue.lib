@@ -18,7 +18,8 @@
  *                          mural_scenarios: the ageing scenarios characterised at that corner.
  *   mural_scenario (NAME)  an ageing scenario: condition (WC, Nom, BC of Rossi et al.; none for
  *                          fresh) and age. mural_use : unseen marks the ageing points that the
- *                          sensitivity prediction never saw (never written into Liberty).
+ *                          sensitivity prediction never saw (never written into Liberty);
+ *                          mural_ci : true puts one of them in the CI sample.
  *   cell (NAME)            a kit cell: mural_family (the shipped NLDM family holding it),
  *                          mural_corners (where it is characterised), pins and logic;
  *                          mural_ci, the CI sample of its builds ("corner:scenario" words,
@@ -37,6 +38,7 @@ library (mural_catalogue) {
   define (mural_ci, cell, string);
   define (mural_bench, cell, boolean);
   define (mural_sens, cell, boolean);
+  define (mural_ci, mural_scenario, boolean);
 
   mural_corner (TT) { model_card : "7nm_TT.pm"; nldm : "TT"; mural_scenarios : "fresh wc_1mo wc_1y wc_10y nom_1mo nom_1y nom_10y bc_1mo bc_1y bc_10y"; }
   mural_corner (FF) { model_card : "7nm_FF.pm"; nldm : "FF"; mural_scenarios : "fresh"; }
@@ -55,7 +57,7 @@ library (mural_catalogue) {
   mural_scenario (bc_1y)   { condition : BC; age : "1 year"; }
   mural_scenario (bc_10y)  { condition : BC; age : "10 years"; }
   /* Ageing points the sensitivity prediction never saw (never a Liberty file). */
-  mural_scenario (wc_2y)   { condition : WC; age : "2 years"; mural_use : unseen; }
+  mural_scenario (wc_2y)   { condition : WC; age : "2 years"; mural_use : unseen; mural_ci : true; }
   mural_scenario (nom_3y)  { condition : Nom; age : "3 years"; mural_use : unseen; }
   mural_scenario (bc_5y)   { condition : BC; age : "5 years"; mural_use : unseen; }
 

@@ -38,4 +38,14 @@ const Condition& condition(const std::string& name) {
   throw std::invalid_argument("unknown ageing condition " + name);
 }
 
+double stress_ratio(const Condition& c, double fraction) {
+  if (!(fraction >= 0 && fraction <= 1)) throw std::invalid_argument("stress fraction outside [0, 1]");
+  return c.alpha * fraction;
+}
+
+double stress_weight(const Model& m, double fraction) {
+  if (!(fraction >= 0 && fraction <= 1)) throw std::invalid_argument("stress fraction outside [0, 1]");
+  return std::pow(fraction, m.n);
+}
+
 }  // namespace mural::ageing

@@ -62,4 +62,15 @@ struct Condition {
 };
 const Condition& condition(const std::string& name);  // "WC", "Nom", "BC"
 
+// The stress ratio of one pMOS under a condition (issue 14, item 2): alpha is the fraction of
+// operating time the block is active (powered and clocked, running its workload); for the rest
+// it is power-gated, as in Rossi et al.'s setting, and no pMOS is stressed. While active, a
+// device is stressed for the fraction of time its workload transient measured (mural stress).
+// Its stress ratio in eq. (1) is therefore alpha * fraction. With eq. (1)'s alpha^n, every
+// device's dVth is the fully stressed device's dVth times fraction^n: at one corner the shifts
+// of a cell keep fixed ratios across conditions and ages (one scalar per condition and age).
+double stress_ratio(const Condition& c, double fraction);
+// fraction^n: the device's dVth relative to a device stressed all the active time.
+double stress_weight(const Model& m, double fraction);
+
 }  // namespace mural::ageing

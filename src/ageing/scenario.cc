@@ -21,4 +21,11 @@ const std::vector<Scenario>& unseen_scenarios() {
   return all;
 }
 
+std::vector<Scenario> unseen_sample(bool ci) {
+  std::vector<Scenario> v;
+  for (auto& s : catalogue::get().scenarios)
+    if (s.unseen && (!ci || s.ci)) v.push_back({s.name, s.condition, s.age_s});
+  return v;
+}
+
 }  // namespace mural::ageing

@@ -19,5 +19,7 @@ constexpr double kMonth = 365.25 * 86400 / 12, kYear = 365.25 * 86400;
 // item 8), never a Liberty file.
 const std::vector<Scenario>& scenarios();
 const std::vector<Scenario>& unseen_scenarios();
+// The unseen points of a sample: all of them, or (ci) those marked mural_ci : true.
+std::vector<Scenario> unseen_sample(bool ci);
 
 }  // namespace mural::ageing

@@ -32,13 +32,16 @@ int cmd_device(const Options& o) {
   std::ostringstream rep;
   const auto f = device_facts(env, c, &rep);
   std::ostringstream tsv;
-  tsv << "condition\ttemp_c\talpha\tage_s\tdvth_mv\n";
-  for (const std::string cond : {"WC", "Nom", "BC"})
-    for (double age : {ageing::kMonth, ageing::kYear, 10 * ageing::kYear}) {
-      const auto& cd = ageing::condition(cond);
-      const double dv = dvth_for(f, c, {"", cond, age});
-      tsv << cond << '\t' << cd.temp.value() << '\t' << cd.alpha << '\t' << age << '\t' << dv * 1e3 << '\n';
-    }
+  // Every aged scenario row, characterised or unseen: the dVth of a pMOS stressed all the time
+  // the block is active (stress ratio alpha); each device's own is this x fraction^(1/6).
+  tsv << "scenario\tcondition\ttemp_c\talpha\tage_s\tdvth_mv\n";
+  for (auto& sc : catalogue::get().scenarios) {
+    if (sc.condition.empty()) continue;
+    const auto& cd = ageing::condition(sc.condition);
+    const double dv = dvth_for(f, c, scenario(sc.name));
+    tsv << sc.name << '\t' << sc.condition << '\t' << cd.temp.value() << '\t' << cd.alpha << '\t' << sc.age_s << '\t'
+        << dv * 1e3 << '\n';
+  }
   rep << "dVth (mV) at Vdd = " << c.vdd << " V, |Vth| = " << f.vth * 1e3 << " mV:\n" << tsv.str();
   write_file(env.run + "/device/report.txt", rep.str());
   write_file(env.run + "/device/dvth.tsv", tsv.str());
@@ -84,6 +87,8 @@ void apply_plant(const Plant& pl, const ArcRun& a, const cell::Corner& c, kit::C
     ctx.plant.ramp = c.slew_hi[0] - c.slew_lo[0];
   } else if (pl.name == "transition-x1.12") {
     ctx.plant.transition = 1.12;
+  } else if (pl.name == "uniform-alpha") {
+    // its edit is the ageing itself: cell_ageing(..., uniform = true) in cmd_char
   } else {
     throw std::logic_error("plant " + pl.name + " has no characterisation hook");
   }
@@ -91,16 +96,19 @@ void apply_plant(const Plant& pl, const ArcRun& a, const cell::Corner& c, kit::C
 
 // The Liberty library of one characterised cell: the corner's shipped header, the comment
 // naming cell, corner, scenario, dVth and plant.
-liberty::Library char_library(const Env& env, const ArcRun& a, const std::string& scen, double dv, const Plant* pl,
+liberty::Library char_library(const Env& env, const ArcRun& a, const CellAgeing& ag, const Plant* pl,
                               const cell::Characterised& ch) {
+  const std::string& scen = ag.scenario;
   const std::string& name = a.spec.name;
   liberty::Library lib;
   lib.name = "mural_" + name + "_" + a.corner + "_" + scen;
   lib.header = a.header;
-  lib.comment = lib_comment(name, a.corner, scen, dv, pl ? pl->name : "");
+  lib.comment = lib_comment(name, a.corner, scen, ag.full, pl ? pl->name : "", ag.max_shift());
   lib.comments = {"Written by mural from its own ngspice runs: " + env.kit.netlist_path() + ", corner " + a.corner +
                       ", scenario " + scen + (pl ? ", PLANTED FAULT: " + pl->what : ""),
-                  "NBTI dVth on every pMOS gate: " + std::to_string(dv * 1e3) + " mV"};
+                  ag.shift.empty() ? std::string("NBTI: fresh, no shift")
+                                   : "NBTI, each pMOS by its own stress (" + stress_path("run", name, a.corner) +
+                                         "): fully stressed " + std::to_string(ag.full * 1e3) + " mV; " + shift_text(ag)};
   lib.cells.push_back(cell::to_liberty(a.spec, ch, env.kit.cell_area(name)));
   return lib;
 }
@@ -133,8 +141,9 @@ int cmd_char(const Options& o) {
   const auto& scen = scenario(pl ? pl->scenario : need(o, "scenario"));
   const ArcRun a = prepare(cell_name, pl ? home_corner() : need(o, "corner"));
   const cell::Corner c = cell::corner_from(a.header, a.corner);
-  const double dv = dvth_for(device_facts(env, c, nullptr), c, scen);
-  auto net = kit::apply(env.kit.cell(cell_name), ageing_edits(env.kit.cell(cell_name), dv));
+  const auto fresh = env.kit.cell(cell_name);
+  const CellAgeing ag = cell_ageing(env.run, device_facts(env, c, nullptr), fresh, c, scen, pl && pl->name == "uniform-alpha");
+  auto net = kit::apply(fresh, ageing_edits(ag));
   const std::string out = pl ? plant_lib_path(env.run, *pl) : lib_path(env.run, cell_name, a.corner, scen.name);
   const std::string work =
       pl ? env.run + "/faults/" + pl->name + "/work" : env.run + "/char/" + cell_name + "_" + a.corner + "_" + scen.name;
@@ -145,9 +154,9 @@ int cmd_char(const Options& o) {
   const cell::Shipped shipped{a.shipped, shipped_header, a.shipped_path, c.name};
   const auto ch = cell::characterise(ctx, a.spec, net, shipped, pl ? cell::Scope::DelayArcs : cell::Scope::All);
   char_constraints(cell_name, ch, out.substr(0, out.size() - 4) + ".constraint.tsv");
-  write_file(out, liberty::write_library(char_library(env, a, scen.name, dv, pl, ch)));
+  write_file(out, liberty::write_library(char_library(env, a, ag, pl, ch)));
   check_read_back(out, cell_name, ch);
-  std::cout << "wrote " << out << " (dVth " << dv * 1e3 << " mV), " << a.spec.arcs.size() << " arc(s), "
+  std::cout << "wrote " << out << " (dVth fully stressed " << ag.full * 1e3 << " mV, largest " << ag.max_shift() * 1e3 << " mV), " << a.spec.arcs.size() << " arc(s), "
             << spice::Session::instance().runs() << " ngspice runs\n";
   return 0;
 }
@@ -193,6 +202,7 @@ int dispatch(const std::string& cmd, const Options& opt) {
   if (cmd == "constraint") return cmd_constraint(opt);
   if (cmd == "sens") return cmd_sens(opt);
   if (cmd == "logic") return cmd_logic(opt);  // src/app/logic.cc
+  if (cmd == "ageing") return cmd_ageing(opt);  // src/app/ageing_report.cc
   throw std::invalid_argument("unknown command " + cmd);
 }
 

@@ -11,6 +11,7 @@
 #include "ageing/nbti.hh"
 #include "catalogue/catalogue.hh"
 #include "device/device.hh"
+#include "stress/report.hh"
 
 namespace fs = std::filesystem;
 
@@ -109,16 +110,82 @@ std::vector<std::string> control_cells(bool ci) {
 }
 
 std::vector<std::string> path_scenarios() {
-  const auto& s = catalogue::get().corners.at(0).scenarios;
-  return {s.front(), s.back()};
+  // fresh and the worst: the oldest age of the condition with the largest stress (alpha; the
+  // paper's temperatures rise with it), among the home corner's rows.
+  const auto& cat = catalogue::get();
+  const auto& rows = cat.corners.at(0).scenarios;
+  std::string worst;
+  for (auto& n : rows) {
+    const auto& s = cat.scenario(n);
+    if (s.condition.empty()) continue;
+    if (worst.empty()) { worst = n; continue; }
+    const auto& w = cat.scenario(worst);
+    const double a = ageing::condition(s.condition).alpha, aw = ageing::condition(w.condition).alpha;
+    if (a > aw || (a == aw && s.age_s > w.age_s)) worst = n;
+  }
+  if (worst.empty()) return {rows.front()};
+  return {rows.front(), worst};
 }
 
-kit::Edits ageing_edits(const kit::CellNetlist& net, double dvth) {
-  kit::Edits e;
-  // Issue 2: one shift for every pMOS (per-transistor stress probability comes later).
+std::string stress_path(const std::string& run, const std::string& cell, const std::string& corner) {
+  return run + "/stress/" + cell + "_" + corner + ".tsv";
+}
+
+std::map<std::string, double> stress_fractions(const std::string& run, const kit::CellNetlist& net,
+                                               const std::string& corner) {
+  const std::string path = stress_path(run, net.name, corner);
+  const auto rep = stress::read_report(path);
+  std::map<std::string, double> f;
   for (auto& d : net.devices)
-    if (device::is_pmos(d.model)) e.gate_shift[d.name] = dvth;
+    if (device::is_pmos(d.model)) f[d.name] = rep.row(d.name).fraction;  // throws naming the file
+  return f;
+}
+
+double CellAgeing::max_shift() const {
+  double m = 0;
+  for (auto& [d, v] : shift) m = std::max(m, v);
+  return m;
+}
+
+CellAgeing cell_ageing(const std::string& run, const DeviceFacts& f, const kit::CellNetlist& net, const cell::Corner& c,
+                       const ageing::Scenario& s, bool uniform) {
+  CellAgeing a{net.name, c.name, s.name, 0, {}, {}};
+  if (s.condition.empty()) return a;
+  a.full = dvth_for(f, c, s);
+  a.fraction = stress_fractions(run, net, c.name);
+  const auto& cond = ageing::condition(s.condition);
+  ageing::Model m;
+  m.cox = f.cox;
+  m.ea_ev = f.ea;
+  for (auto& [dev, frac] : a.fraction) {
+    if (uniform) frac = 1.0;
+    a.shift[dev] = ageing::delta_vth(m, c.vdd, f.vth, kit::to_kelvin(cond.temp), ageing::stress_ratio(cond, frac), s.age_s);
+  }
+  return a;
+}
+
+CellAgeing scaled_ageing(const CellAgeing& a, double full, const std::string& name) {
+  CellAgeing b = a;
+  b.scenario = name;
+  b.full = full;
+  b.shift.clear();
+  const ageing::Model m;
+  for (auto& [dev, frac] : a.fraction) b.shift[dev] = full * ageing::stress_weight(m, frac);
+  return b;
+}
+
+kit::Edits ageing_edits(const CellAgeing& a) {
+  kit::Edits e;
+  e.gate_shift = a.shift;
   return e;
+}
+
+std::string shift_text(const CellAgeing& a) {
+  std::ostringstream o;
+  o.precision(4);
+  o << "dVth per pMOS (mV):";
+  for (auto& [d, v] : a.shift) o << ' ' << d << '=' << v * 1e3;
+  return o.str();
 }
 
 std::string timing_type_arg(const cell::ArcSpec& a) {
@@ -175,16 +242,19 @@ std::string output_pullup(const kit::CellNetlist& net, const std::string& pin) {
 }
 
 std::string lib_comment(const std::string& cell, const std::string& corner, const std::string& scenario, double dvth,
-                        const std::string& plant) {
+                        const std::string& plant, double dvth_max) {
   std::ostringstream o;
   o.precision(9);
-  o << "mural: cell=" << cell << " corner=" << corner << " scenario=" << scenario << " dvth_mv=" << dvth * 1e3
-    << " plant=" << (plant.empty() ? "none" : plant);
+  o << "mural: cell=" << cell << " corner=" << corner << " scenario=" << scenario << " dvth_mv=" << dvth * 1e3;
+  if (dvth_max > 0) o << " dvth_max_mv=" << dvth_max * 1e3;
+  o << " plant=" << (plant.empty() ? "none" : plant);
   return o.str();
 }
 
 const std::vector<Plant>& plants() {
   static const std::vector<Plant> all{
+      {"uniform-alpha", "DFFHQNx1_ASAP7_75t_R", "wc_10y", Plant::Netlist,
+       "every pMOS given the condition's alpha instead of its own stress ratio (one shift on all pMOS, as before issue 14)"},
       {"l2-output", "DFFHQNx1_ASAP7_75t_R", "fresh", Plant::Netlist,
        "length of the output pull-up (the pMOS on the QN network) doubled in the netlist"},
       {"ramp-0-100", "INVx1_ASAP7_75t_R", "fresh", Plant::Measurement,

@@ -2,6 +2,7 @@
 // the ageing model needs, and the per-arc set-up read from the shipped Liberty.
 #pragma once
 #include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -49,12 +50,37 @@ double dvth_for(const DeviceFacts& f, const cell::Corner& c, const ageing::Scena
 std::string home_corner();
 cell::Corner tt_corner();  // cell::corner(home_corner())
 // The scenarios the pipeline path and period are simulated at: the home corner's first (fresh)
-// and last (the oldest) scenario rows.
+// and its worst row (the oldest age of the condition with the largest alpha: WC 10 years).
 std::vector<std::string> path_scenarios();
 // The cells whose unplanted home-corner fresh library is a control of mural faults: every cell
 // with that build in the sample (ci: the catalogue's CI sample).
 std::vector<std::string> control_cells(bool ci);
-kit::Edits ageing_edits(const kit::CellNetlist& net, double dvth);
+
+// The NBTI shift of one cell at a corner and scenario (issue 14): each pMOS by its own stress
+// ratio, alpha of the condition x the fraction of its workload transient during which it is
+// stressed (mural stress, DIR/stress/<cell>_<corner>.tsv; ageing::stress_ratio).
+struct CellAgeing {
+  std::string cell, corner, scenario;
+  double full = 0;                         // dVth (V) of a pMOS stressed all the active time: the scenario's scalar
+  std::map<std::string, double> fraction;  // pMOS -> stressed fraction, from the stress report
+  std::map<std::string, double> shift;     // pMOS -> its dVth (V): eq. (1) at alpha x fraction
+  double max_shift() const;
+};
+std::string stress_path(const std::string& run, const std::string& cell, const std::string& corner);
+// Every pMOS of the netlist's stressed fraction; throws naming the file when it is missing, or
+// lacks a pMOS of the netlist.
+std::map<std::string, double> stress_fractions(const std::string& run, const kit::CellNetlist& net,
+                                               const std::string& corner);
+// Fresh: no shift (no stress report needed). `uniform`: the planted fault of issue 14, item 7,
+// every pMOS given the condition's alpha instead of its own ratio (fraction 1).
+CellAgeing cell_ageing(const std::string& run, const DeviceFacts& f, const kit::CellNetlist& net, const cell::Corner& c,
+                       const ageing::Scenario& s, bool uniform = false);
+// The same cell's shifts for another scalar: every pMOS at full x fraction^n (the sensitivity
+// extraction's small shifts; equal to cell_ageing's at the scenario's own scalar).
+CellAgeing scaled_ageing(const CellAgeing& a, double full, const std::string& name);
+kit::Edits ageing_edits(const CellAgeing& a);
+// One line for Liberty comments and reports: "dVth per pMOS (mV): M1=.. M2=..".
+std::string shift_text(const CellAgeing& a);
 
 // One cell as the chain characterises it: its spec, the shipped library of its family (for
 // each arc's table index and the comparison d), and the header the written files carry.
@@ -79,7 +105,7 @@ std::vector<cell::Point> index_points(const cell::Grid& index, int n, unsigned s
 std::string output_pullup(const kit::CellNetlist& net, const std::string& pin);
 // dVth of a scenario and the `comment` a Liberty file of it carries ("... dvth_mv=<x> ...").
 std::string lib_comment(const std::string& cell, const std::string& corner, const std::string& scenario, double dvth,
-                        const std::string& plant);
+                        const std::string& plant, double dvth_max = 0);
 
 // Faults planted into what the chain produces (issue 6, item 4), as a table. A netlist or
 // measurement plant is characterised by `mural char --plant NAME` like any cell; a Liberty
@@ -96,6 +122,7 @@ std::string plant_lib_path(const std::string& run, const Plant& p);
 
 std::string merge_libraries(const std::vector<std::string>& parts, const std::string& name);
 int cmd_list(const Options& o);
+int cmd_ageing(const Options& o);  // src/app/ageing_report.cc
 int cmd_path(const Options& o);
 int cmd_spef(const Options& o);
 int cmd_faults(const Options& o);
@@ -126,7 +153,7 @@ int cmd_sens(const Options& o);
 // src/app/logic.cc: the cell's logic from its netlist by simulation, DIR/logic/<cell>_<corner>.{tsv,md,sp}.
 int cmd_logic(const Options& o);
 std::string sens_path(const std::string& run, const std::string& cell);
-std::string verify_sens(const std::string& run, int required, const JudgeFn& judge);
+std::string verify_sens(const std::string& run, int required, bool ci, const JudgeFn& judge);
 // mural char's constraint report (src/app/char_constraints.cc): the per-arc log of
 // cell::characterise, and one row per search of the constraint kinds in tsv_path (not written
 // for a cell without constraints).

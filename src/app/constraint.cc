@@ -87,8 +87,10 @@ int cmd_constraint(const Options& o) {
   ArcRun a = prepare(cell_name);
   const cell::Corner c = cell::corner_from(a.header, a.corner);
   const DeviceFacts f = device_facts(env, c, nullptr);
-  const double dv = dvth_for(f, c, scen);
-  const auto net = kit::apply(env.kit.cell(cell_name), ageing_edits(env.kit.cell(cell_name), dv));
+  const auto fresh = env.kit.cell(cell_name);
+  const CellAgeing ag = cell_ageing(env.run, f, fresh, c, scen);
+  const double dv = ag.full;
+  const auto net = kit::apply(fresh, ageing_edits(ag));
   const cell::ArcSpec& arc = a.spec.arcs.at(0);
   if (arc.kind != cell::Kind::ClockEdge || arc.active != cell::Edge::Rise)
     throw std::invalid_argument("mural constraint studies a rising-edge flop; " + cell_name +

@@ -34,6 +34,8 @@
 //                                               rise and fall, at N points of the shipped constraint
 //                                               index: DIR/constraint/<cell>_TT_<S>.tsv and .report.txt
 //   mural shift  --run DIR --corner C [--devices L] [--shift-mv 37]   gate-series shift (a) and card change (b)
+//   mural ageing --run DIR [--sample all|ci]      per cell and condition: Delta_wc, setup/hold, dVth per
+//                                               pMOS class, lifetime per condition: DIR/ageing/report.md
 //   mural sens   --run DIR --cell C --points N  aged CK->Q, setup, hold predicted from sensitivities at
 //                                               10/20 mV against direct runs at the unseen ageing points:
 //                                               DIR/sens/<cell>_TT.tsv and .report.md
@@ -46,7 +48,7 @@
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: mural list|logic|verify-build|regress|device|kit|char|merge|path|period|spef|faults|verify|accuracy|bench|check|check-constraint|sweep|ionoff|fit|playback|shift|constraint|sens --run DIR [options]\n");
+    std::fprintf(stderr, "usage: mural list|logic|verify-build|regress|device|kit|char|merge|path|period|spef|faults|verify|accuracy|bench|check|check-constraint|sweep|ionoff|fit|playback|shift|constraint|sens|ageing --run DIR [options]\n");
     return 2;
   }
   std::map<std::string, std::string> opt;

@@ -163,7 +163,6 @@ PipelineCircuit pipeline_circuit(Env& env, const PipelineInputs& in, const cell:
   pc.scenario = scen.name;
   pc.sp = read_sta_path(in.paths, scen.name);
   const StaPath& sp = pc.sp;
-  const double dv = dvth_for(f, c, scen);
 
   std::ostringstream wires;
   for (size_t k = 0; k < in.loaded.size(); ++k)
@@ -226,7 +225,8 @@ PipelineCircuit pipeline_circuit(Env& env, const PipelineInputs& in, const cell:
   std::set<std::string> done;
   for (auto& inst : m.instances) {
     const auto net = env.kit.cell(inst.cell);
-    if (done.insert(inst.cell).second) subckts << kit::apply(net, ageing_edits(net, dv)).text() << '\n';
+    if (done.insert(inst.cell).second)
+      subckts << kit::apply(net, ageing_edits(cell_ageing(env.run, f, net, c, scen))).text() << '\n';
     insts << deck::instance_line(inst, net.ports) << '\n';
   }
 

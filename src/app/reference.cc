@@ -43,13 +43,14 @@ std::string reference_corner(const Options& o, const std::string& cell) {
 check::Target reference_target(Env& env, const ArcRun& a, const std::string& corner, const ageing::Scenario& s,
                                double& dv) {
   const cell::Corner c = cell::corner_from(a.header, corner);
-  dv = 0;
-  if (!s.condition.empty()) {  // fresh has no shift; an aged scenario takes the characterisation's
-    env.start_spice();
-    dv = dvth_for(device_facts(env, c, nullptr), c, s);
-  }
   const kit::CellNetlist fresh = env.kit.cell(a.spec.name);
-  return {env.kit, kit::apply(fresh, ageing_edits(fresh, dv)), check::levels_from(a.header), corner, s.name};
+  CellAgeing ag{a.spec.name, corner, s.name, 0, {}, {}};
+  if (!s.condition.empty()) {  // fresh has no shift; an aged scenario takes each pMOS's shift from the stress report
+    env.start_spice();
+    ag = cell_ageing(env.run, device_facts(env, c, nullptr), fresh, c, s);
+  }
+  dv = ag.full;
+  return {env.kit, kit::apply(fresh, ageing_edits(ag)), check::levels_from(a.header), corner, s.name};
 }
 
 namespace {

@@ -66,6 +66,7 @@ struct SensSetup {
   std::vector<cell::Point> dpts;            // CK->Q: (CLK slew, QN load)
   std::vector<cell::ConstraintPoint> cpts;  // constraints: (D slew, CLK slew)
   double load = 0;                          // the constraints' output load
+  CellAgeing base;                          // each pMOS's stressed fraction (mural stress), no shift
 };
 
 // table -> value (s) at every point of its index sample
@@ -76,14 +77,15 @@ struct Cost {
   double cpu = 0;
 };
 
-// Every table at every sampled point, with dVth = dv on every pMOS gate; `scen` names the
-// run in its decks and error tags (fresh and the unseen scenarios keep their own names, so
-// their decks are the characterisation's and the cache serves them).
-Values measure_at(Env& env, const SensSetup& s, double dv, const std::string& scen, double tol, Cost& cost) {
+// Every table at every sampled point, with each pMOS shifted as `ag` says; its scenario names
+// the run in its decks and error tags (fresh keeps its name and no edit, so its decks are the
+// characterisation's and the cache serves them).
+Values measure_at(Env& env, const SensSetup& s, const CellAgeing& ag, double tol, Cost& cost) {
   auto& ses = spice::Session::instance();
   const int runs0 = ses.runs();
   const double cpu0 = ses.run_cpu_s() + ses.parse_cpu_s();
-  const auto net = kit::apply(env.kit.cell(s.cell_name), ageing_edits(env.kit.cell(s.cell_name), dv));
+  const std::string& scen = ag.scenario;
+  const auto net = kit::apply(env.kit.cell(s.cell_name), ageing_edits(ag));
   const std::string work = env.run + "/sens/work/" + s.cell_name + "_" + scen;
   kit::write_ready(net, work);
   cell::Context ctx{env.kit, env.cache, work + "/failed", s.c, scen};
@@ -171,15 +173,20 @@ struct SensRuns {
   std::map<std::string, Cost> cost;
 };
 
-SensRuns sens_runs(Env& env, const SensSetup& s, const DeviceFacts& f, double h, double tol) {
+SensRuns sens_runs(Env& env, const SensSetup& s, const DeviceFacts& f, double h, double tol, bool ci) {
   SensRuns r;
   r.h = h;
-  r.v0 = measure_at(env, s, 0.0, "fresh", tol, r.cost["fresh"]);
-  r.vh = measure_at(env, s, h, shift_name(h), tol, r.cost[shift_name(h)]);
-  r.v2h = measure_at(env, s, 2 * h, shift_name(2 * h), tol, r.cost[shift_name(2 * h)]);
-  for (auto& sc : ageing::unseen_scenarios()) {
-    const double dv = dvth_for(f, s.c, sc);
-    r.unseen.push_back({&sc, dv, measure_at(env, s, dv, sc.name, 0, r.cost[sc.name])});
+  CellAgeing fresh = s.base;
+  fresh.scenario = "fresh";
+  r.v0 = measure_at(env, s, fresh, tol, r.cost["fresh"]);
+  r.vh = measure_at(env, s, scaled_ageing(s.base, h, shift_name(h)), tol, r.cost[shift_name(h)]);
+  r.v2h = measure_at(env, s, scaled_ageing(s.base, 2 * h, shift_name(2 * h)), tol, r.cost[shift_name(2 * h)]);
+  // The direct runs: eq. (1) at each device's own stress ratio, not the scaling the prediction assumes.
+  const auto net = env.kit.cell(s.cell_name);
+  for (auto& u : ageing::unseen_sample(ci)) {
+    const auto& sc = scenario(u.name);
+    const CellAgeing ag = cell_ageing(env.run, f, net, s.c, sc);
+    r.unseen.push_back({&sc, ag.full, measure_at(env, s, ag, 0, r.cost[sc.name])});
   }
   return r;
 }
@@ -192,7 +199,7 @@ void write_study(Env& env, const SensSetup& s, SensRuns& r, const std::vector<do
   st << "dvth_mv\ttable\tpoint\tindex_1\tindex_2\tvalue_ps\n";
   std::vector<std::pair<double, Values>> all{{0.0, r.v0}, {r.h, r.vh}, {2 * r.h, r.v2h}};
   for (auto& u : r.unseen) all.push_back({u.dv, u.v});
-  for (double dv : study) all.push_back({dv, measure_at(env, s, dv, shift_name(dv), tol, r.cost["study"])});
+  for (double dv : study) all.push_back({dv, measure_at(env, s, scaled_ageing(s.base, dv, shift_name(dv)), tol, r.cost["study"])});
   for (auto& [dv, vals] : all)
     for (auto& t : sens_tables())
       for (size_t i = 0; i < vals.at(t.name).size(); ++i) {
@@ -277,11 +284,13 @@ int cmd_sens(const Options& o) {
   SensSetup s = sens_flop(need(o, "cell"));
   const DeviceFacts f = device_facts(env, s.c, nullptr);
   sample_points(s, n);
+  const bool ci = get(o, "sample", "all") == "ci";
+  s.base = CellAgeing{s.cell_name, s.c.name, "fresh", 0, stress_fractions(env.run, env.kit.cell(s.cell_name), s.c.name), {}};
 
   const double h = o.count("h-mv") ? std::stod(o.at("h-mv")) * 1e-3 : kShift;
   const std::clock_t clk0 = std::clock();
   const double tol = o.count("extract-tol-ps") ? std::stod(o.at("extract-tol-ps")) * 1e-12 : kExtractTol;
-  SensRuns r = sens_runs(env, s, f, h, tol);
+  SensRuns r = sens_runs(env, s, f, h, tol, ci);
   write_study(env, s, r, parse_mv_list(get(o, "study-mv", "")), tol);
   const double proc_cpu = double(std::clock() - clk0) / CLOCKS_PER_SEC;
 
@@ -293,7 +302,7 @@ int cmd_sens(const Options& o) {
   return 0;
 }
 
-std::string verify_sens(const std::string& run, int required, const JudgeFn& judge) {
+std::string verify_sens(const std::string& run, int required, bool ci, const JudgeFn& judge) {
   std::ostringstream text;
   // dVth of each unseen scenario as mural device wrote it: the rows must carry the same.
   std::map<std::string, double> dvth_mv;
@@ -301,9 +310,8 @@ std::string verify_sens(const std::string& run, int required, const JudgeFn& jud
     std::istringstream in(read_file(run + "/device/dvth.tsv"));
     std::string l;
     std::getline(in, l);
-    for (std::string cond, temp, alpha, age, dv; in >> cond >> temp >> alpha >> age >> dv;)
-      for (auto& sc : ageing::unseen_scenarios())
-        if (sc.condition == cond && std::fabs(std::stod(age) - sc.age_s) <= 1e-5 * sc.age_s) dvth_mv[sc.name] = std::stod(dv);
+    for (std::string name, cond, temp, alpha, age, dv; in >> name >> cond >> temp >> alpha >> age >> dv;)
+      dvth_mv[name] = std::stod(dv);
   } catch (const std::exception&) {
   }
   for (auto& c : catalogue::get().cells) {
@@ -326,7 +334,7 @@ std::string verify_sens(const std::string& run, int required, const JudgeFn& jud
     }
     const auto sums = verify::summarise_sens(rows);
     for (auto& t : sens_tables())
-      for (auto& sc : ageing::unseen_scenarios()) {
+      for (auto& sc : ageing::unseen_sample(ci)) {
         const std::string key = t.name + " " + sc.name;
         const auto it = sums.find(key);
         if (it == sums.end()) {

@@ -324,10 +324,11 @@ int cmd_verify(const Options& o) {
   verify_period(run, judge);                                              // c-period
   verify_faults(run, control_cells(sample == "ci"), judge);               // e
   verify_m1(run, m1_expect(o), judge);                                    // Milestone 1
-  const std::string sens_text = verify_sens(run, required, judge);        // sens
+  const std::string sens_text = verify_sens(run, required, sample == "ci", judge);        // sens
   book.rep << histogram(all_values) << sens_text << pin_ratio.str();
   for (auto [file, title] : {std::pair{"/sta/lifetime.txt", "OpenSTA lifetime report"},
-                             std::pair{"/device/report.txt", "Device and ageing"}})
+                             std::pair{"/device/report.txt", "Device and ageing"},
+                             std::pair{"/ageing/report.md", "NBTI per cell and condition (mural ageing)"}})
     if (fs::exists(run + file)) book.rep << "\n" << title << ":\n\n```\n" << read_file(run + file) << "```\n";
   write_file(need(o, "report"), book.rep.str());
   std::cout << book.rep.str() << "\nverify: " << book.met << " met, " << book.misses << " miss(es), " << book.excused

@@ -221,6 +221,10 @@ Catalogue read(const std::string& path) {
     const std::string use = value(*g, "mural_use", path, false);
     if (!use.empty() && use != "unseen") throw CatalogueError(at + ": mural_use is '" + use + "', not unseen");
     s.unseen = use == "unseen";
+    const std::string ci = value(*g, "mural_ci", path, false);
+    if (!ci.empty() && (ci != "true" || !s.unseen))
+      throw CatalogueError(at + ": mural_ci : true marks an unseen point of the CI sample; not '" + ci + "' here");
+    s.ci = ci == "true";
     cat.scenarios.push_back(s);
   }
   for (const liberty::Group* g : lib.find_all("mural_corner")) {

@@ -62,6 +62,7 @@ struct Scenario {
   std::string name, condition;  // condition: "WC", "Nom", "BC", "" when fresh
   double age_s = 0;
   bool unseen = false;          // a prediction point only: never a Liberty file
+  bool ci = false;              // an unseen point of the CI sample (mural_ci : true)
 };
 
 // One (cell, corner, scenario) the chain builds: one Liberty file.
