@@ -76,7 +76,8 @@ TEST(Catalogue, RowsAndBuilds) {
 TEST(Catalogue, TheRepositoryCatalogueHoldsTheBriefsCornersAndAges) {
   const auto& c = cat::get();
   EXPECT_EQ(c.corner_names(), (std::vector<std::string>{"TT", "FF", "SS"}));
-  EXPECT_EQ(c.corners.at(0).scenarios, (std::vector<std::string>{"fresh", "wc_1mo", "wc_1y", "wc_10y"}));
+  EXPECT_EQ(c.corners.at(0).scenarios, (std::vector<std::string>{"fresh", "wc_1mo", "wc_1y", "wc_10y", "nom_1mo", "nom_1y",
+                                                                "nom_10y", "bc_1mo", "bc_1y", "bc_10y"}));
   EXPECT_NEAR(c.scenario("wc_1mo").age_s, 365.25 * 86400 / 12, 1e-6);
   EXPECT_NEAR(c.scenario("wc_10y").age_s, 10 * 365.25 * 86400, 1e-3);
   for (auto& k : c.corners) EXPECT_EQ(k.model_card, "7nm_" + k.name + ".pm");

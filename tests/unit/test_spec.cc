@@ -164,19 +164,22 @@ TEST_F(Spec, AgeingAges) {
   EXPECT_DOUBLE_EQ(ageing::kMonth, month) << "brief: \"" << m[0] << "\": a month of 1/12 year";
   std::vector<double> brief_ages;
   for (int k : {1, 3, 5}) brief_ages.push_back(num(m[k]) * (m[k + 1] == "month" ? month : year));
-  std::vector<double> code_ages;
-  for (const auto& s : ageing::scenarios())
-    if (s.age_s > 0) code_ages.push_back(s.age_s);
   std::sort(brief_ages.begin(), brief_ages.end());
-  std::sort(code_ages.begin(), code_ages.end());
-  ASSERT_EQ(code_ages.size(), brief_ages.size()) << "brief: \"" << m[0] << "\": ages of ageing::scenarios()";
-  for (size_t i = 0; i < code_ages.size(); ++i)
-    EXPECT_DOUBLE_EQ(code_ages[i], brief_ages[i]) << "brief: \"" << m[0] << "\": age " << i + 1 << " of scenarios()";
-  // Every aged scenario names a condition the brief lists.
+  // Issue 14: every condition of the paper at every age of the brief, and no other age.
+  std::map<std::string, std::vector<double>> code_ages;
   for (const auto& s : ageing::scenarios())
     if (s.age_s > 0) {
       EXPECT_NO_THROW(ageing::condition(s.condition)) << s.name;
+      code_ages[s.condition].push_back(s.age_s);
     }
+  for (const std::string cond : {"WC", "Nom", "BC"}) {
+    auto& v = code_ages[cond];
+    std::sort(v.begin(), v.end());
+    ASSERT_EQ(v.size(), brief_ages.size()) << "brief: \"" << m[0] << "\": ages of the " << cond << " scenario rows";
+    for (size_t i = 0; i < v.size(); ++i)
+      EXPECT_DOUBLE_EQ(v[i], brief_ages[i]) << "brief: \"" << m[0] << "\": age " << i + 1 << " of " << cond;
+  }
+  EXPECT_EQ(code_ages.size(), 3u) << "scenario rows on a condition the brief does not list";
 }
 
 // "the 15% guard-band used in the Calimera paper"
