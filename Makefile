@@ -230,7 +230,7 @@ test: all
 # every point of the shipped index; writes reports/bench.md. Not a timed test: CI only runs
 # it on two points (ctest bench_runs_two_points).
 bench: build
-	scripts/bench.sh $(MURAL) $(RUN)/bench-report $(KIT) $(BENCH_POINTS) reports/bench.md $(MURAL_BENCH_CELLS)
+	MURAL_MAIN_RUN=$(RUN) scripts/bench.sh $(MURAL) $(RUN)/bench-report $(KIT) $(BENCH_POINTS) reports/bench.md $(MURAL_BENCH_CELLS)
 
 clean:
 	rm -rf $(BUILD) $(RUN)

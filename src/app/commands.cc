@@ -156,6 +156,13 @@ int cmd_char(const Options& o) {
   char_constraints(cell_name, ch, out.substr(0, out.size() - 4) + ".constraint.tsv");
   write_file(out, liberty::write_library(char_library(env, a, ag, pl, ch)));
   check_read_back(out, cell_name, ch);
+  // What this build cost (make bench reads it): ngspice CPU-s (parse + run) and runs; cache hits cost none.
+  auto& ses = spice::Session::instance();
+  std::ostringstream cost;
+  cost << "cell\tcorner\tscenario\tngspice_runs\tngspice_cpu_s\n"
+       << cell_name << '\t' << a.corner << '\t' << scen.name << '\t' << ses.runs() << '\t'
+       << ses.run_cpu_s() + ses.parse_cpu_s() << '\n';
+  write_file(out.substr(0, out.size() - 4) + ".cost.tsv", cost.str());
   std::cout << "wrote " << out << " (dVth fully stressed " << ag.full * 1e3 << " mV, largest " << ag.max_shift() * 1e3 << " mV), " << a.spec.arcs.size() << " arc(s), "
             << spice::Session::instance().runs() << " ngspice runs\n";
   return 0;
