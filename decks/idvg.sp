@@ -1,4 +1,5 @@
 * Id-Vgs sweep: {{model}}, nfin={{nfin}}, corner {{corner}}, |Vds|={{vds_abs}} V
+* l = {{l}} m: the cells' L read from the kit's cell netlist (not the card's default l)
 * gate shift source VSHIFT in series with the gate (Calimera method): V(gi)-V(g) = {{vshift}} V
 {{models}}
 .temp {{temp_c}}

@@ -3,27 +3,28 @@
 * corner and state; the drain currents come from ngspice's own .op printout (Source Current).
 * on:  |Vgs| = |Vds| = Vdd (Ion);  off: Vgs = 0, |Vds| = Vdd (Ioff). One fin, source and bulk at 0;
 * the pMOS drain and gate are taken below ground by the same magnitudes.
+* l = {{l}} m: the cells' L read from the kit's cell netlist, as in the sweeps (not the card's default l).
 .param vdd={{vdd}} on={{on}}
 .param vgate={on*vdd}
 {{models}}
 .temp {{temp_c}}
 VDRAIN_nmos_rvt dn1 0 DC {vdd}
 VGATE_nmos_rvt gn1 0 DC {vgate}
-Nop_nmos_rvt dn1 gn1 0 0 nmos_rvt l={{l_nmos_rvt}} nfin=1
+Nop_nmos_rvt dn1 gn1 0 0 nmos_rvt l={{l}} nfin=1
 VDRAIN_nmos_lvt dn2 0 DC {vdd}
 VGATE_nmos_lvt gn2 0 DC {vgate}
-Nop_nmos_lvt dn2 gn2 0 0 nmos_lvt l={{l_nmos_lvt}} nfin=1
+Nop_nmos_lvt dn2 gn2 0 0 nmos_lvt l={{l}} nfin=1
 VDRAIN_nmos_slvt dn3 0 DC {vdd}
 VGATE_nmos_slvt gn3 0 DC {vgate}
-Nop_nmos_slvt dn3 gn3 0 0 nmos_slvt l={{l_nmos_slvt}} nfin=1
+Nop_nmos_slvt dn3 gn3 0 0 nmos_slvt l={{l}} nfin=1
 VDRAIN_pmos_rvt dp1 0 DC {-vdd}
 VGATE_pmos_rvt gp1 0 DC {-vgate}
-Nop_pmos_rvt dp1 gp1 0 0 pmos_rvt l={{l_pmos_rvt}} nfin=1
+Nop_pmos_rvt dp1 gp1 0 0 pmos_rvt l={{l}} nfin=1
 VDRAIN_pmos_lvt dp2 0 DC {-vdd}
 VGATE_pmos_lvt gp2 0 DC {-vgate}
-Nop_pmos_lvt dp2 gp2 0 0 pmos_lvt l={{l_pmos_lvt}} nfin=1
+Nop_pmos_lvt dp2 gp2 0 0 pmos_lvt l={{l}} nfin=1
 VDRAIN_pmos_slvt dp3 0 DC {-vdd}
 VGATE_pmos_slvt gp3 0 DC {-vgate}
-Nop_pmos_slvt dp3 gp3 0 0 pmos_slvt l={{l_pmos_slvt}} nfin=1
+Nop_pmos_slvt dp3 gp3 0 0 pmos_slvt l={{l}} nfin=1
 .op
 .end

@@ -6,7 +6,7 @@
 * Device X: gate node g_X and drain node dd_X set by BG_X and BD_X; VDB_X senses the drain current
 * of the BSIM-CMG instance NB_X, VDM_X that of the B source BM_X, whose current is the .func f_X of
 * |Vgs|, |Vds| written from the fitted parameters (pMOS: biased below ground, B source from 0 to
-* its drain).
+* its drain). NB_X has l = the cells' L read from the kit's cell netlist, as in the sweeps.
 {{models}}
 .temp {{temp_c}}
 * Default numerics: every node is held by a source, so each device current is its own equation

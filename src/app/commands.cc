@@ -39,9 +39,12 @@ int cmd_device(const Options& o) {
       const double dv = dvth_for(f, c, {"", cond, age});
       tsv << cond << '\t' << cd.temp.value() << '\t' << cd.alpha << '\t' << age << '\t' << dv * 1e3 << '\n';
     }
-  rep << "dVth (mV) at Vdd = " << c.vdd << " V, |Vth| = " << f.vth * 1e3 << " mV:\n" << tsv.str();
+  rep << "dVth (mV) of " << aged_pmos(env.kit) << " at " << c.name << ", Vdd = " << c.vdd << " V, |Vth| = "
+      << f.vth * 1e3 << " mV:\n" << tsv.str();
+  const std::string vth = pmos_vth_table(env, &rep);
   write_file(env.run + "/device/report.txt", rep.str());
   write_file(env.run + "/device/dvth.tsv", tsv.str());
+  write_file(env.run + "/device/vth.tsv", vth);
   // Planted fault: Table V's burn-in temperature (105 C) passed as kelvin. The range check of
   // kit::Kelvin would throw; unchecked() goes past it, and the value must be caught too.
   ageing::Model m;

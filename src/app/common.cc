@@ -1,5 +1,6 @@
 #include "app/common.hh"
 
+#include <cstdio>
 #include <filesystem>
 #include <algorithm>
 #include <fstream>
@@ -11,6 +12,8 @@
 #include "ageing/nbti.hh"
 #include "catalogue/catalogue.hh"
 #include "device/device.hh"
+#include "device/ionoff.hh"
+#include "device/sweep.hh"
 
 namespace fs = std::filesystem;
 
@@ -61,23 +64,40 @@ const ageing::Scenario& scenario(const std::string& name) {
 // ---------------------------------------------------------------- device
 
 
-DeviceFacts device_facts(Env& env, const cell::Corner& c, std::ostream* report) {
+std::string aged_pmos(const kit::Kit& kit) { return device::device_of("p", kit.flavour()); }
+
+double vth_lin(Env& env, const cell::Corner& c, const std::string& model, double vshift) {
   device::Context dc{env.kit, env.cache, env.run + "/device/failed"};
-  const auto fresh = device::idvg(dc, kPmos, c.name, 1, 0.05, c.temp, 0.0, c.vdd);
+  const auto s = device::idvg(dc, model, c.name, 1, device::kVdsLin, c.temp, vshift, c.vdd);
+  try {
+    return device::vth(dc, s);
+  } catch (const std::exception& e) {
+    throw std::runtime_error("vth_lin of " + model + " corner " + c.name + " (decks/idvg.sp, 1 fin, |Vds| = 50 mV, gate shift " +
+                             std::to_string(vshift) + " V): " + e.what());
+  }
+}
+
+DeviceFacts device_facts(Env& env, const cell::Corner& c, std::ostream* report) {
+  // The threshold that enters the NBTI model: the pMOS of the kit's flavour at the cells' L.
+  const std::string pmos = aged_pmos(env.kit);
+  const auto& len = env.kit.device_length();
   DeviceFacts f;
-  f.vth = device::vth(dc, fresh);
-  f.cox = device::cox(env.kit, c.name, kPmos);
+  f.vth = vth_lin(env, c, pmos, 0.0);
+  f.cox = device::cox(env.kit, c.name, pmos);
   ageing::Model m;
   m.cox = f.cox;
   f.ea = ageing::calibrate_ea(m);
   m.ea_ev = f.ea;
   f.table_v_err = ageing::table_v_check(m);
   if (report) {
-    const auto shifted = device::idvg(dc, kPmos, c.name, 1, 0.05, c.temp, 0.05, c.vdd);
-    const double vth_s = device::vth(dc, shifted);
-    *report << "pmos_rvt, 1 fin, " << c.name << " " << c.temp.value() << " C, |Vds| = 50 mV\n"
+    const double vth_s = vth_lin(env, c, pmos, 0.05);
+    *report << pmos << " (the pMOS of the kit's flavour " << env.kit.flavour() << "), 1 fin, L = " << len.l * 1e9
+            << " nm, " << c.name << " " << c.temp.value() << " C, |Vds| = 50 mV\n"
+            << "  L: the cells' L, the one L of all " << len.transistors << " transistors of " << len.netlist
+            << " (the card's default l, " << env.kit.model_param(c.name, pmos, "l") * 1e9
+            << " nm, is not the device of a cell)\n"
             << "  threshold rule: |Vgs| at |Id| = 100 nA * nfin*(2*hfin+tfin)/L = "
-            << device::i_crit(env.kit, c.name, kPmos, 1) * 1e9 << " nA\n"
+            << device::i_crit(env.kit, c.name, pmos, 1) * 1e9 << " nA\n"
             << "  |Vth| fresh             = " << f.vth * 1e3 << " mV\n"
             << "  |Vth| with +50 mV gate source = " << vth_s * 1e3 << " mV, recovered shift "
             << (vth_s - f.vth) * 1e3 << " mV (error " << ((vth_s - f.vth) / 0.05 - 1) * 100 << " %)\n"
@@ -86,6 +106,34 @@ DeviceFacts device_facts(Env& env, const cell::Corner& c, std::ostream* report) 
             << 70 * (1 + f.table_v_err) << " mV against 70 mV printed (" << f.table_v_err * 100 << " %)\n";
   }
   return f;
+}
+
+std::string pmos_vth_table(Env& env, std::ostream* report) {
+  const auto& len = env.kit.device_length();
+  std::ostringstream tsv;
+  tsv << "corner\tmodel\tl_nm\tvth_lin_mv\n";
+  if (report)
+    *report << "|Vth| of every pMOS flavour at L = " << len.l * 1e9 << " nm (the cells' L, " << len.netlist
+            << "), per corner row of the catalogue:\n"
+            << "  rule: vth_lin = |Vgs| at which |Id| of one fin reaches I_crit = 100 nA * nfin*(2*hfin+tfin)/L\n"
+            << "  (hfin, tfin from the corner's card, L the cells' L) on Id-Vgs at |Vds| = 50 mV, |Vgs| 0..Vdd in\n"
+            << "  5 mV steps at the corner's Vdd and temperature (shipped header), interpolated in log|Id|\n";
+  for (auto& name : device::corners()) {
+    const cell::Corner c = cell::corner(name);
+    for (auto& d : device::all_devices()) {
+      if (device::type_of(d) != "p") continue;
+      const double v = vth_lin(env, c, d, 0.0);
+      char b[160];
+      std::snprintf(b, sizeof b, "%s\t%s\t%.6g\t%.6g\n", name.c_str(), d.c_str(), len.l * 1e9, v * 1e3);
+      tsv << b;
+      if (report) {
+        std::snprintf(b, sizeof b, "  %-3s %-9s %g V %g C  I_crit %.1f nA  |Vth| %.1f mV\n", name.c_str(), d.c_str(),
+                      c.vdd, c.temp.value(), device::i_crit(env.kit, name, d, 1) * 1e9, v * 1e3);
+        *report << b;
+      }
+    }
+  }
+  return tsv.str();
 }
 
 double dvth_for(const DeviceFacts& f, const cell::Corner& c, const ageing::Scenario& s) {

@@ -17,7 +17,6 @@
 
 namespace mural::app {
 
-inline constexpr const char* kPmos = "pmos_rvt";
 inline constexpr unsigned kSeed = 20261216;
 
 std::string need(const Options& o, const std::string& k);
@@ -42,7 +41,19 @@ const ageing::Scenario& scenario(const std::string& name);
 struct DeviceFacts {
   double vth = 0, cox = 0, ea = 0, table_v_err = 0;
 };
+// The threshold (vth_lin, 1 fin, at the cells' L) and Cox of the kit's flavour's pMOS at corner c,
+// and the NBTI model's Ea fitted to Table V. Report: the threshold rule, L and the calibration.
 DeviceFacts device_facts(Env& env, const cell::Corner& c, std::ostream* report);
+// The pMOS that NBTI ages in the kit's cells: of the kit's flavour (R -> pmos_rvt, L -> pmos_lvt,
+// SL -> pmos_slvt).
+std::string aged_pmos(const kit::Kit& kit);
+// |Vth| (V) of one fin of `model` at corner c by the constant-current rule (src/device/device.hh) on
+// Id-Vgs at |Vds| = 50 mV with `vshift` in series with the gate, at the cells' L (decks/idvg.sp).
+// Throws naming the model and corner.
+double vth_lin(Env& env, const cell::Corner& c, const std::string& model, double vshift);
+// vth_lin of every pMOS flavour at every corner row of the catalogue: TSV (corner model l_nm
+// vth_lin_mv), and the rule and the table on `report`.
+std::string pmos_vth_table(Env& env, std::ostream* report);
 double dvth_for(const DeviceFacts& f, const cell::Corner& c, const ageing::Scenario& s);
 // The home corner: the catalogue's first corner row, where the ageing scenarios, the pipeline
 // STA, the path and period searches, the sensitivities and the planted faults run.

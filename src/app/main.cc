@@ -4,7 +4,8 @@
 //   mural logic  --run DIR --cell C --corner K  the cell's logic from its netlist by simulation
 //   mural verify-build --run DIR --cell C --corner K --scenario S --points N   one build's figures
 //   mural regress --before RUN --after RUN     every Liberty value of two runs, max(0.1 ps, 0.2 %)
-//   mural device --run DIR                      Id-Vgs, Vth, the 50 mV proof, NBTI shifts per scenario
+//   mural device --run DIR                      Id-Vgs, Vth, the 50 mV proof, NBTI shifts per scenario;
+//                                               DIR/device/vth.tsv: |Vth| of every pMOS at the cells' L, per corner
 //   mural kit    --run DIR                      ngspice-ready cell netlists into DIR/kit
 //   mural char   --run DIR --cell C --corner K --scenario S [--plant P]
 //   mural merge  --run DIR --corner K --scenario S [--sample all|ci]   DIR/lib/mural_K_S.lib

@@ -13,7 +13,7 @@ Sweep idvg(const Context& ctx, const std::string& model, const std::string& corn
            kit::Celsius temp, double vshift, double vdd_max) {
   const double sign = is_pmos(model) ? -1.0 : 1.0;
   Sweep s{model, corner, nfin, sign * vds_abs, temp, vshift, {}, {}};
-  const double l = ctx.kit.model_param(corner, model, "l");
+  const double l = ctx.kit.device_length().l;  // the cells' L, not the card's default l
   using deck::num;
   const std::string deck = deck::render_file(
       "idvg.sp", {{"model", model},
@@ -38,7 +38,7 @@ Sweep idvg(const Context& ctx, const std::string& model, const std::string& corn
 double i_crit(const kit::Kit& kit, const std::string& corner, const std::string& model, int nfin) {
   const double hfin = kit.model_param(corner, model, "hfin");
   const double tfin = kit.model_param(corner, model, "tfin");
-  const double l = kit.model_param(corner, model, "l");
+  const double l = kit.device_length().l;  // the L the device is instantiated with
   return 100e-9 * nfin * (2 * hfin + tfin) / l;
 }
 

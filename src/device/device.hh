@@ -2,7 +2,10 @@
 //
 // Threshold rule (constant current): |Vth| is the |Vgs| at which |Id| reaches
 //   I_crit = 100 nA * W_eff / L,  W_eff = nfin * (2*hfin + tfin),
-// at |Vds| = 50 mV, with hfin, tfin and l read from the model card. Interpolated in log|Id|.
+// at |Vds| = 50 mV, with hfin and tfin read from the model card and L the cells' L
+// (kit::Kit::device_length: the one L of every transistor of the kit's cell netlist, 20 nm; the
+// card's default l, 21 nm, is not used). The device is instantiated with that same L.
+// Interpolated in log|Id|.
 #pragma once
 #include <string>
 #include <vector>
@@ -29,7 +32,7 @@ struct Context {
 };
 
 bool is_pmos(const std::string& model);
-// Id-Vgs from 0 to +-vdd_max in 5 mV steps.
+// Id-Vgs from 0 to +-vdd_max in 5 mV steps (decks/idvg.sp), l = the cells' L.
 Sweep idvg(const Context& ctx, const std::string& model, const std::string& corner, int nfin, double vds_abs,
            kit::Celsius temp, double vshift, double vdd_max);
 double i_crit(const kit::Kit& kit, const std::string& corner, const std::string& model, int nfin);

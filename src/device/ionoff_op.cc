@@ -80,7 +80,7 @@ OpCurrents op_currents(const kit::Kit& kit, const CornerSpec& c, const std::stri
     const std::string state = on ? "on" : "off";
     deck::Vars v{{"corner", c.name},         {"state", state},       {"vdd", num(c.vdd)},
                  {"temp_c", num(c.temp.value())}, {"on", on ? "1" : "0"}, {"models", c.card}};
-    for (const char* d : devices) v[std::string("l_") + d] = num(kit::card_param(c.card, d, "l", "the card of corner " + c.name));
+    v["l"] = num(device_l(c));  // the cells' L, as in the sweeps
     const std::string deck = deck::render_file("ionoff_op.sp", v);
     char key[17];
     std::snprintf(key, sizeof key, "%016llx",

@@ -55,7 +55,7 @@ std::string playback_circuit(const CornerSpec& c, const std::vector<DeviceFit>& 
       }
     if (k < 2) throw std::invalid_argument("playback: fewer than 2 points for " + f.device);
     const std::string X = f.device;
-    const double l = kit::card_param(c.card, X, "l", "playback card");
+    const double l = device_l(c);  // the cells' L, as in the sweeps the model was fitted to
     inst << "BG_" << X << " g_" << X << " 0 V=pwl(v(idx)" << tg.str() << ")\n"
          << "BD_" << X << " dd_" << X << " 0 V=pwl(v(idx)" << td.str() << ")\n"
          << "VDB_" << X << " dd_" << X << " db_" << X << " DC 0\n"

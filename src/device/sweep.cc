@@ -106,7 +106,7 @@ Curve run_curve(const Context& ctx, const CornerSpec& c, const std::string& devi
 CornerSpec corner_spec(const kit::Kit& kit, const std::string& corner) {
   const auto h = liberty::read_header(cell::shipped_liberty("SEQ", corner));
   const cell::Corner c = cell::corner_from(h, corner);
-  return {corner, c.vdd, c.temp, kit.model_card(corner)};
+  return {corner, c.vdd, c.temp, kit.model_card(corner), kit.device_length().l};
 }
 
 const std::vector<std::string>& all_devices() {
@@ -127,6 +127,17 @@ std::string type_of(const std::string& device) {
   if (device.rfind("nmos", 0) == 0) return "n";
   if (device.rfind("pmos", 0) == 0) return "p";
   throw std::invalid_argument("device " + device + " is neither nmos nor pmos");
+}
+
+std::string device_of(const std::string& type, const std::string& flavour) {
+  for (auto& d : all_devices())
+    if (type_of(d) == type && flavour_of(d) == flavour) return d;
+  throw std::invalid_argument("no device of type '" + type + "' and flavour '" + flavour + "' (R, L or SL)");
+}
+
+double device_l(const CornerSpec& c) {
+  if (!(c.l > 0)) throw std::invalid_argument("corner " + c.name + ": no device length l (corner_spec reads it from the kit's netlist)");
+  return c.l;
 }
 
 std::vector<std::string> parse_devices(const std::string& list) {
@@ -172,7 +183,7 @@ int sweep_steps(double vdd) {
 
 std::string corner_circuit(const CornerSpec& c) {
   deck::Vars v{{"corner", c.name}, {"temp_c", num(c.temp.value())}, {"models", c.card}, {"nfin", std::to_string(kNfin)}};
-  for (auto& d : all_devices()) v["l_" + d] = num(kit::card_param(c.card, d, "l", "the card of corner " + c.name));
+  v["l"] = num(device_l(c));
   return deck::render_file("device_corner.sp", v);
 }
 

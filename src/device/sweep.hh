@@ -28,8 +28,12 @@ struct CornerSpec {
   double vdd = 0;    // volts
   kit::Celsius temp{0.0};
   std::string card;  // model card text (kit.model_card(name), or an edited copy)
+  double l = 0;      // metres: the L every device is instantiated with, the cells' L
 };
-// nom_voltage and nom_temperature read from the shipped SEQ header of the corner, the kit's card.
+// c.l checked (> 0): what every Milestone 1 deck instantiates its devices with. Throws naming the corner.
+double device_l(const CornerSpec& c);
+// nom_voltage and nom_temperature read from the shipped SEQ header of the corner, the kit's card,
+// and l = kit.device_length().l (the one L of the kit's cell netlist; not the card's default l).
 CornerSpec corner_spec(const kit::Kit& kit, const std::string& corner);
 
 // The six devices in the order they are written: nmos rvt, lvt, slvt, then pmos.
@@ -38,6 +42,9 @@ const std::vector<std::string>& all_devices();
 std::string flavour_of(const std::string& device);
 // "n" or "p".
 std::string type_of(const std::string& device);
+// The device of a type ("n", "p") and a kit flavour ("R", "L", "SL"): ("p", "R") -> pmos_rvt.
+// Throws naming both for a pair none of the six devices has.
+std::string device_of(const std::string& type, const std::string& flavour);
 // Comma list of device names ("all" or "" = all six), each checked against all_devices().
 std::vector<std::string> parse_devices(const std::string& list);
 
@@ -69,7 +76,7 @@ int sweep_steps(double vdd);
 // Gate-series shift per device (volts, the DC value of VSH_X: V(gi) - V(g)); absent = 0.
 using Shifts = std::map<std::string, double>;
 
-// The corner's circuit (decks/device_corner.sp) with the card of `c`; l from that card.
+// The corner's circuit (decks/device_corner.sp) with the card of `c`, every device at l = c.l.
 std::string corner_circuit(const CornerSpec& c);
 
 struct SweepStats {

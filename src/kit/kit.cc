@@ -1,6 +1,7 @@
 #include "kit/kit.hh"
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -48,7 +49,70 @@ double param_value(const std::vector<std::string>& toks, const std::string& key)
   return NAN;
 }
 
+// The lines of a SPICE text with '+' continuations appended to the line they continue.
+std::vector<std::string> join_lines(const std::string& text) {
+  std::vector<std::string> out;
+  out.reserve(text.size() / 32);
+  for (size_t pos = 0; pos < text.size();) {
+    size_t end = text.find('\n', pos);
+    if (end == std::string::npos) end = text.size();
+    if (text[pos] == '+' && !out.empty())
+      out.back().append(" ").append(text, pos + 1, end - pos - 1);
+    else
+      out.emplace_back(text, pos, end - pos);
+    pos = end + 1;
+  }
+  return out;
+}
+
+// A plain number ("2e-08"): NaN for anything else (a SPICE scale suffix such as "20n" included).
+double plain_number(const std::string& s) {
+  if (s.empty()) return NAN;
+  char* end = nullptr;
+  const double v = std::strtod(s.c_str(), &end);
+  return *end == '\0' && std::isfinite(v) ? v : NAN;
+}
+
+DeviceLength length_of_lines(const std::vector<std::string>& lines, const std::string& where) {
+  DeviceLength r;
+  r.netlist = where;
+  std::string cell, first;  // the current subckt; the first transistor, "M0 of cell X"
+  for (auto& line : lines) {
+    const size_t b = line.find_first_not_of(" \t");
+    if (b == std::string::npos) continue;
+    const char c0 = line[b];
+    if (c0 != 'M' && c0 != 'm' && c0 != '.') continue;  // only .subckt and transistor lines matter
+    const auto toks = split_ws(line);
+    if (c0 == '.') {
+      if (lower(toks[0]) == ".subckt" && toks.size() > 1) cell = toks[1];
+      continue;
+    }
+    const std::string who = toks[0] + " of cell " + (cell.empty() ? "(none)" : cell);
+    double l = NAN;
+    for (auto& t : toks) {
+      const auto eq = t.find('=');
+      if (eq != std::string::npos && lower(t.substr(0, eq)) == "l") l = plain_number(t.substr(eq + 1));
+    }
+    if (!(l > 0)) throw NoKit("nokit: transistor " + who + " in " + where + " has no L as a plain number");
+    if (r.transistors == 0) {
+      r.l = l;
+      first = who;
+    } else if (std::fabs(l - r.l) > 1e-9 * r.l) {
+      char b[160];
+      std::snprintf(b, sizeof b, " has L = %.6g m, %s has L = %.6g m", l, first.c_str(), r.l);
+      throw NoKit("nokit: the transistors of " + where + " do not share one length: " + who + b);
+    }
+    ++r.transistors;
+  }
+  if (r.transistors == 0) throw NoKit("nokit: no transistor in " + where);
+  return r;
+}
+
 }  // namespace
+
+DeviceLength uniform_length(const std::string& text, const std::string& where) {
+  return length_of_lines(join_lines(text), where);
+}
 
 std::string default_root() {
   const char* p = std::getenv("PDK_ROOT");
@@ -118,25 +182,23 @@ double Kit::model_param(const std::string& corner, const std::string& model, con
   return card_param(model_card(corner), model, param, "corner " + corner);
 }
 
+const std::vector<std::string>& Kit::joined() const {
+  if (joined_.empty()) joined_ = join_lines(slurp(netlist_path()));
+  return joined_;
+}
+
+const DeviceLength& Kit::device_length() const {
+  if (length_.transistors == 0) length_ = length_of_lines(joined(), netlist_path());
+  return length_;
+}
+
 CellNetlist Kit::cell(const std::string& name) const {
-  if (joined_.empty()) {
-    const std::string text = slurp(netlist_path());
-    joined_.reserve(text.size() / 32);
-    for (size_t pos = 0; pos < text.size();) {
-      size_t end = text.find('\n', pos);
-      if (end == std::string::npos) end = text.size();
-      if (text[pos] == '+' && !joined_.empty())
-        joined_.back().append(" ").append(text, pos + 1, end - pos - 1);
-      else
-        joined_.emplace_back(text, pos, end - pos);
-      pos = end + 1;
-    }
-  }
+  const auto& lines = joined();
   CellNetlist c;
   c.name = name;
   const std::string pm = "PM_" + name + "%";
   bool keep = false, top = false;
-  for (auto& raw : joined_) {
+  for (auto& raw : lines) {
     // Only .subckt lines and the kept blocks are tokenised: the netlist has 60,000 lines
     // and splitting all of them was most of a process's fixed cost.
     if (!keep) {

@@ -22,6 +22,15 @@ struct Device {
   int nfin = 0;
 };
 
+// The channel length the kit's cells are drawn with: every transistor line of the cell netlist
+// carries one L (20 nm in ASAP7, while the model cards' default l is 21 nm). The device that
+// ages in a cell is this one, so Milestone 1 and the threshold of the ageing model use it.
+struct DeviceLength {
+  double l = 0;          // metres
+  int transistors = 0;   // transistor lines that carry it
+  std::string netlist;   // where it was read
+};
+
 struct CellNetlist {
   std::string name;
   std::vector<std::string> ports;    // subckt port order
@@ -49,6 +58,8 @@ class Kit {
   // One model's parameter from a corner's card (e.g. "pmos_rvt", "eot").
   double model_param(const std::string& corner, const std::string& model, const std::string& param) const;
   CellNetlist cell(const std::string& name) const;
+  // The one L of every transistor of netlist_path(), read once per process (uniform_length).
+  const DeviceLength& device_length() const;
   // Cell area (um^2) from the platform LEF SIZE, when $FLOW_HOME is set; NaN otherwise.
   double cell_area(const std::string& name) const;
 
@@ -56,6 +67,8 @@ class Kit {
   std::string root_, flavour_;
   mutable std::map<std::string, std::string> cards_;
   mutable std::vector<std::string> joined_;  // netlist with continuations joined, read once
+  mutable DeviceLength length_;              // device_length(), once
+  const std::vector<std::string>& joined() const;
 };
 
 // One model's parameter from a model card's text (a kit card or an edited copy of one); throws
@@ -64,6 +77,11 @@ double card_param(const std::string& card, const std::string& model, const std::
 // A copy of the card with one parameter of one model set to value (a real change of the device,
 // e.g. its gate work function phig). Throws NoKit when the model or parameter is absent.
 std::string with_card_param(const std::string& card, const std::string& model, const std::string& param, double value);
+
+// The one L (metres) every transistor line (M...) of a SPICE netlist's text carries, '+'
+// continuations joined. Throws NoKit naming `where` when two transistors differ (naming both, with
+// their cells), when an L is missing or not a plain number, or when there is no transistor.
+DeviceLength uniform_length(const std::string& text, const std::string& where);
 
 CellNetlist apply(const CellNetlist& cell, const Edits& edits);
 // Writes the ngspice-ready subckt into dir/<cell>.sp (run folder, outside the sources).

@@ -76,3 +76,39 @@ TEST(Kit, ModelCardParameters) {
   EXPECT_DOUBLE_EQ(k.model_param("TT", "pmos_rvt", "hfin"), 3.2e-8);
   EXPECT_THROW(k.model_param("TT", "pmos_rvt", "nosuchparam"), kit::NoKit);
 }
+
+// The device of a cell is the netlist's L (20 nm in every transistor of ASAP7's cells), not the
+// card's default l (21 nm): Milestone 1 and the ageing threshold read it here.
+TEST(Kit, DeviceLengthIsTheOneLOfTheCellNetlist) {
+  kit::Kit k(kit_root());
+  const auto& len = k.device_length();
+  EXPECT_DOUBLE_EQ(len.l, 2e-8);
+  EXPECT_GT(len.transistors, 3000);  // 3813 in asap7sc7p5t_28_R.sp
+  EXPECT_EQ(len.netlist, k.netlist_path());
+  for (const char* cell : {"INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"})
+    for (auto& d : k.cell(cell).devices) EXPECT_DOUBLE_EQ(d.l, len.l) << cell << " " << d.name;
+  EXPECT_DOUBLE_EQ(k.model_param("TT", "pmos_rvt", "l"), 2.1e-8);  // the card's default, not used
+  EXPECT_EQ(&k.device_length(), &len);  // read once
+}
+
+TEST(Kit, UniformLengthRefusesMixedOrMissingLengths) {
+  const std::string ok =
+      "* a comment M9 l=1\n.subckt A a b\nM0 a b 0 0 nmos_rvt L=2e-08 W=8.1e-08 nfin=3 $X=1\nM1 a b 0 0 pmos_rvt\n"
+      "+ L=2e-08 nfin=2\n.ends\n";
+  const auto r = kit::uniform_length(ok, "ok.sp");
+  EXPECT_DOUBLE_EQ(r.l, 2e-8);
+  EXPECT_EQ(r.transistors, 2);
+  const std::string mixed = ok + ".subckt B a b\nM7 a b 0 0 nmos_rvt L=2.1e-08 nfin=1\n.ends\n";
+  try {
+    kit::uniform_length(mixed, "mixed.sp");
+    ADD_FAILURE() << "mixed lengths accepted";
+  } catch (const kit::NoKit& e) {
+    const std::string m = e.what();
+    EXPECT_NE(m.find("mixed.sp"), std::string::npos) << m;
+    EXPECT_NE(m.find("M7 of cell B"), std::string::npos) << m;
+    EXPECT_NE(m.find("M0 of cell A"), std::string::npos) << m;
+  }
+  EXPECT_THROW(kit::uniform_length(".subckt A a\nM0 a a 0 0 nmos_rvt L=20n nfin=1\n.ends\n", "suffix.sp"), kit::NoKit);
+  EXPECT_THROW(kit::uniform_length(".subckt A a\nM0 a a 0 0 nmos_rvt nfin=1\n.ends\n", "nol.sp"), kit::NoKit);
+  EXPECT_THROW(kit::uniform_length(".subckt A a\nR0 a 0 1\n.ends\n", "none.sp"), kit::NoKit);
+}

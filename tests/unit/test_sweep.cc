@@ -212,6 +212,32 @@ TEST(IonIoff, ParsesOpPrintout) {
   EXPECT_DOUBLE_EQ(c.at("vdrain_pmos_rvt"), 3.105687e-05);
 }
 
+// The devices of every Milestone 1 deck are the cells' L (kit::Kit::device_length), not the card's l.
+TEST(Sweep, DecksUseTheCellsL) {
+  EXPECT_EQ(device::device_of("p", "R"), "pmos_rvt");
+  EXPECT_EQ(device::device_of("p", "L"), "pmos_lvt");
+  EXPECT_EQ(device::device_of("p", "SL"), "pmos_slvt");
+  EXPECT_EQ(device::device_of("n", "SL"), "nmos_slvt");
+  EXPECT_THROW(device::device_of("p", "XL"), std::invalid_argument);
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "nokit: PDK_ROOT is not set";
+  const kit::Kit k(kit::default_root());
+  for (const char* corner : {"TT", "FF", "SS"}) {
+    const auto c = device::corner_spec(k, corner);
+    EXPECT_DOUBLE_EQ(c.l, k.device_length().l) << corner;
+    const std::string deck = device::corner_circuit(c);
+    size_t n = 0;
+    for (size_t p = deck.find(" l=2e-08 "); p != std::string::npos; p = deck.find(" l=2e-08 ", p + 1)) ++n;
+    EXPECT_EQ(n, 6u) << corner;  // the six devices
+    EXPECT_EQ(deck.find("l=2.1e-08"), std::string::npos) << corner;
+  }
+  // i_crit = 100 nA * (2 hfin + tfin) / L with L the cells' L
+  const double hfin = k.model_param("TT", "pmos_rvt", "hfin"), tfin = k.model_param("TT", "pmos_rvt", "tfin");
+  EXPECT_NEAR(device::i_crit(k, "TT", "pmos_rvt", 1), 100e-9 * (2 * hfin + tfin) / 2e-8, 1e-15);
+  auto none = device::corner_spec(k, "TT");
+  none.l = 0;
+  EXPECT_THROW(device::corner_circuit(none), std::invalid_argument);
+}
+
 // One device at TT from the kit: the corner from the shipped header, the seven curves on one
 // parsed circuit, a gate shift recovered without a reparse, a changed card parsed once more,
 // and Ion/Ioff within 1 % of the independent .op deck.
