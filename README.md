@@ -49,68 +49,78 @@ from the run's own files with that one line. `make test` judges every figure bel
 and pmos, rvt and slvt, TT and SS (`M1_FIT_DEVICES`, `M1_FIT_CORNERS`); the sweeps and
 Ion/Ioff always cover all 36 sweep sets.
 
+**The device is the cells' 20 nm one.** Every Milestone 1 deck (`decks/device_corner.sp`,
+`decks/ionoff_op.sp`, `decks/playback.sp`, and `decks/idvg.sp` of `mural device`) instantiates
+its device with L = 20 nm, and the threshold rule divides by the same L: the cells' L, read from
+the kit's cell netlist (`kit::Kit::device_length()`, `src/kit/kit.hh`: the one L every
+transistor of `asap7sc7p5t_28_<flavour>.sp` carries, 3813 of 3813 at 2e-08 in each of R, L and
+SL; it throws naming the netlist if two differ), never typed. The model cards' default `l` is
+21 nm, but no cell uses it: the device that ages in a cell, and whose threshold enters the NBTI
+model, is the 20 nm one. The difference is not small: at 20 nm Ion is 1.1-3.0 % and Ioff 5-15 %
+higher than at the card's 21 nm (the 18 rows of the table below against the previous run's).
+
 | step | command, files | what |
 |---|---|---|
-| sweeps | `mural sweep --corner C`, `decks/device_corner.sp`, `decks/device_sweep.ctl` -> `run/device/sweep_<C>.tsv` | nmos and pmos, rvt/lvt/slvt (the kit's R, L and SL cards), one fin, at TT 0.7 V 25 C, FF 0.77 V 0 C and SS 0.63 V 100 C read from the shipped SEQ headers: Id-Vgs at \|Vds\| = 50 mV and = Vdd, Id-Vds at \|Vgs\| = 0, Vdd/4, Vdd/2, 3Vdd/4, Vdd, 5 mV steps ending at Vdd: 6 devices x 3 corners x 2 kinds = 36 sweep sets. One circuit per corner holds all six devices; one worker (one `mural sweep`) loads `bsimcmg.osdi` once and parses that circuit, so the corner's card, once: every curve is a job on the loaded circuit that sets the sources with `alter` and runs one `dc`. Vectors stream into memory through the data callbacks; each job is cached under the hash of its circuit and commands. |
-| extraction | `src/device/fit.hh` | **Threshold:** constant current, \|Vgs\| at \|Id\| = 100 nA x (2 Hfin + Tfin) / L per fin (336 nA), on Id-Vgs at 50 mV (vth_lin) and at Vdd (vth_sat). Why, for a FinFET: the width is quantised and wraps the fin, so the current is normalised by the fin's effective width; a constant current reads the same point of the curve however mobility degradation and series resistance bend its strong-inversion part (which moves a max-gm extrapolation), and a rigid shift of the curve moves it by exactly the shift, which is what the ageing needs. **SS:** regression of \|Vgs\| on log10 \|Id\| over 1e-4..1e-1 of that current at 50 mV. **DIBL:** (vth_lin - vth_sat) / (Vdd - 50 mV). |
+| sweeps | `mural sweep --corner C`, `decks/device_corner.sp`, `decks/device_sweep.ctl` -> `run/device/sweep_<C>.tsv` | nmos and pmos, rvt/lvt/slvt (the kit's R, L and SL cards), one fin at the cells' L (20 nm), at TT 0.7 V 25 C, FF 0.77 V 0 C and SS 0.63 V 100 C read from the shipped SEQ headers: Id-Vgs at \|Vds\| = 50 mV and = Vdd, Id-Vds at \|Vgs\| = 0, Vdd/4, Vdd/2, 3Vdd/4, Vdd, 5 mV steps ending at Vdd: 6 devices x 3 corners x 2 kinds = 36 sweep sets. One circuit per corner holds all six devices; one worker (one `mural sweep`) loads `bsimcmg.osdi` once and parses that circuit, so the corner's card, once: every curve is a job on the loaded circuit that sets the sources with `alter` and runs one `dc`. Vectors stream into memory through the data callbacks; each job is cached under the hash of its circuit and commands. |
+| extraction | `src/device/fit.hh` | **Threshold:** constant current, \|Vgs\| at \|Id\| = 100 nA x (2 Hfin + Tfin) / L per fin, L the cells' 20 nm (352.5 nA at TT; Hfin is the corner card's: 375 nA at FF, 330 nA at SS), on Id-Vgs at 50 mV (vth_lin) and at Vdd (vth_sat). Why, for a FinFET: the width is quantised and wraps the fin, so the current is normalised by the fin's effective width; a constant current reads the same point of the curve however mobility degradation and series resistance bend its strong-inversion part (which moves a max-gm extrapolation), and a rigid shift of the curve moves it by exactly the shift, which is what the ageing needs. **SS:** regression of \|Vgs\| on log10 \|Id\| over 1e-4..1e-1 of that current at 50 mV. **DIBL:** (vth_lin - vth_sat) / (Vdd - 50 mV). |
 | fit | `mural fit --corner C` -> `run/device/fit_<C>.tsv`, `fitcurve_<C>.tsv`, `src/device/model.hh` | The model: alpha-power drive (K, alpha; Isat = K Veff^alpha over a mobility term) with a Vdsat law (kappa phi_t below threshold, Kv Veff above, bent by velocity saturation), one smooth expression from subthreshold to saturation. Added because the 5 % bound needed them, each named after the BSIM-CMG effect it stands for: DIBL with its onset (BSIM-CMG's DIBL is negligible below ~70 mV), the drain's and gate's effect on SS (CDSCD), mobility degradation (UA/UB form), a knee that sharpens with inversion, output resistance from DIBL (PDIBL/PVAG) and channel-length modulation (PCLM/PCLMG), and GIDL (drain to bulk) on the nMOS whose off-state current shows it; every term is written out in `src/device/model.hh`, and the model is one template evaluated as a double for the fit and written as the ngspice expression for the playback (the two agree to 3e-8). Bounded parameters (a logistic of the stored value) keep each term in its physical range. Eigen's Levenberg-Marquardt (`unsupported/Eigen/NonLinearOptimization`, MINPACK's lmder with a forward-difference Jacobian; Debian's `libeigen3-dev` provides it) on ln(I_model / I_bsim), on a fixed seeded half of every curve's points with \|Vds\| >= 10 mV (seed 20261216), in stages from eight seeded starts, then on L4, L6, L8 norms so the worst point is what the last stages push down; the start kept has the lowest worst error over the training half and the other half of the sweep points (model selection on points it never fitted; the playback points stay unseen). A stage that needs more than its evaluation count has not converged; a device none of whose starts converges fails with device, flavour, corner and the sweep deck's id, and no parameters are written for it. |
 | playback | `mural playback --corner C --points N`, `decks/playback.sp` -> `run/device/playback_<C>.tsv` | the sign-off of a model that neither OpenSTA nor Yosys reads: the fitted model written as an ngspice `.func` and a behavioural current source (B) beside the BSIM-CMG device, at N seeded bias points per device over 0..Vdd on \|Vgs\| and 10 mV..Vdd on \|Vds\| (none a sweep point), all solved in one `op`; ngspice evaluates both. Regions around vth_lin: subthreshold below vth - 50 mV, near threshold within +-50 mV, strong inversion above. |
 | Ion/Ioff/SwE | `mural ionoff` -> `run/device/ionoff.tsv`, `ionoff.md`, `decks/ionoff_op.sp` | Ion (\|Vgs\| = \|Vds\| = Vdd) and Ioff (Vgs = 0, \|Vds\| = Vdd) per fin from the sweeps; each checked against a separate netlist with a `.op` per state run by `ngspice -b` (not the sweep template, not the sweep code) within 1 %; orderings SLVT > LVT > R (Ion and Ioff), FF > TT > SS (Ion). |
 | shift | `mural shift --corner TT` -> `run/device/shift_TT.tsv` | (a) 37 mV (not a multiple of the 5 mV step) in series with the pMOS gate, recovered by the extractor and by the refitted model's Vth; (b) the Calimera method against a real change of the device: `phig` (gate work function) of `pmos_rvt` lowered by 37 mV in a copy of the card (`kit::with_card_param`), the shift it causes measured by the extractor, then that shift as a gate source: Id-Vgs at both \|Vds\| compared over strong inversion. |
 | Celsius plant | `mural playback --plant celsius-for-kelvin`, `run/device/plants.tsv` | temperatures carry their unit in their type (`kit::Celsius`, `kit::Kelvin`, `src/kit/temperature.hh`); the model's phi_t = kT/q wants kelvin. The plant passes the corner's Celsius figure as kelvin past the range check (`Kelvin::unchecked`): the playback at TT is then far outside 5 %, and Table V of Rossi et al. recomputed with 105 passed as kelvin is off by -100 % against its 3 % pass mark; both caught by values. |
 
-**Measured** (`make`, this run; `reports/figures.md` has the whole report). Sweeps: one
+**Measured** (`make m1 figures` at L = 20 nm; `reports/figures.md` is the whole report of the
+last full `make`, whose Milestone 1 part was still at the card's 21 nm). Sweeps: one
 worker per corner parsed its circuit once and loaded the OSDI once (42 jobs, 0.43 CPU-s at TT);
-the rerun hit the cache 42 of 42 times with 0 parses and identical results (0.05 CPU-s).
+the rerun hit the cache 42 of 42 times with 0 parses and identical results (0.07 CPU-s).
 
 Fit parameters per device and corner (extraction from the sweeps; the model's own Vth, SS,
 alpha, K and Kv; the worst training point):
 
 | device | corner | vth_lin (mV) | vth_sat (mV) | SS (mV/dec) | DIBL (mV/V) | model Vth (mV) | model SS (mV/dec) | alpha | K (A/V^alpha) | Kv | train worst |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| nmos_rvt | TT | 301.4 | 284.2 | 60.4 | 26.5 | 319.7 | 58.7 | 1.423 | 0.000124 | 0.454 | 1.88 % |
-| nmos_lvt | TT | 233.2 | 215.8 | 60.6 | 26.7 | 248.1 | 57.4 | 1.361 | 0.000101 | 0.429 | 1.01 % |
-| nmos_slvt | TT | 170.9 | 153.4 | 60.7 | 26.8 | 188.3 | 56.9 | 1.413 | 0.00013 | 0.436 | 0.66 % |
-| pmos_rvt | TT | 299.2 | 273.2 | 60.4 | 40.0 | 284.6 | 58.6 | 1.554 | 6.72e-05 | 0.426 | 1.37 % |
-| pmos_lvt | TT | 238.7 | 212.6 | 60.7 | 40.1 | 229.4 | 60.3 | 1.363 | 4.2e-05 | 0.391 | 2.02 % |
-| pmos_slvt | TT | 177.2 | 151.1 | 61.4 | 40.2 | 172.6 | 60.8 | 1.423 | 5.61e-05 | 0.437 | 2.51 % |
-| nmos_rvt | FF | 300.1 | 283.3 | 55.3 | 23.4 | 318.0 | 54.7 | 1.322 | 0.000108 | 0.419 | 2.37 % |
-| nmos_lvt | FF | 232.5 | 215.2 | 55.4 | 23.9 | 252.9 | 53.9 | 1.370 | 0.000143 | 0.45 | 1.33 % |
-| nmos_slvt | FF | 170.5 | 153.2 | 55.6 | 24.0 | 192.5 | 53.0 | 1.399 | 0.000167 | 0.464 | 1.33 % |
-| pmos_rvt | FF | 307.1 | 279.3 | 55.3 | 38.5 | 296.8 | 53.9 | 1.442 | 5.85e-05 | 0.324 | 5.15 % |
-| pmos_lvt | FF | 247.2 | 219.1 | 55.3 | 39.0 | 241.7 | 54.2 | 1.435 | 6.65e-05 | 0.354 | 1.71 % |
-| pmos_slvt | FF | 185.9 | 157.7 | 55.8 | 39.2 | 190.3 | 56.3 | 1.403 | 8.48e-05 | 0.441 | 1.42 % |
-| nmos_rvt | SS | 286.9 | 265.1 | 75.7 | 37.5 | 303.3 | 73.1 | 1.310 | 6.1e-05 | 0.418 | 1.01 % |
-| nmos_lvt | SS | 217.5 | 195.9 | 75.9 | 37.3 | 236.3 | 72.0 | 1.353 | 7.62e-05 | 0.417 | 0.41 % |
-| nmos_slvt | SS | 154.6 | 133.0 | 76.4 | 37.1 | 173.4 | 70.3 | 1.401 | 8.99e-05 | 0.409 | 0.41 % |
-| pmos_rvt | SS | 266.5 | 235.1 | 76.5 | 54.1 | 237.3 | 73.4 | 1.540 | 3.92e-05 | 0.371 | 0.79 % |
-| pmos_lvt | SS | 204.5 | 173.6 | 77.4 | 53.3 | 181.8 | 77.1 | 1.287 | 2.14e-05 | 0.346 | 1.15 % |
-| pmos_slvt | SS | 142.2 | 111.5 | 79.2 | 52.9 | 134.1 | 80.9 | 1.351 | 3.38e-05 | 0.436 | 0.96 % |
+| nmos_rvt | TT | 301.6 | 283.6 | 60.6 | 27.7 | 316.9 | 59.1 | 1.353 | 9.72e-05 | 0.444 | 1.50 % |
+| nmos_lvt | TT | 233.3 | 215.1 | 60.8 | 28.1 | 248.6 | 57.7 | 1.392 | 0.000119 | 0.43 | 0.95 % |
+| nmos_slvt | TT | 171.0 | 152.7 | 60.9 | 28.1 | 186.7 | 56.7 | 1.430 | 0.000138 | 0.428 | 0.63 % |
+| pmos_rvt | TT | 299.7 | 272.2 | 60.5 | 42.2 | 284.9 | 58.9 | 1.531 | 6.65e-05 | 0.422 | 1.41 % |
+| pmos_lvt | TT | 239.1 | 211.6 | 60.8 | 42.4 | 228.1 | 60.5 | 1.370 | 4.45e-05 | 0.387 | 2.34 % |
+| pmos_slvt | TT | 177.6 | 149.9 | 61.5 | 42.5 | 175.9 | 62.5 | 1.371 | 5.7e-05 | 0.441 | 1.20 % |
+| nmos_rvt | FF | 300.2 | 282.4 | 55.5 | 24.7 | 317.4 | 54.0 | 1.376 | 0.000134 | 0.459 | 3.99 % |
+| nmos_lvt | FF | 232.6 | 214.4 | 55.6 | 25.3 | 252.5 | 54.0 | 1.361 | 0.000143 | 0.451 | 1.48 % |
+| nmos_slvt | FF | 170.6 | 152.2 | 55.8 | 25.5 | 192.1 | 53.2 | 1.393 | 0.000167 | 0.461 | 1.25 % |
+| pmos_rvt | FF | 307.4 | 277.8 | 55.4 | 41.1 | 301.0 | 54.2 | 1.474 | 7.53e-05 | 0.41 | 3.99 % |
+| pmos_lvt | FF | 247.5 | 217.5 | 55.5 | 41.7 | 242.2 | 54.7 | 1.421 | 6.68e-05 | 0.357 | 1.65 % |
+| pmos_slvt | FF | 186.2 | 156.1 | 56.0 | 41.9 | 190.2 | 56.1 | 1.405 | 8.51e-05 | 0.444 | 1.51 % |
+| nmos_rvt | SS | 287.2 | 264.7 | 75.9 | 38.8 | 306.7 | 72.7 | 1.400 | 9.02e-05 | 0.444 | 0.98 % |
+| nmos_lvt | SS | 217.8 | 195.4 | 76.2 | 38.6 | 236.5 | 73.0 | 1.329 | 7.12e-05 | 0.405 | 0.61 % |
+| nmos_slvt | SS | 154.8 | 132.5 | 76.6 | 38.5 | 172.7 | 70.3 | 1.400 | 9.18e-05 | 0.405 | 0.42 % |
+| pmos_rvt | SS | 267.2 | 234.6 | 76.6 | 56.2 | 237.2 | 73.5 | 1.535 | 4e-05 | 0.371 | 0.79 % |
+| pmos_lvt | SS | 205.2 | 173.0 | 77.6 | 55.4 | 180.3 | 75.4 | 1.378 | 2.93e-05 | 0.372 | 0.93 % |
+| pmos_slvt | SS | 142.9 | 110.9 | 79.4 | 55.1 | 133.5 | 81.4 | 1.337 | 3.28e-05 | 0.421 | 1.03 % |
 
 Playback against BSIM-CMG at 1000 unseen points per device and corner (|error| worst /
-median per region; every one of the 18 within 5 %, the worst FF pmos_slvt at 4.89 % in strong
-inversion):
+median per region; every one of the 18 within 5 %, the worst FF pmos_rvt at 4.35 % near threshold):
 
 | device | corner | points | subthreshold worst / median | near threshold worst / median | strong inversion worst / median | all worst |
 |---|---|---|---|---|---|---|
-| nmos_rvt | TT | 1000 | 1.74 / 0.57 % | 1.59 / 0.97 % | 1.59 / 0.30 % | 1.74 % |
-| nmos_lvt | TT | 1000 | 1.99 / 0.43 % | 3.40 / 0.28 % | 1.14 / 0.30 % | 3.40 % |
-| nmos_slvt | TT | 1000 | 0.70 / 0.29 % | 0.77 / 0.19 % | 1.25 / 0.24 % | 1.25 % |
-| pmos_rvt | TT | 1000 | 2.48 / 0.62 % | 2.78 / 1.01 % | 1.35 / 0.45 % | 2.78 % |
-| pmos_lvt | TT | 1000 | 0.87 / 0.31 % | 1.17 / 0.61 % | 1.53 / 0.53 % | 1.53 % |
-| pmos_slvt | TT | 1000 | 1.47 / 0.81 % | 1.40 / 0.29 % | 2.45 / 0.54 % | 2.45 % |
-| nmos_rvt | FF | 1000 | 1.95 / 0.52 % | 1.78 / 0.57 % | 1.75 / 0.45 % | 1.95 % |
-| nmos_lvt | FF | 1000 | 2.16 / 0.45 % | 2.50 / 0.32 % | 1.65 / 0.40 % | 2.50 % |
-| nmos_slvt | FF | 1000 | 1.34 / 0.40 % | 1.16 / 0.20 % | 2.24 / 0.33 % | 2.24 % |
-| pmos_rvt | FF | 1000 | 3.95 / 0.64 % | 3.06 / 0.45 % | 1.83 / 0.78 % | 3.95 % |
-| pmos_lvt | FF | 1000 | 2.40 / 0.42 % | 2.11 / 0.72 % | 2.67 / 0.64 % | 2.67 % |
-| pmos_slvt | FF | 1000 | 1.30 / 0.75 % | 3.94 / 0.63 % | 4.89 / 0.82 % | 4.89 % |
-| nmos_rvt | SS | 1000 | 1.96 / 0.28 % | 0.78 / 0.22 % | 0.94 / 0.19 % | 1.96 % |
-| nmos_lvt | SS | 1000 | 0.70 / 0.23 % | 0.52 / 0.29 % | 0.38 / 0.11 % | 0.70 % |
-| nmos_slvt | SS | 1000 | 0.40 / 0.12 % | 0.45 / 0.09 % | 0.64 / 0.09 % | 0.64 % |
-| pmos_rvt | SS | 1000 | 1.75 / 0.29 % | 1.89 / 0.82 % | 0.94 / 0.30 % | 1.89 % |
-| pmos_lvt | SS | 1000 | 0.85 / 0.33 % | 1.00 / 0.26 % | 1.32 / 0.37 % | 1.32 % |
-| pmos_slvt | SS | 1000 | 1.26 / 0.34 % | 1.17 / 0.47 % | 1.39 / 0.39 % | 1.39 % |
+| nmos_rvt | TT | 1000 | 1.74 / 0.53 % | 0.97 / 0.54 % | 1.02 / 0.14 % | 1.74 % |
+| nmos_lvt | TT | 1000 | 1.24 / 0.39 % | 3.47 / 0.33 % | 1.28 / 0.33 % | 3.47 % |
+| nmos_slvt | TT | 1000 | 0.76 / 0.29 % | 0.68 / 0.20 % | 1.11 / 0.23 % | 1.11 % |
+| pmos_rvt | TT | 1000 | 2.16 / 0.48 % | 2.43 / 0.71 % | 1.05 / 0.47 % | 2.43 % |
+| pmos_lvt | TT | 1000 | 0.91 / 0.36 % | 1.26 / 0.57 % | 1.62 / 0.56 % | 1.62 % |
+| pmos_slvt | TT | 1000 | 1.34 / 0.56 % | 1.77 / 0.37 % | 2.83 / 0.60 % | 2.83 % |
+| nmos_rvt | FF | 1000 | 2.41 / 1.30 % | 2.15 / 1.08 % | 2.17 / 0.41 % | 2.41 % |
+| nmos_lvt | FF | 1000 | 2.32 / 0.44 % | 1.83 / 0.31 % | 1.65 / 0.32 % | 2.32 % |
+| nmos_slvt | FF | 1000 | 1.31 / 0.40 % | 1.16 / 0.19 % | 2.13 / 0.31 % | 2.13 % |
+| pmos_rvt | FF | 1000 | 2.76 / 0.66 % | 4.35 / 0.62 % | 2.10 / 0.94 % | 4.35 % |
+| pmos_lvt | FF | 1000 | 2.89 / 0.53 % | 2.08 / 0.67 % | 2.54 / 0.61 % | 2.89 % |
+| pmos_slvt | FF | 1000 | 1.46 / 0.83 % | 3.57 / 0.44 % | 4.28 / 0.67 % | 4.28 % |
+| nmos_rvt | SS | 1000 | 1.78 / 0.25 % | 1.41 / 0.43 % | 1.57 / 0.47 % | 1.78 % |
+| nmos_lvt | SS | 1000 | 0.86 / 0.21 % | 1.70 / 0.32 % | 0.69 / 0.14 % | 1.70 % |
+| nmos_slvt | SS | 1000 | 0.43 / 0.13 % | 0.47 / 0.09 % | 0.61 / 0.07 % | 0.61 % |
+| pmos_rvt | SS | 1000 | 1.74 / 0.28 % | 1.86 / 0.79 % | 0.93 / 0.31 % | 1.86 % |
+| pmos_lvt | SS | 1000 | 1.64 / 0.39 % | 1.15 / 0.51 % | 1.12 / 0.38 % | 1.64 % |
+| pmos_slvt | SS | 1000 | 1.08 / 0.31 % | 1.41 / 0.61 % | 1.47 / 0.43 % | 1.47 % |
 
 ![playback error histogram](reports/figures/playback_hist.png)
 
@@ -119,35 +129,35 @@ holds (SLVT > LVT > R for Ion and Ioff at each corner and type, FF > TT > SS for
 
 | device | flavour | type | corner | Vdd (V) | T (C) | Ion (uA) | Ioff (nA) | SwE | Ion vs .op | Ioff vs .op |
 |---|---|---|---|---|---|---|---|---|---|---|
-| nmos_rvt | R | n | TT | 0.7 | 25 | 35.39 | 0.01546 | 2.289e+06 | 0.00441 % | 6.42e-05 % |
-| nmos_lvt | L | n | TT | 0.7 | 25 | 42.84 | 0.1236 | 3.466e+05 | 0.00504 % | 0.00033 % |
-| nmos_slvt | SL | n | TT | 0.7 | 25 | 48.58 | 1.232 | 3.943e+04 | 0.00516 % | 0.000346 % |
-| pmos_rvt | R | p | TT | 0.7 | 25 | 31.06 | 0.01626 | 1.91e+06 | 0.00544 % | 1.36e-05 % |
-| pmos_lvt | L | p | TT | 0.7 | 25 | 38.05 | 0.1634 | 2.329e+05 | 0.00658 % | 8.69e-06 % |
-| pmos_slvt | SL | p | TT | 0.7 | 25 | 43.82 | 1.719 | 2.549e+04 | 0.00638 % | 0.00663 % |
-| nmos_rvt | R | n | FF | 0.77 | 0 | 56.15 | 0.01523 | 3.686e+06 | 0.00584 % | 0.000238 % |
-| nmos_lvt | L | n | FF | 0.77 | 0 | 64.77 | 0.0714 | 9.072e+05 | 0.00582 % | 4.77e-05 % |
-| nmos_slvt | SL | n | FF | 0.77 | 0 | 71.06 | 0.7868 | 9.031e+04 | 0.00555 % | 5.03e-05 % |
-| pmos_rvt | R | p | FF | 0.77 | 0 | 52.73 | 0.004889 | 1.079e+07 | 0.00694 % | 4.51e-07 % |
-| pmos_lvt | L | p | FF | 0.77 | 0 | 61.43 | 0.06105 | 1.006e+06 | 0.00673 % | 3.04e-06 % |
-| pmos_slvt | SL | p | FF | 0.77 | 0 | 68.22 | 0.7982 | 8.546e+04 | 0.00594 % | 1.55e-06 % |
-| nmos_rvt | R | n | SS | 0.63 | 100 | 20.61 | 0.1282 | 1.607e+05 | 0.000537 % | 0.000193 % |
-| nmos_lvt | L | n | SS | 0.63 | 100 | 26.56 | 1.001 | 2.654e+04 | 0.00276 % | 0.000214 % |
-| nmos_slvt | SL | n | SS | 0.63 | 100 | 31.43 | 6.591 | 4769 | 0.00363 % | 4.49e-05 % |
-| pmos_rvt | R | p | SS | 0.63 | 100 | 16.85 | 0.3927 | 4.292e+04 | 0.000826 % | 9.55e-06 % |
-| pmos_lvt | L | p | SS | 0.63 | 100 | 21.71 | 2.524 | 8603 | 0.00376 % | 4.38e-06 % |
-| pmos_slvt | SL | p | SS | 0.63 | 100 | 26.06 | 16.03 | 1626 | 0.00474 % | 1.22e-05 % |
+| nmos_rvt | R | n | TT | 0.7 | 25 | 35.87 | 0.01648 | 2.176e+06 | 0.00435 % | 5.17e-05 % |
+| nmos_lvt | L | n | TT | 0.7 | 25 | 43.34 | 0.1385 | 3.13e+05 | 0.00498 % | 0.000312 % |
+| nmos_slvt | SL | n | TT | 0.7 | 25 | 49.13 | 1.373 | 3.579e+04 | 0.00503 % | 0.000104 % |
+| pmos_rvt | R | p | TT | 0.7 | 25 | 31.86 | 0.01796 | 1.774e+06 | 0.00552 % | 2e-06 % |
+| pmos_lvt | L | p | TT | 0.7 | 25 | 38.93 | 0.1828 | 2.129e+05 | 0.00656 % | 1.92e-05 % |
+| pmos_slvt | SL | p | TT | 0.7 | 25 | 44.75 | 1.919 | 2.331e+04 | 0.00634 % | 2.25e-05 % |
+| nmos_rvt | R | n | FF | 0.77 | 0 | 56.82 | 0.01603 | 3.545e+06 | 0.00564 % | 0.000275 % |
+| nmos_lvt | L | n | FF | 0.77 | 0 | 65.49 | 0.08026 | 8.16e+05 | 0.00566 % | 9.26e-06 % |
+| nmos_slvt | SL | n | FF | 0.77 | 0 | 71.85 | 0.8902 | 8.071e+04 | 0.0054 % | 6.81e-06 % |
+| pmos_rvt | R | p | FF | 0.77 | 0 | 53.86 | 0.005571 | 9.668e+06 | 0.00691 % | 8.68e-07 % |
+| pmos_lvt | L | p | FF | 0.77 | 0 | 62.6 | 0.07037 | 8.895e+05 | 0.00666 % | 3.62e-06 % |
+| pmos_slvt | SL | p | FF | 0.77 | 0 | 69.41 | 0.9176 | 7.565e+04 | 0.00586 % | 3.57e-06 % |
+| nmos_rvt | R | n | SS | 0.63 | 100 | 20.95 | 0.1415 | 1.48e+05 | 0.000611 % | 7.98e-05 % |
+| nmos_lvt | L | n | SS | 0.63 | 100 | 26.92 | 1.099 | 2.451e+04 | 0.00268 % | 3.64e-05 % |
+| nmos_slvt | SL | n | SS | 0.63 | 100 | 31.82 | 7.183 | 4429 | 0.00336 % | 6.31e-05 % |
+| pmos_rvt | R | p | SS | 0.63 | 100 | 17.35 | 0.4261 | 4.073e+04 | 0.00101 % | 7.56e-06 % |
+| pmos_lvt | L | p | SS | 0.63 | 100 | 22.3 | 2.737 | 8147 | 0.00384 % | 1.17e-05 % |
+| pmos_slvt | SL | p | SS | 0.63 | 100 | 26.71 | 17.33 | 1541 | 0.00475 % | 5.97e-06 % |
 
-Shift recovery (TT, pmos_rvt): (a) 37 mV in series with the gate is recovered as 37.006 mV by
-the extractor (+0.02 %) and as 37.50 mV by the fitted model's Vth (+1.36 %; the fresh fit's
+Shift recovery (TT, pmos_rvt): (a) 37 mV in series with the gate is recovered as 37.018 mV by
+the extractor (+0.05 %) and as 37.29 mV by the fitted model's Vth (+0.78 %; the fresh fit's
 other parameters kept, Vth refitted on the shifted sweeps); (b) phig 4.8108 -> 4.7738 (the gate work function) in a
-copy of the card moves vth_lin by 37.006 mV, and that shift as a gate source gives the same
-Id-Vgs as the card change within 0.011 % at all 126 strong-inversion points of both |Vds|:
+copy of the card moves vth_lin by 37.018 mV, and that shift as a gate source gives the same
+Id-Vgs as the card change within 0.030 % at all 126 strong-inversion points of both |Vds|:
 the Calimera gate-source method is a real threshold shift of the device. The check can fail:
 u0 x 0.75 in the card moves vth_lin by 11.1 mV, and that shift as a gate source misses the
-card's Id-Vgs by 16.4 % in strong inversion (`Shift.CardVsGateTellsAThresholdShiftFromAMobilityChange`). Celsius plant: with
-25 passed as kelvin (phi_t 2.15 mV instead of 25.7 mV) the TT playback has 2731 of 6000
-points outside 5 % (worst 475 %); Table V recomputed with 105 as kelvin is off by -99.997 %.
+card's Id-Vgs by 16.1 % in strong inversion (`Shift.CardVsGateTellsAThresholdShiftFromAMobilityChange`). Celsius plant: with
+25 passed as kelvin (phi_t 2.15 mV instead of 25.7 mV) the TT playback has 2451 of 6000
+points outside 5 % (worst 426 %); Table V recomputed with 105 as kelvin is off by -99.997 %.
 
 Figures a student regenerates with `make figures` (committed copies in `reports/figures/`):
 
@@ -275,7 +285,7 @@ exactly that sample, and `mural list --sample ci` prints it).
 |---|---|---|
 | session | `src/spice/` | one `Session` per process over libngspice; callbacks forward to `this`, C locale around calls, `set num_threads=1`; loads `bsimcmg.osdi` once. A *job* is a circuit plus the commands run on it (`alter`, `stop when`, `tran`); the session keeps the last circuit parsed, so a run of jobs on one circuit parses the model card and netlist once. Circuits carry the model card and subcircuits inline, so results are cached (`run/cache`) under a hash of circuit, commands, ngspice's version and the bytes of `bsimcmg.osdi`; cache files carry a checksum, and a truncated or damaged one is removed and the job rerun. A failed run throws with cell, arc, corner, scenario and the deck id, and keeps the job as a standalone deck (`.control` block) beside the error. |
 | kit adapter | `src/kit/` | reads the extracted `asap7sc7p5t_28_R.sp`, keeps the cell's parasitic subcircuits, writes instances as `N...` with `nfin` and without `W=`, drops Calibre `$` annotations, into `run/kit/`. A missing path or a folder without ASAP7 is `nokit`. Model cards are read once per corner. |
-| device | `src/device/`, `decks/idvg.sp` | Id-Vgs of `pmos_rvt`, 1 fin, TT at the shipped header's nominal temperature. **Threshold rule:** constant current, \|Vth\| = \|Vgs\| where \|Id\| = 100 nA x nfin (2 hfin + tfin) / L at \|Vds\| = 50 mV, with hfin, tfin and L read from the card (336 nA for one fin), interpolated in log\|Id\|. Proof: a DC source in series with the gate (Calimera's method) is recovered within 5 % (test `Device.GateSeriesShiftRecoveredWithinFivePercent`). |
+| device | `src/device/`, `decks/idvg.sp`, `mural device` -> `run/device/report.txt`, `dvth.tsv`, `vth.tsv` | Id-Vgs of the pMOS of the kit's flavour (`pmos_rvt` for R, `pmos_lvt` for L, `pmos_slvt` for SL), 1 fin at the cells' L = 20 nm (read from the kit's netlist, see *Milestone 1*), TT at the shipped header's nominal temperature. **Threshold rule:** constant current, \|Vth\| = \|Vgs\| where \|Id\| = 100 nA x nfin (2 hfin + tfin) / L at \|Vds\| = 50 mV, with hfin and tfin read from the card and L the cells' L (352.5 nA for one fin at TT), interpolated in log\|Id\|. `vth.tsv` gives that \|Vth\| at 20 nm for every pMOS flavour at each corner row (TT 299.7 / 239.1 / 177.6 mV for rvt / lvt / slvt; FF 307.4 / 247.5 / 186.2; SS 267.2 / 205.2 / 142.9). Proof: a DC source in series with the gate (Calimera's method) is recovered within 5 % (test `Device.GateSeriesShiftRecoveredWithinFivePercent`). |
 | ageing | `src/ageing/` | eq. (1) of Rossi et al.: dVth = K_lt sqrt(Cox (Vdd - Vth)) exp(-Ea/kT) alpha^(1/6) t^(1/6), in kelvin, seconds, volts, F/m^2. See *Constants* below. WC (100 C, alpha 0.75) at 1 month, 1 year and 10 years, as one DC source in series with the gate of every pMOS of the cell. |
 | cells | `src/cell/`, `decks/` | `BUFx2_ASAP7_75t_R` A->Y (positive_unate), `INVx1_ASAP7_75t_R` A->Y, `NAND2xp33_ASAP7_75t_R` A->Y and B->Y, `NOR2xp33_ASAP7_75t_R` A->Y and B->Y (negative_unate, the other input held at its non-controlling level: 1 on the NAND, 0 on the NOR), and `DFFHQNx1_ASAP7_75t_R` CLK->QN (rising_edge): cell_rise, cell_fall, rise_transition, fall_transition on the **shipped 7x7 index of the same cell, arc and corner**, read from the shipped table at run time, never typed (slews 5..320 ps; loads 0.72..46.08 fF, 0.36..23.04 fF for the xp33 gates, 1.44..92.16 fF for BUFx2). `max_capacitance` on the output and `max_transition` on each input are the index ends, as the kit writes them. Linear input ramps: the 10-90 % time times `slew_derate_from_library` is the index value (Liberty: a library transition times the derate is the time between the slew thresholds), and measured transitions are divided by it. One job per measured edge, see *Fast decks* below. |
 | pin capacitance | `src/cell/arc.cc`, `decks/pins.ctl` | rise/fall capacitance of every input pin: the charge drawn through the pin's source over its whole transition **until the pin current settles**, over VDD, per edge. Pin jobs apart from the edge jobs: the pin rises and falls (the flop: D falls and rises with CLK low, then CLK rises, capturing, and falls), each edge followed by 1 ns. Measured reason: on NAND2xp33 (5 ps, 0.36 fF) the pin current keeps a tail of about 15 nA decaying with tau ~ 250 ps after the output has settled, 2 % of the charge; stopping with the output (2 % of its rail) left 2 % of the peak current flowing. Settled is checked: the current left at the window's end, flowing on for 250 ps, must add less than 0.5 % to the charge, else the run fails with cell, arc and deck. A settled charge is the difference of two DC states, so it hardly depends on the slew: pin jobs run at the first, middle and last slew of the index and the Liberty value is their mean; `capacitance` is the larger of rise and fall, as the kit writes it. |
@@ -456,7 +466,7 @@ coarse to interpolate (INVx1 cell_rise -8.8 % at 111 ps / 1.72 fF against direct
 | exponent | 1/6 on alpha and t | eq. (1) |
 | k | 8.617333262e-5 eV/K | CODATA |
 | Cox | epsrox eps0 / eot = 0.0345 F/m^2 | `pmos_rvt` card of the kit |
-| Vth | \|Vth\| of `pmos_rvt` by the rule above (299 mV) | our own sweep |
+| Vth | \|Vth\| of `pmos_rvt` (the R kit's pMOS) at L = 20 nm by the rule above (299.7 mV) | our own sweep |
 | Vdd | 0.7 V | shipped header, `nom_voltage` |
 | Ea | 0.129 eV, fitted | see below |
 
