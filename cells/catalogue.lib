@@ -27,9 +27,11 @@
  *                          mural_bench : true puts it in `make bench`'s sample; mural_sens :
  *                          true has its aged values predicted from sensitivities (mural sens).
  *                          CI runs on 2 cores within 60 minutes, so it characterises a fixed
- *                          sample: the pipeline's five cells fresh and at the oldest WC age
- *                          (the STA lifetime then interpolates between those two), and the
- *                          FF/SS corners on INVx1 and NAND2xp33; `make` builds every row.
+ *                          sample: the pipeline's five cells fresh, at WC 10 years and at
+ *                          BC 1 year (two conditions, one age each; the STA lifetime of each
+ *                          condition interpolates between fresh and its age), the unseen
+ *                          point WC 2 years, and the FF/SS corners on INVx1 and NAND2xp33;
+ *                          `make` builds every row.
  * Adding a cell that the kit and its shipped library hold is one cell group here; see README.
  */
 library (mural_catalogue) {
@@ -65,7 +67,7 @@ library (mural_catalogue) {
     mural_family : INVBUF;
     mural_bench : true;
     mural_corners : "TT FF SS";
-    mural_ci : "TT:fresh TT:wc_10y FF:fresh SS:fresh";
+    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y FF:fresh SS:fresh";
     pin (A) { direction : input; }
     pin (Y) { direction : output; function : "!A"; }
   }
@@ -74,14 +76,14 @@ library (mural_catalogue) {
   cell (BUFx2_ASAP7_75t_R) {
     mural_family : INVBUF;
     mural_corners : "TT";
-    mural_ci : "TT:fresh TT:wc_10y";
+    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y";
     pin (A) { direction : input; }
     pin (Y) { direction : output; function : "A"; }
   }
   cell (NAND2xp33_ASAP7_75t_R) {
     mural_family : SIMPLE;
     mural_corners : "TT FF SS";
-    mural_ci : "TT:fresh TT:wc_10y FF:fresh SS:fresh";
+    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y FF:fresh SS:fresh";
     pin (A) { direction : input; }
     pin (B) { direction : input; }
     pin (Y) { direction : output; function : "!(A * B)"; }
@@ -89,7 +91,7 @@ library (mural_catalogue) {
   cell (NOR2xp33_ASAP7_75t_R) {
     mural_family : SIMPLE;
     mural_corners : "TT";
-    mural_ci : "TT:fresh TT:wc_10y";
+    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y";
     pin (A) { direction : input; }
     pin (B) { direction : input; }
     pin (Y) { direction : output; function : "!(A + B)"; }
@@ -99,7 +101,7 @@ library (mural_catalogue) {
     mural_bench : true;
     mural_sens : true;
     mural_corners : "TT FF SS";
-    mural_ci : "TT:fresh TT:wc_10y";
+    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y";
     ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }
     pin (CLK) { direction : input; clock : true; }
     pin (D) { direction : input; nextstate_type : data; }

@@ -21,10 +21,7 @@ does not produce yet, so the list shows what remains. These ids are not figure i
 | brief-cell ICGx2_ASAP7_75t_R | Milestone 2, 3 (`clock_gating_integrated_cell`) | not in the catalogue; the catalogue reader refuses a statetable | issue 16 |
 | brief-cell DFFASRHQNx1_ASAP7_75t_R | Milestone 2 ("ASYNC_DFFHx1", not a kit name) | not in the catalogue; arc derivation refuses clear/preset | issue 16 |
 | brief-arc latch, clear/preset, recovery/removal, clock gating | Milestone 2: every arc the eight cells carry | arc kinds not registered (combinational, clock edge, setup/hold and min_pulse_width are) | issues 15, 16 |
-| brief-stress per-pMOS | Milestone 2: each pMOS shifted by its own stress probability | one dVth on every pMOS gate of a cell | issue 14 |
-| brief-scenario Nom, BC | Milestone 2: Nom (75 C, 0.5) and BC (50 C, 0.25) at 1 month, 1 year, 10 years | WC rows only in the Liberty set; Nom 1 y and BC 10 y as unseen prediction rows | issue 14 |
-| brief-corner FF, SS aged | Milestone 3: aged NLDM at three corners, lifetime from OpenSTA | FF and SS rows hold the fresh scenario only; STA lifetime at the home corner (TT) only | issue 14 |
-| brief-corner FF, SS cells | Milestone 3: every cell at three corners | FF/SS rows built by `make` for INVx1, NAND2xp33, DFFHQNx1, DFFHQNx3, DFFLQNx2 (fresh); BUFx2 and NOR2xp33 at TT only (their `mural_corners`); CI's sample runs FF/SS on INVx1 and NAND2xp33 | issue 14 |
-| brief-device L=20nm | Milestone 1 device = the cells' L (20 nm) | sweeps and the threshold for eq. (1) at the cards' default 21 nm | issue 14 |
+| brief-corner FF, SS aged | Milestone 3: aged NLDM at three corners, lifetime from OpenSTA | FF and SS rows hold the fresh scenario only (their `mural_scenarios`); the nine aged scenarios and the STA lifetime per condition at the home corner (TT) only | not filed |
+| brief-corner FF, SS cells | Milestone 3: every cell at three corners | FF/SS rows built by `make` for INVx1, NAND2xp33, DFFHQNx1, DFFHQNx3, DFFLQNx2 (fresh); BUFx2 and NOR2xp33 at TT only (their `mural_corners`); CI's sample runs FF/SS on INVx1 and NAND2xp33 | not filed |
 | brief-next sleep-switch | Next term: header sleep switch, static power, SwE, virtual-rail charge delay | not started | not filed |
 | brief-next PBTI | Next term: PBTI on nMOS | not started | not filed |
