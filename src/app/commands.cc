@@ -193,6 +193,7 @@ int dispatch(const std::string& cmd, const Options& opt) {
   if (cmd == "constraint") return cmd_constraint(opt);
   if (cmd == "sens") return cmd_sens(opt);
   if (cmd == "logic") return cmd_logic(opt);  // src/app/logic.cc
+  if (cmd == "stress") return cmd_stress(opt);  // src/app/stress.cc
   throw std::invalid_argument("unknown command " + cmd);
 }
 

@@ -125,6 +125,8 @@ int cmd_constraint(const Options& o);  // src/app/constraint.cc
 int cmd_sens(const Options& o);
 // src/app/logic.cc: the cell's logic from its netlist by simulation, DIR/logic/<cell>_<corner>.{tsv,md,sp}.
 int cmd_logic(const Options& o);
+// src/app/stress.cc: each pMOS's stressed fraction from a seeded workload, DIR/stress/<cell>_<corner>.{tsv,md,sp}.
+int cmd_stress(const Options& o);
 std::string sens_path(const std::string& run, const std::string& cell);
 std::string verify_sens(const std::string& run, int required, const JudgeFn& judge);
 // mural char's constraint report (src/app/char_constraints.cc): the per-arc log of

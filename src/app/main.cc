@@ -2,6 +2,8 @@
 //   mural list   --what cells|corners|scenarios|builds|libsets|cellcorners|arcs|make|sta|bench
 //                [--corner C] [--sample all|ci] [--cell C]   the catalogue's rows (cells/catalogue.lib)
 //   mural logic  --run DIR --cell C --corner K  the cell's logic from its netlist by simulation
+//   mural stress --run DIR --cell C --corner K [--seed N] [--hold PIN=0|1]   each pMOS's stressed
+//                                               fraction from a seeded workload transient
 //   mural verify-build --run DIR --cell C --corner K --scenario S --points N   one build's figures
 //   mural regress --before RUN --after RUN     every Liberty value of two runs, max(0.1 ps, 0.2 %)
 //   mural device --run DIR                      Id-Vgs, Vth, the 50 mV proof, NBTI shifts per scenario
@@ -46,7 +48,7 @@
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: mural list|logic|verify-build|regress|device|kit|char|merge|path|period|spef|faults|verify|accuracy|bench|check|check-constraint|sweep|ionoff|fit|playback|shift|constraint|sens --run DIR [options]\n");
+    std::fprintf(stderr, "usage: mural list|logic|stress|verify-build|regress|device|kit|char|merge|path|period|spef|faults|verify|accuracy|bench|check|check-constraint|sweep|ionoff|fit|playback|shift|constraint|sens --run DIR [options]\n");
     return 2;
   }
   std::map<std::string, std::string> opt;
