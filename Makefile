@@ -127,6 +127,15 @@ endef
 $(foreach p,$(MURAL_CELLCORNERS),$(eval $(call LOGIC_RULE,$(p))))
 LOGIC := $(foreach p,$(MURAL_CELLCORNERS),$(RUN)/logic/$(subst :,_,$(p)).tsv)
 
+# Each pMOS's stressed fraction from a seeded workload transient, at each corner the cell is built
+# at (mural stress, src/stress): DIR/stress/<cell>_<corner>.tsv, .md and the deck .sp.
+define STRESS_RULE
+$(RUN)/stress/$(subst :,_,$(1)).tsv: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(INPUTS)
+	$(MURAL) stress --run $(RUN) --kit $(KIT) --cell $(word 1,$(subst :, ,$(1))) --corner $(word 2,$(subst :, ,$(1)))
+endef
+$(foreach p,$(MURAL_CELLCORNERS),$(eval $(call STRESS_RULE,$(p))))
+STRESS := $(foreach p,$(MURAL_CELLCORNERS),$(RUN)/stress/$(subst :,_,$(p)).tsv)
+
 # One Liberty file per cell, corner and scenario (each build row).
 define CHAR_RULE
 $(RUN)/char/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).lib: $(RUN)/logic/$(call b_cell,$(1))_$(call b_corner,$(1)).tsv $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(INPUTS)
@@ -208,7 +217,7 @@ SENS := $(foreach c,$(MURAL_SENS_CELLS),$(RUN)/sens/$(c)_$(CORNER).tsv)
 $(RUN)/figures/sens_hist.png: $(SENS) scripts/figures.py
 	/usr/bin/python3 scripts/figures.py --sens $(RUN) $(RUN)/figures
 
-$(RUN)/report.md: $(LOGIC) $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
+$(RUN)/report.md: $(LOGIC) $(STRESS) $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
 	$(MURAL) verify --run $(RUN) --unmet UNMET.md --points $(CHECK_POINTS) --sample $(SAMPLE) --report $@ \
 	  --m1-devices $(M1_FIT_DEVICES) --m1-corners $(subst $() ,$(comma),$(M1_FIT_CORNERS)) --m1-points $(M1_POINTS) || true
 	@echo "report: $@"

@@ -8,13 +8,14 @@
 * t_pwr = {{t_pwr}} s; no operating point is solved (a flop's can fail to converge). The first
 * cycle starts at {{t_cycle0}} s.
 * Numerics: ngspice's default reltol (1e-3), abstol=1e-11 (as every Mural deck), maximum step
-* {{tmax}} s.
+* {{tmax}} s (a tenth of the edge). VSS is the ground node itself, not a 0 V source: over hundreds
+* of cycles the source's branch current (every device's current summed) failed to converge at an
+* input edge ("timestep too small ... vss#branch", NOR2xp33 at 512 ns), and does not without it.
 {{models}}
 {{subckt}}
 .temp {{temp_c}}
 .options reltol=1e-3 abstol=1e-11
 VDD VDD 0 PWL(0 0 {{t_pwr}} {{vdd}})
-VSS VSS 0 DC 0
 {{sources}}XDUT {{ports}} {{cell}}
 {{loads}}.save {{save}}
 .tran {{tstep}} {{tstop}} 0 {{tmax}} uic

@@ -41,7 +41,7 @@ int cmd_stress(const Options& o) {
   stress::read_report(base + ".tsv");  // what was written reads back
 
   std::cout << "stress " << cell_name << " " << corner_name << ": " << out.devices.size() << " pMOS, "
-            << out.plan.cycles << " cycles (largest difference " << out.history.back().second << "), "
+            << out.plan.cycles << " cycles (largest difference " << out.history.back().difference << "), "
             << out.runs << " ngspice run(s), " << out.cpu_s << " CPU-s; wrote " << base << ".tsv, .md, .sp\n";
   for (auto& d : out.devices)
     std::cout << "  " << d.dev.name << " gate " << d.dev.gate_net << " " << d.cls << " " << d.toggles_per_cycle

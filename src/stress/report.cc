@@ -142,7 +142,7 @@ std::string report_tsv(const Context& ctx, const Outcome& o) {
     << "\n# toggle_rate=" << o.toggle_rate << "\n# vth_mv=" << o.vth * 1e3 << "\n# rule=" << kRule
     << "\n# devices=" << o.devices.size() << "\n# hold=" << (ctx.hold_text.empty() ? "none" : ctx.hold_text)
     << "\n# warmup_cycles=" << w.warmup << "\n# edge_ps=" << w.edge * 1e12 << "\n# load_ff=" << w.load * 1e15
-    << "\n# tmax_ps=" << w.tmax * 1e12 << "\n# max_difference=" << o.history.back().second << "\n";
+    << "\n# tmax_ps=" << w.tmax * 1e12 << "\n# max_difference=" << o.history.back().difference << "\n";
   for (size_t k = 0; k < kColumns.size(); ++k) t << (k ? "\t" : "") << kColumns[k];
   t << "\n";
   for (auto& d : o.devices)
@@ -177,10 +177,18 @@ std::string report_md(const Context& ctx, const Outcome& o) {
     const auto& s = p.seq.at(d);
     int ones = 0;
     for (size_t k = p.warmup; k < s.size(); ++k) ones += s[k];
-    m << "  - " << d << ": seeded random sequence (seed " << o.seed << "), blocks of " << w.block
-      << " cycles with exactly half ones: signal probability " << static_cast<double>(ones) / p.cycles
+    m << "  - " << d << ": seeded random sequence, signal probability " << static_cast<double>(ones) / p.cycles
       << " over the window, toggle rate " << toggle_rate(s, p.warmup) << " changes per cycle (from the sequence)\n";
   }
+  int random = 0;
+  for (auto& d : p.data) random += !p.hold.count(d);
+  if (random > 0)
+    m << "- The random inputs' sequences (seed " << o.seed << "): blocks of " << block_length(random, w.block)
+      << " cycles in which each of the " << (1 << random) << " input vectors appears equally often, seeded "
+      << "Fisher-Yates order: signal probability " << kSignalProbability
+      << " exactly per input and per block, every joint probability exact too (src/stress/stress.hh).\n";
+  m << "- Numerics: ngspice's default reltol (1e-3), abstol 1e-11, maximum step " << w.tmax * 1e12
+    << " ps; VSS is the ground node (decks/stress_workload.sp says why).\n";
   m << "\n## Rule\n\nA pMOS is stressed while max(V(d), V(s)) - V(g) > |Vth|: the source is the higher of its two "
        "channel terminals at each time point, |Vth| = "
     << o.vth * 1e3
@@ -194,8 +202,9 @@ std::string report_md(const Context& ctx, const Outcome& o) {
     << " toggles per cycle, `data` fewer, `static` none.\n\n## Convergence\n\n"
        "Each device's fraction over the first N/2 measured cycles against all N; N doubles from "
     << w.start_cycles << " until the largest difference is <= " << kTolerance << " (limit " << w.max_cycles
-    << " cycles).\n\n| N | largest difference |\n|---|---|\n";
-  for (auto& [n, d] : o.history) m << "| " << n << " | " << d << " |\n";
+    << " cycles).\n\n| N | largest difference | at device | its fraction, first N/2 | all N |\n|---|---|---|---|---|\n";
+  for (auto& h : o.history)
+    m << "| " << h.cycles << " | " << h.difference << " | " << h.device << " | " << h.half << " | " << h.all << " |\n";
   m << "\nReached at N = " << p.cycles << " cycles; " << o.runs << " ngspice run(s), " << o.cpu_s
     << " CPU-s in ngspice, " << ctx.wall_s << " s wall.\n\n## Devices\n\n"
     << "Nets: a port, or the kit's parasitic network holding the terminal (x_PM_" << ctx.cell

@@ -64,20 +64,28 @@ struct Wave {
 
 // ---------------------------------------------------------------- pieces
 
-std::vector<int> sequence(unsigned seed, int input_index, int warmup, int cycles, int block) {
-  if (block < 2 || block % 2 || cycles < 0 || cycles % block || warmup < 0)
-    throw Error("sequence: " + std::to_string(cycles) + " cycles are not whole blocks of an even " +
-                std::to_string(block));
-  std::seed_seq ss{seed, static_cast<unsigned>(input_index)};
+int block_length(int inputs, int block_min) {
+  if (inputs < 0 || inputs > 12) throw Error("block_length: " + std::to_string(inputs) + " random inputs (0..12)");
+  return std::max(block_min, 1 << inputs);
+}
+
+std::vector<std::vector<int>> sequences(unsigned seed, int inputs, int warmup, int cycles, int block_min) {
+  const int block = block_length(inputs, block_min);
+  if (block_min < 2 || cycles < 0 || cycles % block || warmup < 0)
+    throw Error("sequences: " + std::to_string(cycles) + " cycles are not whole blocks of " + std::to_string(block));
+  std::vector<std::vector<int>> v(inputs);
+  if (inputs == 0) return v;
+  std::seed_seq ss{seed};
   std::mt19937 rng(ss);
-  std::vector<int> v;
-  v.reserve(warmup + cycles);
-  for (int k = 0; k < warmup; ++k) v.push_back(static_cast<int>((rng() >> 31) & 1u));
+  for (int k = 0; k < warmup; ++k)
+    for (auto& x : v) x.push_back(static_cast<int>((rng() >> 31) & 1u));
+  const int vectors = 1 << inputs;
+  std::vector<int> codes(block);
   for (int b = 0; b < cycles / block; ++b) {
-    std::vector<int> blk(block, 0);
-    std::fill(blk.begin(), blk.begin() + block / 2, 1);
-    for (int j = block - 1; j > 0; --j) std::swap(blk[j], blk[rng() % static_cast<unsigned>(j + 1)]);
-    v.insert(v.end(), blk.begin(), blk.end());
+    for (int j = 0; j < block; ++j) codes[j] = j % vectors;
+    for (int j = block - 1; j > 0; --j) std::swap(codes[j], codes[rng() % static_cast<unsigned>(j + 1)]);
+    for (int code : codes)
+      for (int i = 0; i < inputs; ++i) v[i].push_back((code >> (inputs - 1 - i)) & 1);
   }
   return v;
 }
@@ -181,10 +189,14 @@ Plan plan(const catalogue::Cell& c, double vdd, int cycles, unsigned seed, const
   p.hold = hold;
   const int total = w.warmup + cycles;
   const double t0 = w.t_cycle0(), T = w.period;
-  for (size_t i = 0; i < p.data.size(); ++i) {
-    const auto& pin = p.data[i];
+  std::vector<std::string> random;
+  for (auto& d : p.data)
+    if (!hold.count(d)) random.push_back(d);
+  const auto values = sequences(seed, static_cast<int>(random.size()), w.warmup, cycles, w.block);
+  for (auto& pin : p.data) {
     const auto h = hold.find(pin);
-    auto s = h != hold.end() ? std::vector<int>(total, h->second) : sequence(seed, static_cast<int>(i), w.warmup, cycles, w.block);
+    const auto at = std::find(random.begin(), random.end(), pin) - random.begin();
+    auto s = h != hold.end() ? std::vector<int>(total, h->second) : values[at];
     Wave wave(s[0], vdd, w.pwr);
     for (int k = 1; k < total; ++k) wave.set(t0 + k * T, s[k], vdd, w.edge);
     p.pwl[pin] = wave.pts;
@@ -206,6 +218,7 @@ Plan plan(const catalogue::Cell& c, double vdd, int cycles, unsigned seed, const
 std::vector<Pmos> pmos_devices(const kit::CellNetlist& net) {
   const std::set<std::string> ports(net.ports.begin(), net.ports.end());
   auto vec = [&](const std::string& node) {
+    if (node == "VSS") return std::string(kGround);
     return ports.count(node) ? "v(" + lower(node) + ")" : "v(xdut." + lower(node) + ")";
   };
   // The parasitic networks: x_PM_<cell>%<net> vss <nodes...> PM_<cell>%<net>.
@@ -245,12 +258,14 @@ spice::Job job(const Plan& p, const catalogue::Cell& c, const kit::CellNetlist& 
     loads += "CL" + o + " " + o + " 0 " + num(w.load) + "\n";
     save.insert("v(" + lower(o) + ")");
   }
-  for (auto& d : devs) save.insert({d.vg, d.vd, d.vs});
+  for (auto& d : devs)
+    for (auto* x : {&d.vg, &d.vd, &d.vs})
+      if (*x != kGround) save.insert(*x);
   std::string save_text;
   int n = 0;
   for (auto& s : save) save_text += (save_text.empty() ? "" : ++n % 8 == 0 ? "\n+ " : " ") + s;
-  std::string ports;
-  for (auto& x : net.ports) ports += (ports.empty() ? "" : " ") + x;
+  std::string ports;  // VSS is node 0 (decks/stress_workload.sp says why)
+  for (auto& x : net.ports) ports += (ports.empty() ? "" : " ") + (x == "VSS" ? std::string("0") : x);
   std::ostringstream stim;
   if (p.clocks.empty()) stim << "no clock pin; data ";
   for (auto& ck : p.clocks) stim << "clock " << ck << " square, 50 % duty, rising at T/4 and falling at 3T/4 of each cycle; ";
@@ -287,10 +302,14 @@ std::vector<DeviceResult> judge(const Plan& p, const std::vector<Pmos>& devs, co
   const auto& t = r.at("time");
   const double t_half = p.t_meas0 + (p.cycles / 2) * w.period;
   std::vector<DeviceResult> out;
+  const std::vector<double> ground(t.size(), 0.0);
+  auto vec = [&](const std::string& name) -> const std::vector<double>& {
+    return name == kGround ? ground : r.at(name);
+  };
   for (auto& d : devs) {
     DeviceResult x;
     x.dev = d;
-    const auto &vg = r.at(d.vg), &vd = r.at(d.vd), &vs = r.at(d.vs);
+    const auto &vg = vec(d.vg), &vd = vec(d.vd), &vs = vec(d.vs);
     x.fraction = stressed_fraction(t, vg, vd, vs, vth, p.t_meas0, p.tstop, &x.ever);
     x.fraction_half = stressed_fraction(t, vg, vd, vs, vth, p.t_meas0, t_half);
     x.toggles = toggles(t, vg, vdd, p.t_meas0, p.tstop);
@@ -307,6 +326,14 @@ double max_difference(const std::vector<DeviceResult>& rs) {
   return m;
 }
 
+const DeviceResult& worst(const std::vector<DeviceResult>& rs) {
+  if (rs.empty()) throw Error("no device");
+  size_t k = 0;
+  for (size_t i = 1; i < rs.size(); ++i)
+    if (std::fabs(rs[i].fraction - rs[i].fraction_half) > std::fabs(rs[k].fraction - rs[k].fraction_half)) k = i;
+  return rs[k];
+}
+
 Outcome measure(const catalogue::Cell& c, const kit::Kit& kit, const cell::Corner& corner, double vth, unsigned seed,
                 const std::map<std::string, int>& hold, const std::string& fail_dir, const Workload& w) {
   const auto net = kit.cell(c.name);
@@ -317,12 +344,18 @@ Outcome measure(const catalogue::Cell& c, const kit::Kit& kit, const cell::Corne
   o.vth = vth;
   o.vdd = corner.vdd;
   const double cpu0 = s.parse_cpu_s() + s.run_cpu_s();
-  for (int n = w.start_cycles;; n *= 2) {
+  int random = 0;
+  for (auto& i : c.inputs())
+    if (!c.pin(i).clock && !hold.count(i)) ++random;
+  for (int n = std::max(w.start_cycles, block_length(random, w.block));; n *= 2) {
     if (n > w.max_cycles)
       throw Error("cell " + c.name + " corner " + corner.name + " stress: the per-device stressed fractions did not " +
-                  "settle to " + num(kTolerance) + " within " + std::to_string(w.max_cycles) + " cycles (largest difference " +
-                  num(o.history.empty() ? NAN : o.history.back().second) + " at " +
-                  std::to_string(o.history.empty() ? 0 : o.history.back().first) + " cycles)");
+                  "settle to " + num(kTolerance) + " within " + std::to_string(w.max_cycles) + " cycles" +
+                  (o.history.empty() ? std::string(" (no run)")
+                                     : " (largest difference " + num(o.history.back().difference) + " at " +
+                                           std::to_string(o.history.back().cycles) + " cycles, device " +
+                                           o.history.back().device + ": " + num(o.history.back().half) +
+                                           " over the first half, " + num(o.history.back().all) + " over all)"));
     o.plan = plan(c, corner.vdd, n, seed, hold, w);
     o.job = job(o.plan, c, net, kit.model_card(corner.name), corner, devs, seed, w);
     const std::string tag = "cell " + c.name + " corner " + corner.name + " stress workload, " + std::to_string(n) +
@@ -335,8 +368,9 @@ Outcome measure(const catalogue::Cell& c, const kit::Kit& kit, const cell::Corne
     }
     ++o.runs;
     o.devices = judge(o.plan, devs, r, corner.vdd, vth, w);
-    o.history.push_back({n, max_difference(o.devices)});
-    if (o.history.back().second <= kTolerance) break;
+    const auto& wd = worst(o.devices);
+    o.history.push_back({n, max_difference(o.devices), wd.dev.name, wd.fraction_half, wd.fraction});
+    if (o.history.back().difference <= kTolerance) break;
   }
   o.cpu_s = s.parse_cpu_s() + s.run_cpu_s() - cpu0;
   double sum = 0;

@@ -4,20 +4,24 @@
 //   cycle k        [t_c0 + k T, t_c0 + (k+1) T), T = Workload::period (1 ns)
 //   clock pins     (catalogue pin role `clock : true`) a square wave at 50 % duty: rising edge at
 //                  T/4 of each cycle, falling edge at 3T/4; every edge a ramp of Workload::edge.
-//   other inputs   each its own seeded random sequence, one value per cycle, changed at the cycle
-//                  start, which is the middle of the clock's low phase (a quarter period from either
-//                  clock edge, so well clear of setup and hold, for a rising- or falling-edge flop);
+//   other inputs   each a seeded random sequence, one value per cycle, changed at the cycle start,
+//                  which is the middle of the clock's low phase (a quarter period from either clock
+//                  edge, so well clear of setup and hold, for a rising- or falling-edge flop);
 //                  value k holds over cycle k (value 0 from power-up), so a measured window of whole
 //                  cycles holds whole blocks of values. A combinational cell gets the same sequences
 //                  at the same times. `--hold PIN=0|1` holds an input at a level instead.
-//   the sequence   of input i (catalogue order of the inputs that are not clocks): a std::mt19937
-//                  seeded with seed_seq{seed, i}; first `warmup` values one bit each ((r >> 31) & 1),
-//                  then blocks of Workload::block (16) cycles, each with exactly half ones, in an
-//                  order shuffled by Fisher-Yates (swap with index r % (j+1)); the signal
-//                  probability is 0.5 exactly over every block of the measured window. Only the
+//   the sequences  of the n random inputs (catalogue order of the inputs that are neither clocks
+//                  nor held), from one std::mt19937 seeded with seed_seq{seed}: first `warmup`
+//                  vectors of one bit per input ((r >> 31) & 1), then blocks of
+//                  max(Workload::block, 2^n) cycles (16 for n <= 4) in which each of the 2^n input
+//                  vectors appears equally often, in an order shuffled by Fisher-Yates (swap with
+//                  index r % (j+1)). So every input's signal probability is 0.5 exactly over every
+//                  block of the measured window, and so is every joint probability (each vector
+//                  1/2^n): a stack whose stress needs two inputs at once converges as fast as one
+//                  input's device. For one input this is 16 cycles with exactly 8 ones. Only the
 //                  mt19937 engine is used (its output is fixed by the standard; the library's
-//                  distributions and std::shuffle are not), so a seed gives the same sequence on
-//                  every platform, and the sequence of N cycles is a prefix of that of 2N.
+//                  distributions and std::shuffle are not), so a seed gives the same sequences on
+//                  every platform, and the sequences of N cycles are a prefix of those of 2N.
 //   start          every node at 0 V (uic), VDD ramps over Workload::pwr; the cycles start half a
 //                  period later; the first `warmup` (2) cycles and the ramp are not measured.
 //
@@ -68,7 +72,10 @@ struct Workload {
   double edge = 20e-12;       // every input and clock ramp
   double pwr = 20e-12;        // supply ramp 0 -> VDD
   double load = 1e-15;        // on every output
-  double tmax = 5e-12;        // ngspice's maximum step
+  // ngspice's maximum step: a tenth of the edge, as decks/logic_*.sp. At 5 ps the trapezoidal
+  // steps fail ("timestep too small" on NAND2xp33's stack node, seed 7 or 10, both inputs rising
+  // together); 1 ps moves no fraction by more than 1e-4 against 2 ps (DFFHQNx1, TT, 32 cycles: 7e-5).
+  double tmax = 2e-12;
   int block = 16;             // cycles per block with exactly block/2 ones
   int warmup = 2;             // cycles not measured after the ramp
   int start_cycles = 32;      // measured cycles of the first run
@@ -78,8 +85,10 @@ struct Workload {
 
 // ---------------------------------------------------------------- pieces (unit-tested)
 
-// Input i's values: warmup + cycles of them (cycles a multiple of block, block even).
-std::vector<int> sequence(unsigned seed, int input_index, int warmup, int cycles, int block);
+// Cycles per block for n random inputs: max(block_min, 2^n).
+int block_length(int inputs, int block_min);
+// values[i]: input i's warmup + cycles values (cycles a multiple of block_length(inputs, block_min)).
+std::vector<std::vector<int>> sequences(unsigned seed, int inputs, int warmup, int cycles, int block_min);
 // Changes per measured cycle: value k differs from value k-1, k over the measured cycles.
 double toggle_rate(const std::vector<int>& seq, int warmup);
 // Fraction of [t0, t1] where the piecewise-linear f (at times t) is > 0.
@@ -107,12 +116,15 @@ Plan plan(const catalogue::Cell& c, double vdd, int cycles, unsigned seed, const
 // "B=1,A=0" -> {B:1, A:0}; throws Error naming the text.
 std::map<std::string, int> parse_hold(const std::string& text);
 
+// The vector name of a terminal on VSS, which the deck makes node 0 (never saved; 0 V).
+inline constexpr const char* kGround = "0";
+
 // One pMOS and the saved vectors of its terminals.
 struct Pmos {
   // The kit's nets of the terminals: a port (VDD, CLK ...) or the name of the parasitic network
   // (x_PM_<cell>%<net>) that holds the terminal's node.
   std::string name, model, gate_net, drain_net, source_net;
-  std::string vg, vd, vs;             // vector names: v(<port>) or v(xdut.<node>)
+  std::string vg, vd, vs;             // vector names: v(<port>), v(xdut.<node>), or kGround
 };
 std::vector<Pmos> pmos_devices(const kit::CellNetlist& net);
 
@@ -132,11 +144,19 @@ struct DeviceResult {
 std::vector<DeviceResult> judge(const Plan& p, const std::vector<Pmos>& devs, const spice::Result& r, double vdd,
                                 double vth, const Workload& w = {});
 double max_difference(const std::vector<DeviceResult>& rs);
+// The device of the largest difference.
+const DeviceResult& worst(const std::vector<DeviceResult>& rs);
 
 struct Outcome {
   Plan plan;
   std::vector<DeviceResult> devices;
-  std::vector<std::pair<int, double>> history;  // (N, largest |all N - first N/2|) per run
+  struct Step {
+    int cycles = 0;
+    double difference = 0;  // largest |all N - first N/2| over the devices
+    std::string device;     // the device it is at
+    double half = 0, all = 0;
+  };
+  std::vector<Step> history;  // per run
   spice::Job job;                               // the last run's
   unsigned seed = 0;
   double vth = 0, vdd = 0;

@@ -183,19 +183,34 @@ TEST(Stress, TogglesAndClass) {
 // ---------------------------------------------------------------- sequences and plan
 
 TEST(Stress, SequenceIsSeededExactPerBlockAndAPrefix) {
-  const auto a = sequence(20261216, 0, 2, 64, 16);
+  const auto one = sequences(20261216, 1, 2, 64, 16);
+  ASSERT_EQ(one.size(), 1u);
+  const auto& a = one[0];
   ASSERT_EQ(a.size(), 66u);
-  EXPECT_EQ(a, sequence(20261216, 0, 2, 64, 16));
+  EXPECT_EQ(one, sequences(20261216, 1, 2, 64, 16));
   for (int b = 0; b < 4; ++b) EXPECT_EQ(std::accumulate(a.begin() + 2 + 16 * b, a.begin() + 2 + 16 * (b + 1), 0), 8);
-  const auto longer = sequence(20261216, 0, 2, 128, 16);
-  EXPECT_TRUE(std::equal(a.begin(), a.end(), longer.begin()));
-  EXPECT_NE(a, sequence(20261216, 1, 2, 64, 16));
-  EXPECT_NE(a, sequence(20261217, 0, 2, 64, 16));
+  const auto longer = sequences(20261216, 1, 2, 128, 16);
+  EXPECT_TRUE(std::equal(a.begin(), a.end(), longer[0].begin()));
+  EXPECT_NE(one, sequences(20261217, 1, 2, 64, 16));
   const double tr = toggle_rate(a, 2);
   EXPECT_GT(tr, 0.2);
   EXPECT_LT(tr, 0.8);
   EXPECT_DOUBLE_EQ(toggle_rate({0, 1, 1, 0, 0}, 1), 2.0 / 4);
-  EXPECT_THROW(sequence(1, 0, 2, 40, 16), Error);
+  EXPECT_THROW(sequences(1, 1, 2, 40, 16), Error);
+  // Two inputs: each vector 4 times per block of 16, so each input half ones; not the same sequence.
+  const auto two = sequences(20261216, 2, 2, 64, 16);
+  ASSERT_EQ(two.size(), 2u);
+  EXPECT_NE(two[0], two[1]);
+  for (int b = 0; b < 4; ++b) {
+    int count[4] = {0, 0, 0, 0};
+    for (int k = 2 + 16 * b; k < 2 + 16 * (b + 1); ++k) ++count[2 * two[0][k] + two[1][k]];
+    for (int c : count) EXPECT_EQ(c, 4) << "block " << b;
+  }
+  // Five inputs: blocks of 32, each vector once.
+  EXPECT_EQ(block_length(5, 16), 32);
+  EXPECT_EQ(block_length(1, 16), 16);
+  EXPECT_THROW(sequences(1, 5, 2, 48, 16), Error);
+  EXPECT_TRUE(sequences(1, 0, 2, 32, 16).empty());
 }
 
 TEST(Stress, PlanDrivesClockAndDataAndHolds) {
@@ -304,7 +319,7 @@ TEST(StressReport, WhatIsWrittenReadsBack) {
   o.seed = 7;
   o.vth = 0.3;
   o.vdd = kVdd;
-  o.history = {{32, 0.004}};
+  o.history = {{32, 0.004, "M2", 0.5, 0.5}};
   for (auto name : {"M2", "M3"}) {
     DeviceResult d;
     d.dev = {name, "pmos_rvt", name[1] == '2' ? "A" : "B", "Y", "VDD", "v(xdut.a)", "v(y)", "v(vdd)"};
