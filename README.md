@@ -467,6 +467,49 @@ K_lt and the 1/6 exponent, fit Ea to Table V's first row (47 mV after a 10 h bur
 the pass mark: 69.0 mV against the printed 70 mV (-1.4 %). With the exponent typed as 1/4
 the same test gives 83.6 mV and fails (ctest `planted_nbti_exponent_quarter`).
 
+### Stress per pMOS (issue 14, item 2)
+
+`mural stress --run DIR --cell C --corner K [--seed N] [--hold PIN=0|1]` (`src/stress/`,
+`decks/stress_workload.sp`; `make` runs it for every cell at every corner it is built at) measures
+each pMOS's stressed fraction in a seeded workload transient of the cell's transistor netlist at the
+corner's VDD and temperature, and writes `DIR/stress/<cell>_<corner>.tsv` (read by
+`stress::read_report`, which names the file and line of anything malformed or incomplete), `.md`
+and the deck `.sp`. Not read by `char` yet.
+
+- **Stimulus:** period 1 ns, edges 20 ps, 1 fF on every output, supply ramp from 0 V (`uic`).
+  Clock pins (`clock : true`) a 50 % square wave (rising at T/4, falling at 3T/4 of each cycle);
+  every other input one value per cycle, changed at the cycle start = the middle of the clock's
+  low phase; a combinational cell gets the same sequences. Seed 20261216 (`kSeed`): one mt19937
+  gives blocks of max(16, 2^n) cycles in which each of the n random inputs' 2^n vectors appears
+  equally often (seeded Fisher-Yates), so the signal probability is 0.5 exactly per input and
+  per block and every joint probability is exact too; the toggle rate is measured from the
+  sequences and stated. Two warm-up cycles and the ramp are not measured.
+- **Rule:** stressed while max(V(d), V(s)) - V(g) > |Vth| (source = the higher channel terminal;
+  |Vth| the chain's pMOS threshold at the corner, `device_facts`), s(t) linear between ngspice's
+  time points, crossings interpolated; fraction = time stressed / measured window.
+- **Convergence:** N cycles from 32, first N/2 against all N; N doubles until every device agrees
+  to 0.01 (limit 1024 cycles, then an error naming cell and corner).
+- **Class:** from the gate node's toggles (30/70 % VDD hysteresis): `clock` >= 1.5 per cycle,
+  `data` fewer, `static` none.
+- **Numerics:** maximum step 2 ps (1 ps moves no fraction by more than 1e-4); VSS is node 0: as a
+  0 V source its branch current stopped converging at an input edge after hundreds of cycles.
+
+Measured at TT (`taskset` on one core of a loaded 8-core machine; CPU-s of the whole command):
+INVx1 32 cycles, 0.8 CPU-s; NAND2xp33 32, 1.8; DFFHQNx1 32, 12.0; DFFHQNx3 64 (after 32), 38;
+DFFLQNx2 128 (after 32, 64), 80 (its slave nodes change at the falling edge, 3/4 of a cycle
+from the window's ends, which the halves see for longer). All 17 cell:corner rows of `make`:
+3 min 40 s wall on 2 jobs. DFFHQNx1 at TT: the clock-class pMOS whose source is the rail
+(M12 gate CLK, M13) 0.503 and 0.504; the clock-class pMOS in the stacks and transmission
+gates (M15, M16, M19, M20) 0.25-0.26, stressed only while the gate is low *and* the node above
+is high; the data-class pMOS 0.49-0.51. NAND2xp33 with `--hold B=1`: the pMOS gated by B is
+static at 0, the one gated by A 0.50. ctest `stress_signoff` (`tests/signoff/stress.sh`) runs
+both and asserts: a clock-class and a data-class pMOS differ by more than 0.05, every clock-class
+pMOS on the rail is within 0.5 +- 0.1 (those in a stack are listed, not bounded: see above), the
+held pMOS is static at 0 and the other within 0.5 +- 0.1, the same seed gives the same report,
+another seed another deck, and a cycle limit below the first run fails naming cell and corner;
+GoogleTest `Stress.*`, `StressReport.*` cover the integration, crossings, class rule, sequences
+and the reader.
+
 ## Sign-off checks (ctest after the chain)
 
 `mural verify` judges every figure from what this run wrote, against the bounds in
@@ -545,6 +588,6 @@ the registers, which store the inverse.
 ## Layout
 
 `src/` one stage per folder (`spice`, `deck`, `kit`, `device`, `ageing`, `measure`, `cell`,
-`liberty`, `check`, `verify`, `app`); `decks/` SPICE templates; `sta/` OpenSTA Tcl and its golden self-tests;
+`liberty`, `check`, `verify`, `stress`, `app`); `decks/` SPICE templates; `sta/` OpenSTA Tcl and its golden self-tests;
 `yosys/` mapping scripts; `tests/unit` GoogleTest; `tests/signoff` sign-off wrappers;
 `tests/cases` inputs this project wrote; `reports/` short committed reports.
