@@ -128,6 +128,15 @@ endef
 $(foreach p,$(MURAL_CELLCORNERS),$(eval $(call LOGIC_RULE,$(p))))
 LOGIC := $(foreach p,$(MURAL_CELLCORNERS),$(RUN)/logic/$(subst :,_,$(p)).tsv)
 
+# Each pMOS's stressed fraction from a seeded workload transient, at each corner the cell is built
+# at (mural stress, src/stress): DIR/stress/<cell>_<corner>.tsv, .md and the deck .sp.
+define STRESS_RULE
+$(RUN)/stress/$(subst :,_,$(1)).tsv: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(INPUTS)
+	$(MURAL) stress --run $(RUN) --kit $(KIT) --cell $(word 1,$(subst :, ,$(1))) --corner $(word 2,$(subst :, ,$(1)))
+endef
+$(foreach p,$(MURAL_CELLCORNERS),$(eval $(call STRESS_RULE,$(p))))
+STRESS := $(foreach p,$(MURAL_CELLCORNERS),$(RUN)/stress/$(subst :,_,$(p)).tsv)
+
 # An aged build shifts each pMOS by its own stress: the cell's stress report at that corner.
 b_stress = $(if $(filter fresh,$(call b_scen,$(1))),,$(RUN)/stress/$(call b_cell,$(1))_$(call b_corner,$(1)).tsv)
 # One Liberty file per cell, corner and scenario (each build row).
@@ -217,7 +226,7 @@ $(RUN)/figures/sens_hist.png: $(SENS) scripts/figures.py
 $(RUN)/ageing/report.md: $(LIBS) $(RUN)/sta/paths.txt $(RUN)/device/dvth.tsv $(INPUTS)
 	$(MURAL) ageing --run $(RUN) --sample $(SAMPLE)
 
-$(RUN)/report.md: $(RUN)/ageing/report.md $(LOGIC) $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
+$(RUN)/report.md: $(RUN)/ageing/report.md $(STRESS) $(LOGIC) $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
 	$(MURAL) verify --run $(RUN) --unmet UNMET.md --points $(CHECK_POINTS) --sample $(SAMPLE) --report $@ \
 	  --m1-devices $(M1_FIT_DEVICES) --m1-corners $(subst $() ,$(comma),$(M1_FIT_CORNERS)) --m1-points $(M1_POINTS) || true
 	@echo "report: $@"

@@ -116,7 +116,7 @@ std::string class_shifts(const stress::Report& rep, double full_mv) {
   std::map<std::string, int> n;
   const ageing::Model m;
   for (auto& r : rep.rows) {
-    const double v = full_mv * ageing::stress_weight(m, r.fraction);
+    const double v = full_mv * ageing::stress_weight(m, r.stressed_fraction);
     auto it = by.find(r.cls);
     if (it == by.end()) by[r.cls] = {v, v};
     else it->second = {std::min(it->second.first, v), std::max(it->second.second, v)};

@@ -185,7 +185,7 @@ std::map<std::string, double> stress_fractions(const std::string& run, const kit
   const auto rep = stress::read_report(path);
   std::map<std::string, double> f;
   for (auto& d : net.devices)
-    if (device::is_pmos(d.model)) f[d.name] = rep.row(d.name).fraction;  // throws naming the file
+    if (device::is_pmos(d.model)) f[d.name] = rep.device(d.name).stressed_fraction;  // throws naming the file
   return f;
 }
 
