@@ -27,6 +27,7 @@
 #include <sstream>
 
 #include "app/common.hh"
+#include "stress/report.hh"
 #include "app/path.hh"
 #include "app/reference.hh"
 #include "catalogue/catalogue.hh"
@@ -236,6 +237,26 @@ void verify_logic(const std::string& run, const std::vector<catalogue::Build>& b
   }
 }
 
+// stress (issue 14): every cell built aged at a corner has its stress report there, complete
+// (the reader refuses a missing key, device or column) and converged: every pMOS's fraction
+// over the first half of the cycles within 0.01 of that over all of them.
+void verify_stress(const std::string& run, const std::vector<catalogue::Build>& builds, const JudgeFn& judge) {
+  std::set<std::string> seen;
+  for (const auto& b : builds) {
+    if (catalogue::get().scenario(b.scenario).condition.empty() || !seen.insert(b.cell + "_" + b.corner).second) continue;
+    const std::string where = b.cell + " " + b.corner;
+    try {
+      const auto r = stress::read_report(stress_path(run, b.cell, b.corner));
+      const double d = std::stod(r.key("max_difference"));
+      judge("stress", !r.rows.empty() && d <= 0.01,
+            where + ": " + std::to_string(r.rows.size()) + " pMOS, " + r.key("cycles") +
+                " cycles, largest change of a fraction over the second half " + fmt(d, 3) + " (bound 0.01)");
+    } catch (const std::exception& e) {
+      judge("stress", false, where + ": " + e.what());
+    }
+  }
+}
+
 M1Expect m1_expect(const Options& o) {
   M1Expect m1;
   m1.devices = device::parse_devices(get(o, "m1-devices", "all"));
@@ -313,6 +334,7 @@ int cmd_verify(const Options& o) {
   book.rep << "| figure | what | status |\n|---|---|---|\n";
   std::vector<verify::Value> all_values;
   verify_logic(run, builds, judge);                                                // logic
+  verify_stress(run, builds, judge);                                               // stress
   for (const auto& b : builds) verify_build(run, b, required, judge, all_values);  // c-arc, sense, pin
   verify_constraint_builds(run, required, builds, judge);                          // c-constraint
   std::ostringstream pin_ratio;

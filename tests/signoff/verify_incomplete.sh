@@ -74,5 +74,8 @@ copy; rm "$tmp/run/sens/${cell}_TT.tsv"
 expect "missing sens" "sens.*${cell}: cannot read"
 copy; f="$tmp/run/sens/${cell}_TT.tsv"; awk -F'\t' '$2 != "wc_2y"' "$f" > "$f.new" && mv "$f.new" "$f"
 expect "missing unseen scenario" "${cell} setup_rising fall_constraint wc_2y: no prediction"
+# Issue 14: an aged build without its cell's stress report.
+copy; rm "$tmp/run/stress/${cell}_TT.tsv"
+expect "missing stress report" "${cell} TT: .*cannot read the stress report"
 rm -rf "$tmp"
 echo "PASS: verify_incomplete"
