@@ -4,6 +4,8 @@
 # One ngspice session per process, one thread each; make -j shares the cores among them.
 
 SHELL := /bin/bash
+# `make` alone runs the main job: the rows file's rule below comes first, so name the goal.
+.DEFAULT_GOAL := all
 RUN ?= $(CURDIR)/run
 KIT ?= $(PDK_ROOT)/asap7
 JOBS ?= $(shell nproc)
