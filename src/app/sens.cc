@@ -27,9 +27,14 @@
 namespace mural::app {
 namespace {
 
-// The small shift of the extraction (see the notes: linear over 0..2h within the numerics,
-// its change above their noise at every point).
-constexpr double kShift = 10e-3;  // V
+// The small shift of the extraction, as the scalar of the per-device shifts (each pMOS at
+// h x fraction^(1/6)). Measured (issue 14; `mural sens --points 5 --study-mv 40,80`, DFFHQNx1
+// TT, unseen WC 2 y at 110 mV, Nom 3 y at 83 mV, BC 5 y at 57 mV): the quadratic through
+// 0, h, 2h has its worst point at 79.6 % of max(5 %, 2 ps) with h = 10 mV (hold_rising
+// rise_constraint, WC 2 y: 11 h out, Lagrange weights up to 99 on the runs' 0.01 ps noise), at
+// 37.7 % with h = 20 mV and 12.7 % with h = 40 mV. 20 mV keeps 2h = 40 mV below every WC and
+// Nom scalar and below the unseen BC point, with a margin of 2.6 on the bound.
+constexpr double kShift = 20e-3;  // V
 // Setup/hold of the extraction runs (dVth 0, h, 2h) are searched to this instead of the
 // characterisation's 0.1 ps: the quadratic through three runs 10 mV apart, taken out to
 // 65-69 mV, weighs their errors by up to 34 (Lagrange weights at 6.9 h). The direct runs keep

@@ -484,7 +484,8 @@ the same test gives 83.6 mV and fails (ctest `planted_nbti_exponent_quarter`).
 each pMOS's stressed fraction in a seeded workload transient of the cell's transistor netlist at the
 corner's VDD and temperature, and writes `DIR/stress/<cell>_<corner>.tsv` (read by
 `stress::read_report`, which names the file and line of anything malformed or incomplete), `.md`
-and the deck `.sp`. Not read by `char` yet.
+and the deck `.sp`. `char`, the independent reference (`check`, `check-constraint`), `path`,
+`period` and `sens` read each pMOS's fraction from it (see *Milestone 2* below).
 
 - **Stimulus:** period 1 ns, edges 20 ps, 1 fF on every output, supply ramp from 0 V (`uic`).
   Clock pins (`clock : true`) a 50 % square wave (rising at T/4, falling at 3T/4 of each cycle);
