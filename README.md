@@ -358,7 +358,7 @@ pipeline's setup and hold checks, and the lifetime comes from the setup-checked 
 | shipped comparison | `src/app/verify_constraint.cc` | figure `d` for constraint tables. A constraint crosses zero (-48..+56 ps here), so a relative error is undefined: the class's error is \|ours - shipped\| / the shipped CLK->QN delay at the same CLK slew and the smallest load (mean of cell_rise and cell_fall, 46..88 ps): a constraint is a window the clock-to-output path competes with, so its error counts in proportion to that delay. Bound: the brief's 10 % on the median per table, not widened. Median and max \|difference\| in ps are reported beside it. |
 | STA | `sta/lifetime.tcl` | with setup and hold arcs no `set_max_delay` is written: the clock alone constrains r*/D. Per scenario: the worst setup path's arrival, library setup time (OpenSTA's margin), arrival + setup and slack; the worst min-delay reg-to-reg path's arrival, hold requirement and slack, met or VIOLATED, at every age; at r2/D per data edge arrival + setup. Clock period 1.15 x the fresh worst arrival + setup; lifetime = age at which that setup-checked path reaches 1.15 x fresh (the Calimera guard band), linear in t^(1/6). |
 | failing period | `src/app/period.cc` (`mural period`), `decks/pipeline_path.sp` | the whole pipeline at transistor level under a clock whose last cycle has period P: r1 launches, r2 must capture with the library's criterion (QN settles at the new rail, CLK->QN <= 1.1 x its value at a relaxed 800 ps period), so OpenSTA's arrival + setup and the period measure the same thing. The smallest passing P is searched like a setup (bracket from the measured arrival, then to 0.1 ps), for both data edges at r2/D. Figure `c-period`: OpenSTA's arrival + setup at r2/D against it, fresh and WC 10 years, the edge OpenSTA ends with and the worst of both, 10 %. |
-| sensitivities | `src/app/sens.cc`, `src/verify/sens.{hh,cc}`, `mural sens` | every aged CK->Q delay and transition, setup and hold predicted from three runs at small gate-source shifts on every pMOS: fresh, h = 10 mV and 2h = 20 mV, v(dV) = v0 + S dV + S2 dV^2 / 2 (the parabola through them), against a direct run at two ageing points the extraction never saw and that are never characterised into Liberty (`ageing::unseen_scenarios()`: Nom 1 year, 68.8 mV; BC 10 years, 64.5 mV), at `CHECK_POINTS` seeded points of each shipped 7x7 index; figure `sens`, bound max(5 %, 2 ps), worst per table; histogram `make figures` -> `run/figures/sens_hist.png`. Why the second-order term: first order alone misses (setup_rising rise_constraint, 1.25 x the bound). Why 10 mV: the parabola through 0/10/20 mV reproduces a 5 mV run within 0.025 ps, while a 5 mV step lets that noise through (2.06 x the bound). Setup and hold of the three extraction runs are searched to 0.01 ps, since the parabola taken out to 6.9 h weighs their errors by up to 34. |
+| sensitivities | `src/app/sens.cc`, `src/verify/sens.{hh,cc}`, `mural sens` | every aged CK->Q delay and transition, setup and hold predicted from three runs at small shifts: fresh, h and 2h, each pMOS at h x fraction^(1/6) (its own stress, see *Milestone 2*), v(s) = v0 + S s + S2 s^2 / 2 (the parabola through them) in the scenario's scalar s (the fully stressed dVth), against a direct run (eq. (1) per device) at the ageing points the extraction never saw and that are never characterised into Liberty (`mural_use : unseen` rows: WC 2 years, Nom 3 years, BC 5 years; CI: WC 2 years), at `CHECK_POINTS` seeded points of each shipped 7x7 index; figure `sens`, bound max(5 %, 2 ps), worst per table and point named; histograms per table, `make figures` -> `run/figures/sens_hist.png`. Why the second-order term: first order alone misses (up to 2 x the bound on setup_rising rise_constraint at WC 2 years). Why h = 20 mV (issue 14; issue 8 had 10 mV for points out to 69 mV): the unseen points now reach 110 mV, 5.5 h; measured on 5 points, the worst point is 79.6 % of the bound with h = 10 mV, 37.7 % with 20 mV. Setup and hold of the three extraction runs are searched to 0.01 ps, since the parabola taken out to 5.5 h weighs their errors by up to 20. |
 
 **Measured** (`make`, 20 points per table; `reports/figures.md`, `reports/constraint.md`,
 `reports/constraint_check.md`, `reports/sens.md`):
