@@ -263,7 +263,7 @@ std::string sens_report(const SensSetup& s, const SensRuns& r, const std::vector
         << " | " << fmt(q.worst_score * 100) << " % | " << q.worst_at << " | " << fmt(q.worst_err * 1e12) << " on "
         << fmt(q.worst_direct * 1e12) << " | " << fmt(l.worst_score * 100) << " % (" << l.outside << " outside) |\n";
   }
-  rep << "\nHistogram of |predicted - direct| / max(5 %, 2 ps), per table, both unseen scenarios ("
+  rep << "\nHistogram of |predicted - direct| / max(5 %, 2 ps), per table, every unseen scenario ("
       << rows.size() << " values):\n\n" << verify::score_histogram(rows) << "\nngspice runs and CPU-s (parse + run; cache hits cost none):\n\n"
       << "| runs at | ngspice runs | CPU-s |\n|---|---|---|\n";
   double total = 0;
