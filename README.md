@@ -521,6 +521,40 @@ another seed another deck, and a cycle limit below the first run fails naming ce
 GoogleTest `Stress.*`, `StressReport.*` cover the integration, crossings, class rule, sequences
 and the reader.
 
+## Milestone 2: each pMOS aged by its own stress (issue 14)
+
+The chain from one fin to a failing path, with each transistor aged by what it actually sees:
+
+1. **The device that ages** is the cells' own: L = 20 nm, read from the kit netlist (every one
+   of its 3813 transistors; `Kit::device_length`), not the cards' default 21 nm. The Milestone 1
+   sweeps, fit and playback and the threshold of eq. (1) are that device's (pmos of the kit's
+   flavour; |Vth| 299.7 mV at TT, 307.4 FF, 267.2 SS; `run/device/vth.tsv` has every flavour).
+2. **Stress per pMOS** (`mural stress`, above): the fraction of a seeded workload transient
+   during which max(V(d), V(s)) - V(g) > |Vth|.
+3. **Stress ratio** (`ageing::stress_ratio`): alpha of the condition x the device's fraction.
+   Why: alpha is the fraction of operating time the block is active (powered and clocked,
+   running its workload); for the rest it is power-gated, as in Rossi et al.'s setting, and no
+   pMOS is stressed; while active, a device is stressed for the fraction its transient measured.
+   Each pMOS gets eq. (1) at its own ratio, as a DC source in series with its gate.
+4. **Fixed ratios:** eq. (1) has alpha^(1/6), so each device's dVth is the fully stressed
+   device's (ratio alpha) times fraction^(1/6): at one corner the shifts of a cell keep fixed
+   ratios across conditions and ages, and one scalar per condition and age (the scenario's
+   `dvth_mv` in `run/device/dvth.tsv` and in each Liberty `comment`) describes them all. The
+   sensitivity prediction uses exactly that (test `CellAgeing.ShiftsKeepFixedRatiosAcrossConditionsAndAges`).
+   A pMOS whose gate never falls gets no shift; on DFFHQNx1 a clock-driven pMOS in a stack
+   (fraction 0.25) and a data-driven one (0.50) get 114 and 128 mV at WC 10 years.
+5. **Scenarios** (rows of `cells/catalogue.lib`): fresh, WC (100 C, alpha 0.75), Nom (75 C, 0.5)
+   and BC (50 C, 0.25) at 1 month, 1 year and 10 years, characterised at TT; unseen points
+   WC 2 years, Nom 3 years, BC 5 years (never Liberty). Table V recomputed stays the pass mark
+   (69.0 mV against 70, -1.4 %); the 1/4 exponent plant still fails (83.6 mV).
+6. **Prediction** (`mural sens`, the *sensitivities* row above): per table point, the value at
+   the scenario's scalar s from runs at 0, h = 20 mV and 2h (each pMOS at h x fraction^(1/6)).
+7. **Report** (`mural ageing` -> `run/ageing/report.md`): per cell and condition the delay
+   increase against fresh as Rossi et al.'s Table III defines it, setup and hold, the shifts
+   per pMOS class, and the pipeline's lifetime per condition from OpenSTA.
+8. **Plant** `uniform-alpha`: DFFHQNx1 at WC 10 years with every pMOS at the condition's alpha
+   (today's main before this issue), judged by the independent reference of the real scenario.
+
 ## Sign-off checks (ctest after the chain)
 
 `mural verify` judges every figure from what this run wrote, against the bounds in
