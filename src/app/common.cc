@@ -109,8 +109,22 @@ std::vector<std::string> control_cells(bool ci) {
 }
 
 std::vector<std::string> path_scenarios() {
-  const auto& s = catalogue::get().corners.at(0).scenarios;
-  return {s.front(), s.back()};
+  const auto& cat = catalogue::get();
+  const auto& s = cat.corners.at(0).scenarios;
+  // The worst condition: the first of the home corner's aged scenarios in catalogue row order.
+  std::string cond, oldest;
+  for (auto& r : cat.scenarios)
+    if (!r.condition.empty() && std::find(s.begin(), s.end(), r.name) != s.end()) {
+      cond = r.condition;
+      break;
+    }
+  for (auto& n : s)
+    if (cat.scenario(n).condition == cond && !cond.empty() &&
+        (oldest.empty() || cat.scenario(n).age_s > cat.scenario(oldest).age_s))
+      oldest = n;
+  if (oldest.empty())
+    throw std::runtime_error(cat.path + ": home corner " + cat.corners.at(0).name + " has no aged scenario");
+  return {s.front(), oldest};
 }
 
 kit::Edits ageing_edits(const kit::CellNetlist& net, double dvth) {

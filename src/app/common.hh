@@ -49,7 +49,8 @@ double dvth_for(const DeviceFacts& f, const cell::Corner& c, const ageing::Scena
 std::string home_corner();
 cell::Corner tt_corner();  // cell::corner(home_corner())
 // The scenarios the pipeline path and period are simulated at: the home corner's first (fresh)
-// and last (the oldest) scenario rows.
+// and the oldest scenario of the worst ageing condition (the first condition among the scenario
+// rows: WC); `mural list --what sta` passes them to sta/lifetime.tcl for its pin lines.
 std::vector<std::string> path_scenarios();
 // The cells whose unplanted home-corner fresh library is a control of mural faults: every cell
 // with that build in the sample (ci: the catalogue's CI sample).

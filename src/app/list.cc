@@ -89,13 +89,26 @@ void print_make(const catalogue::Catalogue& cat, const std::string& sample, bool
   }
 }
 
-// Tcl for sta/lifetime.tcl: the home corner, its scenarios in the sample and their ages in s.
+// Tcl for sta/lifetime.tcl: the home corner, its scenarios in the sample, their ages in s and
+// ageing conditions ("none" when fresh), the conditions of the sample in catalogue order (the
+// scenario rows' order: WC, Nom, BC) and the two scenarios mural path and mural period time.
 void print_sta(const catalogue::Catalogue& cat, bool ci) {
   const auto& home = cat.corners.at(0);
   const auto scen = rows(cat, "scenarios", home.name, ci);
+  std::vector<std::string> conds;
+  for (auto& r : cat.scenarios)
+    if (!r.condition.empty() && std::find(scen.begin(), scen.end(), r.name) != scen.end() &&
+        std::find(conds.begin(), conds.end(), r.condition) == conds.end())
+      conds.push_back(r.condition);
   std::cout << "set ::corner " << home.name << "\nset ::scenarios {" << words(scen) << "}\narray set ::age_s {";
   for (auto& s : scen) std::cout << (s == scen.front() ? "" : " ") << s << " " << std::llround(cat.scenario(s).age_s);
-  std::cout << "}\n";
+  std::cout << "}\narray set ::condition {";
+  for (auto& s : scen) {
+    const auto& c = cat.scenario(s).condition;
+    std::cout << (s == scen.front() ? "" : " ") << s << " " << (c.empty() ? "none" : c);
+  }
+  std::cout << "}\nset ::conditions {" << words(conds) << "}\nset ::check_scenarios {" << words(path_scenarios())
+            << "}\n";
 }
 
 }  // namespace

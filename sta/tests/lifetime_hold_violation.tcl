@@ -3,4 +3,4 @@
 # (r2 -> x2_2 -> x2_4 -> r3/D, about 89 ps) meets it, from the first month on the hold
 # exceeds its arrival and lifetime.txt and paths.txt must report the violation.
 source [file join [file dirname [info script]] common.tcl]
-run_lifetime 1 80 3
+run_lifetime -hold {80 3}

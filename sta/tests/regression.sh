@@ -4,9 +4,14 @@
 # The synthetic libraries (synth_libs.tcl) make stage 2 (r1 -> x2_* -> r3/D) the worst
 # path and stage 1 (r1 -> u1_* -> r2/D) the transistor-level check path, so the goldens
 # show both: the lifetime from the worst path, the pin lines from the path to r2/D.
+# The libraries come in three ageing conditions (WC, Nom, BC at 1 month, 1 year, 10 years,
+# common.tcl), so every test reports one lifetime per condition: by default WC crosses the
+# guard band between 1 month and 1 year, Nom between 1 and 10 years, BC never (beyond 10 years).
 # lifetime_setup: setup and hold arcs, hold met at every age; lifetime_hold_violation: a hold
-# requirement that outgrows the short path (violated from wc_1mo on); lifetime_nosetup: no
-# constraint arcs (set_max_delay, hold unchecked).
+# requirement that outgrows the short path (violated from the first month on); lifetime_nosetup:
+# no constraint arcs (set_max_delay, hold unchecked); lifetime_guard_inside / _past: BC's
+# 10-year D 0.010 ps below / above 1.15 x fresh (beyond 10 years / just under 10 years);
+# lifetime_ci_sample: the CI sample's rows (fresh and wc_10y), interpolated from fresh.
 # A test fails on any difference, and also when sta exits non-zero (a crash leaves a
 # truncated log that -update must not take as the new golden).
 set -u
@@ -14,7 +19,8 @@ here=$(cd "$(dirname "$0")" && pwd)
 tmp=$(mktemp -d "${TMPDIR:-/tmp}/mural_sta_tests.XXXXXX") || exit 1
 export MURAL_TEST_TMP=$tmp
 fails=0
-for t in lifetime_setup lifetime_nosetup lifetime_hold_violation; do
+for t in lifetime_setup lifetime_nosetup lifetime_hold_violation lifetime_guard_inside lifetime_guard_past \
+         lifetime_ci_sample; do
   ${STA:-sta} -no_init -no_splash -exit "$here/$t.tcl" > "$tmp/$t.raw" 2>&1
   rc=$?
   # drop the line naming the temp output dir

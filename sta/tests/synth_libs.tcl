@@ -1,9 +1,10 @@
 # Synthetic test input for the Mural STA scripts only: writes made-up
 # mural_TT_<scenario>.lib (INVx1, NAND2xp33, NOR2xp33, DFFHQNx1, ASAP7 pin names, ps/fF)
 # into $dir.
-# Every delay, slew and constraint is scaled by k = 1 + 0.0096 t^(1/6), so
-# the 10-year corner is about 25 % slower than fresh; a hold table by k^hold_power (so a
-# hold that grows faster than the short path can turn violated with age).  Not a real library.
+# Every delay, slew and constraint is scaled by k = 1 + a t^(1/6), a per ageing condition
+# (scenario rows {name age_s a}; a = 0.0096 makes the 10-year corner about 25 % slower than
+# fresh); a hold table by k^hold_power (so a hold that grows faster than the short path can
+# turn violated with age).  Not a real library.
 proc synth_table {name tmpl base a b {power 1}} {
   upvar k k
   set idx1 {5 10 20 40 80 160 320}
@@ -42,10 +43,11 @@ proc synth_gate2 {name function area arcs} {
 # with_setup: setup_rising and hold_rising on D (rise_constraint and fall_constraint differ)
 # and min_pulse_width on CLK, as mural char writes them. hold_base and hold_power set the
 # hold table: base + 0.05 D slew + 0.03 CLK slew (ps), times k^hold_power.
-proc synth_libs {dir with_setup {hold_base -3} {hold_power 1}} {
+# rows: {scenario age_s a}..., one library per row.
+proc synth_libs {dir with_setup rows {hold_base -3} {hold_power 1}} {
   file mkdir $dir
-  foreach {sc t} {fresh 0 wc_1mo 2629800 wc_1y 31557600 wc_10y 315576000} {
-    set k [expr {1 + 0.0096 * pow($t, 1.0/6)}]
+  foreach {sc t a} $rows {
+    set k [expr {1 + $a * pow($t, 1.0/6)}]
     set pg "    pg_pin (VDD) { pg_type : primary_power; voltage_name : \"VDD\"; }\n    pg_pin (VSS) { pg_type : primary_ground; voltage_name : \"VSS\"; }\n"
     set tr [synth_table rise_transition delay_template_7x7 6 0.05 3.0]
     append tr [synth_table fall_transition delay_template_7x7 6 0.05 3.0]
