@@ -4,7 +4,10 @@
 # `$MURAL list --what sta`; MURAL defaults to build/mural), writes
 # OUTDIR/{pipeline.sdc,sta_<corner>.rpt,lifetime.txt,paths.txt,sta_lifetime.log}
 # and fails if sta fails, its log has a Warning/Error line, or the outputs are malformed
-# (corner, hold, pin and check_end lines of paths.txt, see sta/lifetime.tcl).
+# (corner, hold, pin, check_end and lifetime lines of paths.txt, see sta/lifetime.tcl), or the
+# per-condition lifetimes are not monotone: along the conditions in catalogue order (WC, Nom,
+# BC: the same ages at a larger alpha and temperature shift more, so the worst comes first)
+# a lifetime is never shorter than the one before, and after a "beyond <age>" never <= age.
 set -u
 [ $# -ge 2 ] && [ $# -le 3 ] || { echo "usage: $0 LIBDIR OUTDIR [CLOCK_SLEW_PS]" >&2; exit 2; }
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -17,7 +20,15 @@ mural=${MURAL:-$root/build/mural}
 "$mural" list --what sta --sample "${MURAL_SAMPLE:-all}" > "$out/rows.tcl" || fail "mural list --what sta"
 scenarios=$(sed -n 's/^set ::scenarios {\(.*\)}$/\1/p' "$out/rows.tcl")
 [ -n "$scenarios" ] || fail "no scenarios in $out/rows.tcl"
-last=$(echo $scenarios | awk '{print $NF}')
+conditions=$(sed -n 's/^set ::conditions {\(.*\)}$/\1/p' "$out/rows.tcl")
+[ -n "$conditions" ] || fail "no ageing conditions in $out/rows.tcl"
+check_scenarios=$(sed -n 's/^set ::check_scenarios {\(.*\)}$/\1/p' "$out/rows.tcl")
+[ "$(echo $check_scenarios | wc -w)" -eq 2 ] || fail "not two check scenarios in $out/rows.tcl"
+# row_of ARRAY SCENARIO: the scenario's entry in rows.tcl's `array set ::ARRAY {...}` (age_s:
+# its age in s, condition: its condition, none for fresh)
+row_of() {
+  sed -n "s/^array set ::$1 {\(.*\)}\$/\1/p" "$out/rows.tcl" | tr ' ' '\n' | sed -n "/^$2\$/{n;p;q}"
+}
 cat > "$out/run_lifetime.tcl" <<TCL
 source {$out/rows.tcl}
 set ::libdir {$libdir}
@@ -36,7 +47,6 @@ fi
 for f in pipeline.sdc lifetime.txt paths.txt $(for c in $scenarios; do echo sta_$c.rpt; done); do
   [ -s "$out/$f" ] || fail "$out/$f missing or empty"
 done
-grep -q '^lifetime: ' "$out/lifetime.txt" || fail "no lifetime line in lifetime.txt"
 
 num='-\{0,1\}[0-9][0-9]*\.[0-9][0-9]*'
 # corner lines: the worst setup-checked path, path_ps = arrival + setup (to the 3 decimals printed).
@@ -63,7 +73,7 @@ for c in $scenarios; do
 done
 # pin lines: the worst path ending at r2/D (what mural path simulates), r1/CLK first,
 # r2/D last, arrivals never decreasing, every pin line of the corner well-formed.
-for c in fresh $last; do
+for c in $check_scenarios; do
   n=$(grep -c "^corner=$c pin=[^ ]* arrival_ps=$num slew_ps=$num edge=\(rise\|fall\)\$" "$out/paths.txt")
   all=$(grep -c "^corner=$c pin=" "$out/paths.txt")
   [ "$n" -ge 2 ] || fail "paths.txt: fewer than 2 well-formed pin lines for $c"
@@ -89,8 +99,60 @@ for c in fresh $last; do
   [ "$ea" = "$wa" ] || fail "paths.txt: $c: pin lines end at r2/D '$ea' (arrival edge), the sta_worst check_end line is '$wa'"
   grep "^corner=$c check_end=" "$out/paths.txt" | sed 's/^corner=\([^ ]*\) check_end=\([^ ]*\) edge=\([a-z]*\) arrival_ps=\([^ ]*\) setup_ps=\([^ ]*\) path_ps=\([^ ]*\) .*/ok: \1 \2 \3: arrival \4 + setup \5 = \6 ps/'
 done
-grep -q "^lifetime_s=\($num\|[0-9.e+]*\|beyond_10y\) period_ps=$num\$" "$out/paths.txt" || fail "paths.txt: bad lifetime_s line"
-bad=$(grep -v '^#' "$out/paths.txt" | grep -vc '^corner=\|^lifetime_s=')
+# lifetime lines, one per condition of the sample (none for another): in lifetime.txt
+#   lifetime C: <s> s = <y> years (D reaches 1.15 x fresh between A and B, interpolated in t^(1/6))
+#   lifetime C: beyond <age> (D stays below 1.15 x fresh up to S: D +x %)
+# in paths.txt  lifetime condition=C lifetime_s=<s>|beyond_<age> period_ps=P, the two agreeing;
+# a number lies between 0 and the condition's oldest age and some scenario of the condition has
+# slack <= 0 (to the printed digits), "beyond" only when every one has slack >= 0; the
+# lifetime_s= line is the first condition's.
+sci='[0-9][0-9.]*\(e[-+][0-9][0-9]*\)\{0,1\}'
+period=$(sed -n 's/^create_clock -name clk -period \([^ ]*\) .*/\1/p' "$out/pipeline.sdc")
+[ "$(grep -c '^lifetime [^ ]*: ' "$out/lifetime.txt")" -eq "$(echo $conditions | wc -w)" ] || fail "lifetime.txt: not one lifetime line per condition ($conditions)"
+[ "$(grep -c '^lifetime condition=' "$out/paths.txt")" -eq "$(echo $conditions | wc -w)" ] || fail "paths.txt: not one lifetime line per condition ($conditions)"
+prev=; prev_v=
+for k in $conditions; do
+  lt=$(grep "^lifetime $k: " "$out/lifetime.txt")
+  pl=$(grep "^lifetime condition=$k lifetime_s=\($sci\|beyond_[0-9][0-9]*\(y\|mo\|s\)\) period_ps=$period\$" "$out/paths.txt")
+  [ "$(echo "$pl" | grep -c .)" -eq 1 ] || fail "paths.txt: expected 1 well-formed 'lifetime condition=$k lifetime_s=... period_ps=$period' line"
+  v=$(echo "$pl" | sed 's/.* lifetime_s=\([^ ]*\) .*/\1/')
+  scen=$(for c in $scenarios; do [ "$(row_of condition $c)" = "$k" ] && echo $c; done)
+  slacks=$(for c in $scen; do grep "^corner=$c arrival_ps=" "$out/paths.txt" | sed 's/.* slack_ps=\([^ ]*\) .*/\1/'; done)
+  oldest_s=$(for c in $scen; do row_of age_s $c; done | sort -n | tail -1)
+  [ -n "$scen" ] && [ -n "$oldest_s" ] || fail "rows.tcl: no scenario of condition $k"
+  case $v in
+    beyond_*)
+      echo "$lt" | grep -q "^lifetime $k: beyond [0-9][0-9]* \(years\{0,1\}\|months\{0,1\}\|s\) (D stays below 1\.15 x fresh up to [^ ]*: D [-+][0-9.]* %)\$" ||
+        fail "lifetime.txt: bad or disagreeing lifetime line for $k (paths.txt: $v): $lt"
+      echo "$slacks" | awk '$1 + 0 < -0.0015 { exit 1 }' || fail "lifetime $k $v, but a $k scenario has negative slack: $slacks"
+      bound=$(echo "$v" | sed 's/beyond_//' | awk '/y$/ { print $1 * 31557600; next } /mo$/ { print $1 * 2629800; next } { print $1 + 0 }')
+      [ "$bound" = "$oldest_s" ] || fail "lifetime $k $v is not beyond the oldest $k age ($oldest_s s)" ;;
+    *)
+      echo "$lt" | grep -q "^lifetime $k: $sci s = [0-9.]* years (D reaches 1\.15 x fresh between [^ ]* and [^ ]*, interpolated in t^(1/6))\$" ||
+        fail "lifetime.txt: bad or disagreeing lifetime line for $k (paths.txt: $v): $lt"
+      awk -v v="$v" -v o="$oldest_s" 'BEGIN { exit !(v > 0 && v <= o * (1 + 1e-6)) }' || fail "lifetime $k: $v s is not within (0, $oldest_s] s"
+      echo "$slacks" | awk '$1 + 0 <= 0.0015 { f = 1 } END { exit !f }' || fail "lifetime $k $v s, but every $k scenario meets the period: $slacks"
+      bound=$v ;;
+  esac
+  # monotone: a number is never below the previous condition's number, and after a beyond
+  # never at or below its bound (so with the same ages: once beyond, beyond after it)
+  if [ -n "$prev" ]; then
+    case $prev_v in
+      beyond_*) case $v in beyond_*) ;; *) awk -v v="$v" -v b="$prev_b" 'BEGIN { exit !(v > b) }' ||
+                  fail "lifetimes not monotone: $prev $prev_v, then $k $v s" ;; esac ;;
+      *) case $v in beyond_*) ;; *) awk -v v="$v" -v p="$prev_v" 'BEGIN { exit !(v >= p) }' ||
+                  fail "lifetimes not monotone: $prev $prev_v s, then $k $v s" ;; esac ;;
+    esac
+  fi
+  echo "ok: lifetime $k: $v ($(echo "$lt" | sed "s/^lifetime $k: //"))"
+  prev=$k; prev_v=$v; prev_b=$bound
+done
+first=$(echo $conditions | awk '{print $1}')
+first_v=$(sed -n "s/^lifetime condition=$first lifetime_s=\([^ ]*\) .*/\1/p" "$out/paths.txt")
+n=$(grep -c "^lifetime_s=$first_v period_ps=$period\$" "$out/paths.txt")
+[ "$n" -eq 1 ] && [ "$(grep -c '^lifetime_s=' "$out/paths.txt")" -eq 1 ] ||
+  fail "paths.txt: expected one 'lifetime_s=$first_v period_ps=$period' line (the first condition's, $first)"
+bad=$(grep -v '^#' "$out/paths.txt" | grep -vc '^corner=\|^lifetime_s=\|^lifetime condition=')
 [ "$bad" -eq 0 ] || fail "paths.txt: $bad unexpected lines"
 sed -n '/^corner /,$p' "$out/lifetime.txt"
 echo "PASS: sta_lifetime"
