@@ -194,7 +194,7 @@ sensitises is an error naming the catalogue row.
 **Everything loops over the rows**: `mural list --what make` writes the make variables
 (`build/rows-<sample>.mk`: one Liberty file per build `cell:corner:scenario`, one merged library
 per `corner:scenario`), the ctest sign-offs call `mural list`, OpenSTA's lifetime script gets
-the home corner, its scenarios and ages from `mural list --what sta`, and `mural verify`
+the home corner, its scenarios, ages and conditions from `mural list --what sta`, and `mural verify`
 expects exactly the builds of the rows. No cell, corner or scenario is named in the Makefile,
 CMake or `src/` outside the catalogue (tests name the brief's values to check them).
 
@@ -281,7 +281,7 @@ exactly that sample, and `mural list --sample ci` prints it).
 | pin capacitance | `src/cell/arc.cc`, `decks/pins.ctl` | rise/fall capacitance of every input pin: the charge drawn through the pin's source over its whole transition **until the pin current settles**, over VDD, per edge. Pin jobs apart from the edge jobs: the pin rises and falls (the flop: D falls and rises with CLK low, then CLK rises, capturing, and falls), each edge followed by 1 ns. Measured reason: on NAND2xp33 (5 ps, 0.36 fF) the pin current keeps a tail of about 15 nA decaying with tau ~ 250 ps after the output has settled, 2 % of the charge; stopping with the output (2 % of its rail) left 2 % of the peak current flowing. Settled is checked: the current left at the window's end, flowing on for 250 ps, must add less than 0.5 % to the charge, else the run fails with cell, arc and deck. A settled charge is the difference of two DC states, so it hardly depends on the slew: pin jobs run at the first, middle and last slew of the index and the Liberty value is their mean; `capacitance` is the larger of rise and fall, as the kit writes it. |
 | Liberty | `src/liberty/` | reader (plain and gzip), header reader, OpenSTA-rule table lookup, writer with one function per group. Units, thresholds, slew derate, nominal PVT and operating conditions come from the shipped Liberty header of the same corner; the header reader refuses `nom_temperature` outside -55..150 C and `nom_voltage` outside 0.3..1.5 V (kelvin or millivolts by mistake) with file and line. One file per cell, corner and scenario in `run/char/`, its `comment` naming cell, scenario and dVth; `make` merges them into `run/lib/mural_TT_<scenario>.lib`. Table templates are named by a digest of their axes, so files written apart merge. Area is from the platform LEF `SIZE`. |
 | independent reference | `src/check/`, `decks/check_*.sp` | see *The independent reference* below: what every table is judged against. |
-| STA | `sta/lifetime.tcl`, `tests/cases/pipeline.v` | three DFFHQNx1 with logic between them (inputs clk, d, en, clr): stage 1, r1 -> INVx1 -> NAND2xp33 (en) -> NOR2xp33 (clr) -> INVx1 -> r2, is the path the transistor-level check times; stage 2, r3.D = r2.QN XOR r1.QN from four NAND2xp33. `pipeline_rtl.v` says the same in RTL (s1 <= ~d; s2 <= ~s1 & en & ~clr; s3 <= ~(s2 ^ s1)). A 1 fF lumped wire on every net `n1_*`, `n2_*`. OpenSTA multi-corner (one corner per age); clock period = 1.15 x the fresh worst setup-checked reg-to-reg path (arrival + library setup) of the whole design; lifetime = age at which that path crosses the 15 % guard band (Calimera), interpolated linearly in t^(1/6); setup and hold slack at every age (see issue 8 below). `paths.txt` also gives each corner's worst path ending at r2/D for the path checks. A library without setup arcs (the self-tests' synthetic one) gets `set_max_delay` instead (see the script). |
+| STA | `sta/lifetime.tcl`, `tests/cases/pipeline.v` | three DFFHQNx1 with logic between them (inputs clk, d, en, clr): stage 1, r1 -> INVx1 -> NAND2xp33 (en) -> NOR2xp33 (clr) -> INVx1 -> r2, is the path the transistor-level check times; stage 2, r3.D = r2.QN XOR r1.QN from four NAND2xp33. `pipeline_rtl.v` says the same in RTL (s1 <= ~d; s2 <= ~s1 & en & ~clr; s3 <= ~(s2 ^ s1)). A 1 fF lumped wire on every net `n1_*`, `n2_*`. OpenSTA multi-corner (one corner per age); clock period = 1.15 x the fresh worst setup-checked reg-to-reg path (arrival + library setup) of the whole design; lifetime = age at which that path crosses the 15 % guard band (Calimera), interpolated linearly in t^(1/6), per ageing condition (see issue 14 below); setup and hold slack at every age (see issue 8 below). `paths.txt` also gives each corner's worst path ending at r2/D for the path checks. A library without setup arcs (the self-tests' synthetic one) gets `set_max_delay` instead (see the script). |
 | path check | `src/app/path.cc`, `src/deck/netlist.cc`, `decks/pipeline_path.sp` | the transistor-level deck is generated from `pipeline.v`: one X line per instance in the kit subckt's port order, each cell's (aged) subckt once, a wire capacitor on every net the SDC loads (checked against the SDC), en = 1 and clr = 0 (non-controlling, from the catalogue's ties), the OpenSTA clock slew as a ramp (slew x derate / (hi - lo)). The whole pipeline is simulated, so every net has its real load; the arrival at r2/D after the clock edge that gives OpenSTA's end edge is compared with OpenSTA's. The deck is kept as `run/path/<scenario>/pipeline_path.sp`. `abstol=1e-11` there too (fresh: 12 s instead of 163 s, same arrivals to 0.001 ps). |
 
 ### The independent reference (issue 6)
@@ -382,6 +382,32 @@ pipeline's setup and hold checks, and the lifetime comes from the setup-checked 
   (hold fall, Nom 1 year, +0.40 ps on -8.2 ps). ![sensitivity histogram](reports/figures/sens_hist.png)
 - **Planted:** setup_rising rise/fall swapped in the written Liberty: 34 of 40 checked values
   fail V +- 1 ps (caught); the unplanted control is clean.
+
+### Lifetime per ageing condition (issue 14)
+
+The home corner's aged scenarios come in Rossi et al.'s three conditions (WC: 100 C, alpha
+0.75; Nom: 75 C, 0.5; BC: 50 C, 0.25), each at 1 month, 1 year and 10 years (`mural list --what
+sta` gives `sta/lifetime.tcl` each scenario's age and condition). One clock, 1.15 x the fresh D
+(arrival + setup of the worst reg-to-reg path), and one lifetime per condition: along fresh and
+that condition's scenarios in increasing age, the age at which D reaches 1.15 x fresh D,
+interpolated linearly in t^(1/6) between the two ages around the crossing, or "beyond <oldest
+age>" when D stays below it. `lifetime.txt` ends with one line per condition of the sample:
+
+    lifetime WC: 1.084e+07 s = 0.343 years (D reaches 1.15 x fresh between wc_1mo and wc_1y, interpolated in t^(1/6))
+    lifetime Nom: 7.213e+07 s = 2.286 years (D reaches 1.15 x fresh between nom_1y and nom_10y, interpolated in t^(1/6))
+    lifetime BC: beyond 10 years (D stays below 1.15 x fresh up to bc_10y: D +12.32 %)
+
+(the self-tests' synthetic libraries, `sta/tests/lifetime_setup.ok`). WC is the worst case the
+guard band is signed off against; Nom the lifetime under nominal stress; BC the best case, so
+the three bracket the design's life. The setup and hold tables group the scenarios by
+condition. `paths.txt` carries `lifetime condition=C lifetime_s=<s>|beyond_<age> period_ps=P`
+per condition and, as before, `lifetime_s=... period_ps=P`: the first (worst) condition's.
+`signoff_sta_lifetime` requires one well-formed line per condition of the sample (`--sample ci`:
+WC only, from fresh and wc_10y) and monotone lifetimes along WC, Nom, BC (same ages, larger
+alpha and temperature: never shorter, and once "beyond" an age, never at or under it). The pin
+lines `mural path` and `mural period` read stay at fresh and the worst condition's oldest
+scenario (wc_10y). Self-tests (`sta/tests`): BC's 10-year D 0.010 ps under / over 1.15 x fresh
+gives "beyond 10 years" / 9.969 years.
 
 ### Fast decks (issue 5)
 
