@@ -391,7 +391,7 @@ sta` gives `sta/lifetime.tcl` each scenario's age and condition). One clock, 1.1
 (arrival + setup of the worst reg-to-reg path), and one lifetime per condition: along fresh and
 that condition's scenarios in increasing age, the age at which D reaches 1.15 x fresh D,
 interpolated linearly in t^(1/6) between the two ages around the crossing, or "beyond <oldest
-age>" when D stays below it. `lifetime.txt` ends with one line per condition of the sample:
+age>" when D stays below it (ctest `sta_rows` checks the rows `mural list --what sta` prints). `lifetime.txt` ends with one line per condition of the sample:
 
     lifetime WC: 1.084e+07 s = 0.343 years (D reaches 1.15 x fresh between wc_1mo and wc_1y, interpolated in t^(1/6))
     lifetime Nom: 7.213e+07 s = 2.286 years (D reaches 1.15 x fresh between nom_1y and nom_10y, interpolated in t^(1/6))
