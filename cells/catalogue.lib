@@ -18,7 +18,8 @@
  *                          mural_scenarios: the ageing scenarios characterised at that corner.
  *   mural_scenario (NAME)  an ageing scenario: condition (WC, Nom, BC of Rossi et al.; none for
  *                          fresh) and age. mural_use : unseen marks the ageing points that the
- *                          sensitivity prediction never saw (never written into Liberty).
+ *                          sensitivity prediction never saw (never written into Liberty);
+ *                          mural_ci : true puts one of them in the CI sample.
  *   cell (NAME)            a kit cell: mural_family (the shipped NLDM family holding it),
  *                          mural_corners (where it is characterised), pins and logic;
  *                          mural_ci, the CI sample of its builds ("corner:scenario" words,
@@ -26,9 +27,11 @@
  *                          mural_bench : true puts it in `make bench`'s sample; mural_sens :
  *                          true has its aged values predicted from sensitivities (mural sens).
  *                          CI runs on 2 cores within 60 minutes, so it characterises a fixed
- *                          sample: the pipeline's five cells fresh and at the oldest WC age
- *                          (the STA lifetime then interpolates between those two), and the
- *                          FF/SS corners on INVx1 and NAND2xp33; `make` builds every row.
+ *                          sample: the pipeline's five cells fresh, at WC 10 years and at
+ *                          BC 1 year (two conditions, one age each; the STA lifetime of each
+ *                          condition interpolates between fresh and its age), the unseen
+ *                          point WC 2 years, and the FF/SS corners on INVx1 and NAND2xp33;
+ *                          `make` builds every row.
  * Adding a cell that the kit and its shipped library hold is one cell group here; see README.
  */
 library (mural_catalogue) {
@@ -37,6 +40,7 @@ library (mural_catalogue) {
   define (mural_ci, cell, string);
   define (mural_bench, cell, boolean);
   define (mural_sens, cell, boolean);
+  define (mural_ci, mural_scenario, boolean);
 
   mural_corner (TT) { model_card : "7nm_TT.pm"; nldm : "TT"; mural_scenarios : "fresh wc_1mo wc_1y wc_10y nom_1mo nom_1y nom_10y bc_1mo bc_1y bc_10y"; }
   mural_corner (FF) { model_card : "7nm_FF.pm"; nldm : "FF"; mural_scenarios : "fresh"; }
@@ -55,7 +59,7 @@ library (mural_catalogue) {
   mural_scenario (bc_1y)   { condition : BC; age : "1 year"; }
   mural_scenario (bc_10y)  { condition : BC; age : "10 years"; }
   /* Ageing points the sensitivity prediction never saw (never a Liberty file). */
-  mural_scenario (wc_2y)   { condition : WC; age : "2 years"; mural_use : unseen; }
+  mural_scenario (wc_2y)   { condition : WC; age : "2 years"; mural_use : unseen; mural_ci : true; }
   mural_scenario (nom_3y)  { condition : Nom; age : "3 years"; mural_use : unseen; }
   mural_scenario (bc_5y)   { condition : BC; age : "5 years"; mural_use : unseen; }
 
@@ -63,7 +67,7 @@ library (mural_catalogue) {
     mural_family : INVBUF;
     mural_bench : true;
     mural_corners : "TT FF SS";
-    mural_ci : "TT:fresh TT:wc_10y FF:fresh SS:fresh";
+    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y FF:fresh SS:fresh";
     pin (A) { direction : input; }
     pin (Y) { direction : output; function : "!A"; }
   }
@@ -72,14 +76,14 @@ library (mural_catalogue) {
   cell (BUFx2_ASAP7_75t_R) {
     mural_family : INVBUF;
     mural_corners : "TT";
-    mural_ci : "TT:fresh TT:wc_10y";
+    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y";
     pin (A) { direction : input; }
     pin (Y) { direction : output; function : "A"; }
   }
   cell (NAND2xp33_ASAP7_75t_R) {
     mural_family : SIMPLE;
     mural_corners : "TT FF SS";
-    mural_ci : "TT:fresh TT:wc_10y FF:fresh SS:fresh";
+    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y FF:fresh SS:fresh";
     pin (A) { direction : input; }
     pin (B) { direction : input; }
     pin (Y) { direction : output; function : "!(A * B)"; }
@@ -87,7 +91,7 @@ library (mural_catalogue) {
   cell (NOR2xp33_ASAP7_75t_R) {
     mural_family : SIMPLE;
     mural_corners : "TT";
-    mural_ci : "TT:fresh TT:wc_10y";
+    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y";
     pin (A) { direction : input; }
     pin (B) { direction : input; }
     pin (Y) { direction : output; function : "!(A + B)"; }
@@ -97,7 +101,7 @@ library (mural_catalogue) {
     mural_bench : true;
     mural_sens : true;
     mural_corners : "TT FF SS";
-    mural_ci : "TT:fresh TT:wc_10y";
+    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y";
     ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }
     pin (CLK) { direction : input; clock : true; }
     pin (D) { direction : input; nextstate_type : data; }

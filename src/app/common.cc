@@ -1,5 +1,6 @@
 #include "app/common.hh"
 
+#include <cstdio>
 #include <filesystem>
 #include <algorithm>
 #include <fstream>
@@ -11,6 +12,9 @@
 #include "ageing/nbti.hh"
 #include "catalogue/catalogue.hh"
 #include "device/device.hh"
+#include "device/ionoff.hh"
+#include "device/sweep.hh"
+#include "stress/report.hh"
 
 namespace fs = std::filesystem;
 
@@ -61,23 +65,40 @@ const ageing::Scenario& scenario(const std::string& name) {
 // ---------------------------------------------------------------- device
 
 
-DeviceFacts device_facts(Env& env, const cell::Corner& c, std::ostream* report) {
+std::string aged_pmos(const kit::Kit& kit) { return device::device_of("p", kit.flavour()); }
+
+double vth_lin(Env& env, const cell::Corner& c, const std::string& model, double vshift) {
   device::Context dc{env.kit, env.cache, env.run + "/device/failed"};
-  const auto fresh = device::idvg(dc, kPmos, c.name, 1, 0.05, c.temp, 0.0, c.vdd);
+  const auto s = device::idvg(dc, model, c.name, 1, device::kVdsLin, c.temp, vshift, c.vdd);
+  try {
+    return device::vth(dc, s);
+  } catch (const std::exception& e) {
+    throw std::runtime_error("vth_lin of " + model + " corner " + c.name + " (decks/idvg.sp, 1 fin, |Vds| = 50 mV, gate shift " +
+                             std::to_string(vshift) + " V): " + e.what());
+  }
+}
+
+DeviceFacts device_facts(Env& env, const cell::Corner& c, std::ostream* report) {
+  // The threshold that enters the NBTI model: the pMOS of the kit's flavour at the cells' L.
+  const std::string pmos = aged_pmos(env.kit);
+  const auto& len = env.kit.device_length();
   DeviceFacts f;
-  f.vth = device::vth(dc, fresh);
-  f.cox = device::cox(env.kit, c.name, kPmos);
+  f.vth = vth_lin(env, c, pmos, 0.0);
+  f.cox = device::cox(env.kit, c.name, pmos);
   ageing::Model m;
   m.cox = f.cox;
   f.ea = ageing::calibrate_ea(m);
   m.ea_ev = f.ea;
   f.table_v_err = ageing::table_v_check(m);
   if (report) {
-    const auto shifted = device::idvg(dc, kPmos, c.name, 1, 0.05, c.temp, 0.05, c.vdd);
-    const double vth_s = device::vth(dc, shifted);
-    *report << "pmos_rvt, 1 fin, " << c.name << " " << c.temp.value() << " C, |Vds| = 50 mV\n"
+    const double vth_s = vth_lin(env, c, pmos, 0.05);
+    *report << pmos << " (the pMOS of the kit's flavour " << env.kit.flavour() << "), 1 fin, L = " << len.l * 1e9
+            << " nm, " << c.name << " " << c.temp.value() << " C, |Vds| = 50 mV\n"
+            << "  L: the cells' L, the one L of all " << len.transistors << " transistors of " << len.netlist
+            << " (the card's default l, " << env.kit.model_param(c.name, pmos, "l") * 1e9
+            << " nm, is not the device of a cell)\n"
             << "  threshold rule: |Vgs| at |Id| = 100 nA * nfin*(2*hfin+tfin)/L = "
-            << device::i_crit(env.kit, c.name, kPmos, 1) * 1e9 << " nA\n"
+            << device::i_crit(env.kit, c.name, pmos, 1) * 1e9 << " nA\n"
             << "  |Vth| fresh             = " << f.vth * 1e3 << " mV\n"
             << "  |Vth| with +50 mV gate source = " << vth_s * 1e3 << " mV, recovered shift "
             << (vth_s - f.vth) * 1e3 << " mV (error " << ((vth_s - f.vth) / 0.05 - 1) * 100 << " %)\n"
@@ -86,6 +107,34 @@ DeviceFacts device_facts(Env& env, const cell::Corner& c, std::ostream* report) 
             << 70 * (1 + f.table_v_err) << " mV against 70 mV printed (" << f.table_v_err * 100 << " %)\n";
   }
   return f;
+}
+
+std::string pmos_vth_table(Env& env, std::ostream* report) {
+  const auto& len = env.kit.device_length();
+  std::ostringstream tsv;
+  tsv << "corner\tmodel\tl_nm\tvth_lin_mv\n";
+  if (report)
+    *report << "|Vth| of every pMOS flavour at L = " << len.l * 1e9 << " nm (the cells' L, " << len.netlist
+            << "), per corner row of the catalogue:\n"
+            << "  rule: vth_lin = |Vgs| at which |Id| of one fin reaches I_crit = 100 nA * nfin*(2*hfin+tfin)/L\n"
+            << "  (hfin, tfin from the corner's card, L the cells' L) on Id-Vgs at |Vds| = 50 mV, |Vgs| 0..Vdd in\n"
+            << "  5 mV steps at the corner's Vdd and temperature (shipped header), interpolated in log|Id|\n";
+  for (auto& name : device::corners()) {
+    const cell::Corner c = cell::corner(name);
+    for (auto& d : device::all_devices()) {
+      if (device::type_of(d) != "p") continue;
+      const double v = vth_lin(env, c, d, 0.0);
+      char b[160];
+      std::snprintf(b, sizeof b, "%s\t%s\t%.6g\t%.6g\n", name.c_str(), d.c_str(), len.l * 1e9, v * 1e3);
+      tsv << b;
+      if (report) {
+        std::snprintf(b, sizeof b, "  %-3s %-9s %g V %g C  I_crit %.1f nA  |Vth| %.1f mV\n", name.c_str(), d.c_str(),
+                      c.vdd, c.temp.value(), device::i_crit(env.kit, name, d, 1) * 1e9, v * 1e3);
+        *report << b;
+      }
+    }
+  }
+  return tsv.str();
 }
 
 double dvth_for(const DeviceFacts& f, const cell::Corner& c, const ageing::Scenario& s) {
@@ -109,30 +158,82 @@ std::vector<std::string> control_cells(bool ci) {
 }
 
 std::vector<std::string> path_scenarios() {
+  // fresh and the worst: the oldest age of the condition with the largest stress (alpha; the
+  // paper's temperatures rise with it), among the home corner's rows.
   const auto& cat = catalogue::get();
-  const auto& s = cat.corners.at(0).scenarios;
-  // The worst condition: the first of the home corner's aged scenarios in catalogue row order.
-  std::string cond, oldest;
-  for (auto& r : cat.scenarios)
-    if (!r.condition.empty() && std::find(s.begin(), s.end(), r.name) != s.end()) {
-      cond = r.condition;
-      break;
-    }
-  for (auto& n : s)
-    if (cat.scenario(n).condition == cond && !cond.empty() &&
-        (oldest.empty() || cat.scenario(n).age_s > cat.scenario(oldest).age_s))
-      oldest = n;
-  if (oldest.empty())
-    throw std::runtime_error(cat.path + ": home corner " + cat.corners.at(0).name + " has no aged scenario");
-  return {s.front(), oldest};
+  const auto& rows = cat.corners.at(0).scenarios;
+  std::string worst;
+  for (auto& n : rows) {
+    const auto& s = cat.scenario(n);
+    if (s.condition.empty()) continue;
+    if (worst.empty()) { worst = n; continue; }
+    const auto& w = cat.scenario(worst);
+    const double a = ageing::condition(s.condition).alpha, aw = ageing::condition(w.condition).alpha;
+    if (a > aw || (a == aw && s.age_s > w.age_s)) worst = n;
+  }
+  if (worst.empty()) return {rows.front()};
+  return {rows.front(), worst};
 }
 
-kit::Edits ageing_edits(const kit::CellNetlist& net, double dvth) {
-  kit::Edits e;
-  // Issue 2: one shift for every pMOS (per-transistor stress probability comes later).
+std::string stress_path(const std::string& run, const std::string& cell, const std::string& corner) {
+  return run + "/stress/" + cell + "_" + corner + ".tsv";
+}
+
+std::map<std::string, double> stress_fractions(const std::string& run, const kit::CellNetlist& net,
+                                               const std::string& corner) {
+  const std::string path = stress_path(run, net.name, corner);
+  const auto rep = stress::read_report(path);
+  std::map<std::string, double> f;
   for (auto& d : net.devices)
-    if (device::is_pmos(d.model)) e.gate_shift[d.name] = dvth;
+    if (device::is_pmos(d.model)) f[d.name] = rep.device(d.name).stressed_fraction;  // throws naming the file
+  return f;
+}
+
+double CellAgeing::max_shift() const {
+  double m = 0;
+  for (auto& [d, v] : shift) m = std::max(m, v);
+  return m;
+}
+
+CellAgeing cell_ageing(const std::string& run, const DeviceFacts& f, const kit::CellNetlist& net, const cell::Corner& c,
+                       const ageing::Scenario& s, bool uniform) {
+  CellAgeing a{net.name, c.name, s.name, 0, {}, {}};
+  if (s.condition.empty()) return a;
+  a.full = dvth_for(f, c, s);
+  a.fraction = stress_fractions(run, net, c.name);
+  const auto& cond = ageing::condition(s.condition);
+  ageing::Model m;
+  m.cox = f.cox;
+  m.ea_ev = f.ea;
+  for (auto& [dev, frac] : a.fraction) {
+    if (uniform) frac = 1.0;
+    a.shift[dev] = ageing::delta_vth(m, c.vdd, f.vth, kit::to_kelvin(cond.temp), ageing::stress_ratio(cond, frac), s.age_s);
+  }
+  return a;
+}
+
+CellAgeing scaled_ageing(const CellAgeing& a, double full, const std::string& name) {
+  CellAgeing b = a;
+  b.scenario = name;
+  b.full = full;
+  b.shift.clear();
+  const ageing::Model m;
+  for (auto& [dev, frac] : a.fraction) b.shift[dev] = full * ageing::stress_weight(m, frac);
+  return b;
+}
+
+kit::Edits ageing_edits(const CellAgeing& a) {
+  kit::Edits e;
+  e.gate_shift = a.shift;
   return e;
+}
+
+std::string shift_text(const CellAgeing& a) {
+  std::ostringstream o;
+  o.precision(4);
+  o << "dVth per pMOS (mV):";
+  for (auto& [d, v] : a.shift) o << ' ' << d << '=' << v * 1e3;
+  return o.str();
 }
 
 std::string timing_type_arg(const cell::ArcSpec& a) {
@@ -189,16 +290,19 @@ std::string output_pullup(const kit::CellNetlist& net, const std::string& pin) {
 }
 
 std::string lib_comment(const std::string& cell, const std::string& corner, const std::string& scenario, double dvth,
-                        const std::string& plant) {
+                        const std::string& plant, double dvth_max) {
   std::ostringstream o;
   o.precision(9);
-  o << "mural: cell=" << cell << " corner=" << corner << " scenario=" << scenario << " dvth_mv=" << dvth * 1e3
-    << " plant=" << (plant.empty() ? "none" : plant);
+  o << "mural: cell=" << cell << " corner=" << corner << " scenario=" << scenario << " dvth_mv=" << dvth * 1e3;
+  if (dvth_max > 0) o << " dvth_max_mv=" << dvth_max * 1e3;
+  o << " plant=" << (plant.empty() ? "none" : plant);
   return o.str();
 }
 
 const std::vector<Plant>& plants() {
   static const std::vector<Plant> all{
+      {"uniform-alpha", "DFFHQNx1_ASAP7_75t_R", "wc_10y", Plant::Netlist,
+       "every pMOS given the condition's alpha instead of its own stress ratio (one shift on all pMOS, as before issue 14)"},
       {"l2-output", "DFFHQNx1_ASAP7_75t_R", "fresh", Plant::Netlist,
        "length of the output pull-up (the pMOS on the QN network) doubled in the netlist"},
       {"ramp-0-100", "INVx1_ASAP7_75t_R", "fresh", Plant::Measurement,

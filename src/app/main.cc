@@ -2,9 +2,12 @@
 //   mural list   --what cells|corners|scenarios|builds|libsets|cellcorners|arcs|make|sta|bench
 //                [--corner C] [--sample all|ci] [--cell C]   the catalogue's rows (cells/catalogue.lib)
 //   mural logic  --run DIR --cell C --corner K  the cell's logic from its netlist by simulation
+//   mural stress --run DIR --cell C --corner K [--seed N] [--hold PIN=0|1]   each pMOS's stressed
+//                                               fraction from a seeded workload transient
 //   mural verify-build --run DIR --cell C --corner K --scenario S --points N   one build's figures
 //   mural regress --before RUN --after RUN     every Liberty value of two runs, max(0.1 ps, 0.2 %)
-//   mural device --run DIR                      Id-Vgs, Vth, the 50 mV proof, NBTI shifts per scenario
+//   mural device --run DIR                      Id-Vgs, Vth, the 50 mV proof, NBTI shifts per scenario;
+//                                               DIR/device/vth.tsv: |Vth| of every pMOS at the cells' L, per corner
 //   mural kit    --run DIR                      ngspice-ready cell netlists into DIR/kit
 //   mural char   --run DIR --cell C --corner K --scenario S [--plant P]
 //   mural merge  --run DIR --corner K --scenario S [--sample all|ci]   DIR/lib/mural_K_S.lib
@@ -34,6 +37,8 @@
 //                                               rise and fall, at N points of the shipped constraint
 //                                               index: DIR/constraint/<cell>_TT_<S>.tsv and .report.txt
 //   mural shift  --run DIR --corner C [--devices L] [--shift-mv 37]   gate-series shift (a) and card change (b)
+//   mural ageing --run DIR [--sample all|ci]      per cell and condition: Delta_wc, setup/hold, dVth per
+//                                               pMOS class, lifetime per condition: DIR/ageing/report.md
 //   mural sens   --run DIR --cell C --points N  aged CK->Q, setup, hold predicted from sensitivities at
 //                                               10/20 mV against direct runs at the unseen ageing points:
 //                                               DIR/sens/<cell>_TT.tsv and .report.md
@@ -46,7 +51,7 @@
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: mural list|logic|verify-build|regress|device|kit|char|merge|path|period|spef|faults|verify|accuracy|bench|check|check-constraint|sweep|ionoff|fit|playback|shift|constraint|sens --run DIR [options]\n");
+    std::fprintf(stderr, "usage: mural list|logic|stress|verify-build|regress|device|kit|char|merge|path|period|spef|faults|verify|accuracy|bench|check|check-constraint|sweep|ionoff|fit|playback|shift|constraint|sens|ageing --run DIR [options]\n");
     return 2;
   }
   std::map<std::string, std::string> opt;

@@ -11,7 +11,7 @@ tmp=$(mktemp -d "${TMPDIR:-/tmp}/verify_incomplete.XXXXXX") || exit 1
 fail() { echo "FAIL: $*" >&2; exit 1; }
 copy() {
   rm -rf "$tmp/run" && mkdir -p "$tmp/run" || exit 1
-  for d in char check path faults sta device sens logic; do [ -d "$run/$d" ] && cp -r "$run/$d" "$tmp/run/"; done
+  for d in char check path faults sta device sens logic stress ageing; do [ -d "$run/$d" ] && cp -r "$run/$d" "$tmp/run/"; done
   rm -rf "$tmp/run/check/cache" "$tmp/run/char"/*/ "$tmp/run/sens"/work 2>/dev/null
 }
 # expect CASE PATTERN: verify on the copy exits 1 and its output has a MISS line matching PATTERN
@@ -72,7 +72,10 @@ expect "device missing from a sweep" "SS nmos_lvt: 0 of 7 curves"
 # sens: a missing prediction file, and one unseen scenario gone from it.
 copy; rm "$tmp/run/sens/${cell}_TT.tsv"
 expect "missing sens" "sens.*${cell}: cannot read"
-copy; f="$tmp/run/sens/${cell}_TT.tsv"; awk -F'\t' '$2 != "bc_10y"' "$f" > "$f.new" && mv "$f.new" "$f"
-expect "missing unseen scenario" "${cell} setup_rising fall_constraint bc_10y: no prediction"
+copy; f="$tmp/run/sens/${cell}_TT.tsv"; awk -F'\t' '$2 != "wc_2y"' "$f" > "$f.new" && mv "$f.new" "$f"
+expect "missing unseen scenario" "${cell} setup_rising fall_constraint wc_2y: no prediction"
+# Issue 14: an aged build without its cell's stress report.
+copy; rm "$tmp/run/stress/${cell}_TT.tsv"
+expect "missing stress report" "${cell} TT: .*cannot read the stress report"
 rm -rf "$tmp"
 echo "PASS: verify_incomplete"
