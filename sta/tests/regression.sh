@@ -11,7 +11,7 @@
 # requirement that outgrows the short path (violated from the first month on); lifetime_nosetup:
 # no constraint arcs (set_max_delay, hold unchecked); lifetime_guard_inside / _past: BC's
 # 10-year D 0.010 ps below / above 1.15 x fresh (beyond 10 years / just under 10 years);
-# lifetime_ci_sample: the CI sample's rows (fresh and wc_10y), interpolated from fresh.
+# lifetime_ci_sample: the CI sample's rows (fresh, wc_10y, bc_1y), interpolated from fresh.
 # A test fails on any difference, and also when sta exits non-zero (a crash leaves a
 # truncated log that -update must not take as the new golden).
 set -u

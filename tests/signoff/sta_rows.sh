@@ -4,7 +4,7 @@
 # with an age and a condition (none only for the one at age 0), the conditions in catalogue
 # order and only those of the sample, and the two scenarios the path checks time (fresh and
 # the worst condition's oldest, in every sample). Catalogue of the repository: the brief's WC,
-# Nom and BC at 1 month, 1 year and 10 years; CI: fresh and WC 10 years.
+# Nom and BC at 1 month, 1 year and 10 years; CI: fresh, WC 10 years and BC 1 year.
 set -u
 mural=${1:-$(cd "$(dirname "$0")/../.." && pwd)/build/mural}
 fail() { echo "FAIL: $*" >&2; exit 1; }
@@ -31,7 +31,7 @@ echo "$all" | grep -qx 'array set ::condition {fresh none wc_1mo WC wc_1y WC wc_
   fail "all: not fresh and WC, Nom, BC at 1 month, 1 year and 10 years"
 echo "$all" | grep -qx 'array set ::age_s {fresh 0 wc_1mo 2629800 wc_1y 31557600 wc_10y 315576000 nom_1mo 2629800 nom_1y 31557600 nom_10y 315576000 bc_1mo 2629800 bc_1y 31557600 bc_10y 315576000}' ||
   fail "all: ages are not 0, 1 month, 1 year, 10 years (365.25-day years)"
-echo "$ci" | grep -qx 'array set ::condition {fresh none wc_10y WC}' && echo "$ci" | grep -qx 'set ::conditions {WC}' ||
-  fail "ci: not fresh and wc_10y, condition WC only"
+echo "$ci" | grep -qx 'array set ::condition {fresh none wc_10y WC bc_1y BC}' && echo "$ci" | grep -qx 'set ::conditions {WC BC}' ||
+  fail "ci: not fresh, wc_10y and bc_1y, conditions WC and BC"
 for r in "$all" "$ci"; do echo "$r" | grep -qx 'set ::check_scenarios {fresh wc_10y}' || fail "check scenarios are not fresh and wc_10y"; done
 echo "PASS: sta_rows"

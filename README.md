@@ -401,7 +401,8 @@ sta` gives `sta/lifetime.tcl` each scenario's age and condition). One clock, 1.1
 (arrival + setup of the worst reg-to-reg path), and one lifetime per condition: along fresh and
 that condition's scenarios in increasing age, the age at which D reaches 1.15 x fresh D,
 interpolated linearly in t^(1/6) between the two ages around the crossing, or "beyond <oldest
-age>" when D stays below it (ctest `sta_rows` checks the rows `mural list --what sta` prints). `lifetime.txt` ends with one line per condition of the sample:
+age>" when D stays below it (ctest `sta_rows` checks the rows `mural list --what sta` prints).
+`lifetime.txt` ends with one line per condition of the sample:
 
     lifetime WC: 1.084e+07 s = 0.343 years (D reaches 1.15 x fresh between wc_1mo and wc_1y, interpolated in t^(1/6))
     lifetime Nom: 7.213e+07 s = 2.286 years (D reaches 1.15 x fresh between nom_1y and nom_10y, interpolated in t^(1/6))
@@ -413,8 +414,9 @@ the three bracket the design's life. The setup and hold tables group the scenari
 condition. `paths.txt` carries `lifetime condition=C lifetime_s=<s>|beyond_<age> period_ps=P`
 per condition and, as before, `lifetime_s=... period_ps=P`: the first (worst) condition's.
 `signoff_sta_lifetime` requires one well-formed line per condition of the sample (`--sample ci`:
-WC only, from fresh and wc_10y) and monotone lifetimes along WC, Nom, BC (same ages, larger
-alpha and temperature: never shorter, and once "beyond" an age, never at or under it). The pin
+WC from fresh and wc_10y, BC from fresh and bc_1y) and monotone lifetimes along WC, Nom, BC
+(same ages, larger alpha and temperature: never shorter, and once "beyond" an age, never at or
+under it). The pin
 lines `mural path` and `mural period` read stay at fresh and the worst condition's oldest
 scenario (wc_10y). Self-tests (`sta/tests`): BC's 10-year D 0.010 ps under / over 1.15 x fresh
 gives "beyond 10 years" / 9.969 years.
