@@ -253,13 +253,17 @@ an error naming the row; nothing already written is touched.
 ### The CI sample
 
 CI runs on 2 cores within 60 minutes, so it characterises a fixed sample, rows of the
-catalogue (`mural_ci`): the pipeline's five cells fresh and at the oldest WC age (TT), and the
-FF and SS corners on INVx1 and NAND2xp33; the STA lifetime then interpolates between fresh
-and 10 years. Measured on this machine (2.0 GHz, other jobs running): one DFFHQNx1
-characterisation with its 224 constraint searches takes 15 minutes of one core, DFFLQNx2's
-19, so the aged 1-month and 1-year scenarios and the new flops are left to `make`, which
-builds every row (`make` passes `SAMPLE=ci` under `CI`; `mural verify --sample` expects
-exactly that sample, and `mural list --sample ci` prints it).
+catalogue (`mural_ci`): the pipeline's five cells fresh, at WC 10 years and at BC 1 year (TT;
+issue 14's "one cell, two conditions, one age each": DFFHQNx1 is the cell whose tables,
+constraints, sensitivities and plants are judged, the four gates come along so that OpenSTA
+links the pipeline at each scenario), the unseen point WC 2 years (`mural_ci : true` on its
+scenario row) for the sensitivity prediction, and the FF and SS corners on INVx1 and NAND2xp33;
+the STA lifetime of each condition then interpolates between fresh and its one age. Measured
+on this machine (2.0 GHz, other jobs running): one DFFHQNx1 characterisation with its 224
+constraint searches takes 10-15 minutes of one core (aged ones the longer), DFFLQNx2's 19,
+so the other ages and conditions and the new flops are left to `make`, which builds every row
+(`make` passes `SAMPLE=ci` under `CI`; `mural verify --sample` expects exactly that sample,
+and `mural list --sample ci` prints it).
 
 ### Measured (issue 13)
 
