@@ -5,7 +5,7 @@
 // against fresh, Delta = [tau_wc(LT) - tau_wc(t0)] / tau_wc(t0) as Rossi et al.'s Table III
 // defines it (tau_wc: the largest value of the cell's delay tables, every arc and edge), the
 // median over every table point, and for a flop the change of its setup and hold (largest
-// value of each constraint table, ps); the dVth per pMOS class (mural stress's classes: clock,
+// change over every point of the setup and of the hold tables, ps); the dVth per pMOS class (mural stress's classes: clock,
 // data, static) at each condition's oldest age; and the pipeline's lifetime per condition as
 // OpenSTA reported it (run/sta/lifetime.txt). Writes DIR/ageing/report.md and ageing.tsv.
 #include <algorithm>
@@ -43,11 +43,15 @@ Tables read_tables(const std::string& path, const cell::CellSpec& spec, bool del
     const std::string pin = a.kind == cell::Kind::SetupHold ? a.data : a.output;
     const std::vector<std::string> names =
         delay ? std::vector<std::string>{"cell_rise", "cell_fall"} : std::vector<std::string>{"rise_constraint", "fall_constraint"};
-    for (auto& n : names) {
-      const auto tab = liberty::read_timing_table(lib, h, spec.name, pin, a.related, timing_type_arg(a), n);
-      auto& v = t[pin + " " + a.related + " " + a.timing_type + " " + n];
-      v.assign(tab.values.data(), tab.values.data() + tab.values.size());
-    }
+    // A setup/hold arc (timing_type setup_<edge>) holds both groups: setup_<edge> and hold_<edge>.
+    std::vector<std::string> types{timing_type_arg(a)};
+    if (a.kind == cell::Kind::SetupHold) types.push_back("hold" + a.timing_type.substr(a.timing_type.find('_')));
+    for (auto& type : types)
+      for (auto& n : names) {
+        const auto tab = liberty::read_timing_table(lib, h, spec.name, pin, a.related, type, n);
+        auto& v = t[pin + " " + a.related + " " + type + " " + n];
+        v.assign(tab.values.data(), tab.values.data() + tab.values.size());
+      }
   }
   return t;
 }
@@ -60,14 +64,25 @@ double largest(const Tables& t, const std::string& type_filter = "") {
   return m;
 }
 
+double median(std::vector<double> r) {
+  if (r.empty()) return 0;
+  std::nth_element(r.begin(), r.begin() + r.size() / 2, r.end());
+  return r[r.size() / 2];
+}
 // Median over every point of every table of (aged - fresh) / fresh.
 double median_increase(const Tables& fresh, const Tables& aged) {
   std::vector<double> r;
   for (auto& [k, v] : fresh)
     for (size_t i = 0; i < v.size(); ++i) r.push_back(aged.at(k).at(i) / v[i] - 1);
-  if (r.empty()) return 0;
-  std::nth_element(r.begin(), r.begin() + r.size() / 2, r.end());
-  return r[r.size() / 2];
+  return median(r);
+}
+// Median over every point of the tables whose key holds `type` of aged - fresh (s).
+double median_change(const Tables& fresh, const Tables& aged, const std::string& type) {
+  std::vector<double> r;
+  for (auto& [k, v] : fresh)
+    if (k.find(type) != std::string::npos)
+      for (size_t i = 0; i < v.size(); ++i) r.push_back(aged.at(k).at(i) - v[i]);
+  return median(r);
 }
 
 // dVth (mV) of a pMOS stressed all the active time, per scenario, as mural device wrote it.
@@ -102,8 +117,8 @@ std::vector<CellRow> cell_rows(const std::string& run, const std::string& cell, 
     CellRow r{cell, row.condition, s, row.age_s, largest(d) / largest(d0) - 1, median_increase(d0, d), 0, 0, flop};
     if (flop) {
       const Tables c = read_tables(lib_path(run, cell, k, s), spec, false);
-      r.setup_ps = (largest(c, "setup") - largest(c0, "setup")) * 1e12;
-      r.hold_ps = (largest(c, "hold") - largest(c0, "hold")) * 1e12;
+      r.setup_ps = median_change(c0, c, " setup_") * 1e12;
+      r.hold_ps = median_change(c0, c, " hold_") * 1e12;
     }
     out.push_back(r);
   }
@@ -143,8 +158,8 @@ int cmd_ageing(const Options& o) {
   tsv << "cell\tcondition\tscenario\tage_s\tdelta_wc_pct\tmedian_pct\tsetup_ps\thold_ps\n";
   md << "# NBTI ageing per cell and condition (" << k << ")\n\n"
      << "Delta_wc = [tau_wc(age) - tau_wc(fresh)] / tau_wc(fresh), tau_wc the largest value of the cell's delay "
-        "tables (Rossi et al., Table III); median: over every point of every delay table. Setup/hold: change of "
-        "the largest value of the constraint tables. Each pMOS shifted by its own stress ratio "
+        "tables (Rossi et al., Table III); median: over every point of every delay table. Setup/hold: median "
+        "change (aged - fresh) over every point of the setup and of the hold tables. Each pMOS shifted by its own stress ratio "
         "(alpha x stressed fraction, run/stress/).\n\n"
      << "| cell | condition | scenario | Delta_wc | median | setup | hold |\n|---|---|---|---|---|---|---|\n";
   std::ostringstream cls;
