@@ -60,6 +60,7 @@ done
         $2 ~ /shift_/ { ext += $4 } $2 ~ /fresh/ { fresh += $4 }
         $2 ~ /^ *(wc|nom|bc)_/ { dir += $4; n++ }
         END { if (n == 0) exit; per = dir / n;
+              if (ext == 0 || per == 0) { printf "- %s: its runs were served by the cache (no CPU figure; run mural sens on an empty cache)\n", cell; exit }
               printf "- %s (its sample of points): extraction at h and 2h %.0f CPU-s (fresh %.0f, shared with the characterisation); a direct run of one aged scenario %.0f CPU-s (mean of %d unseen); nine aged scenarios directly %.0f CPU-s against %.0f by prediction: %.1fx less.\n", cell, ext, fresh, per, n, 9 * per, ext, 9 * per / ext }' "$f"
     done
   fi
