@@ -587,6 +587,43 @@ The chain from one fin to a failing path, with each transistor aged by what it a
 8. **Plant** `uniform-alpha`: DFFHQNx1 at WC 10 years with every pMOS at the condition's alpha
    (today's main before this issue), judged by the independent reference of the real scenario.
 
+### Measured (issue 14)
+
+From a `make` run of the pipeline's five cells at every TT scenario with 20 off-grid reference
+points per table (`mural verify`: 873 figures met, none missed; `reports/ageing.md`,
+`reports/sens.md`):
+
+- **Stress fractions** (32 cycles, 64 on DFFHQNx3, 128 on DFFLQNx2; every fraction stable to
+  0.01). DFFHQNx1, DFFHQNx3 and DFFLQNx2 alike: clock-driven pMOS on the rail 0.503-0.505,
+  clock-driven pMOS in stacks and transmission gates 0.253-0.260, data-driven 0.491-0.511.
+  Stress ratios (alpha x fraction): WC 0.377 / 0.190-0.195 / 0.368-0.383; Nom 0.252 /
+  0.127-0.130 / 0.246-0.255; BC 0.126 / 0.063-0.065 / 0.123-0.128. Gates INVx1, BUFx2,
+  NAND2xp33: every pMOS 0.50; NOR2xp33 its stacked pMOS 0.25.
+- **Shifts** at 10 years (fully stressed / per class on DFFHQNx1): WC 143.9 mV / clock
+  115-128, data 128-129 mV; Nom 101.0 / 80.3-90.0, 89.6-90.2; BC 64.5 / 51.3-57.5, 57.3-57.7.
+- **Tables**: every DFFHQNx1 table at every scenario within max(5 %, 2 ps) of the independent
+  reference (worst c-arc 21.2 % of the bound fresh, 24.5 % at WC 10 years, cell_fall), and
+  every setup, hold and min_pulse_width point passes at V + 1 ps and fails at V - 1 ps (60
+  tables of 20 points); the gates likewise.
+- **Delay increase at 10 years** (Delta_wc, Rossi's Table III): DFFHQNx1 WC 49.1 %, Nom 28.1 %,
+  BC 15.4 % (1 month: 15.4, 10.0, 6.0 %); setup (median change) +4.9, +2.8, +1.6 ps; hold
+  -0.4 ps. The gates 50.6-62.1 % at WC, 15.5-21.3 % at BC.
+- **Lifetime of the pipeline** (OpenSTA, clock 206.185 ps = 1.15 x the fresh path): WC 0.103
+  years (between 1 month and 1 year), Nom 0.880 years, BC beyond 10 years (D +14.2 %).
+- **Prediction** (20 points per table, unseen WC 2 years, Nom 3 years, BC 5 years): worst per
+  table 33.8 % of the bound (cell_rise, WC 2 y, 5 ps / 46.08 fF), cell_fall 15.7 %,
+  rise_transition 32.3 %, fall_transition 21.8 %, setup rise/fall 18.1 / 21.8 %, hold rise/fall
+  18.1 / 48.1 % (hold_rising fall_constraint, WC 2 y, D 320 ps / CLK 40 ps: +1.05 ps on
+  -43.7 ps); first order alone misses up to 2.5 x. Histograms: `reports/figures/sens_hist.png`.
+- **Plant `uniform-alpha`** (DFFHQNx1 WC 10 years, every pMOS at alpha 0.75): caught by the
+  reference of the real scenario, 55 of 160 values outside max(5 %, 2 ps), worst +8.76 %; its
+  tables differ from the per-device ones by up to 9.5 % (fall_transition), 33 ps (cell_rise).
+- **Cost**: a DFFHQNx1 scenario 750-900 ngspice CPU-s (2244-2261 runs; aged ones the dearer),
+  a gate 3-13 CPU-s; the stress transient 2.4 (INVx1) to 99 (DFFLQNx2) CPU-s. Prediction: the
+  extraction at h and 2h costs two runs of the sample, a direct scenario one, so nine aged
+  scenarios by prediction cost 2 instead of 9 (CI's 8-point sample: 207 CPU-s against 9 x 94
+  = 845, 4.1 x less; the runs at 2h also serve).
+
 ## Sign-off checks (ctest after the chain)
 
 `mural verify` judges every figure from what this run wrote, against the bounds in
