@@ -17,16 +17,20 @@ On a fresh machine of the `chip` kind (kit in `$PDK_ROOT/asap7`, flow in `$FLOW_
 
 `make` installs what is missing from Debian (`scripts/setup.sh`), builds, and runs the chain
 into `run/` for every row of `cells/catalogue.lib` (below): Milestone 1 (device sweeps, fit,
-playback, Ion/Ioff, figures), device threshold, NBTI shifts, each cell's logic confirmed by
-simulation, one Liberty file per cell, corner and scenario, merged per corner and scenario,
+playback, Ion/Ioff, figures; the cells' 20 nm device), device threshold, NBTI shifts, each
+cell's logic confirmed by simulation, each pMOS's stress from a workload transient, one
+Liberty file per cell, corner and scenario (each pMOS aged by its own stress), merged per
+corner and scenario,
 the independent reference of every build, every flop's setup, hold and minimum pulse width
 and their independent check, OpenSTA setup/hold and lifetime report, transistor-level path
-and failing-period checks, the sensitivity predictions, planted faults, and `run/report.md`
-with every figure. `.ci/run` calls `make test` under `CI`, which builds the catalogue's CI
+and failing-period checks, the sensitivity predictions, planted faults, the ageing report
+per cell and condition (`run/ageing/report.md`, with the lifetime per condition), and
+`run/report.md` with every figure. `.ci/run` calls `make test` under `CI`, which builds the catalogue's CI
 sample (see *The CI sample*), and prints `UNMET.md`. Variables: `RUN=`, `KIT=`, `JOBS=`,
 `CHECK_POINTS=` (off-grid reference points per arc: 20 in `make`, 8 under `CI`), `SAMPLE=`
-(all or ci), `HOLDOUT=`. `make bench` runs the issue-5 benchmark and writes `reports/bench.md`
-(not part of `make test`). Times: see the closing section *Measured* of issue 13 below.
+(all or ci), `HOLDOUT=`. `make bench` runs the issue-5 benchmark and the ageing costs of issue 14
+(`scripts/bench_ageing.sh`) and writes `reports/bench.md` (not part of `make test`). Times:
+see the sections *Measured* of issues 13 and 14 below.
 
 Packages: GoogleTest is Debian's `libgtest-dev` 1.16, Eigen is `libeigen3-dev` 3.4, and
 libngspice is the kit's ngspice-45 build in `/usr/local/lib` (Debian's `libngspice0-dev`
