@@ -623,10 +623,11 @@ points per table (`mural verify`: 873 figures met, none missed; `reports/ageing.
   reference of the real scenario, 55 of 160 values outside max(5 %, 2 ps), worst +8.76 %; its
   tables differ from the per-device ones by up to 9.5 % (fall_transition), 33 ps (cell_rise).
 - **Cost**: a DFFHQNx1 scenario 750-900 ngspice CPU-s (2244-2261 runs; aged ones the dearer),
-  a gate 3-13 CPU-s; the stress transient 2.4 (INVx1) to 99 (DFFLQNx2) CPU-s. Prediction: the
-  extraction at h and 2h costs two runs of the sample, a direct scenario one, so nine aged
-  scenarios by prediction cost 2 instead of 9 (CI's 8-point sample: 207 CPU-s against 9 x 94
-  = 845, 4.1 x less; the runs at 2h also serve).
+  a gate 3-13 CPU-s; the stress transient 2.4 (INVx1) to 99 (DFFLQNx2) CPU-s. Prediction
+  (`make bench`, `reports/bench.md`; `mural sens --points 20` on an empty cache): the
+  extraction at h and 2h costs 539 CPU-s, a direct run of one aged scenario at the same
+  points 279 CPU-s, so the nine aged scenarios by prediction cost 539 against 2511 directly,
+  4.7 x less (fresh, 263 CPU-s, is needed either way).
 
 ## Sign-off checks (ctest after the chain)
 
