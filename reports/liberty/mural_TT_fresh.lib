@@ -1,5 +1,5 @@
 /* Written by mural from its own ngspice runs: /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario fresh */
-/* NBTI dVth on every pMOS gate: 0.000000 mV */
+/* NBTI: fresh, no shift */
 library (mural_TT_fresh) {
   comment : "mural: cell=INVx1_ASAP7_75t_R corner=TT scenario=fresh dvth_mv=0 plant=none";
   delay_model : table_lookup;
