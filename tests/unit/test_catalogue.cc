@@ -160,3 +160,70 @@ TEST(Catalogue, AnArcNoVectorSensitisesIsRefused) {
     EXPECT_NE(std::string(e.what()).find("no input vector sensitises B -> Y"), std::string::npos) << e.what();
   }
 }
+
+// Latches (issue 15): CLK->Q on the opening edge, D->Q with the enable tied open, setup and
+// hold against the closing edge, the opening pulse's width; the repository's rows.
+TEST(Catalogue, LatchArcsFromTheLatchGroup) {
+  for (const char* name : {"DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"}) {
+    const bool pos = std::string(name).rfind("DHL", 0) == 0;
+    const auto& s = cell::spec(name);
+    ASSERT_TRUE(s.latch.has_value()) << name;
+    EXPECT_FALSE(s.ff.has_value());
+    EXPECT_EQ(s.latch->enable, pos ? "CLK" : "!CLK");
+    ASSERT_EQ(s.arcs.size(), 2u);
+    EXPECT_EQ(s.arcs[0].kind, cell::Kind::ClockEdge);
+    EXPECT_EQ(s.arcs[0].timing_type, pos ? "rising_edge" : "falling_edge");
+    EXPECT_EQ(s.arcs[0].active, pos ? cell::Edge::Rise : cell::Edge::Fall);
+    EXPECT_TRUE(s.arcs[0].latch);
+    EXPECT_EQ(s.arcs[1].kind, cell::Kind::Combinational);
+    EXPECT_EQ(s.arcs[1].related, "D");
+    EXPECT_EQ(s.arcs[1].timing_sense, "positive_unate");
+    EXPECT_EQ(s.arcs[1].ties.at("CLK"), pos ? 1 : 0);  // held open
+    ASSERT_EQ(s.constraints.size(), 2u);
+    EXPECT_EQ(s.constraints[0].kind, cell::Kind::LatchSetupHold);
+    EXPECT_EQ(s.constraints[0].timing_type, pos ? "setup_falling" : "setup_rising");  // the closing edge
+    EXPECT_EQ(s.constraints[1].kind, cell::Kind::MinPulseWidth);
+    EXPECT_TRUE(s.constraints[1].latch);
+  }
+  // A latch whose data_in is not its data pin, or with another input, is refused naming the row.
+  const char* bad = R"L(  cell (L) { mural_family : SEQ; mural_corners : "TT";
+    latch (IQ, IQN) { enable : "CLK"; data_in : "!D"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (D) { direction : input; nextstate_type : data; }
+    pin (Q) { direction : output; function : "IQ"; } }
+)L";
+  try {
+    cell::derive(cat::read(write("badlatch.lib", lib_with(bad))).cells.at(0));
+    ADD_FAILURE() << "accepted";
+  } catch (const cat::CatalogueError& e) {
+    EXPECT_NE(std::string(e.what()).find("data_in \"!D\" is not the data pin D"), std::string::npos) << e.what();
+  }
+}
+
+// The scan flop's row: every sensitising state of the other two inputs, per constrained pin.
+TEST(Catalogue, ScanFlopStatesAreEveryVectorThatSensitises) {
+  const auto& s = cell::spec("SDFHx2_ASAP7_75t_R");
+  ASSERT_EQ(s.constraints.size(), 4u);
+  using St = std::vector<std::map<std::string, int>>;
+  EXPECT_EQ(s.constraints[0].data, "D");
+  EXPECT_EQ(s.constraints[0].states, (St{{{"SE", 0}, {"SI", 0}}, {{"SE", 0}, {"SI", 1}}}));
+  EXPECT_EQ(s.constraints[1].data, "SE");
+  EXPECT_EQ(s.constraints[1].states, (St{{{"D", 1}, {"SI", 0}}, {{"D", 0}, {"SI", 1}}}));
+  EXPECT_EQ(s.constraints[2].data, "SI");
+  EXPECT_EQ(s.constraints[2].states, (St{{{"D", 0}, {"SE", 1}}, {{"D", 1}, {"SE", 1}}}));
+  EXPECT_EQ(s.constraints[0].ties, s.constraints[0].states.front());
+  EXPECT_EQ(s.arcs.at(0).ties.at("SE"), 0);  // CLK->QN in functional mode
+}
+
+// mural_scenarios on a cell: only those of its corners' scenarios are built; a scenario of
+// none of its corners is refused.
+TEST(Catalogue, CellScenariosSubsetTheCornersScenarios) {
+  const auto c = cat::read(write("cellscen.lib", lib_with(R"L(  cell (INV) { mural_family : INVBUF; mural_corners : "TT"; mural_scenarios : "fresh";
+    pin (A) { direction : input; } pin (Y) { direction : output; function : "!A"; } }
+)L")));
+  ASSERT_EQ(c.builds().size(), 1u);
+  EXPECT_EQ(c.builds()[0].scenario, "fresh");
+  expect_refused("cellscen_bad.lib", R"L(  cell (INV) { mural_family : INVBUF; mural_corners : "TT"; mural_scenarios : "nom_1y";
+    pin (A) { direction : input; } pin (Y) { direction : output; function : "!A"; } }
+)L", "mural_scenarios names nom_1y");
+}

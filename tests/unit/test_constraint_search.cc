@@ -169,3 +169,20 @@ TEST(ConstraintSearch, FloorFailingSearchesAboveIt) {
   Step f{0};
   EXPECT_THROW(search_constraint(s, std::ref(f)), std::invalid_argument);
 }
+
+// An absolute target (a latch's hold: the output's disturbance in volts against a band): a
+// probe passes when its "delay" is at or below the target, whatever the relaxed probe gave.
+TEST(ConstraintSearch, AbsoluteTargetJudgesAgainstTheTarget) {
+  // Disturbance falls linearly with the offset: 0.2 V at -10 ps, 0 from +10 ps on.
+  auto glitch = [](double x) { return Probe{true, std::max(0.0, 0.1 - x / (100 * ps) * 1.0)}; };
+  SearchSpec s = spec();
+  s.target = 0.07;  // band
+  const auto r = search_constraint(s, glitch);
+  EXPECT_DOUBLE_EQ(r.target, 0.07);
+  EXPECT_NEAR(r.value, 3 * ps, 0.1 * ps);  // 0.1 - x/100ps = 0.07 at x = 3 ps
+  EXPECT_GE(r.value - r.fail, 0);
+  EXPECT_LE(r.value - r.fail, 0.1 * ps + 1e-18);
+  // The relaxed probe must pass the target itself.
+  s.target = -0.01;
+  EXPECT_THROW(search_constraint(s, glitch), SearchError);
+}
