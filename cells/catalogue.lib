@@ -125,4 +125,33 @@ library (mural_catalogue) {
     pin (D) { direction : input; nextstate_type : data; }
     pin (QN) { direction : output; function : "IQN"; }
   }
+  cell (DHLx1_ASAP7_75t_R) {
+    mural_family : SEQ;
+    mural_corners : "TT";
+    mural_ci : "none";
+    latch (IQ, IQN) { enable : "CLK"; data_in : "D"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (D) { direction : input; nextstate_type : data; }
+    pin (Q) { direction : output; function : "IQ"; }
+  }
+  cell (DLLx1_ASAP7_75t_R) {
+    mural_family : SEQ;
+    mural_corners : "TT";
+    mural_ci : "none";
+    latch (IQ, IQN) { enable : "!CLK"; data_in : "D"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (D) { direction : input; nextstate_type : data; }
+    pin (Q) { direction : output; function : "IQ"; }
+  }
+  cell (SDFHx2_ASAP7_75t_R) {
+    mural_family : SEQ;
+    mural_corners : "TT";
+    mural_ci : "none";
+    ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "(!D * !SE) + (!D * !SI) + (SE * !SI)"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (D) { direction : input; nextstate_type : data; }
+    pin (SE) { direction : input; nextstate_type : scan_enable; }
+    pin (SI) { direction : input; nextstate_type : scan_in; }
+    pin (QN) { direction : output; function : "IQN"; }
+  }
 }

@@ -2,8 +2,9 @@
 // The cell's logic confirmed from its transistor netlist by simulation (src/logic/logic_sim.hh):
 // DIR/logic/<cell>_<corner>.tsv (one row per judged window and output: step, event, the inputs,
 // the stored state before, expected, observed, verdict), DIR/logic/<cell>_<corner>.md (the
-// summary, the capture coverage of a flop, the comparison with the shipped library's logic and
-// the cost) and DIR/logic/<cell>_<corner>.sp (the rendered deck, runnable with ngspice -b).
+// summary, the capture coverage of a flop or the opening coverage of a latch, the comparison
+// with the shipped library's logic and the cost) and DIR/logic/<cell>_<corner>.sp (the rendered
+// deck, runnable with ngspice -b).
 // Fails (exit 1) naming the cell, the corner and the input vector when the simulation
 // contradicts the catalogue, and naming the pin when the shipped library's logic differs from
 // the catalogue's. The catalogue is $MURAL_CATALOGUE when set (a throwaway copy for a planted
@@ -76,19 +77,29 @@ void md_simulation(std::ostream& md, const LogicCase& lc, const std::string& net
      << "Catalogue: `" << lc.cat.path << "` (line " << row.line << ").  Netlist: `" << netlist << "`.  Corner "
      << lc.corner_name << ": VDD " << lc.corner.vdd << " V, " << lc.corner.temp.value() << " C, model card "
      << lc.cat.corner(lc.corner_name).model_card << " of the kit.  Deck: `" << lc.base << ".sp`.\n\n";
-  if (p.sequential) {
+  if (p.sequential && !p.latch) {
     md << "ff (" << row.state->iq << ", " << row.state->iqn << "): clocked_on \"" << row.state->clocked_on
        << "\" (" << p.clock << (p.active_rise ? " rising" : " falling") << " edge captures), next_state \""
        << row.state->next_state << "\".\n\n";
+  } else if (p.latch) {
+    md << "latch (" << row.state->iq << ", " << row.state->iqn << "): enable \"" << row.state->clocked_on << "\" ("
+       << p.clock << (p.active_rise ? " high" : " low") << " opens it), data_in \"" << row.state->next_state
+       << "\".\n\n";
   }
   for (auto& op : p.outputs) md << "Output " << op << ": function \"" << row.pin(op).function << "\".\n";
   md << "\n**Simulation: " << agreeing(out) << " of " << out.rows.size() << " judged windows agree with the catalogue"
      << (fails.empty() ? "." : "; " + std::to_string(fails.size()) + " do not.") << "** A logic level is within "
-     << logic::kRail * 100 << " % of VDD of a rail over the whole window (holds: the whole phase; captures and "
-     << "combinational vectors: the last " << logic::Timing{}.check * 1e12 << " ps of a "
-     << logic::Timing{}.phase * 1e12 << " ps phase).\n\n";
+     << logic::kRail * 100 << " % of VDD of a rail over the whole window (holds: the whole phase; captures, "
+     << "a latch's data moves while open and combinational vectors: the last " << logic::Timing{}.check * 1e12
+     << " ps of a " << logic::Timing{}.phase * 1e12 << " ps phase).\n\n";
   for (auto& f : fails) md << "- FAIL: " << f << "\n";
-  if (p.sequential) {
+  if (p.latch) {
+    md << "\nOpenings (enabling edges) per stored state before the edge and data vector (the de Bruijn order "
+          "opens the latch on every vector after every other; `?` is the power-up state):\n\n| state before | "
+          "vector | openings |\n|---|---|---|\n";
+    for (auto& [k, n] : p.coverage)
+      md << "| " << (k.first < 0 ? "?" : std::to_string(k.first)) << " | " << k.second << " | " << n << " |\n";
+  } else if (p.sequential) {
     md << "\nCaptures per stored state before the active edge and data vector (the de Bruijn order "
           "captures every vector after every other; `?` is the power-up state):\n\n| state before | vector | captures |\n|---|---|---|\n";
     for (auto& [k, n] : p.coverage)
@@ -107,7 +118,7 @@ std::string logic_md(const LogicCase& lc, const std::string& netlist, const logi
   md_simulation(md, lc, netlist, out, fails);
   md << "\n## Against the shipped library\n\n`" << shipped_path
      << "`, read for this comparison only. Functions are compared as Boolean functions over every "
-        "assignment of their variables (the shipped ff's state variables renamed onto the catalogue's by "
+        "assignment of their variables (the shipped ff's or latch's state variables renamed onto the catalogue's by "
         "position), not as text.\n\n| what | catalogue | shipped | verdict |\n|---|---|---|---|\n";
   for (auto& k : cmp)
     md << "| " << k.what << " | " << k.catalogue << " | " << k.shipped << " | "

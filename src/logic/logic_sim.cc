@@ -56,6 +56,186 @@ const std::vector<std::pair<double, double>>& pwl_of(const Plan& p, const std::s
   return it->second;
 }
 
+// What a flop's and a latch's sequence share: the clock (a latch's enable) and its levels, the
+// data vectors and the state each sets, the expected outputs, the waves and the checks.
+struct Seq {
+  Plan& p;
+  const catalogue::State& st;
+  const std::map<std::string, Expr>& fn;
+  Expr next;  // ff: next_state; latch: data_in
+  double vdd;
+  Timing tm;
+  int idle = 0, active = 1;  // ff: the clock's idle and active levels; latch: closed and open
+  int n = 0;                 // data vectors
+  std::map<std::string, Wave> w;
+  double t = 0;
+
+  Seq(Plan& p_, const catalogue::State& st_, const std::map<std::string, Expr>& fn_, double vdd_, const Timing& tm_)
+      : p(p_), st(st_), fn(fn_), next(st_.next_state), vdd(vdd_), tm(tm_) {}
+  std::map<std::string, int> data_of(int k) const { return levels(p.data, k); }
+  // The state vector k sets (next_state with the clock active, data_in with the latch open).
+  int ns_of(int k) const {
+    auto v = data_of(k);
+    v[p.clock] = active;
+    return next.eval(as_bool(v)) ? 1 : 0;
+  }
+  // A vector whose state is not `s`, searched from the complement of k; k itself when no other
+  // vector has that state, any vector (the complement) when none has it at all.
+  int away(int k, int s) const {
+    for (int i = 0; i < n; ++i) {
+      const int j = (n - 1 - k + i) % n;
+      if (j != k && ns_of(j) != s) return j;
+    }
+    return ns_of(k) != s ? k : n - 1 - k;
+  }
+  // A vector of the other state than k's.
+  int other(int k) const { return away(k, ns_of(k)); }
+  std::map<std::string, int> outputs_for(int state, const std::map<std::string, int>& in) const {
+    auto b = as_bool(in);
+    b[st.iq] = state != 0;
+    b[st.iqn] = state == 0;
+    std::map<std::string, int> e;
+    for (auto& o : p.outputs) e[o] = fn.at(o).eval(b) ? 1 : 0;
+    return e;
+  }
+  // Every wave starts at the first data vector with the clock idle (the latch closed).
+  void start(int k0) {
+    auto v0 = data_of(k0);
+    v0[p.clock] = idle;
+    for (auto& i : p.inputs) w.emplace(i, Wave(v0.at(i), vdd, tm.pwr));
+    t = tm.pwr + tm.phase;  // after power-up, a phase of nothing
+  }
+  void add(int step, const std::string& event, std::map<std::string, int> in, int before, int after, bool capture,
+           double t0, double t1) {
+    Check ch;
+    ch.step = step;
+    ch.event = event;
+    ch.inputs = std::move(in);
+    ch.state_before = before;
+    ch.state_after = after;
+    ch.capture = capture;
+    ch.t0 = t0;
+    ch.t1 = t1;
+    ch.expected = outputs_for(after, ch.inputs);
+    p.checks.push_back(ch);
+  }
+  // The data moved to vector k at time t; the inputs of the window that follows.
+  std::map<std::string, int> move_data(int k, int clock_level) {
+    auto in = data_of(k);
+    for (auto& [pin, l] : in) w.at(pin).set(t, l, vdd, tm.edge);
+    in[p.clock] = clock_level;
+    return in;
+  }
+  // The clock (enable) edge to `level` at time t.
+  void clock_to(int level) { w.at(p.clock).set(t, level, vdd, tm.edge); }
+  // Windows of the phase starting at t: a hold over the whole phase, a switch over its end.
+  double hold0() const { return t; }
+  double end0() const { return t + tm.phase - tm.check; }
+  double end1() const { return t + tm.phase; }
+};
+
+// ff: per step of the de Bruijn order, A data (clock idle), B active edge, C data moved to a
+// vector of the other next state (clock active), D inactive edge.
+void ff_steps(Seq& q) {
+  Plan& p = q.p;
+  const std::string ck = p.clock;
+  const std::string edge_name[2] = {ck + (p.active_rise ? " rise (capture)" : " fall (capture)"),
+                                    ck + (p.active_rise ? " fall (no capture)" : " rise (no capture)")};
+  const auto seq = de_bruijn2(q.n);
+  q.start(seq[0]);
+  int state = -1;
+  for (size_t s = 0; s < seq.size(); ++s) {
+    const int step = static_cast<int>(s), k = seq[s];
+    // A: data set while the clock is idle; the output holds (unknown before the first capture).
+    auto in = q.move_data(k, q.idle);
+    if (state >= 0)
+      q.add(step, "data, " + ck + "=" + std::to_string(q.idle), in, state, state, false, q.hold0(), q.end1());
+    q.t += q.tm.phase;
+    // B: the active edge captures next_state.
+    q.clock_to(q.active);
+    in[ck] = q.active;
+    const int before = state;
+    state = q.ns_of(k);
+    p.coverage[{before, vector_text(q.data_of(k), p.data)}]++;
+    q.add(step, edge_name[0], in, before, state, true, q.end0(), q.end1());
+    q.t += q.tm.phase;
+    // C: data moved while the clock stays active; the output holds.
+    auto moved = q.move_data(q.other(k), q.active);
+    q.add(step, "data, " + ck + "=" + std::to_string(q.active), moved, state, state, false, q.hold0(), q.end1());
+    q.t += q.tm.phase;
+    // D: the inactive edge captures nothing; the output holds.
+    q.clock_to(q.idle);
+    moved[ck] = q.idle;
+    q.add(step, edge_name[1], moved, state, state, false, q.hold0(), q.end1());
+    q.t += q.tm.phase;
+  }
+}
+
+// latch: per step of the de Bruijn order (S stored, k the step's vector): A closed, data to a
+// vector whose data_in is not S (holds); B closed, data to k (holds); C the enabling edge
+// (IQ = data_in(k)); D open, data to a vector of the other data_in (follows); E open, data back
+// to k (follows); F the closing edge (holds). One more A after the last step.
+void latch_steps(Seq& q) {
+  Plan& p = q.p;
+  const std::string ck = p.clock;
+  const std::string closed = ck + "=" + std::to_string(q.idle), open = ck + "=" + std::to_string(q.active);
+  const std::string opens = ck + (p.active_rise ? " rise" : " fall") + " (opens: transparent)";
+  const std::string closes = ck + (p.active_rise ? " fall" : " rise") + " (closes: holds)";
+  const auto seq = de_bruijn2(q.n);
+  int state = -1;
+  // A: with the latch closed, the data moved to a vector whose data_in differs from the stored
+  // state (before the first opening: of the other data_in than k's); the output holds.
+  auto closed_away = [&](int step, int k) {
+    auto in = q.move_data(state < 0 ? q.other(k) : q.away(k, state), q.idle);
+    if (state >= 0)
+      q.add(step, "data, " + closed + " (closed: holds)", in, state, state, false, q.hold0(), q.end1());
+    q.t += q.tm.phase;
+  };
+  q.start(q.other(seq[0]));
+  for (size_t s = 0; s < seq.size(); ++s) {
+    const int step = static_cast<int>(s), k = seq[s];
+    closed_away(step, k);
+    // B: closed, the data moved to the step's vector; the output holds.
+    auto in = q.move_data(k, q.idle);
+    if (state >= 0)
+      q.add(step, "data to the step's vector, " + closed + " (closed: holds)", in, state, state, false, q.hold0(),
+            q.end1());
+    q.t += q.tm.phase;
+    // C: the enabling edge; the output shows data_in(k).
+    q.clock_to(q.active);
+    in[ck] = q.active;
+    int before = state;
+    state = q.ns_of(k);
+    p.coverage[{before, vector_text(q.data_of(k), p.data)}]++;
+    q.add(step, opens, in, before, state, true, q.end0(), q.end1());
+    q.t += q.tm.phase;
+    // D: open, the data moved to a vector of the other data_in; the output follows.
+    in = q.move_data(q.other(k), q.active);
+    before = state;
+    state = q.ns_of(q.other(k));
+    q.add(step, "data, " + open + " (open: follows)", in, before, state, true, q.end0(), q.end1());
+    q.t += q.tm.phase;
+    // E: open, the data moved back to k; the output follows back.
+    in = q.move_data(k, q.active);
+    before = state;
+    state = q.ns_of(k);
+    q.add(step, "data back, " + open + " (open: follows)", in, before, state, true, q.end0(), q.end1());
+    q.t += q.tm.phase;
+    // F: the closing edge; the output holds data_in(k).
+    q.clock_to(q.idle);
+    in[ck] = q.idle;
+    q.add(step, closes, in, state, state, false, q.hold0(), q.end1());
+    q.t += q.tm.phase;
+  }
+  // After the last closing edge: data moved while closed, no capture.
+  closed_away(static_cast<int>(seq.size()), seq.back());
+}
+
+// The deck template of a plan.
+std::string deck_name(const Plan& p) {
+  return !p.sequential ? "logic_comb.sp" : p.latch ? "logic_latch.sp" : "logic_ff.sp";
+}
+
 }  // namespace
 
 void check_pins(const catalogue::Cell& c, const kit::CellNetlist& net, const std::string& catalogue_path) {
@@ -147,110 +327,39 @@ Plan plan(const catalogue::Cell& c, double vdd, const Timing& tm) {
   }
 
   const auto& st = *c.state;
-  if (st.group != "ff") throw Error("cell " + c.name + ": logic of a " + st.group + " is not simulated yet (ff only)");
+  if (st.group != "ff" && st.group != "latch")
+    throw Error("cell " + c.name + ": logic of a " + st.group + " is not simulated yet (ff and latch only)");
+  p.latch = st.group == "latch";
+  const std::string on_name = p.latch ? "enable" : "clocked_on", ns_name = p.latch ? "data_in" : "next_state";
   if (!st.clear.empty() || !st.preset.empty())
-    throw Error("cell " + c.name + ": ff clear/preset is not simulated yet");
+    throw Error("cell " + c.name + ": " + st.group + " clear/preset is not simulated yet");
   p.sequential = true;
-  const Expr clocked(st.clocked_on), next(st.next_state);
+  const Expr clocked(st.clocked_on);
   if (clocked.variables().size() != 1)
-    throw Error("cell " + c.name + ": clocked_on \"" + st.clocked_on + "\" is not an expression of one clock pin");
+    throw Error("cell " + c.name + ": " + on_name + " \"" + st.clocked_on + "\" is not an expression of one " +
+                (p.latch ? "enable" : "clock") + " pin");
   p.clock = clocked.variables()[0];
   if (std::find(p.inputs.begin(), p.inputs.end(), p.clock) == p.inputs.end())
-    throw Error("cell " + c.name + ": clocked_on \"" + st.clocked_on + "\" names " + p.clock + ", not an input pin");
+    throw Error("cell " + c.name + ": " + on_name + " \"" + st.clocked_on + "\" names " + p.clock +
+                ", not an input pin");
   const bool at0 = clocked.eval({{p.clock, false}}), at1 = clocked.eval({{p.clock, true}});
-  if (at0 == at1) throw Error("cell " + c.name + ": clocked_on \"" + st.clocked_on + "\" never has an edge");
+  if (at0 == at1) throw Error("cell " + c.name + ": " + on_name + " \"" + st.clocked_on + "\" never has an edge");
   p.active_rise = at1;
-  for (auto& v : next.variables())
+  Seq q(p, st, fn, vdd, tm);
+  for (auto& v : q.next.variables())
     if (v == st.iq || v == st.iqn)
-      throw Error("cell " + c.name + ": next_state \"" + st.next_state + "\" reads the state; not simulated yet");
+      throw Error("cell " + c.name + ": " + ns_name + " \"" + st.next_state + "\" reads the state; not simulated yet");
   for (auto& i : p.inputs)
     if (i != p.clock) p.data.push_back(i);
-  const int idle = p.active_rise ? 0 : 1, active = 1 - idle;
-  const std::string ck = p.clock;
-  const std::string edge_name[2] = {ck + (p.active_rise ? " rise (capture)" : " fall (capture)"),
-                                    ck + (p.active_rise ? " fall (no capture)" : " rise (no capture)")};
-
-  const int n = 1 << p.data.size();
-  auto data_of = [&](int k) { return levels(p.data, k); };
-  auto ns_of = [&](int k) {
-    auto v = data_of(k);
-    v[ck] = active;
-    return next.eval(as_bool(v)) ? 1 : 0;
-  };
-  // Data while the clock is held at its active level: a vector of the other next state, so
-  // that a capture on the inactive edge would show.
-  auto other = [&](int k) {
-    for (int i = 0; i < n; ++i) {
-      const int j = (n - 1 - k + i) % n;
-      if (ns_of(j) != ns_of(k)) return j;
-    }
-    return n - 1 - k;
-  };
-  auto outputs_for = [&](int state, const std::map<std::string, int>& in) {
-    auto b = as_bool(in);
-    b[st.iq] = state != 0;
-    b[st.iqn] = state == 0;
-    std::map<std::string, int> e;
-    for (auto& o : p.outputs) e[o] = fn.at(o).eval(b) ? 1 : 0;
-    return e;
-  };
-
-  const auto seq = de_bruijn2(n);
-  std::map<std::string, Wave> w;
-  {
-    auto v0 = data_of(seq[0]);
-    v0[ck] = idle;
-    for (auto& i : p.inputs) w.emplace(i, Wave(v0.at(i), vdd, tm.pwr));
-  }
-  int state = -1;
-  double t = tm.pwr + tm.phase;  // after power-up, a phase of nothing
-  auto add = [&](int step, const std::string& event, std::map<std::string, int> in, int before, int after,
-                 bool capture, double t0, double t1) {
-    Check ch;
-    ch.step = step;
-    ch.event = event;
-    ch.inputs = std::move(in);
-    ch.state_before = before;
-    ch.state_after = after;
-    ch.capture = capture;
-    ch.t0 = t0;
-    ch.t1 = t1;
-    ch.expected = outputs_for(after, ch.inputs);
-    p.checks.push_back(ch);
-  };
-  auto set_all = [&](const std::map<std::string, int>& v, double at) {
-    for (auto& [pin, l] : v) w.at(pin).set(at, l, vdd, tm.edge);
-  };
-  for (size_t s = 0; s < seq.size(); ++s) {
-    const int step = static_cast<int>(s);
-    auto in = data_of(seq[s]);
-    // A: data set while the clock is idle; the output holds (unknown before the first capture).
-    set_all(in, t);
-    in[ck] = idle;
-    if (state >= 0) add(step, "data, " + ck + "=" + std::to_string(idle), in, state, state, false, t, t + tm.phase);
-    t += tm.phase;
-    // B: the active edge captures next_state.
-    w.at(ck).set(t, active, vdd, tm.edge);
-    in[ck] = active;
-    const int before = state;
-    state = ns_of(seq[s]);
-    p.coverage[{before, vector_text(data_of(seq[s]), p.data)}]++;
-    add(step, edge_name[0], in, before, state, true, t + tm.phase - tm.check, t + tm.phase);
-    t += tm.phase;
-    // C: data moved while the clock stays active; the output holds.
-    auto moved = data_of(other(seq[s]));
-    set_all(moved, t);
-    moved[ck] = active;
-    add(step, "data, " + ck + "=" + std::to_string(active), moved, state, state, false, t, t + tm.phase);
-    t += tm.phase;
-    // D: the inactive edge captures nothing; the output holds.
-    w.at(ck).set(t, idle, vdd, tm.edge);
-    moved[ck] = idle;
-    add(step, edge_name[1], moved, state, state, false, t, t + tm.phase);
-    t += tm.phase;
-  }
-  for (auto& [i, wave] : w) p.pwl[i] = wave.pts;
-  p.tstop = t + tm.edge;  // a tail past the last window
+  q.idle = p.active_rise ? 0 : 1;
+  q.active = 1 - q.idle;
+  q.n = 1 << p.data.size();
+  if (p.latch)
+    latch_steps(q);
+  else
+    ff_steps(q);
+  for (auto& [i, wave] : q.w) p.pwl[i] = wave.pts;
+  p.tstop = q.t + tm.edge;  // a tail past the last window
   return p;
 }
 
@@ -321,8 +430,9 @@ spice::Job job(const Plan& p, const catalogue::Cell& c, const kit::CellNetlist& 
   if (p.sequential) {
     v["clock"] = p.clock;
     v["active"] = p.active_rise ? "rising" : "falling";
-    v["steps"] = std::to_string(p.checks.empty() ? 0 : p.checks.back().step + 1);
-    return {deck::render_file("logic_ff.sp", v), {}};
+    // A latch's last check is the A after its last step.
+    v["steps"] = std::to_string(p.checks.empty() ? 0 : p.checks.back().step + (p.latch ? 0 : 1));
+    return {deck::render_file(deck_name(p), v), {}};
   }
   v["vectors"] = std::to_string(p.checks.size());
   v.erase("checks");
@@ -341,7 +451,7 @@ Outcome simulate(const catalogue::Cell& c, const std::string& catalogue_path, co
   const int runs0 = s.runs();
   const double cpu0 = s.parse_cpu_s() + s.run_cpu_s();
   const std::string tag = "cell " + c.name + " corner " + corner.name + " logic (" +
-                          (o.plan.sequential ? "decks/logic_ff.sp" : "decks/logic_comb.sp") + ")";
+                          "decks/" + deck_name(o.plan) + ")";
   const auto r = spice::run_cached(o.job, tag, cache, fail_dir, &o.cache_hit);
   o.runs = s.runs() - runs0;
   o.cpu_s = s.parse_cpu_s() + s.run_cpu_s() - cpu0;
@@ -369,7 +479,9 @@ std::vector<std::string> failures(const catalogue::Cell& c, const std::string& c
     m << ", expected " << ch.expected.at(r.pin) << " from function \"" << c.pin(r.pin).function << "\"";
     if (o.plan.sequential)
       m << " with " << c.state->iq << "=" << ch.state_after
-        << (ch.capture ? " = next_state \"" + c.state->next_state + "\"" : std::string(" held"));
+        << (ch.capture ? " = " + std::string(o.plan.latch ? "data_in" : "next_state") + " \"" +
+                             c.state->next_state + "\""
+                       : std::string(" held"));
     out.push_back(m.str());
   }
   return out;

@@ -1,7 +1,8 @@
 // Each cell's logic confirmed from its transistor netlist by simulation (mural logic).
 //
 // ngspice drives every input vector of a cell and the observed outputs are judged against the
-// catalogue's logic (cells/catalogue.lib: function, ff clocked_on / next_state):
+// catalogue's logic (cells/catalogue.lib: function, ff clocked_on / next_state, latch enable /
+// data_in):
 //   combinational  every one of the 2^n input vectors, as one slow PWL staircase in one
 //                  transient (decks/logic_comb.sp); each output judged over the end of its step.
 //   ff             one clocked sequence (decks/logic_ff.sp): the data vectors (every input but
@@ -11,7 +12,20 @@
 //                  (output = function with IQ = next_state), the data moved to a vector of the
 //                  other next state while the clock stays at its active level (output holds), the
 //                  inactive edge (output holds: no capture on it).
-// Both decks start from every node at 0 V with `uic` and a supply ramp: no operating point.
+//   latch          one enabled sequence (decks/logic_latch.sp): the data vectors (every input but
+//                  the enable pin) in the same de Bruijn order, so that the latch opens on every
+//                  vector after every other vector (hence from both stored states where reachable).
+//                  Per step, with S the stored state and k the step's vector:
+//                    A  closed, data moved to a vector whose data_in differs from S   holds S
+//                       (after the previous step's closing edge: no capture while closed)
+//                    B  closed, data moved to k                                       holds S
+//                    C  the enabling edge                     output = function(IQ = data_in(k))
+//                    D  open, data moved to a vector of the other data_in        output follows
+//                    E  open, data moved back to k                               output follows
+//                       (D and E show the transparency both ways in every step)
+//                    F  the closing edge                                          holds data_in(k)
+//                  and after the last step one more A (no capture while closed).
+// Every deck starts from every node at 0 V with `uic` and a supply ramp: no operating point.
 // A logic level is within kRail x VDD of a rail over the whole judged window; anything else is
 // not a logic value and fails naming the vector.
 //
@@ -58,31 +72,36 @@ void check_pins(const catalogue::Cell& c, const kit::CellNetlist& net, const std
 
 // One judged window.
 struct Check {
-  int step = 0;                         // combinational: vector index; ff: sequence step
+  int step = 0;                         // combinational: vector index; ff, latch: sequence step
   std::string event;                    // "vector", "data, CLK=0", "CLK rise (capture)" ...
   std::map<std::string, int> inputs;    // every input's level in the window (the clock's after its edge)
-  int state_before = -1;                // ff: IQ before the event (-1 unknown, at power-up); comb: -1
-  int state_after = -1;                 // ff: IQ after the event
-  bool capture = false;                 // ff: the active edge
+  int state_before = -1;                // ff, latch: IQ before the event (-1 unknown, at power-up); comb: -1
+  int state_after = -1;                 // ff, latch: IQ after the event
+  bool capture = false;                 // IQ set from next_state / data_in: a flop's active edge; a
+                                        // latch's enabling edge and every data move while it is open
   double t0 = 0, t1 = 0;                // window judged
   std::map<std::string, int> expected;  // output pin -> level
 };
 
 struct Plan {
-  bool sequential = false;
+  bool sequential = false;                   // ff or latch
+  bool latch = false;                        // latch (sequential too)
   std::vector<std::string> inputs, outputs;  // catalogue order
-  std::string clock;                         // ff: the clock pin (the variable of clocked_on)
-  bool active_rise = true;                   // ff: clocked_on goes 0 -> 1 when the clock rises
-  std::vector<std::string> data;             // ff: every input but the clock
+  std::string clock;                         // ff: the clock pin (the variable of clocked_on); latch: the enable pin
+  bool active_rise = true;                   // ff: clocked_on goes 0 -> 1 when the clock rises;
+                                             // latch: enable goes 0 -> 1 (opens) when the pin rises
+  std::vector<std::string> data;             // ff, latch: every input but the clock (enable)
   std::map<std::string, std::vector<std::pair<double, double>>> pwl;  // input -> (t, V)
   double tstop = 0;
   std::vector<Check> checks;
-  // ff: captures per (stored state before, data vector as text).
+  // ff: captures per (stored state before, data vector as text); latch: openings (enabling
+  // edges) per (stored state before, data vector as text).
   std::map<std::pair<int, std::string>, int> coverage;
 };
 
 // The stimulus and the expected outputs of a catalogue cell (no simulation). Throws Error naming
-// the cell for logic it cannot drive (latch, clear/preset, a clock expression of more than one pin).
+// the cell for logic it cannot drive (clear/preset, a clock or enable expression of more than one
+// pin, a next_state or data_in that reads the state, a statetable).
 Plan plan(const catalogue::Cell& c, double vdd, const Timing& tm = {});
 // "A=1 B=0" in the given order.
 std::string vector_text(const std::map<std::string, int>& v, const std::vector<std::string>& order);
@@ -104,7 +123,7 @@ std::vector<Row> judge(const Plan& p, const spice::Result& r, double vdd);
 // Minimum and maximum of a waveform over [t0, t1], the ends interpolated.
 std::pair<double, double> range(const std::vector<double>& t, const std::vector<double>& v, double t0, double t1);
 
-// The deck of a plan: decks/logic_comb.sp or decks/logic_ff.sp rendered.
+// The deck of a plan: decks/logic_comb.sp, decks/logic_ff.sp or decks/logic_latch.sp rendered.
 spice::Job job(const Plan& p, const catalogue::Cell& c, const kit::CellNetlist& net, const std::string& model_card,
                const cell::Corner& corner, const Timing& tm = {});
 
@@ -129,8 +148,8 @@ std::vector<std::string> failures(const catalogue::Cell& c, const std::string& c
 // ---------------------------------------------------------------- shipped comparison
 
 // a and b equal over every assignment of the union of their variables, b's variables renamed by
-// rename_b first (a shipped ff's IQ/IQN onto the catalogue's). On a difference, *witness gets
-// the first assignment that tells them apart ("A=1 B=0: 0 against 1").
+// rename_b first (a shipped ff's or latch's IQ/IQN onto the catalogue's). On a difference,
+// *witness gets the first assignment that tells them apart ("A=1 B=0: 0 against 1").
 bool same_function(const catalogue::Expr& a, const catalogue::Expr& b,
                    const std::map<std::string, std::string>& rename_b, std::string* witness);
 
@@ -141,7 +160,8 @@ struct Comparison {
   std::string detail;    // the telling assignment, or why there is nothing to compare
 };
 // Catalogue row against the shipped cell of the same name in a parsed shipped library: the pin
-// set and directions, each output's function, and ff clocked_on / next_state.
+// set and directions, each output's function, ff clocked_on / next_state and latch enable /
+// data_in (and either's clear / preset).
 std::vector<Comparison> compare_shipped(const catalogue::Cell& c, const liberty::Group& shipped);
 
 }  // namespace mural::logic

@@ -227,7 +227,9 @@ level (flops too); a falling-edge flop follows `ArcSpec::active` through the sam
 (`mural logic`, `src/logic`, own decks `decks/logic_*.sp`): every input vector of a
 combinational cell as a staircase in one transient; a flop's clocked sequence captures every
 data vector from both stored states and checks the output holds on the inactive edge and
-while data moves. A mismatch is an error naming cell, corner and input vector; the report
+while data moves; a latch's sequence opens on every data vector from both stored states,
+shows the output following data both ways while open, and holding while closed against data
+of the other value. A mismatch is an error naming cell, corner and input vector; the report
 (`run/logic/<cell>_<corner>.md`) also compares the catalogue's logic with the shipped
 library's function strings as Boolean functions (read for comparison only). Figure `logic`.
 
