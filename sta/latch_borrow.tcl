@@ -19,7 +19,7 @@
 # Inputs (Tcl globals set before this file is sourced, else environment):
 #   ::lib            the Liberty file                          (env MURAL_LIB)
 #   ::outdir         output dir, created if needed             (env MURAL_OUTDIR)
-#   ::period_ps      clock period, ps                          (env MURAL_LATCH_PERIOD_PS, default 240)
+#   ::period_ps      clock period, ps                          (env MURAL_LATCH_PERIOD_PS, default 340)
 #   ::clock_slew_ps  clock transition, ps                      (env MURAL_CLOCK_SLEW_PS, default 20)
 #   ::wire_ff        lumped wire load on each internal net, fF (env MURAL_WIRE_FF, default 1.0)
 #   ::exit_on_fail   1 (default): exit 1 after the FAIL line; 0: only print it (sta/tests)
@@ -189,7 +189,6 @@ foreach {inst cell} $latches {
   }
   puts $f "latch inst=$inst cell=$cell arrival_ps=$arr open_ps=$open borrowed_ps=[dict get $into borrowed] max_borrow_ps=[dict get $into max_borrow] given_ps=$given slack_ps=[dict get $into slack]"
 }
-set into [path_between $paths l2 r2]
 set pe [lindex [find_timing_paths -path_delay max -to [get_pins r2/D] -group_path_count 1] 0]
 if {$pe ne {} && [$pe is_check]} {
   puts $f [format "flop inst=r2 cell=DFFHQNx1_ASAP7_75t_R arrival_ps=%.4f setup_ps=%.4f required_ps=%.4f slack_ps=%.4f" \

@@ -11,6 +11,8 @@
 #   slack-past     period P - S - 0.01 ps: slack -0.010 ps: must fail with "VIOLATED"
 #   no-latch-group LIB with DHLx1's and DLLx1's latch group removed: must fail (OpenSTA warns
 #                  that Q's function "IQ" names an unknown port)
+#   no-setup       LIB without DHLx1's setup_falling arc: must fail with
+#                  "l1/D has no latch setup check"
 #   no-hold        LIB without DHLx1's hold_falling arc: must fail with "l1/D has no hold check"
 #   no-mpw         LIB without DLLx1's min_pulse_width arc: must fail with
 #                  "l2/CLK: no min_pulse_width check (low)"
@@ -29,11 +31,12 @@ fails=0
 run() {
   "$here/sta_latch.sh" "$2" "$out/$1" "$3" > "$out/$1.log" 2>&1
   rc=$?
+  if [ -n "$3" ]; then at="period $3 ps"; else at="default period"; fi
   if [ "$4" = pass ]; then
-    if [ $rc -eq 0 ]; then echo "pass $1 (${3:+period $3 ps}${3:-default period}): $(grep -m1 '^latch inst=l2' "$out/$1.log")"
+    if [ $rc -eq 0 ]; then echo "pass $1 ($at): $(grep -m1 '^latch inst=l2' "$out/$1.log")"
     else echo "FAIL $1: must pass, wrapper exit $rc (log $out/$1.log)"; grep FAIL "$out/$1.log"; fails=$((fails + 1)); fi
   else
-    if [ $rc -ne 0 ] && grep -q -- "$5" "$out/$1.log"; then echo "caught $1 (${3:+period $3 ps}${3:-default period}): $(grep -m1 -- "$5" "$out/$1.log")"
+    if [ $rc -ne 0 ] && grep -q -- "$5" "$out/$1.log"; then echo "caught $1 ($at): $(grep -m1 -- "$5" "$out/$1.log")"
     else echo "MISSED $1: wrapper exit $rc, no line matching '$5' (log $out/$1.log)"; fails=$((fails + 1)); fi
   fi
 }
@@ -62,6 +65,8 @@ lib0=$lib; lib=$out/no-latch-group-1.lib
 plant no-latch-group DLLx1_ASAP7_75t_R "$latch"
 lib=$lib0
 run no-latch-group "$out/no-latch-group.lib" "" fail 'unknown port IQ'
+plant no-setup DHLx1_ASAP7_75t_R "$timing" -v has='timing_type : setup_falling;'
+run no-setup "$out/no-setup.lib" "" fail 'l1/D has no latch setup check'
 plant no-hold DHLx1_ASAP7_75t_R "$timing" -v has='timing_type : hold_falling;'
 run no-hold "$out/no-hold.lib" "" fail 'l1/D has no hold check'
 plant no-mpw DLLx1_ASAP7_75t_R "$timing" -v has='timing_type : min_pulse_width;'
