@@ -8,6 +8,7 @@
 #include <set>
 
 #include "cell/constraint.hh"
+#include "cell/latch.hh"
 #include "cell/library.hh"
 #include "cell/mpw.hh"
 #include "kit/kit.hh"
@@ -231,4 +232,61 @@ TEST(Kinds, FallingEdgeSetupAndPulseWidthAtOnePoint) {
     EXPECT_GE(w[0].search.value, w[0].w_clamp) << cell::name(pk);
     EXPECT_LT(w[0].search.value, 90 * ps) << cell::name(pk);
   }
+}
+
+// The positive latch (DHLx1) at one point: setup against the closing (falling) edge by D->Q
+// pushout, hold by the output's disturbance, both near the kit's (setup_falling rise 0.84 ps,
+// hold_falling rise 6.1 ps at 5 ps / 5 ps); the latch circuit is held open. A search without
+// its bracket, and the latch clocked as a negative one, fail loudly naming cell, arc, corner
+// and the kept deck.
+TEST(Kinds, LatchSetupAndHoldAgainstTheClosingEdge) {
+  kit::Kit k(kit::default_root());
+  spice::Session::instance().load_osdi(k.osdi());
+  spice::Cache cache("");
+  const std::string fail = ::testing::TempDir() + "/mural-kinds-latch";
+  cell::Context ctx{k, cache, fail, tt(), "fresh"};
+  const auto& s = cell::spec("DHLx1_ASAP7_75t_R");
+  const auto net = k.cell(s.name);
+  const auto& lsh = first_of(s, Kind::LatchSetupHold);
+  const cell::ConstraintPoint p{5 * ps, 5 * ps};
+  const double load = 0.72 * fF;
+  const auto ff = cell::latch_circuit(ctx, lsh, net, Edge::Rise);
+  EXPECT_NE(ff.circuit.find(".ic v(clk)=0.7\n"), std::string::npos);  // held open
+  EXPECT_EQ(ff.out, Edge::Rise);                                        // Q = D = 0, moves to 1
+  const auto su = cell::simulate_latch_constraint(ctx, lsh, net, cell::ConstraintKind::Setup, Edge::Rise, {p}, load);
+  const auto ho = cell::simulate_latch_constraint(ctx, lsh, net, cell::ConstraintKind::Hold, Edge::Rise, {p}, load);
+  ASSERT_EQ(su.size(), 1u);
+  ASSERT_EQ(ho.size(), 1u);
+  EXPECT_GT(su[0].search.value, -10 * ps);
+  EXPECT_LT(su[0].search.value, 15 * ps);
+  EXPECT_GT(su[0].search.relaxed_delay, 10 * ps);  // transparent D->Q
+  EXPECT_LT(su[0].search.relaxed_delay, 60 * ps);
+  EXPECT_GT(ho[0].search.value, -5 * ps);
+  EXPECT_LT(ho[0].search.value, 20 * ps);
+  EXPECT_DOUBLE_EQ(ho[0].search.target, cell::kHoldBand * ctx.corner.vdd);
+  EXPECT_LT(ho[0].search.relaxed_delay, ho[0].search.target);  // relaxed disturbance inside the band
+  // Setup plus hold is a window of positive width (the capture boundary lies inside it).
+  EXPECT_GT(su[0].search.value + ho[0].search.value, 0);
+  // No bracket within 2 simulations: an error naming cell, arc, corner and the deck.
+  auto spec = cell::latch_spec(ctx, lsh, cell::ConstraintKind::Setup, Edge::Rise, p);
+  spec.max_bracket = 2;
+  spec.start = spec.relaxed / 2;  // still passes: no failing offset within 2 probes
+  try {
+    cell::search_capture(ctx, spec, cell::latch_tag(ctx, lsh, cell::ConstraintKind::Setup, Edge::Rise, p),
+                         [&](double x, double w, spice::Job* last) {
+                           return cell::probe_latch(ctx, lsh, ff, cell::ConstraintKind::Setup, Edge::Rise, p, load, x, w,
+                                                    0, last);
+                         });
+    ADD_FAILURE() << "no error";
+  } catch (const spice::SimError& e) {
+    const std::string m = e.what();
+    for (const char* w : {"cell DHLx1_ASAP7_75t_R", "arc D vs CLK (setup_falling)", "corner TT", "[deck "})
+      EXPECT_NE(m.find(w), std::string::npos) << w << " not in: " << m;
+  }
+  // The positive latch characterised as if negative (its opening edge taken as CLK falling):
+  // its CLK->Q state cannot be set up to switch; it fails loudly.
+  auto neg = first_of(s, Kind::ClockEdge);
+  neg.active = Edge::Fall;
+  neg.timing_type = "falling_edge";
+  EXPECT_THROW(cell::simulate_all(ctx, neg, net, {{20 * ps, 1.44 * fF}}, false), spice::SimError);
 }
