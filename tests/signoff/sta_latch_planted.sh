@@ -6,9 +6,9 @@
 #                  l2 borrows 0.010 ps: must pass
 #   borrow-past    period 2 x A + 0.02 ps: l2 opens 0.010 ps after the data, borrows nothing:
 #                  must fail with "l2 (DLLx1_ASAP7_75t_R) borrows no time"
-#   slack-inside   period P - S + 0.01 ps, P and S = the control's period and slack at r2/D (while l2 borrows,
-#                  the arrival at r2/D does not depend on the period): slack +0.010: must pass
-#   slack-past     period P - S - 0.01 ps: slack -0.010 ps: must fail with "VIOLATED"
+#   slack-inside   period Z + 0.01 ps, Z the period at which r2's slack is 0 (found by P <- P - slack from
+#                  the control's period, at most 6 steps): slack +0.010: must pass
+#   slack-past     period Z - 0.01 ps: slack -0.010 ps: must fail with "VIOLATED"
 #   no-latch-group LIB with DHLx1's and DLLx1's latch group removed: must fail (OpenSTA warns
 #                  that Q's function "IQ" names an unknown port)
 #   no-setup       LIB without DHLx1's setup_falling arc: must fail with
@@ -56,8 +56,20 @@ per=$(sed -n 's/^# .* period \([-0-9.]*\) ps$/\1/p' "$txt")
 p() { awk "BEGIN { printf \"%.4f\", $1 }"; }
 run borrow-inside "$lib" "$(p "2 * $a - 0.02")" pass
 run borrow-past "$lib" "$(p "2 * $a + 0.02")" fail 'l2 (DLLx1_ASAP7_75t_R) borrows no time'
-run slack-inside "$lib" "$(p "$per - $s + 0.01")" pass
-run slack-past "$lib" "$(p "$per - $s - 0.01")" fail "slack '-0.010' ps VIOLATED"
+# The period at which r2's slack is 0: P - S moves l2's opening edge, and with it the path r2's
+# arrival comes by (measured on the written library: 237.07 ps at 340 ps, 234.15 at 246.13), so
+# P <- P - slack is repeated (at most 6 times, by count) until the slack is within 0.001 ps.
+pz=$per; sz=$s; n=0
+while awk "BEGIN { exit !(($sz > 0.001) || ($sz < -0.001)) }"; do
+  n=$((n + 1)); [ $n -le 6 ] || { echo "FAIL: r2's zero-slack period not found in 6 steps (slack $sz ps at $pz ps)"; exit 1; }
+  pz=$(p "$pz - $sz")
+  "$here/sta_latch.sh" "$lib" "$out/zero-$n" "$pz" > "$out/zero-$n.log" 2>&1
+  sz=$(sed -n 's/^flop inst=r2 .* slack_ps=\([-0-9.]*\)$/\1/p' "$out/zero-$n/latch_borrow.txt")
+  [ -n "$sz" ] || { echo "FAIL: no r2 slack at period $pz ps (log $out/zero-$n.log)"; exit 1; }
+done
+echo "r2's zero-slack period: $pz ps (slack $sz ps, $n step(s))"
+run slack-inside "$lib" "$(p "$pz - $sz + 0.01")" pass
+run slack-past "$lib" "$(p "$pz - $sz - 0.01")" fail "slack '-0.010' ps VIOLATED"
 
 latch='^[ \t]*latch[ \t]*\('; timing='^[ \t]*timing[ \t]*\('
 plant no-latch-group-1 DHLx1_ASAP7_75t_R "$latch"

@@ -13,7 +13,9 @@
 #   scan     one SDFHx2 instance (tests/cases/sdfh_cell.v) is proved equivalent to the scan flop
 #            RTL tests/cases/sdfh_rtl.v, QN <= !(SE ? SI : D) on CLK rising: LIB's ff group of
 #            SDFHx2 says what the cell does.
-# Env: MURAL_RTL, the latch RTL (default tests/cases/latch_rtl.v, module latch_rtl; the planted
+# Env: MURAL_CELLS, the cells the run's sample built into LIB (default: all three); the scan part
+# runs when SDFHx2_ASAP7_75t_R is among them (CI's sample does not build it: make does).
+# MURAL_RTL, the latch RTL (default tests/cases/latch_rtl.v, module latch_rtl; the planted
 # cases give one with an undriven output, whose warning must fail the map step).
 # Writes OUTDIR/{read_lib.log,read_full.log,latch_mapped.v,yosys_latch_map.log,
 # yosys_latch_equiv.log,yosys_sdfh_equiv.log}.
@@ -35,16 +37,22 @@ clean() {
 
 # read
 libcells=$(sed -n 's/^[[:space:]]*cell[[:space:]]*([[:space:]]*"\{0,1\}\([^)" ]*\)"\{0,1\}[[:space:]]*).*/\1/p' "$lib" | sort -u)
+want=${MURAL_CELLS:-DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R SDFHx2_ASAP7_75t_R}
+scan=0
 for c in DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R SDFHx2_ASAP7_75t_R; do
+  case " $want " in *" $c "*) ;; *) echo "note: $c is not in the sample's library (MURAL_CELLS)"; continue;; esac
   echo "$libcells" | grep -qxF "$c" || fail "$lib defines no cell $c"
+  [ "$c" = SDFHx2_ASAP7_75t_R ] && scan=1
 done
+case " $want " in *" DHLx1_ASAP7_75t_R "*) ;; *) fail "the sample's library must hold DHLx1_ASAP7_75t_R";; esac
+case " $want " in *" DLLx1_ASAP7_75t_R "*) ;; *) fail "the sample's library must hold DLLx1_ASAP7_75t_R";; esac
 yosys -q -l "$out/read_lib.log" -p "read_liberty -lib $lib" >/dev/null 2>&1 \
   || { grep '^ERROR' "$out/read_lib.log" >&2; fail "read_liberty -lib $lib failed, see $out/read_lib.log"; }
 clean "$out/read_lib.log" "read_liberty -lib"
 yosys -q -l "$out/read_full.log" -p "read_liberty $lib" >/dev/null 2>&1 \
   || { grep '^ERROR' "$out/read_full.log" >&2; fail "read_liberty $lib failed, see $out/read_full.log"; }
 clean "$out/read_full.log" "read_liberty"
-echo "ok: read_liberty -lib and read_liberty read $(basename "$lib") clean ($(echo "$libcells" | wc -l) cells, DHLx1, DLLx1 and SDFHx2 among them)"
+echo "ok: read_liberty -lib and read_liberty read $(basename "$lib") clean ($(echo "$libcells" | wc -l) cells, DHLx1 and DLLx1$( [ $scan -eq 1 ] && echo ' and SDFHx2') among them)"
 
 # map
 MURAL_LIB=$lib MURAL_RTL=$rtl MURAL_OUT=$net yosys -q -l "$log" -c "$root/yosys/map_latch.tcl" >/dev/null 2>&1 \
@@ -75,6 +83,7 @@ clean "$out/yosys_latch_equiv.log" "latch equivalence"
 echo "ok: $net equivalent to $rtl"
 
 # scan
+if [ $scan -eq 0 ]; then echo "PASS: yosys_latch $lib (no SDFHx2 in this sample)"; exit 0; fi
 MURAL_LIB=$lib MURAL_GOLD=$root/tests/cases/sdfh_rtl.v MURAL_GATE=$root/tests/cases/sdfh_cell.v MURAL_TOP=sdfh \
   yosys -q -l "$out/yosys_sdfh_equiv.log" -c "$root/yosys/equiv_seq.tcl" >/dev/null 2>&1 \
   || fail "SDFHx2_ASAP7_75t_R (tests/cases/sdfh_cell.v) not proven equivalent to tests/cases/sdfh_rtl.v, see $out/yosys_sdfh_equiv.log"

@@ -66,9 +66,13 @@ MURAL_LIB=$lib MURAL_GOLD=$root/tests/cases/latch_rtl.v MURAL_GATE=$out/swapped.
   yosys -q -l "$out/swapped.log" -c "$root/yosys/equiv_seq.tcl" >/dev/null 2>&1
 caught swapped $? "$out/swapped.log" 'unproven \$equiv cells'
 
-sed 's/next_state : "(!D \* !SE) + (!D \* !SI) + (SE \* !SI)"/next_state : "(!D * !SE) + (!D * SI) + (SE * SI)"/' "$lib" > "$out/sdfh-si.lib"
-applied "$lib" "$out/sdfh-si.lib"
-plant sdfh-si 'SDFHx2_ASAP7_75t_R (tests/cases/sdfh_cell.v) not proven equivalent'
+case " ${MURAL_CELLS:-SDFHx2_ASAP7_75t_R} " in
+  *" SDFHx2_ASAP7_75t_R "*)
+    sed 's/next_state : "(!D \* !SE) + (!D \* !SI) + (SE \* !SI)"/next_state : "(!D * !SE) + (!D * SI) + (SE * SI)"/' "$lib" > "$out/sdfh-si.lib"
+    applied "$lib" "$out/sdfh-si.lib"
+    plant sdfh-si 'SDFHx2_ASAP7_75t_R (tests/cases/sdfh_cell.v) not proven equivalent';;
+  *) echo "note: sdfh-si not planted: SDFHx2_ASAP7_75t_R is not in the sample's library";;
+esac
 
 sed -e 's/^module latch_rtl (en, a, b, c, p, y);/module latch_rtl (en, a, b, c, p, y, z);/' -e 's/^  output y;/  output y;\n  output z;/' \
   "$root/tests/cases/latch_rtl.v" > "$out/warning.v"

@@ -15,13 +15,11 @@ does not produce yet, so the list shows what remains. These ids are not figure i
 
 | part | brief | built today | planned in |
 |---|---|---|---|
-| brief-cell DHLx1_ASAP7_75t_R | Milestone 2 (latch; Liberty `latch` group) | not in the catalogue: latch arcs (D->Q while transparent) not built | issue 15 |
-| brief-cell DLLx1_ASAP7_75t_R | Milestone 2 (latch) | not in the catalogue | issue 15 |
-| brief-cell SDFHx2_ASAP7_75t_R | Milestone 2 (scan flop) | not in the catalogue (the arc derivation already sensitises SE/SI from the logic; not run) | issue 15 |
 | brief-cell ICGx2_ASAP7_75t_R | Milestone 2, 3 (`clock_gating_integrated_cell`) | not in the catalogue; the catalogue reader refuses a statetable | issue 16 |
 | brief-cell DFFASRHQNx1_ASAP7_75t_R | Milestone 2 ("ASYNC_DFFHx1", not a kit name) | not in the catalogue; arc derivation refuses clear/preset | issue 16 |
-| brief-arc latch, clear/preset, recovery/removal, clock gating | Milestone 2: every arc the eight cells carry | arc kinds not registered (combinational, clock edge, setup/hold and min_pulse_width are) | issues 15, 16 |
+| brief-arc clear/preset, recovery/removal, clock gating | Milestone 2: every arc the eight cells carry | arc kinds not registered (combinational, clock edge, setup/hold, latch setup/hold against the closing edge and min_pulse_width are) | issue 16 |
 | brief-corner FF, SS aged | Milestone 3: aged NLDM at three corners, lifetime from OpenSTA | FF and SS rows hold the fresh scenario only (their `mural_scenarios`); the nine aged scenarios and the STA lifetime per condition at the home corner (TT) only | not filed |
-| brief-corner FF, SS cells | Milestone 3: every cell at three corners | FF/SS rows built by `make` for INVx1, NAND2xp33, DFFHQNx1, DFFHQNx3, DFFLQNx2 (fresh); BUFx2 and NOR2xp33 at TT only (their `mural_corners`); CI's sample runs FF/SS on INVx1 and NAND2xp33 | not filed |
+| brief-corner FF, SS cells | Milestone 3: every cell at three corners | FF/SS rows built by `make` for INVx1, NAND2xp33, DFFHQNx1, DFFHQNx3, DFFLQNx2 (fresh); BUFx2, NOR2xp33, DHLx1, DLLx1 and SDFHx2 at TT only (their `mural_corners`); CI's sample runs FF/SS on INVx1 and NAND2xp33 | not filed |
+| brief-scenario Nom, BC for DHLx1, DLLx1, SDFHx2 | Milestone 2: WC/Nom/BC at three ages for the eight cells | the latches and the scan flop are built fresh and at the WC ages (issue 15 asks for those; their `mural_scenarios`); Nom and BC at TT are rows of the other five cells only | not filed |
 | brief-next sleep-switch | Next term: header sleep switch, static power, SwE, virtual-rail charge delay | not started | not filed |
 | brief-next PBTI | Next term: PBTI on nMOS | not started | not filed |
