@@ -134,7 +134,6 @@ library (mural_catalogue) {
   cell (DHLx1_ASAP7_75t_R) {
     mural_family : SEQ;
     mural_corners : "TT";
-    mural_scenarios : "fresh wc_1mo wc_1y wc_10y";
     mural_ci : "TT:fresh";
     latch (IQ, IQN) { enable : "CLK"; data_in : "D"; }
     pin (CLK) { direction : input; clock : true; }
@@ -144,7 +143,6 @@ library (mural_catalogue) {
   cell (DLLx1_ASAP7_75t_R) {
     mural_family : SEQ;
     mural_corners : "TT";
-    mural_scenarios : "fresh wc_1mo wc_1y wc_10y";
     mural_ci : "TT:fresh";
     latch (IQ, IQN) { enable : "!CLK"; data_in : "D"; }
     pin (CLK) { direction : input; clock : true; }

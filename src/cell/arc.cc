@@ -179,11 +179,13 @@ void measure_edge(const Context& ctx, const ArcSpec& a, const spice::Result& r, 
 
 // Pin charge of a combinational arc at one slew: the related pin rises, then falls, each
 // edge followed by kPinWindow; returns {rise, fall} capacitance.
-std::array<double, 2> comb_pins(const Context& ctx, const ArcSpec& a, const std::string& circuit, double slew) {
+std::array<double, 2> comb_pins(const Context& ctx, const ArcSpec& a, const std::string& circuit, double slew,
+                                std::vector<Pulse> others = {}) {
   const double vdd = ctx.corner.vdd;
   const double rr = ramp_of(ctx, Edge::Rise, slew), rf = ramp_of(ctx, Edge::Fall, slew);
   const double t_rise = kLead, t_fall = t_rise + rr + kPinWindow, tstop = t_fall + rf + kPinWindow;
-  const std::vector<Pulse> src{{"v" + a.related, 0, vdd, t_rise, rr, rf, t_fall - t_rise - rr, 1}};
+  std::vector<Pulse> src{{"v" + a.related, 0, vdd, t_rise, rr, rf, t_fall - t_rise - rr, 1}};
+  src.insert(src.end(), others.begin(), others.end());
   deck::Vars v{{"edges", a.related + " rises, then falls"},
                {"load", num(0.72e-15)},
                {"sources", alters(src)},
@@ -406,6 +408,51 @@ std::vector<Measured> simulate_ff(const Context& ctx, const ArcSpec& a, const ki
   return out;
 }
 
+// A latch's data -> output arc while it is held open (ArcSpec::latch, a Combinational arc whose
+// ties hold the enable at its open level). Not from a free operating point: an aged latch's
+// open-state operating point failed to converge (DLLx1 wc_10y, "trouble with node n_m0_g"), so
+// each input edge gets a circuit whose state decks/ff_init.sp settles (a pulse stores the first
+// data level, then the latch opens again) and decks/ff_arc.sp holds by .ic, as a flop's; every
+// job drives the enable at its open level.
+std::vector<Measured> simulate_latch_data(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
+                                          const std::vector<Point>& pts, bool pins) {
+  if (a.ties.size() != 1)
+    throw std::logic_error(tag(ctx, a, "") + ": a latch's data arc holds exactly its enable, not " +
+                           std::to_string(a.ties.size()) + " pins");
+  const double vdd = ctx.corner.vdd;
+  // The enable as the clock of the state set-up: its opening edge is the active one.
+  ArcSpec st = a;
+  st.related = a.ties.begin()->first;
+  st.data = a.related;
+  st.ties.clear();
+  st.active = a.ties.begin()->second ? Edge::Rise : Edge::Fall;
+  const double open = clock_active(ctx.corner, st.active);
+  const std::vector<Pulse> held{level("v" + st.related, open)};
+  std::vector<Measured> out(pts.size());
+  for (size_t i = 0; i < pts.size(); ++i) out[i].p = pts[i];
+  std::string rise_circuit;
+  for (Edge in_e : kEdges) {
+    const double d0 = in_e == Edge::Rise ? 0 : vdd;
+    const FfState s = ff_state(ctx, st, net, d0, d0, a.related + "->" + a.output + " held open, input " + measure::name(in_e),
+                               true);
+    if (in_e == Edge::Rise) rise_circuit = s.circuit;
+    const Edge out_e = a.output_edge(in_e);
+    if (s.out != out_e)
+      throw spice::SimError(tag(ctx, a, "") + ": held open with " + a.related + " at " + num(d0) + " V, the output is not at the rail an input " +
+                            measure::name(in_e) + " moves it from");
+    for (size_t i = 0; i < pts.size(); ++i) {
+      const std::string t = tag(ctx, a, point_tag(pts[i]) + " input " + measure::name(in_e));
+      const EdgeJob j = edge_job(ctx, a, s.circuit, pts[i], in_e, out_e, held);
+      measure_edge(ctx, a, run(ctx, j.job, t), j, in_e, out_e, t, out[i]);
+    }
+  }
+  if (pins) {
+    const auto c = mean_over<2>(pin_slews(pts), [&](double sl) { return comb_pins(ctx, a, rise_circuit, sl, held); });
+    for (auto& m : out) m.related_cap[0] = c[0], m.related_cap[1] = c[1];
+  }
+  return out;
+}
+
 }  // namespace
 
 double input_ramp(const Context& ctx, Edge e, double slew) { return ramp_of(ctx, e, slew); }
@@ -446,7 +493,7 @@ Edge ArcSpec::output_edge(Edge in) const {
 
 std::vector<Measured> simulate_all(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
                                    const std::vector<Point>& pts, bool pins) {
-  if (a.kind == Kind::Combinational) return simulate_comb(ctx, a, net, pts, pins);
+  if (a.kind == Kind::Combinational) return a.latch ? simulate_latch_data(ctx, a, net, pts, pins) : simulate_comb(ctx, a, net, pts, pins);
   if (a.kind == Kind::ClockEdge) return simulate_ff(ctx, a, net, pts, pins);
   throw std::logic_error("cell " + a.cell + " arc " + a.name() + " corner " + ctx.corner.name + ": " + kind_name(a.kind) +
                          " is not a delay arc");

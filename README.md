@@ -176,9 +176,9 @@ DFFHQNx1 (CLK D QN), DFFHQNx3 (CLK D QN), DFFLQNx2 (CLK D QN), DHLx1 (CLK D Q), 
 **ASYNC_DFFHx1 is not a kit name**: the kit has no such subcircuit, and
 **DFFASRHQNx1_ASAP7_75t_R** (CLK D RESETN SETN QN) is its only flop with asynchronous set and
 reset, so it stands for ASYNC_DFFHx1. Its pins are SETN/RESETN in the `.sp` and the shipped
-Liberty and SETn/RESETn in the `.cdl`; with both low, QN = 0. Today DFFHQNx1, DFFHQNx3 and
-DFFLQNx2 are characterised (rows of `cells/catalogue.lib`); the other five are rows of
-`UNMET.md` (issues 15, 16).
+Liberty and SETn/RESETn in the `.cdl`; with both low, QN = 0. Today DFFHQNx1, DFFHQNx3,
+DFFLQNx2, the latches DHLx1 and DLLx1 and the scan flop SDFHx2 are characterised (rows of
+`cells/catalogue.lib`); ICGx2 and DFFASRHQNx1 are rows of `UNMET.md` (issue 16).
 
 ## Cells, corners and scenarios as rows (issue 13)
 
@@ -558,6 +558,46 @@ held pMOS is static at 0 and the other within 0.5 +- 0.1, the same seed gives th
 another seed another deck, and a cycle limit below the first run fails naming cell and corner;
 GoogleTest `Stress.*`, `StressReport.*` cover the integration, crossings, class rule, sequences
 and the reader.
+
+## Latches and the scan flop (issue 15)
+
+Three of the brief's sequential cells are rows of `cells/catalogue.lib` like the others:
+**DHLx1** (positive latch, `latch (IQ, IQN) { enable : "CLK"; data_in : "D"; }`), **DLLx1**
+(negative, `enable : "!CLK"`) and **SDFHx2** (scan flop, `ff` with `next_state : "(!D * !SE) +
+(!D * !SI) + (SE * !SI)"`, QN = IQN, its x2 output on its own load index 1.44..92.16 fF). Their
+logic is confirmed from the netlist first (`mural logic`: the latches open on every data vector
+from both stored states, follow data both ways while open and hold while closed; the scan flop
+captures every D/SE/SI combination from both states, 259 windows). The arcs are derived from the
+latch group (`derive_latch`, `src/cell/library.cc`; `mural list --what arcs --cell C`):
+
+| arc | Liberty | how |
+|---|---|---|
+| CLK->Q | `rising_edge` (DHL) / `falling_edge` (DLL), non_unate, 4 delay tables on the shipped 7x7 index | the flop's clock-edge kind on the **opening** edge: the latch closed with the old value stored (a set-up pulse, then data moved while closed, held by `.ic`), then it opens and Q takes the new D |
+| D->Q | `combinational`, positive_unate, 4 tables | the combinational kind with the enable **tied open** (CLK = 1 on DHL, 0 on DLL) |
+| setup, hold of D | `setup_falling`/`hold_falling` (DHL), `setup_rising`/`hold_rising` (DLL), rise and fall constraint, shipped constraint index | new kind `LatchSetupHold` (`src/cell/latch.{hh,cc}`, `src/cell/kinds/latch_setup_hold.cc`) against the **closing** edge, below |
+| min_pulse_width | on CLK: `rise_constraint` only (DHL), `fall_constraint` only (DLL), as the kit's cells | the flop's capture-pulse search on the pulse that opens and closes the latch: D = new with the latch closed, the latch opens for w and closes; Q must reach and settle at the new value, opening edge -> Q <= 1.1 x that of a relaxed (300 ps flat) pulse, and the pulse must reach the far slew threshold (the floor); worst over both data levels. The other pulse stores nothing. |
+
+**The latch's setup and hold criterion** (the search of issue 8 unchanged: bracket, regula falsi, 0.1 ps):
+one circuit per data edge holds the latch **open** with D = d0 and Q = d0 (`ff_init.sp` with a
+final opening edge, `ff_arc.sp` by `.ic`); each probe moves D to d1 and closes the latch.
+**Setup**: D moves `offset` before the closing edge (50 % to 50 %); pass when the latch keeps d1
+(Q within 2 % of VDD of d1's rail after the closing ramp and the 20 ps charge window) and
+D (50 %) -> Q (50 %, its last crossing) is at most **1.1 x** the transparent D->Q delay at a relaxed
+offset (D's ramp ends 300 ps before the closing ramp starts): the flop's 10 % pushout, on the delay a
+latch's setup pushes out, data to output. **Hold**: D moves `offset` after the closing edge; pass
+when Q never leaves a band of **10 % of VDD** around d0's rail, from the first ramp to 2.2 x the
+transparent D->Q delay after D's ramp ends. Why not a pushout: a latch's output makes no edge at its
+closing edge (it already follows D), so there is no clock-to-output delay to push out; hold is judged
+by the disturbance the late data edge causes, and the relaxed hold (D 300 ps after the closing ramp)
+must pass it. Setup + hold is a window of positive width around the capture boundary (unit test
+`Kinds.LatchSetupAndHoldAgainstTheClosingEdge`).
+
+**The scan flop's constraints** are unconditional tables, each the **worst over the sensitising
+states** of the other two inputs (`ArcSpec::states`, every assignment under which `next_state`
+follows the pin): D under SE = 0 with SI = 0 and 1; SE under (D, SI) = (1, 0) and (0, 1); SI under
+SE = 1 with D = 0 and 1. Every state is searched; the table keeps the larger value per point, and
+`run/char/SDFHx2_*.constraint.tsv` names the state of every search and which one was kept. CLK->QN
+and the pulse widths are in functional mode (SE = 0, SI = 0).
 
 ## Milestone 2: each pMOS aged by its own stress (issue 14)
 
