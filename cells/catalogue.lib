@@ -21,7 +21,9 @@
  *                          sensitivity prediction never saw (never written into Liberty);
  *                          mural_ci : true puts one of them in the CI sample.
  *   cell (NAME)            a kit cell: mural_family (the shipped NLDM family holding it),
- *                          mural_corners (where it is characterised), pins and logic;
+ *                          mural_corners (where it is characterised), mural_scenarios (the
+ *                          scenarios it is characterised at, of its corners'; absent: all),
+ *                          pins and logic;
  *                          mural_ci, the CI sample of its builds ("corner:scenario" words,
  *                          "corner:*" for all of a corner's scenarios, "none"; absent: all);
  *                          mural_bench : true puts it in `make bench`'s sample; mural_sens :
@@ -37,6 +39,7 @@
 library (mural_catalogue) {
   define (mural_family, cell, string);
   define (mural_corners, cell, string);
+  define (mural_scenarios, cell, string);
   define (mural_ci, cell, string);
   define (mural_bench, cell, boolean);
   define (mural_sens, cell, boolean);
@@ -123,6 +126,43 @@ library (mural_catalogue) {
     ff (IQN, IQNN) { clocked_on : "!CLK"; next_state : "!D"; }
     pin (CLK) { direction : input; clock : true; }
     pin (D) { direction : input; nextstate_type : data; }
+    pin (QN) { direction : output; function : "IQN"; }
+  }
+  /* The latches: a positive (DHL, open while CLK is high) and a negative one (DLL). Their
+   * arcs: CLK->Q on the opening edge, D->Q while open, setup and hold of D against the
+   * closing edge, the opening pulse's width (src/cell/library.cc, derive_latch). */
+  cell (DHLx1_ASAP7_75t_R) {
+    mural_family : SEQ;
+    mural_corners : "TT";
+    mural_scenarios : "fresh wc_1mo wc_1y wc_10y";
+    mural_ci : "TT:fresh";
+    latch (IQ, IQN) { enable : "CLK"; data_in : "D"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (D) { direction : input; nextstate_type : data; }
+    pin (Q) { direction : output; function : "IQ"; }
+  }
+  cell (DLLx1_ASAP7_75t_R) {
+    mural_family : SEQ;
+    mural_corners : "TT";
+    mural_scenarios : "fresh wc_1mo wc_1y wc_10y";
+    mural_ci : "TT:fresh";
+    latch (IQ, IQN) { enable : "!CLK"; data_in : "D"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (D) { direction : input; nextstate_type : data; }
+    pin (Q) { direction : output; function : "IQ"; }
+  }
+  /* The scan flop: next_state is the scan mux (SE selects SI), inverted on QN. Setup and hold of
+   * D, SE and SI, each the worst over the states of the other two that sensitise it. */
+  cell (SDFHx2_ASAP7_75t_R) {
+    mural_family : SEQ;
+    mural_corners : "TT";
+    mural_scenarios : "fresh wc_1mo wc_1y wc_10y";
+    mural_ci : "none";
+    ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "(!D * !SE) + (!D * !SI) + (SE * !SI)"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (D) { direction : input; nextstate_type : data; }
+    pin (SE) { direction : input; nextstate_type : scan_enable; }
+    pin (SI) { direction : input; nextstate_type : scan_in; }
     pin (QN) { direction : output; function : "IQN"; }
   }
 }

@@ -11,6 +11,7 @@
 #include "app/common.hh"
 #include "catalogue/catalogue.hh"
 #include "cell/library.hh"
+#include "cell/kinds/kind.hh"
 
 namespace mural::app {
 
@@ -51,8 +52,13 @@ void print_arcs(const cell::CellSpec& s) {
       std::string ties;
       for (auto& [p, l] : a.ties) ties += " " + p + "=" + std::to_string(l);
       std::cout << cell::kind_name(a.kind) << "\t" << a.related << "\t"
-                << (a.kind == cell::Kind::SetupHold ? a.data : a.output) << "\t" << a.timing_type << "\t"
-                << a.timing_sense << "\tties:" << (ties.empty() ? " none" : ties) << "\n";
+                << (a.kind == cell::Kind::SetupHold || a.kind == cell::Kind::LatchSetupHold ? a.data : a.output) << "\t"
+                << a.timing_type << "\t" << a.timing_sense << "\tties:" << (ties.empty() ? " none" : ties);
+      if (a.states.size() > 1) {
+        std::cout << "\tstates:";
+        for (auto& st : a.states) std::cout << " {" << cell::state_text(st) << "}";
+      }
+      std::cout << "\n";
     }
 }
 

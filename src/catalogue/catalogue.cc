@@ -73,6 +73,7 @@ Cell read_cell(const liberty::Group& g, const std::string& path) {
   c.corners = words(value(g, "mural_corners", path, true));
   if (c.corners.empty()) throw CatalogueError(at + ": mural_corners names no corner");
   c.ci = words(value(g, "mural_ci", path, false));
+  c.scenarios = words(value(g, "mural_scenarios", path, false));
   c.bench = flag(g, "mural_bench", path);
   c.sens = flag(g, "mural_sens", path);
   for (auto& w : c.ci)
@@ -191,6 +192,7 @@ std::vector<Build> Catalogue::builds(bool ci) const {
   for (auto& c : cells)
     for (auto& k : c.corners)
       for (auto& s : corner(k).scenarios) {
+        if (!c.scenarios.empty() && std::find(c.scenarios.begin(), c.scenarios.end(), s) == c.scenarios.end()) continue;
         bool in = !ci || c.ci.empty();  // "none": no build of the cell in the sample
         for (auto& w : c.ci) in = in || w == k + ":" + s || w == k + ":*";
         if (in) b.push_back({c.name, k, s});
@@ -252,13 +254,22 @@ Catalogue read(const std::string& path) {
         throw CatalogueError(where(path, *g) + ": " + e.what());
       }
     }
+    for (auto& s : c.scenarios) {
+      bool ok = false;
+      for (auto& k : c.corners) {
+        const auto& sc = cat.corner(k).scenarios;
+        ok = ok || std::find(sc.begin(), sc.end(), s) != sc.end();
+      }
+      if (!ok) throw CatalogueError(where(path, *g) + ": mural_scenarios names " + s + ", a scenario of none of its corners");
+    }
     for (auto& w : c.ci) {
       if (w == "none" && c.ci.size() == 1) continue;
       const std::string k = w.substr(0, w.find(':')), s = w.substr(w.find(':') + 1);
       bool ok = std::find(c.corners.begin(), c.corners.end(), k) != c.corners.end();
       if (ok && s != "*") {
         const auto& sc = cat.corner(k).scenarios;
-        ok = std::find(sc.begin(), sc.end(), s) != sc.end();
+        ok = std::find(sc.begin(), sc.end(), s) != sc.end() &&
+             (c.scenarios.empty() || std::find(c.scenarios.begin(), c.scenarios.end(), s) != c.scenarios.end());
       }
       if (!ok) throw CatalogueError(where(path, *g) + ": mural_ci names " + w + ", not a build of the cell");
     }

@@ -40,6 +40,8 @@ struct State {
 struct Cell {
   std::string name, family;          // family: the shipped NLDM family ("SEQ", "INVBUF", "SIMPLE")
   std::vector<std::string> corners;  // where it is characterised
+  // mural_scenarios: the scenarios it is characterised at, of its corners' (empty: all of them).
+  std::vector<std::string> scenarios;
   // The CI sample (mural_ci): "corner:scenario" words, "corner:*" for all of a corner's
   // scenarios, or "none"; empty: every build of the cell is in the sample.
   std::vector<std::string> ci;

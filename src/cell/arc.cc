@@ -259,17 +259,21 @@ struct FfState {
 // moved to `d` while the clock is idle. `purpose`, when not empty, names the state in the
 // deck's comment and the error tags.
 FfState ff_state(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, double q, double d,
-                 const std::string& purpose) {
+                 const std::string& purpose, bool reopen = false) {
   const double vdd = ctx.corner.vdd;
   const double idle = clock_idle(ctx.corner, a.active), act = clock_active(ctx.corner, a.active);
   auto v = circuit_vars(ctx, a, net);
   const double ck_a = 2 * kInitEdge, ck_b = ck_a + 10 * kInitEdge, d_at = ck_b + 10 * kInitEdge;
+  // reopen (a latch): the clock makes its active (opening) edge again after the data move.
+  const double ck_c = d_at + 10 * kInitEdge, t_events = reopen ? ck_c + kInitEdge : d_at + kInitEdge;
   std::ostringstream ck, dp;
   ck << "0 " << num(idle) << " " << num(ck_a) << " " << num(idle) << " " << num(ck_a + kInitEdge) << " " << num(act)
      << " " << num(ck_b) << " " << num(act) << " " << num(ck_b + kInitEdge) << " " << num(idle);
+  if (reopen) ck << " " << num(ck_c) << " " << num(idle) << " " << num(ck_c + kInitEdge) << " " << num(act);
   dp << "0 " << num(q) << " " << num(d_at) << " " << num(q) << " " << num(d_at + kInitEdge) << " " << num(d);
   v["data"] = a.data;
-  v["idle"] = a.active == Edge::Rise ? "low" : "high";
+  v["idle"] = std::string(a.active == Edge::Rise ? "low" : "high") +
+              (reopen ? std::string(", then the clock makes its active edge again (the latch opens)") : "");
   v["ties"] = tie_sources(ctx, a);
   v["q"] = num(q);
   v["d"] = num(d);
@@ -283,7 +287,7 @@ FfState ff_state(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& n
   spice::Result r;
   spice::Job init;
   for (int n = kInitQuietMin;; ++n) {
-    const double tstop = d_at + kInitEdge + n * kInitQuiet;
+    const double tstop = t_events + n * kInitQuiet;
     v["tstop"] = num(tstop);
     init = {deck::render_file("ff_init.sp", v), {}};
     r = run(ctx, init, t);
@@ -408,8 +412,8 @@ double input_ramp(const Context& ctx, Edge e, double slew) { return ramp_of(ctx,
 double step_cap(const Context& ctx, double ramp) { return tmax_for(ctx, ramp); }
 
 FfCircuit ff_circuit(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, double q, double d,
-                     const std::string& purpose) {
-  const FfState s = ff_state(ctx, a, net, q, d, purpose);
+                     const std::string& purpose, bool reopen) {
+  const FfState s = ff_state(ctx, a, net, q, d, purpose, reopen);
   return {q, d, s.circuit, s.out};
 }
 

@@ -32,11 +32,17 @@ struct Corner {
 //   Combinational  input -> output of a cell without state
 //   ClockEdge      clock -> output of a flop (rising_edge / falling_edge by `active`)
 //   SetupHold      a data-like pin (data, scan_in, scan_enable) against the active clock edge
-//   MinPulseWidth  the clock's high and low pulses
-// Room for latch D->Q, clear/preset and recovery/removal (later issues).
-enum class Kind { Combinational, ClockEdge, SetupHold, MinPulseWidth };
+//   MinPulseWidth  the clock's high and low pulses (a latch: only the pulse that opens and
+//                  closes it)
+//   LatchSetupHold the data pin of a latch against its closing edge (setup_<closing edge>,
+//                  hold_<closing edge>)
+// A latch's transparent D->Q arc is a Combinational arc with the enable tied at its open level;
+// its CLK->Q arc is a ClockEdge arc on the opening edge. Room for clear/preset and
+// recovery/removal (issue 16).
+enum class Kind { Combinational, ClockEdge, SetupHold, MinPulseWidth, LatchSetupHold };
 // Every kind, for the registry (cell/kinds/kind.hh) and its tests.
-constexpr std::array<Kind, 4> kKinds{Kind::Combinational, Kind::ClockEdge, Kind::SetupHold, Kind::MinPulseWidth};
+constexpr std::array<Kind, 5> kKinds{Kind::Combinational, Kind::ClockEdge, Kind::SetupHold, Kind::MinPulseWidth,
+                                     Kind::LatchSetupHold};
 const char* kind_name(Kind k);
 // "rising" or "falling": the word of an active clock edge in Liberty's timing types
 // (rising_edge, setup_rising, hold_falling, ...).
@@ -53,6 +59,13 @@ struct ArcSpec {
   // functional mode). No pin is left floating.
   std::map<std::string, int> ties;
   Edge active = Edge::Rise;  // the clock's active edge (ClockEdge, SetupHold, MinPulseWidth)
+  // The cell's state is a latch: `active` is the enable's opening edge (the latch is open
+  // while the clock is at clock_active), its closing edge the opposite.
+  bool latch = false;
+  // SetupHold: every assignment of the other inputs under which next_state follows the
+  // constrained pin (each sensitising state; `ties` is the first). The table is the worst
+  // (largest) over them. Empty: `ties` alone.
+  std::vector<std::map<std::string, int>> states;
   // Output edge produced by an input edge, for unate arcs.
   Edge output_edge(Edge in) const;
   std::string name() const { return related + "->" + output; }
@@ -126,8 +139,10 @@ struct FfCircuit {
   std::string circuit;
   Edge out = Edge::Rise;
 };
+// reopen: a latch's state held open: after the data move the clock makes its active (opening)
+// edge again, so the circuit ends with the clock at its active level and the output = d.
 FfCircuit ff_circuit(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, double q, double d,
-                     const std::string& purpose);
+                     const std::string& purpose, bool reopen = false);
 // `alter` line of a PULSE source making one edge v1 -> v2 at td over ramp.
 std::string pulse_alter(const std::string& source, double v1, double v2, double td, double ramp);
 // Clock levels of a flop whose active edge is `active`: idle before it, and after it.

@@ -19,6 +19,9 @@ struct ConstraintRow {
   double floor = -1;                    // s, min_pulse_width only: w_clamp
   bool kept = true;
   measure::SearchResult search;
+  // The levels of the other inputs during the search ("SE=0 SI=1"; "-" when none): a table
+  // over several sensitising states keeps the worst (largest) search per point (kept).
+  std::string state = "-";
 };
 
 // The report: a header line, then one line per row (columns as mural verify and the tests read them).

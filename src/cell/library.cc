@@ -48,7 +48,7 @@ void derive_comb(const catalogue::Cell& row, CellSpec& c) {
       if (sense.empty())
         throw CatalogueError(row_tag(row) + ": no input vector sensitises " + in + " -> " + out + " (function \"" +
                              f.text() + "\")");
-      ArcSpec a{row.name, in, out, sense, "combinational", Kind::Combinational, "", {}};
+      ArcSpec a{row.name, in, out, sense, "combinational", Kind::Combinational, "", {}, Edge::Rise, false, {}};
       for (auto& v : assignments(others)) {
         auto w = v;
         w[in] = false;
@@ -91,12 +91,13 @@ void derive_ff(const catalogue::Cell& row, CellSpec& c) {
     }
     throw CatalogueError(row_tag(row) + ": no output is " + st.iq + " or " + st.iqn);
   }();
-  // Levels of the inputs other than the clock and `pin` under which next_state follows `pin`
-  // and no asynchronous control is active.
+  // Every assignment of the inputs other than the clock and `pin` under which next_state
+  // follows `pin` and no asynchronous control is active (binary order; none is an error).
   auto sensitise = [&](const std::string& pin, const std::string& what) {
     std::vector<std::string> others;
     for (auto& i : row.inputs())
       if (i != clock && i != pin) others.push_back(i);
+    std::vector<std::map<std::string, int>> states;
     for (auto& v : assignments(others)) {
       auto w = v;
       w[clock] = false;
@@ -113,19 +114,74 @@ void derive_ff(const catalogue::Cell& row, CellSpec& c) {
       w[pin] = false;
       const bool n0 = next.eval(w);
       w[pin] = true;
-      if (next.eval(w) != n0) return as_ties(v);
+      if (next.eval(w) != n0) states.push_back(as_ties(v));
     }
-    throw CatalogueError(row_tag(row) + ": no input vector sensitises " + what + " (next_state \"" + st.next_state + "\")");
+    if (states.empty())
+      throw CatalogueError(row_tag(row) + ": no input vector sensitises " + what + " (next_state \"" + st.next_state + "\")");
+    return states;
   };
-  const auto ties = sensitise(data, clock + " -> " + iq_out);
+  const auto ties = sensitise(data, clock + " -> " + iq_out).front();
   for (auto& o : row.outputs())
-    c.arcs.push_back({row.name, clock, o, "non_unate", edge + "_edge", Kind::ClockEdge, data, ties, active});
+    c.arcs.push_back({row.name, clock, o, "non_unate", edge + "_edge", Kind::ClockEdge, data, ties, active, false, {}});
   for (auto& p : row.pins)
-    if (p.nextstate_type == "data" || p.nextstate_type == "scan_in" || p.nextstate_type == "scan_enable")
-      c.constraints.push_back({row.name, clock, iq_out, "", "setup_" + edge, Kind::SetupHold, p.name,
-                               sensitise(p.name, p.name + " vs " + clock), active});
-  c.constraints.push_back({row.name, clock, iq_out, "", "min_pulse_width", Kind::MinPulseWidth, data, ties, active});
+    if (p.nextstate_type == "data" || p.nextstate_type == "scan_in" || p.nextstate_type == "scan_enable") {
+      const auto states = sensitise(p.name, p.name + " vs " + clock);
+      ArcSpec a{row.name, clock, iq_out, "", "setup_" + edge, Kind::SetupHold, p.name, states.front(), active, false, states};
+      c.constraints.push_back(a);
+    }
+  c.constraints.push_back({row.name, clock, iq_out, "", "min_pulse_width", Kind::MinPulseWidth, data, ties, active, false, {}});
   c.ff = liberty::Ff{st.iq, st.iqn, st.clocked_on, st.next_state};
+}
+
+// Latch (latch group): the opening edge of the enable to every output (CLK->Q, non_unate, as a
+// flop's clock edge: the latch opens on it and the output takes data_in), data_in's pin to every
+// output while the latch is held open (a combinational arc with the enable tied at its open
+// level), setup and hold of the data pin against the closing edge, and the pulse that opens and
+// closes the latch (its min_pulse_width). Other inputs tied where data_in follows the data pin.
+void derive_latch(const catalogue::Cell& row, CellSpec& c) {
+  const auto& st = *row.state;
+  std::string clock, data;
+  for (auto& p : row.pins) {
+    if (p.clock) {
+      if (!clock.empty()) throw CatalogueError(row_tag(row) + ": two clock pins");
+      clock = p.name;
+    }
+    if (p.nextstate_type == "data") data = p.name;
+  }
+  if (clock.empty() || data.empty())
+    throw CatalogueError(row_tag(row) + ": a latch needs a clock (enable) pin and a data pin");
+  if (!st.clear.empty() || !st.preset.empty())
+    throw CatalogueError(row_tag(row) + ": a latch with clear or preset is not built yet (issue 16)");
+  const Expr en(st.clocked_on), din(st.next_state);
+  if (en.variables() != std::vector<std::string>{clock})
+    throw CatalogueError(row_tag(row) + ": enable \"" + st.clocked_on + "\" is not the clock pin " + clock + " or its inverse");
+  if (din.variables() != std::vector<std::string>{data} || !din.eval({{data, true}}))
+    throw CatalogueError(row_tag(row) + ": data_in \"" + st.next_state + "\" is not the data pin " + data);
+  if (row.inputs().size() != 2)
+    throw CatalogueError(row_tag(row) + ": a latch with inputs other than its enable and data pin is not built yet");
+  const Edge open = en.eval({{clock, true}}) ? Edge::Rise : Edge::Fall;
+  const std::string opening = edge_word(open), closing = edge_word(measure::opposite(open));
+  for (auto& o : row.outputs()) {
+    const Expr fo(row.pin(o).function);
+    const auto& vars = fo.variables();
+    if (vars.size() != 1 || (vars[0] != st.iq && vars[0] != st.iqn))
+      throw CatalogueError(row_tag(row) + ": output " + o + " is not " + st.iq + " or " + st.iqn);
+    // Output level with IQ = 1: the data pin's sense through the open latch.
+    const bool q_of_1 = fo.eval({{st.iq, true}, {st.iqn, false}});
+    ArcSpec ck{row.name, clock, o, "non_unate", opening + "_edge", Kind::ClockEdge, data, {}, open, true, {}};
+    c.arcs.push_back(ck);
+    ArcSpec dq{row.name, data, o, q_of_1 ? "positive_unate" : "negative_unate", "combinational", Kind::Combinational,
+               "", {{clock, open == Edge::Rise ? 1 : 0}}, Edge::Rise, true, {}};
+    c.arcs.push_back(dq);
+  }
+  std::string q_out = row.outputs().front();
+  for (auto& o : row.outputs())
+    if (Expr(row.pin(o).function).variables().front() == st.iq) q_out = o;
+  ArcSpec sh{row.name, clock, q_out, "", "setup_" + closing, Kind::LatchSetupHold, data, {}, open, true, {}};
+  c.constraints.push_back(sh);
+  ArcSpec mpw{row.name, clock, q_out, "", "min_pulse_width", Kind::MinPulseWidth, data, {}, open, true, {}};
+  c.constraints.push_back(mpw);
+  c.latch = liberty::Latch{st.iq, st.iqn, st.clocked_on, st.next_state};
 }
 
 }  // namespace
@@ -142,7 +198,7 @@ CellSpec derive(const catalogue::Cell& row) {
       throw CatalogueError(row_tag(row) + ": clear and preset arcs are not built yet (issue 16)");
     derive_ff(row, c);
   } else {
-    throw CatalogueError(row_tag(row) + ": latch arcs are not built yet (issue 15)");
+    derive_latch(row, c);
   }
   return c;
 }
@@ -152,6 +208,7 @@ const char* kind_name(Kind k) {
     case Kind::Combinational: return "combinational";
     case Kind::ClockEdge: return "clock edge";
     case Kind::SetupHold: return "setup/hold";
+    case Kind::LatchSetupHold: return "latch setup/hold";
     default: return "min_pulse_width";
   }
 }
@@ -298,6 +355,7 @@ liberty::Cell to_liberty(const CellSpec& s, const Characterised& c, double area)
   cell.area = area;
   cell.pg_pins = {{"VDD", "primary_power", "VDD"}, {"VSS", "primary_ground", "VSS"}};
   cell.ff = s.ff;
+  cell.latch = s.latch;
   for (auto& g : c.groups) {
     bool known = false;
     for (auto& ps : s.pins) known = known || ps.name == g.pin;

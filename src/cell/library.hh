@@ -26,8 +26,9 @@ struct CellSpec {
   std::string name;
   std::vector<PinSpec> pins;
   std::vector<ArcSpec> arcs;         // delay arcs (Combinational, ClockEdge), one per related pin and output
-  std::vector<ArcSpec> constraints;  // SetupHold (one per data-like pin), MinPulseWidth (the clock)
+  std::vector<ArcSpec> constraints;  // SetupHold or LatchSetupHold (one per data-like pin), MinPulseWidth (the clock)
   std::optional<liberty::Ff> ff;
+  std::optional<liberty::Latch> latch;
   std::string shipped_group;       // shipped Liberty family holding the cell: "SEQ", "INVBUF", "SIMPLE"
   const ArcSpec& arc(const std::string& related) const;
   std::vector<std::string> inputs() const;

@@ -208,6 +208,14 @@ std::vector<TimingArc> matching_arcs(const Group& lib, const Header& h, const st
     found.push_back(t);
   }
   if (found.empty()) reader.fail(p.line, "no matching timing group");
+  // Several groups of one arc with `when` conditions beside one without (a scan flop's): the
+  // unconditional group is the arc's table.
+  if (unique && found.size() > 1) {
+    std::vector<const Group*> plain;
+    for (const Group* f : found)
+      if (attr_value(*f, "when").empty()) plain.push_back(f);
+    if (plain.size() == 1) found = plain;
+  }
   if (unique && found.size() > 1)
     reader.fail(found[0]->line, std::to_string(found.size()) + " timing groups match; ambiguous");
   std::vector<TimingArc> arcs;

@@ -49,10 +49,14 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
   ++r.bracket_sims;
   r.probed.push_back(sp.relaxed);
   const Probe p0 = probe(sp.relaxed);
-  if (!p0.captured || !(p0.delay > 0))
+  const bool absolute = std::isfinite(sp.target);
+  if (!p0.captured || !(absolute ? p0.delay >= 0 : p0.delay > 0))
     throw SearchError("relaxed offset " + str(sp.relaxed) + " does not capture: no reference delay, no bracket");
   r.relaxed_delay = p0.delay;
-  r.target = (1 + sp.pushout) * p0.delay;
+  r.target = absolute ? sp.target : (1 + sp.pushout) * p0.delay;
+  if (absolute && p0.delay > r.target)
+    throw SearchError("relaxed offset " + str(sp.relaxed) + " fails the target (" + str(p0.delay) + " > " +
+                      str(r.target) + "): no bracket");
 
   Sample hi{sp.relaxed, p0.delay - r.target}, lo;
   std::vector<Sample> pass{hi};  // passing probes, all with a delay

@@ -43,6 +43,11 @@ struct SearchSpec {
   // the first probe after the relaxed one is at the floor (start and lowest are ignored);
   // when it passes, the value is the floor and the result is marked clamped.
   double floor = std::numeric_limits<double>::quiet_NaN();
+  // Optional absolute target (NaN: none, the target is (1 + pushout) x the relaxed delay): a
+  // probe passes when it captured with a "delay" <= target. A latch's hold (cell/latch.hh)
+  // judges the output's disturbance in volts against a fixed fraction of VDD this way; the
+  // relaxed probe must pass it.
+  double target = std::numeric_limits<double>::quiet_NaN();
 };
 
 struct SearchResult {

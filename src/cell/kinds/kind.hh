@@ -79,6 +79,14 @@ std::unique_ptr<KindBuilder> make_combinational();
 std::unique_ptr<KindBuilder> make_clock_edge();
 std::unique_ptr<KindBuilder> make_setup_hold();
 std::unique_ptr<KindBuilder> make_min_pulse_width();
+std::unique_ptr<KindBuilder> make_latch_setup_hold();
+
+// "SE=0 SI=1": the tie levels of a sensitising state ("-" when none).
+std::string state_text(const std::map<std::string, int>& ties);
+// The shipped constraint index shared by setup_<edge> and hold_<edge> of a.data against a.related
+// (rise and fall constraint on one index), read for the kinds SetupHold and LatchSetupHold.
+KindIndex constraint_index(const Shipped& sh, const ArcSpec& a, const std::string& setup_type,
+                           const std::string& hold_type);
 
 // Shared by the kinds: "cell C arc A->Y (combinational) corner TT" and the index readers.
 std::string kind_tag(const ArcSpec& a, const std::string& corner);

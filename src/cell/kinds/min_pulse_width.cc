@@ -3,7 +3,10 @@
 // index_1 the clock transition (the shipped 1-D index, one for the kit's when-conditioned
 // groups). Stimulus and measurement: the pulse-width search of cell/mpw.hh for both data
 // levels (the pulse that starts with the active edge captures on it; the other ends with it),
-// each value the larger of the two, unconditional. Group on the clock pin.
+// each value the larger of the two, unconditional. A latch (ArcSpec::latch) has one pulse, the
+// one that opens and closes it (the high pulse of a positive latch, the low pulse of a negative
+// one: the kit's latches carry that table only); the other pulse captures nothing. Group on the
+// clock pin.
 #include <stdexcept>
 
 #include "cell/kinds/kind.hh"
@@ -11,6 +14,14 @@
 
 namespace mural::cell {
 namespace {
+
+// The pulses of the clock to characterise: both for a flop, the opening one for a latch.
+std::vector<PulseKind> pulses(const ArcSpec& a) {
+  std::vector<PulseKind> v;
+  for (PulseKind k : kPulseKinds)
+    if (!a.latch || capture_pulse(k, a.active)) v.push_back(k);
+  return v;
+}
 
 class MinPulseWidth : public KindBuilder {
  public:
@@ -26,7 +37,7 @@ class MinPulseWidth : public KindBuilder {
       throw std::runtime_error(kind_tag(a, sh.corner) + ": no shipped min_pulse_width in " + sh.path + ": " + e.what());
     }
     for (const auto& g : groups)
-      for (PulseKind k : kPulseKinds) {
+      for (PulseKind k : pulses(a)) {
         const auto it = g.tables.find(table_of(k));
         if (it == g.tables.end())
           throw std::runtime_error(kind_tag(a, sh.corner) + ": " + sh.path + ": min_pulse_width (when " + g.when +
@@ -50,7 +61,7 @@ class MinPulseWidth : public KindBuilder {
     liberty::TimingArc mpw;
     mpw.related_pin = a.related;
     mpw.timing_type = "min_pulse_width";
-    for (PulseKind k : kPulseKinds) {
+    for (PulseKind k : pulses(a)) {
       liberty::Table& t = mpw.tables[table_of(k)];
       t.index_1 = ix.index_1;
       t.values = Eigen::MatrixXd::Zero(ix.index_1.size(), 1);

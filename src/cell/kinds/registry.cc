@@ -8,7 +8,7 @@ namespace mural::cell {
 const KindBuilder& builder(Kind k) {
   static const std::map<Kind, std::unique_ptr<KindBuilder>> all = [] {
     std::map<Kind, std::unique_ptr<KindBuilder>> m;
-    for (auto* make : {&make_combinational, &make_clock_edge, &make_setup_hold, &make_min_pulse_width}) {
+    for (auto* make : {&make_combinational, &make_clock_edge, &make_setup_hold, &make_min_pulse_width, &make_latch_setup_hold}) {
       auto b = (*make)();
       const Kind kind = b->kind();
       if (!m.emplace(kind, std::move(b)).second)
@@ -22,7 +22,7 @@ const KindBuilder& builder(Kind k) {
 }
 
 std::string kind_tag(const ArcSpec& a, const std::string& corner) {
-  const std::string arc = a.kind == Kind::SetupHold ? a.data + " vs " + a.related
+  const std::string arc = a.kind == Kind::SetupHold || a.kind == Kind::LatchSetupHold ? a.data + " vs " + a.related
                           : a.kind == Kind::MinPulseWidth ? a.related
                                                           : a.related + "->" + a.output;
   return "cell " + a.cell + " arc " + arc + " (" + a.timing_type + ") corner " + corner;

@@ -4,13 +4,23 @@
 // transition, index_2 the clock transition, as the shipped tables of the pin have them.
 // Stimulus and measurement: the pushout search of cell/constraint.hh (decks/ff_init.sp,
 // ff_arc.sp, capture.ctl), every probe on the smallest load of the shipped clock-to-output
-// index. Groups on the constrained pin.
+// index. With several sensitising states of the other inputs (ArcSpec::states: a scan flop's D
+// under SE = 0 with SI at 0 and at 1), every state is searched and the table keeps the worst
+// (largest) value per point: one unconditional table, its rows naming each state and which
+// one was kept. Groups on the constrained pin.
 #include <stdexcept>
 
 #include "cell/constraint.hh"
 #include "cell/kinds/kind.hh"
 
 namespace mural::cell {
+
+std::string state_text(const std::map<std::string, int>& ties) {
+  std::string s;
+  for (auto& [pin, level] : ties) s += (s.empty() ? "" : " ") + pin + "=" + std::to_string(level);
+  return s.empty() ? "-" : s;
+}
+
 namespace {
 
 constexpr ConstraintKind kConstraintKinds[] = {ConstraintKind::Setup, ConstraintKind::Hold};
@@ -26,27 +36,7 @@ class SetupHold : public KindBuilder {
   KindIndex index(const Shipped& sh, const ArcSpec& a) const override {
     if (a.timing_type != type_of(ConstraintKind::Setup, a))
       throw std::logic_error(kind_tag(a, sh.corner) + ": timing_type is not " + type_of(ConstraintKind::Setup, a));
-    KindIndex ix;
-    // One index for the four tables (as the kit's constraint_template_7x7).
-    for (ConstraintKind k : kConstraintKinds)
-      for (Edge e : kEdges) {
-        liberty::Table t;
-        try {
-          t = liberty::read_timing_table(sh.lib, sh.header, a.cell, a.data, a.related, type_of(k, a), table_of(e));
-        } catch (const std::exception& ex) {
-          throw std::runtime_error(kind_tag(a, sh.corner) + ": no shipped " + type_of(k, a) + " " + table_of(e) +
-                                   " in " + sh.path + ": " + ex.what());
-        }
-        if (ix.index_1.empty()) ix.index_1 = t.index_1, ix.index_2 = t.index_2;
-        if (t.index_1 != ix.index_1 || t.index_2 != ix.index_2)
-          throw std::runtime_error(kind_tag(a, sh.corner) + ": " + sh.path + ": " + type_of(k, a) + " " + table_of(e) +
-                                   " is not on the index of " + type_of(ConstraintKind::Setup, a) + " rise_constraint");
-      }
-    if (ix.index_1.size() < 2 || ix.index_2.size() < 2)
-      throw std::runtime_error(kind_tag(a, sh.corner) + ": " + sh.path +
-                               ": constraint index too short to characterise on");
-    ix.load = shipped_clock_to_output(sh, a).index_2.front();
-    return ix;
+    return constraint_index(sh, a, type_of(ConstraintKind::Setup, a), type_of(ConstraintKind::Hold, a));
   }
 
   KindOutput measure(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
@@ -67,11 +57,23 @@ class SetupHold : public KindBuilder {
         t.index_1 = ix.index_1;
         t.index_2 = ix.index_2;
         t.values = Eigen::MatrixXd::Zero(ix.index_1.size(), n2);
-        const auto vals = simulate_constraint(ctx, a, net, k, e, pts, ix.load);
-        for (size_t p = 0; p < vals.size(); ++p) {
-          t.values(p / n2, p % n2) = vals[p].search.value;
-          out.rows.push_back({a.data + " vs " + a.related, ta.timing_type, table_of(e), vals[p].p.constrained,
-                              vals[p].p.related, -1, -1, true, vals[p].search});
+        const size_t first = out.rows.size();
+        const auto states = a.states.empty() ? std::vector<std::map<std::string, int>>{a.ties} : a.states;
+        for (const auto& st : states) {
+          ArcSpec as = a;
+          as.ties = st;
+          const auto vals = simulate_constraint(ctx, as, net, k, e, pts, ix.load);
+          for (size_t p = 0; p < vals.size(); ++p)
+            out.rows.push_back({a.data + " vs " + a.related, ta.timing_type, table_of(e), vals[p].p.constrained,
+                                vals[p].p.related, -1, -1, false, vals[p].search, state_text(st)});
+        }
+        // The worst (largest) over the states, per point.
+        for (size_t p = 0; p < pts.size(); ++p) {
+          ConstraintRow* worst = nullptr;
+          for (size_t r = first + p; r < out.rows.size(); r += pts.size())
+            if (!worst || out.rows[r].search.value > worst->search.value) worst = &out.rows[r];
+          worst->kept = true;
+          t.values(p / n2, p % n2) = worst->search.value;
         }
       }
       out.groups.push_back({pin(a), ta});
@@ -81,6 +83,31 @@ class SetupHold : public KindBuilder {
 };
 
 }  // namespace
+
+KindIndex constraint_index(const Shipped& sh, const ArcSpec& a, const std::string& setup_type,
+                           const std::string& hold_type) {
+  KindIndex ix;
+  // One index for the four tables (as the kit's constraint_template_7x7). The kit writes, for a
+  // scan flop, when-conditioned groups beside the unconditional one: the unconditional one's.
+  for (const std::string& type : {setup_type, hold_type})
+    for (Edge e : kEdges) {
+      liberty::Table t;
+      try {
+        t = liberty::read_timing_table(sh.lib, sh.header, a.cell, a.data, a.related, type, table_of(e));
+      } catch (const std::exception& ex) {
+        throw std::runtime_error(kind_tag(a, sh.corner) + ": no shipped " + type + " " + table_of(e) + " in " + sh.path +
+                                 ": " + ex.what());
+      }
+      if (ix.index_1.empty()) ix.index_1 = t.index_1, ix.index_2 = t.index_2;
+      if (t.index_1 != ix.index_1 || t.index_2 != ix.index_2)
+        throw std::runtime_error(kind_tag(a, sh.corner) + ": " + sh.path + ": " + type + " " + table_of(e) +
+                                 " is not on the index of " + setup_type + " rise_constraint");
+    }
+  if (ix.index_1.size() < 2 || ix.index_2.size() < 2)
+    throw std::runtime_error(kind_tag(a, sh.corner) + ": " + sh.path + ": constraint index too short to characterise on");
+  ix.load = shipped_clock_to_output(sh, a).index_2.front();
+  return ix;
+}
 
 std::unique_ptr<KindBuilder> make_setup_hold() { return std::make_unique<SetupHold>(); }
 
