@@ -38,8 +38,10 @@
 .param rail_band={{rail_band}}
 .param setup={{setup}} d_rise={{d_rise}} x_sign={setup ? 1 : -1}
 .param d0={d_rise ? 0 : vdd} d1={vdd-d0} r={setup ? d0 : d1}
-* the output after a capture: QN = not the captured level (setup captures d1, hold keeps d0)
-.param q_new={setup ? vdd-d1 : vdd-d0} q_old={vdd-q_new} o_th={q_new > 0 ? out_rise : out_fall}
+* the output after a capture (setup captures d1, hold keeps d0): the captured level (inv=0) or
+* its inverse (inv=1, QN), as the cell's logic gives it in the episode's state of the tied inputs
+.param inv={{inv}} q_cap={setup ? d1 : d0} q_new={inv ? vdd-q_cap : q_cap} q_old={vdd-q_new}
+.param o_th={q_new > 0 ? out_rise : out_fall}
 .param act={{act}} ck_idle={act ? 0 : vdd} cpk={act ? vdd : 0-vdd}
 * the active clock edge: its ramp and thresholds
 .param in_a={act ? in_rise : in_fall} lo_a={act ? lo_rise : lo_fall} hi_a={act ? hi_rise : hi_fall}

@@ -40,8 +40,8 @@
 .param high={{high}} pol={high ? 1 : -1} base={high ? 0 : vdd}
 .param act={{act}} a0={act ? 0 : vdd} a1={vdd-a0} af={high ? act : 1-act}
 .param d_new={{d_new}} d_old={vdd-d_new}
-* the output after the pulse: QN = not the new level
-.param q_new={vdd-d_new} o_th={q_new > 0 ? out_rise : out_fall}
+* the output after the pulse: the new level (inv=0) or its inverse (inv=1, QN)
+.param inv={{inv}} q_new={inv ? vdd-d_new : d_new} o_th={q_new > 0 ? out_rise : out_fall}
 .param ramp_r={slew*derate/(hi_rise-lo_rise)} ramp_f={slew*derate/(hi_fall-lo_fall)}
 * first and second edge of the pulse: ramp, 50 % level as a distance from base (fraction of VDD)
 .param ramp1={high ? ramp_r : ramp_f} ramp2={high ? ramp_f : ramp_r}

@@ -11,6 +11,7 @@
 
 #include "ageing/nbti.hh"
 #include "catalogue/catalogue.hh"
+#include "check/constraint_check.hh"
 #include "device/device.hh"
 #include "device/ionoff.hh"
 #include "device/sweep.hh"
@@ -317,8 +318,86 @@ const std::vector<Plant>& plants() {
        "capacitive_load_unit (1,pf) for values in fF"},
       // judged by the constraint check (src/check/constraint_check.cc), not the issue-6 reference
       {"setup-rise-fall-swapped", "DFFHQNx1_ASAP7_75t_R", "fresh", Plant::Liberty,
-       "setup_rising rise_constraint and fall_constraint swapped"}};
+       "setup_rising rise_constraint and fall_constraint swapped"},
+      // issue 15: a latch and the scan flop. The first is judged by values against a reference
+      // of its own (mural check --plant: D->Q run where the planted latch group says the latch
+      // is open); the other two by the constraint check.
+      {"latch-enable-inverted", "DHLx1_ASAP7_75t_R", "fresh", Plant::Liberty,
+       "enable \"!CLK\" in the latch group of a latch open while CLK is high"},
+      {"latch-setup-hold-swapped", "DHLx1_ASAP7_75t_R", "fresh", Plant::Liberty,
+       "setup_falling and hold_falling tables of D exchanged"},
+      {"scan-se-si-swapped", "SDFHx2_ASAP7_75t_R", "fresh", Plant::Liberty,
+       "pins SE and SI exchanged (their timing groups and capacitances)"}};
   return all;
+}
+
+std::vector<Plant> sample_plants(bool ci) {
+  std::vector<Plant> v;
+  for (auto& p : plants())
+    for (auto& b : catalogue::get().builds(ci))
+      if (b.cell == p.cell && b.corner == home_corner() && b.scenario == p.scenario) {
+        v.push_back(p);
+        break;
+      }
+  return v;
+}
+
+namespace {
+
+// Replaces every `a` by `b`; throws when `a` is absent, so a plant never silently does nothing.
+std::string replace_every(std::string s, const std::string& a, const std::string& b, const std::string& where) {
+  if (s.find(a) == std::string::npos) throw std::runtime_error("plant: '" + a + "' not found in " + where);
+  for (size_t p = s.find(a); p != std::string::npos; p = s.find(a, p + b.size())) s.replace(p, a.size(), b);
+  return s;
+}
+
+std::string swap_words(std::string s, const std::string& a, const std::string& b, const std::string& where) {
+  s = replace_every(s, a, "@@SWAP@@", where);
+  s = replace_every(s, b, a, where);
+  return replace_every(s, "@@SWAP@@", b, where);
+}
+
+// The timing_type of the first constraint arc of `kind` of the plant's cell (setup_<edge>).
+std::string setup_type(const Plant& p, cell::Kind kind) {
+  for (auto& a : cell::spec(p.cell).constraints)
+    if (a.kind == kind) return a.timing_type;
+  throw std::logic_error("plant " + p.name + ": " + p.cell + " has no " + cell::kind_name(kind) + " arc");
+}
+
+}  // namespace
+
+std::string planted_liberty(const Plant& p, const std::string& text, const std::string& where) {
+  if (p.name == "rise-fall-swapped")
+    return swap_words(swap_words(text, "cell_rise", "cell_fall", where), "rise_transition", "fall_transition", where);
+  if (p.name == "timing-sense-positive")
+    return replace_every(text, "timing_sense : negative_unate", "timing_sense : positive_unate", where);
+  if (p.name == "time-unit-1ns") return replace_every(text, "time_unit : \"1ps\"", "time_unit : \"1ns\"", where);
+  if (p.name == "cap-unit-1pf")
+    return replace_every(text, "capacitive_load_unit (1,ff)", "capacitive_load_unit (1,pf)", where);
+  if (p.name == "setup-rise-fall-swapped")
+    return check::swap_constraint_tables(text, setup_type(p, cell::Kind::SetupHold), where);
+  if (p.name == "latch-setup-hold-swapped") {
+    const std::string setup = setup_type(p, cell::Kind::LatchSetupHold);
+    return check::swap_timing_types(text, setup, "hold_" + setup.substr(6), where);
+  }
+  if (p.name == "scan-se-si-swapped") return check::swap_pin_groups(text, "SE", "SI", where);
+  if (p.name == "latch-enable-inverted") {
+    const auto& latch = cell::spec(p.cell).latch;
+    if (!latch) throw std::logic_error("plant " + p.name + ": " + p.cell + " is not a latch");
+    const std::string en = "enable : \"" + latch->enable + "\";";
+    if (text.find(en) == std::string::npos || text.find(en) != text.rfind(en))
+      throw std::runtime_error("plant: " + where + " has no single '" + en + "'");
+    bool bare = true;  // a pin name: "!CLK"; an expression: "!(...)"
+    for (char c : latch->enable) bare = bare && (std::isalnum(static_cast<unsigned char>(c)) || c == '_');
+    return replace_every(text, en, "enable : \"!" + (bare ? latch->enable : "(" + latch->enable + ")") + "\";", where);
+  }
+  throw std::logic_error("plant " + p.name + " has no Liberty edit");
+}
+
+bool is_reference_plant(const std::string& plant) { return plant == "latch-enable-inverted"; }
+
+std::string plant_reference_path(const std::string& run, const Plant& p) {
+  return run + "/faults/" + p.name + "/" + p.cell + "_" + home_corner() + "_" + p.scenario + ".tsv";
 }
 
 const Plant& plant(const std::string& name) {

@@ -130,6 +130,17 @@ struct Plant {
 const std::vector<Plant>& plants();
 const Plant& plant(const std::string& name);
 std::string plant_lib_path(const std::string& run, const Plant& p);
+// The plants whose cell is built at the home corner in its scenario in the sample (ci: the
+// catalogue's CI sample): mural faults and mural verify judge these.
+std::vector<Plant> sample_plants(bool ci);
+// The planted Liberty text of a Liberty plant, from the text char wrote (`where` names it).
+// Throws naming `where` when the text lacks what the plant edits.
+std::string planted_liberty(const Plant& p, const std::string& text, const std::string& where);
+// A Liberty plant with a reference of its own (mural check --plant, written to
+// plant_reference_path): the D->Q reference of a latch held where the planted latch group says
+// it is open (latch-enable-inverted).
+bool is_reference_plant(const std::string& plant);
+std::string plant_reference_path(const std::string& run, const Plant& p);
 
 std::string merge_libraries(const std::vector<std::string>& parts, const std::string& name);
 int cmd_list(const Options& o);

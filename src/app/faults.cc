@@ -7,11 +7,17 @@
 //   sense   the output edge the file claims against the edge the reference run produced
 //   constraint values  a setup/hold plant: the independent constraint check at V +- 1 ps of the
 //           planted Liberty (mural check-constraint --plant, src/check/constraint_check)
+//   values against its own reference  a plant that changes what the reference must run (a
+//           latch's enable inverted): the planted text against the reference mural check
+//           --plant ran as the planted Liberty says (app::plant_reference_path); a point where
+//           the file claims an output edge the run did not produce is outside (verify/judge.hh)
+// Plants whose cell is not built in the sample (app::sample_plants) are not judged.
 // The unplanted library of every cell is the control: clean on both mechanisms.
 #include <cmath>
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <set>
 #include <sstream>
 
 #include "app/common.hh"
@@ -29,31 +35,6 @@ struct Outcome {
   int points = 0, outside = 0;
   double worst_pct = 0, worst_ps = 0;
 };
-
-// Replaces every `a` by `b`; throws when `a` is absent, so a plant never silently does nothing.
-std::string replace_all(std::string s, const std::string& a, const std::string& b, const std::string& where) {
-  if (s.find(a) == std::string::npos) throw std::runtime_error("plant: '" + a + "' not found in " + where);
-  for (size_t p = s.find(a); p != std::string::npos; p = s.find(a, p + b.size())) s.replace(p, a.size(), b);
-  return s;
-}
-
-std::string swap_words(std::string s, const std::string& a, const std::string& b, const std::string& where) {
-  s = replace_all(s, a, "@@SWAP@@", where);
-  s = replace_all(s, b, a, where);
-  return replace_all(s, "@@SWAP@@", b, where);
-}
-
-// The planted Liberty text of a Liberty plant.
-std::string plant_text(const Plant& p, const std::string& text, const std::string& where) {
-  if (p.name == "rise-fall-swapped")
-    return swap_words(swap_words(text, "cell_rise", "cell_fall", where), "rise_transition", "fall_transition", where);
-  if (p.name == "timing-sense-positive")
-    return replace_all(text, "timing_sense : negative_unate", "timing_sense : positive_unate", where);
-  if (p.name == "time-unit-1ns") return replace_all(text, "time_unit : \"1ps\"", "time_unit : \"1ns\"", where);
-  if (p.name == "cap-unit-1pf")
-    return replace_all(text, "capacitive_load_unit (1,ff)", "capacitive_load_unit (1,pf)", where);
-  throw std::logic_error("plant " + p.name + " has no Liberty edit");
-}
 
 Outcome tally(const std::string& fault, const std::string& cell, const std::string& scen,
               const std::string& mechanism, const std::vector<verify::Value>& v) {
@@ -95,8 +76,11 @@ Outcome constraint_outcome(const std::string& run, const Plant& p) {
   if (r.header.count("plant") == 0 || r.header.at("plant") != p.name) return o;
   std::map<std::string, std::vector<check::ConstraintRow>> by_table;
   for (auto& x : r.rows) by_table[x.table_key()].push_back(x);
+  std::map<std::string, std::set<std::string>> levels;  // each table's expected levels, from the cell's arcs
+  for (auto& tb : check::constraint_tables(cell::spec(p.cell))) levels[tb.name()] = tb.levels();
   for (auto& [key, rows] : by_table) {
-    const auto s = verify::summarise_constraint(rows, rows.front().timing_type == "min_pulse_width");
+    if (!levels.count(key)) continue;  // not a table of the cell (cannot be met)
+    const auto s = verify::summarise_constraint(rows, levels.at(key));
     o.points += s.points;
     o.outside += s.points - s.met;
   }
@@ -104,11 +88,12 @@ Outcome constraint_outcome(const std::string& run, const Plant& p) {
   return o;
 }
 
-// A Liberty text of `cell` judged against the reference of `scen` (check::reference_path).
+// A Liberty text of `cell` judged against the reference of `scen` (check::reference_path), or
+// the one at `ref_path`.
 verify::CellJudgement judge_text(const std::string& run, const std::string& text, const std::string& name,
-                                 const std::string& cell, const std::string& scen) {
+                                 const std::string& cell, const std::string& scen, const std::string& ref_path = "") {
   const auto lib = liberty::parse_text(text, name);
-  const auto ref = check::read_reference(check::reference_path(run, cell, home_corner(), scen));
+  const auto ref = check::read_reference(ref_path.empty() ? check::reference_path(run, cell, home_corner(), scen) : ref_path);
   return verify::judge_cell(lib, cell::spec(cell), ref, scen);
 }
 
@@ -135,8 +120,17 @@ std::vector<Row> plant_rows(const std::string& run, const Plant& p) {
   }
   const std::string src = p.where == Plant::Liberty ? lib_path(run, p.cell, p.scenario) : plant_lib_path(run, p);
   std::string text = read_file(src);
-  if (p.where == Plant::Liberty) text = plant_text(p, text, src);
-  const auto j = judge_text(run, text, src + " (" + p.name + ")", p.cell, p.scenario);
+  if (p.where == Plant::Liberty) text = planted_liberty(p, text, src);
+  // A plant with a reference of its own is judged against that reference; none is not caught.
+  std::string ref_path;
+  if (is_reference_plant(p.name)) {
+    ref_path = plant_reference_path(run, p);
+    if (!std::ifstream(ref_path)) return {{Outcome{p.name, p.cell, p.scenario, "values"}, "NOT CAUGHT"}};
+    const auto r = check::read_reference(ref_path);
+    if (!r.header.count("plant") || r.header.at("plant") != p.name)
+      return {{Outcome{p.name, p.cell, p.scenario, "values"}, "NOT CAUGHT"}};
+  }
+  const auto j = judge_text(run, text, src + " (" + p.name + ")", p.cell, p.scenario, ref_path);
   // Each plant is judged by the mechanism that must catch it; the other is shown beside it.
   const Outcome values = tally(p.name, p.cell, p.scenario, "values", values_and_pins(j));
   const Outcome sense = tally_sense(p.name, p.cell, p.scenario, j.senses);
@@ -156,7 +150,7 @@ int cmd_faults(const Options& o) {
   if (sample != "all" && sample != "ci") throw std::invalid_argument("--sample is all or ci, not " + sample);
   std::vector<Row> rows;
   for (const auto& cell : control_cells(sample == "ci")) rows.push_back(control_row(run, cell));
-  for (const auto& p : plants())
+  for (const auto& p : sample_plants(sample == "ci"))
     for (auto& r : plant_rows(run, p)) rows.push_back(r);
   std::ostringstream tsv;
   tsv << "fault\tcell\tscenario\tmechanism\tpoints\toutside\tworst_err_pct\tworst_err_ps_or_ff\tverdict\n";

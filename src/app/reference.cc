@@ -7,6 +7,7 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <functional>
 #include <iostream>
 #include <map>
 #include <set>
@@ -15,6 +16,7 @@
 
 #include "app/common.hh"
 #include "catalogue/catalogue.hh"
+#include "catalogue/logic.hh"
 #include "check/constraint_check.hh"
 #include "check/reference.hh"
 #include "deck/template.hh"
@@ -132,6 +134,50 @@ void check_arc(check::Runner& runner, const check::Target& t, const RefCase& c, 
   }
 }
 
+// The decks a cell's delay arcs run on: check_comb.sp (combinational, a latch's D->Q held open),
+// check_ff.sp (a flop's or a latch's clock edge).
+std::string decks_of(const std::vector<cell::ArcSpec>& arcs) {
+  bool comb = false, ff = false;
+  for (auto& a : arcs) (a.kind == cell::Kind::Combinational ? comb : ff) = true;
+  return std::string(comb ? "check_comb.sp" : "") + (comb && ff ? "," : "") + (ff ? "check_ff.sp" : "");
+}
+
+}  // namespace
+
+namespace {
+
+// mural check --plant (a reference plant, app::is_reference_plant): the arcs of the cell held at
+// the enable level where the PLANTED Liberty's latch group says the latch is open, instead of
+// the catalogue's (ArcSpec::ties). Only the arcs that tie the enable are run (a latch's D->Q);
+// their grids are kept beside them. `what` receives the enable and level for the header.
+void plant_arcs(const Plant& pl, const std::string& lp, ArcRun& a, std::string& what) {
+  const std::string text = planted_liberty(pl, read_file(lp), lp);
+  const auto lib = liberty::parse_text(text, lp + " (" + pl.name + ")");
+  const liberty::Group* latch = lib.child("cell", a.spec.name, lp).find("latch");
+  const liberty::Attr* en = latch ? latch->attr("enable") : nullptr;
+  if (!en) throw std::runtime_error("plant " + pl.name + ": " + lp + " has no latch group with an enable for " + a.spec.name);
+  const catalogue::Expr e(en->value);
+  if (e.variables().size() != 1)
+    throw std::runtime_error("plant " + pl.name + ": enable \"" + en->value + "\" of " + lp + " is not a function of one pin");
+  const std::string pin = e.variables().front();
+  const bool at1 = e.eval({{pin, true}}), at0 = e.eval({{pin, false}});
+  if (at1 == at0) throw std::runtime_error("plant " + pl.name + ": enable \"" + en->value + "\" of " + lp + " is constant");
+  const int open = at1 ? 1 : 0;
+  std::vector<cell::ArcSpec> arcs;
+  std::vector<cell::Grid> grids;
+  for (size_t i = 0; i < a.spec.arcs.size(); ++i) {
+    auto arc = a.spec.arcs[i];
+    if (!arc.ties.count(pin)) continue;
+    arc.ties[pin] = open;
+    arcs.push_back(arc);
+    grids.push_back(a.grids.at(i));
+  }
+  if (arcs.empty()) throw std::runtime_error("plant " + pl.name + ": no arc of " + a.spec.name + " ties " + pin);
+  a.spec.arcs = arcs;
+  a.grids = grids;
+  what = pin + "=" + std::to_string(open) + "(enable:" + en->value + ")";
+}
+
 }  // namespace
 
 int cmd_check(const Options& o) {
@@ -143,19 +189,35 @@ int cmd_check(const Options& o) {
   c.scenario = scen.name;
   c.sample = points_and_seed(o);
   ArcRun a = prepare(c.cell, c.corner);
+  // --plant: a reference plant of this cell and scenario, run as its planted Liberty says.
+  const std::string plant_name = get(o, "plant", "");
+  std::string planted;
+  if (!plant_name.empty()) {
+    const Plant& pl = plant(plant_name);
+    if (!is_reference_plant(pl.name) || pl.cell != c.cell || pl.scenario != c.scenario || c.corner != home_corner())
+      throw std::invalid_argument("plant " + plant_name + " is not a reference plant of " + c.cell + " " + c.corner + " " +
+                                  c.scenario);
+    plant_arcs(pl, get(o, "lib", lib_path(env.run, c.cell, c.corner, c.scenario)), a, planted);
+  }
   const check::Target t = reference_target(env, a, c.corner, scen, c.dv);
   check::Runner runner(env.kit, env.run + "/check");
 
   check::Reference ref;
   ref.header = case_header(c, env.kit, runner);
+  if (!plant_name.empty()) {
+    ref.header["plant"] = plant_name;
+    ref.header["plant_ties"] = planted;
+    ref.header["liberty"] = get(o, "lib", lib_path(env.run, c.cell, c.corner, c.scenario));
+  }
   ref.header["osdi"] = env.kit.osdi();
   ref.header["numerics"] = "reltol=1e-4,abstol=1e-11";
   ref.header["max_step"] = "min(1ps,ramp/20)";
   ref.header["settle_rule"] = deck::num(check::kSettleMargin) + "xS(load)+" + ps(check::kSettleFloor) + "ps,pin:" +
                               deck::num(check::kSettleMargin) + "xP+" + ps(check::kSettleFloor) + "ps";
-  ref.header["decks"] = a.spec.ff ? "check_ff.sp" : "check_comb.sp";
+  ref.header["decks"] = decks_of(a.spec.arcs);
   for (size_t i = 0; i < a.spec.arcs.size(); ++i) check_arc(runner, t, c, a.spec.arcs[i], a.grids.at(i), ref);
-  const std::string out = check::reference_path(env.run, c.cell, c.corner, c.scenario);
+  const std::string out = plant_name.empty() ? check::reference_path(env.run, c.cell, c.corner, c.scenario)
+                                             : plant_reference_path(env.run, plant(plant_name));
   write_file(out, check::to_text(ref));
   check::read_reference(out);  // what is judged later is the file: it must read back
   std::cout << "wrote " << out << " (dVth " << c.dv * 1e3 << " mV): " << ref.arcs.size() << " arc rows, "
@@ -165,26 +227,39 @@ int cmd_check(const Options& o) {
 
 namespace {
 
-// The timing types --timing-types asks for (each one of the cell's tables), or every one.
-std::set<std::string> chosen_types(const Options& o, const std::string& cell_name,
-                                   const std::vector<check::ConstraintTable>& tables) {
-  std::set<std::string> all_types, types;
-  for (auto& tb : tables) all_types.insert(tb.timing_type);
-  if (!o.count("timing-types")) return all_types;
-  for (std::istringstream in(o.at("timing-types"));;) {
+// The values --<option> asks for (a comma list, each one the tables have: `field` of a table),
+// or every one.
+std::set<std::string> chosen(const Options& o, const std::string& option, const std::string& cell_name,
+                             const std::vector<check::ConstraintTable>& tables,
+                             const std::function<std::string(const check::ConstraintTable&)>& field) {
+  std::set<std::string> all, pick;
+  for (auto& tb : tables) all.insert(field(tb));
+  if (!o.count(option)) return all;
+  for (std::istringstream in(o.at(option));;) {
     std::string s;
     if (!std::getline(in, s, ',')) break;
-    if (!all_types.count(s)) {
+    if (!all.count(s)) {
       std::string have;
-      for (auto& x : all_types) have += (have.empty() ? "" : ",") + x;
-      throw std::invalid_argument("--timing-types: " + cell_name + " has no " + s + " tables (it has " + have + ")");
+      for (auto& x : all) have += (have.empty() ? "" : ",") + x;
+      throw std::invalid_argument("--" + option + ": " + cell_name + " has no " + s + " tables (it has " + have + ")");
     }
-    types.insert(s);
+    pick.insert(s);
   }
-  return types;
+  return pick;
 }
 
-// The flop's clock-edge arc: its position in spec.arcs (the last one when there are several).
+// The tables --timing-types and --pins ask for (each one of the cell's), or every one: their names.
+std::set<std::string> chosen_tables(const Options& o, const std::string& cell_name,
+                                    const std::vector<check::ConstraintTable>& tables) {
+  const auto types = chosen(o, "timing-types", cell_name, tables, [](auto& tb) { return tb.timing_type; });
+  const auto pins = chosen(o, "pins", cell_name, tables, [](auto& tb) { return tb.pin; });
+  std::set<std::string> names;
+  for (auto& tb : tables)
+    if (types.count(tb.timing_type) && pins.count(tb.pin)) names.insert(tb.name());
+  return names;
+}
+
+// The clock-edge arc of the flop or latch: its position in spec.arcs (the last one when there are several).
 size_t clock_edge_arc(const ArcRun& a, const std::string& cell_name) {
   size_t ck = a.spec.arcs.size();
   for (size_t i = 0; i < a.spec.arcs.size(); ++i)
@@ -202,21 +277,17 @@ void check_constraint_plant(const std::string& plant_name, const RefCase& c) {
 }
 
 // The Liberty text to check: the file at `lp`; with --plant, the plant's edit made here, in
-// memory, from what char wrote (as mural faults does). A Liberty without the group to plant
-// gives a result without rows (`types` cleared, said on stdout): mural faults then finds the
-// plant not caught.
-std::string liberty_to_check(const std::string& lp, const std::string& plant_name,
-                             const std::vector<check::ConstraintTable>& tables, const RefCase& c,
-                             std::set<std::string>& types) {
+// memory, from what char wrote (app::planted_liberty, as mural faults does). A Liberty without
+// what the plant edits gives a result without rows (`names` cleared, said on stdout): mural
+// faults then finds the plant not caught.
+std::string liberty_to_check(const std::string& lp, const std::string& plant_name, const RefCase& c,
+                             std::set<std::string>& names) {
   std::string text = read_file(lp);
   if (!plant_name.empty()) try {
-      std::string setup;
-      for (auto& tb : tables)
-        if (tb.setup() && setup.empty()) setup = tb.timing_type;
-      text = check::swap_constraint_tables(text, setup, lp);
+      text = planted_liberty(plant(plant_name), text, lp);
     } catch (const std::runtime_error& e) {
       std::cout << "c-constraint " << c.cell << " " << c.scenario << ": " << e.what() << "\n";
-      types.clear();
+      names.clear();
     }
   return text;
 }
@@ -232,7 +303,7 @@ std::map<std::string, std::string> constraint_header(const RefCase& c, const kit
   h["load_ff"] = deck::num(load * 1e15);
   h["numerics"] = "reltol=1e-4,abstol=1e-11,max_step=" + deck::num(check::kStep);
   h["window"] = windows_field(w);
-  h["decks"] = "check_constraint.sp,check_mpw.sp";
+  h["decks"] = "check_constraint.sp,check_latch.sp,check_mpw.sp";
   return h;
 }
 
@@ -252,9 +323,11 @@ struct ConstraintCounts {
   std::map<std::string, int> checked;  // table -> points drawn
 };
 
-// One point of a table at its Liberty value v: one deck per data level (mpw: both, else "-"),
-// each [0] relaxed, [1] v + 1 ps, [2] v - 1 ps; a row per deck and side appended to `rows`.
-// Counts the point in `n`.
+// One point of a table at its Liberty value v: one deck per data level (mpw: "1" and "0") or per
+// sensitising state of the other inputs (setup/hold: its state text, "-" when none; a latch's
+// on decks/check_latch.sp), each [0] the reference, [1] v + 1 ps, [2] v - 1 ps; a row per deck
+// and side appended to `rows`. Counts the point in `n`: +1 ps must pass in every deck, -1 ps
+// fail in one at least.
 void check_point(const ConstraintBench& b, const check::ConstraintTable& tb, const check::ConstraintPoint& p, double v,
                  std::vector<check::ConstraintRow>& rows, ConstraintCounts& n) {
   const std::vector<double> xs{v + check::kSide, v - check::kSide};
@@ -262,8 +335,11 @@ void check_point(const ConstraintBench& b, const check::ConstraintTable& tb, con
   if (tb.mpw())
     for (bool d_high : {true, false})
       runs.push_back({d_high ? "1" : "0", check::run_mpw(b.runner, b.t, b.w, tb, p.constrained, b.load, d_high, xs)});
+  else if (tb.latch())
+    runs.push_back({tb.states.at(0).text, check::run_latch(b.runner, b.t, b.w, tb, p, b.load, xs)});
   else
-    runs.push_back({"-", check::run_constraint(b.runner, b.t, b.w, tb, p, b.load, xs)});
+    for (size_t s = 0; s < tb.states.size(); ++s)
+      runs.push_back({tb.states[s].text, check::run_constraint(b.runner, b.t, b.w, tb, p, b.load, xs, s)});
   bool plus_ok = true, minus_failed = false;
   for (auto& [d, caps] : runs) {
     for (int s = 0; s < 2; ++s) {
@@ -290,12 +366,12 @@ void check_point(const ConstraintBench& b, const check::ConstraintTable& tb, con
 // said on stdout and skipped (not a run that failed: nothing to check; mural verify reports
 // the table as a miss).
 ConstraintCounts check_tables(const ConstraintBench& b, const liberty::Group& lib, const RefCase& c,
-                              const std::vector<check::ConstraintTable>& tables, const std::set<std::string>& types,
+                              const std::vector<check::ConstraintTable>& tables, const std::set<std::string>& names,
                               std::vector<check::ConstraintRow>& rows) {
   const auto lh = liberty::read_header(lib);
   ConstraintCounts n;
   for (const auto& tb : tables) {
-    if (!types.count(tb.timing_type)) continue;
+    if (!names.count(tb.name())) continue;
     liberty::Table table;
     try {
       table = liberty::read_timing_table(lib, lh, c.cell, tb.pin, tb.related, tb.timing_type, tb.table);
@@ -320,7 +396,7 @@ void print_table_verdicts(const RefCase& c, const std::vector<check::ConstraintT
     std::vector<check::ConstraintRow> rows;
     for (auto& r : back.rows)
       if (r.table_key() == tb.name()) rows.push_back(r);
-    const auto s = verify::summarise_constraint(rows, tb.mpw());
+    const auto s = verify::summarise_constraint(rows, tb.levels());
     std::cout << "c-constraint " << c.cell << " " << tb.name() << " " << c.corner << " " << c.scenario << ": "
               << s.points << " points, +1 ps passes at " << s.plus_ok << ", -1 ps fails at " << s.minus_ok << ": "
               << (verify::constraint_met(s, checked.at(tb.name())) ? "met" : "NOT MET")
@@ -341,7 +417,7 @@ int cmd_check_constraint(const Options& o) {
   ArcRun a = prepare(c.cell, c.corner);
   if (a.spec.constraints.empty()) throw std::invalid_argument(c.cell + " has no constraint arcs: it has no constraint tables");
   const auto tables = check::constraint_tables(a.spec);
-  std::set<std::string> types = chosen_types(o, c.cell, tables);
+  std::set<std::string> names = chosen_tables(o, c.cell, tables);
   // The clock-edge arc of the flop: its load index and its settle windows (the probes of
   // mural check at this corner and scenario; from the run's cache when mural check ran).
   const size_t ck = clock_edge_arc(a, c.cell);
@@ -356,12 +432,12 @@ int cmd_check_constraint(const Options& o) {
   const std::string lp = get(o, "lib", lib_path(env.run, c.cell, c.corner, c.scenario));
   const std::string plant_name = get(o, "plant", "");
   check_constraint_plant(plant_name, c);
-  const std::string text = liberty_to_check(lp, plant_name, tables, c, types);
+  const std::string text = liberty_to_check(lp, plant_name, c, names);
   const auto lib = liberty::parse_text(text, lp + (plant_name.empty() ? "" : " (" + plant_name + ")"));
 
   check::ConstraintResult res;
   res.header = constraint_header(c, env.kit, runner, lp, plant_name, load, w);
-  const ConstraintCounts n = check_tables({runner, t, w, load}, lib, c, tables, types, res.rows);
+  const ConstraintCounts n = check_tables({runner, t, w, load}, lib, c, tables, names, res.rows);
   const std::string out =
       get(o, "out", plant_name.empty() ? check::constraint_path(env.run, c.cell, c.corner, c.scenario)
                                        : check::plant_constraint_path(env.run, plant_name, c.cell, c.corner, c.scenario));
@@ -380,17 +456,18 @@ int cmd_check_constraint(const Options& o) {
 namespace mural::app {
 namespace {
 
-// Points of the shipped min_pulse_width index of a cell's clock pin (the written table must
+// Points of the shipped min_pulse_width index of one table (rise_constraint or fall_constraint:
+// a negative latch carries the fall table only) of a cell's clock pin (the written table must
 // be checked at all of them when the sample asks for that many): the expected count comes
 // from the kit, never from the file under test.
-int shipped_mpw_points(const ArcRun& a, const std::string& clock_pin) {
+int shipped_mpw_points(const ArcRun& a, const std::string& clock_pin, const std::string& table) {
   const liberty::Group& pin = a.shipped.child("cell", a.spec.name, a.shipped_path).child("pin", clock_pin, a.shipped_path);
   for (const liberty::Group* t : pin.find_all("timing")) {
     const liberty::Attr* type = t->attr("timing_type");
     if (!type || type->value != "min_pulse_width") continue;
-    const liberty::Group* g = t->find("rise_constraint");
+    const liberty::Group* g = t->find(table);
     const liberty::Attr* idx = g ? g->attr("index_1") : nullptr;
-    if (!idx) break;
+    if (!idx) continue;
     int n = 0;
     for (auto& s : idx->values)
       for (std::istringstream in(s); ;) {
@@ -400,7 +477,8 @@ int shipped_mpw_points(const ArcRun& a, const std::string& clock_pin) {
       }
     return n;
   }
-  throw std::runtime_error(a.shipped_path + ": " + a.spec.name + " pin " + clock_pin + " has no min_pulse_width index");
+  throw std::runtime_error(a.shipped_path + ": " + a.spec.name + " pin " + clock_pin + " has no min_pulse_width " + table +
+                           " index");
 }
 
 std::string comment_dvth(const liberty::Group& lib) {
@@ -421,13 +499,13 @@ void verify_constraint_builds(const std::string& run, int required, const std::v
     const auto& spec = cell::spec(name);
     if (spec.constraints.empty()) continue;
     const auto tables = check::constraint_tables(spec);
-    int mpw_points = 0;
+    std::map<std::string, int> mpw_points;  // per min_pulse_width table
     try {
-      std::string clock;
-      for (auto& c : spec.constraints)
-        if (c.kind == cell::Kind::MinPulseWidth) clock = c.related;
-      if (clock.empty()) throw std::runtime_error(name + " has no min_pulse_width arc");
-      mpw_points = shipped_mpw_points(prepare(name, b.corner), clock);
+      bool any = false;
+      const ArcRun run_of = prepare(name, b.corner);
+      for (auto& tb : tables)
+        if (tb.mpw()) mpw_points[tb.name()] = shipped_mpw_points(run_of, tb.related, tb.table), any = true;
+      if (!any) throw std::runtime_error(name + " has no min_pulse_width arc");
     } catch (const std::exception& e) {
       for (auto& tb : tables) judge("c-constraint", false, name + " " + b.corner + " " + tb.name() + ": " + e.what());
       continue;
@@ -483,8 +561,8 @@ void verify_constraint_builds(const std::string& run, int required, const std::v
             stale = "checked " + deck::num(r.value * 1e12) + " ps at " + deck::num(r.constrained * 1e12) + "/" +
                     deck::num(r.related * 1e12) + " ps, the Liberty holds " + deck::num(v * 1e12) + " ps there";
         }
-        const int req = tb.mpw() ? std::min(required, mpw_points) : required;
-        const auto s = verify::summarise_constraint(rows, tb.mpw());
+        const int req = tb.mpw() ? std::min(required, mpw_points.at(tb.name())) : required;
+        const auto s = verify::summarise_constraint(rows, tb.levels());
         std::ostringstream line;
         line << key << ": " << s.points << " points (" << req << " required), +1 ps passes at " << s.plus_ok << ", -1 ps fails at "
              << s.minus_ok;

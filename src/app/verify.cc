@@ -195,7 +195,8 @@ void verify_paths(const std::string& run, const JudgeFn& judge) {
 }
 
 // e: every plant of the table caught, and a control per cell of the home corner clean.
-void verify_faults(const std::string& run, const std::vector<std::string>& cells, const JudgeFn& judge) {
+void verify_faults(const std::string& run, const std::vector<std::string>& cells, const std::vector<Plant>& plants,
+                   const JudgeFn& judge) {
   std::map<std::string, std::vector<std::string>> rows;
   if (fs::exists(run + "/faults/faults.tsv"))
     for (auto& r : read_tsv(run + "/faults/faults.tsv")) rows[r.at(0)] = r;
@@ -203,7 +204,7 @@ void verify_faults(const std::string& run, const std::vector<std::string>& cells
     return r[0] + " on " + r[1] + " " + r[2] + " (" + r[3] + "): " + r[5] + " of " + r[4] + " values outside, worst " +
            r[6] + " % / " + r[7] + " ps";
   };
-  for (const auto& p : plants()) {
+  for (const auto& p : plants) {
     const auto it = rows.find(p.name);
     if (it == rows.end()) judge("e", false, "plant " + p.name + ": no result in " + run + "/faults/faults.tsv");
     else judge("e", it->second.at(8) == "caught", line(it->second));
@@ -344,7 +345,7 @@ int cmd_verify(const Options& o) {
   verify_constraints(run, builds, judge);                                 // tables, d of constraints
   verify_paths(run, judge);                                               // c-path
   verify_period(run, judge);                                              // c-period
-  verify_faults(run, control_cells(sample == "ci"), judge);               // e
+  verify_faults(run, control_cells(sample == "ci"), sample_plants(sample == "ci"), judge);               // e
   verify_m1(run, m1_expect(o), judge);                                    // Milestone 1
   const std::string sens_text = verify_sens(run, required, sample == "ci", judge);        // sens
   book.rep << histogram(all_values) << sens_text << pin_ratio.str();

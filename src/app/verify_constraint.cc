@@ -14,6 +14,7 @@
 #include <sstream>
 
 #include "app/common.hh"
+#include "check/constraint_check.hh"
 #include "catalogue/catalogue.hh"
 #include "verify/gates.hh"
 
@@ -27,20 +28,13 @@ struct Expected {
 };
 
 // Every constraint table the spec's constraint arcs give: setup_<edge> and hold_<edge> of each
-// constrained pin, min_pulse_width of the clock; rise_constraint and fall_constraint each.
+// constrained pin (a flop's active edge, a latch's closing edge), rise_constraint and
+// fall_constraint each; min_pulse_width of the clock, both tables for a flop, the pulse that
+// opens and closes a latch only. The same set the constraint check judges
+// (check::constraint_tables).
 std::vector<Expected> expected_tables(const cell::CellSpec& spec) {
   std::vector<Expected> e;
-  for (const auto& arc : spec.constraints) {
-    std::vector<std::pair<std::string, std::string>> groups;  // pin, timing_type
-    if (arc.kind == cell::Kind::SetupHold) {
-      const std::string edge = arc.timing_type.substr(arc.timing_type.find('_') + 1);  // rising, falling
-      groups = {{arc.data, "setup_" + edge}, {arc.data, "hold_" + edge}};
-    } else {
-      groups = {{arc.related, "min_pulse_width"}};
-    }
-    for (auto& [pin, type] : groups)
-      for (const std::string t : {"rise_constraint", "fall_constraint"}) e.push_back({pin, type, t, arc.related});
-  }
+  for (const auto& tb : check::constraint_tables(spec)) e.push_back({tb.pin, tb.timing_type, tb.table, tb.related});
   return e;
 }
 

@@ -407,6 +407,9 @@ std::string comb_deck(const Target& t, const cell::ArcSpec& arc, const cell::Poi
   v["ties"] = tie_lines(arc, t.lv.vdd);
   v["rising"] = rising ? "1" : "0";
   v["in_edge"] = rising ? "rise" : "fall";
+  // A latch held open: its state from power-up, not an operating point (the deck says why).
+  v["powerup"] = arc.latch ? "1" : "0";
+  v["uic"] = arc.latch ? "uic" : "";
   return deck::render_file("check_comb.sp", v);
 }
 
@@ -640,11 +643,17 @@ FfPoint measure_ff(Runner& r, const Target& t, const cell::ArcSpec& arc, const W
     if (rail_of(f_lo, vdd) != held || rail_of(f_hi, vdd) != held || rail_of(f_end, vdd) != held)
       throw Bad("output left its rail (between " + mv(f_lo) + " and " + mv(f_hi) + ") on the inactive clock edge");
     const double ck_b = judge_pin(m, "f", vdd, !act);
+    // The data pin's charge is measured where the cell samples it: a flop's data edge comes with
+    // the clock idle, its master open; a latch's comes here closed (the set-up pulse stored the
+    // old level), so its data pin is measured by its D->Q deck instead, open (check_comb.sp with
+    // the enable tied open). Measured on DHLx1 TT fresh: D rise 0.489..0.493 fF closed, 0.542..
+    // 0.544 fF open; D fall 0.449..0.453 closed, 0.542..0.544 open (the shipped NLDM: 0.557,
+    // 0.551 fF).
     if (d_high) {
       fp.pins.push_back({arc.cell, arc.related, "rise", p.slew, p.load, act ? ck_a : ck_b});
       fp.pins.push_back({arc.cell, arc.related, "fall", p.slew, p.load, act ? ck_b : ck_a});
-      fp.pins.push_back({arc.cell, arc.data, "rise", p.slew, p.load, d_cap});
-    } else {
+      if (!arc.latch) fp.pins.push_back({arc.cell, arc.data, "rise", p.slew, p.load, d_cap});
+    } else if (!arc.latch) {
       fp.pins.push_back({arc.cell, arc.data, "fall", p.slew, p.load, d_cap});
     }
   } catch (const Bad& b) {

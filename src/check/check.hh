@@ -158,7 +158,8 @@ struct CombPoint {
 CombPoint measure_comb(Runner& r, const Target& t, const cell::ArcSpec& arc, const Windows& w, const cell::Point& p);
 
 // One flop point at one data level: the measured (active) clock edge, and the pin rows of the
-// run (d_high: both clock edges and the data rise; d low: the data fall).
+// run (d_high: both clock edges and the data rise; d low: the data fall). A latch's data pin is
+// not among them (measured closed here; its D->Q deck measures it open, where it samples).
 struct FfPoint {
   ArcRow edge;
   std::vector<PinRow> pins;

@@ -14,6 +14,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "catalogue/logic.hh"
 #include "deck/template.hh"
 #include "spice/cache.hh"  // fnv1a64 only
 
@@ -53,11 +54,18 @@ double full_ramp(const Levels& lv, double slew, int edge) { return slew * lv.der
 
 bool active_rise(const cell::ArcSpec& arc) { return arc.active == cell::Edge::Rise; }
 
-// Full ramp and 50 % point (fraction of the ramp elapsed there) of the arc's active clock edge.
-double clock_ramp(const Levels& lv, const cell::ArcSpec& arc, double slew) {
-  return full_ramp(lv, slew, active_rise(arc) ? 0 : 1);
+// Full ramp and 50 % point (fraction of the ramp elapsed there) of a clock edge.
+double clock_ramp(const Levels& lv, cell::Edge e, double slew) { return full_ramp(lv, slew, e == cell::Edge::Rise ? 0 : 1); }
+double clock_th(const Levels& lv, cell::Edge e) { return e == cell::Edge::Rise ? lv.in[0] : 1 - lv.in[1]; }
+
+// The state's ties on the arc the decks drive.
+cell::ArcSpec in_state(const ConstraintTable& tb, size_t state) {
+  if (state >= tb.states.size())
+    throw std::logic_error("cell " + tb.arc.cell + " " + tb.name() + ": no state " + std::to_string(state));
+  cell::ArcSpec a = tb.arc;
+  a.ties = tb.states[state].ties;
+  return a;
 }
-double clock_th(const Levels& lv, const cell::ArcSpec& arc) { return active_rise(arc) ? lv.in[0] : 1 - lv.in[1]; }
 
 deck::Vars common_vars(const Target& t, const Windows& w, const cell::ArcSpec& arc, double load, int episodes) {
   const Levels& lv = t.lv;
@@ -159,28 +167,100 @@ Capture judge_output(const Meas& m, const std::string& e, double vdd, int old, i
   return c;
 }
 
-std::string tag_of(const Target& t, const cell::ArcSpec& arc, const ConstraintTable& tb, const std::string& point) {
-  return "cell " + arc.cell + " " + tb.name() + " (related " + tb.related + ") corner " + t.corner + " scenario " +
-         t.scenario + " " + point;
+std::string tag_of(const Target& t, const cell::ArcSpec& arc, const ConstraintTable& tb, const std::string& point,
+                   const std::string& deck, const std::string& state = "-") {
+  return "cell " + arc.cell + " arc " + tb.pin + " vs " + tb.related + " (" + tb.timing_type + " " + tb.table + ") corner " +
+         t.corner + " scenario " + t.scenario + (state == "-" ? "" : " state " + state) + " " + point + " deck " + deck;
+}
+
+// The output's level (0 or 1) once the cell has stored `level` of `data` with the other inputs
+// at `ties`: the state variable from the ff's next_state or the latch's data_in, then the
+// output's function of it.
+int output_after(const cell::CellSpec& spec, const std::string& output, const std::string& data,
+                 const std::map<std::string, int>& ties, int level) {
+  std::string iq, iqn, next;
+  if (spec.ff) iq = spec.ff->iq, iqn = spec.ff->iqn, next = spec.ff->next_state;
+  else if (spec.latch) iq = spec.latch->iq, iqn = spec.latch->iqn, next = spec.latch->data_in;
+  else throw std::invalid_argument("constraint tables: " + spec.name + " has no ff or latch group");
+  std::map<std::string, bool> in;
+  for (auto& [pin, l] : ties) in[pin] = l != 0;
+  in[data] = level != 0;
+  const bool q = catalogue::Expr(next).eval(in);
+  std::string function;
+  for (auto& p : spec.pins)
+    if (p.name == output) function = p.function;
+  if (function.empty()) throw std::invalid_argument("constraint tables: " + spec.name + " output " + output + " has no function");
+  return catalogue::Expr(function).eval({{iq, q}, {iqn, !q}}) ? 1 : 0;
+}
+
+TableState table_state(const cell::CellSpec& spec, const cell::ArcSpec& a, const std::map<std::string, int>& ties) {
+  TableState st{ties, state_text(ties), true};
+  const int q0 = output_after(spec, a.output, a.data, ties, 0), q1 = output_after(spec, a.output, a.data, ties, 1);
+  if (q0 == q1)
+    throw std::invalid_argument("constraint tables: cell " + spec.name + " pin " + a.data + " state " + st.text + ": " +
+                                a.output + " does not follow " + a.data);
+  st.inv = q1 == 0;
+  return st;
 }
 
 }  // namespace
 
 // ---------------------------------------------------------------- tables, points, criterion
 
+std::string state_text(const std::map<std::string, int>& ties) {
+  std::string s;
+  for (auto& [pin, level] : ties) s += (s.empty() ? "" : ",") + pin + "=" + std::to_string(level);
+  return s.empty() ? "-" : s;
+}
+
+bool is_state_text(const std::string& s) {
+  if (s == "-") return true;
+  std::istringstream in(s);
+  int n = 0;
+  for (std::string kv; std::getline(in, kv, ',');) {
+    const size_t eq = kv.find('=');
+    if (eq == std::string::npos || eq == 0 || kv.substr(eq + 1) != "0" && kv.substr(eq + 1) != "1") return false;
+    if (!(std::isalpha(static_cast<unsigned char>(kv[0])) || kv[0] == '_')) return false;
+    for (size_t i = 0; i < eq; ++i)
+      if (!(std::isalnum(static_cast<unsigned char>(kv[i])) || kv[i] == '_')) return false;
+    ++n;
+  }
+  return n > 0 && s.back() != ',';
+}
+
+cell::Edge ConstraintTable::clock_edge() const {
+  if (!latch()) return arc.active;
+  return arc.active == cell::Edge::Rise ? cell::Edge::Fall : cell::Edge::Rise;
+}
+
+std::set<std::string> ConstraintTable::levels() const {
+  if (mpw()) return {"0", "1"};
+  std::set<std::string> v;
+  for (auto& s : states) v.insert(s.text);
+  return v;
+}
+
 std::vector<ConstraintTable> constraint_tables(const cell::CellSpec& spec) {
   std::vector<ConstraintTable> t;
   for (const auto& a : spec.constraints) {
-    if (a.kind == cell::Kind::SetupHold) {
+    if (a.kind == cell::Kind::SetupHold || a.kind == cell::Kind::LatchSetupHold) {
       const std::string setup = a.timing_type;  // setup_rising or setup_falling
       if (setup.rfind("setup_", 0) != 0)
         throw std::invalid_argument("constraint tables: " + spec.name + " " + a.data + " has timing_type " + setup);
       const std::string hold = "hold_" + setup.substr(6);
+      std::vector<TableState> states;
+      for (const auto& st : a.states.empty() ? std::vector<std::map<std::string, int>>{a.ties} : a.states)
+        states.push_back(table_state(spec, a, st));
       for (const std::string& type : {setup, hold})
-        for (const std::string tab : {"rise_constraint", "fall_constraint"}) t.push_back({a.data, a.related, type, tab, a});
+        for (const std::string tab : {"rise_constraint", "fall_constraint"})
+          t.push_back({a.data, a.related, type, tab, a, states});
     } else if (a.kind == cell::Kind::MinPulseWidth) {
-      for (const std::string tab : {"rise_constraint", "fall_constraint"})
-        t.push_back({a.related, a.related, "min_pulse_width", tab, a});
+      const std::vector<TableState> states{table_state(spec, a, a.ties)};
+      for (const std::string tab : {"rise_constraint", "fall_constraint"}) {
+        // A latch: only the pulse whose first edge opens it (high for a latch open high).
+        if (a.latch && (tab == "rise_constraint") != (a.active == cell::Edge::Rise)) continue;
+        t.push_back({a.related, a.related, "min_pulse_width", tab, a, states});
+      }
     }
   }
   if (t.empty()) throw std::invalid_argument("constraint tables: " + spec.name + " has no constraint arcs");
@@ -209,12 +289,23 @@ std::vector<ConstraintPoint> constraint_points(const liberty::Table& t, int n, u
 }
 
 std::string fails_because(const Capture& c, double d0) {
+  if (c.band) {
+    const double deadline = kSettleDeadline * (1 + kPushout) * d0;
+    if (c.crossed && !(c.delay > deadline))
+      return "left the " + num(kHoldBand * 100) + " % band around its old rail " + ps(c.delay) +
+             " after the data ramp ended (" + num(c.delay / d0) + " x d0, inside " + num(kSettleDeadline * (1 + kPushout)) +
+             " x d0; excursion " + mv(c.excursion) + ")";
+    return "";
+  }
   if (!c.reached) return "pulse peak " + num(c.peak * 100) + " % short of the far slew threshold";
   if (!c.crossed) return "no capture";
   if (!c.settled) return "not settled (output " + mv(c.o_end) + " at the window's end)";
   if (!(c.delay <= (1 + kPushout) * d0)) return "delay " + num(c.delay / d0) + " x d0";
-  if (!(c.settle <= kSettleDeadline * (1 + kPushout) * d0))
-    return "settled " + num(c.settle / d0) + " x d0 after the clock, past " + num(kSettleDeadline * (1 + kPushout)) + " x d0";
+  const double deadline = std::max(kSettleDeadline * (1 + kPushout) * d0, c.settle_floor);
+  if (!(c.settle <= deadline))
+    return "settled " + num(c.settle / d0) + " x d0 after the clock, past " +
+           (deadline > kSettleDeadline * (1 + kPushout) * d0 ? ps(deadline) + " (the later ramp's end + " + ps(2 * kChargeWindow) + ")"
+                                                              : num(kSettleDeadline * (1 + kPushout)) + " x d0");
   return "";
 }
 bool passes(const Capture& c, double d0) { return fails_because(c, d0).empty(); }
@@ -242,23 +333,27 @@ double mpw_clamp(const Levels& lv, double slew, bool high) {
   return e.far * (e.r1 + e.r2) - e.g1 * e.r1 - e.g2 * e.r2;
 }
 
-double relaxed_offset(const Levels& lv, const ConstraintTable& tb, const ConstraintPoint& p) {
+double relaxed_offset(const Levels& lv, const ConstraintTable& tb, const ConstraintPoint& p, bool setup) {
   const int de = tb.data_rise() ? 0 : 1;
-  const double rc = clock_ramp(lv, tb.arc, p.related), rd = full_ramp(lv, p.constrained, de);
-  const double thc = clock_th(lv, tb.arc), thd = tb.data_rise() ? lv.in[0] : 1 - lv.in[1];
-  return tb.setup() ? rd * (1 - thd) + kRelaxedGap + rc * thc : rc * (1 - thc) + kRelaxedGap + rd * thd;
+  const double rc = clock_ramp(lv, tb.clock_edge(), p.related), rd = full_ramp(lv, p.constrained, de);
+  const double thc = clock_th(lv, tb.clock_edge()), thd = tb.data_rise() ? lv.in[0] : 1 - lv.in[1];
+  return setup ? rd * (1 - thd) + kRelaxedGap + rc * thc : rc * (1 - thc) + kRelaxedGap + rd * thd;
+}
+double relaxed_offset(const Levels& lv, const ConstraintTable& tb, const ConstraintPoint& p) {
+  return relaxed_offset(lv, tb, p, tb.setup());
 }
 
 // ---------------------------------------------------------------- decks
 
 std::string constraint_deck(const Target& t, const Windows& w, const ConstraintTable& tb, const ConstraintPoint& p,
-                            double load, const std::vector<double>& offsets) {
+                            double load, const std::vector<double>& offsets, size_t state) {
   if (tb.mpw() || tb.arc.kind != cell::Kind::SetupHold)
-    throw std::logic_error("constraint_deck: " + tb.name() + " is not a setup or hold table");
-  const cell::ArcSpec& arc = tb.arc;
+    throw std::logic_error("constraint_deck: " + tb.name() + " is not a flop's setup or hold table");
+  const cell::ArcSpec arc = in_state(tb, state);
   std::vector<std::string> what;
   const auto values = episode_values("x_relaxed", offsets, what);
   auto v = common_vars(t, w, arc, load, static_cast<int>(values.size()));
+  v["inv"] = tb.states[state].inv ? "1" : "0";
   v["timing_type"] = tb.timing_type;
   v["table"] = tb.table;
   v["slew_d"] = num(p.constrained);
@@ -273,10 +368,11 @@ std::string mpw_deck(const Target& t, const Windows& w, const ConstraintTable& t
                      bool d_high, const std::vector<double>& widths) {
   if (!tb.mpw() || tb.arc.kind != cell::Kind::MinPulseWidth)
     throw std::logic_error("mpw_deck: " + tb.name() + " is not a pulse width");
-  const cell::ArcSpec& arc = tb.arc;
+  const cell::ArcSpec arc = in_state(tb, 0);
   std::vector<std::string> what;
   const auto values = episode_values("w_relaxed", widths, what);
   auto v = common_vars(t, w, arc, load, static_cast<int>(values.size()));
+  v["inv"] = tb.states[0].inv ? "1" : "0";
   v["table"] = tb.table;
   v["pulse"] = tb.high() ? "high" : "low";
   v["high"] = tb.high() ? "1" : "0";
@@ -287,16 +383,20 @@ std::string mpw_deck(const Target& t, const Windows& w, const ConstraintTable& t
 }
 
 std::vector<Capture> run_constraint(Runner& r, const Target& t, const Windows& w, const ConstraintTable& tb,
-                                    const ConstraintPoint& p, double load, const std::vector<double>& offsets) {
-  const cell::ArcSpec& arc = tb.arc;
-  const std::string deck = constraint_deck(t, w, tb, p, load, offsets);
+                                    const ConstraintPoint& p, double load, const std::vector<double>& offsets,
+                                    size_t state) {
+  const cell::ArcSpec arc = in_state(tb, state);
+  const std::string deck = constraint_deck(t, w, tb, p, load, offsets, state);
   const std::string tag =
-      tag_of(t, arc, tb, "data slew " + ps(p.constrained) + " clock slew " + ps(p.related) + " load " + num(load * 1e15) + " fF");
+      tag_of(t, arc, tb, "data slew " + ps(p.constrained) + " clock slew " + ps(p.related) + " load " + num(load * 1e15) + " fF",
+             "check_constraint.sp", tb.states[state].text);
   const auto out = r.run(deck, tag);
   const double vdd = t.lv.vdd;
-  // QN = not the stored level: setup stores d0 and captures d1, hold stores d1 and keeps d0.
+  // The output holds the stored level (or its inverse, QN): setup stores d0 and captures d1,
+  // hold stores d1 and keeps d0.
+  const bool inv = tb.states[state].inv;
   const int d0 = tb.data_rise() ? 0 : 1, d1 = 1 - d0;
-  const int old = tb.setup() ? 1 - d0 : 1 - d1, neu = 1 - old;
+  const int old = inv ? 1 - (tb.setup() ? d0 : d1) : (tb.setup() ? d0 : d1), neu = 1 - old;
   std::vector<Capture> caps;
   try {
     for (size_t k = 0; k <= offsets.size(); ++k) {
@@ -323,14 +423,14 @@ std::vector<Capture> run_constraint(Runner& r, const Target& t, const Windows& w
 
 std::vector<Capture> run_mpw(Runner& r, const Target& t, const Windows& w, const ConstraintTable& tb, double slew,
                              double load, bool d_high, const std::vector<double>& widths) {
-  const cell::ArcSpec& arc = tb.arc;
+  const cell::ArcSpec arc = in_state(tb, 0);
   const std::string deck = mpw_deck(t, w, tb, slew, load, d_high, widths);
   const std::string tag = tag_of(t, arc, tb, "clock slew " + ps(slew) + " load " + num(load * 1e15) + " fF " + arc.data + "=" +
-                                                 (d_high ? "1" : "0"));
+                                                 (d_high ? "1" : "0"), "check_mpw.sp");
   const auto out = r.run(deck, tag);
   const Levels& lv = t.lv;
   const double vdd = lv.vdd;
-  const int neu = d_high ? 0 : 1, old = 1 - neu;  // QN = not D
+  const int neu = tb.states[0].inv ? (d_high ? 0 : 1) : (d_high ? 1 : 0), old = 1 - neu;  // the output stores D (or not D)
   const bool high = tb.high();
   const double far = pulse_edges(lv, slew, high).far;
   std::vector<Capture> caps;
@@ -359,6 +459,150 @@ std::vector<Capture> run_mpw(Runner& r, const Target& t, const Windows& w, const
     if (!c0.reached || !c0.settled || c0.crossings != 1 || !(c0.delay > 0))
       throw Bad("the relaxed pulse did not switch the output cleanly to its new rail (output " + mv(c0.o_end) +
                 " at the window's end): no reference delay");
+  } catch (const Bad& b) {
+    throw std::runtime_error(r.keep_failed(deck, out.key, tag + ": " + b.what()));
+  }
+  return caps;
+}
+
+// ---------------------------------------------------------------- a latch's setup and hold
+
+namespace {
+
+// One episode of a latch deck: setup or hold, its offset as a .param expression, its name.
+struct LatchEpisode {
+  bool setup;
+  std::string offset, what;
+};
+
+// The episodes of a latch deck: the relaxed setup, (hold) the relaxed hold, then one per offset
+// of the table's own kind.
+std::vector<LatchEpisode> latch_episodes(const ConstraintTable& tb, const std::vector<double>& offsets) {
+  std::vector<LatchEpisode> e{{true, "{x_setup_relaxed}", "relaxed setup"}};
+  if (!tb.setup()) e.push_back({false, "{x_hold_relaxed}", "relaxed hold"});
+  for (size_t i = 0; i < offsets.size(); ++i)
+    e.push_back({tb.setup(), "{" + num(offsets[i]) + "}", "probe " + std::to_string(i + 1)});
+  return e;
+}
+
+}  // namespace
+
+std::string latch_deck(const Target& t, const Windows& w, const ConstraintTable& tb, const ConstraintPoint& p,
+                       double load, const std::vector<double>& offsets) {
+  if (!tb.latch()) throw std::logic_error("latch_deck: " + tb.name() + " is not a latch's setup or hold table");
+  const cell::ArcSpec arc = in_state(tb, 0);
+  const auto eps = latch_episodes(tb, offsets);
+  auto v = common_vars(t, w, arc, load, static_cast<int>(eps.size()));
+  v.erase("act");
+  v.erase("active");
+  v["timing_type"] = tb.timing_type;
+  v["table"] = tb.table;
+  v["slew_d"] = num(p.constrained);
+  v["slew_c"] = num(p.related);
+  v["d_rise"] = tb.data_rise() ? "1" : "0";
+  v["inv"] = tb.states[0].inv ? "1" : "0";
+  v["open"] = active_rise(arc) ? "1" : "0";
+  v["hold_band"] = num(kHoldBand);
+  std::string lines;
+  const int n = static_cast<int>(eps.size());
+  for (int k = 0; k < n; ++k) {
+    const std::string kk = std::to_string(k);
+    const bool last = k == n - 1;
+    lines += deck::render_file("check_latch_episode.sp",
+                               {{"k", kk},
+                                {"what", eps[k].what},
+                                {"kind", eps[k].setup ? "setup" : "hold"},
+                                {"setup", eps[k].setup ? "1" : "0"},
+                                {"offset", eps[k].offset},
+                                {"t_start", k == 0 ? "{t_pwr+t_quiet}" : "{e" + std::to_string(k - 1) + "_end}"},
+                                {"related", arc.related},
+                                {"data", arc.data},
+                                {"output", arc.output},
+                                {"ck_from", "ck_" + kk},
+                                {"ck_to", last ? arc.related : "ck_" + std::to_string(k + 1)},
+                                {"d_from", "d_" + kk},
+                                {"d_to", last ? arc.data : "d_" + std::to_string(k + 1)}});
+  }
+  v["episode_lines"] = lines + ".param t_stop={e" + std::to_string(n - 1) + "_end}\n";
+  return deck::render_file("check_latch.sp", v);
+}
+
+std::vector<Capture> run_latch(Runner& r, const Target& t, const Windows& w, const ConstraintTable& tb,
+                               const ConstraintPoint& p, double load, const std::vector<double>& offsets) {
+  const cell::ArcSpec arc = in_state(tb, 0);
+  const std::string deck = latch_deck(t, w, tb, p, load, offsets);
+  const std::string tag =
+      tag_of(t, arc, tb, "data slew " + ps(p.constrained) + " clock slew " + ps(p.related) + " load " + num(load * 1e15) + " fF",
+             "check_latch.sp", tb.states[0].text);
+  const auto out = r.run(deck, tag);
+  const auto& m = out.meas;
+  const Levels& lv = t.lv;
+  const double vdd = lv.vdd;
+  const auto eps = latch_episodes(tb, offsets);
+  // Through the open latch the output is d0 (or its inverse) before the pair and d1 after it.
+  const int d0 = tb.data_rise() ? 0 : 1;
+  const int old = tb.states[0].inv ? 1 - d0 : d0, neu = 1 - old;
+  const int de = tb.data_rise() ? 0 : 1;
+  const double rd = full_ramp(lv, p.constrained, de), thd = tb.data_rise() ? lv.in[0] : 1 - lv.in[1];
+  const double rc = clock_ramp(lv, tb.clock_edge(), p.related), thc = clock_th(lv, tb.clock_edge());
+  std::vector<Capture> caps;
+  try {
+    double dq = NAN;
+    for (size_t k = 0; k < eps.size(); ++k) {
+      const std::string e = "e" + std::to_string(k);
+      judge_slew(m, e + "_c_slew", p.related, e + " closing clock ramp");
+      judge_slew(m, e + "_d_slew", p.constrained, e + " data ramp");
+      const double s_lo = need(m, e + "_s_min"), s_hi = need(m, e + "_s_max"), o0 = need(m, e + "_o_start");
+      if (rail(s_lo, vdd) != old || rail(s_hi, vdd) != old || rail(o0, vdd) != old)
+        throw Bad(e + ": output between " + mv(std::min(s_lo, o0)) + " and " + mv(std::max(s_hi, o0)) +
+                  " before the measured edges, not at its old rail: the open latch did not pass " + arc.data + " = " +
+                  (d0 ? "1" : "0") + " (its state cannot be set)");
+      Capture c;
+      c.asked = k == 0 ? relaxed_offset(lv, tb, p, true) : (!tb.setup() && k == 1) ? relaxed_offset(lv, tb, p, false)
+                                                                                  : offsets[k - (tb.setup() ? 1 : 2)];
+      c.measured = need(m, e + "_offset");
+      c.peak = 1;
+      if (!(std::fabs(c.measured - c.asked) <= kOffsetTol))
+        throw Bad(e + ": offset measures " + ps(c.measured) + ", asked " + ps(c.asked));
+      c.o_end = need(m, e + "_o_end");
+      const double lo = need(m, e + "_o_min"), hi = need(m, e + "_o_max");
+      c.excursion = old ? vdd - lo : hi;
+      if (eps[k].setup) {
+        c.crossed = has(m, e + "_o_last");
+        c.delay = c.crossed ? need(m, e + "_delay") : NAN;
+        c.crossings = c.crossed ? (need(m, e + "_o_first") == need(m, e + "_o_last") ? 1 : 2) : 0;
+        c.settled = c.crossed && rail(c.o_end, vdd) == neu;
+        // When it settled: its last entry into the new rail's band, from the closing edge's 50 % point.
+        const std::string band = e + (neu ? "_o_band1" : "_o_band0");
+        if (c.settled && has(m, band)) c.settle = need(m, band) - need(m, e + "_m_c50");
+        // The later ramp's end, from the closing edge's 50 % point, plus two charge windows.
+        const double c_end = rc * (1 - thc), d_end = need(m, e + "_m_d50") - need(m, e + "_m_c50") + rd * (1 - thd);
+        c.settle_floor = std::max(c_end, d_end) + 2 * kChargeWindow;
+      } else {
+        c.band = true;
+        // The end of the data ramp, from its measured 50 % point.
+        const double d_end = need(m, e + "_m_d50") + rd * (1 - thd);
+        c.crossed = has(m, e + "_h_exit");
+        c.delay = c.crossed ? need(m, e + "_h_exit") - d_end : NAN;
+        c.settled = rail(c.o_end, vdd) == old;
+        const double window = need(m, e + "_win") - d_end;
+        if (std::isfinite(dq) && !(window >= kSettleDeadline * (1 + kPushout) * dq))
+          throw Bad(e + ": the hold window ends " + ps(window) + " after the data ramp, short of " +
+                    num(kSettleDeadline * (1 + kPushout)) + " x d0 = " + ps(kSettleDeadline * (1 + kPushout) * dq));
+      }
+      if (k == 0) {
+        if (!c.settled || c.crossings != 1 || !(c.delay > 0))
+          throw Bad("the relaxed setup episode did not pass " + arc.data + " cleanly through the open latch (output " +
+                    mv(c.o_end) + " at the window's end): no transparent D->Q delay, no reference");
+        dq = c.delay;
+      }
+      if (!tb.setup() && k == 1) {
+        if (!passes(c, dq))
+          throw Bad("the relaxed hold episode fails its own criterion (" + fails_because(c, dq) + "): no reference");
+        continue;  // not returned
+      }
+      caps.push_back(c);
+    }
   } catch (const Bad& b) {
     throw std::runtime_error(r.keep_failed(deck, out.key, tag + ": " + b.what()));
   }
@@ -404,7 +648,43 @@ std::string swap_constraint_tables(const std::string& text, const std::string& t
   return text.substr(0, open) + g + text.substr(end);
 }
 
-bool is_constraint_plant(const std::string& plant) { return plant == "setup-rise-fall-swapped"; }
+namespace {
+
+// Positions of `key` in text.
+std::vector<size_t> find_all(const std::string& text, const std::string& key) {
+  std::vector<size_t> at;
+  for (size_t p = text.find(key); p != std::string::npos; p = text.find(key, p + 1)) at.push_back(p);
+  return at;
+}
+
+// Exchanges the one `a` and the one `b` of a text; throws naming `what` and `where` otherwise.
+std::string exchange_once(const std::string& text, const std::string& a, const std::string& b, const std::string& what,
+                          const std::string& where) {
+  const auto pa = find_all(text, a), pb = find_all(text, b);
+  if (pa.size() != 1 || pb.size() != 1)
+    throw std::runtime_error("plant: " + where + " has " + std::to_string(pa.size()) + " " + what + " " + a + " and " +
+                             std::to_string(pb.size()) + " " + b + ", not one of each");
+  const bool a_first = pa[0] < pb[0];
+  const size_t p1 = a_first ? pa[0] : pb[0], p2 = a_first ? pb[0] : pa[0];
+  const std::string& s1 = a_first ? a : b;
+  const std::string& s2 = a_first ? b : a;
+  return text.substr(0, p1) + s2 + text.substr(p1 + s1.size(), p2 - p1 - s1.size()) + s1 + text.substr(p2 + s2.size());
+}
+
+}  // namespace
+
+std::string swap_timing_types(const std::string& text, const std::string& a, const std::string& b,
+                              const std::string& where) {
+  return exchange_once(text, "timing_type : " + a + ";", "timing_type : " + b + ";", "timing groups of", where);
+}
+
+std::string swap_pin_groups(const std::string& text, const std::string& a, const std::string& b, const std::string& where) {
+  return exchange_once(text, "pin (" + a + ")", "pin (" + b + ")", "pin groups", where);
+}
+
+bool is_constraint_plant(const std::string& plant) {
+  return plant == "setup-rise-fall-swapped" || plant == "latch-setup-hold-swapped" || plant == "scan-se-si-swapped";
+}
 
 std::string plant_constraint_path(const std::string& run, const std::string& plant, const std::string& cell,
                                   const std::string& corner, const std::string& scenario) {
@@ -496,7 +776,8 @@ ConstraintResult read_constraint(const std::string& path) {
     x.constrained = number(c[3], "constrained_ps", false) * 1e-12;
     x.related = number(c[4], "related_ps", false) * 1e-12;
     x.d = c[5];
-    if (x.d != "-" && x.d != "0" && x.d != "1") fail(n, "d must be -, 0 or 1, not '" + x.d + "'");
+    if (x.d != "0" && x.d != "1" && !is_state_text(x.d))
+      fail(n, "d must be -, 0, 1 or a state PIN=L,PIN=L, not '" + x.d + "'");
     if (c[6] != "+1" && c[6] != "-1") fail(n, "side must be +1 or -1, not '" + c[6] + "'");
     x.side = c[6] == "+1" ? 1 : -1;
     x.value = number(c[7], "value_ps", false) * 1e-12;

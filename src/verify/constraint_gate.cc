@@ -8,6 +8,10 @@
 namespace mural::verify {
 
 ConstraintSummary summarise_constraint(const std::vector<check::ConstraintRow>& rows, bool mpw) {
+  return summarise_constraint(rows, mpw ? std::set<std::string>{"0", "1"} : std::set<std::string>{"-"});
+}
+
+ConstraintSummary summarise_constraint(const std::vector<check::ConstraintRow>& rows, const std::set<std::string>& want) {
   struct Side {
     std::set<std::string> levels;
     bool all_pass = true, any_fail = false;
@@ -19,9 +23,8 @@ ConstraintSummary summarise_constraint(const std::vector<check::ConstraintRow>& 
     s.levels.insert(r.d);
     s.all_pass = s.all_pass && r.pass;
     s.any_fail = s.any_fail || !r.pass;
-    if (s.why.empty() && !r.why.empty()) s.why = r.why;
+    if (s.why.empty() && !r.why.empty()) s.why = (r.d == "-" ? "" : r.d + ": ") + r.why;
   }
-  const std::set<std::string> want = mpw ? std::set<std::string>{"0", "1"} : std::set<std::string>{"-"};
   ConstraintSummary sum;
   for (auto& [p, sides] : by_point) {
     if (sides[0].levels != want || sides[1].levels != want) {

@@ -47,7 +47,23 @@ CellJudgement judge_cell(const liberty::Group& lib, const cell::CellSpec& spec, 
       else claimed = "?" + ta.timing_sense;
       j.senses.push_back({spec.name, arc.name(), scenario, r.in_edge, claimed, r.out_edge, r.slew, r.load,
                           claimed == r.out_edge});
-      if (r.out_edge == "none") continue;
+      if (r.out_edge == "none") {
+        // No output edge where the file claims one (a unate arc names it): the claimed edge's
+        // delay and transition at this point are values the run gives nothing for, outside.
+        if (claimed == "rise" || claimed == "fall") {
+          const cell::Edge e = claimed == "rise" ? cell::Edge::Rise : cell::Edge::Fall;
+          for (bool delay : {true, false}) {
+            const std::string name = cell::table_name(delay, e);
+            const auto it = ta.tables.find(name);
+            Value v{spec.name, arc.name(), name, scenario, r.slew, r.load, NAN,
+                    it == ta.tables.end() ? NAN : it->second.lookup(r.slew, r.load)};
+            v.ok = false;
+            v.score = INFINITY;
+            j.values.push_back(v);
+          }
+        }
+        continue;
+      }
       const cell::Edge e = r.out_edge == "rise" ? cell::Edge::Rise : cell::Edge::Fall;
       for (bool delay : {true, false}) {
         const std::string name = cell::table_name(delay, e);

@@ -480,3 +480,71 @@ TEST(CheckFlop, TiedInputsAreDrivenInTheFlopDeck) {
   arc.ties["X"] = 2;
   EXPECT_THROW(check::ff_deck(t, arc, {20e-12, 2e-15}, false, {200e-12, 100e-12}), std::logic_error);
 }
+
+// ---------------------------------------------------------------- latches (issue 15)
+
+TEST(CheckLatch, DToQStartsFromPowerUpWithTheEnableTiedOpen) {
+  // A latch's D->Q arc runs on check_comb.sp with the enable at its tie (ArcSpec::ties: CLK=1 on
+  // the positive latch, 0 on the negative one) and its state from power-up (.tran ... uic), not
+  // an operating point; a gate's arc keeps the operating point.
+  kit::Kit k(kit::default_root());
+  for (const auto& [cell, level] : {std::pair<std::string, int>{"DHLx1_ASAP7_75t_R", 1}, {"DLLx1_ASAP7_75t_R", 0}}) {
+    const auto t = target(k, cell);
+    const cell::ArcSpec* dq = nullptr;
+    for (auto& a : cell::spec(cell).arcs)
+      if (a.kind == cell::Kind::Combinational) dq = &a;
+    ASSERT_NE(dq, nullptr) << cell;
+    ASSERT_TRUE(dq->latch);
+    const std::string d = check::comb_deck(t, *dq, {20e-12, 2e-15}, true, {200e-12, 100e-12});
+    EXPECT_NE(d.find("\nVCLK CLK 0 DC " + deck::num(level ? t.lv.vdd : 0.0) + "\n"), std::string::npos) << cell;
+    EXPECT_NE(d.find("powerup=1 "), std::string::npos) << cell;
+    EXPECT_NE(d.find("0 {t_max} uic\n"), std::string::npos) << cell;
+  }
+  const auto t = target(k, "INVx1_ASAP7_75t_R");
+  const std::string inv = check::comb_deck(t, cell::spec("INVx1_ASAP7_75t_R").arcs.at(0), {20e-12, 2e-15}, true,
+                                           {200e-12, 100e-12});
+  EXPECT_NE(inv.find("powerup=0 "), std::string::npos);
+  EXPECT_NE(inv.find("0 {t_max} \n"), std::string::npos);  // no uic: the operating point
+}
+
+TEST(CheckLatch, BothLatchesPassDataWhileOpenAndTheirClockEdgeSwitchesTheOutput) {
+  // Real runs: D->Q of the open latch follows D both ways (Q = D); CLK->Q on the opening edge,
+  // from the state the flop deck's set-up pulse leaves (the latch closed with the old value
+  // stored, D at the new one), switches Q to the new level. The data pin's charge comes from the
+  // open latch only (the D->Q deck), the clock's from the flop deck.
+  kit::Kit k(kit::default_root());
+  const std::string dir = ::testing::TempDir() + "/mural-check-latch";
+  fs::remove_all(dir);
+  check::Runner r(k, dir);
+  for (const std::string cell : {"DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"}) {
+    const auto t = target(k, cell);
+    for (auto& arc : cell::spec(cell).arcs) {
+      try {
+        if (arc.kind == cell::Kind::Combinational) {
+          const auto cp = check::measure_comb(r, t, arc, fixed_windows(), {20e-12, 2e-15});
+          EXPECT_EQ(cp.edge[0].out_edge, "rise") << cell;
+          EXPECT_EQ(cp.edge[1].out_edge, "fall") << cell;
+          for (int e = 0; e < 2; ++e) {
+            EXPECT_GT(cp.edge[e].delay, 10e-12) << cell;
+            EXPECT_LT(cp.edge[e].delay, 60e-12) << cell;
+            EXPECT_EQ(cp.pin[e].pin, "D");
+            EXPECT_GT(cp.pin[e].cap, 0.4e-15) << cell;  // open: D drives the storage node too
+            EXPECT_LT(cp.pin[e].cap, 0.7e-15) << cell;
+          }
+        } else {
+          for (bool d_high : {true, false}) {
+            const auto fp = check::measure_ff(r, t, arc, fixed_windows(), {20e-12, 2e-15}, d_high);
+            EXPECT_EQ(fp.edge.in_edge, arc.active == cell::Edge::Rise ? "rise" : "fall") << cell;
+            EXPECT_EQ(fp.edge.out_edge, d_high ? "rise" : "fall") << cell;
+            EXPECT_GT(fp.edge.delay, 10e-12) << cell;
+            EXPECT_LT(fp.edge.delay, 80e-12) << cell;
+            for (auto& p : fp.pins) EXPECT_EQ(p.pin, "CLK") << cell;
+            EXPECT_EQ(fp.pins.size(), d_high ? 2u : 0u) << cell;
+          }
+        }
+      } catch (const std::exception& e) {
+        ADD_FAILURE() << cell << " " << arc.name() << ": " << e.what();
+      }
+    }
+  }
+}

@@ -6,9 +6,12 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <map>
+#include <set>
 
 #include "app/common.hh"
 #include "check/constraint_check.hh"
+#include "deck/template.hh"
 #include "verify/constraint_gate.hh"
 
 using namespace mural;
@@ -349,13 +352,13 @@ TEST(CheckConstraintRun, FallingEdgeFlopTablesAndDecks) {
   const auto t = target(k, "DFFLQNx2_ASAP7_75t_R");
   // Rendered: the clock's base source ramps to VDD with VDD; tied inputs are DC sources.
   auto tb = tables[0];
-  tb.arc.ties = {{"SE", 0}};
+  tb.states[0].ties = {{"SE", 0}};
   const std::string d = check::constraint_deck(t, fixed_windows(), tb, {0, 0, 20e-12, 20e-12}, 0.72e-15, {50e-12});
   EXPECT_NE(d.find(".param act=0 ck_idle={act ? 0 : vdd} cpk={act ? vdd : 0-vdd}"), std::string::npos);
   EXPECT_NE(d.find("VCKB ck_0 0 PWL(0 0 {t_pwr} {ck_idle})"), std::string::npos);
   EXPECT_NE(d.find("\nVSE SE 0 DC 0\n"), std::string::npos);
   auto mt = tables[4];
-  mt.arc.ties = {{"SE", 0}};
+  mt.states[0].ties = {{"SE", 0}};
   const std::string m = check::mpw_deck(t, fixed_windows(), mt, 20e-12, 0.72e-15, true, {50e-12});
   EXPECT_NE(m.find(".param act=0 a0={act ? 0 : vdd}"), std::string::npos);
   EXPECT_NE(m.find("VCKB ck_0 0 PWL(0 0 {t_pwr} {a0})"), std::string::npos);
@@ -385,4 +388,341 @@ TEST(CheckConstraintRun, FallingEdgeFlopTablesAndDecks) {
       EXPECT_FALSE(check::passes(c[2], c[0].delay)) << x.name();
     }
   }
+}
+
+// ---------------------------------------------------------------- issue 15: latches, scan flop
+
+namespace {
+
+std::vector<std::string> names_of(const std::vector<check::ConstraintTable>& tables) {
+  std::vector<std::string> v;
+  for (auto& tb : tables) v.push_back(tb.name());
+  return v;
+}
+
+// A setup row of one point in one state.
+check::ConstraintRow state_row(const std::string& state, int side, bool pass) {
+  auto r = row("rise_constraint", 40e-12, 20e-12, "-", side, pass);
+  r.d = state;
+  return r;
+}
+
+}  // namespace
+
+TEST(CheckLatchTables, EachLatchHasItsClosingEdgeTablesAndOnlyItsOpeningPulse) {
+  const auto dhl = check::constraint_tables(cell::spec("DHLx1_ASAP7_75t_R"));
+  EXPECT_EQ(names_of(dhl), (std::vector<std::string>{"D setup_falling rise_constraint", "D setup_falling fall_constraint",
+                                                     "D hold_falling rise_constraint", "D hold_falling fall_constraint",
+                                                     "CLK min_pulse_width rise_constraint"}));
+  const auto dll = check::constraint_tables(cell::spec("DLLx1_ASAP7_75t_R"));
+  EXPECT_EQ(names_of(dll), (std::vector<std::string>{"D setup_rising rise_constraint", "D setup_rising fall_constraint",
+                                                     "D hold_rising rise_constraint", "D hold_rising fall_constraint",
+                                                     "CLK min_pulse_width fall_constraint"}));
+  for (auto* tables : {&dhl, &dll})
+    for (auto& tb : *tables) {
+      ASSERT_EQ(tb.states.size(), 1u) << tb.name();
+      EXPECT_FALSE(tb.states[0].inv) << tb.name();  // Q = D
+      EXPECT_EQ(tb.states[0].text, "-");
+      EXPECT_EQ(tb.latch(), !tb.mpw()) << tb.name();
+      // setup/hold against the closing edge: the opposite of the opening (active) edge
+      if (!tb.mpw()) EXPECT_NE(tb.clock_edge(), tb.arc.active) << tb.name();
+      EXPECT_EQ(tb.levels(), tb.mpw() ? (std::set<std::string>{"0", "1"}) : (std::set<std::string>{"-"}));
+    }
+  // A flop's tables keep its active edge and QN = not D.
+  for (auto& tb : check::constraint_tables(cell::spec("DFFHQNx1_ASAP7_75t_R"))) {
+    EXPECT_EQ(tb.clock_edge(), tb.arc.active);
+    EXPECT_TRUE(tb.states.at(0).inv);
+  }
+}
+
+TEST(CheckLatchTables, ScanFlopTablesCarryEverySensitisingStateAndItsSense) {
+  const auto tables = check::constraint_tables(cell::spec("SDFHx2_ASAP7_75t_R"));
+  EXPECT_EQ(tables.size(), 14u);  // D, SE, SI: setup/hold x rise/fall; min_pulse_width x 2
+  std::map<std::string, std::vector<std::pair<std::string, bool>>> by_pin;
+  for (auto& tb : tables) {
+    if (tb.mpw()) {
+      EXPECT_EQ(tb.levels(), (std::set<std::string>{"0", "1"}));
+      continue;
+    }
+    std::vector<std::pair<std::string, bool>> v;
+    for (auto& s : tb.states) v.push_back({s.text, s.inv});
+    if (by_pin.count(tb.pin)) EXPECT_EQ(by_pin[tb.pin], v) << tb.name();
+    by_pin[tb.pin] = v;
+    EXPECT_EQ(tb.levels().size(), tb.states.size());
+  }
+  // QN = !(SE ? SI : D): D and SI inverted in every state; SE follows its own pin where D=1, SI=0.
+  using V = std::vector<std::pair<std::string, bool>>;
+  EXPECT_EQ(by_pin["D"], (V{{"SE=0,SI=0", true}, {"SE=0,SI=1", true}}));
+  EXPECT_EQ(by_pin["SE"], (V{{"D=1,SI=0", false}, {"D=0,SI=1", true}}));
+  EXPECT_EQ(by_pin["SI"], (V{{"D=0,SE=1", true}, {"D=1,SE=1", true}}));
+}
+
+TEST(CheckLatchTables, StateTextIsCommaSeparatedWithoutBlanks) {
+  EXPECT_EQ(check::state_text({}), "-");
+  EXPECT_EQ(check::state_text({{"SI", 1}, {"SE", 0}}), "SE=0,SI=1");
+  for (const std::string ok : {"-", "SE=0", "SE=0,SI=1", "_a1=1"}) EXPECT_TRUE(check::is_state_text(ok)) << ok;
+  for (const std::string bad : {"", "SE=0, SI=1", "SE=2", "SE=0,", ",SE=0", "=0", "1A=0", "SE", "SE=01", "0", "1"})
+    EXPECT_FALSE(check::is_state_text(bad)) << bad;
+}
+
+TEST(CheckConstraintGate, EveryStateMustBeThereAndMinusOnePsFailsInOneAtLeast) {
+  const std::set<std::string> want{"SE=0,SI=0", "SE=0,SI=1"};
+  // V - 1 ps failing in one state only: met (the table is the worst over the states).
+  const std::vector<check::ConstraintRow> one{state_row("SE=0,SI=0", +1, true), state_row("SE=0,SI=0", -1, true),
+                                              state_row("SE=0,SI=1", +1, true), state_row("SE=0,SI=1", -1, false)};
+  auto s = verify::summarise_constraint(one, want);
+  EXPECT_EQ(s.points, 1);
+  EXPECT_EQ(s.incomplete, 0);
+  EXPECT_TRUE(verify::constraint_met(s, 1));
+  // A state missing on one side: incomplete, not met.
+  auto missing = one;
+  missing.erase(missing.begin() + 1);  // SE=0,SI=0 at -1 ps
+  s = verify::summarise_constraint(missing, want);
+  EXPECT_EQ(s.incomplete, 1);
+  EXPECT_FALSE(verify::constraint_met(s, 1));
+  // A state the table does not have: incomplete.
+  auto extra = one;
+  extra.push_back(state_row("SE=1,SI=1", +1, true));
+  EXPECT_EQ(verify::summarise_constraint(extra, want).incomplete, 1);
+  // +1 ps failing in one state: not met, and the state is named.
+  auto plus = one;
+  plus[2] = state_row("SE=0,SI=1", +1, false);
+  s = verify::summarise_constraint(plus, want);
+  EXPECT_FALSE(verify::constraint_met(s, 1));
+  EXPECT_NE(s.first_bad.find("SE=0,SI=1"), std::string::npos) << s.first_bad;
+  // -1 ps passing in every state: not met.
+  auto minus = one;
+  minus[3] = state_row("SE=0,SI=1", -1, true);
+  EXPECT_EQ(verify::summarise_constraint(minus, want).minus_ok, 0);
+}
+
+TEST(CheckConstraintFile, StateRowsRoundTripAndMalformedStatesAreRefused) {
+  check::ConstraintResult r;
+  r.header = {{"cell", "SDFHx2_ASAP7_75t_R"}, {"corner", "TT"}, {"scenario", "fresh"},
+              {"dvth_mv", "0"},                 {"points", "1"},  {"seed", "1"}};
+  r.rows = {state_row("SE=0,SI=0", +1, true), state_row("SE=0,SI=1", -1, false)};
+  const std::string p = ::testing::TempDir() + "/constraint-states.tsv";
+  std::ofstream(p) << check::to_text(r);
+  const auto back = check::read_constraint(p);
+  EXPECT_EQ(back.rows.at(1).d, "SE=0,SI=1");
+  EXPECT_EQ(check::to_text(back), check::to_text(r));
+  for (const std::string bad : {"SE=0, SI=1", "SE=2", "SE=0;SI=1"}) {
+    std::string text = check::to_text(r);
+    text.replace(text.find("SE=0,SI=1"), 9, bad);
+    std::ofstream(p) << text;
+    EXPECT_THROW(check::read_constraint(p), std::runtime_error) << bad;
+  }
+}
+
+TEST(CheckConstraintCriterion, LatchHoldBandJustInsideAndJustPastItsWindow) {
+  // A latch's hold: the output leaving the 10 % band fails when it leaves no later than
+  // 2 x 1.1 x d0 after the data ramp ended (before the ramp ended too); later, or never, passes.
+  const double d0 = 30e-12, deadline = check::kSettleDeadline * (1 + check::kPushout) * d0;
+  check::Capture c;
+  c.band = true;
+  EXPECT_TRUE(check::passes(c, d0));  // never left
+  c.crossed = true;
+  c.delay = deadline;
+  EXPECT_FALSE(check::passes(c, d0));
+  c.delay = deadline + 0.01e-12;
+  EXPECT_TRUE(check::passes(c, d0));
+  c.delay = -20e-12;
+  EXPECT_FALSE(check::passes(c, d0));
+  EXPECT_NE(check::fails_because(c, d0).find("10 % band"), std::string::npos);
+}
+
+TEST(CheckConstraintCriterion, LatchSetupSettleDeadlineIsNeverBeforeTheRampsEndPlusTwoChargeWindows) {
+  const double d0 = 25e-12;
+  check::Capture c;
+  c.crossed = c.settled = true;
+  c.crossings = 1;
+  c.delay = d0;
+  c.settle_floor = 140e-12;  // a 200 ps closing ramp: 100 ps past its 50 % point, + 2 x 20 ps
+  c.settle = 140e-12;
+  EXPECT_TRUE(check::passes(c, d0)) << check::fails_because(c, d0);
+  c.settle = 140.01e-12;
+  EXPECT_FALSE(check::passes(c, d0));
+  c.settle_floor = 0;  // a flop: 2.2 x d0
+  c.settle = check::kSettleDeadline * (1 + check::kPushout) * d0;
+  EXPECT_TRUE(check::passes(c, d0));
+  c.settle += 0.01e-12;
+  EXPECT_FALSE(check::passes(c, d0));
+}
+
+TEST(CheckLatchDecks, RenderedWithTheirOwnEpisodesAndLevels) {
+  kit::Kit k(kit::default_root());
+  for (const std::string cell : {"DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"}) {
+    const auto t = target(k, cell);
+    const bool pos = cell == "DHLx1_ASAP7_75t_R";
+    for (auto& tb : check::constraint_tables(cell::spec(cell))) {
+      if (tb.mpw()) {
+        const std::string m = check::mpw_deck(t, fixed_windows(), tb, 20e-12, 0.72e-15, true, {50e-12});
+        EXPECT_NE(m.find(".param inv=0 "), std::string::npos);  // Q = D
+        EXPECT_NE(m.find(pos ? ".param high=1 " : ".param high=0 "), std::string::npos);
+        EXPECT_THROW(check::latch_deck(t, fixed_windows(), tb, {0, 0, 20e-12, 20e-12}, 0.72e-15, {1e-12}), std::logic_error);
+        continue;
+      }
+      const std::string d = check::latch_deck(t, fixed_windows(), tb, {0, 0, 20e-12, 40e-12}, 0.72e-15, {3e-12, 1e-12});
+      EXPECT_NE(d.find(std::string(".param open=") + (pos ? "1" : "0") + " "), std::string::npos) << tb.name();
+      EXPECT_NE(d.find(".param inv=0 "), std::string::npos);
+      EXPECT_NE(d.find(std::string(".param d_rise=") + (tb.data_rise() ? "1" : "0") + " "), std::string::npos);
+      // relaxed setup first; a hold deck then its relaxed hold; then the probes of its kind
+      EXPECT_NE(d.find(".param e0_s=1 e0_x={x_setup_relaxed}"), std::string::npos) << tb.name();
+      if (tb.setup()) {
+        EXPECT_NE(d.find(".param e1_s=1 e1_x={3e-12}"), std::string::npos) << tb.name();
+        EXPECT_NE(d.find(".param e2_s=1 e2_x={1e-12}"), std::string::npos) << tb.name();
+        EXPECT_NE(d.find(".param t_stop={e2_end}"), std::string::npos);
+      } else {
+        EXPECT_NE(d.find(".param e1_s=0 e1_x={x_hold_relaxed}"), std::string::npos) << tb.name();
+        EXPECT_NE(d.find(".param e3_s=0 e3_x={1e-12}"), std::string::npos) << tb.name();
+        EXPECT_NE(d.find(".param t_stop={e3_end}"), std::string::npos);
+      }
+      // the last episode's sources end on the pins; no tie (a latch has two inputs)
+      EXPECT_NE(d.find("\nVD0 d_1 d_0 PWL("), std::string::npos);
+      EXPECT_EQ(d.find(" DC 0\nVD"), std::string::npos);
+      EXPECT_THROW(check::constraint_deck(t, fixed_windows(), tb, {0, 0, 20e-12, 20e-12}, 0.72e-15, {1e-12}),
+                   std::logic_error);
+      // shares no template with the characterisation
+      for (const std::string x : {"ff_arc", "ff_init", "capture.ctl", ".ic "}) EXPECT_EQ(d.find(x), std::string::npos) << x;
+    }
+  }
+  // A flop table is not a latch's.
+  const auto ff = table_of("DFFHQNx1_ASAP7_75t_R", "D setup_rising rise_constraint");
+  EXPECT_THROW(check::latch_deck(target(k), fixed_windows(), ff, {0, 0, 20e-12, 20e-12}, 0.72e-15, {1e-12}),
+               std::logic_error);
+}
+
+TEST(CheckLatchRun, EveryLatchTableTellsAnObviousPassFromAnObviousFailure) {
+  // Real runs of decks/check_latch.sp on both latches: 100 ps on the safe side passes, 100 ps
+  // on the other side fails, on every setup and hold table; the relaxed setup gives the
+  // transparent D->Q delay. The opening pulse: 300 ps passes, 5 ps fails, both data levels.
+  kit::Kit k(kit::default_root());
+  const std::string dir = ::testing::TempDir() + "/mural-check-latch-constraint";
+  fs::remove_all(dir);
+  check::Runner r(k, dir);
+  for (const std::string cell : {"DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"}) {
+    const auto t = target(k, cell);
+    for (const auto& tb : check::constraint_tables(cell::spec(cell))) {
+      try {
+        if (tb.mpw()) {
+          for (bool d_high : {true, false}) {
+            const auto c = check::run_mpw(r, t, fixed_windows(), tb, 10e-12, 0.72e-15, d_high, {300e-12, 5e-12});
+            EXPECT_TRUE(check::passes(c[1], c[0].delay)) << tb.name() << ": " << check::fails_because(c[1], c[0].delay);
+            EXPECT_FALSE(check::passes(c[2], c[0].delay)) << tb.name();
+          }
+          continue;
+        }
+        const auto c = check::run_latch(r, t, fixed_windows(), tb, {0, 0, 20e-12, 20e-12}, 0.72e-15, {100e-12, -100e-12});
+        ASSERT_EQ(c.size(), 3u);
+        EXPECT_GT(c[0].delay, 10e-12) << tb.name();
+        EXPECT_LT(c[0].delay, 60e-12) << tb.name();
+        EXPECT_NEAR(c[0].asked, check::relaxed_offset(t.lv, tb, {0, 0, 20e-12, 20e-12}, true), 1e-18);
+        EXPECT_EQ(c[1].band, !tb.setup());
+        EXPECT_TRUE(check::passes(c[1], c[0].delay)) << tb.name() << ": " << check::fails_because(c[1], c[0].delay);
+        EXPECT_FALSE(check::passes(c[2], c[0].delay)) << tb.name();
+        EXPECT_NEAR(c[2].measured, -100e-12, check::kOffsetTol);
+      } catch (const std::exception& e) {
+        ADD_FAILURE() << tb.name() << ": " << e.what();
+      }
+    }
+  }
+}
+
+TEST(CheckLatchRun, AStateThatCannotBeSetOrAShortHoldWindowFailsNamingCellArcCornerAndDeck) {
+  kit::Kit k(kit::default_root());
+  const std::string dir = ::testing::TempDir() + "/mural-check-latch-bad";
+  fs::remove_all(dir);
+  check::Runner r(k, dir);
+  const auto t = target(k, "DHLx1_ASAP7_75t_R");
+  // The output's sense inverted: the open latch never brings the output to the rail the deck
+  // expects before the pair.
+  auto tb = table_of("DHLx1_ASAP7_75t_R", "D setup_falling rise_constraint");
+  tb.states[0].inv = true;
+  try {
+    check::run_latch(r, t, fixed_windows(), tb, {0, 0, 20e-12, 20e-12}, 0.72e-15, {10e-12});
+    ADD_FAILURE() << "no error";
+  } catch (const std::runtime_error& e) {
+    const std::string m = e.what();
+    for (const std::string x : {"cell DHLx1_ASAP7_75t_R", "arc D vs CLK", "setup_falling", "corner TT", "deck check_latch.sp",
+                                "cannot be set", "deck kept at"})
+      EXPECT_NE(m.find(x), std::string::npos) << x << " in " << m;
+  }
+  // A hold window shorter than 2.2 x the transparent delay after the data ramp: the windows'
+  // 50 ps floor at the slowest data slew.
+  const auto hold = table_of("DHLx1_ASAP7_75t_R", "D hold_falling rise_constraint");
+  const auto tiny = check::windows_from({{20e-12, 0.72e-15, true, 0, "lo"}, {20e-12, 46.08e-15, true, 0, "hi"},
+                                         {20e-12, 0.72e-15, false, 0, "pin"}});
+  try {
+    check::run_latch(r, t, tiny, hold, {6, 0, 320e-12, 5e-12}, 0.72e-15, {10e-12});
+    ADD_FAILURE() << "no error";
+  } catch (const std::runtime_error& e) {
+    const std::string m = e.what();
+    for (const std::string x : {"cell DHLx1_ASAP7_75t_R", "arc D vs CLK", "hold_falling", "corner TT", "deck check_latch.sp",
+                                "short of", "deck kept at"})
+      EXPECT_NE(m.find(x), std::string::npos) << x << " in " << m;
+  }
+}
+
+TEST(CheckScanRun, EachStateOfTheScanEnableRunsWithItsTiesAndSense) {
+  // SE of the scan flop in both its states (D=1 SI=0: QN follows SE; D=0 SI=1: QN = not SE):
+  // the deck drives the state's ties and its sense, and 100 ps on the safe side passes, 100 ps
+  // on the other fails, in each.
+  kit::Kit k(kit::default_root());
+  const auto t = target(k, "SDFHx2_ASAP7_75t_R");
+  const auto tb = table_of("SDFHx2_ASAP7_75t_R", "SE setup_rising rise_constraint");
+  ASSERT_EQ(tb.states.size(), 2u);
+  const std::string d0 = check::constraint_deck(t, fixed_windows(), tb, {0, 0, 20e-12, 20e-12}, 0.72e-15, {1e-12}, 0);
+  EXPECT_NE(d0.find("\nVD D 0 DC " + deck::num(t.lv.vdd) + "\nVSI SI 0 DC 0\n"), std::string::npos);
+  EXPECT_NE(d0.find(".param inv=0 "), std::string::npos);
+  const std::string d1 = check::constraint_deck(t, fixed_windows(), tb, {0, 0, 20e-12, 20e-12}, 0.72e-15, {1e-12}, 1);
+  EXPECT_NE(d1.find("\nVD D 0 DC 0\nVSI SI 0 DC " + deck::num(t.lv.vdd) + "\n"), std::string::npos);
+  EXPECT_NE(d1.find(".param inv=1 "), std::string::npos);
+  EXPECT_THROW(check::constraint_deck(t, fixed_windows(), tb, {0, 0, 20e-12, 20e-12}, 0.72e-15, {1e-12}, 2), std::logic_error);
+  const std::string dir = ::testing::TempDir() + "/mural-check-scan";
+  fs::remove_all(dir);
+  check::Runner r(k, dir);
+  for (size_t s = 0; s < 2; ++s) {
+    const auto c = check::run_constraint(r, t, fixed_windows(), tb, {0, 0, 20e-12, 20e-12}, 0.72e-15, {100e-12, -100e-12}, s);
+    ASSERT_EQ(c.size(), 3u);
+    EXPECT_TRUE(check::passes(c[1], c[0].delay)) << tb.states[s].text << ": " << check::fails_because(c[1], c[0].delay);
+    EXPECT_FALSE(check::passes(c[2], c[0].delay)) << tb.states[s].text;
+  }
+}
+
+TEST(CheckConstraintPlant, Issue15PlantsEditExactlyWhatTheySay) {
+  const std::string lib =
+      "library (x) {\n  cell (c) {\n    latch (IQ, IQN) {\n      enable : \"CLK\";\n      data_in : \"D\";\n    }\n"
+      "    pin (SE) {\n      capacitance : 1;\n      timing () {\n        timing_type : setup_falling;\n      }\n"
+      "      timing () {\n        timing_type : hold_falling;\n      }\n    }\n"
+      "    pin (SI) {\n      capacitance : 2;\n    }\n  }\n}\n";
+  const std::string sh = check::swap_timing_types(lib, "setup_falling", "hold_falling", "test");
+  EXPECT_LT(sh.find("hold_falling"), sh.find("setup_falling"));
+  EXPECT_EQ(check::swap_timing_types(sh, "setup_falling", "hold_falling", "test"), lib);
+  EXPECT_THROW(check::swap_timing_types(lib, "setup_rising", "hold_rising", "test"), std::runtime_error);
+  std::string twice = lib;
+  twice.replace(twice.find("hold_falling"), 12, "setup_falling");
+  EXPECT_THROW(check::swap_timing_types(twice, "setup_falling", "hold_falling", "test"), std::runtime_error);
+  const std::string pins = check::swap_pin_groups(lib, "SE", "SI", "test");
+  EXPECT_LT(pins.find("pin (SI)"), pins.find("capacitance : 1"));
+  EXPECT_GT(pins.find("pin (SE)"), pins.find("timing_type : hold_falling"));
+  EXPECT_EQ(pins.size(), lib.size());
+  EXPECT_THROW(check::swap_pin_groups(lib, "SE", "D", "test"), std::runtime_error);
+  // The app's plants: the latch's enable inverted on the written text, the constraint plants
+  // judged by this check, the scan flop's only where it is built.
+  const std::string en = app::planted_liberty(app::plant("latch-enable-inverted"), lib, "test");
+  EXPECT_NE(en.find("enable : \"!CLK\";"), std::string::npos);
+  EXPECT_THROW(app::planted_liberty(app::plant("latch-enable-inverted"), en, "test"), std::runtime_error);
+  EXPECT_TRUE(app::is_reference_plant("latch-enable-inverted"));
+  EXPECT_FALSE(check::is_constraint_plant("latch-enable-inverted"));
+  for (const std::string p : {"latch-setup-hold-swapped", "scan-se-si-swapped"}) {
+    EXPECT_TRUE(check::is_constraint_plant(p));
+    EXPECT_FALSE(app::is_reference_plant(p));
+  }
+  EXPECT_EQ(app::planted_liberty(app::plant("latch-setup-hold-swapped"), lib, "test"), sh);
+  EXPECT_EQ(app::planted_liberty(app::plant("scan-se-si-swapped"), lib, "test"), pins);
+  std::set<std::string> ci;
+  for (auto& p : app::sample_plants(true)) ci.insert(p.name);
+  EXPECT_TRUE(ci.count("latch-enable-inverted") && ci.count("latch-setup-hold-swapped"));
+  EXPECT_FALSE(ci.count("scan-se-si-swapped"));  // SDFHx2 is not in the CI sample
+  EXPECT_EQ(app::sample_plants(false).size(), app::plants().size());
 }

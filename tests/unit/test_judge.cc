@@ -2,6 +2,8 @@
 // mechanism catches its own fault and leaves the others clean, and nothing missing passes.
 #include <gtest/gtest.h>
 
+#include <cmath>
+
 #include "cell/library.hh"
 #include "check/reference.hh"
 #include "liberty/liberty.hh"
@@ -113,10 +115,16 @@ TEST(Judge, MissingTableIsAnErrorNotAPass) {
   EXPECT_THROW(judge(inv_lib("negative_unate", "1ps", false), inv_ref()), std::runtime_error);
 }
 
-TEST(Judge, OutputThatDidNotSwitchFailsTheSense) {
+TEST(Judge, OutputThatDidNotSwitchFailsTheSenseAndTheValues) {
   auto r = inv_ref();
   r.arcs[0].out_edge = "none";
   const auto j = judge(inv_lib(), r);
   EXPECT_EQ(against(j.senses), 1);
-  EXPECT_EQ(j.values.size(), 2u);  // the edge that did not switch has no values to compare
+  // The file claims an edge (negative_unate) the run did not produce: that edge's delay and
+  // transition at the point are outside (issue 15, the latch-enable-inverted plant); the other
+  // edge's two values are judged as before and pass.
+  ASSERT_EQ(j.values.size(), 4u);
+  EXPECT_EQ(outside(j.values), 2);
+  for (auto& v : j.values)
+    if (!v.ok) EXPECT_TRUE(std::isnan(v.reference)) << v.table;
 }
