@@ -159,27 +159,47 @@ endef
 $(foreach b,$(MURAL_BUILDS),$(eval $(call CHECK_RULE,$(b))))
 CHECKS := $(foreach b,$(MURAL_BUILDS),$(RUN)/check/$(call b_cell,$(b))_$(call b_corner,$(b))_$(call b_scen,$(b)).tsv)
 
-# The independent check of every flop's setup, hold and min_pulse_width values in the Liberty
-# char wrote, at V +- 1 ps (decks/check_constraint*.sp, decks/check_mpw*.sp).
-FLOP := DFFHQNx1_ASAP7_75t_R
+# The independent check of every sequential cell's setup, hold and min_pulse_width values in the
+# Liberty char wrote, at V +- 1 ps (decks/check_constraint*.sp, decks/check_latch*.sp for a
+# latch, decks/check_mpw*.sp): MURAL_FLOP_BUILDS are the builds of every cell with a ff or latch
+# group, i.e. every build with constraint arcs.
 define CCHECK_RULE
 $(RUN)/check/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).constraint.tsv: $(RUN)/char/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).lib $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
 	$(MURAL) check-constraint --run $(RUN) --kit $(KIT) --cell $(call b_cell,$(1)) --corner $(call b_corner,$(1)) --scenario $(call b_scen,$(1)) --points $(CHECK_POINTS)
 endef
 $(foreach b,$(MURAL_FLOP_BUILDS),$(eval $(call CCHECK_RULE,$(b))))
 CCHECKS := $(foreach b,$(MURAL_FLOP_BUILDS),$(RUN)/check/$(call b_cell,$(b))_$(call b_corner,$(b))_$(call b_scen,$(b)).constraint.tsv)
-# Its planted fault (plant table of src/app/common.cc): setup_rising rise/fall swapped.
-PLANT_CCHECK := $(RUN)/faults/setup-rise-fall-swapped/$(FLOP)_$(CORNER)_fresh.constraint.tsv
-$(PLANT_CCHECK): $(RUN)/char/$(FLOP)_$(CORNER)_fresh.lib $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
-	$(MURAL) check-constraint --run $(RUN) --kit $(KIT) --cell $(FLOP) --corner $(CORNER) --scenario fresh --points $(CHECK_POINTS) \
-	  --timing-types setup_rising --plant setup-rise-fall-swapped
+# Its planted faults (plant table of src/app/common.cc), plant:cell:scenario:timing-types:pins
+# ("-": all; "+" separates a list's items), each checked where its cell is built at the home
+# corner in the sample: a flop's setup_rising rise/fall swapped, a latch's setup and hold tables
+# exchanged, a scan flop's SE and SI pins exchanged.
+CONSTRAINT_PLANTS := setup-rise-fall-swapped:DFFHQNx1_ASAP7_75t_R:fresh:setup_rising:- \
+  latch-setup-hold-swapped:DHLx1_ASAP7_75t_R:fresh:setup_falling+hold_falling:- scan-se-si-swapped:SDFHx2_ASAP7_75t_R:fresh:setup_rising:SE+SI
+# Liberty plants judged against a reference of their own (plant:cell:scenario): the latch's
+# enable inverted, its D->Q reference run where the planted latch group says it is open.
+REFERENCE_PLANTS := latch-enable-inverted:DHLx1_ASAP7_75t_R:fresh
+plant_word = $(word $(2),$(subst :, ,$(1)))
+plant_built = $(filter $(call plant_word,$(1),2):$(CORNER):$(call plant_word,$(1),3),$(MURAL_BUILDS))
+plant_list = $(if $(filter-out -,$(2)),--$(1) $(subst +,$(comma),$(2)))
+define CPLANT_RULE
+$(RUN)/faults/$(1)/$(2)_$(CORNER)_$(3).constraint.tsv: $(RUN)/char/$(2)_$(CORNER)_$(3).lib $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
+	$(MURAL) check-constraint --run $(RUN) --kit $(KIT) --cell $(2) --corner $(CORNER) --scenario $(3) --points $(CHECK_POINTS) \
+	  --plant $(1) $(call plant_list,timing-types,$(4)) $(call plant_list,pins,$(5))
+endef
+$(foreach p,$(CONSTRAINT_PLANTS),$(if $(call plant_built,$(p)),$(eval $(call CPLANT_RULE,$(call plant_word,$(p),1),$(call plant_word,$(p),2),$(call plant_word,$(p),3),$(call plant_word,$(p),4),$(call plant_word,$(p),5)))))
+PLANT_CCHECK := $(foreach p,$(CONSTRAINT_PLANTS),$(if $(call plant_built,$(p)),$(RUN)/faults/$(call plant_word,$(p),1)/$(call plant_word,$(p),2)_$(CORNER)_$(call plant_word,$(p),3).constraint.tsv))
+define RPLANT_RULE
+$(RUN)/faults/$(1)/$(2)_$(CORNER)_$(3).tsv: $(RUN)/char/$(2)_$(CORNER)_$(3).lib $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
+	$(MURAL) check --run $(RUN) --kit $(KIT) --cell $(2) --corner $(CORNER) --scenario $(3) --points $(CHECK_POINTS) --plant $(1)
+endef
+$(foreach p,$(REFERENCE_PLANTS),$(if $(call plant_built,$(p)),$(eval $(call RPLANT_RULE,$(call plant_word,$(p),1),$(call plant_word,$(p),2),$(call plant_word,$(p),3)))))
+PLANT_REFS := $(foreach p,$(REFERENCE_PLANTS),$(if $(call plant_built,$(p)),$(RUN)/faults/$(call plant_word,$(p),1)/$(call plant_word,$(p),2)_$(CORNER)_$(call plant_word,$(p),3).tsv))
 
 # Planted faults characterised by the chain, one Liberty file each.
 define PLANT_RULE
 $(RUN)/faults/$(1)/$(2)_$(CORNER)_$(3).lib: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(if $(filter fresh,$(3)),,$(RUN)/stress/$(2)_$(CORNER).tsv) $(INPUTS)
 	$(MURAL) char --run $(RUN) --kit $(KIT) --cell $(2) --plant $(1)
 endef
-plant_word = $(word $(2),$(subst :, ,$(1)))
 $(foreach p,$(CHAR_PLANTS),$(eval $(call PLANT_RULE,$(call plant_word,$(p),1),$(call plant_word,$(p),2),$(call plant_word,$(p),3))))
 PLANT_LIBS := $(foreach p,$(CHAR_PLANTS),$(RUN)/faults/$(call plant_word,$(p),1)/$(call plant_word,$(p),2)_$(CORNER)_$(call plant_word,$(p),3).lib)
 
@@ -207,7 +227,7 @@ $(RUN)/path/path.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
 $(RUN)/path/period.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
 	$(MURAL) period --run $(RUN) --kit $(KIT) --paths $< --wire-ff $(WIRE_FF)
 
-$(RUN)/faults/faults.tsv: $(LIBS) $(CHECKS) $(PLANT_LIBS) $(PLANT_CCHECK) $(INPUTS)
+$(RUN)/faults/faults.tsv: $(LIBS) $(CHECKS) $(PLANT_LIBS) $(PLANT_CCHECK) $(PLANT_REFS) $(INPUTS)
 	$(MURAL) faults --run $(RUN) --sample $(SAMPLE)
 
 # Issue 8, item 8: the flop's aged CK->Q, setup and hold predicted from sensitivities at small

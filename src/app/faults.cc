@@ -42,6 +42,11 @@ Outcome tally(const std::string& fault, const std::string& cell, const std::stri
   for (auto& x : v) {
     ++o.points;
     o.outside += !x.ok;
+    if (std::isnan(x.reference)) {  // no output edge where the file claims one: no finite error
+      o.worst_pct = INFINITY;
+      o.worst_ps = NAN;
+      continue;
+    }
     if (std::fabs(x.rel()) * 100 > std::fabs(o.worst_pct)) {
       o.worst_pct = x.rel() * 100;
       o.worst_ps = x.err() * (x.table.find("capacitance") != std::string::npos ? 1e15 : 1e12);

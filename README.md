@@ -669,6 +669,9 @@ independent reference:
 | time-unit-1ns | DFFHQNx1 fresh | Liberty: `time_unit "1ns"` for ps values | values |
 | cap-unit-1pf | NAND2xp33 fresh | Liberty: `capacitive_load_unit (1,pf)` for fF values | values and pins |
 | setup-rise-fall-swapped | DFFHQNx1 fresh | Liberty: setup_rising rise_constraint and fall_constraint swapped | constraint values (`mural check-constraint --plant`: points failing V +- 1 ps) |
+| latch-enable-inverted | DHLx1 fresh | Liberty: `enable : "!CLK"` in the latch group | values against a reference of its own (`mural check --plant`: D->Q run with CLK where the planted group says the latch is open, written to `run/faults/<plant>/`; every point outside: no output edge where the file claims one) |
+| latch-setup-hold-swapped | DHLx1 fresh | Liberty: setup_falling and hold_falling of D exchanged | constraint values (`mural check-constraint --plant`) |
+| scan-se-si-swapped | SDFHx2 fresh (judged where SDFHx2 is built: not in the CI sample) | Liberty: pins SE and SI exchanged (timing groups and capacitances) | constraint values on SE and SI setup_rising |
 
 Measured (`make`, 20 points per arc; `reports/figures.md`): c-arc 112 of 112 entries met, the
 worst at 64.7 % of its bound (NAND2xp33 B->Y cell_fall wc_10y, -3.24 %, -1.49 ps), the
