@@ -142,10 +142,6 @@ std::string decks_of(const std::vector<cell::ArcSpec>& arcs) {
   return std::string(comb ? "check_comb.sp" : "") + (comb && ff ? "," : "") + (ff ? "check_ff.sp" : "");
 }
 
-}  // namespace
-
-namespace {
-
 // mural check --plant (a reference plant, app::is_reference_plant): the arcs of the cell held at
 // the enable level where the PLANTED Liberty's latch group says the latch is open, instead of
 // the catalogue's (ArcSpec::ties). Only the arcs that tie the enable are run (a latch's D->Q);

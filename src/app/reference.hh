@@ -18,13 +18,16 @@ struct Env;
 struct ArcRun;
 
 // mural check --run DIR [--kit K] --cell C --corner K --scenario S --points N [--seed X]
+//   [--plant NAME [--lib FILE]]: a reference plant (app::is_reference_plant): the arcs that tie
+//   the latch's enable, run with it where the planted Liberty (FILE, default the one char wrote)
+//   says the latch is open, written to <run>/faults/<plant>/ (app::plant_reference_path)
 int cmd_check(const Options& o);
 // mural check-constraint --run DIR [--kit K] --cell C --corner K --scenario S --points N
-//   [--seed X] [--lib FILE] [--timing-types T1,T2,...] [--out FILE]
+//   [--seed X] [--lib FILE] [--timing-types T1,T2,...] [--pins P1,P2,...] [--out FILE]
 //   [--plant NAME]: the Liberty with that plant's edit, written under <run>/faults/<plant>/
 int cmd_check_constraint(const Options& o);
-// Figure c-constraint of mural verify: every (cell, pin, timing_type, table) of the flop
-// builds among `builds` (every corner and scenario).
+// Figure c-constraint of mural verify: every (cell, pin, timing_type, table) of the builds with
+// constraint arcs (flops and latches) among `builds` (every corner and scenario).
 void verify_constraint_builds(const std::string& run, int required, const std::vector<catalogue::Build>& builds,
                               const std::function<void(const std::string&, bool, const std::string&)>& judge);
 
