@@ -219,7 +219,7 @@ bool is_state_text(const std::string& s) {
   int n = 0;
   for (std::string kv; std::getline(in, kv, ',');) {
     const size_t eq = kv.find('=');
-    if (eq == std::string::npos || eq == 0 || kv.substr(eq + 1) != "0" && kv.substr(eq + 1) != "1") return false;
+    if (eq == std::string::npos || eq == 0 || (kv.substr(eq + 1) != "0" && kv.substr(eq + 1) != "1")) return false;
     if (!(std::isalpha(static_cast<unsigned char>(kv[0])) || kv[0] == '_')) return false;
     for (size_t i = 0; i < eq; ++i)
       if (!(std::isalnum(static_cast<unsigned char>(kv[i])) || kv[i] == '_')) return false;
