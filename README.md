@@ -573,7 +573,7 @@ latch group (`derive_latch`, `src/cell/library.cc`; `mural list --what arcs --ce
 | arc | Liberty | how |
 |---|---|---|
 | CLK->Q | `rising_edge` (DHL) / `falling_edge` (DLL), non_unate, 4 delay tables on the shipped 7x7 index | the flop's clock-edge kind on the **opening** edge: the latch closed with the old value stored (a set-up pulse, then data moved while closed, held by `.ic`), then it opens and Q takes the new D |
-| D->Q | `combinational`, positive_unate, 4 tables | the combinational kind with the enable **tied open** (CLK = 1 on DHL, 0 on DLL) |
+| D->Q | `combinational`, positive_unate, 4 tables | the combinational kind with the enable **held open** (CLK = 1 on DHL, 0 on DLL), from a state set up and held by `.ic` like a flop's (a pulse stores D's first level, the latch opens again), not a free operating point: the open aged latch's operating point failed to converge (DLLx1 wc_10y, "trouble with node n_m0_g") |
 | setup, hold of D | `setup_falling`/`hold_falling` (DHL), `setup_rising`/`hold_rising` (DLL), rise and fall constraint, shipped constraint index | new kind `LatchSetupHold` (`src/cell/latch.{hh,cc}`, `src/cell/kinds/latch_setup_hold.cc`) against the **closing** edge, below |
 | min_pulse_width | on CLK: `rise_constraint` only (DHL), `fall_constraint` only (DLL), as the kit's cells | the flop's capture-pulse search on the pulse that opens and closes the latch: D = new with the latch closed, the latch opens for w and closes; Q must reach and settle at the new value, opening edge -> Q <= 1.1 x that of a relaxed (300 ps flat) pulse, and the pulse must reach the far slew threshold (the floor); worst over both data levels. The other pulse stores nothing. |
 
@@ -696,6 +696,8 @@ reference must carry the same dVth, or they are not from one run. A miss passes 
 | sens | every (flop, CK->Q and constraint table, unseen ageing point): the value predicted from the sensitivities at 10 and 20 mV against a direct run, `CHECK_POINTS` points per table | worst <= max(5 %, 2 ps) |
 | d | fresh tables against the shipped NLDM tables at the shipped index points, median per (cell, arc, table); constraint tables: \|ours - shipped\| / shipped CLK->QN at the same clock slew (smallest load) | median <= 10 % (extracted netlists) |
 | e | planted faults, each caught by values outside tolerance on its arc by its own mechanism; every cell's unplanted library is a clean control | all caught, controls clean |
+| sta-latch | `sta/latch_borrow.tcl` on the home corner's fresh merged library: `tests/cases/latch_path.v` (DFFHQNx1 -> DHLx1 -> DLLx1 -> DFFHQNx1, gates between) at 340 ps, 20 ps clock slew: `report_checks` shows time borrowed at both latches and given to the next stage, every path met, hold checks on both latches' D, min_pulse_width on both CLK pins, clean log (`signoff_sta_latch_borrow`); planted (`signoff_sta_latch_planted`): the period just inside/past the borrowing limit (2 x l2's arrival -+ 0.02 ps) and r2's zero-slack period -+ 0.01 ps, latch groups removed, no setup_falling, no hold_falling, no DLL min_pulse_width, a bad related_pin | borrowing on both latches, clean log |
+| yosys-latch | `yosys/map_latch.tcl`: `dfflibmap -liberty` maps `$_DLATCH_P_` onto DHLx1 and `$_DLATCH_N_` onto DLLx1 from the written library (`tests/cases/latch_rtl.v`), `abc -liberty` the logic; `read_liberty -lib` and the full `read_liberty` clean; the result proved equivalent to the RTL (`yosys/equiv_seq.tcl`, the cells from the library's latch/ff groups, no `-ignore_miss_func`; `async2sync` on both sides, Yosys has no SAT model of a latch), and one SDFHx2 proved equal to `QN <= !(SE ? SI : D)` where the sample built it (`signoff_yosys_latch_map`); planted (`signoff_yosys_latch_planted`): latch groups removed, no data_in, DLLx1 dont_use (2 x DHLx1), the two latches exchanged in the netlist, SDFHx2's SI polarity, an undriven output | clean log, proved |
 
 Planted faults (e), a table in `src/app/common.cc` (`plants()`); those on the product side
 are characterised by the chain itself (`mural char --plant`) and judged against the
