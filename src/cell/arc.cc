@@ -456,6 +456,16 @@ std::vector<Measured> simulate_latch_data(const Context& ctx, const ArcSpec& a, 
 }  // namespace
 
 double input_ramp(const Context& ctx, Edge e, double slew) { return ramp_of(ctx, e, slew); }
+
+std::array<double, 2> data_pin_charge(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
+                                      const std::vector<double>& slews) {
+  if (a.data.empty() || slews.empty())
+    throw std::logic_error(tag(ctx, a, "") + ": pin charge needs a data pin and slews");
+  const double vdd = ctx.corner.vdd;
+  const FfState s = ff_state(ctx, a, net, 0, vdd, "pin charge of " + a.data);
+  const auto c = mean_over<4>(slews, [&](double sl) { return ff_pins(ctx, a, s, sl); });
+  return {c[2], c[3]};
+}
 double step_cap(const Context& ctx, double ramp) { return tmax_for(ctx, ramp); }
 
 FfCircuit ff_circuit(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, double q, double d,

@@ -66,6 +66,9 @@ struct ArcSpec {
   // constrained pin (each sensitising state; `ties` is the first). The table is the worst
   // (largest) over them. Empty: `ties` alone.
   std::vector<std::map<std::string, int>> states;
+  // SetupHold: the constrained pin is one no delay arc toggles (a scan flop's SE and SI): the
+  // kind measures its pin charge itself (cell::data_pin_charge).
+  bool charge = false;
   // Output edge produced by an input edge, for unate arcs.
   Edge output_edge(Edge in) const;
   std::string name() const { return related + "->" + output; }
@@ -148,6 +151,12 @@ std::string pulse_alter(const std::string& source, double v1, double v2, double 
 // Clock levels of a flop whose active edge is `active`: idle before it, and after it.
 double clock_idle(const Corner& c, Edge active);
 double clock_active(const Corner& c, Edge active);
+// Pin charge {rise, fall} of a flop's data-like pin a.data (a.related the clock, a.ties its
+// sensitising state), as the clock-edge arc measures its data pin: on the state with data high,
+// data falls and rises with the clock idle (then the clock makes its edge and goes back), each
+// edge's charge until its current settles, over VDD; the mean over `slews`.
+std::array<double, 2> data_pin_charge(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
+                                      const std::vector<double>& slews);
 // The DC sources holding every pin of a.ties at its level, one deck line each ("" when none).
 std::string tie_sources(const Context& ctx, const ArcSpec& a);
 

@@ -127,6 +127,7 @@ void derive_ff(const catalogue::Cell& row, CellSpec& c) {
     if (p.nextstate_type == "data" || p.nextstate_type == "scan_in" || p.nextstate_type == "scan_enable") {
       const auto states = sensitise(p.name, p.name + " vs " + clock);
       ArcSpec a{row.name, clock, iq_out, "", "setup_" + edge, Kind::SetupHold, p.name, states.front(), active, false, states};
+      a.charge = p.name != data;  // D's charge comes with the clock-edge arc
       c.constraints.push_back(a);
     }
   c.constraints.push_back({row.name, clock, iq_out, "", "min_pulse_width", Kind::MinPulseWidth, data, ties, active, false, {}});
@@ -328,9 +329,17 @@ Characterised characterise(const Context& ctx, const CellSpec& s, const kit::Cel
     const KindIndex ix = b.index(sh, *a);
     KindOutput o = b.measure(ctx, *a, net, ix);
     for (auto& g : o.groups) out.groups.push_back(std::move(g));
-    for (auto& [pin, v] : o.cap_sum)
-      for (int e = 0; e < 2; ++e) sum[pin][e] += v[e];
-    for (auto& [pin, n] : o.cap_count) count[pin] += n;
+    // Each arc's mean pin charge; a pin several arcs measured (a latch's D: closed by CLK->Q,
+    // open by D->Q) gets the largest, per edge, as the kit writes its capacitance (the top of its
+    // capacitance range): the load STA must assume.
+    for (auto& [pin, v] : o.cap_sum) {
+      const int n = o.cap_count.at(pin);
+      for (int e = 0; e < 2; ++e) {
+        const double mean = v[e] / n;
+        if (!count.count(pin) || mean > sum[pin][e]) sum[pin][e] = mean;
+      }
+      count[pin] = 1;
+    }
     for (auto& [pin, v] : o.max_transition) out.max_transition[pin] = v;
     for (auto& [pin, v] : o.max_capacitance) out.max_capacitance[pin] = v;
     int sims = 0;
@@ -345,7 +354,7 @@ Characterised characterise(const Context& ctx, const CellSpec& s, const kit::Cel
     out.log.push_back(line.str());
     out.rows.insert(out.rows.end(), o.rows.begin(), o.rows.end());
   }
-  for (auto& [pin, v] : sum) out.pin_cap[pin] = {v[0] / count[pin], v[1] / count[pin]};
+  for (auto& [pin, v] : sum) out.pin_cap[pin] = {v[0], v[1]};
   return out;
 }
 

@@ -290,3 +290,25 @@ TEST(Kinds, LatchSetupAndHoldAgainstTheClosingEdge) {
   neg.timing_type = "falling_edge";
   EXPECT_THROW(cell::simulate_all(ctx, neg, net, {{20 * ps, 1.44 * fF}}, false), spice::SimError);
 }
+
+// The scan flop's SE and SI: no delay arc toggles them, so their setup/hold arcs measure their
+// pin charge (ArcSpec::charge), on their first sensitising state; D's comes with CLK->QN.
+TEST(Kinds, ScanPinsNoDelayArcTogglesHaveTheirCharge) {
+  const auto& s = cell::spec("SDFHx2_ASAP7_75t_R");
+  for (auto& c : s.constraints)
+    if (c.kind == Kind::SetupHold) EXPECT_EQ(c.charge, c.data != "D") << c.data;
+  kit::Kit k(kit::default_root());
+  spice::Session::instance().load_osdi(k.osdi());
+  spice::Cache cache("");
+  cell::Context ctx{k, cache, ::testing::TempDir() + "/mural-kinds-scan", tt(), "fresh"};
+  const auto net = k.cell(s.name);
+  for (auto& c : s.constraints) {
+    if (!c.charge) continue;
+    const auto q = cell::data_pin_charge(ctx, c, net, {20 * ps});
+    // The kit: SE 0.65..0.9 fF, SI 0.45..0.6 fF; ours within a factor.
+    for (int e = 0; e < 2; ++e) {
+      EXPECT_GT(q[e], 0.2 * fF) << c.data << e;
+      EXPECT_LT(q[e], 2.0 * fF) << c.data << e;
+    }
+  }
+}

@@ -47,7 +47,7 @@ struct PinGroup {
 struct KindOutput {
   std::vector<PinGroup> groups;
   // Pin charge as {rise, fall} sums over `count` points, per input pin: characterise()
-  // averages every arc that measured a pin.
+  // takes each arc's mean, and the largest over the arcs that measured a pin.
   std::map<std::string, std::array<double, 2>> cap_sum;
   std::map<std::string, int> cap_count;
   std::map<std::string, double> max_transition;   // input pin -> the last transition of its index

@@ -78,6 +78,13 @@ class SetupHold : public KindBuilder {
       }
       out.groups.push_back({pin(a), ta});
     }
+    if (a.charge) {  // a pin no delay arc measures: its charge on the first sensitising state
+      const std::vector<double> slews{ix.index_1.front(), ix.index_1[ix.index_1.size() / 2], ix.index_1.back()};
+      const auto c = data_pin_charge(ctx, a, net, slews);
+      out.cap_sum[a.data] = c;
+      out.cap_count[a.data] = 1;
+      out.max_transition[a.data] = ix.index_1.back();
+    }
     return out;
   }
 };
