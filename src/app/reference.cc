@@ -68,8 +68,8 @@ std::string windows_field(const check::Windows& w) {
 }
 
 void report_windows(const check::Target& t, const cell::ArcSpec& arc, const check::Windows& w,
-                    const std::vector<check::Probe>& probes) {
-  std::cout << "settle windows " << check::arc_tag(t, arc) << " (probes " << ps(check::kProbeWindow) << " ps long):\n";
+                    const std::vector<check::Probe>& probes, const std::string& what = "") {
+  std::cout << "settle windows " << check::arc_tag(t, arc) << what << " (probes " << ps(check::kProbeWindow) << " ps long):\n";
   for (auto& p : probes)
     std::cout << "  probe slew " << ps(p.slew) << " ps load " << deck::num(p.load * 1e15) << " fF " << p.what << ": "
               << (p.switching ? "switching" : "pin") << " settle " << ps(p.settle) << " ps\n";
@@ -134,12 +134,38 @@ void check_arc(check::Runner& runner, const check::Target& t, const RefCase& c, 
   }
 }
 
-// The decks a cell's delay arcs run on: check_comb.sp (combinational, a latch's D->Q held open),
-// check_ff.sp (a flop's or a latch's clock edge).
-std::string decks_of(const std::vector<cell::ArcSpec>& arcs) {
+// One pin no delay arc toggles (check::charge_pin_arcs: a scan flop's SE, SI): the settle
+// windows of its own deck (reported, and a header field of `ref`), then its pin rows at the
+// points of the clock-edge arc's sample (the same points as that arc's, drawn from its index
+// and key), both edges.
+void check_pin(check::Runner& runner, const check::Target& t, const RefCase& c, const cell::ArcSpec& arc,
+               const cell::ArcSpec& clock_arc, const cell::Grid& grid, check::Reference& ref) {
+  std::vector<check::Probe> probes;
+  const check::Windows w = check::measure_pin_windows(runner, t, arc, grid, &probes);
+  report_windows(t, arc, w, probes, " pin " + arc.data);
+  ref.header["window.pin." + arc.data] = windows_field(w);
+  const auto pts = check::sample_points(grid, c.sample.points, c.sample.seed, c.cell + " " + clock_arc.name());
+  for (auto& p : pts) {
+    const auto pp = check::measure_pin(runner, t, arc, w, p);
+    for (int e = 0; e < 2; ++e) ref.pins.push_back(pp.pin[e]);
+  }
+}
+
+// The clock-edge arc whose clock is the related pin of `arc` (the first), as its index in arcs.
+size_t clock_arc_of(const std::vector<cell::ArcSpec>& arcs, const cell::ArcSpec& arc) {
+  for (size_t i = 0; i < arcs.size(); ++i)
+    if (arcs[i].kind == cell::Kind::ClockEdge && arcs[i].related == arc.related) return i;
+  throw std::logic_error("cell " + arc.cell + " pin " + arc.data + ": no clock-edge arc of " + arc.related +
+                         " to sample its points from");
+}
+
+// The decks a cell's arcs run on: check_comb.sp (combinational, a latch's D->Q held open),
+// check_ff.sp (a flop's or a latch's clock edge), check_pin.sp (pins no delay arc toggles).
+std::string decks_of(const std::vector<cell::ArcSpec>& arcs, bool pins) {
   bool comb = false, ff = false;
   for (auto& a : arcs) (a.kind == cell::Kind::Combinational ? comb : ff) = true;
-  return std::string(comb ? "check_comb.sp" : "") + (comb && ff ? "," : "") + (ff ? "check_ff.sp" : "");
+  std::string s = std::string(comb ? "check_comb.sp" : "") + (comb && ff ? "," : "") + (ff ? "check_ff.sp" : "");
+  return pins ? s + (s.empty() ? "" : ",") + "check_pin.sp" : s;
 }
 
 // mural check --plant (a reference plant, app::is_reference_plant): the arcs of the cell held at
@@ -210,8 +236,15 @@ int cmd_check(const Options& o) {
   ref.header["max_step"] = "min(1ps,ramp/20)";
   ref.header["settle_rule"] = deck::num(check::kSettleMargin) + "xS(load)+" + ps(check::kSettleFloor) + "ps,pin:" +
                               deck::num(check::kSettleMargin) + "xP+" + ps(check::kSettleFloor) + "ps";
-  ref.header["decks"] = decks_of(a.spec.arcs);
+  // Pins no delay arc toggles (a scan flop's SE, SI); a reference plant runs only the arcs that
+  // tie the latch enable.
+  const auto pin_arcs = plant_name.empty() ? check::charge_pin_arcs(a.spec) : std::vector<cell::ArcSpec>{};
+  ref.header["decks"] = decks_of(a.spec.arcs, !pin_arcs.empty());
   for (size_t i = 0; i < a.spec.arcs.size(); ++i) check_arc(runner, t, c, a.spec.arcs[i], a.grids.at(i), ref);
+  for (const auto& pa : pin_arcs) {
+    const size_t ck = clock_arc_of(a.spec.arcs, pa);
+    check_pin(runner, t, c, pa, a.spec.arcs[ck], a.grids.at(ck), ref);
+  }
   const std::string out = plant_name.empty() ? check::reference_path(env.run, c.cell, c.corner, c.scenario)
                                              : plant_reference_path(env.run, plant(plant_name));
   write_file(out, check::to_text(ref));

@@ -17,6 +17,7 @@
 #include <functional>
 #include <iostream>
 #include <random>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -429,6 +430,58 @@ std::string ff_deck(const Target& t, const cell::ArcSpec& arc, const cell::Point
   return deck::render_file("check_ff.sp", v);
 }
 
+// ---------------------------------------------------------------- inputs no delay arc toggles
+
+std::vector<cell::ArcSpec> charge_pin_arcs(const cell::CellSpec& spec) {
+  std::set<std::string> toggled;
+  for (auto& a : spec.arcs) {
+    toggled.insert(a.related);
+    if (a.kind == cell::Kind::ClockEdge && !a.latch && !a.data.empty()) toggled.insert(a.data);
+  }
+  std::vector<cell::ArcSpec> out;
+  std::set<std::string> seen;
+  for (auto& c : spec.constraints) {
+    if (c.kind != cell::Kind::SetupHold && c.kind != cell::Kind::LatchSetupHold) continue;
+    if (c.data.empty() || toggled.count(c.data) || seen.count(c.data)) continue;
+    if (c.kind == cell::Kind::LatchSetupHold)
+      throw std::logic_error("cell " + spec.name + " pin " + c.data + ": constrained by a latch's " + c.timing_type +
+                             " arc and toggled by no delay arc; decks/check_pin.sp runs a flop's pins only");
+    const auto& st = pin_state(c);
+    for (auto& in : spec.inputs())
+      if (in != c.related && in != c.data && !st.count(in))
+        throw std::logic_error("cell " + spec.name + " pin " + c.data + ": its state leaves input " + in + " undriven");
+    for (auto& [pin, level] : st)
+      if (pin == c.related || pin == c.data)
+        throw std::logic_error("cell " + spec.name + " pin " + c.data + ": its state holds " + pin + ", which the deck moves");
+    seen.insert(c.data);
+    out.push_back(c);
+  }
+  return out;
+}
+
+const std::map<std::string, int>& pin_state(const cell::ArcSpec& arc) {
+  return arc.states.empty() ? arc.ties : arc.states.front();
+}
+
+std::string pin_deck(const Target& t, const cell::ArcSpec& arc, const cell::Point& p, const Span& span,
+                     const std::string& probe) {
+  if (arc.kind != cell::Kind::SetupHold || arc.data.empty())
+    throw std::logic_error("pin_deck: " + arc_tag(t, arc) + " is not a flop's setup/hold arc with a constrained pin");
+  cell::ArcSpec held = arc;
+  held.ties = pin_state(arc);
+  std::string state;
+  for (auto& [pin, level] : held.ties) state += (state.empty() ? "" : " ") + pin + "=" + std::to_string(level);
+  auto v = common_vars(t, arc, p, span, probe);
+  v["pin"] = arc.data;
+  v["timing_type"] = arc.timing_type;
+  v["state"] = state.empty() ? "(no other input)" : state;
+  v["active"] = active_rise(arc) ? "rising" : "falling";
+  v["act"] = active_rise(arc) ? "1" : "0";
+  v["pin_settle"] = num(span.pin);
+  v["ties"] = tie_lines(held, t.lv.vdd);
+  return deck::render_file("check_pin.sp", v);
+}
+
 // ---------------------------------------------------------------- settle windows
 
 double Windows::settle(double load) const {
@@ -584,6 +637,29 @@ Windows measure_windows(Runner& r, const Target& t, const cell::ArcSpec& arc, co
   }
 }
 
+Windows measure_pin_windows(Runner& r, const Target& t, const cell::ArcSpec& arc, const cell::Grid& index,
+                            std::vector<Probe>* out) {
+  if (index.slews.empty() || index.loads.empty()) throw std::invalid_argument(arc_tag(t, arc) + ": empty index");
+  const Span span{kProbeWindow, kProbeWindow};
+  std::vector<Probe> probes;
+  const double slew = index.slews.back();
+  for (double load : {index.loads.front(), index.loads.back()}) {
+    const cell::Point p{slew, load};
+    probe_deck(r, t, arc, p, [&](const std::string& pr) { return pin_deck(t, arc, p, span, pr); },
+               {{"s", "", "t_c0", "t_u0", "t_c1", true, "set-up pulse"},
+                {"u", "VPIN", "t_u0", "t_f", "t_u0+t_edge*in_rise", false, arc.data + " up (the state)"},
+                {"f", "VPIN", "t_f", "t_r", "t_f+ramp_f*(1-in_fall)", false, arc.data + " fall"},
+                {"r", "VPIN", "t_r", "t_end", "t_r+ramp_r*in_rise", false, arc.data + " rise"}},
+               "pin " + arc.data, probes);
+  }
+  if (out) out->insert(out->end(), probes.begin(), probes.end());
+  try {
+    return windows_from(probes);
+  } catch (const std::invalid_argument& e) {
+    throw std::runtime_error(arc_tag(t, arc) + " pin " + arc.data + ": " + e.what());
+  }
+}
+
 // ---------------------------------------------------------------- points
 
 CombPoint measure_comb(Runner& r, const Target& t, const cell::ArcSpec& arc, const Windows& w, const cell::Point& p) {
@@ -660,6 +736,40 @@ FfPoint measure_ff(Runner& r, const Target& t, const cell::ArcSpec& arc, const W
     throw std::runtime_error(r.keep_failed(deck, out.key, tag + " " + stage + ": " + b.what()));
   }
   return fp;
+}
+
+PinPoint measure_pin(Runner& r, const Target& t, const cell::ArcSpec& arc, const Windows& w, const cell::Point& p) {
+  const std::string deck = pin_deck(t, arc, p, {w.settle(p.load), w.pin()});
+  const std::string tag = point_tag(t, arc, p) + " pin " + arc.data + " charge";
+  const auto out = r.run(deck, tag);
+  const auto& m = out.meas;
+  const double vdd = t.lv.vdd;
+  PinPoint pp;
+  std::string stage = "state";
+  try {
+    // The output holds one rail from the state set-up through every pin edge (the clock idle).
+    const double lo = need(m, "o_min"), hi = need(m, "o_max");
+    if (rail_of(lo, vdd) < 0 || rail_of(lo, vdd) != rail_of(hi, vdd))
+      throw Bad("output between " + mv(lo) + " and " + mv(hi) + " while " + arc.data +
+                " moved with the clock idle: not a held state");
+    // The pin settled high before its measured fall.
+    const double u_end = need(m, "u_i_end");
+    const double u_peak = std::max(std::fabs(need(m, "u_i_max")), std::fabs(need(m, "u_i_min")));
+    if (!(std::fabs(u_end) <= kCurrentSettled * u_peak))
+      throw Bad("pin current " + num(std::fabs(u_end)) + " A when the measured fall begins, over " +
+                num(kCurrentSettled * 100) + " % of its peak: the state is not settled");
+    stage = arc.data + " fall";
+    judge_input(m, "f", p.slew);
+    const double fall = judge_pin(m, "f", vdd, false);
+    stage = arc.data + " rise";
+    judge_input(m, "r", p.slew);
+    const double rise = judge_pin(m, "r", vdd, true);
+    pp.pin[0] = {arc.cell, arc.data, "rise", p.slew, p.load, rise};
+    pp.pin[1] = {arc.cell, arc.data, "fall", p.slew, p.load, fall};
+  } catch (const Bad& b) {
+    throw std::runtime_error(r.keep_failed(deck, out.key, tag + " " + stage + ": " + b.what()));
+  }
+  return pp;
 }
 
 }  // namespace mural::check

@@ -1,14 +1,15 @@
 // `mural check`: the independent transistor-level reference of issue 6 (item 2).
 //
-// Each point is one `ngspice -b` process on a deck rendered from decks/check_comb.sp or
-// decks/check_ff.sp: the stimulus is a PWL whose ramps the deck computes from .param values
-// (slew, slew thresholds, derate), and every number is measured by ngspice's own `.meas`
-// with the header's thresholds and derate. This file only draws the points, renders the
-// decks, runs ngspice, reads the `.meas` lines of its stdout and judges whether the run
-// settled. Nothing here calls the characterisation's stimulus or measurement code (src/cell
-// arc.cc, decks/comb_arc.sp, ff_*.sp, edge.ctl, ff_pins.ctl, src/measure) or its libngspice
-// session (src/spice/session). Nothing here includes src/app: the commands that drive the
-// reference (mural check, mural check-constraint) live in src/app/reference.cc.
+// Each point is one `ngspice -b` process on a deck rendered from decks/check_comb.sp,
+// decks/check_ff.sp or (a pin no delay arc toggles) decks/check_pin.sp: the stimulus is a PWL
+// whose ramps the deck computes from .param values (slew, slew thresholds, derate), and every
+// number is measured by ngspice's own `.meas` with the header's thresholds and derate. This
+// file only draws the points, renders the decks, runs ngspice, reads the `.meas` lines of its
+// stdout and judges whether the run settled. Nothing here calls the characterisation's
+// stimulus or measurement code (src/cell arc.cc, decks/comb_arc.sp, ff_*.sp, edge.ctl,
+// ff_pins.ctl, src/measure) or its libngspice session (src/spice/session). Nothing here
+// includes src/app: the commands that drive the reference (mural check, mural
+// check-constraint) live in src/app/reference.cc.
 #pragma once
 #include <map>
 #include <string>
@@ -173,6 +174,38 @@ std::string comb_deck(const Target& t, const cell::ArcSpec& arc, const cell::Poi
                       const std::string& probe = "");
 std::string ff_deck(const Target& t, const cell::ArcSpec& arc, const cell::Point& p, bool d_high, const Span& span,
                     const std::string& probe = "");
+// ---------------------------------------------------------------- inputs no delay arc toggles
+//
+// A pin that no delay arc toggles (neither a delay arc's related pin nor a clock-edge arc's data
+// pin) but a setup/hold arc constrains (a scan flop's SE and SI) gets its pin rows from its own
+// deck, decks/check_pin.sp: the flop, from every node at 0 V, clocked once (a set-up pulse with
+// the pin low), then, with the clock idle (the master open, sampling it), the pin goes up to
+// VDD, falls and rises; each measured edge's charge through the pin's source over its window,
+// over VDD (as check_ff.sp measures the data pin, whose charge is measured with the clock idle
+// too). The other inputs hold the pin's first sensitising state, ArcSpec::states.front() (the
+// catalogue's: the state the characterisation measures it in). The output must hold its rail
+// through every pin edge.
+//
+// The constraint arcs of those pins, one per pin (the first of spec.constraints constraining
+// it), in that order. Throws std::logic_error naming the cell when such a pin is constrained
+// only by a latch's arc (no deck here for it) or its state leaves an input undriven.
+std::vector<cell::ArcSpec> charge_pin_arcs(const cell::CellSpec& spec);
+// The state a pin deck holds the other inputs in: arc.states.front(), or arc.ties when the arc
+// lists no states.
+const std::map<std::string, int>& pin_state(const cell::ArcSpec& arc);
+// The settle windows of a pin deck, by the rule above applied to probes of the pin deck itself
+// (largest slew of `index`, its smallest and largest load): the set-up pulse's window is a
+// switching one, the pin's edges (up, fall, rise) non-switching ones.
+Windows measure_pin_windows(Runner& r, const Target& t, const cell::ArcSpec& arc, const cell::Grid& index,
+                            std::vector<Probe>* probes = nullptr);
+// One point of a pin: its rows [rise, fall] (cell, arc.data, edge, slew, load, cap).
+struct PinPoint {
+  PinRow pin[2];
+};
+PinPoint measure_pin(Runner& r, const Target& t, const cell::ArcSpec& arc, const Windows& w, const cell::Point& p);
+std::string pin_deck(const Target& t, const cell::ArcSpec& arc, const cell::Point& p, const Span& span,
+                     const std::string& probe = "");
+
 // DC sources holding every input the arc does not toggle at its tie level (ArcSpec::ties):
 // "V<pin> <pin> 0 DC <level>" lines. Throws for a level other than 0 or 1.
 std::string tie_lines(const cell::ArcSpec& arc, double vdd);

@@ -548,3 +548,124 @@ TEST(CheckLatch, BothLatchesPassDataWhileOpenAndTheirClockEdgeSwitchesTheOutput)
     }
   }
 }
+
+// ---------------------------------------------------------------- pins no delay arc toggles
+
+TEST(CheckPin, ChargePinsAreTheConstrainedInputsNoDelayArcToggles) {
+  // SDFHx2: CLK (clock-edge arc) and D (its data pin) are toggled by check_ff.sp; SE and SI only
+  // by their setup/hold arcs, so they get pin decks, each in its first sensitising state.
+  const auto pins = check::charge_pin_arcs(cell::spec("SDFHx2_ASAP7_75t_R"));
+  ASSERT_EQ(pins.size(), 2u);
+  EXPECT_EQ(pins[0].data, "SE");
+  EXPECT_EQ(pins[1].data, "SI");
+  const std::map<std::string, int> se{{"D", 1}, {"SI", 0}}, si{{"D", 0}, {"SE", 1}};
+  EXPECT_EQ(check::pin_state(pins[0]), se);
+  EXPECT_EQ(check::pin_state(pins[1]), si);
+  // Every other cell's inputs are toggled by a delay arc: gates, flops, latches (D by D->Q).
+  for (const std::string c : {"INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R",
+                              "DFFLQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"})
+    EXPECT_TRUE(check::charge_pin_arcs(cell::spec(c)).empty()) << c;
+  // A state that leaves an input undriven, or holds the clock, is refused naming cell and pin.
+  auto bad = cell::spec("SDFHx2_ASAP7_75t_R");
+  for (auto& a : bad.constraints)
+    if (a.data == "SE") a.states.front().erase("SI");
+  try {
+    check::charge_pin_arcs(bad);
+    ADD_FAILURE() << "a state without SI was accepted";
+  } catch (const std::logic_error& e) {
+    const std::string m = e.what();
+    EXPECT_NE(m.find("cell SDFHx2_ASAP7_75t_R pin SE"), std::string::npos) << m;
+    EXPECT_NE(m.find("input SI undriven"), std::string::npos) << m;
+  }
+  bad = cell::spec("SDFHx2_ASAP7_75t_R");
+  for (auto& a : bad.constraints)
+    if (a.data == "SI") a.states.front()["CLK"] = 0;
+  EXPECT_THROW(check::charge_pin_arcs(bad), std::logic_error);
+}
+
+TEST(CheckPin, DeckHoldsTheFirstSensitisingStateAndMovesOnlyThePin) {
+  // Pure: the rendered check_pin.sp of SDFHx2's SE and SI.
+  kit::Kit k(kit::default_root());
+  const auto t = target(k, "SDFHx2_ASAP7_75t_R");
+  const auto pins = check::charge_pin_arcs(cell::spec("SDFHx2_ASAP7_75t_R"));
+  ASSERT_EQ(pins.size(), 2u);
+  const std::string vdd = deck::num(t.lv.vdd);
+  const std::string se = check::pin_deck(t, pins[0], {20e-12, 2e-15}, {200e-12, 100e-12});
+  const std::string si = check::pin_deck(t, pins[1], {20e-12, 2e-15}, {200e-12, 100e-12});
+  // The pin is the only moving input besides the clock's set-up pulse; the state as DC sources.
+  EXPECT_NE(se.find("\nVPIN SE 0 PWL(0 0 {t_u0} 0 {t_u0+t_edge} {vdd} {t_f} {vdd} {t_f+ramp_f} 0 {t_r} 0 {t_r+ramp_r} {vdd})\n"),
+            std::string::npos);
+  EXPECT_NE(se.find("\nVD D 0 DC " + vdd + "\n"), std::string::npos);
+  EXPECT_NE(se.find("\nVSI SI 0 DC 0\n"), std::string::npos);
+  EXPECT_EQ(se.find("\nVSE "), std::string::npos);
+  EXPECT_NE(se.find("measures the pin in: D=1 SI=0."), std::string::npos);
+  EXPECT_NE(si.find("\nVPIN SI 0 PWL("), std::string::npos);
+  EXPECT_NE(si.find("\nVD D 0 DC 0\n"), std::string::npos);
+  EXPECT_NE(si.find("\nVSE SE 0 DC " + vdd + "\n"), std::string::npos);
+  EXPECT_EQ(si.find("\nVSI "), std::string::npos);
+  for (const std::string* d : {&se, &si}) {
+    // The clock: set-up pulse, then idle (rising-edge flop: low); from 0 V everywhere (uic).
+    EXPECT_NE(d->find(".param act=1 ck_idle={act ? 0 : vdd}"), std::string::npos);
+    EXPECT_NE(d->find("\nVCK CLK 0 PWL(0 0 {t_pwr} {ck_idle} {t_c0} {ck_idle}"), std::string::npos);
+    EXPECT_NE(d->find("+ {t_c1} {ck_idle})\n"), std::string::npos);
+    EXPECT_NE(d->find(" 0 {t_max} uic\n"), std::string::npos);
+    // Ramps from the header's thresholds and derate; the windows as given.
+    EXPECT_NE(d->find("ramp_f={slew*derate/(hi_fall-lo_fall)}"), std::string::npos);
+    EXPECT_NE(d->find("t_settle=" + deck::num(200e-12) + " t_pin=" + deck::num(100e-12) + " "), std::string::npos);
+    // Measured by ngspice's .meas: each edge's charge, current and own slew; the output held.
+    for (const char* m : {".meas tran f_q INTEG i(VPIN) FROM={t_f} TO={t_r}", ".meas tran r_q INTEG i(VPIN) FROM={t_r} TO={t_end}",
+                          ".meas tran f_in_slew ", ".meas tran r_in_slew ", ".meas tran u_i_end ",
+                          ".meas tran o_min MIN v(QN) FROM={t_u0} TO={t_end}"})
+      EXPECT_NE(d->find(m), std::string::npos) << m;
+    // None of the characterisation's machinery.
+    for (const char* no : {"alter", ".ic ", "stop when", ".control", "{{"}) EXPECT_EQ(d->find(no), std::string::npos) << no;
+  }
+  // The state is states.front(), whatever ties says; a delay arc has no pin deck.
+  auto arc = pins[0];
+  arc.ties = {{"D", 0}, {"SI", 1}};
+  const std::string front = check::pin_deck(t, arc, {20e-12, 2e-15}, {200e-12, 100e-12});
+  EXPECT_NE(front.find("\nVD D 0 DC " + vdd + "\n"), std::string::npos);
+  EXPECT_THROW(check::pin_deck(t, cell::spec("SDFHx2_ASAP7_75t_R").arcs.at(0), {20e-12, 2e-15}, {200e-12, 100e-12}),
+               std::logic_error);
+}
+
+TEST(CheckPin, ScanFlopSeAndSiChargeWithTheClockIdle) {
+  // Real runs: SE's windows by its own probes on a small index, then SE and SI at one point.
+  // Measured (TT fresh, 30 ps, 2.5 fF): SE 0.807 / 0.807 fF rise / fall, SI 0.542 / 0.542 fF
+  // (probes: set-up pulse settled at its end, SE up 54 ps, fall 79 ps, rise 67 ps). The
+  // characterisation's cell::data_pin_charge at 30 ps: SE 0.797 / 0.797, SI 0.548 / 0.543 fF.
+  // Bounds: +-10 % of the measured values.
+  kit::Kit k(kit::default_root());
+  const std::string dir = ::testing::TempDir() + "/mural-check-pin";
+  fs::remove_all(dir);
+  check::Runner r(k, dir);
+  const auto t = target(k, "SDFHx2_ASAP7_75t_R");
+  const auto pins = check::charge_pin_arcs(cell::spec("SDFHx2_ASAP7_75t_R"));
+  ASSERT_EQ(pins.size(), 2u);
+  std::vector<check::Probe> probes;
+  const auto w = check::measure_pin_windows(r, t, pins[0], {{20e-12, 40e-12}, {0.72e-15, 5.76e-15}}, &probes);
+  EXPECT_EQ(probes.size(), 8u);  // 2 loads x 4 windows
+  // The set-up pulse's output has settled by its end or soon after (S from the pulse's end); the
+  // pin current takes some time after each ramp's 50 % point.
+  EXPECT_GE(w.s_hi, 0);
+  EXPECT_LT(w.s_hi, 1e-9);
+  EXPECT_GT(w.p, 1e-12);
+  EXPECT_LT(w.p, 1e-9);
+  const cell::Point p{30e-12, 2.5e-15};
+  const auto se = check::measure_pin(r, t, pins[0], w, p);
+  const auto si = check::measure_pin(r, t, pins[1], fixed_windows(), p);
+  for (auto* pp : {&se, &si})
+    for (int e = 0; e < 2; ++e) {
+      EXPECT_EQ(pp->pin[e].edge, e == 0 ? "rise" : "fall");
+      EXPECT_EQ(pp->pin[e].slew, p.slew);
+      EXPECT_EQ(pp->pin[e].load, p.load);
+    }
+  EXPECT_EQ(se.pin[0].pin, "SE");
+  EXPECT_EQ(si.pin[0].pin, "SI");
+  for (int e = 0; e < 2; ++e) {
+    EXPECT_GT(se.pin[e].cap, 0.73e-15) << e;
+    EXPECT_LT(se.pin[e].cap, 0.89e-15) << e;
+    EXPECT_GT(si.pin[e].cap, 0.49e-15) << e;
+    EXPECT_LT(si.pin[e].cap, 0.60e-15) << e;
+  }
+}

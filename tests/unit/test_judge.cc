@@ -3,7 +3,10 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
+#include <fstream>
 
+#include "app/common.hh"
 #include "cell/library.hh"
 #include "check/reference.hh"
 #include "liberty/liberty.hh"
@@ -127,4 +130,97 @@ TEST(Judge, OutputThatDidNotSwitchFailsTheSenseAndTheValues) {
   EXPECT_EQ(outside(j.values), 2);
   for (auto& v : j.values)
     if (!v.ok) EXPECT_TRUE(std::isnan(v.reference)) << v.table;
+}
+
+// ---------------------------------------------------------------- pins no delay arc toggles
+
+namespace {
+
+// An SDFHx2 with a 2x2 CLK->QN arc and the input capacitances given (fF, rise = fall), the
+// comment mural char writes (corner, scenario, dVth).
+std::string sdfh_lib(double se, double si) {
+  auto table = [](const std::string& name) {
+    return "        " + name + " (t) {\n          index_1 (\"10, 100\");\n          index_2 (\"1, 10\");\n" +
+           "          values (\"30, 40\", \"50, 60\");\n        }\n";
+  };
+  auto pin = [](const std::string& name, double c) {
+    const std::string v = std::to_string(c);
+    return "    pin (" + name + ") {\n      direction : input;\n      capacitance : " + v + ";\n      rise_capacitance : " + v +
+           ";\n      fall_capacitance : " + v + ";\n" + (name == "CLK" ? "      clock : true;\n" : "") + "    }\n";
+  };
+  return "library (t) {\n  comment : \"mural: cell=SDFHx2_ASAP7_75t_R corner=TT scenario=fresh dvth_mv=0\";\n"
+         "  delay_model : table_lookup;\n  time_unit : \"1ps\";\n"
+         "  voltage_unit : \"1V\";\n  current_unit : \"1mA\";\n  leakage_power_unit : \"1pW\";\n"
+         "  pulling_resistance_unit : \"1kohm\";\n  capacitive_load_unit (1,ff);\n"
+         "  input_threshold_pct_rise : 50;\n  input_threshold_pct_fall : 50;\n  output_threshold_pct_rise : 50;\n"
+         "  output_threshold_pct_fall : 50;\n  slew_lower_threshold_pct_rise : 10;\n  slew_lower_threshold_pct_fall : 10;\n"
+         "  slew_upper_threshold_pct_rise : 90;\n  slew_upper_threshold_pct_fall : 90;\n  slew_derate_from_library : 1;\n"
+         "  nom_process : 1;\n  nom_temperature : 25;\n  nom_voltage : 0.7;\n"
+         "  lu_table_template (t) {\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n"
+         "    index_1 (\"10, 100\");\n    index_2 (\"1, 10\");\n  }\n"
+         "  cell (SDFHx2_ASAP7_75t_R) {\n    area : 0.3;\n" +
+         pin("CLK", 0.46) + pin("D", 0.51) + pin("SE", se) + pin("SI", si) +
+         "    pin (QN) {\n      direction : output;\n      timing () {\n"
+         "        related_pin : \"CLK\";\n        timing_sense : non_unate;\n        timing_type : rising_edge;\n" +
+         table("cell_rise") + table("cell_fall") + table("rise_transition") + table("fall_transition") +
+         "      }\n    }\n  }\n}\n";
+}
+
+// The reference's SE and SI rows (check_pin.sp), as mural check writes them: one point, both edges.
+check::Reference sdfh_ref(double se, double si) {
+  check::Reference r;
+  r.header = {{"cell", "SDFHx2_ASAP7_75t_R"}, {"corner", "TT"}, {"scenario", "fresh"}, {"dvth_mv", "0"},
+              {"points", "1"},   {"seed", "1"},       {"netlist", "/kit/netlist/asap7sc7p5t_28_R.sp"}};
+  for (const std::string e : {"rise", "fall"}) {
+    r.pins.push_back({"SDFHx2_ASAP7_75t_R", "SE", e, 105e-12, 75e-15, se * 1e-15});
+    r.pins.push_back({"SDFHx2_ASAP7_75t_R", "SI", e, 105e-12, 75e-15, si * 1e-15});
+  }
+  return r;
+}
+
+}  // namespace
+
+TEST(Judge, PinsNoDelayArcTogglesAreJudgedOnTheirCapacitance) {
+  // SE and SI have no delay arc: their rows (from check_pin.sp) are judged like any pin's,
+  // rise_capacitance and fall_capacitance within 5 % of the reference.
+  const auto& spec = cell::spec("SDFHx2_ASAP7_75t_R");
+  const auto lib = liberty::parse_text(sdfh_lib(1.0, 0.55), "sdfh.lib");
+  // Just inside: the file 4.9 % off the reference either way.
+  auto j = verify::judge_cell(lib, spec, sdfh_ref(1.0 / 1.049, 0.55 / 0.951), "fresh");
+  ASSERT_EQ(j.pins.size(), 4u);
+  EXPECT_EQ(outside(j.pins), 0);
+  for (auto& v : j.pins) EXPECT_TRUE(v.arc == "SE" || v.arc == "SI") << v.arc;
+  // Just past: 5.1 % off.
+  j = verify::judge_cell(lib, spec, sdfh_ref(1.0 / 1.051, 0.55), "fresh");
+  EXPECT_EQ(outside(j.pins), 2);  // SE rise and fall
+  j = verify::judge_cell(lib, spec, sdfh_ref(1.0, 0.55 / 0.949), "fresh");
+  EXPECT_EQ(outside(j.pins), 2);  // SI rise and fall
+}
+
+TEST(Judge, VerifyBuildReportsThePinsNoDelayArcToggles) {
+  // mural verify-build on a run holding the Liberty and the reference: a `pin` line for SE and SI
+  // on each edge, met within 5 %, MISS past it (the other figures of the build are misses here:
+  // nothing else is in the run).
+  const std::string run = ::testing::TempDir() + "/mural-verify-scan-pins";
+  for (const auto& [se_lib, verdict] : {std::pair<double, std::string>{1.04, "met"}, {1.06, "MISS"}}) {
+    std::filesystem::remove_all(run);
+    std::filesystem::create_directories(run + "/char");
+    std::filesystem::create_directories(run + "/check");
+    std::ofstream(app::lib_path(run, "SDFHx2_ASAP7_75t_R", "TT", "fresh")) << sdfh_lib(se_lib, 0.55);
+    std::ofstream(check::reference_path(run, "SDFHx2_ASAP7_75t_R", "TT", "fresh")) << check::to_text(sdfh_ref(1.0, 0.55));
+    ::testing::internal::CaptureStdout();
+    const int rc = app::cmd_verify_build({{"run", run}, {"cell", "SDFHx2_ASAP7_75t_R"}, {"corner", "TT"},
+                                          {"scenario", "fresh"}, {"points", "1"}});
+    const std::string out = ::testing::internal::GetCapturedStdout();
+    EXPECT_EQ(rc, 1);
+    for (const std::string pin : {"SE", "SI"})
+      for (const std::string e : {"rise", "fall"}) {
+        const std::string head = "| pin | SDFHx2_ASAP7_75t_R TT fresh " + pin + " " + e + "_capacitance: 1 reference runs, worst ";
+        const size_t at = out.find(head);
+        ASSERT_NE(at, std::string::npos) << head << " not in:\n" << out;
+        const std::string line = out.substr(at, out.find('\n', at) - at);
+        const std::string want = pin == "SI" ? "met" : verdict;
+        EXPECT_NE(line.find("| " + want + " |"), std::string::npos) << line;
+      }
+  }
 }

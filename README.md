@@ -308,7 +308,7 @@ and `mural list --sample ci` prints it).
 
 A table is judged against transistor-level runs that its own code did not produce:
 `mural check --run DIR --cell C --scenario S --points N` (`src/check/`, `decks/check_comb.sp`,
-`decks/check_ff.sp`) shares no stimulus or measurement code with the characterisation. It
+`decks/check_ff.sp`, `decks/check_pin.sp`) shares no stimulus or measurement code with the characterisation. It
 uses the kit, the NBTI shift (the same series gate sources), the shipped header and the
 catalogue, and nothing else of it.
 
@@ -344,6 +344,18 @@ catalogue, and nothing else of it.
   with `src/cell`; it reads plain data (the catalogue's arcs and ties, the shipped header).
   Every input an arc does not toggle is driven at its tie level in every deck, flops too, and
   a falling-edge flop (DFFLQNx2) is the same deck text with the clock idling high.
+- **Pins no delay arc toggles** (a scan flop's SE and SI; `check::charge_pin_arcs`: inputs a
+  setup/hold arc constrains that are neither a delay arc's related pin nor a clock-edge arc's
+  data pin) get their `pin` rows from their own deck, `decks/check_pin.sp`: from `uic`, a
+  set-up clock pulse with the pin low, then with the clock idle (the master open) the pin goes
+  up to VDD, falls and rises at the point's slew; each edge's `INTEG i(V)` over VDD, its own
+  slew measured, the pin current settled (2 % of its peak) at its window's end, the output held
+  at its rail throughout. The other inputs hold the pin's first sensitising state
+  (`ArcSpec::states.front()`, the state the characterisation measures it in: SE with D=1 SI=0,
+  SI with D=0 SE=1). Points: the clock-edge arc's sample; windows: probes of this deck (set-up
+  pulse switching, pin edges not). Measured on SDFHx2 TT fresh, 8 points: SE 0.800..0.802 fF
+  (rise and fall), SI 0.542..0.544 fF; `cell::data_pin_charge` at 30 ps: SE 0.797, SI 0.548 /
+  0.543 fF. The figure `pin` judges them like any other pin.
 - **Numerics:** reltol 1e-4, abstol 1e-11, max step min(1 ps, ramp / 20), finer than the
   characterisation (against reltol 1e-5 and 0.1 ps: -0.003 % on delay, +0.009 % on
   transition, -0.06 % on pin charge).
