@@ -134,21 +134,37 @@ void check_arc(check::Runner& runner, const check::Target& t, const RefCase& c, 
   }
 }
 
-// One pin no delay arc toggles (check::charge_pin_arcs: a scan flop's SE, SI): the settle
-// windows of its own deck (reported, and a header field of `ref`), then its pin rows at the
-// points of the clock-edge arc's sample (the same points as that arc's, drawn from its index
-// and key), both edges.
+// One pin no delay arc toggles (check::charge_pin_arcs: a scan flop's SE, SI): in each of its
+// sensitising states (ArcSpec::states; the pin's capacitance is the largest over them, as the
+// characterisation writes it), the settle windows of its own deck (reported, and a header field
+// of `ref`), then its charge at the points of the clock-edge arc's sample (the same points as that
+// arc's, drawn from its index and key), both edges; one pin row per point and edge, the largest
+// over the states.
 void check_pin(check::Runner& runner, const check::Target& t, const RefCase& c, const cell::ArcSpec& arc,
                const cell::ArcSpec& clock_arc, const cell::Grid& grid, check::Reference& ref) {
-  std::vector<check::Probe> probes;
-  const check::Windows w = check::measure_pin_windows(runner, t, arc, grid, &probes);
-  report_windows(t, arc, w, probes, " pin " + arc.data);
-  ref.header["window.pin." + arc.data] = windows_field(w);
   const auto pts = check::sample_points(grid, c.sample.points, c.sample.seed, c.cell + " " + clock_arc.name());
-  for (auto& p : pts) {
-    const auto pp = check::measure_pin(runner, t, arc, w, p);
-    for (int e = 0; e < 2; ++e) ref.pins.push_back(pp.pin[e]);
+  const auto states = arc.states.empty() ? std::vector<std::map<std::string, int>>{arc.ties} : arc.states;
+  std::vector<check::PinRow> best;
+  for (size_t k = 0; k < states.size(); ++k) {
+    cell::ArcSpec as = arc;
+    as.ties = states[k];
+    as.states = {states[k]};
+    std::vector<check::Probe> probes;
+    const check::Windows w = check::measure_pin_windows(runner, t, as, grid, &probes);
+    std::string st;
+    for (auto& [pin, level] : states[k]) st += (st.empty() ? "" : ",") + pin + "=" + std::to_string(level);
+    report_windows(t, as, w, probes, " pin " + arc.data + " (" + st + ")");
+    ref.header["window.pin." + arc.data + (k ? "." + st : "")] = windows_field(w);
+    for (size_t i = 0; i < pts.size(); ++i) {
+      const auto pp = check::measure_pin(runner, t, as, w, pts[i]);
+      for (int e = 0; e < 2; ++e) {
+        const size_t at = 2 * i + e;
+        if (best.size() <= at) best.resize(at + 1, pp.pin[e]);
+        if (k == 0 || pp.pin[e].cap > best[at].cap) best[at] = pp.pin[e];
+      }
+    }
   }
+  ref.pins.insert(ref.pins.end(), best.begin(), best.end());
 }
 
 // The clock-edge arc whose clock is the related pin of `arc` (the first), as its index in arcs.

@@ -462,9 +462,19 @@ std::array<double, 2> data_pin_charge(const Context& ctx, const ArcSpec& a, cons
   if (a.data.empty() || slews.empty())
     throw std::logic_error(tag(ctx, a, "") + ": pin charge needs a data pin and slews");
   const double vdd = ctx.corner.vdd;
-  const FfState s = ff_state(ctx, a, net, 0, vdd, "pin charge of " + a.data);
-  const auto c = mean_over<4>(slews, [&](double sl) { return ff_pins(ctx, a, s, sl); });
-  return {c[2], c[3]};
+  // Every sensitising state (a.states; else a.ties): the largest charge per edge, the load STA
+  // must assume (measured: SDFHx2's SE 0.80 fF with D=1 SI=0, 1.05 fF with D=0 SI=1).
+  const auto states = a.states.empty() ? std::vector<std::map<std::string, int>>{a.ties} : a.states;
+  std::array<double, 2> out{0, 0};
+  for (const auto& st : states) {
+    ArcSpec as = a;
+    as.ties = st;
+    const FfState s = ff_state(ctx, as, net, 0, vdd, "pin charge of " + a.data);
+    const auto c = mean_over<4>(slews, [&](double sl) { return ff_pins(ctx, as, s, sl); });
+    out[0] = std::max(out[0], c[2]);
+    out[1] = std::max(out[1], c[3]);
+  }
+  return out;
 }
 double step_cap(const Context& ctx, double ramp) { return tmax_for(ctx, ramp); }
 

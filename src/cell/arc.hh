@@ -151,10 +151,11 @@ std::string pulse_alter(const std::string& source, double v1, double v2, double 
 // Clock levels of a flop whose active edge is `active`: idle before it, and after it.
 double clock_idle(const Corner& c, Edge active);
 double clock_active(const Corner& c, Edge active);
-// Pin charge {rise, fall} of a flop's data-like pin a.data (a.related the clock, a.ties its
-// sensitising state), as the clock-edge arc measures its data pin: on the state with data high,
-// data falls and rises with the clock idle (then the clock makes its edge and goes back), each
-// edge's charge until its current settles, over VDD; the mean over `slews`.
+// Pin charge {rise, fall} of a flop's data-like pin a.data (a.related the clock), as the
+// clock-edge arc measures its data pin: on the state with data high, data falls and rises with
+// the clock idle (then the clock makes its edge and goes back), each edge's charge until its
+// current settles, over VDD; the mean over `slews`, the largest over the sensitising states
+// (a.states, else a.ties).
 std::array<double, 2> data_pin_charge(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
                                       const std::vector<double>& slews);
 // The DC sources holding every pin of a.ties at its level, one deck line each ("" when none).
