@@ -151,10 +151,13 @@ void check_pin(check::Runner& runner, const check::Target& t, const RefCase& c, 
     as.states = {states[k]};
     std::vector<check::Probe> probes;
     const check::Windows w = check::measure_pin_windows(runner, t, as, grid, &probes);
-    std::string st;
-    for (auto& [pin, level] : states[k]) st += (st.empty() ? "" : ",") + pin + "=" + std::to_string(level);
+    std::string st, key;  // "D=0,SI=1" for the report, "D0SI1" in a header key (no '=')
+    for (auto& [pin, level] : states[k]) {
+      st += (st.empty() ? "" : ",") + pin + "=" + std::to_string(level);
+      key += pin + std::to_string(level);
+    }
     report_windows(t, as, w, probes, " pin " + arc.data + " (" + st + ")");
-    ref.header["window.pin." + arc.data + (k ? "." + st : "")] = windows_field(w);
+    ref.header["window.pin." + arc.data + (k ? "." + key : "")] = windows_field(w);
     for (size_t i = 0; i < pts.size(); ++i) {
       const auto pp = check::measure_pin(runner, t, as, w, pts[i]);
       for (int e = 0; e < 2; ++e) {
