@@ -611,6 +611,39 @@ SE = 1 with D = 0 and 1. Every state is searched; the table keeps the larger val
 `run/char/SDFHx2_*.constraint.tsv` names the state of every search and which one was kept. CLK->QN
 and the pulse widths are in functional mode (SE = 0, SI = 0).
 
+### Measured (issue 15)
+
+`make`'s builds of the three cells (20 seeded off-grid points per table; `mural verify-build`
+per build; per-cell samples in `reports/liberty/DHLx1_*`, `DLLx1_*`):
+
+- **DHLx1** fresh and WC 1 month / 1 year / 10 years, **DLLx1** fresh and WC 10 years: every
+  figure met (38 per fresh build, 25 per aged one). c-arc worst per table, over the scenarios,
+  as a share of max(5 %, 2 ps): CLK->Q cell_rise 25.0 % (DHL) / 20.1 % (DLL), cell_fall 17.6 /
+  16.5 %, transitions at most 4.7 %; D->Q cell_rise 33.8 / 29.7 %, cell_fall 24.1 / 26.2 %,
+  transitions at most 10.3 %. Every setup, hold and pulse-width point passes at V + 1 ps and
+  fails at V - 1 ps (DHL 80 of 80 per setup/hold table over four scenarios, 28 of 28 pulse
+  widths; DLL 40 of 40, 14 of 14). Pin D: 0.544 fF reference, Liberty within 0.4 %.
+- **Against the shipped tables (d, fresh, median):** delay and transition tables 2.1-5.5 % (DHL),
+  2.1-4.4 % (DLL); constraints, |diff| / shipped CLK->Q (issue 8's bound, 10 %): DHL setup
+  3.63 / 2.48 %, hold 9.84 / 3.80 %, pulse width 1.41 %; DLL setup 4.35 / 4.58 %, hold 6.60 /
+  7.34 %, pulse width 1.28 % (rise / fall constraint); in ps, medians 0.6-3.8.
+- **Ageing (WC):** the largest delay value grows 15.7 / 27.5 / 50.4 % at 1 month / 1 year / 10
+  years on DHLx1 (median over every delay point 10.7 / 17.9 / 30.2 %), 74.0 % at 10 years on
+  DLLx1; DHL's setup falls (median -3.7 ps at 10 years) and its hold rises (+6.0 ps), DLL's the
+  other way (+7.2 / -5.2 ps).
+- **SDFHx2:** logic 259/259 windows; the scan pins' charge (fresh, 30 ps): SE 0.80 fF (D=1 SI=0)
+  and 1.05 fF (D=0 SI=1), so 1.05 is written (shipped 1.07); SI 0.55 fF (shipped 0.55);
+  product and reference within 1 %.
+- **STA** (`signoff_sta_latch_borrow`, fresh, 340 ps, 20 ps clock slew): DHLx1 borrows
+  103.2 ps from the path r1 -> l1 and gives 101.6 ps to l1 -> l2; DLLx1 borrows 28.7 ps and gives
+  17.3 ps to l2 -> r2; r2's setup slack +93.9 ps; clean log. **Yosys**: `dfflibmap` maps
+  1 `$_DLATCH_P_` to DHLx1 and 1 `$_DLATCH_N_` to DLLx1, proved equivalent.
+- **Planted** (CI, 8 points): latch-enable-inverted 48 of 48 values outside (Q never follows D
+  with CLK low: no output edge), latch-setup-hold-swapped 31 of 32 points failing V +- 1 ps
+  (make, 20 points: 39 of 80); the unplanted DHLx1 and DLLx1 are clean controls.
+- **CI**: 3451 s on 2 cores of this machine with six other jobs running (57.5 minutes; before this
+  issue 2734 s): the two latches fresh add about 12 minutes.
+
 ## Milestone 2: each pMOS aged by its own stress (issue 14)
 
 The chain from one fin to a failing path, with each transistor aged by what it actually sees:
