@@ -640,7 +640,9 @@ per build; per-cell samples in `reports/liberty/DHLx1_*`, `DLLx1_*`):
   1 `$_DLATCH_P_` to DHLx1 and 1 `$_DLATCH_N_` to DLLx1, proved equivalent.
 - **Planted** (CI, 8 points): latch-enable-inverted 48 of 48 values outside (Q never follows D
   with CLK low: no output edge), latch-setup-hold-swapped 31 of 32 points failing V +- 1 ps
-  (make, 20 points: 39 of 80); the unplanted DHLx1 and DLLx1 are clean controls.
+  (make, 20 points per table: setup rise/fall, hold rise/fall pass at V + 1 ps at 13, 0, 8, 20
+  and fail at V - 1 ps at 8, 20, 12, 0 of 20: every table not met); the unplanted DHLx1 and
+  DLLx1 are clean controls.
 - **CI**: 3451 s on 2 cores of this machine with six other jobs running (57.5 minutes; before this
   issue 2734 s): the two latches fresh add about 12 minutes.
 
