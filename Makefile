@@ -39,10 +39,6 @@ b_scen = $(word 3,$(subst :, ,$(1)))
 CHECK_POINTS ?= $(if $(CI),8,20)
 # The hold-out cell added by a row of a throwaway catalogue (ctest holdout_cell_added_by_its_row).
 HOLDOUT ?= $(if $(CI),AND2x2_ASAP7_75t_R,DFFHQNx2_ASAP7_75t_R)
-# Faults the chain itself characterises (plant:cell:scenario, as the plant table of
-# src/app/common.cc has them); the Liberty plants are made by mural faults from what char wrote.
-CHAR_PLANTS := l2-output:DFFHQNx1_ASAP7_75t_R:fresh ramp-0-100:INVx1_ASAP7_75t_R:fresh transition-x1.12:INVx1_ASAP7_75t_R:fresh \
-  uniform-alpha:DFFHQNx1_ASAP7_75t_R:wc_10y
 # Milestone 1: sweeps of all six devices at the three corners (cheap) in make and CI; the fit
 # and its playback on every device and corner in make, on a fixed sample under CI (n and p,
 # two flavours, two corners). M1_POINTS unseen bias points per device in the playback.
@@ -169,40 +165,6 @@ $(RUN)/check/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).const
 endef
 $(foreach b,$(MURAL_FLOP_BUILDS),$(eval $(call CCHECK_RULE,$(b))))
 CCHECKS := $(foreach b,$(MURAL_FLOP_BUILDS),$(RUN)/check/$(call b_cell,$(b))_$(call b_corner,$(b))_$(call b_scen,$(b)).constraint.tsv)
-# Its planted faults (plant table of src/app/common.cc), plant:cell:scenario:timing-types:pins
-# ("-": all; "+" separates a list's items), each checked where its cell is built at the home
-# corner in the sample: a flop's setup_rising rise/fall swapped, a latch's setup and hold tables
-# exchanged, a scan flop's SE and SI pins exchanged.
-CONSTRAINT_PLANTS := setup-rise-fall-swapped:DFFHQNx1_ASAP7_75t_R:fresh:setup_rising:- \
-  latch-setup-hold-swapped:DHLx1_ASAP7_75t_R:fresh:setup_falling+hold_falling:- scan-se-si-swapped:SDFHx2_ASAP7_75t_R:fresh:setup_rising:SE+SI
-# Liberty plants judged against a reference of their own (plant:cell:scenario): the latch's
-# enable inverted, its D->Q reference run where the planted latch group says it is open.
-REFERENCE_PLANTS := latch-enable-inverted:DHLx1_ASAP7_75t_R:fresh
-plant_word = $(word $(2),$(subst :, ,$(1)))
-plant_built = $(filter $(call plant_word,$(1),2):$(CORNER):$(call plant_word,$(1),3),$(MURAL_BUILDS))
-plant_list = $(if $(filter-out -,$(2)),--$(1) $(subst +,$(comma),$(2)))
-define CPLANT_RULE
-$(RUN)/faults/$(1)/$(2)_$(CORNER)_$(3).constraint.tsv: $(RUN)/char/$(2)_$(CORNER)_$(3).lib $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
-	$(MURAL) check-constraint --run $(RUN) --kit $(KIT) --cell $(2) --corner $(CORNER) --scenario $(3) --points $(CHECK_POINTS) \
-	  --plant $(1) $(call plant_list,timing-types,$(4)) $(call plant_list,pins,$(5))
-endef
-$(foreach p,$(CONSTRAINT_PLANTS),$(if $(call plant_built,$(p)),$(eval $(call CPLANT_RULE,$(call plant_word,$(p),1),$(call plant_word,$(p),2),$(call plant_word,$(p),3),$(call plant_word,$(p),4),$(call plant_word,$(p),5)))))
-PLANT_CCHECK := $(foreach p,$(CONSTRAINT_PLANTS),$(if $(call plant_built,$(p)),$(RUN)/faults/$(call plant_word,$(p),1)/$(call plant_word,$(p),2)_$(CORNER)_$(call plant_word,$(p),3).constraint.tsv))
-define RPLANT_RULE
-$(RUN)/faults/$(1)/$(2)_$(CORNER)_$(3).tsv: $(RUN)/char/$(2)_$(CORNER)_$(3).lib $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
-	$(MURAL) check --run $(RUN) --kit $(KIT) --cell $(2) --corner $(CORNER) --scenario $(3) --points $(CHECK_POINTS) --plant $(1)
-endef
-$(foreach p,$(REFERENCE_PLANTS),$(if $(call plant_built,$(p)),$(eval $(call RPLANT_RULE,$(call plant_word,$(p),1),$(call plant_word,$(p),2),$(call plant_word,$(p),3)))))
-PLANT_REFS := $(foreach p,$(REFERENCE_PLANTS),$(if $(call plant_built,$(p)),$(RUN)/faults/$(call plant_word,$(p),1)/$(call plant_word,$(p),2)_$(CORNER)_$(call plant_word,$(p),3).tsv))
-
-# Planted faults characterised by the chain, one Liberty file each.
-define PLANT_RULE
-$(RUN)/faults/$(1)/$(2)_$(CORNER)_$(3).lib: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(if $(filter fresh,$(3)),,$(RUN)/stress/$(2)_$(CORNER).tsv) $(INPUTS)
-	$(MURAL) char --run $(RUN) --kit $(KIT) --cell $(2) --plant $(1)
-endef
-$(foreach p,$(CHAR_PLANTS),$(eval $(call PLANT_RULE,$(call plant_word,$(p),1),$(call plant_word,$(p),2),$(call plant_word,$(p),3))))
-PLANT_LIBS := $(foreach p,$(CHAR_PLANTS),$(RUN)/faults/$(call plant_word,$(p),1)/$(call plant_word,$(p),2)_$(CORNER)_$(call plant_word,$(p),3).lib)
-
 # make merges them into one library per corner and scenario (each of MURAL_LIBSETS).
 define MERGE_RULE
 $(RUN)/lib/mural_$(subst :,_,$(1)).lib: $(foreach c,$(MURAL_LIBCELLS_$(subst :,_,$(1))),$(RUN)/char/$(c)_$(subst :,_,$(1)).lib)
@@ -227,7 +189,10 @@ $(RUN)/path/path.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
 $(RUN)/path/period.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
 	$(MURAL) period --run $(RUN) --kit $(KIT) --paths $< --wire-ff $(WIRE_FF)
 
-$(RUN)/faults/faults.tsv: $(LIBS) $(CHECKS) $(PLANT_LIBS) $(PLANT_CCHECK) $(PLANT_REFS) $(INPUTS)
+# The controls of figure e: each cell's own fresh library judged as the planted copies are. The
+# planted faults themselves (tests/plants/plants.list) are ctest's: each a test that plants on a
+# copy (tests/plants/run_plant.sh) and writes $(RUN)/faults/<name>.tsv.
+$(RUN)/faults/controls.tsv: $(LIBS) $(CHECKS) $(INPUTS)
 	$(MURAL) faults --run $(RUN) --sample $(SAMPLE)
 
 # Issue 8, item 8: the flop's aged CK->Q, setup and hold predicted from sensitivities at small
@@ -248,8 +213,8 @@ $(RUN)/figures/sens_hist.png: $(SENS) scripts/figures.py
 $(RUN)/ageing/report.md: $(LIBS) $(RUN)/sta/paths.txt $(RUN)/device/dvth.tsv $(INPUTS)
 	$(MURAL) ageing --run $(RUN) --sample $(SAMPLE)
 
-$(RUN)/report.md: $(RUN)/ageing/report.md $(STRESS) $(LOGIC) $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/faults.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
-	$(MURAL) verify --run $(RUN) --unmet UNMET.md --points $(CHECK_POINTS) --sample $(SAMPLE) --report $@ \
+$(RUN)/report.md: $(RUN)/ageing/report.md $(STRESS) $(LOGIC) $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/controls.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
+	$(MURAL) verify --run $(RUN) --unmet UNMET.md --plants tests/plants/plants.list --points $(CHECK_POINTS) --sample $(SAMPLE) --report $@ \
 	  --m1-devices $(M1_FIT_DEVICES) --m1-corners $(subst $() ,$(comma),$(M1_FIT_CORNERS)) --m1-points $(M1_POINTS) || true
 	@echo "report: $@"
 

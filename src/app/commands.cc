@@ -79,36 +79,17 @@ int cmd_kit(const Options& o) {
 
 // ---------------------------------------------------------------- char
 
-// A planted fault's hook into the characterisation: the netlist edit or the measurement error.
-void apply_plant(const Plant& pl, const ArcRun& a, const cell::Corner& c, kit::CellNetlist& net, cell::Context& ctx) {
-  ctx.scenario += " plant " + pl.name;
-  if (pl.name == "l2-output") {
-    kit::Edits e;
-    e.l_scale[output_pullup(net, a.spec.arcs.at(0).output)] = 2.0;
-    net = kit::apply(net, e);
-  } else if (pl.name == "ramp-0-100") {
-    ctx.plant.ramp = c.slew_hi[0] - c.slew_lo[0];
-  } else if (pl.name == "transition-x1.12") {
-    ctx.plant.transition = 1.12;
-  } else if (pl.name == "uniform-alpha") {
-    // its edit is the ageing itself: cell_ageing(..., uniform = true) in cmd_char
-  } else {
-    throw std::logic_error("plant " + pl.name + " has no characterisation hook");
-  }
-}
-
 // The Liberty library of one characterised cell: the corner's shipped header, the comment
-// naming cell, corner, scenario, dVth and plant.
-liberty::Library char_library(const Env& env, const ArcRun& a, const CellAgeing& ag, const Plant* pl,
+// naming cell, corner, scenario and dVth, and the netlist it was characterised from.
+liberty::Library char_library(const Env& env, const ArcRun& a, const CellAgeing& ag, const std::string& netlist,
                               const cell::Characterised& ch) {
   const std::string& scen = ag.scenario;
   const std::string& name = a.spec.name;
   liberty::Library lib;
   lib.name = "mural_" + name + "_" + a.corner + "_" + scen;
   lib.header = a.header;
-  lib.comment = lib_comment(name, a.corner, scen, ag.full, pl ? pl->name : "", ag.max_shift());
-  lib.comments = {"Written by mural from its own ngspice runs: " + env.kit.netlist_path() + ", corner " + a.corner +
-                      ", scenario " + scen + (pl ? ", PLANTED FAULT: " + pl->what : ""),
+  lib.comment = lib_comment(name, a.corner, scen, ag.full, ag.max_shift());
+  lib.comments = {"Written by mural from its own ngspice runs: " + netlist + ", corner " + a.corner + ", scenario " + scen,
                   ag.shift.empty() ? std::string("NBTI: fresh, no shift")
                                    : "NBTI, each pMOS by its own stress (" + stress_path("run", name, a.corner) +
                                          "): fully stressed " + std::to_string(ag.full * 1e3) + " mV; " + shift_text(ag)};
@@ -132,32 +113,28 @@ void check_read_back(const std::string& out, const std::string& cell_name, const
 
 // One Liberty file per cell, corner and scenario: every arc and constraint through its kind
 // (cell/kinds/), each on the shipped index of this cell and corner, pin capacitances, and the
-// header of the corner's shipped library. With --plant, the same characterisation of a planted
-// fault (its delay arcs only), written under <run>/faults/<plant>/.
+// header of the corner's shipped library. --netlist FILE: the cell's subckt from that file (a
+// netlist of the kit's form) instead of the kit's; --scope delay: the delay arcs only.
 int cmd_char(const Options& o) {
   Env env(o);
   env.start_spice();
-  const std::string cell_name = need(o, "cell"), plant_name = get(o, "plant", "");
-  const Plant* pl = plant_name.empty() ? nullptr : &plant(plant_name);
-  if (pl && (pl->where == Plant::Liberty || pl->cell != cell_name))
-    throw std::invalid_argument("plant " + plant_name + " is not characterised on " + cell_name);
-  const auto& scen = scenario(pl ? pl->scenario : need(o, "scenario"));
-  const ArcRun a = prepare(cell_name, pl ? home_corner() : need(o, "corner"));
+  const std::string cell_name = need(o, "cell"), netlist = get(o, "netlist", ""), scope = get(o, "scope", "all");
+  if (scope != "all" && scope != "delay") throw std::invalid_argument("--scope is all or delay, not " + scope);
+  const auto& scen = scenario(need(o, "scenario"));
+  const ArcRun a = prepare(cell_name, need(o, "corner"));
   const cell::Corner c = cell::corner_from(a.header, a.corner);
-  const auto fresh = env.kit.cell(cell_name);
-  const CellAgeing ag = cell_ageing(env.run, device_facts(env, c, nullptr), fresh, c, scen, pl && pl->name == "uniform-alpha");
-  auto net = kit::apply(fresh, ageing_edits(ag));
-  const std::string out = pl ? plant_lib_path(env.run, *pl) : lib_path(env.run, cell_name, a.corner, scen.name);
-  const std::string work =
-      pl ? env.run + "/faults/" + pl->name + "/work" : env.run + "/char/" + cell_name + "_" + a.corner + "_" + scen.name;
+  const auto fresh = netlist.empty() ? env.kit.cell(cell_name) : kit::read_cell(netlist, cell_name);
+  const CellAgeing ag = cell_ageing(env.run, device_facts(env, c, nullptr), fresh, c, scen);
+  const auto net = kit::apply(fresh, ageing_edits(ag));
+  const std::string out = lib_path(env.run, cell_name, a.corner, scen.name);
+  const std::string work = env.run + "/char/" + cell_name + "_" + a.corner + "_" + scen.name;
   cell::Context ctx{env.kit, env.cache, work + "/failed", c, scen.name};
-  if (pl) apply_plant(*pl, a, c, net, ctx);
   kit::write_ready(net, work);
   const auto shipped_header = liberty::read_header(a.shipped);
   const cell::Shipped shipped{a.shipped, shipped_header, a.shipped_path, c.name};
-  const auto ch = cell::characterise(ctx, a.spec, net, shipped, pl ? cell::Scope::DelayArcs : cell::Scope::All);
+  const auto ch = cell::characterise(ctx, a.spec, net, shipped, scope == "delay" ? cell::Scope::DelayArcs : cell::Scope::All);
   char_constraints(cell_name, ch, out.substr(0, out.size() - 4) + ".constraint.tsv");
-  write_file(out, liberty::write_library(char_library(env, a, ag, pl, ch)));
+  write_file(out, liberty::write_library(char_library(env, a, ag, netlist.empty() ? env.kit.netlist_path() : netlist, ch)));
   check_read_back(out, cell_name, ch);
   // What this build cost (make bench reads it): ngspice CPU-s (parse + run) and runs; cache hits cost none.
   auto& ses = spice::Session::instance();
@@ -197,6 +174,7 @@ int dispatch(const std::string& cmd, const Options& opt) {
   if (cmd == "period") return cmd_period(opt);  // src/app/period.cc
   if (cmd == "spef") return cmd_spef(opt);
   if (cmd == "faults") return cmd_faults(opt);
+  if (cmd == "judge") return cmd_judge(opt);
   if (cmd == "verify") return cmd_verify(opt);
   if (cmd == "verify-build") return cmd_verify_build(opt);
   if (cmd == "regress") return cmd_regress(opt);

@@ -63,8 +63,9 @@ cell::Corner tt_corner();  // cell::corner(home_corner())
 // The scenarios the pipeline path and period are simulated at: the home corner's first (fresh)
 // and its worst row (the oldest age of the condition with the largest alpha: WC 10 years).
 std::vector<std::string> path_scenarios();
-// The cells whose unplanted home-corner fresh library is a control of mural faults: every cell
-// with that build in the sample (ci: the catalogue's CI sample).
+// The cells whose home-corner fresh library is a control of mural faults (the library as the
+// chain wrote it, which the reference must find clean): every cell with that build in the
+// sample (ci: the catalogue's CI sample).
 std::vector<std::string> control_cells(bool ci);
 
 // The NBTI shift of one cell at a corner and scenario (issue 14): each pMOS by its own stress
@@ -112,35 +113,9 @@ std::string lib_path(const std::string& run, const std::string& cell, const std:
 std::string lib_path(const std::string& run, const std::string& cell, const std::string& scen);  // home corner
 // Points of the shipped index: all of them (n < 0) or a seeded sample of n, without repeats.
 std::vector<cell::Point> index_points(const cell::Grid& index, int n, unsigned seed);
-// The pMOS whose drain the output pin's parasitic network joins: the output pull-up.
-std::string output_pullup(const kit::CellNetlist& net, const std::string& pin);
 // dVth of a scenario and the `comment` a Liberty file of it carries ("... dvth_mv=<x> ...").
 std::string lib_comment(const std::string& cell, const std::string& corner, const std::string& scenario, double dvth,
-                        const std::string& plant, double dvth_max = 0);
-
-// Faults planted into what the chain produces (issue 6, item 4), as a table. A netlist or
-// measurement plant is characterised by `mural char --plant NAME` like any cell; a Liberty
-// plant edits the text the chain wrote. `mural faults` judges each against the independent
-// reference of its cell and scenario.
-struct Plant {
-  std::string name, cell, scenario;
-  enum Where { Netlist, Measurement, Liberty } where;
-  std::string what;
-};
-const std::vector<Plant>& plants();
-const Plant& plant(const std::string& name);
-std::string plant_lib_path(const std::string& run, const Plant& p);
-// The plants whose cell is built at the home corner in its scenario in the sample (ci: the
-// catalogue's CI sample): mural faults and mural verify judge these.
-std::vector<Plant> sample_plants(bool ci);
-// The planted Liberty text of a Liberty plant, from the text char wrote (`where` names it).
-// Throws naming `where` when the text lacks what the plant edits.
-std::string planted_liberty(const Plant& p, const std::string& text, const std::string& where);
-// A Liberty plant with a reference of its own (mural check --plant, written to
-// plant_reference_path): the D->Q reference of a latch held where the planted latch group says
-// it is open (latch-enable-inverted).
-bool is_reference_plant(const std::string& plant);
-std::string plant_reference_path(const std::string& run, const Plant& p);
+                        double dvth_max = 0);
 
 std::string merge_libraries(const std::vector<std::string>& parts, const std::string& name);
 int cmd_list(const Options& o);
@@ -148,6 +123,7 @@ int cmd_ageing(const Options& o);  // src/app/ageing_report.cc
 int cmd_path(const Options& o);
 int cmd_spef(const Options& o);
 int cmd_faults(const Options& o);
+int cmd_judge(const Options& o);  // src/app/faults.cc
 int cmd_verify(const Options& o);
 int cmd_verify_build(const Options& o);  // src/app/verify.cc
 int cmd_regress(const Options& o);       // src/app/regress.cc

@@ -1,18 +1,12 @@
-// Figure e: planted faults, judged against the independent reference (src/check), each by a
-// value outside its tolerance on its own arc, never by a simulator error. The plants are a
-// table (app::plants()): a netlist or measurement plant was characterised by the chain
-// itself (`mural char --plant`), a Liberty plant edits the text the chain wrote. Each is
-// judged by its own mechanism, with its own numbers:
-//   values  the table values (or pin capacitances) against the reference: c-arc's gate
-//   sense   the output edge the file claims against the edge the reference run produced
-//   constraint values  a setup/hold plant: the independent constraint check at V +- 1 ps of the
-//           planted Liberty (mural check-constraint --plant, src/check/constraint_check)
-//   values against its own reference  a plant that changes what the reference must run (a
-//           latch's enable inverted): the planted text against the reference mural check
-//           --plant ran as the planted Liberty says (app::plant_reference_path); a point where
-//           the file claims an output edge the run did not produce is outside (verify/judge.hh)
-// Plants whose cell is not built in the sample (app::sample_plants) are not judged.
-// The unplanted library of every cell is the control: clean on both mechanisms.
+// Judging a Liberty file against the independent reference (src/check), by a value outside
+// its tolerance on its own arc, never by a simulator error:
+//   values      the table values (or pin capacitances) against the reference: c-arc's gate
+//   sense       the output edge the file claims against the edge the reference run produced
+//   constraint  the independent constraint check at V +- 1 ps of the values the file holds
+//               (mural check-constraint --lib FILE --out F), each point met on both sides or not
+// mural judge judges any one file so (tests/plants/run_plant.sh judges planted copies with it);
+// mural faults judges the chain's own home-corner fresh library of every cell (the controls,
+// which must be within on both values and sense). Figure e of mural verify reads both.
 #include <cmath>
 #include <fstream>
 #include <iostream>
@@ -70,26 +64,23 @@ std::vector<verify::Value> values_and_pins(const verify::CellJudgement& j) {
   return v;
 }
 
-// A constraint plant (issue 8): the constraint check of the planted Liberty (mural
-// check-constraint --plant, run by make), each point met on both sides or not; caught when
-// one is not. No result, or one of another plant, is not caught.
-Outcome constraint_outcome(const std::string& run, const Plant& p) {
-  Outcome o{p.name, p.cell, p.scenario, "constraint values"};
-  const std::string f = check::plant_constraint_path(run, p.name, p.cell, home_corner(), p.scenario);
-  if (!std::ifstream(f)) return o;
+// The constraint check's result file of one cell (check::read_constraint): every table of the
+// cell's arcs in it summarised; a point not met on both sides is outside.
+Outcome constraint_outcome(const std::string& f, const std::string& cell, const std::string& scen) {
+  Outcome o{f, cell, scen, "constraint"};
   const auto r = check::read_constraint(f);
-  if (r.header.count("plant") == 0 || r.header.at("plant") != p.name) return o;
   std::map<std::string, std::vector<check::ConstraintRow>> by_table;
   for (auto& x : r.rows) by_table[x.table_key()].push_back(x);
   std::map<std::string, std::set<std::string>> levels;  // each table's expected levels, from the cell's arcs
-  for (auto& tb : check::constraint_tables(cell::spec(p.cell))) levels[tb.name()] = tb.levels();
+  for (auto& tb : check::constraint_tables(cell::spec(cell))) levels[tb.name()] = tb.levels();
   for (auto& [key, rows] : by_table) {
-    if (!levels.count(key)) continue;  // not a table of the cell (cannot be met)
+    if (!levels.count(key)) throw std::runtime_error(f + ": table " + key + " is not a constraint table of " + cell);
     const auto s = verify::summarise_constraint(rows, levels.at(key));
     o.points += s.points;
     o.outside += s.points - s.met;
   }
-  o.worst_pct = o.points ? 100.0 * o.outside / o.points : 0;  // share of points not met
+  if (o.points == 0) throw std::runtime_error(f + ": no constraint point of " + cell + " checked");
+  o.worst_pct = 100.0 * o.outside / o.points;  // share of points not met
   return o;
 }
 
@@ -102,73 +93,60 @@ verify::CellJudgement judge_text(const std::string& run, const std::string& text
   return verify::judge_cell(lib, cell::spec(cell), ref, scen);
 }
 
-using Row = std::pair<Outcome, std::string>;  // outcome, verdict
-
-// The unplanted library of a cell: values and sense together, clean or CONTROL FAILS.
-Row control_row(const std::string& run, const std::string& cell) {
-  const auto j = judge_text(run, read_file(lib_path(run, cell, "fresh")), lib_path(run, cell, "fresh"), cell, "fresh");
-  const Outcome v = tally("control " + cell, cell, "fresh", "values", values_and_pins(j));
-  const Outcome s = tally_sense("control " + cell, cell, "fresh", j.senses);
-  Outcome both = v;
-  both.mechanism = "values+sense";
-  both.points += s.points;
-  both.outside += s.outside;
-  return {both, verify::control_clean(both.outside) ? "clean" : "CONTROL FAILS"};
+// A file's rows: values and pins as one mechanism, and the sense.
+std::vector<Outcome> judge_rows(const std::string& run, const std::string& lib, const std::string& cell,
+                                const std::string& scen, const std::string& ref) {
+  const auto j = judge_text(run, read_file(lib), lib, cell, scen, ref);
+  return {tally(lib, cell, scen, "values", values_and_pins(j)), tally_sense(lib, cell, scen, j.senses)};
 }
 
-// A plant's rows: the mechanism that must catch it (caught or NOT CAUGHT), and for a netlist,
-// measurement or Liberty plant the other mechanism beside it (shown).
-std::vector<Row> plant_rows(const std::string& run, const Plant& p) {
-  if (check::is_constraint_plant(p.name)) {
-    const Outcome c = constraint_outcome(run, p);
-    return {{c, verify::fault_caught(c.outside) ? "caught" : "NOT CAUGHT"}};
-  }
-  const std::string src = p.where == Plant::Liberty ? lib_path(run, p.cell, p.scenario) : plant_lib_path(run, p);
-  std::string text = read_file(src);
-  if (p.where == Plant::Liberty) text = planted_liberty(p, text, src);
-  // A plant with a reference of its own is judged against that reference; none is not caught.
-  std::string ref_path;
-  if (is_reference_plant(p.name)) {
-    ref_path = plant_reference_path(run, p);
-    if (!std::ifstream(ref_path)) return {{Outcome{p.name, p.cell, p.scenario, "values"}, "NOT CAUGHT"}};
-    const auto r = check::read_reference(ref_path);
-    if (!r.header.count("plant") || r.header.at("plant") != p.name)
-      return {{Outcome{p.name, p.cell, p.scenario, "values"}, "NOT CAUGHT"}};
-  }
-  const auto j = judge_text(run, text, src + " (" + p.name + ")", p.cell, p.scenario, ref_path);
-  // Each plant is judged by the mechanism that must catch it; the other is shown beside it.
-  const Outcome values = tally(p.name, p.cell, p.scenario, "values", values_and_pins(j));
-  const Outcome sense = tally_sense(p.name, p.cell, p.scenario, j.senses);
-  const bool by_sense = p.name == "timing-sense-positive";
-  const Outcome& main = by_sense ? sense : values;
-  std::vector<Row> rows{{main, verify::fault_caught(main.outside) ? "caught" : "NOT CAUGHT"}};
-  Outcome other = by_sense ? values : sense;
-  other.fault = p.name + " (" + other.mechanism + ", shown)";
-  rows.push_back({other, "shown"});
-  return rows;
+const char* kHead = "lib\tcell\tscenario\tmechanism\tpoints\toutside\tworst_err_pct\tworst_err_ps_or_ff\tverdict\n";
+
+void put(std::ostream& tsv, const Outcome& x, const std::string& verdict) {
+  tsv << x.fault << '\t' << x.cell << '\t' << x.scenario << '\t' << x.mechanism << '\t' << x.points << '\t' << x.outside
+      << '\t' << x.worst_pct << '\t' << x.worst_ps << '\t' << verdict << '\n';
 }
 
 }  // namespace
 
+// mural judge --run DIR --cell C --scenario S (--lib FILE [--ref REF] | --constraint FILE) --out OUT
+int cmd_judge(const Options& o) {
+  const std::string run = need(o, "run"), cell = need(o, "cell"), scen = need(o, "scenario");
+  std::vector<Outcome> rows;
+  if (o.count("constraint")) {
+    if (o.count("lib")) throw std::invalid_argument("--lib and --constraint: judge one of them");
+    rows.push_back(constraint_outcome(o.at("constraint"), cell, scen));
+  } else {
+    rows = judge_rows(run, need(o, "lib"), cell, scen, get(o, "ref", ""));
+  }
+  std::ostringstream tsv;
+  tsv << kHead;
+  for (auto& x : rows) put(tsv, x, x.outside ? "OUTSIDE" : "within");
+  write_file(need(o, "out"), tsv.str());
+  std::cout << tsv.str();
+  return 0;
+}
+
+// mural faults --run DIR [--sample all|ci]: the controls, faults/controls.tsv.
 int cmd_faults(const Options& o) {
   const std::string run = need(o, "run"), sample = get(o, "sample", "all");
   if (sample != "all" && sample != "ci") throw std::invalid_argument("--sample is all or ci, not " + sample);
-  std::vector<Row> rows;
-  for (const auto& cell : control_cells(sample == "ci")) rows.push_back(control_row(run, cell));
-  for (const auto& p : sample_plants(sample == "ci"))
-    for (auto& r : plant_rows(run, p)) rows.push_back(r);
   std::ostringstream tsv;
-  tsv << "fault\tcell\tscenario\tmechanism\tpoints\toutside\tworst_err_pct\tworst_err_ps_or_ff\tverdict\n";
+  tsv << kHead;
   int bad = 0;
-  for (auto& [x, verdict] : rows) {
-    bad += verdict == "NOT CAUGHT" || verdict == "CONTROL FAILS";
-    tsv << x.fault << '\t' << x.cell << '\t' << x.scenario << '\t' << x.mechanism << '\t' << x.points << '\t'
-        << x.outside << '\t' << x.worst_pct << '\t' << x.worst_ps << '\t' << verdict << '\n';
+  for (const auto& cell : control_cells(sample == "ci")) {
+    const auto r = judge_rows(run, lib_path(run, cell, "fresh"), cell, "fresh", "");
+    Outcome both = r[0];
+    both.fault = "control " + cell;
+    both.mechanism = "values+sense";
+    both.points += r[1].points;
+    both.outside += r[1].outside;
+    const bool clean = verify::control_clean(both.outside);
+    bad += !clean;
+    put(tsv, both, clean ? "clean" : "CONTROL FAILS");
   }
-  write_file(run + "/faults/faults.tsv", tsv.str());
-  std::cout << tsv.str();
-  // The table is the result; mural verify judges it (figure e) against UNMET.md.
-  std::cout << (bad ? "faults: " + std::to_string(bad) + " not as expected\n" : "faults: all caught, controls clean\n");
+  write_file(run + "/faults/controls.tsv", tsv.str());
+  std::cout << tsv.str() << (bad ? "faults: " + std::to_string(bad) + " control(s) not clean\n" : "faults: controls clean\n");
   return 0;
 }
 

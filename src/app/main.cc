@@ -9,7 +9,8 @@
 //   mural device --run DIR                      Id-Vgs, Vth, the 50 mV proof, NBTI shifts per scenario;
 //                                               DIR/device/vth.tsv: |Vth| of every pMOS at the cells' L, per corner
 //   mural kit    --run DIR                      ngspice-ready cell netlists into DIR/kit
-//   mural char   --run DIR --cell C --corner K --scenario S [--plant P]
+//   mural char   --run DIR --cell C --corner K --scenario S [--netlist FILE] [--scope all|delay]
+//                                               FILE: the cell's subckt from that netlist, not the kit's
 //   mural merge  --run DIR --corner K --scenario S [--sample all|ci]   DIR/lib/mural_K_S.lib
 //   mural path   --run DIR --paths RUN/sta/paths.txt --wire-ff F [--netlist V] [--sdc S]
 //                                               stage 1 of the pipeline (r1/CLK -> r2/D) at
@@ -22,7 +23,9 @@
 //                                               wc_10y, against OpenSTA's arrival + setup at r2/D
 //   mural spef   --wire-ff F --out FILE [--netlist V] [--nets 'n1_* n2_*']
 //                                               SPEF of the lumped wires on the set_load nets
-//   mural faults --run DIR                      planted faults, each caught on its arc
+//   mural judge  --run DIR --cell C --scenario S (--lib FILE [--ref REF] | --constraint FILE) --out OUT
+//                                               one Liberty file against the independent reference
+//   mural faults --run DIR [--sample all|ci]    the chain's own fresh libraries judged so (the controls)
 //   mural verify --run DIR --unmet UNMET.md --report FILE
 //   mural accuracy --run DIR --cell C [--points N|all]   fast decks against reference numerics
 //   mural bench  --run DIR --cell C [--points N|all]     CPU-s per point, three ways (make bench)
@@ -51,7 +54,7 @@
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: mural list|logic|stress|verify-build|regress|device|kit|char|merge|path|period|spef|faults|verify|accuracy|bench|check|check-constraint|sweep|ionoff|fit|playback|shift|constraint|sens|ageing --run DIR [options]\n");
+    std::fprintf(stderr, "usage: mural list|logic|stress|verify-build|regress|device|kit|char|merge|path|period|spef|judge|faults|verify|accuracy|bench|check|check-constraint|sweep|ionoff|fit|playback|shift|constraint|sens|ageing --run DIR [options]\n");
     return 2;
   }
   std::map<std::string, std::string> opt;

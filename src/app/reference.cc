@@ -187,22 +187,21 @@ std::string decks_of(const std::vector<cell::ArcSpec>& arcs, bool pins) {
   return pins ? s + (s.empty() ? "" : ",") + "check_pin.sp" : s;
 }
 
-// mural check --plant (a reference plant, app::is_reference_plant): the arcs of the cell held at
-// the enable level where the PLANTED Liberty's latch group says the latch is open, instead of
-// the catalogue's (ArcSpec::ties). Only the arcs that tie the enable are run (a latch's D->Q);
-// their grids are kept beside them. `what` receives the enable and level for the header.
-void plant_arcs(const Plant& pl, const std::string& lp, ArcRun& a, std::string& what) {
-  const std::string text = planted_liberty(pl, read_file(lp), lp);
-  const auto lib = liberty::parse_text(text, lp + " (" + pl.name + ")");
+// mural check --enable-from FILE: the arcs of the cell that tie the latch's enable (a latch's
+// D->Q), run with the enable held where the latch group of FILE says the latch is open, instead
+// of the catalogue's (ArcSpec::ties): the reference of what that file claims. Their grids are
+// kept beside them. `what` receives the enable and level for the header.
+void arcs_as_file_says(const std::string& lp, ArcRun& a, std::string& what) {
+  const auto lib = liberty::parse_file(lp);
   const liberty::Group* latch = lib.child("cell", a.spec.name, lp).find("latch");
   const liberty::Attr* en = latch ? latch->attr("enable") : nullptr;
-  if (!en) throw std::runtime_error("plant " + pl.name + ": " + lp + " has no latch group with an enable for " + a.spec.name);
+  if (!en) throw std::runtime_error(lp + " has no latch group with an enable for " + a.spec.name);
   const catalogue::Expr e(en->value);
   if (e.variables().size() != 1)
-    throw std::runtime_error("plant " + pl.name + ": enable \"" + en->value + "\" of " + lp + " is not a function of one pin");
+    throw std::runtime_error("enable \"" + en->value + "\" of " + lp + " is not a function of one pin");
   const std::string pin = e.variables().front();
   const bool at1 = e.eval({{pin, true}}), at0 = e.eval({{pin, false}});
-  if (at1 == at0) throw std::runtime_error("plant " + pl.name + ": enable \"" + en->value + "\" of " + lp + " is constant");
+  if (at1 == at0) throw std::runtime_error("enable \"" + en->value + "\" of " + lp + " is constant");
   const int open = at1 ? 1 : 0;
   std::vector<cell::ArcSpec> arcs;
   std::vector<cell::Grid> grids;
@@ -213,7 +212,7 @@ void plant_arcs(const Plant& pl, const std::string& lp, ArcRun& a, std::string& 
     arcs.push_back(arc);
     grids.push_back(a.grids.at(i));
   }
-  if (arcs.empty()) throw std::runtime_error("plant " + pl.name + ": no arc of " + a.spec.name + " ties " + pin);
+  if (arcs.empty()) throw std::runtime_error("no arc of " + a.spec.name + " ties " + pin);
   a.spec.arcs = arcs;
   a.grids = grids;
   what = pin + "=" + std::to_string(open) + "(enable:" + en->value + ")";
@@ -230,42 +229,37 @@ int cmd_check(const Options& o) {
   c.scenario = scen.name;
   c.sample = points_and_seed(o);
   ArcRun a = prepare(c.cell, c.corner);
-  // --plant: a reference plant of this cell and scenario, run as its planted Liberty says.
-  const std::string plant_name = get(o, "plant", "");
-  std::string planted;
-  if (!plant_name.empty()) {
-    const Plant& pl = plant(plant_name);
-    if (!is_reference_plant(pl.name) || pl.cell != c.cell || pl.scenario != c.scenario || c.corner != home_corner())
-      throw std::invalid_argument("plant " + plant_name + " is not a reference plant of " + c.cell + " " + c.corner + " " +
-                                  c.scenario);
-    plant_arcs(pl, get(o, "lib", lib_path(env.run, c.cell, c.corner, c.scenario)), a, planted);
+  // --enable-from FILE: the arcs that tie the latch enable, run as FILE's latch group says (--out required).
+  const std::string from = get(o, "enable-from", "");
+  std::string ties;
+  if (!from.empty()) {
+    if (!o.count("out")) throw std::invalid_argument("--enable-from needs --out (the reference of the run folder is the catalogue's)");
+    arcs_as_file_says(from, a, ties);
   }
   const check::Target t = reference_target(env, a, c.corner, scen, c.dv);
   check::Runner runner(env.kit, env.run + "/check");
 
   check::Reference ref;
   ref.header = case_header(c, env.kit, runner);
-  if (!plant_name.empty()) {
-    ref.header["plant"] = plant_name;
-    ref.header["plant_ties"] = planted;
-    ref.header["liberty"] = get(o, "lib", lib_path(env.run, c.cell, c.corner, c.scenario));
+  if (!from.empty()) {
+    ref.header["enable_from"] = from;
+    ref.header["ties"] = ties;
   }
   ref.header["osdi"] = env.kit.osdi();
   ref.header["numerics"] = "reltol=1e-4,abstol=1e-11";
   ref.header["max_step"] = "min(1ps,ramp/20)";
   ref.header["settle_rule"] = deck::num(check::kSettleMargin) + "xS(load)+" + ps(check::kSettleFloor) + "ps,pin:" +
                               deck::num(check::kSettleMargin) + "xP+" + ps(check::kSettleFloor) + "ps";
-  // Pins no delay arc toggles (a scan flop's SE, SI); a reference plant runs only the arcs that
-  // tie the latch enable.
-  const auto pin_arcs = plant_name.empty() ? check::charge_pin_arcs(a.spec) : std::vector<cell::ArcSpec>{};
+  // Pins no delay arc toggles (a scan flop's SE, SI); --enable-from runs only the arcs that tie
+  // the latch enable.
+  const auto pin_arcs = from.empty() ? check::charge_pin_arcs(a.spec) : std::vector<cell::ArcSpec>{};
   ref.header["decks"] = decks_of(a.spec.arcs, !pin_arcs.empty());
   for (size_t i = 0; i < a.spec.arcs.size(); ++i) check_arc(runner, t, c, a.spec.arcs[i], a.grids.at(i), ref);
   for (const auto& pa : pin_arcs) {
     const size_t ck = clock_arc_of(a.spec.arcs, pa);
     check_pin(runner, t, c, pa, a.spec.arcs[ck], a.grids.at(ck), ref);
   }
-  const std::string out = plant_name.empty() ? check::reference_path(env.run, c.cell, c.corner, c.scenario)
-                                             : plant_reference_path(env.run, plant(plant_name));
+  const std::string out = get(o, "out", check::reference_path(env.run, c.cell, c.corner, c.scenario));
   write_file(out, check::to_text(ref));
   check::read_reference(out);  // what is judged later is the file: it must read back
   std::cout << "wrote " << out << " (dVth " << c.dv * 1e3 << " mV): " << ref.arcs.size() << " arc rows, "
@@ -316,38 +310,13 @@ size_t clock_edge_arc(const ArcRun& a, const std::string& cell_name) {
   return ck;
 }
 
-// --plant, when given, must name a constraint plant of this cell and scenario.
-void check_constraint_plant(const std::string& plant_name, const RefCase& c) {
-  if (plant_name.empty()) return;
-  const Plant& pl = plant(plant_name);
-  if (!check::is_constraint_plant(pl.name) || pl.cell != c.cell || pl.scenario != c.scenario)
-    throw std::invalid_argument("plant " + plant_name + " is not a constraint plant of " + c.cell + " " + c.scenario);
-}
-
-// The Liberty text to check: the file at `lp`; with --plant, the plant's edit made here, in
-// memory, from what char wrote (app::planted_liberty, as mural faults does). A Liberty without
-// what the plant edits gives a result without rows (`names` cleared, said on stdout): mural
-// faults then finds the plant not caught.
-std::string liberty_to_check(const std::string& lp, const std::string& plant_name, const RefCase& c,
-                             std::set<std::string>& names) {
-  std::string text = read_file(lp);
-  if (!plant_name.empty()) try {
-      text = planted_liberty(plant(plant_name), text, lp);
-    } catch (const std::runtime_error& e) {
-      std::cout << "c-constraint " << c.cell << " " << c.scenario << ": " << e.what() << "\n";
-      names.clear();
-    }
-  return text;
-}
-
-// The header of the constraint file: the case, the Liberty checked (and the plant), the load,
+// The header of the constraint file: the case, the Liberty checked, the load,
 // the numerics and windows of the decks.
 std::map<std::string, std::string> constraint_header(const RefCase& c, const kit::Kit& kit, const check::Runner& runner,
-                                                     const std::string& lp, const std::string& plant_name, double load,
+                                                     const std::string& lp, double load,
                                                      const check::Windows& w) {
   auto h = case_header(c, kit, runner);
   h["liberty"] = lp;
-  h["plant"] = plant_name.empty() ? "none" : plant_name;
   h["load_ff"] = deck::num(load * 1e15);
   h["numerics"] = "reltol=1e-4,abstol=1e-11,max_step=" + deck::num(check::kStep);
   h["window"] = windows_field(w);
@@ -476,19 +445,14 @@ int cmd_check_constraint(const Options& o) {
   const check::Windows w = check::measure_windows(runner, t, a.spec.arcs[ck], a.grids.at(ck), &probes);
   report_windows(t, a.spec.arcs[ck], w, probes);
 
-  // The Liberty mural char wrote for this cell, corner and scenario (with --plant, planted).
+  // The Liberty mural char wrote for this cell, corner and scenario, or --lib FILE.
   const std::string lp = get(o, "lib", lib_path(env.run, c.cell, c.corner, c.scenario));
-  const std::string plant_name = get(o, "plant", "");
-  check_constraint_plant(plant_name, c);
-  const std::string text = liberty_to_check(lp, plant_name, c, names);
-  const auto lib = liberty::parse_text(text, lp + (plant_name.empty() ? "" : " (" + plant_name + ")"));
+  const auto lib = liberty::parse_file(lp);
 
   check::ConstraintResult res;
-  res.header = constraint_header(c, env.kit, runner, lp, plant_name, load, w);
+  res.header = constraint_header(c, env.kit, runner, lp, load, w);
   const ConstraintCounts n = check_tables({runner, t, w, load}, lib, c, tables, names, res.rows);
-  const std::string out =
-      get(o, "out", plant_name.empty() ? check::constraint_path(env.run, c.cell, c.corner, c.scenario)
-                                       : check::plant_constraint_path(env.run, plant_name, c.cell, c.corner, c.scenario));
+  const std::string out = get(o, "out", check::constraint_path(env.run, c.cell, c.corner, c.scenario));
   write_file(out, check::to_text(res));
   print_table_verdicts(c, tables, n.checked, check::read_constraint(out));  // the file must read back
   std::cout << "wrote " << out << " (dVth " << c.dv * 1e3 << " mV): " << n.n_points << " points, +1 ps passes at "

@@ -18,13 +18,13 @@ struct Env;
 struct ArcRun;
 
 // mural check --run DIR [--kit K] --cell C --corner K --scenario S --points N [--seed X]
-//   [--plant NAME [--lib FILE]]: a reference plant (app::is_reference_plant): the arcs that tie
-//   the latch's enable, run with it where the planted Liberty (FILE, default the one char wrote)
-//   says the latch is open, written to <run>/faults/<plant>/ (app::plant_reference_path)
+//   [--enable-from FILE --out OUT]: only the arcs that tie the latch's enable, run with it where
+//   the latch group of the Liberty FILE says the latch is open (the reference of that file's
+//   claim), written to OUT
 int cmd_check(const Options& o);
 // mural check-constraint --run DIR [--kit K] --cell C --corner K --scenario S --points N
-//   [--seed X] [--lib FILE] [--timing-types T1,T2,...] [--pins P1,P2,...] [--out FILE]
-//   [--plant NAME]: the Liberty with that plant's edit, written under <run>/faults/<plant>/
+//   [--seed X] [--lib FILE] [--timing-types T1,T2,...] [--pins P1,P2,...] [--out FILE]: the values
+//   of FILE (default the Liberty char wrote) checked at V +- 1 ps
 int cmd_check_constraint(const Options& o);
 // Figure c-constraint of mural verify: every (cell, pin, timing_type, table) of the builds with
 // constraint arcs (flops and latches) among `builds` (every corner and scenario).

@@ -11,10 +11,11 @@
 //          setup at r2/D, fresh and WC 10 y, within 10 % (src/app/period.cc)
 //   c-constraint  every (cell, pin, timing_type, table, scenario) of the flop's constraints: the
 //          independent check at V +- 1 ps (src/check/constraint_check.cc) at >= --points points
-//   e      every planted fault of the plant table caught, the controls clean
+//   e      every planted fault of the fixed list (--plants, tests/plants/plants.list) caught by
+//          its test (<run>/faults/<name>.tsv), the chain's own fresh libraries clean
 //   sens   every (flop, table, unseen scenario): aged value predicted from sensitivities
 //          within max(5 %, 2 ps) of the direct run, >= --points points (src/app/sens.cc)
-// The expected set comes from the catalogue, the scenarios and the plant table, never from
+// The expected set comes from the catalogue, the scenarios and the list of plants, never from
 // what happens to lie in the run folder: a missing file, entry or a short point count is a
 // miss. A miss passes only when UNMET.md lists its figure id.
 #include <algorithm>
@@ -194,24 +195,66 @@ void verify_paths(const std::string& run, const JudgeFn& judge) {
     if (!seen.count(s)) judge("c-path", false, "no path comparison for " + s + " in " + run + "/path/path.tsv");
 }
 
-// e: every plant of the table caught, and a control per cell of the home corner clean.
-void verify_faults(const std::string& run, const std::vector<std::string>& cells, const std::vector<Plant>& plants,
-                   const JudgeFn& judge) {
-  std::map<std::string, std::vector<std::string>> rows;
-  if (fs::exists(run + "/faults/faults.tsv"))
-    for (auto& r : read_tsv(run + "/faults/faults.tsv")) rows[r.at(0)] = r;
-  auto line = [](const std::vector<std::string>& r) {
-    return r[0] + " on " + r[1] + " " + r[2] + " (" + r[3] + "): " + r[5] + " of " + r[4] + " values outside, worst " +
-           r[6] + " % / " + r[7] + " ps";
-  };
-  for (const auto& p : plants) {
-    const auto it = rows.find(p.name);
-    if (it == rows.end()) judge("e", false, "plant " + p.name + ": no result in " + run + "/faults/faults.tsv");
-    else judge("e", it->second.at(8) == "caught", line(it->second));
+// One row of the fixed list of planted faults (tests/plants/plants.list): name, kind, cell,
+// scenario, catcher, what.
+struct PlantRow {
+  std::string name, kind, cell, scenario, catcher, what;
+};
+
+std::vector<PlantRow> read_plant_list(const std::string& path) {
+  std::ifstream f(path);
+  if (!f) throw std::runtime_error("cannot read the list of planted faults " + path);
+  std::vector<PlantRow> v;
+  int n = 0;
+  for (std::string l; std::getline(f, l);) {
+    ++n;
+    if (l.empty() || l[0] == '#') continue;
+    std::vector<std::string> c;
+    std::istringstream in(l);
+    for (std::string x; std::getline(in, x, '\t');) c.push_back(x);
+    if (c.size() != 6) throw std::runtime_error(path + ":" + std::to_string(n) + ": not 6 tab-separated fields");
+    v.push_back({c[0], c[1], c[2], c[3], c[4], c[5]});
   }
+  if (v.empty()) throw std::runtime_error(path + " lists no planted fault");
+  return v;
+}
+
+// e: every planted fault of the list whose build is in the sample (or that names none) caught,
+// by its test's result file <run>/faults/<name>.tsv; and the chain's own fresh library of every
+// cell clean (mural faults, <run>/faults/controls.tsv). A missing or foreign file is a miss.
+void verify_faults(const std::string& run, const std::string& plant_list, const std::vector<catalogue::Build>& builds,
+                   const std::vector<std::string>& cells, const JudgeFn& judge) {
+  auto line = [](const std::vector<std::string>& r) {
+    return r[0] + " on " + r[1] + " " + r[2] + " (" + r[3] + "): " + r[5] + " of " + r[4] + " outside, worst " + r[6] +
+           " % / " + r[7] + ": " + r[8];
+  };
+  std::vector<PlantRow> list;
+  try {
+    list = read_plant_list(plant_list);
+  } catch (const std::exception& e) {
+    judge("e", false, e.what());
+  }
+  for (const auto& p : list) {
+    bool built = p.cell == "-";
+    for (auto& b : builds) built = built || (b.cell == p.cell && b.corner == home_corner() && b.scenario == p.scenario);
+    if (!built) continue;  // its build is not in this sample
+    const std::string f = run + "/faults/" + p.name + ".tsv";
+    try {
+      const auto rows = read_tsv(f);
+      if (rows.empty() || rows[0].size() < 9 || rows[0][0] != p.name)
+        judge("e", false, "plant " + p.name + ": " + f + " holds no row of it");
+      else
+        judge("e", rows[0][8] == "caught", line(rows[0]));
+    } catch (const std::exception& e) {
+      judge("e", false, "plant " + p.name + ": no result (" + e.what() + ")");
+    }
+  }
+  std::map<std::string, std::vector<std::string>> rows;
+  if (fs::exists(run + "/faults/controls.tsv"))
+    for (auto& r : read_tsv(run + "/faults/controls.tsv")) rows[r.at(0)] = r;
   for (const auto& name : cells) {
     const auto it = rows.find("control " + name);
-    if (it == rows.end()) judge("e", false, "control " + name + ": no result");
+    if (it == rows.end()) judge("e", false, "control " + name + ": no result in " + run + "/faults/controls.tsv");
     else judge("e", it->second.at(8) == "clean", line(it->second));
   }
 }
@@ -345,7 +388,7 @@ int cmd_verify(const Options& o) {
   verify_constraints(run, builds, judge);                                 // tables, d of constraints
   verify_paths(run, judge);                                               // c-path
   verify_period(run, judge);                                              // c-period
-  verify_faults(run, control_cells(sample == "ci"), sample_plants(sample == "ci"), judge);               // e
+  verify_faults(run, need(o, "plants"), builds, control_cells(sample == "ci"), judge);  // e
   verify_m1(run, m1_expect(o), judge);                                    // Milestone 1
   const std::string sens_text = verify_sens(run, required, sample == "ci", judge);        // sens
   book.rep << histogram(all_values) << sens_text << pin_ratio.str();

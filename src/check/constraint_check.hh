@@ -186,25 +186,6 @@ double relaxed_width(const Levels& lv, double slew, bool high);
 double relaxed_offset(const Levels& lv, const ConstraintTable& tb, const ConstraintPoint& p);
 double relaxed_offset(const Levels& lv, const ConstraintTable& tb, const ConstraintPoint& p, bool setup);
 
-// The planted fault of issue 8 (app::plants(): "setup-rise-fall-swapped"): the Liberty text
-// with rise_constraint and fall_constraint swapped inside the one timing group of
-// `timing_type`. Throws naming `where` when the text has no such group, or more than one.
-std::string swap_constraint_tables(const std::string& liberty_text, const std::string& timing_type,
-                                   const std::string& where);
-// Issue 15's constraint plants: the Liberty text with the timing_type of two timing groups
-// exchanged (a latch's setup_falling and hold_falling), or with the names of two pin groups
-// exchanged (a scan flop's SE and SI: their timing groups and capacitances). Each throws naming
-// `where` unless the text has exactly one of each.
-std::string swap_timing_types(const std::string& liberty_text, const std::string& a, const std::string& b,
-                              const std::string& where);
-std::string swap_pin_groups(const std::string& liberty_text, const std::string& a, const std::string& b,
-                            const std::string& where);
-// Plants judged by this check (by values), not by the issue-6 reference.
-bool is_constraint_plant(const std::string& plant);
-// <run>/faults/<plant>/<cell>_<corner>_<scenario>.constraint.tsv
-std::string plant_constraint_path(const std::string& run, const std::string& plant, const std::string& cell,
-                                  const std::string& corner, const std::string& scenario);
-
 // ---------------------------------------------------------------- the result file
 // <run>/check/<cell>_<corner>_<scenario>.constraint.tsv: a '#' header line of key=value fields
 // (cell, corner, scenario, dvth_mv, points, seed, ...), a column line, then one row per point,

@@ -192,8 +192,11 @@ const DeviceLength& Kit::device_length() const {
   return length_;
 }
 
-CellNetlist Kit::cell(const std::string& name) const {
-  const auto& lines = joined();
+namespace {
+
+// The cell `name` (its subckt and its parasitic subckts PM_<name>%...) from a netlist's joined
+// lines; `where` names the netlist in errors.
+CellNetlist cell_of_lines(const std::vector<std::string>& lines, const std::string& name, const std::string& where) {
   CellNetlist c;
   c.name = name;
   const std::string pm = "PM_" + name + "%";
@@ -231,8 +234,16 @@ CellNetlist Kit::cell(const std::string& name) const {
     if (!line.empty()) c.lines.push_back(line);
     if (lower(toks[0]) == ".ends") keep = top = false;
   }
-  if (c.ports.empty()) throw NoKit("nokit: cell " + name + " not in " + netlist_path());
+  if (c.ports.empty()) throw NoKit("nokit: cell " + name + " not in " + where);
   return apply(c, {});
+}
+
+}  // namespace
+
+CellNetlist Kit::cell(const std::string& name) const { return cell_of_lines(joined(), name, netlist_path()); }
+
+CellNetlist read_cell(const std::string& netlist, const std::string& name) {
+  return cell_of_lines(join_lines(slurp(netlist)), name, netlist);
 }
 
 double Kit::cell_area(const std::string& name) const {

@@ -39,7 +39,7 @@ struct CellNetlist {
   std::string text() const;
 };
 
-// Per-transistor edits for ageing and for planted faults.
+// Per-transistor edits: a DC shift in series with a gate (ageing), a factor on a length.
 struct Edits {
   std::map<std::string, double> gate_shift;  // device -> DC volts in series with its gate (+ = weaker pMOS)
   std::map<std::string, double> l_scale;     // device -> factor on its length
@@ -83,6 +83,9 @@ std::string with_card_param(const std::string& card, const std::string& model, c
 // their cells), when an L is missing or not a plain number, or when there is no transistor.
 DeviceLength uniform_length(const std::string& text, const std::string& where);
 
+// The cell `name` from another netlist file of the kit's form (an edited copy of the kit's
+// netlist, say): its subckt and parasitic subckts. Throws NoKit naming the file when it lacks it.
+CellNetlist read_cell(const std::string& netlist, const std::string& name);
 CellNetlist apply(const CellNetlist& cell, const Edits& edits);
 // Writes the ngspice-ready subckt into dir/<cell>.sp (run folder, outside the sources).
 std::string write_ready(const CellNetlist& cell, const std::string& dir);

@@ -249,32 +249,6 @@ TEST(CheckConstraintFile, RoundTripsAndRefusesMalformedRows) {
   EXPECT_EQ(check::constraint_path("/r", "C", "TT", "fresh"), "/r/check/C_TT_fresh.constraint.tsv");
 }
 
-// ---------------------------------------------------------------- the planted fault
-
-TEST(CheckConstraintPlant, SwapsRiseAndFallInsideTheSetupGroupOnly) {
-  const std::string lib =
-      "library (x) {\n  cell (c) {\n    pin (D) {\n"
-      "      timing () {\n        related_pin : \"CLK\";\n        timing_type : setup_rising;\n"
-      "        rise_constraint (t) { values (\"1\"); }\n        fall_constraint (t) { values (\"2\"); }\n      }\n"
-      "      timing () {\n        related_pin : \"CLK\";\n        timing_type : hold_rising;\n"
-      "        rise_constraint (t) { values (\"3\"); }\n        fall_constraint (t) { values (\"4\"); }\n      }\n"
-      "    }\n  }\n}\n";
-  const std::string out = check::swap_constraint_tables(lib, "setup_rising", "test");
-  const auto setup = out.find("setup_rising"), hold = out.find("hold_rising");
-  EXPECT_LT(out.find("fall_constraint (t) { values (\"1\")", setup), hold);
-  EXPECT_LT(out.find("rise_constraint (t) { values (\"2\")", setup), hold);
-  EXPECT_GT(out.find("rise_constraint (t) { values (\"3\")"), hold);  // hold untouched
-  EXPECT_GT(out.find("fall_constraint (t) { values (\"4\")"), hold);
-  EXPECT_EQ(out.size(), lib.size());
-  EXPECT_EQ(check::swap_constraint_tables(out, "setup_rising", "test"), lib);
-  EXPECT_THROW(check::swap_constraint_tables(lib, "min_pulse_width", "test"), std::runtime_error);
-  std::string twice = lib;
-  twice.replace(twice.find("hold_rising"), 11, "setup_rising");
-  EXPECT_THROW(check::swap_constraint_tables(twice, "setup_rising", "test"), std::runtime_error);
-  EXPECT_TRUE(check::is_constraint_plant("setup-rise-fall-swapped"));
-  EXPECT_NO_THROW(app::plant("setup-rise-fall-swapped"));
-}
-
 // ---------------------------------------------------------------- real runs of the decks
 
 // Pulse width: the deck tells an obviously passing pulse (300 ps) from an obviously failing
@@ -689,40 +663,3 @@ TEST(CheckScanRun, EachStateOfTheScanEnableRunsWithItsTiesAndSense) {
   }
 }
 
-TEST(CheckConstraintPlant, Issue15PlantsEditExactlyWhatTheySay) {
-  const std::string lib =
-      "library (x) {\n  cell (c) {\n    latch (IQ, IQN) {\n      enable : \"CLK\";\n      data_in : \"D\";\n    }\n"
-      "    pin (SE) {\n      capacitance : 1;\n      timing () {\n        timing_type : setup_falling;\n      }\n"
-      "      timing () {\n        timing_type : hold_falling;\n      }\n    }\n"
-      "    pin (SI) {\n      capacitance : 2;\n    }\n  }\n}\n";
-  const std::string sh = check::swap_timing_types(lib, "setup_falling", "hold_falling", "test");
-  EXPECT_LT(sh.find("hold_falling"), sh.find("setup_falling"));
-  EXPECT_EQ(check::swap_timing_types(sh, "setup_falling", "hold_falling", "test"), lib);
-  EXPECT_THROW(check::swap_timing_types(lib, "setup_rising", "hold_rising", "test"), std::runtime_error);
-  std::string twice = lib;
-  twice.replace(twice.find("hold_falling"), 12, "setup_falling");
-  EXPECT_THROW(check::swap_timing_types(twice, "setup_falling", "hold_falling", "test"), std::runtime_error);
-  const std::string pins = check::swap_pin_groups(lib, "SE", "SI", "test");
-  EXPECT_LT(pins.find("pin (SI)"), pins.find("capacitance : 1"));
-  EXPECT_GT(pins.find("pin (SE)"), pins.find("timing_type : hold_falling"));
-  EXPECT_EQ(pins.size(), lib.size());
-  EXPECT_THROW(check::swap_pin_groups(lib, "SE", "D", "test"), std::runtime_error);
-  // The app's plants: the latch's enable inverted on the written text, the constraint plants
-  // judged by this check, the scan flop's only where it is built.
-  const std::string en = app::planted_liberty(app::plant("latch-enable-inverted"), lib, "test");
-  EXPECT_NE(en.find("enable : \"!CLK\";"), std::string::npos);
-  EXPECT_THROW(app::planted_liberty(app::plant("latch-enable-inverted"), en, "test"), std::runtime_error);
-  EXPECT_TRUE(app::is_reference_plant("latch-enable-inverted"));
-  EXPECT_FALSE(check::is_constraint_plant("latch-enable-inverted"));
-  for (const std::string p : {"latch-setup-hold-swapped", "scan-se-si-swapped"}) {
-    EXPECT_TRUE(check::is_constraint_plant(p));
-    EXPECT_FALSE(app::is_reference_plant(p));
-  }
-  EXPECT_EQ(app::planted_liberty(app::plant("latch-setup-hold-swapped"), lib, "test"), sh);
-  EXPECT_EQ(app::planted_liberty(app::plant("scan-se-si-swapped"), lib, "test"), pins);
-  std::set<std::string> ci;
-  for (auto& p : app::sample_plants(true)) ci.insert(p.name);
-  EXPECT_TRUE(ci.count("latch-enable-inverted") && ci.count("latch-setup-hold-swapped"));
-  EXPECT_FALSE(ci.count("scan-se-si-swapped"));  // SDFHx2 is not in the CI sample
-  EXPECT_EQ(app::sample_plants(false).size(), app::plants().size());
-}

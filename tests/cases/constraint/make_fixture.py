@@ -2,16 +2,15 @@
 """A Liberty fixture of DFFHQNx1_ASAP7_75t_R's setup_rising and hold_rising tables, for the
 independent constraint check (mural check-constraint) before `mural char` writes them.
 
-    make_fixture.py <7x7 tsv> <shipped SEQ Liberty> <out.lib> [--plant setup-rise-fall-swapped]
-                    [--mpw <tsv of table, clock slew ps, value ps>]
+    make_fixture.py <7x7 tsv> <shipped SEQ Liberty> <out.lib> [--mpw <tsv of table, clock slew ps, value ps>]
 
 The values are the project's own: the 196 fresh values of `mural constraint --points all`
 (reports/constraint/DFFHQNx1_ASAP7_75t_R_TT_fresh_7x7.tsv). The library header (units,
 thresholds, derate, PVT) is read from the shipped Liberty at run time, as `mural char` reads it,
 and nothing else of it is used. The layout is the one COMMON.md fixes: pin (D), two timing groups
 (setup_rising, hold_rising) related to CLK, each with rise_constraint (data rising) and
-fall_constraint (data falling), index_1 = D slew, index_2 = CLK slew. The plant swaps
-setup_rising's rise_constraint and fall_constraint (the fault the check must catch by values).
+fall_constraint (data falling), index_1 = D slew, index_2 = CLK slew. (tests/signoff/constraint_planted.sh plants its fault
+on a copy of the fixture with tests/plants/liberty_plant.py.)
 --mpw adds pin (CLK)'s min_pulse_width group (rise_constraint = high pulse, fall_constraint = low
 pulse, 1-D on the clock slew) from a file of values, for trying the whole check before `mural
 char` writes them.
@@ -21,13 +20,10 @@ import sys
 
 def main():
     args = [a for a in sys.argv[1:] if not a.startswith("--")]
-    plant = sys.argv[sys.argv.index("--plant") + 1] if "--plant" in sys.argv else None
-    if plant:
-        args.remove(plant)
     mpw = sys.argv[sys.argv.index("--mpw") + 1] if "--mpw" in sys.argv else None
     if mpw:
         args.remove(mpw)
-    if len(args) != 3 or plant not in (None, "setup-rise-fall-swapped"):
+    if len(args) != 3:
         sys.exit(__doc__)
     tsv, shipped, out = args
     vals = {}
@@ -55,15 +51,13 @@ def main():
     lib = next(i for i, l in enumerate(header) if l.lstrip().startswith("library"))
     fmt = lambda xs: ", ".join(f"{x:g}" for x in xs)
     o = ["library (mural_constraint_fixture) {\n"]
-    o.append(f'  comment : "mural: cell=DFFHQNx1_ASAP7_75t_R corner=TT scenario=fresh dvth_mv=0 plant={plant or "none"} '
+    o.append(f'  comment : "mural: cell=DFFHQNx1_ASAP7_75t_R corner=TT scenario=fresh dvth_mv=0 '
              f'fixture from {tsv.split("/")[-1]}";\n')
     o += header[lib + 1:]
     o.append("  cell (DFFHQNx1_ASAP7_75t_R) {\n    pin (D) {\n      direction : input;\n")
     for kind in ("setup", "hold"):
         o.append(f'      timing () {{\n        related_pin : "CLK";\n        timing_type : {kind}_rising;\n')
         for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
-            if plant and kind == "setup":
-                edge = "fall" if edge == "rise" else "rise"
             o.append(f"        {table} (constraint_template_7x7) {{\n")
             o.append(f'          index_1 ("{fmt(d_slews)}");\n          index_2 ("{fmt(c_slews)}");\n')
             rows = [", ".join(vals[(kind, edge, d, c)] for c in c_slews) for d in d_slews]
