@@ -1,7 +1,7 @@
 /* Written by mural from its own ngspice runs: /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario fresh */
 /* NBTI: fresh, no shift */
 library (mural_TT_fresh) {
-  comment : "mural: cell=INVx1_ASAP7_75t_R corner=TT scenario=fresh dvth_mv=0 plant=none";
+  comment : "mural: cell=INVx1_ASAP7_75t_R corner=TT scenario=fresh dvth_mv=0";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";

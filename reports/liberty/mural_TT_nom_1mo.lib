@@ -1,7 +1,7 @@
 /* Written by mural from its own ngspice runs: /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario nom_1mo */
 /* NBTI, each pMOS by its own stress (run/stress/INVx1_ASAP7_75t_R_TT.tsv): fully stressed 45.437590 mV; dVth per pMOS (mV): M1=40.48 */
 library (mural_TT_nom_1mo) {
-  comment : "mural: cell=INVx1_ASAP7_75t_R corner=TT scenario=nom_1mo dvth_mv=45.4375904 dvth_max_mv=40.4834749 plant=none";
+  comment : "mural: cell=INVx1_ASAP7_75t_R corner=TT scenario=nom_1mo dvth_mv=45.4375904 dvth_max_mv=40.4834749";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";

@@ -1,7 +1,7 @@
 /* Written by mural from its own ngspice runs: /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario wc_1y */
 /* NBTI, each pMOS by its own stress (run/stress/INVx1_ASAP7_75t_R_TT.tsv): fully stressed 98.065088 mV; dVth per pMOS (mV): M1=87.37 */
 library (mural_TT_wc_1y) {
-  comment : "mural: cell=INVx1_ASAP7_75t_R corner=TT scenario=wc_1y dvth_mv=98.0650884 dvth_max_mv=87.372933 plant=none";
+  comment : "mural: cell=INVx1_ASAP7_75t_R corner=TT scenario=wc_1y dvth_mv=98.0650884 dvth_max_mv=87.372933";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";

@@ -72,14 +72,16 @@ alone and 1.01 for two (separate decks per probe, each with its relaxed capture:
 
 ## The planted fault
 
-In the plant table (`setup-rise-fall-swapped`, DFFHQNx1 fresh): `mural check-constraint --plant`
-checks the char Liberty with the swap (a make rule, setup_rising only) and `mural faults` calls it
-caught when a point is not met on both sides. On the fixture as char Liberty, CI sample: rise
-table +1 ps passes at 2 of 8, fall table -1 ps fails at 1 of 8: 13 of 16 points not met, caught;
-25.5 CPU-s.
+In the list of planted faults (`setup-rise-fall-swapped`, DFFHQNx1 fresh; tests/plants/plants.list):
+its test edits a copy of the char Liberty (tests/plants/liberty_plant.py), `mural check-constraint
+--lib <copy>` checks the copy's setup_rising tables, and the fault is caught when a point is not
+met on both sides (`mural judge --constraint`). Measured before the plants moved to copies (the
+same edit, then made inside the product), on the fixture as char Liberty, CI sample: rise table
++1 ps passes at 2 of 8, fall table -1 ps fails at 1 of 8: 13 of 16 points not met, caught; 25.5
+CPU-s.
 
 `tests/signoff/constraint_planted.sh` (ctest `planted_setup_rise_fall_swapped`): setup_rising
-rise_constraint and fall_constraint swapped in the fixture. At 4 seeded points per table: rise
+rise_constraint and fall_constraint swapped in a copy of the fixture. At 4 seeded points per table: rise
 table +1 ps passes at 1 of 4 (3 do not capture), fall table -1 ps fails at 0 of 4 (the -1 ps
 side passes everywhere): both NOT MET, by values, mural exiting 0; the unplanted fixture at the
 same points: met, met.
