@@ -11,11 +11,11 @@
 //          setup at r2/D, fresh and WC 10 y, within 10 % (src/app/period.cc)
 //   c-constraint  every (cell, pin, timing_type, table, scenario) of the flop's constraints: the
 //          independent check at V +- 1 ps (src/check/constraint_check.cc) at >= --points points
-//   e      every planted fault of the fixed list (--plants, tests/plants/plants.list) caught by
+//   e      every fault of the fixed list (--faults, tests/plants/plants.list) caught by
 //          its test (<run>/faults/<name>.tsv), the chain's own fresh libraries clean
 //   sens   every (flop, table, unseen scenario): aged value predicted from sensitivities
 //          within max(5 %, 2 ps) of the direct run, >= --points points (src/app/sens.cc)
-// The expected set comes from the catalogue, the scenarios and the list of plants, never from
+// The expected set comes from the catalogue, the scenarios and the list of faults, never from
 // what happens to lie in the run folder: a missing file, entry or a short point count is a
 // miss. A miss passes only when UNMET.md lists its figure id.
 #include <algorithm>
@@ -195,16 +195,16 @@ void verify_paths(const std::string& run, const JudgeFn& judge) {
     if (!seen.count(s)) judge("c-path", false, "no path comparison for " + s + " in " + run + "/path/path.tsv");
 }
 
-// One row of the fixed list of planted faults (tests/plants/plants.list): name, kind, cell,
+// One row of the fixed list of faults the tests plant (tests/plants/plants.list): name, kind, cell,
 // scenario, catcher, what.
-struct PlantRow {
+struct FaultRow {
   std::string name, kind, cell, scenario, catcher, what;
 };
 
-std::vector<PlantRow> read_plant_list(const std::string& path) {
+std::vector<FaultRow> read_fault_list(const std::string& path) {
   std::ifstream f(path);
-  if (!f) throw std::runtime_error("cannot read the list of planted faults " + path);
-  std::vector<PlantRow> v;
+  if (!f) throw std::runtime_error("cannot read the list of faults " + path);
+  std::vector<FaultRow> v;
   int n = 0;
   for (std::string l; std::getline(f, l);) {
     ++n;
@@ -215,22 +215,22 @@ std::vector<PlantRow> read_plant_list(const std::string& path) {
     if (c.size() != 6) throw std::runtime_error(path + ":" + std::to_string(n) + ": not 6 tab-separated fields");
     v.push_back({c[0], c[1], c[2], c[3], c[4], c[5]});
   }
-  if (v.empty()) throw std::runtime_error(path + " lists no planted fault");
+  if (v.empty()) throw std::runtime_error(path + " lists no fault");
   return v;
 }
 
-// e: every planted fault of the list whose build is in the sample (or that names none) caught,
+// e: every fault of the list whose build is in the sample (or that names none) caught,
 // by its test's result file <run>/faults/<name>.tsv; and the chain's own fresh library of every
 // cell clean (mural faults, <run>/faults/controls.tsv). A missing or foreign file is a miss.
-void verify_faults(const std::string& run, const std::string& plant_list, const std::vector<catalogue::Build>& builds,
+void verify_faults(const std::string& run, const std::string& fault_list, const std::vector<catalogue::Build>& builds,
                    const std::vector<std::string>& cells, const JudgeFn& judge) {
   auto line = [](const std::vector<std::string>& r) {
     return r[0] + " on " + r[1] + " " + r[2] + " (" + r[3] + "): " + r[5] + " of " + r[4] + " outside, worst " + r[6] +
            " % / " + r[7] + ": " + r[8];
   };
-  std::vector<PlantRow> list;
+  std::vector<FaultRow> list;
   try {
-    list = read_plant_list(plant_list);
+    list = read_fault_list(fault_list);
   } catch (const std::exception& e) {
     judge("e", false, e.what());
   }
@@ -242,11 +242,11 @@ void verify_faults(const std::string& run, const std::string& plant_list, const 
     try {
       const auto rows = read_tsv(f);
       if (rows.empty() || rows[0].size() < 9 || rows[0][0] != p.name)
-        judge("e", false, "plant " + p.name + ": " + f + " holds no row of it");
+        judge("e", false, "fault " + p.name + ": " + f + " holds no row of it");
       else
         judge("e", rows[0][8] == "caught", line(rows[0]));
     } catch (const std::exception& e) {
-      judge("e", false, "plant " + p.name + ": no result (" + e.what() + ")");
+      judge("e", false, "fault " + p.name + ": no result (" + e.what() + ")");
     }
   }
   std::map<std::string, std::vector<std::string>> rows;
@@ -388,7 +388,7 @@ int cmd_verify(const Options& o) {
   verify_constraints(run, builds, judge);                                 // tables, d of constraints
   verify_paths(run, judge);                                               // c-path
   verify_period(run, judge);                                              // c-period
-  verify_faults(run, need(o, "plants"), builds, control_cells(sample == "ci"), judge);  // e
+  verify_faults(run, need(o, "faults"), builds, control_cells(sample == "ci"), judge);  // e
   verify_m1(run, m1_expect(o), judge);                                    // Milestone 1
   const std::string sens_text = verify_sens(run, required, sample == "ci", judge);        // sens
   book.rep << histogram(all_values) << sens_text << pin_ratio.str();

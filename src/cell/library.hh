@@ -72,7 +72,7 @@ struct Characterised {
   // One line per arc and constraint: kind, tables, ngspice runs and CPU-s.
   std::vector<std::string> log;
 };
-// What characterise() measures: the delay arcs only (a planted fault is judged on them), or
+// What characterise() measures: the delay arcs only (mural char --scope delay), or
 // every arc and constraint.
 enum class Scope { DelayArcs, All };
 // Every arc (and, with Scope::All, every constraint) of s through its kind's builder

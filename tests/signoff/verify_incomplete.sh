@@ -56,19 +56,19 @@ expect "missing constraint table" "${cell} TT CLK min_pulse_width rise_constrain
 # Figure e: a planted fault's result file missing, saying NOT CAUGHT, or holding another plant's
 # row; a control missing. (Each plant's own test writes its file: tests/plants/run_plant.sh.)
 copy; rm "$tmp/run/faults/time-unit-1ns.tsv"
-expect "missing fault" "plant time-unit-1ns: no result"
+expect "missing fault" "fault time-unit-1ns: no result"
 copy; f="$tmp/run/faults/time-unit-1ns.tsv"; awk -F'\t' -v OFS='\t' 'NR == 2 { $9 = "NOT CAUGHT" } 1' "$f" > "$f.new" && mv "$f.new" "$f"
 expect "fault not caught" "time-unit-1ns on DFFHQNx1_ASAP7_75t_R fresh.*NOT CAUGHT"
 copy; cp "$tmp/run/faults/cap-unit-1pf.tsv" "$tmp/run/faults/time-unit-1ns.tsv"
-expect "foreign fault file" "plant time-unit-1ns: .*holds no row of it"
+expect "foreign fault file" "fault time-unit-1ns: .*holds no row of it"
 # The list itself garbled (a row cut to five fields) or empty of rows: a miss, never a pass.
-list=$(echo "$extra" | sed -n 's/.*--plants \([^ ]*\).*/\1/p')
-[ -f "$list" ] || fail "no --plants list among the verify options"
+list=$(echo "$extra" | sed -n 's/.*--faults \([^ ]*\).*/\1/p')
+[ -f "$list" ] || fail "no --faults list among the verify options"
 copy; awk -F'\t' -v OFS='\t' '!/^#/ && !done { NF = 5; done = 1 } 1' "$list" > "$tmp/plants.list"
-extra_list=$extra; extra=$(echo "$extra_list" | sed "s|--plants [^ ]*|--plants $tmp/plants.list|")
+extra_list=$extra; extra=$(echo "$extra_list" | sed "s|--faults [^ ]*|--faults $tmp/plants.list|")
 expect "garbled list of plants" "plants.list:[0-9]*: not 6 tab-separated fields"
 grep '^#' "$list" > "$tmp/plants.list"
-expect "empty list of plants" "lists no planted fault"
+expect "empty list of plants" "lists no fault"
 extra=$extra_list
 copy; f="$tmp/run/faults/controls.tsv"; grep -v "^control INVx1_ASAP7_75t_R	" "$f" > "$f.new" && mv "$f.new" "$f"
 expect "missing control" "control INVx1_ASAP7_75t_R: no result"
