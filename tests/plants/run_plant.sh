@@ -81,11 +81,12 @@ case $kind in
           || fail "the reference as the planted file says did not run through"
         catcher=values judge "$work/planted.lib" "$work/reference.tsv" ;;
       constraint)
-        # The tables the edit touches (the check runs those only).
+        # The tables the edit touches (the check runs those only); the edge of the setup group.
+        edge=$(sed -n 's/.*timing_type : setup_\([a-z]*\);.*/\1/p' "$src" | head -1)
+        [ -n "$edge" ] || fail "$src has no setup timing group"
         case $name in
-          setup-rise-fall-swapped) pick=(--timing-types "$(grep -o 'timing_type : setup_[a-z]*' "$src" | head -1 | cut -d' ' -f3)") ;;
-          latch-setup-hold-swapped) e=$(grep -o 'timing_type : setup_[a-z]*' "$src" | head -1 | cut -d_ -f2)
-                                    pick=(--timing-types "setup_$e,hold_$e") ;;
+          setup-rise-fall-swapped) pick=(--timing-types "setup_$edge") ;;
+          latch-setup-hold-swapped) pick=(--timing-types "setup_$edge,hold_$edge") ;;
           scan-se-si-swapped) pick=(--pins SE,SI) ;;
           *) fail "no constraint tables named for this plant in run_plant.sh" ;;
         esac
