@@ -746,23 +746,42 @@ reference must carry the same dVth, or they are not from one run. A miss passes 
 | sta-latch | `sta/latch_borrow.tcl` on the home corner's fresh merged library: `tests/cases/latch_path.v` (DFFHQNx1 -> DHLx1 -> DLLx1 -> DFFHQNx1, gates between) at 340 ps, 20 ps clock slew: `report_checks` shows time borrowed at both latches and given to the next stage, every path met, hold checks on both latches' D, min_pulse_width on both CLK pins, clean log (`signoff_sta_latch_borrow`); planted (`signoff_sta_latch_planted`): the period just inside/past the borrowing limit (2 x l2's arrival -+ 0.02 ps) and r2's zero-slack period -+ 0.01 ps, latch groups removed, no setup_falling, no hold_falling, no DLL min_pulse_width, a bad related_pin | borrowing on both latches, clean log |
 | yosys-latch | `yosys/map_latch.tcl`: `dfflibmap -liberty` maps `$_DLATCH_P_` onto DHLx1 and `$_DLATCH_N_` onto DLLx1 from the written library (`tests/cases/latch_rtl.v`), `abc -liberty` the logic; `read_liberty -lib` and the full `read_liberty` clean; the result proved equivalent to the RTL (`yosys/equiv_seq.tcl`, the cells from the library's latch/ff groups, no `-ignore_miss_func`; `async2sync` on both sides, Yosys has no SAT model of a latch), and one SDFHx2 proved equal to `QN <= !(SE ? SI : D)` where the sample built it (`signoff_yosys_latch_map`); planted (`signoff_yosys_latch_planted`): latch groups removed, no data_in, DLLx1 dont_use (2 x DHLx1), the two latches exchanged in the netlist, SDFHx2's SI polarity, an undriven output | clean log, proved |
 
-Planted faults (e), a table in `src/app/common.cc` (`plants()`); those on the product side
-are characterised by the chain itself (`mural char --plant`) and judged against the
-independent reference:
+Planted faults (e). The product holds no fault and no switch for one: the fixed list
+`tests/plants/plants.list` names each fault, how the test plants it and the check that must
+catch it, and ctest runs one test per row (`plant_<name>`, `tests/plants/run_plant.sh`). Every
+plant is made on a copy: a code fault is a patch (`tests/plants/<name>.patch`, whose first lines
+say it is a deliberate test bug) that `tests/signoff/planted_build.py` applies to a copy of the
+source tree and builds in a copy of the build tree (only the touched files recompile); a netlist
+fault is an edit of a copy of the cell's netlist (`tests/plants/netlist_plant.py`), which the
+product characterises like any netlist (`mural char --netlist FILE --scope delay`); a Liberty
+fault is an edit of a copy of the file the chain wrote (`tests/plants/liberty_plant.py`). The
+unplanted product then judges what the copy gave: `mural judge` (values and sense against the
+independent reference, or `--constraint`: the independent constraint check `mural
+check-constraint --lib <copy>` at V +- 1 ps), `mural check --enable-from <copy>` for a reference
+run where the copy's latch group says the latch is open. Each test writes
+`run/faults/<name>.tsv`, and `mural verify --faults tests/plants/plants.list` requires every row
+whose build is in the sample caught: a missing file, a file of another fault, a patch that did not
+apply or a copy that did not build is a miss (`verify_refuses_incomplete_data` tries each). The
+controls are the chain's own fresh libraries, judged the same way (`mural faults`,
+`run/faults/controls.tsv`), all clean.
 
-| plant | cell, scenario | where | caught by |
-|---|---|---|---|
-| l2-output | DFFHQNx1 fresh | netlist: L of the output pull-up (found from the QN parasitic network: M23) doubled | values |
-| ramp-0-100 | INVx1 fresh | measurement: input ramp 0-100 % = slew instead of 10-90 % | values |
-| transition-x1.12 | INVx1 fresh | measurement: every transition x 1.12 | values |
-| rise-fall-swapped | INVx1 wc_10y | Liberty: cell_rise/cell_fall and the transitions swapped | values |
-| timing-sense-positive | INVx1 fresh | Liberty: positive_unate | sense (values shown beside it, clean) |
-| time-unit-1ns | DFFHQNx1 fresh | Liberty: `time_unit "1ns"` for ps values | values |
-| cap-unit-1pf | NAND2xp33 fresh | Liberty: `capacitive_load_unit (1,pf)` for fF values | values and pins |
-| setup-rise-fall-swapped | DFFHQNx1 fresh | Liberty: setup_rising rise_constraint and fall_constraint swapped | constraint values (`mural check-constraint --plant`: points failing V +- 1 ps) |
-| latch-enable-inverted | DHLx1 fresh | Liberty: `enable : "!CLK"` in the latch group | values against a reference of its own (`mural check --plant`: D->Q run with CLK where the planted group says the latch is open, written to `run/faults/<plant>/`; every point outside: no output edge where the file claims one) |
-| latch-setup-hold-swapped | DHLx1 fresh | Liberty: setup_falling and hold_falling of D exchanged | constraint values (`mural check-constraint --plant`) |
-| scan-se-si-swapped | SDFHx2 fresh (judged where SDFHx2 is built: not in the CI sample) | Liberty: pins SE and SI exchanged (timing groups and capacitances) | constraint values on SE and SI setup_rising |
+| fault | cell, scenario | planted on a copy | caught by | measured (CI sample, 8 points per arc) |
+|---|---|---|---|---|
+| l2-output | DFFHQNx1 fresh | netlist: L of the output pull-up doubled (M23, the pMOS drain on the QN network) | values | 16 of 64 outside, worst +41.4 % |
+| ramp-0-100 | INVx1 fresh | patch: input ramp 0-100 % = slew instead of 10-90 % | values | see below |
+| transition-x1.12 | INVx1 fresh | patch: every measured transition x 1.12 | values | see below |
+| uniform-alpha | DFFHQNx1 wc_10y | patch: every pMOS aged at the condition's alpha, not its own stress | values | see below |
+| celsius-for-kelvin | (Milestone 1, TT) | patch: the corner's Celsius figure passed where the model wants kelvin | playback values and Table V | see below |
+| nbti-exponent-quarter | (unit test) | patch: the NBTI time exponent 1/4 | `Nbti.TableVPassMark` fails with its value | see below |
+| coarse-step | INVx1 fresh | patch: the fast decks' step cap 20 ps instead of 1 ps | `mural accuracy` values outside max(0.1 ps, 0.2 %) | see below |
+| rise-fall-swapped | INVx1 wc_10y | Liberty: cell_rise/cell_fall and the transitions swapped | values | 32 of 48 outside, worst 99.9 % |
+| timing-sense-positive | INVx1 fresh | Liberty: positive_unate | sense | 16 of 16 edges against the claim |
+| time-unit-1ns | DFFHQNx1 fresh | Liberty: `time_unit "1ns"` for ps values | values | 32 of 64 outside |
+| cap-unit-1pf | NAND2xp33 fresh | Liberty: `capacitive_load_unit (1,pf)` for fF values | values and pins | 96 of 96 outside |
+| setup-rise-fall-swapped | DFFHQNx1 fresh | Liberty: setup_rising rise_constraint and fall_constraint swapped | constraint values | 14 of 16 points not met on both sides |
+| latch-enable-inverted | DHLx1 fresh | Liberty: `enable : "!CLK"` in the latch group | values against the reference run as the copy says | 48 of 48 outside (no output edge where the copy claims one) |
+| latch-setup-hold-swapped | DHLx1 fresh | Liberty: setup_falling and hold_falling of D exchanged | constraint values | 31 of 32 points not met |
+| scan-se-si-swapped | SDFHx2 fresh (where SDFHx2 is built: not in the CI sample) | Liberty: pins SE and SI exchanged | constraint values on SE and SI | (make) |
 
 Measured (`make`, 20 points per arc; `reports/figures.md`): c-arc 112 of 112 entries met, the
 worst at 64.7 % of its bound (NAND2xp33 B->Y cell_fall wc_10y, -3.24 %, -1.49 ps), the
