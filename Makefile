@@ -99,15 +99,12 @@ $(RUN)/device/fit_%.tsv: $(RUN)/device/sweep_%.tsv $(M1_SAMPLE) $(INPUTS)
 	$(MURAL) fit --run $(RUN) --kit $(KIT) --corner $* --devices $(M1_FIT_DEVICES)
 $(RUN)/device/playback_%.tsv: $(RUN)/device/fit_%.tsv $(INPUTS)
 	$(MURAL) playback --run $(RUN) --kit $(KIT) --corner $* --points $(M1_POINTS)
-# Planted fault: the corner's Celsius figure passed where the model wants kelvin.
-$(RUN)/device/playback_TT_celsius-for-kelvin.tsv: $(RUN)/device/fit_TT.tsv $(INPUTS)
-	$(MURAL) playback --run $(RUN) --kit $(KIT) --corner TT --points $(M1_POINTS) --plant celsius-for-kelvin
 $(RUN)/device/shift_TT.tsv: $(RUN)/device/fit_TT.tsv $(INPUTS)
 	$(MURAL) shift --run $(RUN) --kit $(KIT) --corner TT --devices pmos_rvt --shift-mv 37
 M1_PLAYBACKS := $(foreach c,$(M1_FIT_CORNERS),$(RUN)/device/playback_$(c).tsv)
 # Named here, the fits and sweeps are targets in their own right, not intermediate files make deletes.
 M1_FITS := $(foreach c,$(M1_FIT_CORNERS),$(RUN)/device/fit_$(c).tsv)
-M1 := $(M1_SWEEPS) $(M1_FITS) $(RUN)/device/ionoff.tsv $(M1_PLAYBACKS) $(RUN)/device/playback_TT_celsius-for-kelvin.tsv $(RUN)/device/shift_TT.tsv
+M1 := $(M1_SWEEPS) $(M1_FITS) $(RUN)/device/ionoff.tsv $(M1_PLAYBACKS) $(RUN)/device/shift_TT.tsv
 m1: $(M1)
 
 # make figures: matplotlib draws the run's own results into run/figures.

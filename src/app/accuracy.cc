@@ -1,7 +1,7 @@
 // Issue 5's accuracy gate: the fast decks (ngspice's own step under a cap, stop at settle)
 // against a reference run of the same point at reltol 1e-4 with a 0.25 ps maximum step,
 // on points of the shipped 7x7 index. Every delay and transition within max(0.1 ps, 0.2 %).
-//   mural accuracy --run DIR --cell C [--points N|all] [--seed S] [--fast-tmax-ps X]
+//   mural accuracy --run DIR --cell C [--points N|all] [--seed S]
 #include <cmath>
 #include <iostream>
 #include <sstream>
@@ -66,8 +66,6 @@ int cmd_accuracy(const Options& o) {
   const auto net = env.kit.cell(cell_name);
   const std::string work = env.run + "/accuracy/" + cell_name;
   cell::Context fast{env.kit, env.cache, work + "/failed", c, "fresh"};
-  // --fast-tmax-ps: the fast decks' step cap (a plant for the test that this gate can fail).
-  if (o.count("fast-tmax-ps")) fast.numerics.tmax_cap = std::stod(o.at("fast-tmax-ps")) * 1e-12;
   cell::Context ref = fast;
   ref.numerics = cell::Numerics::reference();
   const auto mf = cell::simulate_all(fast, a.spec.arcs.at(0), net, pts, false);

@@ -48,20 +48,14 @@ int cmd_device(const Options& o) {
   write_file(env.run + "/device/report.txt", rep.str());
   write_file(env.run + "/device/dvth.tsv", tsv.str());
   write_file(env.run + "/device/vth.tsv", vth);
-  // Planted fault: Table V's burn-in temperature (105 C) passed as kelvin. The range check of
-  // kit::Kelvin would throw; unchecked() goes past it, and the value must be caught too.
-  ageing::Model m;
-  m.cox = f.cox;
-  m.ea_ev = f.ea;
-  const double good = ageing::table_v_check(m);
-  const double bad = ageing::table_v_check(m, kit::Kelvin::unchecked(ageing::kTableVTemp.value()));
-  std::ostringstream pl;
-  pl << "plant\twhat\tvalue\ttolerance\tverdict\n"
-     << "control\tTable V 100 h recomputed at 105 C as kelvin (378.15 K), relative error\t" << good << '\t'
-     << ageing::kTableVTol << '\t' << (std::fabs(good) <= ageing::kTableVTol ? "clean" : "FAILS") << '\n'
-     << "celsius-for-kelvin\tTable V 100 h recomputed with 105 passed as kelvin, relative error\t" << bad << '\t'
-     << ageing::kTableVTol << '\t' << (std::fabs(bad) > ageing::kTableVTol ? "caught" : "MISSED") << '\n';
-  write_file(env.run + "/device/plants.tsv", pl.str());
+  // Table V of Rossi et al., 100 h row, recomputed from eq. (1) with Ea fitted on the 10 h row
+  // (device_facts), at the burn-in temperature in kelvin; verify's m1-celsius reads it.
+  std::ostringstream tv;
+  tv << "what\tvalue\ttolerance\n"
+     << "Table V 100 h recomputed at " << ageing::kTableVTemp.value() << " C ("
+     << kit::to_kelvin(ageing::kTableVTemp).value() << " K), relative error\t" << f.table_v_err << '\t'
+     << ageing::kTableVTol << '\n';
+  write_file(env.run + "/device/table_v.tsv", tv.str());
   std::cout << rep.str();
   return 0;
 }
@@ -86,12 +80,6 @@ void apply_plant(const Plant& pl, const ArcRun& a, const cell::Corner& c, kit::C
     kit::Edits e;
     e.l_scale[output_pullup(net, a.spec.arcs.at(0).output)] = 2.0;
     net = kit::apply(net, e);
-  } else if (pl.name == "ramp-0-100") {
-    ctx.plant.ramp = c.slew_hi[0] - c.slew_lo[0];
-  } else if (pl.name == "transition-x1.12") {
-    ctx.plant.transition = 1.12;
-  } else if (pl.name == "uniform-alpha") {
-    // its edit is the ageing itself: cell_ageing(..., uniform = true) in cmd_char
   } else {
     throw std::logic_error("plant " + pl.name + " has no characterisation hook");
   }
@@ -145,7 +133,7 @@ int cmd_char(const Options& o) {
   const ArcRun a = prepare(cell_name, pl ? home_corner() : need(o, "corner"));
   const cell::Corner c = cell::corner_from(a.header, a.corner);
   const auto fresh = env.kit.cell(cell_name);
-  const CellAgeing ag = cell_ageing(env.run, device_facts(env, c, nullptr), fresh, c, scen, pl && pl->name == "uniform-alpha");
+  const CellAgeing ag = cell_ageing(env.run, device_facts(env, c, nullptr), fresh, c, scen);
   auto net = kit::apply(fresh, ageing_edits(ag));
   const std::string out = pl ? plant_lib_path(env.run, *pl) : lib_path(env.run, cell_name, a.corner, scen.name);
   const std::string work =

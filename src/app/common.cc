@@ -197,7 +197,7 @@ double CellAgeing::max_shift() const {
 }
 
 CellAgeing cell_ageing(const std::string& run, const DeviceFacts& f, const kit::CellNetlist& net, const cell::Corner& c,
-                       const ageing::Scenario& s, bool uniform) {
+                       const ageing::Scenario& s) {
   CellAgeing a{net.name, c.name, s.name, 0, {}, {}};
   if (s.condition.empty()) return a;
   a.full = dvth_for(f, c, s);
@@ -207,7 +207,6 @@ CellAgeing cell_ageing(const std::string& run, const DeviceFacts& f, const kit::
   m.cox = f.cox;
   m.ea_ev = f.ea;
   for (auto& [dev, frac] : a.fraction) {
-    if (uniform) frac = 1.0;
     a.shift[dev] = ageing::delta_vth(m, c.vdd, f.vth, kit::to_kelvin(cond.temp), ageing::stress_ratio(cond, frac), s.age_s);
   }
   return a;

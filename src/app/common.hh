@@ -82,10 +82,10 @@ std::string stress_path(const std::string& run, const std::string& cell, const s
 // lacks a pMOS of the netlist.
 std::map<std::string, double> stress_fractions(const std::string& run, const kit::CellNetlist& net,
                                                const std::string& corner);
-// Fresh: no shift (no stress report needed). `uniform`: the planted fault of issue 14, item 7,
-// every pMOS given the condition's alpha instead of its own ratio (fraction 1).
+// Fresh: no shift (no stress report needed). Each pMOS is aged at the condition's alpha times
+// its own stressed fraction (tests/plants/uniform-alpha.patch plants every pMOS at alpha).
 CellAgeing cell_ageing(const std::string& run, const DeviceFacts& f, const kit::CellNetlist& net, const cell::Corner& c,
-                       const ageing::Scenario& s, bool uniform = false);
+                       const ageing::Scenario& s);
 // The same cell's shifts for another scalar: every pMOS at full x fraction^n (the sensitivity
 // extraction's small shifts; equal to cell_ageing's at the scenario's own scalar).
 CellAgeing scaled_ageing(const CellAgeing& a, double full, const std::string& name);

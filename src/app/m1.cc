@@ -1,6 +1,6 @@
 // Milestone 1 after the sweeps:
 // mural fit      --run DIR [--kit K] --corner C [--devices LIST]   extraction and fit per device
-// mural playback --run DIR [--kit K] --corner C [--points N] [--plant celsius-for-kelvin]
+// mural playback --run DIR [--kit K] --corner C [--points N]
 // mural shift    --run DIR [--kit K] --corner C [--devices LIST] [--shift-mv 37]
 #include <algorithm>
 #include <cmath>
@@ -244,29 +244,21 @@ int cmd_playback(const Options& o) {
   env.start_spice();
   const std::string corner = need(o, "corner");
   const int n = std::stoi(get(o, "points", "1000"));
-  const std::string plant = get(o, "plant", "");
   const auto c = device::corner_spec(env.kit, corner);
   const auto fits = device::read_fits(dev_path(env.run, "fit", corner));
   if (fits.empty()) throw std::runtime_error(dev_path(env.run, "fit", corner) + " holds no fitted device");
-  // The model's thermal voltage wants kelvin. The planted fault passes the corner's Celsius
-  // figure as if it were kelvin (past the range check, which would throw) and must be caught
-  // by the playback's values.
-  double phit = model_phit(c);
-  std::string out = dev_path(env.run, "playback", corner);
-  if (plant == "celsius-for-kelvin") {
-    phit = kit::thermal_voltage(kit::Kelvin::unchecked(c.temp.value()));
-    out = dev_path(env.run, "playback", corner + "_" + plant);
-  } else if (!plant.empty()) {
-    throw std::invalid_argument("unknown playback plant " + plant);
-  }
+  // The model's thermal voltage wants kelvin (tests/plants/celsius-for-kelvin.patch plants the
+  // corner's Celsius figure here).
+  const double phit = model_phit(c);
+  const std::string out = dev_path(env.run, "playback", corner);
   auto pts = playback_sample(fits, c, corner, n);
   device::Context ctx{env.kit, env.cache, env.run + "/device/failed"};
   device::run_playback(ctx, c, fits, pts, phit,
-                       "playback corner " + corner + (plant.empty() ? "" : " plant " + plant) + " (" +
+                       "playback corner " + corner + " (" +
                            std::to_string(fits.size()) + " devices)");
   write_file(out, device::format_playback(pts, corner));
   std::ostringstream rep;
-  rep << "playback, corner " << corner << (plant.empty() ? "" : ", PLANTED FAULT " + plant) << ", " << n
+  rep << "playback, corner " << corner << ", " << n
       << " unseen points per device, phi_t written " << phit * 1e3 << " mV\n"
       << playback_summary(fits, pts);
   write_file(out.substr(0, out.size() - 3) + "txt", rep.str());

@@ -32,7 +32,7 @@
 //                                               devices at one corner: DIR/device/sweep_<C>.tsv
 //   mural ionoff --run DIR                      Ion/Ioff/SwE from the sweeps, .op check, orderings
 //   mural fit    --run DIR --corner C [--devices L]   extraction and compact-model fit: DIR/device/fit_<C>.tsv
-//   mural playback --run DIR --corner C [--points N] [--plant celsius-for-kelvin]   the fit as a B source vs BSIM-CMG
+//   mural playback --run DIR --corner C [--points N]   the fit as a B source vs BSIM-CMG
 //   mural constraint --run DIR --cell C --scenario S --points N|all   setup_rising/hold_rising of the flop,
 //                                               rise and fall, at N points of the shipped constraint
 //                                               index: DIR/constraint/<cell>_TT_<S>.tsv and .report.txt

@@ -203,7 +203,7 @@ struct PeriodResult {
   double cpu_s = 0, cpu_one = 0;  // the search's CPU, and that of its relaxed transient
 };
 
-PeriodResult search_period(Env& env, const PipelineCircuit& pc, Edge d_edge, const std::string& work, int max_bracket) {
+PeriodResult search_period(Env& env, const PipelineCircuit& pc, Edge d_edge, const std::string& work) {
   Searcher s{env, pc, d_edge, work, {}, 0, 0, 0};
   // The relaxed run: the reference delay, the data edge at r2/D and the arrival there.
   const Run rel = s.run(kRelaxedPeriod, 0);
@@ -221,11 +221,16 @@ PeriodResult search_period(Env& env, const PipelineCircuit& pc, Edge d_edge, con
   measure::SearchSpec spec;
   spec.relaxed = kRelaxedPeriod;
   spec.pushout = kPushout;
-  spec.start = rel.arrival;  // data at r2/D's 50 % point as the clock's: a setup of 0
   spec.step = kStep;
+  // Below `lowest` the clock cannot be drawn (its high phase P/2 holds both ramps), and half the
+  // arrival is no candidate either.
   spec.lowest = std::max(0.5 * rel.arrival, 2 * (pc.rise_ramp + pc.fall_ramp));
+  // The first probe: data at r2/D's 50 % point as the clock's (a setup of 0), or `lowest` when
+  // that is later (a clock so slow that the path passes at every period it allows: the search
+  // then finds no failing period and fails naming the path, the scenario and the deck).
+  spec.start = std::max(rel.arrival, spec.lowest);
   spec.tol = kTol;
-  spec.max_bracket = max_bracket;
+  spec.max_bracket = kMaxBracket;
   spec.max_refine = kMaxRefine;
   if (!(rel.probe.delay > 0)) s.fail("no positive CLK->Q delay of r2 at the relaxed period");
   const double target = (1 + kPushout) * rel.probe.delay;  // a probe's window follows it
@@ -261,8 +266,6 @@ int cmd_period(const Options& o) {
   const PipelineInputs in = pipeline_inputs(o);
   const cell::Corner c = tt_corner();
   const DeviceFacts f = device_facts(env, c, nullptr);
-  // --max-bracket: the bracketing budget (8); smaller only to plant a search without a bracket.
-  const int max_bracket = std::stoi(get(o, "max-bracket", std::to_string(kMaxBracket)));
   std::ostringstream tsv;
   tsv << "scenario\td_edge\tedge\tsta_worst\tsta_arrival_ps\tsta_setup_ps\tsta_ps\tspice_arrival_ps\td0_ps\tperiod_ps"
          "\tfail_ps\terr_pct\tsims\tbracket_sims\trefine_sims\truns\tcpu_s\tcpu_one_s\n";
@@ -273,7 +276,7 @@ int cmd_period(const Options& o) {
     const std::string work = env.run + "/path/" + pc.scenario;
     std::map<Edge, PeriodResult> by_edge;
     for (Edge d_edge : {Edge::Rise, Edge::Fall}) {
-      PeriodResult r = search_period(env, pc, d_edge, work, max_bracket);
+      PeriodResult r = search_period(env, pc, d_edge, work);
       if (by_edge.count(r.data_edge))
         throw std::runtime_error("period " + pc.scenario + ": d rising and d falling both give a " +
                                  measure::name(r.data_edge) + " edge at " + kPathEnd + "; decks in " + work);

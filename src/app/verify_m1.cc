@@ -228,28 +228,15 @@ void verify_m1(const std::string& run, const M1Expect& ex, const JudgeFn& judge)
   } catch (const std::exception& e) {
     judge("m1-shift-a", false, e.what());
   }
-  // m1-celsius: both plants must be caught by a value outside its tolerance
+  // m1-celsius: Table V of Rossi et al. recomputed at the burn-in temperature in kelvin, within
+  // its tolerance (the clean side; the fault of the Celsius figure passed as kelvin is planted by
+  // tests/plants/celsius-for-kelvin.patch and judged in figure e from its test's result file).
   try {
-    const auto pts = device::read_playback(run + "/device/playback_TT_celsius-for-kelvin.tsv");
-    double worst = 0;
-    int outside = 0;
-    for (auto& q : pts)
-      if (std::isfinite(q.err())) {
-        worst = std::max(worst, std::fabs(q.err()));
-        outside += !verify::within_playback(q.err());
-      }
-    judge("m1-celsius", outside > 0 && !pts.empty(),
-          "playback TT with the Celsius figure passed as kelvin: " + std::to_string(outside) + " of " +
-              std::to_string(pts.size()) + " points outside 5 %, worst " + pct(worst) + " (caught)");
-  } catch (const std::exception& e) {
-    judge("m1-celsius", false, e.what());
-  }
-  try {
-    auto plant_rows = read_named_tsv(run + "/device/plants.tsv");
-    for (auto& r : plant_rows) {
-      const bool outside = std::fabs(std::stod(r["value"])) > std::stod(r["tolerance"]);
-      judge("m1-celsius", r["plant"] == "control" ? !outside : outside,
-            r["plant"] + ": " + r["what"] + " " + r["value"] + " against tolerance " + r["tolerance"] + " (" + r["verdict"] + ")");
+    auto rows = read_named_tsv(run + "/device/table_v.tsv");
+    if (rows.empty()) judge("m1-celsius", false, run + "/device/table_v.tsv holds no row");
+    for (auto& r : rows) {
+      const double v = std::stod(r["value"]), tol = std::stod(r["tolerance"]);
+      judge("m1-celsius", std::fabs(v) <= tol, r["what"] + " " + r["value"] + " against tolerance " + r["tolerance"]);
     }
   } catch (const std::exception& e) {
     judge("m1-celsius", false, e.what());

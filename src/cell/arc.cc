@@ -8,6 +8,9 @@
 #include "deck/template.hh"
 
 namespace mural::cell {
+
+const double kFastStepCap = 1e-12;  // the fast decks' maximum step (Numerics::tmax_cap), s
+
 namespace {
 
 using deck::num;
@@ -45,7 +48,7 @@ double full_ramp(const Corner& c, Edge e, double slew) {
   return slew * c.derate / (c.slew_hi[idx(e)] - c.slew_lo[idx(e)]);
 }
 
-double ramp_of(const Context& ctx, Edge e, double slew) { return full_ramp(ctx.corner, e, slew) * ctx.plant.ramp; }
+double ramp_of(const Context& ctx, Edge e, double slew) { return full_ramp(ctx.corner, e, slew); }
 
 double tmax_for(const Context& ctx, double ramp) { return std::min(ctx.numerics.tmax_cap, ramp * kStepPerRamp); }
 
@@ -167,8 +170,7 @@ void measure_edge(const Context& ctx, const ArcSpec& a, const spice::Result& r, 
     const double tout = measure::cross(time, vout, c.out_th[idx(out)] * vdd, out, j.t0);
     m.delay[idx(out)] = tout - tin;
     m.transition[idx(out)] =
-        measure::transition(time, vout, vdd, c.slew_lo[idx(out)], c.slew_hi[idx(out)], out, j.t0, c.derate) *
-        ctx.plant.transition;
+        measure::transition(time, vout, vdd, c.slew_lo[idx(out)], c.slew_hi[idx(out)], out, j.t0, c.derate);
   } catch (const measure::MeasureError& e) {
     throw spice::SimError(spice::keep_failed(
         j.job, ctx.fail_dir,

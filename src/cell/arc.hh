@@ -97,17 +97,12 @@ struct Measured {
 // over its first 1.5 ns 6,830 steps at 1e-12 and 2,423 at 1e-11 or 1e-10, with the same
 // charge to 6 digits. Switching currents are tens of uA, so 1e-11 A costs no accuracy (the
 // issue-5 accuracy gate runs against the reference numerics, which keep ngspice's default).
+// The fast decks' step cap, kFastStepCap (1 ps), is defined in arc.cc.
+extern const double kFastStepCap;  // s
 struct Numerics {
   std::string options = "reltol=1e-3 abstol=1e-11";  // reltol: ngspice's default, written out
-  double tmax_cap = 1e-12;
+  double tmax_cap = kFastStepCap;
   static Numerics reference() { return {"reltol=1e-4", 0.25e-12}; }
-};
-
-// Faults planted into the characterisation itself (issue 6): measurement errors a library
-// engineer could make, for the test that the independent reference catches them. 1 = none.
-struct MeasurementPlant {
-  double ramp = 1;        // input ramp length x this (0.8: a 0-100 % ramp of the 10-90 % slew)
-  double transition = 1;  // every measured transition x this
 };
 
 struct Context {
@@ -118,7 +113,6 @@ struct Context {
   std::string scenario;  // for error tags
   Numerics numerics = {};
   std::vector<spice::Job>* record = nullptr;  // when set, every job is appended (benchmark)
-  MeasurementPlant plant = {};
 };
 
 // Every point of one arc. Jobs run grouped by circuit (one parse per cell, corner, scenario

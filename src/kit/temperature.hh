@@ -22,19 +22,13 @@ class Celsius {
 };
 
 // Constructing a Kelvin from a value below 150 K throws: that is a Celsius figure passed where
-// kelvin is wanted. unchecked() skips the range check; only the planted fault uses it, to show
-// that the wrong value is also caught by a value outside its tolerance.
+// kelvin is wanted.
 class Kelvin {
  public:
   explicit Kelvin(double k) : k_(k) {
     if (!(k >= 150.0 && k <= 1000.0))
       throw std::invalid_argument("temperature " + std::to_string(k) +
                                   " K is outside 150..1000 K: a Celsius value passed where kelvin is wanted?");
-  }
-  static Kelvin unchecked(double k) {
-    Kelvin t(300.0);
-    t.k_ = k;
-    return t;
   }
   double value() const { return k_; }
 

@@ -3,7 +3,7 @@
 // and a data-driven pMOS with different fractions get different shifts; every device's shift is
 // the fully stressed device's times fraction^(1/6), so the ratios between devices are the same
 // at every condition and age (one scalar per condition and age: what the sensitivity
-// prediction assumes); the uniform-alpha plant gives every pMOS the full shift.
+// prediction assumes).
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -106,10 +106,4 @@ TEST(CellAgeing, FreshHasNoShiftAndNeedsNoReport) {
   } catch (const std::exception& e) {
     EXPECT_NE(std::string(e.what()).find("stress/XFF_TT.tsv"), std::string::npos) << e.what();
   }
-}
-
-TEST(CellAgeing, UniformAlphaPlantShiftsEveryPmosFully) {
-  const Case k = make_case();
-  const auto u = app::cell_ageing(k.run, k.f, k.net, k.c, kWc10, true);
-  for (auto& [d, v] : u.shift) EXPECT_NEAR(v, u.full, 1e-12) << d;
 }

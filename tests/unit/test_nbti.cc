@@ -1,7 +1,6 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
-#include <cstdlib>
 
 #include "ageing/nbti.hh"
 #include "ageing/scenario.hh"
@@ -14,8 +13,6 @@ constexpr double kCoxAsap7 = 3.9 * 8.8541878128e-12 / 1e-9;  // epsrox * eps0 / 
 Model model() {
   Model m;
   m.cox = kCoxAsap7;
-  // Planting hook for CI: the same test with another exponent typed in must fail.
-  if (const char* n = std::getenv("MURAL_PLANT_NBTI_N")) m.n = std::atof(n);
   m.ea_ev = calibrate_ea(m);
   return m;
 }
@@ -25,8 +22,9 @@ Model model() {
 // the 10 h row. Same temperature, bias and alpha in both rows, so Ea, Cox and K_lt cancel and
 // the test computes 47 mV * 10^n against 70 mV:
 //   n = 1/6: 47 * 1.46780 = 68.99 mV, -1.45 %   (passes)
-//   n = 1/4: 47 * 1.77828 = 83.58 mV, +19.40 %  (the planted fault: fails, see CMakeLists.txt,
-//            planted_nbti_exponent_quarter runs this test with MURAL_PLANT_NBTI_N=0.25)
+//   n = 1/4: 47 * 1.77828 = 83.58 mV, +19.40 %  (the planted fault: fails; the ctest
+//            plant_nbti_exponent_quarter builds this test with tests/plants/nbti-exponent-quarter.patch
+//            and reads the failure's message: n, the recomputed mV and the error)
 // Why 3 %: the table prints whole millivolts, so an exact t^n law could have 10 h and 100 h
 // values anywhere in 46.5..47.5 and 69.5..70.5 mV: 10^n in 69.5/47.5..70.5/46.5 = 1.4632..1.5161,
 // i.e. this figure in -1.76..+1.80 %. 3 % covers that rounding; it accepts n from 1/6.26 to 1/5.38
@@ -34,8 +32,10 @@ Model model() {
 // wrong exponent.
 TEST(Nbti, TableVPassMark) {
   const Model m = model();
-  EXPECT_LT(std::fabs(table_v_check(m)), kTableVTol) << "n = " << m.n << ": Table V 100 h recomputed "
-                                               << 70 * (1 + table_v_check(m)) << " mV against 70 mV";
+  const double rel = table_v_check(m);
+  EXPECT_LT(std::fabs(rel), kTableVTol) << "n = " << m.n << ": Table V 100 h recomputed " << 70 * (1 + rel)
+                                        << " mV against 70 mV, " << std::showpos << rel * 100 << std::noshowpos
+                                        << " % (tolerance " << kTableVTol * 100 << " %)";
 }
 
 // The same pass mark also rejects the neighbouring exponents 1/5 and 1/7, measured, not tuned:

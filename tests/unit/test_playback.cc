@@ -89,7 +89,7 @@ TEST(Playback, SubthresholdDiffusionLawWantsKelvin) {
   EXPECT_NEAR(phit, 0.025693, 1e-5);
   const double ratio = current(p, 0.0, 0.010, phit) / current(p, 0.0, 0.2, phit);
   EXPECT_NEAR(ratio / -std::expm1(-0.010 / phit), 1.0, 0.05);
-  const double wrong = kit::thermal_voltage(kit::Kelvin::unchecked(25));
+  const double wrong = kit::kBoltzmannEv * 25.0;  // the Celsius figure taken as kelvin, past the type
   const double r2 = current(p, 0.0, 0.010, wrong) / current(p, 0.0, 0.2, wrong);
   EXPECT_GT(std::fabs(r2 / ratio - 1), 0.5);
   EXPECT_THROW(kit::Kelvin(25.0), std::invalid_argument);

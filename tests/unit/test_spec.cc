@@ -252,13 +252,14 @@ TEST_F(Spec, NbtiConstants) {
   std::smatch p;
   if (find(R"(time exponent typed as 1/(\d+) instead of 1/(\d+))", p, "time exponent typed as 1/4 instead of 1/6")) {
     EXPECT_DOUBLE_EQ(ageing::Model{}.n, 1.0 / num(p[2])) << "brief: \"" << p[0] << "\" (the right exponent)";
-    // The planted value CI uses (CMakeLists.txt, planted_nbti_exponent_quarter).
-    std::string cm;
-    ASSERT_TRUE(slurp(std::string(MURAL_SOURCE_DIR) + "/CMakeLists.txt", cm));
+    // The exponent the planted fault types in: the line its patch adds to src/ageing.
+    const std::string patch = std::string(MURAL_SOURCE_DIR) + "/tests/plants/nbti-exponent-quarter.patch";
+    std::string pt;
+    ASSERT_TRUE(slurp(patch, pt)) << "cannot read " << patch;
     std::smatch c;
-    ASSERT_TRUE(std::regex_search(cm, c, std::regex(R"(MURAL_PLANT_NBTI_N=([0-9.]+))")))
-        << "CMakeLists.txt plants no NBTI exponent";
-    EXPECT_DOUBLE_EQ(std::stod(c[1]), 1.0 / num(p[1])) << "brief: \"" << p[0] << "\" (the planted exponent)";
+    ASSERT_TRUE(std::regex_search(pt, c, std::regex(R"(\n\+\s*double n = 1\.0 / ([0-9.]+);)")))
+        << patch << " adds no line `double n = 1.0 / X;`";
+    EXPECT_DOUBLE_EQ(1.0 / std::stod(c[1]), 1.0 / num(p[1])) << "brief: \"" << p[0] << "\" (the planted exponent, " << patch << ")";
   }
 }
 
