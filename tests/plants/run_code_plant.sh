@@ -8,6 +8,9 @@
 # no value: NOT CAUGHT, and this script exits non-zero.
 #   run_code_plant.sh NAME WORK_DIR MURAL_RUN
 # Env: MURAL_BUILD (the build tree to copy), JOBS (2), MURAL_M1_POINTS (playback points, 1000).
+# The row's worst_err_pct is the worst value's error in %, worst_err_abs its absolute error, in
+# A (playback: |I_model - I_bsim| at the worst point), mV (unit: the recomputed Table V row
+# against the printed one) or ps (accuracy: |fast - reference|).
 #   playback  planted `mural device` and `mural playback --corner TT` (the fits of MURAL_RUN
 #             copied into WORK_DIR/run): Table V of Rossi et al. recomputed outside its tolerance,
 #             and playback points outside 5 % (the m1-playback bound) -- both are required.
@@ -87,7 +90,8 @@ unit)
   [ -n "${pct:-}" ] || miss "$filter failed without its value (n, recomputed mV, error): a crash or another failure is no catch"
   echo "n = $n: Table V 100 h $mv mV against $ref mV, $pct % (tolerance $tol %)"
   out1=$(awk -v p="$pct" -v t="$tol" 'BEGIN { a = p < 0 ? -p : p; print (a > t) ? 1 : 0 }')
-  abs=$(awk -v m="$mv" -v r="$ref" 'BEGIN { printf "%.6g mV\n", m - r }')
+  abs=$(awk -v m="$mv" -v r="$ref" 'BEGIN { printf "%.6g\n", m - r }')
+  pct=$(awk -v p="$pct" 'BEGIN { printf "%.6g\n", p }')
   [ "$out1" = 1 ] && result 1 1 "$pct" "$abs" caught
   result 1 0 "$pct" "$abs" "NOT CAUGHT"
   ;;
@@ -102,7 +106,7 @@ accuracy)
   read -r pn pout pworst pabs < <(awk -F'\t' 'NR == 1 { for (i = 1; i <= NF; i++) c[$i] = i; next }
       { n++; if ($c["within"] == "NO") o++; a = $c["err_pct"]; a = a < 0 ? -a : a; b = $c["err_ps"]; b = b < 0 ? -b : b
         if ($c["within"] == "NO" && b / $c["bound_ps"] > wr) { wr = b / $c["bound_ps"]; w = a; wa = b } }
-      END { printf "%d %d %s %s\n", n, o, (o ? sprintf("%.6g", w) : "nan"), (o ? sprintf("%.6g ps", wa) : "nan") }' "$tsv")
+      END { printf "%d %d %s %s\n", n, o, (o ? sprintf("%.6g", w) : "nan"), (o ? sprintf("%.6g", wa) : "nan") }' "$tsv")
   echo "accuracy $cell: $pout of $pn values outside max(0.1 ps, 0.2 %), worst $pworst % ($pabs)"
   verdict="NOT CAUGHT"
   [ $rc -eq 1 ] && [ "$pout" -gt 0 ] && verdict=caught
