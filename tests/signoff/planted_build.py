@@ -118,6 +118,8 @@ def main(argv):
     for what, p in (("source tree", source), ("build tree", build)):
         if inside(p, outdir):
             fail("OUTDIR " + outdir + " holds the " + what + " " + p + "; it must be a folder of its own")
+    if inside(outdir, source) and not inside(outdir, build):
+        fail("OUTDIR " + outdir + " is inside the source tree " + source + " (outside its build tree)")
     with open(patch, encoding="utf-8") as fh:
         touched = patched_files(fh.read())
     if not touched:

@@ -43,7 +43,7 @@ matplotlib is Debian's `python3-matplotlib` (3.10) for `/usr/bin/python3`; the p
 What a fin does before any cell is built. From a fresh machine, after `make` (or only this
 part: `make m1 figures`; Milestone 1 alone took 5 min of the whole `make` on 5 cores):
 
-    make m1        # sweeps, Ion/Ioff/SwE and their .op check, fit, playback, shift, Celsius plant
+    make m1        # sweeps, Ion/Ioff/SwE and their .op check, fit, playback, shift, Table V
     make figures   # matplotlib: run/figures/idvg_<R|L|SL>.png, idvd_<R|L|SL>.png, playback_hist.png
 
 `make figures` runs `/usr/bin/python3 scripts/figures.py run run/figures` (Debian's
@@ -71,7 +71,7 @@ higher than at the card's 21 nm (the 18 rows of the table below against the prev
 | playback | `mural playback --corner C --points N`, `decks/playback.sp` -> `run/device/playback_<C>.tsv` | the sign-off of a model that neither OpenSTA nor Yosys reads: the fitted model written as an ngspice `.func` and a behavioural current source (B) beside the BSIM-CMG device, at N seeded bias points per device over 0..Vdd on \|Vgs\| and 10 mV..Vdd on \|Vds\| (none a sweep point), all solved in one `op`; ngspice evaluates both. Regions around vth_lin: subthreshold below vth - 50 mV, near threshold within +-50 mV, strong inversion above. |
 | Ion/Ioff/SwE | `mural ionoff` -> `run/device/ionoff.tsv`, `ionoff.md`, `decks/ionoff_op.sp` | Ion (\|Vgs\| = \|Vds\| = Vdd) and Ioff (Vgs = 0, \|Vds\| = Vdd) per fin from the sweeps; each checked against a separate netlist with a `.op` per state run by `ngspice -b` (not the sweep template, not the sweep code) within 1 %; orderings SLVT > LVT > R (Ion and Ioff), FF > TT > SS (Ion). |
 | shift | `mural shift --corner TT` -> `run/device/shift_TT.tsv` | (a) 37 mV (not a multiple of the 5 mV step) in series with the pMOS gate, recovered by the extractor and by the refitted model's Vth; (b) the Calimera method against a real change of the device: `phig` (gate work function) of `pmos_rvt` lowered by 37 mV in a copy of the card (`kit::with_card_param`), the shift it causes measured by the extractor, then that shift as a gate source: Id-Vgs at both \|Vds\| compared over strong inversion. |
-| Celsius plant | `mural playback --plant celsius-for-kelvin`, `run/device/plants.tsv` | temperatures carry their unit in their type (`kit::Celsius`, `kit::Kelvin`, `src/kit/temperature.hh`); the model's phi_t = kT/q wants kelvin. The plant passes the corner's Celsius figure as kelvin past the range check (`Kelvin::unchecked`): the playback at TT is then far outside 5 %, and Table V of Rossi et al. recomputed with 105 passed as kelvin is off by -100 % against its 3 % pass mark; both caught by values. |
+| Celsius plant | `tests/plants/celsius-for-kelvin.patch` (ctest `plant_celsius_for_kelvin`, `run/faults/celsius-for-kelvin.tsv`); `run/device/table_v.tsv` | temperatures carry their unit in their type (`kit::Celsius`, `kit::Kelvin`, `src/kit/temperature.hh`); the model's phi_t = kT/q wants kelvin. The patch, applied to a copy of the source, computes phi_t in `mural playback` and Table V's Arrhenius factor from the bare Celsius number (the range check of `kit::Kelvin` would throw instead): the playback at TT is then far outside 5 %, and Table V of Rossi et al. recomputed with 105 as kelvin is off by -100 % against its 3 % pass mark; both caught by values. `mural device` writes the clean Table V check (`table_v.tsv`, figure m1-celsius). |
 
 **Measured** (`make m1 figures` at L = 20 nm; `reports/figures.md` is the whole report of the
 last full `make`, whose Milestone 1 part was still at the card's 21 nm). Sweeps: one
@@ -159,9 +159,10 @@ copy of the card moves vth_lin by 37.018 mV, and that shift as a gate source giv
 Id-Vgs as the card change within 0.030 % at all 126 strong-inversion points of both |Vds|:
 the Calimera gate-source method is a real threshold shift of the device. The check can fail:
 u0 x 0.75 in the card moves vth_lin by 11.1 mV, and that shift as a gate source misses the
-card's Id-Vgs by 16.1 % in strong inversion (`Shift.CardVsGateTellsAThresholdShiftFromAMobilityChange`). Celsius plant: with
-25 passed as kelvin (phi_t 2.15 mV instead of 25.7 mV) the TT playback has 2451 of 6000
-points outside 5 % (worst 426 %); Table V recomputed with 105 as kelvin is off by -99.997 %.
+card's Id-Vgs by 16.1 % in strong inversion (`Shift.CardVsGateTellsAThresholdShiftFromAMobilityChange`). Celsius plant
+(`tests/plants/celsius-for-kelvin.patch`): with 25 passed as kelvin (phi_t 2.15 mV instead of
+25.7 mV) the TT playback of the CI fit sample has 1639 of 4000 points outside 5 % (worst
+426 %); Table V recomputed with 105 as kelvin is off by -99.997 %.
 
 Figures a student regenerates with `make figures` (committed copies in `reports/figures/`):
 
@@ -482,7 +483,9 @@ state): `decks/comb_arc.sp` or `decks/ff_arc.sp` with the commands of `decks/edg
 - **Accuracy** (test `accuracy_fast_decks_*`, `mural accuracy`): every delay and transition
   within max(0.1 ps, 0.2 %) of a reference run of the same point at reltol 1e-4 with a
   0.25 ps maximum step, on 8 seeded points of the shipped 7x7 index per arc in CI and all 49
-  in `make bench`. Planted: a 20 ps step cap must fail it (`planted_coarse_step_fails_accuracy`).
+  in `make bench`. Planted: a 20 ps step cap (`tests/plants/coarse-step.patch`, ctest
+  `plant_coarse_step`) fails it on INVx1: 16 of 32 values outside, worst fall_transition at
+  160 ps, 1.44 fF, 9.16 ps on 38.4 ps.
 - **Honest reruns.** Every `run/` target depends on the `mural` binary, `decks/*` and the
   kit netlist (Makefile `INPUTS`).
 
@@ -525,7 +528,9 @@ about 1e-10 V: eq. (1) with those constants cannot produce the paper's own Table
 K_lt and the 1/6 exponent, fit Ea to Table V's first row (47 mV after a 10 h burn-in at
 105 C, 1.3 V, alpha 1, Vth0 0.5808 V) with the kit's Cox, and recompute the second row as
 the pass mark: 69.0 mV against the printed 70 mV (-1.4 %). With the exponent typed as 1/4
-the same test gives 83.6 mV and fails (ctest `planted_nbti_exponent_quarter`).
+the same test gives 83.6 mV and fails (`tests/plants/nbti-exponent-quarter.patch`, built on a
+copy of the source by ctest `plant_nbti_exponent_quarter`, which reads n = 0.25, 83.58 mV and
++19.4 % from the failure's message).
 
 ### Stress per pMOS (issue 14, item 2)
 
