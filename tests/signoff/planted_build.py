@@ -141,10 +141,9 @@ def main(argv):
                           "--reject-file=-", "-i", patch], cwd=src_out, stdout=subprocess.PIPE,
                          stderr=subprocess.STDOUT, text=True)
     sys.stderr.write(res.stdout)
-    if res.returncode != 0 or re.search(r"FAILED|fuzz|Reversed|ignored|rej", res.stdout):
+    if res.returncode != 0 or re.search(r"FAILED|with fuzz|Reversed|ignored|saving rejects|\.rej\b", res.stdout):
         fail("patch " + patch + " does not apply cleanly to the source of " + source + " (patch exit " +
              str(res.returncode) + ")")
-    t_copy = time.monotonic()
 
     os.makedirs(build_out)
     for n in build_parts(build):
