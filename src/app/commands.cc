@@ -48,20 +48,14 @@ int cmd_device(const Options& o) {
   write_file(env.run + "/device/report.txt", rep.str());
   write_file(env.run + "/device/dvth.tsv", tsv.str());
   write_file(env.run + "/device/vth.tsv", vth);
-  // Planted fault: Table V's burn-in temperature (105 C) passed as kelvin. The range check of
-  // kit::Kelvin would throw; unchecked() goes past it, and the value must be caught too.
-  ageing::Model m;
-  m.cox = f.cox;
-  m.ea_ev = f.ea;
-  const double good = ageing::table_v_check(m);
-  const double bad = ageing::table_v_check(m, kit::Kelvin::unchecked(ageing::kTableVTemp.value()));
-  std::ostringstream pl;
-  pl << "plant\twhat\tvalue\ttolerance\tverdict\n"
-     << "control\tTable V 100 h recomputed at 105 C as kelvin (378.15 K), relative error\t" << good << '\t'
-     << ageing::kTableVTol << '\t' << (std::fabs(good) <= ageing::kTableVTol ? "clean" : "FAILS") << '\n'
-     << "celsius-for-kelvin\tTable V 100 h recomputed with 105 passed as kelvin, relative error\t" << bad << '\t'
-     << ageing::kTableVTol << '\t' << (std::fabs(bad) > ageing::kTableVTol ? "caught" : "MISSED") << '\n';
-  write_file(env.run + "/device/plants.tsv", pl.str());
+  // Table V of Rossi et al., 100 h row, recomputed from eq. (1) with Ea fitted on the 10 h row
+  // (device_facts), at the burn-in temperature in kelvin; verify's m1-celsius reads it.
+  std::ostringstream tv;
+  tv << "what\tvalue\ttolerance\n"
+     << "Table V 100 h recomputed at " << ageing::kTableVTemp.value() << " C ("
+     << kit::to_kelvin(ageing::kTableVTemp).value() << " K), relative error\t" << f.table_v_err << '\t'
+     << ageing::kTableVTol << '\n';
+  write_file(env.run + "/device/table_v.tsv", tv.str());
   std::cout << rep.str();
   return 0;
 }

@@ -114,7 +114,7 @@ case $kind in
         [ -x "$bin" ] || fail "planted_build.py gave no binary ($bin)"
         char_copy "$bin"
         judge "$lib" ;;
-      *) exec "$here/run_code_plant.sh" "$name" "$work" ;;
+      *) exec "$here/run_code_plant.sh" "$name" "$work" "$MURAL_RUN" ;;
     esac ;;
   *) fail "kind $kind is not liberty, netlist or patch" ;;
 esac
