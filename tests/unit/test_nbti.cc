@@ -23,7 +23,7 @@ Model model() {
 // the test computes 47 mV * 10^n against 70 mV:
 //   n = 1/6: 47 * 1.46780 = 68.99 mV, -1.45 %   (passes)
 //   n = 1/4: 47 * 1.77828 = 83.58 mV, +19.40 %  (the planted fault: fails; the ctest
-//            plant_nbti_exponent_quarter builds this test with tests/plants/nbti-exponent-quarter.patch
+//            plant_nbti-exponent-quarter builds this test with tests/plants/nbti-exponent-quarter.patch
 //            and reads the failure's message: n, the recomputed mV and the error)
 // Why 3 %: the table prints whole millivolts, so an exact t^n law could have 10 h and 100 h
 // values anywhere in 46.5..47.5 and 69.5..70.5 mV: 10^n in 69.5/47.5..70.5/46.5 = 1.4632..1.5161,

@@ -71,7 +71,7 @@ higher than at the card's 21 nm (the 18 rows of the table below against the prev
 | playback | `mural playback --corner C --points N`, `decks/playback.sp` -> `run/device/playback_<C>.tsv` | the sign-off of a model that neither OpenSTA nor Yosys reads: the fitted model written as an ngspice `.func` and a behavioural current source (B) beside the BSIM-CMG device, at N seeded bias points per device over 0..Vdd on \|Vgs\| and 10 mV..Vdd on \|Vds\| (none a sweep point), all solved in one `op`; ngspice evaluates both. Regions around vth_lin: subthreshold below vth - 50 mV, near threshold within +-50 mV, strong inversion above. |
 | Ion/Ioff/SwE | `mural ionoff` -> `run/device/ionoff.tsv`, `ionoff.md`, `decks/ionoff_op.sp` | Ion (\|Vgs\| = \|Vds\| = Vdd) and Ioff (Vgs = 0, \|Vds\| = Vdd) per fin from the sweeps; each checked against a separate netlist with a `.op` per state run by `ngspice -b` (not the sweep template, not the sweep code) within 1 %; orderings SLVT > LVT > R (Ion and Ioff), FF > TT > SS (Ion). |
 | shift | `mural shift --corner TT` -> `run/device/shift_TT.tsv` | (a) 37 mV (not a multiple of the 5 mV step) in series with the pMOS gate, recovered by the extractor and by the refitted model's Vth; (b) the Calimera method against a real change of the device: `phig` (gate work function) of `pmos_rvt` lowered by 37 mV in a copy of the card (`kit::with_card_param`), the shift it causes measured by the extractor, then that shift as a gate source: Id-Vgs at both \|Vds\| compared over strong inversion. |
-| Celsius plant | `tests/plants/celsius-for-kelvin.patch` (ctest `plant_celsius_for_kelvin`, `run/faults/celsius-for-kelvin.tsv`); `run/device/table_v.tsv` | temperatures carry their unit in their type (`kit::Celsius`, `kit::Kelvin`, `src/kit/temperature.hh`); the model's phi_t = kT/q wants kelvin. The patch, applied to a copy of the source, computes phi_t in `mural playback` and Table V's Arrhenius factor from the bare Celsius number (the range check of `kit::Kelvin` would throw instead): the playback at TT is then far outside 5 %, and Table V of Rossi et al. recomputed with 105 as kelvin is off by -100 % against its 3 % pass mark; both caught by values. `mural device` writes the clean Table V check (`table_v.tsv`, figure m1-celsius). |
+| Celsius plant | `tests/plants/celsius-for-kelvin.patch` (ctest `plant_celsius-for-kelvin`, `run/faults/celsius-for-kelvin.tsv`); `run/device/table_v.tsv` | temperatures carry their unit in their type (`kit::Celsius`, `kit::Kelvin`, `src/kit/temperature.hh`); the model's phi_t = kT/q wants kelvin. The patch, applied to a copy of the source, computes phi_t in `mural playback` and Table V's Arrhenius factor from the bare Celsius number (the range check of `kit::Kelvin` would throw instead): the playback at TT is then far outside 5 %, and Table V of Rossi et al. recomputed with 105 as kelvin is off by -100 % against its 3 % pass mark; both caught by values. `mural device` writes the clean Table V check (`table_v.tsv`, figure m1-celsius). |
 
 **Measured** (`make m1 figures` at L = 20 nm; `reports/figures.md` is the whole report of the
 last full `make`, whose Milestone 1 part was still at the card's 21 nm). Sweeps: one
@@ -484,7 +484,7 @@ state): `decks/comb_arc.sp` or `decks/ff_arc.sp` with the commands of `decks/edg
   within max(0.1 ps, 0.2 %) of a reference run of the same point at reltol 1e-4 with a
   0.25 ps maximum step, on 8 seeded points of the shipped 7x7 index per arc in CI and all 49
   in `make bench`. Planted: a 20 ps step cap (`tests/plants/coarse-step.patch`, ctest
-  `plant_coarse_step`) fails it on INVx1: 16 of 32 values outside, worst fall_transition at
+  `plant_coarse-step`) fails it on INVx1: 16 of 32 values outside, worst fall_transition at
   160 ps, 1.44 fF, 9.16 ps on 38.4 ps.
 - **Honest reruns.** Every `run/` target depends on the `mural` binary, `decks/*` and the
   kit netlist (Makefile `INPUTS`).
@@ -529,7 +529,7 @@ K_lt and the 1/6 exponent, fit Ea to Table V's first row (47 mV after a 10 h bur
 105 C, 1.3 V, alpha 1, Vth0 0.5808 V) with the kit's Cox, and recompute the second row as
 the pass mark: 69.0 mV against the printed 70 mV (-1.4 %). With the exponent typed as 1/4
 the same test gives 83.6 mV and fails (`tests/plants/nbti-exponent-quarter.patch`, built on a
-copy of the source by ctest `plant_nbti_exponent_quarter`, which reads n = 0.25, 83.58 mV and
+copy of the source by ctest `plant_nbti-exponent-quarter`, which reads n = 0.25, 83.58 mV and
 +19.4 % from the failure's message).
 
 ### Stress per pMOS (issue 14, item 2)
@@ -727,7 +727,7 @@ points per table (`mural verify`: 873 figures met, none missed; `reports/ageing.
 
 `mural verify` judges every figure from what this run wrote, against the bounds in
 `src/verify/gates.hh`. The expected set comes from the catalogue, the scenarios and the
-plant table, never from what lies in `run/`: a missing cell, table, scenario, reference,
+list of faults (`tests/plants/plants.list`), never from what lies in `run/`: a missing cell, table, scenario, reference,
 fault or path result, or fewer points than `CHECK_POINTS`, is a miss
 (`verify_refuses_incomplete_data` plants each on a copy of the run). A Liberty file and its
 reference must carry the same dVth, or they are not from one run. A miss passes only when
