@@ -211,8 +211,8 @@ $(RUN)/ageing/report.md: $(LIBS) $(RUN)/sta/paths.txt $(RUN)/device/dvth.tsv $(I
 	$(MURAL) ageing --run $(RUN) --sample $(SAMPLE)
 
 $(RUN)/report.md: $(RUN)/ageing/report.md $(STRESS) $(LOGIC) $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/controls.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
-	$(MURAL) verify --run $(RUN) --unmet UNMET.md --faults tests/plants/plants.list --points $(CHECK_POINTS) --sample $(SAMPLE) --report $@ \
-	  --m1-devices $(M1_FIT_DEVICES) --m1-corners $(subst $() ,$(comma),$(M1_FIT_CORNERS)) --m1-points $(M1_POINTS) || true
+	$(MURAL) report --run $(RUN) --unmet UNMET.md --faults tests/plants/plants.list --points $(CHECK_POINTS) --sample $(SAMPLE) --report $@ \
+	  --m1-devices $(M1_FIT_DEVICES) --m1-corners $(subst $() ,$(comma),$(M1_FIT_CORNERS)) --m1-points $(M1_POINTS)
 	@echo "report: $@"
 
 # Tests: unit tests and sign-off checks, all under ctest (figures judged by mural verify).

@@ -1,4 +1,4 @@
-/* Written by mural from its own ngspice runs: /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario fresh */
+/* Written by mural from its own ngspice runs: $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario fresh */
 /* NBTI: fresh, no shift */
 library (mural_DHLx1_ASAP7_75t_R_TT_fresh) {
   comment : "mural: cell=DHLx1_ASAP7_75t_R corner=TT scenario=fresh dvth_mv=0";

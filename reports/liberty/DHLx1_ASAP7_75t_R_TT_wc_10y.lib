@@ -1,4 +1,4 @@
-/* Written by mural from its own ngspice runs: /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario wc_10y */
+/* Written by mural from its own ngspice runs: $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario wc_10y */
 /* NBTI, each pMOS by its own stress (run/stress/DHLx1_ASAP7_75t_R_TT.tsv): fully stressed 143.939865 mV; dVth per pMOS (mV): M10=128.3 M11=114.7 M12=113.9 M13=127.9 M14=128.6 M15=128.6 M8=128.4 M9=128.4 */
 library (mural_DHLx1_ASAP7_75t_R_TT_wc_10y) {
   comment : "mural: cell=DHLx1_ASAP7_75t_R corner=TT scenario=wc_10y dvth_mv=143.939865 dvth_max_mv=128.622537";

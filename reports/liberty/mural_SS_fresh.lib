@@ -1,4 +1,4 @@
-/* Written by mural from its own ngspice runs: /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp, corner SS, scenario fresh */
+/* Written by mural from its own ngspice runs: $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp, corner SS, scenario fresh */
 /* NBTI: fresh, no shift */
 library (mural_SS_fresh) {
   comment : "mural: cell=INVx1_ASAP7_75t_R corner=SS scenario=fresh dvth_mv=0";

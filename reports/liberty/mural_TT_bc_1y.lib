@@ -1,4 +1,4 @@
-/* Written by mural from its own ngspice runs: /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario bc_1y */
+/* Written by mural from its own ngspice runs: $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario bc_1y */
 /* NBTI, each pMOS by its own stress (run/stress/INVx1_ASAP7_75t_R_TT.tsv): fully stressed 43.943711 mV; dVth per pMOS (mV): M1=39.15 */
 library (mural_TT_bc_1y) {
   comment : "mural: cell=INVx1_ASAP7_75t_R corner=TT scenario=bc_1y dvth_mv=43.9437113 dvth_max_mv=39.1524752";

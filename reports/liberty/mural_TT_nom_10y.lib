@@ -1,4 +1,4 @@
-/* Written by mural from its own ngspice runs: /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario nom_10y */
+/* Written by mural from its own ngspice runs: $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario nom_10y */
 /* NBTI, each pMOS by its own stress (run/stress/INVx1_ASAP7_75t_R_TT.tsv): fully stressed 100.912624 mV; dVth per pMOS (mV): M1=89.91 */
 library (mural_TT_nom_10y) {
   comment : "mural: cell=INVx1_ASAP7_75t_R corner=TT scenario=nom_10y dvth_mv=100.912624 dvth_max_mv=89.9099985";

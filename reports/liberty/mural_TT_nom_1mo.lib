@@ -1,4 +1,4 @@
-/* Written by mural from its own ngspice runs: /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario nom_1mo */
+/* Written by mural from its own ngspice runs: $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario nom_1mo */
 /* NBTI, each pMOS by its own stress (run/stress/INVx1_ASAP7_75t_R_TT.tsv): fully stressed 45.437590 mV; dVth per pMOS (mV): M1=40.48 */
 library (mural_TT_nom_1mo) {
   comment : "mural: cell=INVx1_ASAP7_75t_R corner=TT scenario=nom_1mo dvth_mv=45.4375904 dvth_max_mv=40.4834749";

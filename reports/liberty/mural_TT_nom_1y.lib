@@ -1,4 +1,4 @@
-/* Written by mural from its own ngspice runs: /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario nom_1y */
+/* Written by mural from its own ngspice runs: $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario nom_1y */
 /* NBTI, each pMOS by its own stress (run/stress/INVx1_ASAP7_75t_R_TT.tsv): fully stressed 68.750971 mV; dVth per pMOS (mV): M1=61.25 */
 library (mural_TT_nom_1y) {
   comment : "mural: cell=INVx1_ASAP7_75t_R corner=TT scenario=nom_1y dvth_mv=68.7509705 dvth_max_mv=61.2549689";

@@ -1,4 +1,4 @@
-/* Written by mural from its own ngspice runs: /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario wc_1mo */
+/* Written by mural from its own ngspice runs: $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario wc_1mo */
 /* NBTI, each pMOS by its own stress (run/stress/INVx1_ASAP7_75t_R_TT.tsv): fully stressed 64.811322 mV; dVth per pMOS (mV): M1=57.74 */
 library (mural_TT_wc_1mo) {
   comment : "mural: cell=INVx1_ASAP7_75t_R corner=TT scenario=wc_1mo dvth_mv=64.8113224 dvth_max_mv=57.7448654";

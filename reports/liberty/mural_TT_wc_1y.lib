@@ -1,4 +1,4 @@
-/* Written by mural from its own ngspice runs: /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario wc_1y */
+/* Written by mural from its own ngspice runs: $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp, corner TT, scenario wc_1y */
 /* NBTI, each pMOS by its own stress (run/stress/INVx1_ASAP7_75t_R_TT.tsv): fully stressed 98.065088 mV; dVth per pMOS (mV): M1=87.37 */
 library (mural_TT_wc_1y) {
   comment : "mural: cell=INVx1_ASAP7_75t_R corner=TT scenario=wc_1y dvth_mv=98.0650884 dvth_max_mv=87.372933";

@@ -1,5 +1,5 @@
 // Long-term NBTI threshold shift, equation (1) of Rossi et al., "Reliable Power Gating with
-// NBTI Aging Benefits" (shared/refs/000_*.txt):
+// NBTI Aging Benefits", Section II (Background on power gating and NBTI aging):
 //
 //   dVth = K_lt * sqrt(Cox * (Vdd - Vth)) * exp(-Ea / (k T)) * alpha^(1/6) * t^(1/6)
 //

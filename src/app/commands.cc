@@ -128,7 +128,7 @@ int cmd_char(const Options& o) {
   const cell::Shipped shipped{a.shipped, shipped_header, a.shipped_path, c.name};
   const auto ch = cell::characterise(ctx, a.spec, net, shipped, scope == "delay" ? cell::Scope::DelayArcs : cell::Scope::All);
   char_constraints(cell_name, ch, out.substr(0, out.size() - 4) + ".constraint.tsv");
-  write_file(out, liberty::write_library(char_library(env, a, ag, netlist.empty() ? env.kit.netlist_path() : netlist, ch)));
+  write_file(out, liberty::write_library(char_library(env, a, ag, kit::shown_path(netlist.empty() ? env.kit.netlist_path() : netlist), ch)));
   check_read_back(out, cell_name, ch);
   // What this build cost (make bench reads it): ngspice CPU-s (parse + run) and runs; cache hits cost none.
   auto& ses = spice::Session::instance();
@@ -170,6 +170,7 @@ int dispatch(const std::string& cmd, const Options& opt) {
   if (cmd == "faults") return cmd_faults(opt);
   if (cmd == "judge") return cmd_judge(opt);
   if (cmd == "verify") return cmd_verify(opt);
+  if (cmd == "report") return cmd_report(opt);
   if (cmd == "verify-build") return cmd_verify_build(opt);
   if (cmd == "regress") return cmd_regress(opt);
   if (cmd == "accuracy") return cmd_accuracy(opt);

@@ -125,6 +125,7 @@ int cmd_spef(const Options& o);
 int cmd_faults(const Options& o);
 int cmd_judge(const Options& o);  // src/app/faults.cc
 int cmd_verify(const Options& o);
+int cmd_report(const Options& o);  // src/app/verify.cc: verify, exit 0 once the report is written
 int cmd_verify_build(const Options& o);  // src/app/verify.cc
 int cmd_regress(const Options& o);       // src/app/regress.cc
 int cmd_accuracy(const Options& o);

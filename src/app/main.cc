@@ -26,7 +26,8 @@
 //   mural judge  --run DIR --cell C --scenario S (--lib FILE [--ref REF] | --constraint FILE) --out OUT
 //                                               one Liberty file against the independent reference
 //   mural faults --run DIR [--sample all|ci]    the chain's own fresh libraries judged so (the controls)
-//   mural verify --run DIR --unmet UNMET.md --report FILE
+//   mural verify --run DIR --unmet UNMET.md --faults LIST --report FILE   every figure; exit 1 on a miss
+//   mural report (as verify)                    the same report, exit 0 once written (make's main job)
 //   mural accuracy --run DIR --cell C [--points N|all]   fast decks against reference numerics
 //   mural bench  --run DIR --cell C [--points N|all]     CPU-s per point, three ways (make bench)
 //   mural check  --run DIR --cell C --corner K --scenario S --points N [--seed X]
@@ -54,7 +55,7 @@
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: mural list|logic|stress|verify-build|regress|device|kit|char|merge|path|period|spef|judge|faults|verify|accuracy|bench|check|check-constraint|sweep|ionoff|fit|playback|shift|constraint|sens|ageing --run DIR [options]\n");
+    std::fprintf(stderr, "usage: mural list|logic|stress|verify-build|regress|device|kit|char|merge|path|period|spef|judge|faults|verify|report|accuracy|bench|check|check-constraint|sweep|ionoff|fit|playback|shift|constraint|sens|ageing --run DIR [options]\n");
     return 2;
   }
   std::map<std::string, std::string> opt;

@@ -402,4 +402,11 @@ int cmd_verify(const Options& o) {
   return book.misses ? 1 : 0;
 }
 
+// mural report: the same judgement written to --report for the reader of the main job, exiting 0
+// when it was written whatever it found (make test's gate is mural verify, under ctest).
+int cmd_report(const Options& o) {
+  cmd_verify(o);
+  return 0;
+}
+
 }  // namespace mural::app

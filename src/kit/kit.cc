@@ -114,6 +114,15 @@ DeviceLength uniform_length(const std::string& text, const std::string& where) {
   return length_of_lines(join_lines(text), where);
 }
 
+std::string shown_path(const std::string& path) {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) return path;
+  std::string r = root;
+  while (r.size() > 1 && r.back() == '/') r.pop_back();
+  if (path.compare(0, r.size() + 1, r + "/") != 0) return path;
+  return "$PDK_ROOT" + path.substr(r.size());
+}
+
 std::string default_root() {
   const char* p = std::getenv("PDK_ROOT");
   if (!p || !*p) throw NoKit("nokit: PDK_ROOT is not set");

@@ -91,5 +91,7 @@ CellNetlist apply(const CellNetlist& cell, const Edits& edits);
 std::string write_ready(const CellNetlist& cell, const std::string& dir);
 // Default kit root: $PDK_ROOT/asap7. Throws NoKit when PDK_ROOT is unset.
 std::string default_root();
+// A path as committed files may show it: $PDK_ROOT/... when it lies under $PDK_ROOT, else as given.
+std::string shown_path(const std::string& path);
 
 }  // namespace mural::kit

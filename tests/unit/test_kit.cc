@@ -112,3 +112,17 @@ TEST(Kit, UniformLengthRefusesMixedOrMissingLengths) {
   EXPECT_THROW(kit::uniform_length(".subckt A a\nM0 a a 0 0 nmos_rvt nfin=1\n.ends\n", "nol.sp"), kit::NoKit);
   EXPECT_THROW(kit::uniform_length(".subckt A a\nR0 a 0 1\n.ends\n", "none.sp"), kit::NoKit);
 }
+
+// What committed files show of a path: $PDK_ROOT/... under the kit root, anything else as given
+// (a sibling whose name only begins like the root is not under it).
+TEST(Kit, ShownPathNamesPdkRoot) {
+  const char* old = std::getenv("PDK_ROOT");
+  const std::string keep = old ? old : "";
+  setenv("PDK_ROOT", "/x/pdk/", 1);
+  EXPECT_EQ(mural::kit::shown_path("/x/pdk/asap7/netlist/a.sp"), "$PDK_ROOT/asap7/netlist/a.sp");
+  EXPECT_EQ(mural::kit::shown_path("/x/pdkX/asap7/a.sp"), "/x/pdkX/asap7/a.sp");
+  EXPECT_EQ(mural::kit::shown_path("/y/a.sp"), "/y/a.sp");
+  unsetenv("PDK_ROOT");
+  EXPECT_EQ(mural::kit::shown_path("/x/pdk/asap7/a.sp"), "/x/pdk/asap7/a.sp");
+  if (old) setenv("PDK_ROOT", keep.c_str(), 1);
+}

@@ -206,7 +206,7 @@ TEST(LibertyWriter, RejectsBadTables) {
 }
 
 TEST(LibertyWriter, OpenStaReadsWithoutWarnings) {
-  if (!on_path("sta")) GTEST_SKIP() << "sta not on PATH";
+  ASSERT_TRUE(on_path("sta")) << "sta not on PATH: the check cannot run";
   std::string lib_path = write_temp("mural_writer.lib", lib::write_library(make_library()));
   std::string tcl = write_temp("mural_writer.tcl",
                                "read_liberty " + lib_path + "\n"
@@ -218,7 +218,7 @@ TEST(LibertyWriter, OpenStaReadsWithoutWarnings) {
 }
 
 TEST(LibertyWriter, YosysReadsWithoutWarnings) {
-  if (!on_path("yosys")) GTEST_SKIP() << "yosys not on PATH";
+  ASSERT_TRUE(on_path("yosys")) << "yosys not on PATH: the check cannot run";
   std::string lib_path = write_temp("mural_writer_y.lib", lib::write_library(make_library()));
   std::string log = run("yosys -p \"read_liberty -lib " + lib_path + "\"",
                         testing::TempDir() + "mural_yosys.log");

@@ -15,7 +15,7 @@
 using namespace mural;
 
 TEST(Shift, CardVsGateTellsAThresholdShiftFromAMobilityChange) {
-  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "nokit: PDK_ROOT is not set";
+  ASSERT_TRUE(std::getenv("PDK_ROOT")) << "nokit: PDK_ROOT is not set: the check cannot run";
   kit::Kit k(kit::default_root());
   spice::Session::instance().load_osdi(k.osdi());
   spice::Cache cache("");

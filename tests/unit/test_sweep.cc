@@ -219,7 +219,7 @@ TEST(Sweep, DecksUseTheCellsL) {
   EXPECT_EQ(device::device_of("p", "SL"), "pmos_slvt");
   EXPECT_EQ(device::device_of("n", "SL"), "nmos_slvt");
   EXPECT_THROW(device::device_of("p", "XL"), std::invalid_argument);
-  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "nokit: PDK_ROOT is not set";
+  ASSERT_TRUE(std::getenv("PDK_ROOT")) << "nokit: PDK_ROOT is not set: the check cannot run";
   const kit::Kit k(kit::default_root());
   for (const char* corner : {"TT", "FF", "SS"}) {
     const auto c = device::corner_spec(k, corner);
@@ -242,7 +242,7 @@ TEST(Sweep, DecksUseTheCellsL) {
 // parsed circuit, a gate shift recovered without a reparse, a changed card parsed once more,
 // and Ion/Ioff within 1 % of the independent .op deck.
 TEST(SweepRun, OneDeviceAtTT) {
-  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "nokit: PDK_ROOT is not set";
+  ASSERT_TRUE(std::getenv("PDK_ROOT")) << "nokit: PDK_ROOT is not set: the check cannot run";
   const kit::Kit k(kit::default_root());
   spice::Session& s = spice::Session::instance();
   s.load_osdi(k.osdi());
