@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <fstream>
+#include <unistd.h>
 #include <sstream>
 #include <stdexcept>
 
@@ -11,11 +12,18 @@ namespace mural::util {
 
 void write_file(const std::string& path, const std::string& text) {
   fs::create_directories(fs::path(path).parent_path());
-  const std::string tmp = path + ".tmp";
+  const std::string tmp = path + ".tmp" + std::to_string(::getpid());
   {
     std::ofstream f(tmp);
     if (!f) throw std::runtime_error("cannot write " + path);
     f << text;
+    f.close();
+    // A full disk or a failed device leaves a short file: never rename it into place.
+    if (!f) {
+      std::error_code ec;
+      fs::remove(tmp, ec);
+      throw std::runtime_error("cannot write " + path + " (" + std::to_string(text.size()) + " bytes): disk full?");
+    }
   }
   fs::rename(tmp, path);  // nothing half-written is left under the final name
 }
