@@ -4,6 +4,9 @@
 # One ngspice session per process, one thread each; make -j shares the cores among them.
 
 SHELL := /bin/bash
+# A recipe that fails leaves no target behind (a half-written or failed output is never taken
+# for a result by the next make).
+.DELETE_ON_ERROR:
 # `make` alone runs the main job: the rows file's rule below comes first, so name the goal.
 .DEFAULT_GOAL := all
 RUN ?= $(CURDIR)/run
@@ -16,9 +19,18 @@ MURAL := $(BUILD)/mural
 # MURAL_LIBSETS: corner:scenario, one merged library each; MURAL_HOME: the home corner, where
 # the ageing scenarios, STA, path, period, sensitivities and plants run). Under CI, the
 # catalogue's CI sample (each cell's mural_ci). Nothing here names a cell, corner or scenario.
+# The catalogue is $(MURAL_CATALOGUE) when set (a copy with rows of one's own), else
+# cells/catalogue.lib; every mural command make runs reads the same file.
 SAMPLE ?= $(if $(CI),ci,all)
-ROWS := $(BUILD)/rows-$(SAMPLE).mk
-CATALOGUE := $(CURDIR)/cells/catalogue.lib
+CATALOGUE ?= $(if $(MURAL_CATALOGUE),$(MURAL_CATALOGUE),$(CURDIR)/cells/catalogue.lib)
+override CATALOGUE := $(abspath $(CATALOGUE))
+export MURAL_CATALOGUE := $(CATALOGUE)
+# One stamp per catalogue row in $(ROWDIR) (mural list --rows), rewritten only when that row
+# changes: each output depends on the rows it is made from, so a changed row rebuilds what
+# depends on it and nothing else.
+ROWDIR := $(RUN)/rows
+# The rows file of this catalogue and run folder (another catalogue or run has its own).
+ROWS := $(BUILD)/rows-$(SAMPLE)-$(shell printf '%s\n%s' '$(CATALOGUE)' '$(RUN)' | sha1sum | cut -c1-12).mk
 ifeq ($(filter setup build clean,$(MAKECMDGOALS)),)
 include $(ROWS)
 endif
@@ -26,7 +38,17 @@ endif
 # binary may not read a newer catalogue).
 $(ROWS): $(CATALOGUE) $(MURAL)
 	$(MAKE) build
-	$(MURAL) list --what make --sample $(SAMPLE) > $@.tmp && mv $@.tmp $@
+	$(MURAL) list --what make --sample $(SAMPLE) --rows $(ROWDIR) > $@.tmp && mv $@.tmp $@
+# A stamp missing from the run folder (a new run): all of them, from the catalogue.
+$(ROWDIR)/%.row:
+	$(MURAL) list --what make --sample $(SAMPLE) --rows $(ROWDIR) >/dev/null
+# The stamps an output depends on: a cell's row, a corner's, a scenario's; ROW_GLOBAL, every
+# corner and scenario row (the device facts and the thresholds loop over them).
+row_cell = $(ROWDIR)/cell_$(1).row
+row_corner = $(ROWDIR)/corner_$(1).row
+row_scen = $(ROWDIR)/scenario_$(1).row
+ROW_GLOBAL := $(foreach k,$(MURAL_CORNERS),$(call row_corner,$(k))) $(foreach s,$(MURAL_SCENARIO_ROWS),$(call row_scen,$(s)))
+ROW_CELLS := $(foreach c,$(MURAL_CELLS),$(call row_cell,$(c)))
 CORNER := $(MURAL_HOME)
 SCENARIOS := $(MURAL_HOME_SCENARIOS)
 CELLS := $(MURAL_CELLS)
@@ -53,10 +75,11 @@ WIRE_FF ?= 1.0
 
 # Honest reruns: every result depends on the mural binary (cmake relinks it only when a
 # source changed), the deck templates and the kit's netlist, so a change to any of them
-# makes `make test` characterise afresh instead of judging old outputs.
+# makes `make test` characterise afresh instead of judging old outputs; and on the catalogue
+# rows it is made from (the stamps above), not on the whole catalogue file.
 DECKS := $(wildcard $(CURDIR)/decks/*.sp $(CURDIR)/decks/*.ctl)
 KIT_NETLIST := $(KIT)/netlist/asap7sc7p5t_28_R.sp
-INPUTS := $(MURAL) $(DECKS) $(KIT_NETLIST) $(CATALOGUE)
+INPUTS := $(MURAL) $(DECKS) $(KIT_NETLIST)
 # make bench: points per arc (all = the shipped 7x7 index), the same for (a), (b) and (c).
 BENCH_POINTS ?= all
 
@@ -81,21 +104,21 @@ chain: $(RUN)/report.md $(RUN)/sta/pipeline.spef
 # ---- Milestone 1: sweeps, extraction and fit, playback, Ion/Ioff, shift, figures ----
 # One worker per corner: it loads the OSDI once and parses the corner's card once.
 # The sweep is run a second time to measure the cache (hits, misses, parses of a rerun).
-$(RUN)/device/sweep_%.tsv: $(INPUTS)
+$(RUN)/device/sweep_%.tsv: $(INPUTS) $(ROW_GLOBAL)
 	$(MURAL) sweep --run $(RUN) --kit $(KIT) --corner $*
 	$(MURAL) sweep --run $(RUN) --kit $(KIT) --corner $* --rerun 1 >/dev/null
 M1_SWEEPS := $(foreach c,$(M1_CORNERS),$(RUN)/device/sweep_$(c).tsv)
-$(RUN)/device/ionoff.tsv: $(M1_SWEEPS) $(INPUTS)
+$(RUN)/device/ionoff.tsv: $(M1_SWEEPS) $(INPUTS) $(ROW_GLOBAL)
 	$(MURAL) ionoff --run $(RUN) --kit $(KIT)
 # The fit depends on its sample, so a run asked for another sample is not judged on the old one.
 M1_SAMPLE := $(RUN)/device/.sample-$(subst $(comma),-,$(M1_FIT_DEVICES))
 $(M1_SAMPLE):
 	mkdir -p $(@D) && rm -f $(@D)/.sample-* && touch $@
-$(RUN)/device/fit_%.tsv: $(RUN)/device/sweep_%.tsv $(M1_SAMPLE) $(INPUTS)
+$(RUN)/device/fit_%.tsv: $(RUN)/device/sweep_%.tsv $(M1_SAMPLE) $(INPUTS) $(ROW_GLOBAL)
 	$(MURAL) fit --run $(RUN) --kit $(KIT) --corner $* --devices $(M1_FIT_DEVICES)
-$(RUN)/device/playback_%.tsv: $(RUN)/device/fit_%.tsv $(INPUTS)
+$(RUN)/device/playback_%.tsv: $(RUN)/device/fit_%.tsv $(INPUTS) $(ROW_GLOBAL)
 	$(MURAL) playback --run $(RUN) --kit $(KIT) --corner $* --points $(M1_POINTS)
-$(RUN)/device/shift_TT.tsv: $(RUN)/device/fit_TT.tsv $(INPUTS)
+$(RUN)/device/shift_TT.tsv: $(RUN)/device/fit_TT.tsv $(INPUTS) $(ROW_GLOBAL)
 	$(MURAL) shift --run $(RUN) --kit $(KIT) --corner TT --devices pmos_rvt --shift-mv 37
 M1_PLAYBACKS := $(foreach c,$(M1_FIT_CORNERS),$(RUN)/device/playback_$(c).tsv)
 # Named here, the fits and sweeps are targets in their own right, not intermediate files make deletes.
@@ -108,16 +131,18 @@ figures: $(RUN)/figures/playback_hist.png $(RUN)/figures/sens_hist.png
 $(RUN)/figures/playback_hist.png: $(M1_PLAYBACKS) scripts/figures.py
 	/usr/bin/python3 scripts/figures.py $(RUN) $(RUN)/figures
 
-$(RUN)/device/dvth.tsv: $(INPUTS)
+$(RUN)/device/dvth.tsv: $(INPUTS) $(ROW_GLOBAL)
 	$(MURAL) device --run $(RUN) --kit $(KIT)
 
-$(RUN)/kit/.done: $(INPUTS)
+# The ready netlists of every cell: rewritten when the list of cells changes (a cell's other rows
+# do not change its netlist), an order-only prerequisite of the cells' outputs.
+$(RUN)/kit/.done: $(INPUTS) $(ROWDIR)/cells.row
 	$(MURAL) kit --run $(RUN) --kit $(KIT) && touch $@
 
 # Each cell's logic from its transistor netlist by simulation, at each corner it is built at
 # (mural logic, src/logic): against the catalogue's function / ff, and the shipped library's.
 define LOGIC_RULE
-$(RUN)/logic/$(subst :,_,$(1)).tsv: $(INPUTS)
+$(RUN)/logic/$(subst :,_,$(1)).tsv: $(INPUTS) $(call row_cell,$(word 1,$(subst :, ,$(1)))) $(call row_corner,$(word 2,$(subst :, ,$(1))))
 	$(MURAL) logic --run $(RUN) --kit $(KIT) --cell $(word 1,$(subst :, ,$(1))) --corner $(word 2,$(subst :, ,$(1)))
 endef
 $(foreach p,$(MURAL_CELLCORNERS),$(eval $(call LOGIC_RULE,$(p))))
@@ -126,17 +151,19 @@ LOGIC := $(foreach p,$(MURAL_CELLCORNERS),$(RUN)/logic/$(subst :,_,$(p)).tsv)
 # Each pMOS's stressed fraction from a seeded workload transient, at each corner the cell is built
 # at (mural stress, src/stress): DIR/stress/<cell>_<corner>.tsv, .md and the deck .sp.
 define STRESS_RULE
-$(RUN)/stress/$(subst :,_,$(1)).tsv: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(INPUTS)
+$(RUN)/stress/$(subst :,_,$(1)).tsv: $(RUN)/logic/$(subst :,_,$(1)).tsv $(RUN)/device/dvth.tsv $(INPUTS) $(call row_cell,$(word 1,$(subst :, ,$(1)))) $(call row_corner,$(word 2,$(subst :, ,$(1)))) | $(RUN)/kit/.done
 	$(MURAL) stress --run $(RUN) --kit $(KIT) --cell $(word 1,$(subst :, ,$(1))) --corner $(word 2,$(subst :, ,$(1)))
 endef
 $(foreach p,$(MURAL_CELLCORNERS),$(eval $(call STRESS_RULE,$(p))))
 STRESS := $(foreach p,$(MURAL_CELLCORNERS),$(RUN)/stress/$(subst :,_,$(p)).tsv)
 
+# The rows a build is made from: its cell's, its corner's and its scenario's.
+b_rows = $(call row_cell,$(call b_cell,$(1))) $(call row_corner,$(call b_corner,$(1))) $(call row_scen,$(call b_scen,$(1)))
 # An aged build shifts each pMOS by its own stress: the cell's stress report at that corner.
 b_stress = $(if $(filter fresh,$(call b_scen,$(1))),,$(RUN)/stress/$(call b_cell,$(1))_$(call b_corner,$(1)).tsv)
 # One Liberty file per cell, corner and scenario (each build row).
 define CHAR_RULE
-$(RUN)/char/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).lib: $(RUN)/logic/$(call b_cell,$(1))_$(call b_corner,$(1)).tsv $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(call b_stress,$(1)) $(INPUTS)
+$(RUN)/char/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).lib: $(RUN)/logic/$(call b_cell,$(1))_$(call b_corner,$(1)).tsv $(RUN)/device/dvth.tsv $(call b_stress,$(1)) $(INPUTS) $(call b_rows,$(1)) | $(RUN)/kit/.done
 	$(MURAL) char --run $(RUN) --kit $(KIT) --cell $(call b_cell,$(1)) --corner $(call b_corner,$(1)) --scenario $(call b_scen,$(1))
 endef
 $(foreach b,$(MURAL_BUILDS),$(eval $(call CHAR_RULE,$(b))))
@@ -146,7 +173,7 @@ $(foreach b,$(MURAL_BUILDS),$(eval $(call CHAR_RULE,$(b))))
 $(RUN)/check/.points-$(CHECK_POINTS):
 	mkdir -p $(@D) && rm -f $(@D)/.points-* && touch $@
 define CHECK_RULE
-$(RUN)/check/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).tsv: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(RUN)/check/.points-$(CHECK_POINTS) $(call b_stress,$(1)) $(INPUTS)
+$(RUN)/check/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).tsv: $(RUN)/logic/$(call b_cell,$(1))_$(call b_corner,$(1)).tsv $(RUN)/device/dvth.tsv $(RUN)/check/.points-$(CHECK_POINTS) $(call b_stress,$(1)) $(INPUTS) $(call b_rows,$(1)) | $(RUN)/kit/.done
 	$(MURAL) check --run $(RUN) --kit $(KIT) --cell $(call b_cell,$(1)) --corner $(call b_corner,$(1)) --scenario $(call b_scen,$(1)) --points $(CHECK_POINTS)
 endef
 $(foreach b,$(MURAL_BUILDS),$(eval $(call CHECK_RULE,$(b))))
@@ -157,14 +184,14 @@ CHECKS := $(foreach b,$(MURAL_BUILDS),$(RUN)/check/$(call b_cell,$(b))_$(call b_
 # latch, decks/check_mpw*.sp): MURAL_FLOP_BUILDS are the builds of every cell with a ff or latch
 # group, i.e. every build with constraint arcs.
 define CCHECK_RULE
-$(RUN)/check/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).constraint.tsv: $(RUN)/char/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).lib $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS)
+$(RUN)/check/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).constraint.tsv: $(RUN)/char/$(call b_cell,$(1))_$(call b_corner,$(1))_$(call b_scen,$(1)).lib $(RUN)/check/.points-$(CHECK_POINTS) $(INPUTS) $(call b_rows,$(1))
 	$(MURAL) check-constraint --run $(RUN) --kit $(KIT) --cell $(call b_cell,$(1)) --corner $(call b_corner,$(1)) --scenario $(call b_scen,$(1)) --points $(CHECK_POINTS)
 endef
 $(foreach b,$(MURAL_FLOP_BUILDS),$(eval $(call CCHECK_RULE,$(b))))
 CCHECKS := $(foreach b,$(MURAL_FLOP_BUILDS),$(RUN)/check/$(call b_cell,$(b))_$(call b_corner,$(b))_$(call b_scen,$(b)).constraint.tsv)
 # make merges them into one library per corner and scenario (each of MURAL_LIBSETS).
 define MERGE_RULE
-$(RUN)/lib/mural_$(subst :,_,$(1)).lib: $(foreach c,$(MURAL_LIBCELLS_$(subst :,_,$(1))),$(RUN)/char/$(c)_$(subst :,_,$(1)).lib)
+$(RUN)/lib/mural_$(subst :,_,$(1)).lib: $(foreach c,$(MURAL_LIBCELLS_$(subst :,_,$(1))),$(RUN)/char/$(c)_$(subst :,_,$(1)).lib) $(ROWDIR)/libset_$(subst :,_,$(1))-$(SAMPLE).row
 	$(MURAL) merge --run $(RUN) --corner $(word 1,$(subst :, ,$(1))) --scenario $(word 2,$(subst :, ,$(1))) --sample $(SAMPLE)
 endef
 $(foreach s,$(MURAL_LIBSETS),$(eval $(call MERGE_RULE,$(s))))
@@ -179,17 +206,17 @@ $(RUN)/sta/paths.txt: $(LIBS) tests/cases/pipeline.v sta/lifetime.tcl
 $(RUN)/sta/pipeline.spef: tests/cases/pipeline.v $(MURAL)
 	$(MURAL) spef --netlist tests/cases/pipeline.v --wire-ff $(WIRE_FF) --out $@
 
-$(RUN)/path/path.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
+$(RUN)/path/path.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS) $(ROW_GLOBAL)
 	$(MURAL) path --run $(RUN) --kit $(KIT) --paths $< --wire-ff $(WIRE_FF)
 
 # The failing clock period of stage 1 by search at transistor level (src/app/period.cc).
-$(RUN)/path/period.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS)
+$(RUN)/path/period.tsv: $(RUN)/sta/paths.txt tests/cases/pipeline.v $(INPUTS) $(ROW_GLOBAL)
 	$(MURAL) period --run $(RUN) --kit $(KIT) --paths $< --wire-ff $(WIRE_FF)
 
 # The controls of figure e: each cell's own fresh library judged as the planted copies are. The
 # planted faults themselves (tests/plants/plants.list) are ctest's: each a test that plants on a
 # copy (tests/plants/run_plant.sh) and writes $(RUN)/faults/<name>.tsv.
-$(RUN)/faults/controls.tsv: $(LIBS) $(CHECKS) $(INPUTS)
+$(RUN)/faults/controls.tsv: $(LIBS) $(CHECKS) $(INPUTS) $(ROW_GLOBAL)
 	$(MURAL) faults --run $(RUN) --sample $(SAMPLE)
 
 # Issue 8, item 8: the flop's aged CK->Q, setup and hold predicted from sensitivities at small
@@ -197,7 +224,7 @@ $(RUN)/faults/controls.tsv: $(LIBS) $(CHECKS) $(INPUTS)
 # points per table. After the fresh characterisation, whose cached runs it reuses.
 # The cells are the catalogue's mural_sens rows.
 define SENS_RULE
-$(RUN)/sens/$(1)_$(CORNER).tsv: $(RUN)/device/dvth.tsv $(RUN)/kit/.done $(RUN)/check/.points-$(CHECK_POINTS) $(RUN)/char/$(1)_$(CORNER)_fresh.lib $(RUN)/stress/$(1)_$(CORNER).tsv $(INPUTS)
+$(RUN)/sens/$(1)_$(CORNER).tsv: $(RUN)/device/dvth.tsv $(RUN)/check/.points-$(CHECK_POINTS) $(RUN)/char/$(1)_$(CORNER)_fresh.lib $(RUN)/stress/$(1)_$(CORNER).tsv $(INPUTS) $(call row_cell,$(1)) $(ROW_GLOBAL) | $(RUN)/kit/.done
 	$(MURAL) sens --run $(RUN) --kit $(KIT) --cell $(1) --points $(CHECK_POINTS) --sample $(SAMPLE)
 endef
 $(foreach c,$(MURAL_SENS_CELLS),$(eval $(call SENS_RULE,$(c))))
@@ -207,10 +234,10 @@ $(RUN)/figures/sens_hist.png: $(SENS) scripts/figures.py
 
 # Issue 14, item 6: per cell and condition, the delay increase against fresh, the shifts per
 # pMOS class and the pipeline's lifetime per condition.
-$(RUN)/ageing/report.md: $(LIBS) $(RUN)/sta/paths.txt $(RUN)/device/dvth.tsv $(INPUTS)
+$(RUN)/ageing/report.md: $(LIBS) $(RUN)/sta/paths.txt $(RUN)/device/dvth.tsv $(INPUTS) $(ROW_GLOBAL)
 	$(MURAL) ageing --run $(RUN) --sample $(SAMPLE)
 
-$(RUN)/report.md: $(RUN)/ageing/report.md $(STRESS) $(LOGIC) $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/controls.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
+$(RUN)/report.md: $(ROW_GLOBAL) $(ROW_CELLS) $(RUN)/ageing/report.md $(STRESS) $(LOGIC) $(RUN)/path/path.tsv $(RUN)/path/period.tsv $(RUN)/faults/controls.tsv $(CHECKS) $(CCHECKS) $(M1) $(RUN)/figures/playback_hist.png $(SENS) $(RUN)/figures/sens_hist.png
 	$(MURAL) report --run $(RUN) --unmet UNMET.md --faults tests/plants/plants.list --points $(CHECK_POINTS) --sample $(SAMPLE) --report $@ \
 	  --m1-devices $(M1_FIT_DEVICES) --m1-corners $(subst $() ,$(comma),$(M1_FIT_CORNERS)) --m1-points $(M1_POINTS)
 	@echo "report: $@"

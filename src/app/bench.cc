@@ -127,11 +127,7 @@ double run_decks(const std::vector<std::string>& decks, const std::string& dir, 
   return cpu;
 }
 
-void write(const std::string& path, const std::string& text) {
-  std::ofstream f(path);
-  if (!f) throw std::runtime_error("bench: cannot write " + path);
-  f << text;
-}
+void write(const std::string& path, const std::string& text) { write_file(path, text); }
 
 // (c) in a child process of its own: the points through one session; prints the session's
 // CPU and counts, then (--record) writes the jobs as standalone decks for (b).
@@ -273,8 +269,7 @@ int cmd_bench(const Options& o) {
   std::cout << kBenchHeader << row;
   if (o.count("out")) {
     const bool fresh = !fs::exists(o.at("out")) || fs::file_size(o.at("out")) == 0;
-    std::ofstream f(o.at("out"), std::ios::app);
-    f << (fresh ? kBenchHeader : "") << row;
+    write_file(o.at("out"), (fresh ? std::string() : read_file(o.at("out"))) + (fresh ? kBenchHeader : "") + row);
   }
   return 0;
 }

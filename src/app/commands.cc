@@ -18,6 +18,7 @@
 #include "device/device.hh"
 #include "kit/kit.hh"
 #include "liberty/liberty.hh"
+#include "logic/logic_sim.hh"
 #include "spice/cache.hh"
 
 namespace fs = std::filesystem;
@@ -116,8 +117,10 @@ int cmd_char(const Options& o) {
   if (scope != "all" && scope != "delay") throw std::invalid_argument("--scope is all or delay, not " + scope);
   const auto& scen = scenario(need(o, "scenario"));
   const ArcRun a = prepare(cell_name, need(o, "corner"));
+  require_logic(env.run, catalogue::get().cell(cell_name), a.corner, "char");
   const cell::Corner c = cell::corner_from(a.header, a.corner);
   const auto fresh = netlist.empty() ? env.kit.cell(cell_name) : kit::read_cell(netlist, cell_name);
+  if (!netlist.empty()) logic::check_pins(catalogue::get().cell(cell_name), fresh, catalogue::get().path);
   const CellAgeing ag = cell_ageing(env.run, device_facts(env, c, nullptr), fresh, c, scen);
   const auto net = kit::apply(fresh, ageing_edits(ag));
   const std::string out = lib_path(env.run, cell_name, a.corner, scen.name);
@@ -158,36 +161,189 @@ int cmd_merge(const Options& o) {
 
 }  // namespace
 
+namespace {
+
+// The options every command with a run folder reads (Env).
+const std::vector<OptionSpec> kRunOptions = {
+    {"run", "DIR: the run folder (required)"},
+    {"kit", "K: the kit's folder (default $PDK_ROOT/asap7)"},
+    {"cache", "D: the ngspice result cache (default DIR/cache)"},
+};
+
+std::vector<OptionSpec> with_run(std::vector<OptionSpec> own) {
+  own.insert(own.begin(), kRunOptions.begin(), kRunOptions.end());
+  return own;
+}
+
+const OptionSpec kCell{"cell", "C: a cell row of the catalogue"};
+const OptionSpec kCorner{"corner", "K: a corner row of the catalogue"};
+const OptionSpec kScenario{"scenario", "S: a scenario row of the catalogue"};
+const OptionSpec kSample{"sample", "all|ci: every build, or the catalogue's CI sample (mural_ci)"};
+const OptionSpec kSeedOpt{"seed", "N: the seed of the point sample (default the project's)"};
+
+}  // namespace
+
+// One row per command: its one-line summary, its options (each a name and a line), an example.
+// main.cc prints them for --help and refuses an option a command does not declare.
+const std::vector<CommandSpec>& commands() {
+  static const std::vector<CommandSpec> t = {
+      {"list", "the catalogue's rows (cells/catalogue.lib or $MURAL_CATALOGUE)",
+       {{"what", "cells|corners|scenarios|builds|libsets|cellcorners|arcs|make|sta|bench (required)"},
+        {"corner", "K: only this corner's rows"}, kSample, {"cell", "C: the cell (--what arcs)"},
+        {"rows", "DIR: with --what make, also one stamp file per row in DIR, rewritten only when the row changes"}},
+       "mural list --what builds --sample ci", cmd_list},
+      {"device", "Id-Vgs, Vth, the 50 mV proof and the NBTI shift per scenario: DIR/device/",
+       with_run({}), "mural device --run run", cmd_device},
+      {"kit", "ngspice-ready cell netlists into DIR/kit", with_run({}), "mural kit --run run", cmd_kit},
+      {"logic", "the cell's logic from its netlist by simulation: DIR/logic/<cell>_<corner>.{tsv,md,sp}",
+       with_run({kCell, kCorner}), "mural logic --run run --cell INVx1_ASAP7_75t_R --corner TT", cmd_logic},
+      {"stress", "each pMOS's stressed fraction from a seeded workload: DIR/stress/<cell>_<corner>.{tsv,md,sp}",
+       with_run({kCell, kCorner, {"seed", "N: the workload's seed"}, {"hold", "PIN=0|1[,PIN=0|1]: inputs held static"},
+                 {"max-cycles", "N: cycle limit of the workload"}, {"tmax-ps", "X: the largest step, ps (1..100)"}}),
+       "mural stress --run run --cell DFFHQNx1_ASAP7_75t_R --corner TT", cmd_stress},
+      {"char", "one Liberty file of a cell, corner and scenario: DIR/char/<cell>_<corner>_<scenario>.lib",
+       with_run({kCell, kCorner, kScenario, {"netlist", "FILE: the cell's subckt from this netlist, not the kit's"},
+                 {"scope", "all|delay: every arc, or the delay arcs only"}}),
+       "mural char --run run --cell INVx1_ASAP7_75t_R --corner TT --scenario fresh", cmd_char},
+      {"check", "the independent reference of a build: DIR/check/<cell>_<corner>_<scenario>.tsv",
+       with_run({kCell, kCorner, kScenario, {"points", "N: off-grid points per arc (required)"}, kSeedOpt,
+                 {"enable-from", "FILE: the latch enable's arcs as FILE's latch group says (needs --out)"},
+                 {"out", "FILE: write here instead of the run folder"}}),
+       "mural check --run run --cell INVx1_ASAP7_75t_R --corner TT --scenario fresh --points 8", cmd_check},
+      {"check-constraint", "setup, hold and min_pulse_width of a Liberty file checked at V +- 1 ps",
+       with_run({kCell, kCorner, kScenario, {"points", "N: points per table (required)"}, kSeedOpt,
+                 {"lib", "FILE: the Liberty file (default the build's in DIR/char)"},
+                 {"out", "FILE: write here instead of the run folder"},
+                 {"timing-types", "T,T: only these timing types"}, {"pins", "P,P: only these pins"}}),
+       "mural check-constraint --run run --cell DFFHQNx1_ASAP7_75t_R --corner TT --scenario fresh --points 8",
+       cmd_check_constraint},
+      {"verify-build", "one build's figures alone (a cell added by a row); exit 1 on a miss",
+       {{"run", "DIR: the run folder (required)"}, kCell, kCorner, kScenario,
+        {"points", "N: reference points per arc required"}},
+       "mural verify-build --run run --cell INVx1_ASAP7_75t_R --corner TT --scenario fresh --points 8",
+       cmd_verify_build},
+      {"merge", "one library per corner and scenario: DIR/lib/mural_<corner>_<scenario>.lib",
+       {{"run", "DIR: the run folder (required)"}, kCorner, kScenario, kSample},
+       "mural merge --run run --corner TT --scenario fresh", cmd_merge},
+      {"regress", "every Liberty value of two runs compared, max(0.1 ps, 0.2 %)",
+       {{"before", "RUN: the old run folder"}, {"after", "RUN: the new run folder"}, {"report", "FILE: the report"}},
+       "mural regress --before old/run --after run", cmd_regress},
+      {"path", "stage 1 of the pipeline at transistor level against OpenSTA: DIR/path/path.tsv",
+       with_run({{"paths", "FILE: OpenSTA's paths (RUN/sta/paths.txt)"}, {"wire-ff", "F: lumped wire load per net, fF"},
+                 {"netlist", "V: the pipeline's netlist (default tests/cases/pipeline.v)"},
+                 {"sdc", "S: the SDC (default pipeline.sdc beside --paths)"}}),
+       "mural path --run run --paths run/sta/paths.txt --wire-ff 1.0", cmd_path},
+      {"period", "the failing clock period of stage 1 by search at transistor level: DIR/path/period.tsv",
+       with_run({{"paths", "FILE: OpenSTA's paths (RUN/sta/paths.txt)"}, {"wire-ff", "F: lumped wire load per net, fF"},
+                 {"netlist", "V: the pipeline's netlist"}, {"sdc", "S: the SDC"}}),
+       "mural period --run run --paths run/sta/paths.txt --wire-ff 1.0", cmd_period},
+      {"spef", "SPEF of the lumped wires on the set_load nets",
+       {{"wire-ff", "F: lumped wire load per net, fF"}, {"out", "FILE: the SPEF written"},
+        {"netlist", "V: the pipeline's netlist"}, {"nets", "'n1_* n2_*': the nets"}},
+       "mural spef --netlist tests/cases/pipeline.v --wire-ff 1.0 --out pipeline.spef", cmd_spef},
+      {"judge", "one Liberty file against the independent reference",
+       {{"run", "DIR: the run folder"}, kCell, kScenario, {"lib", "FILE: the Liberty file judged"},
+        {"ref", "REF: the reference (default the run's)"}, {"constraint", "FILE: a constraint check to judge instead"},
+        {"out", "OUT: the verdicts"}},
+       "mural judge --run run --cell INVx1_ASAP7_75t_R --scenario fresh --lib run/char/INVx1_ASAP7_75t_R_TT_fresh.lib --out judged.tsv",
+       cmd_judge},
+      {"faults", "the chain's own fresh libraries judged as the planted ones are (the controls)",
+       {{"run", "DIR: the run folder"}, kSample}, "mural faults --run run --sample ci", cmd_faults},
+      {"verify", "every figure of the run; exit 1 on a miss",
+       {{"run", "DIR: the run folder"}, {"unmet", "UNMET.md"}, {"faults", "LIST: tests/plants/plants.list"},
+        {"report", "FILE: the report written"}, {"points", "N: reference points per arc required"}, kSample,
+        {"m1-devices", "L: the fit's devices"}, {"m1-corners", "L: the fit's corners"},
+        {"m1-points", "N: playback points per device"}},
+       "mural verify --run run --unmet UNMET.md --faults tests/plants/plants.list --report run/report.md --points 8",
+       cmd_verify},
+      {"report", "as verify, exit 0 once the report is written (make's main job)", {}, "", cmd_report},
+      {"accuracy", "fast decks against reference numerics",
+       with_run({kCell, {"points", "N|all: points per arc"}, kSeedOpt}),
+       "mural accuracy --run run --cell INVx1_ASAP7_75t_R --points 8", cmd_accuracy},
+      {"bench", "CPU-s per point, three ways (make bench)",
+       with_run({kCell, {"points", "N|all: points per arc"}, kSeedOpt, {"repeat", "N: repeats"},
+                 {"out", "FILE: rows appended"}, {"mode", "the child's mode (internal)"},
+                 {"record", "DIR: the child's decks (internal)"}}),
+       "mural bench --run run --cell INVx1_ASAP7_75t_R --points 2", cmd_bench},
+      {"sweep", "Id-Vgs/Id-Vds of the six devices at one corner: DIR/device/sweep_<corner>.tsv",
+       with_run({kCorner, {"devices", "nmos_rvt,...: the devices (default all)"},
+                 {"rerun", "1: a second run, measuring the cache"}}),
+       "mural sweep --run run --corner TT", cmd_sweep},
+      {"ionoff", "Ion/Ioff/SwE from the sweeps, .op check, orderings", with_run({}), "mural ionoff --run run",
+       cmd_ionoff},
+      {"fit", "extraction and compact-model fit: DIR/device/fit_<corner>.tsv",
+       with_run({kCorner, {"devices", "L: the devices (default all)"}}), "mural fit --run run --corner TT", cmd_fit},
+      {"playback", "the fit as a B source against BSIM-CMG",
+       with_run({kCorner, {"points", "N: unseen bias points per device"}}),
+       "mural playback --run run --corner TT --points 1000", cmd_playback},
+      {"shift", "gate-series shift (a) and card change (b)",
+       with_run({kCorner, {"devices", "L: the devices"}, {"shift-mv", "X: the shift, mV (default 37)"}}),
+       "mural shift --run run --corner TT --devices pmos_rvt --shift-mv 37", cmd_shift},
+      {"constraint", "setup_rising/hold_rising of the flop at points of the shipped constraint index",
+       with_run({kCell, kScenario, {"points", "N|all: points"}}),
+       "mural constraint --run run --cell DFFHQNx1_ASAP7_75t_R --scenario fresh --points 2", cmd_constraint},
+      {"sens", "aged values predicted from sensitivities against direct runs at the unseen points",
+       with_run({kCell, {"points", "N: points per table"}, kSample, {"h-mv", "X: the small shift, mV"},
+                 {"extract-tol-ps", "X: the extraction's tolerance, ps"}, {"study-mv", "X,Y: shifts of the study"}}),
+       "mural sens --run run --cell DFFHQNx1_ASAP7_75t_R --points 8", cmd_sens},
+      {"ageing", "per cell and condition: the delay increase, shifts per pMOS class, lifetime: DIR/ageing/report.md",
+       {{"run", "DIR: the run folder"}, kSample}, "mural ageing --run run --sample ci", cmd_ageing},
+  };
+  return t;
+}
+
+const CommandSpec* command(const std::string& name) {
+  for (auto& c : commands())
+    if (name == c.name) return &c;
+  return nullptr;
+}
+
+const std::vector<OptionSpec>& options_of(const CommandSpec& c) {
+  return c.fn == cmd_report ? command("verify")->options : c.options;
+}
+
+std::string usage() {
+  std::ostringstream o;
+  o << "usage: mural COMMAND [--option value ...]    mural COMMAND --help: its options and an example\n\n";
+  for (auto& c : commands()) {
+    char b[40];
+    std::snprintf(b, sizeof b, "  %-17s ", c.name);
+    o << b << c.summary << '\n';
+  }
+  return o.str();
+}
+
+std::string help(const CommandSpec& c) {
+  std::ostringstream o;
+  o << "mural " << c.name << ": " << c.summary << "\n\noptions:\n";
+  for (auto& op : options_of(c)) {
+    char b[40];
+    std::snprintf(b, sizeof b, "  --%-15s ", op.name);
+    o << b << op.text << '\n';
+  }
+  const std::string ex = c.fn == cmd_report ? std::string(command("verify")->example).replace(0, 12, "mural report")
+                                            : std::string(c.example);
+  o << "\nexample:\n  " << ex << '\n';
+  return o.str();
+}
+
+void check_options(const CommandSpec& c, const Options& opt) {
+  for (auto& [k, v] : opt) {
+    bool known = false;
+    for (auto& op : options_of(c)) known = known || k == op.name;
+    if (known) continue;
+    std::string valid;
+    for (auto& op : options_of(c)) valid += (valid.empty() ? "--" : " --") + std::string(op.name);
+    throw std::invalid_argument("unknown option --" + k + " for mural " + c.name + "; its options: " + valid +
+                                " (mural " + c.name + " --help)");
+  }
+}
+
 int dispatch(const std::string& cmd, const Options& opt) {
-  if (cmd == "list") return cmd_list(opt);  // src/app/list.cc
-  if (cmd == "device") return cmd_device(opt);
-  if (cmd == "kit") return cmd_kit(opt);
-  if (cmd == "char") return cmd_char(opt);
-  if (cmd == "merge") return cmd_merge(opt);
-  if (cmd == "path") return cmd_path(opt);
-  if (cmd == "period") return cmd_period(opt);  // src/app/period.cc
-  if (cmd == "spef") return cmd_spef(opt);
-  if (cmd == "faults") return cmd_faults(opt);
-  if (cmd == "judge") return cmd_judge(opt);
-  if (cmd == "verify") return cmd_verify(opt);
-  if (cmd == "report") return cmd_report(opt);
-  if (cmd == "verify-build") return cmd_verify_build(opt);
-  if (cmd == "regress") return cmd_regress(opt);
-  if (cmd == "accuracy") return cmd_accuracy(opt);
-  if (cmd == "bench") return cmd_bench(opt);
-  if (cmd == "check") return cmd_check(opt);
-  if (cmd == "check-constraint") return cmd_check_constraint(opt);
-  if (cmd == "fit") return cmd_fit(opt);
-  if (cmd == "playback") return cmd_playback(opt);
-  if (cmd == "shift") return cmd_shift(opt);
-  if (cmd == "sweep") return cmd_sweep(opt);
-  if (cmd == "ionoff") return cmd_ionoff(opt);
-  if (cmd == "constraint") return cmd_constraint(opt);
-  if (cmd == "sens") return cmd_sens(opt);
-  if (cmd == "logic") return cmd_logic(opt);  // src/app/logic.cc
-  if (cmd == "ageing") return cmd_ageing(opt);  // src/app/ageing_report.cc
-  if (cmd == "stress") return cmd_stress(opt);  // src/app/stress.cc
-  throw std::invalid_argument("unknown command " + cmd);
+  const CommandSpec* c = command(cmd);
+  if (!c) throw std::invalid_argument("unknown command " + cmd + " (mural --help lists them)");
+  check_options(*c, opt);
+  return c->fn(opt);
 }
 
 }  // namespace mural::app

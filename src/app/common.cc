@@ -15,6 +15,7 @@
 #include "device/device.hh"
 #include "device/ionoff.hh"
 #include "device/sweep.hh"
+#include "logic/logic_sim.hh"
 #include "stress/report.hh"
 
 namespace fs = std::filesystem;
@@ -53,7 +54,74 @@ Env::Env(const Options& o)
     // Absolute: ngspice batch runs work in folders of their own (check::Runner).
     : run(absolute_dir(need(o, "run"))),
       kit(o.count("kit") ? o.at("kit") : kit::default_root()),
-      cache(get(o, "cache", run + "/cache")) {}
+      cache(get(o, "cache", run + "/cache")) {
+  check_rows_against_kit(catalogue::get(), kit);
+}
+
+void check_rows_against_kit(const catalogue::Catalogue& cat, const kit::Kit& kit) {
+  for (auto& c : cat.cells) {
+    const std::string at = "catalogue " + cat.path + " line " + std::to_string(c.line) + ", cell (" + c.name + ")";
+    kit::CellNetlist net;
+    try {
+      net = kit.cell(c.name);
+    } catch (const kit::NoKit& e) {
+      throw catalogue::CatalogueError(at + ": the kit netlist " + kit::shown_path(kit.netlist_path()) +
+                                      " has no subckt " + c.name + " (" + e.what() + ")");
+    }
+    try {
+      logic::check_pins(c, net, cat.path);  // names the row: file, line, cell
+    } catch (const logic::Error& e) {
+      throw catalogue::CatalogueError(e.what());
+    }
+  }
+  for (auto& k : cat.corners) {
+    const std::string at = "catalogue " + cat.path + " line " + std::to_string(k.line) + ", mural_corner (" + k.name + ")";
+    const std::string card = kit.root() + "/models/ngspice/" + k.model_card;
+    if (!fs::is_regular_file(card))
+      throw catalogue::CatalogueError(at + ": the kit has no model card " + k.model_card + " (no file " +
+                                      kit::shown_path(card) + ")");
+    try {
+      kit.model_card(k.name);  // the card the decks read for this corner
+    } catch (const kit::NoKit& e) {
+      throw catalogue::CatalogueError(at + ": " + e.what());
+    }
+  }
+}
+
+std::string logic_report(const std::string& run, const std::string& cell, const std::string& corner) {
+  return run + "/logic/" + cell + "_" + corner + ".tsv";
+}
+
+void require_logic(const std::string& run, const catalogue::Cell& row, const std::string& corner,
+                   const std::string& cmd) {
+  const std::string tsv = logic_report(run, row.name, corner), md = tsv.substr(0, tsv.size() - 4) + ".md";
+  const std::string make = "`mural logic --run " + run + " --cell " + row.name + " --corner " + corner + "`";
+  const std::string head = "mural " + cmd + " refuses " + row.name + " at " + corner + ": ";
+  if (!fs::is_regular_file(tsv) || !fs::is_regular_file(md))
+    throw std::runtime_error(head + "no logic report " + tsv + " (and .md); " + make +
+                             " makes it (the cell's logic confirmed from its netlist)");
+  int rows = 0, bad = 0;
+  for (auto& r : read_tsv(tsv)) ++rows, bad += r.back() != "ok";
+  const std::string text = read_file(md);
+  if (rows == 0 || bad > 0)
+    throw std::runtime_error(head + "the logic report " + tsv + " failed (" + std::to_string(bad) + " of " +
+                             std::to_string(rows) + " judged windows not ok); fix the catalogue row and rerun " + make);
+  if (text.find("| DIFFER:") != std::string::npos)
+    throw std::runtime_error(head + "the logic report " + md + " finds the shipped library's logic differing from the catalogue's; fix the row and rerun " + make);
+  const std::string want = catalogue::logic_signature(row);
+  const auto at = text.find(kLogicRowLine);
+  std::string had;
+  if (at != std::string::npos) {
+    const auto from = at + std::string(kLogicRowLine).size();
+    had = text.substr(from, text.find('\n', from) - from);
+    if (had.size() >= 2 && had.front() == '`' && had.back() == '`') had = had.substr(1, had.size() - 2);
+  }
+  if (had != want)
+    throw std::runtime_error(head + "the logic report " + md + " was made from another row of the cell (" +
+                             (had.empty() ? std::string("it names no row") : "`" + had + "`") + ", the catalogue " +
+                             catalogue::get().path + " line " + std::to_string(row.line) + " now states `" + want +
+                             "`); rerun " + make);
+}
 void Env::start_spice() { spice::Session::instance().load_osdi(kit.osdi()); }
 
 const ageing::Scenario& scenario(const std::string& name) {

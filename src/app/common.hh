@@ -33,6 +33,20 @@ struct Env {
   void start_spice();
 };
 
+// Every row of the catalogue against the kit, checked by Env before a command writes anything:
+// each cell a subckt of the kit's netlist whose ports other than VDD and VSS are the row's pins,
+// both ways; each corner's model card a file of the kit. Throws naming the catalogue file, line
+// and row.
+void check_rows_against_kit(const catalogue::Catalogue& cat, const kit::Kit& kit);
+// The cell's logic report of `mural logic` (DIR/logic/<cell>_<corner>.tsv and .md): present, every
+// judged window ok, the shipped logic equal, and made from this catalogue row (its logic_signature).
+// Throws naming the report and the command that makes it; `cmd` is the command that refuses.
+void require_logic(const std::string& run, const catalogue::Cell& row, const std::string& corner,
+                   const std::string& cmd);
+std::string logic_report(const std::string& run, const std::string& cell, const std::string& corner);  // .tsv
+// The line of a logic report's .md that carries the row it was made from.
+inline const char* kLogicRowLine = "Catalogue row (logic): ";
+
 // Whole files (src/util/files.hh, the layer below app and check).
 using util::read_file;
 using util::read_tsv;

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <iostream>
+#include <filesystem>
 #include <map>
 
 #include "app/common.hh"
@@ -14,6 +15,7 @@
 #include "cell/kinds/kind.hh"
 
 namespace mural::app {
+namespace fs = std::filesystem;
 
 namespace {
 std::string words(const std::vector<std::string>& v) {
@@ -72,6 +74,11 @@ void print_make(const catalogue::Catalogue& cat, const std::string& sample, bool
   std::cout << "# written by mural list --what make --sample " << sample << " from " << cat.path << "\n"
             << "MURAL_CELLS := " << words(rows(cat, "cells", "", ci)) << "\n"
             << "MURAL_CORNERS := " << words(cat.corner_names()) << "\n"
+            << "MURAL_SCENARIO_ROWS := " << [&] {
+                 std::vector<std::string> v;
+                 for (auto& s : cat.scenarios) v.push_back(s.name);
+                 return words(v);
+               }() << "\n"
             << "MURAL_HOME := " << cat.corners.at(0).name << "\n"
             << "MURAL_HOME_SCENARIOS := " << words(rows(cat, "scenarios", cat.corners.at(0).name, ci)) << "\n"
             << "MURAL_BUILDS := " << words(rows(cat, "builds", "", ci)) << "\n"
@@ -117,6 +124,34 @@ void print_sta(const catalogue::Catalogue& cat, bool ci) {
             << "}\n";
 }
 
+
+// make's stamps (--rows DIR): one file per row of the catalogue, DIR/<key>.row, and one per merged
+// library of the sample (DIR/libset_<corner>_<scenario>-<sample>.row: its cells), each rewritten
+// only when its text changes, so a changed row makes only what depends on it out of date. A new
+// stamp takes the catalogue file's time: a run written after the catalogue's last change stays
+// up to date.
+void write_stamps(const catalogue::Catalogue& cat, const std::string& dir, const std::string& sample, bool ci) {
+  auto texts = catalogue::row_texts(cat.path);
+  for (auto& set : rows(cat, "libsets", "", ci)) {
+    const std::string k = set.substr(0, set.find(':')), s = set.substr(set.find(':') + 1);
+    std::string cells;
+    for (auto& b : cat.builds(ci))
+      if (b.corner == k && b.scenario == s) cells += b.cell + "\n";
+    texts["libset_" + k + "_" + s + "-" + sample] = cells;
+  }
+  std::string cells;
+  for (auto& c : cat.cell_names()) cells += c + "\n";
+  texts["cells"] = cells;  // mural kit's list
+  const auto when = fs::last_write_time(cat.path);
+  for (auto& [key, text] : texts) {
+    const std::string path = dir + "/" + key + ".row";
+    const bool existed = fs::exists(path);
+    if (existed && read_file(path) == text) continue;
+    write_file(path, text);
+    if (!existed) fs::last_write_time(path, when);
+  }
+}
+
 }  // namespace
 
 int cmd_list(const Options& o) {
@@ -133,6 +168,10 @@ int cmd_list(const Options& o) {
   else if (what == "make") print_make(cat, sample, sample == "ci");
   else
     for (auto& x : rows(cat, what, corner, sample == "ci")) std::cout << x << "\n";
+  if (o.count("rows")) {
+    if (what != "make") throw std::invalid_argument("--rows DIR goes with --what make");
+    write_stamps(cat, o.at("rows"), sample, sample == "ci");
+  }
   return 0;
 }
 

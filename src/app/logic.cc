@@ -76,7 +76,8 @@ void md_simulation(std::ostream& md, const LogicCase& lc, const std::string& net
   md << "# Logic of " << lc.cell_name << " at " << lc.corner_name << " from its transistor netlist\n\n"
      << "Catalogue: `" << lc.cat.path << "` (line " << row.line << ").  Netlist: `" << netlist << "`.  Corner "
      << lc.corner_name << ": VDD " << lc.corner.vdd << " V, " << lc.corner.temp.value() << " C, model card "
-     << lc.cat.corner(lc.corner_name).model_card << " of the kit.  Deck: `" << lc.base << ".sp`.\n\n";
+     << lc.cat.corner(lc.corner_name).model_card << " of the kit.  Deck: `" << lc.base << ".sp`.\n\n"
+     << kLogicRowLine << "`" << catalogue::logic_signature(row) << "`\n\n";
   if (p.sequential && !p.latch) {
     md << "ff (" << row.state->iq << ", " << row.state->iqn << "): clocked_on \"" << row.state->clocked_on
        << "\" (" << p.clock << (p.active_rise ? " rising" : " falling") << " edge captures), next_state \""
@@ -139,7 +140,7 @@ std::string logic_failure(const LogicCase& lc, const std::vector<std::string>& f
     msg += "the simulation contradicts the catalogue " + lc.cat.path + " in " + std::to_string(fails.size()) +
            " window(s); first: " + fails.front();
   for (auto& d : differ) msg += (msg.empty() ? "" : "; ") + d;
-  return msg + " (rows in " + lc.base + ".tsv, deck " + lc.base + ".sp)";
+  return msg;
 }
 
 }  // namespace
@@ -156,22 +157,30 @@ int cmd_logic(const Options& o) {
   const auto wall0 = std::chrono::steady_clock::now();
   const auto out = logic::simulate(row, cat.path, env.kit, lc.corner, env.cache, env.run + "/logic/failed");
   const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
-  write_file(lc.base + ".sp", out.job.deck());
   const auto fails = logic::failures(row, corner_name, out);
 
   // The shipped library's logic of the same cell, family and corner: comparison only.
   const std::string shipped_path = cell::shipped_liberty(row.family, corner_name);
   const auto cmp = logic::compare_shipped(row, liberty::parse_file(shipped_path));
   const auto differ = shipped_differences(cell_name, shipped_path, cmp);
-  write_file(lc.base + ".tsv", logic_tsv(out));
-  write_file(lc.base + ".md", logic_md(lc, env.kit.netlist_path(), out, fails, shipped_path, cmp, wall));
+  // A failed run never replaces a good report: its files go to DIR/logic/failed/ (issue 26), and
+  // the report under the cell's name stays what it was (char, check and stress refuse a report of
+  // another row).
+  const std::string failure = logic_failure(lc, fails, differ);
+  const std::string base = failure.empty() ? lc.base : env.run + "/logic/failed/" + cell_name + "_" + corner_name;
+  write_file(base + ".sp", out.job.deck());
+  LogicCase written = lc;
+  written.base = base;
+  write_file(base + ".md", logic_md(written, env.kit.netlist_path(), out, fails, shipped_path, cmp, wall));
+  write_file(base + ".tsv", logic_tsv(out));  // make's target, last
 
   std::cout << "logic " << cell_name << " " << corner_name << ": " << agreeing(out) << "/" << out.rows.size()
             << " windows agree, shipped logic " << (differ.empty() ? "equal" : "DIFFERS") << "; " << out.runs
             << " ngspice run(s)" << (out.cache_hit ? " (cache hit)" : "") << ", " << out.cpu_s << " CPU-s; wrote "
-            << lc.base << ".tsv, .md, .sp\n";
-  const std::string failure = logic_failure(lc, fails, differ);
-  if (!failure.empty()) throw std::runtime_error(failure);
+            << base << ".tsv, .md, .sp\n";
+  if (!failure.empty())
+    throw std::runtime_error(failure + " (rows in " + base + ".tsv, deck " + base + ".sp; the report " + lc.base +
+                             ".tsv is left as it was)");
   return 0;
 }
 

@@ -228,6 +228,7 @@ int cmd_check(const Options& o) {
   const auto& scen = scenario(need(o, "scenario"));
   c.scenario = scen.name;
   c.sample = points_and_seed(o);
+  require_logic(env.run, catalogue::get().cell(c.cell), c.corner, "check");
   ArcRun a = prepare(c.cell, c.corner);
   // --enable-from FILE: the arcs that tie the latch enable, run as FILE's latch group says (--out required).
   const std::string from = get(o, "enable-from", "");

@@ -20,6 +20,7 @@ int cmd_stress(const Options& o) {
   const auto& cat = catalogue::get();
   const auto& row = cat.cell(cell_name);  // throws naming the catalogue
   cat.corner(corner_name);
+  require_logic(env.run, row, corner_name, "stress");
   const auto corner = cell::corner(corner_name);
   const unsigned seed = static_cast<unsigned>(whole_number("seed", get(o, "seed", std::to_string(kSeed)), 0, 4294967295UL));
   const std::string hold_text = get(o, "hold", "");

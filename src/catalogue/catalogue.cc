@@ -98,6 +98,8 @@ Cell read_cell(const liberty::Group& g, const std::string& path) {
     if (!kNext.count(pin.nextstate_type)) throw CatalogueError(pat + ": nextstate_type " + pin.nextstate_type);
     if (pin.direction == "output" && pin.function.empty()) throw CatalogueError(pat + ": an output needs a function");
     if (pin.direction == "input" && !pin.function.empty()) throw CatalogueError(pat + ": an input has no function");
+    if (pin.direction == "output" && (pin.clock || pin.gate_enable || pin.gate_test || !pin.nextstate_type.empty()))
+      throw CatalogueError(pat + ": clock, clock_gate_*_pin and nextstate_type are roles of an input, not of an output");
     if (!pin.function.empty()) check_expr(pin.function, pat, "function");
     c.pins.push_back(pin);
   }
@@ -138,6 +140,29 @@ Cell read_cell(const liberty::Group& g, const std::string& path) {
     known(c.state->next_state, c.state->group == "ff" ? "next_state" : "data_in");
     known(c.state->clear, "clear");
     known(c.state->preset, "preset");
+  }
+  // Roles against the state: the clock pins are what clocked_on (enable) names, and a data or
+  // scan pin is named by next_state (data_in).
+  auto named = [](const std::string& text, const std::string& pin) {
+    if (text.empty()) return false;
+    const auto v = Expr(text).variables();
+    return std::find(v.begin(), v.end(), pin) != v.end();
+  };
+  for (auto& p : c.pins) {
+    if (p.clock && !c.state)
+      throw CatalogueError(at + ": pin " + p.name + " is a clock (clock : true) but the cell has no ff or latch group");
+    if (!c.state) continue;
+    const bool ff = c.state->group == "ff";
+    const std::string con = ff ? "clocked_on" : "enable", nxt = ff ? "next_state" : "data_in";
+    if (p.clock != named(c.state->clocked_on, p.name))
+      throw CatalogueError(at + ": pin " + p.name + (p.clock ? " is a clock (clock : true) but " + con + " \"" +
+                                                                   c.state->clocked_on + "\" does not name it"
+                                                             : " is named by " + con + " \"" + c.state->clocked_on +
+                                                                   "\" but has no clock : true"));
+    const std::string& t = p.nextstate_type;
+    if ((t == "data" || t == "scan_in" || t == "scan_enable") && !named(c.state->next_state, p.name))
+      throw CatalogueError(at + ": pin " + p.name + " has nextstate_type " + t + " but " + nxt + " \"" +
+                           c.state->next_state + "\" does not name it");
   }
   return c;
 }
@@ -235,6 +260,7 @@ Catalogue read(const std::string& path) {
       throw CatalogueError(at + ": a corner has one name, used once");
     Corner c;
     c.name = g->args[0];
+    c.line = g->line;
     c.model_card = value(*g, "model_card", path, true);
     c.nldm = value(*g, "nldm", path, true);
     c.scenarios = words(value(*g, "mural_scenarios", path, true));
@@ -278,6 +304,60 @@ Catalogue read(const std::string& path) {
   if (cat.cells.empty() || cat.corners.empty() || cat.scenarios.empty())
     throw CatalogueError("catalogue " + path + ": needs cells, corners and scenarios");
   return cat;
+}
+
+namespace {
+void canonical(const liberty::Group& g, const std::string& indent, std::string& out) {
+  out += indent + g.type + " (";
+  for (size_t i = 0; i < g.args.size(); ++i) out += (i ? ", " : "") + g.args[i];
+  out += ") {\n";
+  for (auto& a : g.attrs) {
+    out += indent + "  " + a.name;
+    if (a.complex) {
+      out += " (";
+      for (size_t i = 0; i < a.values.size(); ++i) out += (i ? ", \"" : "\"") + a.values[i] + "\"";
+      out += ");\n";
+    } else {
+      out += " : \"" + a.value + "\";\n";
+    }
+  }
+  for (auto& s : g.groups) canonical(s, indent + "  ", out);
+  out += indent + "}\n";
+}
+}  // namespace
+
+std::map<std::string, std::string> row_texts(const std::string& path) {
+  const liberty::Group lib = liberty::parse_file(path);
+  std::map<std::string, std::string> rows;
+  for (auto& [type, key] : {std::pair<const char*, const char*>{"cell", "cell_"}, {"mural_corner", "corner_"},
+                            {"mural_scenario", "scenario_"}})
+    for (const liberty::Group* g : lib.find_all(type)) {
+      if (g->args.size() != 1) throw CatalogueError(where(path, *g) + ": a row has one name");
+      canonical(*g, "", rows[key + g->args[0]]);
+    }
+  return rows;
+}
+
+std::string logic_signature(const Cell& c) {
+  std::string s;
+  for (auto& p : c.pins) {
+    s += (s.empty() ? "" : "; ") + p.name + " " + p.direction;
+    if (!p.function.empty()) s += " function \"" + p.function + "\"";
+    if (!p.nextstate_type.empty()) s += " nextstate_type " + p.nextstate_type;
+    if (p.clock) s += " clock";
+    if (p.gate_enable) s += " clock_gate_enable_pin";
+    if (p.gate_test) s += " clock_gate_test_pin";
+  }
+  if (c.state) {
+    const auto& st = *c.state;
+    const bool ff = st.group == "ff";
+    s += "; " + st.group + " (" + st.iq + ", " + st.iqn + ") " + (ff ? "clocked_on" : "enable") + " \"" +
+         st.clocked_on + "\" " + (ff ? "next_state" : "data_in") + " \"" + st.next_state + "\"";
+    for (auto& [k, v] : {std::pair<const char*, const std::string*>{"clear", &st.clear}, {"preset", &st.preset},
+                         {"clear_preset_var1", &st.clear_preset_var1}, {"clear_preset_var2", &st.clear_preset_var2}})
+      if (!v->empty()) s += std::string(" ") + k + " \"" + *v + "\"";
+  }
+  return s;
 }
 
 std::string default_path() {

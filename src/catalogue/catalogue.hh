@@ -4,6 +4,7 @@
 // characterisation, the reference and verify. Nothing here knows a cell, corner or scenario
 // by name.
 #pragma once
+#include <map>
 #include <optional>
 #include <stdexcept>
 #include <string>
@@ -58,6 +59,7 @@ struct Cell {
 struct Corner {
   std::string name, model_card, nldm;  // nldm: the token of the shipped NLDM file names ("TT")
   std::vector<std::string> scenarios;  // characterised at this corner
+  int line = 0;
 };
 
 struct Scenario {
@@ -86,6 +88,16 @@ struct Catalogue {
   // with ci, only the CI sample's (each cell's mural_ci).
   std::vector<Build> builds(bool ci = false) const;
 };
+
+// The logic a cell row states, as one line (pins with direction, function and roles; the ff or
+// latch group): what mural logic confirmed, written into its report, and compared by the
+// commands that need a confirmed row (a report of another row is not this row's).
+std::string logic_signature(const Cell& c);
+
+// Each row of a catalogue file as canonical text (its attributes and groups, one a line; comments
+// and layout dropped), keyed "cell_<name>", "corner_<name>", "scenario_<name>": make's stamps
+// (mural list --rows), rewritten only when a row's text changes.
+std::map<std::string, std::string> row_texts(const std::string& path);
 
 // Reads and checks a catalogue: every row complete, every name once, every expression
 // parsed, every corner and scenario a row names defined; throws CatalogueError naming the row.

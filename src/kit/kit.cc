@@ -8,6 +8,8 @@
 #include <regex>
 #include <sstream>
 
+#include "util/files.hh"
+
 namespace fs = std::filesystem;
 
 namespace mural::kit {
@@ -321,8 +323,8 @@ CellNetlist apply(const CellNetlist& cell, const Edits& edits) {
 std::string write_ready(const CellNetlist& cell, const std::string& dir) {
   fs::create_directories(dir);
   const std::string path = dir + "/" + cell.name + ".sp";
-  std::ofstream(path) << "* " << cell.name << ": ngspice-ready form written by mural from the kit's extracted netlist\n"
-                      << cell.text();
+  util::write_file(path, "* " + cell.name + ": ngspice-ready form written by mural from the kit's extracted netlist\n" +
+                             cell.text());
   return path;
 }
 

@@ -5,19 +5,33 @@
 #include <sstream>
 #include <stdexcept>
 
+#include <unistd.h>
+
 namespace fs = std::filesystem;
 
 namespace mural::util {
 
 void write_file(const std::string& path, const std::string& text) {
   fs::create_directories(fs::path(path).parent_path());
-  const std::string tmp = path + ".tmp";
+  // A temporary name beside the target (same file system, so the rename is atomic), unique to
+  // this process: the target is either the old file or the whole new one, never a part.
+  const std::string tmp = path + ".tmp." + std::to_string(::getpid());
   {
-    std::ofstream f(tmp);
-    if (!f) throw std::runtime_error("cannot write " + path);
-    f << text;
+    std::ofstream f(tmp, std::ios::binary);
+    if (f) f << text;
+    f.close();
+    if (!f) {
+      std::error_code ec;
+      fs::remove(tmp, ec);
+      throw std::runtime_error("cannot write " + path + " (writing " + tmp + " failed; the old file is unchanged)");
+    }
   }
-  fs::rename(tmp, path);  // nothing half-written is left under the final name
+  std::error_code ec;
+  fs::rename(tmp, path, ec);
+  if (ec) {
+    fs::remove(tmp, ec);
+    throw std::runtime_error("cannot write " + path + ": rename from " + tmp + " failed");
+  }
 }
 
 std::string read_file(const std::string& path) {
