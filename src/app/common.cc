@@ -64,9 +64,9 @@ void check_rows_against_kit(const catalogue::Catalogue& cat, const kit::Kit& kit
     kit::CellNetlist net;
     try {
       net = kit.cell(c.name);
-    } catch (const kit::NoKit& e) {
+    } catch (const kit::NoKit&) {
       throw catalogue::CatalogueError(at + ": the kit netlist " + kit::shown_path(kit.netlist_path()) +
-                                      " has no subckt " + c.name + " (" + e.what() + ")");
+                                      " has no subckt " + c.name);
     }
     try {
       logic::check_pins(c, net, cat.path);  // names the row: file, line, cell

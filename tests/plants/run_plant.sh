@@ -56,12 +56,13 @@ judge() {  # judge LIB [REF]: values and sense of LIB against the reference of i
   result "$work/judge.tsv" "$catcher"
 }
 
-# A copy of the run folder's inputs a characterisation reads (stress reports for an aged build),
+# A copy of the run folder's inputs a characterisation reads (logic reports; stress reports for an aged build),
 # the chain's cache shared (read and added to; its entries are keyed by the deck text).
 char_copy() {  # char_copy BINARY [char options...]
   local bin=$1; shift
   mkdir -p "$work/run"
   [ -d "$MURAL_RUN/stress" ] && cp -r "$MURAL_RUN/stress" "$work/run/"
+  [ -d "$MURAL_RUN/logic" ] && cp -r "$MURAL_RUN/logic" "$work/run/"  # char refuses a cell without its logic report
   "$bin" char --run "$work/run" --cache "$MURAL_RUN/cache" --kit "$KIT" --cell "$cell" --corner "$home" \
     --scenario "$scen" --scope delay "$@" || fail "the planted characterisation did not run through (a run that fails is not a catch)"
   lib=$work/run/char/${cell}_${home}_${scen}.lib

@@ -20,7 +20,11 @@ rm -rf "$work"; mkdir -p "$work" || exit 1
 corner=$("$mural" list --what corners | head -1)
 [ -n "$corner" ] || fail "no corner row"
 
+# mural stress refuses a cell without its logic report (issue 26): each run folder gets the
+# cell's, by mural logic (one short ngspice run).
+logic() { "$mural" logic --run "$1" --cache "$cache" --cell "$2" --corner "$corner" >/dev/null || fail "mural logic $2 in $1"; }
 dff=DFFHQNx1_ASAP7_75t_R
+logic "$work/dff" $dff
 "$mural" stress --run "$work/dff" --cache "$cache" --cell $dff --corner "$corner" || fail "mural stress $dff $corner"
 tsv=$work/dff/stress/${dff}_$corner.tsv
 for f in "$tsv" "$work/dff/stress/${dff}_$corner.md" "$work/dff/stress/${dff}_$corner.sp"; do
@@ -54,6 +58,7 @@ awk -F'\t' '
 
 nand=NAND2xp33_ASAP7_75t_R
 for r in hold hold2; do
+  logic "$work/$r" $nand
   "$mural" stress --run "$work/$r" --cache "$cache" --cell $nand --corner "$corner" --hold B=1 || fail "mural stress $nand --hold B=1"
 done
 h=$work/hold/stress/${nand}_$corner.tsv
@@ -67,10 +72,12 @@ awk -F'\t' '
   cols && $3 == "A" { a++; if ($6 < 0.4 || $6 > 0.6) { printf "FAIL: %s gated by A at %s, not 0.5 +- 0.1\n", $1, $6; exit 1 }
                       printf "  %s gate A: %s, fraction %s\n", $1, $4, $6 }
   END { if (a < 1 || b < 1) { print "FAIL: no pMOS gated by A or by B"; exit 1 } }' "$h" || fail "$h"
+logic "$work/seed" $nand
 "$mural" stress --run "$work/seed" --cache "$cache" --cell $nand --corner "$corner" --seed 7 || fail "mural stress --seed 7"
 cmp -s "$work/seed/stress/${nand}_$corner.sp" "$work/hold/stress/${nand}_$corner.sp" && fail "seed 7 gave the same deck"
 grep -qx "# seed=7" "$work/seed/stress/${nand}_$corner.tsv" || fail "seed 7 not in its report"
 
+logic "$work/limit" $dff
 out=$("$mural" stress --run "$work/limit" --cache "$cache" --cell $dff --corner "$corner" --max-cycles 16 2>&1); rc=$?
 echo "$out"
 [ $rc -ne 0 ] && echo "$out" | grep -q "cell $dff corner $corner stress: .*did not settle" || fail "the cycle limit did not fail naming cell and corner"
