@@ -260,13 +260,15 @@ void verify_faults(const std::string& run, const std::string& fault_list, const 
 }
 
 // logic: each (cell, corner) of the builds confirmed by simulation (mural logic): every judged
-// window agrees with the catalogue, and the catalogue's logic equals the shipped library's.
+// window agrees with the catalogue, the catalogue's logic equals the shipped library's, and the
+// report was made from the catalogue's row of the cell as it is now.
 void verify_logic(const std::string& run, const std::vector<catalogue::Build>& builds, const JudgeFn& judge) {
   std::set<std::string> seen;
   for (const auto& b : builds) {
     if (!seen.insert(b.cell + "_" + b.corner).second) continue;
     const std::string base = run + "/logic/" + b.cell + "_" + b.corner, where = b.cell + " " + b.corner;
     try {
+      require_logic(run, catalogue::get().cell(b.cell), b.corner, "verify");  // made from this row
       int rows = 0, bad = 0;
       for (auto& r : read_tsv(base + ".tsv")) ++rows, bad += r.back() != "ok";
       const std::string md = read_file(base + ".md");

@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <cstdlib>
+#include <fstream>
+#include <regex>
 #include <set>
 #include <sstream>
 
@@ -167,6 +169,25 @@ Cell read_cell(const liberty::Group& g, const std::string& path) {
   return c;
 }
 
+// " line N, in cell (X) of line M": the row a parse error's line falls in ("" when the error names
+// no line of the file).
+std::string garbled_row(const std::string& path, const std::string& error) {
+  const std::regex at(std::regex_replace(path, std::regex(R"([.^$|()\[\]{}*+?\\])"), R"(\$&)") + R"(:(\d+):)");
+  std::smatch m;
+  if (!std::regex_search(error, m, at)) return "";
+  const int line = std::stoi(m[1]);
+  std::ifstream f(path);
+  std::string l, row;
+  int row_line = 0;
+  static const std::regex start(R"(^\s*((cell|mural_corner|mural_scenario)\s*\([^)]*\)))");
+  for (int n = 1; n <= line && std::getline(f, l); ++n) {
+    std::smatch r;
+    if (std::regex_search(l, r, start)) row = r[1], row_line = n;
+  }
+  return " line " + std::to_string(line) +
+         (row.empty() ? std::string() : ", in the row " + row + " of line " + std::to_string(row_line));
+}
+
 }  // namespace
 
 const Pin& Cell::pin(const std::string& n) const {
@@ -230,7 +251,7 @@ Catalogue read(const std::string& path) {
   try {
     lib = liberty::parse_file(path);
   } catch (const std::exception& e) {
-    throw CatalogueError("catalogue " + path + ": " + e.what());
+    throw CatalogueError("catalogue " + path + garbled_row(path, e.what()) + ": " + e.what());
   }
   Catalogue cat;
   cat.path = path;

@@ -103,7 +103,7 @@ TEST(Rows, GarbledRowNamesTheFileAndLine) {
                                                       "    pin (Y) { direction : output; function : \"!A\"; } }\n");
   const std::string m = refusal(p);
   EXPECT_NE(m.find(p), std::string::npos) << m;
-  EXPECT_NE(m.find("line 5"), std::string::npos) << m;
+  EXPECT_NE(m.find("line 5, in the row cell (I) of line 4"), std::string::npos) << m;
   // A function that does not parse.
   const std::string q = catalogue_with("garbled-fn.lib", "  cell (I) { mural_family : INVBUF; mural_corners : \"TT\";\n"
                                                          "    pin (A) { direction : input; }\n"

@@ -28,9 +28,31 @@ per cell and condition (`run/ageing/report.md`, with the lifetime per condition)
 `run/report.md` with every figure. `.ci/run` calls `make test` under `CI`, which builds the catalogue's CI
 sample (see *The CI sample*), and prints `UNMET.md`. Variables: `RUN=`, `KIT=`, `JOBS=`,
 `CHECK_POINTS=` (off-grid reference points per arc: 20 in `make`, 8 under `CI`), `SAMPLE=`
-(all or ci), `HOLDOUT=`. `make bench` runs the issue-5 benchmark and the ageing costs of issue 14
+(all or ci), `HOLDOUT=`, `CATALOGUE=` (default `$MURAL_CATALOGUE` when set, else
+`cells/catalogue.lib`; make passes it on to every `mural` it runs as `MURAL_CATALOGUE`). `make bench` runs the issue-5 benchmark and the ageing costs of issue 14
 (`scripts/bench_ageing.sh`) and writes `reports/bench.md` (not part of `make test`). Times:
 see the sections *Measured* of issues 13 and 14 below.
+
+**What make rebuilds.** Each output depends on the catalogue rows it is made from, not on the
+whole file: `mural list --what make --rows run/rows` writes one stamp per row
+(`run/rows/cell_<cell>.row`, `corner_<corner>.row`, `scenario_<scenario>.row`, the cells of
+each merged library, the list of cells), the row's attributes and groups as canonical text,
+rewritten only when that text changes (a new stamp takes the catalogue file's time). A cell's
+logic, stress, Liberty files and references depend on its own row and its corner's and
+scenario's; the device facts on the corner and scenario rows; the merged libraries and what
+reads them follow through their files. A comment or a layout change rebuilds nothing; a
+changed cell row rebuilds that cell's outputs and what reads them, no other cell's (ctest
+`make_follows_a_changed_row`, `tests/signoff/make_rows.sh`: `make -n` on a copy of the run
+against a catalogue copy). The rows file is `build/rows-<sample>-<hash>.mk`, one per catalogue
+path and run folder. `.DELETE_ON_ERROR`: a recipe that fails leaves no target behind.
+
+**Commands.** `mural --help` lists the commands, one line each; `mural CMD --help` lists that
+command's options and an example; an option a command does not declare is an error naming
+its options (the table in `src/app/commands.cc`). Every command that takes `--run` first
+checks every catalogue row against the kit (each cell a subckt of the kit's netlist whose
+ports other than VDD and VSS are the row's pins, both ways; each corner's model card a file of
+the kit), before it writes anything; every file is written to a temporary name beside it and
+renamed when whole.
 
 Packages: GoogleTest is Debian's `libgtest-dev` 1.16, Eigen is `libeigen3-dev` 3.4, and
 libngspice is the kit's ngspice-45 build in `/usr/local/lib` (Debian's `libngspice0-dev`
@@ -204,10 +226,13 @@ A flop (`ff`) gets the clock edge to its output (`rising_edge` when `clocked_on`
 `falling_edge` when it is its inverse), one setup/hold arc per data-like pin (`data`,
 `scan_in`, `scan_enable`) with the others tied where `next_state` follows that pin and no
 clear/preset is active, and the clock's `min_pulse_width`. An arc that no input vector
-sensitises is an error naming the catalogue row.
+sensitises is an error naming the catalogue row. Roles are checked against the state when the
+row is read: a `clock : true` pin is what `clocked_on` (`enable`) names and every pin it names
+is one; a `data`, `scan_in` or `scan_enable` pin is named by `next_state` (`data_in`); roles
+belong to inputs.
 
 **Everything loops over the rows**: `mural list --what make` writes the make variables
-(`build/rows-<sample>.mk`: one Liberty file per build `cell:corner:scenario`, one merged library
+(`build/rows-<sample>-<hash>.mk`: one Liberty file per build `cell:corner:scenario`, one merged library
 per `corner:scenario`), the ctest sign-offs call `mural list`, OpenSTA's lifetime script gets
 the home corner, its scenarios, ages and conditions from `mural list --what sta`, and `mural verify`
 expects exactly the builds of the rows. No cell, corner or scenario is named in the Makefile,
@@ -241,21 +266,46 @@ A kit cell the catalogue does not hold is one `cell` group, no code change. For 
     cell (DFFHQNx2_ASAP7_75t_R) {
       mural_family : SEQ;
       mural_corners : "TT";
+      mural_ci : "none";
       ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }
       pin (CLK) { direction : input; clock : true; }
       pin (D) { direction : input; nextstate_type : data; }
       pin (QN) { direction : output; function : "IQN"; }
     }
 
+`mural_ci : "none"` keeps the new cell out of CI's sample: a row without `mural_ci` puts every
+build of the cell into it (here all ten TT scenarios, each a flop characterisation of minutes).
+
 Add it to `cells/catalogue.lib` (or to a copy named by `MURAL_CATALOGUE`), then `make` builds
-it like the others; or by hand: `mural logic`, `mural char`, `mural check`,
-`mural check-constraint` and `mural verify-build --cell C --corner TT --scenario fresh
---points N`, which judges that build's figures alone. The ctest
+it like the others (only the new cell's outputs and what reads them). By hand, the complete
+list for one build (C the cell, `--run run` the run folder, `MURAL_CATALOGUE` exported when
+the row is in a copy; `mural CMD --help` gives each command's options):
+
+    mural device --run run                                   # device facts, dVth per scenario
+    mural kit --run run                                      # ngspice-ready cell netlists
+    mural logic --run run --cell C --corner TT               # the row confirmed by simulation
+    mural stress --run run --cell C --corner TT              # each pMOS's stress (aged builds)
+    mural char --run run --cell C --corner TT --scenario fresh
+    mural check --run run --cell C --corner TT --scenario fresh --points 8
+    mural check-constraint --run run --cell C --corner TT --scenario fresh --points 8   # ff or latch
+    mural verify-build --run run --cell C --corner TT --scenario fresh --points 8
+
+`mural stress`, `char` and `check` refuse a cell whose logic report
+(`run/logic/<cell>_<corner>.tsv` and `.md`) is missing, failed, or made from another row of the
+cell (the report carries the row's logic), naming the report and the `mural logic` command that
+makes it; `verify-build` judges that build's figures alone. This list was run as written
+on INVx2_ASAP7_75t_R (a row in a catalogue copy, fresh at TT, without check-constraint, which
+a combinational cell has no tables for). The ctest
 `holdout_cell_added_by_its_row` (`tests/signoff/holdout_cell.sh`) does exactly this on a
 throwaway copy with `tests/cases/holdout/<cell>.lib`: DFFHQNx2 in `make`, AND2x2 under CI
 (seconds instead of minutes). A row naming a pin the netlist lacks, a function the simulation
-contradicts, a corner whose shipped library the kit lacks, or an arc no vector sensitises is
-an error naming the row; nothing already written is touched.
+contradicts, a cell or a corner the kit lacks, or an arc no vector sensitises is an error
+naming the catalogue file, line and row; nothing already written is touched: a failed
+`mural logic` writes its report to `run/logic/failed/` and leaves the good one. The ctest
+`bad_input_loses_nothing` (`tests/signoff/bad_input.sh`) plants each of these (CLKK in pin
+and clocked_on, DFFHQNx1's next_state "D", a row `nokitx1`, a corner row XX, a missing logic
+report) on a copy of the run: `mural logic`, `stress`, `char` and `check` each fail naming
+the problem, and sha256sum finds every file of the copy unchanged.
 
 ### The CI sample
 
