@@ -432,6 +432,8 @@ int cmd_check_constraint(const Options& o) {
   const auto& scen = scenario(need(o, "scenario"));
   c.scenario = scen.name;
   c.sample = points_and_seed(o);
+  // The run's own Liberty (no --lib) is checked only for a row mural logic confirmed.
+  if (!o.count("lib")) require_logic(env.run, catalogue::get().cell(c.cell), c.corner, "check-constraint");
   ArcRun a = prepare(c.cell, c.corner);
   if (a.spec.constraints.empty()) throw std::invalid_argument(c.cell + " has no constraint arcs: it has no constraint tables");
   const auto tables = check::constraint_tables(a.spec);

@@ -3,15 +3,16 @@
 # Issue 26, items 1 and 2: bad input loses nothing. On a copy of the finished run folder RUN (its
 # logic, stress, char, check, device and kit folders, without the cache) in WORKDIR, each case
 # below is planted in a catalogue copy named by MURAL_CATALOGUE (or on the command line), and
-# mural logic, stress, char and check must each fail with a message naming the problem; every
-# file of the copy is then checked by sha256sum to be what it was before.
+# mural logic, stress, char, check and check-constraint must each fail with a message naming
+# the problem; every file of the copy is then checked by sha256sum to be what it was before.
 #  1. a misspelt pin: CLKK in pin and clocked_on of DFFHQNx1_ASAP7_75t_R (the kit's port is CLK);
 #  2. a function the netlist contradicts: next_state "D" on DFFHQNx1_ASAP7_75t_R (a QN flop);
 #     mural logic simulates and fails (its failed report goes to logic/failed/), the others
 #     refuse the report of another row;
 #  3. an unknown cell: a row nokitx1_ASAP7_75t_R the kit lacks, and --cell nokitx1_ASAP7_75t_R;
 #  4. a corner the kit lacks: a corner row XX (model card 7nm_XX.pm), and --corner XX;
-#  5. no logic report: char, check and stress refuse naming the report and mural logic.
+#  5. no logic report: stress, char, check and check-constraint refuse naming the report and
+#     mural logic.
 # The flop's good logic report is made first on the copy (one ngspice run, a cache of the test's
 # own), so that the refusals are the planted cases', not an older report's.
 set -u
@@ -55,6 +56,7 @@ each() {
   refuses "$name" "$expect" stress --run "$run" --cache "$cache" --cell "$cell" --corner "$k"
   refuses "$name" "$expect" char --run "$run" --cache "$cache" --cell "$cell" --corner "$k" --scenario fresh
   refuses "$name" "$expect" check --run "$run" --cache "$cache" --cell "$cell" --corner "$k" --scenario fresh --points 2
+  refuses "$name" "$expect" check-constraint --run "$run" --cache "$cache" --cell "$cell" --corner "$k" --scenario fresh --points 2
 }
 # plant NAME SED: a catalogue copy with the sed script applied; fails when it changes nothing.
 plant() {
@@ -78,8 +80,10 @@ MURAL_CATALOGUE=$cat2 refuses contradicted "the logic report $run/logic/${dff}_$
   stress --run "$run" --cache "$cache" --cell $dff --corner "$corner"
 MURAL_CATALOGUE=$cat2 refuses contradicted "made from another row of the cell" \
   char --run "$run" --cache "$cache" --cell $dff --corner "$corner" --scenario fresh
-MURAL_CATALOGUE=$cat2 refuses contradicted "made from another row of the cell" \
-  check --run "$run" --cache "$cache" --cell $dff --corner "$corner" --scenario fresh --points 2
+for c in check check-constraint; do
+  MURAL_CATALOGUE=$cat2 refuses contradicted "made from another row of the cell" \
+    $c --run "$run" --cache "$cache" --cell $dff --corner "$corner" --scenario fresh --points 2
+done
 unchanged contradicted
 
 echo "3. unknown cell"
@@ -104,8 +108,8 @@ unchanged corner
 echo "5. no logic report"
 mkdir -p "$work/nologic" && cp -a "$run/device" "$run/stress" "$work/nologic/" || fail "copy for the missing report"
 (cd "$work/nologic" && find . -type f -print0 | sort -z | xargs -0 sha256sum) > "$work/nologic.sha256"
-for c in stress char check; do
-  extra=; [ $c = stress ] || extra="--scenario fresh"; [ $c = check ] && extra="$extra --points 2"
+for c in stress char check check-constraint; do
+  extra=; [ $c = stress ] || extra="--scenario fresh"; [ ${c%-constraint} = check ] && extra="$extra --points 2"
   refuses nologic "no logic report $work/nologic/logic/${dff}_$corner.tsv (and .md); \`mural logic --run $work/nologic --cell $dff --corner $corner\` makes it" \
     $c --run "$work/nologic" --cache "$cache" --cell $dff --corner "$corner" $extra
 done

@@ -290,7 +290,8 @@ the row is in a copy; `mural CMD --help` gives each command's options):
     mural check-constraint --run run --cell C --corner TT --scenario fresh --points 8   # ff or latch
     mural verify-build --run run --cell C --corner TT --scenario fresh --points 8
 
-`mural stress`, `char` and `check` refuse a cell whose logic report
+`mural stress`, `char`, `check` and `check-constraint` (on the run's own Liberty; not with
+`--lib`) refuse a cell whose logic report
 (`run/logic/<cell>_<corner>.tsv` and `.md`) is missing, failed, or made from another row of the
 cell (the report carries the row's logic), naming the report and the `mural logic` command that
 makes it; `verify-build` judges that build's figures alone. This list was run as written
@@ -304,8 +305,8 @@ naming the catalogue file, line and row; nothing already written is touched: a f
 `mural logic` writes its report to `run/logic/failed/` and leaves the good one. The ctest
 `bad_input_loses_nothing` (`tests/signoff/bad_input.sh`) plants each of these (CLKK in pin
 and clocked_on, DFFHQNx1's next_state "D", a row `nokitx1`, a corner row XX, a missing logic
-report) on a copy of the run: `mural logic`, `stress`, `char` and `check` each fail naming
-the problem, and sha256sum finds every file of the copy unchanged.
+report) on a copy of the run: `mural logic`, `stress`, `char`, `check` and `check-constraint`
+each fail naming the problem, and sha256sum finds every file of the copy unchanged.
 
 ### The CI sample
 
