@@ -294,9 +294,10 @@ the row is in a copy; `mural CMD --help` gives each command's options):
 `--lib`) refuse a cell whose logic report
 (`run/logic/<cell>_<corner>.tsv` and `.md`) is missing, failed, or made from another row of the
 cell (the report carries the row's logic), naming the report and the `mural logic` command that
-makes it; `verify-build` judges that build's figures alone. This list was run as written
-on INVx2_ASAP7_75t_R (a row in a catalogue copy, fresh at TT, without check-constraint, which
-a combinational cell has no tables for). The ctest
+makes it; `verify-build` judges that build's figures alone. This list was run as written, in a
+fresh run folder with the row above in a catalogue copy: DFFHQNx2 fresh at TT, every command,
+`verify-build` 32 met, 0 misses (char 478 s, check 39 s, check-constraint 120 s, the rest
+seconds); and on an INVx2_ASAP7_75t_R row without check-constraint (no constraint tables). The ctest
 `holdout_cell_added_by_its_row` (`tests/signoff/holdout_cell.sh`) does exactly this on a
 throwaway copy with `tests/cases/holdout/<cell>.lib`: DFFHQNx2 in `make`, AND2x2 under CI
 (seconds instead of minutes). A row naming a pin the netlist lacks, a function the simulation
