@@ -272,6 +272,13 @@ so the other ages and conditions and the new flops are left to `make`, which bui
 (`make` passes `SAMPLE=ci` under `CI`; `mural verify --sample` expects exactly that sample,
 and `mural list --sample ci` prints it).
 
+`.ci/run` on a fresh clone of ef8ff35 (issue 22: the planted faults built and judged as ctest
+tests on copies), `CI=true`, empty HOME, 2 cores (`taskset -c 6,7`, other jobs on the other
+cores), 2026-12-18: `make test` exit 0 after 2204 s (36.7 min); ctest 289 of 289 passed;
+`mural verify` 493 met, 0 missed. The fifteen fault tests took 280 s of test time together
+(the six code faults' planted builds 0.5-1 min each with their catchers; the Liberty edits
+under a second each, the constraint checks of the planted copies 33 and 51 s).
+
 ### Measured (issue 13)
 
 - **New cells, TT fresh** (20 off-grid points per table, `make`): DFFLQNx2 (falling_edge)
@@ -770,8 +777,12 @@ apply or a copy that did not build is a miss (`verify_refuses_incomplete_data` t
 controls are the chain's own fresh libraries, judged the same way (`mural faults`,
 `run/faults/controls.tsv`), all clean.
 
-Measured by `tests/plants/run_plant.sh` on each row (CI sample, 8 points per arc; the chain's
-outputs of a `CI=true make test` run of main 74a1b43, the plants of branch i22-plants, 2026-12-18):
+The fault tests are ctest's: `make` alone leaves `run/faults/<name>.tsv` unwritten, so the main
+job's `run/report.md` (`mural report`) lists each as "no result" until `make test` has run them;
+`mural verify` under ctest (`signoff_cde_figures`) runs after them.
+
+Measured by ctest `plant_<name>` in `.ci/run` on a fresh clone of ef8ff35 (CI sample, 8 points
+per arc, 2 cores, 2026-12-18; the same values as `tests/plants/run_plant.sh` on each row by hand):
 
 | fault | cell, scenario | planted on a copy | caught by | measured |
 |---|---|---|---|---|
