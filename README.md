@@ -275,9 +275,9 @@ and `mural list --sample ci` prints it).
 `.ci/run` on a fresh clone of ef8ff35 (issue 22: the planted faults built and judged as ctest
 tests on copies), `CI=true`, empty HOME, 2 cores (`taskset -c 6,7`, other jobs on the other
 cores), 2026-12-18: `make test` exit 0 after 2204 s (36.7 min); ctest 289 of 289 passed;
-`mural verify` 493 met, 0 missed. The fifteen fault tests took 280 s of test time together
-(the six code faults' planted builds 0.5-1 min each with their catchers; the Liberty edits
-under a second each, the constraint checks of the planted copies 33 and 51 s).
+`mural verify` 493 met, 0 missed. The fifteen fault tests took 230 s of test time together:
+the six code faults 4-36 s each (planted build and catcher), the netlist fault 29 s, the Liberty
+edits under 0.1 s each, the reference and constraint checks of planted copies 13, 33 and 51 s.
 
 ### Measured (issue 13)
 
