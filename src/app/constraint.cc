@@ -42,7 +42,7 @@ ConstraintRun run_constraints(const cell::Context& ctx, const cell::ArcSpec& arc
         tsv << i << '\t' << v.p.constrained * 1e12 << '\t' << v.p.related * 1e12 << '\t' << cell::name(k) << '\t'
             << measure::name(e) << '\t' << v.search.value * 1e12 << '\t' << v.search.sims() << '\t'
             << v.search.bracket_sims << '\t' << v.search.refine_sims << '\t' << v.search.fail * 1e12 << '\t'
-            << v.search.probed.front() * 1e12 << '\t' << v.search.relaxed_delay * 1e12 << '\t'
+            << v.search.relaxed * 1e12 << '\t' << v.search.relaxed_delay * 1e12 << '\t'
             << st.lookup(v.p.constrained, v.p.related) * 1e12 << '\t';
         for (size_t j = 0; j < v.search.probed.size(); ++j) tsv << (j ? "," : "") << v.search.probed[j] * 1e12;
         tsv << '\n';

@@ -102,7 +102,8 @@ Values measure_at(Env& env, const SensSetup& s, const CellAgeing& ag, double tol
   }
   for (auto& t : sens_tables()) {
     if (!t.constraint) continue;
-    for (auto& x : cell::simulate_constraint(ctx, s.arc, net, t.kind, t.edge, s.cpts, s.load, tol))
+    // Cold searches, each with its own relaxed probe: the seeded points are not neighbours.
+    for (auto& x : cell::simulate_constraint(ctx, s.arc, net, t.kind, t.edge, s.cpts, s.load, tol, false))
       v[t.name].push_back(x.search.value);
   }
   cost.runs += ses.runs() - runs0;

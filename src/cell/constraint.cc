@@ -144,7 +144,10 @@ measure::Probe run_capture(const Context& ctx, const ArcSpec& a, const FfCircuit
 measure::SearchResult search_capture(const Context& ctx, const measure::SearchSpec& spec, const std::string& tag,
                                      const std::function<measure::Probe(double, double, spice::Job*)>& probe) {
   spice::Job last;
-  double window = kWindow;  // until the relaxed probe gives the target
+  // Until the relaxed probe gives the target (a shared reference gives it at once).
+  double window = std::isfinite(spec.reference) && !std::isfinite(spec.target)
+                      ? kFailWindow * (1 + spec.pushout) * spec.reference
+                      : kWindow;
   try {
     return measure::search_constraint(spec, [&](double x) {
       const auto pr = probe(x, window, &last);
@@ -176,20 +179,89 @@ measure::Probe probe_constraint(const Context& ctx, const ArcSpec& a, const FfCi
                      constraint_tag(ctx, a, kind, data, p) + " offset " + num(offset * 1e12) + "ps", last);
 }
 
+std::vector<PlanStep> search_plan(const std::vector<ConstraintPoint>& pts, bool warm) {
+  std::vector<double> ds, cs;  // data slews, clock slews
+  for (const auto& p : pts) {
+    ds.push_back(p.constrained);
+    cs.push_back(p.related);
+  }
+  for (auto* v : {&ds, &cs}) {
+    std::sort(v->begin(), v->end());
+    v->erase(std::unique(v->begin(), v->end()), v->end());
+  }
+  std::vector<PlanStep> plan;
+  std::vector<int> at(ds.size() * cs.size(), -1);  // grid cell -> point
+  bool grid = warm && at.size() == pts.size();
+  for (size_t k = 0; grid && k < pts.size(); ++k) {
+    const size_t i = std::lower_bound(ds.begin(), ds.end(), pts[k].constrained) - ds.begin();
+    const size_t j = std::lower_bound(cs.begin(), cs.end(), pts[k].related) - cs.begin();
+    int& cell = at[j * ds.size() + i];
+    if (cell >= 0) grid = false;  // a point twice: not a grid
+    cell = static_cast<int>(k);
+  }
+  if (!grid) {
+    for (size_t k = 0; k < pts.size(); ++k) plan.push_back({k, -1});
+    return plan;
+  }
+  for (size_t j = 0; j < cs.size(); ++j)
+    for (size_t i = 0; i < ds.size(); ++i) {
+      const int n = i > 0 ? at[j * ds.size() + i - 1] : j > 0 ? at[(j - 1) * ds.size() + i] : -1;
+      plan.push_back({static_cast<size_t>(at[j * ds.size() + i]), n});
+    }
+  return plan;
+}
+
+std::vector<measure::SearchResult> search_table(
+    const std::vector<ConstraintPoint>& pts, bool warm,
+    const std::function<measure::SearchSpec(const ConstraintPoint&)>& spec_of,
+    const std::function<double(const ConstraintPoint&)>& row_of,
+    const std::function<measure::SearchResult(const measure::SearchSpec&, const ConstraintPoint&)>& run) {
+  std::vector<measure::SearchResult> res(pts.size());
+  std::vector<double> reference;  // relaxed delay per row, as rows are met
+  std::vector<double> rows;
+  for (const PlanStep& st : search_plan(pts, warm)) {
+    const ConstraintPoint& p = pts[st.point];
+    measure::SearchSpec spec = spec_of(p);
+    if (st.neighbour >= 0) {
+      spec.guess = res[st.neighbour].value;
+      spec.warm = kWarm * spec.tol;
+      spec.max_bracket = std::max(spec.max_bracket, kMaxWarmBracket);
+    }
+    const double row = warm ? row_of(p) : NAN;
+    const auto it = std::isnan(row) ? rows.end() : std::find(rows.begin(), rows.end(), row);
+    if (it != rows.end()) spec.reference = reference[it - rows.begin()];
+    res[st.point] = run(spec, p);
+    if (!std::isnan(row) && it == rows.end()) {
+      rows.push_back(row);
+      reference.push_back(res[st.point].relaxed_delay);
+    }
+  }
+  return res;
+}
+
 std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
                                                  ConstraintKind kind, Edge data,
-                                                 const std::vector<ConstraintPoint>& pts, double load, double tol) {
+                                                 const std::vector<ConstraintPoint>& pts, double load, double tol,
+                                                 bool warm) {
   const FfCircuit ff = constraint_circuit(ctx, a, net, kind, data);
+  // The flop's relaxed reference (CLK->output with the data edge 300 ps away) does not depend
+  // on the data slew: one per clock slew (row).
+  const auto found = search_table(
+      pts, warm,
+      [&](const ConstraintPoint& p) {
+        auto spec = constraint_spec(ctx, a.active, kind, data, p);
+        if (tol > 0) spec.tol = tol;
+        return spec;
+      },
+      [](const ConstraintPoint& p) { return p.related; },
+      [&](const measure::SearchSpec& spec, const ConstraintPoint& p) {
+        return search_capture(ctx, spec, constraint_tag(ctx, a, kind, data, p),
+                              [&](double x, double window, spice::Job* last) {
+                                return probe_constraint(ctx, a, ff, kind, data, p, load, x, window, last);
+                              });
+      });
   std::vector<ConstraintValue> res;
-  for (auto& p : pts) {
-    ConstraintValue cv{p, kind, data, {}};
-    auto spec = constraint_spec(ctx, a.active, kind, data, p);
-    if (tol > 0) spec.tol = tol;
-    cv.search = search_capture(ctx, spec, constraint_tag(ctx, a, kind, data, p), [&](double x, double window, spice::Job* last) {
-      return probe_constraint(ctx, a, ff, kind, data, p, load, x, window, last);
-    });
-    res.push_back(cv);
-  }
+  for (size_t k = 0; k < pts.size(); ++k) res.push_back({pts[k], kind, data, found[k]});
   return res;
 }
 

@@ -18,6 +18,7 @@
 // decks/capture.ctl alters the load and both sources per probe (run_capture below, shared with
 // the minimum pulse width of cell/mpw.hh).
 #pragma once
+#include <cmath>
 #include <functional>
 #include <string>
 #include <vector>
@@ -88,12 +89,42 @@ measure::Probe run_capture(const Context& ctx, const ArcSpec& a, const FfCircuit
 measure::SearchResult search_capture(const Context& ctx, const measure::SearchSpec& spec, const std::string& tag,
                                      const std::function<measure::Probe(double, double, spice::Job*)>& probe);
 
+// Warm starts (issue 21). The points of a table that is a full grid (every data slew x every
+// clock slew) are searched row by row, a row being one clock slew, and within a row by data
+// slew, smallest first. A point's search starts from the value already found at its
+// neighbour of the same table: the previous data slew of its row, or for a row's first point
+// the same data slew in the previous row (the table's very first point is a cold search). The
+// warm bracket is guess +- kWarm x tol; measure/constraint_search.hh widens it by doubling
+// when it does not hold. Points that are not a full grid (mural sens' seeded sample) are
+// searched cold, in their order.
+constexpr double kWarm = 1.5;        // half width of the warm bracket, in tolerances
+constexpr int kMaxWarmBracket = 12;  // simulations allowed to bracket a warm search (reference included)
+struct PlanStep {
+  size_t point = 0;    // index into the points
+  int neighbour = -1;  // the point whose value warm-starts this one (-1: cold)
+};
+std::vector<PlanStep> search_plan(const std::vector<ConstraintPoint>& pts, bool warm);
+
+// The searches of one table in plan order. `spec_of` gives a point's search settings; `row_of`
+// the row whose relaxed reference the point shares (NaN: its own, simulated); `run` runs one
+// search (cell::search_capture with the point's probe). The first search of a row simulates
+// the relaxed offset, the others take its delay as SearchSpec::reference. Returns the results
+// in the order of `pts`.
+std::vector<measure::SearchResult> search_table(
+    const std::vector<ConstraintPoint>& pts, bool warm,
+    const std::function<measure::SearchSpec(const ConstraintPoint&)>& spec_of,
+    const std::function<double(const ConstraintPoint&)>& row_of,
+    const std::function<measure::SearchResult(const measure::SearchSpec&, const ConstraintPoint&)>& run);
+
 // Every point of one kind and data edge, on one circuit; `load` on the output. Throws
 // spice::SimError naming cell, arc, corner, scenario, point and the deck of the last probe.
 // `tol` > 0 replaces the search's tolerance (0.1 ps): mural sens extracts its sensitivities
 // from values searched to 0.01 ps (a 0.1 ps quantum, divided by a 10 mV shift, is noise).
+// `warm`: warm starts and the row's shared relaxed reference (above); false: every point a
+// cold search with its own relaxed probe, as before issue 21 (mural sens).
 std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
                                                  ConstraintKind kind, Edge data,
-                                                 const std::vector<ConstraintPoint>& pts, double load, double tol = 0);
+                                                 const std::vector<ConstraintPoint>& pts, double load, double tol = 0,
+                                                 bool warm = true);
 
 }  // namespace mural::cell

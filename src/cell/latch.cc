@@ -171,29 +171,39 @@ measure::Probe probe_latch(const Context& ctx, const ArcSpec& a, const FfCircuit
 std::vector<ConstraintValue> simulate_latch_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
                                                        ConstraintKind kind, Edge data,
                                                        const std::vector<ConstraintPoint>& pts, double load,
-                                                       double tol) {
+                                                       double tol, bool warm) {
   const FfCircuit ff = latch_circuit(ctx, a, net, data);
+  // The transparent D->Q delay (setup's reference, the hold window's measure) and the relaxed
+  // hold's disturbance do not depend on the clock slew (the closing edge is 300 ps away): one
+  // reference per data slew, shared down its column; with warm starts off, one per point.
+  std::vector<std::pair<double, double>> dq_of;  // data slew -> transparent D->Q delay
+  auto transparent = [&](const ConstraintPoint& p, const std::string& tag) {
+    for (auto& [slew, dq] : dq_of)
+      if (warm && slew == p.constrained) return dq;
+    // The relaxed setup probe (the setup search's first probe at this point, the same job).
+    const auto s = latch_spec(ctx, a, ConstraintKind::Setup, data, p);
+    const auto pr = probe_latch(ctx, a, ff, ConstraintKind::Setup, data, p, load, s.relaxed, kWindow, 0);
+    if (!pr.captured) throw spice::SimError(tag + ": the relaxed setup probe (transparent D->Q) does not capture");
+    dq_of.push_back({p.constrained, pr.delay});
+    return pr.delay;
+  };
+  const auto found = search_table(
+      pts, warm,
+      [&](const ConstraintPoint& p) {
+        auto spec = latch_spec(ctx, a, kind, data, p);
+        if (tol > 0) spec.tol = tol;
+        return spec;
+      },
+      [](const ConstraintPoint& p) { return p.constrained; },
+      [&](const measure::SearchSpec& spec, const ConstraintPoint& p) {
+        const std::string tag = latch_tag(ctx, a, kind, data, p);
+        const double dq = kind == ConstraintKind::Hold ? transparent(p, tag) : 0;
+        return search_capture(ctx, spec, tag, [&](double x, double window, spice::Job* last) {
+          return probe_latch(ctx, a, ff, kind, data, p, load, x, window, dq, last);
+        });
+      });
   std::vector<ConstraintValue> res;
-  for (auto& p : pts) {
-    ConstraintValue cv{p, kind, data, {}};
-    auto spec = latch_spec(ctx, a, kind, data, p);
-    if (tol > 0) spec.tol = tol;
-    const std::string tag = latch_tag(ctx, a, kind, data, p);
-    // The transparent D->Q delay of the point: the relaxed setup probe (the setup search's
-    // first probe, the same job).
-    double dq = 0;
-    if (kind == ConstraintKind::Hold) {
-      const auto s = latch_spec(ctx, a, ConstraintKind::Setup, data, p);
-      const auto pr = probe_latch(ctx, a, ff, ConstraintKind::Setup, data, p, load, s.relaxed, kWindow, 0);
-      if (!pr.captured)
-        throw spice::SimError(tag + ": the relaxed setup probe (transparent D->Q) does not capture");
-      dq = pr.delay;
-    }
-    cv.search = search_capture(ctx, spec, tag, [&](double x, double window, spice::Job* last) {
-      return probe_latch(ctx, a, ff, kind, data, p, load, x, window, dq, last);
-    });
-    res.push_back(cv);
-  }
+  for (size_t k = 0; k < pts.size(); ++k) res.push_back({pts[k], kind, data, found[k]});
   return res;
 }
 

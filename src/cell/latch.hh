@@ -52,6 +52,6 @@ measure::Probe probe_latch(const Context& ctx, const ArcSpec& a, const FfCircuit
 std::vector<ConstraintValue> simulate_latch_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
                                                        ConstraintKind kind, Edge data,
                                                        const std::vector<ConstraintPoint>& pts, double load,
-                                                       double tol = 0);
+                                                       double tol = 0, bool warm = true);
 
 }  // namespace mural::cell

@@ -170,7 +170,7 @@ measure::Probe probe_mpw(const Context& ctx, const ArcSpec& a, const FfCircuit& 
 }
 
 std::vector<MpwValue> simulate_mpw(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, PulseKind k,
-                                   double new_level, const std::vector<double>& slews, double load) {
+                                   double new_level, const std::vector<double>& slews, double load, bool warm) {
   const FfCircuit ff = mpw_circuit(ctx, a, net, k, new_level);
   std::vector<MpwValue> res;
   for (double sl : slews) {
@@ -178,8 +178,16 @@ std::vector<MpwValue> simulate_mpw(const Context& ctx, const ArcSpec& a, const k
     mv.slew = sl;
     mv.kind = k;
     mv.new_level = new_level;
-    const auto spec = mpw_spec(ctx, k, sl);
+    auto spec = mpw_spec(ctx, k, sl);
     mv.w_clamp = spec.floor;
+    // Warm start from the previous slew (the table's neighbour): a neighbour at its floor
+    // starts this one at its own floor; else at the neighbour's width above its floor.
+    if (warm && !res.empty()) {
+      const MpwValue& nb = res.back();
+      spec.guess = nb.search.clamped ? spec.floor : spec.floor + (nb.search.value - nb.w_clamp);
+      spec.warm = kWarm * spec.tol;
+      spec.max_bracket = std::max(spec.max_bracket, kMaxWarmBracket);
+    }
     mv.search = search_capture(ctx, spec, mpw_tag(ctx, a, k, new_level, sl), [&](double w, double window, spice::Job* last) {
       return probe_mpw(ctx, a, ff, k, sl, load, w, window, last);
     });

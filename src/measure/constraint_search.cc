@@ -9,11 +9,6 @@ namespace mural::measure {
 namespace {
 
 constexpr double kInf = std::numeric_limits<double>::infinity();
-constexpr double kMargin = 0.95;
-
-struct Sample {
-  double x = 0, g = 0;  // g = delay - target, +inf when the flop did not capture
-};
 
 std::string str(double v) {
   std::ostringstream o;
@@ -24,19 +19,46 @@ std::string str(double v) {
 
 }  // namespace
 
+double secant_step(const Sample& lo, const Sample& hi, const std::vector<Sample>& pass, bool stalled, double tol,
+                   double margin) {
+  double x = NAN;
+  if (!stalled) {
+    if (std::isfinite(lo.g) && lo.g - hi.g > 0) {
+      x = lo.x + lo.g * (hi.x - lo.x) / (lo.g - hi.g);
+    } else if (pass.size() >= 2) {
+      const Sample &a = pass[0], &b = pass[1];
+      const double slope = (b.g - a.g) / (b.x - a.x);
+      // g falls as the offset grows: extrapolate down to 0. Near a capture boundary g is
+      // convex (the delay diverges), so the secant lands past the root: never past the middle.
+      if (slope < 0) x = std::max(a.x - a.g / slope, 0.5 * (lo.x + hi.x));
+    }
+  }
+  // Keep margin x tol from both ends: an estimate next to an end then either closes the
+  // bracket (the probe lands on the end's other side) or moves that end by almost tol,
+  // instead of creeping toward the root from one side.
+  const double m = margin * tol;
+  if (!std::isfinite(x) || hi.x - lo.x < 2 * m) return 0.5 * (lo.x + hi.x);
+  return std::clamp(x, lo.x + m, hi.x - m);
+}
+
 SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(double)>& probe) {
-  const bool floored = !std::isnan(sp.floor);
+  const bool floored = !std::isnan(sp.floor), warm = !std::isnan(sp.guess), shared = !std::isnan(sp.reference);
   const double start = floored ? sp.floor : sp.start, lowest = floored ? sp.floor : sp.lowest;
   if (!(sp.tol > 0) || !(sp.step > 0) || !(lowest <= start) || !(start < sp.relaxed) || sp.max_bracket < 2 ||
-      sp.max_refine < 1 || !(sp.pushout > 0))
+      sp.max_refine < 1 || !(sp.pushout > 0) || (warm && (!std::isfinite(sp.guess) || !(sp.warm > 0))) ||
+      (shared && !std::isfinite(sp.reference)))
     throw std::invalid_argument("search_constraint: inconsistent search spec");
   SearchResult r;
+  r.relaxed = sp.relaxed;
+  r.warm = warm;
+  r.shared = shared;
   auto sim = [&](double x, bool bracket) {
     int& n = bracket ? r.bracket_sims : r.refine_sims;
     const int cap = bracket ? sp.max_bracket : sp.max_refine;
     if (n >= cap)
       throw SearchError(std::string(bracket ? "no bracket" : "bracket not narrowed to tol") + " within " +
-                        std::to_string(cap) + " simulations (last offset " + str(r.probed.back()) + ")");
+                        std::to_string(cap) + " simulations (last offset " +
+                        str(r.probed.empty() ? x : r.probed.back()) + ")");
     ++n;
     r.probed.push_back(x);
     const Probe p = probe(x);
@@ -45,88 +67,139 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
     return p.captured ? p.delay - r.target : kInf;
   };
 
-  // The reference: the relaxed offset must capture.
-  ++r.bracket_sims;
-  r.probed.push_back(sp.relaxed);
-  const Probe p0 = probe(sp.relaxed);
+  // The reference: the relaxed offset must capture (simulated here, or shared from its row).
   const bool absolute = std::isfinite(sp.target);
+  Probe p0{true, sp.reference};
+  if (!shared) {
+    ++r.bracket_sims;
+    r.probed.push_back(sp.relaxed);
+    p0 = probe(sp.relaxed);
+  }
+  const std::string ref_name = shared ? "shared reference " + str(sp.reference) : "relaxed offset " + str(sp.relaxed);
   if (!p0.captured || !(absolute ? p0.delay >= 0 : p0.delay > 0))
-    throw SearchError("relaxed offset " + str(sp.relaxed) + " does not capture: no reference delay, no bracket");
+    throw SearchError(ref_name + " does not capture: no reference delay, no bracket");
   r.relaxed_delay = p0.delay;
   r.target = absolute ? sp.target : (1 + sp.pushout) * p0.delay;
   if (absolute && p0.delay > r.target)
-    throw SearchError("relaxed offset " + str(sp.relaxed) + " fails the target (" + str(p0.delay) + " > " +
-                      str(r.target) + "): no bracket");
+    throw SearchError(ref_name + " fails the target (" + str(p0.delay) + " > " + str(r.target) + "): no bracket");
 
   Sample hi{sp.relaxed, p0.delay - r.target}, lo;
+  bool relaxed_run = !shared;    // the relaxed offset of this point simulated
   std::vector<Sample> pass{hi};  // passing probes, all with a delay
-  double s = sp.step;
-  const double g0 = sim(start, true);
-  if (g0 <= 0 && floored) {  // nothing below the floor to find
-    r.value = start;
+  auto clamp_floor = [&](double x) {
+    r.value = x;
     r.fail = NAN;
     r.clamped = true;
     return r;
-  }
-  if (g0 <= 0) {
-    hi = {start, g0};
-    pass.push_back(hi);
-    for (;;) {  // step down until it fails
-      const double x = hi.x - s;
+  };
+  // Step down from hi (passing) by s, 2s, ... until a probe fails. Returns false when the floor
+  // passed (the value is the floor).
+  auto down = [&](double s) {
+    for (;;) {
+      double x = hi.x - s;
       s *= 2;
-      if (x < lowest)
-        throw SearchError("no failing offset down to " + str(lowest) + " (lowest passing " + str(hi.x) + ")");
+      if (x < lowest) {
+        if (!floored || hi.x <= lowest)
+          throw SearchError("no failing offset down to " + str(lowest) + " (lowest passing " + str(hi.x) + ")");
+        x = lowest;  // the floor: a pass there ends the search
+      }
       const double g = sim(x, true);
       if (g > 0) {
         lo = {x, g};
-        break;
+        return true;
       }
       hi = {x, g};
       pass.push_back(hi);
+      if (floored && x <= lowest) return false;
     }
-  } else {
-    lo = {start, g0};
-    for (;;) {  // step up until it passes; the relaxed offset closes the bracket at worst
+  };
+  // Step up from lo (failing) by s, 2s, ... until a probe passes; the relaxed offset closes the
+  // bracket at worst (simulated here when the reference was shared).
+  auto up = [&](double s) {
+    for (;;) {
       const double x = lo.x + s;
       s *= 2;
-      if (x >= hi.x) break;
+      if (x >= sp.relaxed) {
+        if (!relaxed_run) {
+          relaxed_run = true;
+          const double g = sim(sp.relaxed, true);
+          if (g > 0)
+            throw SearchError("relaxed offset " + str(sp.relaxed) + " fails (g " + str(g) +
+                              ") while its row's shared reference passed: no bracket");
+          hi = {sp.relaxed, g};
+          pass.push_back(hi);
+        }
+        return;
+      }
       const double g = sim(x, true);
       if (g <= 0) {
         hi = {x, g};
         pass.push_back(hi);
-        break;
+        return;
       }
       lo = {x, g};
     }
+  };
+
+  if (!warm) {
+    const double g0 = sim(start, true);
+    if (g0 <= 0 && floored) return clamp_floor(start);  // nothing below the floor to find
+    if (g0 <= 0) {
+      hi = {start, g0};
+      pass.push_back(hi);
+      down(sp.step);
+    } else {
+      lo = {start, g0};
+      up(sp.step);
+    }
+  } else {
+    // The warm bracket [xl, xh] around the guess, inside [lowest, relaxed).
+    const double w = sp.warm;
+    const double c = std::min(sp.guess, sp.relaxed - 2 * w);
+    const double xh = std::max(c + w, lowest + w), xl = std::max(c - w, lowest);
+    if (floored && xl <= lowest) {  // the floor first: a pass there is the value
+      const double gl = sim(lowest, true);
+      if (gl <= 0) return clamp_floor(lowest);
+      lo = {lowest, gl};
+      const double gh = sim(xh, true);
+      if (gh <= 0) {
+        hi = {xh, gh};
+        pass.push_back(hi);
+        r.held = true;
+      } else {
+        lo = {xh, gh};
+        up(2 * w);
+      }
+    } else {
+      const double gh = sim(xh, true);
+      if (gh <= 0) {
+        hi = {xh, gh};
+        pass.push_back(hi);
+        const double gl = sim(xl, true);
+        if (gl > 0) {
+          lo = {xl, gl};
+          r.held = true;
+        } else {
+          hi = {xl, gl};
+          pass.push_back(hi);
+          if (!down(2 * w)) return clamp_floor(lowest);
+        }
+      } else {
+        lo = {xh, gh};
+        up(2 * w);
+      }
+    }
   }
+  if (floored && hi.x <= lowest) return clamp_floor(lowest);
 
   // Narrow [lo (fails), hi (passes)] to tol.
   double wlo = lo.g, whi = hi.g;  // Illinois weights of the ends' values
   int kept = 0;                   // +1: hi kept by the last probe, -1: lo kept
   std::vector<double> widths{hi.x - lo.x};
   while (hi.x - lo.x > sp.tol) {
-    double x = NAN;
     const bool stalled = widths.size() >= 3 && widths.back() > 0.5 * widths[widths.size() - 3];
-    if (!stalled) {
-      if (std::isfinite(wlo) && wlo - whi > 0) {
-        x = lo.x + wlo * (hi.x - lo.x) / (wlo - whi);
-      } else if (pass.size() >= 2) {
-        std::sort(pass.begin(), pass.end(), [](const Sample& a, const Sample& b) { return a.x < b.x; });
-        const Sample &a = pass[0], &b = pass[1];
-        const double slope = (b.g - a.g) / (b.x - a.x);
-        // g falls as the offset grows: extrapolate down to 0. Near a capture boundary g is
-        // convex (the delay diverges), so the secant lands past the root: never past the middle.
-        if (slope < 0) x = std::max(a.x - a.g / slope, 0.5 * (lo.x + hi.x));
-      }
-    }
-    // Keep kMargin x tol from both ends: an estimate next to an end then either closes the
-    // bracket (the probe lands on the end's other side) or moves that end by almost tol,
-    // instead of creeping toward the root from one side.
-    const double m = kMargin * sp.tol;
-    if (!std::isfinite(x) || hi.x - lo.x < 2 * m)
-      x = 0.5 * (lo.x + hi.x);
-    else
-      x = std::clamp(x, lo.x + m, hi.x - m);
+    std::sort(pass.begin(), pass.end(), [](const Sample& a, const Sample& b) { return a.x < b.x; });
+    const double x = secant_step({lo.x, wlo}, {hi.x, whi}, pass, stalled, sp.tol);
     const double g = sim(x, false);
     if (g <= 0) {
       hi = {x, g};

@@ -48,14 +48,34 @@ struct SearchSpec {
   // judges the output's disturbance in volts against a fixed fraction of VDD this way; the
   // relaxed probe must pass it.
   double target = std::numeric_limits<double>::quiet_NaN();
+  // Optional warm start (NaN: none, the cold search above): `guess` is the value already
+  // found at a neighbouring point of the same table. The first bracket is [guess - warm,
+  // guess + warm] (warm a few tolerances), kept inside [lowest (or the floor), relaxed); its
+  // upper end is probed first (a lower end at the floor first: a pass there ends the search,
+  // clamped), then the other. When an end does not hold (the upper one fails, the lower one
+  // passes), the bracket widens on that side by steps 2 warm, 4 warm, ... (doubling), up to the
+  // relaxed offset or down to lowest (the floor) at worst; SearchResult::held tells whether
+  // the warm bracket held. The probes of the bracket count against max_bracket.
+  double guess = std::numeric_limits<double>::quiet_NaN();
+  double warm = 0;
+  // Optional shared reference (NaN: none, the relaxed offset is simulated first): the delay
+  // already measured at the relaxed offset of another point of the same row (cell/constraint.hh:
+  // the relaxed delay does not depend on the data slew). The target is taken from it and the
+  // relaxed offset of this point is simulated only when the bracket widens up to it. With an
+  // absolute target it is the relaxed probe's result (which must pass the target).
+  double reference = std::numeric_limits<double>::quiet_NaN();
 };
 
 struct SearchResult {
   double value = 0;        // smallest passing offset found (the pass end of the final bracket)
   double fail = 0;         // largest failing offset found; value - fail <= tol
+  double relaxed = 0;      // the relaxed offset of this point (SearchSpec::relaxed)
   double relaxed_delay = 0, target = 0;
   int bracket_sims = 0, refine_sims = 0;
   bool clamped = false;    // the probe at the floor passed: value = floor, fail undefined (NaN)
+  bool warm = false;       // started from SearchSpec::guess
+  bool held = false;       // warm, and the warm bracket held (its upper end passed, its lower end failed)
+  bool shared = false;     // the reference was SearchSpec::reference (not simulated for this point)
   int sims() const { return bracket_sims + refine_sims; }
   std::vector<double> probed;  // every offset simulated, in order (relaxed first)
 };
@@ -67,6 +87,19 @@ class SearchError : public std::runtime_error {
  public:
   using std::runtime_error::runtime_error;
 };
+
+// One refinement step: the next offset to probe strictly inside the bracket (lo fails, hi
+// passes), from g = delay - target at its ends (lo_g may be +inf: the flop did not capture).
+// Regula falsi through the ends when both carry a finite g (lo_g > 0 >= hi_g; the caller's
+// Illinois weights halve a kept end's g); else the secant through the two passing samples
+// nearest the boundary (`pass`, sorted by offset), never past the middle (near a capture
+// boundary g is convex, the secant lands past the root); else, or when `stalled`, the middle.
+// Keeps margin x tol from both ends (the middle when the bracket is narrower than 2 margin tol).
+struct Sample {
+  double x = 0, g = 0;
+};
+double secant_step(const Sample& lo, const Sample& hi, const std::vector<Sample>& pass, bool stalled, double tol,
+                   double margin = 0.95);
 
 // Brackets the constraint by stepping from `start` (or the floor) (down while it passes, up while it fails,
 // steps doubling), then narrows the bracket: on g(x) = delay - target (+inf when the flop
