@@ -119,6 +119,9 @@ struct Context {
   Numerics numerics = {};
   std::vector<spice::Job>* record = nullptr;  // when set, every job is appended (benchmark)
   MeasurementPlant plant = {};
+  // Issue 21: relaxed references (cell/constraint.hh) already measured for this cell, shared
+  // across its constraint tables; set by characterise (none: each table keeps its own).
+  std::map<std::string, double>* references = nullptr;
 };
 
 // Every point of one arc. Jobs run grouped by circuit (one parse per cell, corner, scenario

@@ -190,51 +190,97 @@ std::vector<PlanStep> search_plan(const std::vector<ConstraintPoint>& pts, bool 
     v->erase(std::unique(v->begin(), v->end()), v->end());
   }
   std::vector<PlanStep> plan;
-  std::vector<int> at(ds.size() * cs.size(), -1);  // grid cell -> point
+  const size_t ni = ds.size(), nj = cs.size();
+  std::vector<int> at(ni * nj, -1);  // grid cell (i data slew, j clock slew) -> point
   bool grid = warm && at.size() == pts.size();
   for (size_t k = 0; grid && k < pts.size(); ++k) {
     const size_t i = std::lower_bound(ds.begin(), ds.end(), pts[k].constrained) - ds.begin();
     const size_t j = std::lower_bound(cs.begin(), cs.end(), pts[k].related) - cs.begin();
-    int& cell = at[j * ds.size() + i];
+    int& cell = at[j * ni + i];
     if (cell >= 0) grid = false;  // a point twice: not a grid
     cell = static_cast<int>(k);
   }
   if (!grid) {
-    for (size_t k = 0; k < pts.size(); ++k) plan.push_back({k, -1});
+    for (size_t k = 0; k < pts.size(); ++k) plan.push_back({k, -1, {}});
     return plan;
   }
-  for (size_t j = 0; j < cs.size(); ++j)
-    for (size_t i = 0; i < ds.size(); ++i) {
-      const int n = i > 0 ? at[j * ds.size() + i - 1] : j > 0 ? at[(j - 1) * ds.size() + i] : -1;
-      plan.push_back({static_cast<size_t>(at[j * ds.size() + i]), n});
+  auto P = [&](size_t i, size_t j) { return at[j * ni + i]; };
+  // Extrapolation along one line of the table: the neighbour n (index m-1 on the line) and up to
+  // two points before it, at slews s (index m is the point itself).
+  auto line = [](std::vector<int> pt, std::vector<double> s) {
+    std::vector<std::pair<int, double>> g;
+    const size_t m = pt.size() - 1;  // the point; pt[m - 1] the neighbour
+    if (m >= 3) return std::vector<std::pair<int, double>>{{pt[m - 1], 3.0}, {pt[m - 2], -3.0}, {pt[m - 3], 1.0}};
+    if (m == 2) {
+      const double r = (s[2] - s[1]) / (s[1] - s[0]);
+      return std::vector<std::pair<int, double>>{{pt[1], 1 + r}, {pt[0], -r}};
+    }
+    return std::vector<std::pair<int, double>>{{pt[0], 1.0}};
+  };
+  for (size_t j = 0; j < nj; ++j)
+    for (size_t i = 0; i < ni; ++i) {
+      PlanStep st{static_cast<size_t>(P(i, j)), -1, {}};
+      if (i > 0 && j > 0) {  // inside: the neighbour plus the previous row's change
+        st.neighbour = P(i - 1, j);
+        st.guess = {{P(i - 1, j), 1.0}, {P(i, j - 1), 1.0}, {P(i - 1, j - 1), -1.0}};
+      } else if (i > 0) {  // the first row: along the data slew
+        std::vector<int> pt;
+        std::vector<double> s;
+        for (size_t k = i >= 3 ? i - 3 : 0; k <= i; ++k) pt.push_back(P(k, 0)), s.push_back(ds[k]);
+        st.neighbour = P(i - 1, 0);
+        st.guess = line(pt, s);
+      } else if (j > 0) {  // a row's first point: along the clock slew
+        std::vector<int> pt;
+        std::vector<double> s;
+        for (size_t k = j >= 3 ? j - 3 : 0; k <= j; ++k) pt.push_back(P(0, k)), s.push_back(cs[k]);
+        st.neighbour = P(0, j - 1);
+        st.guess = line(pt, s);
+      }
+      plan.push_back(st);
     }
   return plan;
+}
+
+void warm_start(measure::SearchSpec& spec, double guess, double slope) {
+  spec.guess = std::isnan(spec.floor) ? guess : std::max(guess, spec.floor);
+  spec.slope = slope;
+  spec.warm = kWarm * spec.tol;
+  spec.max_bracket = std::max(spec.max_bracket, kMaxWarmBracket);
+}
+
+std::string flop_reference_key(const ArcSpec& a, Edge out, double captured, double clock_slew, double load) {
+  std::ostringstream o;
+  o << "flop " << a.related << " " << edge_word(a.active) << " -> " << a.output << " " << measure::name(out)
+    << " clock slew " << clock_slew << " load " << load << " inputs " << a.data << "=" << captured;
+  for (auto& [pin, level] : a.ties) o << " " << pin << "=" << level;
+  return o.str();
 }
 
 std::vector<measure::SearchResult> search_table(
     const std::vector<ConstraintPoint>& pts, bool warm,
     const std::function<measure::SearchSpec(const ConstraintPoint&)>& spec_of,
-    const std::function<double(const ConstraintPoint&)>& row_of,
-    const std::function<measure::SearchResult(const measure::SearchSpec&, const ConstraintPoint&)>& run) {
+    const std::function<std::string(const ConstraintPoint&)>& ref_of,
+    const std::function<measure::SearchResult(const measure::SearchSpec&, const ConstraintPoint&)>& run,
+    const std::vector<measure::SearchResult>* seed, std::map<std::string, double>* book) {
+  if (seed && seed->size() != pts.size()) throw std::logic_error("search_table: a seed of other points");
   std::vector<measure::SearchResult> res(pts.size());
-  std::vector<double> reference;  // relaxed delay per row, as rows are met
-  std::vector<double> rows;
+  std::map<std::string, double> own;
+  std::map<std::string, double>& refs = book ? *book : own;
   for (const PlanStep& st : search_plan(pts, warm)) {
     const ConstraintPoint& p = pts[st.point];
     measure::SearchSpec spec = spec_of(p);
     if (st.neighbour >= 0) {
-      spec.guess = res[st.neighbour].value;
-      spec.warm = kWarm * spec.tol;
-      spec.max_bracket = std::max(spec.max_bracket, kMaxWarmBracket);
+      double guess = 0;
+      for (auto& [k, w] : st.guess) guess += w * res[k].value;
+      warm_start(spec, guess, res[st.neighbour].slope);
+    } else if (warm && seed) {
+      warm_start(spec, (*seed)[st.point].value, (*seed)[st.point].slope);
     }
-    const double row = warm ? row_of(p) : NAN;
-    const auto it = std::isnan(row) ? rows.end() : std::find(rows.begin(), rows.end(), row);
-    if (it != rows.end()) spec.reference = reference[it - rows.begin()];
+    const std::string key = warm ? ref_of(p) : std::string();
+    const auto it = key.empty() ? refs.end() : refs.find(key);
+    if (it != refs.end()) spec.reference = it->second;
     res[st.point] = run(spec, p);
-    if (!std::isnan(row) && it == rows.end()) {
-      rows.push_back(row);
-      reference.push_back(res[st.point].relaxed_delay);
-    }
+    if (!key.empty() && it == refs.end()) refs[key] = res[st.point].relaxed_delay;
   }
   return res;
 }
@@ -242,10 +288,15 @@ std::vector<measure::SearchResult> search_table(
 std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
                                                  ConstraintKind kind, Edge data,
                                                  const std::vector<ConstraintPoint>& pts, double load, double tol,
-                                                 bool warm) {
+                                                 bool warm, const std::vector<ConstraintValue>* seed) {
+  std::vector<measure::SearchResult> seeds;
+  if (seed)
+    for (const auto& v : *seed) seeds.push_back(v.search);
   const FfCircuit ff = constraint_circuit(ctx, a, net, kind, data);
+  const double vdd = ctx.corner.vdd;
   // The flop's relaxed reference (CLK->output with the data edge 300 ps away) does not depend
-  // on the data slew: one per clock slew (row).
+  // on the data slew: one per clock slew (row), shared with the cell's other tables
+  // (flop_reference_key).
   const auto found = search_table(
       pts, warm,
       [&](const ConstraintPoint& p) {
@@ -253,13 +304,17 @@ std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSp
         if (tol > 0) spec.tol = tol;
         return spec;
       },
-      [](const ConstraintPoint& p) { return p.related; },
+      [&](const ConstraintPoint& p) {
+        const double captured = kind == ConstraintKind::Setup ? vdd - ff.d : ff.d;
+        return flop_reference_key(a, ff.out, captured, p.related, load);
+      },
       [&](const measure::SearchSpec& spec, const ConstraintPoint& p) {
         return search_capture(ctx, spec, constraint_tag(ctx, a, kind, data, p),
                               [&](double x, double window, spice::Job* last) {
                                 return probe_constraint(ctx, a, ff, kind, data, p, load, x, window, last);
                               });
-      });
+      },
+      seed ? &seeds : nullptr, ctx.references);
   std::vector<ConstraintValue> res;
   for (size_t k = 0; k < pts.size(); ++k) res.push_back({pts[k], kind, data, found[k]});
   return res;

@@ -20,6 +20,7 @@
 #pragma once
 #include <cmath>
 #include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -91,40 +92,66 @@ measure::SearchResult search_capture(const Context& ctx, const measure::SearchSp
 
 // Warm starts (issue 21). The points of a table that is a full grid (every data slew x every
 // clock slew) are searched row by row, a row being one clock slew, and within a row by data
-// slew, smallest first. A point's search starts from the value already found at its
-// neighbour of the same table: the previous data slew of its row, or for a row's first point
-// the same data slew in the previous row (the table's very first point is a cold search). The
-// warm bracket is guess +- kWarm x tol; measure/constraint_search.hh widens it by doubling
-// when it does not hold. Points that are not a full grid (mural sens' seeded sample) are
-// searched cold, in their order.
-constexpr double kWarm = 1.5;        // half width of the warm bracket, in tolerances
+// slew, smallest first. A point's search starts from the values already found at its
+// neighbours of the same table: along the data slew (the previous data slew of its row), or
+// for a row's first point along the clock slew (the same data slew in the previous row). The
+// guess is the neighbour's value moved by what the table did one step before:
+//  - inside the table (both a previous data slew and a previous row): the neighbour's value
+//    plus the change the previous row saw between the same two data slews,
+//    v(i-1, j) + v(i, j-1) - v(i-1, j-1);
+//  - on the table's first row or first column (only one direction known): extrapolated along
+//    that line from the neighbour and the points before it: quadratic in the index with two
+//    before it, linear in the slew with one, the neighbour's value alone with none.
+// (Measured on DFFLQNx2 TT fresh, main's values: the first rule misses by 0.12 ps median,
+// 0.86 ps at the 90th percentile; the line rule by 0.76 / 1.63 ps; the neighbour's value
+// alone by 5.6 / 13.7 ps.) The warm bracket is guess +- kWarm x tol; measure/
+// constraint_search.hh widens it by doubling when it does not hold. Points that are not a
+// full grid (mural sens' seeded sample) are searched cold, in their order.
+constexpr double kWarm = 1.0;       // half width of the warm bracket, in tolerances
 constexpr int kMaxWarmBracket = 12;  // simulations allowed to bracket a warm search (reference included)
 struct PlanStep {
   size_t point = 0;    // index into the points
   int neighbour = -1;  // the point whose value warm-starts this one (-1: cold)
+  // The guess: sum of weight x value over these points (all searched before this one).
+  std::vector<std::pair<int, double>> guess;
 };
 std::vector<PlanStep> search_plan(const std::vector<ConstraintPoint>& pts, bool warm);
 
-// The searches of one table in plan order. `spec_of` gives a point's search settings; `row_of`
-// the row whose relaxed reference the point shares (NaN: its own, simulated); `run` runs one
-// search (cell::search_capture with the point's probe). The first search of a row simulates
-// the relaxed offset, the others take its delay as SearchSpec::reference. Returns the results
-// in the order of `pts`.
+// The searches of one table in plan order. `spec_of` gives a point's search settings; `ref_of`
+// the key of the relaxed reference the point shares ("": its own, simulated); `run` runs one
+// search (cell::search_capture with the point's probe). The first search of a key simulates
+// the relaxed offset, the later ones take its delay as SearchSpec::reference. `book` holds the
+// references by key (Context::references: shared with the cell's other tables; null: this
+// table's own). `seed` (optional, warm only): the same points already searched for another
+// sensitising state of the same table; the plan's first point (otherwise cold) starts from its
+// value there. Returns the results in the order of `pts`.
 std::vector<measure::SearchResult> search_table(
     const std::vector<ConstraintPoint>& pts, bool warm,
     const std::function<measure::SearchSpec(const ConstraintPoint&)>& spec_of,
-    const std::function<double(const ConstraintPoint&)>& row_of,
-    const std::function<measure::SearchResult(const measure::SearchSpec&, const ConstraintPoint&)>& run);
+    const std::function<std::string(const ConstraintPoint&)>& ref_of,
+    const std::function<measure::SearchResult(const measure::SearchSpec&, const ConstraintPoint&)>& run,
+    const std::vector<measure::SearchResult>* seed = nullptr, std::map<std::string, double>* book = nullptr);
+// Sets a warm start on `spec`: the guess (not below a floor), the neighbour's slope, the warm
+// bracket's half width (kWarm x tol) and the bracket cap (kMaxWarmBracket).
+void warm_start(measure::SearchSpec& spec, double guess, double slope);
+// The relaxed reference of a flop (CLK->output with the data edge far away, or a pulse's flat
+// part 300 ps): one per clock slew, load, output edge and input levels at the capturing edge
+// (the sensitising state and the captured data level). Measured on DFFLQNx2 TT fresh (main's
+// run): at each clock slew the relaxed delays of every data slew of setup and hold and of the
+// pulse-width searches with the same output edge agree within 0.02 ps (the numerics bound is
+// max(0.1 ps, 0.2 %)). So the setup, hold and pulse-width tables of a flop share them.
+std::string flop_reference_key(const ArcSpec& a, Edge out, double captured, double clock_slew, double load);
 
 // Every point of one kind and data edge, on one circuit; `load` on the output. Throws
 // spice::SimError naming cell, arc, corner, scenario, point and the deck of the last probe.
 // `tol` > 0 replaces the search's tolerance (0.1 ps): mural sens extracts its sensitivities
 // from values searched to 0.01 ps (a 0.1 ps quantum, divided by a 10 mV shift, is noise).
 // `warm`: warm starts and the row's shared relaxed reference (above); false: every point a
-// cold search with its own relaxed probe, as before issue 21 (mural sens).
+// cold search with its own relaxed probe, as before issue 21 (mural sens). `seed`: the same
+// points searched in another sensitising state (search_table).
 std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
                                                  ConstraintKind kind, Edge data,
                                                  const std::vector<ConstraintPoint>& pts, double load, double tol = 0,
-                                                 bool warm = true);
+                                                 bool warm = true, const std::vector<ConstraintValue>* seed = nullptr);
 
 }  // namespace mural::cell

@@ -194,7 +194,13 @@ std::vector<ConstraintValue> simulate_latch_constraint(const Context& ctx, const
         if (tol > 0) spec.tol = tol;
         return spec;
       },
-      [](const ConstraintPoint& p) { return p.constrained; },
+      [&](const ConstraintPoint& p) {
+        std::ostringstream o;
+        o << "latch " << a.data << " " << measure::name(data) << " " << name(kind) << " data slew " << p.constrained
+          << " load " << load;
+        for (auto& [pin, level] : a.ties) o << " " << pin << "=" << level;
+        return o.str();
+      },
       [&](const measure::SearchSpec& spec, const ConstraintPoint& p) {
         const std::string tag = latch_tag(ctx, a, kind, data, p);
         const double dq = kind == ConstraintKind::Hold ? transparent(p, tag) : 0;

@@ -321,13 +321,17 @@ Characterised characterise(const Context& ctx, const CellSpec& s, const kit::Cel
   if (scope == Scope::All)
     for (auto& a : s.constraints) all.push_back(&a);
   auto& ses = spice::Session::instance();
+  // One book of relaxed references for the cell's constraint tables (cell/constraint.hh).
+  std::map<std::string, double> references;
+  Context cx = ctx;
+  if (!cx.references) cx.references = &references;
   for (const ArcSpec* a : all) {
     if (a->cell != s.name) throw std::logic_error(kind_tag(*a, ctx.corner.name) + ": not an arc of " + s.name);
     const KindBuilder& b = builder(a->kind);
     const int runs0 = ses.runs();
     const double cpu0 = ses.run_cpu_s() + ses.parse_cpu_s();
     const KindIndex ix = b.index(sh, *a);
-    KindOutput o = b.measure(ctx, *a, net, ix);
+    KindOutput o = b.measure(cx, *a, net, ix);
     for (auto& g : o.groups) out.groups.push_back(std::move(g));
     // Each arc's mean pin charge; a pin several arcs measured (a latch's D: closed by CLK->Q,
     // open by D->Q) gets the largest, per edge, as the kit writes its capacitance (the top of its

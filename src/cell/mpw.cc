@@ -73,6 +73,9 @@ Timing timing(const Context& ctx, Edge active, PulseKind k, double slew, double 
   return t;
 }
 
+// The captured data level as the setup and hold searches name it (exactly 0 or VDD).
+double vdd_level(const Context& ctx, double level) { return level > 0.5 * ctx.corner.vdd ? ctx.corner.vdd : 0.0; }
+
 std::string pwl_alter(const std::string& source, const std::vector<std::pair<double, double>>& pts) {
   std::string s = "alter @" + source + "[pwl] = [";
   for (auto& [t, v] : pts) s += " " + num(t) + " " + num(v);
@@ -170,27 +173,53 @@ measure::Probe probe_mpw(const Context& ctx, const ArcSpec& a, const FfCircuit& 
 }
 
 std::vector<MpwValue> simulate_mpw(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, PulseKind k,
-                                   double new_level, const std::vector<double>& slews, double load, bool warm) {
+                                   double new_level, const std::vector<double>& slews, double load, bool warm,
+                                   const std::vector<MpwValue>* seed) {
+  if (seed && seed->size() != slews.size()) throw std::logic_error("simulate_mpw: a seed of other slews");
   const FfCircuit ff = mpw_circuit(ctx, a, net, k, new_level);
   std::vector<MpwValue> res;
-  for (double sl : slews) {
+  for (size_t i = 0; i < slews.size(); ++i) {
+    const double sl = slews[i];
     MpwValue mv;
     mv.slew = sl;
     mv.kind = k;
     mv.new_level = new_level;
     auto spec = mpw_spec(ctx, k, sl);
     mv.w_clamp = spec.floor;
-    // Warm start from the previous slew (the table's neighbour): a neighbour at its floor
-    // starts this one at its own floor; else at the neighbour's width above its floor.
-    if (warm && !res.empty()) {
-      const MpwValue& nb = res.back();
-      spec.guess = nb.search.clamped ? spec.floor : spec.floor + (nb.search.value - nb.w_clamp);
-      spec.warm = kWarm * spec.tol;
-      spec.max_bracket = std::max(spec.max_bracket, kMaxWarmBracket);
+    // Warm start (cell/constraint.hh), the table being slew x data level: the second level from
+    // the first level's value at this slew moved by the change between the levels at the
+    // previous slew; the first level along the slew from the previous slews (quadratic in the
+    // index with three, linear in the slew with two, the previous value with one); never below
+    // this slew's floor. The first slew of the first level is a cold search.
+    if (warm && (i > 0 || seed)) {
+      auto v = [&](size_t j) { return res[j].search.value; };
+      double guess = 0, slope = NAN;
+      if (seed) {
+        const auto& sd = *seed;
+        guess = sd[i].search.value + (i > 0 ? v(i - 1) - sd[i - 1].search.value : 0);
+        slope = (i > 0 ? res[i - 1] : sd[i]).search.slope;
+      } else {
+        if (i >= 3)
+          guess = 3 * v(i - 1) - 3 * v(i - 2) + v(i - 3);
+        else if (i == 2)
+          guess = v(1) + (v(1) - v(0)) * (slews[2] - slews[1]) / (slews[1] - slews[0]);
+        else
+          guess = v(0);
+        slope = res[i - 1].search.slope;
+      }
+      warm_start(spec, guess, slope);
+    }
+    // A flop's relaxed pulse gives its clock-to-output delay at this slew, the same as the setup
+    // and hold searches' relaxed reference (cell/constraint.hh, flop_reference_key): shared.
+    const std::string key = warm && !a.latch ? flop_reference_key(a, ff.out, vdd_level(ctx, new_level), sl, load) : "";
+    if (!key.empty() && ctx.references) {
+      const auto it = ctx.references->find(key);
+      if (it != ctx.references->end()) spec.reference = it->second;
     }
     mv.search = search_capture(ctx, spec, mpw_tag(ctx, a, k, new_level, sl), [&](double w, double window, spice::Job* last) {
       return probe_mpw(ctx, a, ff, k, sl, load, w, window, last);
     });
+    if (!key.empty() && ctx.references && !mv.search.shared) (*ctx.references)[key] = mv.search.relaxed_delay;
     res.push_back(mv);
   }
   return res;

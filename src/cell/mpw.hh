@@ -86,11 +86,13 @@ std::string mpw_tag(const Context& ctx, const ArcSpec& a, PulseKind k, double ne
 measure::Probe probe_mpw(const Context& ctx, const ArcSpec& a, const FfCircuit& ff, PulseKind k, double slew,
                          double load, double w, double window, spice::Job* last = nullptr);
 // Every slew of one kind and new level on one circuit, in order, each search warm-started
-// from the previous slew's (cell/constraint.hh) unless `warm` is false; each simulates its
-// own relaxed pulse (a row of this table is one point). `load` on the output. Throws
+// (cell/constraint.hh) from the previous slew's value (a neighbour at its floor: from this
+// slew's floor), unless `warm` is false; the first slew from `seed`'s first value when given
+// (the other data level of the same table), else cold. Each simulates its own relaxed pulse
+// (a row of this table is one point). `load` on the output. Throws
 // spice::SimError naming cell, arc, corner, scenario, point and the deck of the last probe.
 std::vector<MpwValue> simulate_mpw(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net, PulseKind k,
                                    double new_level, const std::vector<double>& slews, double load,
-                                   bool warm = true);
+                                   bool warm = true, const std::vector<MpwValue>* seed = nullptr);
 
 }  // namespace mural::cell

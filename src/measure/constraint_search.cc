@@ -9,6 +9,9 @@ namespace mural::measure {
 namespace {
 
 constexpr double kInf = std::numeric_limits<double>::infinity();
+// A warm search's probe placed by a secant estimate of the root lands this many tolerances
+// beyond it (on the side it is meant to fall on).
+constexpr double kSecantMargin = 0.5;
 
 std::string str(double v) {
   std::ostringstream o;
@@ -92,18 +95,37 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
     r.clamped = true;
     return r;
   };
-  // Step down from hi (passing) by s, 2s, ... until a probe fails. Returns false when the floor
-  // passed (the value is the floor).
+  // The secant through two probes (both with a finite g, g falling as the offset grows): its
+  // root, NaN when there is none.
+  auto secant_root = [](const Sample& a, const Sample& b) -> double {
+    if (!std::isfinite(a.g) || !std::isfinite(b.g) || a.x == b.x) return NAN;
+    const double slope = (b.g - a.g) / (b.x - a.x);
+    return slope < 0 ? a.x - a.g / slope : NAN;
+  };
+  // Warm searches only: where the secant through the last two probes of the bracketing (the
+  // relaxed one excluded) puts the root, NaN when they do not give one.
+  Sample prev{NAN, kInf}, cur{NAN, kInf};
+  auto note = [&](double x, double g) {
+    prev = cur;
+    cur = {x, g};
+  };
+  auto estimate = [&]() { return warm && std::isfinite(prev.x) ? secant_root(prev, cur) : NAN; };
+  // Step down from hi (passing) by s, 2s, ... until a probe fails; a warm search goes further
+  // when the secant puts the root further. Returns false when the floor passed (the value is
+  // the floor).
   auto down = [&](double s) {
     for (;;) {
       double x = hi.x - s;
       s *= 2;
+      const double rs = estimate();
+      if (std::isfinite(rs) && rs - kSecantMargin * sp.tol < x) x = rs - kSecantMargin * sp.tol;
       if (x < lowest) {
         if (!floored || hi.x <= lowest)
           throw SearchError("no failing offset down to " + str(lowest) + " (lowest passing " + str(hi.x) + ")");
         x = lowest;  // the floor: a pass there ends the search
       }
       const double g = sim(x, true);
+      note(x, g);
       if (g > 0) {
         lo = {x, g};
         return true;
@@ -113,12 +135,15 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
       if (floored && x <= lowest) return false;
     }
   };
-  // Step up from lo (failing) by s, 2s, ... until a probe passes; the relaxed offset closes the
-  // bracket at worst (simulated here when the reference was shared).
+  // Step up from lo (failing) by s, 2s, ... until a probe passes (further when the secant says
+  // so); the relaxed offset closes the bracket at worst (simulated here when the reference was
+  // shared).
   auto up = [&](double s) {
     for (;;) {
-      const double x = lo.x + s;
+      double x = lo.x + s;
       s *= 2;
+      const double rs = estimate();
+      if (std::isfinite(rs) && rs + kSecantMargin * sp.tol > x) x = rs + kSecantMargin * sp.tol;
       if (x >= sp.relaxed) {
         if (!relaxed_run) {
           relaxed_run = true;
@@ -132,6 +157,7 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
         return;
       }
       const double g = sim(x, true);
+      note(x, g);
       if (g <= 0) {
         hi = {x, g};
         pass.push_back(hi);
@@ -153,39 +179,51 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
       up(sp.step);
     }
   } else {
-    // The warm bracket [xl, xh] around the guess, inside [lowest, relaxed).
+    // The warm bracket [c - w, c + w] around the guess, inside (lowest, relaxed): its centre
+    // first, then the end its result points to.
     const double w = sp.warm;
-    const double c = std::min(sp.guess, sp.relaxed - 2 * w);
-    const double xh = std::max(c + w, lowest + w), xl = std::max(c - w, lowest);
-    if (floored && xl <= lowest) {  // the floor first: a pass there is the value
+    const double c = std::max(std::min(sp.guess, sp.relaxed - 2 * w), lowest + w);
+    if (floored && c - w <= lowest) {  // the floor first: a pass there is the value
       const double gl = sim(lowest, true);
       if (gl <= 0) return clamp_floor(lowest);
       lo = {lowest, gl};
-      const double gh = sim(xh, true);
-      if (gh <= 0) {
-        hi = {xh, gh};
-        pass.push_back(hi);
-        r.held = true;
+      note(lowest, gl);
+    }
+    const double gc = sim(c, true);
+    note(c, gc);
+    // Where the centre's g and the neighbour's slope put the root (NaN: no estimate).
+    const double rn = std::isfinite(gc) && sp.slope < 0 ? c - gc / sp.slope : NAN;
+    if (gc <= 0) {
+      hi = {c, gc};
+      pass.push_back(hi);
+      if (floored && c - w <= lowest) {
+        r.held = true;  // [floor, c]
       } else {
-        lo = {xh, gh};
-        up(2 * w);
-      }
-    } else {
-      const double gh = sim(xh, true);
-      if (gh <= 0) {
-        hi = {xh, gh};
-        pass.push_back(hi);
-        const double gl = sim(xl, true);
+        double x = c - w;
+        if (std::isfinite(rn) && rn < x) x = std::max(rn - kSecantMargin * sp.tol, lowest);
+        const double gl = sim(x, true);
+        note(x, gl);
         if (gl > 0) {
-          lo = {xl, gl};
-          r.held = true;
+          lo = {x, gl};
+          r.held = x >= c - w;
         } else {
-          hi = {xl, gl};
+          hi = {x, gl};
           pass.push_back(hi);
           if (!down(2 * w)) return clamp_floor(lowest);
         }
+      }
+    } else {
+      lo = {c, gc};
+      double x = c + w;
+      if (std::isfinite(rn) && rn > x) x = std::min(rn + kSecantMargin * sp.tol, sp.relaxed - w);
+      const double gu = sim(x, true);
+      note(x, gu);
+      if (gu <= 0) {
+        hi = {x, gu};
+        pass.push_back(hi);
+        r.held = x <= c + w;
       } else {
-        lo = {xh, gh};
+        lo = {x, gu};
         up(2 * w);
       }
     }
@@ -217,6 +255,7 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
   }
   r.value = hi.x;
   r.fail = lo.x;
+  r.slope = std::isfinite(lo.g) && lo.x < hi.x ? (hi.g - lo.g) / (hi.x - lo.x) : NAN;
   return r;
 }
 

@@ -64,6 +64,9 @@ struct SearchSpec {
   // relaxed offset of this point is simulated only when the bracket widens up to it. With an
   // absolute target it is the relaxed probe's result (which must pass the target).
   double reference = std::numeric_limits<double>::quiet_NaN();
+  // Optional (NaN: none): dg/dx near the root at the neighbouring point (its SearchResult::slope),
+  // g = delay - target. With it, the centre's g places the second probe.
+  double slope = std::numeric_limits<double>::quiet_NaN();
 };
 
 struct SearchResult {
@@ -76,6 +79,8 @@ struct SearchResult {
   bool warm = false;       // started from SearchSpec::guess
   bool held = false;       // warm, and the warm bracket held (its upper end passed, its lower end failed)
   bool shared = false;     // the reference was SearchSpec::reference (not simulated for this point)
+  double slope = std::numeric_limits<double>::quiet_NaN();  // dg/dx across the final bracket (NaN: its
+                                                            // failing end did not capture, or clamped)
   int sims() const { return bracket_sims + refine_sims; }
   std::vector<double> probed;  // every offset simulated, in order (relaxed first)
 };

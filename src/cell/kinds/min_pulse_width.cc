@@ -66,10 +66,14 @@ class MinPulseWidth : public KindBuilder {
       t.index_1 = ix.index_1;
       t.values = Eigen::MatrixXd::Zero(ix.index_1.size(), 1);
       const size_t first = out.rows.size();
-      for (double level : {ctx.corner.vdd, 0.0})
-        for (const auto& v : simulate_mpw(ctx, a, net, k, level, ix.index_1, ix.load))
+      std::vector<MpwValue> seed;  // the first level's values: the second starts from them
+      for (double level : {ctx.corner.vdd, 0.0}) {
+        const auto vals = simulate_mpw(ctx, a, net, k, level, ix.index_1, ix.load, true, seed.empty() ? nullptr : &seed);
+        for (const auto& v : vals)
           out.rows.push_back({a.data + " vs " + a.related, mpw.timing_type, table_of(k), v.slew, 0, v.new_level,
                               v.w_clamp, false, v.search});
+        if (seed.empty()) seed = vals;
+      }
       // The worst (largest) over both data levels, per slew.
       for (size_t i = 0; i < ix.index_1.size(); ++i) {
         ConstraintRow* worst = nullptr;

@@ -59,10 +59,12 @@ class SetupHold : public KindBuilder {
         t.values = Eigen::MatrixXd::Zero(ix.index_1.size(), n2);
         const size_t first = out.rows.size();
         const auto states = a.states.empty() ? std::vector<std::map<std::string, int>>{a.ties} : a.states;
+        std::vector<ConstraintValue> seed;  // the first state's values: the others start from them
         for (const auto& st : states) {
           ArcSpec as = a;
           as.ties = st;
-          const auto vals = simulate_constraint(ctx, as, net, k, e, pts, ix.load);
+          const auto vals = simulate_constraint(ctx, as, net, k, e, pts, ix.load, 0, true, seed.empty() ? nullptr : &seed);
+          if (seed.empty()) seed = vals;
           for (size_t p = 0; p < vals.size(); ++p)
             out.rows.push_back({a.data + " vs " + a.related, ta.timing_type, table_of(e), vals[p].p.constrained,
                                 vals[p].p.related, -1, -1, false, vals[p].search, state_text(st)});
