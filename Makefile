@@ -260,8 +260,12 @@ test: all
 # Issue 5's benchmark: CPU-seconds per point three ways and the accuracy of the fast decks on
 # every point of the shipped index; writes reports/bench.md. Not a timed test: CI only runs
 # it on two points (ctest bench_runs_two_points).
-bench: build
-	MURAL_MAIN_RUN=$(RUN) scripts/bench.sh $(MURAL) $(RUN)/bench-report $(KIT) $(BENCH_POINTS) reports/bench.md $(MURAL_BENCH_CELLS)
+# Issue 21: the constraint searches of every flop and latch built at the home corner, fresh (their
+# mural char runs first when missing): per table the simulations per point against main's before.
+BENCH_CONSTRAINT_CELLS := $(foreach b,$(filter %:$(MURAL_HOME):fresh,$(MURAL_FLOP_BUILDS)),$(call b_cell,$(b)))
+bench: build $(foreach c,$(BENCH_CONSTRAINT_CELLS),$(RUN)/char/$(c)_$(MURAL_HOME)_fresh.lib)
+	MURAL_MAIN_RUN=$(RUN) MURAL_HOME=$(MURAL_HOME) MURAL_CONSTRAINT_CELLS="$(BENCH_CONSTRAINT_CELLS)" \
+	  scripts/bench.sh $(MURAL) $(RUN)/bench-report $(KIT) $(BENCH_POINTS) reports/bench.md $(MURAL_BENCH_CELLS)
 
 clean:
 	rm -rf $(BUILD) $(RUN)

@@ -33,5 +33,11 @@ done
   grep '^accuracy' "$acc" | sed 's/^/- /'
   # Issue 14: CPU-s per cell and scenario, and what prediction saves (scripts/bench_ageing.sh).
   if [ -n "${MURAL_MAIN_RUN:-}" ]; then "$(dirname "$0")/bench_ageing.sh" "$MURAL_MAIN_RUN"; fi
+  # Issue 21: simulations per point of the constraint searches, against main's before.
+  if [ -n "${MURAL_CONSTRAINT_CELLS:-}" ]; then
+    echo
+    /usr/bin/python3 "$(dirname "$0")/bench_constraint.py" report "$MURAL_MAIN_RUN" "$MURAL_HOME" \
+      "$(dirname "$0")/../reports/constraint_search_main.tsv" $MURAL_CONSTRAINT_CELLS
+  fi
 } > "$out"
 cat "$out"

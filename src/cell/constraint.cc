@@ -205,46 +205,78 @@ std::vector<PlanStep> search_plan(const std::vector<ConstraintPoint>& pts, bool 
     return plan;
   }
   auto P = [&](size_t i, size_t j) { return at[j * ni + i]; };
-  // Extrapolation along one line of the table: the neighbour n (index m-1 on the line) and up to
+  // Extrapolation along one line of the table: the neighbour (index m-1 on the line) and up to
   // two points before it, at slews s (index m is the point itself).
-  auto line = [](std::vector<int> pt, std::vector<double> s) {
-    std::vector<std::pair<int, double>> g;
-    const size_t m = pt.size() - 1;  // the point; pt[m - 1] the neighbour
-    if (m >= 3) return std::vector<std::pair<int, double>>{{pt[m - 1], 3.0}, {pt[m - 2], -3.0}, {pt[m - 3], 1.0}};
+  auto line = [](const std::vector<int>& pt, const std::vector<double>& s) -> Terms {
+    const size_t m = pt.size() - 1;
+    if (m >= 3) return {{pt[m - 1], 3.0}, {pt[m - 2], -3.0}, {pt[m - 3], 1.0}};
     if (m == 2) {
       const double r = (s[2] - s[1]) / (s[1] - s[0]);
-      return std::vector<std::pair<int, double>>{{pt[1], 1 + r}, {pt[0], -r}};
+      return {{pt[1], 1 + r}, {pt[0], -r}};
     }
-    return std::vector<std::pair<int, double>>{{pt[0], 1.0}};
+    return {{pt[0], 1.0}};
+  };
+  // The inside rules at (i, j), i >= 1 and j >= 1; empty when a rule needs points off the grid.
+  auto p2 = [&](size_t i, size_t j) -> Terms { return {{P(i - 1, j), 1.0}, {P(i, j - 1), 1.0}, {P(i - 1, j - 1), -1.0}}; };
+  auto p3row = [&](size_t i, size_t j) -> Terms {
+    if (i < 2) return {};
+    Terms t = p2(i, j);
+    for (auto x : Terms{{P(i - 1, j), 1.0}, {P(i - 1, j - 1), -1.0}, {P(i - 2, j), -1.0}, {P(i - 2, j - 1), 1.0}})
+      t.push_back(x);
+    return t;
+  };
+  auto p3col = [&](size_t i, size_t j) -> Terms {
+    if (j < 2) return {};
+    Terms t = p2(i, j);
+    for (auto x : Terms{{P(i, j - 1), 1.0}, {P(i - 1, j - 1), -1.0}, {P(i, j - 2), -1.0}, {P(i - 1, j - 2), 1.0}})
+      t.push_back(x);
+    return t;
   };
   for (size_t j = 0; j < nj; ++j)
     for (size_t i = 0; i < ni; ++i) {
       PlanStep st{static_cast<size_t>(P(i, j)), -1, {}};
-      if (i > 0 && j > 0) {  // inside: the neighbour plus the previous row's change
+      if (i > 0 && j > 0) {  // inside: judged at the neighbour (i-1, j)
         st.neighbour = P(i - 1, j);
-        st.guess = {{P(i - 1, j), 1.0}, {P(i, j - 1), 1.0}, {P(i - 1, j - 1), -1.0}};
-      } else if (i > 0) {  // the first row: along the data slew
+        st.rules.push_back({p2(i, j), i >= 2 ? p2(i - 1, j) : Terms{}});
+        if (i >= 2) st.rules.push_back({p3row(i, j), i >= 3 ? p3row(i - 1, j) : Terms{}});
+        if (j >= 2) st.rules.push_back({p3col(i, j), i >= 2 ? p3col(i - 1, j) : Terms{}});
+      } else if (i > 0 || j > 0) {  // the first row along the data slew, the first column along the clock slew
         std::vector<int> pt;
-        std::vector<double> s;
-        for (size_t k = i >= 3 ? i - 3 : 0; k <= i; ++k) pt.push_back(P(k, 0)), s.push_back(ds[k]);
-        st.neighbour = P(i - 1, 0);
-        st.guess = line(pt, s);
-      } else if (j > 0) {  // a row's first point: along the clock slew
-        std::vector<int> pt;
-        std::vector<double> s;
-        for (size_t k = j >= 3 ? j - 3 : 0; k <= j; ++k) pt.push_back(P(0, k)), s.push_back(cs[k]);
-        st.neighbour = P(0, j - 1);
-        st.guess = line(pt, s);
+        std::vector<double> sl;
+        const size_t m = i > 0 ? i : j;
+        for (size_t k = m >= 3 ? m - 3 : 0; k <= m; ++k) {
+          pt.push_back(i > 0 ? P(k, 0) : P(0, k));
+          sl.push_back(i > 0 ? ds[k] : cs[k]);
+        }
+        st.neighbour = pt[pt.size() - 2];
+        st.rules.push_back({line(pt, sl), {}});
+        st.line = true;
       }
       plan.push_back(st);
     }
   return plan;
 }
 
-void warm_start(measure::SearchSpec& spec, double guess, double slope) {
+double plan_guess(const PlanStep& st, const std::vector<double>& values) {
+  auto eval = [&](const Terms& t) {
+    double g = 0;
+    for (auto& [k, w] : t) g += w * values[k];
+    return g;
+  };
+  size_t best = 0;
+  double err = std::numeric_limits<double>::infinity();
+  for (size_t r = 0; r < st.rules.size(); ++r) {
+    if (st.rules[r].second.empty()) continue;
+    const double e = std::fabs(eval(st.rules[r].second) - values[st.neighbour]);
+    if (e < err) err = e, best = r;
+  }
+  return eval(st.rules.at(best).first);
+}
+
+void warm_start(measure::SearchSpec& spec, double guess, double slope, bool line) {
   spec.guess = std::isnan(spec.floor) ? guess : std::max(guess, spec.floor);
   spec.slope = slope;
-  spec.warm = kWarm * spec.tol;
+  spec.warm = (line ? kWarmLine : kWarm) * spec.tol;
   spec.max_bracket = std::max(spec.max_bracket, kMaxWarmBracket);
 }
 
@@ -266,13 +298,14 @@ std::vector<measure::SearchResult> search_table(
   std::vector<measure::SearchResult> res(pts.size());
   std::map<std::string, double> own;
   std::map<std::string, double>& refs = book ? *book : own;
+  std::vector<double> values;
   for (const PlanStep& st : search_plan(pts, warm)) {
     const ConstraintPoint& p = pts[st.point];
     measure::SearchSpec spec = spec_of(p);
     if (st.neighbour >= 0) {
-      double guess = 0;
-      for (auto& [k, w] : st.guess) guess += w * res[k].value;
-      warm_start(spec, guess, res[st.neighbour].slope);
+      values.resize(res.size());
+      for (size_t k = 0; k < res.size(); ++k) values[k] = res[k].value;
+      warm_start(spec, plan_guess(st, values), res[st.neighbour].slope, st.line);
     } else if (warm && seed) {
       warm_start(spec, (*seed)[st.point].value, (*seed)[st.point].slope);
     }

@@ -96,25 +96,36 @@ measure::SearchResult search_capture(const Context& ctx, const measure::SearchSp
 // neighbours of the same table: along the data slew (the previous data slew of its row), or
 // for a row's first point along the clock slew (the same data slew in the previous row). The
 // guess is the neighbour's value moved by what the table did one step before:
-//  - inside the table (both a previous data slew and a previous row): the neighbour's value
-//    plus the change the previous row saw between the same two data slews,
-//    v(i-1, j) + v(i, j-1) - v(i-1, j-1);
+//  - inside the table (both a previous data slew and a previous row), one of three rules:
+//    the neighbour's value plus the change the previous row saw between the same two data
+//    slews, v(i-1, j) + v(i, j-1) - v(i-1, j-1); that plus the change of that change one data
+//    slew back, or one row back (second differences); the rule taken is the one that would
+//    have guessed the neighbour (i-1, j) best;
 //  - on the table's first row or first column (only one direction known): extrapolated along
 //    that line from the neighbour and the points before it: quadratic in the index with two
 //    before it, linear in the slew with one, the neighbour's value alone with none.
-// (Measured on DFFLQNx2 TT fresh, main's values: the first rule misses by 0.12 ps median,
-// 0.86 ps at the 90th percentile; the line rule by 0.76 / 1.63 ps; the neighbour's value
-// alone by 5.6 / 13.7 ps.) The warm bracket is guess +- kWarm x tol; measure/
-// constraint_search.hh widens it by doubling when it does not hold. Points that are not a
-// full grid (mural sens' seeded sample) are searched cold, in their order.
+// (Measured on main's values at TT fresh, inside the tables of DFFHQNx1, DFFLQNx2, DHLx1 and
+// DLLx1: the first rule alone misses by 0.09-0.19 ps median, 0.61-1.13 ps at the 90th
+// percentile; the choice among the three by 0.08-0.13 / 0.31-0.70 ps; along a line the
+// quadratic rule by 0.5-0.8 ps median, the neighbour's value alone by 5.6 ps on DFFLQNx2.)
+// The warm bracket is guess +- kWarm x tol (kWarmLine x tol along a line, where the guesses
+// miss by more); measure/constraint_search.hh widens it by doubling when it does not hold. Points that are not a full grid (mural sens' seeded sample)
+// are searched cold, in their order.
 constexpr double kWarm = 1.0;       // half width of the warm bracket, in tolerances
+constexpr double kWarmLine = 3.0;   // the same for a guess extrapolated along one line (first row or column)
 constexpr int kMaxWarmBracket = 12;  // simulations allowed to bracket a warm search (reference included)
+// A guess: sum of weight x value over points searched before.
+using Terms = std::vector<std::pair<int, double>>;
 struct PlanStep {
   size_t point = 0;    // index into the points
   int neighbour = -1;  // the point whose value warm-starts this one (-1: cold)
-  // The guess: sum of weight x value over these points (all searched before this one).
-  std::vector<std::pair<int, double>> guess;
+  // Candidate rules: the guess at this point, and the same rule's guess at the neighbour
+  // (empty: it cannot be judged there). The first is taken unless another judged better.
+  std::vector<std::pair<Terms, Terms>> rules;
+  bool line = false;  // the guess is an extrapolation along one line: the wider warm bracket
 };
+// The guess of a step from the values found so far (indexed like the points).
+double plan_guess(const PlanStep& st, const std::vector<double>& values);
 std::vector<PlanStep> search_plan(const std::vector<ConstraintPoint>& pts, bool warm);
 
 // The searches of one table in plan order. `spec_of` gives a point's search settings; `ref_of`
@@ -132,8 +143,9 @@ std::vector<measure::SearchResult> search_table(
     const std::function<measure::SearchResult(const measure::SearchSpec&, const ConstraintPoint&)>& run,
     const std::vector<measure::SearchResult>* seed = nullptr, std::map<std::string, double>* book = nullptr);
 // Sets a warm start on `spec`: the guess (not below a floor), the neighbour's slope, the warm
-// bracket's half width (kWarm x tol) and the bracket cap (kMaxWarmBracket).
-void warm_start(measure::SearchSpec& spec, double guess, double slope);
+// bracket's half width (kWarm x tol, kWarmLine x tol for a guess along one line) and the
+// bracket cap (kMaxWarmBracket).
+void warm_start(measure::SearchSpec& spec, double guess, double slope, bool line = false);
 // The relaxed reference of a flop (CLK->output with the data edge far away, or a pulse's flat
 // part 300 ps): one per clock slew, load, output edge and input levels at the capturing edge
 // (the sensitising state and the captured data level). Measured on DFFLQNx2 TT fresh (main's

@@ -190,16 +190,20 @@ std::vector<MpwValue> simulate_mpw(const Context& ctx, const ArcSpec& a, const k
     // the first level's value at this slew moved by the change between the levels at the
     // previous slew; the first level along the slew from the previous slews (quadratic in the
     // index with three, linear in the slew with two, the previous value with one); never below
-    // this slew's floor. The first slew of the first level is a cold search.
+    // this slew's floor, and at the floor when the value it starts from was at its floor (the
+    // floor is probed first). The first slew of the first level is a cold search.
     if (warm && (i > 0 || seed)) {
       auto v = [&](size_t j) { return res[j].search.value; };
       double guess = 0, slope = NAN;
       if (seed) {
         const auto& sd = *seed;
-        guess = sd[i].search.value + (i > 0 ? v(i - 1) - sd[i - 1].search.value : 0);
+        // The other level at its floor here: this one from its floor too.
+        guess = sd[i].search.clamped ? spec.floor : sd[i].search.value + (i > 0 ? v(i - 1) - sd[i - 1].search.value : 0);
         slope = (i > 0 ? res[i - 1] : sd[i]).search.slope;
       } else {
-        if (i >= 3)
+        if (res[i - 1].search.clamped)  // the previous slew at its floor: this one from its floor
+          guess = spec.floor;
+        else if (i >= 3)
           guess = 3 * v(i - 1) - 3 * v(i - 2) + v(i - 3);
         else if (i == 2)
           guess = v(1) + (v(1) - v(0)) * (slews[2] - slews[1]) / (slews[1] - slews[0]);
@@ -207,7 +211,7 @@ std::vector<MpwValue> simulate_mpw(const Context& ctx, const ArcSpec& a, const k
           guess = v(0);
         slope = res[i - 1].search.slope;
       }
-      warm_start(spec, guess, slope);
+      warm_start(spec, guess, slope, !seed);
     }
     // A flop's relaxed pulse gives its clock-to-output delay at this slew, the same as the setup
     // and hold searches' relaxed reference (cell/constraint.hh, flop_reference_key): shared.

@@ -12,6 +12,11 @@ constexpr double kInf = std::numeric_limits<double>::infinity();
 // A warm search's probe placed by a secant estimate of the root lands this many tolerances
 // beyond it (on the side it is meant to fall on).
 constexpr double kSecantMargin = 0.5;
+// ... and never more than kJumpCap doubling steps beyond the bracket's end: where g is flat or
+// not monotone (a latch's or a pulse's capture boundary is a step: the delay barely moves until
+// the output no longer switches) the secant's root is far off.
+constexpr double kJumpCap = 4;
+constexpr double kInformative = 0.5;
 
 std::string str(double v) {
   std::ostringstream o;
@@ -109,7 +114,16 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
     prev = cur;
     cur = {x, g};
   };
-  auto estimate = [&]() { return warm && std::isfinite(prev.x) ? secant_root(prev, cur) : NAN; };
+  // The secant (and the neighbour's slope) are trusted only once a probe has used up at least
+  // kInformative of the margin between the relaxed delay and the target (|g| below the rest):
+  // before that g is flat (a latch's or a pulse's capture boundary is a step: the delay
+  // barely moves until the output no longer switches) and the secant's root is far off.
+  const double margin = std::fabs(r.target - p0.delay);
+  auto informative = [&](double g) { return std::isfinite(g) && std::fabs(g) < (1 - kInformative) * margin; };
+  auto estimate = [&]() {
+    if (!warm || !std::isfinite(prev.x) || !(informative(prev.g) || informative(cur.g))) return (double)NAN;
+    return secant_root(prev, cur);
+  };
   // Step down from hi (passing) by s, 2s, ... until a probe fails; a warm search goes further
   // when the secant puts the root further. Returns false when the floor passed (the value is
   // the floor).
@@ -118,7 +132,8 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
       double x = hi.x - s;
       s *= 2;
       const double rs = estimate();
-      if (std::isfinite(rs) && rs - kSecantMargin * sp.tol < x) x = rs - kSecantMargin * sp.tol;
+      if (std::isfinite(rs) && rs - kSecantMargin * sp.tol < x)
+        x = std::max(rs - kSecantMargin * sp.tol, hi.x - kJumpCap * s / 2);
       if (x < lowest) {
         if (!floored || hi.x <= lowest)
           throw SearchError("no failing offset down to " + str(lowest) + " (lowest passing " + str(hi.x) + ")");
@@ -143,7 +158,8 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
       double x = lo.x + s;
       s *= 2;
       const double rs = estimate();
-      if (std::isfinite(rs) && rs + kSecantMargin * sp.tol > x) x = rs + kSecantMargin * sp.tol;
+      if (std::isfinite(rs) && rs + kSecantMargin * sp.tol > x)
+        x = std::min(rs + kSecantMargin * sp.tol, lo.x + kJumpCap * s / 2);
       if (x >= sp.relaxed) {
         if (!relaxed_run) {
           relaxed_run = true;
@@ -192,7 +208,7 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
     const double gc = sim(c, true);
     note(c, gc);
     // Where the centre's g and the neighbour's slope put the root (NaN: no estimate).
-    const double rn = std::isfinite(gc) && sp.slope < 0 ? c - gc / sp.slope : NAN;
+    const double rn = informative(gc) && sp.slope < 0 ? c - gc / sp.slope : NAN;
     if (gc <= 0) {
       hi = {c, gc};
       pass.push_back(hi);
@@ -200,7 +216,7 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
         r.held = true;  // [floor, c]
       } else {
         double x = c - w;
-        if (std::isfinite(rn) && rn < x) x = std::max(rn - kSecantMargin * sp.tol, lowest);
+        if (std::isfinite(rn) && rn < x) x = std::max({rn - kSecantMargin * sp.tol, x - kJumpCap * 2 * w, lowest});
         const double gl = sim(x, true);
         note(x, gl);
         if (gl > 0) {
@@ -209,13 +225,14 @@ SearchResult search_constraint(const SearchSpec& sp, const std::function<Probe(d
         } else {
           hi = {x, gl};
           pass.push_back(hi);
+          if (floored && x <= lowest) return clamp_floor(lowest);  // the floor itself passed
           if (!down(2 * w)) return clamp_floor(lowest);
         }
       }
     } else {
       lo = {c, gc};
       double x = c + w;
-      if (std::isfinite(rn) && rn > x) x = std::min(rn + kSecantMargin * sp.tol, sp.relaxed - w);
+      if (std::isfinite(rn) && rn > x) x = std::min({rn + kSecantMargin * sp.tol, x + kJumpCap * 2 * w, sp.relaxed - w});
       const double gu = sim(x, true);
       note(x, gu);
       if (gu <= 0) {

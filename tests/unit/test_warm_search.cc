@@ -169,6 +169,16 @@ TEST(WarmSearch, WarmWithAFloor) {
   EXPECT_TRUE(r.clamped);
   EXPECT_DOUBLE_EQ(r.value, 40 * ps);
   for (double x : b2.xs) EXPECT_GE(x, 40 * ps);
+  // A neighbour's slope that puts the root below the floor: the second probe lands on the floor
+  // and passes: the floor, clamped (no widening below it).
+  Meta m{30 * ps};
+  s.guess = 40.5 * ps;
+  s.slope = -2.0 / ps * ps;  // dg/dx: 2 ps of delay per ps of width
+  s.reference = m.d0;
+  r = measure::search_constraint(s, std::ref(m));
+  EXPECT_TRUE(r.clamped);
+  EXPECT_DOUBLE_EQ(r.value, 40 * ps);
+  s.slope = NAN;
   // Just past the floor: the step 0.05 ps above it is found, not clamped.
   Step above{40.05 * ps};
   s.guess = 40 * ps;
@@ -193,30 +203,47 @@ TEST(WarmSearch, PlanRowsByClockSlewNeighboursAlongDataSlewThenClockSlew) {
     for (size_t i = 0; i < d.size(); ++i) EXPECT_EQ(static_cast<int>(plan[j * d.size() + i].point), at(i, j));
   // The first point has no neighbour: a cold search.
   EXPECT_EQ(plan[0].neighbour, -1);
-  EXPECT_TRUE(plan[0].guess.empty());
+  EXPECT_TRUE(plan[0].rules.empty());
   // First row: along the data slew; (1,0) the neighbour alone, (2,0) linear in the slew,
   // (3,0) quadratic in the index.
   EXPECT_EQ(plan[1].neighbour, at(0, 0));
-  ASSERT_EQ(plan[1].guess.size(), 1u);
+  ASSERT_EQ(plan[1].rules.size(), 1u);
+  ASSERT_EQ(plan[1].rules[0].first.size(), 1u);
   EXPECT_EQ(plan[2].neighbour, at(1, 0));
-  ASSERT_EQ(plan[2].guess.size(), 2u);
-  EXPECT_DOUBLE_EQ(plan[2].guess[0].second, 3.0);  // 1 + (20 - 10) / (10 - 5)
-  EXPECT_DOUBLE_EQ(plan[2].guess[1].second, -2.0);
-  ASSERT_EQ(plan[3].guess.size(), 3u);
+  const auto& lin = plan[2].rules.at(0).first;
+  ASSERT_EQ(lin.size(), 2u);
+  EXPECT_DOUBLE_EQ(lin[0].second, 3.0);  // 1 + (20 - 10) / (10 - 5)
+  EXPECT_DOUBLE_EQ(lin[1].second, -2.0);
+  ASSERT_EQ(plan[3].rules.at(0).first.size(), 3u);
   // A row's first point: along the clock slew, the same data slew in the previous row.
   EXPECT_EQ(plan[4].neighbour, at(0, 0));
-  // Inside: v(i-1, j) + v(i, j-1) - v(i-1, j-1).
+  // Inside: v(i-1, j) + v(i, j-1) - v(i-1, j-1) first; second differences where the grid has them.
   const auto& in = plan[5];  // (1, 1)
   EXPECT_EQ(in.point, static_cast<size_t>(at(1, 1)));
   EXPECT_EQ(in.neighbour, at(0, 1));
-  ASSERT_EQ(in.guess.size(), 3u);
+  ASSERT_EQ(in.rules.size(), 1u);
   double sum = 0;
-  for (auto& [k, wt] : in.guess) sum += wt;
+  for (auto& [k, wt] : in.rules[0].first) sum += wt;
   EXPECT_DOUBLE_EQ(sum, 1.0);  // a constant table is predicted exactly
+  const auto& deep = plan[2 * d.size() + 3];  // (3, 2): all three rules, each judged at (2, 2)
+  EXPECT_EQ(deep.point, static_cast<size_t>(at(3, 2)));
+  ASSERT_EQ(deep.rules.size(), 3u);
+  for (const auto& r : deep.rules) EXPECT_FALSE(r.second.empty());
+  // The rule that guessed the neighbour best is taken: on v = i^2 (1 + j) the second
+  // differences across the rows guess exactly, the first rule misses by more than 1.
+  std::vector<double> vals(pts.size());
+  for (size_t i = 0; i < d.size(); ++i)
+    for (size_t j = 0; j < c.size(); ++j) vals[at(i, j)] = double(i * i) * (1 + j);
+  EXPECT_NEAR(cell::plan_guess(deep, vals), vals[at(3, 2)], 1e-12);
+  double p2 = 0;
+  for (auto& [k, wt] : deep.rules[0].first) p2 += wt * vals[k];
+  EXPECT_GT(std::fabs(p2 - vals[at(3, 2)]), 1.0);
   // Every guess draws only on points searched before it.
   std::vector<bool> done(pts.size(), false);
   for (const auto& st : plan) {
-    for (auto& [k, wt] : st.guess) EXPECT_TRUE(done[k]) << st.point;
+    for (const auto& r : st.rules)
+      for (const auto* t : {&r.first, &r.second})
+        for (auto& [k, wt] : *t) EXPECT_TRUE(done[k]) << st.point;
     done[st.point] = true;
   }
   // Not a full grid (a seeded sample), or warm starts off: every point cold, in order.
