@@ -49,18 +49,22 @@ struct SearchSpec {
   // relaxed probe must pass it.
   double target = std::numeric_limits<double>::quiet_NaN();
   // Optional warm start (NaN: none, the cold search above): `guess` is the value already
-  // found at a neighbouring point of the same table. The first bracket is [guess - warm,
-  // guess + warm] (warm a few tolerances), kept inside [lowest (or the floor), relaxed); its
-  // upper end is probed first (a lower end at the floor first: a pass there ends the search,
-  // clamped), then the other. When an end does not hold (the upper one fails, the lower one
-  // passes), the bracket widens on that side by steps 2 warm, 4 warm, ... (doubling), up to the
-  // relaxed offset or down to lowest (the floor) at worst; SearchResult::held tells whether
-  // the warm bracket held. The probes of the bracket count against max_bracket.
+  // found at a neighbouring point of the same table (cell/constraint.hh). The warm bracket is
+  // [guess - warm, guess + warm] (warm a few tolerances), kept inside (lowest (or the floor),
+  // relaxed): its centre is probed first, then the end the centre's result points to (with a
+  // lower end at the floor, the floor first: a pass there ends the search, clamped). The
+  // bracket held (SearchResult::held) when that end lies on the other side of the boundary.
+  // When it does not, the bracket widens on that side by steps 2 warm, 4 warm, ... (doubling),
+  // up to the relaxed offset or down to lowest (the floor) at worst; once a probe's g has used
+  // half the margin between the relaxed delay and the target, a step goes further when the
+  // secant through the last two probes (or, for the second probe, `slope`) puts the root
+  // further: half a tolerance past that root, at most four doubling steps beyond the end. The
+  // probes of the bracket count against max_bracket.
   double guess = std::numeric_limits<double>::quiet_NaN();
   double warm = 0;
   // Optional shared reference (NaN: none, the relaxed offset is simulated first): the delay
-  // already measured at the relaxed offset of another point of the same row (cell/constraint.hh:
-  // the relaxed delay does not depend on the data slew). The target is taken from it and the
+  // already measured at the relaxed offset of another point with the same reference
+  // (cell/constraint.hh: the relaxed delay does not depend on the data slew). The target is taken from it and the
   // relaxed offset of this point is simulated only when the bracket widens up to it. With an
   // absolute target it is the relaxed probe's result (which must pass the target).
   double reference = std::numeric_limits<double>::quiet_NaN();
@@ -106,13 +110,14 @@ struct Sample {
 double secant_step(const Sample& lo, const Sample& hi, const std::vector<Sample>& pass, bool stalled, double tol,
                    double margin = 0.95);
 
-// Brackets the constraint by stepping from `start` (or the floor) (down while it passes, up while it fails,
-// steps doubling), then narrows the bracket: on g(x) = delay - target (+inf when the flop
-// did not capture), regula falsi (Illinois) when both ends carry a delay, the secant through
-// the two passing probes nearest the boundary when the failing end has none, bisection when
-// neither applies or the bracket did not halve over the last two probes. Every probe keeps
-// 0.95 tol from the bracket ends (the middle when the bracket is narrower than 1.9 tol), so
-// a good estimate ends the search in one or two probes.
+// A cold search brackets the constraint by stepping from `start` (or the floor) (down while it
+// passes, up while it fails, steps doubling); a warm one from its warm bracket (above). Then it
+// narrows the bracket: on g(x) = delay - target (+inf when the flop did not capture), regula
+// falsi (Illinois) when both ends carry a delay, the secant through the two passing probes
+// nearest the boundary when the failing end has none, bisection when neither applies or the
+// bracket did not halve over the last two probes (secant_step). Every probe keeps 0.95 tol from
+// the bracket ends (the middle when the bracket is narrower than 1.9 tol), so a good estimate
+// ends the search in one or two probes. The value is the passing end of the final bracket.
 SearchResult search_constraint(const SearchSpec& spec, const std::function<Probe(double)>& probe);
 
 }  // namespace mural::measure

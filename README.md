@@ -373,7 +373,7 @@ pipeline's setup and hold checks, and the lifetime comes from the setup-checked 
 | step | where | what |
 |---|---|---|
 | criterion | `src/measure/constraint_search.hh`, `src/cell/constraint.hh` | **Setup (hold)** is the data-to-clock (clock-to-data) offset, between the header's 50 % points, at which CLK->QN pushes out by **10 %** over its value at a relaxed offset (D ramp ends 300 ps before the CLK ramp starts, or starts 300 ps after it ends). This is the delay-pushout criterion of commercial characterisers (Liberate's and SiliconSmart's default), not lctime's absolute pushout, libretto's minimum D->Q or CharLib's 1.2x: near the capture boundary the flop goes metastable and CLK->QN diverges, so a constraint at the bare boundary would promise a CLK->QN that the delay tables (measured with relaxed data) do not cover; 10 % bounds that error, and 10 % is the brief's own figure for a path. A probe passes when QN reaches its new rail and settles there (within 2 % of VDD) no later than 2 x 1.1 x the relaxed delay after the clock's 50 % point, with delay <= 1.1 x relaxed; data rising (rise_constraint) and falling (fall_constraint) apart. Output load: the smallest load of the shipped CLK->QN index (0.72 fF). |
-| search | `search_constraint`, `cell::search_capture` | bracket (the relaxed offset, then 0 ps, then doubling 16 ps steps; at most 8 simulations), then regula falsi (Illinois) / capped secant / bisection to **0.1 ps** (at most 16 after bracketing); every probe is one transient on a circuit held in its state by `.ic` (`decks/ff_init.sp`, `ff_arc.sp`, `capture.ctl`, `cell::run_capture`, shared by setup/hold and pulse width). A point without a bracket throws naming cell, arc, corner, scenario and point, the last deck kept. Limits by count, never by seconds. |
+| search | `search_constraint`, `cell::search_capture`, `cell::search_table` | a table's first point (cold): bracket (the relaxed offset, then 0 ps, then doubling 16 ps steps; at most 8 simulations), then regula falsi (Illinois) / capped secant / bisection to **0.1 ps** (at most 16 after bracketing); every later point starts warm from its neighbours' values with the relaxed reference shared (issue 21, below); every probe is one transient on a circuit held in its state by `.ic` (`decks/ff_init.sp`, `ff_arc.sp`, `capture.ctl`, `cell::run_capture`, shared by setup/hold and pulse width). A point without a bracket throws naming cell, arc, corner, scenario and point, the last deck kept. Limits by count, never by seconds. |
 | minimum pulse width | `src/cell/mpw.{hh,cc}` | width between the pulse's two 50 % crossings, linear ramps of the point's slew. **High pulse** (rise_constraint): D = new with CLK low; CLK rises, falls after w; QN must reach and settle at the new value with CLK->QN <= 1.1 x that of a relaxed (300 ps flat) pulse. **Low pulse** (fall_constraint): CLK rises (nothing changes), D moves while CLK is high, CLK falls for w and rises; QN must switch on that rise within 1.1 x relaxed. **Floor:** a pulse must reach the far slew threshold (90 % high, 10 % low); narrower, triangular pulses have no transition of the slew the index names. The kit's tables show the same floor (slew + < 1 % at 40..320 ps). MPW = max(floor, smallest passing width), worst over both data levels, to 0.1 ps. |
 | tables | `src/cell/constraint_tables.cc`, `src/app/char_constraints.cc` | `setup_rising` and `hold_rising` timing groups on D (7x7: constrained_pin_transition = D slew x related_pin_transition = CLK slew, the **shipped constraint index** read from the shipped `setup_rising` table) and one unconditional `min_pulse_width` group on CLK (1-D, the shipped mpw index); templates named by a digest of their axes so per-cell files merge. One row per search in `run/char/<cell>_TT_<scenario>.constraint.tsv`; `mural char` reads every value back from the written file. |
 | independent check | `src/check/constraint_check.cc`, `decks/check_constraint*.sp`, `decks/check_mpw*.sp` | every value V the written Liberty claims, at `CHECK_POINTS` seeded index points per table (20 in make, 8 in CI; all 7 of a pulse-width table), with its own decks and ngspice's own `meas`: one deck per point, three captures from `uic` (each after its own restore pulse): the relaxed offset (delay d0), **V + 1 ps** (must capture, settle and stay within 1.1 d0) and **V - 1 ps** (must not: no capture, not settled, pushed out, or a pulse that misses the far slew threshold). Pulse width: both data levels pass at V + 1 ps, one fails at V - 1 ps. The decks measure their own slews (0.1 %), offsets and widths (0.01 ps), and when the output last entered its new rail's band, judged against the same 2 x 1.1 x d0 deadline (measured reason: on the aged flop a high pulse 1 ps under the minimum gives QN at 50 % in time but within 2 % of its rail only 2.6 x d0 after the clock; without the deadline the check passed it). Figure `c-constraint`. |
@@ -414,6 +414,73 @@ pipeline's setup and hold checks, and the lifetime comes from the setup-checked 
   (hold fall, Nom 1 year, +0.40 ps on -8.2 ps). ![sensitivity histogram](reports/figures/sens_hist.png)
 - **Planted:** setup_rising rise/fall swapped in the written Liberty: 34 of 40 checked values
   fail V +- 1 ps (caught); the unplanted control is clean.
+
+### Constraint searches from their neighbours (issue 21)
+
+A flop's or latch's scenario was almost all constraint search: 9.4-11.7 simulations per point
+on main, every point a cold search from offset 0 with its own relaxed probe. Now
+(`cell::search_table`, `cell::search_plan`, `measure::search_constraint`; unit tests
+`WarmSearch.*`, `Constraint.RelaxedReferenceTheSameAcrossARowAndTheFlopsTables`):
+
+- **Order and warm start.** A table that is a full grid (every data slew x every clock slew) is
+  searched row by row (a row is one clock slew), within a row by data slew, smallest first. The
+  table's first point is a cold search as before; every other point starts from the values already
+  found at its neighbours of the same table: along the data slew (the previous data slew of its
+  row), or for a row's first point along the clock slew. The guess: inside the table the
+  neighbour's value plus the change the previous row saw between the same two data slews,
+  v(i-1, j) + v(i, j-1) - v(i-1, j-1), or that rule with a second difference along the row or
+  across the rows, whichever would have guessed the neighbour (i-1, j) best; on the first row
+  and column an extrapolation along that line (quadratic in the index from three points, linear
+  in the slew from two, the neighbour's value from one). Measured on main's values at TT fresh,
+  inside the tables of DFFHQNx1, DFFLQNx2, DHLx1 and DLLx1: the first rule alone misses by
+  0.09-0.19 ps median (0.61-1.13 ps at the 90th percentile), the choice of three by
+  0.08-0.13 ps (0.31-0.70 ps); the neighbour's value alone by 5.6 ps median on DFFLQNx2. A
+  pulse-width table is slew x data level: the second level starts from the first level's value
+  at the same slew (moved by the change between the levels at the previous slew), the first
+  level along the slew; a value that starts from one at its floor starts at its own floor. The
+  second sensitising state of a scan-flop table starts its first point from the first state's.
+  Sampled points that are not a grid (`mural sens`) are searched cold, each with its relaxed
+  probe, as before.
+- **The warm bracket** is the guess +- 1 tolerance (+- 3 for a guess along one line, which
+  misses by more): its centre is probed first, then the end the centre's result points to; if
+  that end is on the other side of the boundary the bracket held (counted per table). If not,
+  it widens by doubling steps on that side (2, 4, 8 ... times the half width) as the cold
+  search's bracket does; where the probes' delays already carry the pushout (a probe has used at
+  least half of the margin between the relaxed delay and the target), the step goes further, to
+  the secant's estimate of the root (half a tolerance past it), at most four doubling steps
+  beyond the end; the second probe likewise uses the slope the neighbour's search ended with.
+  Where the delay stays flat until the output no longer switches (a latch's setup, a pulse's
+  width: the boundary is a step) the estimate is not used.
+- **Refinement** inside the bracket as before: regula falsi with the Illinois modification on
+  g = delay - target (a capped secant through the passing probes when the failing end did not
+  capture, bisection when stalled), each probe kept 0.95 tolerance from the ends, to the same
+  0.1 ps; the value is the passing end. The pass/fail criterion of a probe is unchanged.
+- **Shared relaxed reference.** The relaxed reference of a flop (clock-to-output with the data
+  edge 300 ps away, or a pulse with a 300 ps flat part) depends on the clock slew, the load, the
+  output edge and the input levels at the capturing edge, not on the data slew, the kind of
+  table or how the data got there: one per clock slew, load, output edge and input levels
+  (`cell::flop_reference_key`), shared by the setup, hold and pulse-width tables of the cell;
+  the first search that needs it simulates it. Measured on main's DFFLQNx2 TT fresh searches
+  (every one of which simulated its own): at each clock slew, the relaxed delays of all 7 data
+  slews of setup and hold and of the pulse-width searches with the same output edge agree within
+  0.02 ps (the numerics bound is max(0.1 ps, 0.2 %)); on DFFHQNx1, within 0.03 ps along each row.
+  A latch's setup reference is the transparent D->Q delay: it depends on the data slew, not on
+  the clock slew (the closing edge is 300 ps away; main's DHLx1 and DLLx1: within 0.04 ps down
+  each column), so it is shared down a data-slew column; the hold's relaxed probe (its
+  disturbance must lie inside the band) and the hold window's D->Q delay likewise (the window,
+  2.2 x D->Q after D's ramp, is then sized by the column's D->Q, within 0.04 ps of the point's
+  own). A latch's pulse width keeps one relaxed pulse per point. A search whose widening reaches
+  the relaxed offset simulates it there; if it fails while its row's reference passed, the
+  search fails loudly.
+- **No bracket** (a warm search widens within at most 12 bracketing simulations, the reference
+  included; a cold one within 8): the search throws naming cell, arc, corner, scenario, the
+  point (data and clock slew) and the deck of its last probe, which is kept; no value is written.
+
+`make bench` characterises every flop and latch at the home corner, fresh, when missing, and
+its report (`reports/bench.md`, `scripts/bench_constraint.py`) gives per constraint table the
+searches, simulations per searched point (mean and largest; a shared reference counts at the
+search that simulated it), the warm brackets that held, and per cell the ngspice CPU-s of the
+scenario, beside main's figures (`reports/constraint_search_main.tsv`, measured on main 74a1b43).
 
 ### Lifetime per ageing condition (issue 14)
 
