@@ -173,18 +173,18 @@ std::vector<ConstraintValue> simulate_latch_constraint(const Context& ctx, const
                                                        const std::vector<ConstraintPoint>& pts, double load,
                                                        double tol, bool warm) {
   const FfCircuit ff = latch_circuit(ctx, a, net, data);
-  // The transparent D->Q delay (setup's reference, the hold window's measure) and the relaxed
-  // hold's disturbance do not depend on the clock slew (the closing edge is 300 ps away): one
-  // reference per data slew, shared down its column; with warm starts off, one per point.
-  std::vector<std::pair<double, double>> dq_of;  // data slew -> transparent D->Q delay
+  // The setup's reference, the transparent D->Q delay, is simulated at every point: shared down
+  // a data-slew column it differs from the point's own by at most 0.05 ps (main's DHLx1 and
+  // DLLx1), inside the numerics bound, but where D->Q pushes out slowly (DLLx1 setup
+  // rise_constraint at clock slew 320 ps) 1.1 x that moved the value by up to 0.34 ps. The hold
+  // window's D->Q is the same job (served by the run's cache after the setup search). The
+  // relaxed hold's disturbance only has to lie inside the band (the target is the band, not
+  // it): one relaxed hold probe per data slew, shared down its column (issue 21).
   auto transparent = [&](const ConstraintPoint& p, const std::string& tag) {
-    for (auto& [slew, dq] : dq_of)
-      if (warm && slew == p.constrained) return dq;
     // The relaxed setup probe (the setup search's first probe at this point, the same job).
     const auto s = latch_spec(ctx, a, ConstraintKind::Setup, data, p);
     const auto pr = probe_latch(ctx, a, ff, ConstraintKind::Setup, data, p, load, s.relaxed, kWindow, 0);
     if (!pr.captured) throw spice::SimError(tag + ": the relaxed setup probe (transparent D->Q) does not capture");
-    dq_of.push_back({p.constrained, pr.delay});
     return pr.delay;
   };
   const auto found = search_table(
@@ -195,9 +195,10 @@ std::vector<ConstraintValue> simulate_latch_constraint(const Context& ctx, const
         return spec;
       },
       [&](const ConstraintPoint& p) {
+        if (kind == ConstraintKind::Setup) return std::string();  // its own reference at every point
         std::ostringstream o;
-        o << "latch " << a.data << " " << measure::name(data) << " " << name(kind) << " data slew " << p.constrained
-          << " load " << load;
+        o << "latch " << a.data << " " << measure::name(data) << " hold data slew " << p.constrained << " load "
+          << load;
         for (auto& [pin, level] : a.ties) o << " " << pin << "=" << level;
         return o.str();
       },

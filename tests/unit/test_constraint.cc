@@ -77,8 +77,9 @@ TEST(Constraint, SetupRiseAtOnePointConvergesWithinTheCaps) {
 // of setup rise_constraint at data slews 5, 40 and 320 ps, of hold fall_constraint at 40 ps
 // and of the high pulse capturing 1: each within the numerics bound (max(0.1 ps, 0.2 %)) of
 // the first. DHLx1 (its reference is the transparent D->Q delay): setup rise at data slew
-// 20 ps, clock slews 5, 80 and 320 ps. One just inside the bound and one just past it as
-// within_numerics judges them.
+// 20 ps, clock slews 5, 80 and 320 ps, also within the bound (the latch keeps its reference
+// per point all the same: cell/latch.cc says why). One just inside the bound and one just
+// past it as within_numerics judges them.
 TEST(Constraint, RelaxedReferenceTheSameAcrossARowAndTheFlopsTables) {
   kit::Kit k(kit::default_root());
   spice::Session::instance().load_osdi(k.osdi());

@@ -464,12 +464,16 @@ on main, every point a cold search from offset 0 with its own relaxed probe. Now
   (every one of which simulated its own): at each clock slew, the relaxed delays of all 7 data
   slews of setup and hold and of the pulse-width searches with the same output edge agree within
   0.02 ps (the numerics bound is max(0.1 ps, 0.2 %)); on DFFHQNx1, within 0.03 ps along each row.
-  A latch's setup reference is the transparent D->Q delay: it depends on the data slew, not on
-  the clock slew (the closing edge is 300 ps away; main's DHLx1 and DLLx1: within 0.04 ps down
-  each column), so it is shared down a data-slew column; the hold's relaxed probe (its
-  disturbance must lie inside the band) and the hold window's D->Q delay likewise (the window,
-  2.2 x D->Q after D's ramp, is then sized by the column's D->Q, within 0.04 ps of the point's
-  own). A latch's pulse width keeps one relaxed pulse per point. A search whose widening reaches
+  A latch's setup reference is the transparent D->Q delay: it depends on the data slew, and
+  only within the numerics bound on the clock slew (the closing edge is 300 ps away; main's
+  DHLx1 and DLLx1: within 0.05 ps down each data-slew column). Shared down a column it moved
+  values by up to 0.34 ps (DLLx1 setup_rising rise_constraint at clock slew 320 ps, where D->Q
+  pushes out slowly, so 1.1 x a 0.04 ps difference in the reference moves the offset a lot):
+  more than the two searches' tolerances. So the latch's setup keeps its reference at every
+  point, and the hold window (2.2 x D->Q after D's ramp) its point's own D->Q, the same job as
+  the setup's relaxed probe (served by the run's cache). The latch hold's relaxed probe only has
+  to show that the relaxed offset passes the band (the target is the band, not that probe): one
+  per data slew, shared down its column. A latch's pulse width keeps one relaxed pulse per point. A search whose widening reaches
   the relaxed offset simulates it there; if it fails while its row's reference passed, the
   search fails loudly.
 - **No bracket** (a warm search widens within at most 12 bracketing simulations, the reference
