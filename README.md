@@ -480,6 +480,30 @@ on main, every point a cold search from offset 0 with its own relaxed probe. Now
   included; a cold one within 8): the search throws naming cell, arc, corner, scenario, the
   point (data and clock slew) and the deck of its last probe, which is kept; no value is written.
 
+**Measured** (`reports/constraint_search.md`: one `mural char` per cell at TT fresh with this code
+on this 8-core machine under other load; before: main 74a1b43, `reports/constraint_search_main.tsv`):
+
+- **Simulations per searched point** (mean per table, a shared reference counted where it was
+  simulated), before -> after: DFFHQNx1 setup/hold 9.43-10.51 -> 3.31-3.51, pulse width
+  5.64 / 7.21 -> 4.36 / 4.64 (fall / rise_constraint); DFFLQNx2 setup/hold 10.04-10.86 ->
+  3.59-3.96, pulse width 8.00 / 5.64 -> 4.57 / 2.93; DHLx1 setup 10.33 / 11.22 -> 5.00 / 5.63
+  (rise / fall_constraint), hold 10.86 / 10.24 -> 4.43 / 4.24, pulse width 5.71 -> 4.93; DLLx1
+  setup 10.88 / 11.71 ->
+  5.53 / 5.27, hold 10.41 / 10.67 -> 3.82 / 4.10, pulse width 6.00 -> 5.64; SDFHx2 (12 setup/hold
+  tables of D, SE and SI, 98 searches each over two sensitising states) 9.67-11.06 -> 3.20-3.62,
+  pulse width 6.00 / 7.21 -> 3.86 / 4.14. Largest per point after: 8-16. 23 of the 36 tables
+  meet the target of 4; the 13 that do not (7 latch setup and hold tables, 6 pulse-width tables)
+  are rows of `UNMET.md` with the value and why.
+- **Warm brackets held** (of the warm searches): flops' setup/hold 15-27 of 48 per table
+  (SDFHx2 42-59 of 97), latches' 9-26 of 48, pulse widths 0-3 of 13.
+- **CPU-s per scenario** (ngspice, the build's `.cost.tsv`) before -> after: DFFHQNx1 448 -> 168,
+  DFFLQNx2 513 -> 194, DHLx1 412 -> 202, DLLx1 413 -> 192, SDFHx2 3835 -> 1218 (ngspice runs
+  12510 -> 4296; before: the process CPU of main's run, which stopped once and resumed from its
+  cache).
+- **Same answers:** every search's value within 0.098 ps of main's at the same point, state and
+  data level (worst per table 0.032-0.098 ps; per table in `reports/constraint_search.md`).
+- CHECKRESULTS
+
 `make bench` characterises every flop and latch at the home corner, fresh, when missing, and
 its report (`reports/bench.md`, `scripts/bench_constraint.py`) gives per constraint table the
 searches, simulations per searched point (mean and largest; a shared reference counts at the

@@ -6,6 +6,19 @@ miss pass only when its figure id is listed here. No release is cut while a row 
 
 | figure | bound | measured | why |
 |---|---|---|---|
+| search-sims DFFHQNx1_ASAP7_75t_R min_pulse_width fall_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 4.36 (largest 12) over 14 searches | the first slew of each data level is the costly search: 9 and 12 simulations at the first slew (values 19.3 and 26.3 ps), the first level cold, the second started from the first level's value; the capture boundary is a step (measured on the high pulse of DFFHQNx1 and DHLx1 at 5 ps: the delay stays within 1 ps until the pulse no longer captures), so the secant does not apply and the bracket is bisected |
+| search-sims DFFHQNx1_ASAP7_75t_R min_pulse_width rise_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 4.64 (largest 15) over 14 searches | the first slew of each data level is the costly search: 12 and 15 simulations at the first slew (values 36.6 and 27.4 ps), the first level cold, the second started from the first level's value; the capture boundary is a step (measured on the high pulse of DFFHQNx1 and DHLx1 at 5 ps: the delay stays within 1 ps until the pulse no longer captures), so the secant does not apply and the bracket is bisected |
+| search-sims DFFLQNx2_ASAP7_75t_R min_pulse_width fall_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 4.57 (largest 12) over 14 searches | the first slew of each data level is the costly search: 12 and 8 simulations at the first slew (values 45.4 and 46.5 ps), the first level cold, the second started from the first level's value; the capture boundary is a step (measured on the high pulse of DFFHQNx1 and DHLx1 at 5 ps: the delay stays within 1 ps until the pulse no longer captures), so the secant does not apply and the bracket is bisected |
+| search-sims DHLx1_ASAP7_75t_R hold_falling fall_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 4.24 (largest 9) over 49 searches | the chosen inside guess misses main's values by 0.13 / 0.70 ps (median / 90th percentile over the four setup and hold tables; DFFHQNx1: 0.08 / 0.31 ps), and a warm bracket that did not hold is widened and bisected |
+| search-sims DHLx1_ASAP7_75t_R hold_falling rise_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 4.43 (largest 9) over 49 searches | the chosen inside guess misses main's values by 0.13 / 0.70 ps (median / 90th percentile over the four setup and hold tables; DFFHQNx1: 0.08 / 0.31 ps), and a warm bracket that did not hold is widened and bisected |
+| search-sims DHLx1_ASAP7_75t_R min_pulse_width rise_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 4.93 (largest 13) over 14 searches | the first slew of each data level is the costly search: 10 and 13 simulations at the first slew (values 17.8 and 23.2 ps), the first level cold, the second started from the first level's value; the capture boundary is a step (measured on the high pulse of DFFHQNx1 and DHLx1 at 5 ps: the delay stays within 1 ps until the pulse no longer captures), so the secant does not apply and the bracket is bisected; a latch's relaxed pulse is simulated at every point (no other table of the latch shares its reference) |
+| search-sims DHLx1_ASAP7_75t_R setup_falling fall_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 5.63 (largest 12) over 49 searches | the relaxed reference (transparent D->Q) is simulated at every point (shared down a data-slew column it moved DLLx1 values by up to 0.34 ps); the capture boundary is a step (D->Q stays flat until the latch no longer keeps the new level), so the secant does not apply and a warm bracket that did not hold is widened and bisected |
+| search-sims DHLx1_ASAP7_75t_R setup_falling rise_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 5.00 (largest 11) over 49 searches | the relaxed reference (transparent D->Q) is simulated at every point (shared down a data-slew column it moved DLLx1 values by up to 0.34 ps); the capture boundary is a step (D->Q stays flat until the latch no longer keeps the new level), so the secant does not apply and a warm bracket that did not hold is widened and bisected |
+| search-sims DLLx1_ASAP7_75t_R hold_rising fall_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 4.10 (largest 9) over 49 searches | the chosen inside guess misses main's values by 0.13 / 0.44 ps (median / 90th percentile over the four setup and hold tables; DFFHQNx1: 0.08 / 0.31 ps), and a warm bracket that did not hold is widened and bisected |
+| search-sims DLLx1_ASAP7_75t_R min_pulse_width fall_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 5.64 (largest 13) over 14 searches | the first slew of each data level is the costly search: 11 and 13 simulations at the first slew (values 20.0 and 23.8 ps), the first level cold, the second started from the first level's value; the capture boundary is a step (measured on the high pulse of DFFHQNx1 and DHLx1 at 5 ps: the delay stays within 1 ps until the pulse no longer captures), so the secant does not apply and the bracket is bisected; a latch's relaxed pulse is simulated at every point (no other table of the latch shares its reference) |
+| search-sims DLLx1_ASAP7_75t_R setup_rising fall_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 5.27 (largest 11) over 49 searches | the relaxed reference (transparent D->Q) is simulated at every point (shared down a data-slew column it moved DLLx1 values by up to 0.34 ps); the capture boundary is a step (D->Q stays flat until the latch no longer keeps the new level), so the secant does not apply and a warm bracket that did not hold is widened and bisected |
+| search-sims DLLx1_ASAP7_75t_R setup_rising rise_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 5.53 (largest 11) over 49 searches | the relaxed reference (transparent D->Q) is simulated at every point (shared down a data-slew column it moved DLLx1 values by up to 0.34 ps); the capture boundary is a step (D->Q stays flat until the latch no longer keeps the new level), so the secant does not apply and a warm bracket that did not hold is widened and bisected |
+| search-sims SDFHx2_ASAP7_75t_R min_pulse_width rise_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 4.14 (largest 16) over 14 searches | the first slew of each data level is the costly search: 12 and 16 simulations at the first slew (values 49.5 and 34.9 ps), the first level cold, the second started from the first level's value; the capture boundary is a step (measured on the high pulse of DFFHQNx1 and DHLx1 at 5 ps: the delay stays within 1 ps until the pulse no longer captures), so the secant does not apply and the bracket is bisected |
 
 # Parts of the brief not built yet
 
