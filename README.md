@@ -502,7 +502,9 @@ on this 8-core machine under other load; before: main 74a1b43, `reports/constrai
   cache).
 - **Same answers:** every search's value within 0.098 ps of main's at the same point, state and
   data level (worst per table 0.032-0.098 ps; per table in `reports/constraint_search.md`).
-- CHECKRESULTS
+- **Independent check** (`mural check-constraint --points 20` on the new Liberty files): every
+  point passes at V + 1 ps and fails at V - 1 ps: DFFHQNx1 and DFFLQNx2 94 of 94, DHLx1 and
+  DLLx1 87 of 87, SDFHx2 254 of 254 (every pin and sensitising state).
 
 `make bench` characterises every flop and latch at the home corner, fresh, when missing, and
 its report (`reports/bench.md`, `scripts/bench_constraint.py`) gives per constraint table the

@@ -104,3 +104,16 @@ each search's tolerance is 0.1 ps.
 | SDFHx2 | SI vs CLK hold_rising rise_constraint | 0.086 (0.084) |
 | SDFHx2 | SI vs CLK setup_rising fall_constraint | 0.085 (0.075) |
 | SDFHx2 | SI vs CLK setup_rising rise_constraint | 0.090 (0.089) |
+
+## Independent check
+
+`mural check-constraint --points 20` on each new Liberty file (its own decks, ngspice's `meas`): every
+checked point passes at V + 1 ps and fails at V - 1 ps.
+
+| cell | points (20 per setup/hold table, all 7 per pulse-width table) | V + 1 ps passes | V - 1 ps fails |
+|---|---|---|---|
+| DFFHQNx1 | 94 | 94 | 94 |
+| DFFLQNx2 | 94 | 94 | 94 |
+| DHLx1 | 87 | 87 | 87 |
+| DLLx1 | 87 | 87 | 87 |
+| SDFHx2 | 254 | 254 | 254 |
