@@ -144,7 +144,10 @@ measure::Probe run_capture(const Context& ctx, const ArcSpec& a, const FfCircuit
 measure::SearchResult search_capture(const Context& ctx, const measure::SearchSpec& spec, const std::string& tag,
                                      const std::function<measure::Probe(double, double, spice::Job*)>& probe) {
   spice::Job last;
-  double window = kWindow;  // until the relaxed probe gives the target
+  // Until the relaxed probe gives the target (a shared reference gives it at once).
+  double window = std::isfinite(spec.reference) && !std::isfinite(spec.target)
+                      ? kFailWindow * (1 + spec.pushout) * spec.reference
+                      : kWindow;
   try {
     return measure::search_constraint(spec, [&](double x) {
       const auto pr = probe(x, window, &last);
@@ -176,20 +179,177 @@ measure::Probe probe_constraint(const Context& ctx, const ArcSpec& a, const FfCi
                      constraint_tag(ctx, a, kind, data, p) + " offset " + num(offset * 1e12) + "ps", last);
 }
 
+std::vector<PlanStep> search_plan(const std::vector<ConstraintPoint>& pts, bool warm) {
+  std::vector<double> ds, cs;  // data slews, clock slews
+  for (const auto& p : pts) {
+    ds.push_back(p.constrained);
+    cs.push_back(p.related);
+  }
+  for (auto* v : {&ds, &cs}) {
+    std::sort(v->begin(), v->end());
+    v->erase(std::unique(v->begin(), v->end()), v->end());
+  }
+  std::vector<PlanStep> plan;
+  const size_t ni = ds.size(), nj = cs.size();
+  std::vector<int> at(ni * nj, -1);  // grid cell (i data slew, j clock slew) -> point
+  bool grid = warm && at.size() == pts.size();
+  for (size_t k = 0; grid && k < pts.size(); ++k) {
+    const size_t i = std::lower_bound(ds.begin(), ds.end(), pts[k].constrained) - ds.begin();
+    const size_t j = std::lower_bound(cs.begin(), cs.end(), pts[k].related) - cs.begin();
+    int& cell = at[j * ni + i];
+    if (cell >= 0) grid = false;  // a point twice: not a grid
+    cell = static_cast<int>(k);
+  }
+  if (!grid) {
+    for (size_t k = 0; k < pts.size(); ++k) plan.push_back({k, -1, {}});
+    return plan;
+  }
+  auto P = [&](size_t i, size_t j) { return at[j * ni + i]; };
+  // Extrapolation along one line of the table: the neighbour (index m-1 on the line) and up to
+  // two points before it, at slews s (index m is the point itself).
+  auto line = [](const std::vector<int>& pt, const std::vector<double>& s) -> Terms {
+    const size_t m = pt.size() - 1;
+    if (m >= 3) return {{pt[m - 1], 3.0}, {pt[m - 2], -3.0}, {pt[m - 3], 1.0}};
+    if (m == 2) {
+      const double r = (s[2] - s[1]) / (s[1] - s[0]);
+      return {{pt[1], 1 + r}, {pt[0], -r}};
+    }
+    return {{pt[0], 1.0}};
+  };
+  // The inside rules at (i, j), i >= 1 and j >= 1; empty when a rule needs points off the grid.
+  auto p2 = [&](size_t i, size_t j) -> Terms { return {{P(i - 1, j), 1.0}, {P(i, j - 1), 1.0}, {P(i - 1, j - 1), -1.0}}; };
+  auto p3row = [&](size_t i, size_t j) -> Terms {
+    if (i < 2) return {};
+    Terms t = p2(i, j);
+    for (auto x : Terms{{P(i - 1, j), 1.0}, {P(i - 1, j - 1), -1.0}, {P(i - 2, j), -1.0}, {P(i - 2, j - 1), 1.0}})
+      t.push_back(x);
+    return t;
+  };
+  auto p3col = [&](size_t i, size_t j) -> Terms {
+    if (j < 2) return {};
+    Terms t = p2(i, j);
+    for (auto x : Terms{{P(i, j - 1), 1.0}, {P(i - 1, j - 1), -1.0}, {P(i, j - 2), -1.0}, {P(i - 1, j - 2), 1.0}})
+      t.push_back(x);
+    return t;
+  };
+  for (size_t j = 0; j < nj; ++j)
+    for (size_t i = 0; i < ni; ++i) {
+      PlanStep st{static_cast<size_t>(P(i, j)), -1, {}};
+      if (i > 0 && j > 0) {  // inside: judged at the neighbour (i-1, j)
+        st.neighbour = P(i - 1, j);
+        st.rules.push_back({p2(i, j), i >= 2 ? p2(i - 1, j) : Terms{}});
+        if (i >= 2) st.rules.push_back({p3row(i, j), i >= 3 ? p3row(i - 1, j) : Terms{}});
+        if (j >= 2) st.rules.push_back({p3col(i, j), i >= 2 ? p3col(i - 1, j) : Terms{}});
+      } else if (i > 0 || j > 0) {  // the first row along the data slew, the first column along the clock slew
+        std::vector<int> pt;
+        std::vector<double> sl;
+        const size_t m = i > 0 ? i : j;
+        for (size_t k = m >= 3 ? m - 3 : 0; k <= m; ++k) {
+          pt.push_back(i > 0 ? P(k, 0) : P(0, k));
+          sl.push_back(i > 0 ? ds[k] : cs[k]);
+        }
+        st.neighbour = pt[pt.size() - 2];
+        st.rules.push_back({line(pt, sl), {}});
+        st.line = true;
+      }
+      plan.push_back(st);
+    }
+  return plan;
+}
+
+double plan_guess(const PlanStep& st, const std::vector<double>& values) {
+  auto eval = [&](const Terms& t) {
+    double g = 0;
+    for (auto& [k, w] : t) g += w * values[k];
+    return g;
+  };
+  size_t best = 0;
+  double err = std::numeric_limits<double>::infinity();
+  for (size_t r = 0; r < st.rules.size(); ++r) {
+    if (st.rules[r].second.empty()) continue;
+    const double e = std::fabs(eval(st.rules[r].second) - values[st.neighbour]);
+    if (e < err) err = e, best = r;
+  }
+  return eval(st.rules.at(best).first);
+}
+
+void warm_start(measure::SearchSpec& spec, double guess, double slope, bool line) {
+  spec.guess = std::isnan(spec.floor) ? guess : std::max(guess, spec.floor);
+  spec.slope = slope;
+  spec.warm = (line ? kWarmLine : kWarm) * spec.tol;
+  spec.max_bracket = std::max(spec.max_bracket, kMaxWarmBracket);
+}
+
+std::string flop_reference_key(const ArcSpec& a, Edge out, double captured, double clock_slew, double load) {
+  std::ostringstream o;
+  o << "flop " << a.related << " " << edge_word(a.active) << " -> " << a.output << " " << measure::name(out)
+    << " clock slew " << clock_slew << " load " << load << " inputs " << a.data << "=" << captured;
+  for (auto& [pin, level] : a.ties) o << " " << pin << "=" << level;
+  return o.str();
+}
+
+std::vector<measure::SearchResult> search_table(
+    const std::vector<ConstraintPoint>& pts, bool warm,
+    const std::function<measure::SearchSpec(const ConstraintPoint&)>& spec_of,
+    const std::function<std::string(const ConstraintPoint&)>& ref_of,
+    const std::function<measure::SearchResult(const measure::SearchSpec&, const ConstraintPoint&)>& run,
+    const std::vector<measure::SearchResult>* seed, std::map<std::string, double>* book) {
+  if (seed && seed->size() != pts.size()) throw std::logic_error("search_table: a seed of other points");
+  std::vector<measure::SearchResult> res(pts.size());
+  std::map<std::string, double> own;
+  std::map<std::string, double>& refs = book ? *book : own;
+  std::vector<double> values;
+  for (const PlanStep& st : search_plan(pts, warm)) {
+    const ConstraintPoint& p = pts[st.point];
+    measure::SearchSpec spec = spec_of(p);
+    if (st.neighbour >= 0) {
+      values.resize(res.size());
+      for (size_t k = 0; k < res.size(); ++k) values[k] = res[k].value;
+      warm_start(spec, plan_guess(st, values), res[st.neighbour].slope, st.line);
+    } else if (warm && seed) {
+      warm_start(spec, (*seed)[st.point].value, (*seed)[st.point].slope);
+    }
+    const std::string key = warm ? ref_of(p) : std::string();
+    const auto it = key.empty() ? refs.end() : refs.find(key);
+    if (it != refs.end()) spec.reference = it->second;
+    res[st.point] = run(spec, p);
+    if (!key.empty() && it == refs.end()) refs[key] = res[st.point].relaxed_delay;
+  }
+  return res;
+}
+
 std::vector<ConstraintValue> simulate_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
                                                  ConstraintKind kind, Edge data,
-                                                 const std::vector<ConstraintPoint>& pts, double load, double tol) {
+                                                 const std::vector<ConstraintPoint>& pts, double load, double tol,
+                                                 bool warm, const std::vector<ConstraintValue>* seed) {
+  std::vector<measure::SearchResult> seeds;
+  if (seed)
+    for (const auto& v : *seed) seeds.push_back(v.search);
   const FfCircuit ff = constraint_circuit(ctx, a, net, kind, data);
+  const double vdd = ctx.corner.vdd;
+  // The flop's relaxed reference (CLK->output with the data edge 300 ps away) does not depend
+  // on the data slew: one per clock slew (row), shared with the cell's other tables
+  // (flop_reference_key).
+  const auto found = search_table(
+      pts, warm,
+      [&](const ConstraintPoint& p) {
+        auto spec = constraint_spec(ctx, a.active, kind, data, p);
+        if (tol > 0) spec.tol = tol;
+        return spec;
+      },
+      [&](const ConstraintPoint& p) {
+        const double captured = kind == ConstraintKind::Setup ? vdd - ff.d : ff.d;
+        return flop_reference_key(a, ff.out, captured, p.related, load);
+      },
+      [&](const measure::SearchSpec& spec, const ConstraintPoint& p) {
+        return search_capture(ctx, spec, constraint_tag(ctx, a, kind, data, p),
+                              [&](double x, double window, spice::Job* last) {
+                                return probe_constraint(ctx, a, ff, kind, data, p, load, x, window, last);
+                              });
+      },
+      seed ? &seeds : nullptr, ctx.references);
   std::vector<ConstraintValue> res;
-  for (auto& p : pts) {
-    ConstraintValue cv{p, kind, data, {}};
-    auto spec = constraint_spec(ctx, a.active, kind, data, p);
-    if (tol > 0) spec.tol = tol;
-    cv.search = search_capture(ctx, spec, constraint_tag(ctx, a, kind, data, p), [&](double x, double window, spice::Job* last) {
-      return probe_constraint(ctx, a, ff, kind, data, p, load, x, window, last);
-    });
-    res.push_back(cv);
-  }
+  for (size_t k = 0; k < pts.size(); ++k) res.push_back({pts[k], kind, data, found[k]});
   return res;
 }
 

@@ -171,29 +171,46 @@ measure::Probe probe_latch(const Context& ctx, const ArcSpec& a, const FfCircuit
 std::vector<ConstraintValue> simulate_latch_constraint(const Context& ctx, const ArcSpec& a, const kit::CellNetlist& net,
                                                        ConstraintKind kind, Edge data,
                                                        const std::vector<ConstraintPoint>& pts, double load,
-                                                       double tol) {
+                                                       double tol, bool warm) {
   const FfCircuit ff = latch_circuit(ctx, a, net, data);
+  // The setup's reference, the transparent D->Q delay, is simulated at every point: shared down
+  // a data-slew column it differs from the point's own by at most 0.05 ps (main's DHLx1 and
+  // DLLx1), inside the numerics bound, but where D->Q pushes out slowly (DLLx1 setup
+  // rise_constraint at clock slew 320 ps) 1.1 x that moved the value by up to 0.34 ps. The hold
+  // window's D->Q is the same job (served by the run's cache after the setup search). The
+  // relaxed hold's disturbance only has to lie inside the band (the target is the band, not
+  // it): one relaxed hold probe per data slew, shared down its column (issue 21).
+  auto transparent = [&](const ConstraintPoint& p, const std::string& tag) {
+    // The relaxed setup probe (the setup search's first probe at this point, the same job).
+    const auto s = latch_spec(ctx, a, ConstraintKind::Setup, data, p);
+    const auto pr = probe_latch(ctx, a, ff, ConstraintKind::Setup, data, p, load, s.relaxed, kWindow, 0);
+    if (!pr.captured) throw spice::SimError(tag + ": the relaxed setup probe (transparent D->Q) does not capture");
+    return pr.delay;
+  };
+  const auto found = search_table(
+      pts, warm,
+      [&](const ConstraintPoint& p) {
+        auto spec = latch_spec(ctx, a, kind, data, p);
+        if (tol > 0) spec.tol = tol;
+        return spec;
+      },
+      [&](const ConstraintPoint& p) {
+        if (kind == ConstraintKind::Setup) return std::string();  // its own reference at every point
+        std::ostringstream o;
+        o << "latch " << a.data << " " << measure::name(data) << " hold data slew " << p.constrained << " load "
+          << load;
+        for (auto& [pin, level] : a.ties) o << " " << pin << "=" << level;
+        return o.str();
+      },
+      [&](const measure::SearchSpec& spec, const ConstraintPoint& p) {
+        const std::string tag = latch_tag(ctx, a, kind, data, p);
+        const double dq = kind == ConstraintKind::Hold ? transparent(p, tag) : 0;
+        return search_capture(ctx, spec, tag, [&](double x, double window, spice::Job* last) {
+          return probe_latch(ctx, a, ff, kind, data, p, load, x, window, dq, last);
+        });
+      });
   std::vector<ConstraintValue> res;
-  for (auto& p : pts) {
-    ConstraintValue cv{p, kind, data, {}};
-    auto spec = latch_spec(ctx, a, kind, data, p);
-    if (tol > 0) spec.tol = tol;
-    const std::string tag = latch_tag(ctx, a, kind, data, p);
-    // The transparent D->Q delay of the point: the relaxed setup probe (the setup search's
-    // first probe, the same job).
-    double dq = 0;
-    if (kind == ConstraintKind::Hold) {
-      const auto s = latch_spec(ctx, a, ConstraintKind::Setup, data, p);
-      const auto pr = probe_latch(ctx, a, ff, ConstraintKind::Setup, data, p, load, s.relaxed, kWindow, 0);
-      if (!pr.captured)
-        throw spice::SimError(tag + ": the relaxed setup probe (transparent D->Q) does not capture");
-      dq = pr.delay;
-    }
-    cv.search = search_capture(ctx, spec, tag, [&](double x, double window, spice::Job* last) {
-      return probe_latch(ctx, a, ff, kind, data, p, load, x, window, dq, last);
-    });
-    res.push_back(cv);
-  }
+  for (size_t k = 0; k < pts.size(); ++k) res.push_back({pts[k], kind, data, found[k]});
   return res;
 }
 
