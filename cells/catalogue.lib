@@ -78,8 +78,8 @@ library (mural_catalogue) {
      step of Yosys's default abc -liberty script, cannot run). */
   cell (BUFx2_ASAP7_75t_R) {
     mural_family : INVBUF;
-    mural_corners : "TT";
-    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y";
+    mural_corners : "TT FF SS";
+    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y FF:fresh SS:fresh";
     pin (A) { direction : input; }
     pin (Y) { direction : output; function : "A"; }
   }
@@ -93,8 +93,8 @@ library (mural_catalogue) {
   }
   cell (NOR2xp33_ASAP7_75t_R) {
     mural_family : SIMPLE;
-    mural_corners : "TT";
-    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y";
+    mural_corners : "TT FF SS";
+    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y FF:fresh SS:fresh";
     pin (A) { direction : input; }
     pin (B) { direction : input; }
     pin (Y) { direction : output; function : "!(A + B)"; }
@@ -104,7 +104,7 @@ library (mural_catalogue) {
     mural_bench : true;
     mural_sens : true;
     mural_corners : "TT FF SS";
-    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y";
+    mural_ci : "TT:fresh TT:wc_10y TT:bc_1y FF:fresh SS:fresh";
     ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }
     pin (CLK) { direction : input; clock : true; }
     pin (D) { direction : input; nextstate_type : data; }
@@ -122,7 +122,7 @@ library (mural_catalogue) {
   cell (DFFLQNx2_ASAP7_75t_R) {
     mural_family : SEQ;
     mural_corners : "TT FF SS";
-    mural_ci : "none";
+    mural_ci : "TT:fresh";
     ff (IQN, IQNN) { clocked_on : "!CLK"; next_state : "!D"; }
     pin (CLK) { direction : input; clock : true; }
     pin (D) { direction : input; nextstate_type : data; }
@@ -155,7 +155,7 @@ library (mural_catalogue) {
     mural_family : SEQ;
     mural_corners : "TT";
     mural_scenarios : "fresh wc_1mo wc_1y wc_10y";
-    mural_ci : "none";
+    mural_ci : "TT:fresh";
     ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "(!D * !SE) + (!D * !SI) + (SE * !SI)"; }
     pin (CLK) { direction : input; clock : true; }
     pin (D) { direction : input; nextstate_type : data; }
