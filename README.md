@@ -316,13 +316,15 @@ catalogue (`mural_ci`): the pipeline's five cells fresh, at WC 10 years and at B
 issue 14's "one cell, two conditions, one age each": DFFHQNx1 is the cell whose tables,
 constraints, sensitivities and plants are judged, the four gates come along so that OpenSTA
 links the pipeline at each scenario), the unseen point WC 2 years (`mural_ci : true` on its
-scenario row) for the sensitivity prediction, and the FF and SS corners on INVx1 and NAND2xp33;
-the STA lifetime of each condition then interpolates between fresh and its one age. Measured
-on this machine (2.0 GHz, other jobs running): one DFFHQNx1 characterisation with its 224
-constraint searches takes 10-15 minutes of one core (aged ones the longer), DFFLQNx2's 19,
-so the other ages and conditions and the new flops are left to `make`, which builds every row
-(`make` passes `SAMPLE=ci` under `CI`; `mural verify --sample` expects exactly that sample,
-and `mural list --sample ci` prints it).
+scenario row) for the sensitivity prediction; every arc kind at TT fresh: the falling-edge flop
+DFFLQNx2, the latches DHLx1 and DLLx1 and the scan flop SDFHx2 (every pin and sensitising
+state), with their references and constraint checks; and the FF and SS corners on INVx1,
+BUFx2, NAND2xp33, NOR2xp33 and DFFHQNx1, so that Yosys maps the pipeline onto every merged
+library CI writes (`signoff_b_yosys_maps_every_library`: a library it could only read fails).
+The STA lifetime of each condition then interpolates between fresh and its one age. The
+other ages and conditions, DFFHQNx3 and the flops' FF/SS builds other than DFFHQNx1 are left
+to `make`, which builds every row (`make` passes `SAMPLE=ci` under `CI`; `mural verify
+--sample` expects exactly that sample, and `mural list --sample ci` prints it).
 
 `.ci/run` on a fresh clone of ef8ff35 (issue 22: the planted faults built and judged as ctest
 tests on copies), `CI=true`, empty HOME, 2 cores (`taskset -c 6,7`, other jobs on the other
