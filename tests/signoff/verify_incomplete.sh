@@ -38,7 +38,7 @@ expect "missing cell Liberty" "no Liberty .*NOR2xp33_ASAP7_75t_R_TT_fresh"
 copy; rm "$tmp/run/char/INVx1_ASAP7_75t_R_FF_fresh.lib"
 expect "missing corner build" "no Liberty .*INVx1_ASAP7_75t_R_FF_fresh"
 copy; rm "$tmp/run/logic/NAND2xp33_ASAP7_75t_R_SS.tsv"
-expect "missing logic check" "NAND2xp33_ASAP7_75t_R SS: cannot read"
+expect "missing logic check" "NAND2xp33_ASAP7_75t_R SS: .*no logic report"
 # A reference with one point fewer than required on every table of the cell.
 copy; f="$tmp/run/check/INVx1_ASAP7_75t_R_TT_wc_10y.tsv"
 awk -F'\t' '$1!="arc" {print; next} {k=$3" "$5; if (++n[k] > 1) print}' "$f" > "$f.new" && mv "$f.new" "$f"
