@@ -155,7 +155,7 @@ library (mural_catalogue) {
     mural_family : SEQ;
     mural_corners : "TT";
     mural_scenarios : "fresh wc_1mo wc_1y wc_10y";
-    mural_ci : "TT:fresh";
+    mural_ci : "none";
     ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "(!D * !SE) + (!D * !SI) + (SE * !SI)"; }
     pin (CLK) { direction : input; clock : true; }
     pin (D) { direction : input; nextstate_type : data; }

@@ -316,14 +316,14 @@ catalogue (`mural_ci`): the pipeline's five cells fresh, at WC 10 years and at B
 issue 14's "one cell, two conditions, one age each": DFFHQNx1 is the cell whose tables,
 constraints, sensitivities and plants are judged, the four gates come along so that OpenSTA
 links the pipeline at each scenario), the unseen point WC 2 years (`mural_ci : true` on its
-scenario row) for the sensitivity prediction; every arc kind at TT fresh: the falling-edge flop
-DFFLQNx2, the latches DHLx1 and DLLx1 and the scan flop SDFHx2 (every pin and sensitising
-state), with their references and constraint checks; and the FF and SS corners on INVx1,
+scenario row) for the sensitivity prediction; at TT fresh the falling-edge flop DFFLQNx2 and
+the latches DHLx1 and DLLx1, with their references and constraint checks (the scan flop SDFHx2
+is `make`'s: with it the CI run took 60 min on 2 cores, see UNMET.md); and the FF and SS corners on INVx1,
 BUFx2, NAND2xp33, NOR2xp33 and DFFHQNx1, so that Yosys maps the pipeline onto every merged
 library CI writes (`signoff_b_yosys_maps_every_library`: a library it could only read fails).
 The STA lifetime of each condition then interpolates between fresh and its one age. The
-other ages and conditions, DFFHQNx3 and the flops' FF/SS builds other than DFFHQNx1 are left
-to `make`, which builds every row (`make` passes `SAMPLE=ci` under `CI`; `mural verify
+other ages and conditions, DFFHQNx3, SDFHx2 and the flops' FF/SS builds other than DFFHQNx1
+are left to `make`, which builds every row (`make` passes `SAMPLE=ci` under `CI`; `mural verify
 --sample` expects exactly that sample, and `mural list --sample ci` prints it).
 
 `.ci/run` on a fresh clone of ef8ff35 (issue 22: the planted faults built and judged as ctest
@@ -332,6 +332,20 @@ cores), 2026-12-18: `make test` exit 0 after 2204 s (36.7 min); ctest 289 of 289
 `mural verify` 493 met, 0 missed. The fifteen fault tests took 230 s of test time together:
 the six code faults 4-36 s each (planted build and catcher), the netlist fault 29 s, the Liberty
 edits under 0.1 s each, the reference and constraint checks of planted copies 13, 33 and 51 s.
+
+### Liberty samples (`reports/liberty/`)
+
+Every cell the catalogue builds has a committed sample at each corner it is built at, fresh and,
+where built, WC 10 years (each file as the chain wrote it; paths shown as `$PDK_ROOT`):
+
+| files | cells | made by |
+|---|---|---|
+| `mural_TT_<scenario>.lib` (10) | INVx1, BUFx2, NAND2xp33, NOR2xp33, DFFHQNx1 | an earlier full `make` (merged per scenario; issue 14) |
+| `mural_FF_fresh.lib`, `mural_SS_fresh.lib` | INVx1, BUFx2, NAND2xp33, NOR2xp33, DFFHQNx1 | `.ci/run` on a fresh clone of b4bce04 (2026-12-18, merged per corner), with the per-cell files of BUFx2, NOR2xp33 and DFFHQNx1 at FF and SS |
+| `DFFLQNx2_*_TT_fresh`, `SDFHx2_*_TT_fresh` | DFFLQNx2, SDFHx2 | the same run of b4bce04 |
+| `DFFHQNx3_*` (TT fresh, TT wc_10y, FF, SS), `DFFLQNx2_*` (TT wc_10y, FF, SS) | DFFHQNx3, DFFLQNx2 | `make` targets of those builds on a clone of ef8ff35 (2026-12-18; its constraint search is the one before issue 21, whose values agree within 0.1 ps) |
+| `SDFHx2_*_TT_wc_10y` | SDFHx2 | the `make` target of that build on a clone of b4bce04 (2026-12-18) |
+| `DHLx1_*`, `DLLx1_*` (TT fresh, wc_10y) | DHLx1, DLLx1 | `make` of issue 15 |
 
 ### Measured (issue 13)
 
