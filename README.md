@@ -318,7 +318,7 @@ constraints, sensitivities and plants are judged, the four gates come along so t
 links the pipeline at each scenario), the unseen point WC 2 years (`mural_ci : true` on its
 scenario row) for the sensitivity prediction; at TT fresh the falling-edge flop DFFLQNx2 and
 the latches DHLx1 and DLLx1, with their references and constraint checks (the scan flop SDFHx2
-is `make`'s: with it the CI run took 60 min on 2 cores, see UNMET.md); and the FF and SS corners on INVx1,
+is `make`'s: with it `.ci/run` took 61.4 min on 2 cores, see UNMET.md); and the FF and SS corners on INVx1,
 BUFx2, NAND2xp33, NOR2xp33 and DFFHQNx1, so that Yosys maps the pipeline onto every merged
 library CI writes (`signoff_b_yosys_maps_every_library`: a library it could only read fails).
 The STA lifetime of each condition then interpolates between fresh and its one age. The

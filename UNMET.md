@@ -19,6 +19,7 @@ miss pass only when its figure id is listed here. No release is cut while a row 
 | search-sims DLLx1_ASAP7_75t_R setup_rising fall_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 5.27 (largest 11) over 49 searches | the relaxed reference (transparent D->Q) is simulated at every point (shared down a data-slew column it moved DLLx1 values by up to 0.34 ps); the capture boundary is a step (D->Q stays flat until the latch no longer keeps the new level), so the secant does not apply and a warm bracket that did not hold is widened and bisected |
 | search-sims DLLx1_ASAP7_75t_R setup_rising rise_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 5.53 (largest 11) over 49 searches | the relaxed reference (transparent D->Q) is simulated at every point (shared down a data-slew column it moved DLLx1 values by up to 0.34 ps); the capture boundary is a step (D->Q stays flat until the latch no longer keeps the new level), so the secant does not apply and a warm bracket that did not hold is widened and bisected |
 | search-sims SDFHx2_ASAP7_75t_R min_pulse_width rise_constraint | mean <= 4 simulations per point, every constraint table at TT fresh (issue 21) | 4.14 (largest 16) over 14 searches | the first slew of each data level is the costly search: 12 and 16 simulations at the first slew (values 49.5 and 34.9 ps), the first level cold, the second started from the first level's value; the capture boundary is a step (measured on the high pulse of DFFHQNx1 and DHLx1 at 5 ps: the delay stays within 1 ps until the pulse no longer captures), so the secant does not apply and the bracket is bisected |
+| ci-sample SDFHx2_ASAP7_75t_R | issue 21, item 6: the CI sample holds the scan flop (every pin and state) at TT fresh with its reference checks, and `.ci/run` ends within 45 minutes on 2 cores | with SDFHx2 in the sample `.ci/run` took 3685 s (61.4 min) on a fresh clone of b4bce04, 2 cores, other jobs on the other cores (its char 1235 CPU-s, 4283 ngspice runs, then its reference and constraint checks at 8 points); without it the sample is CI's | SDFHx2 stays `make`'s until its scenario costs less: its 12 constraint tables (three pins x setup/hold x rise/fall, each over two sensitising states) are most of the cost; the scan plant (scan-se-si-swapped) is judged where it is built: in that run 48 of 64 points not met, caught |
 
 # Parts of the brief not built yet
 
