@@ -326,6 +326,11 @@ other ages and conditions, DFFHQNx3, SDFHx2 and the flops' FF/SS builds other th
 are left to `make`, which builds every row (`make` passes `SAMPLE=ci` under `CI`; `mural verify
 --sample` expects exactly that sample, and `mural list --sample ci` prints it).
 
+`.ci/run` on a fresh clone of 92fa1fb (this sample; issue 21's searches, issue 26's checks of
+bad input), `CI=true`, empty HOME, 2 cores (`taskset -c 6,7`), 2026-12-18: `make test` exit 0
+after 2343 s (39.1 min); ctest 311 of 311 passed; `mural verify` 660 met, 0 missed; Yosys
+mapped the pipeline onto all 5 merged libraries.
+
 `.ci/run` on a fresh clone of ef8ff35 (issue 22: the planted faults built and judged as ctest
 tests on copies), `CI=true`, empty HOME, 2 cores (`taskset -c 6,7`, other jobs on the other
 cores), 2026-12-18: `make test` exit 0 after 2204 s (36.7 min); ctest 289 of 289 passed;
