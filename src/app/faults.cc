@@ -121,7 +121,7 @@ int cmd_judge(const Options& o) {
   }
   std::ostringstream tsv;
   tsv << kHead;
-  for (auto& x : rows) put(tsv, x, x.outside ? "OUTSIDE" : "within");
+  for (auto& x : rows) put(tsv, x, verify::fault_caught(x.outside) ? "OUTSIDE" : "within");
   write_file(need(o, "out"), tsv.str());
   std::cout << tsv.str();
   return 0;

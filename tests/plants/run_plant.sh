@@ -37,14 +37,15 @@ fi
 rm -rf "$work" && mkdir -p "$work"
 echo "plant $name ($kind, caught by $catcher): $what"
 
-# The result row: the judged row of the catcher's mechanism, verdict caught when it is outside.
+# The result row: the judged row of the catcher's mechanism, verdict caught when mural judge
+# finds it outside (verify::fault_caught, the gate unit-tested in tests/unit/test_gates.cc).
 result() {  # result JUDGE_TSV MECHANISM
   local r
   r=$(awk -F'\t' -v m="$2" 'NR > 1 && $4 == m' "$1")
   [ -n "$r" ] || fail "$1 has no $2 row"
   printf 'fault\tcell\tscenario\tmechanism\tpoints\toutside\tworst_err_pct\tworst_err_abs\tverdict\n' > "$out"
   echo "$r" | awk -F'\t' -v OFS='\t' -v n="$name" -v c="$cell" -v s="$scen" \
-    '{ print n, c, s, $4, $5, $6, $7, $8, ($9 == "OUTSIDE" && $6 > 0) ? "caught" : "NOT CAUGHT" }' >> "$out"
+    '{ print n, c, s, $4, $5, $6, $7, $8, $9 == "OUTSIDE" ? "caught" : "NOT CAUGHT" }' >> "$out"
   cat "$out"
   awk -F'\t' 'NR == 2 { exit $9 == "caught" ? 0 : 1 }' "$out" || fail "not caught"
   echo "PASS: plant $name caught"
